@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile  Kisora netlists, tests and benches
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/kisora.toml
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all deps netlists test signoff loop clean
+
+all: netlists
+
+# ---- leaf cells from xschem -------------------------------------------------
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+netlists: $(NETLISTS)
+
+build/sch/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+# ---- tests and sign-off -----------------------------------------------------
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# main job: the closed loop at the typical corner
+loop: deps netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+clean:
+	rm -rf build
