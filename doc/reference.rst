@@ -1,0 +1,422 @@
+.. ----------------------------------------------------------------------------
+.. reference.rst  Reference path, logic clock, counter and watchdog
+.. ----------------------------------------------------------------------------
+
+==============================================
+Kisora reference path and counting cells
+==============================================
+
+1 Design
+========
+
+The reference path selects one of two reference inputs, divides it by two
+for the logic and watches it. refmux passes ref_a or ref_b to ref, which
+clocks the PFD and static_div2. static_div2 makes clk_logic (61.44 or
+62.5 MHz). ref_watchdog counts fdiv2 and is cleared on every clk_logic edge,
+so it sets ref_lost when the reference stops. band_counter counts fdiv2 over
+the band search's windows.
+
+All four cells are static CMOS of nfet_01v8 and pfet_01v8 devices. The
+reference can stop at either level, and a dynamic node leaks away within about
+a microsecond at 125 C, so no node of these cells is left floating. The
+schematics are written by ``python3 -m kisora.reference_cells`` and are
+regenerated rather than edited.
+
+2 Flip-flop
+===========
+
+The cells share one master-slave flip-flop of 22 devices. Each latch
+is a transmission gate into a gate whose output is fed back through an
+inverter and a second transmission gate, so the stored level is always
+driven. A local inverter makes the complementary clock. The reset (active
+high) goes through a NAND in the master and a NOR in the slave. The master
+then holds the state that gives q low, so a reset released while the clock
+is high still leaves q low. The falling-edge version used in refmux swaps the
+two clock phases.
+
+The device sizes are listed below. Speed is not a concern at 72 MHz, so
+devices are near minimum to keep the load on ref and fdiv2 small.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Device
+     - W / L (um)
+     - Reason
+   * - Inverter N, P
+     - 0.42, 0.84 / 0.15
+     - Minimum, P twice N
+   * - NAND series N
+     - 0.84 / 0.15
+     - Series pair doubled
+   * - NOR series P
+     - 1.26 / 0.15
+     - Series pair, three times N
+   * - Transmission gate N, P
+     - 0.42, 0.84 / 0.15
+     - Minimum
+   * - Output drivers (q, qb, clear lines, ref_lost)
+     - 1.0, 2.0 / 0.15
+     - Next block and wire
+   * - refmux output stages
+     - 0.84, 1.68 then 2.0, 4.0 / 0.15
+     - Sharp edges into the PFD
+   * - Watchdog delay chain
+     - 0.42, 0.84 / 1.0
+     - Sets the clear pulse
+
+3 Cells
+=======
+
+The cells are listed below with their size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Cell
+     - Devices
+     - Flip-flops
+   * - static_div2
+     - 30
+     - 1
+   * - band_counter
+     - 246
+     - 9
+   * - ref_watchdog
+     - 102
+     - 3
+   * - refmux
+     - 292
+     - 10
+
+3.1 static_div2
+---------------
+
+static_div2 is one flip-flop whose inverted output feeds its input. It
+toggles on each rising edge of clk, and rst (high) holds q low. An inverter
+pair drives q (clk_logic) and qb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - ref from refmux
+   * - rst
+     - in
+     - High forces q low
+   * - q, qb
+     - out
+     - clk_logic and its complement
+   * - vdd, vss
+     - supply
+     -
+
+3.2 band_counter
+----------------
+
+band_counter is a 9-bit ripple counter. The first bit takes its data through
+a transmission-gate multiplexer, which feeds back its own state while en is
+low. The clock therefore never needs gating, and en may change at any time
+relative to fdiv2. Each further bit is clocked by the inverted output of the
+bit below. clr (high) clears every bit through a buffered clear line. The
+count is read as static data two logic cycles after en falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - fdiv2, up to 72 MHz
+   * - en
+     - in
+     - Counts while high
+   * - clr
+     - in
+     - Clears while high
+   * - count0 to count8
+     - out
+     - Count, count0 the LSB
+   * - vdd, vss
+     - supply
+     -
+
+3.3 ref_watchdog
+----------------
+
+Each edge of clk_logic produces a clear pulse. The pulse is the exclusive OR
+of clk_logic and a copy delayed by four long-channel inverters. The pulse
+clears a 3-bit ripple counter clocked by fdiv2. When the counter reaches four,
+its top bit sets a NOR latch that drives ref_lost. The latch holds until clr
+(high) clears it, and clr wins over a set. While the reference runs, fdiv2
+can deliver at most two rising edges between clk_logic edges, even across a
+refmux handover, so a count of four is never reached. When the reference
+stops, ref_lost sets after the fourth fdiv2 edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - fdiv2
+     - in
+     - Counted clock
+   * - clk_logic
+     - in
+     - Both edges clear the counter
+   * - clr
+     - in
+     - Clears ref_lost while high
+   * - ref_lost
+     - out
+     - Sticky, set when clk_logic has stopped
+   * - vdd, vss
+     - supply
+     -
+
+3.4 refmux
+----------
+
+refmux is a glitch-free two-input multiplexer. The effective select is sel
+XOR ref_lost, so a set ref_lost picks the other input. Each side has a
+synchroniser flip-flop on its own rising edge and an enable flip-flop on its
+own falling edge. A side requests its enable only when it is picked and the
+other side's enable is low. An enable therefore changes only while its own
+input is low, and ref (the NAND-NAND OR of the gated inputs) carries only
+whole pulses.
+
+A dead input cannot release its own enable. Each side therefore has a
+starvation timer, a 3-bit counter on the picked input that runs while the
+other side still holds its enable. At four rising edges it clears both
+flip-flops of the other side. A live input lets go within 1.5 of its own
+periods, which is always earlier, so the timer clears only a dead side. This
+handles the switch that ref_lost forces and a dead side that powers up
+enabled. The timer assumes that the other input runs above half the picked
+input's frequency, which both references meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_a, ref_b
+     - in
+     - Reference inputs
+   * - sel
+     - in
+     - 0 picks ref_a
+   * - ref_lost
+     - in
+     - From ref_watchdog, picks the other input
+   * - ref
+     - out
+     - To the PFD and static_div2
+   * - vdd, vss
+     - supply
+     -
+
+The logic must change sel and clear ref_lost in the same clk_logic cycle, so
+that the effective select stays on the live input. The skew between the two
+can then make a glitch on the effective select. The synchronisers filter it
+or, at worst, delay ref by one period. It never causes a short pulse.
+
+4 Verification
+==============
+
+4.1 Benches
+-----------
+
+The benches are command benches in ``kisora/benches``. Every input is driven
+from a PWL source through 50 ohm with 30 ps edges. ref carries 10 fF for the
+PFD input and wire, clk_logic 30 fF for the logic's clock tree and each
+count output and ref_lost 5 fF for a logic input. The measurements are in
+``kisora/reference.py`` and are tested in ``tests/test_reference.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Run
+   * - refpath_hold
+     - refmux and static_div2 on ref_a at 125 MHz with ref_b dead from power-up.
+       ref_a stops high for 10 us, runs 200 ns, stops low for 10 us and runs
+       again. Prints the worst excursion of clk_logic and its complement from
+       their rail during the stops (excursion_pct) and the clk_logic edges not
+       paired one to one with rising edges of ref (logic_errors). Runs at
+       -40 C and 125 C at every corner.
+   * - refpath
+     - refmux, static_div2 and ref_watchdog together, ref_a at 125 MHz, ref_b
+       at 122.88 MHz, fdiv2 at 71.875 MHz. sel switches to B and back. ref_a
+       then stops high, ref_lost sets and ref moves to B. sel and the clear of
+       ref_lost then change together, ref_a restarts and ref_b stops low.
+       Prints the fdiv2 cycles from the last reference edge to ref_lost
+       (lost_cycles_high, lost_cycles_low), the sets of ref_lost while both
+       clocks run (false_lost), the shortest pulse on ref around each switch as
+       a share of the longer half period (switch_pulse_min), the rising edges
+       of ref not paired with the live input once settled (follow_errors), the
+       clk_logic edges not paired with ref (logic_errors) and the supply power
+       of the three cells with their loads (power_uw).
+   * - counter
+     - band_counter on fdiv2 at 71.875 MHz. Windows of exactly 128 and 256
+       rising edges, each read two logic cycles (32.6 ns) after en falls and
+       again after a 10 us hold. fdiv2 keeps running for 200 ns after en
+       falls and is then stopped, so every node holds still for the rest of
+       the hold. Prints the count error of each read and their maximum
+       (count_error). Runs at -40 C and 125 C at every corner.
+
+4.2 Results
+-----------
+
+The table below lists the figures from ``signoff sim signoff/kisora.toml
+BENCH --corner CORNER`` on the schematics, run one corner at a time, with the
+limits of the project's rows. Where a row runs at both temperatures the worse
+figure is given. The power figures have no row. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - refpath_hold.excursion_pct (%)
+     - <= 10
+     - 0.107
+     - 0.095
+     - 0.080
+   * - refpath_hold.logic_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.switch_pulse_min
+     - >= 0.4
+     - 0.982
+     - 0.981
+     - 0.982
+   * - refpath.follow_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.logic_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.lost_cycles_high
+     - <= 8
+     - 3.83
+     - 3.85
+     - 3.81
+   * - refpath.lost_cycles_low
+     - <= 8
+     - 3.87
+     - 3.89
+     - 3.85
+   * - refpath.false_lost
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.run_count_max
+     - <= 3
+     - 2
+     - 2
+     - 2
+   * - refpath.power_uw
+     -
+     - 77.5
+     - 70.3
+     - 83.6
+   * - counter.count_error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - counter.power_uw
+     -
+     - 13.9
+     - 10.7
+     - 24.8
+
+The switching run covers both stop levels at each corner's own temperature
+(slow at 125 C, fast at -40 C). It holds no node long enough for leakage to
+matter, so it is not repeated at the other temperatures.
+
+5 Use at the top level
+======================
+
+While static_div2's rst is high, clk_logic stops and ref_watchdog sets
+ref_lost after four fdiv2 cycles, which moves refmux to the other input. If
+that input is dead, ref stops and clk_logic cannot restart to clear ref_lost.
+The logic must therefore hold the watchdog's clr high for as long as it is in
+reset, and rst should be tied low or driven only by a power-on reset. The
+divider works from either starting state.
+
+ref_lost forces the other input without any help from the dead side, through
+the starvation timer. From the last edge of a stopped reference to the first
+edge of the other input on ref took about 100 ns at tt (four fdiv2 cycles to
+ref_lost, four cycles of the timer and the handover).
+
+The forced switch at tt is shown below, drawn from the refpath run's data by
+``python3 -m kisora.benches.refpath_plot``.
+
+.. figure:: plots/refmux_switch.png
+
+   ref_a stopped high at 450 ns. ref_lost sets four fdiv2 cycles later, the
+   timer releases ref_a's enable after four ref_b cycles, and ref follows ref_b.
+
+6 Crossings
+===========
+
+The benches were also run once outside CI at the crossings of the
+specification's ranges. The cells contain no resistor or MIM capacitor, so the
+crossing of passives against transistors does not apply. The table below
+lists the figures, from ``signoff sim signoff/kisora.toml refpath --corner
+slow --at temp=-40`` and ``signoff sim signoff/kisora.toml refpath
+refpath_hold counter --corner fast --at vdd=1.71 --at temp=125``. Every row
+is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+   * - refpath_hold.excursion_pct (%)
+     - 0.038 (from the slow corner's run)
+     - 0.072
+   * - refpath.switch_pulse_min
+     - 0.980
+     - 0.982
+   * - refpath.lost_cycles_high, low
+     - 3.85, 3.89
+     - 3.82, 3.86
+   * - refpath.false_lost, run_count_max
+     - 0, 2
+     - 0, 2
+   * - refpath.follow_errors, logic_errors
+     - 0, 0
+     - 0, 0
+   * - counter.count_error
+     - 0 (from the slow corner's run)
+     - 0
