@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# cmlbuf.py  Output buffer swing and power bench
+# ----------------------------------------------------------------------------
+
+import sys
+
+from kisora import spice
+from kisora.bias import swing
+from kisora.measure import MeasureError
+
+# ---- stimulus and load -------------------------------------------------------------
+FREQUENCY  = 4.05e9
+AMPLITUDE  = 1.1           # V, differential peak, the tank's least amplitude
+COMMON     = 1.0           # V
+SOURCE_OHM = 50
+LOAD       = 250e-15       # F, converter clock pin, between outp and outn
+STOP       = 8e-9
+WINDOW     = 3e-9          # last whole cycles measured
+
+
+def main():
+    info = spice.corner()
+    step = 1 / (FREQUENCY * 50)
+    deck = f"""* output buffer at {FREQUENCY / 1e9:g} GHz into {LOAD * 1e15:g} fF
+{spice.preamble(info)}
+Vdd vdd 0 {{vdd}}
+Vref_supply vbias 0 {{vdd}}
+Iref vbias ibias 50u
+Bp drivep 0 V = {COMMON} + {AMPLITUDE / 2} * sin(2 * pi * {FREQUENCY:g} * time)
+Bn driven 0 V = {COMMON} - {AMPLITUDE / 2} * sin(2 * pi * {FREQUENCY:g} * time)
+Rp drivep inp {SOURCE_OHM}
+Rn driven inn {SOURCE_OHM}
+Xbuf inp inn outp outn ibias vdd 0 cml_buf
+Cload outp outn {LOAD:g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {STOP:g}
+let supply = -i(Vdd)
+wrdata cmlbuf.txt outp outn supply
+quit
+.endc
+.end
+"""
+    spice.run(deck, info["folder"], "cmlbuf", minutes=3)
+    data = spice.read_wrdata(info["folder"] / "cmlbuf.txt")
+    time = data["time"]
+    start = STOP - WINDOW
+
+    figures = {"swing_vppd": swing(time, data["outp"], data["outn"], start=start)}
+    window = time >= start
+    figures["power_mw"] = info["vdd"] * data["supply"][window].mean() * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"cmlbuf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
