@@ -43,3 +43,8 @@ loop: deps netlists
 
 clean:
 	rm -rf build
+
+# ---- VCO inductance sweep ---------------------------------------------------
+# Writes doc/plots/inductance_sweep.png and prints the chosen coil and core.
+sweep: netlists
+	$(PYTHON) -m kisora.sweep

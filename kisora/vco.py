@@ -1,0 +1,430 @@
+# ----------------------------------------------------------------------------
+# vco.py  VCO sizes, schematic writer and tuning plot
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kisora.spice import ROOT
+
+# ---- sizes (um, nH) -----------------------------------------------------------------
+# Coil and core widths are the inductance sweep's choice (python3 -m kisora.sweep).
+# Bank, varactors and the fixed capacitor were sized on the vco bench.
+SIZES = {
+    "coil_nh":        1.6,
+    "nmos_w":         140,
+    "pmos_w":         364,
+    "unit_cap_w":     5.45,
+    "switch_w":       19,
+    "varactor_w":     72,
+    "varactor_lvt_w": 13,
+    "varactor_l":     0.5,
+    "coupling_w":     23.1,
+    "coupling_lvt_w": 9.6,
+    "pad_w":          6.8,
+    "gate_res_w":     1.0,
+    "gate_res_l":     4.0,
+    "bank_res_l":     40.0,
+    "diode_w":        5,
+    "unit_w":         40,
+    "tail_l":         0.25,
+}
+
+# ---- tail DAC --------------------------------------------------------------------
+# I_tail = TAIL_UNIT x (code + TAIL_BASE), mirrored from the 50 uA itail reference
+TAIL_UNIT    = 0.4e-3
+TAIL_BASE    = 3
+TAIL_PRESET  = 15
+TAIL_NOMINAL = 9             # nearest the 5 mA budget, used for the tuning curves
+
+
+def tail_current(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"tail code {code} is outside 0..15")
+    return TAIL_UNIT * (code + TAIL_BASE)
+
+
+# ---- tank loads -------------------------------------------------------------------
+# The tank drives the first cml_div2, the cml_buf input and the peakdet input.
+# Their bias pins take bench currents and their outputs a few fF.
+LOAD_CELLS = ["cml_div2", "cml_buf", "peakdet"]
+
+
+def load_lines(tankp, tankn, supply="vdd", bias=None):
+    """Load cells on the tank; bias names their ibias nets, else 50 uA bench sources feed them."""
+    nets = bias or ("load_ib1", "load_ib2", "load_ib3")
+    sources = [] if bias else [f"Iload{index + 1} {supply} {net} 50u" for index, net in enumerate(nets)]
+    return "\n".join([
+        "* loads on the tank",
+        f"Xload_div {tankp} {tankn} load_dp load_dn {nets[0]} {supply} 0 cml_div2",
+        f"Xload_buf {tankp} {tankn} load_bp load_bn {nets[1]} {supply} 0 cml_buf",
+        f"Xload_pk  {tankp} {tankn} load_low {nets[2]} {supply} 0 peakdet",
+        *sources,
+        "Cload_dp load_dp 0 5f",
+        "Cload_dn load_dn 0 5f",
+        "Cload_bp load_bp 0 5f",
+        "Cload_bn load_bn 0 5f",
+        "Cload_low load_low 0 2f",
+    ])
+
+
+# ---- tank measurements ------------------------------------------------------------
+
+class TankError(ValueError):
+    pass
+
+
+def _spectrum(freq, *columns):
+    freq = np.asarray(freq, dtype=float)
+    arrays = [np.asarray(column, dtype=complex) for column in columns]
+    if freq.ndim != 1 or freq.size < 3:
+        raise TankError("an AC sweep needs at least three frequencies")
+    if any(array.shape != freq.shape for array in arrays):
+        raise TankError("the admittance columns do not match the frequency column")
+    if not (np.all(np.isfinite(freq)) and all(np.all(np.isfinite(array)) for array in arrays)):
+        raise TankError("the AC data hold a NaN or an infinity")
+    if np.any(np.diff(freq) <= 0):
+        raise TankError("frequency does not increase")
+    return freq, arrays
+
+
+def resonance(freq, y_total):
+    """Frequency where the susceptance of the whole tank crosses zero going up."""
+    freq, (y_total,) = _spectrum(freq, y_total)
+    b = y_total.imag
+    index = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if index.size != 1:
+        raise TankError(f"{index.size} resonances in the sweep; expected exactly one")
+    i = index[0]
+    return freq[i] - b[i] * (freq[i + 1] - freq[i]) / (b[i + 1] - b[i])
+
+
+def loop_gain(freq, y_core, y_tank):
+    """Start-up loop gain: the core's negative conductance over the tank's loss.
+
+    y_core and y_tank are the differential admittances of the core and of the
+    rest of the tank. Returns (gain, frequency of resonance).
+    """
+    freq, (y_core, y_tank) = _spectrum(freq, y_core, y_tank)
+    f0 = resonance(freq, y_core + y_tank)
+    g_core = np.interp(f0, freq, y_core.real)
+    g_tank = np.interp(f0, freq, y_tank.real)
+    if g_tank <= 0:
+        raise TankError(f"the tank conductance at {f0:.4g} Hz is {g_tank:.3g} S, not a loss")
+    return -g_core / g_tank, f0
+
+
+def amplitude(time, value, start):
+    """Peak amplitude, half the peak-to-peak value after start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise TankError("time and value differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise TankError("the waveform holds a NaN or an infinity")
+    window = value[time >= start]
+    if window.size < 10:
+        raise TankError(f"fewer than 10 points after {start:g} s")
+    return (window.max() - window.min()) / 2
+
+
+# ---- tuning curves -----------------------------------------------------------------
+
+def _curves(vctrl, table):
+    vctrl = np.asarray(vctrl, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if vctrl.ndim != 1 or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise TankError("control voltages must be at least two and increasing")
+    if table.ndim == 1:
+        table = table[np.newaxis, :]
+    if table.ndim != 2 or table.shape[1] != vctrl.size:
+        raise TankError(f"a {table.shape} table does not fit {vctrl.size} control voltages")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise TankError("the frequency table holds a missing or non-positive value")
+    return vctrl, table
+
+
+def band_overlap(vctrl, table):
+    """Least overlap of adjacent bands in percent of the smaller band span.
+
+    Row k of table is band k's frequency at each control voltage, and a higher
+    band code must tune lower. Returns (overlap in %, lower band code of the pair).
+    """
+    vctrl, table = _curves(vctrl, table)
+    if table.shape[0] < 2:
+        raise TankError("band overlap needs at least two bands")
+    low, high = table.min(axis=1), table.max(axis=1)
+    if np.any(np.diff(low) >= 0):
+        raise TankError("a higher band code does not tune lower")
+    span = high - low
+    if np.any(span <= 0):
+        raise TankError("a band does not tune")
+    shares = 100 * (high[1:] - low[:-1]) / np.minimum(span[1:], span[:-1])
+    worst = int(np.argmin(shares))
+    return shares[worst], worst
+
+
+def kvco(vctrl, curve):
+    """Gain of each segment of one tuning curve, at the segment midpoints."""
+    vctrl, table = _curves(vctrl, curve)
+    return (vctrl[1:] + vctrl[:-1]) / 2, np.diff(table[0]) / np.diff(vctrl)
+
+
+def kvco_peak(vctrl, curve):
+    """Control voltage of the steepest segment."""
+    middle, gain = kvco(vctrl, curve)
+    return middle[int(np.argmax(gain))]
+
+
+def kvco_spread(vctrl, curve, low=0.5, high=1.3):
+    """Largest departure of the gain from its mean between low and high, in percent.
+
+    Returns (spread, mean gain)."""
+    middle, gain = kvco(vctrl, curve)
+    inside = (middle > low) & (middle < high)
+    if np.count_nonzero(inside) < 2:
+        raise TankError(f"fewer than two segments between {low} V and {high} V")
+    gain = gain[inside]
+    mean = gain.mean()
+    if mean <= 0:
+        raise TankError(f"the mean gain {mean:.3g} is not positive")
+    return 100 * np.max(np.abs(gain - mean)) / mean, mean
+
+
+# ---- schematic writer --------------------------------------------------------------
+
+PINS = {
+    "nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
+    "cap":  {"p": (0, -30), "m": (0, 30)},
+    "res":  {"p": (0, -30), "m": (0, 30), "b": (-20, 0)},
+}
+
+
+class Sheet:
+    def __init__(self, name, title):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        rule = "-" * 60
+        self.lines.append(f"T {{{rule}\n{name}.sch  {title}\n{rule}}} 0 -400 0 0 0.4 0.4 {{}}")
+        self.lines.append("T {Written by python3 -m kisora.vco --cells from its SIZES table.} "
+                          "0 -220 0 0 0.25 0.25 {}")
+        self.labels = 0
+        self.column = 0
+        self.row = 0
+
+    def ports(self, kinds):
+        for index, (kind, net) in enumerate(kinds):
+            self.lines.append(f"C {{{kind}.sym}} -600 {index * 60} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    def _label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def _spot(self):
+        x, y = self.column * 600, 300 + self.row * 400
+        self.column += 1
+        if self.column == 8:
+            self.column, self.row = 0, self.row + 1
+        return x, y
+
+    def newline(self):
+        if self.column:
+            self.column, self.row = 0, self.row + 1
+
+    def mos(self, kind, model, name, nets, w, l, nf, note):
+        x, y = self._spot()
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w:g} "
+                          f"nf={nf} mult=1 model={model} spiceprefix=X}}")
+        for pin, net in nets.items():
+            dx, dy = PINS[kind][pin]
+            self._label(x + dx, y + dy, net)
+        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
+
+    def nfet(self, name, d, g, s, w, l, nf, note, model="nfet_01v8"):
+        self.mos("nfet", model, name, {"d": d, "g": g, "s": s, "b": "vss"}, w, l, nf, note)
+
+    def pfet(self, name, d, g, s, w, l, nf, note, model="pfet_01v8", body="vdd"):
+        self.mos("pfet", model, name, {"s": s, "g": g, "d": d, "b": body}, w, l, nf, note)
+
+    def mim(self, name, top, bottom, w, count, note):
+        x, y = self._spot()
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                          f"W={w:g} L={w:g} MF={count} spiceprefix=X}}")
+        self._label(x, y - 30, top)
+        self._label(x, y + 30, bottom)
+        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
+
+    def res(self, name, p, m, w, l, note):
+        x, y = self._spot()
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={w:g} L={l:g} "
+                          f"model=res_high_po spiceprefix=X mult=1}}")
+        self._label(x, y - 30, p)
+        self._label(x, y + 30, m)
+        self._label(x - 20, y, "vss")
+        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
+
+    def wire(self, name, net, value, note):
+        x, y = self._spot()
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self._label(x, y - 30, net)
+        self._label(x, y + 30, "vss")
+        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
+
+    def inverter(self, tag, a, y, note):
+        self.nfet(f"MI{tag}n", y, a, "vss", 0.42, 0.15, 1, note)
+        self.pfet(f"MI{tag}p", y, a, "vdd", 0.84, 0.15, 1, note)
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def fingers(width, finger):
+    return max(1, round(width / finger))
+
+
+def core_sheet(sizes):
+    sheet = Sheet("vco_core", "Complementary LC core with tail DAC")
+    sheet.ports([("iopin", "tankp"), ("iopin", "tankn"), ("ipin", "tail0"), ("ipin", "tail1"),
+                 ("ipin", "tail2"), ("ipin", "tail3"), ("iopin", "itail"), ("iopin", "vdd"), ("iopin", "vss")])
+
+    wn, wp = sizes["nmos_w"], sizes["pmos_w"]
+    note_n = "LVT for tail headroom, width from the sweep"
+    note_p = "2.6x the NMOS width, from the sweep"
+    sheet.nfet("MN1", "tankp", "tankn", "tail", wn, 0.15, fingers(wn, 5), note_n, "nfet_01v8_lvt")
+    sheet.nfet("MN2", "tankn", "tankp", "tail", wn, 0.15, fingers(wn, 5), note_n, "nfet_01v8_lvt")
+    sheet.pfet("MP1", "tankp", "tankn", "vdd", wp, 0.15, fingers(wp, 5), note_p)
+    sheet.pfet("MP2", "tankn", "tankp", "vdd", wp, 0.15, fingers(wp, 5), note_p)
+    sheet.newline()
+
+    unit_w, tail_l = sizes["unit_w"], sizes["tail_l"]
+    sheet.nfet("MD", "itail", "itail", "vss", sizes["diode_w"], tail_l, 1, "reference diode, 50 uA", "nfet_01v8_lvt")
+    sheet.nfet("MT", "tail", "itail", "vss", unit_w * TAIL_BASE, tail_l, TAIL_BASE * 8,
+               f"{TAIL_BASE} always-on units keep the core alive at code 0", "nfet_01v8_lvt")
+    for bit in range(4):
+        sheet.nfet(f"MT{bit}", "tail", f"gate{bit}", "vss", unit_w * 2 ** bit, tail_l, 8 * 2 ** bit,
+                   f"{2 ** bit} unit(s) of 8x the diode, 0.4 mA each", "nfet_01v8_lvt")
+    sheet.newline()
+
+    # Gate switching keeps the DAC switches out of the tail path, where 1.71 V leaves no room.
+    for bit in range(4):
+        sheet.nfet(f"MG{bit}", f"gate{bit}", f"tail{bit}", "itail", 1, 0.15, 1, "pass to the mirror gate")
+        sheet.nfet(f"MZ{bit}", f"gate{bit}", f"tailb{bit}", "vss", 1, 0.15, 1, "holds the unit off")
+    sheet.newline()
+    for bit in range(4):
+        sheet.inverter(bit, f"tail{bit}", f"tailb{bit}", "minimum inverter")
+    sheet.newline()
+
+    sheet.wire("cw_tankp", "tankp", "20f", "core to coil route")
+    sheet.wire("cw_tankn", "tankn", "20f", "core to coil route")
+    sheet.wire("cw_tail", "tail", "10f", "common source rail")
+    return sheet.text()
+
+
+def caps_sheet(sizes):
+    sheet = Sheet("vco_caps", "Binary MIM bank and AC-coupled varactors")
+    sheet.ports([("iopin", "tankp"), ("iopin", "tankn"), ("ipin", "band0"), ("ipin", "band1"),
+                 ("ipin", "band2"), ("ipin", "band3"), ("ipin", "vctrl"), ("iopin", "vdd"), ("iopin", "vss")])
+
+    cu, sw = sizes["unit_cap_w"], sizes["switch_w"]
+    for bit in range(4):
+        count = 2 ** bit
+        sheet.mim(f"CA{bit}", "tankp", f"bankp{bit}", cu, count, f"{count} unit(s), step from the sweep")
+        sheet.mim(f"CB{bit}", "tankn", f"bankn{bit}", cu, count, f"{count} unit(s), step from the sweep")
+        sheet.nfet(f"MS{bit}", f"bankp{bit}", f"band{bit}", f"bankn{bit}", sw * count, 0.15, 4 * count,
+                   "differential switch, Q about 25 at 3.6 GHz")
+        # Off plates are pulled to vdd through bandb so the switch junctions stay reverse biased.
+        sheet.res(f"RA{bit}", f"bankp{bit}", f"bandb{bit}", 0.35, sizes["bank_res_l"], "plate bias, far above 1/wC")
+        sheet.res(f"RB{bit}", f"bankn{bit}", f"bandb{bit}", 0.35, sizes["bank_res_l"], "plate bias, far above 1/wC")
+        sheet.inverter(bit, f"band{bit}", f"bandb{bit}", "minimum inverter")
+        sheet.newline()
+
+    # Two threshold flavours put C-V steps near 0.85 V and 1.25 V, which flattens Kvco.
+    flavours = [
+        ("1", "pfet_01v8", sizes["varactor_w"], sizes["coupling_w"],
+         "regular-threshold slice, C-V step near 0.85 V"),
+        ("2", "pfet_01v8_lvt", sizes["varactor_lvt_w"], sizes["coupling_lvt_w"],
+         "low-threshold slice, C-V step near 1.25 V"),
+    ]
+    vl = sizes["varactor_l"]
+    for side, tank in (("a", "tankp"), ("b", "tankn")):
+        for slice_index, model, vw, cc, note in flavours:
+            gate = f"gate{side}{slice_index}"
+            tag = f"{side.upper()}{slice_index}"
+            sheet.mim(f"CC{tag}", tank, gate, cc, 1, "coupling cap near 4x the slice maximum, for a wide gate swing")
+            sheet.pfet(f"MV{tag}", "vdd", gate, "vdd", vw, vl, fingers(vw, 5), note, model)
+            sheet.res(f"RG{tag}", gate, "vctrl", sizes["gate_res_w"], sizes["gate_res_l"],
+                      "gate bias, low for noise and a fast bias settling")
+    sheet.newline()
+
+    pad = sizes["pad_w"]
+    if pad > 0:
+        sheet.mim("CPA", "tankp", "vss", pad, 1, "fixed tank capacitance, centres the coverage")
+        sheet.mim("CPB", "tankn", "vss", pad, 1, "fixed tank capacitance, centres the coverage")
+    sheet.wire("cw_tankp", "tankp", "20f", "bank to coil route")
+    sheet.wire("cw_tankn", "tankn", "20f", "bank to coil route")
+    sheet.wire("cw_vctrl", "vctrl", "20f", "control line across the bank")
+    return sheet.text()
+
+
+# ---- tuning plot ---------------------------------------------------------------------
+
+def read_table(path):
+    """Tuning table written by the vco bench: control voltages and one row per band."""
+    path = Path(path)
+    if not path.is_file():
+        raise TankError(f"{path} does not exist")
+    first = path.read_text().splitlines()[0]
+    if "columns vctrl" not in first:
+        raise TankError(f"{path} has no vctrl header")
+    vctrl = np.array([float(word) for word in first.split("columns vctrl")[1].split()])
+    table = np.loadtxt(path, ndmin=2)
+    return _curves(vctrl, table)
+
+
+def plot_tuning(table_path, output, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    vctrl, table = read_table(table_path)
+    figure, axes = plt.subplots(figsize=(6, 4.2), dpi=90)
+    colours = plt.cm.viridis(np.linspace(0, 1, table.shape[0]))
+    for band, (row, colour) in enumerate(zip(table, colours)):
+        axes.plot(vctrl, row / 1e9, "-", marker=".", color=colour, linewidth=1,
+                  label=f"{band}" if band % 3 == 0 or band == 15 else None)
+    axes.axvspan(0.5, 1.3, color="0.92", zorder=0)
+    axes.axhline(3.6, color="r", linestyle=":", linewidth=0.8)
+    axes.axhline(4.4, color="r", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"tuning curves, {run}", fontsize=8)
+    axes.legend(title="band", fontsize=7, title_fontsize=7, ncol=2, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def write_cells(sizes=SIZES):
+    (ROOT / "cells" / "vco_core.sch").write_text(core_sheet(sizes))
+    (ROOT / "cells" / "vco_caps.sch").write_text(caps_sheet(sizes))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kisora.vco")
+    parser.add_argument("--cells", action="store_true", help="write cells/vco_core.sch and cells/vco_caps.sch")
+    parser.add_argument("--plot", metavar="TABLE", help="tuning table of a vco bench run")
+    parser.add_argument("--run", default="signoff sim signoff/kisora.toml vco --corner tt",
+                        help="the run that wrote TABLE, for the title")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "plots" / "tuning_curves.png"))
+    args = parser.parse_args(argv)
+    if args.cells:
+        write_cells()
+    if args.plot:
+        plot_tuning(args.plot, args.output, args.run)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
