@@ -165,3 +165,36 @@ Each held for the plan as written. They are listed below in the same form.
        gate-bias nodes, the tail node and the tail's bias input, and weights
        each source by the sensitivity of its own node.
      - ``vco_noise`` bench, *pending*.
+
+3 Changes after the review
+==========================
+
+Design work changed the plan in the places below. Each change is listed with the
+case that forced it. These changes have not been through an independent review
+yet, so they stand on the pending list until they have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CH-1
+     - major
+     - The pump reference taken as a share of vdd over an R1 replica moves
+       Icp x R1 by the supply tolerance alone, -5.0 % at slow and +5.05 % at
+       fast, so the +-5 % budget is spent before any other error.
+     - ib_cp comes from a bandgap voltage over R1 replicas. ib_tail keeps the
+       share of vdd.
+     - ``bias`` bench icp_r1_v and ``cpump`` bench Icp x R1 at every corner.
+   * - CH-2
+     - major
+     - A 1.0 nH coil puts the regime-edge current near 8 mA, beyond the 6.4 mA
+       that the tail DAC can deliver with its headroom, so the trim could never
+       find the edge.
+     - The sweep also requires an edge current of at most 5.5 mA and a preset
+       current of at least 1.1 times the edge. It chooses 1.6 nH.
+     - ``make sweep`` and the ``startup`` bench.
