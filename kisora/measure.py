@@ -61,3 +61,140 @@ def period(time, value, level, start=None, stop=None, least=3):
 def frequency(time, value, level, start=None, stop=None, least=3):
     """Mean frequency from whole periods between rising crossings."""
     return 1.0 / period(time, value, level, start, stop, least)
+
+
+# ---- edge pairing and phase error ---------------------------------------------
+
+def _edges(name, edges, least=2):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} edges must be a flat list of times")
+    if edges.size < least:
+        raise MeasureError(f"{name} has {edges.size} edges, {least} needed")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges hold a NaN or an infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges do not increase")
+    return edges
+
+
+def pair_edges(ref, div):
+    """Pair each reference edge with the divider edge within half a period of it.
+
+    Only edges inside the span that both records cover are paired. Inside it,
+    every edge must find exactly one partner, so a missing, extra or slipped
+    edge raises MeasureError. Returns (ref_times, div_times).
+    """
+    ref = _edges("reference", ref)
+    div = _edges("divider", div)
+    half = 0.5 * np.median(np.diff(ref))
+
+    inside_ref = ref[(ref > div[0] - half) & (ref < div[-1] + half)]
+    inside_div = div[(div > ref[0] - half) & (div < ref[-1] + half)]
+    if inside_ref.size < 2:
+        raise MeasureError("the reference and divider records share fewer than two edges")
+    if inside_ref.size != inside_div.size:
+        raise MeasureError(f"{inside_ref.size} reference edges but {inside_div.size} divider edges "
+                           "in the shared span: an edge is missing or the loop slipped")
+
+    error = inside_div - inside_ref
+    worst = np.argmax(np.abs(error))
+    if abs(error[worst]) >= half:
+        raise MeasureError(f"divider edge at {inside_div[worst]:.4e} s is {error[worst]:.3e} s from its "
+                           "reference edge, beyond half a period: the edges cannot be paired")
+    return inside_ref, inside_div
+
+
+def phase_error(ref, div):
+    """Divider edge time less reference edge time for each pair (div late is positive).
+
+    Returns (ref_times, errors) in seconds.
+    """
+    ref_times, div_times = pair_edges(ref, div)
+    return ref_times, div_times - ref_times
+
+
+def settled(errors, cycles=32):
+    """Peak deviation of the last cycles' phase errors from their own mean."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise MeasureError(f"{errors.size} phase errors, {cycles} needed for the settled figure")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("the phase errors hold a NaN or an infinity")
+    last = errors[-cycles:]
+    return float(np.max(np.abs(last - last.mean())))
+
+
+# ---- divider count -------------------------------------------------------------
+
+def cycle_counts(tank_edges, div_edges):
+    """Number of tank edges in each divided period.
+
+    The divider edges are first moved back by their mean phase against the
+    tank edges, less half a tank period, so that they fall midway
+    between tank edges. A divider delay close to a whole number of tank
+    periods then can't flip an edge from one period into the next.
+    """
+    tank = _edges("tank", tank_edges)
+    div = _edges("divider", div_edges)
+    if tank[0] > div[0] or tank[-1] < div[-1]:
+        raise MeasureError("the tank record does not cover every divided period")
+    before = np.searchsorted(tank, div, side="right") - 1
+    after = np.minimum(before + 1, tank.size - 1)
+    span = tank[after] - tank[before]
+    if np.any(span <= 0):
+        raise MeasureError("a divider edge lies at the end of the tank record")
+    angle = 2 * np.pi * (div - tank[before]) / span
+    offset = (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)) % 1.0
+    shifted = div - (offset - 0.5) * np.median(np.diff(tank))
+    index = np.searchsorted(tank, shifted, side="left")
+    return np.diff(index)
+
+
+def count_error(counts, ratio=32):
+    """Largest departure of a divided period's count from the ratio."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasureError("no divided period was counted")
+    return int(np.max(np.abs(counts.astype(int) - ratio)))
+
+
+# ---- phase-step correction -----------------------------------------------------
+
+def correction_ratio(measured, predicted, least=1e-6):
+    """Least-squares scale from the predicted control-voltage changes to the measured ones.
+
+    Both are changes since the step, sampled at the same moments; a single
+    pair gives plainly measured / predicted, sign kept. A prediction whose
+    largest change is under least (in volts) can't be compared and raises
+    MeasureError.
+    """
+    measured = np.atleast_1d(np.asarray(measured, dtype=float))
+    predicted = np.atleast_1d(np.asarray(predicted, dtype=float))
+    if measured.ndim != 1 or measured.shape != predicted.shape:
+        raise MeasureError(f"measured and predicted changes differ in shape: {measured.shape} and {predicted.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("a control-voltage change is not a finite number")
+    if np.max(np.abs(predicted)) < least:
+        raise MeasureError(f"predicted change {np.max(np.abs(predicted)):.3e} V is too small to compare")
+    return float(np.dot(measured, predicted) / np.dot(predicted, predicted))
+
+
+# ---- supply power --------------------------------------------------------------
+
+def average_power(time, current, voltage, start=None, stop=None):
+    """Mean of voltage times current over [start, stop] by the trapezoid rule.
+
+    current is the current the supply delivers into the circuit.
+    """
+    time, current = _check(time, current)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4e}..{stop:.4e} s lies outside the record "
+                           f"{time[0]:.4e}..{time[-1]:.4e} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    value = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(grid))
+    return float(voltage) * charge / (stop - start)

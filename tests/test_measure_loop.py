@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# test_measure_loop.py  Phase error, count, correction and power
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kisora import measure
+
+PERIOD = 8e-9
+
+
+def clock(edges, span, step=1e-12, rise=30e-12):
+    time = np.arange(0.0, span, step)
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / rise + 0.5, 0.0, 1.0) - np.clip((time - edge - PERIOD / 2) / rise + 0.5, 0.0, 1.0)
+    return time, value
+
+
+# ---- phase error ------------------------------------------------------------
+
+def test_late_divider_gives_positive_error():
+    ref = 1e-9 + PERIOD * np.arange(10)
+    times, errors = measure.phase_error(ref, ref + 120e-12)
+    assert errors == pytest.approx(np.full(10, 120e-12))
+    assert times == pytest.approx(ref)
+
+
+def test_early_divider_gives_negative_error():
+    ref = 1e-9 + PERIOD * np.arange(10)
+    _, errors = measure.phase_error(ref, ref - 45e-12)
+    assert errors == pytest.approx(np.full(10, -45e-12))
+
+
+def test_phase_error_from_waveform_edges():
+    ref = 1e-9 + PERIOD * np.arange(6)
+    time, ref_wave = clock(ref, 50e-9)
+    _, div_wave = clock(ref + 300e-12, 50e-9)
+    _, errors = measure.phase_error(measure.crossings(time, ref_wave, 0.5),
+                                    measure.crossings(time, div_wave, 0.5))
+    assert errors == pytest.approx(np.full(6, 300e-12), abs=2e-12)
+    falls = measure.crossings(time, div_wave, 0.5, "fall")
+    _, wrong = measure.phase_error(measure.crossings(time, ref_wave, 0.5), falls)
+    assert not np.allclose(wrong, 300e-12, atol=1e-10)
+
+
+def test_unshared_edges_at_the_ends_are_left_out():
+    ref = PERIOD * np.arange(12)
+    div = ref[3:9] + 10e-12
+    times, errors = measure.phase_error(ref, div)
+    assert times == pytest.approx(ref[3:9])
+    assert errors.size == 6
+
+
+def test_missing_divider_edge_fails():
+    ref = PERIOD * np.arange(10)
+    div = np.delete(ref + 20e-12, 5)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.phase_error(ref, div)
+
+
+def test_error_beyond_half_period_fails():
+    ref = PERIOD * np.arange(10)
+    div = ref + 20e-12
+    div[6] += 0.55 * PERIOD
+    with pytest.raises(measure.MeasureError, match="cannot be paired"):
+        measure.phase_error(ref, div)
+
+
+@pytest.mark.parametrize("bad", ["nan", "one", "backwards", "nested"])
+def test_garbled_edges_fail(bad):
+    ref = PERIOD * np.arange(10)
+    div = ref + 5e-12
+    if bad == "nan":
+        div[2] = np.nan
+    elif bad == "one":
+        div = div[:1]
+    elif bad == "backwards":
+        div = div[::-1]
+    else:
+        div = div.reshape(2, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error(ref, div)
+
+
+# ---- settled figure ------------------------------------------------------------
+
+def test_settled_is_peak_deviation_from_final_mean():
+    errors = np.concatenate((np.full(40, 1e-9), np.full(32, 20e-12)))
+    errors[-10] = 27e-12
+    assert measure.settled(errors) == pytest.approx(7e-12 - 7e-12 / 32, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_takes_the_larger_side_in_both_orders(order):
+    last = np.zeros(32)
+    last[4], last[20] = 3e-12, -9e-12
+    errors = np.concatenate((np.zeros(10), last[::order]))
+    mean = last.mean()
+    assert measure.settled(errors) == pytest.approx(9e-12 + mean, rel=1e-9)
+
+
+def test_settled_needs_32_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.settled(np.zeros(31))
+    with pytest.raises(measure.MeasureError):
+        measure.settled(np.full(40, np.nan))
+
+
+# ---- divider count ---------------------------------------------------------------
+
+def test_counts_of_a_divide_by_32():
+    tank = 0.25e-9 * np.arange(400) + 0.1e-9
+    div = tank[10::32] + 0.3e-9
+    counts = measure.cycle_counts(tank, div)
+    assert np.all(counts == 32)
+    assert measure.count_error(counts) == 0
+
+
+def test_count_sees_a_divide_by_16():
+    tank = 0.25e-9 * np.arange(400)
+    counts = measure.cycle_counts(tank, tank[5::16])
+    assert measure.count_error(counts) == 16
+
+
+@pytest.mark.parametrize("counts", [[32, 31, 32, 34], [34, 32, 31, 32]])
+def test_count_error_takes_the_worst_in_both_orders(counts):
+    assert measure.count_error(counts) == 2
+
+
+def test_count_needs_a_covering_tank_record():
+    tank = 0.25e-9 * np.arange(100)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(tank, [1e-9, 9e-9, 17e-9, 40e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.count_error([])
+
+
+# ---- correction ratio ----------------------------------------------------------
+
+def test_correction_ratio_keeps_the_sign():
+    assert measure.correction_ratio(-0.030, 0.015) == pytest.approx(-2.0)
+    assert measure.correction_ratio(0.015, 0.030) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("pair", [(0.01, 0.0), (np.nan, 0.01), (0.01, np.inf)])
+def test_correction_ratio_rejects_bad_input(pair):
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(*pair)
+
+
+# ---- power ---------------------------------------------------------------------
+
+def test_power_of_a_known_current():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = 10e-3 + 4e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert measure.average_power(time, current, 1.8) == pytest.approx(18e-3, rel=1e-4)
+
+
+def test_power_window():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 2e-3, 6e-3)
+    assert measure.average_power(time, current, 1.8, start=6e-9, stop=9e-9) == pytest.approx(10.8e-3)
+    assert measure.average_power(time, current, 1.8, start=1e-9, stop=4e-9) == pytest.approx(3.6e-3)
+
+
+def test_power_window_outside_record_fails():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.ones_like(time), 1.8, start=2e-9, stop=12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.ones(50), 1.8)
+
+
+def test_correction_ratio_of_sampled_changes():
+    predicted = np.array([-0.11, -0.17, -0.20, -0.21])
+    assert measure.correction_ratio(0.8 * predicted, predicted) == pytest.approx(0.8)
+    assert measure.correction_ratio(-predicted, predicted) == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(predicted[:3], predicted)
+
+
+def test_count_holds_when_the_divider_edge_sits_on_a_tank_edge():
+    tank = 0.25e-9 * np.arange(400)
+    div = tank[8::32] + np.resize([1e-12, -1e-12], tank[8::32].size)
+    assert np.all(measure.cycle_counts(tank, div) == 32)

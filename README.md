@@ -1,0 +1,62 @@
+# Kisora
+
+Kisora is a 4 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 at
+1.8 V. It clocks the sampler of a high-speed data converter, multiplying a
+122.88 MHz or 125 MHz reference by 32 to 3.93216 GHz or 4.000 GHz. A
+complementary LC VCO with a 4-bit MIM bank and AC-coupled varactors is locked
+by a tri-state PFD, a charge pump with a unity-gain buffer on its idle nodes and
+a passive second-order filter. CML and TSPC dividers close the loop, and a CML
+buffer drives the converter's clock pin (250 fF between the pins).
+
+```
+ref_a ─┐                                                      ┌──────────── fdiv
+       ├─[refmux]─┬──────────────────────────────► [pfd] ─► [cp] ─► vctrl ─[lpf]
+ref_b ─┘          └─[static_div2]─► clk_logic             │
+[bias] ─► constant-gm and V/R currents                    ▼
+              [vco_core]══[coil]══[vco_caps] ◄── band[3:0], vctrl
+                 ▲ tail[3:0]  ║
+                              ╠══► [cml_buf] ══► clk_outp/clk_outn
+                              ╠══► [peakdet] ──► amp_low
+                              ╚══► [cml_div2]═[cml_div2]═[cml2cmos]─[tspc_div2]x3─► fdiv
+                                                                   └[tspc_div2]─► fdiv2
+fdiv2 ─► [band_counter] ─► count[8:0]      fdiv2, clk_logic ─► [ref_watchdog] ─► ref_lost
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set the project up on a fresh machine with the tools below. The
+first runs the main job, the closed loop at the typical corner; the second runs
+the tests.
+
+```
+make loop
+make test
+```
+
+`make netlists` writes the leaf cells' netlists from their xschem schematics
+into `build/sch/`. `signoff run signoff/kisora.toml` runs every bench at every
+corner. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
+whole sign-off, and prints `signoff/pending`.
+
+## Tools
+
+The project needs ngspice 45, xschem, Python 3 with the packages in
+`requirements.txt`, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off
+command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, which
+`signoff/pending` holds and CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, one block a file |
+| `spice/` | hand-written upper levels (coil, VCO, divider, top) |
+| `kisora/` | bench scripts, measurements, the inductance sweep |
+| `tests/` | unit tests, planted faults |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | datasheet notes, design review, failures, plots |
