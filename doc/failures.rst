@@ -1,0 +1,400 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  Design failures with cause and fix
+.. ----------------------------------------------------------------------------
+
+==========================
+Kisora design failures
+==========================
+
+Each design failure met while building the blocks is kept here with its cause
+and its fix, grouped by block.
+
+1 LC VCO
+========
+
+Each entry gives the cause and the fix.
+
+1. Core did not start with regular-threshold pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first core with nfet_01v8 and pfet_01v8 pairs at 40 um and 80 um did not
+oscillate at tt. The two gate-source drops added up to about 1.95 V at the
+planned current density, so the tail mirror sat in triode at 1.8 V. The NMOS
+pair was changed to nfet_01v8_lvt and both pairs were widened.
+
+2. Transient with uic never started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``uic`` the tail mirror gate starts at 0 V and the 50 uA reference needs
+about 40 ns to charge it, so the first runs showed no oscillation. Benches now
+start from the operating point with a small ``.ic`` offset on the tank.
+
+3. Bank capacitors ignored in a hand deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hand-written test deck gave ``MF=`` to the kit MIM subcircuit, which takes no
+such parameter, and ngspice dropped it silently (9.5 GHz instead of about
+4 GHz). The xschem symbol passes the count as ``m=``, which the cells use.
+
+4. Start-up gain 2.5 at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full VCO reached a loop gain of only 2.5 at slow. The bank switches
+had a Q of about 12 at 3.3 GHz and the tail gave 5.2 mA of the 7.2 mA preset
+because of headroom. The switches were widened, the core was widened and the
+tail mirror was given a lower overdrive.
+
+5. Frequency drifted for 50 ns after the kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 0.5 um long tail mirror the shared gate line (about 6 pF) recovered from
+the start-up disturbance with a 12 ns time constant, and the frequency moved by
+0.9 % between 6 ns and 55 ns. The tail length was cut to 0.25 um, which brought
+the drift under 0.1 % after 10 ns, and the bench measures after 8 ns.
+
+6. Kvco too high and too peaked with one varactor flavour
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Regular-threshold slices alone gave 194-311 MHz/V with a spread of +-31 % over
+0.5-1.3 V. Low-threshold slices were added (C-V step near 1.25 V instead of
+0.85 V), the coupling capacitors were enlarged so the gate swing smooths the
+C-V curve, and the slices were resized. The spread is now about +-22 %.
+
+7. Regime edge beyond the tail DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first inductance sweep had no constraint on the regime-edge current and
+chose 1.0 nH. There the edge is near 8 mA while the headroom-limited DAC gives
+at most 6.4 mA, so the trim could never find the edge. The sweep now requires
+an edge at or below 5.5 mA and a preset current 10 % above the edge at tt, and
+it chooses 1.6 nH.
+
+8. Kit model bins stop near 1000 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single pfet_01v8 of 1040 um total width found no model bin in the sweep's
+decks. The sweep splits wide devices into copies of at most 300 um.
+
+9. Bench over its CPU budget at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an 8 ns settle and a 2 ns window the vco bench used 9.9 CPU minutes at the
+fast corner, against a budget of 8. The settle was cut to 6 ns and the window
+to 1.5 ns. A comparison on band 8 and band 0 moved the frequencies by about
+0.1 % (the same at every control voltage), well under a tenth of a band step.
+
+10. Start-up gain check blind to the planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 50 uA bench source on itail the quarter-width NMOS pair still gave a
+loop gain of 3.16 at slow, so startup_gain did not catch it. The bench now
+takes the tail reference from the bias cell, which gives 39.5 uA at slow as the
+real V/R leg does, and the patched copy fails at 2.95. The product was not
+changed for this.
+
+2 Feedback divider
+==================
+
+Each entry gives what failed in the divider chain, its cause and the fix.
+
+CML tail in triode at the first sizes
+   The first cml_div2 had a 2/0.5 um reference diode, 4 um pairs and the
+   clock gates biased at 1.1 V. The kit's nfet_01v8 needs about 0.95 V of
+   gate drive for 50 uA in that diode and about 1 V in the clock pair, so
+   the tail node sat at 0.11 V and each latch drew 0.45 mA instead of
+   0.8 mA. The diode and tails are now 8/0.5 um (two fingers) and the clock
+   gates are biased at 0.66 vdd.
+
+Latch without regeneration
+   With 8 um track pairs, 6 um hold pairs and 500 ohm loads the outputs
+   followed the clock with about 0.1 V and never latched. The hold pair's gm
+   times R, estimated from the kit's drain current curves, was about 1.2.
+   The pairs are now 12 um and the loads 700 ohm, for an estimated gm R
+   near 2.
+
+Balanced latch in a noiseless run
+   With the tank stand-in started at t = 0, both outputs of each cml_div2
+   stayed equal to ten digits for the whole run, because nothing in the
+   simulation breaks the symmetry. The benches now start one latch node of
+   each stage 0.4 V off centre with .ic. Any deck that starts the chain
+   without a locked operating point must do the same.
+
+Converter tail in triode at the slow corner
+   With the cml2cmos input gates biased at vdd/2 the tail node sat at
+   20-150 mV at ss, 1.71 V and 125 C, and the duty at 1.15 GHz was 45.9 %.
+   The gate bias was raised to 0.66 vdd, the tail to 200 uA and the first
+   inverter set to 1.2/2.4 um, which gives 49.6-50.9 % over the corners.
+
+Count check rejected a good run
+   At the slow corner and 3.5 GHz the last fdiv2 edge came after the last
+   rising tank edge of the run, because of the chain's delay, and the count
+   reported that the clock did not cover the periods. The check now allows
+   1.5 clock periods of delay at the end. The divided edges are also moved
+   together to midway between clock edges before counting, so a chain delay
+   close to whole clock periods cannot flip a count by one.
+
+3 PFD, charge pump and filter
+=============================
+
+1 Reset pulse spread too wide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the first reset path used minimum-width, minimum-length gates. Their
+delay moved by a factor of 1.74 between the fast and slow corners, while the
+250-400 ps window allows only 1.6.
+
+Fix: the NAND, the two delay inverters and the reset driver were widened and
+lengthened (0.2-0.3 um), which brought the spread to 1.51. Narrow and short
+devices carry most of the corner spread. An RC delay of res_high_po and MIM
+was also tried and spread further (2.1), since both parts move the same way
+at the corners.
+
+2 Slow flop output stretched the reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the flop's q node drove the NAND, both output drivers and the slip
+gate, so it rose in about 300 ps and the pulse came out 535 ps at tt.
+
+Fix: q now drives one small inverter, and the true and complement drivers
+hang off that node (one path through a pass gate held on, the other through
+an extra inverter).
+
+3 Simple mirrors missed the mismatch at 1.4 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: with plain NMOS and PMOS mirrors the up current fell 15 % below the
+down current at 1.4 V on the slow corner (0.31 V of headroom for the PMOS
+source and its switches), and the mirror gave a systematic error at
+mid-range too.
+
+Fix: a replica branch (one unit each side, switches held on) and an
+amplifier that sets the PMOS gate so that the replica node sits at vctrl.
+
+4 Replica amplifier out of range and then too fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the first replica amplifier summed the drain currents of an NMOS and a
+PMOS pair into the PMOS diode. At 0.4 V and 1.4 V only one pair conducted, its
+full tail was not enough, and the loop saturated (2 % and 12 % mismatch).
+Undegenerated five-transistor stages in its place gave a loop gain-bandwidth
+far above the 9 MHz pole at vbp.
+
+Fix: two five-transistor stages whose outputs sum to zero at balance, with a
+fixed 50 uA pull at the full-size PMOS diode and a 40 kohm res_high_po
+between the sources of each input pair (Gm near 45 uS). By hand estimate the
+loop crosses near 6 MHz, below the vbp pole near 25 MHz. A 100 mV step of
+vctrl settles with no overshoot on vbp in transients at all three corners.
+
+5 Held pulses moved the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the buffer sources or sinks at most its 50 uA tails, so with up held
+for tens of ns the 200 uA of the idle sink pulled the idle node to ground.
+The sink units went into triode and dragged the shared NMOS gate line, which
+moved vbp by 4 mV and the up current by 5 % while the idle node was falling.
+
+Fix: none in the circuit yet. The bench holds each state for 32 ns so that it
+is measured after the idle node has settled. The spur and phase-error bench
+runs with short pulses, where the idle node moves by a few mV.
+
+6 Buffer offset at 1.4 V
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the NMOS input pair of the buffer fed a regular-threshold PMOS mirror
+whose diode sat near 0.7 V. With vctrl at 1.4 V the diode-side input device
+went into triode and the offset reached 114 mV.
+
+Fix: LVT mirrors in the buffer and in the replica amplifier, which keep both
+input devices saturated. The offset is now 15-19 mV at the worst end.
+
+7 PWL clocks with a phase jump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: a bench clock that jumped from 2 ns late to 2 ns early in one cycle
+gave the source overlapping PWL points, and ngspice only warned.
+
+Fix: the benches step through an aligned cycle between the two offsets.
+
+8 Preset settled 11 mV low
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the divider's PMOS switch (4 um) had about 0.5 kohm more on-resistance
+than its NMOS switch (2 um), so vctrl settled 11 mV below vdd/2.
+
+Fix: a 24 um PMOS and a 4 um NMOS switch, each near 100 ohm. The error at
+2 us is now about 1 mV.
+
+9 Operating point left a flop set
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: in the spur run the operating point could leave a detector flop set,
+which put up to 2 ns of pump current into the filter before the first edge.
+One mismatch sample started 240 mV high and was still drifting at cycle 40.
+
+Fix: the spur and phase-error runs start with both flop outputs forced low
+by .ic.
+
+4 Bias, peak detector and output buffer
+=======================================
+
+Each entry gives what failed, its cause and the fix.
+
+Start-up pull-up stopped the slow-corner model
+   A single pfet_01v8 of W 0.42 um and L 20 um as the start-up pull-up made
+   ngspice stop at ss and 125 C with "Pclm is not positive" (the L = 20 um
+   bin). The pull-up was first split into two L = 10 um devices and later
+   replaced by a res_high_po (see below).
+
+Start-up turned off before the core ran
+   With a strong start-up device (1/0.5 um) the core stayed at 0.2 uA a
+   branch after a fast supply ramp. The start-up output dropped as soon as
+   its sense device saw any current, and the weak PMOS pull-up could not
+   hold it up. The pull-up is now a 1.2 Mohm res_high_po (1.5 uA), so the
+   start-up only clears near the working nb.
+
+Start-up kick clamped pb to nb
+   At ss, -40 C and 1.71 V the kick device from pb into nb held pb and nb
+   at the same 0.58 V, where neither the PMOS diode nor the NMOS diode
+   conducts. The start-up never cleared and the outputs stayed at 1.2 uA.
+   The kick now pulls pb towards vss (0.42/1 um), and the sense device MS2
+   is LVT so that it clears su below the working nb at every corner.
+
+Pump reference tracked the supply
+   The first pump reference was the tail leg's share of vdd across an R1
+   replica. Icp x R1 moved exactly with vdd, from -5.0 % at slow to +5.05 %
+   at fast, which misses the 5 % window before any other error. The pump
+   reference is now a bandgap current (two PNPs, VBE/R plus dVBE/R, all
+   res_high_po of the R1 width), whose product with R1 stays within
+   -3.0 % to +0.7 % of the typical value over the corners and two
+   crossings. The tail leg
+   keeps its share of vdd.
+
+Bandgap settled in its low-current state
+   The first bandgap loop settled at 0.6 uA a branch, with both emitter
+   nodes set by the resistors and the PNPs off. Its start-up sensed a copy
+   of the branch current and cleared too early. The start-up now senses
+   the emitter of QA with an LVT NMOS, so it holds its kick until QA
+   conducts.
+
+Bandgap amplifier without headroom when cold
+   At ss, -40 C and 1.71 V the emitters sit near 0.84 V and a regular PMOS
+   pair needs about 1.1 V of Vsg, so the amplifier tail reached vdd and the
+   pump current went to 83 uA. Tapping the emitter resistors at half VBE
+   fixed the headroom but doubled the amplifier offset referred to dVBE,
+   which moved Icp x R1 by -11 % and +8.5 % at the crossings. Both
+   amplifiers now use pfet_01v8_lvt pairs at the full VBE.
+
+Buffer swing short at the first sizes
+   With 4 um first-stage pairs, 20 um second-stage pairs and 300 ohm
+   first-stage loads the swing was 0.52 Vppd at tt. The second stage did
+   not switch its whole tail because the first stage gave only 0.49 V
+   differential peak. The first stage now has 8 um pairs and about
+   920 ohm loads, and the second pair is a 28 um LVT pair, which also
+   keeps its tail out of triode at the slow corner.
+
+Detector trough followers too weak
+   With 1 um followers the trough detector fell about 0.2 V behind the
+   trough at 4 GHz, so u - l never reached the threshold. The followers
+   are now 8 um (NMOS) and 16 um (PMOS).
+
+Detector trip moved with the tank common mode
+   With the peak followers' bodies at vss the trip share moved by 2 % for
+   0.1 V of tank common mode at the slow corner (85.5 % at the low common
+   mode). The peak followers and their replica now sit in deep n-well
+   with the body at the source.
+
+Detector trip drifted with temperature
+   With replicas as wide as the followers the trip share rose with
+   temperature, from about 86 % at -40 C to about 90 % at 125 C at 1.71 V,
+   because the rectifying followers' drop grows with temperature and the
+   replicas' does not. A headroom replica at the foot of the divider (a strong and a
+   weak inversion NMOS) centred tt, slow and fast but moved with process,
+   so ss at -40 C tripped at 85.4 % and ff at 125 C at 90.4 %. It was
+   removed. The replicas are now half the followers' width, and the trip
+   at the nominal common mode stays within 86.4-88.4 % over the three
+   corners and both crossings.
+
+5 Reference path and counters
+=============================
+
+1 refmux held by a dead input at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first refmux released a dead side only through ref_lost. In the hold
+bench at tt and 125 C the operating point left input B enabled while B was
+never driven, so A's request waited on B's enable for ever and ref never
+toggled (clk_logic made no edge). Any dead side that powers up enabled does
+the same in silicon, and ref_lost cannot help because it flips the select to
+the dead side. The fix is a starvation timer on each side: the picked input
+counts its own rising edges while the other side still holds its enable and
+clears that side at the fourth. A live input lets go within 1.5 of its periods,
+so the timer only ever clears a dead one, and ref_lost no longer needs an
+asynchronous path into the flip-flops.
+
+2 Stimulus times rounded in the PWL sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first benches wrote PWL times with six significant digits. Past 10 us that
+is a 100 ps grid, so 30 ps edges collapsed and ngspice warned of
+non-increasing PWL time points. Times are now written with twelve digits.
+
+3 Switching run over its time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first switching run covered 1.9 us with a 20 ps step and ran past
+4 minutes at tt, because the kit's MOS model costs about 0.7 ms a time point
+for the 400 devices. The events were moved closer together (1.05 us in all)
+and the step limit raised to 100 ps, which still gives 80 points a reference
+period.
+
+6 Closed loop
+=============
+
+Each entry gives what failed in the loop bench, its cause and the fix.
+
+Divider count off by one with an ideal divider
+   The count of tank edges between divider edges read 33 and 31 in
+   alternate periods although the divider divided by 32. The divider's
+   delay was close to a whole number of tank periods, so its edges fell
+   within a picosecond of a tank edge and moved to either side of it.
+   The divider edges are now moved back by their mean phase against the
+   tank edges, to midway between two tank edges, before the count.
+
+First divided period short after reset
+   The divider run counted 30 tank cycles in the first period after the
+   TSPC reset was released at 1 ns. The CML stages were still starting
+   from the tank kick and gave a divide-by-4 edge half a period early. The
+   reset is now held for 3 ns in the oscillator runs and 4 ns in the
+   transistor run, after which the first period is whole.
+
+Detector started with a pump pulse pending
+   The settling run slipped a cycle at the start. The operating point left
+   the PFD's divider flop set, so the first reference edge cleared it and
+   the divider edge that followed opened a dn pulse for a whole period. The
+   bench now starts both detector flops cleared with .ic and fails the run
+   if up or dn is high before the first edge.
+
+Watchdog set at the start of the transistor run
+   ref_lost rose 0.2 ns after lost_clr fell, before any reference edge. The
+   watchdog's counter can come out of the operating point full, and only
+   clk_logic edges clear it. lost_clr is now held until the reference has
+   run 1.5 periods.
+
+First reference edge swallowed by the multiplexer
+   The detector saw its first reference edge one period late, so the
+   divider edge before it drove a dn pulse for a whole period. At tt,
+   refmux leaves its operating point with neither input enabled and needs
+   one whole pulse on ref_a for its synchroniser and enable flops.
+   Setting those flops with .ic did not hold. The bench now sends one
+   pre-roll pulse while the divider is held in reset. At slow the pulse
+   reached the detector, because there the multiplexer already passed
+   ref_a, so the bench now probes again without the pulse in that case.
+
+Control input of the VCO left out of the loop
+   The transistor run gave a correction ratio of 0.59, and vctrl moved as a
+   ramp without the step that C2 should show after each pump pulse. The
+   varactor gates and their bias resistors put about 2.8 pF in series with
+   about 0.5 kohm on vctrl, four and a half times the filter's C2. The settling run now
+   loads vctrl with that R-C, measured at the corner, and drives the
+   behavioural VCO from the capacitor's voltage. The filter itself was not
+   changed (see the loop note for the effect on the phase margin).
