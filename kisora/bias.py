@@ -4,28 +4,14 @@
 
 import numpy as np
 
-from kisora.measure import MeasureError, crossings
-
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasureError(f"time and value differ in shape: {time.shape} and {value.shape}")
-    if time.size < 3:
-        raise MeasureError("a waveform needs at least three points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform holds a NaN or an infinity")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, value
+from kisora.measure import MeasureError, check_waveform, crossings
 
 
 # ---- start-up ------------------------------------------------------------------
 
 def settled(time, value, target, after, tolerance=0.03):
     """True when every sample from time `after` on lies within tolerance x target of target."""
-    time, value = _waveform(time, value)
+    time, value = check_waveform(time, value)
     if not np.isfinite(target) or target == 0:
         raise MeasureError(f"target {target!r} is not a usable level")
     window = time >= after
@@ -67,7 +53,7 @@ def trip_level(levels, flags):
 
 def sample(time, value, at):
     """Values of a waveform at the given times, linearly interpolated."""
-    time, value = _waveform(time, value)
+    time, value = check_waveform(time, value)
     at = np.atleast_1d(np.asarray(at, dtype=float))
     if at.min() < time[0] or at.max() > time[-1]:
         raise MeasureError("a sampling time lies outside the waveform")
@@ -81,8 +67,8 @@ def swing(time, positive, negative, start=None, least=3):
 
     Cycles run between rising zero crossings of the difference.
     """
-    time, positive = _waveform(time, positive)
-    _, negative = _waveform(time, negative)
+    time, positive = check_waveform(time, positive)
+    _, negative = check_waveform(time, negative)
     difference = positive - negative
     edges = crossings(time, difference, 0.0, "rise")
     if start is not None:

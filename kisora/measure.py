@@ -9,7 +9,8 @@ class MeasureError(ValueError):
     pass
 
 
-def _check(time, value):
+def check_waveform(time, value):
+    """Time and value as float arrays, or MeasureError for a garbled waveform."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -32,7 +33,7 @@ def crossings(time, value, level, edge="rise"):
     """
     if edge not in ("rise", "fall", "both"):
         raise MeasureError(f"unknown edge {edge!r}")
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     if edge == "rise":
@@ -187,7 +188,7 @@ def average_power(time, current, voltage, start=None, stop=None):
 
     current is the current the supply delivers into the circuit.
     """
-    time, current = _check(time, current)
+    time, current = check_waveform(time, current)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
     if not (time[0] <= start < stop <= time[-1]):

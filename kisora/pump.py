@@ -5,23 +5,9 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from kisora.measure import MeasureError, crossings
+from kisora.measure import MeasureError, check_waveform, crossings
 
 HARMONICS = 8
-
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasureError(f"time and value differ in shape: {time.shape} and {value.shape}")
-    if time.size < 3:
-        raise MeasureError("a waveform needs at least three points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform holds a NaN or an infinity")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, value
 
 
 # ---- pulses --------------------------------------------------------------------
@@ -31,7 +17,7 @@ def pulses(time, value, level, start=None, stop=None):
 
     A pulse still high at the end of the waveform is left out.
     """
-    time, value = _waveform(time, value)
+    time, value = check_waveform(time, value)
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
     start = time[0] if start is None else start
@@ -60,7 +46,7 @@ def nearest_skew(first, second):
 
 def window_mean(time, value, start, stop):
     """Time average of value over [start, stop], by the trapezoid rule."""
-    time, value = _waveform(time, value)
+    time, value = check_waveform(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4g}-{stop:.4g} s lies outside the data {time[0]:.4g}-{time[-1]:.4g} s")
     inside = (time > start) & (time < stop)
@@ -161,7 +147,7 @@ def tone(time, value, freq, start, stop):
     A straight line is fitted together with the tone and its first
     harmonics, so a slow drift of the control voltage does not leak into it.
     """
-    time, value = _waveform(time, value)
+    time, value = check_waveform(time, value)
     if freq <= 0:
         raise MeasureError("the tone's frequency must be positive")
     periods = int(np.floor((stop - start) * freq + 1e-9))

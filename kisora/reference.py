@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from kisora.measure import MeasureError, crossings, _check
+from kisora.measure import MeasureError, check_waveform, crossings
 
 
 # ---- stimuli ------------------------------------------------------------------
@@ -59,7 +59,7 @@ def rail_excursion(time, value, vdd, start, stop):
 
     The rail is the one nearer the signal's median inside the window.
     """
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     if vdd <= 0:
         raise MeasureError("vdd must be positive")
     inside = (time >= start) & (time <= stop)
@@ -168,7 +168,7 @@ def count_error(levels, vdd, expected):
 
 def sample(time, value, at):
     """Value at a time by linear interpolation; fails outside the waveform."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     if at < time[0] or at > time[-1]:
         raise MeasureError(f"{at:g} lies outside the waveform")
     return float(np.interp(at, time, value))
@@ -181,7 +181,7 @@ def mean_power(time, current, vdd, start, stop):
 
     current is the source's branch current, negative while it delivers power.
     """
-    time, current = _check(time, current)
+    time, current = check_waveform(time, current)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"fewer than three points between {start:g} and {stop:g}")
