@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# results.py  Results tables for the README and datasheet
+# ----------------------------------------------------------------------------
+
+"""Copies the figures of one sign-off run into README.md and doc/datasheet.rst.
+
+Run `python3 -m kisora.results RUN_FOLDER "RUN NAME"` after `signoff run`,
+where RUN_FOLDER is the run's build/signoff/kisora. The tables between the
+results markers are rewritten; nothing else in either file changes.
+"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+from kisora.spice import ROOT
+
+LOCKED = ["range_low", "range_high", "band_overlap", "startup_gain", "vco_phase_noise", "jitter",
+          "phase_margin", "bandwidth_low", "bandwidth_high", "lock_time", "ref_spur", "static_phase_error",
+          "power", "lock_typical_settled", "lock_typical_count", "lock_typical_correction", "lock_settled",
+          "lock_count", "lock_correction", "model_agreement", "logic_bench", "logic_reset", "flow_violations",
+          "flow_setup_slack", "flow_hold_slack"]
+CORNERS = ["tt", "slow", "fast"]
+LOOP_FIGURES = [("band", "Lock band", ""), ("vlock_v", "Lock voltage", "V"), ("kvco_mhz_v", "Kvco", "MHz/V"),
+                ("icp_ua", "Icp at code 3", "uA"), ("r1_kohm", "R1", "kohm"), ("c1_pf", "C1", "pF"),
+                ("c2_pf", "C2", "pF"), ("vctrl_load_pf", "VCO control-input load", "pF"),
+                ("crossover_mhz", "Crossover, filter alone", "MHz"), ("margin_deg", "Phase margin, filter alone", "deg"),
+                ("settled_ps", "settled_ps", "ps"), ("static_error_ps", "Static phase error", "ps"),
+                ("count_error", "count_error", ""), ("correction_ratio", "correction_ratio", ""),
+                ("power_mw", "Power in lock", "mW")]
+CURRENTS = [("i_vco_ma", "VCO core and caps"), ("i_buf_ma", "Output buffer"), ("i_div_ma", "Divider chain"),
+            ("i_cp_ma", "Charge pump and buffer"), ("i_bias_ma", "Bias"), ("i_pfd_ma", "PFD"),
+            ("i_ref_ma", "Reference path and counters"), ("i_pk_ma", "Peak detector")]
+
+
+class ResultsError(RuntimeError):
+    pass
+
+
+def read_rows(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run signoff first")
+    rows = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path} has no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: unreadable value {line['value']!r}") from None
+            rows.setdefault(line["row"], []).append((line["where"], value, line.get("unit", ""),
+                                                     line.get("netlist", "")))
+    return rows
+
+
+def read_limits():
+    text = (ROOT / "signoff" / "kisora.limits.toml").read_text()
+    limits = {}
+    for block in text.split("[[spec]]")[1:]:
+        name = re.search(r'(?m)^name\s*=\s*"([^"]+)"', block)[1]
+        low = re.search(r"(?m)^min\s*=\s*(\S+)", block)
+        high = re.search(r"(?m)^max\s*=\s*(\S+)", block)
+        unit = re.search(r'(?m)^unit\s*=\s*"([^"]*)"', block)
+        stretch = re.search(r"(?m)^stretch\s*=\s*true", block) is not None
+        limit = " to ".join(part for part in (low and f">= {low[1]}", high and f"<= {high[1]}") if part)
+        if low and high:
+            limit = f"{low[1]} to {high[1]}"
+        limits[name] = (limit, unit[1] if unit else "", stretch)
+    return limits
+
+
+def read_loop(folder):
+    figures = {}
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "loop" / corner / "command.log"
+        values = {}
+        if log.is_file():
+            for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()):
+                values[name] = float(value)
+        figures[corner] = values
+    return figures
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def locked_table(rows, limits):
+    lines = []
+    for name in LOCKED:
+        limit, unit, stretch = limits[name]
+        cells = []
+        for corner in CORNERS:
+            found = [value for where, value, _, _ in rows.get(name, []) if where.split()[0] == corner]
+            if not found:
+                cells.append("")
+            elif "spur" in name or "phase_error" in name:
+                worst = max(found) if "<=" in limit else min(found)
+                cells.append(f"{number(worst)} (worst of {len(found)})")
+            else:
+                cells.append(number(found[0]))
+        lines.append([name + (" (stretch)" if stretch else ""), f"{limit} {unit}".strip(), *cells])
+    return lines
+
+
+def markdown(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(cell or "not measured" for cell in line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def rst(header, lines):
+    table = [header] + [[cell or "not measured" for cell in line] for line in lines]
+    widths = [max(len(row[column]) for row in table) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in table]
+    return "\n".join([rule, body[0], rule, *body[1:], rule])
+
+
+def replace(path, text):
+    content = path.read_text()
+    pattern = re.compile(r"(<!-- results -->|\.\. results)\n.*?\n(<!-- end of results -->|\.\. end of results)", re.S)
+    if not pattern.search(content):
+        raise ResultsError(f"{path} has no results markers")
+    content = pattern.sub(lambda match: f"{match[1]}\n{text}\n{match[2]}", content, count=1)
+    path.write_text(content)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m kisora.results RUN_FOLDER 'RUN NAME'")
+    folder, run = Path(argv[1]), argv[2]
+    rows, limits, loop = read_rows(folder), read_limits(), read_loop(folder)
+    header = ["Row", "Limit", "tt", "slow", "fast"]
+    locked = locked_table(rows, limits)
+    note = (f"Figures from {run}, on the schematics (no layout is extracted yet). "
+            "An empty cell is a row whose bench is not built or printed no figure there; "
+            "signoff/pending gives the reason.")
+
+    replace(ROOT / "README.md", note + "\n\n" + markdown(header, locked))
+
+    loop_lines = [[label + (f" ({unit})" if unit else ""),
+                   *(number(loop[corner][key]) if key in loop[corner] else "" for corner in CORNERS)]
+                  for key, label, unit in LOOP_FIGURES]
+    current_lines = [[label, number(loop["tt"][key]) if key in loop["tt"] else ""] for key, label in CURRENTS]
+    text = "\n\n".join([
+        note,
+        "The locked rows of the specification are listed below.",
+        rst(header, locked),
+        "The loop bench's own figures at each corner are listed below.",
+        rst(["Figure", "tt", "slow", "fast"], loop_lines),
+        "The supply current of each block group in lock at tt is listed below.",
+        rst(["Block group", "mA"], current_lines)])
+    replace(ROOT / "doc" / "datasheet.rst", text)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except ResultsError as error:
+        raise SystemExit(f"results: {error}")

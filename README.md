@@ -24,7 +24,11 @@ fdiv2 ─► [band_counter] ─► count[8:0]      fdiv2, clk_logic ─► [ref_
 
 ## Results
 
-RESULTS_TABLE
+The table below holds every locked row of the specification. `doc/datasheet.rst`
+has the loop's figures at each corner and the power by block.
+
+<!-- results -->
+<!-- end of results -->
 
 ## Using it
 
