@@ -69,8 +69,21 @@ def read_limits():
         limit = " to ".join(part for part in (low and f">= {low[1]}", high and f"<= {high[1]}") if part)
         if low and high:
             limit = f"{low[1]} to {high[1]}"
-        limits[name] = (limit, unit[1] if unit else "", stretch)
+        figure = re.search(r'(?m)^figure\s*=\s*"([^"]+)"', block)[1]
+        corners = re.search(r"(?m)^corners\s*=\s*\[([^\]]*)\]", block)
+        corners = re.findall(r'"(\w+)"', corners[1]) if corners else CORNERS
+        limits[name] = (limit, unit[1] if unit else "", stretch, figure, corners)
     return limits
+
+
+def printed(folder, figure, corner):
+    """A figure as the bench printed it at a corner, for rows that signoff left without a value."""
+    bench, name = figure.split(".", 1)
+    log = Path(folder) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        return None
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", log.read_text())
+    return float(found[-1]) if found else None
 
 
 def read_loop(folder):
@@ -89,13 +102,19 @@ def number(value):
     return f"{value:.4g}"
 
 
-def locked_table(rows, limits):
+def locked_table(rows, limits, folder=None):
     lines = []
     for name in LOCKED:
-        limit, unit, stretch = limits[name]
+        limit, unit, stretch, figure, corners = limits[name]
         cells = []
         for corner in CORNERS:
+            if corner not in corners:
+                cells.append("-")
+                continue
             found = [value for where, value, _, _ in rows.get(name, []) if where.split()[0] == corner]
+            if not found and folder is not None and name not in rows:
+                value = printed(folder, figure, corner)
+                found = [value] if value is not None else []
             if not found:
                 cells.append("")
             elif "spur" in name or "phase_error" in name:
@@ -123,7 +142,7 @@ def rst(header, lines):
 
 def replace(path, text):
     content = path.read_text()
-    pattern = re.compile(r"(<!-- results -->|\.\. results)\n.*?\n(<!-- end of results -->|\.\. end of results)", re.S)
+    pattern = re.compile(r"(<!-- results -->|\.\. results)\n(?:.*?\n)?(<!-- end of results -->|\.\. end of results)", re.S)
     if not pattern.search(content):
         raise ResultsError(f"{path} has no results markers")
     content = pattern.sub(lambda match: f"{match[1]}\n{text}\n{match[2]}", content, count=1)
@@ -136,9 +155,12 @@ def main(argv):
     folder, run = Path(argv[1]), argv[2]
     rows, limits, loop = read_rows(folder), read_limits(), read_loop(folder)
     header = ["Row", "Limit", "tt", "slow", "fast"]
-    locked = locked_table(rows, limits)
+    locked = locked_table(rows, limits, folder)
     note = (f"Figures from {run}, on the schematics (no layout is extracted yet). "
-            "An empty cell is a row whose bench is not built or printed no figure there; "
+            "Where a row failed to run at one corner, signoff keeps no figure for it, so the "
+            "figures the bench printed at the other corners are taken from its command log. "
+            "A dash is a corner where the specification does not set the row. "
+            "A cell marked not measured is a row whose bench is not built or printed no figure there; "
             "signoff/pending gives the reason.")
 
     replace(ROOT / "README.md", note + "\n\n" + markdown(header, locked))

@@ -28,6 +28,35 @@ The table below holds every locked row of the specification. `doc/datasheet.rst`
 has the loop's figures at each corner and the power by block.
 
 <!-- results -->
+Figures from the CI run of commit 18e4686 on 2026-12-21 (signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| range_low | <= 3.90 GHz | 3.571 | 3.439 | 3.695 |
+| range_high | >= 4.05 GHz | 4.408 | 4.318 | 4.487 |
+| band_overlap | >= 20 % | 57.88 | 50.3 | 64.3 |
+| startup_gain | >= 3 | - | 4.723 | - |
+| vco_phase_noise | <= -110 dBc/Hz | not measured | not measured | not measured |
+| jitter | <= 1.5 ps | not measured | - | - |
+| phase_margin | >= 55 deg | not measured | not measured | not measured |
+| bandwidth_low | >= 2 MHz | not measured | not measured | not measured |
+| bandwidth_high | <= 4 MHz | not measured | not measured | not measured |
+| lock_time | <= 30 us | not measured | not measured | not measured |
+| ref_spur | <= -42 dBc | -68.45 (worst of 10) | -66.79 (worst of 10) | -68.15 (worst of 10) |
+| static_phase_error (stretch) | <= 60 ps | 33.44 (worst of 10) | 42.49 (worst of 10) | 27.07 (worst of 10) |
+| power | <= 36 mW | 28.17 | - | - |
+| lock_typical_settled | <= 10 ps | 1.443 | - | - |
+| lock_typical_count | <= 0 | 0 | - | - |
+| lock_typical_correction | 0.5 to 2.0 | 0.6151 | - | - |
+| lock_settled | <= 10 ps | 1.443 | not measured | 1.533 |
+| lock_count | <= 0 | 0 | not measured | 0 |
+| lock_correction | 0.5 to 2.0 | 0.6151 | not measured | 0.3467 |
+| model_agreement | <= 20 % | not measured | not measured | not measured |
+| logic_bench | <= 0 | not measured | - | - |
+| logic_reset | <= 0 | not measured | - | - |
+| flow_violations | <= 0 | not measured | - | - |
+| flow_setup_slack | >= 0 ns | not measured | - | - |
+| flow_hold_slack | >= 0 ns | not measured | - | - |
 <!-- end of results -->
 
 ## Using it
