@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 bias.sch  Constant-gm core, tail and pump references
 ------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
-T {Written by python3 -m kisora.bias_cells.} -400 -400 0 0 0.25 0.25 {}
 C {opin.sym} -400 0 0 0 {name=p1 lab=ib_div1}
 C {opin.sym} -400 40 0 0 {name=p2 lab=ib_div2}
 C {opin.sym} -400 80 0 0 {name=p3 lab=ib_c2c}

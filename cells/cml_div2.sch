@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 cml_div2.sch  CML master-slave divide-by-2
 ------------------------------------------------------------} -600 -500 0 0 0.3 0.3 {}
-T {Written by python3 -m kisora.divider_cells.} -600 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 -160 0 0 {name=p2 lab=inn}
 C {opin.sym} -600 -120 0 0 {name=p3 lab=outp}

@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 peakdet.sch  Tank amplitude detector and comparator
 ------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
-T {Written by python3 -m kisora.bias_cells.} -400 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=tankp}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=tankn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=amp_low}

@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 static_div2.sch  Static divide-by-2 for clk_logic
 ------------------------------------------------------------} 0 -300 0 0 0.4 0.4 {}
-T {Written by python3 -m kisora.reference_cells; edit the generator, not this file.} 0 -120 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=rst}
 C {opin.sym} -400 120 0 0 {name=p3 lab=q}

@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 tspc_div2.sch  TSPC divide-by-2 with reset
 ------------------------------------------------------------} -600 -500 0 0 0.3 0.3 {}
-T {Written by python3 -m kisora.divider_cells.} -600 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=clk}
 C {ipin.sym} -600 -160 0 0 {name=p2 lab=rst}
 C {opin.sym} -600 -120 0 0 {name=p3 lab=q}

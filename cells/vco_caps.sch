@@ -7,7 +7,6 @@ E {}
 T {------------------------------------------------------------
 vco_caps.sch  Binary MIM bank and AC-coupled varactors
 ------------------------------------------------------------} 0 -400 0 0 0.4 0.4 {}
-T {Written by python3 -m kisora.vco --cells from its SIZES table.} 0 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=tankp}
 C {iopin.sym} -600 60 0 0 {name=p2 lab=tankn}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=band0}

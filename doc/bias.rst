@@ -29,9 +29,8 @@ the current-limited regime.
 The output buffer (``cml_buf``) is two CML stages, AC-coupled to the tank,
 that drive the converter's clock pin (250 fF between outp and outn).
 
-Every cell is written by ``python3 -m kisora.bias_cells``, which holds the
-sizes and the reason for each device. The schematics in ``cells/`` are its
-output and must not be edited by hand.
+The schematics in ``cells/`` are the design source, with the reason for
+each size beside the device.
 
 2 Ports
 =======

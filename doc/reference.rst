@@ -19,8 +19,7 @@ the band search's windows.
 All four cells are static CMOS of nfet_01v8 and pfet_01v8 devices. The
 reference can stop at either level, and a dynamic node leaks away within about
 a microsecond at 125 C, so no node of these cells is left floating. The
-schematics are written by ``python3 -m kisora.reference_cells`` and are
-regenerated rather than edited.
+schematics in ``cells/`` are the design source and are edited as schematics.
 
 2 Flip-flop
 ===========

@@ -90,9 +90,9 @@ the core's large-signal capacitance exceeds its small-signal value.
 3. Device sizes
 ---------------
 
-The committed sizes are listed below. They are written by
-``python3 -m kisora.vco --cells`` from the SIZES table in kisora/vco.py, and a
-test checks that the schematics match that table.
+The committed sizes are listed below. The schematics in ``cells/`` are the
+design source and carry the reason for each size beside the device. The SIZES
+table in kisora/vco.py repeats them for the inductance sweep.
 
 ======================  =====================================  =====================================
 Device                  Size                                   Reason

@@ -204,173 +204,6 @@ PINS = {
 }
 
 
-class Sheet:
-    def __init__(self, name, title):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        rule = "-" * 60
-        self.lines.append(f"T {{{rule}\n{name}.sch  {title}\n{rule}}} 0 -400 0 0 0.4 0.4 {{}}")
-        self.lines.append("T {Written by python3 -m kisora.vco --cells from its SIZES table.} "
-                          "0 -220 0 0 0.25 0.25 {}")
-        self.labels = 0
-        self.column = 0
-        self.row = 0
-
-    def ports(self, kinds):
-        for index, (kind, net) in enumerate(kinds):
-            self.lines.append(f"C {{{kind}.sym}} -600 {index * 60} 0 0 {{name=p{index + 1} lab={net}}}")
-
-    def _label(self, x, y, net):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
-
-    def _spot(self):
-        x, y = self.column * 600, 300 + self.row * 400
-        self.column += 1
-        if self.column == 8:
-            self.column, self.row = 0, self.row + 1
-        return x, y
-
-    def newline(self):
-        if self.column:
-            self.column, self.row = 0, self.row + 1
-
-    def mos(self, kind, model, name, nets, w, l, nf, note):
-        x, y = self._spot()
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w:g} "
-                          f"nf={nf} mult=1 model={model} spiceprefix=X}}")
-        for pin, net in nets.items():
-            dx, dy = PINS[kind][pin]
-            self._label(x + dx, y + dy, net)
-        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
-
-    def nfet(self, name, d, g, s, w, l, nf, note, model="nfet_01v8"):
-        self.mos("nfet", model, name, {"d": d, "g": g, "s": s, "b": "vss"}, w, l, nf, note)
-
-    def pfet(self, name, d, g, s, w, l, nf, note, model="pfet_01v8", body="vdd"):
-        self.mos("pfet", model, name, {"s": s, "g": g, "d": d, "b": body}, w, l, nf, note)
-
-    def mim(self, name, top, bottom, w, count, note):
-        x, y = self._spot()
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                          f"W={w:g} L={w:g} MF={count} spiceprefix=X}}")
-        self._label(x, y - 30, top)
-        self._label(x, y + 30, bottom)
-        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
-
-    def res(self, name, p, m, w, l, note):
-        x, y = self._spot()
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={w:g} L={l:g} "
-                          f"model=res_high_po spiceprefix=X mult=1}}")
-        self._label(x, y - 30, p)
-        self._label(x, y + 30, m)
-        self._label(x - 20, y, "vss")
-        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
-
-    def wire(self, name, net, value, note):
-        x, y = self._spot()
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self._label(x, y - 30, net)
-        self._label(x, y + 30, "vss")
-        self.lines.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
-
-    def inverter(self, tag, a, y, note):
-        self.nfet(f"MI{tag}n", y, a, "vss", 0.42, 0.15, 1, note)
-        self.pfet(f"MI{tag}p", y, a, "vdd", 0.84, 0.15, 1, note)
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
-
-
-def fingers(width, finger):
-    return max(1, round(width / finger))
-
-
-def core_sheet(sizes):
-    sheet = Sheet("vco_core", "Complementary LC core with tail DAC")
-    sheet.ports([("iopin", "tankp"), ("iopin", "tankn"), ("ipin", "tail0"), ("ipin", "tail1"),
-                 ("ipin", "tail2"), ("ipin", "tail3"), ("iopin", "itail"), ("iopin", "vdd"), ("iopin", "vss")])
-
-    wn, wp = sizes["nmos_w"], sizes["pmos_w"]
-    note_n = "LVT for tail headroom, width from the sweep"
-    note_p = "2.6x the NMOS width, from the sweep"
-    sheet.nfet("MN1", "tankp", "tankn", "tail", wn, 0.15, fingers(wn, 5), note_n, "nfet_01v8_lvt")
-    sheet.nfet("MN2", "tankn", "tankp", "tail", wn, 0.15, fingers(wn, 5), note_n, "nfet_01v8_lvt")
-    sheet.pfet("MP1", "tankp", "tankn", "vdd", wp, 0.15, fingers(wp, 5), note_p)
-    sheet.pfet("MP2", "tankn", "tankp", "vdd", wp, 0.15, fingers(wp, 5), note_p)
-    sheet.newline()
-
-    unit_w, tail_l = sizes["unit_w"], sizes["tail_l"]
-    sheet.nfet("MD", "itail", "itail", "vss", sizes["diode_w"], tail_l, 1, "reference diode, 50 uA", "nfet_01v8_lvt")
-    sheet.nfet("MT", "tail", "itail", "vss", unit_w * TAIL_BASE, tail_l, TAIL_BASE * 8,
-               f"{TAIL_BASE} always-on units keep the core alive at code 0", "nfet_01v8_lvt")
-    for bit in range(4):
-        sheet.nfet(f"MT{bit}", "tail", f"gate{bit}", "vss", unit_w * 2 ** bit, tail_l, 8 * 2 ** bit,
-                   f"{2 ** bit} unit(s) of 8x the diode, 0.4 mA each", "nfet_01v8_lvt")
-    sheet.newline()
-
-    # Gate switching keeps the DAC switches out of the tail path, where 1.71 V leaves no room.
-    for bit in range(4):
-        sheet.nfet(f"MG{bit}", f"gate{bit}", f"tail{bit}", "itail", 1, 0.15, 1, "pass to the mirror gate")
-        sheet.nfet(f"MZ{bit}", f"gate{bit}", f"tailb{bit}", "vss", 1, 0.15, 1, "holds the unit off")
-    sheet.newline()
-    for bit in range(4):
-        sheet.inverter(bit, f"tail{bit}", f"tailb{bit}", "minimum inverter")
-    sheet.newline()
-
-    sheet.wire("cw_tankp", "tankp", "20f", "core to coil route")
-    sheet.wire("cw_tankn", "tankn", "20f", "core to coil route")
-    sheet.wire("cw_tail", "tail", "10f", "common source rail")
-    return sheet.text()
-
-
-def caps_sheet(sizes):
-    sheet = Sheet("vco_caps", "Binary MIM bank and AC-coupled varactors")
-    sheet.ports([("iopin", "tankp"), ("iopin", "tankn"), ("ipin", "band0"), ("ipin", "band1"),
-                 ("ipin", "band2"), ("ipin", "band3"), ("ipin", "vctrl"), ("iopin", "vdd"), ("iopin", "vss")])
-
-    cu, sw = sizes["unit_cap_w"], sizes["switch_w"]
-    for bit in range(4):
-        count = 2 ** bit
-        sheet.mim(f"CA{bit}", "tankp", f"bankp{bit}", cu, count, f"{count} unit(s), step from the sweep")
-        sheet.mim(f"CB{bit}", "tankn", f"bankn{bit}", cu, count, f"{count} unit(s), step from the sweep")
-        sheet.nfet(f"MS{bit}", f"bankp{bit}", f"band{bit}", f"bankn{bit}", sw * count, 0.15, 4 * count,
-                   "differential switch, Q about 25 at 3.6 GHz")
-        # Off plates are pulled to vdd through bandb so the switch junctions stay reverse biased.
-        sheet.res(f"RA{bit}", f"bankp{bit}", f"bandb{bit}", 0.35, sizes["bank_res_l"], "plate bias, far above 1/wC")
-        sheet.res(f"RB{bit}", f"bankn{bit}", f"bandb{bit}", 0.35, sizes["bank_res_l"], "plate bias, far above 1/wC")
-        sheet.inverter(bit, f"band{bit}", f"bandb{bit}", "minimum inverter")
-        sheet.newline()
-
-    # Two threshold flavours put C-V steps near 0.85 V and 1.25 V, which flattens Kvco.
-    flavours = [
-        ("1", "pfet_01v8", sizes["varactor_w"], sizes["coupling_w"],
-         "regular-threshold slice, C-V step near 0.85 V"),
-        ("2", "pfet_01v8_lvt", sizes["varactor_lvt_w"], sizes["coupling_lvt_w"],
-         "low-threshold slice, C-V step near 1.25 V"),
-    ]
-    vl = sizes["varactor_l"]
-    for side, tank in (("a", "tankp"), ("b", "tankn")):
-        for slice_index, model, vw, cc, note in flavours:
-            gate = f"gate{side}{slice_index}"
-            tag = f"{side.upper()}{slice_index}"
-            sheet.mim(f"CC{tag}", tank, gate, cc, 1, "coupling cap near 4x the slice maximum, for a wide gate swing")
-            sheet.pfet(f"MV{tag}", "vdd", gate, "vdd", vw, vl, fingers(vw, 5), note, model)
-            sheet.res(f"RG{tag}", gate, "vctrl", sizes["gate_res_w"], sizes["gate_res_l"],
-                      "gate bias, low for noise and a fast bias settling")
-    sheet.newline()
-
-    pad = sizes["pad_w"]
-    if pad > 0:
-        sheet.mim("CPA", "tankp", "vss", pad, 1, "fixed tank capacitance, centres the coverage")
-        sheet.mim("CPB", "tankn", "vss", pad, 1, "fixed tank capacitance, centres the coverage")
-    sheet.wire("cw_tankp", "tankp", "20f", "bank to coil route")
-    sheet.wire("cw_tankn", "tankn", "20f", "bank to coil route")
-    sheet.wire("cw_vctrl", "vctrl", "20f", "control line across the bank")
-    return sheet.text()
-
-
-# ---- tuning plot ---------------------------------------------------------------------
-
 def read_table(path):
     """Tuning table written by the vco bench: control voltages and one row per band."""
     path = Path(path)
@@ -406,21 +239,13 @@ def plot_tuning(table_path, output, run):
     figure.savefig(output)
 
 
-def write_cells(sizes=SIZES):
-    (ROOT / "cells" / "vco_core.sch").write_text(core_sheet(sizes))
-    (ROOT / "cells" / "vco_caps.sch").write_text(caps_sheet(sizes))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kisora.vco")
-    parser.add_argument("--cells", action="store_true", help="write cells/vco_core.sch and cells/vco_caps.sch")
     parser.add_argument("--plot", metavar="TABLE", help="tuning table of a vco bench run")
     parser.add_argument("--run", default="signoff sim signoff/kisora.toml vco --corner tt",
                         help="the run that wrote TABLE, for the title")
     parser.add_argument("--output", default=str(ROOT / "doc" / "plots" / "tuning_curves.png"))
     args = parser.parse_args(argv)
-    if args.cells:
-        write_cells()
     if args.plot:
         plot_tuning(args.plot, args.output, args.run)
     return 0

@@ -202,9 +202,7 @@ def test_tuning_table_reader(tmp_path):
         vco.read_table(tmp_path / "missing.txt")
 
 
-def test_committed_cells_follow_sizes():
+def test_committed_coil_follows_sizes():
     from kisora.spice import ROOT
-    assert vco.core_sheet(vco.SIZES) == (ROOT / "cells" / "vco_core.sch").read_text()
-    assert vco.caps_sheet(vco.SIZES) == (ROOT / "cells" / "vco_caps.sch").read_text()
     coil = (ROOT / "spice" / "coil.spice").read_text()
     assert f".param l_diff  = {vco.SIZES['coil_nh']:g}n" in coil
