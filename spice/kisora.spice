@@ -23,7 +23,7 @@ cw_tankn tankn vss 6f
 
 * ---- core with split supplies ---------------------------------------------------
 .subckt kisora_core ref_a ref_b ref_sel ref_lost lost_clr rst
-+ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 preset
++ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
 + cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 + amp_low slip clk_logic clk_outp clk_outn
 + vdd_bias vdd_vco vdd_div vdd_buf vdd_pk vdd_pfd vdd_cp vdd_ref vss
@@ -38,8 +38,8 @@ xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
 +    vdd_vco vdd_div vdd_buf vdd_pk vss kisora_osc
 
 * reference path
-xrefmux   ref_a ref_b ref_sel ref_lost ref vdd_ref vss refmux
-xwatchdog fdiv2 clk_logic lost_clr ref_lost vdd_ref vss ref_watchdog
+xrefmux   ref_a ref_b ref_sel ref_lost rst ref vdd_ref vss refmux
+xwatchdog fdiv2 clk_logic lost_clr rst ref_lost vdd_ref vss ref_watchdog
 xcounter  fdiv2 cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 +         vdd_ref vss band_counter
 
@@ -49,7 +49,7 @@ xlogicclk ref vss clk_logic clk_logic_b vdd_ref vss static_div2
 
 * detector, pump, filter
 xpfd  ref fdiv up upb dn dnb slip vdd_pfd vss pfd
-xpump up upb dn dnb icp0 icp1 preset vctrl ib_cp vdd_cp vss cp
+xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp vss cp
 xlpf  vctrl vss lpf
 
 * wire loads
@@ -60,11 +60,11 @@ cw_vctrl vctrl vss 10f
 
 * ---- IP ----------------------------------------------------------------------------
 .subckt kisora ref_a ref_b ref_sel ref_lost lost_clr rst
-+ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 preset
++ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
 + cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 + amp_low slip clk_logic clk_outp clk_outn vdd vss
 xcore ref_a ref_b ref_sel ref_lost lost_clr rst
-+     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 preset
++     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
 +     cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 +     amp_low slip clk_logic clk_outp clk_outn
 +     vdd vdd vdd vdd vdd vdd vdd vdd vss kisora_core
