@@ -10,7 +10,8 @@ Kisora design review of the architecture
 ==========
 
 The plan was reviewed before design by reviewers who had no part in it. They
-worked concrete cases by hand and reported only faults they could show. The
+worked concrete cases through it step by step with hand calculations and
+reported only faults they could show. The
 plan was then fixed and no limit of the specification was eased. The table
 below gives each failing case, its severity, the fix and the bench or run that
 covers it. A cover marked *pending* belongs to a part that is not built yet and

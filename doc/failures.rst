@@ -29,10 +29,10 @@ With ``uic`` the tail mirror gate starts at 0 V and the 50 uA reference needs
 about 40 ns to charge it, so the first runs showed no oscillation. Benches now
 start from the operating point with a small ``.ic`` offset on the tank.
 
-3. Bank capacitors ignored in a hand deck
+3. Bank capacitors ignored in a test deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A hand-written test deck gave ``MF=`` to the kit MIM subcircuit, which takes no
+A test deck gave ``MF=`` to the kit MIM subcircuit, which takes no
 such parameter, and ngspice dropped it silently (9.5 GHz instead of about
 4 GHz). The xschem symbol passes the count as ``m=``, which the cells use.
 

@@ -16,11 +16,6 @@ from pathlib import Path
 
 from kisora.spice import ROOT
 
-LOCKED = ["range_low", "range_high", "band_overlap", "startup_gain", "vco_phase_noise", "jitter",
-          "phase_margin", "bandwidth_low", "bandwidth_high", "lock_time", "ref_spur", "static_phase_error",
-          "power", "lock_typical_settled", "lock_typical_count", "lock_typical_correction", "lock_settled",
-          "lock_count", "lock_correction", "model_agreement", "logic_bench", "logic_reset", "flow_violations",
-          "flow_setup_slack", "flow_hold_slack"]
 CORNERS = ["tt", "slow", "fast"]
 LOOP_FIGURES = [("band", "Lock band", ""), ("vlock_v", "Lock voltage", "V"), ("kvco_mhz_v", "Kvco", "MHz/V"),
                 ("icp_ua", "Icp at code 3", "uA"), ("r1_kohm", "R1", "kohm"), ("c1_pf", "C1", "pF"),
@@ -58,6 +53,7 @@ def read_rows(folder):
 
 
 def read_limits():
+    """Every locked row in the order of the locked file, stretch rows included."""
     text = (ROOT / "signoff" / "kisora.limits.toml").read_text()
     limits = {}
     for block in text.split("[[spec]]")[1:]:
@@ -104,8 +100,7 @@ def number(value):
 
 def locked_table(rows, limits, folder=None):
     lines = []
-    for name in LOCKED:
-        limit, unit, stretch, figure, corners = limits[name]
+    for name, (limit, unit, stretch, figure, corners) in limits.items():
         cells = []
         for corner in CORNERS:
             if corner not in corners:

@@ -38,3 +38,12 @@ def test_garbled_values_fail(tmp_path, text):
     write(tmp_path, text)
     with pytest.raises(results.ResultsError):
         results.read_rows(tmp_path)
+
+
+def test_every_locked_row_is_listed(tmp_path):
+    write(tmp_path, "row,where,value,unit,netlist\nrange_low,tt,3.5,GHz,schematic\n")
+    table = results.locked_table(results.read_rows(tmp_path), results.read_limits())
+    names = [line[0] for line in table]
+    assert "jitter_stretch (stretch)" in names
+    assert "static_phase_error (stretch)" in names
+    assert len(names) == (results.ROOT / "signoff" / "kisora.limits.toml").read_text().count("[[spec]]")
