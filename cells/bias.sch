@@ -139,12 +139,12 @@ C {lab_pin.sym} 980 1200 0 0 {name=l78 lab=og}
 C {lab_pin.sym} 1020 1170 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1020 1200 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RVR1 W=1.41 L=107.2 model=res_high_po spiceprefix=X mult=1}
-T {same W and L as the loop filter R1} 1560 1240 0 0 0.2 0.2 {}
+T {25 kohm, vref over 50 kohm sets 12.5 uA at tt} 1560 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 1170 0 0 {name=l81 lab=vr}
 C {lab_pin.sym} 1500 1230 0 0 {name=l82 lab=vmid}
 C {lab_pin.sym} 1480 1200 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RVR2 W=1.41 L=107.2 model=res_high_po spiceprefix=X mult=1}
-T {second R1 replica in series} 2060 1240 0 0 0.2 0.2 {}
+T {second half of the tail leg resistor} 2060 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 1170 0 0 {name=l84 lab=vmid}
 C {lab_pin.sym} 2000 1230 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1980 1200 0 0 {name=l86 lab=vss}
@@ -158,14 +158,14 @@ C {lab_pin.sym} 20 1630 0 0 {name=l89 lab=ib_tail}
 C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=og}
 C {lab_pin.sym} 20 1570 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MGA L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {branch A, 5 uA} 560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MGA L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {branch A, 5 uA, L = 4 halves the mirror error of 10/2} 560 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1630 0 0 {name=l93 lab=ea}
 C {lab_pin.sym} 480 1600 0 0 {name=l94 lab=bg}
 C {lab_pin.sym} 520 1570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 520 1600 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MGB L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {branch B, 5 uA} 1060 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MGB L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {branch B, 5 uA, unit of MO_cp} 1060 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1630 0 0 {name=l97 lab=eb}
 C {lab_pin.sym} 980 1600 0 0 {name=l98 lab=bg}
 C {lab_pin.sym} 1020 1570 0 0 {name=l99 lab=vdd}
@@ -180,18 +180,19 @@ T {8 x QA, dVBE = Vt ln 8} 2060 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1570 0 0 {name=l104 lab=qe}
 C {lab_pin.sym} 1980 1600 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 2020 1630 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 1600 0 0 {name=RP W=1.41 L=116 model=res_high_po spiceprefix=X mult=1}
-T {PTAT share, dVBE / RP, R1 width} 2560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 1600 0 0 {name=RP1 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+T {PTAT share, dVBE / RP, RP = five lpf R1 units} 2560 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 1570 0 0 {name=l107 lab=eb}
-C {lab_pin.sym} 2500 1630 0 0 {name=l108 lab=qe}
+C {lab_pin.sym} 2500 1630 0 0 {name=l108 lab=rp1}
 C {lab_pin.sym} 2480 1600 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCA W=1.41 L=990 model=res_high_po spiceprefix=X mult=1}
-T {CTAT share, VBE / RC, R1 width} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCA W=1.41 L=1210 model=res_high_po spiceprefix=X mult=1}
+T {CTAT share, R1 width. 10 % above RCB so that ea > eb
+while the pnps are off, leaving the working point as the only balance.} 60 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1970 0 0 {name=l110 lab=ea}
 C {lab_pin.sym} 0 2030 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RCB W=1.41 L=990 model=res_high_po spiceprefix=X mult=1}
-T {CTAT share, VBE / RC, R1 width} 560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RCB W=1.41 L=1100 model=res_high_po spiceprefix=X mult=1}
+T {CTAT share, R1 width, set with RP for the flattest Icp x R1} 560 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 1970 0 0 {name=l113 lab=eb}
 C {lab_pin.sym} 500 2030 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 480 2000 0 0 {name=l115 lab=vss}
@@ -201,26 +202,27 @@ C {lab_pin.sym} 1020 2030 0 0 {name=l116 lab=gtail}
 C {lab_pin.sym} 980 2000 0 0 {name=l117 lab=pb}
 C {lab_pin.sym} 1020 1970 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1020 2000 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2000 0 0 {name=MGI1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {LVT pair, VBE plus a regular Vsg exceeds 1.71 V at -40 C} 1560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2000 0 0 {name=MGI1 L=8 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT, VBE plus a regular Vsg exceeds 1.71 V at -40 C.
+20/8 because each mV of offset moves Icp by 0.8 %.} 1560 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2030 0 0 {name=l120 lab=goa}
 C {lab_pin.sym} 1480 2000 0 0 {name=l121 lab=eb}
 C {lab_pin.sym} 1520 1970 0 0 {name=l122 lab=gtail}
 C {lab_pin.sym} 1520 2000 0 0 {name=l123 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MGI2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {LVT pair} 2060 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MGI2 L=8 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT pair, 20/8} 2060 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 2030 0 0 {name=l124 lab=bg}
 C {lab_pin.sym} 1980 2000 0 0 {name=l125 lab=ea}
 C {lab_pin.sym} 2020 1970 0 0 {name=l126 lab=gtail}
 C {lab_pin.sym} 2020 2000 0 0 {name=l127 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 2000 0 0 {name=MGL1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror load} 2560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2000 0 0 {name=MGL1 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror load, 8/8 so its mismatch stays under the pair's} 2560 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 1970 0 0 {name=l128 lab=goa}
 C {lab_pin.sym} 2480 2000 0 0 {name=l129 lab=goa}
 C {lab_pin.sym} 2520 2030 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 2520 2000 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MGL2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror load} 60 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MGL2 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror load, 8/8} 60 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2370 0 0 {name=l132 lab=bg}
 C {lab_pin.sym} -20 2400 0 0 {name=l133 lab=goa}
 C {lab_pin.sym} 20 2430 0 0 {name=l134 lab=vss}
@@ -229,8 +231,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2400 0 0 {name=CG model=cap_mim_m3_1 W=10 
 T {dominant pole of the pump leg} 560 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 2370 0 0 {name=l136 lab=bg}
 C {lab_pin.sym} 500 2430 0 0 {name=l137 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MO_cp L=2 W=10 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
-T {10 x branch, 50 uA} 1060 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MO_cp L=4 W=20 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+T {10 x MGB, 50 uA} 1060 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2430 0 0 {name=l138 lab=ib_cp}
 C {lab_pin.sym} 980 2400 0 0 {name=l139 lab=bg}
 C {lab_pin.sym} 1020 2370 0 0 {name=l140 lab=vdd}
@@ -287,3 +289,23 @@ C {capa.sym} 500 3200 0 0 {name=cw_ib_cp m=1 value=20f}
 T {route to the receiving cell} 560 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 3170 0 0 {name=l170 lab=ib_cp}
 C {lab_pin.sym} 500 3230 0 0 {name=l171 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RP2 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 60 3640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3570 0 0 {name=l172 lab=rp1}
+C {lab_pin.sym} 0 3630 0 0 {name=l173 lab=rp2}
+C {lab_pin.sym} -20 3600 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 3600 0 0 {name=RP3 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 560 3640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 3570 0 0 {name=l175 lab=rp2}
+C {lab_pin.sym} 500 3630 0 0 {name=l176 lab=rp3}
+C {lab_pin.sym} 480 3600 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 3600 0 0 {name=RP4 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 1060 3640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 3570 0 0 {name=l178 lab=rp3}
+C {lab_pin.sym} 1000 3630 0 0 {name=l179 lab=rp4}
+C {lab_pin.sym} 980 3600 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 3600 0 0 {name=RP5 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 1560 3640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 3570 0 0 {name=l181 lab=rp4}
+C {lab_pin.sym} 1500 3630 0 0 {name=l182 lab=qe}
+C {lab_pin.sym} 1480 3600 0 0 {name=l183 lab=vss}

@@ -2,9 +2,55 @@
 # bias.py  Measurements for the bias, detector and buffer benches
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from kisora.measure import MeasureError, check_waveform, crossings
+
+
+# ---- device sizes from a netlist -------------------------------------------------
+
+def instance_size(netlist, cell, instance):
+    """W and L in um of one instance in a subcircuit of a SPICE netlist's text.
+
+    Names compare without case. The subcircuit must appear once and hold the
+    instance once, with one positive number each for W and L.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)]
+    if len(starts) != 1:
+        raise MeasureError(f"subcircuit {cell} appears {len(starts)} times in the netlist")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"(?i)\s*\.ends\b", line):
+            break
+        body.append(line)
+    else:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+
+    found = [line for line in body if re.match(rf"(?i)\s*{re.escape(instance)}\s", line)]
+    if len(found) != 1:
+        raise MeasureError(f"{cell} holds {len(found)} instances named {instance}")
+    size = {}
+    for key in ("w", "l"):
+        values = re.findall(rf"(?i)\s{key}\s*=\s*(\S+)", found[0])
+        if len(values) != 1:
+            raise MeasureError(f"{cell}.{instance} has {len(values)} values of {key.upper()}")
+        try:
+            size[key] = float(values[0])
+        except ValueError:
+            raise MeasureError(f"{cell}.{instance}: {key.upper()}={values[0]} is not a number") from None
+        if not np.isfinite(size[key]) or size[key] <= 0:
+            raise MeasureError(f"{cell}.{instance}: {key.upper()}={values[0]} is not a size")
+    return size["w"], size["l"]
 
 
 # ---- start-up ------------------------------------------------------------------

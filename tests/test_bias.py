@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bias.py  Start-up, detector trip and buffer swing measurements
+# test_bias.py  Sizes, start-up, detector trip and buffer swing
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -57,6 +57,71 @@ def test_settled_garbled_input_fails(bad):
         time = time[::-1]
     with pytest.raises(MeasureError):
         bias.settled(time, value, target, after)
+
+
+# ---- device sizes from a netlist --------------------------------------------------
+
+NETLIST = """* two cells
+.subckt lpf vctrl vss
+XR1 zero vctrl vss sky130_fd_pr__res_high_po W=1.41 L=20.94 mult=1 m=1
+XR10 zero vss vss sky130_fd_pr__res_high_po W=0.69 L=5 mult=1 m=1
+XC1_1 zero vss sky130_fd_pr__cap_mim_m3_1 W=29.6 L=29.6 MF=1 m=1
+.ends
+.SUBCKT bias ib_cp vdd vss
+XRVR1 vmid vr vss sky130_fd_pr__res_high_po
++ w=1.41 l=107.2 mult=1 m=1
+XR1 a b vss sky130_fd_pr__res_high_po W=2.85 L=41.88 mult=1 m=1
+XMGA ea bg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ nrd='0.29 / W' mult=1 m=1
+.ENDS
+"""
+
+
+def test_size_of_the_filter_resistor():
+    assert bias.instance_size(NETLIST, "lpf", "XR1") == (1.41, 20.94)
+
+
+def test_size_comes_from_the_named_cell():
+    assert bias.instance_size(NETLIST, "bias", "XR1") == (2.85, 41.88)
+
+
+def test_size_does_not_take_a_longer_name():
+    assert bias.instance_size(NETLIST, "lpf", "xr10") == (0.69, 5.0)
+
+
+def test_size_reads_continuation_lines_in_either_case():
+    assert bias.instance_size(NETLIST, "BIAS", "xrvr1") == (1.41, 107.2)
+
+
+def test_size_keeps_width_and_length_apart():
+    width, length = bias.instance_size(NETLIST, "bias", "XMGA")
+    assert (width, length) == (20.0, 4.0)
+
+
+@pytest.mark.parametrize("bad", ["no_cell", "no_instance", "two_cells", "no_ends", "no_length",
+                                 "two_lengths", "expression", "unit", "negative"])
+def test_size_garbled_netlist_fails(bad):
+    text, cell, instance = NETLIST, "lpf", "XR1"
+    if bad == "no_cell":
+        cell = "cp"
+    elif bad == "no_instance":
+        instance = "XR2"
+    elif bad == "two_cells":
+        text = NETLIST + NETLIST
+    elif bad == "no_ends":
+        text = NETLIST.split(".ends")[0]
+    elif bad == "no_length":
+        text = NETLIST.replace(" L=20.94", "")
+    elif bad == "two_lengths":
+        text = NETLIST.replace("L=20.94", "L=20.94 L=5.2")
+    elif bad == "expression":
+        text = NETLIST.replace("L=20.94", "L={lr1}")
+    elif bad == "unit":
+        text = NETLIST.replace("L=20.94", "L=20.94u")
+    else:
+        text = NETLIST.replace("L=20.94", "L=-20.94")
+    with pytest.raises(MeasureError):
+        bias.instance_size(text, cell, instance)
 
 
 # ---- detector trip -----------------------------------------------------------------

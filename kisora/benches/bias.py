@@ -5,15 +5,16 @@
 import sys
 
 from kisora import spice
-from kisora.bias import settled
+from kisora.bias import instance_size, settled
 from kisora.measure import MeasureError
 
 OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp"]
+POINT   = ["r1", "rt", "vr", "idd"]
 
-# ---- loop filter R1 replica -----------------------------------------------------
-R1_WIDTH     = 1.41
-R1_LENGTH    = 107.2
-TAIL_LEG_R1S = 2           # R1 replicas in series in the tail leg
+# ---- resistor replicas, sized from the netlist ---------------------------------------
+R1       = ("lpf", "XR1")
+TAIL     = ("bias", "XRVR1")
+TAIL_LEG = 2               # RVR1 and RVR2 in series
 
 # ---- supply ramps (s) -------------------------------------------------------------
 RAMPS     = {"fast": 1e-9, "slow": 10e-6}
@@ -21,13 +22,18 @@ SETTLE    = 3e-6
 TOLERANCE = 0.03
 
 
-def body():
+def body(info):
+    text = info["netlist"].read_text()
+    r1_width, r1_length = instance_size(text, *R1)
+    tail_width, tail_length = instance_size(text, *TAIL)
     lines = [f"Xbias {' '.join(OUTPUTS)} vdd 0 bias"]
     for name in OUTPUTS:
         lines.append(f"V{name} {name} {name}_load 0")
         lines.append(f"XM{name} {name}_load {name}_load 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5")
     lines.append("Vr1 r1_top 0 1")
-    lines.append(f"XR1 r1_top 0 0 sky130_fd_pr__res_high_po W={R1_WIDTH} L={R1_LENGTH}")
+    lines.append(f"XR1 r1_top 0 0 sky130_fd_pr__res_high_po W={r1_width} L={r1_length}")
+    lines.append("Vrt rt_top 0 1")
+    lines.append(f"XRT rt_top 0 0 sky130_fd_pr__res_high_po W={tail_width} L={tail_length}")
     return "\n".join(lines)
 
 
@@ -35,22 +41,23 @@ def operating_point(info):
     deck = f"""* bias operating point
 {spice.preamble(info)}
 Vdd vdd 0 {{vdd}}
-{body()}
+{body(info)}
 .control
 set num_threads=1
 op
 {chr(10).join(f"let {name} = i(V{name})" for name in OUTPUTS)}
 let r1 = -1 / i(Vr1)
+let rt = -1 / i(Vrt)
 let vr = v(xbias.vr)
 let idd = -i(Vdd)
-{chr(10).join(f'echo "{name} = $&{name}"' for name in OUTPUTS + ["r1", "vr", "idd"])}
+{chr(10).join(f'echo "{name} = $&{name}"' for name in OUTPUTS + POINT)}
 quit
 .endc
 .end
 """
     log = spice.run(deck, info["folder"], "bias_op", minutes=2)
     found = spice.measures(log)
-    missing = [name for name in OUTPUTS + ["r1", "vr", "idd"] if name not in found]
+    missing = [name for name in OUTPUTS + POINT if name not in found]
     if missing:
         raise spice.SimulationError(f"bias_op: no value for {', '.join(missing)}")
     return found
@@ -62,7 +69,7 @@ def ramp(info, name, rise):
     deck = f"""* bias start-up, {name} supply ramp
 {spice.preamble(info)}
 Vdd vdd 0 PWL(0 0 10n 0 {10e-9 + rise:.6g} {{vdd}})
-{body()}
+{body(info)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -86,7 +93,7 @@ def main():
         if point[name] <= 0:
             raise MeasureError(f"{name} carries no current at the operating point")
     figures = {f"{name}_ua": point[name] * 1e6 for name in OUTPUTS}
-    figures["ivr_ua"] = point["vr"] / (TAIL_LEG_R1S * point["r1"]) * 1e6
+    figures["ivr_ua"] = point["vr"] / (TAIL_LEG * point["rt"]) * 1e6
     figures["r1_kohm"] = point["r1"] / 1e3
     figures["icp_r1_v"] = point["ib_cp"] * point["r1"]
 
