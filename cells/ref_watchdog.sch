@@ -10,6 +10,7 @@ ref_watchdog.sch  Lost-reference watchdog on fdiv2
 C {ipin.sym} -400 0 0 0 {name=p1 lab=fdiv2}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=clk_logic}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=clr}
+C {ipin.sym} -400 150 0 0 {name=p7 lab=rst}
 C {opin.sym} -400 180 0 0 {name=p4 lab=ref_lost}
 C {iopin.sym} -400 240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 300 0 0 {name=p6 lab=vss}
@@ -102,13 +103,13 @@ C {lab_pin.sym} 1220 670 0 0 {name=l57 lab=wipe_b}
 C {lab_pin.sym} 1180 700 0 0 {name=l58 lab=edge}
 C {lab_pin.sym} 1220 730 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=l60 lab=vss}
-T {minimum, P twice N} 1240 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, wipe from an edge or rst} 1240 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=M16 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1780 700 0 0 {name=l62 lab=edge}
-C {lab_pin.sym} 1820 730 0 0 {name=l63 lab=wipe_b}
+C {lab_pin.sym} 1820 730 0 0 {name=l63 lab=wipe_px}
 C {lab_pin.sym} 1820 700 0 0 {name=l64 lab=vdd}
-T {minimum, P twice N} 1840 660 0 0 0.2 0.2 {}
+T {series P at three times N} 1840 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 0 {name=l65 lab=wipe}
 C {lab_pin.sym} 2380 700 0 0 {name=l66 lab=wipe_b}
@@ -558,7 +559,7 @@ C {lab_pin.sym} 3620 2470 0 0 {name=l361 lab=held}
 C {lab_pin.sym} 3580 2500 0 0 {name=l362 lab=clr}
 C {lab_pin.sym} 3620 2530 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 3620 2500 0 0 {name=l364 lab=vss}
-T {minimum, P twice N} 3640 2460 0 0 0.2 0.2 {}
+T {minimum, latch cleared by clr or rst} 3640 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 2500 0 0 {name=M92 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 2470 0 0 {name=l365 lab=held}
 C {lab_pin.sym} 4180 2500 0 0 {name=l366 lab=held_b}
@@ -568,7 +569,7 @@ T {minimum, P twice N} 4240 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 2500 0 0 {name=M93 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 2470 0 0 {name=l369 lab=vdd}
 C {lab_pin.sym} 4780 2500 0 0 {name=l370 lab=clr}
-C {lab_pin.sym} 4820 2530 0 0 {name=l371 lab=lk1_x}
+C {lab_pin.sym} 4820 2530 0 0 {name=l371 lab=lk0_x}
 C {lab_pin.sym} 4820 2500 0 0 {name=l372 lab=vdd}
 T {series P at three times N} 4840 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 2500 0 0 {name=M94 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -625,3 +626,28 @@ C {lab_pin.sym} 2980 2800 0 0 {name=l406 lab=lost_b}
 C {lab_pin.sym} 3020 2830 0 0 {name=l407 lab=ref_lost}
 C {lab_pin.sym} 3020 2800 0 0 {name=l408 lab=vdd}
 T {drives the next block and its wire} 3040 2760 0 0 0.2 0.2 {}
+T {rst clears the counter and the latch} 0 2960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=M103 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 0 {name=l409 lab=wipe_b}
+C {lab_pin.sym} -20 3100 0 0 {name=l410 lab=rst}
+C {lab_pin.sym} 20 3130 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 20 3100 0 0 {name=l412 lab=vss}
+T {minimum} 40 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3100 0 0 {name=M104 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3070 0 0 {name=l413 lab=wipe_px}
+C {lab_pin.sym} 580 3100 0 0 {name=l414 lab=rst}
+C {lab_pin.sym} 620 3130 0 0 {name=l415 lab=wipe_b}
+C {lab_pin.sym} 620 3100 0 0 {name=l416 lab=vdd}
+T {series P at three times N} 640 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3100 0 0 {name=M105 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3070 0 0 {name=l417 lab=held}
+C {lab_pin.sym} 1180 3100 0 0 {name=l418 lab=rst}
+C {lab_pin.sym} 1220 3130 0 0 {name=l419 lab=vss}
+C {lab_pin.sym} 1220 3100 0 0 {name=l420 lab=vss}
+T {minimum} 1240 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3100 0 0 {name=M106 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3070 0 0 {name=l421 lab=lk0_x}
+C {lab_pin.sym} 1780 3100 0 0 {name=l422 lab=rst}
+C {lab_pin.sym} 1820 3130 0 0 {name=l423 lab=lk1_x}
+C {lab_pin.sym} 1820 3100 0 0 {name=l424 lab=vdd}
+T {third series P, the latch is not timed} 1840 3060 0 0 0.2 0.2 {}

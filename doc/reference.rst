@@ -84,10 +84,10 @@ The cells are listed below with their size.
      - 246
      - 9
    * - ref_watchdog
-     - 102
+     - 106
      - 3
    * - refmux
-     - 292
+     - 300
      - 10
 
 3.1 static_div2
@@ -162,6 +162,12 @@ can deliver at most two rising edges between clk_logic edges, even across a
 refmux handover, so a count of four is never reached. When the reference
 stops, ref_lost sets after the fourth fdiv2 edge.
 
+rst (high) clears the counter and the latch asynchronously. It enters the
+counter's clear line through a NOR with the edge pulse and the latch through
+a third input of its NOR, beside clr. ref_lost is therefore low during reset
+whatever state the counter and latch power up in, and it can set again only
+after rst falls.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 15 65
@@ -178,6 +184,9 @@ stops, ref_lost sets after the fourth fdiv2 edge.
    * - clr
      - in
      - Clears ref_lost while high
+   * - rst
+     - in
+     - High clears the counter and ref_lost
    * - ref_lost
      - out
      - Sticky, set when clk_logic has stopped
@@ -205,6 +214,19 @@ handles the switch that ref_lost forces and a dead side that powers up
 enabled. The timer assumes that the other input runs above half the picked
 input's frequency, which both references meet.
 
+While rst is high, the side not picked is held disabled. An AND-OR-invert
+gate on each side's clear line adds rst AND (that side not picked) to the
+timer's output, so the synchroniser and enable flip-flops of that side are
+held cleared and its enable is low. The picked side is not reset. Its
+enable is set on its own falling edge as soon as its input runs, so ref
+carries the picked input during reset and static_div2 runs clk_logic for
+the logic's synchronous reset release. Because only one enable can be set
+from the start, the first pulse on ref is a whole pulse of the picked input.
+The fall of rst releases only the clear of a side that is already low and
+not requested, so it causes no edge on ref. A dead picked input holds ref
+still during reset, and after rst falls ref_lost and the starvation timer
+move ref to the other input.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 15 65
@@ -221,6 +243,9 @@ input's frequency, which both references meet.
    * - ref_lost
      - in
      - From ref_watchdog, picks the other input
+   * - rst
+     - in
+     - High holds the side not picked disabled
    * - ref
      - out
      - To the PFD and static_div2
@@ -269,7 +294,8 @@ count output and ref_lost 5 fF for a logic input. The measurements are in
        a share of the longer half period (switch_pulse_min), the rising edges
        of ref not paired with the live input once settled (follow_errors), the
        clk_logic edges not paired with ref (logic_errors) and the supply power
-       of the three cells with their loads (power_uw).
+       of the three cells with their loads (power_uw). It then runs the
+       power-up cases of section 4.2, one deck each.
    * - counter
      - band_counter on fdiv2 at 71.875 MHz. Windows of exactly 128 and 256
        rising edges, each read two logic cycles (32.6 ns) after en falls and
@@ -278,7 +304,88 @@ count output and ref_lost 5 fF for a logic input. The measurements are in
        the hold. Prints the count error of each read and their maximum
        (count_error). Runs at -40 C and 125 C at every corner.
 
-4.2 Results
+4.2 Power-up cases
+------------------
+
+Each power-up case runs refmux, static_div2 and ref_watchdog with the loads
+of section 4.1. The supply ramps from 0 to vdd in 10 ns, and rst follows the
+supply and falls at 100 ns. static_div2 has its reset tied low, as at the top
+level. In the two set cases the supply is up from the start, and .ic lines
+set every bit of the watchdog's counter and its latch, so ref_lost starts
+high. The bench fails if it does not. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Case
+     - Strap
+     - ref_a
+     - ref_b
+     - Watchdog
+     - fdiv2 (MHz)
+     - Right input
+   * - both
+     - ref_a
+     - 125 MHz
+     - 122.88 MHz
+     - from ramp
+     - 62.5
+     - ref_a
+   * - strap_only
+     - ref_b
+     - stopped low
+     - 122.88 MHz
+     - from ramp
+     - 71.875
+     - ref_b
+   * - other_only
+     - ref_a
+     - stopped high
+     - 122.88 MHz
+     - from ramp
+     - 71.875
+     - ref_b
+   * - set_one
+     - ref_a
+     - 125 MHz
+     - stopped low
+     - set
+     - 71.875
+     - ref_a
+   * - set_both
+     - ref_b
+     - 125 MHz
+     - 122.88 MHz
+     - set
+     - 62.5
+     - ref_b
+
+The right input is the strapped input when it runs. When the strapped input
+is dead, the right input is the other one, reached through ref_lost. Only
+other_only needs the logic's answer, which a source gives: sel moves to ref_b
+and clr is high for one clk_logic period, both 1 ns after the first ref_b
+rising edge past 240 ns, as the logic does on one clk_logic edge. The other
+cases keep clr low, so only rst clears the watchdog there. other_only runs to
+360 ns and the others to 240 ns.
+
+From the end of the ramp, the bench finds the input whose rising edges those
+of ref follow within 1.5 ns (powerup_CASE_input, 0 for ref_a, 1 for ref_b and
+-1 for neither or a stopped ref). It counts the edges of that input missing or
+extra on ref from the first edge of ref that follows it to the end
+(powerup_CASE_lost), and the pulses on ref narrower than 3 ns, 0.75 of the
+125 MHz half period (powerup_CASE_runts). A stopped ref counts every edge of
+the right input as lost. The rows take the sums over the five cases
+(powerup_lost, powerup_runts) and the number of cases that follow a wrong
+input (powerup_wrong). Pulses while the supply ramps are not counted.
+
+The flip-flops of the picked side are not reset, so with a dead input
+stopped high they can settle only as the supply reaches its level. ref then
+rises once to the dead input's level during reset. At ss and -40 C this edge
+came 0.4 ns after the ramp, so the lost count starts at the first edge of ref
+that follows an input edge.
+
+4.3 Results
 -----------
 
 The table below lists the figures from ``signoff sim signoff/kisora.toml
@@ -307,7 +414,7 @@ figure is given. The power figures have no row. Every row is met.
      - 0
    * - refpath.switch_pulse_min
      - >= 0.4
-     - 0.982
+     - 0.981
      - 0.981
      - 0.982
    * - refpath.follow_errors
@@ -340,11 +447,26 @@ figure is given. The power figures have no row. Every row is met.
      - 2
      - 2
      - 2
+   * - refpath.powerup_lost
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.powerup_runts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - refpath.powerup_wrong
+     - 0
+     - 0
+     - 0
+     - 0
    * - refpath.power_uw
      -
-     - 77.5
-     - 70.3
-     - 83.6
+     - 78.3
+     - 71.4
+     - 84.7
    * - counter.count_error
      - 0
      - 0
@@ -356,6 +478,39 @@ figure is given. The power figures have no row. Every row is met.
      - 10.7
      - 24.8
 
+The power-up cases gave the same figures at tt, slow and fast, listed below,
+from ``signoff sim signoff/kisora.toml refpath --corner CORNER``. The shortest
+pulse on ref after the ramp was 3.99 ns at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Case
+     - input
+     - lost
+     - runts
+   * - both
+     - 0 (ref_a)
+     - 0
+     - 0
+   * - strap_only
+     - 1 (ref_b)
+     - 0
+     - 0
+   * - other_only
+     - 1 (ref_b)
+     - 0
+     - 0
+   * - set_one
+     - 0 (ref_a)
+     - 0
+     - 0
+   * - set_both
+     - 1 (ref_b)
+     - 0
+     - 0
+
 The switching run covers both stop levels at each corner's own temperature
 (slow at 125 C, fast at -40 C). It holds no node long enough for leakage to
 matter, so it is not repeated at the other temperatures.
@@ -363,12 +518,25 @@ matter, so it is not repeated at the other temperatures.
 5 Use at the top level
 ======================
 
-While static_div2's rst is high, clk_logic stops and ref_watchdog sets
-ref_lost after four fdiv2 cycles, which moves refmux to the other input. If
-that input is dead, ref stops and clk_logic cannot restart to clear ref_lost.
-The logic must therefore hold the watchdog's clr high for as long as it is in
-reset, and rst should be tied low or driven only by a power-on reset. The
-divider works from either starting state.
+At the top level rst drives refmux and ref_watchdog, and static_div2 has its
+reset tied low. clk_logic therefore runs from the picked input while rst is
+high, and the logic can release its own reset synchronously. rst must be
+high while the supply ramps. lost_clr is pulsed by the logic and is never
+held in reset.
+
+An rst asserted later, while ref runs on the input that is not strapped, can
+cut one pulse on ref. rst clears ref_lost and the logic's reset returns
+ref_sel to the strap, so the running side is no longer picked and rst
+disables it at once. The logic is in reset by then, so the cut pulse is
+harmless.
+
+With the strapped input dead, ref stays still until rst falls. The watchdog
+then sets ref_lost after four fdiv2 cycles, which needs the VCO and dividers
+running from the logic's reset values, and refmux moves to the other input.
+In the other_only case at tt, ref_lost set 54.8 ns after rst fell and ref
+followed ref_b 11.3 ns later. The logic must then write ref_sel to the
+surviving input and pulse lost_clr on the same clk_logic edge, so that the
+effective select never passes through the dead input.
 
 ref_lost forces the other input without any help from the dead side, through
 the starvation timer. From the last edge of a stopped reference to the first
@@ -391,8 +559,9 @@ specification's ranges. The cells contain no resistor or MIM capacitor, so the
 crossing of passives against transistors does not apply. The table below
 lists the figures, from ``signoff sim signoff/kisora.toml refpath --corner
 slow --at temp=-40`` and ``signoff sim signoff/kisora.toml refpath
-refpath_hold counter --corner fast --at vdd=1.71 --at temp=125``. Every row
-is met.
+refpath_hold --corner fast --at vdd=1.71 --at temp=125``. band_counter did
+not change with the reset, so its figures are from the earlier run of
+``counter`` at the same crossings. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +585,9 @@ is met.
    * - refpath.follow_errors, logic_errors
      - 0, 0
      - 0, 0
+   * - refpath.powerup_lost, runts, wrong
+     - 0, 0, 0
+     - 0, 0, 0
    * - counter.count_error
      - 0 (from the slow corner's run)
      - 0

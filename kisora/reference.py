@@ -54,6 +54,14 @@ def shortest_pulse(time, value, level, start, stop):
     return float(widths.min())
 
 
+def runt_pulses(time, value, level, shortest, start, stop):
+    """Whole high or low pulses inside [start, stop] narrower than shortest."""
+    if shortest <= 0:
+        raise MeasureError("the shortest allowed pulse must be positive")
+    widths = pulses(time, value, level, start, stop)
+    return int(np.count_nonzero(widths < shortest))
+
+
 def rail_excursion(time, value, vdd, start, stop):
     """Largest distance from the rail that the signal holds in [start, stop], as a share of vdd.
 
@@ -94,6 +102,42 @@ def unmatched_edges(cause, effect, latency, start, stop):
         if after.size != 1:
             errors += 1
     return errors
+
+
+def followed_input(causes, effect, latency, start, stop, least=8):
+    """Index of the clock in causes whose edges the effect's edges follow, or -1.
+
+    An effect edge inside [start, stop] counts for a clock when exactly one
+    edge of that clock lies within latency before it. The clock with the most
+    such edges wins. A winner with fewer than least such edges (a stopped or
+    garbled output) or a tie gives -1.
+    """
+    if len(causes) < 2:
+        raise MeasureError("at least two candidate clocks are needed")
+    if latency <= 0 or stop <= start:
+        raise MeasureError("latency and window must be positive")
+    effect = np.sort(np.asarray(effect, dtype=float))
+    effect = effect[(effect >= start) & (effect <= stop)]
+    scores = []
+    for cause in causes:
+        cause = np.sort(np.asarray(cause, dtype=float))
+        scores.append(sum(int(np.count_nonzero((cause <= edge) & (cause >= edge - latency)) == 1)
+                          for edge in effect))
+    best = int(np.argmax(scores))
+    if scores[best] < least or scores.count(scores[best]) > 1:
+        return -1
+    return best
+
+
+def first_following(cause, effect, latency):
+    """First effect edge that comes within latency after a cause edge; fails when none does."""
+    if latency <= 0:
+        raise MeasureError("latency must be positive")
+    cause = np.sort(np.asarray(cause, dtype=float))
+    for edge in np.sort(np.asarray(effect, dtype=float)):
+        if np.any((cause <= edge) & (cause >= edge - latency)):
+            return float(edge)
+    raise MeasureError("no effect edge follows a cause edge")
 
 
 def cycles_between(start, end, clock_edges):

@@ -7,7 +7,7 @@ import pytest
 
 from kisora import reference as ref
 from kisora.benches import counter, refpath
-from kisora.measure import MeasureError
+from kisora.measure import MeasureError, crossings
 
 VDD = 1.8
 
@@ -313,3 +313,180 @@ def test_mean_power_needs_points_in_the_window():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         ref.mean_power(time, np.zeros(11), VDD, 20e-9, 30e-9)
+
+
+# ---- power-up measurements -------------------------------------------------------------
+
+def test_runt_pulses_counts_only_narrow_pulses():
+    time, value = square(4e-9, 4e-9, 10)
+    assert ref.runt_pulses(time, value, VDD / 2, 3e-9, 0, time[-1]) == 0
+    assert ref.runt_pulses(time, value, VDD / 2, 5e-9, 0, time[-1]) > 0
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_runt_pulses_find_a_runt_first_or_last(where):
+    edges = [5e-9, 9e-9, 13e-9, 17e-9]
+    runt = [1e-9, 1.4e-9] if where == "first" else [21e-9, 21.4e-9]
+    points = ref.clock_pwl(sorted(edges + runt), VDD, 10e-12)
+    time = np.arange(0, 25e-9, 1e-12)
+    value = np.interp(time, *zip(*points))
+    assert ref.runt_pulses(time, value, VDD / 2, 3e-9, 0, 25e-9) == 1
+
+
+def test_runt_pulses_reject_a_bad_limit_or_waveform():
+    time, value = square(4e-9, 4e-9, 4)
+    with pytest.raises(MeasureError):
+        ref.runt_pulses(time, value, VDD / 2, 0, 0, time[-1])
+    value = value.copy()
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        ref.runt_pulses(time, value, VDD / 2, 3e-9, 0, time[-1])
+
+
+def test_followed_input_picks_the_clock_in_either_order():
+    clock_a = np.arange(20) * 8.0e-9 + 1.3e-9
+    clock_b = np.arange(20) * 8.14e-9 + 4.9e-9
+    assert ref.followed_input([clock_a, clock_b], clock_a + 0.3e-9, 1.5e-9, 0, 160e-9) == 0
+    assert ref.followed_input([clock_a, clock_b], clock_b + 0.3e-9, 1.5e-9, 0, 160e-9) == 1
+    assert ref.followed_input([clock_b, clock_a], clock_b + 0.3e-9, 1.5e-9, 0, 160e-9) == 0
+
+
+def test_followed_input_is_minus_one_for_a_stopped_or_foreign_output():
+    clock_a = np.arange(20) * 8.0e-9 + 1.3e-9
+    clock_b = np.arange(20) * 8.14e-9 + 4.9e-9
+    assert ref.followed_input([clock_a, clock_b], clock_a[:5] + 0.3e-9, 1.5e-9, 0, 160e-9) == -1
+    assert ref.followed_input([clock_a, clock_b], clock_a + 3.2e-9, 1.5e-9, 0, 160e-9) == -1
+    assert ref.followed_input([clock_a, clock_a], clock_a + 0.3e-9, 1.5e-9, 0, 160e-9) == -1
+
+
+def test_followed_input_rejects_bad_arguments():
+    clock = np.arange(20) * 8.0e-9
+    with pytest.raises(MeasureError):
+        ref.followed_input([clock], clock, 1.5e-9, 0, 160e-9)
+    with pytest.raises(MeasureError):
+        ref.followed_input([clock, clock], clock, 0, 0, 160e-9)
+    with pytest.raises(MeasureError):
+        ref.followed_input([clock, clock], clock, 1.5e-9, 160e-9, 0)
+
+
+def test_right_input_of_every_case():
+    expected = {"both": 0, "strap_only": 1, "other_only": 1, "set_one": 0, "set_both": 1}
+    for name, strap, ref_a, ref_b, _, _ in refpath.CASES:
+        assert refpath.right_input(strap, ref_a, ref_b) == expected[name]
+    assert refpath.right_input(1, "run", "low") == 0
+
+
+def test_fix_lands_just_after_a_ref_b_rising_edge():
+    rises = np.array(refpath.transitions(refpath.PERIOD_B, 0, refpath.UP_END, 0, None, 3.1e-9)[0::2])
+    fix = refpath.fix_time()
+    assert fix > refpath.FIX_AFTER
+    assert np.min(fix - rises[rises < fix]) == pytest.approx(1e-9, abs=1e-12)
+
+
+def deck_of(name):
+    info = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    case = next(case for case in refpath.CASES if case[0] == name)
+    return refpath.powerup_deck(info, case)
+
+
+def test_powerup_decks_force_the_watchdog_only_in_the_set_cases():
+    for name in ("set_one", "set_both"):
+        text = deck_of(name)
+        assert "v(xdog.held)=1.8" in text and "v(xdog.w2_q)=1.8" in text
+        assert f"Vdd vdd 0 {VDD}" in text
+    for name in ("both", "strap_only", "other_only"):
+        assert ".ic" not in deck_of(name)
+        assert "Vdd vdd 0 PWL(0 0" in deck_of(name)
+
+
+def test_only_the_dead_strap_case_writes_sel_and_pulses_clr():
+    for name in ("both", "strap_only", "set_one", "set_both"):
+        text = deck_of(name)
+        assert "Vclr clr_src 0 PWL(0 0)" in text
+    text = deck_of("other_only")
+    fix = refpath.fix_time()
+    assert f"Vsel sel_src 0 PWL(0 0 {fix:.12g} 0" in text
+    assert f"Vclr clr_src 0 PWL(0 0 {fix:.12g} 0" in text
+
+
+def powerup_wave(case, follow=None, drop=None, runt=None, lost_start=0.0):
+    """Ideal power-up waveforms: ref repeats one input 0.3 ns late from its third rising edge."""
+    r = refpath
+    name, strap, ref_a, ref_b, _, _ = case
+    follow = r.right_input(strap, ref_a, ref_b) if follow is None else follow
+    end = r.case_end(case)
+    time = np.arange(0.0, end, 10e-12)
+    edges = {}
+    for key, state, period, phase in (("a", ref_a, r.PERIOD_A, 1.3e-9), ("b", ref_b, r.PERIOD_B, 3.1e-9)):
+        edges[key], start = r.input_edges(state, period, phase, end)
+        edges[key + "0"] = start
+    source = edges["ab"[follow]]
+    out = [t + 0.3e-9 for t in source[4:]]
+    if drop is not None:
+        del out[2 * drop:2 * drop + 2]
+    if runt is not None:
+        out = sorted(out + [runt, runt + 0.5e-9])
+
+    def wave(points, start_level=0.0):
+        return np.interp(time, *zip(*ref.clock_pwl(points, VDD, 30e-12, start_level)))
+
+    return {"time": time, "v(ref_a)": wave(edges["a"], VDD * edges["a0"]),
+            "v(ref_b)": wave(edges["b"], VDD * edges["b0"]), "v(ref)": wave(out),
+            "v(ref_lost)": wave([5e-9], VDD * lost_start)}
+
+
+@pytest.mark.parametrize("case", refpath.CASES, ids=[case[0] for case in refpath.CASES])
+def test_powerup_figures_of_an_ideal_start(case):
+    start = 1.0 if case[4] == "set" else 0.0
+    follows, lost, runts = refpath.powerup_figures(powerup_wave(case, lost_start=start), VDD, case)
+    assert follows == refpath.right_input(*case[1:4])
+    assert (lost, runts) == (0, 0)
+
+
+def test_powerup_figures_catch_a_lost_edge_a_runt_and_the_wrong_input():
+    case = refpath.CASES[0]
+    assert refpath.powerup_figures(powerup_wave(case, drop=20), VDD, case)[1:] == (1, 0)
+    assert refpath.powerup_figures(powerup_wave(case, runt=200.2e-9), VDD, case)[2] >= 1
+    assert refpath.powerup_figures(powerup_wave(case, follow=1), VDD, case)[0] == 1
+
+
+def test_powerup_figures_fail_when_the_watchdog_did_not_start_set():
+    case = next(case for case in refpath.CASES if case[4] == "set")
+    with pytest.raises(MeasureError):
+        refpath.powerup_figures(powerup_wave(case, lost_start=0.0), VDD, case)
+
+
+def test_powerup_figures_count_every_edge_lost_when_ref_stops():
+    case = refpath.CASES[0]
+    wave = powerup_wave(case)
+    wave["v(ref)"] = np.zeros_like(wave["time"])
+    follows, lost, _ = refpath.powerup_figures(wave, VDD, case)
+    rises = crossings(wave["time"], wave["v(ref_a)"], VDD / 2, "rise")
+    assert follows == -1
+    assert lost == np.count_nonzero(rises > refpath.RAMP) > 20
+
+
+def test_first_following_skips_edges_that_follow_nothing():
+    cause = np.arange(10) * 8e-9 + 1e-9
+    effect = np.concatenate(([0.5e-9, 4.0e-9], cause[3:] + 0.3e-9))
+    assert ref.first_following(cause, effect, 1.5e-9) == pytest.approx(cause[3] + 0.3e-9)
+    assert ref.first_following(cause, cause + 0.3e-9, 1.5e-9) == pytest.approx(1.3e-9)
+
+
+def test_first_following_fails_without_a_match_or_latency():
+    cause = np.arange(10) * 8e-9 + 1e-9
+    with pytest.raises(MeasureError):
+        ref.first_following(cause, cause + 3e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        ref.first_following(cause, cause, 0)
+
+
+def test_powerup_figures_ignore_a_level_edge_before_the_switch():
+    case = next(case for case in refpath.CASES if case[0] == "other_only")
+    wave = powerup_wave(case)
+    time = wave["time"]
+    rises = crossings(time, wave["v(ref)"], VDD / 2, "rise")
+    step = np.interp(time, [0, 10.4e-9, 10.43e-9, rises[0] - 5e-9, rises[0] - 4.97e-9, 1],
+                     [0, 0, VDD, VDD, 0, 0])
+    wave["v(ref)"] = np.maximum(wave["v(ref)"], step)
+    assert refpath.powerup_figures(wave, VDD, case) == (1, 0, 0)

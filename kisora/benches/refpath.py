@@ -27,6 +27,14 @@ RESTART_A  = 700e-9
 STOP_B     = 800e-9
 END        = 1050e-9
 
+PERIOD_LK  = 1 / 62.5e6            # fdiv2 with the VCO locked at 4.000 GHz
+RAMP       = 10e-9                 # supply ramp of the power-up run
+RELEASE    = 100e-9                # rst falls
+FIX_AFTER  = 240e-9                # logic writes ref_sel and pulses lost_clr after this
+UP_END     = 360e-9                # the case that switches through ref_lost
+QUIET_END  = 240e-9                # every other case
+RUNT       = 0.75 * PERIOD_A / 2   # a pulse on ref narrower than this is a runt
+
 HOLD_RUN   = 200e-9
 HOLD_STOP  = 10e-6
 HOLD_END   = 3 * HOLD_RUN + 2 * HOLD_STOP
@@ -59,10 +67,10 @@ def level(name, node, vdd, changes):
     return source(name, node, points)
 
 
-def deck(info, body, stop, step, vectors, data):
+def deck(info, body, stop, step, vectors, data, supply="Vdd vdd 0 {vdd}"):
     return f"""* {data}
 {spice.preamble(info)}
-Vdd vdd 0 {{vdd}}
+{supply}
 {body}
 .control
 set num_threads=1
@@ -92,7 +100,7 @@ def hold_deck(info):
         level("sel", "sel", vdd, [(0, 0)]),
         level("lost", "ref_lost", vdd, [(0, 0)]),
         level("rst", "rst", vdd, [(0, 1), (RESET_END, 0)]),
-        "Xmux ref_a ref_b sel ref_lost ref vdd 0 refmux",
+        "Xmux ref_a ref_b sel ref_lost rst ref vdd 0 refmux",
         "Xdiv ref rst clk_logic clk_logic_b vdd 0 static_div2",
         "* loads: PFD input and wire, logic clock tree, watchdog",
         "Cpfd ref 0 10f",
@@ -136,9 +144,9 @@ def switch_deck(info):
         level("sel", "sel", vdd, [(0, 0), (SEL_TO_B, 1), (SEL_TO_A, 0), (FIX, 1)]),
         level("clr", "clr", vdd, [(0, 1), (CLEAR_END, 0), (FIX, 1), (FIX + 10e-9, 0)]),
         level("rst", "rst", vdd, [(0, 1), (RESET_END, 0)]),
-        "Xmux ref_a ref_b sel ref_lost ref vdd 0 refmux",
+        "Xmux ref_a ref_b sel ref_lost rst ref vdd 0 refmux",
         "Xdiv ref rst clk_logic clk_logic_b vdd 0 static_div2",
-        "Xdog fdiv2 clk_logic clr ref_lost vdd 0 ref_watchdog",
+        "Xdog fdiv2 clk_logic clr rst ref_lost vdd 0 ref_watchdog",
         "* loads: PFD input and wire, logic clock tree, logic inputs",
         "Cpfd ref 0 10f",
         "Ctree clk_logic 0 30f",
@@ -204,6 +212,132 @@ def switch_figures(wave, vdd):
     }
 
 
+# ---- power-up run: rst over the supply ramp, each input live or dead -------------
+
+# name, strapped input (0 ref_a, 1 ref_b), ref_a, ref_b, watchdog at start, fdiv2 period
+CASES = (
+    ("both",       0, "run",  "run", "clear", PERIOD_LK),
+    ("strap_only", 1, "low",  "run", "clear", PERIOD_FD),
+    ("other_only", 0, "high", "run", "clear", PERIOD_FD),
+    ("set_one",    0, "run",  "low", "set",   PERIOD_FD),
+    ("set_both",   1, "run",  "run", "set",   PERIOD_LK),
+)
+
+# node levels of a watchdog counter bit that holds one
+WATCHDOG_SET = {"w{bit}_q": 1, "w{bit}_qn": 0, "w{bit}_nq": 0, "w{bit}_s1": 0,
+                "w{bit}_m2": 0, "w{bit}_m1": 1, "w{bit}_mf": 1}
+
+
+def right_input(strap, ref_a, ref_b):
+    """The strapped input when it runs, otherwise the other one, reached through ref_lost."""
+    runs = (ref_a == "run", ref_b == "run")
+    return strap if runs[strap] else 1 - strap
+
+
+def case_end(case):
+    return QUIET_END if right_input(*case[1:4]) == case[1] else UP_END
+
+
+def input_edges(state, period, phase, end):
+    if state == "run":
+        return transitions(period, 0, end, 0, None, phase), 0.0
+    return [], 1.0 if state == "high" else 0.0
+
+
+def fix_time():
+    """A clk_logic edge while ref follows ref_b: just after a ref_b rising edge."""
+    rises = transitions(PERIOD_B, 0, UP_END, 0, None, 3.1e-9)[0::2]
+    return next(time for time in rises if time > FIX_AFTER) + 1e-9
+
+
+def powerup_deck(info, case):
+    """One case of CASES with its own deck, so that each run steps on its own edges alone."""
+    vdd = info["vdd"]
+    name, strap, ref_a, ref_b, watchdog, fdiv2 = case
+    end = case_end(case)
+    edges_a, start_a = input_edges(ref_a, PERIOD_A, 1.3e-9, end)
+    edges_b, start_b = input_edges(ref_b, PERIOD_B, 3.1e-9, end)
+    sel, clr = [(0, strap)], [(0, 0)]
+    if right_input(strap, ref_a, ref_b) != strap:
+        fix = fix_time()
+        sel.append((fix, 1 - strap))
+        clr += [(fix, 1), (fix + 2 * PERIOD_B, 0)]
+    if watchdog == "set":
+        # The supply is up at the start, so that the .ic lines leave the
+        # watchdog's latch and counter set until rst clears them.
+        supply = f"Vdd vdd 0 {vdd}"
+        rst = [(0.0, vdd), (RELEASE, vdd), (RELEASE + 50e-12, 0.0)]
+    else:
+        supply = f"Vdd vdd 0 PWL(0 0 {RAMP:g} {vdd})"
+        rst = [(0.0, 0.0), (RAMP, vdd), (RELEASE, vdd), (RELEASE + 50e-12, 0.0)]
+    lines = [
+        source("a", "ref_a", reference.clock_pwl(edges_a, vdd, EDGE, vdd * start_a)),
+        source("b", "ref_b", reference.clock_pwl(edges_b, vdd, EDGE, vdd * start_b)),
+        f"Vfd fdiv2_src 0 PULSE(0 {vdd} 0.7n {EDGE} {EDGE} {fdiv2 / 2 - EDGE:.6g} {fdiv2:.6g})",
+        f"Rfd fdiv2_src fdiv2 {SOURCE_OHM}",
+        source("rst", "rst", rst),
+        level("sel", "sel", vdd, sel),
+        level("clr", "clr", vdd, clr),
+        "Xmux ref_a ref_b sel ref_lost rst ref vdd 0 refmux",
+        "* static_div2 runs through reset, as at the top level",
+        "Xdiv ref 0 clk_logic clk_logic_b vdd 0 static_div2",
+        "Xdog fdiv2 clk_logic clr rst ref_lost vdd 0 ref_watchdog",
+        "* loads: PFD input and wire, logic clock tree, logic inputs",
+        "Cpfd ref 0 10f",
+        "Ctree clk_logic 0 30f",
+        "Cqb clk_logic_b 0 5f",
+        "Clost ref_lost 0 5f",
+    ]
+    if watchdog == "set":
+        nodes = {f"xdog.{node.format(bit=bit)}": high
+                 for bit in range(3) for node, high in WATCHDOG_SET.items()}
+        nodes.update({"xdog.held": 1, "xdog.held_b": 0, "xdog.lost_b": 0, "ref_lost": 1})
+        ics = [f"v({node})={vdd * high:g}" for node, high in nodes.items()]
+        lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
+    vectors = ["v(ref_a)", "v(ref_b)", "v(ref)", "v(ref_lost)"]
+    return deck(info, "\n".join(lines), end, "100p", vectors, f"powerup_{name}", supply=supply)
+
+
+def powerup_figures(wave, vdd, case):
+    """Input that ref follows after power-up (0 ref_a, 1 ref_b, -1 neither), its lost edges and runts."""
+    name, strap, ref_a, ref_b, watchdog, _ = case
+    end = case_end(case)
+    time = wave["time"]
+    half = vdd / 2
+    if watchdog == "set" and wave["v(ref_lost)"][0] < 0.8 * vdd:
+        raise MeasureError(f"{name}: ref_lost did not start set")
+    inputs = [crossings(time, wave[vector], half, "rise") for vector in ("v(ref_a)", "v(ref_b)")]
+    out = crossings(time, wave["v(ref)"], half, "rise")
+    out = out[out > RAMP]
+    follows = reference.followed_input(inputs, out, LATENCY, RAMP, end)
+    if follows < 0:
+        lost = int(np.count_nonzero(inputs[right_input(strap, ref_a, ref_b)] > RAMP))
+    else:
+        # Count from the first edge that follows the input. A dead strapped
+        # input stopped high can leave ref rising once to its level after the
+        # ramp, and the other input's edges before the switch are not lost.
+        first = reference.first_following(inputs[follows], out, LATENCY)
+        lost = reference.unmatched_edges(inputs[follows], out, LATENCY, first - LATENCY, end)
+    runts = reference.runt_pulses(time, wave["v(ref)"], half, RUNT, RAMP, end)
+    return follows, lost, runts
+
+
+def powerup(info):
+    figures, totals = {}, {"lost": 0, "runts": 0, "wrong": 0}
+    for case in CASES:
+        name, strap, ref_a, ref_b = case[:4]
+        data = f"powerup_{name}"
+        spice.run(powerup_deck(info, case), info["folder"], data, minutes=3)
+        follows, lost, runts = powerup_figures(spice.read_wrdata(info["folder"] / f"{data}.txt"),
+                                               info["vdd"], case)
+        figures.update({f"{data}_input": follows, f"{data}_lost": lost, f"{data}_runts": runts})
+        totals["lost"] += lost
+        totals["runts"] += runts
+        totals["wrong"] += int(follows != right_input(strap, ref_a, ref_b))
+    figures.update({f"powerup_{key}": value for key, value in totals.items()})
+    return figures
+
+
 # ---- main ---------------------------------------------------------------------------
 
 def main(argv):
@@ -221,6 +355,7 @@ def main(argv):
         else:
             spice.run(switch_deck(info), folder, "switch", minutes=6)
             figures = switch_figures(spice.read_wrdata(folder / "switch.txt"), vdd)
+            figures.update(powerup(info))
     except (spice.SimulationError, MeasureError) as error:
         print(f"refpath: {error}", file=sys.stderr)
         return 1
