@@ -56,69 +56,69 @@ C {lab_pin.sym} -20 400 0 0 {name=l26 lab=pm}
 C {lab_pin.sym} 20 370 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MU1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {wide enough to refill the hold near the crest; deep n-well, body at the source} 560 440 0 0 0.2 0.2 {}
+T {gate on the coupled node gp; wide enough to refill the hold near the crest; deep n-well, body at the source} 560 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 370 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 480 400 0 0 {name=l30 lab=tankp}
+C {lab_pin.sym} 480 400 0 0 {name=l30 lab=gp}
 C {lab_pin.sym} 520 430 0 0 {name=l31 lab=u}
 C {lab_pin.sym} 520 400 0 0 {name=l32 lab=u}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MU2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {deep n-well, body at the source} 1060 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 370 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l34 lab=tankn}
+C {lab_pin.sym} 980 400 0 0 {name=l34 lab=gn}
 C {lab_pin.sym} 1020 430 0 0 {name=l35 lab=u}
 C {lab_pin.sym} 1020 400 0 0 {name=l36 lab=u}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=CU model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {hold, 1.4 mV droop a half cycle} 1560 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=CU model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {0.13 pF hold: settles in 4 ns from the kick, 5 mV droop a half cycle} 1560 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 370 0 0 {name=l37 lab=u}
 C {lab_pin.sym} 1500 430 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=ML1 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {own well at the source, no body effect} 2060 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 430 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1980 400 0 0 {name=l40 lab=tankp}
+C {lab_pin.sym} 1980 400 0 0 {name=l40 lab=gp}
 C {lab_pin.sym} 2020 370 0 0 {name=l41 lab=l}
 C {lab_pin.sym} 2020 400 0 0 {name=l42 lab=l}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=ML2 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {own well at the source, no body effect} 2560 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 430 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 2480 400 0 0 {name=l44 lab=tankn}
+C {lab_pin.sym} 2480 400 0 0 {name=l44 lab=gn}
 C {lab_pin.sym} 2520 370 0 0 {name=l45 lab=l}
 C {lab_pin.sym} 2520 400 0 0 {name=l46 lab=l}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {hold, 1.4 mV droop a half cycle} 60 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CL model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {0.13 pF hold, as CU} 60 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 770 0 0 {name=l47 lab=l}
 C {lab_pin.sym} 0 830 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MUR L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {half width: its higher density offsets the rectifier drop, which grows with temperature} 560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MUR L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1/8 of MU1: its PTAT extra drop cancels the rectifier drop, which grows with temperature} 560 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 770 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 480 800 0 0 {name=l50 lab=g1}
 C {lab_pin.sym} 520 830 0 0 {name=l51 lab=ur}
 C {lab_pin.sym} 520 800 0 0 {name=l52 lab=ur}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MLR L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {half width, as MUR} 1060 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MLR L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1/16 of ML1, as MUR} 1060 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 830 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 980 800 0 0 {name=l54 lab=g2}
 C {lab_pin.sym} 1020 770 0 0 {name=l55 lab=lr}
 C {lab_pin.sym} 1020 800 0 0 {name=l56 lab=lr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=CUR model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=CUR model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 T {matches CU} 1560 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 770 0 0 {name=l57 lab=ur}
 C {lab_pin.sym} 1500 830 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CLR model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CLR model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 T {matches CL} 2060 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=lr}
 C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 800 0 0 {name=RT1 W=0.69 L=58 model=res_high_po spiceprefix=X mult=1}
-T {puts g1 near the peak at the trip} 2560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 800 0 0 {name=RT1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
+T {with RT3, g1 - g2 = 0.953 vdd: trip at 85.6 % of the voltage-limited amplitude} 2560 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 770 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2500 830 0 0 {name=l62 lab=g1}
 C {lab_pin.sym} 2480 800 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RT2 W=0.69 L=522 model=res_high_po spiceprefix=X mult=1}
-T {sets the trip share} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RT2A W=0.69 L=333 model=res_high_po spiceprefix=X mult=1}
+T {upper half; the midpoint vc is the replica centre} 60 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1170 0 0 {name=l64 lab=g1}
-C {lab_pin.sym} 0 1230 0 0 {name=l65 lab=g2}
+C {lab_pin.sym} 0 1230 0 0 {name=l65 lab=vc}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 1200 0 0 {name=RT3 W=0.69 L=114 model=res_high_po spiceprefix=X mult=1}
-T {puts g2 near the trough at the trip} 560 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 1200 0 0 {name=RT3 W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+T {longer than RT1 for headroom on pair B} 560 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 1170 0 0 {name=l67 lab=g2}
 C {lab_pin.sym} 500 1230 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 480 1200 0 0 {name=l69 lab=vss}
@@ -226,3 +226,30 @@ C {capa.sym} 1000 2400 0 0 {name=cw_amp_low m=1 value=10f}
 T {route to the logic} 1060 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 2370 0 0 {name=l134 lab=amp_low}
 C {lab_pin.sym} 1000 2430 0 0 {name=l135 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RT2B W=0.69 L=333 model=res_high_po spiceprefix=X mult=1}
+T {lower half, matches RT2A} 60 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2770 0 0 {name=l136 lab=vc}
+C {lab_pin.sym} 0 2830 0 0 {name=l137 lab=g2}
+C {lab_pin.sym} -20 2800 0 0 {name=l138 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2800 0 0 {name=CCP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {0.5 pF: AC coupling, so the tank common mode leaves the trip alone; 3 % loss against the follower gates} 560 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 2770 0 0 {name=l139 lab=tankp}
+C {lab_pin.sym} 500 2830 0 0 {name=l140 lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2800 0 0 {name=CCN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {matches CCP} 1060 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 2770 0 0 {name=l141 lab=tankn}
+C {lab_pin.sym} 1000 2830 0 0 {name=l142 lab=gn}
+C {sky130_fd_pr/res_high_po.sym} 1500 2800 0 0 {name=RBP W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {about 110 kohm: centres gp on vc, 9 uS on the tank, 60 ns with CCP} 1560 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 2770 0 0 {name=l143 lab=vc}
+C {lab_pin.sym} 1500 2830 0 0 {name=l144 lab=gp}
+C {lab_pin.sym} 1480 2800 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 2800 0 0 {name=RBN W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+T {matches RBP} 2060 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2770 0 0 {name=l146 lab=vc}
+C {lab_pin.sym} 2000 2830 0 0 {name=l147 lab=gn}
+C {lab_pin.sym} 1980 2800 0 0 {name=l148 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 2800 0 0 {name=CVC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {holds the replica centre} 2560 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 2770 0 0 {name=l149 lab=vc}
+C {lab_pin.sym} 2500 2830 0 0 {name=l150 lab=vss}

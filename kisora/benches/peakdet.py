@@ -6,21 +6,22 @@ import sys
 
 import numpy as np
 
-from kisora import spice
+from kisora import spice, trim
 from kisora.bias import sample, trip_level
 from kisora.measure import MeasureError
 
 # ---- tank stimulus ---------------------------------------------------------------
 FREQUENCY  = 4.0e9
 SOURCE_OHM = 50
-HEADROOM   = 0.2           # V, voltage-limited amplitude = vdd - HEADROOM
-SHARES     = np.round(np.arange(1.00, 0.755, -0.01), 2)
-FIRST      = 40e-9         # first step, hold capacitors charge from zero
-HOLD       = 20e-9
+SHARES     = np.round(np.arange(0.93, 0.7975, -0.005), 3)
+FIRST      = 30e-9         # first step, hold capacitors charge from the operating point
+HOLD       = 16e-9         # the comparator needs about 10 ns for a 0.5 % step
 STEP       = 5e-12         # 50 points a cycle
 
-# tank common mode = vdd / 2 + offset
-COMMON = {"": 0.15, "_cm_low": 0.05, "_cm_high": 0.25}
+# offset from the VCO's own tank common mode
+COMMON = {"": 0.0, "_cm_low": -0.1, "_cm_high": 0.1}
+
+OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp"]
 
 
 def stimulus(vlim):
@@ -33,21 +34,26 @@ def stimulus(vlim):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points), np.array(ends)
 
 
-def run(info, tag, common):
-    vlim = info["vdd"] - HEADROOM
+def run(info, tag, vlim, common):
     pwl, ends = stimulus(vlim)
     name = f"peakdet{tag}"
+    diodes = "\n".join(f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5"
+                       for net in OUTPUTS if net != "ib_pk")
     deck = f"""* amplitude detector, tank common mode {common:.3f} V
 {spice.preamble(info)}
-Vdd vdd 0 {{vdd}}
-Vref_supply vbias 0 {{vdd}}
-Iref vbias ibias 50u
+Vdd   vdd   0 {{vdd}}
+Vbias vbias 0 {{vdd}}
+
+* bias cell at the corner, on its own supply so power_mw is the detector's
+Xbias {' '.join(OUTPUTS)} vbias 0 bias
+{diodes}
+
 Venv envelope 0 PWL({pwl})
 Bp drivep 0 V = {common:.4f} + 0.5 * v(envelope) * sin(2 * pi * {FREQUENCY:g} * time)
 Bn driven 0 V = {common:.4f} - 0.5 * v(envelope) * sin(2 * pi * {FREQUENCY:g} * time)
 Rp drivep tankp {SOURCE_OHM}
 Rn driven tankn {SOURCE_OHM}
-Xdet tankp tankn amp_low ibias vdd 0 peakdet
+Xdet tankp tankn amp_low ib_pk vdd 0 peakdet
 Cload amp_low 0 5f
 .control
 set num_threads=1
@@ -61,7 +67,7 @@ quit
 .endc
 .end
 """
-    spice.run(deck, info["folder"], name, minutes=4)
+    spice.run(deck, info["folder"], name, minutes=3)
     data = spice.read_wrdata(info["folder"] / f"{name}.txt")
     time = data["time"]
 
@@ -78,16 +84,50 @@ quit
 
     last = time >= ends[-2]
     power = info["vdd"] * data["supply"][last].mean()
-    return vlim, trip, power
+    return trip, power
+
+
+def input_load(info, common):
+    """Small-signal load of one detector input at FREQUENCY, driven differentially."""
+    diodes = "\n".join(f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5"
+                       for net in OUTPUTS if net != "ib_pk")
+    deck = f"""* amplitude detector input load at {FREQUENCY:g} Hz
+{spice.preamble(info)}
+Vdd   vdd   0 {{vdd}}
+Vbias vbias 0 {{vdd}}
+Xbias {' '.join(OUTPUTS)} vbias 0 bias
+{diodes}
+Vp tankp 0 dc {common:.4f} ac 0.5
+Vn tankn 0 dc {common:.4f} ac 0.5 180
+Xdet tankp tankn amp_low ib_pk vdd 0 peakdet
+Cload amp_low 0 5f
+.control
+set num_threads=1
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let y = -i(vp) / 0.5
+let input_ff = imag(y) / (2 * pi * {FREQUENCY:g}) * 1e15
+let input_us = real(y) * 1e6
+echo "input_ff = $&input_ff"
+echo "input_us = $&input_us"
+quit
+.endc
+.end
+"""
+    found = spice.measures(spice.run(deck, info["folder"], "peakdet_input", minutes=2))
+    missing = [key for key in ("input_ff", "input_us") if key not in found]
+    if missing:
+        raise spice.SimulationError(f"peakdet_input: no value for {', '.join(missing)}")
+    return found["input_ff"], found["input_us"]
 
 
 def main():
     info = spice.corner()
-    figures = {}
+    vlim, common, current = trim.voltage_limit(info, info["folder"] / "limit")
+    figures = {"vlim_v": vlim, "vlim_cm_v": common, "vlim_ma": current * 1e3}
+    figures["input_ff"], figures["input_us"] = input_load(info, common)
     for tag, offset in COMMON.items():
-        vlim, trip, power = run(info, tag, 0.5 * info["vdd"] + offset)
+        trip, power = run(info, tag, vlim, common + offset)
         if tag == "":
-            figures["vlim_v"] = vlim
             figures["trip_v"] = trip
             figures["power_mw"] = power * 1e3
         figures[f"trip_pct{tag}"] = 100 * trip / vlim
