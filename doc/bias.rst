@@ -1,10 +1,10 @@
 .. ----------------------------------------------------------------------------
-.. bias.rst  Bias, amplitude detector and output buffer datasheet
+.. bias.rst  Bias cell datasheet
 .. ----------------------------------------------------------------------------
 
-===================================================
-Kisora bias, amplitude detector and output buffer
-===================================================
+==================
+Kisora bias cell
+==================
 
 1 Design
 ========
@@ -20,14 +20,9 @@ width, so Icp x R1 depends only on resistor ratios, VBE and dVBE. A share of
 vdd is used for the tail alone, because on the pump it would move Icp x R1
 by the supply's whole 5 % tolerance and leave nothing for the other errors.
 
-The amplitude detector (``peakdet``) follows the upper and lower extremes of
-the tank and compares their difference with a threshold taken from vdd. Its
-output amp_low is high while the tank's differential peak is below 87.5 % of
-the voltage-limited amplitude, which the tail trim uses to find the edge of
-the current-limited regime.
-
-The output buffer (``cml_buf``) is two CML stages, AC-coupled to the tank,
-that drive the converter's clock pin (250 fF between outp and outn).
+The amplitude detector and the output buffer, which take two of these
+currents, are described in their own documents (``doc/detector.rst`` and
+``doc/buffer.rst``).
 
 The schematics in ``cells/`` are the design source, with the reason for
 each size beside the device.
@@ -35,7 +30,7 @@ each size beside the device.
 2 Ports
 =======
 
-The ports of the three cells are listed below in subcircuit order.
+The ports of the cell are listed below in subcircuit order.
 
 =========  ==========  =========  =====================================================
 Cell       Port        Direction  Function
@@ -47,21 +42,11 @@ bias       ib_buf      out        50 uA, constant-gm, cml_buf
 bias       ib_pk       out        50 uA, constant-gm, peakdet
 bias       ib_tail     out        50 uA at tt, 0.347 vdd over 50 kohm, x 4
 bias       ib_cp       out        50 uA at tt, bandgap current over five R1 units
-peakdet    tankp       in         Tank, positive side
-peakdet    tankn       in         Tank, negative side
-peakdet    amp_low     out        High while the amplitude is below the threshold
-peakdet    ibias       in         50 uA into the cell's diode
-cml_buf    inp, inn    in         Tank, AC-coupled inside the cell
-cml_buf    outp, outn  out        To the converter's clock pin
-cml_buf    ibias       in         50 uA into the cell's diode
 all        vdd, vss    supply
 =========  ==========  =========  =====================================================
 
-3 Cells
-=======
-
-3.1 bias
---------
+3 Design detail
+===============
 
 The constant-gm core runs 10 uA in each branch (MN2 four times MN1, RS of
 36 um at W 1.41 um) and its PMOS mirror gives each output five units.
@@ -121,46 +106,14 @@ must stay one res_high_po of W 1.41 um and L 20.94 um, the unit of RP. The
 pump's own mirror must not add a supply dependence of its own, because
 ib_cp is already free of one.
 
-3.2 peakdet
------------
-
-Two NMOS followers hold the upper extreme of tankp and tankn on node u and
-two PMOS followers hold the lower extreme on node l, each on a 0.45 pF MIM
-with a 5 uA bias. A replica NMOS follower (gate g1) and a replica PMOS
-follower (gate g2) with the same bias sit on a res_high_po divider from
-vdd. Two NMOS pairs sharing one mirror load compare u - l with ur - lr, so
-the followers' gate-source drops cancel and the trip depends on the tank's
-peak-to-peak swing, whatever its common mode. The replicas are half the
-followers' width. Their higher current density lowers the threshold as the
-temperature rises, which offsets the rectifying followers' extra drop (they
-conduct only near the crest, and that drop grows with temperature). All
-followers have their body at the source, so the NMOS followers need a deep
-n-well and every PMOS follower its own n-well.
-
-The divider was set by simulation for a trip near 87.5 % of the
-voltage-limited amplitude at tt, slow, fast and the two crossings. The
-detector draws 38 uA at tt besides its 50 uA reference. Its input is
-about 26 fF on each tank node at 4 GHz (small-signal, inputs at 1.0 V,
-which overstates it because the followers are off for most of a cycle).
-
-3.3 cml_buf
------------
-
-The inputs are AC-coupled through 0.2 pF MIM capacitors and biased at
-0.6 vdd through 20 kohm res_high_po. The first stage (8 um pairs, 1.2 mA,
-about 920 ohm loads) drives the second (28 um LVT pairs, 4.3 mA, about
-215 ohm loads, W 20 um for the current they carry). LVT in the second pair
-keeps its tail mirror out of triode at the slow corner. The buffer's input
-is about 13 fF and 58 uS on each tank node at 4 GHz (small-signal, tt).
-
 4 Verification
 ==============
 
 4.1 Benches
 -----------
 
-Three command benches run at every corner. Each prints only the figures
-listed below.
+The bias bench runs at every corner and prints only the figures listed
+below.
 
 =========  =======================================================  ==============================================
 Bench      What it runs                                             Figures
@@ -168,14 +121,9 @@ Bench      What it runs                                             Figures
 bias       Operating point with a 5/1 um diode NMOS on every        ib_*_ua, ivr_ua, r1_kohm, icp_r1_v,
            output and 1 V sources on replicas of R1 and RVR1,       startup_fast, startup_slow, idd_ua, power_mw,
            then supply ramps of 1 ns and 10 us                      power_own_mw
-peakdet    Differential 4 GHz sine through 50 ohm per side,         vlim_v, trip_v, trip_pct, trip_pct_cm_low,
-           stepped down in 1 % steps of the voltage-limited         trip_pct_cm_high, power_mw
-           amplitude (20 ns a step), at three common modes
-cmlbuf     Differential 4.05 GHz sine of 1.1 V peak through 50 ohm  swing_vppd, power_mw
-           per side, 250 fF between outp and outn
 =========  =======================================================  ==============================================
 
-The following definitions are used by the benches.
+The following definitions are used by the bench.
 
 * icp_r1_v is ib_cp times the resistance of a replica of the loop filter's
   R1, measured in the same run. The bench reads the replica's W and L from
@@ -186,18 +134,7 @@ The following definitions are used by the benches.
   RVR2 over twice the measured replica of RVR1.
 * startup_fast and startup_slow are 1 when every output lies within 3 % of
   its operating-point value from 1.5 us after the end of the ramp on.
-* The voltage-limited amplitude is taken as vdd - 0.2 V, the tank's
-  differential peak when each node swings from vdd down to a tail node
-  that needs 0.2 V to stay in saturation. A short transient of the VCO of
-  this revision at tail code 15 (band 8, vctrl 0.9 V), run outside the
-  benches, reached about 1.5 V at tt, so the core is not fully
-  voltage-limited at the preset code.
-* trip_pct is the trip amplitude, the midpoint between the last step with
-  amp_low low and the first with amp_low high, over the voltage-limited
-  amplitude. The tank common mode is vdd / 2 + 0.15 V, and 0.1 V lower and
-  higher for the two other figures.
-* power_mw of the detector and the buffer leaves out their 50 uA reference.
-  power_mw of the bias includes the seven delivered currents.
+* power_mw includes the seven delivered currents.
 
 4.2 Results
 -----------
@@ -220,21 +157,13 @@ icp_r1_v, most      0.2598    0.2585    0.2596    0.24225-0.26775
 startup_fast        1         1         1         1
 startup_slow        1         1         1         1
 bias power_mw       0.721     0.659     0.826     <= 0.73 at tt
-trip_pct            87.38     87.39     87.37     85-90
-trip_pct_cm_low     88.38     88.39     88.37     85-90
-trip_pct_cm_high    85.38     85.39     85.37     85-90
-peakdet power_mw    0.0680    0.0633    0.0752    <= 0.07 at tt
-swing_vppd          0.823     0.752     0.835     >= 0.6
-cmlbuf power_mw     9.55      8.49      10.34     <= 10 at tt
 ==================  ========  ========  ========  ===============
 
 Every row is met at every corner. The least and most icp_r1_v are over the ten
 mismatch samples that the same command runs at each corner, and the
 start-up figures are 1 in every sample. Icp x R1 stays
 within -0.4 % and 0 % of its typical value over the corners, and within
--2.5 % and +1.9 % of 0.255 V over the samples. The bias and the detector
-draw 0.789 mW together at tt, against their 0.8 mW budget. The trip figures are midpoints between 1 %
-steps, so each lies within 0.5 % of the printed value.
+-2.5 % and +1.9 % of 0.255 V over the samples. The bias cell draws 0.721 mW at tt with its seven delivered currents.
 
 4.3 Crossings
 -------------
@@ -251,10 +180,6 @@ ib_tail_ua          42.58                 51.74
 ib_cp_ua            45.10                 54.72
 icp_r1_v            0.2526                0.2541
 startup_fast/slow   1 / 1                 1 / 1
-trip_pct            88.38                 86.38
-trip_pct_cm_low     88.38                 89.38
-trip_pct_cm_high    91.37                 82.39
-swing_vppd          0.792                 0.745
 ==================  ====================  ====================
 
 The bias rows were run with the current bias cell. Icp x R1 holds at both
@@ -262,14 +187,11 @@ crossings (-1.1 % at ss and -40 C, -0.5 % at ff and 125 C, against tt). The
 bias bench was also run with passives against transistors, ss with res and
 cap low at 125 C and 1.71 V, and ff with res and cap high at -40 C and
 1.89 V. There icp_r1_v is 0.2534 V and 0.2553 V and both start-up figures
-are 1. Two results fall outside the corners' behaviour and are listed as
-open items:
+are 1. One result falls outside the corners' behaviour and is listed as
+an open item:
 
 * The constant-gm outputs move to 33 uA and 79 uA, as a constant-gm
   current does when mobility and sheet resistance move the same way. With
   passives against transistors they reach 83.6 uA (ss, res low) and
   32.8 uA (ff, res high). The CML stages fed from them see the same
   spread.
-* The detector meets its window at the nominal common mode at both
-  crossings, but with the common mode 0.1 V higher it trips at 91.4 % cold
-  and 82.4 % hot. The cause has not been traced yet.
