@@ -42,9 +42,9 @@ tankn      in         Tank, negative side
 rst        in         High holds fdiv and fdiv2 low
 fdiv       out        VCO / 32, to the PFD div input
 fdiv2      out        VCO / 64, to band_counter and ref_watchdog
-ib_div1    in         50 uA into the first cml_div2's diode
-ib_div2    in         50 uA into the second cml_div2's diode
-ib_c2c     in         50 uA into the cml2cmos diode
+ib_div1    in         50 uA from the bias cell into the first cml_div2's diode
+ib_div2    in         50 uA from the bias cell into the second cml_div2's diode
+ib_c2c     in         50 uA from the bias cell into the cml2cmos diode
 vdd, vss   supply
 =========  =========  ===========================================================
 
@@ -127,22 +127,28 @@ cw_q                   2 fF             Route to the next stage
 The ``divider`` bench drives the whole chain from a differential sine of
 0.4 V peak a side (0.8 V differential peak, the tank's least amplitude),
 centred on vdd/2, through 200 ohm a side. It runs at 3.5, 4.0 and 4.6 GHz with
-50 time steps a VCO cycle. fdiv is loaded with 10 fF (PFD input and route) and
-fdiv2 with 15 fF (band counter, watchdog and route). The bias currents come from
-ideal 50 uA sources, and rst is released at 1 ns through 100 ohm. The first
-fdiv2 period after the release is discarded. The tank cycles between each
+50 time steps a VCO cycle. The bias cell runs at the bench's corner on a
+second supply and feeds ib_div1, ib_div2 and ib_c2c, and its other four outputs
+go into 5/1 um diode NMOS. The next stages are the real cells on the second
+supply: fdiv drives the div input of a pfd, and fdiv2 drives the clock of a
+band_counter and the fdiv2 input of a ref_watchdog, each net with the top
+level's 8 fF route estimate. The pfd's reference and the other inputs of the
+three cells are held low. rst is released at 1 ns through 100 ohm, and the
+first fdiv2 period after the release is discarded. The tank cycles between each
 later rising edge of fdiv (or fdiv2) and the next are counted, and the figure is
 the largest departure from 32 (or 64). The divided edges are first moved
 together to midway between tank edges, so a chain delay close to whole tank
 periods cannot flip a count. The converter's duty at
 1.15 GHz is read inside the chain in the 4.6 GHz run, loaded by the first TSPC
-stage. Supply current is averaged over whole fdiv2 periods and excludes the
-50 uA bias inputs.
+stage. Supply current is averaged over whole fdiv2 periods. It is the chain's
+own, because the bias cell and the next stages draw from the second supply.
 
 The ``tspc`` bench clocks one tspc_div2, loaded by a second one, from a 30 ps
 edge through 100 ohm. It checks the division at 1.3 GHz, reads q during the
 reset, and steps the clock through 2, 3, 4, 5, 6, 7 and 8 GHz until the stage
-fails. The highest passing step is printed as tspc_fmax_ghz.
+fails. The highest passing step is printed as tspc_fmax_ghz. The stage takes
+no bias current, so this bench has no bias cell. Inside the chain it is
+driven by the biased converter in the ``divider`` bench.
 
 Note that a noiseless simulation leaves a balanced CML latch balanced, so the
 benches start one latch node of each cml_div2 off centre with .ic. A deck that
@@ -160,11 +166,11 @@ Figure                          tt       slow     fast     Project row
 ==============================  =======  =======  =======  ===============
 div_error, 3.5/4.0/4.6 GHz      0/0/0    0/0/0    0/0/0    max 0
 div2_error, 3.5/4.0/4.6 GHz     0/0/0    0/0/0    0/0/0    max 0
-c2c_duty_pct                    50.24    49.59    50.89    45 to 55
-idd_ma, 4.0 GHz                 3.356    3.231    3.429
-power_mw, 4.0 GHz               6.04     5.53     6.48     max 6.8 at tt
-cin_ff, one side, 4.0 GHz       26.6     27.7     25.7
-rin_kohm, one side              24.7     23.2     23.1
+c2c_duty_pct                    50.29    49.54    50.80    45 to 55
+idd_ma, 4.0 GHz                 3.344    3.303    3.503
+power_mw, 4.0 GHz               6.02     5.65     6.62     max 6.8 at tt
+cin_ff, one side, 4.0 GHz       26.6     27.8     25.7
+rin_kohm, one side              24.8     23.2     23.0
 port_vpk, 4.6 GHz               0.783    0.782    0.784
 tspc_error_1p3                  0        0        0        max 0
 tspc_reset_q_v                  0.0008   0.0009   0.0009   max 0.1
@@ -172,7 +178,12 @@ tspc_fmax_ghz                   6        5        7
 ==============================  =======  =======  =======  ===============
 
 port_vpk is the differential peak reached at the divider's inputs. The supply
-current moves by less than 1 % between 3.5 and 4.6 GHz.
+current moves by less than 1 % between 3.5 and 4.6 GHz. Against ideal 50 uA
+sources the power moves from 6.04, 5.53 and 6.48 mW to the figures above,
+because the constant-gm outputs give 49.7, 51.3 and 51.1 uA at tt, slow and
+fast. The divider bench takes 254, 295 and 295 CPU seconds at tt, slow and
+fast, and the tspc bench about 5 seconds. About half of the divider bench's
+time is spent in the band counter that loads fdiv2.
 
 4.3 Tank loading
 ----------------
@@ -204,25 +215,32 @@ The two CML stages take 5.5 mW of their 6.3 mW budget.
 
 ``python3 -m kisora.benches.divider_crossings`` runs the divider bench and the
 1.3 GHz TSPC check at the corner crossings, and the chain at the slow corner
-with a smaller swing and at higher frequencies. It was run once outside CI,
-with the results below.
+with a smaller swing and at higher frequencies. The bias cell and the next
+stages are those of the divider bench, so the constant-gm outputs run at
+about 33 uA at ss and -40 C and 79 uA at ff and 125 C. The script writes the
+kit's ngspice settings (its spinit) as .spiceinit in every run folder,
+because without them some pfd devices fail the BSIM4 parameter check at ff
+and -40 C. It was run once outside CI (about 25 CPU minutes), with the
+results below.
 
-=============================================  ===========  =========  ========
-Case                                           Count error  Duty (%)   TSPC
-=============================================  ===========  =========  ========
-ss, 1.71 V, -40 C, res/cap high                0            47.87      0
-ff, 1.71 V, 125 C, res/cap low                 0            50.10      0
-ss, 1.71 V, 125 C, res/cap low                 0            49.20      0
-ff, 1.89 V, -40 C, res/cap high                0            51.18      0
-slow, 0.15 V a side, 3.5 and 4.6 GHz           0
+=============================================  ===========  =========  ========  ==========
+Case                                           Count error  Duty (%)   TSPC      Power (mW)
+=============================================  ===========  =========  ========  ==========
+ss, 1.71 V, -40 C, res/cap high                0            49.94      0         3.83
+ff, 1.71 V, 125 C, res/cap low                 0            48.99      0         8.41
+ss, 1.71 V, 125 C, res/cap low                 0            47.97      0         7.88
+ff, 1.89 V, -40 C, res/cap high                0            52.76      0         4.39
+slow, 0.15 V a side, 3.5 and 4.6 GHz           0            49.41
 slow, 0.4 V a side, 6.0 and 8.0 GHz            0
-=============================================  ===========  =========  ========
+=============================================  ===========  =========  ========  ==========
 
 The count error is the largest over fdiv and fdiv2 and over the frequencies
-of the case. The chain therefore divides with 2.7 times less swing than the
-tank's least amplitude and up to at least 8 GHz on the schematic. This margin
-is kept because an extracted divider runs at 0.45 to 0.8 of its schematic
-speed.
+of the case, and the power is taken at 4.0 GHz. The chain therefore divides
+with 2.7 times less swing than the tank's least amplitude and up to at least
+8 GHz on the schematic, and it still divides with its CML tails at two thirds
+of their typical current. This margin is kept because an extracted divider
+runs at 0.45 to 0.8 of its schematic speed. The power at ff and 125 C exceeds
+the typical budget because the constant-gm current rises by 60 %.
 
 5 Open items
 ============

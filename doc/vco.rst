@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. vco.rst  LC VCO datasheet
+.. ----------------------------------------------------------------------------
+
 VCO
 ===
 
@@ -6,9 +10,9 @@ VCO
 
 The VCO is a complementary cross-coupled LC oscillator. An NMOS pair
 (nfet_01v8_lvt) and a PMOS pair (pfet_01v8) restore the tank, and an NMOS tail
-DAC mirrored from a 50 uA reference sets the core current. The tank consists of
-a differential coil model (spice/coil.spice, outside every cell), a 4-bit
-binary bank of cap_mim_m3_1 capacitors with differential NMOS switches, and
+DAC mirrored from the bias cell's ib_tail output (about 50 uA at tt) sets the
+core current. The tank consists of a differential coil model (spice/coil.spice,
+outside every cell), a 4-bit binary bank of cap_mim_m3_1 capacitors with differential NMOS switches, and
 inversion-mode PMOS varactors that are AC-coupled to the tank through MIM
 capacitors. The varactor gates are biased from vctrl through res_high_po, and
 their wells sit at vdd, so the C-V step falls inside the 0.4-1.4 V control
@@ -125,63 +129,123 @@ headroom, as shown below (startup bench, the bias cell feeding itail).
 =========  ============  ==============  ====================
 Corner     Reference     Code 15 (mA)    Start-up loop gain
 =========  ============  ==============  ====================
-tt         49.7 uA       5.72            6.81
+tt         49.7 uA       5.72            6.80
 slow       39.5 uA       4.81            4.72
-fast       62.5 uA       7.18            9.27
+fast       62.5 uA       7.18            9.26
 =========  ============  ==============  ====================
 
-The tuning figures below use code 9 (4.8 mA nominal), the code nearest the
-5 mA budget, where the core draws 4.5 mA at tt.
+The frequency depends on the amplitude, and so on the tail code. At tt, band
+8 and vctrl 0.9 V, the frequency at code 9 is about 2.8 % above its value at
+code 15, which is more than two band steps. The band search therefore runs at
+the trimmed code, and the tuning curves are taken there. The vco bench first
+runs the tail trim at its corner (band 8, vctrl 0.9 V, codes stepped down from
+15 with the detector on the tank) and keeps its code. The codes of the runs
+below are listed in the next table with the core current averaged over the
+tuning points.
 
-The frequency depends on the amplitude. At tt, band 8 and vctrl 0.9 V, the
-frequency at code 9 is about 2.8 % above its value at code 15, which is more
-than two band steps. A band chosen at the preset code will therefore sit lower
-than intended after the tail trim, and the band search should run at the
-trimmed code or be repeated after the trim.
+=========  ============  ==========  ==============
+Corner     Trimmed code  Trip code   Core current
+=========  ============  ==========  ==============
+tt         12            11          5.26 mA
+slow       15            14          5.12 mA
+fast       11            10          5.99 mA
+=========  ============  ==========  ==============
 
 5. Results
 ----------
 
 The vco bench runs 16 bands by 9 control points (0.4, 0.5, 0.65, 0.8, 0.9, 1.0,
-1.15, 1.3 and 1.4 V). Each point starts from the operating point with a 50 mV
-differential kick, settles for 6 ns and is measured over the next 1.5 ns. The
-tank drives the real load cells (cml_div2, cml_buf and peakdet, 50 uA bench
-currents into their ibias pins, a few fF on their outputs), and itail takes a
-50 uA bench source. The figures below were printed by
+1.15, 1.3 and 1.4 V) at the trimmed code. Each band is one transient that
+starts from the operating point with a 50 mV differential kick. vctrl is held
+at 0.4 V for 20 ns, then stepped to each later point in 100 ps and held for
+6 ns, and each point is measured over the last 1.5 ns of its hold. The first
+hold is long because the core's bias nodes need about 20 ns after the kick to
+bring the frequency within 0.01 % of its final value, while a later step only
+waits for the varactor gates. At tt, band 8, every point falls within 0.02 %
+of a run settled for 40 ns, and the band's mean Kvco within 1.2 %.
+
+The bias cell runs at the corner and feeds itail through an ammeter. The tank
+drives its loads as on the chip, each with its own next stage: the first
+cml_div2 drives a second one and the converter, cml_buf drives 250 fF between
+its outputs, and peakdet is the third load. The load cells take their
+currents from the bias cell, and each tank node carries the top level's 6 fF
+route estimate. The bench writes tuning_table.txt in its run folder, in the
+format of the loop model's VCO tables (corner, tail_trim, tail_trip, vctrl
+and one line per band). The figures below were printed by
 ``signoff sim signoff/kisora.toml vco --corner CORNER``.
 
 ======================  =========  =========  =========  ==================
 Figure                  tt         slow       fast       Budget
 ======================  =========  =========  =========  ==================
-f_low_ghz               3.571      3.439      3.695      <= 3.60 at tt
-f_high_ghz              4.408      4.318      4.487      >= 4.40 at tt
-overlap_pct             57.9       50.3       64.3       >= 52
-band_step_min_pct       1.04       1.12       0.96       >= 1.0
-band_step_max_pct       1.42       1.59       1.27       <= 1.4
-span_steps_min          2.36       2.01       2.78       >= 2.5 at tt, 2.1
-amp_min_v               1.44       1.35       1.51       >= 1.1
-amp_preset_v            1.68       1.56       1.75
-kvco_min_mhz_v          102        90         111        >= 80
-kvco_max_mhz_v          157        147        167        <= 160
-kvco_spread_max_pct     22.1       19.5       18.3       <= 25
+tail_code               12         15         11
+f_low_ghz               3.529      3.415      3.601      <= 3.60 at tt
+f_high_ghz              4.327      4.275      4.317      >= 4.40 at tt
+overlap_pct             56.4       51.0       59.6       >= 52
+band_step_min_pct       1.01       1.11       0.90       >= 1.0
+band_step_max_pct       1.38       1.56       1.21       <= 1.4
+span_steps_min          2.29       2.04       2.48       >= 2.5 at tt, 2.1
+amp_min_v               1.54       1.38       1.72       >= 1.1
+amp_preset_v            1.68       1.46       1.87
+kvco_min_mhz_v          95.3       90.2       92.4       >= 80
+kvco_max_mhz_v          145.0      143.4      135.6      <= 160
+kvco_spread_max_pct     18.0       21.8       15.7       <= 25
 kvco_peak_v_min         0.85       0.85       0.85       >= 0.5
-kvco_peak_v_max         0.95       0.95       0.95       <= 1.3
-core_ma                 4.60       4.80       4.50
-CPU time (s)            365        346        527        <= 480
+kvco_peak_v_max         0.85       0.85       0.95       <= 1.3
+CPU time (s)            363        366        400        <= 480
 ======================  =========  =========  =========  ==================
+
+The CPU time is the sum of the trim (72-87 s), the tuning runs and the two
+preset points. kvco is the mean gain of a band over the 0.5-1.3 V landing zone,
+and the bench prints it for every band (kvco_band_N_mhz_v), so that the pump
+code can be set by band. The figures are listed below in MHz/V.
+
+======  =======  =======  =======
+Band    tt       slow     fast
+======  =======  =======  =======
+0       145.0    143.4    135.6
+1       140.6    138.7    131.8
+2       136.2    133.8    128.1
+3       131.8    129.5    124.3
+4       127.9    125.2    121.2
+5       124.3    121.4    117.8
+6       120.8    117.4    114.8
+7       117.3    113.9    111.7
+8       114.2    110.3    108.9
+9       111.0    106.9    106.4
+10      108.1    103.9    103.7
+11      105.3    100.8    101.1
+12      102.7    97.9     99.0
+13      100.0    95.3     96.7
+14      97.5     92.7     94.4
+15      95.3     90.2     92.4
+======  =======  =======  =======
+
+The previous revision of the bench started every point from its own operating
+point and measured it from 6 ns, at the nominal code 9 with ideal 50 uA
+references and without the loads' next stages. At tt, band 8, its frequencies
+read 0.33-0.40 % low and the band's mean Kvco 3.1 % low, because the bias nodes
+had not settled. The settled measurement raises every point by that much, and
+the trimmed code 12 lowers every band by about 2 % at tt. Against that
+revision f_high_ghz fell from 4.408 to 4.327 GHz at tt, so vco_coverage_high
+now misses, band_step_max_pct fell from 1.42 % to 1.38 % at tt, so
+vco_band_step_high now holds there, and kvco_max_mhz_v fell from 167 to
+136 MHz/V at fast, so vco_kvco_high now holds at every corner.
 
 The startup bench computes the loop gain from an operating point and an AC
 analysis of the VCO, with 0 V sources between the core and the tank. The
 resonance is where the whole tank's susceptance crosses zero, and the loop
 gain is the core's negative conductance over the conductance of the coil, bank,
 varactors and loads there. Both ends of the control window are run and the
-lower gain is reported. The bias cell feeds itail and the load cells, so the
-tail reference follows the corner. Its figures are in section 4 and were
-printed by ``signoff sim signoff/kisora.toml startup --corner CORNER``.
+lower gain is reported. The bias cell feeds itail and the load cells, and the
+loads are those of the vco bench. Its figures are in section 4 and were
+printed by ``signoff sim signoff/kisora.toml startup --corner CORNER``. The
+control-input load at 1 MHz (vctrl_cap_pf) is 3.22, 3.53 and 2.93 pF at tt,
+slow and fast. The startup bench takes 3 to 9 CPU seconds a corner.
 
-The plot doc/plots/tuning_curves.png shows the 16 tuning curves at tt from the
-run named in its title (``python3 -m kisora.vco --plot TABLE``, where TABLE is
-the tuning_table.txt written by that run).
+The plot doc/plots/tuning_curves.png shows the 16 tuning curves at tt from
+the run named in its title. It was drawn by
+``python3 -m kisora.vco --plot TABLE --run "signoff sim signoff/kisora.toml vco --corner tt, tail code 12"``,
+where TABLE is the tuning_table.txt written by that run.
 
 6. Planted fault
 ----------------
@@ -189,6 +253,8 @@ the tuning_table.txt written by that run).
 The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
 quarter of its width (35 um). On a patched copy the startup bench gave a loop
 gain of 2.95 at slow, which fails startup_gain, against 4.72 for the product.
+That run used the previous load set (the first cml_div2, cml_buf and peakdet
+with a few fF on their outputs). The product gives 4.72 with either set.
 Note that the margin is small. With a 50 uA bench reference instead of the
 bias cell, the patched copy gave 3.16 and passed, because the PMOS pair and
 the wide tail carry most of the gain.
@@ -199,17 +265,18 @@ the wide tail carry most of the gain.
 The following are not done or not met:
 
 * The locked rows (range_low, range_high, band_overlap, startup_gain) are met
-  at every corner, but several tuning budgets are not. The varactor span is
-  2.36 band steps at tt (budget 2.5) and 2.01 at slow (budget 2.1), so the
-  least overlap at slow is 50.3 % against the planned 52 %. The band step
-  reaches 1.59 % at slow and falls to 0.96 % at fast, and the highest
-  band-mean Kvco is 167 MHz/V at fast. Because a binary bank has a fixed
-  capacitance step, the step in percent varies by the square of the coverage
-  ratio, and a larger varactor would raise Kvco further, so these budgets
-  cannot all be met with margin by this bank.
-* The vco bench used 527 CPU seconds at the fast corner with other benches
-  running beside it, over its 480-second budget.
+  at every corner, but several tuning budgets are not. At the trimmed code the
+  highest frequency at tt is 4.327 GHz against the 4.40 GHz coverage budget,
+  because the higher tail current lowers every band. The varactor span is
+  2.29 band steps at tt (budget 2.5) and 2.04 at slow (budget 2.1). The band
+  step reaches 1.56 % at slow and falls to 0.90 % at fast. A binary bank has a fixed capacitance step,
+  so the step in percent varies by the square of the coverage ratio, and a
+  larger varactor would raise Kvco further, so these budgets cannot all be met
+  with margin by this bank.
+* At slow the detector already trips at code 14, so the trim keeps the preset
+  code 15 and no higher code is left for the tail.
 * The VCO phase-noise bench (vco_noise) is not built.
-* The crossings (slow and cold, fast and hot at 1.71 V) have not been run.
+* The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
+  the VCO.
 * The bank and varactors are not yet drawn, so all figures are from the
   schematic.

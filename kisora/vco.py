@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# vco.py  VCO sizes, schematic writer and tuning plot
+# vco.py  VCO sizes, tank measurements and tuning table
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -49,12 +49,14 @@ def tail_current(code):
 
 # ---- tank loads -------------------------------------------------------------------
 # The tank drives the first cml_div2, the cml_buf input and the peakdet input.
-# Their bias pins take bench currents and their outputs a few fF.
 LOAD_CELLS = ["cml_div2", "cml_buf", "peakdet"]
+BIAS_NETS  = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp")
 
 
 def load_lines(tankp, tankn, supply="vdd", bias=None):
-    """Load cells on the tank; bias names their ibias nets, else 50 uA bench sources feed them."""
+    """Load cells on the tank with a few fF on their outputs, for the small-signal sweep.
+
+    bias names their three ibias nets, else 50 uA bench sources feed them."""
     nets = bias or ("load_ib1", "load_ib2", "load_ib3")
     sources = [] if bias else [f"Iload{index + 1} {supply} {net} 50u" for index, net in enumerate(nets)]
     return "\n".join([
@@ -69,6 +71,39 @@ def load_lines(tankp, tankn, supply="vdd", bias=None):
         "Cload_bn load_bn 0 5f",
         "Cload_low load_low 0 2f",
     ])
+
+
+def stage_lines(tankp, tankn, supply="vdd"):
+    """The bias cell and the tank's loads as on the chip, each load with its next stage.
+
+    ib_tail is left to the deck, which takes it to the core's itail pin."""
+    return "\n".join([
+        "* bias cell at the corner, with a diode on ib_cp, which no load here takes",
+        f"Xbias {' '.join(BIAS_NETS)} {supply} 0 bias",
+        "XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
+        "",
+        "* divider's two CML stages and converter",
+        f"Xload_div  {tankp} {tankn} load_d2p load_d2n ib_div1 {supply} 0 cml_div2",
+        f"Xload_div2 load_d2p load_d2n load_d4p load_d4n ib_div2 {supply} 0 cml_div2",
+        f"Xload_c2c  load_d4p load_d4n load_d4 ib_c2c {supply} 0 cml2cmos",
+        "Cload_d4 load_d4 0 3f",
+        "",
+        "* output buffer into the pin load, and the detector",
+        f"Xload_buf {tankp} {tankn} load_outp load_outn ib_buf {supply} 0 cml_buf",
+        "Cload_out load_outp load_outn 250f",
+        f"Xload_pk  {tankp} {tankn} load_low ib_pk {supply} 0 peakdet",
+        "Cload_low load_low 0 2f",
+        "",
+        "* tank route to the loads",
+        f"Cw_tankp {tankp} 0 6f",
+        f"Cw_tankn {tankn} 0 6f",
+    ])
+
+
+def stage_start():
+    """Tip one latch of each load divider, which a noiseless deck can leave balanced."""
+    nodes = [f"v({stage}.mp)={{vdd-0.05}} v({stage}.mn)={{vdd-0.35}}" for stage in ("xload_div", "xload_div2")]
+    return ".ic " + " ".join(nodes)
 
 
 # ---- tank measurements ------------------------------------------------------------
@@ -194,27 +229,76 @@ def kvco_spread(vctrl, curve, low=0.5, high=1.3):
     return 100 * np.max(np.abs(gain - mean)) / mean, mean
 
 
-# ---- schematic writer --------------------------------------------------------------
+# ---- tuning table --------------------------------------------------------------
+# Plain text, one key a line: corner, tail_trim, vctrl and one band line per band
+# code. The loop's own keys (icp, r1, c1 and the rest) may follow and are skipped.
+TABLE_KEYS = {"corner", "tail_trim", "tail_trip", "push_per_code", "vctrl", "band",
+              "icp", "r1", "c1", "c2", "load_r", "load_c", "pfd_delay"}
 
-PINS = {
-    "nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-    "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
-    "cap":  {"p": (0, -30), "m": (0, 30)},
-    "res":  {"p": (0, -30), "m": (0, 30), "b": (-20, 0)},
-}
+
+def write_table(path, corner, tail, vctrl, table, trip=None):
+    vctrl, table = _curves(vctrl, table)
+    lines = ["# Written by the vco bench (python3 -m kisora.benches.vco); frequencies in Hz",
+             f"{'corner':<15} {corner}",
+             f"{'tail_trim':<15} {int(tail)}"]
+    if trip is not None:
+        lines.append(f"{'tail_trip':<15} {int(trip)}")
+    lines.append(f"{'vctrl':<15} " + " ".join(f"{v:g}" for v in vctrl))
+    lines += [f"{'band ' + format(band, '>2'):<15} " + " ".join(f"{f:.6e}" for f in row)
+              for band, row in enumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parse_table(text):
+    """Corner, tail code, control voltages and band rows of a tuning table."""
+    found = {"bands": {}}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        if key not in TABLE_KEYS:
+            raise TankError(f"line {number}: unknown key {key!r}")
+        if not values:
+            raise TankError(f"line {number}: {key} has no value")
+        if key == "corner":
+            found["corner"] = values[0]
+            continue
+        try:
+            numbers = [float(word) for word in values]
+        except ValueError:
+            raise TankError(f"line {number}: {key} holds a word that is not a number") from None
+        if key == "band":
+            band = numbers[0]
+            if band != int(band) or int(band) in found["bands"]:
+                raise TankError(f"line {number}: band {values[0]} is not a new band code")
+            found["bands"][int(band)] = numbers[1:]
+        elif key in ("tail_trim", "vctrl"):
+            if key in found:
+                raise TankError(f"line {number}: {key} is given twice")
+            found[key] = numbers
+    for key in ("corner", "tail_trim", "vctrl"):
+        if key not in found:
+            raise TankError(f"the table has no {key} line")
+    codes = sorted(found["bands"])
+    if not codes or codes != list(range(len(codes))):
+        raise TankError(f"band codes {codes} are not 0 to N without a gap")
+    if any(len(found["bands"][code]) != len(found["vctrl"]) for code in codes):
+        raise TankError("a band line does not hold one frequency per control voltage")
+    vctrl, table = _curves(found["vctrl"], [found["bands"][code] for code in codes])
+    tail = found["tail_trim"]
+    if len(tail) != 1 or tail[0] != int(tail[0]) or not 0 <= tail[0] <= 15:
+        raise TankError(f"tail_trim {tail} is not one code of 0..15")
+    return {"corner": found["corner"], "tail_trim": int(tail[0]), "vctrl": vctrl, "table": table}
 
 
 def read_table(path):
-    """Tuning table written by the vco bench: control voltages and one row per band."""
+    """Control voltages and band rows of a tuning table file."""
     path = Path(path)
     if not path.is_file():
         raise TankError(f"{path} does not exist")
-    first = path.read_text().splitlines()[0]
-    if "columns vctrl" not in first:
-        raise TankError(f"{path} has no vctrl header")
-    vctrl = np.array([float(word) for word in first.split("columns vctrl")[1].split()])
-    table = np.loadtxt(path, ndmin=2)
-    return _curves(vctrl, table)
+    parsed = parse_table(path.read_text())
+    return parsed["vctrl"], parsed["table"]
 
 
 def plot_tuning(table_path, output, run):

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from kisora import sweep, vco
+from kisora import measure, spice, sweep, vco
+from kisora.benches import vco as bench
 
 VCTRL = [0.4, 0.5, 0.65, 0.8, 0.9, 1.0, 1.15, 1.3, 1.4]
 
@@ -188,21 +189,143 @@ def test_choose_smallest_inductance_with_margin():
         sweep.choose([result([False, False], [1, 2])])
 
 
-def test_tuning_table_reader(tmp_path):
-    good = tmp_path / "table.txt"
-    good.write_text("# rows band 0..15, columns vctrl 0.4 0.9 1.4\n4.1e9 4.2e9 4.3e9\n4.0e9 4.1e9 4.2e9\n")
-    vctrl, table = vco.read_table(good)
-    assert np.allclose(vctrl, [0.4, 0.9, 1.4])
-    assert table.shape == (2, 3)
-    bad = tmp_path / "bad.txt"
-    bad.write_text("4.1e9 4.2e9 4.3e9\n")
+# ---- tuning table ---------------------------------------------------------------------
+
+GOOD_TABLE = """# tuning table
+corner          slow
+tail_trim       10
+tail_trip       9
+vctrl           0.4 0.9 1.4
+band  0         4.1e9 4.2e9 4.3e9
+band  1         4.0e9 4.1e9 4.2e9
+icp   0         6.75e-4
+r1              5.1e3
+"""
+
+
+def test_tuning_table_round_trip(tmp_path):
+    path = tmp_path / "tuning_table.txt"
+    table = np.array([[4.1e9, 4.2e9, 4.35e9], [4.0e9, 4.1e9, 4.22e9]])
+    vco.write_table(path, "fast", 11, [0.4, 0.9, 1.4], table, trip=10)
+    parsed = vco.parse_table(path.read_text())
+    assert parsed["corner"] == "fast"
+    assert parsed["tail_trim"] == 11
+    assert np.allclose(parsed["vctrl"], [0.4, 0.9, 1.4])
+    assert np.allclose(parsed["table"], table, rtol=1e-6)
+    vctrl, read = vco.read_table(path)
+    assert np.allclose(read, table, rtol=1e-6)
+    assert "tail_trip       10" in path.read_text()
+
+
+def test_tuning_table_keeps_band_order(tmp_path):
+    text = GOOD_TABLE.replace("band  0         4.1e9 4.2e9 4.3e9\nband  1         4.0e9 4.1e9 4.2e9",
+                              "band  1         4.0e9 4.1e9 4.2e9\nband  0         4.1e9 4.2e9 4.3e9")
+    parsed = vco.parse_table(text)
+    assert np.allclose(parsed["table"][0], [4.1e9, 4.2e9, 4.3e9])
+    assert np.allclose(parsed["table"][1], [4.0e9, 4.1e9, 4.2e9])
+    assert parsed["tail_trim"] == 10
+    assert parsed["corner"] == "slow"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("corner          slow\n", ""),
+    ("tail_trim       10\n", ""),
+    ("vctrl           0.4 0.9 1.4\n", ""),
+    ("tail_trim       10", "tail_trim       ten"),
+    ("tail_trim       10", "tail_trim       16"),
+    ("tail_trim       10", "tail_trim       9.5"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "band  2         4.0e9 4.1e9 4.2e9"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "band  0         4.0e9 4.1e9 4.2e9"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "band  1         4.0e9 4.1e9"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "band  1         4.0e9 nan 4.2e9"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "band  1         4.0e9 4.1e9 4.2e9x"),
+    ("band  1         4.0e9 4.1e9 4.2e9", "bands 1         4.0e9 4.1e9 4.2e9"),
+    ("vctrl           0.4 0.9 1.4", "vctrl           0.4 1.4 0.9"),
+    ("r1              5.1e3", "r1"),
+])
+def test_tuning_table_rejects_garbled_input(old, new):
+    assert old in GOOD_TABLE
     with pytest.raises(vco.TankError):
-        vco.read_table(bad)
+        vco.parse_table(GOOD_TABLE.replace(old, new))
+
+
+def test_tuning_table_reader_needs_a_file(tmp_path):
     with pytest.raises(vco.TankError):
         vco.read_table(tmp_path / "missing.txt")
+
+
+# ---- bench loads ----------------------------------------------------------------------
+
+def test_every_bias_output_but_the_tail_has_one_load():
+    lines = [line.split() for line in vco.stage_lines("tankp", "tankn").splitlines()
+             if line.startswith("X") and not line.startswith("Xbias")]
+    for net in vco.BIAS_NETS:
+        takers = [line[0] for line in lines if net in line[1:]]
+        assert len(takers) == (0 if net == "ib_tail" else 1), (net, takers)
+
+
+def test_stage_start_tips_both_load_dividers():
+    start = vco.stage_start()
+    assert start.startswith(".ic ")
+    for stage in ("xload_div", "xload_div2"):
+        assert f"v({stage}.mp)" in start and f"v({stage}.mn)" in start
+        assert f"\nX{stage[1:]} " in vco.stage_lines("tankp", "tankn")
 
 
 def test_committed_coil_follows_sizes():
     from kisora.spice import ROOT
     coil = (ROOT / "spice" / "coil.spice").read_text()
     assert f".param l_diff  = {vco.SIZES['coil_nh']:g}n" in coil
+
+
+# ---- tuning staircase -----------------------------------------------------------------
+
+def staircase_points():
+    words = bench.staircase()[len("pwl("):-1].split()
+    return np.array(words, dtype=float).reshape(-1, 2)
+
+
+def test_staircase_holds_each_level_to_its_end():
+    points = staircase_points()
+    ends = bench.level_ends()
+    assert ends[0] == pytest.approx(bench.FIRST)
+    assert np.allclose(np.diff(ends), bench.HOLD)
+    for level, end in zip(bench.VCTRL, ends):
+        inside = np.linspace(end - bench.WINDOW, end, 7)
+        assert np.allclose(np.interp(inside, points[:, 0], points[:, 1]), level)
+    assert np.all(np.diff(points[:, 0]) >= 0)
+
+
+def level_waveform(freqs, reference=50e-6, step=2e-12):
+    """Tank difference stepping through freqs at the bench's level ends."""
+    ends = bench.level_ends()[:len(freqs)]
+    time = np.arange(0.0, ends[-1] + step / 2, step)
+    index = np.clip(np.searchsorted(ends, time), 0, len(freqs) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(freqs)[index]) * step
+    return {"time": time, "vd": 1.5 * np.sin(phase), "idd": np.full_like(time, 5e-3),
+            "iref": np.full_like(time, reference)}
+
+
+def test_each_level_is_read_in_its_own_window():
+    freqs = [3.8e9, 3.9e9, 4.05e9]
+    data = level_waveform(freqs)
+    for freq, end in zip(freqs, bench.level_ends()):
+        measured, amp, idd, reference = bench.measure_level(data, end)
+        assert measured == pytest.approx(freq, rel=2e-3)
+        assert amp == pytest.approx(1.5, rel=1e-2)
+        assert idd == pytest.approx(5e-3)
+    data = level_waveform(freqs[::-1])
+    assert bench.measure_level(data, bench.level_ends()[0])[0] == pytest.approx(4.05e9, rel=2e-3)
+
+
+def test_a_dead_bias_cell_fails_the_level():
+    data = level_waveform([3.8e9], reference=1e-6)
+    with pytest.raises(spice.SimulationError):
+        bench.measure_level(data, bench.level_ends()[0])
+
+
+def test_a_flat_tank_fails_the_level():
+    data = level_waveform([3.8e9])
+    data["vd"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        bench.measure_level(data, bench.level_ends()[0])

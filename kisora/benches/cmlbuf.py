@@ -16,6 +16,7 @@ SOURCE_OHM = 50
 LOAD       = 250e-15       # F, converter clock pin, between outp and outn
 STOP       = 8e-9
 WINDOW     = 3e-9          # last whole cycles measured
+UNUSED     = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp")
 
 
 def main():
@@ -24,8 +25,12 @@ def main():
     deck = f"""* output buffer at {FREQUENCY / 1e9:g} GHz into {LOAD * 1e15:g} fF
 {spice.preamble(info)}
 Vdd vdd 0 {{vdd}}
-Vref_supply vbias 0 {{vdd}}
-Iref vbias ibias 50u
+Vaux vaux 0 {{vdd}}
+
+* bias cell at the corner on its own supply, with diodes on the outputs the buffer does not take
+Xbias ib_div1 ib_div2 ib_c2c ibias ib_pk ib_tail ib_cp vaux 0 bias
+{chr(10).join(f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for net in UNUSED)}
+
 Bp drivep 0 V = {COMMON} + {AMPLITUDE / 2} * sin(2 * pi * {FREQUENCY:g} * time)
 Bn driven 0 V = {COMMON} - {AMPLITUDE / 2} * sin(2 * pi * {FREQUENCY:g} * time)
 Rp drivep inp {SOURCE_OHM}

@@ -13,15 +13,13 @@ FREQUENCIES = {"3p5": 3.5e9, "4p0": 4.0e9, "4p6": 4.6e9}
 AMPLITUDE  = 0.4      # V peak a side, the tank's least swing
 SOURCE_OHM = 200      # per side, stands for the tank
 RESET_END  = 1e-9
-FDIV_LOAD  = 10e-15   # PFD div input and route
-FDIV2_LOAD = 15e-15   # band counter, watchdog and route
 STEPS      = 50       # time steps a VCO cycle
 
 DECK = """* divider chain at {freq:.3g} Hz
 {preamble}
 .param freq={freq}
 vdd vdd 0 {{vdd}}
-vbias vbias 0 {{vdd}}
+vaux vaux 0 {{vdd}}
 
 * tank stand-in
 vsp src_p 0 sin({{vdd/2}} {amplitude} {{freq}})
@@ -34,14 +32,23 @@ rsn src_n tankn {ohm}
 vrst rst_src 0 pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_fall} 0)
 rrst rst_src rst 100
 
-* bias currents into the ibias diodes
-ib1 vbias ib_div1 50u
-ib2 vbias ib_div2 50u
-ib3 vbias ib_c2c 50u
+* bias cell at the corner, on its own supply with the next stages
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vaux 0 bias
+xdbuf  ib_buf  ib_buf  0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
+xdpk   ib_pk   ib_pk   0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
+xdtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
+xdcp   ib_cp   ib_cp   0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
 
 xdiv tankp tankn rst fdiv fdiv2 ib_div1 ib_div2 ib_c2c vdd 0 divider
-cfdiv fdiv 0 {fdiv_load}
-cfdiv2 fdiv2 0 {fdiv2_load}
+
+* next stages: the PFD on fdiv, the band counter and the watchdog on fdiv2,
+* with the top level's route estimates
+vidle idle 0 0
+xpfd idle fdiv pfd_up pfd_upb pfd_dn pfd_dnb pfd_slip vaux 0 pfd
+xcount fdiv2 idle idle {counts} vaux 0 band_counter
+xwatch fdiv2 idle idle idle watch_lost vaux 0 ref_watchdog
+cw_fdiv fdiv 0 8f
+cw_fdiv2 fdiv2 0 8f
 
 * A noiseless run keeps a balanced CML latch balanced, so one node of each
 * stage starts off centre.
@@ -64,7 +71,7 @@ def deck(info, name, freq, amplitude=AMPLITUDE):
     return DECK.format(freq=freq, preamble=spice.preamble(info, ["spice/divider.spice"]),
                        amplitude=amplitude, minus=-amplitude, ohm=SOURCE_OHM,
                        reset_end=RESET_END, reset_fall=RESET_END + 30e-12,
-                       fdiv_load=FDIV_LOAD, fdiv2_load=FDIV2_LOAD,
+                       counts=" ".join(f"count_{k}" for k in range(9)),
                        step=1 / (STEPS * freq), stop=stop, name=name)
 
 
@@ -110,7 +117,7 @@ def chain(info, frequencies=FREQUENCIES, amplitude=AMPLITUDE):
     for label, freq in frequencies.items():
         name = f"chain_{label}"
         try:
-            spice.run(deck(info, name, freq, amplitude), folder, name, minutes=3)
+            spice.run(deck(info, name, freq, amplitude), folder, name, minutes=5)
             wave = spice.read_wrdata(folder / f"{name}.txt")
             figures.update(measure(wave, freq, label, info["vdd"]))
         except (spice.SimulationError, MeasureError) as error:

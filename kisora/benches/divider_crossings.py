@@ -29,7 +29,7 @@ MARGINS = [
     ("high_frequency", 0.4,       {"6p0": 6.0e9, "8p0": 8.0e9}),
 ]
 
-CELLS = ["cml_div2", "cml2cmos", "tspc_div2"]
+CELLS = ["cml_div2", "cml2cmos", "tspc_div2", "bias", "pfd", "band_counter", "ref_watchdog"]
 
 
 def header(process, vdd, temp, passive):
@@ -64,7 +64,15 @@ def netlist():
 
 
 def setup(folder, name, process, vdd, temp, passive):
-    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice reads the kit's settings (ngbehavior=hsa) only from a .spiceinit in
+    # its working folder, as in the sign-off runs. Without them some pfd devices
+    # fail the BSIM4 parameter check at ff and -40 C.
+    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise spice.SimulationError(f"{spinit} is missing from the PDK")
+    for run in ("divider", "tspc"):
+        (folder / run).mkdir(parents=True, exist_ok=True)
+        (folder / run / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
     (folder / "header.spice").write_text(header(process, vdd, temp, passive))
     (folder / "cells.spice").write_text(netlist())
     return {"name": name, "vdd": vdd, "temp": temp, "header": folder / "header.spice",

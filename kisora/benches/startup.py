@@ -22,10 +22,8 @@ Vdd   vdd  0 {{vdd}}
 Vcore vddc 0 {{vdd}}
 {bits}
 
-* the bias cell feeds the tail and the loads, so the reference follows the corner
-Xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+* tail reference from the bias cell, through an ammeter
 Vref  ib_tail itail 0
-{chr(10).join(f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for net in ("ib_div2", "ib_c2c", "ib_cp"))}
 Vctrl vctrl 0 dc {vctrl} ac 0
 
 * core split from the tank by ammeters
@@ -34,7 +32,8 @@ Vsp   tankp corep 0
 Vsn   tankn coren 0
 Xcore corep coren t0 t1 t2 t3 itail vddc 0 vco_core
 Xcaps tankp tankn b0 b1 b2 b3 vctrl vdd 0 vco_caps
-{vco.load_lines("tankp", "tankn", bias=("ib_div1", "ib_buf", "ib_pk"))}
+
+{vco.stage_lines("tankp", "tankn")}
 
 * differential test current, 0.5 A into tankp and out of tankn
 Ip 0 tankp dc 0 ac 0.5

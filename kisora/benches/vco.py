@@ -6,52 +6,80 @@ import sys
 
 import numpy as np
 
-from kisora import measure, spice, vco
+from kisora import measure, spice, trim, vco
 
-VCTRL  = [0.4, 0.5, 0.65, 0.8, 0.9, 1.0, 1.15, 1.3, 1.4]
-BANDS  = range(16)
-STEP   = 4.4e-12
-SETTLE = 6e-9
-STOP   = 7.5e-9
+VCTRL   = [0.4, 0.5, 0.65, 0.8, 0.9, 1.0, 1.15, 1.3, 1.4]
+BANDS   = range(16)
+STEP    = 4.4e-12
+LANDING = (0.5, 1.3)
 
-# bands whose amplitude is also taken at the preset tail code
-PRESET_BANDS = (0, 15)
+# Each band is one transient with vctrl stepped up through VCTRL, and every
+# level is measured over its last WINDOW. The first level is held for FIRST,
+# because the core's bias nodes need about 20 ns after the kick to bring the
+# frequency within 0.01 % (after 6 ns it reads 0.35 % low). A later step only
+# waits for the varactor gates.
+FIRST   = 20e-9
+HOLD    = 6e-9
+WINDOW  = 1.5e-9
+EDGE    = 100e-12
+
+# bands whose amplitude is also taken at the preset tail code, vctrl 0.9 V
+PRESET_BANDS  = (0, 15)
+PRESET_VCTRL  = 0.9
+PRESET_SETTLE = 6e-9
+
+# a tail reference below this means the bias cell did not start
+LEAST_REFERENCE = 5e-6
 
 
-def levels(prefix, code, vdd):
+def level_ends():
+    return [FIRST + k * HOLD for k in range(len(VCTRL))]
+
+
+def staircase():
+    ends = level_ends()
+    points = [f"0 {VCTRL[0]}"]
+    for k in range(1, len(VCTRL)):
+        points += [f"{ends[k - 1]:g} {VCTRL[k - 1]}", f"{ends[k - 1] + EDGE:g} {VCTRL[k]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def codes(prefix, code, vdd):
     return [f"alter v{prefix}{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(4)]
 
 
-def point(name, band, vctrl, tail, vdd):
-    lines = levels("b", band, vdd) + levels("t", tail, vdd)
-    lines += [
-        f"alter vctrl dc={vctrl}",
-        f"tran {STEP:g} {STOP:g} {SETTLE - 1e-9:g} {STEP:g}",
+def run_lines(name, band, tail, stop, save, vdd):
+    return codes("b", band, vdd) + codes("t", tail, vdd) + [
+        f"tran {STEP:g} {stop:g} {save:g} {STEP:g}",
         "let vd = v(tankp) - v(tankn)",
         "let idd = -i(vcore)",
-        f"wrdata {name}.txt vd idd",
+        "let iref = i(vref)",
+        f"wrdata {name}.txt vd idd iref",
         "destroy all",
     ]
-    return lines
 
 
-def deck(info, runs):
+def deck(info, runs, vctrl, stop, save):
     control = []
-    for name, band, vctrl, tail in runs:
-        control += point(name, band, vctrl, tail, info["vdd"])
+    for name, band, tail in runs:
+        control += run_lines(name, band, tail, stop, save, info["vdd"])
     sources = "\n".join(f"V{prefix}{k} {prefix}{k} 0 0" for prefix in "bt" for k in range(4))
     return f"""* VCO tuning curves
 {spice.preamble(info, ["spice/coil.spice", "spice/vco.spice"])}
 Vdd   vdd  0 {{vdd}}
 Vcore vddc 0 {{vdd}}
-Iref  vdd itail 50u
 {sources}
-Vctrl vctrl 0 0.9
-Xvco tankp tankn b0 b1 b2 b3 t0 t1 t2 t3 vctrl itail vddc 0 vco
-{vco.load_lines("tankp", "tankn")}
+Vctrl vctrl 0 {vctrl}
+
+* core on its own supply, its reference from the bias cell through an ammeter
+{trim._vco_line("vddc")}
+Vref ib_tail itail 0
+
+{vco.stage_lines("tankp", "tankn")}
 
 * small differential kick so the tank grows into its own amplitude
 .ic v(tankp)={{vdd / 2 + 0.025}} v(tankn)={{vdd / 2 - 0.025}}
+{vco.stage_start()}
 
 .control
 set num_threads=1
@@ -64,35 +92,55 @@ quit
 """
 
 
-def read(folder, name):
-    data = spice.read_wrdata(folder / f"{name}.txt")
-    time, vd = data["time"], data["vd"]
-    keep = time >= SETTLE
-    freq = measure.frequency(time[keep], vd[keep], 0.0)
-    amp = vco.amplitude(time, vd, SETTLE)
-    idd = float(np.mean(data["idd"][keep]))
-    return freq, amp, idd
+def measure_level(data, end):
+    """Frequency, amplitude, core current and tail reference over the WINDOW that ends at end."""
+    time = data["time"]
+    keep = (time >= end - WINDOW) & (time <= end)
+    reference = float(np.mean(data["iref"][keep]))
+    if reference < LEAST_REFERENCE:
+        raise spice.SimulationError(f"the bias cell gives {reference * 1e6:.3g} uA; it did not start")
+    freq = measure.frequency(time[keep], data["vd"][keep], 0.0)
+    amp = vco.amplitude(time[keep], data["vd"][keep], end - WINDOW)
+    return freq, amp, float(np.mean(data["idd"][keep])), reference
+
+
+def tuning(info, folder, tail):
+    """Frequency table (band by vctrl) at the tail code, with amplitudes, currents and references."""
+    runs = [(f"band_{band:02d}", band, tail) for band in BANDS]
+    ends = level_ends()
+    spice.run(deck(info, runs, staircase(), ends[-1], ends[0] - WINDOW - 0.5e-9), folder, "tuning", minutes=11)
+    table = np.zeros((len(BANDS), len(VCTRL)))
+    amps, currents, references = [], [], []
+    for name, band, _ in runs:
+        data = spice.read_wrdata(folder / f"{name}.txt")
+        for index, end in enumerate(ends):
+            freq, amp, idd, reference = measure_level(data, end)
+            table[band, index] = freq
+            amps.append(amp)
+            currents.append(idd)
+            references.append(reference)
+    return table, amps, currents, references
+
+
+def preset(info, folder):
+    """Least amplitude of the preset bands at the preset tail code."""
+    runs = [(f"preset_{band:02d}", band, vco.TAIL_PRESET) for band in PRESET_BANDS]
+    stop = PRESET_SETTLE + WINDOW
+    spice.run(deck(info, runs, PRESET_VCTRL, stop, stop - WINDOW - 0.5e-9), folder, "preset", minutes=2)
+    return min(measure_level(spice.read_wrdata(folder / f"{name}.txt"), stop)[1] for name, *_ in runs)
 
 
 def main():
     info = spice.corner()
     folder = info["folder"] / "tuning"
 
-    runs = [(f"b{band:02d}_v{index}", band, vctrl, vco.TAIL_NOMINAL)
-            for band in BANDS for index, vctrl in enumerate(VCTRL)]
-    runs += [(f"preset_b{band:02d}", band, 0.9, vco.TAIL_PRESET) for band in PRESET_BANDS]
-    spice.run(deck(info, runs), folder, "tuning", minutes=11)
+    # The band search runs at the trimmed tail code, so the curves are taken there.
+    trimmed = trim.find_trim(info, info["folder"] / "trim")
+    tail = trimmed["trimmed"]
 
-    table = np.zeros((len(BANDS), len(VCTRL)))
-    amps, currents = [], []
-    for name, band, vctrl, tail in runs[:len(BANDS) * len(VCTRL)]:
-        freq, amp, idd = read(folder, name)
-        table[band, VCTRL.index(vctrl)] = freq
-        amps.append(amp)
-        currents.append(idd)
-    preset = [read(folder, name)[1] for name, *_ in runs[len(BANDS) * len(VCTRL):]]
-    np.savetxt(folder / "tuning_table.txt", table, header="rows band 0..15, columns vctrl " +
-               " ".join(f"{v:g}" for v in VCTRL))
+    table, amps, currents, references = tuning(info, folder, tail)
+    amp_preset = preset(info, folder)
+    vco.write_table(info["folder"] / "tuning_table.txt", info["name"], tail, VCTRL, table, trimmed["trip"])
 
     overlap, pair = vco.band_overlap(VCTRL, table)
     middle = table[:, VCTRL.index(0.9)]
@@ -101,21 +149,26 @@ def main():
     span_steps = min(spans[band] / steps[min(band, len(steps) - 1)] for band in BANDS)
 
     figures = {
-        "f_low_ghz":        table.min() / 1e9,
-        "f_high_ghz":       table.max() / 1e9,
-        "overlap_pct":      overlap,
-        "overlap_band":     pair,
+        "tail_code":         tail,
+        "tail_ref_ua":       1e6 * float(np.mean(references)),
+        "f_low_ghz":         table.min() / 1e9,
+        "f_high_ghz":        table.max() / 1e9,
+        "overlap_pct":       overlap,
+        "overlap_band":      pair,
         "band_step_min_pct": steps.min(),
         "band_step_max_pct": steps.max(),
-        "span_steps_min":   span_steps,
-        "amp_min_v":        min(amps),
-        "amp_preset_v":     min(preset),
-        "core_ma":          1e3 * float(np.mean(currents)),
+        "span_steps_min":    span_steps,
+        "amp_min_v":         min(amps),
+        "amp_preset_v":      amp_preset,
+        "core_ma":           1e3 * float(np.mean(currents)),
     }
+
+    # Kvco by band over the landing zone
     gains = []
     for band in BANDS:
-        spread, mean = vco.kvco_spread(VCTRL, table[band])
+        spread, mean = vco.kvco_spread(VCTRL, table[band], *LANDING)
         gains.append(mean)
+        figures[f"kvco_band_{band}_mhz_v"] = mean / 1e6
         figures[f"kvco_peak_v_b{band:02d}"] = vco.kvco_peak(VCTRL, table[band])
         figures[f"kvco_spread_pct_b{band:02d}"] = spread
     figures["kvco_min_mhz_v"] = min(gains) / 1e6
