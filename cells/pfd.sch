@@ -259,25 +259,25 @@ C {lab_pin.sym} 1020 2330 0 0 {name=l158 lab=both_b}
 C {lab_pin.sym} 980 2300 0 0 {name=l159 lab=q_div}
 C {lab_pin.sym} 1020 2300 0 0 {name=l160 lab=vdd}
 T {as MR3} 1040 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2300 0 0 {name=MD1 L=0.22 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2300 0 0 {name=MD1 L=0.205 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2270 0 0 {name=l161 lab=delay1}
 C {lab_pin.sym} 1420 2330 0 0 {name=l162 lab=vss}
 C {lab_pin.sym} 1380 2300 0 0 {name=l163 lab=both_b}
 C {lab_pin.sym} 1420 2300 0 0 {name=l164 lab=vss}
 T {length sets the reset pulse, 4 um wide for the least corner spread} 1440 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=MD2 L=0.22 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=MD2 L=0.205 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2270 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1820 2330 0 0 {name=l166 lab=delay1}
 C {lab_pin.sym} 1780 2300 0 0 {name=l167 lab=both_b}
 C {lab_pin.sym} 1820 2300 0 0 {name=l168 lab=vdd}
 T {equal to the NMOS, PMOS-limited edge spreads least} 1840 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 2300 0 0 {name=MD3 L=0.22 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2300 0 0 {name=MD3 L=0.205 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 2270 0 0 {name=l169 lab=delay2}
 C {lab_pin.sym} 2220 2330 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 2180 2300 0 0 {name=l171 lab=delay1}
 C {lab_pin.sym} 2220 2300 0 0 {name=l172 lab=vss}
 T {as the first delay stage} 2240 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2300 0 0 {name=MD4 L=0.22 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2300 0 0 {name=MD4 L=0.205 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 2270 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 2620 2330 0 0 {name=l174 lab=delay2}
 C {lab_pin.sym} 2580 2300 0 0 {name=l175 lab=delay1}
@@ -300,121 +300,121 @@ C {lab_pin.sym} 600 2570 0 0 {name=l185 lab=rst}
 C {lab_pin.sym} 600 2630 0 0 {name=l186 lab=vss}
 T {reset net spans both flops} 640 2640 0 0 0.2 0.2 {}
 T {Output drivers} -600 3000 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 3100 0 0 {name=MO1_ref L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 3100 0 0 {name=MO1_ref L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 3070 0 0 {name=l187 lab=qb_ref}
 C {lab_pin.sym} -180 3130 0 0 {name=l188 lab=vss}
 C {lab_pin.sym} -220 3100 0 0 {name=l189 lab=q_ref}
 C {lab_pin.sym} -180 3100 0 0 {name=l190 lab=vss}
-T {keeps the flop node lightly loaded} -160 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3100 0 0 {name=MO2_ref L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice the first build, still a light load on the flop node} -160 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3100 0 0 {name=MO2_ref L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3070 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 220 3130 0 0 {name=l192 lab=qb_ref}
 C {lab_pin.sym} 180 3100 0 0 {name=l193 lab=q_ref}
 C {lab_pin.sym} 220 3100 0 0 {name=l194 lab=vdd}
 T {twice the NMOS width} 240 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3100 0 0 {name=MO3_ref L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3100 0 0 {name=MO3_ref L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3070 0 0 {name=l195 lab=qp_ref}
 C {lab_pin.sym} 620 3130 0 0 {name=l196 lab=qb_ref}
 C {lab_pin.sym} 580 3100 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 620 3100 0 0 {name=l198 lab=vss}
 T {pass gate held on, matches one inverter delay} 640 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3100 0 0 {name=MO4_ref L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3100 0 0 {name=MO4_ref L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3070 0 0 {name=l199 lab=qb_ref}
 C {lab_pin.sym} 1020 3130 0 0 {name=l200 lab=qp_ref}
 C {lab_pin.sym} 980 3100 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1020 3100 0 0 {name=l202 lab=vdd}
 T {twice the NMOS width} 1040 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 3100 0 0 {name=MO5_ref L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3100 0 0 {name=MO5_ref L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 3070 0 0 {name=l203 lab=up}
 C {lab_pin.sym} 1420 3130 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 1380 3100 0 0 {name=l205 lab=qp_ref}
 C {lab_pin.sym} 1420 3100 0 0 {name=l206 lab=vss}
-T {drives the switch gates of the pump} 1440 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3100 0 0 {name=MO6_ref L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives 64 um of steering gate in the pump, three times the first build's driver} 1440 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3100 0 0 {name=MO6_ref L=0.15 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 3070 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 1820 3130 0 0 {name=l208 lab=up}
 C {lab_pin.sym} 1780 3100 0 0 {name=l209 lab=qp_ref}
 C {lab_pin.sym} 1820 3100 0 0 {name=l210 lab=vdd}
 T {twice the NMOS width} 1840 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 3100 0 0 {name=MO7_ref L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3100 0 0 {name=MO7_ref L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 3070 0 0 {name=l211 lab=qc_ref}
 C {lab_pin.sym} 2220 3130 0 0 {name=l212 lab=vss}
 C {lab_pin.sym} 2180 3100 0 0 {name=l213 lab=qb_ref}
 C {lab_pin.sym} 2220 3100 0 0 {name=l214 lab=vss}
 T {complement path, one more inversion} 2240 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 3100 0 0 {name=MO8_ref L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 3100 0 0 {name=MO8_ref L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 3070 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 2620 3130 0 0 {name=l216 lab=qc_ref}
 C {lab_pin.sym} 2580 3100 0 0 {name=l217 lab=qb_ref}
 C {lab_pin.sym} 2620 3100 0 0 {name=l218 lab=vdd}
 T {twice the NMOS width} 2640 3140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 3400 0 0 {name=MO9_ref L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 3400 0 0 {name=MO9_ref L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 3370 0 0 {name=l219 lab=upb}
 C {lab_pin.sym} -180 3430 0 0 {name=l220 lab=vss}
 C {lab_pin.sym} -220 3400 0 0 {name=l221 lab=qc_ref}
 C {lab_pin.sym} -180 3400 0 0 {name=l222 lab=vss}
 T {same size as the true driver} -160 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3400 0 0 {name=MO10_ref L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3400 0 0 {name=MO10_ref L=0.15 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3370 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 220 3430 0 0 {name=l224 lab=upb}
 C {lab_pin.sym} 180 3400 0 0 {name=l225 lab=qc_ref}
 C {lab_pin.sym} 220 3400 0 0 {name=l226 lab=vdd}
 T {twice the NMOS width} 240 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3400 0 0 {name=MO1_div L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3400 0 0 {name=MO1_div L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3370 0 0 {name=l227 lab=qb_div}
 C {lab_pin.sym} 620 3430 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 580 3400 0 0 {name=l229 lab=q_div}
 C {lab_pin.sym} 620 3400 0 0 {name=l230 lab=vss}
-T {keeps the flop node lightly loaded} 640 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=MO2_div L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice the first build, still a light load on the flop node} 640 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=MO2_div L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3370 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1020 3430 0 0 {name=l232 lab=qb_div}
 C {lab_pin.sym} 980 3400 0 0 {name=l233 lab=q_div}
 C {lab_pin.sym} 1020 3400 0 0 {name=l234 lab=vdd}
 T {twice the NMOS width} 1040 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 3400 0 0 {name=MO3_div L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3400 0 0 {name=MO3_div L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 3370 0 0 {name=l235 lab=qp_div}
 C {lab_pin.sym} 1420 3430 0 0 {name=l236 lab=qb_div}
 C {lab_pin.sym} 1380 3400 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 1420 3400 0 0 {name=l238 lab=vss}
 T {pass gate held on, matches one inverter delay} 1440 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MO4_div L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MO4_div L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 3370 0 0 {name=l239 lab=qb_div}
 C {lab_pin.sym} 1820 3430 0 0 {name=l240 lab=qp_div}
 C {lab_pin.sym} 1780 3400 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 1820 3400 0 0 {name=l242 lab=vdd}
 T {twice the NMOS width} 1840 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 3400 0 0 {name=MO5_div L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3400 0 0 {name=MO5_div L=0.15 W=6.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 3370 0 0 {name=l243 lab=dn}
 C {lab_pin.sym} 2220 3430 0 0 {name=l244 lab=vss}
 C {lab_pin.sym} 2180 3400 0 0 {name=l245 lab=qp_div}
 C {lab_pin.sym} 2220 3400 0 0 {name=l246 lab=vss}
-T {drives the switch gates of the pump} 2240 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 3400 0 0 {name=MO6_div L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as the up driver, 6.6 um so that the dn reset width matches up's at fast} 2240 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 3400 0 0 {name=MO6_div L=0.15 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 3370 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 2620 3430 0 0 {name=l248 lab=dn}
 C {lab_pin.sym} 2580 3400 0 0 {name=l249 lab=qp_div}
 C {lab_pin.sym} 2620 3400 0 0 {name=l250 lab=vdd}
 T {twice the NMOS width} 2640 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 3700 0 0 {name=MO7_div L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 3700 0 0 {name=MO7_div L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 3670 0 0 {name=l251 lab=qc_div}
 C {lab_pin.sym} -180 3730 0 0 {name=l252 lab=vss}
 C {lab_pin.sym} -220 3700 0 0 {name=l253 lab=qb_div}
 C {lab_pin.sym} -180 3700 0 0 {name=l254 lab=vss}
 T {complement path, one more inversion} -160 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3700 0 0 {name=MO8_div L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3700 0 0 {name=MO8_div L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3670 0 0 {name=l255 lab=vdd}
 C {lab_pin.sym} 220 3730 0 0 {name=l256 lab=qc_div}
 C {lab_pin.sym} 180 3700 0 0 {name=l257 lab=qb_div}
 C {lab_pin.sym} 220 3700 0 0 {name=l258 lab=vdd}
 T {twice the NMOS width} 240 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3700 0 0 {name=MO9_div L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3700 0 0 {name=MO9_div L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3670 0 0 {name=l259 lab=dnb}
 C {lab_pin.sym} 620 3730 0 0 {name=l260 lab=vss}
 C {lab_pin.sym} 580 3700 0 0 {name=l261 lab=qc_div}
 C {lab_pin.sym} 620 3700 0 0 {name=l262 lab=vss}
 T {same size as the true driver} 640 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3700 0 0 {name=MO10_div L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3700 0 0 {name=MO10_div L=0.15 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3670 0 0 {name=l263 lab=vdd}
 C {lab_pin.sym} 1020 3730 0 0 {name=l264 lab=dnb}
 C {lab_pin.sym} 980 3700 0 0 {name=l265 lab=qc_div}

@@ -1,25 +1,33 @@
 .. ----------------------------------------------------------------------------
-.. pump.rst  Phase detector, charge pump and loop filter
+.. pump.rst  Phase detector and charge pump datasheet
 .. ----------------------------------------------------------------------------
 
-=============================================
-Kisora phase detector, charge pump and filter
-=============================================
+=====================================
+Kisora phase detector and charge pump
+=====================================
 
 1 Design
 ========
 
 The phase-frequency detector (``pfd``) compares the reference with the
 divided clock and drives a current-steering charge pump (``cp``), which
-charges the passive second-order filter (``lpf``) on vctrl. The pump current
-is 50 uA times (code + 1), where the code is icp1 icp0 in binary, so code 3
-gives 200 uA. The reference current comes from the V/R leg of the bias cell,
-a fraction of vdd across res_high_po of the same width as R1, so Icp x R1
-stays nearly constant over the corners.
+charges the loop filter on vctrl. The filter has its own datasheet, Kisora
+loop filter. The pump current is 135 uA times (code + 5), where the code is
+icp2 icp1 icp0 in binary, so code 3 gives 1.08 mA. The reference current
+iref comes from bias.ib_cp, a bandgap current over replicas of R1, so Icp x
+R1 rests on resistor ratios and holds over the corners.
 
-Every figure in this note comes from the schematics with the kit's junction
-areas and the estimated wire loads (cw_*), at the corners of the
-specification. Nothing here has been laid out.
+The idle switch nodes are held at vctrl by a class-AB rail-to-rail buffer
+that sources and sinks 2 mA, 1.25 times the largest Icp. A feed-forward from
+the detector's requests steps the buffer's output gates when a lone up or dn
+request takes the pump current from the idle node or gives it, so the idle
+node stays within a few tens of millivolts of vctrl through a long pulse.
+
+The schematics ``cells/pfd.sch`` and ``cells/cp.sch`` are the design sources,
+with the reason for each size beside the device. Every figure here comes
+from the schematics with the kit's junction areas and the estimated wire
+loads (cw_*), at the corners of the specification. Nothing has been laid
+out.
 
 2 Ports
 =======
@@ -47,7 +55,7 @@ The detector's ports are listed below, in subcircuit order.
      - Discharge request and its complement
    * - slip
      - out
-     - Cycle slip flag, defined in section 3.2
+     - Cycle slip flag, defined in section 4.3
    * - vdd, vss
      - supply
      - 1.8 V supply and ground
@@ -64,9 +72,9 @@ The pump's ports are listed below, in subcircuit order.
    * - up, upb, dn, dnb
      - in
      - Steering inputs from the detector
-   * - icp0, icp1
+   * - icp0, icp1, icp2
      - in
-     - Current code, Icp = 50 uA x (code + 1)
+     - Current code, Icp = 135 uA x (code + 5), icp0 the least significant bit
    * - preset
      - in
      - High: pump off and vctrl held at vdd/2. Low: loop runs.
@@ -75,17 +83,72 @@ The pump's ports are listed below, in subcircuit order.
      - Control voltage, to the filter and the oscillator
    * - iref
      - inout
-     - Diode-connected NMOS that sinks 50 uA from bias.ib_cp
+     - Diode-connected NMOS that sinks about 50 uA from bias.ib_cp
    * - vdd, vss
      - supply
      - 1.8 V supply and ground
 
-The filter has two ports, vctrl and vss.
+3 Current code
+==============
 
-3 Phase-frequency detector
+Five units of 135 uA are always on, and icp0, icp1 and icp2 add one, two and
+four units. The codes are listed below with the current that the cpump bench
+measures at tt, the mean of the up and dn currents into vctrl held at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 12 16 16
+
+   * - Code
+     - icp2 icp1 icp0
+     - Units
+     - Nominal (mA)
+     - At tt (mA)
+   * - 0
+     - 0 0 0
+     - 5
+     - 0.675
+     - 0.680
+   * - 1
+     - 0 0 1
+     - 6
+     - 0.810
+     -
+   * - 2
+     - 0 1 0
+     - 7
+     - 0.945
+     -
+   * - 3
+     - 0 1 1
+     - 8
+     - 1.080
+     - 1.088
+   * - 4
+     - 1 0 0
+     - 9
+     - 1.215
+     -
+   * - 5
+     - 1 0 1
+     - 10
+     - 1.350
+     -
+   * - 6
+     - 1 1 0
+     - 11
+     - 1.485
+     -
+   * - 7
+     - 1 1 1
+     - 12
+     - 1.620
+     - 1.632
+
+4 Phase-frequency detector
 ==========================
 
-3.1 Flops and reset
+4.1 Flops and reset
 -------------------
 
 Each input clocks a static flop with its data tied high. The flop has an arm
@@ -95,20 +158,28 @@ Both are complex CMOS gates with no dynamic node, so a stopped reference
 leaves the state intact. When both outputs are high, a NAND, two delay
 inverters and a reset driver clear both flops.
 
-The reset pulse is set by the delay inverters (0.22 um long, 4 um wide) and
+The reset pulse is set by the delay inverters (0.205 um long, 4 um wide) and
 by the NAND and driver (0.2 um long). Narrow and minimum-length devices were
 avoided in this path because their delay spreads most over the corners. The
-pulse moves by a factor of 1.51 between the fast and slow corners, against
-the 1.6 that the 250-400 ps window allows, so the tt value is centred near
-318 ps. An RC delay of res_high_po and MIM spreads more (2.1) and is not
+pulse moves by a factor of 1.53 between the fast and slow corners, against
+the 1.6 that the 250-400 ps window allows, so the length of the delay
+inverters was trimmed until the fast and slow corners kept about the same
+margin. An RC delay of res_high_po and MIM spreads more (2.1) and is not
 used.
 
-The flop output drives one small inverter. The true output (up, dn) is taken
-through a pass gate held on and an inverter, and the complement (upb, dnb)
-through two inverters of the same final size, so that both edges cross within
-about 25 ps.
+4.2 Output drivers
+------------------
 
-3.2 Slip flag
+Each flop output drives an inverter, then the true output (up, dn) is taken
+through a pass gate held on and an inverter, and the complement (upb, dnb)
+through a second inverter and an inverter of the same final size, so that
+both edges cross within about 30 ps. Every one of the four outputs drives
+64 um of steering gate in the pump, so the final inverters are 6/12 um and
+the stages before them twice the first build's size. The dn driver's NMOS is
+6.6 um against the up driver's 6 um, which brings the two reset pulse widths
+within 1 ps of each other at fast.
+
+4.3 Slip flag
 -------------
 
 A static master-slave flop samples (up OR dn) at every falling edge of ref
@@ -119,101 +190,96 @@ is more than half a reference period early (dn already high), or more than
 half a period less the reset pulse late (up still high). A missing divided
 edge gives exactly one slip pulse of one reference period.
 
-4 Charge pump
+5 Charge pump
 =============
 
-4.1 Current sources and steering
+5.1 Current sources and steering
 --------------------------------
 
-The iref diode (16/1 um) is mirrored into NMOS units of 50 uA. Unit 0 is on
-outside preset, icp0 adds one unit and icp1 adds two, each through its own
-code switch. The PMOS units (80/1 um) mirror vbp in the same pattern. The
-long devices keep flicker noise and channel-length modulation low, and the
-overdrive of about 0.15 V leaves headroom at vctrl of 0.4 V and 1.4 V.
+The iref diode (20/2 um, ten fingers of 2 um) is mirrored into NMOS units
+of 27 fingers (54/2 um), so each unit carries 2.7 times iref. The 2 um
+length keeps the mirror's share of the Icp spread small beside the bias
+cell's, and Icp x R1 varies by 1.8 % per sigma over the icp bench's samples
+at every corner. Each unit has
+its own code switch, and the units are grouped as five always on (en0) and
+one, two and four behind icp0, icp1 and icp2. The PMOS units (96/0.5 um)
+mirror vbp in the same pattern, with an overdrive near 0.2 V that leaves
+headroom at vctrl = 1.4 V at the slow corner's 1.71 V.
 
-Each source feeds a pair of steering switches. The switch to vctrl is driven
-by up (PMOS gate upb) or dn, and the other switch takes the current to the
-idle node while the request is low. Above about 1 V the NMOS switches work as
-cascodes, and below about 0.8 V so do the PMOS switches, which keeps the
-sources saturated over the whole window.
+Each side feeds a pair of steering switches, 64 um wide on both sides so
+that the detector sees the same gate load on all four requests. The switch
+to vctrl is driven by up (PMOS gate upb) or dn, and the other switch takes
+the current to the idle node while the request is low. Above about 1 V the
+NMOS switches work as cascodes, and below about 0.8 V so do the PMOS
+switches.
 
-4.2 Replica loop
+5.2 Replica loop
 ----------------
 
 A replica branch holds one PMOS and one NMOS unit with their switches held
-on. An amplifier sets vbp so that the replica node equals vctrl, which makes
-the up and down currents equal at the voltage the output actually sees. The
-amplifier is two five-transistor stages with LVT input pairs (NMOS and PMOS,
-so that one of them works anywhere in 0.4-1.4 V). Their outputs are summed at
-vbp, which is loaded by a full-size PMOS diode and a fixed 50 uA pull, so the
-stages carry no net current at balance. A 40 kohm res_high_po between the
-sources of each pair holds the stage transconductance near 45 uS, and a
-2.5 pF MIM capacitor on the replica node sets the loop's dominant pole. The
-replica node sits up to 80 mV from vctrl at the ends of the window because of
-the stages' offset, which moves both replica currents together and does not
-show as mismatch.
+on, at an eighth of the steering width, which is the steering switches'
+current density at code 3. An amplifier sets vbp so that the replica node
+equals vctrl, which makes the up and down currents equal at the voltage the
+output actually sees. The amplifier is two five-transistor stages with LVT
+input pairs, so that one of them works anywhere in 0.4-1.4 V, summed at vbp.
+vbp is loaded by a quarter-unit PMOS diode and a quarter-unit NMOS pull, so
+the stages carry little net current at balance. A 19 kohm res_high_po
+between the sources of each pair sets the stage transconductance, and
+3.5 pF of MIM on the replica node sets the loop's dominant pole.
 
-4.3 Unity-gain buffer
----------------------
+5.3 Idle buffer
+---------------
 
-The idle node is held at vctrl by a rail-to-rail unity-gain buffer made of
-two five-transistor stages with LVT input pairs and LVT mirrors, 50 uA in each
-tail, and a 1 pF MIM capacitor on the idle node. The LVT mirrors keep the
-input device on the diode side saturated at both ends of the window. Note
-that the buffer can source or sink only about its tail current. When one
-request stays high for more than a few nanoseconds (during acquisition), the
-idle node moves towards a rail and the first edges after it carry extra
-charge. In lock, both requests are high together during the reset pulse and
-the idle node moves by a few millivolts.
+The idle node is held at vctrl by a unity-gain buffer with two input stages,
+an NMOS LVT pair (works above about 0.6 V) and a PMOS LVT pair (works below
+about 1.2 V), each with a 50 uA tail. Each stage is a symmetrical OTA with
+small diode loads, and both stages deliver their output current into both
+output gates, ga (PMOS MPO, 40/0.15 um) and gb (NMOS LVT MNO, 12/0.15 um),
+so that either pair alone can make the buffer source or sink. Each gate is
+returned through 15 kohm to a diode replica of its output device, which sets
+the output's rest current near 110 uA at tt. The gate can move by 0.75 V,
+so the output sources 2 mA at vctrl = 1.4 V and sinks 2 mA at 0.4 V.
+19.5 pF of MIM on the idle node is the buffer's dominant pole and carries
+the first nanosecond of a pulse. The gate resistors keep the gate poles
+near 100 MHz, so the buffer stays damped when a large output current raises
+the output stage's gm.
 
-4.4 Code and preset
+5.4 Feed-forward
+----------------
+
+During a lone up request the sink units still take Icp from the idle node
+while the source units feed vctrl, and a lone dn request does the reverse.
+ffu = up AND NOT dn and ffd = dn AND NOT up are decoded from the requests.
+Each steps both output gates at once through a 15 fF MIM and then holds them
+with a switched 20 uA through the gate resistors, which is most of the gate
+drive that 1.08 mA needs. The buffer's loop corrects the rest, so the idle
+node moves by about 30 mV at code 3 instead of the 80-100 mV that the loop
+alone allows. The switched currents have their own gate lines (vfn, vfp),
+each decoupled by 0.8 pF, because switching them on the iref line moved
+iref by 2 mV and the pump current by 1.5 % over a 20 ns pulse. In lock the
+two requests rise within about 30 ps of each other, so ffu and ffd never
+reach vdd/2 in the pump bench's lock runs and the feed-forward adds almost
+no charge to vctrl.
+
+5.5 Code and preset
 -------------------
 
 The code switches are driven by en0 = not preset, en1 = icp0 and not preset,
-and en2 = icp1 and not preset, so preset turns every unit off while the
-replica loop and the buffer keep running. During preset, a pass gate connects
-vctrl to the middle of two 20 kohm res_high_po resistors across vdd, and the
-divider draws current in preset only. vctrl settles towards vdd/2 (0.9 V at
-1.8 V) with a time constant of about (10 kohm + R1) x C1, or 0.29 us.
+en2 = icp1 and not preset and en4 = icp2 and not preset, so preset turns
+every unit off while the replica loop and the buffer keep running. During
+preset, a pass gate connects vctrl to the middle of two 5 kohm res_high_po
+resistors across vdd, and the divider draws current in preset only. vctrl
+settles towards vdd/2 with a time constant of about (2.5 kohm + R1) x C1,
+or 0.35 us at tt. The divider's PMOS switch is 48 um against the NMOS's
+8 um, so the two switch resistances match and the divider lands within
+1 mV of vdd/2.
 
-5 Loop filter
-=============
+5.6 Reference line
+------------------
 
-R1 is one res_high_po of 1.41 um width, the width of the R1 copies in the bias
-cell's V/R leg, so that Icp x R1 tracks over the corners. C1 and C2 are
-cap_mim_m3_1. The values at tt, as the cpump bench measures them, are listed
-below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 30 20
-
-   * - Element
-     - Device
-     - Value at tt
-   * - R1
-     - res_high_po W = 1.41 um, L = 107.2 um
-     - 24.97 kohm
-   * - C1
-     - cap_mim_m3_1 64 x 64 um
-     - 8.24 pF
-   * - C2
-     - cap_mim_m3_1 17.5 x 17.5 um
-     - 0.631 pF
-
-The open-loop gain is G(s) = Icp Kvco Z(s) / (N s), with Kvco in Hz/V and
-Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))). With
-b = C1/C2 and the crossover wc placed at the peak of the phase,
-
-* phase margin = atan(b / (2 sqrt(1 + b))), which is 60 degrees for b = 13,
-* C1 + C2 = Icp Kvco sqrt(1 + b) / (N wc^2),
-* C2 = (C1 + C2) / (1 + b) and C1 = b C2,
-* R1 = sqrt(1 + b) / (wc C1).
-
-For Icp = 200 uA, Kvco = 120 MHz/V, N = 32 and 2.83 MHz these give
-C1 = 8.24 pF, C2 = 0.634 pF and R1 = 25.5 kohm. To retune, R1 is changed by its
-length at 1.41 um width (about 0.233 kohm per um), and C1 and C2 by their side
-(about 2.0 fF per square um).
+The iref line runs along every NMOS unit and carries about 10 pF of gate.
+3.5 pF of MIM is added on it, so the drain swing of a unit that leaves
+saturation during a long pulse cannot move the mirror.
 
 6 Benches
 =========
@@ -222,33 +288,49 @@ length at 1.41 um width (about 0.233 kohm per um), and C1 and C2 by their side
 ----------
 
 Every bench runs the detector, the pump, the filter and the bias cell, which
-sources iref. The other bias outputs go into diode loads. The clocks come
-from PWL sources through 50 ohm with 30 ps edges and 10 fF of route, slip
-drives 5 fF, and the pump runs at code 3.
+sources iref. The other bias outputs go into diode loads. In the cpump, icp
+and pump benches vctrl also carries a vco_caps instance, the oscillator's
+control input, with its tank pins held at the tank's common mode from an
+operating point of the whole oscillator at the same band (band 8 in cpump
+and icp, the lock band in pump). The clocks come from PWL sources through
+50 ohm with 30 ps edges and 10 fF of route, and slip drives 5 fF.
 
-* ``pfd`` runs 18 reference cycles at 125 MHz. The reset pulse is the width
-  of up and dn with aligned inputs. The gain checks take the up width less
-  the dn width with the divided clock 2 ns late, and the reverse 2 ns early.
-  One divided edge is left out to raise slip.
+* ``pfd`` runs 18 reference cycles at 125 MHz into vctrl held at vdd/2. The
+  reset pulse is the width of up and dn with aligned inputs. The gain checks
+  take the up width less the dn width with the divided clock 2 ns late, and
+  the reverse 2 ns early. One divided edge is left out to raise slip.
 * ``cpump`` holds vctrl with a source through 10 ohm at each of 0.4-1.4 V in
-  0.1 V steps. A lone ref edge holds up high and a lone div edge holds dn
-  high, each for 32 ns before the current into the held node is averaged over
-  7 ns. The offset is the mean of the idle node less vctrl between aligned
-  edges. R1, C1 and C2 are fitted to the admittance of a second filter
-  instance from 1 kHz to 100 MHz in the same run. A last run holds preset
-  high with up high and vctrl starting at 0 V, and reads vctrl after 1 us.
-* ``pump`` measures the charge per cycle into vctrl held at 0.9 V with the
-  divided clock on time and 100 ps late, and fits the offset at which the
-  charge is zero (the static phase error). It then runs 40 cycles into the
-  filter alone with the divided clock at that offset, starting from 0.9 V
-  with both flop outputs forced low.
+  0.1 V steps at code 3, and at 0.4, 0.9 and 1.4 V at codes 0 and 7. A lone
+  ref edge holds up high for 20 ns and a lone div edge holds dn high for
+  20 ns. The current into the held node is averaged over the last 7 ns of
+  each pulse, and the idle node's worst distance from vctrl is taken over
+  each whole pulse. The offset is the mean of the idle node less vctrl
+  between aligned edges, and turn_on_ps is the time from the request's
+  crossing of vdd/2 until the current reaches 90 % of its settled value.
+  R1, C1 and C2 are fitted to the admittance of a second filter instance
+  from 1 kHz to 100 MHz in the same run. A last run holds preset high with
+  up high and vctrl starting at 0 V, and reads vctrl after 1 us and 2 us.
+* ``icp`` is the 0.9 V point of cpump at code 3 with the filter fit, one
+  78 ns transient, so that Icp x R1 can run its ten mismatch samples at
+  every corner in about 8 CPU-seconds a sample.
+* ``pump`` first measures the oscillator with its dividers, buffer and
+  detector on the tank, at the preset tail code: bands 0, 7 and 15 at
+  0.9 V, then the band that the log-frequency interpolation picks at 0.5,
+  0.95 and 1.4 V, moving one band when 4.0 GHz does not land inside
+  0.5-1.3 V. A quadratic through the three points gives the lock voltage and
+  Kvco there. The detector and pump then run into vctrl held at the lock
+  voltage with the divided clock on time and 100 ps late, and the offset at
+  which the charge per cycle is zero is the static phase error. A last run of
+  24 cycles into the filter and the vco_caps load at the lock band starts
+  from the lock voltage with the divided clock at that offset.
 
 The spur is computed from the component of vctrl at the reference frequency,
-fitted over cycles 8-40 together with a straight line and the first eight
-harmonics: spur_dbc = 20 log10(Kvco A / (2 fref)), where A is that
-component's amplitude. Kvco is taken as 120 MHz/V, a constant of the bench,
-not a measured gain. phase_error_ps is the magnitude of the offset at which
-the fitted charge per cycle is zero.
+fitted over cycles 8-24 together with a straight line and the first eight
+harmonics on a grid of 2048 points a period: spur_dbc = 20 log10(Kvco A /
+(2 fref)), where A is that component's amplitude and Kvco the measured gain.
+The component is taken at the vctrl pin, ahead of the varactor network's
+0.5 kohm and 3 pF, so the figure overstates the spur at the varactors by
+about 3.5 dB.
 
 6.2 Project rows
 ----------------
@@ -267,7 +349,7 @@ ref_spur and static_phase_error rows.
    * - pfd_reset_short, pfd_reset_long
      - pfd.reset_min_ps, pfd.reset_max_ps
      - 250-400 ps
-     - Covers the pump's turn-on without adding noise time
+     - Covers the pump's turn-on (turn_on_ps) without adding noise time
    * - pfd_lag_gain, pfd_lead_gain
      - pfd.lag_ps, pfd.lead_ps
      - 1900-2100 ps
@@ -279,33 +361,45 @@ ref_spur and static_phase_error rows.
    * - pump_mismatch
      - cpump.mismatch_pct
      - 5 %
-     - The plan's budget over 0.4-1.4 V
+     - The budget over 0.4-1.4 V at code 3
    * - pump_buffer_offset
      - cpump.offset_mv
      - 25 mV
      - See below
+   * - pump_idle_swing
+     - cpump.swing_mv
+     - 60 mV
+     - See below
    * - pump_icp_r1
-     - cpump.icp_r1_v
-     - 4.75-5.25 V
-     - Icp x R1 within 5 % of 5.0 V
+     - icp.icp_r1_v
+     - 5.24-5.78 V, 10 samples
+     - Icp x R1 within 5 % of 1.08 mA x 5.10 kohm = 5.51 V
    * - pump_power
      - cpump.power_mw
      - 1.5 mW at tt
-     - The plan's power budget
+     - The first power budget
 
-The offset bound follows from charge sharing. Each switching moves the
-source node of a steering pair by the offset, and that node carries about
-150 fF (switch junctions and overlaps, an estimate from the device sizes).
-At 25 mV this is under 4 fC a cycle, a third of the 12 fC that a static phase
-error of 60 ps at 200 uA represents.
+The offset bound follows from charge sharing. Each switching moves a
+steering pair's source node by the offset, and the larger of the two nodes
+(psrc) carries about 0.27 pF (junctions, overlaps and the on switch's
+channel, an estimate from the device sizes). At 25 mV this is under 7 fC a
+cycle, 2 % of the 324 fC that the 300 ps reset pulse carries at code 3.
+
+The idle swing bound follows from the mismatch budget. At the end of a lone
+pulse the reset pulse brings the source node that sat on the idle node back
+to vctrl, and it carries 0.27 pF times the idle node's distance from vctrl
+into the filter. Holding that charge within 5 % of the reset pulse's 324 fC
+at code 3, the up/down budget, allows 60 mV. The bound also keeps the sink
+units saturated at vctrl = 0.4 V, where they have about 95 mV of margin at
+the slow corner, so a long acquisition pulse cannot kick the iref line.
 
 7 Results
 =========
 
 The figures below were printed by ``signoff sim signoff/kisora.toml BENCH
---corner CORNER`` for each bench and corner, on the schematics. The pump bench
-ran the specification's 10 mismatch samples at each corner, and its columns
-give the worst sample. The other benches ran without mismatch.
+--corner CORNER`` on the schematics, with ``--samples 0`` for pfd and
+cpump, and with the rows' 10 mismatch samples for icp and pump, whose
+columns give the range over the samples.
 
 The detector's figures are listed below.
 
@@ -319,52 +413,47 @@ The detector's figures are listed below.
      - fast
      - Limit
    * - reset_min_ps
-     - 316.4
-     - 383.6
-     - 258.9
+     - 316.5
+     - 387.1
+     - 253.6
      - >= 250
    * - reset_max_ps
-     - 321.3
-     - 391.5
-     - 262.1
+     - 319.0
+     - 392.3
+     - 254.3
      - <= 400
    * - updn_skew_ps
-     - 9.4
-     - 12.3
-     - 7.4
+     - 7.6
+     - 10.8
+     - 5.1
      -
    * - comp_skew_ps
-     - 24.4
-     - 26.6
-     - 23.6
+     - 25.8
+     - 30.1
+     - 23.2
      -
    * - lag_ps
-     - 2005.1
-     - 2005.1
-     - 2004.8
+     - 2011.2
+     - 2013.1
+     - 2010.8
      - 1900-2100
    * - lead_ps
-     - 2010.5
-     - 2015.8
-     - 2007.9
+     - 2010.3
+     - 2017.1
+     - 2006.9
      - 1900-2100
    * - slip_events
      - 1
      - 1
      - 1
      - 1
-   * - slip_width_ns
-     - 7.98
-     - 7.98
-     - 7.99
-     -
    * - slip_false
      - 0
      - 0
      - 0
      - 0
 
-The pump's figures are listed below.
+The pump's figures from cpump are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -376,78 +465,126 @@ The pump's figures are listed below.
      - fast
      - Limit
    * - mismatch_pct
-     - 0.65
-     - 2.39
-     - 0.43
+     - 1.93
+     - 1.75
+     - 1.77
      - <= 5
+   * - mismatch_code0_pct
+     - 1.53
+     - 1.63
+     - 1.53
+     -
+   * - mismatch_code7_pct
+     - 1.86
+     - 4.44
+     - 1.94
+     -
    * - offset_mv
-     - 15.1
-     - 19.5
-     - 14.6
+     - 7.8
+     - 7.4
+     - 9.5
      - <= 25
+   * - swing_mv
+     - 37.0
+     - 33.1
+     - 45.1
+     - <= 60
+   * - swing_code0_mv
+     - 57.5
+     - 47.7
+     - 63.9
+     -
+   * - swing_code7_mv
+     - 60.5
+     - 68.2
+     - 60.0
+     -
    * - icp_ua
-     - 201.1
-     - 166.3
-     - 242.8
+     - 1088
+     - 907
+     - 1297
+     -
+   * - icp_code0_ua
+     - 680
+     - 567
+     - 811
+     -
+   * - icp_code7_ua
+     - 1632
+     - 1359
+     - 1943
+     -
+   * - turn_on_ps
+     - 73
+     - 80
+     - 56
      -
    * - r1_kohm
-     - 24.97
-     - 29.92
-     - 20.85
-     -
-   * - c1_pf
-     - 8.24
-     - 9.21
-     - 7.31
-     -
-   * - c2_pf
-     - 0.631
-     - 0.712
-     - 0.555
+     - 5.10
+     - 6.10
+     - 4.27
      -
    * - icp_r1_v
-     - 5.02
-     - 4.98
-     - 5.06
-     - 4.75-5.25
-   * - crossover_mhz
-     - 2.80
-     - 2.68
-     - 2.93
-     -
-   * - margin_deg
-     - 60.1
-     - 59.4
-     - 59.2
+     - 5.55
+     - 5.53
+     - 5.53
      -
    * - power_mw
-     - 0.96
-     - 0.78
-     - 1.20
+     - 3.44
+     - 2.74
+     - 4.39
      - <= 1.5 at tt
    * - preset_1us_mv
-     - 9.3
-     - 21.2
-     - 2.5
+     - 23.7
+     - 45.1
+     - 8.5
      -
    * - preset_2us_mv
-     - 1.2
-     - 0.7
-     - 0.8
+     - 0.9
+     - 2.8
+     - 1.3
      - <= 10
 
-crossover_mhz and margin_deg use the measured Icp, R1, C1 and C2 with Kvco
-taken as 120 MHz/V and N = 32. They show the filter and the pump together,
-and the loop's own rows come from the model bench. power_mw counts the
-detector's and the pump's supplies, not the 50 uA that the bias cell sends
-into iref.
+power_mw counts the detector's and the pump's supplies with aligned inputs,
+not the 50 uA that the bias cell sends into iref. The pump current itself
+flows from vdd to vss through the idle node at every moment (1.96 mW at tt),
+and the replica, its amplifier, the idle buffer and the detector take the
+other 1.5 mW. The code 0 and code 7 swings exceed the code 3 bound because the
+feed-forward is sized for code 3. They stay under 70 mV, so the sink units
+stay saturated at every code.
 
-The pump bench's figures are listed below, as the worst of the 10 mismatch
-samples at each corner.
+Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14
+   :widths: 30 18 18 18 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - icp_ua
+     - 1055 to 1118
+     - 880 to 930
+     - 1257 to 1334
+     -
+   * - r1_kohm
+     - 5.07 to 5.13
+     - 6.06 to 6.14
+     - 4.24 to 4.30
+     -
+   * - icp_r1_v
+     - 5.40 to 5.71
+     - 5.38 to 5.67
+     - 5.38 to 5.70
+     - 5.24-5.78
+
+The pump bench's figures over its 10 mismatch samples are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18 14
 
    * - Figure
      - tt
@@ -455,38 +592,82 @@ samples at each corner.
      - fast
      - Limit
    * - spur_dbc
-     - -68.4
-     - -66.8
-     - -68.2
+     - -93.9 to -76.5
+     - -91.7 to -72.6
+     - -81.5 to -66.9
      - <= -42
    * - phase_error_ps
-     - 33.4
-     - 42.5
-     - 27.1
+     - 19.2 to 41.7
+     - 18.2 to 50.7
+     - 17.3 to 36.8
      - <= 60 (stretch)
    * - ripple_uv
-     - 788
-     - 953
-     - 815
+     - 46 to 364
+     - 55 to 490
+     - 202 to 1035
      -
    * - drift_mv
-     - 3.9
-     - 4.9
-     - 4.6
+     - -0.43 to 0.47
+     - -0.76 to 0.48
+     - -2.46 to -0.31
+     -
+   * - band
+     - 4
+     - 3
+     - 4
+     -
+   * - vlock_v
+     - 0.88 to 1.09
+     - 0.77 to 0.94
+     - 0.78 to 1.00
+     -
+   * - kvco_mhz_v
+     - 103 to 114
+     - 115 to 122
+     - 104 to 111
      -
 
-In every sample the divided clock locks early (offset_ps is negative), so the
-up side delivers slightly more charge than the dn side at zero phase error.
-drift_mv is the change of vctrl over cycles 8-40 of the lock run. A drift of
-5 mV over 32 cycles is about 1.4 fC a cycle, or 7 ps of residual phase error
-at 200 uA.
+In every sample the divided clock locks early (offset_ps is negative), so
+the up side delivers slightly more charge than the dn side at zero phase
+error. drift_mv is the change of vctrl over cycles 8-24 of the lock run.
+
+The CPU time of each bench, from the runs above, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - pfd
+     - 57 s
+     - 48 s
+     - 55 s
+   * - cpump
+     - 89 s
+     - 71 s
+     - 117 s
+   * - icp, 10 samples
+     - 58 s
+     - 57 s
+     - 86 s
+   * - pump, 10 samples
+     - 900 s
+     - 772 s
+     - 889 s
 
 8 Limits of this design
 =======================
 
-* The buffer holds the idle node only against about 50 uA. A request held for
-  tens of nanoseconds (acquisition) pulls the idle node to a rail, and the
-  first edges after it carry extra charge.
+* The detector and pump draw 3.44 mW at tt, over the 1.5 mW row and over
+  the 3.0 mW that the power budget gives the detector, pump and buffer. The
+  pump current alone is 1.96 mW of it.
+* The feed-forward is sized for code 3. At codes 0 and 7 the idle node moves
+  by up to about 70 mV.
+* At the slow corner and code 7 the up current falls at vctrl = 1.4 V, and
+  the mismatch reaches 4.4 % there.
 * The preset holds vctrl at vdd/2, which is 0.855 V at the slow corner and
   0.945 V at the fast corner, not 0.9 V.
-* The pump bench runs at vctrl = 0.9 V alone, and its Kvco is a constant.
+* The spur is taken at the vctrl pin, not at the varactors.

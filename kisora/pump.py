@@ -8,6 +8,9 @@ from scipy.optimize import least_squares
 from kisora.measure import MeasureError, check_waveform, crossings
 
 HARMONICS = 8
+# Samples a period for the tone fit. The pump's edges put spikes of about
+# 100 ps on vctrl, which a coarser grid aliases.
+POINTS = 2048
 
 
 # ---- pulses --------------------------------------------------------------------
@@ -94,6 +97,52 @@ def worst_mismatch(up, down):
     return float(error[np.argmax(np.abs(error))])
 
 
+def excursion(time, node, reference, start, stop):
+    """Largest distance of node from reference inside [start, stop], sign kept."""
+    time, node = check_waveform(time, node)
+    _, reference = check_waveform(time, reference)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g}-{stop:.4g} s lies outside the data {time[0]:.4g}-{time[-1]:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    error = node[inside] - reference[inside]
+    return float(error[np.argmax(np.abs(error))])
+
+
+def turn_on(time, current, start, final, fraction=0.9):
+    """Time from start until current first reaches fraction of final, in the sign of final."""
+    time, current = check_waveform(time, current)
+    if not np.isfinite(final) or final == 0 or not 0 < fraction < 1:
+        raise MeasureError("the turn-on needs a finite, non-zero final current and a fraction below 1")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the turn-on starts at {start:.4g} s, outside the data")
+    found = crossings(time, current, fraction * final, "rise" if final > 0 else "fall")
+    found = found[found > start]
+    if found.size == 0:
+        raise MeasureError(f"the current never reaches {fraction:.0%} of {final:.4g} A after {start:.4g} s")
+    return float(found[0] - start)
+
+
+def printed_voltages(text, nets):
+    """Node voltages that ngspice printed as 'v(net) = value', one for each net in order."""
+    found = {}
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0].lower().startswith("v("):
+            try:
+                found[words[0].lower()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"unreadable voltage line: {line.strip()}") from None
+    values = []
+    for net in nets:
+        key = f"v({net.lower()})"
+        if key not in found or not np.isfinite(found[key]):
+            raise MeasureError(f"the run printed no {key}")
+        values.append(found[key])
+    return values
+
+
 # ---- loop filter ------------------------------------------------------------------
 
 def filter_admittance(freq, r1, c1, c2):
@@ -139,6 +188,55 @@ def crossover(icp, kvco, ratio, r1, c1, c2):
     return float(unity), float(180 + np.degrees(np.angle(gain[index[0]])))
 
 
+# ---- oscillator gain ----------------------------------------------------------------
+
+def guess_band(bands, freq, target, top=15):
+    """Band code expected to reach target, from log f against band at one control voltage.
+
+    The frequency must fall as the band code rises.
+    """
+    bands = np.asarray(bands, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if bands.ndim != 1 or bands.shape != freq.shape or bands.size < 2:
+        raise MeasureError("the band guess needs two or more bands with a frequency each")
+    if not (np.all(np.isfinite(freq)) and np.all(freq > 0)) or not np.isfinite(target) or target <= 0:
+        raise MeasureError("a band frequency or the target is missing")
+    order = np.argsort(bands)
+    bands, freq = bands[order], freq[order]
+    if np.any(np.diff(bands) <= 0) or np.any(np.diff(freq) >= 0):
+        raise MeasureError("the frequency does not fall with the band code")
+    code = np.interp(np.log(target), np.log(freq[::-1]), bands[::-1])
+    return int(np.clip(np.rint(code), 0, top))
+
+
+def tuning_gain(vctrl, freq, target):
+    """Control voltage (V) where a quadratic through the tuning points meets target, and its slope (Hz/V).
+
+    The frequency must rise with vctrl and target must lie inside the points.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 3:
+        raise MeasureError("the tuning gain needs three or more control points with a frequency each")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))) or not np.isfinite(target):
+        raise MeasureError("a tuning point or the target is missing")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("the control points do not rise")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequency does not rise with vctrl")
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target / 1e9:.4f} GHz lies outside {freq[0] / 1e9:.4f}-{freq[-1] / 1e9:.4f} GHz")
+    fit = np.polyfit(vctrl, freq, 2)
+    roots = np.roots(fit - np.array([0.0, 0.0, target]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= vctrl[0] - 1e-9) & (roots <= vctrl[-1] + 1e-9)]
+    slopes = np.polyval(np.polyder(fit), roots)
+    roots, slopes = roots[slopes > 0], slopes[slopes > 0]
+    if roots.size != 1:
+        raise MeasureError("the fitted tuning curve does not cross the target once inside the points")
+    return float(roots[0]), float(slopes[0])
+
+
 # ---- ripple and spur ---------------------------------------------------------------
 
 def tone(time, value, freq, start, stop):
@@ -153,7 +251,7 @@ def tone(time, value, freq, start, stop):
     periods = int(np.floor((stop - start) * freq + 1e-9))
     if periods < 2 or start < time[0] or start + periods / freq > time[-1] * (1 + 1e-12):
         raise MeasureError("the window holds fewer than two whole periods of data")
-    grid = np.arange(periods * 256) / (256 * freq)
+    grid = np.arange(periods * POINTS) / (POINTS * freq)
     samples = np.interp(start + grid, time, value)
     phase = 2 * np.pi * freq * grid
     columns = [np.ones_like(grid), grid * freq]
