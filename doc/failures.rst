@@ -92,6 +92,25 @@ takes the tail reference from the bias cell, which gives 39.5 uA at slow as the
 real V/R leg does, and the patched copy fails at 2.95. The product was not
 changed for this.
 
+11. Tuning curves read low
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every tuning point started from its own operating point and was measured
+6 ns after the kick. The core's bias nodes need about 20 ns to settle, so
+frequencies read 0.33-0.40 % low and the band-mean Kvco 3.1 % low against
+40 ns runs (tt, band 8). Each band is now one transient with vctrl stepped
+up, a 20 ns first hold and 6 ns holds after. Points fall within 0.02 % of
+the 40 ns runs and Kvco within 1.2 %, for the same CPU time.
+
+12. Crossing script without the kit's ngspice settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run outside signoff, ngspice lacked the kit's spinit settings
+(``ngbehavior=hsa``), and the pfd load then failed the BSIM4 parameter check
+at ff and -40 C (u0 negative in one model bin). The divider crossing script
+now writes the kit's spinit as ``.spiceinit`` in every run folder. Decks run
+without it give VCO frequencies about 0.5 % off.
+
 2 Feedback divider
 ==================
 
@@ -234,6 +253,61 @@ One mismatch sample started 240 mV high and was still drifting at cycle 40.
 Fix: the spur and phase-error runs start with both flop outputs forced low
 by .ic.
 
+10 First class-AB buffer oscillated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: output gates with no resistive load and 3 pF on the idle node gave a
+rail-to-rail limit cycle of about 6 ns. Larger output devices with gate
+resistors of about 20 kohm then rang for the whole pulse at 0.9 V.
+
+Fix: each output gate returns through 15 kohm to a replica diode of its
+output device, the idle node carries 19.5 pF of MIM, and the output devices
+are 40/0.15 um.
+
+11 Pump units in triode at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: at slow and vctrl 1.4 V the PMOS units left saturation and the
+up/down mismatch reached 6.3 %.
+
+Fix: PMOS units of 96 um and wider switches (1.75 % at slow).
+
+12 Feed-forward kicked iref and over-corrected
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the buffer's feed-forward sinks sat on the iref line and moved it by
+2 mV, 1.5 % of the pump current. The first feed-forward also over-corrected
+the idle node by up to 84 mV, which a check of one sign of the swing did not
+show.
+
+Fix: the switched currents have gate lines of their own, the feed-forward
+is 15 fF and 20 uA, and the bench measures both signs.
+
+13 Detector too slow for the larger pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the larger pump's switches gave an up/dn skew of 64 ps and cut the
+fast reset pulse to 250.0 ps.
+
+Fix: final drivers of 6/12 um with the stages before them doubled, and delay
+inverters of L 0.205 um (253.6 ps at fast, 392.3 ps at slow).
+
+14 Spur read low on a coarse grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the tone fit resampled vctrl at 256 points a period and under-read
+the spiky ripple (0.69 of the true value on a test pulse).
+
+Fix: 2048 points a period, with a narrow-spike test.
+
+15 Preset divider too slow for the new C1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the 2 x 20 kohm preset divider settled the 46 pF C1 only to about
+51 mV in 2 us, and mismatched switches left 6 mV.
+
+Fix: 2 x 5 kohm with matched switches.
+
 4 Bias, peak detector and output buffer
 =======================================
 
@@ -314,6 +388,43 @@ Detector trip drifted with temperature
    at the nominal common mode stays within 86.4-88.4 % over the three
    corners and both crossings.
 
+Second balance in the bandgap leg
+   With RCA and RCB equal, the operating point at ff and -40 C came out with
+   both pnps nearly off, ea = eb = 0.65 V and ib_cp at 33 uA, because the
+   start-up device turns off once ea is near 0.45 V at -40 C. RCA is now
+   10 % longer than RCB, so ea lies above eb whenever the pnps are off and
+   the amplifier drives the leg up.
+
+Pump reference mismatch too large
+   With the 4/1 um amplifier pair, 2/2 um loads and 10/2 um mirrors, ten
+   samples at tt gave a sigma of 2.5 % and a worst Icp x R1 of -5.5 %. The
+   pair is now 20/8 um, its loads 8/8 um and the mirrors 20/4 um (sigma
+   about 1-1.5 %). Loads of 4/16 um were tried first and shifted Icp x R1 by
+   -1.9 % at ff and 125 C.
+
+Trim kick stopped the simulator
+   An .ic kick of 0.8 V on the tank forced 0.2 A through the coil and
+   ngspice stopped with "timestep too small". The trim runs start the tank
+   with a half-cycle current kick instead.
+
+Tail codes stepped in one transient
+   Stepping the tail codes down in one continuous run gave currents that did
+   not rise with the code, because the tail mirror line settles slowly after
+   a large bit change (8 to 7). Each code is now a run of its own from the
+   operating point, and the core current, which ripples by about 3 % over
+   20 ns, is averaged over 10 ns.
+
+Detector too slow near the threshold
+   The 0.45 pF hold capacitors and the 5 uA comparator needed more than
+   10 ns near the threshold. The holds are now 0.13 pF and each code runs
+   20 ns.
+
+Detector trip rose with temperature again
+   With half-width replicas and the AC-coupled input the slow corner tripped
+   about 4 points above tt, because the rectifier drop grows when hot. The
+   replicas now run at 8 and 16 times the followers' current density, and
+   tt, slow and fast trip within one 0.5 % step.
+
 5 Reference path and counters
 =============================
 
@@ -346,6 +457,22 @@ The first switching run covered 1.9 us with a 20 ps step and ran past
 for the 400 devices. The events were moved closer together (1.05 us in all)
 and the step limit raised to 100 ps, which still gives 80 points a reference
 period.
+
+4 Power-up deck over its time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Five copies of the cells in one power-up deck ran past 6 minutes at tt,
+because they share one time step and each copy steps on the others' edges.
+Each case is now a deck of its own (15-26 s of CPU).
+
+5 False lost edges at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a dead strapped input stuck high, the picked side's flops settle only
+as the supply comes up, so ref rose once to the dead input's level during
+reset. That edge was taken as ref's first, and the 24 ref_b edges before the
+ref_lost switch were counted as lost. The count now starts at the first ref
+edge that follows an input edge.
 
 6 Closed loop
 =============
@@ -398,3 +525,32 @@ Control input of the VCO left out of the loop
    loads vctrl with that R-C, measured at the corner, and drives the
    behavioural VCO from the capacitor's voltage. The filter itself was not
    changed (see the loop note for the effect on the phase margin).
+
+
+7 Calibration logic and its models
+==================================
+
+Each entry gives what failed, its cause and the fix.
+
+Search threshold against the end bands
+   The cal_error threshold is 3 counts of 256 (1.17 %), which a target
+   halfway between two bands needs at the widest band step (1.51 % at
+   slow). The fast table's least upward reach of an end band is only 2.84
+   counts, so a target just beyond band 0 passes the search. The lock
+   time-out then raises cal_error in the end band, which the coverage-edge
+   cases at 1.0 and 1.5 of the reach show. The span and step of the bank
+   set this margin.
+
+Register writes lost after reset
+   Writes in the first two cycles after reset release are ignored, because
+   the reset is released synchronously. The bench waits four cycles.
+
+Model hung before reset
+   In the 10 ps before reset took hold the VCO model saw unknown band bits,
+   gave a frequency of 0 and looped with no delay. It now uses band 8 while
+   the codes are unknown.
+
+Lock monitor fired on delta cycles
+   The monitor that checks lock against preset, ref_lost and cal_error fired
+   on the order of events within one time step. It now samples 1 ps after a
+   change.
