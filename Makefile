@@ -9,7 +9,7 @@ CONFIG   := signoff/kisora.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists test signoff loop clean
+.PHONY: all deps netlists test signoff loop clean tables
 
 all: netlists
 
@@ -48,3 +48,15 @@ clean:
 # Writes doc/plots/inductance_sweep.png and prints the chosen coil and core.
 sweep: netlists
 	$(PYTHON) -m kisora.sweep
+
+# ---- VCO and loop tables ---------------------------------------------------
+# Runs the model bench at tt, slow and fast, writes tests/cases/vco_table_*.txt
+# and chooses the pump codes of rtl/pump_codes.svh from them.
+tables: deps netlists
+	$(PYTHON) -m kisora.tables
+
+# ---- calibration logic -----------------------------------------------------
+# pll_ctrl with the loop models in Icarus, on the committed VCO tables.
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic

@@ -1,16 +1,42 @@
 # ----------------------------------------------------------------------------
-# loop.py  Loop equations, fits and phase-step prediction
+# loop.py  Loop equations, fits and phase-step response
 # ----------------------------------------------------------------------------
 
-import numpy as np
-from scipy.optimize import brentq, least_squares
+import math
 
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares, minimize_scalar
+
+from kisora import measure
 from kisora.measure import MeasureError
 
 RATIO = 32
 
+# Smallest C2 a fit may return. A filter drawn without C2 still shows its
+# wiring, so the fit keeps C2 positive but lets it fall this far.
+C2_FLOOR = 1e-18
 
-# ---- filter --------------------------------------------------------------------
+
+def _positive(**values):
+    for name, value in values.items():
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be a positive number, not {value!r}")
+
+
+def _load(load):
+    if load is None:
+        return None
+    try:
+        r, c = (float(value) for value in load)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the control-input load must be (load_r, load_c), not {load!r}") from None
+    _positive(load_r=r, load_c=c)
+    return r, c
+
+
+# ---- filter and control-input load -------------------------------------------------
 
 def filter_impedance(freq, r1, c1, c2):
     """Impedance of R1 in series with C1, both across C2."""
@@ -18,11 +44,34 @@ def filter_impedance(freq, r1, c1, c2):
     return 1.0 / (s * c2 + s * c1 / (1.0 + s * r1 * c1))
 
 
+def load_admittance(freq, load):
+    """Admittance of the VCO's control input, a series load_r-load_c."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    if load is None:
+        return np.zeros_like(s)
+    r, c = _load(load)
+    return s * c / (1.0 + s * r * c)
+
+
+def vctrl_impedance(freq, r1, c1, c2, load=None):
+    """Impedance on vctrl: the filter in parallel with the control-input load."""
+    return 1.0 / (1.0 / filter_impedance(freq, r1, c1, c2) + load_admittance(freq, load))
+
+
+def tuning_transfer(freq, load=None):
+    """Voltage on load_c over vctrl, which is what the varactors follow."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    if load is None:
+        return np.ones_like(s)
+    r, c = _load(load)
+    return 1.0 / (1.0 + s * r * c)
+
+
 def fit_filter(freq, admittance):
-    """R1, C1 and C2 from the filter's admittance at several frequencies.
+    """R1, C1 and C2 from the admittance of R1-C1 across C2 at several frequencies.
 
     The sweep must reach well below the zero and well above the pole, so
-    that C1 + C2, C2 and 1/R1 each show up in it.
+    that C1 + C2 and 1/R1 each show up in it. C2 may be near zero.
     """
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
@@ -30,20 +79,25 @@ def fit_filter(freq, admittance):
         raise MeasureError("the filter sweep needs at least six frequencies with one admittance each")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))):
         raise MeasureError("the filter sweep holds a NaN or an infinity")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the filter sweep's frequencies do not increase")
     omega = 2 * np.pi * freq
     total = admittance[0].imag / omega[0]
-    c2 = admittance[-1].imag / omega[-1]
-    r1 = 1.0 / admittance[-1].real if admittance[-1].real > 0 else -1.0
-    if not (total > c2 > 0 and r1 > 0):
+    conductance = admittance[-1].real
+    if not (total > 0 and conductance > 0):
         raise MeasureError("the filter sweep does not look like R1-C1 across C2")
-    start = np.log([r1, total - c2, c2])
+    r1 = 1.0 / conductance
+    c2 = max(admittance[-1].imag / omega[-1] - 1.0 / (omega[-1] ** 2 * r1 ** 2 * total), 1e-3 * total)
+    start = np.log([r1, max(total - c2, 0.5 * total), c2])
 
     def residual(x):
         r, a, b = np.exp(x)
         miss = (1.0 / filter_impedance(freq, r, a, b) - admittance) / np.abs(admittance)
         return np.concatenate((miss.real, miss.imag))
 
-    fit = least_squares(residual, start, x_scale=1.0)
+    floor = np.log([1e-3 * r1, 1e-3 * total, C2_FLOOR])
+    ceiling = np.log([1e3 * r1, 10 * total, 10 * total])
+    fit = least_squares(residual, np.clip(start, floor + 1e-9, ceiling - 1e-9), bounds=(floor, ceiling))
     if np.max(np.abs(fit.fun)) > 0.05:
         raise MeasureError(f"R1-C1 across C2 misses the sweep by {np.max(np.abs(fit.fun)):.1%}")
     return tuple(float(value) for value in np.exp(fit.x))
@@ -69,35 +123,92 @@ def fit_series_rc(freq, admittance):
         return np.concatenate((miss.real, miss.imag))
 
     fit = least_squares(residual, start)
+    if np.max(np.abs(fit.fun)) > 0.1:
+        raise MeasureError(f"a series R-C misses the input sweep by {np.max(np.abs(fit.fun)):.1%}")
     return tuple(float(value) for value in np.exp(fit.x))
 
 
-# ---- open loop -------------------------------------------------------------------
+# ---- open loop -----------------------------------------------------------------------
 
-def open_loop(freq, icp, kvco, r1, c1, c2, ratio=RATIO):
-    """Open-loop gain of the charge-pump loop; kvco in Hz/V, icp in A."""
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return icp * kvco * filter_impedance(freq, r1, c1, c2) / (ratio * s)
+def sampling_delay(period, pfd_delay=0.0):
+    """Delay that stands for the detector in the open loop.
+
+    The detector samples the phase once a reference period, which a
+    continuous loop sees as a hold of half a period. The reset delay is added
+    as if the charge came that much later, which overstates the delay.
+    """
+    _positive(period=period)
+    if not (np.isfinite(pfd_delay) and pfd_delay >= 0):
+        raise MeasureError(f"the detector delay must be zero or more, not {pfd_delay!r}")
+    return 0.5 * period + pfd_delay
 
 
-def crossover(icp, kvco, r1, c1, c2, ratio=RATIO):
+def open_loop(freq, icp, kvco, r1, c1, c2, ratio=RATIO, load=None, delay=0.0):
+    """Icp Kvco Z(s) H(s) exp(-s delay) / (N s); kvco in Hz/V, icp in A.
+
+    Z is the filter in parallel with the control-input load and H the share
+    of vctrl that reaches the varactors behind the load's resistance.
+    """
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
+    return (icp * kvco * vctrl_impedance(freq, r1, c1, c2, load) * tuning_transfer(freq, load)
+            * np.exp(-s * delay) / (ratio * s))
+
+
+def _check_loop(icp, kvco, r1, c1, c2, ratio, load, delay):
+    _positive(icp=icp, kvco=kvco, r1=r1, c1=c1, c2=c2, ratio=ratio)
+    _load(load)
+    if not (np.isfinite(delay) and delay >= 0):
+        raise MeasureError(f"the loop delay must be zero or more, not {delay!r}")
+
+
+def crossover(icp, kvco, r1, c1, c2, ratio=RATIO, load=None, delay=0.0):
     """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
-    if min(icp, kvco, r1, c1, c2) <= 0:
-        raise MeasureError("loop parameters must all be positive")
+    _check_loop(icp, kvco, r1, c1, c2, ratio, load, delay)
 
     def excess(logf):
-        return np.log(abs(open_loop(np.exp(logf), icp, kvco, r1, c1, c2, ratio)))
+        return np.log(abs(open_loop(np.exp(logf), icp, kvco, r1, c1, c2, ratio, load, delay)))
 
     try:
-        logf = brentq(excess, np.log(1e3), np.log(1e10))
+        logf = brentq(excess, np.log(1e3), np.log(1e10), xtol=1e-10)
     except ValueError:
         raise MeasureError("the open loop does not cross unity between 1 kHz and 10 GHz") from None
     freq = float(np.exp(logf))
-    margin = 180.0 + np.degrees(np.angle(open_loop(freq, icp, kvco, r1, c1, c2, ratio)))
+    gain = open_loop(freq, icp, kvco, r1, c1, c2, ratio, load, delay)
+    margin = 180.0 + np.degrees(np.angle(gain))
+
+    # A phase below -180 degrees comes back from angle() near +180, so the
+    # margin of an unstable loop is folded to a negative value.
+    if margin > 180.0:
+        margin -= 360.0
     return freq, float(margin)
 
 
-# ---- oscillator fit --------------------------------------------------------------
+def closed_loop(freq, icp, kvco, r1, c1, c2, ratio=RATIO, load=None, delay=0.0):
+    """Output phase over reference phase, divided by N so it starts at 1."""
+    gain = open_loop(freq, icp, kvco, r1, c1, c2, ratio, load, delay)
+    return gain / (1.0 + gain)
+
+
+def closed_loop_bandwidth(icp, kvco, r1, c1, c2, ratio=RATIO, load=None, delay=0.0):
+    """Frequency above the peaking where the closed loop falls to -3 dB."""
+    _check_loop(icp, kvco, r1, c1, c2, ratio, load, delay)
+    unity, _ = crossover(icp, kvco, r1, c1, c2, ratio, load, delay)
+    level = np.log(np.sqrt(0.5))
+
+    def excess(logf):
+        return np.log(abs(closed_loop(np.exp(logf), icp, kvco, r1, c1, c2, ratio, load, delay))) - level
+
+    grid = np.log(unity) + np.linspace(0.0, np.log(100.0), 400)
+    values = excess(grid)
+    below = np.nonzero(values < 0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the closed loop does not fall through -3 dB within 100 times the crossover")
+    i = below[0]
+    return float(np.exp(brentq(excess, grid[i - 1], grid[i], xtol=1e-10)))
+
+
+# ---- oscillator fit -------------------------------------------------------------------
 
 def fit_tuning(vctrl, freq, degree=2):
     """Polynomial f(vctrl) of one band, highest power first."""
@@ -144,70 +255,258 @@ def guess_band(bands, freq, target):
     return int(np.clip(np.rint(code), 0, 15))
 
 
-# ---- phase-step response -----------------------------------------------------------
+def settled_frequency(time, value, start, group=4):
+    """Frequency the oscillator settles to, from one run that starts off its final state.
 
-def step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, ratio=RATIO,
-                  resolution=1e-12):
-    """Control-voltage change of the loop after a reference phase step.
-
-    The loop starts in lock with vctrl at rest. From reference edge step_cycle
-    on, every reference edge comes step seconds later. A tri-state detector
-    drives the pump, the pump drives R1-C1 across C2, and the VCO's excess
-    frequency kvco * (vctrl - rest) moves the divider edges. Returns the
-    change of vctrl sampled a quarter period before each reference edge
-    1..cycles (the quiet part of the cycle), in volts.
+    The cycle frequency after start is averaged over groups of cycles and
+    fitted with f + a exp(-t / tau), and f is returned. The tank's bias
+    nodes settle over tens of ns, so a plain mean would lag by a few 0.1 %.
     """
-    if min(icp, kvco, r1, c1, c2, period) <= 0 or cycles <= step_cycle:
-        raise MeasureError("step response needs positive loop parameters and the step inside the run")
-    fvco = ratio / period
-    ref_edges = period * np.arange(1, cycles + 2) + np.where(np.arange(1, cycles + 2) >= step_cycle, step, 0.0)
-    samples = period * np.arange(1, cycles + 1) - 0.25 * period
-    dt = resolution
-    steps = int(np.ceil(samples[-1] / dt)) + 2
+    time, value = measure.check_waveform(time, value)
+    edges = measure.crossings(time, value, 0.0)
+    edges = edges[edges >= start]
+    count = (edges.size - 1) // group
+    if count < 6:
+        raise MeasureError(f"{edges.size} rising crossings after {start:g} s; the tank may not oscillate")
+    edges = edges[:count * group + 1]
+    moments = 0.5 * (edges[group::group] + edges[:-group:group])
+    cycles = group / np.diff(edges[::group])
+    final = float(np.mean(cycles[-2:]))
 
-    v1 = v2 = 0.0
+    def residual(x):
+        f, a, tau = x
+        return (f + a * np.exp(-(moments - moments[0]) / tau) - cycles) / final
+
+    span = moments[-1] - moments[0]
+    fit = least_squares(residual, [final, cycles[0] - final, 0.2 * span],
+                        bounds=([0.5 * final, -0.1 * final, 0.02 * span], [2 * final, 0.1 * final, 2 * span]))
+    settled = float(fit.x[0])
+    if abs(settled - final) > 0.01 * final:
+        raise MeasureError(f"the settling fit ends {settled / final - 1:+.2%} from the last cycles")
+    return settled
+
+
+def band_curve(vctrl, freq):
+    """Spline of one band's f(vctrl) through its table points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 4:
+        raise MeasureError("a band curve needs at least four points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq)) and np.all(freq > 0)):
+        raise MeasureError("a band curve holds a missing or non-positive value")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("the control voltages of a band curve do not increase")
+    return CubicSpline(vctrl, freq)
+
+
+class TankFit:
+    """1 / f^2 = A(band) + (1 + beta (band - 7.5)) G(vctrl), the tank's resonance.
+
+    A(band) stands for L (C_fixed + C_band) and G(vctrl) for L C_var(vctrl),
+    with G = 0 at the voltage where every band was measured. Each bank code
+    keeps its own capacitance, since the binary bits are not exact multiples.
+    The varactor term is scaled by beta per band code, because on transistors
+    a single G missed the end bands by about 0.14 % while the scaled one fits
+    within about 0.03 %.
+    """
+
+    MIDDLE = 7.5
+
+    def __init__(self, bands, vctrl, freq):
+        bands = np.asarray(bands)
+        vctrl = np.asarray(vctrl, dtype=float)
+        freq = np.asarray(freq, dtype=float)
+        if bands.ndim != 1 or bands.shape != vctrl.shape or bands.shape != freq.shape:
+            raise MeasureError("the tank fit needs one band and one control voltage per frequency")
+        if not (np.all(np.isfinite(bands)) and np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))
+                and np.all(freq > 0)):
+            raise MeasureError("the tank points hold a missing or non-positive value")
+        if not np.all(np.equal(np.mod(bands, 1), 0)):
+            raise MeasureError("band codes must be whole numbers")
+        bands = bands.astype(int)
+        if sorted(set(bands.tolist())) != list(range(16)):
+            raise MeasureError(f"the tank fit needs every band 0..15, not {sorted(set(bands.tolist()))}")
+        self.grid = np.array(sorted(set(vctrl.tolist())))
+        if self.grid.size < 4:
+            raise MeasureError("the tank fit needs at least four control voltages")
+        common = [v for v in self.grid if set(bands[vctrl == v].tolist()) == set(range(16))]
+        if not common:
+            raise MeasureError("no control voltage holds every band")
+        self.anchor = common[len(common) // 2]
+        others = [v for v in self.grid if v != self.anchor]
+        if len(set(bands[vctrl != self.anchor].tolist())) < 2:
+            raise MeasureError("the tank fit needs at least two bands swept over vctrl")
+        self._points = bands, vctrl, freq, others
+
+        found = minimize_scalar(lambda beta: np.sum(self._solve(beta)[2] ** 2), bounds=(-0.1, 0.1),
+                                method="bounded", options={"xatol": 1e-7})
+        self.beta = float(found.x)
+        if abs(self.beta) > 0.099:
+            raise MeasureError(f"the varactor share moves by {self.beta:+.3f} a band code, past the fit's bound")
+        offset, varactor, self.error = self._solve(self.beta)
+        self.offset = offset
+        self.varactor = np.array([varactor[v] for v in self.grid])
+        self._spline = CubicSpline(self.grid, self.varactor)
+        if np.any(np.diff(self.offset) <= 0):
+            raise MeasureError("a higher band code does not tune lower")
+
+    def _solve(self, beta):
+        """Least squares in 1 / f^2 for one beta: offsets, varactor terms and relative misses."""
+        bands, vctrl, freq, others = self._points
+        scale = float(np.median(freq)) ** 2
+        target = scale / freq ** 2
+        share = 1.0 + beta * (bands - self.MIDDLE)
+        design = np.zeros((freq.size, 16 + len(others)))
+        design[np.arange(freq.size), bands] = 1.0
+        for k, v in enumerate(others):
+            design[vctrl == v, 16 + k] = share[vctrl == v]
+        if np.linalg.matrix_rank(design) < design.shape[1]:
+            raise MeasureError("the tank points do not fix every band and every control voltage")
+        solution = np.linalg.lstsq(design, target, rcond=None)[0]
+        model = np.sqrt(scale / (design @ solution))
+        varactor = dict(zip(others, solution[16:] / scale))
+        varactor[self.anchor] = 0.0
+        return solution[:16] / scale, varactor, (model - freq) / freq
+
+    def _share(self, band):
+        return 1.0 + self.beta * (np.asarray(band, dtype=float) - self.MIDDLE)
+
+    def frequency(self, band, vctrl):
+        band = np.asarray(band, dtype=int)
+        vctrl = np.asarray(vctrl, dtype=float)
+        return 1.0 / np.sqrt(self.offset[band] + self._share(band) * self._spline(vctrl))
+
+    def kvco(self, band, vctrl):
+        """df / dvctrl in Hz/V."""
+        freq = self.frequency(band, vctrl)
+        return -0.5 * freq ** 3 * self._share(band) * self._spline(np.asarray(vctrl, dtype=float), 1)
+
+    def worst_error(self):
+        """Largest relative miss of the fit at a measured point."""
+        return float(np.max(np.abs(self.error)))
+
+
+# ---- phase-step response -------------------------------------------------------------
+
+def _network(r1, c1, c2, load):
+    """State matrices of [v(C1), vctrl, v(load_c)] driven by the pump current."""
+    if load is None:
+        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1)],
+                      [1 / (r1 * c2), -1 / (r1 * c2)]])
+        b = np.array([0.0, 1 / c2])
+    else:
+        rl, cl = load
+        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                      [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (rl * c2), 1 / (rl * c2)],
+                      [0.0, 1 / (rl * cl), -1 / (rl * cl)]])
+        b = np.array([0.0, 1 / c2, 0.0])
+    return a, b
+
+
+def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution):
+    """Run the sampled loop; return vctrl a quarter period before each edge, and each edge's error."""
+    _check_loop(icp, kvco, r1, c1, c2, ratio, load, 0.0)
+    _positive(period=period, resolution=resolution)
+    load = _load(load)
+    if not float(cycles).is_integer() or not float(step_cycle).is_integer():
+        raise MeasureError("cycles and step_cycle must be whole numbers")
+    cycles, step_cycle = int(cycles), int(step_cycle)
+    if step_cycle < 1 or cycles <= step_cycle:
+        raise MeasureError("the step must come at a reference edge inside the run")
+    if not (np.isfinite(step) and abs(step) < 0.5 * period):
+        raise MeasureError("the phase step must be finite and under half a period")
+    if resolution > period / 100:
+        raise MeasureError("the time step must be under a hundredth of the period")
+
+    # Exact update of the filter over one time step with a constant current,
+    # so a drawn C2 near zero does not make the step unstable.
+    a, b = _network(r1, c1, c2, load)
+    size = a.shape[0]
+    block = np.zeros((size + 1, size + 1))
+    block[:size, :size] = a
+    block[:size, size] = b
+    whole = expm(block * resolution)
+    transition, drive = whole[:size, :size], whole[:size, size]
+    tuned = size - 1
+
+    fvco = ratio / period
+    index = np.arange(1, cycles + 2)
+    ref_edges = period * index + np.where(index >= step_cycle, step, 0.0)
+    samples = period * np.arange(1, cycles + 1) - 0.25 * period
+    limit = int(np.ceil((ref_edges[cycles - 1] + 0.5 * period) / resolution)) + 2
+
+    ref_list = ref_edges.tolist()
+    state = np.zeros(size)
     div_phase = 0.0
-    state = 0
+    pump = 0
     ref_index = 0
     sample_index = 0
-    result = np.zeros(cycles)
+    vctrl = np.zeros(cycles)
+    div_edges = []
     t = 0.0
-    for _ in range(steps):
-        t_next = t + dt
-        if sample_index < cycles and samples[sample_index] <= t_next:
-            result[sample_index] = v2
+    for _ in range(limit):
+        t_next = t + resolution
+        while sample_index < cycles and samples[sample_index] <= t_next:
+            vctrl[sample_index] = state[1]
             sample_index += 1
-            if sample_index == cycles:
-                break
 
-        # Detector events inside this step
+        # detector events inside this step
         charge_time = 0.0
         moment = t
+        rate = (fvco + kvco * state[tuned]) / ratio
         while True:
-            next_ref = ref_edges[ref_index] if ref_index < ref_edges.size else np.inf
-            rate = (fvco + kvco * v2) / ratio
-            next_div = moment + (np.floor(div_phase) + 1 - div_phase) / rate
+            next_ref = ref_list[ref_index] if ref_index < len(ref_list) else math.inf
+            next_div = moment + (math.floor(div_phase) + 1 - div_phase) / rate
             event = min(next_ref, next_div)
             if event > t_next:
-                charge_time += state * (t_next - moment)
+                charge_time += pump * (t_next - moment)
                 div_phase += rate * (t_next - moment)
                 break
-            charge_time += state * (event - moment)
+            charge_time += pump * (event - moment)
             div_phase += rate * (event - moment)
             if event == next_ref:
-                state = min(state + 1, 1)
+                pump = min(pump + 1, 1)
                 ref_index += 1
             else:
-                div_phase = np.round(div_phase)
-                state = max(state - 1, -1)
+                div_phase = float(round(div_phase))
+                div_edges.append(event)
+                pump = max(pump - 1, -1)
             moment = event
 
-        # Filter, R1-C1 across C2
-        current = icp * charge_time / dt
-        flow = (v2 - v1) / r1
-        v2 += dt * (current - flow) / c2
-        v1 += dt * flow / c1
+        state = transition @ state + drive * (icp * charge_time / resolution)
         t = t_next
-    if sample_index < cycles:
-        raise MeasureError("the step response ended before its last sample")
-    return result
+        if sample_index == cycles and len(div_edges) >= cycles:
+            break
+    if sample_index < cycles or len(div_edges) < cycles:
+        raise MeasureError("the step response ended before its last reference cycle")
+    errors = np.asarray(div_edges[:cycles]) - ref_edges[:cycles]
+    if np.max(np.abs(errors)) >= 0.5 * period:
+        raise MeasureError("the loop slipped a cycle after the phase step")
+    return vctrl, errors
+
+
+def step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load=None, ratio=RATIO,
+                  resolution=1e-12):
+    """Change of vctrl after a reference phase step.
+
+    The loop starts in lock with vctrl at rest. From reference edge
+    step_cycle on, every reference edge comes step seconds later. A
+    tri-state detector drives the pump into R1-C1 across C2 with the
+    control-input load (load_r, load_c) on vctrl, and the VCO's excess
+    frequency is kvco times the voltage on load_c (on vctrl without a load).
+    Returns vctrl a quarter period before each reference edge 1..cycles,
+    in the quiet part of the cycle, in volts.
+    """
+    vctrl, _ = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution)
+    return vctrl
+
+
+def phase_step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load=None, ratio=RATIO,
+                        resolution=1e-12):
+    """Phase error at reference edges 1..cycles after the same step, in seconds.
+
+    The error is the divider edge less its reference edge, positive when the
+    divider is late, as kisora.measure.phase_error gives it.
+    """
+    _, errors = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution)
+    return errors

@@ -1,0 +1,211 @@
+.. ----------------------------------------------------------------------------
+.. model.rst  Loop model datasheet
+.. ----------------------------------------------------------------------------
+
+=================
+Kisora loop model
+=================
+
+1 Design
+========
+
+The loop model is a linear, continuous-time model of the charge-pump loop
+whose parameters are measured on transistors at each corner by the ``model``
+bench (``kisora/benches/model.py``). The equations are in
+``kisora/loop.py`` and the worst cases over bands and lock points are
+taken in ``kisora/tables.py``. The bench writes its measurements as the
+shared VCO and loop table, which the logic's real-number models and the
+pump code table also read.
+
+The open loop is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco} Z(s) H(s) e^{-s t_d}}{N s}
+
+with N = 32, Icp the pump current in A and Kvco in Hz/V. Z is the impedance
+on vctrl: R1 in series with C1, both across C2, in parallel with the VCO's
+control-input admittance, a series load_r-load_c. H = 1 / (1 + s load_r
+load_c) is the share of vctrl that reaches load_c, because the varactors
+follow the voltage behind their bias resistors. The detector is taken as a
+hold of the phase error for half a reference period followed by its reset
+delay, so t_d = T / 2 + t_pfd with T the 122.88 MHz period, the longer of
+the two. Counting the reset delay overstates the delay by about 0.3 degrees
+at 2.83 MHz.
+
+The bandwidth is the open-loop unity-gain frequency, and the phase margin
+is 180 degrees plus the phase of G there. The closed-loop -3 dB point of
+G / (1 + G) is reported beside it. C2 holds the drawn C2, the idle pump's
+output capacitance and the estimated route (cw_vctrl in ``kisora_core``).
+
+The phase-step response comes from a sampled model rather than from G. A
+tri-state detector drives the pump into the same network, exactly
+integrated over 1 ps steps, and the divider edges follow the VCO's excess
+frequency Kvco times the voltage on load_c. ``step_response`` returns vctrl a
+quarter period before each reference edge, and ``phase_step_response``
+returns each divider edge less its reference edge, positive when the
+divider is late.
+
+2 Measurements
+==============
+
+Every quantity is measured by the bench at its own corner through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the bias cell feeding
+every block. The ngspice runs follow one another and each prints a progress
+line with its CPU time. They are listed below.
+
+===============  =====================================================================
+Run              Content
+===============  =====================================================================
+trim             The tail trim of ``kisora.trim``: band 8, vctrl 0.9 V, codes 15 down
+                 to 0, amp_low read twice at each code. The trimmed code is used for
+                 every VCO point.
+bands            The VCO with its tank loads, every band at 0.9 V
+sweep_b00/08/15  Bands 0, 8 and 15 at the other eight table voltages
+push             Band 8 at 0.9 V with the tail code one below and one above the trim
+pump             Pump into vctrl held at 0.9 V, up then dn for 15 ns, every code 0-7.
+                 Icp is the mean of the up and dn currents.
+filter           AC sweep of lpf from 10 kHz to 10 GHz, fitted as R1-C1 across C2
+pump_output      AC sweep of the idle pump's output from 1 to 30 MHz
+control_input    AC sweep of the VCO's control input from 100 kHz to 30 MHz at
+                 0.5, 0.9 and 1.3 V with the tank at rest, fitted as a series R-C
+pfd              Detector with both inputs from one source through 50 ohm and
+                 30 ps edges, into the pump. t_pfd is the mean width of the up and
+                 dn pulses at vdd / 2.
+===============  =====================================================================
+
+Each VCO point is a 15 ns transient from a 50 mV kick. The tank's bias nodes
+take tens of ns to settle, so the cycle frequency after 2 ns is fitted with
+f + a exp(-t / tau) and f is taken. On a 30 ns run at tt the fit from the
+first 15 ns lands within 0.02 % of the fit from the whole run.
+
+The 40 tank points at the trimmed code are fitted with the tank's equation,
+
+.. math::
+
+   \frac{1}{f^2} = 4 \pi^2 L \left(C_{fixed} + C_{band} + (1 + \beta (band - 7.5)) C_{var}(v_{ctrl})\right)
+
+with one capacitance per band code and C_var = 0 at 0.9 V. A single varactor
+term missed bands 0 and 15 by 0.14 % at tt, and the scale beta (0.8 % a
+band code at tt) brings the fit within 0.03 %. The bench prints the fit's
+worst miss as fit_error_pct. The table's band rows are the fit at the nine
+table voltages, and Kvco at a lock point is the slope of a cubic spline
+through a band's row.
+
+The control-input sweep stops at 30 MHz, where one series R-C still holds
+within 1 %. Above about 50 MHz the varactor network shows more than one
+time constant. Its R-C moves with vctrl (load_c 3.20, 2.99 and 2.78 pF at
+0.5, 0.9 and 1.3 V at tt), so the bench interpolates it between the three
+points, and the table carries the 0.9 V value.
+
+3 Figures
+=========
+
+The bench prints the figures below. Margin and bandwidth are taken over
+every band and every lock point from 0.5 V to 1.3 V in 25 mV steps, each
+band with the pump code of ``rtl/pump_codes.svh``.
+
+=================  =============================================================
+Figure             Definition
+=================  =============================================================
+pm_deg             Least phase margin, with pm_band and pm_vctrl where it falls
+bw_min_mhz         Least open-loop unity-gain frequency
+bw_max_mhz         Greatest open-loop unity-gain frequency
+f3db_min_mhz,      Least and greatest closed-loop -3 dB point
+f3db_max_mhz
+lock_us            Worse lock time of the two references from ``kisora.logic``
+fit_error_pct      Worst miss of the tank fit at a measured point
+push_ppm_code      Frequency change per tail code step at the trim, band 8, in ppm
+=================  =============================================================
+
+The measured block values are printed as well (icp_ua_c0 to icp_ua_c7,
+r1_kohm, c1_pf, c2_pf and its parts, load_r_ohm, load_c_pf, pfd_delay_ps).
+
+4 Pump code table
+=================
+
+``rtl/pump_codes.svh`` gives the pump code of each band. It is generated by
+``make tables`` (``python3 -m kisora.tables``), which runs the model bench at
+tt, slow and fast, copies each table to ``tests/cases/vco_table_CORNER.txt``
+and then chooses the codes. For each band, every code 0-7 is tried at every
+lock point from 0.5 V to 1.3 V in every corner's table, and the code whose
+crossover stays nearest 2.83 MHz, the geometric middle of the 2-4 MHz
+window, in the worst case as a ratio is kept. A tie goes to the lower
+current. The choice uses each table's load at 0.9 V.
+
+5 Results
+=========
+
+The block values below are from the runs of ``make tables`` (one
+``signoff sim signoff/kisora.toml model --corner CORNER`` for each corner),
+which wrote the committed tables. All are from the schematic netlists.
+
+======================  ==========  ==========  ==========
+Figure                  tt          slow        fast
+======================  ==========  ==========  ==========
+Trimmed tail code       12          15          11
+Tank fit worst miss, %  0.033       0.030       0.010
+Push, ppm a code        -4999       -4238       -5819
+VCO range, GHz          3.53-4.32   3.42-4.27   3.60-4.31
+Icp at code 3, mA       1.082       0.901       1.291
+Icp x R1 at code 3, V   5.52        5.50        5.51
+R1, kohm                5.10        6.10        4.27
+C1, pF                  46.0        51.6        40.7
+C2, pF                  0.155       0.159       0.150
+load_r, ohm             616         730         518
+load_c at 0.9 V, pF     2.99        3.34        2.70
+t_pfd, ps               318         389         254
+lock_us                 23.3        22.5        23.6
+Bench CPU, min          4.9         4.8         5.8
+======================  ==========  ==========  ==========
+
+Those runs read the pump codes that the table replaced (a hand table of
+codes 1-4). With the generated codes (3 3 3 3 4 4 4 4 5 5 5 5 6 6 6 6 for
+bands 0-15) the loop figures from the three tables are listed below, as
+``make tables`` prints them with each table's load at 0.9 V.
+
+======================  ==========  ==========  ==========
+Figure                  tt          slow        fast
+======================  ==========  ==========  ==========
+pm_deg                  52.0        49.3        53.8
+Where (band, vctrl)     0, 0.85 V   0, 1.05 V   4, 0.85 V
+bw_min_mhz              2.14        2.18        2.35
+bw_max_mhz              3.80        3.63        3.75
+-3 dB point, MHz        3.53-6.81   3.69-6.45   3.85-6.63
+======================  ==========  ==========  ==========
+
+The bench was then run again at tt with the generated codes
+(``signoff sim signoff/kisora.toml model --corner tt``, 5.2 CPU minutes),
+with the load following vctrl. It gave pm_deg = 51.8, bw_min_mhz = 2.15,
+bw_max_mhz = 3.80, a -3 dB point of 3.52-6.80 MHz and lock_us = 23.3. Slow
+and fast were not run again with the generated codes.
+
+6 Findings
+==========
+
+With the measured blocks the phase margin misses the specification's
+55 degrees at every corner, while the bandwidth stays inside 2-4 MHz with
+the generated codes. The filter's phase with the VCO's load and the
+sampling delay peaks near 56 degrees at about 2.2 MHz at tt. Kvco moves by
+up to 1.75:1 inside a band between 0.5 V and 1.3 V (90-157 MHz/V in band 0 at
+tt), so any code that holds a band inside the window puts part of it near
+3.5-3.8 MHz, where the margin is 49-54 degrees. No pump code table reaches
+55 degrees.
+
+The change is in the filter: C1 doubled to about 92 pF (52 units of
+1.770 pF) and R1 at three quarters of its value (about 3.8 kohm, L about
+15.4 um at W 1.41 um), with the R1 replicas in bias shortened alike so that
+Icp x R1 holds and Icp at code 3 rises to about 1.44 mA. Scaling the three
+measured tables so, with codes chosen again, gives 59.1, 56.2 and 61.4
+degrees and 2.11-3.87, 2.22-3.72 and 2.27-3.77 MHz at tt, slow and fast.
+This is a calculation on the measured tables, not a run of changed cells,
+and it leaves about 1 degree at slow. A flatter varactor (the VCO's Kvco
+flatness budget is 25 %) would widen that margin.
+
+7 Planted fault
+===============
+
+``tests/faults/lpf_r1_quarter.patch`` draws R1 of ``lpf`` at a quarter of its
+length. The fault's build is ``make netlists``, and phase_margin must fail.
+Applied to a copy of the project, the bench at tt gave R1 = 1.48 kohm,
+pm_deg = 21.4 and 1.11-1.63 MHz.
