@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. loop.rst  Closed loop: parameters, lock and power
+.. loop.rst  Closed loop: lock runs, model agreement and power
 .. ----------------------------------------------------------------------------
 
 =====================
@@ -14,9 +14,9 @@ subcircuit ``kisora`` in ``spice/kisora.spice``. It ties the supply pins of
 ``kisora_core`` together, and ``kisora_core`` gives each block group its own
 supply pin, so a bench can read every group's current through its own
 source. ``kisora_osc`` holds the VCO with the loads that hang on the tank
-(the first cml_div2, cml_buf and peakdet). The logic clock divider
-(static_div2) has its reset tied low, because the logic needs clk_logic
-while rst is high.
+(the first cml_div2, cml_buf and peakdet). rst resets the TSPC dividers,
+refmux and ref_watchdog. The logic clock divider (static_div2) has its reset
+tied low, because the logic needs clk_logic while rst is high.
 
 The supply pins of ``kisora_core`` are listed below.
 
@@ -35,28 +35,47 @@ vdd_ref      refmux, static_div2, ref_watchdog, band_counter
 
 The closed loop is checked in two runs, because a whole settling run on
 transistors would take several CPU hours a corner (see the CPU time note).
-Both runs are in the ``loop`` bench (``kisora/benches/loop.py``), which first
-measures the blocks at its corner and then fits the behavioural VCO and
-divider to them.
+Both runs are in the ``loop`` bench (``kisora/benches/loop.py``). It first
+measures the blocks at its corner, then runs the settling run beside the
+transistor run. Each run prints its own figures, and the bench exits
+non-zero if either run fails.
 
 2 Block measurements
 ====================
 
 The bench measures the following at its corner, each from its own run:
 
-* The VCO with its tank loads, bias from the bias cell and vctrl from a
-  source. Bands 0, 5, 10 and 15 at 0.9 V give a first guess, and that band
-  and its two neighbours are run at 0.5, 0.8, 1.1 and 1.4 V. The band
-  whose 4.000 GHz point lies nearest 0.9 V is the lock band. A quadratic fit
-  of that band gives the lock voltage and Kvco.
-* The divider delay from the last tank edge to the fdiv edge, and the count
-  of 32, at the lock point.
-* The pump current into a held vctrl at the lock voltage, with up and then
-  dn asserted (code 3).
+* The VCO with its tank loads and the detector on fdiv, bias from the bias
+  cell and vctrl from a source. Bands 0, 5, 10 and 15 at 0.9 V give a first
+  guess, and that band and its two neighbours are run at 0.5, 0.8, 1.1 and
+  1.4 V. The band whose 4.000 GHz point lies nearest 0.9 V is the lock band,
+  and a quadratic fit of it gives a first lock voltage and Kvco.
+* The lock point run. The VCO is started at the first lock voltage with
+  vctrl floating on the idle pump and the filter, as in the transistor run,
+  and the divider is held in reset for 64 ns. The tank's start pushes charge
+  out of the varactor network onto vctrl, which jumps by about 45 mV and
+  decays through R1 into C1 with about 18 ns, leaving vctrl about 6 mV
+  above its initial value at tt. The frequency and vctrl over the 24 ns
+  after the release shift the fitted curve, which gives the lock voltage,
+  and the rise of vctrl gives the initial vctrl of the transistor run. The same run gives the count of 32, the divider delay
+  and the 10-90 % rise time of fdiv into the detector.
+* The pump code of the lock band from ``rtl/pump_codes.svh`` (code 3 where
+  the table is missing), and the pump current into a held vctrl at the lock
+  voltage with up and then dn asserted.
 * R1, C1 and C2 from an AC sweep of the lpf cell, fitted as R1-C1 across C2.
-* The load that the VCO's control input puts on vctrl, fitted as a series
-  R-C from an AC sweep at the lock point (small signal, tank not running).
-* The delay of refmux into its loads.
+* The VCO's control-input admittance, fitted as a series R-C from an AC
+  sweep at the lock point between 100 kHz and 100 MHz. The varactor slices
+  sit behind unequal bias resistors, so a single R-C misses the admittance by
+  more than 10 % above about 150 MHz.
+* The delay of refmux into its loads and the number of reference pulses it
+  spends after reset. The picked side sets its enable on the falling edge of
+  its first pulse, so that pulse never reaches ref.
+* The detector offset, the phase error at which the detector and pump give
+  no net charge in a cycle. The pfd and cp cells are driven by the
+  reference and by a divider edge with the measured rise time, at three
+  offsets into a held vctrl. The detector's inputs trip well below vdd/2, so
+  with a 30 ps reference edge against a 175 ps divider edge the loop settles
+  with the divider about 60 ps early.
 
 3 Settling run
 ==============
@@ -64,140 +83,199 @@ The bench measures the following at its corner, each from its own run:
 The settling run uses the transistor bias, pfd, cp and lpf cells. The VCO and
 divider are behavioural. A phase node integrates the fitted f(vctrl) less 32
 times the reference, so the node holds only the excess phase, and the time
-step follows the pump edges rather than 4 GHz. fdiv is a tanh of the divided
-phase with 30 ps edges, fed through 50 ohm. The VCO follows the voltage on the
-measured input capacitance, not vctrl itself. The 125 MHz reference comes
-through 50 ohm with 30 ps edges.
+step follows the pump edges rather than 4 GHz. The VCO follows the voltage on
+the measured input capacitance, not vctrl itself. fdiv is a tanh of the
+divided phase with the transistor divider's measured rise time, fed through
+50 ohm. The 125 MHz reference comes through 50 ohm with 30 ps edges.
 
-The run starts from vctrl = 0.9 V with the divider 1 ns late and lasts
-1.6 us (200 reference cycles). settled_ps is the peak deviation of the phase
-error (divider edge less reference edge at the PFD pins, positive when the
-divider is late) from its own mean over the last 32 reference cycles. The
-plot below is the settling run at tt.
+The run starts in lock at the lock voltage with the divider 1 ns late, which
+is a phase step, and lasts 1.6 us (200 reference cycles). The figures of this
+run are defined below.
 
-.. figure:: plots/lock_transient.png
-
-   Phase error and vctrl in the settling run at tt, from
-   ``signoff sim signoff/kisora.toml loop --corner tt``.
+=================  ==========================================================
+Figure             Definition
+=================  ==========================================================
+settled_ps         Peak deviation of the phase error (divider edge less
+                   reference edge at the PFD pins, positive when the divider
+                   is late) from its own mean over the last 32 cycles
+static_error_ps    Mean phase error over the last 32 cycles, sign kept
+=================  ==========================================================
 
 4 Transistor run
 ================
 
 The transistor run simulates the whole of ``kisora_core`` with 250 fF between
 clk_outp and clk_outn. The codes are tied by the bench: band from the block
-measurements, tail at the preset code, icp code 3, preset low, ref_sel 0,
-cnt_en low and cnt_clr high. Both reference inputs carry the same source, so
-either multiplexer state passes it.
+measurements, tail at the preset code, the pump code of the lock band, preset
+low, ref_sel 0, cnt_en low and cnt_clr high. ref_a carries the reference and
+ref_b is held low.
 
-The run starts in lock. vctrl starts at the fitted lock voltage, which is
-where the settling run ends to within a millivolt, the tank is held 30 mV
-apart at the operating point so it starts at once, and the divider is held
-in reset for 5 ns while it settles. A first run without reference edges
-finds the divider's first edge after reset, and the second run places the
-reference edges on it, less the multiplexer's delay. One pulse at 0.3 ns
-takes the multiplexer out of its power-up state while the divider is still
-in reset; where the multiplexer already passes ref_a, the pulse is left
-out. From the third reference edge on, the reference is delayed by 250 ps.
-The transistor run runs beside the settling run rather than after it, to
-keep the bench within its 20 minutes, so it starts without the static phase
-error (a few tens of ps) that the settling run finds.
+The run starts in lock. The tank is held 30 mV apart at the operating point
+so it starts at once, and vctrl starts at the initial value from the lock
+point run. rst is held high for 64 ns while the oscillator settles. The
+divider is then in reset and no reference edge reaches the detector, so the
+loop is held and no pump current flows. One reference pulse is sent at
+52 ns, which refmux spends on its enable. At 64 ns the run pauses, reads the phase
+of the 1 GHz divider stage (div4), and places the fall of rst half a stage
+period before one of its edges, so that the TSPC chain neither misses nor
+catches an edge by chance. The reference edges are placed so that they meet
+the divider's first edge at the detector offset. From the fifth reference
+edge on, the reference is delayed by 250 ps.
 
 The figures of this run are defined below.
 
 =================  ==========================================================
 Figure             Definition
 =================  ==========================================================
+drift_ps           Largest phase drift per cycle over the four edges before
+                   the step, each taken over a span of two cycles. The TSPC
+                   chain's delay alternates by about 3 ps with the state of
+                   its last stage, which a two-cycle span leaves out
+start_error_ps     First phase error less the detector offset
 count_error        Largest departure from 32 of the tank cycles counted
-                   between consecutive fdiv edges, after reset
+                   between consecutive fdiv edges after reset
 correction_ratio   Least-squares scale from the predicted to the measured
                    change of vctrl after the step, sampled a quarter period
-                   before each reference edge. The prediction integrates the
-                   tri-state detector, the measured Icp, R1, C1 and C2 and the
-                   fitted Kvco with the applied step (``kisora/loop.py``)
-power_mw           vdd times the sum of the group currents, averaged over ten
-                   whole reference cycles
+                   before each reference edge. The prediction is the loop
+                   model's step response (``kisora/loop.py``) with the
+                   measured Icp, R1, C1, C2, Kvco and control-input load
+power_mw           vdd times the sum of the group currents, averaged over
+                   nine whole reference cycles in lock
 i_GROUP_ma         Each group's mean supply current over the same cycles
 =================  ==========================================================
 
-5 Results
+5 Model agreement
+=================
+
+The loop model's phase-error response to a reference phase step, with the
+measured loop parameters and control-input load, is compared with both
+runs. settle_model_error_pct compares it with the first 100 cycles of the
+settling run, both taken about their final mean, and core_model_error_pct
+with the transistor run from the step on, both taken from the last error
+before the step. Each is the peak difference as a share of the step.
+model_error_pct is the worse of the two and is printed only when both runs
+succeed.
+
+6 Reproducibility
+=================
+
+Two sign-off runs of identical cells and benches gave settled_ps of 1.44 ps
+and 1.76 ps on two machines. Here the settling run's deck was run twice and
+gave byte-equal waveforms, and ngspice's KLU solver in place of Sparse moved
+settled_ps by 0.0003 ps. Shortening the largest time step from 20 ps to
+19.9 ps moved it from 0.10 ps to 0.32 ps and the static error by 0.6 ps.
+
+The cause is the behavioural divider's edge, which rose in 31 ps while the
+time step could reach 20 ps. One or two time points fell on each edge, and
+where they fell changed both the detector's response and the interpolated
+crossing. Machines whose floating-point results differ in the last bits take
+different time steps, so the figure moved between them. The divider edge now
+takes the transistor divider's measured rise time (175 ps at tt), about nine
+time points cover it, and the same change of time step moves settled_ps by
+0.003 ps (0.086 ps against 0.083 ps). The static error still moves by 0.6 ps,
+against its 100 ps bound.
+
+7 Results
 =========
 
-All figures are from the schematic netlists.
+All figures are from the schematic netlists. Each column is from
+``signoff sim signoff/kisora.toml loop --corner CORNER``. Two changes to the
+bench came after these runs. The tt run swept the control input up to
+100 MHz rather than 50 MHz. At tt the 50 MHz fit gives 611 ohm and 2.94 pF,
+and with it the correction ratio is 0.909 and core_model_error_pct 4.89 %
+(recomputed from the same run's waveforms). The runs at all three corners
+made one lock point run, and the repeat of section 2 has not been run yet.
 
-The loop parameters are listed below for each corner. Kvco and the lock
-voltage are from the fitted lock band, Icp is the mean of the up and dn
-currents at the lock voltage, and the crossover and margin come from the
-open loop with R1, C1 and C2 alone.
+The block figures are listed below for each corner.
 
-======================  =======  =======  =======
-Parameter               tt       slow     fast
-======================  =======  =======  =======
-Lock band               4        3        4
-Lock vctrl (V)          0.972    0.845    0.900
-Kvco (MHz/V)            110      123      111
-Icp up / dn (uA)        195/202  162/166  232/244
-Icp x R1 (V)            4.95     4.91     4.96
-R1 (kohm)               25.0     29.9     20.9
-C1 (pF)                 8.24     9.21     7.31
-C2 (pF)                 0.631    0.712    0.555
-VCO input C (pF)        2.86     3.28     2.63
-VCO input R (ohm)       514      605      441
-Crossover (MHz)         2.56     2.70     2.68
-Phase margin (deg)      59.9     59.4     58.4
-settled_ps              1.44     2.69     0.20
-Static error (ps)       -29      -31      -21
-======================  =======  =======  =======
+======================  =========  =========  =========
+Figure                  tt         slow       fast
+======================  =========  =========  =========
+Lock band               4          3          4
+Pump code               2          2          2
+Lock vctrl (V)          0.961      0.725      0.946
+Kvco (MHz/V)            110.4      123.3      106.9
+Icp (uA)                948        786        1133
+R1 (kohm)               5.10       6.10       4.27
+C1 (pF)                 46.0       51.6       40.7
+VCO input C (pF)        2.92       3.42       2.64
+VCO input R (ohm)       599        727        513
+fdiv rise (ps)          175        205        156
+refmux delay (ps)       195        249        157
+Pulses refmux spends    1          0          1
+Detector offset (ps)    -66.7      -78.1      -53.7
+======================  =========  =========  =========
 
-The tt column is from ``signoff sim signoff/kisora.toml loop --corner tt``
-with a 1.6 us settling run. The slow and fast columns are from a whole
-``signoff run signoff/kisora.toml`` with an earlier setting of the bench that
-ran the settling run for 2 us (at tt that run gave settled_ps = 0.77). In
-that whole run the transistor run timed out at tt and fast and stopped on
-the multiplexer's pre-roll at slow, so no transistor figures exist yet at
-slow and fast.
+The loop figures are listed below with their limits.
 
-The transistor-run figures at tt are listed below, from the same
-``signoff sim`` run as the tt column.
+=========================  =========  =========  =========  ============
+Figure                     tt         slow       fast       Limit
+=========================  =========  =========  =========  ============
+settled_ps                 0.014      0.572      0.047      10
+static_error_ps            -62.5      -67.8      -46.5      -100 to 100
+drift_ps                   1.65       6.42       0.55       2
+start_error_ps             4.8        3.9        5.3
+count_error                0          0          0          0
+correction_ratio           0.906      0.784      0.788      0.5 to 2.0
+settle_model_error_pct     19.97      9.36       17.12
+core_model_error_pct       4.77       6.42       5.91
+model_error_pct            19.97      9.36       17.12      20
+power_mw                   30.59      26.48      35.93      36 (tt)
+=========================  =========  =========  =========  ============
 
-=================  ==========  ===============
-Figure             Value       Limit
-=================  ==========  ===============
-count_error        0           0
-correction_ratio   0.615       0.5 to 2.0
-power_mw           28.17       36
-=================  ==========  ===============
+The group currents at tt are listed below.
 
-The block currents at tt are listed below against the power budget.
+=========  ==========
+Group      mA
+=========  ==========
+vco        5.973
+buf        5.282
+div        3.382
+cp         1.745
+bias       0.401
+pfd        0.139
+ref        0.038
+pk         0.033
+Total      16.99
+=========  ==========
 
-=========  ==========  ===========
-Group      mA          Budget (mW)
-=========  ==========  ===========
-vco        5.97        9.9
-div        3.38        7.8 (with the reference path)
-buf        5.29        10.0
-cp         0.461       1.5 (with pfd)
-bias       0.401       0.8 (with peakdet)
-pfd        0.072
-pk         0.034
-ref        0.041
-Total      15.65       30.3
-=========  ==========  ===========
+The CPU time of the bench at each corner is listed below, as the sum of the
+ngspice runs' CPU times that the bench reports.
 
-The total of 15.65 mA is 28.17 mW at 1.8 V.
+==========  ================  ==================  ==========
+Corner      Transistor run    Whole bench         Wall
+==========  ================  ==================  ==========
+tt          604 s             938 s               12.9 min
+slow        612 s             925 s               12.9 min
+fast        718 s             1129 s              15.8 min
+==========  ================  ==================  ==========
 
-6 Findings
+8 Findings
 ==========
 
-The VCO's control input loads vctrl with about 2.9 pF at tt (the varactor
-gates behind their bias resistors), 4.5 times the filter's C2. With that load
-counted as part of C2 the crossover falls to 1.7-1.9 MHz and the phase
-margin to 30-32 degrees at the three corners, against the specification's 2-4 MHz and 55
-degrees. The transistor run shows it as a correction ratio of 0.615: vctrl
-moves as a ramp, without the step that C2 alone would give after each pump
-pulse. The settling run includes the measured load, and it still settles to
-within 3 ps, with more ringing (see the plot). A crossover near 2.8 MHz with
-C2 of 3 pF would need R1 near 5 kohm and about 1 mA of pump current, so the
-load must be cut at the VCO rather than absorbed by the filter.
+The settling run's model error is close to its limit. Its 1 ns start
+error is large enough that vctrl rises to 1.31 V during the first pulses
+(see the plot below), where the pump's up source loses current near its
+compliance, so the transistor loop corrects more slowly than the model's
+ideal pump. The model's error falls to 3 % with 0.7 of the measured Icp.
+The transistor run's 250 ps step stays within the pump's range and agrees
+within 5 %.
 
-The static phase error of about -25 ps (divider early) follows from the
-pump's up current being 3 to 5 % below its dn current.
+At slow the drift row is missed with 6.4 ps a cycle. The first fit put the
+lock voltage at 0.855 V, the lock point run found the tank 0.42 % fast
+there, and the shifted curve moved the lock voltage by 130 mV to 0.725 V.
+In the transistor run the tank ran 0.085 % slow, which is 26 mV of vctrl,
+because the fitted curve's slope does not hold that far from the measured
+point. vctrl also still fell by about 0.25 mV/ns at the end of the 64 ns
+hold. The repeated lock point run of section 2 is the fix for the first
+part.
+
+The loop settles with the divider about 62 ps early at tt, and the detector
+offset run gives 67 ps. The detector's inputs trip well below vdd/2, and the
+divider's edge is six times slower than the reference's. The pump's up and
+dn currents match within 0.1 %, so they add little.
+
+.. figure:: plots/lock_transient.png
+
+   Phase error and vctrl in the settling run at tt, from
+   ``signoff sim signoff/kisora.toml loop --corner tt``.

@@ -5,14 +5,33 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-ERROR = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*singular matrix|.*timestep too small|"
-                   r".*could not find a valid modelname|.*unknown subckt|.*no such vector)")
+# ---- fatal messages ---------------------------------------------------------
+# ngspice goes on after most of these and still exits 0, so the log decides.
+FATAL = (
+    r"error.*",
+    r".*\bfatal\b.*",
+    r".*singular matrix.*",
+    r".*timestep too small.*",
+    r".*could not find a valid modelname.*",
+    r".*unknown subckt.*",
+    r".*no such vector.*",
+    r".*undefined parameter.*",
+    r".*\bline\b.*\bignored\b.*",
+    r".*simulation(?:\(s\))? aborted.*",
+    r".*simulation interrupted due to error.*",
+    r".*too few parameters.*",
+)
+ERROR = re.compile(r"(?im)^\s*(?:" + "|".join(FATAL) + r")$")
+
+POLL_SECONDS = 0.2
 
 
 class SimulationError(RuntimeError):
@@ -35,29 +54,68 @@ def corner():
     }
 
 
+# ---- log check ----------------------------------------------------------------
+
+def fatal_lines(text):
+    """Lines of an ngspice log that void the run."""
+    return [line.strip() for line in text.splitlines() if ERROR.match(line)]
+
+
+def check_log(text, name, returncode=0, log=None):
+    """Raise SimulationError for a non-zero exit or any fatal line in the log."""
+    bad = fatal_lines(text)
+    if returncode != 0 or bad:
+        where = f"; see {log}" if log else ""
+        raise SimulationError(f"{name}: ngspice failed ({returncode}): {'; '.join(bad[:3])}{where}")
+
+
+# ---- batch run ----------------------------------------------------------------
+
+def _wait(process, limit):
+    """Reap the process and return (exit code, CPU seconds), or None past limit."""
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > limit:
+            return None
+        time.sleep(POLL_SECONDS)
+
+
 def run(deck, folder, name, minutes=10):
     """Write deck as NAME.sp in folder, run ngspice in batch and return its log.
 
-    Any error line, a crash or a time-out raises SimulationError, so a bench
-    never prints a figure from a run that failed.
+    Any fatal line, a crash or a time-out raises SimulationError, so a bench
+    never prints a figure from a run that failed. One line goes to stderr
+    when the run ends, with its CPU time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines() if ERROR.match(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    where = os.environ.get("SIGNOFF_CORNER") or "no corner"
+
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        done = _wait(process, time.monotonic() + 60 * minutes)
+        if done is None:
+            process.kill()
+            _, cpu = _wait(process, float("inf"))
+            print(f"ngspice {name} ({where}): stopped after {cpu:.1f} s CPU", file=sys.stderr, flush=True)
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    returncode, cpu = done
+    text = log.read_text(errors="replace")
+    failed = returncode != 0 or bool(fatal_lines(text))
+    state = "failed" if failed else "done"
+    print(f"ngspice {name} ({where}): {state}, {cpu:.1f} s CPU", file=sys.stderr, flush=True)
+    check_log(text, name, returncode, log)
     return text
 
+
+# ---- results ------------------------------------------------------------------
 
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

@@ -62,3 +62,32 @@ def test_unknown_edge_fails():
     time, value = sine(1.0e9, 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, value, 0.0, "up")
+
+
+# ---- phase node -------------------------------------------------------------------
+
+def test_phase_crossings_of_a_known_ramp():
+    time = np.linspace(0.0, 40e-9, 2001)
+    phase = 125e6 * (time - 1e-9) + 0.3
+    edges = measure.phase_crossings(time, phase)
+    assert edges == pytest.approx(1e-9 + (np.arange(1, 6) - 0.3) / 125e6, abs=1e-15)
+
+
+def test_phase_crossings_on_a_coarse_grid_stay_exact():
+    time = np.sort(np.concatenate((np.linspace(0.0, 30e-9, 40), [7.123e-9])))
+    phase = 62.5e6 * time
+    assert measure.phase_crossings(time, phase) == pytest.approx([16e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("bad", ["falling", "jump", "nan"])
+def test_phase_crossings_reject_bad_phase(bad):
+    time = np.linspace(0.0, 40e-9, 401)
+    phase = 125e6 * time
+    if bad == "falling":
+        phase = -phase
+    elif bad == "jump":
+        phase[200:] += 2.0
+    else:
+        phase[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_crossings(time, phase)

@@ -129,6 +129,12 @@ def test_count_error_takes_the_worst_in_both_orders(counts):
     assert measure.count_error(counts) == 2
 
 
+@pytest.mark.parametrize("counts", [[32, np.nan, 32], [32, 32.5, 32], [[32, 32], [32, 32]], ["x"]])
+def test_count_error_rejects_garbled_counts(counts):
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(counts)
+
+
 def test_count_needs_a_covering_tank_record():
     tank = 0.25e-9 * np.arange(100)
     with pytest.raises(measure.MeasureError):
@@ -185,3 +191,172 @@ def test_count_holds_when_the_divider_edge_sits_on_a_tank_edge():
     tank = 0.25e-9 * np.arange(400)
     div = tank[8::32] + np.resize([1e-12, -1e-12], tank[8::32].size)
     assert np.all(measure.cycle_counts(tank, div) == 32)
+
+
+# ---- phase step --------------------------------------------------------------
+
+def test_sample_times_lead_each_reference_edge_by_a_quarter_period():
+    times = measure.sample_times(10e-9, PERIOD, 3)
+    assert times == pytest.approx([8e-9, 16e-9, 24e-9])
+
+
+@pytest.mark.parametrize("args", [(np.nan, PERIOD, 3), (0.0, -PERIOD, 3), (0.0, PERIOD, 0)])
+def test_sample_times_reject_bad_input(args):
+    with pytest.raises(measure.MeasureError):
+        measure.sample_times(*args)
+
+
+def stepped_edges(first, step_cycle, step=250e-12, count=11):
+    edges = first + PERIOD * np.arange(count)
+    edges[step_cycle - 1:] += step
+    return edges
+
+
+@pytest.mark.parametrize("step_cycle", [3, 5])
+def test_step_index_finds_the_first_moved_edge(step_cycle):
+    edges = stepped_edges(33e-9, step_cycle)
+    assert measure.step_index(edges, 33e-9, PERIOD, step_cycle) == step_cycle - 1
+
+
+def test_step_index_of_an_early_step():
+    edges = stepped_edges(33e-9, 5, step=-250e-12)
+    assert measure.step_index(edges, 33e-9, PERIOD, 5) == 4
+
+
+def test_step_index_fails_on_a_missing_edge_or_a_late_start():
+    edges = stepped_edges(33e-9, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.step_index(np.delete(edges, 1), 33e-9, PERIOD, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.step_index(edges[1:], 33e-9, PERIOD, 5)
+
+
+def test_drift_of_a_ramp():
+    errors = np.concatenate((-4e-12 + 3e-12 * np.arange(4), np.full(6, -250e-12)))
+    assert measure.drift(errors, 4) == pytest.approx(3e-12)
+
+
+def test_drift_leaves_out_an_alternating_delay():
+    errors = np.array([0.0, 3.2e-12, 0.0, 3.2e-12, -250e-12])
+    assert measure.drift(errors, 4) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_takes_the_worst_span_in_both_orders(order):
+    before = np.array([0.0, 1e-12, 2e-12, 10e-12, 11e-12])[::order]
+    assert measure.drift(np.append(before, -250e-12), 5) == pytest.approx(4.5e-12)
+
+
+def test_drift_needs_three_cycles_before_the_step():
+    with pytest.raises(measure.MeasureError):
+        measure.drift(np.zeros(8), 3)
+    with pytest.raises(measure.MeasureError):
+        measure.drift(np.array([0.0, np.nan, 0.0, 0.0, 1.0]), 4)
+
+
+def test_edge_before():
+    edges = 0.25e-9 * np.arange(10)
+    assert measure.edge_before(edges, [0.3e-9, 1.0e-9]) == pytest.approx([0.25e-9, 1.0e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_before(edges + 1e-9, [0.5e-9])
+
+
+# ---- model agreement -------------------------------------------------------------
+
+def test_model_error_is_the_peak_difference_over_the_step():
+    model = np.array([-250.0, -180.0, -120.0, -60.0]) * 1e-12
+    measured = model + np.array([0.0, 25.0, -10.0, 5.0]) * 1e-12
+    assert measure.model_error_pct(measured, model, 250e-12) == pytest.approx(10.0)
+    assert measure.model_error_pct(measured, model, -250e-12) == pytest.approx(10.0)
+    assert measure.model_error_pct(measured[::-1], model[::-1], 250e-12) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("bad", ["shape", "nan", "zero"])
+def test_model_error_rejects_bad_input(bad):
+    model = np.array([-250.0, -180.0, -120.0]) * 1e-12
+    measured, step = model.copy(), 250e-12
+    if bad == "shape":
+        measured = measured[:2]
+    elif bad == "nan":
+        measured[1] = np.nan
+    else:
+        step = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(measured, model, step)
+
+
+@pytest.mark.parametrize("values", [(4.0, 12.5), (12.5, 4.0)])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values) == 12.5
+
+
+def test_worst_rejects_nothing_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([3.0, np.nan])
+
+
+# ---- supply power ---------------------------------------------------------------
+
+def test_supply_power_counts_a_delivering_source_as_positive():
+    time = np.linspace(0.0, 10e-9, 101)
+    branches = {"vco": np.full(time.size, -5e-3), "buf": np.full(time.size, -2.5e-3)}
+    power, currents = measure.supply_power(time, branches, 1.8, 1e-9, 9e-9)
+    assert power == pytest.approx(13.5e-3)
+    assert currents == pytest.approx({"vco": 5e-3, "buf": 2.5e-3})
+
+
+def test_supply_power_of_a_sinking_source_is_negative():
+    time = np.linspace(0.0, 10e-9, 101)
+    power, _ = measure.supply_power(time, {"cp": np.full(time.size, 1e-3)}, 1.8, 1e-9, 9e-9)
+    assert power == pytest.approx(-1.8e-3)
+
+
+def test_supply_power_needs_a_supply():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_power(np.linspace(0.0, 1e-9, 11), {}, 1.8, 0.0, 1e-9)
+
+
+# ---- pump code table -------------------------------------------------------------
+
+TABLE = """function automatic logic [2:0] pump_code(input logic [3:0] band);
+  case (band)
+    4'd3:  pump_code = 3'd2;
+    4'd4:  pump_code = 3'd6;
+    4'd10: pump_code = 3'd4;
+  endcase
+endfunction
+"""
+
+
+def test_pump_code_is_read_from_the_table(tmp_path):
+    from kisora.benches.loop import pump_code
+    path = tmp_path / "pump_codes.svh"
+    path.write_text(TABLE)
+    assert pump_code(4, path)[0] == 6
+    assert pump_code(10, path)[0] == 4
+    with pytest.raises(measure.MeasureError):
+        pump_code(5, path)
+
+
+def test_pump_code_defaults_without_a_table(tmp_path):
+    from kisora.benches.loop import DEFAULT_CODE, pump_code
+    assert pump_code(4, tmp_path / "missing.svh") == (DEFAULT_CODE, "default")
+
+
+# ---- detector balance -------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_crossing_of_a_line_in_both_orders(order):
+    x = np.array([-120e-12, -60e-12, 0.0])[::order]
+    y = 2e-6 * (x + 62e-12)
+    assert measure.zero_crossing(x, y) == pytest.approx(-62e-12)
+    assert measure.zero_crossing(x, -y) == pytest.approx(-62e-12)
+
+
+def test_zero_crossing_needs_a_sign_change():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_crossing([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.zero_crossing([0.0, np.nan], [-1.0, 1.0])

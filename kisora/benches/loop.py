@@ -10,7 +10,7 @@ import numpy as np
 
 from kisora import loop, measure, spice
 from kisora.measure import MeasureError
-from kisora.spice import SimulationError
+from kisora.spice import ROOT, SimulationError
 from kisora.vco import TAIL_PRESET
 
 # ---- operating point ------------------------------------------------------------
@@ -18,8 +18,9 @@ REFERENCE     = 125e6
 PERIOD        = 1.0 / REFERENCE
 RATIO         = 32
 TARGET        = RATIO * REFERENCE
-ICP_CODE      = 3
 PRESET_VCTRL  = 0.9
+PUMP_CODES    = ROOT / "rtl/pump_codes.svh"
+DEFAULT_CODE  = 3
 
 # ---- oscillator search ---------------------------------------------------------
 COARSE_BANDS  = (0, 5, 10, 15)
@@ -30,41 +31,62 @@ VCO_SPAN      = 6.5e-9
 VCO_SKIP      = 3e-9
 VCO_STEP      = 5e-12
 
+# The tuning points are taken a few ns after the kick, before the tail line
+# and the varactor gate nodes have recovered. The lock point run holds the
+# divider in reset for as long as the transistor run does, and its settled
+# frequency corrects the fitted curve. The tank's start lifts vctrl by about
+# 45 mV, which decays through R1 into C1 with about 18 ns, so the loop is
+# held for 64 ns.
+SETTLE        = 64e-9
+LOCK_SPAN     = SETTLE + 24e-9
+LOCK_WINDOW   = 8e-9
+LOCK_TOLERANCE = 5e-3
+LOCK_ATTEMPTS = 3
+
 # ---- settling run -------------------------------------------------------------------
 SETTLE_SPAN   = 1.6e-6
 SETTLE_STEP   = 20e-12
 START_ERROR   = 1e-9
 EDGE          = 30e-12
 SOURCE_OHMS   = 50
-SHARPNESS     = 90
+# The behavioural divider's edge is tanh(S sin(2 pi phase)), so its 10-90 %
+# time is TANH_SPAN / (2 pi fref S). S is set per corner from the transistor
+# divider's own edge, which takes about 175 ps into the detector at tt.
+TANH_SPAN     = 2 * np.arctanh(0.8)
+MODEL_CYCLES  = 100
+OFFSET_SHIFTS = (-120e-12, -60e-12, 0.0)
 
 # ---- transistor run -----------------------------------------------------------------
-RESET_RELEASE = 5e-9
-
-# The multiplexer can leave its operating point with neither input enabled,
-# and then spends one whole ref_a pulse on its synchroniser and enable flops.
-# That pulse is sent early, while the divider is held in reset.
-PREROLL       = 0.3e-9
-PROBE_SPAN    = 3e-9
 CYCLES        = 10
-STEP_CYCLE    = 3
+STEP_CYCLE    = 5
 PHASE_STEP    = 250e-12
 CORE_STEP     = 5e-12
 LOAD          = "250f"
+# The run pauses at SETTLE with rst high, reads the phase of the 1 GHz
+# divider stage and resumes with rst released half a stage period before
+# one of its edges, so the TSPC chain can't miss or catch an edge by chance.
+ALIGN_LEAD    = 1e-9
 
 # The kick holds the tank 30 mV apart at the operating point. The coil
 # carries that difference over its own resistance, and the current it leaves
 # at t = 0 starts the tank at a few hundred mV.
 KICK          = 0.015
 
+# The bias cell's bandgap leaves a pnp base without a conductance at the
+# first operating-point iteration, and ngspice reports a singular matrix
+# before its gmin stepping finds the point. Starting with gmin stepping
+# skips that iteration.
+OPTIONS = ".option noopiter"
+
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/kisora.spice")
 SUPPLIES = ("bias", "vco", "div", "buf", "pk", "pfd", "cp", "ref")
+STAGE = "xdivider.div4"
 
 
 # ---- deck helpers -----------------------------------------------------------------
 
 def deck(info, title, body, control):
-    lines = [title, spice.preamble(info, LEVELS), body, ".control", "set num_threads=1",
+    lines = [title, spice.preamble(info, LEVELS), body, OPTIONS, ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -105,6 +127,18 @@ def analysis_seconds(log):
     return float(found.group(1))
 
 
+def pump_code(band, path=PUMP_CODES):
+    """Pump code of a band from the RTL table, or the default code where there is none yet."""
+    path = path if path.is_absolute() else ROOT / path
+    if not path.is_file():
+        return DEFAULT_CODE, "default"
+    table = {int(b): int(c) for b, c in re.findall(r"4'd(\d+)\s*:\s*pump_code\s*=\s*3'd(\d+)\s*;",
+                                                      path.read_text())}
+    if band not in table:
+        raise MeasureError(f"{path.name} gives no pump code for band {band}")
+    return table[band], path.name if path.parent != ROOT / "rtl" else f"rtl/{path.name}"
+
+
 BIAS_LOADS = """* receiving diodes of the bias outputs that this deck leaves out
 {loads}
 """
@@ -117,7 +151,7 @@ def diode_loads(nets):
 
 # ---- oscillator at the corner ------------------------------------------------------
 
-OSC_BODY = """* oscillator with its loads, vctrl from a source
+OSC_BODY = """* oscillator with its loads and the detector on fdiv, vctrl from a source
 vsupply vdd 0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
 {loads}
@@ -126,6 +160,8 @@ xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
 +    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 +    vdd vdd vdd vdd 0 kisora_osc
 cload clk_outp clk_outn {load}
+xpfd_load 0 fdiv up upb dn dnb slip vdd 0 pfd
+cw_fdiv fdiv 0 8f
 vvctrl vctrl 0 dc {preset}
 vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 {codes}
@@ -137,8 +173,9 @@ vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 def oscillator_points(info, folder, name, points, span, minutes):
     """Run the oscillator at (band, vctrl) points and return their data files."""
     codes = {**bits("band", 0, 4), **bits("tail", TAIL_PRESET, 4)}
-    body = OSC_BODY.format(kick=KICK, latches=latch_start("xosc"), loads=diode_loads(["ib_cp"]), load=LOAD, preset=PRESET_VCTRL,
-                           release=VCO_SKIP, release_end=VCO_SKIP + EDGE, codes=code_sources(codes))
+    body = OSC_BODY.format(kick=KICK, latches=latch_start("xosc"), loads=diode_loads(["ib_cp"]), load=LOAD,
+                           preset=PRESET_VCTRL, release=VCO_SKIP, release_end=VCO_SKIP + EDGE,
+                           codes=code_sources(codes))
     control = []
     files = []
     for index, (band, vctrl) in enumerate(points):
@@ -157,8 +194,8 @@ def oscillator_points(info, folder, name, points, span, minutes):
     return [spice.read_wrdata(path) for path in files]
 
 
-def tank_frequency(data, start=VCO_SKIP):
-    return measure.frequency(data["time"], data["tank"], 0.0, start=start)
+def tank_frequency(data, start=VCO_SKIP, stop=None):
+    return measure.frequency(data["time"], data["tank"], 0.0, start=start, stop=stop)
 
 
 def measure_oscillator(info, folder):
@@ -183,23 +220,99 @@ def measure_oscillator(info, folder):
     if not candidates:
         raise MeasureError(f"no band of {bands} reaches {TARGET / 1e9:.3f} GHz inside the control window")
     band = min(candidates, key=lambda b: candidates[b][0])
-    _, vlock, kvco, coefficients = candidates[band]
+    _, vfit, kvco, coefficients = candidates[band]
     if kvco <= 0:
-        raise MeasureError(f"band {band} tunes the wrong way at {vlock:.3f} V ({kvco / 1e6:.1f} MHz/V)")
+        raise MeasureError(f"band {band} tunes the wrong way at {vfit:.3f} V ({kvco / 1e6:.1f} MHz/V)")
 
-    # divider delay and count at the lock point
-    run = oscillator_points(info, folder, "divider", [(band, vlock)], 30e-9, 4)[0]
-    tank_edges = measure.crossings(run["time"], run["tank"], 0.0)
-    div_edges = measure.crossings(run["time"], run["v(fdiv)"], info["vdd"] / 2)
-    div_edges = div_edges[div_edges > VCO_SKIP]
+    return {"band": band, "vfit": vfit, "kvco": kvco, "fit": np.array(coefficients, dtype=float),
+            "neighbours": {b: candidates[b][1:3] for b in candidates if b != band}}
+
+
+# ---- lock point --------------------------------------------------------------------
+
+LOCK_BODY = """* oscillator with its loads, vctrl floating on the idle pump and the filter
+vsupply vdd 0 dc {{vdd}}
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
++    rst fdiv fdiv2 amp_low clk_outp clk_outn
++    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
++    vdd vdd vdd vdd 0 kisora_osc
+cload clk_outp clk_outn {load}
+xpfd_load 0 fdiv up_pfd upb_pfd dn_pfd dnb_pfd slip vdd 0 pfd
+cw_fdiv fdiv 0 8f
+xpump 0 upb 0 dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
+xlpf vctrl 0 lpf
+cw_vctrl vctrl 0 10f
+vupb upb 0 dc {{vdd}}
+vdnb dnb 0 dc {{vdd}}
+vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+{codes}
+.ic v(tankp)={{vdd/2+{kick}}} v(tankn)={{vdd/2-{kick}}} v(vctrl)={vctrl}
+{latches}
+"""
+
+
+def lock_point(info, folder, osc, code):
+    """Free-running oscillator on the loop's own vctrl node, divider held in reset until SETTLE.
+
+    The tank's start pushes charge out of the varactor network onto vctrl,
+    so vctrl drifts off its initial value by tens of mV. These runs start
+    as the transistor run does, and the settled frequency and vctrl fix the
+    behavioural curve and the initial vctrl of the transistor run. The
+    curve's shift is only exact near the measured voltage, so the run is
+    repeated from the corrected start while the lock voltage lies more than
+    LOCK_TOLERANCE from where vctrl settled.
+    """
+    start = osc["vfit"]
+    for attempt in range(1, LOCK_ATTEMPTS + 1):
+        point = lock_point_run(info, folder, osc, code, start, f"lock_point_{attempt}")
+        if abs(point["vlock"] - point["vsettled"]) <= LOCK_TOLERANCE:
+            break
+        start = point["vstart"]
+    return {**point, "lock_runs": attempt}
+
+
+def lock_point_run(info, folder, osc, code, start, name):
+    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", code, 3),
+             "preset": 0}
+    body = LOCK_BODY.format(load=LOAD, release=SETTLE, release_end=SETTLE + EDGE, codes=code_sources(codes),
+                            kick=KICK, vctrl=start, latches=latch_start("xosc"))
+    control = (f"save tankp tankn fdiv vctrl xosc.{STAGE}\n"
+               f"tran {VCO_STEP} {LOCK_SPAN} 0 {VCO_STEP}\n"
+               "let tank = v(tankp) - v(tankn)\n"
+               f"wrdata {name}.txt tank v(fdiv) v(vctrl) v(xosc.{STAGE})")
+    spice.run(deck(info, f"Kisora oscillator at the lock point ({name})", body, control), folder, name, 4)
+    run = spice.read_wrdata(folder / f"{name}.txt")
+
+    # settled frequency and vctrl after the release
+    time = run["time"]
+    after = time >= SETTLE
+    settled = tank_frequency(run, start=SETTLE)
+    before = tank_frequency(run, start=SETTLE - LOCK_WINDOW, stop=SETTLE)
+    vctrl = float(np.mean(run["v(vctrl)"][after]))
+    coefficients = osc["fit"].copy()
+    coefficients[-1] += settled - np.polyval(coefficients, vctrl)
+    vlock, kvco = loop.lock_point(coefficients, TARGET)
+
+    # count and delays
+    half = info["vdd"] / 2
+    tank_edges = measure.crossings(time, run["tank"], 0.0)
+    stage_edges = measure.crossings(time, run[f"v(xosc.{STAGE})"], half)
+    div_edges = measure.crossings(time, run["v(fdiv)"], half)
+    div_edges = div_edges[div_edges > SETTLE]
     counts = measure.cycle_counts(tank_edges, div_edges)
     if counts.size < 1 or measure.count_error(counts, RATIO) != 0:
         raise MeasureError(f"the divider counts {list(counts)} VCO cycles at the lock point, not {RATIO}")
-    last = tank_edges[np.searchsorted(tank_edges, div_edges) - 1]
-    delay = float(np.mean(div_edges - last))
+    delay = float(np.mean(div_edges - measure.edge_before(tank_edges, div_edges)))
+    stage_delay = float(np.mean(div_edges - measure.edge_before(stage_edges, div_edges)))
+    low = measure.crossings(time, run["v(fdiv)"], 0.1 * info["vdd"])
+    high = measure.crossings(time, run["v(fdiv)"], 0.9 * info["vdd"])
+    high = high[high > SETTLE]
+    rise = float(np.mean(high - measure.edge_before(low, high)))
 
-    return {"band": band, "vlock": vlock, "kvco": kvco, "coefficients": coefficients,
-            "delay": delay, "neighbours": {b: candidates[b][1:3] for b in candidates if b != band}}
+    return {**osc, "vlock": vlock, "kvco": kvco, "coefficients": coefficients,
+            "vstart": start + vlock - vctrl, "vsettled": vctrl, "vdrift": vctrl - start, "delay": delay, "rise": rise,
+            "stage_delay": stage_delay, "settling_ppm": 1e6 * (before / settled - 1)}
 
 
 # ---- oscillator control input ----------------------------------------------
@@ -214,12 +327,18 @@ vac vctrl 0 dc {vctrl} ac 1
 """
 
 
+# The varactor slices sit behind unequal bias resistances, so the input is a
+# spread of R-C branches that a single series R-C matches only well below
+# 100 MHz. The sweep stops at 50 MHz, about 18 times the loop bandwidth.
+LOAD_TOP = 50e6
+
+
 def measure_vctrl_load(info, folder, band, vctrl):
     """Series R-C that the varactor gates and their bias resistors put on vctrl."""
     codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4)}
     body = VCTRL_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp"]),
                              vctrl=vctrl, codes=code_sources(codes))
-    control = ("ac dec 10 100k 1g\nlet yre = real(-i(vac))\nlet yim = imag(-i(vac))\n"
+    control = (f"ac dec 10 100k {LOAD_TOP:g}\nlet yre = real(-i(vac))\nlet yim = imag(-i(vac))\n"
                "let hz = real(frequency)\nwrdata vctrl_load.txt hz yre yim")
     spice.run(deck(info, "Kisora oscillator control input", body, control), folder, "vctrl_load", 2)
     data = spice.read_wrdata(folder / "vctrl_load.txt")
@@ -232,7 +351,7 @@ PUMP_BODY = """* pump into a held control voltage
 vsupply vdd 0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
 {loads}
-xpump up upb dn dnb icp0 icp1 preset vctrl ib_cp vdd 0 cp
+xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
 vvctrl vctrl 0 dc {vctrl}
 rup   up_src  up  {ohms}
 rupb  upb_src upb {ohms}
@@ -246,8 +365,8 @@ vdnb  dnb_src 0 pwl(0 {{vdd}} 45n {{vdd}} {edge_end3} 0)
 """
 
 
-def measure_pump(info, folder, vctrl):
-    codes = {**bits("icp", ICP_CODE, 2), "preset": 0}
+def measure_pump(info, folder, vctrl, code):
+    codes = {**bits("icp", code, 3), "preset": 0}
     body = PUMP_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
                             vctrl=vctrl, ohms=SOURCE_OHMS, edge_end1=15e-9 + EDGE, edge_end2=30e-9 + EDGE,
                             edge_end3=45e-9 + EDGE, codes=code_sources(codes))
@@ -285,12 +404,14 @@ def measure_filter(info, folder, vctrl):
 
 # ---- reference path delay -----------------------------------------------------------
 
-MUX_BODY = """* multiplexer into its loads
+MUX_BODY = """* multiplexer into its loads, out of reset before the first edge
 vsupply vdd 0 dc {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} 2n {edge} {edge} {half} {period})
 rref ref_src ref_a {ohms}
 rrefb ref_b 0 {ohms}
-xmux ref_a ref_b sel lost ref vdd 0 refmux
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {release_end} 0)
+rrst rst_src rst {ohms}
+xmux ref_a ref_b sel lost rst ref vdd 0 refmux
 xlogicclk ref 0 clk_logic clk_logic_b vdd 0 static_div2
 xpfd ref 0 up upb dn dnb slip vdd 0 pfd
 cw_ref ref 0 8f
@@ -300,15 +421,80 @@ vlost lost 0 dc 0
 
 
 def measure_mux(info, folder):
-    body = MUX_BODY.format(edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS)
+    """Delay from ref_a to the detector, and the number of pulses the multiplexer spends after reset.
+
+    The picked side sets its enable on the falling edge of its first pulse,
+    so that pulse never reaches ref.
+    """
+    body = MUX_BODY.format(edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
+                           release_end=1e-9 + EDGE)
     control = "save ref_a ref\ntran 5p 40n 0 20p\nwrdata mux.txt v(ref_a) v(ref)"
     spice.run(deck(info, "Kisora reference multiplexer delay", body, control), folder, "mux", 2)
     data = spice.read_wrdata(folder / "mux.txt")
     half = info["vdd"] / 2
     source = measure.crossings(data["time"], data["v(ref_a)"], half)
     output = measure.crossings(data["time"], data["v(ref)"], half)
-    _, delay = measure.phase_error(source[1:], output[output > source[1] - PERIOD / 2])
-    return float(np.mean(delay))
+    spent = source.size - output.size
+    if spent not in (0, 1) or output.size < 3:
+        raise MeasureError(f"the multiplexer passed {output.size} of {source.size} reference edges")
+    _, delay = measure.phase_error(source[spent:], output)
+    return float(np.mean(delay)), spent
+
+
+# ---- detector offset -----------------------------------------------------------------
+
+OFFSET_BODY = """* detector and pump into a held vctrl, divider edge shifted by v(shift) seconds
+vsupply vdd 0 dc {{vdd}}
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+{loads}
+xpfd  ref div up upb dn dnb slip vdd 0 pfd
+xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
+vvctrl vctrl 0 dc {vctrl}
+cw_ref   ref   0 8f
+cw_fdiv  div   0 8f
+{codes}
+vref ref_src 0 pulse(0 {{vdd}} {first} {edge} {edge} {half} {period})
+rref ref_src ref {ohms}
+vshift shift 0 dc 0
+bdiv div_src 0 v = {{vdd/2}} * (1 + tanh({sharp} * sin(2*pi*{fref}*(time - {centre} - v(shift)))))
+rdiv div_src div {ohms}
+.ic {detector}
+"""
+
+
+def measure_offset(info, folder, osc, code):
+    """Phase error at which the detector and pump give no net charge in a cycle.
+
+    The loop settles there, so the transistor run starts at it. The divider
+    edge has the transistor divider's rise time, because the detector's
+    inputs trip well below vdd/2.
+    """
+    codes = {**bits("icp", code, 3), "preset": 0}
+    first = 2e-9
+    cycles = 4
+    body = OFFSET_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
+                              vctrl=osc["vlock"], codes=code_sources(codes), first=first, edge=EDGE,
+                              half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
+                              sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
+                              centre=first + EDGE / 2, detector=detector_start("xpfd"))
+    control = []
+    for index, shift in enumerate(OFFSET_SHIFTS):
+        control += [f"alter vshift dc = {shift}", "save ref div vvctrl#branch",
+                    f"tran {SETTLE_STEP} {first + cycles * PERIOD} 0 {SETTLE_STEP}",
+                    f"wrdata offset_{index}.txt v(ref) v(div) i(vvctrl)", "destroy all"]
+    spice.run(deck(info, "Kisora detector offset", body, "\n".join(control)), folder, "offset", 3)
+
+    half = info["vdd"] / 2
+    errors, charges = [], []
+    for index in range(len(OFFSET_SHIFTS)):
+        data = spice.read_wrdata(folder / f"offset_{index}.txt")
+        ref = measure.crossings(data["time"], data["v(ref)"], half)
+        div = measure.crossings(data["time"], data["v(div)"], half)
+        _, error = measure.phase_error(ref, div)
+        start = first + (cycles - 1.5) * PERIOD
+        errors.append(float(error[-1]))
+        charges.append(PERIOD * measure.average_power(data["time"], data["i(vvctrl)"], 1.0, start, start + PERIOD))
+    return measure.zero_crossing(errors, charges)
 
 
 # ---- settling run ----------------------------------------------------------------------
@@ -320,7 +506,7 @@ vcp   vdd_cp   0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd_bias 0 bias
 {loads}
 xpfd  ref div up upb dn dnb slip vdd_pfd 0 pfd
-xpump up upb dn dnb icp0 icp1 preset vctrl ib_cp vdd_cp 0 cp
+xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp 0 cp
 xlpf  vctrl 0 lpf
 cw_ref   ref   0 8f
 cw_fdiv  div   0 8f
@@ -352,18 +538,19 @@ def tuning_expression(coefficients):
     return " + ".join(terms)
 
 
-def settling_run(info, folder, osc, vctrl_load):
-    codes = {**bits("icp", ICP_CODE, 2), "preset": 0}
+def settling_run(info, folder, osc, vctrl_load, code):
+    """Behavioural VCO and divider in lock at the fitted lock point, divider START_ERROR late."""
+    codes = {**bits("icp", code, 3), "preset": 0}
     first = 4e-9
 
-    # divider edges START_ERROR after the reference edges at the start
     cycles = REFERENCE * (first + EDGE / 2 + START_ERROR - osc["delay"])
     theta = -RATIO * (cycles - round(cycles))
     body = SETTLE_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
                               codes=code_sources(codes), first=first, edge=EDGE, half=PERIOD / 2 - EDGE,
                               period=PERIOD, ohms=SOURCE_OHMS, tuning=tuning_expression(osc["coefficients"]),
-                              target=TARGET, sharp=SHARPNESS, fref=REFERENCE, delay=osc["delay"],
-                              ratio=RATIO, vstart=PRESET_VCTRL, theta=theta,
+                              target=TARGET, sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
+                              delay=osc["delay"],
+                              ratio=RATIO, vstart=osc["vlock"], theta=theta,
                               detector=detector_start("xpfd"), load_r=vctrl_load[0], load_c=vctrl_load[1])
     control = ("save ref div vctrl theta up dn\n"
                f"tran {SETTLE_STEP} {SETTLE_SPAN} 0 {SETTLE_STEP}\n"
@@ -375,11 +562,22 @@ def settling_run(info, folder, osc, vctrl_load):
     ref = measure.crossings(data["time"], data["v(ref)"], half)
     div = measure.crossings(data["time"], data["v(div)"], half)
     times, errors = measure.phase_error(ref, div)
-    vctrl = np.interp(times - PERIOD / 4, data["time"], data["v(vctrl)"])
+    vctrl = np.interp(measure.sample_times(times[0], PERIOD, times.size), data["time"], data["v(vctrl)"])
     np.savetxt(folder / "lock_transient.csv", np.column_stack((times, errors, vctrl)), delimiter=",",
                header="time_s,phase_error_s,vctrl_v", comments="")
-    return {"settled": measure.settled(errors), "static": float(np.mean(errors[-32:])),
-            "vctrl": float(np.mean(vctrl[-32:])), "cycles": errors.size}
+    static = float(np.mean(errors[-32:]))
+    return {"settled": measure.settled(errors), "static": static, "vctrl": float(np.mean(vctrl[-32:])),
+            "errors": errors, "start": float(errors[0])}
+
+
+def settling_model_error(settle, icp, kvco, filter_values, vctrl_load):
+    """Model's phase-step response against the settling run, both about their own static error."""
+    r1, c1, c2 = filter_values
+    cycles = min(MODEL_CYCLES, settle["errors"].size)
+    measured = settle["errors"][:cycles] - settle["static"]
+    step = -measured[0]
+    model = loop.phase_step_response(icp, kvco, r1, c1, c2, step, PERIOD, cycles, 1, load=vctrl_load)
+    return measure.model_error_pct(measured, model, step)
 
 
 # ---- transistor run --------------------------------------------------------------------
@@ -387,165 +585,236 @@ def settling_run(info, folder, osc, vctrl_load):
 CORE_BODY = """* the whole core on transistors
 {supplies}
 xcore ref_a ref_b ref_sel ref_lost lost_clr rst
-+     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 preset
++     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
 +     cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 +     amp_low slip clk_logic clk_outp clk_outn
 +     {supply_pins} 0 kisora_core
 cload clk_outp clk_outn {load}
 {codes}
 
-* Both inputs carry the same reference, so either multiplexer state passes
-* it. lost_clr is held until the reference has cleared the watchdog's
-* counter, which can come out of the operating point full.
-vref ref_src 0 pwl({reference})
-rref  ref_src ref_a {ohms}
-rrefb ref_src ref_b {ohms}
-vrst  rst_src 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+* ref_a carries the reference, ref_b is a dead input. Three sources in
+* series give the pulse the multiplexer spends on its enable, sent while the
+* divider is still in reset, and the edges before and after the step, which
+* are placed once the run has paused at SETTLE.
+vref_prime ref_prime ref_pre pulse(0 {{vdd}} {prime} {edge} {edge} {half} {period} 1)
+vref_pre   ref_pre   ref_src pulse(0 {{vdd}} 1 {edge} {edge} {half} {period} 1)
+vref_post  ref_src   0       pulse(0 {{vdd}} 1 {edge} {edge} {half} {period} 1)
+rref  ref_prime ref_a {ohms}
+rrefb ref_b 0 {ohms}
+vrst  rst_src 0 pulse({{vdd}} 0 1 {edge} {edge} 1 2)
 rrst  rst_src rst {ohms}
-vclr  clr_src 0 pwl(0 {{vdd}} {clear} {{vdd}} {clear_end} 0)
-rclr  clr_src lost_clr {ohms}
+vclr  lost_clr 0 dc 0
 .ic v(xcore.tankp)={{vdd/2+{kick}}} v(xcore.tankn)={{vdd/2-{kick}}} v(xcore.vctrl)={vctrl}
 +   {detector}
 {latches}
 """
 
+ALIGN = """* pause with rst high, then place the release and the reference edges
+stop when time > {settle}
+tran {step} {span} 0 {step}
+meas tran stage_cycles trig v(xcore.xosc.{stage}) val={half} td={window} rise=1 targ v(xcore.xosc.{stage}) val={half} td={window} rise=9
+meas tran stage_last when v(xcore.xosc.{stage})={half} rise=last
+let stage_period = stage_cycles / 8
+let stage_count = ceil(({settle} + {lead} - stage_last) / stage_period)
+let stage_edge = stage_last + stage_count * stage_period
+let release_at = stage_edge - stage_period / 2
+let reference_at = stage_edge + {stage_delay} - {offset} - {mux_delay} - {edge} / 2
+let stepped_at = reference_at + {before} * {period} + {phase_step}
+print stage_period release_at reference_at stepped_at
+alter @vrst[pulse] = [ {vdd} 0 $&release_at {edge} {edge} 1 2 ]
+alter @vref_pre[pulse] = [ 0 {vdd} $&reference_at {edge} {edge} {half_wide} {period} {before} ]
+alter @vref_post[pulse] = [ 0 {vdd} $&stepped_at {edge} {edge} {half_wide} {period} {after} ]
+delete all
+resume
+"""
 
-def reference_pwl(first, vdd, cycles, step=0.0, step_cycle=None, preroll=True):
-    """An optional pre-roll pulse, then rising edges at first + k T (plus step from step_cycle on)."""
-    points = [(0.0, 0.0)]
-    if preroll:
-        points += [(PREROLL - EDGE / 2, 0.0), (PREROLL + EDGE / 2, vdd),
-                   (PREROLL + PERIOD / 2 - EDGE / 2, vdd), (PREROLL + PERIOD / 2 + EDGE / 2, 0.0)]
-    if first is None:
-        return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    for k in range(cycles + 1):
-        rise = first + k * PERIOD + (step if step_cycle is not None and k + 1 >= step_cycle else 0.0)
-        fall = rise + PERIOD / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
-
-def core_run(info, folder, name, osc, vctrl, span, first, step=0.0, preroll=True, minutes=26):
-    clear = 1.0 if first is None else first + 1.5 * PERIOD
-    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", ICP_CODE, 2),
+def core_run(info, folder, name, osc, mux, offset, code, minutes=28):
+    vdd = info["vdd"]
+    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", code, 3),
              "preset": 0, "ref_sel": 0, "cnt_en": 0, "cnt_clr": 1}
     supplies = "\n".join(f"vdd_{group} vdd_{group} 0 dc {{vdd}}" for group in SUPPLIES)
-    body = CORE_BODY.format(supplies=supplies, supply_pins=" ".join(f"vdd_{g}" for g in SUPPLIES),
-                            load=LOAD, codes=code_sources(codes),
-                            reference=reference_pwl(first, info["vdd"], CYCLES + 1, step, STEP_CYCLE, preroll),
-                            ohms=SOURCE_OHMS, release=RESET_RELEASE, release_end=RESET_RELEASE + EDGE,
-                            clear=clear, clear_end=clear + EDGE, vctrl=vctrl, kick=KICK, latches=latch_start("xcore.xosc"),
-                            detector=detector_start("xcore.xpfd"))
+    mux_delay, spent = mux
+    prime = SETTLE - 1.5 * PERIOD if spent else 1.0
+    body = CORE_BODY.format(prime=prime, supplies=supplies, supply_pins=" ".join(f"vdd_{g}" for g in SUPPLIES),
+                            load=LOAD, codes=code_sources(codes), edge=EDGE, half=PERIOD / 2 - EDGE,
+                            period=PERIOD, ohms=SOURCE_OHMS, vctrl=osc["vstart"], kick=KICK,
+                            latches=latch_start("xcore.xosc"), detector=detector_start("xcore.xpfd"))
+    span = SETTLE + ALIGN_LEAD + 1.5e-9 + (CYCLES + 0.5) * PERIOD
+    before = STEP_CYCLE - 1
+    align = ALIGN.format(settle=SETTLE, step=CORE_STEP, span=span, stage=STAGE, half=vdd / 2,
+                         window=SETTLE - 9e-9, lead=ALIGN_LEAD, stage_delay=osc["stage_delay"], offset=offset,
+                         mux_delay=mux_delay, edge=EDGE, before=before, period=PERIOD, phase_step=PHASE_STEP,
+                         vdd=vdd, half_wide=PERIOD / 2 - EDGE, after=CYCLES + 2 - before)
     currents = " ".join(f"i(vdd_{group})" for group in SUPPLIES)
     saved = " ".join(f"vdd_{group}#branch" for group in SUPPLIES)
-    control = (f"save xcore.tankp xcore.tankn xcore.fdiv xcore.ref xcore.vctrl xcore.up xcore.dn ref_lost {saved}\n"
-               f"tran {CORE_STEP} {span} 0 {CORE_STEP}\n"
+    control = (f"save xcore.tankp xcore.tankn xcore.fdiv xcore.ref xcore.vctrl xcore.up xcore.dn ref_lost "
+               f"xcore.xosc.{STAGE} rst {saved}\n"
+               f"{align}"
                "let tank = v(xcore.tankp) - v(xcore.tankn)\n"
                f"wrdata {name}.txt tank v(xcore.fdiv) v(xcore.ref) v(xcore.vctrl) v(xcore.up) v(xcore.dn) "
-               f"v(ref_lost) {currents}\nrusage all")
+               f"v(ref_lost) v(rst) {currents}\nrusage all")
     log = spice.run(deck(info, f"Kisora core on transistors ({name})", body, control), folder, name, minutes)
-    return spice.read_wrdata(folder / f"{name}.txt"), analysis_seconds(log)
+    placed = spice.measures(log)
+    missing = [key for key in ("stage_period", "release_at", "reference_at", "stepped_at") if key not in placed]
+    if missing or re.search(r"(?m)^\s*meas\b.*\bfailed", log):
+        raise SimulationError(f"{name}: the pause did not place the release and the reference edges")
+    return spice.read_wrdata(folder / f"{name}.txt"), placed, analysis_seconds(log), span
 
 
-def transistor_run(info, folder, osc, mux_delay, icp, filter_values):
-    """Ten reference cycles of the whole core, started at the fitted lock point.
-
-    The run starts from vctrl at the lock voltage and the reference edges on
-    the divider's, rather than from the settling run's end, so that the two
-    runs can share the bench's time. The settling run ends at the same vctrl
-    to within a millivolt and a static phase error of a few tens of ps.
-    """
+def transistor_run(info, folder, osc, mux, offset, code):
+    """Ten reference cycles of the whole core, started in lock after the oscillator has settled."""
     half = info["vdd"] / 2
-
-    # probe: no reference edge but the pre-roll, find the divider's first edge after reset
-    preroll = True
-    probe, _ = core_run(info, folder, "probe", osc, osc["vlock"], RESET_RELEASE + PROBE_SPAN, None)
-    if measure.crossings(probe["time"], probe["v(xcore.ref)"], half).size:
-        # The multiplexer came out of its operating point already passing
-        # ref_a, so the pre-roll pulse reached the detector: probe again
-        # without it.
-        preroll = False
-        probe, _ = core_run(info, folder, "probe_plain", osc, osc["vlock"], RESET_RELEASE + PROBE_SPAN,
-                            None, preroll=False)
-    check_detector_idle(probe["time"], probe["v(xcore.up)"], probe["v(xcore.dn)"], RESET_RELEASE, info["vdd"])
-    edges = measure.crossings(probe["time"], probe["v(xcore.fdiv)"], half)
-    edges = edges[edges > RESET_RELEASE]
-    if edges.size == 0:
-        raise MeasureError("the divider gave no edge after reset in the probe run")
-    first = edges[0] - mux_delay
-
-    # main run, in lock, with the phase step
-    span = first + (CYCLES + 0.5) * PERIOD
-    data, cpu = core_run(info, folder, "core", osc, osc["vlock"], span, first, PHASE_STEP, preroll)
+    mux_delay, _ = mux
+    data, placed, cpu, span = core_run(info, folder, "core", osc, mux, offset, code)
     time = data["time"]
+    release = placed["release_at"]
+    first = placed["reference_at"] + EDGE / 2 + mux_delay
+
+    check_detector_idle(time, data["v(xcore.up)"], data["v(xcore.dn)"], first - PERIOD / 4, info["vdd"])
     ref = measure.crossings(time, data["v(xcore.ref)"], half)
     fdiv = measure.crossings(time, data["v(xcore.fdiv)"], half)
-    if ref.size < CYCLES or abs(ref[0] - first - mux_delay) > 0.1 * PERIOD:
-        raise MeasureError(f"the detector saw {ref.size} reference edges from {ref[0]:.4e} s, "
-                           f"the source gave {CYCLES + 1} from {first:.4e} s")
-    if np.max(data["v(ref_lost)"][time > first + 1.5 * PERIOD + 1e-9]) > half:
+    fdiv = fdiv[fdiv > release]
+    if ref.size < CYCLES:
+        raise MeasureError(f"the detector saw {ref.size} reference edges, the source placed {CYCLES + 2}")
+    if abs(ref[0] - first) > 0.1 * PERIOD:
+        raise MeasureError(f"the detector's first reference edge is at {ref[0]:.4e} s, "
+                           f"the source placed it for {first:.4e} s")
+    if np.max(data["v(ref_lost)"][time > release]) > half:
         raise MeasureError("ref_lost was set during the transistor run")
 
     # count
     tank = measure.crossings(time, data["tank"], 0.0)
-    counted = fdiv[(fdiv > RESET_RELEASE) & (fdiv < tank[-1])]
+    counted = fdiv[fdiv < tank[-1]]
     counts = measure.cycle_counts(tank, counted)
 
-    # correction
-    _, errors = measure.phase_error(ref, fdiv)
-    nominal = ref[0] + PERIOD * np.arange(CYCLES)
-    samples = np.interp(nominal - PERIOD / 4, time, data["v(xcore.vctrl)"])
+    # phase before and after the step
+    times, errors = measure.phase_error(ref, fdiv)
+    if abs(times[0] - first) > 0.1 * PERIOD:
+        raise MeasureError(f"the first divider edge after reset missed the first reference edge "
+                           f"by {errors[0] * 1e12:.0f} ps")
+    index = measure.step_index(times, first, PERIOD, STEP_CYCLE)
+    drift = measure.drift(errors, index)
+
+    # correction of vctrl
+    samples = np.interp(measure.sample_times(first, PERIOD, CYCLES), time, data["v(xcore.vctrl)"])
     measured = samples[STEP_CYCLE:] - samples[STEP_CYCLE - 1]
-    r1, c1, c2 = filter_values
-    predicted = loop.step_response(icp, osc["kvco"], r1, c1, c2, PHASE_STEP, PERIOD, CYCLES, STEP_CYCLE)
-    predicted = predicted[STEP_CYCLE:] - predicted[STEP_CYCLE - 1]
-    ratio = measure.correction_ratio(measured, predicted)
 
     # power over whole cycles in lock
-    start, stop = ref[0], ref[0] + PERIOD * (CYCLES - 1)
-    currents = {group: measure.average_power(time, -data[f"i(vdd_{group})"], 1.0, start, stop)
-                for group in SUPPLIES}
-    power = info["vdd"] * sum(currents.values())
+    start, stop = first, first + PERIOD * (CYCLES - 1)
+    power, currents = measure.supply_power(time, {g: data[f"i(vdd_{g})"] for g in SUPPLIES},
+                                           info["vdd"], start, stop)
 
-    np.savetxt(folder / "core_phase.csv", np.column_stack((ref[:errors.size], errors)), delimiter=",",
+    np.savetxt(folder / "core_phase.csv", np.column_stack((times, errors)), delimiter=",",
                header="time_s,phase_error_s", comments="")
-    return {"count_error": measure.count_error(counts, RATIO), "counts": counts, "ratio": ratio,
-            "power": power, "currents": currents, "cpu": cpu, "span": span, "errors": errors,
-            "measured": measured, "predicted": predicted}
+    return {"count_error": measure.count_error(counts, RATIO), "counts": counts, "power": power,
+            "currents": currents, "cpu": cpu, "span": span, "errors": errors, "index": index,
+            "drift": drift, "start_error": float(errors[0] - offset), "measured": measured,
+            "stage_period": placed["stage_period"]}
+
+
+def correction(core, icp, kvco, filter_values, vctrl_load):
+    r1, c1, c2 = filter_values
+    predicted = loop.step_response(icp, kvco, r1, c1, c2, PHASE_STEP, PERIOD, CYCLES, STEP_CYCLE,
+                                   load=vctrl_load)
+    predicted = predicted[STEP_CYCLE:] - predicted[STEP_CYCLE - 1]
+    return measure.correction_ratio(core["measured"], predicted)
+
+
+def core_model_error(core, icp, kvco, filter_values, vctrl_load):
+    """Model's phase-step response against the transistor trace from the step on."""
+    r1, c1, c2 = filter_values
+    index = core["index"]
+    measured = core["errors"][index:] - core["errors"][index - 1]
+    cycles = STEP_CYCLE - 1 + measured.size
+    model = loop.phase_step_response(icp, kvco, r1, c1, c2, PHASE_STEP, PERIOD, cycles, STEP_CYCLE,
+                                     load=vctrl_load)
+    return measure.model_error_pct(measured, model[STEP_CYCLE - 1:], PHASE_STEP)
 
 
 # ---- bench ----------------------------------------------------------------------------------
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def fail(run, error):
+    """Report a failed run and go on, so the other run still prints its figures."""
+    kind = "" if isinstance(error, (SimulationError, MeasureError)) else f"{type(error).__name__}: "
+    print(f"loop bench, {run} failed: {kind}{error}", file=sys.stderr, flush=True)
+
+
 def main():
     info = spice.corner()
     folder = info["folder"]
-    figures = {}
 
     osc = measure_oscillator(info, folder)
-    icp, up, down = measure_pump(info, folder, osc["vlock"])
-    r1, c1, c2 = measure_filter(info, folder, osc["vlock"])
-    mux_delay = measure_mux(info, folder)
+    code, source = pump_code(osc["band"])
+    print(f"loop bench: pump code {code} for band {osc['band']} from {source}", file=sys.stderr, flush=True)
+    osc = lock_point(info, folder, osc, code)
     vctrl_load = measure_vctrl_load(info, folder, osc["band"], osc["vlock"])
-    bandwidth, margin = loop.crossover(icp, osc["kvco"], r1, c1, c2, RATIO)
-    figures.update(band=osc["band"], vlock_v=osc["vlock"], kvco_mhz_v=osc["kvco"] / 1e6,
-                   div_delay_ps=osc["delay"] * 1e12, icp_ua=icp * 1e6, icp_mismatch_pct=100 * (up + down) / icp,
-                   r1_kohm=r1 / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12, crossover_mhz=bandwidth / 1e6,
-                   margin_deg=margin, mux_delay_ps=mux_delay * 1e12,
-                   vctrl_load_pf=vctrl_load[1] * 1e12, vctrl_load_kohm=vctrl_load[0] / 1e3)
+    report({"band": osc["band"], "icp_code": code, "vlock_v": osc["vlock"], "vlock_fit_v": osc["vfit"],
+            "vctrl_start_v": osc["vstart"], "vctrl_kick_mv": osc["vdrift"] * 1e3, "lock_point_runs": osc["lock_runs"],
+            "kvco_mhz_v": osc["kvco"] / 1e6, "osc_settling_ppm": osc["settling_ppm"],
+            "div_delay_ps": osc["delay"] * 1e12, "div_rise_ps": osc["rise"] * 1e12, "vctrl_load_pf": vctrl_load[1] * 1e12,
+            "vctrl_load_kohm": vctrl_load[0] / 1e3})
 
-    # the two loop runs side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, info, folder, osc, vctrl_load)
-        transistors = pool.submit(transistor_run, info, folder, osc, mux_delay, icp, (r1, c1, c2))
-        settle, core = settling.result(), transistors.result()
-    figures.update(settled_ps=settle["settled"] * 1e12, static_error_ps=settle["static"] * 1e12)
-    figures.update(count_error=core["count_error"], correction_ratio=core["ratio"],
-                   power_mw=core["power"] * 1e3)
-    figures.update({f"i_{group}_ma": current * 1e3 for group, current in core["currents"].items()})
-    (folder / "cpu.txt").write_text(f"core_span_s = {core['span']:.4e}\ncore_cpu_s = {core['cpu']:.1f}\n")
+    # The settling run goes on beside the block runs and the transistor run,
+    # so each prints its own figures whatever becomes of the other.
+    failed = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settling_run, info, folder, osc, vctrl_load, code)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        blocks = core = None
+        try:
+            icp, up, down = measure_pump(info, folder, osc["vlock"], code)
+            filter_values = measure_filter(info, folder, osc["vlock"])
+            r1, c1, c2 = filter_values
+            blocks = (icp, filter_values)
+            report({"icp_ua": icp * 1e6, "icp_mismatch_pct": 100 * (up + down) / icp, "r1_kohm": r1 / 1e3,
+                    "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12})
+            mux = measure_mux(info, folder)
+            report({"mux_delay_ps": mux[0] * 1e12, "mux_spent_pulses": mux[1]})
+            offset = measure_offset(info, folder, osc, code)
+            report({"detector_offset_ps": offset * 1e12})
+            core = transistor_run(info, folder, osc, mux, offset, code)
+            report({"count_error": core["count_error"], "drift_ps": core["drift"] * 1e12,
+                    "start_error_ps": core["start_error"] * 1e12, "power_mw": core["power"] * 1e3})
+            report({f"i_{group}_ma": current * 1e3 for group, current in core["currents"].items()})
+            (folder / "cpu.txt").write_text(f"core_span_s = {core['span']:.4e}\ncore_cpu_s = {core['cpu']:.1f}\n")
+            report({"correction_ratio": correction(core, icp, osc["kvco"], filter_values, vctrl_load)})
+        except Exception as error:
+            failed.append("transistor run")
+            fail("transistor run", error)
+            core = None
+
+        settle = None
+        try:
+            settle = settling.result()
+            report({"settled_ps": settle["settled"] * 1e12, "static_error_ps": settle["static"] * 1e12,
+                    "settle_vctrl_v": settle["vctrl"]})
+        except Exception as error:
+            failed.append("settling run")
+            fail("settling run", error)
+
+    # model against both runs
+    errors = {}
+    if blocks is not None:
+        icp, filter_values = blocks
+        for run, result, compare in (("settle", settle, settling_model_error), ("core", core, core_model_error)):
+            if result is None:
+                continue
+            try:
+                errors[run] = compare(result, icp, osc["kvco"], filter_values, vctrl_load)
+                report({f"{run}_model_error_pct": errors[run]})
+            except Exception as error:
+                failed.append(f"{run} model comparison")
+                fail(f"{run} model comparison", error)
+    if len(errors) == 2:
+        report({"model_error_pct": measure.worst(errors.values())})
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
