@@ -159,13 +159,13 @@ C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=og}
 C {lab_pin.sym} 20 1570 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MGA L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {branch A, 5 uA, L = 4 halves the mirror error of 10/2} 560 1640 0 0 0.2 0.2 {}
+T {branch A, 6.7 uA, L = 4 halves the mirror error of 10/2} 560 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1630 0 0 {name=l93 lab=ea}
 C {lab_pin.sym} 480 1600 0 0 {name=l94 lab=bg}
 C {lab_pin.sym} 520 1570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 520 1600 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MGB L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {branch B, 5 uA, unit of MO_cp} 1060 1640 0 0 0.2 0.2 {}
+T {branch B, 6.7 uA, unit of MO_cp} 1060 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1630 0 0 {name=l97 lab=eb}
 C {lab_pin.sym} 980 1600 0 0 {name=l98 lab=bg}
 C {lab_pin.sym} 1020 1570 0 0 {name=l99 lab=vdd}
@@ -180,19 +180,20 @@ T {8 x QA, dVBE = Vt ln 8} 2060 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1570 0 0 {name=l104 lab=qe}
 C {lab_pin.sym} 1980 1600 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 2020 1630 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 1600 0 0 {name=RP1 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 1600 0 0 {name=RP1 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
 T {PTAT share, dVBE / RP, RP = five lpf R1 units} 2560 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 1570 0 0 {name=l107 lab=eb}
 C {lab_pin.sym} 2500 1630 0 0 {name=l108 lab=rp1}
 C {lab_pin.sym} 2480 1600 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCA W=1.41 L=1210 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCA W=1.41 L=906.4 model=res_high_po spiceprefix=X mult=1}
 T {CTAT share, R1 width. 10 % above RCB so that ea > eb
 while the pnps are off, leaving the working point as the only balance.} 60 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1970 0 0 {name=l110 lab=ea}
 C {lab_pin.sym} 0 2030 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RCB W=1.41 L=1100 model=res_high_po spiceprefix=X mult=1}
-T {CTAT share, R1 width, set with RP for the flattest Icp x R1} 560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RCB W=1.41 L=824 model=res_high_po spiceprefix=X mult=1}
+T {CTAT share, R1 width, set with RP for the flattest Icp x R1.
+RCA, RCB and RP all at 0.75 of the 5.10 kohm build, so the ratios hold.} 560 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 1970 0 0 {name=l113 lab=eb}
 C {lab_pin.sym} 500 2030 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 480 2000 0 0 {name=l115 lab=vss}
@@ -232,7 +233,7 @@ T {dominant pole of the pump leg} 560 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 2370 0 0 {name=l136 lab=bg}
 C {lab_pin.sym} 500 2430 0 0 {name=l137 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MO_cp L=4 W=20 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
-T {10 x MGB, 50 uA} 1060 2440 0 0 0.2 0.2 {}
+T {10 x MGB, 67 uA} 1060 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2430 0 0 {name=l138 lab=ib_cp}
 C {lab_pin.sym} 980 2400 0 0 {name=l139 lab=bg}
 C {lab_pin.sym} 1020 2370 0 0 {name=l140 lab=vdd}
@@ -289,22 +290,22 @@ C {capa.sym} 500 3200 0 0 {name=cw_ib_cp m=1 value=20f}
 T {route to the receiving cell} 560 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 3170 0 0 {name=l170 lab=ib_cp}
 C {lab_pin.sym} 500 3230 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RP2 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RP2 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
 T {R1 unit} 60 3640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 3570 0 0 {name=l172 lab=rp1}
 C {lab_pin.sym} 0 3630 0 0 {name=l173 lab=rp2}
 C {lab_pin.sym} -20 3600 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 3600 0 0 {name=RP3 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 3600 0 0 {name=RP3 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
 T {R1 unit} 560 3640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 3570 0 0 {name=l175 lab=rp2}
 C {lab_pin.sym} 500 3630 0 0 {name=l176 lab=rp3}
 C {lab_pin.sym} 480 3600 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 3600 0 0 {name=RP4 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 3600 0 0 {name=RP4 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
 T {R1 unit} 1060 3640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 3570 0 0 {name=l178 lab=rp3}
 C {lab_pin.sym} 1000 3630 0 0 {name=l179 lab=rp4}
 C {lab_pin.sym} 980 3600 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 3600 0 0 {name=RP5 W=1.41 L=20.94 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 3600 0 0 {name=RP5 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
 T {R1 unit} 1560 3640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 3570 0 0 {name=l181 lab=rp4}
 C {lab_pin.sym} 1500 3630 0 0 {name=l182 lab=qe}

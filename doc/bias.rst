@@ -9,8 +9,9 @@ Kisora bias cell
 1 Design
 ========
 
-The bias cell (``bias``) gives seven 50 uA reference currents, each sourced
-from vdd into a diode-connected NMOS in the receiving cell. Five come from a
+The bias cell (``bias``) gives seven reference currents, six of 50 uA and
+the pump's of 67 uA, each sourced from vdd into a diode-connected NMOS in
+the receiving cell. Five come from a
 constant-gm core and feed the CML dividers, the converter, the output buffer
 and the amplitude detector. The VCO tail reference (ib_tail) is a share of
 vdd across two 25 kohm res_high_po resistors, so the tail current follows
@@ -41,7 +42,7 @@ bias       ib_c2c      out        50 uA, constant-gm, cml2cmos
 bias       ib_buf      out        50 uA, constant-gm, cml_buf
 bias       ib_pk       out        50 uA, constant-gm, peakdet
 bias       ib_tail     out        50 uA at tt, 0.347 vdd over 50 kohm, x 4
-bias       ib_cp       out        50 uA at tt, bandgap current over five R1 units
+bias       ib_cp       out        67 uA at tt, bandgap current over five R1 units
 all        vdd, vss    supply
 =========  ==========  =========  =====================================================
 
@@ -59,7 +60,7 @@ device, and mirrors its 12.5 uA four times.
 The pump leg is a current-mode bandgap. An amplifier holds the emitters of
 QA (one pnp_05v5_W3p40L3p40) and of QB (eight) equal. Branch B carries
 VBE / RCB plus dVBE / RP, and ib_cp mirrors it ten times. RP is five units
-of the loop filter's R1 in series (25.5 kohm), and RCA and RCB are
+of the loop filter's R1 in series (19.1 kohm), and RCA and RCB are
 res_high_po of the same width, so ib_cp x R1 depends on resistor ratios,
 VBE and dVBE alone. Its own start-up pulls the amplifier output down until
 ea rises.
@@ -71,7 +72,11 @@ ff, -40 C, with ib_cp at 33 uA). With RCA longer, ea lies above eb wherever
 the pnps are off, the amplifier then raises the branch currents, and the
 working point is the only balance. The operating point was checked from
 initial guesses of 0.3 V to 0.7 V on ea, eb and qe at tt, slow, fast and the
-two crossings, and reached the working point every time.
+two crossings, and reached the working point every time. That check was
+made on the build with a 5.10 kohm R1. RCA, RCB and RP have since been
+shortened together to three quarters of their resistance, which keeps every
+ratio of the leg and the 10 % step between RCA and RCB, and it has not been
+repeated.
 
 The amplifier pair is 20/8 um because every millivolt of offset adds to the
 54 mV dVBE across RP and moves Icp by about 0.8 %. Its mirror loads are
@@ -91,18 +96,18 @@ MS3            0.42/1                     Pulls pb down without clamping it to n
 RVR1, RVR2     W 1.41, L 107.2 each       25 kohm each, 12.5 uA at tt
 MPP, MO_tail   10/2, 4 x 10/2             12.5 uA leg, 50 uA output at a similar Vsd
 QA, QB         1 and 8 x W3p40L3p40       dVBE = Vt ln 8
-MGA, MGB       20/4                       5 uA branches, mismatch
-RP             5 x W 1.41, L 20.94        Five loop filter R1 units, dVBE / RP
-RCA, RCB       W 1.41, L 1210 and 1100    CTAT share, one balance only, flattest Icp x R1
+MGA, MGB       20/4                       6.7 uA branches, mismatch
+RP             5 x W 1.41, L 15.40        Five loop filter R1 units, dVBE / RP
+RCA, RCB       W 1.41, L 906.4 and 824    CTAT share, one balance only, flattest Icp x R1
 MGI1, MGI2     20/8 pfet_01v8_lvt         Offset, headroom at 1.71 V and -40 C
 MGL1, MGL2     8/8                        Load mismatch below the pair's
-MO_cp          10 x 20/4                  50 uA from a 5 uA branch
+MO_cp          10 x 20/4                  67 uA from a 6.7 uA branch
 =============  =========================  ==============================================
 
 Each output stays within about 1 % of its value for a pin voltage from
 0.6 V to 1.2 V at every corner (operating point into fixed voltages; ib_cp
 within 0.4 % at tt, slow, fast and the two crossings). The loop filter's R1
-must stay one res_high_po of W 1.41 um and L 20.94 um, the unit of RP. The
+must stay one res_high_po of W 1.41 um and L 15.40 um, the unit of RP. The
 pump's own mirror must not add a supply dependence of its own, because
 ib_cp is already free of one.
 
@@ -128,7 +133,7 @@ The following definitions are used by the bench.
 * icp_r1_v is ib_cp times the resistance of a replica of the loop filter's
   R1, measured in the same run. The bench reads the replica's W and L from
   the lpf subcircuit in the netlist, and RVR1's from the bias subcircuit.
-  The row asks for 0.255 V (50 uA x 5.1 kohm) within 5 % at tt, slow and
+  The row asks for 0.255 V (66.7 uA x 3.82 kohm) within 5 % at tt, slow and
   fast, in each of ten mismatch samples at each corner.
 * ivr_ua is the tail leg's current, taken as the voltage across RVR1 and
   RVR2 over twice the measured replica of RVR1.
@@ -148,22 +153,25 @@ Figure              tt        slow      fast      Row
 ==================  ========  ========  ========  ===============
 ib_div1_ua (all 5)  49.72     51.27     51.14     45-55
 ib_tail_ua          49.61     39.43     62.38     45-55 at tt
-ib_cp_ua            50.06     41.70     59.73     45-55 at tt
+ib_cp_ua            67.10     56.04     79.93     60.0-73.4 at tt
 ivr_ua              12.44     9.889     15.64
-r1_kohm             5.100     6.098     4.267
-icp_r1_v            0.2553    0.2543    0.2548    0.24225-0.26775
-icp_r1_v, least     0.2495    0.2487    0.2489    0.24225-0.26775
-icp_r1_v, most      0.2598    0.2585    0.2596    0.24225-0.26775
+r1_kohm             3.825     4.568     3.202
+icp_r1_v            0.2566    0.2560    0.2559    0.24225-0.26775
+icp_r1_v, least     0.2509    0.2503    0.2502    0.24225-0.26775
+icp_r1_v, most      0.2602    0.2593    0.2596    0.24225-0.26775
 startup_fast        1         1         1         1
 startup_slow        1         1         1         1
-bias power_mw       0.721     0.659     0.826     <= 0.73 at tt
+bias power_mw       0.758     0.688     0.872     <= 0.73 at tt
 ==================  ========  ========  ========  ===============
 
-Every row is met at every corner. The least and most icp_r1_v are over the ten
-mismatch samples that the same command runs at each corner, and the
-start-up figures are 1 in every sample. Icp x R1 stays
-within -0.4 % and 0 % of its typical value over the corners, and within
--2.5 % and +1.9 % of 0.255 V over the samples. The bias cell draws 0.721 mW at tt with its seven delivered currents.
+Every row is met at every corner except bias_power, which the larger pump
+reference misses at tt by 0.028 mW. The 17 uA more that ib_cp delivers and
+the larger pump leg account for the rise from 0.721 mW. The least and most
+icp_r1_v are over the ten mismatch samples that the same command runs at
+each corner, and the start-up figures are 1 in every sample. Icp x R1 stays
+within -0.3 % and 0 % of its typical value over the corners, and within
+-1.9 % and +2.0 % of 0.255 V over the samples. Each run took about 40
+CPU-seconds with its ten samples.
 
 4.3 Crossings
 -------------
@@ -182,7 +190,8 @@ icp_r1_v            0.2526                0.2541
 startup_fast/slow   1 / 1                 1 / 1
 ==================  ====================  ====================
 
-The bias rows were run with the current bias cell. Icp x R1 holds at both
+These runs were made on the build with a 5.10 kohm R1 and a 50 uA ib_cp,
+and have not been repeated since RP, RCA and RCB were shortened. Icp x R1 held at both
 crossings (-1.1 % at ss and -40 C, -0.5 % at ff and 125 C, against tt). The
 bias bench was also run with passives against transistors, ss with res and
 cap low at 125 C and 1.71 V, and ff with res and cap high at -40 C and

@@ -19,10 +19,38 @@ Above the zero the filter looks like R1 C1 / (C1 + C2), so the crossover is
 close to Icp R1 Kvco C1 / ((C1 + C2) 2 pi N). The bias cell makes the pump
 reference a bandgap current over five units of R1, so Icp x R1 depends on
 resistor ratios, VBE and dVBE, and the crossover follows Kvco alone. At pump
-code 3 (1.08 mA) Icp x R1 is 5.5 V. The zero, 1 / (2 pi R1 C1) = 680 kHz at
-tt, sits a quarter of the way to the 2.83 MHz crossover, which is close to
-sqrt(1 + C1 / C2) for a load of about 2.9 pF and gives the 60 degree peak of
-the phase there.
+code 3 (1.44 mA) Icp x R1 is 5.5 V. The zero, 1 / (2 pi R1 C1) = 420 kHz at
+tt, sits about a seventh of the way to the 2.83 MHz crossover. With C1 / C2
+near 33 for a load of about 3 pF, the phase of the filter and the VCO's load
+peaks higher and over a wider span of frequency than with half the C1, which
+the 1.76:1 spread of Kvco inside a band needs.
+
+R1 and C1 were chosen on the measured VCO and loop tables, with R1 scaled,
+Icp scaled by its inverse and the pump codes chosen again by the rule of the
+pump code table. The candidates are listed below with the least margin over
+every band and lock point at each corner and the crossover range over all
+three corners.
+
+========  =========  =======================  ==============  ======================
+R1 scale  C1 units   Least margin, degrees    Crossover, MHz  Note
+                     tt / slow / fast
+========  =========  =======================  ==============  ======================
+1.00      26         52.0 / 49.3 / 53.8       2.14-3.80       First build
+0.85      52         58.2 / 54.9 / 61.1       2.09-3.82
+0.80      52         58.7 / 55.5 / 61.3       2.10-3.84
+0.75      46         58.4 / 55.7 / 60.3       2.11-3.86
+0.75      52         59.2 / 56.2 / 61.4       2.11-3.87
+0.75      56         59.6 / 56.5 / 62.0       2.11-3.87       Chosen
+0.75      56, C2     57.6 / 54.2 / 60.5       2.09-3.81       0.5 pF drawn C2
+0.72      56         59.8 / 56.9 / 62.1       2.11-3.88       Code 6 above 2 mA
+0.65      56         60.9 / 58.5 / 62.4       2.06-3.80       Code 6 above 2 mA
+========  =========  =======================  ==============  ======================
+
+A lower R1 gains margin because the pump current then rises and a smaller
+share of the crossover depends on the zero, but below 0.75 the highest code
+that the table uses (code 6) would pass the 2 mA that the pump's idle buffer
+sources. C1 stops at 56 units (99 pF) for area. A drawn C2 costs margin at
+every corner.
 
 The schematic in ``cells/lpf.sch`` is the design source, with the reason for
 each size beside the device. Every figure here comes from the schematic.
@@ -48,38 +76,41 @@ The elements are listed below with their values at tt.
 =======  ==================================  ===========  ==================================================
 Element  Device                              Value at tt  Reason
 =======  ==================================  ===========  ==================================================
-R1       res_high_po W 1.41 um, L 20.94 um   5.10 kohm    Zero and crossover with C1 and Icp at code 3;
+R1       res_high_po W 1.41 um, L 15.40 um   3.82 kohm    Zero and crossover with C1 and Icp at code 3.
          one instance                                     W and L are the unit that bias repeats for ib_cp
-C1       26 x cap_mim_m3_1, 29.6 x 29.6 um   46.0 pF      C1 / C2 near 16 with the VCO's load for
-                                                          60 degrees; 29.6 um because the kit's MIM
-                                                          generator allows at most 30 um a side
-C2       none drawn                          0            The VCO's load is C2; each drawn pF would cost
-                                                          about 1.5 degrees of margin
+C1       56 x cap_mim_m3_1, 29.6 x 29.6 um   99.1 pF      C1 / C2 near 33 with the VCO's load. 29.6 um
+                                                          because the kit's MIM generator allows at
+                                                          most 30 um a side
+C2       none drawn                          0            The VCO's load is C2. A drawn 0.5 pF would cost
+                                                          about 2 degrees of margin
 =======  ==================================  ===========  ==================================================
 
 R1 changes by about 0.230 kohm per um of length at W 1.41 um, with about
 0.28 kohm of contact heads. One C1 unit is 1.770 pF at tt. R1 must stay one
 body of the R1 unit, because bias builds RP from five copies of it and the
-bias bench reads the replica's W and L from the lpf subcircuit.
+bias bench reads the replica's W and L from the lpf subcircuit. C1 covers
+about 0.05 mm2 of MIM.
 
 4 Results
 =========
 
 The figures below are for the three corners of the specification. R1 is the
 r1_kohm figure that ``signoff sim signoff/kisora.toml bias --corner CORNER``
-prints for the replica of R1. C1 was measured outside the sign-off benches,
-from an AC run (ngspice, the kit's combined library at each corner's process,
-res, cap, supply and temperature) of the lpf netlist alone, as the reactance
-at 1 kHz. The cpump bench fits R1 and C1 again inside sign-off.
+prints for the replica of R1. C1 is the cpump bench's fit of a second lpf
+instance (``signoff sim signoff/kisora.toml cpump --corner CORNER --samples
+0``). The margin and crossover are the ``make tables`` figures of the tables
+that the model bench wrote, with the pump codes chosen from them.
 
-==========  ==========  ==========  ==========
-Figure      tt          slow        fast
-==========  ==========  ==========  ==========
-R1, kohm    5.100       6.098       4.267
-C1, pF      46.03       51.65       40.71
-R1 C1, ns   234.7       314.9       173.7
-R1 C1       0           +34.2 %     -26.0 %
-==========  ==========  ==========  ==========
+===============  ==========  ==========  ==========
+Figure           tt          slow        fast
+===============  ==========  ==========  ==========
+R1, kohm         3.825       4.568       3.202
+C1, pF           99.13       111.2       87.66
+R1 C1, ns        379.1       508.1       280.7
+R1 C1            0           +34.0 %     -26.0 %
+Margin, deg      59.5        56.5        62.0
+Crossover, MHz   2.11-3.88   2.23-3.74   2.27-3.77
+===============  ==========  ==========  ==========
 
 R1 C1 misses the architecture's budget of +-25 % at slow and, narrowly, at
 fast. The kit's slow corner raises R1 by 19.6 % (high sheet resistance at
@@ -87,5 +118,4 @@ fast. The kit's slow corner raises R1 by 19.6 % (high sheet resistance at
 and 11.6 %, so no choice of sizes narrows the product. The zero then moves
 against the crossover by the same factor. Because Icp x R1 is held, the
 crossover does not follow R1, and the VCO's coupling MIMs that form most of
-C2 move with C1, so the ratio C1 / C2 mostly holds. The phase margin at each
-corner is the model bench's phase_margin figure.
+C2 move with C1, so the ratio C1 / C2 mostly holds.

@@ -167,7 +167,8 @@ Calibration begins at reset release and again at every restart, always in the
 same order.
 
 1. Preset. vctrl is held at vdd/2 with the pump off, at band 8 and the preset
-   tail code with tail_fast high, for 64 cycles.
+   tail code with tail_fast high, for 128 cycles (about 2 us), which the
+   99 pF C1 needs to settle through the preset divider before the count.
 2. Tail trim. At band 8 with vctrl preset, the tail code steps down by one
    every 16 cycles. amp_low is sampled in the last two cycles of each step, and
    when both samples are high the code goes back up by one and the trim ends.
@@ -185,9 +186,8 @@ same order.
    cal_error is set and the loop stays open.
 5. Close. The pump code is taken from ``rtl/pump_codes.svh`` for the chosen
    band (PUMP can override it), preset falls and the pump runs. The loop
-   settles for 64 cycles. The committed codes run from 1 in bands 0-2 to 4 in
-   bands 13-15, which holds Kvco x Icp near 120 MHz/V x 1.08 mA with the tt
-   table's Kvco (161 to 106 MHz/V over 0.525-1.275 V).
+   settles for 64 cycles. The committed codes, written by ``make tables``
+   from the tt table, run from 2 in band 0 to 6 in bands 13-15.
 6. Lock detection. Windows of 8 + 128 + 2 cycles run back to back. Lock is set
    after one window whose count is within one of 128 with no slip seen. Once
    locked, a slip or a count off by two or more clears lock, sets the sticky
@@ -204,7 +204,7 @@ the lock time-out below, which raises cal_error in an end band.
 
 If four windows after closing pass without lock, the band steps once toward
 the sign of the last count error (count above 128 steps to the next higher
-code). vctrl is preset again for 64 cycles, the loop is closed and four more
+code). vctrl is preset again for 128 cycles, the loop is closed and four more
 windows are allowed. A second time-out, or a time-out in band 0 or band 15,
 sets cal_error, and the loop is left open with preset high.
 
@@ -244,9 +244,9 @@ the trip adds 16 cycles.
      - 0.033
      - 0.032
    * - Preset
-     - 64
-     - 1.042
-     - 1.024
+     - 128
+     - 2.083
+     - 2.048
    * - Tail trim, 8 steps of 16
      - 128
      - 2.083
@@ -264,17 +264,17 @@ the trip adds 16 cycles.
      - 2.246
      - 2.208
    * - Reset release to lock
-     - 1480
-     - 24.089
-     - 23.680
+     - 1544
+     - 25.130
+     - 24.704
    * - Lock time-out, 4 windows
      - 552
      - 8.984
      - 8.832
-   * - Retry, preset 64 and settle 64
-     - 128
-     - 2.083
-     - 2.048
+   * - Retry, preset 128 and settle 64
+     - 192
+     - 3.125
+     - 3.072
 
 4 Verification
 ==============

@@ -138,7 +138,8 @@ current. The choice uses each table's load at 0.9 V.
 
 The block values below are from the runs of ``make tables`` (one
 ``signoff sim signoff/kisora.toml model --corner CORNER`` for each corner),
-which wrote the committed tables. All are from the schematic netlists.
+which wrote the committed tables. All are from the schematic netlists, with
+R1 at 3.82 kohm and C1 at 99.1 pF (56 units).
 
 ======================  ==========  ==========  ==========
 Figure                  tt          slow        fast
@@ -147,65 +148,56 @@ Trimmed tail code       12          15          11
 Tank fit worst miss, %  0.033       0.030       0.010
 Push, ppm a code        -4999       -4238       -5819
 VCO range, GHz          3.53-4.32   3.42-4.27   3.60-4.31
-Icp at code 3, mA       1.082       0.901       1.291
-Icp x R1 at code 3, V   5.52        5.50        5.51
-R1, kohm                5.10        6.10        4.27
-C1, pF                  46.0        51.6        40.7
-C2, pF                  0.155       0.159       0.150
+Icp at code 3, mA       1.445       1.207       1.723
+Icp x R1 at code 3, V   5.53        5.51        5.52
+R1, kohm                3.82        4.57        3.20
+C1, pF                  99.1        111.2       87.7
+C2, pF                  0.155       0.160       0.150
 load_r, ohm             616         730         518
 load_c at 0.9 V, pF     2.99        3.34        2.70
-t_pfd, ps               318         389         254
+t_pfd, ps               317         389         254
 lock_us                 23.3        22.5        23.6
-Bench CPU, min          4.9         4.8         5.8
+Bench CPU, min          4.8         5.1         6.1
 ======================  ==========  ==========  ==========
 
-Those runs read the pump codes that the table replaced (a hand table of
-codes 1-4). With the generated codes (3 3 3 3 4 4 4 4 5 5 5 5 6 6 6 6 for
-bands 0-15) the loop figures from the three tables are listed below, as
-``make tables`` prints them with each table's load at 0.9 V.
+Those runs read the pump codes of the first build (3 3 3 3 4 4 4 4 5 5 5 5
+6 6 6 6 for bands 0-15) and gave pm_deg = 58.8, 56.1 and 61.6 with
+2.18-3.98, 2.25-3.87 and 2.36-3.87 MHz at tt, slow and fast. With the codes
+that the same ``make tables`` then chose (2 3 3 3 3 4 4 4 4 5 5 5 5 6 6 6)
+the loop figures from the three tables are listed below, as ``make tables``
+prints them with each table's load at 0.9 V.
 
 ======================  ==========  ==========  ==========
 Figure                  tt          slow        fast
 ======================  ==========  ==========  ==========
-pm_deg                  52.0        49.3        53.8
-Where (band, vctrl)     0, 0.85 V   0, 1.05 V   4, 0.85 V
-bw_min_mhz              2.14        2.18        2.35
-bw_max_mhz              3.80        3.63        3.75
--3 dB point, MHz        3.53-6.81   3.69-6.45   3.85-6.63
+pm_deg                  59.5        56.5        62.0
+Where (band, vctrl)     1, 0.85 V   1, 1.05 V   9, 0.85 V
+bw_min_mhz              2.11        2.23        2.27
+bw_max_mhz              3.88        3.74        3.77
+-3 dB point, MHz        3.21-6.75   3.54-6.58   3.42-6.32
 ======================  ==========  ==========  ==========
-
-The bench was then run again at tt with the generated codes
-(``signoff sim signoff/kisora.toml model --corner tt``, 5.2 CPU minutes),
-with the load following vctrl. It gave pm_deg = 51.8, bw_min_mhz = 2.15,
-bw_max_mhz = 3.80, a -3 dB point of 3.52-6.80 MHz and lock_us = 23.3. Slow
-and fast were not run again with the generated codes.
 
 6 Findings
 ==========
 
-With the measured blocks the phase margin misses the specification's
-55 degrees at every corner, while the bandwidth stays inside 2-4 MHz with
-the generated codes. The filter's phase with the VCO's load and the
-sampling delay peaks near 56 degrees at about 2.2 MHz at tt. Kvco moves by
-up to 1.75:1 inside a band between 0.5 V and 1.3 V (90-157 MHz/V in band 0 at
-tt), so any code that holds a band inside the window puts part of it near
-3.5-3.8 MHz, where the margin is 49-54 degrees. No pump code table reaches
-55 degrees.
+With the measured blocks the phase margin meets the specification's
+55 degrees at every corner and the bandwidth stays inside 2-4 MHz. Kvco
+moves by up to 1.76:1 inside a band between 0.5 V and 1.3 V, so every band
+has lock points near both ends of the window, and the least margin falls
+where the crossover is highest. The slow corner keeps 1.5 degrees.
 
-The change is in the filter: C1 doubled to about 92 pF (52 units of
-1.770 pF) and R1 at three quarters of its value (about 3.8 kohm, L about
-15.4 um at W 1.41 um), with the R1 replicas in bias shortened alike so that
-Icp x R1 holds and Icp at code 3 rises to about 1.44 mA. Scaling the three
-measured tables so, with codes chosen again, gives 59.1, 56.2 and 61.4
-degrees and 2.11-3.87, 2.22-3.72 and 2.27-3.77 MHz at tt, slow and fast.
-This is a calculation on the measured tables, not a run of changed cells,
-and it leaves about 1 degree at slow. A flatter varactor (the VCO's Kvco
-flatness budget is 25 %) would widen that margin.
+The first build (R1 5.10 kohm, C1 46.0 pF, Icp 1.08 mA at code 3) gave
+52.0, 49.3 and 53.8 degrees on its own tables. R1 was then shortened to
+three quarters and C1 raised to 56 units, with the R1 replicas in bias
+shortened alike, so that Icp x R1 holds and Icp at code 3 rises to about
+1.44 mA. The candidates that were compared are listed in the loop filter's
+datasheet (Kisora loop filter, section 1). A lower R1 would gain up to
+2 degrees more at slow, but would push code 6 past the 2 mA of the pump's
+idle buffer. A flatter varactor (the VCO's Kvco flatness budget is 25 %)
+would widen the margin as well.
 
 7 Planted fault
 ===============
 
 ``tests/faults/lpf_r1_quarter.patch`` draws R1 of ``lpf`` at a quarter of its
 length. The fault's build is ``make netlists``, and phase_margin must fail.
-Applied to a copy of the project, the bench at tt gave R1 = 1.48 kohm,
-pm_deg = 21.4 and 1.11-1.63 MHz.

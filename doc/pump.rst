@@ -12,13 +12,14 @@ Kisora phase detector and charge pump
 The phase-frequency detector (``pfd``) compares the reference with the
 divided clock and drives a current-steering charge pump (``cp``), which
 charges the loop filter on vctrl. The filter has its own datasheet, Kisora
-loop filter. The pump current is 135 uA times (code + 5), where the code is
-icp2 icp1 icp0 in binary, so code 3 gives 1.08 mA. The reference current
+loop filter. The pump current is 180 uA times (code + 5), where the code is
+icp2 icp1 icp0 in binary, so code 3 gives 1.44 mA. The reference current
 iref comes from bias.ib_cp, a bandgap current over replicas of R1, so Icp x
 R1 rests on resistor ratios and holds over the corners.
 
 The idle switch nodes are held at vctrl by a class-AB rail-to-rail buffer
-that sources and sinks 2 mA, 1.25 times the largest Icp. A feed-forward from
+that sources and sinks 2 mA, which covers codes 0-6 (1.98 mA at code 6) but
+not code 7 (2.16 mA). A feed-forward from
 the detector's requests steps the buffer's output gates when a lone up or dn
 request takes the pump current from the idle node or gives it, so the idle
 node stays within a few tens of millivolts of vctrl through a long pulse.
@@ -74,7 +75,7 @@ The pump's ports are listed below, in subcircuit order.
      - Steering inputs from the detector
    * - icp0, icp1, icp2
      - in
-     - Current code, Icp = 135 uA x (code + 5), icp0 the least significant bit
+     - Current code, Icp = 180 uA x (code + 5), icp0 the least significant bit
    * - preset
      - in
      - High: pump off and vctrl held at vdd/2. Low: loop runs.
@@ -83,7 +84,7 @@ The pump's ports are listed below, in subcircuit order.
      - Control voltage, to the filter and the oscillator
    * - iref
      - inout
-     - Diode-connected NMOS that sinks about 50 uA from bias.ib_cp
+     - Diode-connected NMOS that sinks about 67 uA from bias.ib_cp
    * - vdd, vss
      - supply
      - 1.8 V supply and ground
@@ -91,7 +92,7 @@ The pump's ports are listed below, in subcircuit order.
 3 Current code
 ==============
 
-Five units of 135 uA are always on, and icp0, icp1 and icp2 add one, two and
+Five units of 180 uA are always on, and icp0, icp1 and icp2 add one, two and
 four units. The codes are listed below with the current that the cpump bench
 measures at tt, the mean of the up and dn currents into vctrl held at 0.9 V.
 
@@ -107,43 +108,43 @@ measures at tt, the mean of the up and dn currents into vctrl held at 0.9 V.
    * - 0
      - 0 0 0
      - 5
-     - 0.675
-     - 0.680
+     - 0.900
+     - 0.909
    * - 1
      - 0 0 1
      - 6
-     - 0.810
+     - 1.080
      -
    * - 2
      - 0 1 0
      - 7
-     - 0.945
+     - 1.260
      -
    * - 3
      - 0 1 1
      - 8
-     - 1.080
-     - 1.088
+     - 1.440
+     - 1.452
    * - 4
      - 1 0 0
      - 9
-     - 1.215
+     - 1.620
      -
    * - 5
      - 1 0 1
      - 10
-     - 1.350
+     - 1.800
      -
    * - 6
      - 1 1 0
      - 11
-     - 1.485
+     - 1.980
      -
    * - 7
      - 1 1 1
      - 12
-     - 1.620
-     - 1.632
+     - 2.160
+     - 2.174
 
 4 Phase-frequency detector
 ==========================
@@ -253,7 +254,7 @@ ffu = up AND NOT dn and ffd = dn AND NOT up are decoded from the requests.
 Each steps both output gates at once through a 15 fF MIM and then holds them
 with a switched 20 uA through the gate resistors, which is most of the gate
 drive that 1.08 mA needs. The buffer's loop corrects the rest, so the idle
-node moves by about 30 mV at code 3 instead of the 80-100 mV that the loop
+node moves by about 40 mV at code 3 (1.44 mA) instead of the 80-100 mV that the loop
 alone allows. The switched currents have their own gate lines (vfn, vfp),
 each decoupled by 0.8 pF, because switching them on the iref line moved
 iref by 2 mV and the pump current by 1.5 % over a 20 ns pulse. In lock the
@@ -270,7 +271,7 @@ every unit off while the replica loop and the buffer keep running. During
 preset, a pass gate connects vctrl to the middle of two 5 kohm res_high_po
 resistors across vdd, and the divider draws current in preset only. vctrl
 settles towards vdd/2 with a time constant of about (2.5 kohm + R1) x C1,
-or 0.35 us at tt. The divider's PMOS switch is 48 um against the NMOS's
+or 0.63 us at tt. The divider's PMOS switch is 48 um against the NMOS's
 8 um, so the two switch resistances match and the divider lands within
 1 mV of vdd/2.
 
@@ -373,7 +374,7 @@ ref_spur and static_phase_error rows.
    * - pump_icp_r1
      - icp.icp_r1_v
      - 5.24-5.78 V, 10 samples
-     - Icp x R1 within 5 % of 1.08 mA x 5.10 kohm = 5.51 V
+     - Icp x R1 within 5 % of 1.44 mA x 3.82 kohm = 5.51 V
    * - pump_power
      - cpump.power_mw
      - 1.5 mW at tt
@@ -383,13 +384,13 @@ The offset bound follows from charge sharing. Each switching moves a
 steering pair's source node by the offset, and the larger of the two nodes
 (psrc) carries about 0.27 pF (junctions, overlaps and the on switch's
 channel, an estimate from the device sizes). At 25 mV this is under 7 fC a
-cycle, 2 % of the 324 fC that the 300 ps reset pulse carries at code 3.
+cycle, 1.6 % of the 432 fC that the 300 ps reset pulse carries at code 3.
 
 The idle swing bound follows from the mismatch budget. At the end of a lone
 pulse the reset pulse brings the source node that sat on the idle node back
 to vctrl, and it carries 0.27 pF times the idle node's distance from vctrl
-into the filter. Holding that charge within 5 % of the reset pulse's 324 fC
-at code 3, the up/down budget, allows 60 mV. The bound also keeps the sink
+into the filter. At 60 mV that charge is 3.8 % of the reset pulse's 432 fC
+at code 3, inside the 5 % up/down budget. The bound also keeps the sink
 units saturated at vctrl = 0.4 V, where they have about 95 mV of margin at
 the slow corner, so a long acquisition pulse cannot kick the iref line.
 
@@ -399,7 +400,10 @@ the slow corner, so a long acquisition pulse cannot kick the iref line.
 The figures below were printed by ``signoff sim signoff/kisora.toml BENCH
 --corner CORNER`` on the schematics, with ``--samples 0`` for pfd and
 cpump, and with the rows' 10 mismatch samples for icp and pump, whose
-columns give the range over the samples.
+columns give the range over the samples. The cpump and icp figures are from
+the filter with a 3.82 kohm R1 and a 67 uA ib_cp. The pfd and pump figures
+are from the build with a 5.10 kohm R1 and a 50 uA ib_cp, and those benches
+were not run again.
 
 The detector's figures are listed below.
 
@@ -466,92 +470,99 @@ The pump's figures from cpump are listed below.
      - Limit
    * - mismatch_pct
      - 1.93
-     - 1.75
-     - 1.77
+     - 5.12
+     - 1.80
      - <= 5
    * - mismatch_code0_pct
-     - 1.53
-     - 1.63
-     - 1.53
+     - 1.69
+     - 1.95
+     - 1.60
      -
    * - mismatch_code7_pct
-     - 1.86
-     - 4.44
-     - 1.94
+     - 3.98
+     - 13.13
+     - 2.05
      -
    * - offset_mv
-     - 7.8
-     - 7.4
-     - 9.5
+     - 7.6
+     - 8.7
+     - 9.0
      - <= 25
    * - swing_mv
-     - 37.0
-     - 33.1
-     - 45.1
+     - 39.3
+     - 40.4
+     - 46.1
      - <= 60
    * - swing_code0_mv
-     - 57.5
-     - 47.7
-     - 63.9
+     - 59.1
+     - 49.9
+     - 64.3
      -
    * - swing_code7_mv
-     - 60.5
-     - 68.2
-     - 60.0
+     - 73.4
+     - 78.1
+     - 75.5
      -
    * - icp_ua
-     - 1088
-     - 907
-     - 1297
+     - 1452
+     - 1213
+     - 1727
      -
    * - icp_code0_ua
-     - 680
-     - 567
-     - 811
+     - 909
+     - 759
+     - 1082
      -
    * - icp_code7_ua
-     - 1632
-     - 1359
-     - 1943
+     - 2174
+     - 1817
+     - 2582
      -
    * - turn_on_ps
-     - 73
-     - 80
-     - 56
+     - 63
+     - 77
+     - 50
      -
    * - r1_kohm
-     - 5.10
-     - 6.10
-     - 4.27
+     - 3.82
+     - 4.57
+     - 3.20
      -
    * - icp_r1_v
      - 5.55
-     - 5.53
+     - 5.54
      - 5.53
      -
    * - power_mw
-     - 3.44
-     - 2.74
-     - 4.39
+     - 4.49
+     - 3.58
+     - 5.72
      - <= 1.5 at tt
    * - preset_1us_mv
-     - 23.7
-     - 45.1
-     - 8.5
+     - 89.4
+     - 125.1
+     - 53.5
      -
    * - preset_2us_mv
-     - 0.9
-     - 2.8
-     - 1.3
+     - 20.6
+     - 42.3
+     - 6.4
      - <= 10
 
 power_mw counts the detector's and the pump's supplies with aligned inputs,
-not the 50 uA that the bias cell sends into iref. The pump current itself
-flows from vdd to vss through the idle node at every moment (1.96 mW at tt),
+not the 67 uA that the bias cell sends into iref. The pump current itself
+flows from vdd to vss through the idle node at every moment (2.61 mW at tt),
 and the replica, its amplifier, the idle buffer and the detector take the
-other 1.5 mW. The code 0 and code 7 swings exceed the code 3 bound because the
-feed-forward is sized for code 3. They stay under 70 mV, so the sink units
-stay saturated at every code.
+other 1.88 mW. The code 0 and code 7 swings exceed the code 3 bound because the
+feed-forward is sized for code 3. They reach 78 mV at code 7, and the sink
+units' saturation at that swing has not been checked.
+
+pump_mismatch misses at slow (5.12 %) with 1.21 mA at code 3, the likely
+cause being the source units' headroom at vctrl = 1.4 V and 1.71 V, which
+is where code 7 lost current in the first build. The vctrl point of the
+worst mismatch was not read out. pump_preset misses at tt and
+slow because C1 has doubled and the preset divider settles vctrl through R1
+and C1 about twice as slowly.
 
 Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
 
@@ -565,19 +576,19 @@ Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
      - fast
      - Limit
    * - icp_ua
-     - 1055 to 1118
-     - 880 to 930
-     - 1257 to 1334
+     - 1409 to 1488
+     - 1179 to 1242
+     - 1675 to 1770
      -
    * - r1_kohm
-     - 5.07 to 5.13
-     - 6.06 to 6.14
-     - 4.24 to 4.30
+     - 3.78 to 3.85
+     - 4.51 to 4.60
+     - 3.16 to 3.22
      -
    * - icp_r1_v
-     - 5.40 to 5.71
-     - 5.38 to 5.67
-     - 5.38 to 5.70
+     - 5.38 to 5.69
+     - 5.37 to 5.69
+     - 5.35 to 5.68
      - 5.24-5.78
 
 The pump bench's figures over its 10 mismatch samples are listed below.
@@ -646,13 +657,13 @@ The CPU time of each bench, from the runs above, is listed below.
      - 48 s
      - 55 s
    * - cpump
-     - 89 s
-     - 71 s
-     - 117 s
+     - 90 s
+     - 82 s
+     - 113 s
    * - icp, 10 samples
-     - 58 s
-     - 57 s
-     - 86 s
+     - 73 s
+     - 79 s
+     - 124 s
    * - pump, 10 samples
      - 900 s
      - 772 s
@@ -661,13 +672,16 @@ The CPU time of each bench, from the runs above, is listed below.
 8 Limits of this design
 =======================
 
-* The detector and pump draw 3.44 mW at tt, over the 1.5 mW row and over
+* The detector and pump draw 4.49 mW at tt, over the 1.5 mW row and over
   the 3.0 mW that the power budget gives the detector, pump and buffer. The
-  pump current alone is 1.96 mW of it.
-* The feed-forward is sized for code 3. At codes 0 and 7 the idle node moves
-  by up to about 70 mV.
-* At the slow corner and code 7 the up current falls at vctrl = 1.4 V, and
-  the mismatch reaches 4.4 % there.
+  pump current alone is 2.61 mW of it.
+* The feed-forward is sized for 1.08 mA. At codes 0 and 7 the idle node
+  moves by up to 78 mV.
+* At the slow corner the mismatch reaches 5.12 % at code 3, over the 5 %
+  row, and 13.1 % at code 7.
+* The idle buffer's 2 mA is below the 2.16 mA of code 7.
+* Two microseconds into preset, vctrl is still 20.6 mV (tt) and 42.3 mV
+  (slow) from vdd/2, over the 10 mV row.
 * The preset holds vctrl at vdd/2, which is 0.855 V at the slow corner and
   0.945 V at the fast corner, not 0.9 V.
 * The spur is taken at the vctrl pin, not at the varactors.

@@ -37,7 +37,7 @@ module pll_ctrl (
   // ==========================================================================
 
   // cycles of clk
-  localparam int PRESET_WAIT  = 64;
+  localparam int PRESET_WAIT  = 128;
   localparam int TRIM_STEP    = 16;
   localparam int CLEAR_CYCLES = 8;
   localparam int COARSE_WIN   = 128;
