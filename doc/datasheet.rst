@@ -18,9 +18,16 @@ CML-to-CMOS converter and TSPC dividers return the clock to a tri-state PFD,
 which drives a charge pump and a passive second-order filter. A two-stage CML
 buffer drives the converter's clock pin.
 
-The calibration logic (band search, tail trim, lock detector and registers)
-is not built yet. In the present figures the band and tail codes are set by
-the bench.
+After reset the calibration logic (``pll_ctrl``, synthesisable
+SystemVerilog on the reference divided by 2) trims the VCO tail current to
+the edge of the current-limited regime at band 8, searches the bank at the
+trimmed code for the band nearest the target, sets the pump current code
+for that band and closes the loop. It declares lock after one 128-cycle
+window, restarts on a slip or a count error, and moves to the other
+reference input when the selected one stops. The transistor benches set
+the codes through sources. The logic runs with real-number models of the
+analog blocks in Icarus, and the loop model takes the blocks' figures from
+simulations at each corner.
 
 2 Frequency plan
 ================
@@ -54,15 +61,19 @@ cml2cmos       CML to CMOS                                       doc/divider.rst
 tspc_div2      TSPC divide-by-2                                  doc/divider.rst
 static_div2    Static divide-by-2 for clk_logic                  doc/reference.rst
 band_counter   9-bit static ripple counter                       doc/reference.rst
-ref_watchdog   Lost-reference detector                           doc/reference.rst
-refmux         Glitch-free reference multiplexer                 doc/reference.rst
+ref_watchdog   Lost-reference detector, cleared by rst           doc/reference.rst
+refmux         Glitch-free reference multiplexer with reset      doc/reference.rst
 pfd            Tri-state PFD with slip flop                      doc/pump.rst
-cp             Charge pump with replica loop and buffer          doc/pump.rst
-lpf            Second-order passive filter                       doc/pump.rst
+cp             Charge pump, 3-bit code, class-AB idle buffer     doc/pump.rst
+lpf            Second-order passive filter                       doc/filter.rst
 bias           Constant-gm, V/R and bandgap references           doc/bias.rst
-peakdet        Peak amplitude detector                           doc/bias.rst
-cml_buf        Two-stage CML output buffer                       doc/bias.rst
+peakdet        Peak amplitude detector, AC-coupled               doc/detector.rst
+cml_buf        Two-stage CML output buffer                       doc/buffer.rst
+pll_ctrl       Calibration logic and registers (RTL)             doc/logic.rst
 =============  ================================================  =================
+
+The loop model, its equations and the pump code by band are described in
+``doc/model.rst``, and the closed-loop benches in ``doc/loop.rst``.
 
 4 Results
 =========

@@ -2,9 +2,9 @@
 .. design_review.rst  Findings against the plan and their cover
 .. ----------------------------------------------------------------------------
 
-=======================================
+========================================
 Kisora design review of the architecture
-=======================================
+========================================
 
 1 Findings
 ==========
@@ -43,15 +43,15 @@ stands in ``signoff/pending``.
      - Pump and tail references from a V/R leg matched to R1. Bandwidth is the
        open-loop unity-gain frequency, with the -3 dB point reported beside it.
      - ``bias`` bench (icp_r1_v at every corner) and ``cpump`` bench (Icp x R1).
-       Margin and bandwidth rows: ``model`` bench, *pending*.
+       Margin and bandwidth rows: ``model`` bench at every corner.
    * - DR-3
      - major
      - With 20 % overlap a target 0.65 step from a band can lock against the
        rail after a nearest-band choice with a 256-cycle count.
      - Band span at least 2.5 steps at tt and 2.1 at every corner, landing
        zone 0.5-1.3 V, one band retry on a lock time-out.
-     - ``vco`` bench (overlap_pct). Target sweep across two band steps: logic
-       bench, *pending*.
+     - ``vco`` bench (overlap_pct). Target swept across two band steps at both
+       gate phases on the tt, slow and fast tables: ``logic`` bench.
    * - DR-4
      - major
      - A reference just beyond the last band passed the search and left the
@@ -59,7 +59,8 @@ stands in ``signoff/pending``.
        timed only 62.5 MHz.
      - cal_error on a miss beyond the reachable half-span, lock time-out with
        one retry, logic timed at 80 MHz.
-     - Logic bench and flow, *pending*.
+     - ``logic`` bench cases at each coverage edge, out of range and with a
+       lock retry. Flow at 80 MHz, *pending*.
    * - DR-5
      - major
      - A TSPC ripple counter holds upper clocks static for up to 2 us, and at
@@ -75,7 +76,8 @@ stands in ``signoff/pending``.
      - refmux with a dead-input override from ref_lost, ref_sel reset value
        from a strap pin, watchdog cleared by pulses from each clk_logic edge.
      - ``refpath`` bench (refmux override, watchdog stopped high and low).
-       Recovery sequence in the logic bench, *pending*.
+       Recovery on the other input and power-up with only the other input:
+       ``logic`` bench.
    * - DR-7
      - major
      - A preset at the tt current-limited edge is 0.52-0.62x at slow and cold,
@@ -84,8 +86,8 @@ stands in ``signoff/pending``.
      - Tail DAC from the V/R leg, a preset that starts voltage-limited
        everywhere, defined outcomes for both ends, TAIL_PRESET in a register
        of its own.
-     - ``startup`` bench at the preset code. Trim at every corner: ``model``
-       bench and logic bench, *pending*.
+     - ``startup`` bench at the preset code. Trim on transistors at every
+       corner: ``trim`` bench. Both end outcomes: ``logic`` bench.
    * - DR-8
      - major
      - The power added up to about 37.8 mW against the 36 mW limit.
@@ -114,7 +116,7 @@ stands in ``signoff/pending``.
      - The lock-time table left out the waits and asserted lock at 30.2 us.
      - Lock time runs to the lock output, one 128-cycle confirmation window,
        23.8 us in all.
-     - ``model`` bench lock_us, *pending*.
+     - ``model`` bench lock_us at every corner with both references.
    * - DR-12
      - minor
      - CML swing is smallest at fast, yet the buffer was to be checked at slow
@@ -146,8 +148,8 @@ Each held for the plan as written. They are listed below in the same form.
      - The logic sets ref_sel to the surviving input before it clears
        ref_lost. refmux follows sel XOR ref_lost as the circuit does, and the
        logic bench models it that way.
-     - refmux override in the ``refpath`` bench. Sequence in the logic bench,
-       *pending*.
+     - refmux override in the ``refpath`` bench. Sequence in the ``logic``
+       bench (cases lost_a_high, lost_b_low and select_dead).
    * - SR-2
      - major
      - clk_logic came from a TSPC divider on a reference that may stop. At
@@ -171,8 +173,9 @@ Each held for the plan as written. They are listed below in the same form.
 ==========================
 
 Design work changed the plan in the places below. Each change is listed with the
-case that forced it. These changes have not been through an independent review
-yet, so they stand on the pending list until they have.
+case that forced it. The second review below read the built loop with both
+changes in place and found the pump reference's Icp x R1 and the start-up gain
+sound.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +202,246 @@ yet, so they stand on the pending list until they have.
      - The sweep also requires an edge current of at most 5.5 mA and a preset
        current of at least 1.1 times the edge. It chooses 1.6 nH.
      - ``make sweep`` and the ``startup`` bench.
+
+
+4 Second review, after the first closed loop
+=============================================
+
+The first closed loop was read as built (its netlists, benches, tests,
+waveforms and one sign-off run) by reviewers who had no part in it, and
+the plan was revised. No requirement was eased. Their findings, with the
+bench or run that now covers each, are listed below. A cover marked
+*pending* belongs to a later part and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-4
+     - blocker
+     - The varactor network hangs 2.6-3.3 pF behind 441-605 ohm on vctrl
+       against a drawn C2 of 0.63 pF. With the measured blocks the crossover
+       was 1.7-1.9 MHz and the margin 29-32 degrees at every corner.
+     - The filter is sized around the load, which is counted as part of C2. The
+       plan's hand design (R1 5.1 kohm, C1 46 pF, drawn C2 near zero, Icp 1.08
+       mA at code 3) gave 49.3-53.8 degrees in the model, because Kvco spans up
+       to 1.76:1 inside a band, so the filter was re-sized to R1 3.82 kohm and
+       C1 99 pF with Icp 1.44 mA at code 3 (59.5, 56.5 and 62.0 degrees). Every
+       loop calculation includes the measured control-input admittance.
+     - ``model`` bench phase_margin, bandwidth_low and bandwidth_high over 16
+       bands and 33 landing points a band, with the measured control-input R-C
+       and the T/2 + t_pfd sampling delay; ``loop`` bench correction prediction
+       with the load; planted fault lpf_r1_quarter.
+   * - SR-5
+     - blocker
+     - The tail mirror multiplies its diode and the bias leg by up to 144 with
+       no filter on the gate line, and the core pushes about 95 MHz per mA, so
+       the tail line alone gives about -90 dBc/Hz at 1 MHz.
+     - The tail code moves to the mirror's reference side and the fixed
+       mirror's gate line is low-passed (corner at most 10 kHz), with tail_fast
+       bypassing the filter resistor while the trim steps.
+     - *pending* (tail filter and tail_fast, with the vco_noise bench).
+   * - SR-6
+     - major
+     - The search ran at the preset tail code and the trim followed. The trim
+       moves every band by 1.1-3.8 band steps, beyond a band's reachable half-
+       span, so the loop could end in cal_error or lock late on a retried band.
+     - Trim first, at band 8 with vctrl preset, then search at the trimmed
+       code, in the same order after a restart. The model's VCO tables are
+       measured at the trimmed code.
+     - ``vco`` and ``model`` benches measure at the trimmed code from
+       ``kisora.trim``; ``logic`` bench, every lock case and the sweep cases.
+   * - SR-7
+     - major
+     - Writing ref_sel to the live input while ref_lost is still set picks the
+       dead input (1 XOR 1), and holding lost_clr in reset keeps refmux on a
+       dead strapped input, so either sequence stops clk_logic for good.
+     - ref_sel is written and lost_clr pulsed on the same clk_logic edge, and
+       lost_clr is never held in reset. The logic bench's refmux model stops
+       clk_logic whenever the picked input is dead.
+     - ``logic`` bench cases lost_a_high, lost_b_low, select_dead and
+       power_up_other, with lost_clr monitored in every case; ``refpath``
+       switch run and other_only case.
+   * - SR-8
+     - major
+     - refmux had no defined power-up state. At slow the side not picked came
+       up enabled and the handover dropped the second reference edge, so the
+       transistor loop at slow failed.
+     - refmux takes a reset from rst that holds the side not picked disabled,
+       so the picked side passes its first whole pulse. The loop bench drops
+       its pre-roll pulse.
+     - ``refpath`` rows powerup_lost, powerup_runt and powerup_input at every
+       corner (both, strap_only and other_only cases); ``loop`` bench without
+       its pre-roll pulse.
+   * - SR-9
+     - major
+     - The ten transistor cycles were not shown to start in lock, the
+       prediction left out the VCO load, an open loop would have passed the
+       correction row, and a loop held at a constant error would have passed
+       the settled row.
+     - The oscillator settles before the reference edges start, the drift
+       before the step is printed with a row, the prediction includes the
+       control-input admittance, the trace is compared with the model, and the
+       settling run's static error has a bound.
+     - ``loop`` rows lock_start_drift, lock_static_error, lock_correction and
+       model_agreement at every corner.
+   * - SR-10
+     - major
+     - The vco, divider, peakdet and cmlbuf benches fed their blocks from ideal
+       50 uA sources, while the bias cell gives 39.5 uA at slow and 33-79 uA at
+       the crossings.
+     - Every block bench takes its bias from the bias cell at its corner.
+     - ``vco``, ``startup``, ``divider``, ``cmlbuf``, ``peakdet``, ``trim``,
+       ``cpump``, ``icp`` and ``pump`` benches with the bias cell at every
+       corner.
+   * - SR-11
+     - major
+     - The bandgap amplifier pair of 4/1 um has about 10 mV of offset per
+       sigma, which moves Icp about 7.6 % per sigma against the +-5 % Icp x R1
+       budget.
+     - A larger amplifier pair, and Icp x R1 judged with mismatch samples.
+     - ``icp`` row pump_icp_r1 and ``bias`` row bias_icp_r1, each with 10
+       mismatch samples at every corner.
+   * - SR-12
+     - major
+     - The pump's idle-node buffer sources or sinks at most its 50 uA tails, so
+       a long acquisition pulse slews the idle node to a rail and kicks the
+       undecoupled iref line.
+     - A class-AB buffer good for 1.25 times the largest Icp, and iref
+       decoupled.
+     - ``cpump`` row pump_idle_swing (20 ns up and dn pulses over 0.4-1.4 V) at
+       every corner.
+   * - SR-13
+     - major
+     - The detector assumed a voltage-limited amplitude of 1.6 V while the VCO
+       reaches 1.9 V, so the trim stopped near 4.5 mA against the 5.49 mA
+       regime edge, and a 0.1 V common-mode shift moved the trip to 82-91 %.
+     - The threshold tracks the measured voltage-limited amplitude and the
+       detector is AC-coupled to its replica centre. A bench holds the trimmed
+       code within one code of the regime edge.
+     - ``peakdet`` trip rows at every corner; ``trim`` row trim_edge at every
+       corner (missed at slow, on the pending list).
+   * - SR-14
+     - major
+     - The output buffer's current comes from the constant-gm leg and its
+       stages have poles near 1.4-2.5 GHz, so its swing falls to about 0.52
+       Vppd at ss and -40 C.
+     - Bias from the V/R leg or a replica swing loop, gate bias at 0.66 vdd and
+       less Miller load.
+     - *pending* (output buffer redesign and crossings).
+   * - SR-15
+     - major
+     - An off bank switch sees about 2.5 V between gate and drain at the preset
+       amplitude, and the varactors about 2.0-2.1 V, on 1.8 V devices.
+     - Off plates biased near vdd/2 or the preset amplitude capped, with the
+       worst terminal voltage of every tank device printed against a 1.95 V
+       row.
+     - *pending* (vco bench row on the worst device voltage).
+   * - SR-16
+     - minor
+     - The varactor wells sit at vdd, so supply pushing equals -Kvco and 10 mV
+       of ripple at the reference frequency gives about -44 to -47 dBc of spur.
+     - The VCO keeps its own supply pin and the datasheet states its pushing
+       from a bench figure.
+     - *pending* (vco bench pushing figure and datasheet).
+   * - SR-17
+     - minor
+     - The sign-off run took 82 CPU-minutes here against 254 on another
+       machine, and the model, noise bench, drawn bank and flow still add
+       120-155 CPU-minutes against a two-core machine's 120-minute limit.
+     - Each bench's CPU time is measured and recorded, and faults are aimed at
+       short benches.
+     - CPU-time note, ``doc/cpu_time.rst``.
+   * - SR-18
+     - minor
+     - The leaf schematics were written by Python scripts as grids of devices
+       joined by labels, so the scripts and not the sheets were the design
+       source.
+     - The scripts are removed and the schematics are edited as schematics.
+       Drawing the analog cells with wires in signal-flow order and a flip-flop
+       cell of its own follow.
+     - Scripts removed. Drawn analog cells and the flip-flop leaf cell
+       *pending*.
+   * - SR-19
+     - blocker
+     - The watchdog's counter and latch were cleared only by clk_logic pulses
+       and lost_clr, so either could power up set, pick a dead input and hold
+       the logic in reset for good, or lock to the wrong reference with lock
+       asserted.
+     - The rst pin also clears the counter and latch asynchronously (clear =
+       lost_clr OR rst), and the logic's reset values keep the VCO and dividers
+       running.
+     - ``refpath`` cases set_one and set_both, with the counter and latch set
+       by .ic, at every corner; ``logic`` cases power_up_latched and
+       power_up_latched_one.
+   * - SR-20
+     - major
+     - Kvco over the bands and the landing zone spans about 1.9:1, as wide as
+       the 2-4 MHz window, and a slow high-Kvco point fell to 48.6 degrees with
+       the direct vctrl parasitic and the PFD's sampling delay.
+     - A 3-bit pump code set by the logic from the chosen band (a table in the
+       RTL from the vco bench's Kvco by band, PUMP overrides it). The model
+       counts the direct parasitic and the sampling delay.
+     - ``vco`` bench Kvco by band at every corner; ``rtl/pump_codes.svh`` from
+       ``make tables``; ``model`` bench over all bands and landing points at
+       every corner.
+   * - SR-21
+     - major
+     - With drawn C2 near zero a C2 four times too large moves the margin by
+       only 2-3 degrees, so the planted filter fault would pass.
+     - The planted filter fault is R1 drawn at a quarter of its length.
+     - Planted fault lpf_r1_quarter on phase_margin.
+   * - SR-22
+     - major
+     - Tail DAC switches on the filtered mirror line leak 2-8 nA at 125 C, so
+       the tail current sags 1-8 % during the search and after lock once
+       tail_fast falls.
+     - No switch touches the filtered node, and a row holds the tail current
+       five time constants after tail_fast falls within 1 % of its bypassed
+       value.
+     - *pending* (tail current after tail_fast falls, with the tail filter).
+   * - SR-23
+     - major
+     - The plan's per-corner ceilings add up to 222 CPU-minutes before the
+       block benches, and 250-285 with the model fault, over two hours on a
+       two-core machine.
+     - A ceiling of 190 CPU-minutes for the whole run, faults included, with
+       each bench's time recorded.
+     - CPU-time note, ``doc/cpu_time.rst``, with each bench's time from the
+       sign-off run.
+
+5 Changes after the second review
+=================================
+
+Design work after the second review changed the plan in the places below.
+They have not been through an independent review yet and stand on the
+pending list until they have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CH-3
+     - blocker
+     - With the plan's filter (R1 5.1 kohm, C1 46 pF) the model gave 52.0,
+       49.3 and 53.8 degrees at tt, slow and fast, because Kvco spans up to
+       1.76:1 inside a band over the landing zone and the filter's peak
+       margin with the VCO's load and the sampling delay is only 56 degrees.
+     - R1 3.82 kohm and C1 99 pF (56 MIM units), the pump reference over
+       five units of the new R1 (67 uA), so Icp is 1.44 mA at code 3 and
+       Icp x R1 holds. The logic holds the preset for 128 cycles, because
+       the larger C1 settles through the preset divider more slowly.
+     - ``model`` bench phase_margin and bandwidth rows at every corner;
+       ``logic`` bench on the new tables; ``icp`` and ``bias`` rows with
+       samples. pump_preset, pump_mismatch at slow and bias_power are
+       missed and listed.

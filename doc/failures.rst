@@ -254,7 +254,7 @@ Fix: the spur and phase-error runs start with both flop outputs forced low
 by .ic.
 
 10 First class-AB buffer oscillated
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Cause: output gates with no resistive load and 3 pF on the idle node gave a
 rail-to-rail limit cycle of about 6 ns. Larger output devices with gate
@@ -273,7 +273,7 @@ up/down mismatch reached 6.3 %.
 Fix: PMOS units of 96 um and wider switches (1.75 % at slow).
 
 12 Feed-forward kicked iref and over-corrected
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Cause: the buffer's feed-forward sinks sat on the iref line and moved it by
 2 mV, 1.5 % of the pump current. The first feed-forward also over-corrected

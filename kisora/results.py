@@ -140,7 +140,10 @@ def replace(path, text):
     pattern = re.compile(r"(<!-- results -->|\.\. results)\n(?:.*?\n)?(<!-- end of results -->|\.\. end of results)", re.S)
     if not pattern.search(content):
         raise ResultsError(f"{path} has no results markers")
-    content = pattern.sub(lambda match: f"{match[1]}\n{text}\n{match[2]}", content, count=1)
+
+    # An rst comment swallows the paragraph that follows it without a blank line.
+    gap = "\n\n" if path.suffix == ".rst" else "\n"
+    content = pattern.sub(lambda match: f"{match[1]}{gap}{text}{gap}{match[2]}", content, count=1)
     path.write_text(content)
 
 

@@ -360,3 +360,27 @@ def test_zero_crossing_needs_a_sign_change():
         measure.zero_crossing([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
     with pytest.raises(measure.MeasureError):
         measure.zero_crossing([0.0, np.nan], [-1.0, 1.0])
+
+
+# ---- priming of the multiplexer ------------------------------------------------
+
+def _pulses(time, edges, period):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + period / 2)] = 1.8
+    return value
+
+
+@pytest.mark.parametrize("edges, spent, wrong", [
+    ([-1.5, 0, 1, 2, 3], 1, True),
+    ([0, 1, 2, 3], 1, False),
+    ([1, 2, 3], 0, True),
+    ([0, 1, 2, 3], 0, False),
+])
+def test_priming_mismatch_is_seen(edges, spent, wrong):
+    from kisora.benches import loop as bench
+    period = bench.PERIOD
+    first = 100e-9
+    time = np.linspace(0, 200e-9, 200001)
+    ref = _pulses(time, [first + k * period for k in edges], period)
+    assert bench.primed_wrongly(time, ref, first, 0.9, spent) is wrong

@@ -662,14 +662,36 @@ def core_run(info, folder, name, osc, mux, offset, code, minutes=28):
     return spice.read_wrdata(folder / f"{name}.txt"), placed, analysis_seconds(log), span
 
 
+def primed_wrongly(time, ref, first, half, spent):
+    """True when the core's multiplexer spent a different number of pulses than the mux deck showed.
+
+    The picked side's enable flops have no reset, so their state after the
+    operating point depends on the whole deck: the priming pulse can reach
+    the detector (an edge before the first placed one), or the first placed
+    edge can be swallowed (no edge near it).
+    """
+    edges = measure.crossings(time, ref, half)
+    early = edges[edges < first - PERIOD / 4]
+    if spent and early.size:
+        return True
+    return bool(not spent and (edges.size == 0 or abs(edges[0] - first) > PERIOD / 4))
+
+
 def transistor_run(info, folder, osc, mux, offset, code):
     """Ten reference cycles of the whole core, started in lock after the oscillator has settled."""
     half = info["vdd"] / 2
-    mux_delay, _ = mux
+    mux_delay, spent = mux
     data, placed, cpu, span = core_run(info, folder, "core", osc, mux, offset, code)
+    first = placed["reference_at"] + EDGE / 2 + mux_delay
+    if primed_wrongly(data["time"], data["v(xcore.ref)"], first, half, spent):
+        print(f"loop bench: the core's multiplexer spent {1 - spent} priming pulses, running again",
+              file=sys.stderr)
+        mux = (mux_delay, 1 - spent)
+        data, placed, more, span = core_run(info, folder, "core_reprimed", osc, mux, offset, code)
+        cpu += more
+        first = placed["reference_at"] + EDGE / 2 + mux_delay
     time = data["time"]
     release = placed["release_at"]
-    first = placed["reference_at"] + EDGE / 2 + mux_delay
 
     check_detector_idle(time, data["v(xcore.up)"], data["v(xcore.dn)"], first - PERIOD / 4, info["vdd"])
     ref = measure.crossings(time, data["v(xcore.ref)"], half)
