@@ -1,43 +1,71 @@
 .. ----------------------------------------------------------------------------
-.. cpu_time.rst  CPU time of the closed loop on transistors
+.. cpu_time.rst  CPU time of the sign-off run
 .. ----------------------------------------------------------------------------
 
-==========================================
-Kisora closed-loop CPU time on transistors
-==========================================
+==============================
+Kisora sign-off run CPU time
+==============================
 
-1 Measurement
-=============
+1 Whole run
+===========
 
-The transistor run of the loop bench simulates the whole of ``kisora_core``
-(every analog block on transistors, 250 fF between the clock outputs, codes
-tied by the bench) with the loop closed, on one ngspice thread. The step is
-held at 5 ps, which is 50 steps per VCO cycle at 4 GHz. The bench reports
-the run's analysis time and simulated span in ``cpu.txt`` in its run folder.
+The CI run of commit 5c7585a (``.ci/run`` on a clean clone with an empty HOME,
+8 cores) took 2805 s of wall time and 13043 s of CPU (12915 s user and 128 s
+system, from ``/usr/bin/time`` around ``.ci/run``), which is 217 CPU-minutes
+against the plan's ceiling of 190. The sign-off part took 2116 s of wall time
+for the benches and 661 s for the three planted faults. On a two-core machine
+the same CPU would take about 110 minutes, near CI's 120-minute limit, so the
+ceiling stays on the pending list (``ci_time``).
 
-2 Result
-========
+2 Benches
+=========
 
-The timed slices are listed below. Both were run at tt on a machine shared
-with other simulations, so the figures are upper bounds.
+Every ngspice run of a command bench prints its CPU seconds to the bench's
+log. The sums over the runs of each bench in that CI run are listed below
+in CPU-minutes, samples included. The logic bench's figure is the Icarus
+run's own CPU time. Python's own time is not included.
 
-=====================================  ==========  ============  ==========
-Run                                    Span (ns)   CPU (s)       s per ns
-=====================================  ==========  ============  ==========
-Ten reference cycles, started in lock  89.6        772           8.6
-Probe, reset and first divider edge    8.0         76            9.5
-=====================================  ==========  ============  ==========
+=============  ======  ======  ======  =======  ============================
+Bench          tt      slow    fast    Total    Note
+=============  ======  ======  ======  =======  ============================
+loop           27.68   18.36   18.58   64.63    core run twice at tt
+pump           13.35   14.20   16.83   44.38    10 samples a corner
+vco            6.46    6.30    7.24    20.00    trim included
+divider        5.18    5.11    5.25    15.54
+model          4.29    4.23    5.22    13.74
+refpath        3.11    3.01    3.58    9.69
+peakdet        1.90    1.89    1.94    5.73
+counter        1.94    1.66    1.81    5.41     -40 C and 125 C
+trim           1.31    1.35    1.73    4.39
+cpump          1.31    1.20    1.70    4.21
+pfd            1.03    0.92    1.02    2.97
+refpath_hold   0.90    0.84    0.97    2.72     -40 C and 125 C
+bias           0.44    0.43    0.43    1.30     10 samples a corner
+logic          1.04    -       -       1.04     no corner
+icp            0.92    -       -       0.92     10 samples at tt
+tspc           0.07    0.06    0.08    0.20
+startup        -       0.04    -       0.04
+cmlbuf         0.01    0.02    0.01    0.04
+Sum                                    196.9
+=============  ======  ======  ======  =======  ============================
 
-Both are the analysis times that ngspice reported in
-``signoff sim signoff/kisora.toml loop --corner tt``. The probe's figure is higher because the
-operating point and the tank's start take a larger share of a short run.
+The faults added 17.6 CPU-minutes: lpf_r1_quarter reruns the model bench at
+the three corners (15.5), band_search_sense the logic bench (2.1) and
+vco_quarter_nmos_pair the startup bench at slow (0.04).
 
-3 Projection
-============
+At tt the loop bench ran its ten-cycle core run twice, because the
+multiplexer in the whole core spent no priming pulse where its own deck
+spent one (see the failure note). The pump bench measures the VCO's gain in
+every sample, which takes most of its 80-100 s a sample. These two benches
+are the first places to save time.
 
-The behavioural settling run at tt is within 10 ps of its final phase error
-after about 1.2 us and is run for 1.6 us. At 8.6 s per ns, a whole settling
-run of 1.6 us on transistors would take about 13,800 s (3.8 hours) of CPU at
-each corner, against the 30 minutes that the specification allows for the
-whole transistor loop. The two-run form therefore stands: a settling run with
-a behavioural VCO and dividers, and ten reference cycles on transistors.
+3 Two-run form of the lock check
+================================
+
+The ten-cycle core run takes about 610 s of CPU at tt for about 150 ns
+(4.1 s per ns, including the 64 ns hold). A whole settling run of 1.6 us on
+transistors would take about 6500 s (1.8 hours) of CPU at each corner,
+against the 30 minutes that the specification allows for the whole
+transistor loop, so the two-run form stands: a settling run with a
+behavioural VCO and dividers fitted at the corner, and ten reference cycles
+on transistors started in lock.

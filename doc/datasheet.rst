@@ -79,76 +79,82 @@ The loop model, its equations and the pump code by band are described in
 =========
 
 .. results
-Figures from the CI run of commit 18e4686 on 2026-12-21 (signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+
+Figures from the CI run of commit 5c7585a on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ====================  ====================  ====================
-Row                           Limit           tt                    slow                  fast
-============================  ==============  ====================  ====================  ====================
-range_low                     <= 3.90 GHz     3.571                 3.439                 3.695
-range_high                    >= 4.05 GHz     4.408                 4.318                 4.487
-band_overlap                  >= 20 %         57.88                 50.3                  64.3
-startup_gain                  >= 3            -                     4.723                 -
-vco_phase_noise               <= -110 dBc/Hz  not measured          not measured          not measured
-jitter                        <= 1.5 ps       not measured          -                     -
-phase_margin                  >= 55 deg       not measured          not measured          not measured
-bandwidth_low                 >= 2 MHz        not measured          not measured          not measured
-bandwidth_high                <= 4 MHz        not measured          not measured          not measured
-lock_time                     <= 30 us        not measured          not measured          not measured
-ref_spur                      <= -42 dBc      -68.45 (worst of 10)  -66.79 (worst of 10)  -68.15 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        33.44 (worst of 10)   42.49 (worst of 10)   27.07 (worst of 10)
-power                         <= 36 mW        28.17                 -                     -
-lock_typical_settled          <= 10 ps        1.443                 -                     -
-lock_typical_count            <= 0            0                     -                     -
-lock_typical_correction       0.5 to 2.0      0.6151                -                     -
-lock_settled                  <= 10 ps        1.443                 not measured          1.533
-lock_count                    <= 0            0                     not measured          0
-lock_correction               0.5 to 2.0      0.6151                not measured          0.3467
-model_agreement               <= 20 %         not measured          not measured          not measured
-logic_bench                   <= 0            not measured          -                     -
-logic_reset                   <= 0            not measured          -                     -
-flow_violations               <= 0            not measured          -                     -
-flow_setup_slack              >= 0 ns         not measured          -                     -
-flow_hold_slack               >= 0 ns         not measured          -                     -
-============================  ==============  ====================  ====================  ====================
+============================  ==============  ===================  ====================  ===================
+Row                           Limit           tt                   slow                  fast
+============================  ==============  ===================  ====================  ===================
+range_low                     <= 3.90 GHz     3.529                3.415                 3.601
+range_high                    >= 4.05 GHz     4.327                4.275                 4.317
+band_overlap                  >= 20 %         56.41                50.95                 59.6
+startup_gain                  >= 3            -                    4.71                  -
+vco_phase_noise               <= -110 dBc/Hz  not measured         not measured          not measured
+jitter                        <= 1.5 ps       not measured         -                     -
+jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
+phase_margin                  >= 55 deg       59.34                56.82                 61.87
+bandwidth_low                 >= 2 MHz        2.12                 2.216                 2.274
+bandwidth_high                <= 4 MHz        3.871                3.749                 3.768
+lock_time                     <= 30 us        24.34                23.56                 24.6
+ref_spur                      <= -42 dBc      -71.2 (worst of 10)  -68.54 (worst of 10)  -67.6 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        42.5 (worst of 10)   51.65 (worst of 10)   37.94 (worst of 10)
+power                         <= 36 mW        32.16                -                     -
+lock_typical_settled          <= 10 ps        1.42                 -                     -
+lock_typical_count            <= 0            0                    -                     -
+lock_typical_correction       0.5 to 2.0      0.8769               -                     -
+lock_settled                  <= 10 ps        1.42                 2.184                 0.1375
+lock_count                    <= 0            0                    0                     0
+lock_correction               0.5 to 2.0      0.8769               0.8095                0.7613
+model_agreement               <= 20 %         27.37                18.51                 22.63
+logic_bench                   <= 0            0                    -                     -
+logic_reset                   <= 0            0                    -                     -
+flow_violations               <= 0            not measured         -                     -
+flow_setup_slack              >= 0 ns         not measured         -                     -
+flow_hold_slack               >= 0 ns         not measured         -                     -
+============================  ==============  ===================  ====================  ===================
 
 The loop bench's own figures at each corner are listed below.
 
-================================  ======  ============  ======
-Figure                            tt      slow          fast
-================================  ======  ============  ======
-Lock band                         4       not measured  4
-Lock voltage (V)                  0.9724  not measured  0.8858
-Kvco (MHz/V)                      109.9   not measured  108.2
-Icp at code 3 (uA)                198.2   not measured  237.6
-R1 (kohm)                         24.97   not measured  20.85
-C1 (pF)                           8.239   not measured  7.31
-C2 (pF)                           0.6312  not measured  0.5551
-VCO control-input load (pF)       2.857   not measured  2.641
-Crossover, filter alone (MHz)     2.556   not measured  2.624
-Phase margin, filter alone (deg)  59.93   not measured  58.24
-settled_ps (ps)                   1.443   not measured  1.533
-Static phase error (ps)           -29.08  not measured  -20.31
-count_error                       0       not measured  0
-correction_ratio                  0.6151  not measured  0.3467
-Power in lock (mW)                28.17   not measured  32.01
-================================  ======  ============  ======
+===================================  ========  ========  ========
+Figure                               tt        slow      fast
+===================================  ========  ========  ========
+Lock band                            4         3         4
+Pump code                            3         3         3
+Lock voltage (V)                     0.9615    0.741     0.942
+Kvco (MHz/V)                         110.4     122.9     107
+Icp at the pump code (uA)            1446      1202      1725
+R1 (kohm)                            3.825     4.568     3.202
+C1 (pF)                              99.13     111.2     87.66
+C2 (pF)                              0.001305  0.001566  0.001049
+VCO control-input load (pF)          2.939     3.416     2.648
+VCO control-input resistance (kohm)  0.6088    0.7268    0.5129
+settled_ps (ps)                      1.42      2.184     0.1375
+Static phase error (ps)              -65.54    -80.03    -49.75
+Drift before the step (ps)           2.166     2.378     0.3837
+count_error                          0         0         0
+correction_ratio                     0.8769    0.8095    0.7613
+Model error, settling run (%)        27.37     18.51     22.63
+Model error, ten-cycle run (%)       2.904     3.111     6.147
+Power in lock (mW)                   32.16     27.61     37.87
+===================================  ========  ========  ========
 
 The supply current of each block group in lock at tt is listed below.
 
 ===========================  =======
 Block group                  mA
 ===========================  =======
-VCO core and caps            5.971
-Output buffer                5.289
-Divider chain                3.383
-Charge pump and buffer       0.4607
-Bias                         0.4008
-PFD                          0.07151
-Reference path and counters  0.04085
-Peak detector                0.03383
+VCO core and caps            5.972
+Output buffer                5.281
+Divider chain                3.382
+Charge pump and buffer       2.601
+Bias                         0.4212
+PFD                          0.1402
+Reference path and counters  0.03826
+Peak detector                0.03316
 ===========================  =======
+
 .. end of results
 
 5 Noise
@@ -164,7 +170,10 @@ taken as a crystal oscillator with -120 dBc/Hz at 1 kHz, -140 dBc/Hz at
 ============
 
 Every unmet row and every part not built yet is listed in
-``signoff/pending``, with its figure where one exists. The VCO's control
-input loads vctrl with about 2.9 pF, which lowers the loop's phase margin to
-about 30 degrees once it is counted. That load must be cut at the VCO before
-the phase-margin row can be met.
+``signoff/pending``, with its figure where one exists. The main open items
+are the VCO's phase-noise bench and the jitter estimate, the drawn bank,
+the logic's OpenROAD flow, the tail filter with tail_fast, and the output
+buffer's bias. The trim misses the regime edge at slow, because the preset
+tail code does not start the core voltage-limited there, and the model's
+phase-step response misses the settling run by more than 20 % at tt and
+fast, where the 1 ns starting error drives the pump out of its compliance.

@@ -504,8 +504,8 @@ Detector started with a pump pulse pending
 Watchdog set at the start of the transistor run
    ref_lost rose 0.2 ns after lost_clr fell, before any reference edge. The
    watchdog's counter can come out of the operating point full, and only
-   clk_logic edges clear it. lost_clr is now held until the reference has
-   run 1.5 periods.
+   clk_logic edges clear it. lost_clr was held until the reference had
+   run 1.5 periods. Since the watchdog is cleared by rst, the hold is gone.
 
 First reference edge swallowed by the multiplexer
    The detector saw its first reference edge one period late, so the
@@ -515,7 +515,9 @@ First reference edge swallowed by the multiplexer
    Setting those flops with .ic did not hold. The bench now sends one
    pre-roll pulse while the divider is held in reset. At slow the pulse
    reached the detector, because there the multiplexer already passed
-   ref_a, so the bench now probes again without the pulse in that case.
+   ref_a, so the bench probed again without the pulse in that case. The
+   pre-roll pulse and the probe went once refmux took rst (see the priming
+   entry below).
 
 Control input of the VCO left out of the loop
    The transistor run gave a correction ratio of 0.59, and vctrl moved as a
@@ -525,6 +527,51 @@ Control input of the VCO left out of the loop
    loads vctrl with that R-C, measured at the corner, and drives the
    behavioural VCO from the capacitor's voltage. The filter itself was not
    changed (see the loop note for the effect on the phase margin).
+
+Control voltage kicked by the tank's start
+   With drawn C2 near zero, the tank's start lifted vctrl by about 45 mV,
+   which decayed with about 18 ns, so the ten cycles drifted 2.7-3.3 ps a
+   cycle. The transistor run now holds rst for 64 ns while the oscillator
+   settles and takes its starting vctrl from a lock-point run with vctrl
+   floating, repeated until the lock voltage is within 5 mV.
+
+Divider unloaded in the oscillator deck
+   fdiv drove nothing in the oscillator deck, so the alignment of the
+   reference edges was 44 ps off. The deck now loads fdiv with the PFD and
+   its wire load.
+
+Detector balanced off zero
+   The detector balances with the divider 54-78 ps early, because its inputs
+   trip well below vdd/2 on the divider's 175 ps edge, and a start at 0 ps
+   drifted. The bench measures the offset and starts there.
+
+Multiplexer priming guessed from another deck
+   The bench primes refmux with one pulse during reset when a short deck of
+   refmux alone shows that it spends its first pulse. With the re-sized
+   filter the whole core's operating point left the picked side already
+   enabled at tt, so the priming pulse reached the detector and the run
+   failed with a pump pulse pending. The picked side's enable flops have no
+   reset. The bench now runs the core again with the other priming when the
+   first run shows the wrong one, and the cell's missing reset is listed.
+
+Singular matrix in the first operating-point iteration
+   The bias cell's pnp gave a singular-matrix message in ngspice's first
+   operating-point iteration, which the bench treats as an error. Every loop
+   deck sets ``.option noopiter``.
+
+Settling figure moved between identical runs
+   Two sign-off runs of the same cells gave lock_typical_settled 1.44 ps
+   and 1.76 ps. The behavioural divider edge rose in 31 ps against a time
+   step of up to 20 ps, so a step 0.5 % shorter moved the figure from 0.10
+   to 0.32 ps, and machines that differ in the last bits take different
+   steps. The edge now takes the transistor divider's measured rise
+   (175 ps at tt), and the same step change moves the figure by 0.003 ps.
+
+Larger C1 outlasted the preset
+   With C1 doubled to 99 pF for phase margin, vctrl had not settled through
+   the preset divider and R1 when the band count began, and the logic bench
+   chose the wrong band for a target 1.75 band steps from band 8 on the tt
+   and fast tables. The logic now holds the preset for 128 cycles.
 
 
 7 Calibration logic and its models

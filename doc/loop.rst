@@ -178,13 +178,9 @@ against its 100 ps bound.
 7 Results
 =========
 
-All figures are from the schematic netlists. Each column is from
-``signoff sim signoff/kisora.toml loop --corner CORNER``. Two changes to the
-bench came after these runs. The tt run swept the control input up to
-100 MHz rather than 50 MHz. At tt the 50 MHz fit gives 611 ohm and 2.94 pF,
-and with it the correction ratio is 0.909 and core_model_error_pct 4.89 %
-(recomputed from the same run's waveforms). The runs at all three corners
-made one lock point run, and the repeat of section 2 has not been run yet.
+All figures are from the schematic netlists, in the CI run of commit
+5c7585a (``signoff run signoff/kisora.toml``, the loop bench at each
+corner), with the filter of R1 3.82 kohm and C1 99 pF.
 
 The block figures are listed below for each corner.
 
@@ -192,18 +188,19 @@ The block figures are listed below for each corner.
 Figure                  tt         slow       fast
 ======================  =========  =========  =========
 Lock band               4          3          4
-Pump code               2          2          2
-Lock vctrl (V)          0.961      0.725      0.946
-Kvco (MHz/V)            110.4      123.3      106.9
-Icp (uA)                948        786        1133
-R1 (kohm)               5.10       6.10       4.27
-C1 (pF)                 46.0       51.6       40.7
-VCO input C (pF)        2.92       3.42       2.64
-VCO input R (ohm)       599        727        513
-fdiv rise (ps)          175        205        156
+Pump code               3          3          3
+Lock vctrl (V)          0.961      0.741      0.942
+Lock point runs         2          3          2
+Kvco (MHz/V)            110.4      122.9      107.0
+Icp (uA)                1446       1202       1725
+R1 (kohm)               3.82       4.57       3.20
+C1 (pF)                 99.1       111.2      87.7
+VCO input C (pF)        2.94       3.42       2.65
+VCO input R (ohm)       609        727        513
+fdiv rise (ps)          175        205        158
 refmux delay (ps)       195        249        157
 Pulses refmux spends    1          0          1
-Detector offset (ps)    -66.7      -78.1      -53.7
+Detector offset (ps)    -67.0      -80.1      -54.8
 ======================  =========  =========  =========
 
 The loop figures are listed below with their limits.
@@ -211,16 +208,16 @@ The loop figures are listed below with their limits.
 =========================  =========  =========  =========  ============
 Figure                     tt         slow       fast       Limit
 =========================  =========  =========  =========  ============
-settled_ps                 0.014      0.572      0.047      10
-static_error_ps            -62.5      -67.8      -46.5      -100 to 100
-drift_ps                   1.65       6.42       0.55       2
-start_error_ps             4.8        3.9        5.3
+settled_ps                 1.42       2.18       0.14       10
+static_error_ps            -65.5      -80.0      -49.8      -100 to 100
+drift_ps                   2.17       2.38       0.38       2
+start_error_ps             5.0        4.0        4.3
 count_error                0          0          0          0
-correction_ratio           0.906      0.784      0.788      0.5 to 2.0
-settle_model_error_pct     19.97      9.36       17.12
-core_model_error_pct       4.77       6.42       5.91
-model_error_pct            19.97      9.36       17.12      20
-power_mw                   30.59      26.48      35.93      36 (tt)
+correction_ratio           0.877      0.810      0.761      0.5 to 2.0
+settle_model_error_pct     27.4       18.5       22.6
+core_model_error_pct       2.9        3.1        6.1
+model_error_pct            27.4       18.5       22.6       20
+power_mw                   32.16      27.62      37.87      36 (tt)
 =========================  =========  =========  =========  ============
 
 The group currents at tt are listed below.
@@ -228,54 +225,43 @@ The group currents at tt are listed below.
 =========  ==========
 Group      mA
 =========  ==========
-vco        5.973
-buf        5.282
+vco        5.972
+buf        5.281
 div        3.382
-cp         1.745
-bias       0.401
-pfd        0.139
+cp         2.601
+bias       0.421
+pfd        0.140
 ref        0.038
 pk         0.033
-Total      16.99
+Total      17.87
 =========  ==========
 
-The CPU time of the bench at each corner is listed below, as the sum of the
-ngspice runs' CPU times that the bench reports.
-
-==========  ================  ==================  ==========
-Corner      Transistor run    Whole bench         Wall
-==========  ================  ==================  ==========
-tt          604 s             938 s               12.9 min
-slow        612 s             925 s               12.9 min
-fast        718 s             1129 s              15.8 min
-==========  ================  ==================  ==========
+The CPU time of the loop bench is given in the CPU-time note. At tt the
+core in the whole deck passed the priming pulse that the multiplexer's own
+deck spends, so the bench ran the core a second time without it (634 s and
+621 s of CPU).
 
 8 Findings
 ==========
 
-The settling run's model error is close to its limit. Its 1 ns start
-error is large enough that vctrl rises to 1.31 V during the first pulses
-(see the plot below), where the pump's up source loses current near its
-compliance, so the transistor loop corrects more slowly than the model's
-ideal pump. The model's error falls to 3 % with 0.7 of the measured Icp.
-The transistor run's 250 ps step stays within the pump's range and agrees
-within 5 %.
+The settling run's model error misses its limit at tt and fast. Its 1 ns
+start error drives vctrl toward 1.3 V during the first pulses, where the
+pump's up source loses current near its compliance, so the transistor loop
+corrects more slowly than the model's ideal pump. The transistor run's
+250 ps step stays within the pump's range and agrees within 3-6 %.
 
-At slow the drift row is missed with 6.4 ps a cycle. The first fit put the
-lock voltage at 0.855 V, the lock point run found the tank 0.42 % fast
-there, and the shifted curve moved the lock voltage by 130 mV to 0.725 V.
-In the transistor run the tank ran 0.085 % slow, which is 26 mV of vctrl,
-because the fitted curve's slope does not hold that far from the measured
-point. vctrl also still fell by about 0.25 mV/ns at the end of the 64 ns
-hold. The repeated lock point run of section 2 is the fix for the first
-part.
+The drift row is missed at tt (2.17 ps a cycle) and slow (2.38 ps). With
+drawn C2 near zero the tank's start still moves vctrl at the end of the
+64 ns hold, and at slow the lock point took three runs to come within
+5 mV.
 
-The loop settles with the divider about 62 ps early at tt, and the detector
-offset run gives 67 ps. The detector's inputs trip well below vdd/2, and the
-divider's edge is six times slower than the reference's. The pump's up and
-dn currents match within 0.1 %, so they add little.
+The loop settles with the divider 50-80 ps early, close to the detector
+offset that its own run gives (55-80 ps). The detector's inputs trip well
+below vdd/2, and the divider's edge is six times slower than the
+reference's. The pump's up and dn currents match within 0.2 %, so they add
+little.
 
 .. figure:: plots/lock_transient.png
 
-   Phase error and vctrl in the settling run at tt, from
-   ``signoff sim signoff/kisora.toml loop --corner tt``.
+   Phase error and vctrl in the settling run at tt, from the loop bench in
+   the CI run of commit 5c7585a.

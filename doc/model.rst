@@ -177,6 +177,20 @@ bw_max_mhz              3.88        3.74        3.77
 -3 dB point, MHz        3.21-6.75   3.54-6.58   3.42-6.32
 ======================  ==========  ==========  ==========
 
+The model bench in the CI run of commit 5c7585a, with the committed codes,
+measured the blocks again at each corner and printed the figures below,
+which the README and the datasheet quote. The logic then held the preset
+for 128 cycles, which lengthens lock_us by about 1 us.
+
+======================  ==========  ==========  ==========
+Figure                  tt          slow        fast
+======================  ==========  ==========  ==========
+pm_deg                  59.34       56.82       61.87
+bw_min_mhz              2.12        2.22        2.27
+bw_max_mhz              3.87        3.75        3.77
+lock_us                 24.34       23.56       24.60
+======================  ==========  ==========  ==========
+
 6 Findings
 ==========
 

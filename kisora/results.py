@@ -17,12 +17,15 @@ from pathlib import Path
 from kisora.spice import ROOT
 
 CORNERS = ["tt", "slow", "fast"]
-LOOP_FIGURES = [("band", "Lock band", ""), ("vlock_v", "Lock voltage", "V"), ("kvco_mhz_v", "Kvco", "MHz/V"),
-                ("icp_ua", "Icp at code 3", "uA"), ("r1_kohm", "R1", "kohm"), ("c1_pf", "C1", "pF"),
-                ("c2_pf", "C2", "pF"), ("vctrl_load_pf", "VCO control-input load", "pF"),
-                ("crossover_mhz", "Crossover, filter alone", "MHz"), ("margin_deg", "Phase margin, filter alone", "deg"),
+LOOP_FIGURES = [("band", "Lock band", ""), ("icp_code", "Pump code", ""), ("vlock_v", "Lock voltage", "V"),
+                ("kvco_mhz_v", "Kvco", "MHz/V"), ("icp_ua", "Icp at the pump code", "uA"), ("r1_kohm", "R1", "kohm"),
+                ("c1_pf", "C1", "pF"), ("c2_pf", "C2", "pF"), ("vctrl_load_pf", "VCO control-input load", "pF"),
+                ("vctrl_load_kohm", "VCO control-input resistance", "kohm"),
                 ("settled_ps", "settled_ps", "ps"), ("static_error_ps", "Static phase error", "ps"),
-                ("count_error", "count_error", ""), ("correction_ratio", "correction_ratio", ""),
+                ("drift_ps", "Drift before the step", "ps"), ("count_error", "count_error", ""),
+                ("correction_ratio", "correction_ratio", ""),
+                ("settle_model_error_pct", "Model error, settling run", "%"),
+                ("core_model_error_pct", "Model error, ten-cycle run", "%"),
                 ("power_mw", "Power in lock", "mW")]
 CURRENTS = [("i_vco_ma", "VCO core and caps"), ("i_buf_ma", "Output buffer"), ("i_div_ma", "Divider chain"),
             ("i_cp_ma", "Charge pump and buffer"), ("i_bias_ma", "Bias"), ("i_pfd_ma", "PFD"),

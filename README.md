@@ -4,9 +4,13 @@ Kisora is a 4 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 at
 1.8 V. It clocks the sampler of a high-speed data converter, multiplying a
 122.88 MHz or 125 MHz reference by 32 to 3.93216 GHz or 4.000 GHz. A
 complementary LC VCO with a 4-bit MIM bank and AC-coupled varactors is locked
-by a tri-state PFD, a charge pump with a unity-gain buffer on its idle nodes and
-a passive second-order filter. CML and TSPC dividers close the loop, and a CML
-buffer drives the converter's clock pin (250 fF between the pins).
+by a tri-state PFD, a charge pump with a 3-bit current code and a class-AB
+buffer on its idle nodes, and a passive second-order filter sized around the
+VCO's control-input load. CML and TSPC dividers close the loop, and a CML
+buffer drives the converter's clock pin (250 fF between the pins). After reset
+the calibration logic (`rtl/pll_ctrl.sv`) trims the VCO tail current, searches
+the bank for the band nearest the target, sets the pump code for that band and
+closes the loop.
 
 ```
 ref_a ─┐                                                      ┌──────────── fdiv
@@ -20,6 +24,7 @@ ref_b ─┘          └─[static_div2]─► clk_logic             │
                               ╚══► [cml_div2]═[cml_div2]═[cml2cmos]─[tspc_div2]x3─► fdiv
                                                                    └[tspc_div2]─► fdiv2
 fdiv2 ─► [band_counter] ─► count[8:0]      fdiv2, clk_logic ─► [ref_watchdog] ─► ref_lost
+[pll_ctrl] on clk_logic: sequencer, tail trim, band search, lock detector, registers
 ```
 
 ## Results
@@ -28,32 +33,33 @@ The table below holds every locked row of the specification. `doc/datasheet.rst`
 has the loop's figures at each corner and the power by block.
 
 <!-- results -->
-Figures from the CI run of commit 18e4686 on 2026-12-21 (signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the CI run of commit 5c7585a on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| range_low | <= 3.90 GHz | 3.571 | 3.439 | 3.695 |
-| range_high | >= 4.05 GHz | 4.408 | 4.318 | 4.487 |
-| band_overlap | >= 20 % | 57.88 | 50.3 | 64.3 |
-| startup_gain | >= 3 | - | 4.723 | - |
+| range_low | <= 3.90 GHz | 3.529 | 3.415 | 3.601 |
+| range_high | >= 4.05 GHz | 4.327 | 4.275 | 4.317 |
+| band_overlap | >= 20 % | 56.41 | 50.95 | 59.6 |
+| startup_gain | >= 3 | - | 4.71 | - |
 | vco_phase_noise | <= -110 dBc/Hz | not measured | not measured | not measured |
 | jitter | <= 1.5 ps | not measured | - | - |
-| phase_margin | >= 55 deg | not measured | not measured | not measured |
-| bandwidth_low | >= 2 MHz | not measured | not measured | not measured |
-| bandwidth_high | <= 4 MHz | not measured | not measured | not measured |
-| lock_time | <= 30 us | not measured | not measured | not measured |
-| ref_spur | <= -42 dBc | -68.45 (worst of 10) | -66.79 (worst of 10) | -68.15 (worst of 10) |
-| static_phase_error (stretch) | <= 60 ps | 33.44 (worst of 10) | 42.49 (worst of 10) | 27.07 (worst of 10) |
-| power | <= 36 mW | 28.17 | - | - |
-| lock_typical_settled | <= 10 ps | 1.443 | - | - |
+| jitter_stretch (stretch) | <= 1.1 ps | not measured | - | - |
+| phase_margin | >= 55 deg | 59.34 | 56.82 | 61.87 |
+| bandwidth_low | >= 2 MHz | 2.12 | 2.216 | 2.274 |
+| bandwidth_high | <= 4 MHz | 3.871 | 3.749 | 3.768 |
+| lock_time | <= 30 us | 24.34 | 23.56 | 24.6 |
+| ref_spur | <= -42 dBc | -71.2 (worst of 10) | -68.54 (worst of 10) | -67.6 (worst of 10) |
+| static_phase_error (stretch) | <= 60 ps | 42.5 (worst of 10) | 51.65 (worst of 10) | 37.94 (worst of 10) |
+| power | <= 36 mW | 32.16 | - | - |
+| lock_typical_settled | <= 10 ps | 1.42 | - | - |
 | lock_typical_count | <= 0 | 0 | - | - |
-| lock_typical_correction | 0.5 to 2.0 | 0.6151 | - | - |
-| lock_settled | <= 10 ps | 1.443 | not measured | 1.533 |
-| lock_count | <= 0 | 0 | not measured | 0 |
-| lock_correction | 0.5 to 2.0 | 0.6151 | not measured | 0.3467 |
-| model_agreement | <= 20 % | not measured | not measured | not measured |
-| logic_bench | <= 0 | not measured | - | - |
-| logic_reset | <= 0 | not measured | - | - |
+| lock_typical_correction | 0.5 to 2.0 | 0.8769 | - | - |
+| lock_settled | <= 10 ps | 1.42 | 2.184 | 0.1375 |
+| lock_count | <= 0 | 0 | 0 | 0 |
+| lock_correction | 0.5 to 2.0 | 0.8769 | 0.8095 | 0.7613 |
+| model_agreement | <= 20 % | 27.37 | 18.51 | 22.63 |
+| logic_bench | <= 0 | 0 | - | - |
+| logic_reset | <= 0 | 0 | - | - |
 | flow_violations | <= 0 | not measured | - | - |
 | flow_setup_slack | >= 0 ns | not measured | - | - |
 | flow_hold_slack | >= 0 ns | not measured | - | - |
@@ -71,15 +77,18 @@ make test
 ```
 
 `make netlists` writes the leaf cells' netlists from their xschem schematics
-into `build/sch/`. `signoff run signoff/kisora.toml` runs every bench at every
-corner. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
+into `build/sch/`. `make logic` runs the calibration logic's self-checking
+bench in Icarus. `make tables` runs the model bench at tt, slow and fast and
+rewrites the VCO and loop tables in `tests/cases/` and the pump code table in
+`rtl/pump_codes.svh`. `signoff run signoff/kisora.toml` runs every bench at
+every corner. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
 whole sign-off, and prints `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Python 3 with the packages in
-`requirements.txt`, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off
-command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, xschem, Icarus Verilog 13, Python 3 with the
+packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT` and `signoff`,
+the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which
 `signoff/pending` holds and CI prints.
 
@@ -89,7 +98,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written upper levels (coil, VCO, divider, top) |
-| `kisora/` | bench scripts, measurements, the inductance sweep |
-| `tests/` | unit tests, planted faults |
+| `rtl/` | calibration logic in SystemVerilog |
+| `tb/` | real-number models and the logic's self-checking bench |
+| `kisora/` | bench scripts, measurements, loop model, the inductance sweep |
+| `tests/` | unit tests, VCO and loop tables (`tests/cases/`), planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet notes, design review, failures, plots |
