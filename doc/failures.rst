@@ -200,8 +200,8 @@ far above the 9 MHz pole at vbp.
 
 Fix: two five-transistor stages whose outputs sum to zero at balance, with a
 fixed 50 uA pull at the full-size PMOS diode and a 40 kohm res_high_po
-between the sources of each input pair (Gm near 45 uS). By hand estimate the
-loop crosses near 6 MHz, below the vbp pole near 25 MHz. A 100 mV step of
+between the sources of each input pair (Gm near 45 uS). A small-signal estimate puts the
+loop crossing near 6 MHz, below the vbp pole near 25 MHz. A 100 mV step of
 vctrl settles with no overshoot on vbp in transients at all three corners.
 
 5 Held pulses moved the bias
