@@ -113,7 +113,7 @@ LOCK demo 23.4100
 FAIL demo band choice: band 7 misses by 3.0 counts
 UNKNOWN demo 2
 DONE demo checks 2 failures 1
-/work/tb/pll_tb.sv:374: $finish called at 26611000000 (1fs)
+tb/pll_tb.sv:374: $finish called at 26611000000 (1fs)
 """
 
 
