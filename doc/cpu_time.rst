@@ -55,9 +55,67 @@ vco_quarter_nmos_pair the startup bench at slow (0.04).
 
 At tt the loop bench ran its ten-cycle core run twice, because the
 multiplexer in the whole core spent no priming pulse where its own deck
-spent one (see the failure note). The pump bench measures the VCO's gain in
-every sample, which takes most of its 80-100 s a sample. These two benches
-are the first places to save time.
+spent one (see the failure note). The pump bench took 80-100 s a sample.
+Its oscillator runs (coarse points and one band) took about a quarter of
+that, the 24-cycle lock run about half and the charge run the rest.
+
+2.1 Runs made cheaper after that CI run
+---------------------------------------
+
+The benches below were changed after the CI run so that each run costs less
+CPU, with every figure still printed and still taken from a run at the
+bench's own corner and sample. The changes are listed below.
+
+=========  ================================================================
+Bench      Change
+=========  ================================================================
+pump       The lock run stops after 16 cycles, and the ripple is fitted over
+           cycles 8-16 instead of 8-24. The charge run drops the cycle
+           between its two windows and the one after them (8 cycles instead
+           of 10). The coarse band points run 3.5 ns and are read after 2 ns.
+           The charge and lock runs save only the vectors that they write.
+vco        The trim stops after the first code that trips (5 of 16 codes at
+           tt), because the bench needs only the trimmed and trip codes.
+model      The same trim stop as the vco bench. The lpf_r1_quarter fault
+           gains the same at each corner.
+divider    The runs save only the vectors that they write.
+refpath    The switching and power-up runs take a largest step of 200 ps
+           instead of 100 ps.
+peakdet    The stepped runs save only the vectors that they write.
+=========  ================================================================
+
+The CPU seconds of each bench before and after the change are listed below,
+summed over the bench's ngspice runs. They come from ``signoff sim`` runs
+while designing, before and after on the same machine, so the before figures
+differ a little from the CI table. The pump ran its nominal deck (``--samples
+0``) at tt and fast and two mismatch samples at slow. The vco, model and
+peakdet figures at tt are unchanged, and so are the divider's waveforms. The
+refpath run moves lost_cycles_high from 3.8287 to 3.8326 and
+switch_pulse_min from 0.98145 to 0.98164, with every count unchanged.
+
+=======================  ==========  =========  =======
+Bench and corner         Before (s)  After (s)  Saved
+=======================  ==========  =========  =======
+pump, tt                 88.0        52.4       40 %
+pump, fast               101.5       61.1       40 %
+pump, slow, sample 1     75.7        55.6       27 %
+pump, slow, sample 2     76.9        55.4       28 %
+vco, tt                  401.9       345.7      14 %
+model, tt                284.1       217.8      23 %
+divider, tt              358.7       300.4      16 %
+refpath, tt              198.4       174.2      12 %
+peakdet, tt              123.8       113.9      8 %
+=======================  ==========  =========  =======
+
+In the pump bench the spur moves by less than 0.5 dB and the static phase
+error by less than 0.01 ps in these runs. The ripple moves by up to 5 % at
+fast, mostly because the lock run's ripple changes by a few percent when
+the divided edges move by femtoseconds. drift_mv now covers cycles 8-16,
+so it reads about half its old value. The shortened trim stops at code 11
+at tt (25-26 s against 82-88 s for all 16 codes), at code 14 at slow
+(10 s) and at code 10 at fast (36 s). Scaled to the CI table by these
+shares, the changes save about 30 CPU-minutes, faults included. This is an
+estimate, and the next CI run will give the measured figure.
 
 3 Two-run form of the lock check
 ================================

@@ -148,6 +148,11 @@ by a 4 mA charge kick of half a cycle. The amplitude is taken over the last
 2 ns, the core current over the last 10 ns (it carries a slow ripple of
 about 3 %), and amp_low is read at 19 ns and 20 ns.
 
+``kisora.trim.find_trip(info, folder)`` runs the same codes but ends the
+ngspice run after the first code whose two reads are both high, and returns
+the trimmed code, the trip code and the outcome alone. The vco and model
+benches use it, since they need no edge. At tt it runs 5 of the 16 codes.
+
 The amplitude and the core current at each code are listed below (trim
 bench at tt, the detector in place).
 

@@ -58,8 +58,8 @@ line with its CPU time. They are listed below.
 Run              Content
 ===============  =====================================================================
 trim             The tail trim of ``kisora.trim``: band 8, vctrl 0.9 V, codes 15 down
-                 to 0, amp_low read twice at each code. The trimmed code is used for
-                 every VCO point.
+                 to the first trip, amp_low read twice at each code. The trimmed code
+                 is used for every VCO point.
 bands            The VCO with its tank loads, every band at 0.9 V
 sweep_b00/08/15  Bands 0, 8 and 15 at the other eight table voltages
 push             Band 8 at 0.9 V with the tail code one below and one above the trim

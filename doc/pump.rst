@@ -316,17 +316,17 @@ and icp, the lock band in pump). The clocks come from PWL sources through
   every corner in about 8 CPU-seconds a sample.
 * ``pump`` first measures the oscillator with its dividers, buffer and
   detector on the tank, at the preset tail code: bands 0, 7 and 15 at
-  0.9 V, then the band that the log-frequency interpolation picks at 0.5,
-  0.95 and 1.4 V, moving one band when 4.0 GHz does not land inside
-  0.5-1.3 V. A quadratic through the three points gives the lock voltage and
-  Kvco there. The detector and pump then run into vctrl held at the lock
+  0.9 V for 3.5 ns each, then the band that the log-frequency interpolation
+  picks at 0.5, 0.95 and 1.4 V for 6.5 ns each, moving one band when
+  4.0 GHz does not land inside 0.5-1.3 V. A quadratic through the three
+  points gives the lock voltage and Kvco there. The detector and pump then run into vctrl held at the lock
   voltage with the divided clock on time and 100 ps late, and the offset at
   which the charge per cycle is zero is the static phase error. A last run of
-  24 cycles into the filter and the vco_caps load at the lock band starts
+  16 cycles into the filter and the vco_caps load at the lock band starts
   from the lock voltage with the divided clock at that offset.
 
 The spur is computed from the component of vctrl at the reference frequency,
-fitted over cycles 8-24 together with a straight line and the first eight
+fitted over cycles 8-16 together with a straight line and the first eight
 harmonics on a grid of 2048 points a period: spur_dbc = 20 log10(Kvco A /
 (2 fref)), where A is that component's amplitude and Kvco the measured gain.
 The component is taken at the vctrl pin, ahead of the varactor network's
@@ -640,7 +640,9 @@ The pump bench's figures over its 10 mismatch samples are listed below.
 
 In every sample the divided clock locks early (offset_ps is negative), so
 the up side delivers slightly more charge than the dn side at zero phase
-error. drift_mv is the change of vctrl over cycles 8-24 of the lock run.
+error. In these runs drift_mv is the change of vctrl over cycles 8-24 of the
+lock run. The lock run now stops after 16 cycles, so drift_mv covers cycles
+8-16 and reads about half as large.
 
 The CPU time of each bench, from the runs above, is listed below.
 

@@ -139,7 +139,8 @@ The frequency depends on the amplitude, and so on the tail code. At tt, band
 code 15, which is more than two band steps. The band search therefore runs at
 the trimmed code, and the tuning curves are taken there. The vco bench first
 runs the tail trim at its corner (band 8, vctrl 0.9 V, codes stepped down from
-15 with the detector on the tank) and keeps its code. The codes of the runs
+15 with the detector on the tank) and keeps its code. That run stops at the
+first trip, because the bench needs only the trimmed and trip codes. The codes of the runs
 below are listed in the next table with the core current averaged over the
 tuning points.
 

@@ -160,8 +160,12 @@ def _vco_line(supply):
     return "Xvco " + " ".join(nets[port] for port in ports) + " vco"
 
 
-def deck(info, codes=CODES, references=1):
-    """Stepped-code deck; references bias cells add their ib_tail into itail."""
+def deck(info, codes=CODES, references=1, until_trip=False):
+    """Stepped-code deck; references bias cells add their ib_tail into itail.
+
+    With until_trip the run ends after the first code whose two reads of
+    amp_low are both high.
+    """
     band = "\n".join(f"Vb{k} b{k} 0 {{vdd}}" if (BAND >> k) & 1 else f"Vb{k} b{k} 0 0"
                      for k in range(4))
     tails = "\n".join(f"Vt{k} t{k} 0 0" for k in range(4))
@@ -176,8 +180,17 @@ def deck(info, codes=CODES, references=1):
             "let cm = (v(tankp) + v(tankn)) / 2",
             "let iref = i(vref)",
             f"wrdata trim_{code:02d}.txt vd idd low cm iref",
-            "destroy all",
         ]
+        if until_trip:
+            half = info["vdd"] / 2
+            control += [
+                f"meas tran read_first find v(load_low) at={READS[0]:g}",
+                f"meas tran read_last find v(load_low) at={READS[1]:g}",
+                f"if read_first gt {half:g} and read_last gt {half:g}",
+                "quit",
+                "end",
+            ]
+        control.append("destroy all")
     return f"""* tail trim, band {BAND}, vctrl {VCTRL} V, {references} tail reference(s)
 {spice.preamble(info, ["spice/coil.spice", "spice/vco.spice"])}
 Vdd   vdd  0 {{vdd}}
@@ -253,6 +266,32 @@ def voltage_limit(info, folder, minutes=2):
     data = spice.read_wrdata(path)
     common = float(np.mean(data["cm"][data["time"] >= STOP - WINDOW]))
     return amplitude, common, current
+
+
+def find_trip(info, folder, minutes=6):
+    """Trimmed and trip codes alone, from a run that stops at the first trip.
+
+    The codes below the trip are not run, because the rule never reads them.
+    Returns a dict: trimmed, trip, outcome, and the lists codes and reads of
+    the codes that ran.
+    """
+    folder = Path(folder)
+    for stale in folder.glob("trim_*.txt"):
+        stale.unlink()
+    spice.run(deck(info, until_trip=True), folder, "trim", minutes=minutes)
+    reads = []
+    for code in CODES:
+        path = folder / f"trim_{code:02d}.txt"
+        if not path.is_file():
+            break
+        reads.append(read_code(path, info["vdd"])[2])
+    ran = len(reads)
+    if ran == 0:
+        raise TrimError(f"the run wrote no code's data in {folder}")
+    trimmed, trip, outcome = trim_rule(CODES, reads + [(False, False)] * (len(CODES) - ran))
+    if ran < len(CODES) and trip != CODES[ran - 1]:
+        raise TrimError(f"the run stopped at code {CODES[ran - 1]}, but the reads trip at {trip}")
+    return {"trimmed": trimmed, "trip": trip, "outcome": outcome, "codes": CODES[:ran], "reads": reads}
 
 
 def find_trim(info, folder, minutes=6):

@@ -269,6 +269,50 @@ def test_deck_doubles_the_reference(tmp_path):
     assert "Vref2 r2_tail itail 0" in two
 
 
+def test_deck_until_trip_quits_on_two_high_reads(tmp_path):
+    text = trim.deck(fake_info(tmp_path), codes=[15, 14], until_trip=True)
+    lines = text.splitlines()
+    assert lines.count("if read_first gt 0.9 and read_last gt 0.9") == 2
+    assert lines.count("quit") == 3
+    check = lines.index("if read_first gt 0.9 and read_last gt 0.9")
+    assert lines[check + 1:check + 3] == ["quit", "end"]
+    assert "destroy all" not in trim.deck(fake_info(tmp_path), codes=[15], until_trip=True).split("if read_first")[0]
+    assert "meas tran" not in trim.deck(fake_info(tmp_path), codes=[15])
+
+
+def fake_trip_run(monkeypatch, trip, last=None):
+    """spice.run stand-in that writes one file per code down to last, reading high from trip on."""
+    def run(deck, folder, name, minutes=10):
+        for code in trim.CODES:
+            if last is not None and code < last:
+                break
+            high = trip is not None and code <= trip
+            write_run(folder / f"trim_{code:02d}.txt", low=(1.8, 1.8) if high else (0.0, 0.0))
+        return ""
+    monkeypatch.setattr(trim.spice, "run", run)
+
+
+def test_trip_search_stops_at_the_first_trip(tmp_path, monkeypatch):
+    fake_trip_run(monkeypatch, trip=11, last=11)
+    (tmp_path / "trim_03.txt").write_text("left from an earlier run\n")
+    found = trim.find_trip(fake_info(tmp_path), tmp_path)
+    assert (found["trimmed"], found["trip"], found["outcome"]) == (12, 11, "edge")
+    assert found["codes"] == [15, 14, 13, 12, 11]
+    assert not (tmp_path / "trim_03.txt").exists()
+
+
+def test_trip_search_without_a_trip_holds_code_zero(tmp_path, monkeypatch):
+    fake_trip_run(monkeypatch, trip=None)
+    found = trim.find_trip(fake_info(tmp_path), tmp_path)
+    assert (found["trimmed"], found["trip"], found["outcome"]) == (0, None, "bottom")
+
+
+def test_trip_search_that_stops_early_without_a_trip_fails(tmp_path, monkeypatch):
+    fake_trip_run(monkeypatch, trip=None, last=9)
+    with pytest.raises(trim.TrimError):
+        trim.find_trip(fake_info(tmp_path), tmp_path)
+
+
 def test_vco_line_follows_the_subcircuit():
     ports = trim._vco_ports()
     line = trim._vco_line("vddc").split()

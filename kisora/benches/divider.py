@@ -58,6 +58,7 @@ cw_fdiv2 fdiv2 0 8f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save src_p src_n tankp tankn vip#branch fdiv fdiv2 xdiv.div4 vdd#branch
 tran {step} {stop} 0 {step}
 wrdata {name}.txt v(src_p) v(src_n) v(tankp) v(tankn) i(vip) v(fdiv) v(fdiv2) v(xdiv.div4) i(vdd)
 .endc

@@ -94,7 +94,7 @@ def tail_trim(info, folder):
         progress(note)
         return vco.TAIL_NOMINAL, -1, note
     trim = importlib.import_module("kisora.trim")
-    result = trim.find_trim(info, folder / "trim")
+    result = trim.find_trip(info, folder / "trim")
     trip = result["trip"]
     note = f"tail code {result['trimmed']} from the trim on transistors ({result['outcome']})"
     progress(note)

@@ -59,6 +59,7 @@ Cload amp_low 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save tankp tankn amp_low vdd#branch
 tran {STEP:g} {ends[-1]:.6g}
 let diff = v(tankp) - v(tankn)
 let supply = -i(Vdd)

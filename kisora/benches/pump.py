@@ -21,6 +21,8 @@ FIRST  = 2e-9
 # ---- oscillator at the corner ---------------------------------------------------
 COARSE_BANDS  = (0, 7, 15)
 COARSE_VCTRL  = 0.9
+COARSE_SPAN   = 3.5e-9
+COARSE_SKIP   = 2e-9
 TUNING_POINTS = (0.5, 0.95, 1.4)
 LANDING       = (0.5, 1.3)
 VCO_SPAN      = 6.5e-9
@@ -30,15 +32,21 @@ KICK          = 0.015
 OSC_LEVELS    = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/kisora.spice")
 
 # ---- charge run: two phase offsets into a held vctrl ------------------------------
+# Each window skips the first cycle after a change. The lock run's ripple
+# moves by several percent when the offset moves by a fraction of a
+# picosecond, so this run keeps its 10 ps step.
 PROBE         = 100e-12
-PROBE_FROM    = 5
-CHARGE_CYCLES = 10
-WINDOWS       = ((1, 4), (6, 9))
+PROBE_FROM    = 4
+CHARGE_CYCLES = 8
+CHARGE_STEP   = 10e-12
+WINDOWS       = ((1, 4), (5, 8))
 
-# ---- lock run: 24 cycles into the filter and the oscillator's control input ---------
-# The ripple is periodic from the eighth cycle on, so 16 cycles fit it as
-# well as 32 at two thirds of the CPU time.
-LOCK_CYCLES = 24
+# ---- lock run: 16 cycles into the filter and the oscillator's control input ---------
+# The ripple is periodic from the eighth cycle on. Eight cycles fit its tone
+# within 1.2 % of sixteen (0.1 dB of spur at fast), at two thirds of the CPU
+# time. Its 10 ps step stays, because 20 ps lifts the ripple by a fifth.
+LOCK_CYCLES = 16
+LOCK_STEP   = 10e-12
 RIPPLE_FROM = 8
 
 
@@ -72,7 +80,7 @@ Vrst    rst 0 {{vdd}}
 """
 
 
-def oscillator_points(info, name, points):
+def oscillator_points(info, name, points, span=VCO_SPAN, skip=VCO_SKIP):
     """Tank frequency at each (band, vctrl) point, from one ngspice run."""
     tail = pump_deck.bits("tail", TAIL_PRESET, 4)
     codes = "\n".join(f"Vcode_{pin} {pin} 0 {bit * info['vdd']:g}"
@@ -84,7 +92,7 @@ def oscillator_points(info, name, points):
                     for pin, bit in pump_deck.bits("band", band, 4).items()]
         control += [f"alter vvctrl dc = {vctrl:g}",
                     "save tankp tankn",
-                    f"tran {VCO_STEP:g} {VCO_SPAN:g} 0 {VCO_STEP:g}",
+                    f"tran {VCO_STEP:g} {span:g} 0 {VCO_STEP:g}",
                     "let tank = v(tankp) - v(tankn)",
                     f"wrdata {name}_{index}.txt tank",
                     "destroy all"]
@@ -93,13 +101,16 @@ def oscillator_points(info, name, points):
     found = []
     for index in range(len(points)):
         data = spice.read_wrdata(info["folder"] / f"{name}_{index}.txt")
-        found.append(measure.frequency(data["time"], data["tank"], 0.0, start=VCO_SKIP))
+        found.append(measure.frequency(data["time"], data["tank"], 0.0, start=skip))
     return np.array(found)
 
 
 def oscillator_gain(info):
     """Lock band, control voltage and gain of the oscillator at TARGET."""
-    coarse = oscillator_points(info, "coarse", [(band, COARSE_VCTRL) for band in COARSE_BANDS])
+    # The coarse points only pick the first band to try. Their short span moves
+    # the band guess by less than 0.01 of a code at tt.
+    coarse = oscillator_points(info, "coarse", [(band, COARSE_VCTRL) for band in COARSE_BANDS],
+                               COARSE_SPAN, COARSE_SKIP)
     band = guess_band(COARSE_BANDS, coarse, TARGET)
     tried = {}
     for _ in range(3):
@@ -128,7 +139,7 @@ def charge_run(info, vctrl, load):
     div = edges(PROBE_FROM) + edges(CHARGE_CYCLES, PROBE, PROBE_FROM)
     stop = FIRST + CHARGE_CYCLES * PERIOD
     text = pump_deck.body(info, ref, div, stop, hold=vctrl, vco_load=load) + "\n" + RESTED
-    control = f"tran 2p {stop:.4e} 0 10p\nlet into = i(vhold)\nwrdata charge.txt into"
+    control = f"save vhold#branch\ntran 2p {stop:.4e} 0 {CHARGE_STEP:g}\nlet into = i(vhold)\nwrdata charge.txt into"
     spice.run(pump_deck.deck(info, "Kisora pump charge run", text, control), info["folder"], "charge", minutes=4)
     data = spice.read_wrdata(info["folder"] / "charge.txt")
     charges = []
@@ -145,7 +156,7 @@ def lock_run(info, vctrl, load, offset):
     stop = FIRST + LOCK_CYCLES * PERIOD
     text = pump_deck.body(info, ref, div, stop, vco_load=load)
     text += f"\n{RESTED} v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}"
-    control = f"tran 2p {stop:.4e} 0 10p\nwrdata lock.txt v(vctrl)"
+    control = f"save vctrl\ntran 2p {stop:.4e} 0 {LOCK_STEP:g}\nwrdata lock.txt v(vctrl)"
     spice.run(pump_deck.deck(info, "Kisora pump lock run", text, control), info["folder"], "lock", minutes=6)
     data = spice.read_wrdata(info["folder"] / "lock.txt")
     start = FIRST + RIPPLE_FROM * PERIOD - PERIOD / 2

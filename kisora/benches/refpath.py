@@ -41,6 +41,11 @@ HOLD_END   = 3 * HOLD_RUN + 2 * HOLD_STOP
 
 LATENCY    = 1.5e-9                # ref and clk_logic must follow their clock within this
 
+# Largest time step of the switching and power-up runs. Against 100 ps it
+# moves lost_cycles by 0.004 and switch_pulse_min by 0.0002 at tt and
+# leaves every count alone, for about an eighth less CPU time.
+STEP       = "200p"
+
 
 def transitions(period, start, stop, begin=0, end=None, phase=0.0):
     """Edge times of a clock in [start, stop) that leaves level begin (0 or 1) and halts at end."""
@@ -154,7 +159,7 @@ def switch_deck(info):
         "Clost ref_lost 0 5f",
     ])
     vectors = ["v(ref_a)", "v(ref_b)", "v(ref)", "v(clk_logic)", "v(ref_lost)", "v(fdiv2)"]
-    return deck(info, body, END, "100p", vectors, "switch")
+    return deck(info, body, END, STEP, vectors, "switch")
 
 
 def switch_figures(wave, vdd):
@@ -295,7 +300,7 @@ def powerup_deck(info, case):
         ics = [f"v({node})={vdd * high:g}" for node, high in nodes.items()]
         lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
     vectors = ["v(ref_a)", "v(ref_b)", "v(ref)", "v(ref_lost)"]
-    return deck(info, "\n".join(lines), end, "100p", vectors, f"powerup_{name}", supply=supply)
+    return deck(info, "\n".join(lines), end, STEP, vectors, f"powerup_{name}", supply=supply)
 
 
 def powerup_figures(wave, vdd, case):

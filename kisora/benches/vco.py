@@ -135,7 +135,7 @@ def main():
     folder = info["folder"] / "tuning"
 
     # The band search runs at the trimmed tail code, so the curves are taken there.
-    trimmed = trim.find_trim(info, info["folder"] / "trim")
+    trimmed = trim.find_trip(info, info["folder"] / "trim")
     tail = trimmed["trimmed"]
 
     table, amps, currents, references = tuning(info, folder, tail)
