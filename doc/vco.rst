@@ -44,18 +44,20 @@ its C2.
 2. Inductance selection
 -----------------------
 
-The coil and the core width follow the graphical method of Concepts and
-Methods in Optimization of Integrated LC VCOs (Sections III-B and IV). The
-script kisora/sweep.py (``make sweep``) simulates the kit devices itself. It
-takes the core's differential admittance at 4 GHz for twelve NMOS widths (PMOS
-2.6 times wider) at tt with the tail mirror set to 5 mA, at tt with the preset
-code, and at the slow corner with the preset code. It also takes one bank unit
-on and off, the varactor set at both ends of the window and the three load
-cells, and it measures the voltage-limited amplitude (1.90 V differential
-peak) on the committed VCO with twice the reference at code 15. For each
-inductance from 0.5 nH to 3 nH the bank and varactor are scaled to cover
-3.58-4.45 GHz with a span of 2.5 steps, and a width is feasible when all of
-the following hold:
+The coil and the core width follow the graphical method of Concepts and Methods
+in Optimization of Integrated LC VCOs (Sections III-B and IV). The script
+kisora/sweep.py (``make sweep``) simulates the kit devices itself. It takes the
+core's differential admittance at 4 GHz for twelve NMOS widths (PMOS 2.6 times
+wider) at tt with the tail mirror set near 5 mA (12.5 units), at tt with the
+preset code, and at the slow corner with the preset code. It also takes one
+bank unit on and off, the varactor set at both ends of the window and the three
+load cells, and it measures the voltage-limited amplitude (1.90 V differential
+peak) on the committed VCO at code 15 with two bias cells feeding itail. Every
+tail mirror and load cell in these decks takes its current from a bias cell at
+the deck's corner, which gives 49.7 uA on ib_tail at tt and 39.5 uA at slow.
+For each inductance from 0.5 nH to 3 nH the bank and varactor are scaled to
+cover 3.58-4.45 GHz with a span of 2.5 steps, and a width is feasible when all
+of the following hold:
 
 * the start-up loop gain at slow, band 15, vctrl 0.4 V is at least 3;
 * the current-limited amplitude at the 5 mA setting is at least 1.1 V;
@@ -66,7 +68,8 @@ the following hold:
 The smallest feasible inductance is chosen, and there the narrowest core with
 25 % gain margin. The edge and reach constraints were added after a first
 sweep chose 1.0 nH, where the edge lies near 8 mA and beyond what the DAC can
-deliver. The result of the last run is given in the table below.
+deliver. The figures in the table below were printed by ``make sweep`` at its
+tt and slow corners, outside signoff.
 
 =============================  ===========
 Quantity                       Sweep
@@ -74,8 +77,8 @@ Quantity                       Sweep
 Differential inductance        1.6 nH
 NMOS pair width                140 um
 PMOS pair width                364 um
-Loop gain at slow (model)      5.9
-Amplitude at 5 mA (model)      1.53 V
+Loop gain at slow (model)      5.4
+Amplitude at 5 mA (model)      1.52 V
 Voltage-limited amplitude      1.90 V
 Regime-edge current            5.49 mA
 =============================  ===========
@@ -87,7 +90,7 @@ The committed coil and core are the sweep's choice. The bank and varactors
 were then sized on the vco bench, because the sweep uses small-signal
 capacitances. The committed bank unit is 7 % larger in area than the sweep's
 estimate, and the varactors are 34 % larger, since the tank swing averages the
-C-V curve and reduces the large-signal tuning. The sweep asks for 149 fF of
+C-V curve and reduces the large-signal tuning. The sweep asks for 147 fF of
 fixed differential capacitance, while the committed pad is about 50 fF, since
 the core's large-signal capacitance exceeds its small-signal value.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kisora import spice, vco
+from kisora import spice, trim, vco
 
 # ---- design targets ---------------------------------------------------------------
 F_LOW        = 3.58e9        # band 15 at vctrl 0.4 V, below the 3.60 GHz budget
@@ -30,6 +30,9 @@ INDUCTANCES  = np.round(np.arange(0.5, 3.0001, 0.1), 2) * 1e-9
 NMOS_WIDTHS  = np.array([40, 60, 80, 100, 120, 140, 160, 180, 200, 250, 300, 350])
 PMOS_RATIO   = 2.6
 F_DATA       = 4e9
+
+# bias outputs of the three load cells
+LOAD_BIAS    = ("ib_div1", "ib_buf", "ib_pk")
 
 # ---- corners, built like signoff's headers -----------------------------------------
 CORNERS = {
@@ -70,6 +73,22 @@ def mos(name, d, g, s, b, model, w, l, finger=5):
         f"nrd='0.29/W' nrs='0.29/W'" for copy in range(copies))
 
 
+def bias_cell(tag, used=()):
+    """A bias cell at the deck's corner with a diode on every output outside used.
+
+    Returns its lines and its output nets by pin name."""
+    nets = {pin: f"{tag}_{pin}" for pin in vco.BIAS_NETS}
+    lines = [f"Xbias_{tag} {' '.join(nets.values())} vdd 0 bias"]
+    lines += [f"XD_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5"
+              for pin, net in nets.items() if pin not in used]
+    return lines, nets
+
+
+def check_reference(value, cells, name):
+    if value < cells * trim.LEAST_REFERENCE:
+        raise spice.SimulationError(f"{name}: the bias cells give {value * 1e6:.3g} uA; they did not start")
+
+
 def run_ac(deck, folder, name):
     text = spice.run(deck, folder, name, minutes=5)
     found = spice.measures(text)
@@ -81,15 +100,18 @@ def run_ac(deck, folder, name):
 def core_data(corner, units, folder):
     """Differential admittance and tail current of the core for every NMOS width.
 
-    The tail is the cell's own mirror with units of TAIL_UNIT nominal each; the
-    current it really gives is read from the operating point.
+    The tail is the cell's own mirror with units of TAIL_UNIT nominal each,
+    and each width's mirror diode takes ib_tail from its own bias cell. The
+    current the tail really gives is read from the operating point.
     """
     sizes = vco.SIZES
-    lines = [f"* core admittance, {corner}, {units:g} tail units", header(corner), "Vdd vdd 0 {vdd}"]
+    lines = [f"* core admittance, {corner}, {units:g} tail units", header(corner), netlists(["bias"]),
+             "Vdd vdd 0 {vdd}"]
     for index, wn in enumerate(NMOS_WIDTHS):
         p, n, t, g = f"p{index}", f"n{index}", f"t{index}", f"g{index}"
         wp = wn * PMOS_RATIO
-        lines += [
+        bias, nets = bias_cell(f"b{index}", ["ib_tail"])
+        lines += bias + [
             mos(f"N1_{index}", p, n, t, 0, "nfet_01v8_lvt", wn, 0.15),
             mos(f"N2_{index}", n, p, t, 0, "nfet_01v8_lvt", wn, 0.15),
             mos(f"P1_{index}", p, n, "vdd", "vdd", "pfet_01v8", wp, 0.15),
@@ -97,25 +119,27 @@ def core_data(corner, units, folder):
             f"Vtail{index} {t} {t}m 0",
             mos(f"T_{index}", f"{t}m", g, 0, 0, "nfet_01v8_lvt", sizes["unit_w"] * units, sizes["tail_l"]),
             mos(f"D_{index}", g, g, 0, 0, "nfet_01v8_lvt", sizes["diode_w"], sizes["tail_l"]),
-            f"Iref{index} vdd {g} 50u",
-            f"Lbias{index} {p} {n} 1u",
-            f"Ip{index} 0 {p} dc 0 ac 0.5",
-            f"In{index} {n} 0 dc 0 ac 0.5",
+            f"Vref{index} {nets['ib_tail']} {g} 0",
+            f"Vtest{index} {p} {n} dc 0 ac 1",
         ]
     lines += [".control", "set num_threads=1", "op"]
     for index in range(len(NMOS_WIDTHS)):
         lines.append(f"let idd{index} = i(vtail{index})")
+        lines.append(f"let iref{index} = i(vref{index})")
         lines.append(f'echo "idd{index} = $&idd{index}"')
+        lines.append(f'echo "iref{index} = $&iref{index}"')
     lines.append(f"ac lin 1 {F_DATA:g} {F_DATA:g}")
     for index in range(len(NMOS_WIDTHS)):
-        lines.append(f"let y{index} = 0.5 / (v(p{index}) - v(n{index})) - 1 / (j(1) * 2 * pi * {F_DATA:g} * 1e-6)")
+        lines.append(f"let y{index} = -i(vtest{index}) / (v(p{index}) - v(n{index}))")
         lines.append(f"let g{index} = real(y{index})")
         lines.append(f"let c{index} = imag(y{index}) / (2 * pi * {F_DATA:g})")
         lines.append(f'echo "g{index} = $&g{index}"')
         lines.append(f'echo "c{index} = $&c{index}"')
     lines += ["quit", ".endc", ".end"]
-    found = run_ac("\n".join(lines), folder, f"core_{corner}_{units:g}".replace(".", "p"))
+    name = f"core_{corner}_{units:g}".replace(".", "p")
+    found = run_ac("\n".join(lines), folder, name)
     try:
+        check_reference(min(found[f"iref{i}"] for i in range(len(NMOS_WIDTHS))), 1, name)
         return {"g": np.array([found[f"g{i}"] for i in range(len(NMOS_WIDTHS))]),
                 "c": np.array([found[f"c{i}"] for i in range(len(NMOS_WIDTHS))]),
                 "i": np.array([found[f"idd{i}"] for i in range(len(NMOS_WIDTHS))])}
@@ -135,9 +159,11 @@ def tank_parts(corner, folder):
     """Differential admittance of one bank unit (on and off), the varactor set and the loads."""
     sizes = vco.SIZES
     cu, sw = sizes["unit_cap_w"], sizes["switch_w"]
-    lines = [f"* bank unit, varactors and loads, {corner}", header(corner), netlists(vco.LOAD_CELLS),
-             "Vdd vdd 0 {vdd}", "Von on 0 {vdd}", "Voff off 0 0",
-             "Vpload pload 0 dc 0.9 ac 0.5", "Vnload nload 0 dc 0.9 ac -0.5", vco.load_lines("pload", "nload")]
+    bias, nets = bias_cell("b1", LOAD_BIAS)
+    lines = [f"* bank unit, varactors and loads, {corner}", header(corner), netlists(vco.LOAD_CELLS + ["bias"]),
+             "Vdd vdd 0 {vdd}", "Von on 0 {vdd}", "Voff off 0 0", *bias,
+             "Vpload pload 0 dc 0.9 ac 0.5", "Vnload nload 0 dc 0.9 ac -0.5",
+             vco.load_lines("pload", "nload", bias=[nets[pin] for pin in LOAD_BIAS])]
     for state, gate, plate in (("on", "on", "off"), ("off", "off", "on")):
         lines += [
             f"Vp{state} p{state} 0 dc 0.9 ac 0.5",
@@ -181,17 +207,25 @@ def tank_parts(corner, folder):
 def voltage_limit(folder):
     """Amplitude of the committed VCO far past the regime edge at tt.
 
-    The reference is doubled and the tail code is 15, about 14 mA nominal.
+    Two bias cells add their ib_tail into itail and the tail code is 15, about
+    14 mA nominal. The first cell also feeds the loads.
     """
+    first, nets = bias_cell("b1", LOAD_BIAS + ("ib_tail",))
+    second, extra = bias_cell("b2", ["ib_tail"])
     deck = f"""* voltage-limited amplitude
 {header("tt")}
-{netlists(["vco_core", "vco_caps"] + vco.LOAD_CELLS)}
+{netlists(["vco_core", "vco_caps", "bias"] + vco.LOAD_CELLS)}
 .include {spice.ROOT / "spice" / "coil.spice"}
 .include {spice.ROOT / "spice" / "vco.spice"}
 Vdd vdd 0 {{vdd}}
-Iref vdd itail 100u
 Xvco tankp tankn vdd 0 0 vdd vdd vdd vdd vdd vctrl itail vdd 0 vco
-{vco.load_lines("tankp", "tankn")}
+
+* tail reference from two bias cells through ammeters
+{chr(10).join(first + second)}
+Vref1 {nets["ib_tail"]} itail 0
+Vref2 {extra["ib_tail"]} itail 0
+
+{vco.load_lines("tankp", "tankn", bias=[nets[pin] for pin in LOAD_BIAS])}
 Vctrl vctrl 0 0.9
 .ic v(tankp)=0.925 v(tankn)=0.875
 .control
@@ -200,13 +234,15 @@ set wr_singlescale
 set wr_vecnames
 tran 4p 12n 8n 4p
 let vd = v(tankp) - v(tankn)
-wrdata vlimit.txt vd
+let iref = i(vref1) + i(vref2)
+wrdata vlimit.txt vd iref
 quit
 .endc
 .end
 """
     spice.run(deck, folder, "vlimit", minutes=5)
     data = spice.read_wrdata(Path(folder) / "vlimit.txt")
+    check_reference(float(np.mean(data["iref"][data["time"] >= 8e-9])), 2, "vlimit")
     return vco.amplitude(data["time"], data["vd"], 8e-9)
 
 

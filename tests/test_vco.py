@@ -189,6 +189,43 @@ def test_choose_smallest_inductance_with_margin():
         sweep.choose([result([False, False], [1, 2])])
 
 
+class DeckCaught(Exception):
+    pass
+
+
+def sweep_decks(monkeypatch, folder):
+    decks = {}
+
+    def catch(deck, where, name, minutes=10):
+        decks[name] = deck.split(".control")[0]
+        raise DeckCaught
+
+    monkeypatch.setattr(sweep, "header", lambda corner: "* models")
+    monkeypatch.setattr(sweep, "netlists", lambda cells: "* cells")
+    monkeypatch.setattr(spice, "run", catch)
+    for build in (lambda: sweep.core_data("slow", 18, folder), lambda: sweep.tank_parts("slow", folder),
+                  lambda: sweep.voltage_limit(folder)):
+        with pytest.raises(DeckCaught):
+            build()
+    return decks
+
+
+def test_sweep_biases_from_the_bias_cell(monkeypatch, tmp_path):
+    decks = sweep_decks(monkeypatch, tmp_path)
+    for name, deck in decks.items():
+        elements = [line.split()[0] for line in deck.splitlines() if line.strip() and line[0] not in "*.+"]
+        assert not [element for element in elements if element[0] in "Ii"], name
+
+    core = decks["core_slow_18"].splitlines()
+    assert sum(line.startswith("Xbias_") for line in core) == len(sweep.NMOS_WIDTHS)
+    assert sum(line.startswith("Vref") for line in core) == len(sweep.NMOS_WIDTHS)
+
+    limit = decks["vlimit"].splitlines()
+    feeds = [line.split() for line in limit if line.startswith("Vref")]
+    assert len(feeds) == 2 and all(feed[2] == "itail" for feed in feeds)
+    assert len({feed[1] for feed in feeds}) == 2
+
+
 # ---- tuning table ---------------------------------------------------------------------
 
 GOOD_TABLE = """# tuning table
