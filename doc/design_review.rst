@@ -419,8 +419,7 @@ bench or run that now covers each, are listed below. A cover marked
 =================================
 
 Design work after the second review changed the plan in the places below.
-They have not been through an independent review yet and stand on the
-pending list until they have.
+CH-3 has since had an independent review, which section 5.1 records.
 
 .. list-table::
    :header-rows: 1
@@ -445,3 +444,204 @@ pending list until they have.
        ``logic`` bench on the new tables; ``icp`` and ``bias`` rows with
        samples. pump_preset, pump_mismatch at slow and bias_power are
        missed and listed.
+
+5.1 Review of CH-3
+------------------
+
+CH-3 was reviewed against the plan, the specification and the second
+review (SR-4, SR-11, SR-12, SR-20 and SR-21). The filter, pump, model,
+loop, bias and review datasheets, the schematics ``cells/lpf.sch``,
+``cells/cp.sch`` and ``cells/bias.sch``, the open-loop and step-response
+code of ``kisora/loop.py``, the model bench, the preset hold in
+``rtl/pll_ctrl.sv``, ``rtl/pump_codes.svh``, the logic bench's pump and
+filter models and the README's results were read.
+
+The open loop was recomputed by a separate script that shares no code with
+``kisora/loop.py``. It reads the committed tables
+(``tests/cases/vco_table_CORNER.txt``), takes Kvco as the slope of a cubic
+spline through each band row and puts each band at its code from
+``rtl/pump_codes.svh``. Every landing point from 0.5 V to 1.3 V in 25 mV
+steps is included, with R1-C1 across C2, the control-input R-C and a delay
+of T / 2 + t_pfd at 122.88 MHz. The model bench was run once, at slow
+(``signoff sim signoff/kisora.toml model --corner slow``, a run made while
+designing). It wrote a table equal to the committed one and printed
+pm_deg = 56.82 at band 1 and 1.025 V, bw_min_mhz = 2.216, bw_max_mhz =
+3.749 and lock_us = 23.56, the figures of the CI run of commit 5c7585a. Its
+three control-input sweeps were fitted again in the same script as series R-C
+(740, 733 and 737 ohm, 3.50, 3.34 and 3.13 pF at 0.5, 0.9 and 1.3 V).
+
+The recomputed figures are listed below beside the documented ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 18 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Documented
+   * - Least margin, degrees (band, vctrl)
+     - 59.54 (1, 0.85 V)
+     - 56.45 (1, 1.05 V)
+     - 62.02 (9, 0.85 V)
+     - 59.5, 56.5, 62.0 at the same points
+   * - Crossover, MHz
+     - 2.112-3.875
+     - 2.225-3.736
+     - 2.266-3.771
+     - 2.11-3.88, 2.23-3.74, 2.27-3.77
+   * - Closed-loop -3 dB point, MHz
+     - 3.22-6.75
+     - 3.54-6.59
+     - 3.42-6.33
+     - 3.21-6.75, 3.54-6.58, 3.42-6.32
+   * - Slow with the load following vctrl
+     -
+     - 56.81, 2.216-3.749 MHz
+     -
+     - 56.82, 2.216-3.749 MHz (bench)
+   * - Pump codes of bands 0-15, chosen again from the three tables
+     - 2 3 3 3 3 4 4 4 4 5 5 5 5 6 6 6
+     -
+     -
+     - The same in ``rtl/pump_codes.svh``
+   * - First build on its own tables (acbf9fe)
+     - 52.03
+     - 49.28
+     - 53.82
+     - 52.0, 49.3, 53.8
+   * - 0.5 pF drawn C2
+     - 57.5
+     - 54.1
+     - 60.4
+     - 57.6, 54.2, 60.5
+   * - Fault lpf_r1_quarter (R1 1.17 kohm at tt)
+     - 33.7, 1.05-1.62 MHz
+     - 39.9, 0.99-1.49 MHz
+     - 29.7, 1.23-1.72 MHz
+     - Must fail phase_margin
+   * - Icp x R1 at code 3, V
+     - 5.53
+     - 5.51
+     - 5.52
+     - 5.52 V in the first build
+
+The sizes were recomputed by hand. R1 is 0.230 kohm/um x 15.40 um +
+0.28 kohm = 3.82 kohm, and RP1-RP5 in ``bias`` are the same res_high_po
+body (W 1.41 um, L 15.40 um), so Icp x R1 rests on the ratio of like
+units. C1 is 56 x 1.770 pF = 99.1 pF on 0.049 mm2 of MIM. R1 C1 moves
++34.0 % at slow and -26.0 % at fast, as the filter_rc_spread row states.
+The pump mirror gives 8 x 2.7 x 67.1 uA = 1.45 mA at code 3, as measured.
+lock_us follows from the cycle counts (1446, 1494 and 1510 cycles of
+61.44 MHz at slow, tt and fast), which include the 128-cycle hold. The
+reference spur was estimated for a 5 % up/down mismatch over the 317 ps
+reset overlap, cancelled by a lone pulse. With C2 near zero this gives a
+spike of about 40 mV on vctrl and a reference component of 330-640 uV,
+-70 to -77 dBc by the pump bench's formula, against the bench's worst
+samples of -71.2, -68.5 and -67.6 dBc in the CI run. The spur row keeps
+more than 25 dB. The pump reference's headroom was estimated and not
+simulated. The 20/2 um iref diode needs about 0.7-0.9 V at 56-80 uA,
+inside the 0.6-1.2 V over which the bias datasheet gives ib_cp within
+0.4 %.
+
+The findings are listed below. None is a blocker. Each open one stands in
+``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 54 30
+
+   * - ID
+     - Severity
+     - Finding
+     - Rests on
+   * - CH3-1
+     - major
+     - The crossover uses almost all of the 2-4 MHz window. In every band
+       the crossover farthest from 2.83 MHz, over the three corners and
+       every landing point, lies a factor of 1.30-1.37 from it, against the
+       1.41 that the window allows, because a pump code step is 11-14 % and
+       Kvco spans 1.76:1 inside a band. Icp x R1 at the top of the icp bench's
+       samples (5.69 V, +2.9 %) gives 3.98 MHz at tt, and the plan's
+       +5 % budget gives 4.05 MHz. At -5 % bw_min falls to 2.01 MHz. The
+       model takes Icp at 0.9 V, while bw_min falls at 1.3 V (tt and fast)
+       and 0.5 V (slow), near the ends of the pump's range. It stands as
+       loop_bandwidth_budget.
+     - Recomputed open loop with Icp scaled by 0.95-1.05, ``icp`` bench
+       samples in the pump datasheet.
+   * - CH3-2
+     - major
+     - The transistor benches do not run the code that the calibrated loop
+       uses. The pump and loop benches pick the lock band at the preset
+       tail code (band 4, code 3, 1.44 mA at tt). At the trimmed code the
+       tt and fast tables put both targets in bands 5-7, all at code 4
+       (1.62 mA at tt, 1.94 mA at fast). The pump's units,
+       switches and feed-forward were sized for 135 uA units and 1.08 mA,
+       and at code 7 the mismatch reaches 13.1 % at slow and the idle swing
+       78 mV. Spur, static phase error, up/down mismatch and the lock runs
+       are therefore not measured at the code of the calibrated loop at tt
+       and fast. It stands as loop_operating_code.
+     - Band rows of the committed tables at 0.9 V, ``cpump`` figures,
+       ``loop`` block figures.
+   * - CH3-3
+     - major
+     - With drawn C2 near zero the pump drives R1 || load_r (446-629 ohm)
+       at first, and Icp x (R1 || load_r) is 0.76-0.77 V at every corner.
+       A lone pulse of 0.1 ns lifts vctrl by 0.48-0.61 V and one of 0.25 ns
+       by 0.72-0.81 V. A phase error of a few hundred
+       ps therefore takes the pump past its 0.4-1.4 V range for most of
+       the pulse, which fits the correction ratios of 0.76-0.88 and the
+       model_agreement miss. The logic bench's pump model has no
+       compliance and its filter model limits vctrl only at 0 V and 1.8 V,
+       so lock_us rests on an ideal pump during acquisition, which no
+       transistor run covers. It stands as loop_large_signal.
+     - Linear network with an ideal pulse, ``tb/models/pump_model.sv``,
+       ``tb/models/filter_model.sv``, ``loop`` figures.
+   * - CH3-4
+     - minor
+     - The least margin falls at 0.85 V and near 1.05 V, between the
+       table's 125 mV points and near the varactors' C-V step, so it rests
+       on interpolated Kvco. A quadratic through the three nearest points
+       moves it to 55.94 degrees at slow and bw_min to 2.065 MHz at tt.
+       The spline's Kvco departs from its band mean by up to 35.3 % at tt,
+       while the vco bench prints 18.0 % for the same 25 % budget.
+     - Recomputed open loop with both slopes, vco datasheet.
+   * - CH3-5
+     - minor
+     - The T / 2 + t_pfd delay is conservative here. An exact sampled loop
+       (charge Icp x error at t_pfd after each reference edge, divider
+       timing read at the following edges) gives 64.8, 61.6 and 67.0
+       degrees at the same worst points, because the load pole spreads the
+       proportional kick over more than a reference period. The first
+       build still gives 54.4 degrees at slow in it, so CH-3 was needed
+       either way. No change is needed.
+     - State-space sampled loop over one reference period.
+   * - CH3-6
+     - minor
+     - vctrl settles through the preset divider and R1 into C1 with about
+       0.63, 0.84 and 0.46 us by hand, and the cpump figures at 1 us and
+       2 us fit 0.68, 0.92 and 0.47 us. The preset stays on through the
+       trim and the search, so the 128-cycle hold decides only the start
+       of a retried band, where it leaves up to 42 mV at slow. The logic
+       bench presets through 10 kohm to 0.9 V, slower than the circuit and
+       not at vdd/2. pump_preset stays listed.
+     - ``rtl/pll_ctrl.sv`` states, ``cpump`` preset figures.
+   * - CH3-7
+     - minor
+     - Several checks and texts predate the change. The bias cell's
+       one-balance check and its crossing runs were made at 50 uA and
+       5.10 kohm. The device texts in ``cells/cp.sch`` still give a 50 uA
+       iref, 135 uA units, 0.675 mA at code 0 and a 0.4 us preset, and the
+       pump bench table of the pump datasheet is from the 5.10 kohm build.
+     - Reading.
+
+CH-3 holds as built. The margin and crossover figures of ``make tables``
+at tt, slow and fast and the bench's own figures at slow were recomputed
+without the project's loop code and agree within 0.05 degrees and
+0.01 MHz. The bench's tt and fast figures with the load following vctrl
+(59.34 and 61.87 degrees) were not recomputed, because only the 0.9 V load
+of those corners is recorded. The pump code table was chosen again with
+the same result, and the planted filter fault still fails phase_margin.
+The review found no blocker. CH3-1 to CH3-3 need design or bench work and
+stand on the pending list.
