@@ -59,6 +59,15 @@ spent one (see the failure note). The pump bench measures the VCO's gain in
 every sample, which takes most of its 80-100 s a sample. These two benches
 are the first places to save time.
 
+refmux now holds its picked side set during reset, so the loop bench runs
+its core once. ``signoff sim`` runs of the loop bench with that change and
+the offset deck that takes its reference through refmux took 16.0, 17.9 and
+18.6 CPU-minutes at tt, slow and fast (52.5 in all, against 64.6 in the CI
+run). The offset deck costs about 0.5 CPU-minutes more a corner. The
+refpath bench has a sixth power-up case, which took 20-22 s of CPU a corner.
+These figures are not from a CI run, so the whole-run figure above stands
+until the next one.
+
 3 Two-run form of the lock check
 ================================
 

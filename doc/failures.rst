@@ -474,6 +474,17 @@ reset. That edge was taken as ref's first, and the 24 ref_b edges before the
 ref_lost switch were counted as lost. The count now starts at the first ref
 edge that follows an input edge.
 
+6 First pulse spent when the input starts after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A power-up case with ref_a low during reset and its first edge 0.5 ns after
+rst fell gave powerup_late_lost 1 at tt on the cell whose picked side had no
+reset. The operating point left that side's flip-flops cleared, so ref_a's
+first pulse set the synchroniser and the enable and never reached ref (the
+first edge of ref came 8.2 ns late). The other cases did not show it,
+because their input ran during reset and the count started at the first edge
+of ref. rst now holds the picked side's flip-flops set, and the case gives 0.
+
 6 Closed loop
 =============
 
@@ -545,14 +556,31 @@ Detector balanced off zero
    trip well below vdd/2 on the divider's 175 ps edge, and a start at 0 ps
    drifted. The bench measures the offset and starts there.
 
+Detector offset taken with the source's reference edge
+   The transistor run drifted 2.05 ps a cycle at tt (lock_start_drift,
+   2 ps), with the divider getting later. Its trace showed the tank within
+   50 ppm of the lock point run up to the release of rst, so the
+   oscillator's start was not the cause. After the release, vctrl averaged
+   4-7 mV below its value before it and the tank ran about 270 ppm slow,
+   because the pump gave net dn charge in each cycle. The offset deck drove
+   the detector's ref pin from the 30 ps source, whose edge rose in 24 ps,
+   while refmux's output in the core rose in about 115 ps. The offset deck
+   now takes its reference through refmux and static_div2, and the offset
+   at tt moved from -67.0 ps to -42.8 ps. The drift fell to 1.27, 1.48 and
+   0.78 ps at tt, slow and fast, for 26 s more CPU in the offset deck at tt.
+
 Multiplexer priming guessed from another deck
-   The bench primes refmux with one pulse during reset when a short deck of
-   refmux alone shows that it spends its first pulse. With the re-sized
+   The bench primed refmux with one pulse during reset when a short deck of
+   refmux alone showed that it spent its first pulse. With the re-sized
    filter the whole core's operating point left the picked side already
    enabled at tt, so the priming pulse reached the detector and the run
-   failed with a pump pulse pending. The picked side's enable flops have no
-   reset. The bench now runs the core again with the other priming when the
-   first run shows the wrong one, and the cell's missing reset is listed.
+   failed with a pump pulse pending. The picked side's flip-flops had no
+   reset, so their state came from the operating point of the whole deck.
+   For a time the bench ran the core again with the other priming, which
+   took 634 s and 621 s of CPU at tt in the CI run of 5c7585a. rst now holds
+   the picked side's synchroniser and enable flip-flops set, so the core run
+   sends no pulse during reset, its first placed edge reaches the detector
+   whatever the operating point, and the second core run is gone.
 
 Singular matrix in the first operating-point iteration
    The bias cell's pnp gave a singular-matrix message in ngspice's first

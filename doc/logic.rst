@@ -315,7 +315,8 @@ malformed key stops the run. The models are listed below.
    * - refmux_model
      - Picks ref_sel XOR ref_lost, enables change on each input's own
        falling edge, starvation timer of 4 edges, rst holds the side not
-       picked disabled, so clk_logic stops while a dead input is picked
+       picked disabled and the picked side enabled, so clk_logic stops while
+       a dead input is picked
    * - logic_clock_model
      - Static divide-by-2 of ref
    * - watchdog_model

@@ -67,15 +67,17 @@ The bench measures the following at its corner, each from its own run:
   sweep at the lock point between 100 kHz and 100 MHz. The varactor slices
   sit behind unequal bias resistors, so a single R-C misses the admittance by
   more than 10 % above about 150 MHz.
-* The delay of refmux into its loads and the number of reference pulses it
-  spends after reset. The picked side sets its enable on the falling edge of
-  its first pulse, so that pulse never reaches ref.
+* The delay of refmux into its loads, from a deck that releases rst 1 ns
+  before the first reference edge. The run fails unless every pulse of
+  ref_a reaches ref, the first one included.
 * The detector offset, the phase error at which the detector and pump give
   no net charge in a cycle. The pfd and cp cells are driven by the
-  reference and by a divider edge with the measured rise time, at three
-  offsets into a held vctrl. The detector's inputs trip well below vdd/2, so
-  with a 30 ps reference edge against a 175 ps divider edge the loop settles
-  with the divider about 60 ps early.
+  reference through refmux and static_div2, as in the core, and by a divider
+  edge with the measured rise time, at three offsets into a held vctrl. The
+  detector's inputs trip away from vdd/2, so the offset depends on the shape
+  of both edges. refmux gives ref a 10-90 % rise of about 115 ps at tt
+  against the 24 ps of the source alone, which moves the offset by about
+  24 ps (see the failure notes).
 
 3 Settling run
 ==============
@@ -113,9 +115,9 @@ ref_b is held low.
 The run starts in lock. The tank is held 30 mV apart at the operating point
 so it starts at once, and vctrl starts at the initial value from the lock
 point run. rst is held high for 64 ns while the oscillator settles. The
-divider is then in reset and no reference edge reaches the detector, so the
-loop is held and no pump current flows. One reference pulse is sent at
-52 ns, which refmux spends on its enable. At 64 ns the run pauses, reads the phase
+divider is then in reset and ref_a stays low, so the loop is held and no
+pump current flows. rst holds refmux's picked side enabled, so the first
+reference edge passes to the detector. At 64 ns the run pauses, reads the phase
 of the 1 GHz divider stage (div4), and places the fall of rst half a stage
 period before one of its edges, so that the TSPC chain neither misses nor
 catches an edge by chance. The reference edges are placed so that they meet
@@ -199,7 +201,6 @@ VCO input C (pF)        2.94       3.42       2.65
 VCO input R (ohm)       609        727        513
 fdiv rise (ps)          175        205        158
 refmux delay (ps)       195        249        157
-Pulses refmux spends    1          0          1
 Detector offset (ps)    -67.0      -80.1      -54.8
 ======================  =========  =========  =========
 
@@ -236,10 +237,37 @@ pk         0.033
 Total      17.87
 =========  ==========
 
-The CPU time of the loop bench is given in the CPU-time note. At tt the
-core in the whole deck passed the priming pulse that the multiplexer's own
-deck spends, so the bench ran the core a second time without it (634 s and
-621 s of CPU).
+The CPU time of the loop bench is given in the CPU-time note. In that CI
+run the core in the whole deck at tt passed the priming pulse that the
+multiplexer's own deck spent, so the bench ran the core a second time without
+it (634 s and 621 s of CPU).
+
+7.1 Runs with the refmux set and the new offset deck
+----------------------------------------------------
+
+refmux now holds its picked side set during reset, so the core run sends no
+pulse during reset and runs once. The detector offset is now measured with
+the reference through refmux. The loop bench was run after both changes with
+``signoff sim signoff/kisora.toml loop --corner CORNER`` while designing. The
+figures that moved are listed below against the CI run. The other figures
+of the tables above came out within their last digit, and every row met
+there is still met.
+
+=========================  =========  =========  =========
+Figure                     tt         slow       fast
+=========================  =========  =========  =========
+Detector offset (ps)       -42.8      -48.0      -37.8
+drift_ps                   1.27       1.48       0.78
+start_error_ps             4.8        4.0        4.0
+correction_ratio           0.952      0.889      0.821
+core_model_error_pct       2.9        10.0       10.3
+Core run CPU (s)           504        557        582
+Bench CPU (CPU-minutes)    16.0       17.9       18.6
+=========================  =========  =========  =========
+
+A run at tt with the set but with the old offset deck gave a detector offset
+of -67.0 ps and drift_ps 2.05 (core run 619 s, bench 17.7 CPU-minutes). The
+offset deck took 39-53 s of CPU, against 12.9 s for the old deck at tt.
 
 8 Findings
 ==========
@@ -248,18 +276,36 @@ The settling run's model error misses its limit at tt and fast. Its 1 ns
 start error drives vctrl toward 1.3 V during the first pulses, where the
 pump's up source loses current near its compliance, so the transistor loop
 corrects more slowly than the model's ideal pump. The transistor run's
-250 ps step stays within the pump's range and agrees within 3-6 %.
+250 ps step stays within the pump's range and agrees within 3-6 % in the
+CI run and 3-10 % in the runs of section 7.1.
 
-The drift row is missed at tt (2.17 ps a cycle) and slow (2.38 ps). With
-drawn C2 near zero the tank's start still moves vctrl at the end of the
-64 ns hold, and at slow the lock point took three runs to come within
-5 mV.
+The drift row was missed in the CI run at tt (2.17 ps a cycle) and slow
+(2.38 ps). In the tt core run with the old offset deck, the tank's frequency
+stayed within 50 ppm of the lock point run up to the release of rst, so the
+oscillator's start was not the cause. After the release vctrl averaged
+4-7 mV below its value before it and the tank ran about 270 ppm slow. The
+pump gave net dn charge in each cycle, because the run started about 20 ps
+away from the loop's balance. The offset deck had driven the detector's ref
+pin from the 30 ps source (24 ps from 10 % to 90 %), while refmux's output
+in the core rises in about 115 ps, and the detector's inputs trip well away
+from vdd/2. With the reference through refmux the row is met at every
+corner (section 7.1).
 
-The loop settles with the divider 50-80 ps early, close to the detector
-offset that its own run gives (55-80 ps). The detector's inputs trip well
-below vdd/2, and the divider's edge is six times slower than the
-reference's. The pump's up and dn currents match within 0.2 %, so they add
-little.
+The drift that remains follows the start error of 4-5 ps. Through R1 alone
+a 5 ps error moves the phase by about 0.7 ps a cycle at tt. In the tt core
+run the first divider edge after the release came 5.3 ps later than the
+alignment predicts from the mean div4-to-fdiv delay of the lock point run,
+whose own first edge after the release was 1.9 ps above that mean. The
+alignment was not changed.
+
+The settling run settles with the divider 50-80 ps early, close to the
+offset that the old deck gave (55-80 ps), because its reference also comes
+straight from the source without refmux. The detector's inputs trip well
+below vdd/2, and the divider's edge is six times slower than the source's
+reference edge. With the reference through refmux the offset is 38-48 ps,
+so the settling run's static error is about 24 ps larger than the
+transistor loop's would be. The pump's up and dn currents match within
+0.2 %, so they add little.
 
 .. figure:: plots/lock_transient.png
 

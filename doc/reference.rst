@@ -33,6 +33,14 @@ then holds the state that gives q low, so a reset released while the clock
 is high still leaves q low. The falling-edge version used in refmux swaps the
 two clock phases.
 
+The synchroniser and enable flip-flops of refmux also take a set (active
+high), which adds two devices to each of the two gates. The master's NAND
+becomes an OR-AND-invert gate with the set on its OR input, and the slave's
+NOR becomes an AND-OR-invert gate with the inverted set on its AND input.
+The reset stays on the outer input of both gates, so it wins over a set
+asserted at the same time. During a set the master holds the state that
+gives q high, so a set released while the clock is high leaves q high.
+
 The device sizes are listed below. Speed is not a concern at 72 MHz, so
 devices are near minimum to keep the load on ref and fdiv2 small.
 
@@ -52,6 +60,9 @@ devices are near minimum to keep the load on ref and fdiv2 small.
    * - NOR series P
      - 1.26 / 0.15
      - Series pair, three times N
+   * - Set gates in refmux, series P and series N
+     - 1.26, 0.84 / 0.15
+     - As the NOR and NAND
    * - Transmission gate N, P
      - 0.42, 0.84 / 0.15
      - Minimum
@@ -87,7 +98,7 @@ The cells are listed below with their size.
      - 106
      - 3
    * - refmux
-     - 300
+     - 328
      - 10
 
 3.1 static_div2
@@ -214,18 +225,49 @@ handles the switch that ref_lost forces and a dead side that powers up
 enabled. The timer assumes that the other input runs above half the picked
 input's frequency, which both references meet.
 
-While rst is high, the side not picked is held disabled. An AND-OR-invert
-gate on each side's clear line adds rst AND (that side not picked) to the
-timer's output, so the synchroniser and enable flip-flops of that side are
-held cleared and its enable is low. The picked side is not reset. Its
-enable is set on its own falling edge as soon as its input runs, so ref
-carries the picked input during reset and static_div2 runs clk_logic for
-the logic's synchronous reset release. Because only one enable can be set
-from the start, the first pulse on ref is a whole pulse of the picked input.
-The fall of rst releases only the clear of a side that is already low and
-not requested, so it causes no edge on ref. A dead picked input holds ref
-still during reset, and after rst falls ref_lost and the starvation timer
-move ref to the other input.
+While rst is high, the picked side is held enabled and the other side
+disabled. An AND-OR-invert gate on each side's clear line adds rst AND (that
+side not picked) to the timer's output, so the synchroniser and enable
+flip-flops of the side not picked are held cleared. A NAND of rst and the
+pick, with an inverter, drives the set of the picked side's synchroniser and
+enable flip-flops, which are held set. The state of both sides is then fixed
+by rst alone, whatever the operating point or the order in which the supply
+comes up. ref carries the picked input from the supply ramp on, and
+static_div2 runs clk_logic for the logic's synchronous reset release. The
+first pulse of the picked input after rst falls reaches ref whole, also when
+the input did not run during reset, so no pulse is spent on the enable.
+
+The set and the clear act asynchronously, so the events below were checked
+for glitches on ref.
+
+* Set while the picked input is high. At power-up rst is high while the
+  supply ramps, so the set takes hold during the ramp and any partial pulse
+  on ref lies inside it. A set asserted later is met only when the pick
+  changes while rst is high (see below).
+* Release of rst. Before rst falls, the picked side's request is high
+  (the other side's enable is held low) and both of its flip-flops already
+  hold the state that gives q high in master and slave. The release therefore
+  changes no node of the picked side and makes no edge on ref, also while
+  the input is high. The side not picked stays cleared, because its request
+  is low while the picked side's enable is high, and both timers are
+  still cleared (last item).
+* sel or ref_lost changing. While rst is low the set is off, and a switch
+  is the handover of the first paragraph. While rst is high, a change of the
+  pick swaps the set and the clear between the sides at once, so ref can
+  carry a cut pulse, a runt or, for a few gate delays, both inputs. At the
+  top level the pick changes under rst only as rst is asserted (rst clears
+  ref_lost, and the logic's reset returns ref_sel to the strap), when the
+  logic is already in reset (section 5). sel and ref_lost must otherwise be
+  held while rst is high.
+* Starvation timers. While rst is high both timers are held cleared,
+  because each runs only while the other side holds its enable, and the
+  side not picked is held disabled. A timer therefore never clears the side
+  that is held set. Were both asserted, the clear would win in both latches.
+
+A dead picked input holds ref at its own level during reset. After rst
+falls, ref_lost and the starvation timer move ref to the other input, and
+the timer's clear gives ref one falling edge when the dead input stopped
+high.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +287,7 @@ move ref to the other input.
      - From ref_watchdog, picks the other input
    * - rst
      - in
-     - High holds the side not picked disabled
+     - High holds the picked side enabled and the other side disabled
    * - ref
      - out
      - To the PFD and static_div2
@@ -360,6 +402,13 @@ high. The bench fails if it does not. The cases are listed below.
      - set
      - 62.5
      - ref_b
+   * - late
+     - ref_a
+     - 125 MHz from 100.5 ns
+     - 122.88 MHz
+     - from ramp
+     - 71.875
+     - ref_a
 
 The right input is the strapped input when it runs. When the strapped input
 is dead, the right input is the other one, reached through ref_lost. Only
@@ -375,15 +424,22 @@ of ref follow within 1.5 ns (powerup_CASE_input, 0 for ref_a, 1 for ref_b and
 extra on ref from the first edge of ref that follows it to the end
 (powerup_CASE_lost), and the pulses on ref narrower than 3 ns, 0.75 of the
 125 MHz half period (powerup_CASE_runts). A stopped ref counts every edge of
-the right input as lost. The rows take the sums over the five cases
+the right input as lost. The rows take the sums over the six cases
 (powerup_lost, powerup_runts) and the number of cases that follow a wrong
 input (powerup_wrong). Pulses while the supply ramps are not counted.
 
-The flip-flops of the picked side are not reset, so with a dead input
-stopped high they can settle only as the supply reaches its level. ref then
-rises once to the dead input's level during reset. At ss and -40 C this edge
-came 0.4 ns after the ramp, so the lost count starts at the first edge of ref
-that follows an input edge.
+In the late case ref_a is low during reset and its first rising edge comes
+0.5 ns after rst falls, close to the 0.7 ns of the loop bench's
+transistor run. There the
+lost count starts at that edge, so a first pulse spent on the enable counts
+as one lost edge. In the both and set_one cases rst falls 2.7 ns into a high
+half period of ref_a, which covers the release of the set while the picked
+input is high.
+
+With a dead input stopped high, ref rises once to the input's level as the
+supply comes up. Before the set was added, this edge came 0.4 ns after the
+ramp at ss and -40 C, so the lost count starts at the first edge of ref that
+follows an input edge in every case but late.
 
 4.3 Results
 -----------
@@ -392,6 +448,12 @@ The table below lists the figures from ``signoff sim signoff/kisora.toml
 BENCH --corner CORNER`` on the schematics, run one corner at a time, with the
 limits of the project's rows. Where a row runs at both temperatures the worse
 figure is given. The power figures have no row. Every row is met.
+
+The refpath figures are from runs of the cell with the set, at all three
+corners. refpath_hold was run again with the set at tt only (0.027 % at
+-40 C and 0.107 % at 125 C), so its slow and fast figures are from the cell
+before the set. band_counter did not change, and the counter figures are
+from its earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -464,9 +526,9 @@ figure is given. The power figures have no row. Every row is met.
      - 0
    * - refpath.power_uw
      -
-     - 78.3
-     - 71.4
-     - 84.7
+     - 78.5
+     - 71.6
+     - 84.9
    * - counter.count_error
      - 0
      - 0
@@ -480,7 +542,10 @@ figure is given. The power figures have no row. Every row is met.
 
 The power-up cases gave the same figures at tt, slow and fast, listed below,
 from ``signoff sim signoff/kisora.toml refpath --corner CORNER``. The shortest
-pulse on ref after the ramp was 3.99 ns at tt.
+pulse on ref after the ramp was 3.99 ns at tt. In the late case the first
+edge of ref came 0.20 ns after the first edge of ref_a at tt. The same case
+on the cell before the set gave 1 lost edge at tt, because the first pulse
+was spent on the enable (see the failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -510,6 +575,10 @@ pulse on ref after the ramp was 3.99 ns at tt.
      - 1 (ref_b)
      - 0
      - 0
+   * - late
+     - 0 (ref_a)
+     - 0
+     - 0
 
 The switching run covers both stop levels at each corner's own temperature
 (slow at 125 C, fast at -40 C). It holds no node long enough for leakage to
@@ -525,16 +594,18 @@ high while the supply ramps. lost_clr is pulsed by the logic and is never
 held in reset.
 
 An rst asserted later, while ref runs on the input that is not strapped, can
-cut one pulse on ref. rst clears ref_lost and the logic's reset returns
-ref_sel to the strap, so the running side is no longer picked and rst
-disables it at once. The logic is in reset by then, so the cut pulse is
+cut one pulse on ref and make a runt. rst clears ref_lost and the logic's
+reset returns ref_sel to the strap, so the running side is no longer picked.
+rst then disables it and sets the strapped side at once, whatever the level
+of either input. The logic is in reset by then, so the cut pulse or runt is
 harmless.
 
-With the strapped input dead, ref stays still until rst falls. The watchdog
-then sets ref_lost after four fdiv2 cycles, which needs the VCO and dividers
-running from the logic's reset values, and refmux moves to the other input.
-In the other_only case at tt, ref_lost set 54.8 ns after rst fell and ref
-followed ref_b 11.3 ns later. The logic must then write ref_sel to the
+With the strapped input dead, ref holds that input's level until rst falls.
+The watchdog then sets ref_lost after four fdiv2 cycles, which needs the VCO
+and dividers running from the logic's reset values, and refmux moves to the
+other input. In the other_only case at tt, ref_lost set 54.8 ns after rst
+fell and ref followed ref_b 43.9 ns later, after four ref_b cycles of the
+starvation timer and the handover. The logic must then write ref_sel to the
 surviving input and pulse lost_clr on the same clk_logic edge, so that the
 effective select never passes through the dead input.
 
@@ -561,7 +632,10 @@ lists the figures, from ``signoff sim signoff/kisora.toml refpath --corner
 slow --at temp=-40`` and ``signoff sim signoff/kisora.toml refpath
 refpath_hold --corner fast --at vdd=1.71 --at temp=125``. band_counter did
 not change with the reset, so its figures are from the earlier run of
-``counter`` at the same crossings. Every row is met.
+``counter`` at the same crossings. Every row is met. The refpath and
+refpath_hold figures are from runs of the cell with the set, six power-up
+cases included, and match the earlier runs to their last digit. The
+excursion at ss and -40 C is from the slow corner's earlier run.
 
 .. list-table::
    :header-rows: 1

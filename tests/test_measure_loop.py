@@ -362,25 +362,50 @@ def test_zero_crossing_needs_a_sign_change():
         measure.zero_crossing([0.0, np.nan], [-1.0, 1.0])
 
 
-# ---- priming of the multiplexer ------------------------------------------------
+# ---- multiplexer delay and the core deck ------------------------------------------
 
-def _pulses(time, edges, period):
-    value = np.zeros_like(time)
-    for edge in edges:
-        value[(time >= edge) & (time < edge + period / 2)] = 1.8
-    return value
+def mux_wave(monkeypatch, bench, passed, delay=0.2e-9):
+    """Stand-in mux run: ref repeats ref_a late by delay from pulse number passed[0] on."""
+    span = 40e-9
+    source = [2e-9 + k * bench.PERIOD for k in range(5)]
+    time, ref_a = clock(source, span, step=2e-12)
+    _, ref = clock([edge + delay for edge in source[passed[0]:]], span, step=2e-12)
+    wave = {"time": time, "v(ref_a)": 1.8 * ref_a, "v(ref)": 1.8 * ref}
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path: wave)
 
 
-@pytest.mark.parametrize("edges, spent, wrong", [
-    ([-1.5, 0, 1, 2, 3], 1, True),
-    ([0, 1, 2, 3], 1, False),
-    ([1, 2, 3], 0, True),
-    ([0, 1, 2, 3], 0, False),
-])
-def test_priming_mismatch_is_seen(edges, spent, wrong):
+def test_mux_delay_from_every_pulse(monkeypatch, tmp_path):
     from kisora.benches import loop as bench
-    period = bench.PERIOD
-    first = 100e-9
-    time = np.linspace(0, 200e-9, 200001)
-    ref = _pulses(time, [first + k * period for k in edges], period)
-    assert bench.primed_wrongly(time, ref, first, 0.9, spent) is wrong
+    mux_wave(monkeypatch, bench, [0])
+    info = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    assert bench.measure_mux(info, tmp_path) == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_mux_fails_when_it_spends_the_first_pulse(monkeypatch, tmp_path):
+    from kisora.benches import loop as bench
+    mux_wave(monkeypatch, bench, [1])
+    info = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(measure.MeasureError):
+        bench.measure_mux(info, tmp_path)
+
+
+def test_core_deck_sends_no_reference_pulse_during_reset(monkeypatch, tmp_path):
+    from kisora.benches import loop as bench
+    decks = []
+    placed = "stage_period = 1e-9\nrelease_at = 6.5e-8\nreference_at = 6.6e-8\nstepped_at = 9.8e-8\n"
+
+    def run(deck, folder, name, minutes):
+        decks.append(deck)
+        return placed + "Total analysis time (seconds) = 600\n"
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path: {})
+    info = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    osc = {"band": 4, "vstart": 0.95, "stage_delay": 150e-12}
+    _, found, cpu, _ = bench.core_run(info, tmp_path, "core", osc, 195e-12, -67e-12, 3)
+    assert found["reference_at"] == pytest.approx(6.6e-8) and cpu == 600
+    sources = [line for line in decks[0].splitlines() if line.startswith("vref")]
+    assert [line.split()[0] for line in sources] == ["vref_pre", "vref_post"]
+    # both wait a whole second until the pause places their edges
+    assert all("pulse(0 {vdd} 1 " in line for line in sources)

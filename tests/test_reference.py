@@ -370,7 +370,7 @@ def test_followed_input_rejects_bad_arguments():
 
 
 def test_right_input_of_every_case():
-    expected = {"both": 0, "strap_only": 1, "other_only": 1, "set_one": 0, "set_both": 1}
+    expected = {"both": 0, "strap_only": 1, "other_only": 1, "set_one": 0, "set_both": 1, "late": 0}
     for name, strap, ref_a, ref_b, _, _ in refpath.CASES:
         assert refpath.right_input(strap, ref_a, ref_b) == expected[name]
     assert refpath.right_input(1, "run", "low") == 0
@@ -394,13 +394,13 @@ def test_powerup_decks_force_the_watchdog_only_in_the_set_cases():
         text = deck_of(name)
         assert "v(xdog.held)=1.8" in text and "v(xdog.w2_q)=1.8" in text
         assert f"Vdd vdd 0 {VDD}" in text
-    for name in ("both", "strap_only", "other_only"):
+    for name in ("both", "strap_only", "other_only", "late"):
         assert ".ic" not in deck_of(name)
         assert "Vdd vdd 0 PWL(0 0" in deck_of(name)
 
 
 def test_only_the_dead_strap_case_writes_sel_and_pulses_clr():
-    for name in ("both", "strap_only", "set_one", "set_both"):
+    for name in ("both", "strap_only", "set_one", "set_both", "late"):
         text = deck_of(name)
         assert "Vclr clr_src 0 PWL(0 0)" in text
     text = deck_of("other_only")
@@ -409,8 +409,11 @@ def test_only_the_dead_strap_case_writes_sel_and_pulses_clr():
     assert f"Vclr clr_src 0 PWL(0 0 {fix:.12g} 0" in text
 
 
-def powerup_wave(case, follow=None, drop=None, runt=None, lost_start=0.0):
-    """Ideal power-up waveforms: ref repeats one input 0.3 ns late from its third rising edge."""
+def powerup_wave(case, follow=None, drop=None, runt=None, lost_start=0.0, skip=None):
+    """Ideal power-up waveforms: ref repeats one input 0.3 ns late from its third rising edge.
+
+    An input that starts after rst falls is repeated from its first edge.
+    """
     r = refpath
     name, strap, ref_a, ref_b, _, _ = case
     follow = r.right_input(strap, ref_a, ref_b) if follow is None else follow
@@ -421,7 +424,9 @@ def powerup_wave(case, follow=None, drop=None, runt=None, lost_start=0.0):
         edges[key], start = r.input_edges(state, period, phase, end)
         edges[key + "0"] = start
     source = edges["ab"[follow]]
-    out = [t + 0.3e-9 for t in source[4:]]
+    if skip is None:
+        skip = 0 if (ref_a, ref_b)[follow] == "late" else 2
+    out = [t + 0.3e-9 for t in source[2 * skip:]]
     if drop is not None:
         del out[2 * drop:2 * drop + 2]
     if runt is not None:
@@ -490,3 +495,11 @@ def test_powerup_figures_ignore_a_level_edge_before_the_switch():
                      [0, 0, VDD, VDD, 0, 0])
     wave["v(ref)"] = np.maximum(wave["v(ref)"], step)
     assert refpath.powerup_figures(wave, VDD, case) == (1, 0, 0)
+
+
+def test_late_input_starts_after_release_and_loses_no_first_pulse():
+    case = next(case for case in refpath.CASES if case[0] == "late")
+    edges, start = refpath.input_edges("late", refpath.PERIOD_A, 1.3e-9, refpath.case_end(case))
+    assert start == 0.0 and edges[0] == pytest.approx(refpath.RELEASE + refpath.LATE_LEAD)
+    assert refpath.powerup_figures(powerup_wave(case), VDD, case) == (0, 0, 0)
+    assert refpath.powerup_figures(powerup_wave(case, skip=1), VDD, case) == (0, 1, 0)

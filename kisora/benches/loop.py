@@ -421,11 +421,7 @@ vlost lost 0 dc 0
 
 
 def measure_mux(info, folder):
-    """Delay from ref_a to the detector, and the number of pulses the multiplexer spends after reset.
-
-    The picked side sets its enable on the falling edge of its first pulse,
-    so that pulse never reaches ref.
-    """
+    """Delay from ref_a to the detector; fails unless every pulse after reset reaches ref."""
     body = MUX_BODY.format(edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
                            release_end=1e-9 + EDGE)
     control = "save ref_a ref\ntran 5p 40n 0 20p\nwrdata mux.txt v(ref_a) v(ref)"
@@ -434,11 +430,10 @@ def measure_mux(info, folder):
     half = info["vdd"] / 2
     source = measure.crossings(data["time"], data["v(ref_a)"], half)
     output = measure.crossings(data["time"], data["v(ref)"], half)
-    spent = source.size - output.size
-    if spent not in (0, 1) or output.size < 3:
+    if output.size != source.size or output.size < 3:
         raise MeasureError(f"the multiplexer passed {output.size} of {source.size} reference edges")
-    _, delay = measure.phase_error(source[spent:], output)
-    return float(np.mean(delay)), spent
+    _, delay = measure.phase_error(source, output)
+    return float(np.mean(delay))
 
 
 # ---- detector offset -----------------------------------------------------------------
@@ -453,8 +448,17 @@ vvctrl vctrl 0 dc {vctrl}
 cw_ref   ref   0 8f
 cw_fdiv  div   0 8f
 {codes}
+
+* reference through the multiplexer, so the detector sees the core's ref edge
 vref ref_src 0 pulse(0 {{vdd}} {first} {edge} {edge} {half} {period})
-rref ref_src ref {ohms}
+rref ref_src ref_a {ohms}
+rrefb ref_b 0 {ohms}
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {release_end} 0)
+rrst rst_src rst {ohms}
+xmux ref_a ref_b sel lost rst ref vdd 0 refmux
+xlogicclk ref 0 clk_logic clk_logic_b vdd 0 static_div2
+vsel sel 0 dc 0
+vlost lost 0 dc 0
 vshift shift 0 dc 0
 bdiv div_src 0 v = {{vdd/2}} * (1 + tanh({sharp} * sin(2*pi*{fref}*(time - {centre} - v(shift)))))
 rdiv div_src div {ohms}
@@ -462,12 +466,13 @@ rdiv div_src div {ohms}
 """
 
 
-def measure_offset(info, folder, osc, code):
+def measure_offset(info, folder, osc, code, mux_delay):
     """Phase error at which the detector and pump give no net charge in a cycle.
 
-    The loop settles there, so the transistor run starts at it. The divider
-    edge has the transistor divider's rise time, because the detector's
-    inputs trip well below vdd/2.
+    The loop settles there, so the transistor run starts at it. The
+    detector's inputs trip well away from vdd/2, so both edges have the
+    core's shape. The divider edge has the transistor divider's rise time,
+    and the reference comes through refmux as in the core.
     """
     codes = {**bits("icp", code, 3), "preset": 0}
     first = 2e-9
@@ -476,7 +481,8 @@ def measure_offset(info, folder, osc, code):
                               vctrl=osc["vlock"], codes=code_sources(codes), first=first, edge=EDGE,
                               half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
                               sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
-                              centre=first + EDGE / 2, detector=detector_start("xpfd"))
+                              centre=first + EDGE / 2 + mux_delay, release_end=1e-9 + EDGE,
+                              detector=detector_start("xpfd"))
     control = []
     for index, shift in enumerate(OFFSET_SHIFTS):
         control += [f"alter vshift dc = {shift}", "save ref div vvctrl#branch",
@@ -592,14 +598,12 @@ xcore ref_a ref_b ref_sel ref_lost lost_clr rst
 cload clk_outp clk_outn {load}
 {codes}
 
-* ref_a carries the reference, ref_b is a dead input. Three sources in
-* series give the pulse the multiplexer spends on its enable, sent while the
-* divider is still in reset, and the edges before and after the step, which
-* are placed once the run has paused at SETTLE.
-vref_prime ref_prime ref_pre pulse(0 {{vdd}} {prime} {edge} {edge} {half} {period} 1)
+* ref_a carries the reference, ref_b is a dead input. Two sources in series
+* give the edges before and after the step, which are placed once the run
+* has paused at SETTLE. ref_a stays low during reset.
 vref_pre   ref_pre   ref_src pulse(0 {{vdd}} 1 {edge} {edge} {half} {period} 1)
 vref_post  ref_src   0       pulse(0 {{vdd}} 1 {edge} {edge} {half} {period} 1)
-rref  ref_prime ref_a {ohms}
+rref  ref_pre ref_a {ohms}
 rrefb ref_b 0 {ohms}
 vrst  rst_src 0 pulse({{vdd}} 0 1 {edge} {edge} 1 2)
 rrst  rst_src rst {ohms}
@@ -629,14 +633,12 @@ resume
 """
 
 
-def core_run(info, folder, name, osc, mux, offset, code, minutes=28):
+def core_run(info, folder, name, osc, mux_delay, offset, code, minutes=28):
     vdd = info["vdd"]
     codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", code, 3),
              "preset": 0, "ref_sel": 0, "cnt_en": 0, "cnt_clr": 1}
     supplies = "\n".join(f"vdd_{group} vdd_{group} 0 dc {{vdd}}" for group in SUPPLIES)
-    mux_delay, spent = mux
-    prime = SETTLE - 1.5 * PERIOD if spent else 1.0
-    body = CORE_BODY.format(prime=prime, supplies=supplies, supply_pins=" ".join(f"vdd_{g}" for g in SUPPLIES),
+    body = CORE_BODY.format(supplies=supplies, supply_pins=" ".join(f"vdd_{g}" for g in SUPPLIES),
                             load=LOAD, codes=code_sources(codes), edge=EDGE, half=PERIOD / 2 - EDGE,
                             period=PERIOD, ohms=SOURCE_OHMS, vctrl=osc["vstart"], kick=KICK,
                             latches=latch_start("xcore.xosc"), detector=detector_start("xcore.xpfd"))
@@ -662,34 +664,11 @@ def core_run(info, folder, name, osc, mux, offset, code, minutes=28):
     return spice.read_wrdata(folder / f"{name}.txt"), placed, analysis_seconds(log), span
 
 
-def primed_wrongly(time, ref, first, half, spent):
-    """True when the core's multiplexer spent a different number of pulses than the mux deck showed.
-
-    The picked side's enable flops have no reset, so their state after the
-    operating point depends on the whole deck: the priming pulse can reach
-    the detector (an edge before the first placed one), or the first placed
-    edge can be swallowed (no edge near it).
-    """
-    edges = measure.crossings(time, ref, half)
-    early = edges[edges < first - PERIOD / 4]
-    if spent and early.size:
-        return True
-    return bool(not spent and (edges.size == 0 or abs(edges[0] - first) > PERIOD / 4))
-
-
-def transistor_run(info, folder, osc, mux, offset, code):
+def transistor_run(info, folder, osc, mux_delay, offset, code):
     """Ten reference cycles of the whole core, started in lock after the oscillator has settled."""
     half = info["vdd"] / 2
-    mux_delay, spent = mux
-    data, placed, cpu, span = core_run(info, folder, "core", osc, mux, offset, code)
+    data, placed, cpu, span = core_run(info, folder, "core", osc, mux_delay, offset, code)
     first = placed["reference_at"] + EDGE / 2 + mux_delay
-    if primed_wrongly(data["time"], data["v(xcore.ref)"], first, half, spent):
-        print(f"loop bench: the core's multiplexer spent {1 - spent} priming pulses, running again",
-              file=sys.stderr)
-        mux = (mux_delay, 1 - spent)
-        data, placed, more, span = core_run(info, folder, "core_reprimed", osc, mux, offset, code)
-        cpu += more
-        first = placed["reference_at"] + EDGE / 2 + mux_delay
     time = data["time"]
     release = placed["release_at"]
 
@@ -796,11 +775,11 @@ def main():
             blocks = (icp, filter_values)
             report({"icp_ua": icp * 1e6, "icp_mismatch_pct": 100 * (up + down) / icp, "r1_kohm": r1 / 1e3,
                     "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12})
-            mux = measure_mux(info, folder)
-            report({"mux_delay_ps": mux[0] * 1e12, "mux_spent_pulses": mux[1]})
-            offset = measure_offset(info, folder, osc, code)
+            mux_delay = measure_mux(info, folder)
+            report({"mux_delay_ps": mux_delay * 1e12})
+            offset = measure_offset(info, folder, osc, code, mux_delay)
             report({"detector_offset_ps": offset * 1e12})
-            core = transistor_run(info, folder, osc, mux, offset, code)
+            core = transistor_run(info, folder, osc, mux_delay, offset, code)
             report({"count_error": core["count_error"], "drift_ps": core["drift"] * 1e12,
                     "start_error_ps": core["start_error"] * 1e12, "power_mw": core["power"] * 1e3})
             report({f"i_{group}_ma": current * 1e3 for group, current in core["currents"].items()})

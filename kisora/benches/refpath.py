@@ -30,6 +30,7 @@ END        = 1050e-9
 PERIOD_LK  = 1 / 62.5e6            # fdiv2 with the VCO locked at 4.000 GHz
 RAMP       = 10e-9                 # supply ramp of the power-up run
 RELEASE    = 100e-9                # rst falls
+LATE_LEAD  = 0.5e-9                # a late input's first rising edge after rst falls
 FIX_AFTER  = 240e-9                # logic writes ref_sel and pulses lost_clr after this
 UP_END     = 360e-9                # the case that switches through ref_lost
 QUIET_END  = 240e-9                # every other case
@@ -221,7 +222,9 @@ CASES = (
     ("other_only", 0, "high", "run", "clear", PERIOD_FD),
     ("set_one",    0, "run",  "low", "set",   PERIOD_FD),
     ("set_both",   1, "run",  "run", "set",   PERIOD_LK),
+    ("late",       0, "late", "run", "clear", PERIOD_FD),
 )
+LIVE = ("run", "late")
 
 # node levels of a watchdog counter bit that holds one
 WATCHDOG_SET = {"w{bit}_q": 1, "w{bit}_qn": 0, "w{bit}_nq": 0, "w{bit}_s1": 0,
@@ -230,7 +233,7 @@ WATCHDOG_SET = {"w{bit}_q": 1, "w{bit}_qn": 0, "w{bit}_nq": 0, "w{bit}_s1": 0,
 
 def right_input(strap, ref_a, ref_b):
     """The strapped input when it runs, otherwise the other one, reached through ref_lost."""
-    runs = (ref_a == "run", ref_b == "run")
+    runs = (ref_a in LIVE, ref_b in LIVE)
     return strap if runs[strap] else 1 - strap
 
 
@@ -241,6 +244,8 @@ def case_end(case):
 def input_edges(state, period, phase, end):
     if state == "run":
         return transitions(period, 0, end, 0, None, phase), 0.0
+    if state == "late":
+        return transitions(period, RELEASE + LATE_LEAD, end), 0.0
     return [], 1.0 if state == "high" else 0.0
 
 
@@ -316,7 +321,11 @@ def powerup_figures(wave, vdd, case):
         # Count from the first edge that follows the input. A dead strapped
         # input stopped high can leave ref rising once to its level after the
         # ramp, and the other input's edges before the switch are not lost.
+        # An input that starts after rst falls must pass its first pulse, so
+        # there the count starts at that pulse.
         first = reference.first_following(inputs[follows], out, LATENCY)
+        if (ref_a, ref_b)[follows] == "late":
+            first = float(inputs[follows][0])
         lost = reference.unmatched_edges(inputs[follows], out, LATENCY, first - LATENCY, end)
     runts = reference.runt_pulses(time, wave["v(ref)"], half, RUNT, RAMP, end)
     return follows, lost, runts

@@ -22,31 +22,38 @@ module refmux_model (
   logic sync_b = 1'b0, enable_b = 1'b0;
   int   starve_a = 0, starve_b = 0;
 
-  // rst holds the side not picked disabled; a starved side is cleared by the
-  // timer on the picked input, since a dead input can't release itself
+  // rst holds the side not picked disabled and the picked side enabled; a
+  // starved side is cleared by the timer on the picked input, since a dead
+  // input can't release itself. Clear wins over set.
   wire clear_a = (rst && pick) || (starve_b >= STARVE);
   wire clear_b = (rst && !pick) || (starve_a >= STARVE);
+  wire set_a   = rst && !pick;
+  wire set_b   = rst && pick;
 
   // ---- side A ---------------------------------------------------------------
-  always @(posedge ref_a or posedge clear_a)
-    if (clear_a) sync_a <= 1'b0;
-    else         sync_a <= !pick && !enable_b;
+  always @(posedge ref_a or posedge clear_a or posedge set_a)
+    if      (clear_a) sync_a <= 1'b0;
+    else if (set_a)   sync_a <= 1'b1;
+    else              sync_a <= !pick && !enable_b;
 
-  always @(negedge ref_a or posedge clear_a)
-    if (clear_a) enable_a <= 1'b0;
-    else         enable_a <= sync_a;
+  always @(negedge ref_a or posedge clear_a or posedge set_a)
+    if      (clear_a) enable_a <= 1'b0;
+    else if (set_a)   enable_a <= 1'b1;
+    else              enable_a <= sync_a;
 
   always @(posedge ref_a)
     starve_a <= (!pick && enable_b) ? starve_a + 1 : 0;
 
   // ---- side B ---------------------------------------------------------------
-  always @(posedge ref_b or posedge clear_b)
-    if (clear_b) sync_b <= 1'b0;
-    else         sync_b <= pick && !enable_a;
+  always @(posedge ref_b or posedge clear_b or posedge set_b)
+    if      (clear_b) sync_b <= 1'b0;
+    else if (set_b)   sync_b <= 1'b1;
+    else              sync_b <= pick && !enable_a;
 
-  always @(negedge ref_b or posedge clear_b)
-    if (clear_b) enable_b <= 1'b0;
-    else         enable_b <= sync_b;
+  always @(negedge ref_b or posedge clear_b or posedge set_b)
+    if      (clear_b) enable_b <= 1'b0;
+    else if (set_b)   enable_b <= 1'b1;
+    else              enable_b <= sync_b;
 
   always @(posedge ref_b)
     starve_b <= (pick && enable_a) ? starve_b + 1 : 0;
