@@ -117,6 +117,15 @@ at tt (25-26 s against 82-88 s for all 16 codes), at code 14 at slow
 shares, the changes save about 30 CPU-minutes, faults included. This is an
 estimate, and the next CI run will give the measured figure.
 
+refmux now holds its picked side set during reset, so the loop bench runs
+its core once. ``signoff sim`` runs of the loop bench with that change and
+the offset deck that takes its reference through refmux took 16.0, 17.9 and
+18.6 CPU-minutes at tt, slow and fast (52.5 in all, against 64.6 in the CI
+run). The offset deck costs about 0.5 CPU-minutes more a corner. The
+refpath bench has a sixth power-up case, which took 20-22 s of CPU a corner.
+These figures are not from a CI run, so the whole-run figure above stands
+until the next one.
+
 3 Two-run form of the lock check
 ================================
 
