@@ -138,12 +138,12 @@ C {lab_pin.sym} 1020 1230 0 0 {name=l77 lab=vr}
 C {lab_pin.sym} 980 1200 0 0 {name=l78 lab=og}
 C {lab_pin.sym} 1020 1170 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1020 1200 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RVR1 W=1.41 L=107.2 model=res_high_po spiceprefix=X mult=1}
-T {25 kohm, vref over 50 kohm sets 12.5 uA at tt} 1560 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RVR1 W=1.41 L=166 model=res_high_po spiceprefix=X mult=1}
+T {38.6 kohm, vref over 77 kohm sets 8 uA at tt} 1560 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 1170 0 0 {name=l81 lab=vr}
 C {lab_pin.sym} 1500 1230 0 0 {name=l82 lab=vmid}
 C {lab_pin.sym} 1480 1200 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RVR2 W=1.41 L=107.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RVR2 W=1.41 L=166 model=res_high_po spiceprefix=X mult=1}
 T {second half of the tail leg resistor} 2060 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 1170 0 0 {name=l84 lab=vmid}
 C {lab_pin.sym} 2000 1230 0 0 {name=l85 lab=vss}
@@ -152,8 +152,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1200 0 0 {name=CC model=cap_mim_m3_1 W=10
 T {dominant pole of the tail leg} 2560 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 1170 0 0 {name=l87 lab=og}
 C {lab_pin.sym} 2500 1230 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MO_tail L=2 W=10 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-T {4 x pass device, 50 uA} 60 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MO_tail L=2 W=10 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {2 x pass device, 16 uA, the V/R share of ib_tail} 60 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1630 0 0 {name=l89 lab=ib_tail}
 C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=og}
 C {lab_pin.sym} 20 1570 0 0 {name=l91 lab=vdd}
@@ -310,3 +310,9 @@ T {R1 unit} 1560 3640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 3570 0 0 {name=l181 lab=rp4}
 C {lab_pin.sym} 1500 3630 0 0 {name=l182 lab=qe}
 C {lab_pin.sym} 1480 3600 0 0 {name=l183 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3600 0 0 {name=MO_tailg L=2 W=7 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {4 x 7/2 on the core mirror, 35 uA of ib_tail. V/R alone fell 21 % at slow, where the tank needs about its tt current} 2060 3640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 3630 0 0 {name=l184 lab=ib_tail}
+C {lab_pin.sym} 1980 3600 0 0 {name=l185 lab=pb}
+C {lab_pin.sym} 2020 3570 0 0 {name=l186 lab=vdd}
+C {lab_pin.sym} 2020 3600 0 0 {name=l187 lab=vdd}

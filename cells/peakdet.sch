@@ -87,8 +87,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CL model=cap_mim_m3_1 W=8 L=8 
 T {0.13 pF hold, as CU} 60 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 770 0 0 {name=l47 lab=l}
 C {lab_pin.sym} 0 830 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MUR L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1/8 of MU1: its PTAT extra drop cancels the rectifier drop, which grows with temperature} 560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MUR L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3/16 of MU1: its extra drop offsets the rectifier drop, less than at 1/8, so the trip share rises 1.3 % more from tt to slow and follows the voltage limit there} 560 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 770 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 480 800 0 0 {name=l50 lab=g1}
 C {lab_pin.sym} 520 830 0 0 {name=l51 lab=ur}
@@ -107,8 +107,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CLR model=cap_mim_m3_1 W=8 
 T {matches CL} 2060 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=lr}
 C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 800 0 0 {name=RT1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-T {with RT3, g1 - g2 = 0.953 vdd: trip at 85.6 % of the voltage-limited amplitude} 2560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 800 0 0 {name=RT1 W=0.69 L=14.1 model=res_high_po spiceprefix=X mult=1}
+T {with RT3, g1 - g2 = 0.935 vdd: trip at 85.6 % of the voltage-limited amplitude} 2560 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 770 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2500 830 0 0 {name=l62 lab=g1}
 C {lab_pin.sym} 2480 800 0 0 {name=l63 lab=vss}
@@ -117,7 +117,7 @@ T {upper half; the midpoint vc is the replica centre} 60 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1170 0 0 {name=l64 lab=g1}
 C {lab_pin.sym} 0 1230 0 0 {name=l65 lab=vc}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 1200 0 0 {name=RT3 W=0.69 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1200 0 0 {name=RT3 W=0.69 L=32.5 model=res_high_po spiceprefix=X mult=1}
 T {longer than RT1 for headroom on pair B} 560 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 1170 0 0 {name=l67 lab=g2}
 C {lab_pin.sym} 500 1230 0 0 {name=l68 lab=vss}

@@ -9,13 +9,15 @@ Kisora bias cell
 1 Design
 ========
 
-The bias cell (``bias``) gives seven reference currents, six of 50 uA and
-the pump's of 67 uA, each sourced from vdd into a diode-connected NMOS in
-the receiving cell. Five come from a
+The bias cell (``bias``) gives seven reference currents, five of 50 uA,
+the VCO tail's of 51 uA and the pump's of 67 uA, each sourced from vdd into
+a diode-connected NMOS in the receiving cell. Five come from a
 constant-gm core and feed the CML dividers, the converter, the output buffer
-and the amplitude detector. The VCO tail reference (ib_tail) is a share of
-vdd across two 25 kohm res_high_po resistors, so the tail current follows
-vdd over R. The pump reference (ib_cp) is a bandgap current formed across
+and the amplitude detector. The VCO tail reference (ib_tail) adds 35 uA from
+the constant-gm mirror to 16 uA from a share of vdd across two res_high_po
+resistors, which gives 48.9 uA at slow and 56.4 uA at fast. A share of vdd
+alone fell 21 % at slow, where the tank needs about its tt current to reach
+the same share of its voltage limit (``doc/detector.rst``). The pump reference (ib_cp) is a bandgap current formed across
 five units of the loop filter's R1 and two longer resistors of the same
 width, so Icp x R1 depends only on resistor ratios, VBE and dVBE. A share of
 vdd is used for the tail alone, because on the pump it would move Icp x R1
@@ -41,7 +43,8 @@ bias       ib_div2     out        50 uA, constant-gm, second cml_div2
 bias       ib_c2c      out        50 uA, constant-gm, cml2cmos
 bias       ib_buf      out        50 uA, constant-gm, cml_buf
 bias       ib_pk       out        50 uA, constant-gm, peakdet
-bias       ib_tail     out        50 uA at tt, 0.347 vdd over 50 kohm, x 4
+bias       ib_tail     out        51 uA at tt, 35 uA constant-gm plus 0.347 vdd
+                                  over 77 kohm, x 2
 bias       ib_cp       out        67 uA at tt, bandgap current over five R1 units
 all        vdd, vss    supply
 =========  ==========  =========  =====================================================
@@ -53,9 +56,10 @@ The constant-gm core runs 10 uA in each branch (MN2 four times MN1, RS of
 36 um at W 1.41 um) and its PMOS mirror gives each output five units.
 The start-up senses nb with an LVT NMOS against a 1.2 Mohm res_high_po
 pull-up and, until nb is up, pulls pb towards vss. The tail leg forces
-0.347 vdd (a res_high_po divider drawing 1.5 uA) across two 25 kohm
+0.347 vdd (a res_high_po divider drawing 1.5 uA) across two 38.6 kohm
 resistors in series with an LVT PMOS-input amplifier and a PMOS pass
-device, and mirrors its 12.5 uA four times.
+device, and mirrors its 8 uA twice. Four 7/2 um PMOS on pb (MO_tailg) add
+35 uA into the same output.
 
 The pump leg is a current-mode bandgap. An amplifier holds the emitters of
 QA (one pnp_05v5_W3p40L3p40) and of QB (eight) equal. Branch B carries
@@ -93,8 +97,9 @@ RS             W 1.41, L 36               10 uA a branch at tt
 MP1, MP2, MO   8/2, outputs 5 x 8/2       Low overdrive, 50 uA per output
 RSU            W 0.35, L 1200             1.5 uA pull-up, clears only near the working nb
 MS3            0.42/1                     Pulls pb down without clamping it to nb
-RVR1, RVR2     W 1.41, L 107.2 each       25 kohm each, 12.5 uA at tt
-MPP, MO_tail   10/2, 4 x 10/2             12.5 uA leg, 50 uA output at a similar Vsd
+RVR1, RVR2     W 1.41, L 166 each         38.6 kohm each, 8 uA at tt
+MPP, MO_tail   10/2, 2 x 10/2             8 uA leg, 16 uA output at a similar Vsd
+MO_tailg       4 x 7/2                    35 uA of ib_tail from the core mirror
 QA, QB         1 and 8 x W3p40L3p40       dVBE = Vt ln 8
 MGA, MGB       20/4                       6.7 uA branches, mismatch
 RP             5 x W 1.41, L 15.40        Five loop filter R1 units, dVBE / RP
@@ -152,25 +157,27 @@ revision.
 Figure              tt        slow      fast      Row
 ==================  ========  ========  ========  ===============
 ib_div1_ua (all 5)  49.72     51.27     51.14     45-55
-ib_tail_ua          49.61     39.43     62.38     45-55 at tt
+ib_tail_ua          51.16     48.88     56.38     45-55 at tt
 ib_cp_ua            67.10     56.04     79.93     60.0-73.4 at tt
-ivr_ua              12.44     9.889     15.64
+ivr_ua              8.081     6.425     10.16
 r1_kohm             3.825     4.568     3.202
 icp_r1_v            0.2566    0.2560    0.2559    0.24225-0.26775
-icp_r1_v, least     0.2509    0.2503    0.2502    0.24225-0.26775
-icp_r1_v, most      0.2602    0.2593    0.2596    0.24225-0.26775
+icp_r1_v, least     0.2506    0.2501    0.2499    0.24225-0.26775
+icp_r1_v, most      0.2633    0.2624    0.2627    0.24225-0.26775
 startup_fast        1         1         1         1
 startup_slow        1         1         1         1
-bias power_mw       0.758     0.688     0.872     <= 0.73 at tt
+bias power_mw       0.753     0.698     0.850     <= 0.73 at tt
 ==================  ========  ========  ========  ===============
 
 Every row is met at every corner except bias_power, which the larger pump
-reference misses at tt by 0.028 mW. The 17 uA more that ib_cp delivers and
-the larger pump leg account for the rise from 0.721 mW. The least and most
+reference misses at tt by 0.023 mW. The 17 uA more that ib_cp delivers and
+the larger pump leg account for the rise from 0.721 mW, and the tail leg's
+lower current (8 uA instead of 12.5 uA) took 0.005 mW back. The least and most
 icp_r1_v are over the ten mismatch samples that the same command runs at
 each corner, and the start-up figures are 1 in every sample. Icp x R1 stays
 within -0.3 % and 0 % of its typical value over the corners, and within
--1.9 % and +2.0 % of 0.255 V over the samples. Each run took about 40
+-2.0 % and +3.3 % of 0.255 V over the samples of this revision (-1.9 % and
++2.0 % before the tail leg changed). Each run took about 40
 CPU-seconds with its ten samples.
 
 4.3 Crossings
@@ -191,7 +198,8 @@ startup_fast/slow   1 / 1                 1 / 1
 ==================  ====================  ====================
 
 These runs were made on the build with a 5.10 kohm R1 and a 50 uA ib_cp,
-and have not been repeated since RP, RCA and RCB were shortened. Icp x R1 held at both
+and have not been repeated since RP, RCA and RCB were shortened or since
+ib_tail took 35 uA from the constant-gm mirror. Icp x R1 held at both
 crossings (-1.1 % at ss and -40 C, -0.5 % at ff and 125 C, against tt). The
 bias bench was also run with passives against transistors, ss with res and
 cap low at 125 C and 1.71 V, and ff with res and cap high at -40 C and
@@ -203,4 +211,4 @@ an open item:
   current does when mobility and sheet resistance move the same way. With
   passives against transistors they reach 83.6 uA (ss, res low) and
   32.8 uA (ff, res high). The CML stages fed from them see the same
-  spread.
+  spread, and so does 70 % of ib_tail.

@@ -173,7 +173,5 @@ Every unmet row and every part not built yet is listed in
 ``signoff/pending``, with its figure where one exists. The main open items
 are the VCO's phase-noise bench and the jitter estimate, the drawn bank,
 the logic's OpenROAD flow, the tail filter with tail_fast, and the output
-buffer's bias. The trim misses the regime edge at slow, because the preset
-tail code does not start the core voltage-limited there, and the model's
-phase-step response misses the settling run by more than 20 % at tt and
+buffer's bias. The model's phase-step response misses the settling run by more than 20 % at tt and
 fast, where the 1 ns starting error drives the pump out of its compliance.

@@ -325,7 +325,7 @@ bench or run that now covers each, are listed below. A cover marked
        detector is AC-coupled to its replica centre. A bench holds the trimmed
        code within one code of the regime edge.
      - ``peakdet`` trip rows at every corner; ``trim`` row trim_edge at every
-       corner (missed at slow, on the pending list).
+       corner (met since ib_tail takes 35 uA from the constant-gm mirror).
    * - SR-14
      - major
      - The output buffer's current comes from the constant-gm leg and its

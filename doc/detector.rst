@@ -11,7 +11,7 @@ Kisora amplitude detector and tail trim
 
 The amplitude detector (``peakdet``) tells the calibration logic whether
 the tank has reached the voltage-limited regime. Its output amp_low is high
-while the tank's differential peak is below about 85.6 % of the VCO's
+while the tank's differential peak is below 85.6-86.1 % of the VCO's
 voltage-limited amplitude at the same corner. The tail trim steps the tail
 code down from the preset until amp_low is set, which leaves the core near
 the edge between the current-limited and the voltage-limited regimes.
@@ -30,11 +30,14 @@ At the trip the coupled nodes swing from g2 to g1 around vc, so each
 follower sees the gate voltages of its replica and the followers' drops
 cancel. Because the input is AC-coupled, the tank's common mode does not
 reach the followers and does not move the trip. The divider sets g1 - g2 to
-0.953 vdd. The replicas run at 8 and 16 times the followers' current
-density, so their extra drop is about n kT/q ln 8 and ln 16. This drop
-offsets the rectifier's own extra drop, which also grows with temperature
-because the followers conduct only near each crest. With it, tt, slow and
-fast trip in the same 0.5 % step of V_lim.
+0.935 vdd. The replicas run at 5.3 (MUR) and 16 (MLR) times the followers'
+current density, so they drop more than the followers at the same gate
+voltage. This extra drop offsets part of the rectifier's own extra drop,
+which grows with temperature because the followers conduct only near each
+crest. With MUR at 3/16 of MU1 rather than 1/8, the trip rises about 1.3 %
+more from tt to slow, as V_lim does with the tail reference of this
+revision. tt and slow trip in the same 0.5 % step of V_lim and fast one
+step higher.
 
 The schematic ``cells/peakdet.sch`` is the design source, with the reason
 for each size beside the device.
@@ -70,10 +73,11 @@ MU1, MU2        nfet_01v8 8/0.15             refill the hold near the crest
 ML1, ML2        pfet_01v8 16/0.15            as MU1 for the lower extreme
 CU, CL          MIM 8 x 8 (0.13 pF)          settle in about 4 ns, 5 mV droop a half
                                              cycle
-MUR             nfet_01v8 1/0.15             1/8 of MU1, temperature match
+MUR             nfet_01v8 1.5/0.15           3/16 of MU1, trip share against
+                                             temperature
 MLR             pfet_01v8 1/0.15             1/16 of ML1, temperature match
-RT1, RT3        res_high_po 0.69 x 10, x 23  g1 - g2 = 0.953 vdd, RT3 longer for
-                                             headroom on pair B
+RT1, RT3        res_high_po 0.69 x 14.1,     g1 - g2 = 0.935 vdd, RT3 longer for
+                x 32.5                       headroom on pair B
 RT2A, RT2B      res_high_po 0.69 x 333 each  equal halves, vc at the midpoint
 MSU, MPL, ...   5 uA from MB0 (10/1)         bleed and tail currents
 ==============  ===========================  ============================================
@@ -102,9 +106,9 @@ The values at the three corners are listed below.
 =========  ========  ========  ========
 Figure     tt        slow      fast
 =========  ========  ========  ========
-V_lim (V)  1.896     1.718     2.050
-Core (mA)  7.98      7.05      9.46
-CM (V)     0.904     0.889     0.937
+V_lim (V)  1.899     1.743     2.038
+Core (mA)  8.03      7.28      9.08
+CM (V)     0.902     0.879     0.942
 =========  ========  ========  ========
 
 5 Tail trim
@@ -134,6 +138,27 @@ curve whose upper points rise at more than 0.75 of the line's slope has no
 plateau and is rejected. The fitted level is below V_lim, because the
 amplitude keeps rising slowly above the edge.
 
+The core has no flat plateau. At slow the amplitude still rises by about
+0.11 V/mA at 7 mA, so the fit places the edge near code 11.6 at every
+corner, wherever the DAC's currents lie. The trimmed code lands within one
+code of it when the detector trips between the amplitudes at codes 10 and
+12. Both the trip and V_lim are set against the same DAC scale, so the
+tail reference must give the tank about the same share of its voltage
+limit at each code at every corner. The shares at codes 10, 11 and 12 are
+listed below (trim and peakdet benches of this revision).
+
+=========  =======  =======  =======
+Corner     Code 10  Code 11  Code 12
+=========  =======  =======  =======
+tt         81.4 %   83.9 %   86.1 %
+slow       81.3 %   83.9 %   86.3 %
+fast       81.8 %   84.1 %   86.2 %
+=========  =======  =======  =======
+
+With the earlier tail reference (vdd over res_high_po alone) the shares at
+code 12 were 85.2 %, 80.2 % and 88.8 %, and slow could not trip at 85 % of
+V_lim below code 14.
+
 5.3 Transistor run
 ------------------
 
@@ -154,15 +179,15 @@ bench at tt, the detector in place).
 ======  ============  ==========  =======
 Code    Amplitude V   Core mA     amp_low
 ======  ============  ==========  =======
-15      1.723         6.109       low
-14      1.692         5.844       low
-13      1.656         5.627       low
-12      1.616         5.327       low
-11      1.574         5.020       high
-10      1.527         4.738       high
-8       1.424         4.117       high
-4       1.155         2.732       high
-0       0.625         1.182       high
+15      1.737         6.217       low
+14      1.709         5.975       low
+13      1.675         5.742       low
+12      1.635         5.449       low
+11      1.593         5.158       high
+10      1.546         4.876       high
+8       1.443         4.222       high
+4       1.172         2.811       high
+0       0.648         1.223       high
 ======  ============  ==========  =======
 
 6 Verification
@@ -210,22 +235,23 @@ revision.
 =================  ======  ======  ======  ==============
 Figure             tt      slow    fast    Row
 =================  ======  ======  ======  ==============
-trip_pct           85.58   85.60   85.57   85-90
-trip_pct_cm_low    85.58   85.60   85.57   85-90
-trip_pct_cm_high   85.58   85.60   85.57   85-90
-trip_v             1.623   1.470   1.754
+trip_pct           85.58   85.60   86.07   85-90
+trip_pct_cm_low    85.58   85.60   86.07   85-90
+trip_pct_cm_high   85.58   85.60   86.07   85-90
+trip_v             1.626   1.492   1.754
 input_ff           27.2    27.0    27.7
 input_us           9.5     8.3     10.9
-peakdet power_mw   0.0677  0.0638  0.0768  <= 0.07 at tt
-edge_code          11.59   11.54   11.49
-edge_ma            5.20    4.40    6.18
-trip_code          11      14      10
-trimmed_code       12      15      11
-edge_distance      +0.41   +3.46   -0.49   -1 to +1
+peakdet power_mw   0.0676  0.0638  0.0766  <= 0.07 at tt
+edge_code          11.62   11.64   11.60
+edge_ma            5.34    5.21    5.75
+trip_code          11      11      11
+trimmed_code       12      12      12
+edge_distance      +0.38   +0.36   +0.40   -1 to +1
+trimmed_ma         5.449   5.315   5.877
 =================  ======  ======  ======  ==============
 
-Neither end outcome of the trim was seen. At slow amp_low is low at the
-preset and high from code 14 down.
+Neither end outcome of the trim was seen. At every corner amp_low is low
+down to code 12 and high from code 11 down.
 
 The CPU time of each bench is listed below (ngspice's own figure, summed
 over the runs of the bench).
@@ -233,8 +259,8 @@ over the runs of the bench).
 =======  ======  ========  ========
 Bench    tt (s)  slow (s)  fast (s)
 =======  ======  ========  ========
-peakdet  108     103       112
-trim     77      76        90
+peakdet  123     127       117
+trim     78      74        112
 =======  ======  ========  ========
 
 7 Open points
@@ -242,19 +268,13 @@ trim     77      76        90
 
 The following are not met or not done:
 
-* At slow the trimmed code is 15 against an edge at 11.54, so trim_edge
-  is missed by 2.46 codes. The tail DAC gives 5.22 mA at code 15 there
-  (6.11 mA at tt), and the amplitude at the preset is only 86.7 % of V_lim,
-  just above the trip. The amplitude at the edge is 79 % of V_lim at slow,
-  84 % at tt and 88 % at fast, so no trip share inside the 85-90 % window
-  can meet the edge row at slow. The preset does not start the core in the
-  voltage-limited regime at slow, and more tail current at slow is needed.
-* At tt the edge row needs the trip between code 10 (80.6 % of V_lim) and
-  code 12 (85.2 %), while the trip row needs at least 85 %. The trim trips
-  a little lower on the VCO's own waveform than the sine bench does (with
-  the divider 0.5 % higher, code 12 at 85.3 % read high once while the sine
-  bench gave 86.1 %), so the margin to code 12 is about 0.4 % of V_lim.
-* The vco bench's coverage figures must be taken again with this
-  detector on the tank.
+* The edge row needs the trip between the amplitudes at codes 10 and 12
+  (about 81.5 % and 86.2 % of V_lim at every corner), while the trip row
+  needs at least 85 %. The trim trips a little lower on the VCO's own
+  waveform than the sine bench does, so the margin to code 12 is about
+  0.5-1 % of V_lim. At fast the sine trip (1.754 V) lies 0.2 % below the
+  amplitude at code 12 (1.757 V) before that offset.
 * The crossings (slow and cold, fast and hot at 1.71 V) and mismatch
-  samples have not been run for either bench.
+  samples have not been run for either bench. The tail reference now takes
+  70 % of its current from the constant-gm leg, which moves to 33-84 uA at
+  the crossings (doc/bias.rst).

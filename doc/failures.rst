@@ -109,7 +109,10 @@ Run outside signoff, ngspice lacked the kit's spinit settings
 (``ngbehavior=hsa``), and the pfd load then failed the BSIM4 parameter check
 at ff and -40 C (u0 negative in one model bin). The divider crossing script
 now writes the kit's spinit as ``.spiceinit`` in every run folder. Decks run
-without it give VCO frequencies about 0.5 % off.
+without it give VCO frequencies about 0.5 % off. Trim decks run without it
+gave core currents 3-5 % above the trim bench's at tt and fast, so a deck
+run by hand must take the ``.spiceinit`` that signoff writes (through
+``SPICE_USERINIT_DIR``).
 
 2 Feedback divider
 ==================
@@ -424,6 +427,30 @@ Detector trip rose with temperature again
    about 4 points above tt, because the rectifier drop grows when hot. The
    replicas now run at 8 and 16 times the followers' current density, and
    tt, slow and fast trip within one 0.5 % step.
+
+Trim stopped three codes above the edge at slow
+   The tail reference was a share of vdd over res_high_po and fell 21 %
+   at slow (39.4 uA), while the current the tank needs to reach the
+   detector's trip fell only about 4 %. The trip came at code 14 against a
+   fitted edge at code 11.5, an edge distance of +3.46 codes. 35 uA of
+   ib_tail now comes from the constant-gm mirror and 16 uA from the V/R
+   leg. V_lim at slow rises with that reference, so MUR was widened to
+   1.5 um and the divider lengthened to keep the trip share at 85.6 %. The
+   edge distance is now +0.36 to +0.40 codes at tt, slow and fast.
+
+res_xhigh_po in the tail leg lost the operating point
+   Half of the tail leg resistor was made a res_xhigh_po, for its negative
+   temperature coefficient. At slow the operating point came out with vr
+   near -43 kV and no tail current. The kit's model makes the body
+   resistance depend on the voltage across it and on the substrate bias.
+   The tail leg stays res_high_po.
+
+Planted VCO fault passed with the new tail reference
+   With ib_tail at 49.0 uA at slow, the quarter-width NMOS pair of
+   tests/faults/vco_quarter_nmos_pair.patch reached a loop gain of 3.04 at
+   slow on a patched netlist copy, so it no longer fails startup_gain
+   (limit 3). The PMOS pair and the tail carry most of the gain. The fault
+   has not been aimed again yet.
 
 5 Reference path and counters
 =============================

@@ -10,7 +10,7 @@ VCO
 
 The VCO is a complementary cross-coupled LC oscillator. An NMOS pair
 (nfet_01v8_lvt) and a PMOS pair (pfet_01v8) restore the tank, and an NMOS tail
-DAC mirrored from the bias cell's ib_tail output (about 50 uA at tt) sets the
+DAC mirrored from the bias cell's ib_tail output (about 51 uA at tt) sets the
 core current. The tank consists of a differential coil model (spice/coil.spice,
 outside every cell), a 4-bit binary bank of cap_mim_m3_1 capacitors with differential NMOS switches, and
 inversion-mode PMOS varactors that are AC-coupled to the tank through MIM
@@ -129,9 +129,9 @@ headroom, as shown below (startup bench, the bias cell feeding itail).
 =========  ============  ==============  ====================
 Corner     Reference     Code 15 (mA)    Start-up loop gain
 =========  ============  ==============  ====================
-tt         49.7 uA       5.72            6.80
-slow       39.5 uA       4.81            4.72
-fast       62.5 uA       7.18            9.26
+tt         51.3 uA       5.86            6.88
+slow       49.0 uA       5.64            5.17
+fast       56.5 uA       6.55            8.83
 =========  ============  ==============  ====================
 
 The frequency depends on the amplitude, and so on the tail code. At tt, band
@@ -146,9 +146,9 @@ tuning points.
 =========  ============  ==========  ==============
 Corner     Trimmed code  Trip code   Core current
 =========  ============  ==========  ==============
-tt         12            11          5.26 mA
-slow       15            14          5.12 mA
-fast       11            10          5.99 mA
+tt         12            11          5.38 mA
+slow       12            11          5.23 mA
+fast       12            11          5.82 mA
 =========  ============  ==========  ==============
 
 5. Results
@@ -177,24 +177,24 @@ and one line per band). The figures below were printed by
 ======================  =========  =========  =========  ==================
 Figure                  tt         slow       fast       Budget
 ======================  =========  =========  =========  ==================
-tail_code               12         15         11
-f_low_ghz               3.529      3.415      3.601      <= 3.60 at tt
-f_high_ghz              4.327      4.275      4.317      >= 4.40 at tt
-overlap_pct             56.4       51.0       59.6       >= 52
-band_step_min_pct       1.01       1.11       0.90       >= 1.0
-band_step_max_pct       1.38       1.56       1.21       <= 1.4
-span_steps_min          2.29       2.04       2.48       >= 2.5 at tt, 2.1
-amp_min_v               1.54       1.38       1.72       >= 1.1
-amp_preset_v            1.68       1.46       1.87
-kvco_min_mhz_v          95.3       90.2       92.4       >= 80
-kvco_max_mhz_v          145.0      143.4      135.6      <= 160
-kvco_spread_max_pct     18.0       21.8       15.7       <= 25
+tail_code               12         12         12
+f_low_ghz               3.522      3.411      3.609      <= 3.60 at tt
+f_high_ghz              4.317      4.269      4.330      >= 4.40 at tt
+overlap_pct             55.9       49.9       60.7       >= 52
+band_step_min_pct       1.01       1.11       0.91       >= 1.0
+band_step_max_pct       1.38       1.57       1.21       <= 1.4
+span_steps_min          2.25       1.99       2.52       >= 2.5 at tt, 2.1
+amp_min_v               1.56       1.40       1.70       >= 1.1
+amp_preset_v            1.69       1.55       1.82
+kvco_min_mhz_v          93.7       88.3       94.2       >= 80
+kvco_max_mhz_v          143.0      141.5      138.9      <= 160
+kvco_spread_max_pct     17.1       23.0       15.1       <= 25
 kvco_peak_v_min         0.85       0.85       0.85       >= 0.5
-kvco_peak_v_max         0.85       0.85       0.95       <= 1.3
-CPU time (s)            363        366        400        <= 480
+kvco_peak_v_max         0.85       0.95       0.95       <= 1.3
+CPU time (s)            427        373        425        <= 480
 ======================  =========  =========  =========  ==================
 
-The CPU time is the sum of the trim (72-87 s), the tuning runs and the two
+The CPU time is the sum of the trim (73-103 s), the tuning runs and the two
 preset points. kvco is the mean gain of a band over the 0.5-1.3 V landing zone,
 and the bench prints it for every band (kvco_band_N_mhz_v), so that the pump
 code can be set by band. The figures are listed below in MHz/V.
@@ -202,22 +202,22 @@ code can be set by band. The figures are listed below in MHz/V.
 ======  =======  =======  =======
 Band    tt       slow     fast
 ======  =======  =======  =======
-0       145.0    143.4    135.6
-1       140.6    138.7    131.8
-2       136.2    133.8    128.1
-3       131.8    129.5    124.3
-4       127.9    125.2    121.2
-5       124.3    121.4    117.8
-6       120.8    117.4    114.8
-7       117.3    113.9    111.7
-8       114.2    110.3    108.9
-9       111.0    106.9    106.4
-10      108.1    103.9    103.7
-11      105.3    100.8    101.1
-12      102.7    97.9     99.0
-13      100.0    95.3     96.7
-14      97.5     92.7     94.4
-15      95.3     90.2     92.4
+0       143.0    141.5    138.9
+1       138.4    136.5    134.4
+2       134.0    131.6    130.6
+3       129.8    127.0    126.8
+4       126.4    123.0    123.5
+5       122.3    119.2    120.3
+6       118.8    115.2    117.2
+7       115.5    111.7    113.9
+8       112.2    108.1    111.3
+9       109.2    105.0    108.5
+10      106.3    101.8    105.9
+11      103.6    98.9     103.4
+12      101.0    95.9     100.9
+13      98.4     93.3     98.7
+14      96.0     90.8     96.3
+15      93.7     88.3     94.2
 ======  =======  =======  =======
 
 The previous revision of the bench started every point from its own operating
@@ -229,7 +229,11 @@ the trimmed code 12 lowers every band by about 2 % at tt. Against that
 revision f_high_ghz fell from 4.408 to 4.327 GHz at tt, so vco_coverage_high
 now misses, band_step_max_pct fell from 1.42 % to 1.38 % at tt, so
 vco_band_step_high now holds there, and kvco_max_mhz_v fell from 167 to
-136 MHz/V at fast, so vco_kvco_high now holds at every corner.
+136 MHz/V at fast, so vco_kvco_high now holds at every corner. The tail
+reference's constant-gm share (``doc/bias.rst``) then moved the trimmed code
+to 12 at every corner (from 15 at slow and 11 at fast). This lowered
+f_high_ghz from 4.327 to 4.317 GHz at tt and span_steps_min at slow from
+2.04 to 1.99, and raised the start-up loop gain at slow from 4.72 to 5.17.
 
 The startup bench computes the loop gain from an operating point and an AC
 analysis of the VCO, with 0 V sources between the core and the tank. The
@@ -257,7 +261,11 @@ That run used the previous load set (the first cml_div2, cml_buf and peakdet
 with a few fF on their outputs). The product gives 4.72 with either set.
 Note that the margin is small. With a 50 uA bench reference instead of the
 bias cell, the patched copy gave 3.16 and passed, because the PMOS pair and
-the wide tail carry most of the gain.
+the wide tail carry most of the gain. The bias cell of this revision gives
+49.0 uA at slow, and the startup bench on a patched netlist copy (ngspice
+with signoff's start-up file, not a ``signoff sim`` run) gave 3.04, so the
+fault no longer fails startup_gain. The product gives 5.17 there. The fault
+must be aimed again, for example at a narrower pair or at another row.
 
 7. Open points
 --------------
@@ -266,15 +274,15 @@ The following are not done or not met:
 
 * The locked rows (range_low, range_high, band_overlap, startup_gain) are met
   at every corner, but several tuning budgets are not. At the trimmed code the
-  highest frequency at tt is 4.327 GHz against the 4.40 GHz coverage budget,
+  highest frequency at tt is 4.317 GHz against the 4.40 GHz coverage budget,
   because the higher tail current lowers every band. The varactor span is
-  2.29 band steps at tt (budget 2.5) and 2.04 at slow (budget 2.1). The band
-  step reaches 1.56 % at slow and falls to 0.90 % at fast. A binary bank has a fixed capacitance step,
+  2.25 band steps at tt (budget 2.5) and 1.99 at slow (budget 2.1). The band
+  step reaches 1.57 % at slow and falls to 0.91 % at fast. A binary bank has a fixed capacitance step,
   so the step in percent varies by the square of the coverage ratio, and a
   larger varactor would raise Kvco further, so these budgets cannot all be met
   with margin by this bank.
-* At slow the detector already trips at code 14, so the trim keeps the preset
-  code 15 and no higher code is left for the tail.
+* The planted fault vco_quarter_nmos_pair passes startup_gain at slow
+  (section 6).
 * The VCO phase-noise bench (vco_noise) is not built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
