@@ -450,7 +450,8 @@ Planted VCO fault passed with the new tail reference
    tests/faults/vco_quarter_nmos_pair.patch reached a loop gain of 3.04 at
    slow on a patched netlist copy, so it no longer fails startup_gain
    (limit 3). The PMOS pair and the tail carry most of the gain. The fault
-   has not been aimed again yet.
+   stays in as a listed miss, and a second fault draws the pair at 14 um
+   (a dropped digit), which gives 1.62 and fails the row.
 
 5 Reference path and counters
 =============================

@@ -266,10 +266,15 @@ with a few fF on their outputs). The product gives 4.72 with either set.
 Note that the margin is small. With a 50 uA bench reference instead of the
 bias cell, the patched copy gave 3.16 and passed, because the PMOS pair and
 the wide tail carry most of the gain. The bias cell of this revision gives
-49.0 uA at slow, and the startup bench on a patched netlist copy (ngspice
-with signoff's start-up file, not a ``signoff sim`` run) gave 3.04, so the
-fault no longer fails startup_gain. The product gives 5.17 there. The fault
-must be aimed again, for example at a narrower pair or at another row.
+49.0 uA at slow, and the startup bench on a patched copy gave 3.04
+(``signoff sim signoff/kisora.toml startup --corner slow``), so the fault no
+longer fails startup_gain. The product gives 5.17 there. The fault stays in
+the configuration as a listed miss on the pending list.
+
+A second patch, tests/faults/vco_nmos_pair_dropped_digit.patch, draws the
+pair at 14 um in place of 140 um with the same 28 fingers, as a dropped digit
+would. On a patched copy the same bench gave a loop gain of 1.62 at slow,
+which fails startup_gain.
 
 7. Open points
 --------------
@@ -286,7 +291,7 @@ The following are not done or not met:
   larger varactor would raise Kvco further, so these budgets cannot all be met
   with margin by this bank.
 * The planted fault vco_quarter_nmos_pair passes startup_gain at slow
-  (section 6).
+  (section 6) and is listed as a miss.
 * The VCO phase-noise bench (vco_noise) is not built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
