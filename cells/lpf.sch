@@ -18,8 +18,14 @@ T {3.82 kohm at tt, one body of the R1 unit
 that bias repeats for ib_cp, so Icp x R1 tracks.
 Three quarters of the first 5.10 kohm, so the pump
 current rises by 4/3 and C1 can double for the same crossover.} -160 140 0 0 0.2 0.2 {}
-T {No drawn C2. The VCO's control input, 2.6-3.3 pF behind about 0.5 kohm,
-is the loop's C2. Each drawn 0.5 pF would cost about 2 degrees of margin.} -600 160 0 0 0.2 0.2 {}
+T {Shunt capacitor} -600 300 0 0 0.5 0.5 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=C2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 370 0 0 {name=l4 lab=vctrl}
+C {lab_pin.sym} -200 430 0 0 {name=l5 lab=vss}
+T {About 0.3 pF. It slows the step of vctrl at the start of a long pump pulse,
+so the pump loses less charge to its own switch nodes and to its compliance.
+The VCO's control input, 2.6-3.3 pF behind about 0.5 kohm, is still most of C2.
+It takes the least margin at slow from 56.8 to 55.4 degrees, so it cannot grow.} -160 440 0 0 0.2 0.2 {}
 T {Integrating capacitor} 200 -100 0 0 0.5 0.5 {}
 T {C1 = 56 units of 1.770 pF, 99.1 pF at tt. A unit is 29.6 um square
 because the kit's MIM generator stops at 30 um a side.

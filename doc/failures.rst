@@ -308,6 +308,40 @@ Cause: the 2 x 20 kohm preset divider settled the 46 pF C1 only to about
 
 Fix: 2 x 5 kohm with matched switches.
 
+16 Up current cut during long pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: in the loop bench's settling run each long up pulse steps vctrl by
+several hundred millivolts, and the PMOS unit drains step with it. Their
+gate-drain capacitance lifted the 5 pF vbp line by about 15 mV and cut the
+up current by about a sixth for the rest of the pulse, so the pump gave
+59-85 % of the ideal charge in the first cycles.
+
+Fix: eight MIM capacitors from vbp to vdd (about 14 pF). A low-pass filter
+on the replica amplifier's vctrl input was tried first and raised the model
+error, because the amplifier's quick pull on vbp helps the units in a step.
+
+17 Mismatch at slow rose with the vbp capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: at slow the source units are at the edge of saturation at 1.4 V on the
+1.71 V supply, and with the added vbp capacitance the mismatch there rose
+from 5.12 % to 5.55 %.
+
+Fix: PMOS code switches (and the replica's copy) widened from 24 um to 48 um,
+which gave 4.25 %.
+
+18 Cascoded units out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: a trial with a cascode between the code switches and each steering
+pair, meant to hide the units' drain capacitance from the step of vctrl,
+left the sink at 0.95-1.34 mA instead of 1.45 mA for cascode gate voltages
+of 0.95-1.1 V. The L = 2 um sink units need about 0.35 V, and the
+0.4-1.4 V window leaves no room for a cascode on either side.
+
+Fix: none. The cascode was dropped.
+
 4 Bias, peak detector and output buffer
 =======================================
 
@@ -572,6 +606,24 @@ Larger C1 outlasted the preset
    the preset divider and R1 when the band count began, and the logic bench
    chose the wrong band for a target 1.75 band steps from band 8 on the tt
    and fast tables. The logic now holds the preset for 128 cycles.
+
+Model error of the settling run from vctrl beyond the supply
+   The settling run's 1 ns start error at tt (band 4, lock at 0.962 V)
+   drives vctrl to 1.70 V, and the linear model would take it to 2.3 V. In
+   the bench's own settling deck an ideal behavioural pump gave a model
+   error of 4.8 %, and the same pump cut to zero over the last 150 mV below
+   vdd gave 24.7 %, so the pump alone cannot meet the 20 % row there. The
+   vbp capacitors, the wider code switches and a 0.31 pF drawn C2 (as much
+   as the phase margin at slow allows) brought the error from 27.4 % to
+   23.3 % at tt, from 22.6 % to 20.04 % at fast and from 18.5 % to 13.2 % at
+   slow. The row is still missed at tt and fast.
+
+Copies of bench decks chose another band
+   A copy of the loop bench's oscillator search, run directly in ngspice,
+   gave tank frequencies about 0.5 % lower and chose band 3 at 0.715 V
+   instead of band 4 at 0.962 V at tt. signoff runs ngspice with its own
+   .spiceinit (``ngbehavior=hsa``) through SPICE_USERINIT_DIR, and the copy
+   had none. Copies of bench decks are now run with the same setting.
 
 
 7 Calibration logic and its models

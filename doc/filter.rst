@@ -9,10 +9,10 @@ Kisora loop filter
 1 Design
 ========
 
-The loop filter (``lpf``) is R1 in series with C1 from vctrl to vss. No C2 is
-drawn. The VCO's control input, 2.6-3.3 pF behind about 0.5 kohm (mostly the
-varactors' coupling MIMs), hangs directly on vctrl and serves as the loop's
-C2, so C1 is sized against that load. The pump, the top-level wire and the
+The loop filter (``lpf``) is R1 in series with C1 from vctrl to vss, with a
+small drawn C2 of 0.31 pF across them. The VCO's control input, 2.6-3.3 pF
+behind about 0.5 kohm (mostly the varactors' coupling MIMs), hangs directly
+on vctrl and is most of the loop's C2, so C1 is sized against that load. The pump, the top-level wire and the
 VCO are the only other capacitance on vctrl.
 
 Above the zero the filter looks like R1 C1 / (C1 + C2), so the crossover is
@@ -52,6 +52,16 @@ that the table uses (code 6) would pass the 2 mA that the pump's idle buffer
 sources. C1 stops at 56 units (99 pF) for area. A drawn C2 costs margin at
 every corner.
 
+The drawn C2 serves the pump rather than the loop. Without it a long pump
+pulse steps vctrl by Icp times R1 in parallel with the VCO's input (about
+0.76 V at tt) within a few hundred picoseconds. A 1 ns phase error at a
+0.96 V lock point then takes vctrl to 1.70 V, where the pump's source units
+lose current and the pump gives part of its charge to its own switch nodes,
+so the transistor loop corrects more slowly than the linear model. The
+drawn C2 slows that step and lowered the settling run's model error at tt
+from 25.6 % to 23.3 %. Its size is set by the phase margin, which at slow
+falls from 56.8 to 55.4 degrees with it.
+
 The schematic in ``cells/lpf.sch`` is the design source, with the reason for
 each size beside the device. Every figure here comes from the schematic.
 Nothing has been laid out.
@@ -81,15 +91,16 @@ R1       res_high_po W 1.41 um, L 15.40 um   3.82 kohm    Zero and crossover wit
 C1       56 x cap_mim_m3_1, 29.6 x 29.6 um   99.1 pF      C1 / C2 near 33 with the VCO's load. 29.6 um
                                                           because the kit's MIM generator allows at
                                                           most 30 um a side
-C2       none drawn                          0            The VCO's load is C2. A drawn 0.5 pF would cost
-                                                          about 2 degrees of margin
+C2       cap_mim_m3_1, 12.2 x 12.2 um        0.31 pF      Slows the step of vctrl in a long pump pulse.
+         one instance                                     0.5 pF would take the margin at slow below
+                                                          55 degrees
 =======  ==================================  ===========  ==================================================
 
 R1 changes by about 0.230 kohm per um of length at W 1.41 um, with about
 0.28 kohm of contact heads. One C1 unit is 1.770 pF at tt. R1 must stay one
 body of the R1 unit, because bias builds RP from five copies of it and the
 bias bench reads the replica's W and L from the lpf subcircuit. C1 covers
-about 0.05 mm2 of MIM.
+about 0.05 mm2 of MIM, and C2 about 150 um2.
 
 4 Results
 =========
@@ -98,19 +109,26 @@ The figures below are for the three corners of the specification. R1 is the
 r1_kohm figure that ``signoff sim signoff/kisora.toml bias --corner CORNER``
 prints for the replica of R1. C1 is the cpump bench's fit of a second lpf
 instance (``signoff sim signoff/kisora.toml cpump --corner CORNER --samples
-0``). The margin and crossover are the ``make tables`` figures of the tables
-that the model bench wrote, with the pump codes chosen from them.
+0``), and C2 the same fit's c2_pf. The margin and crossover are the ``make
+tables`` figures of the tables that the model bench wrote, with the pump
+codes chosen from them, before C2 was drawn (rows marked no C2). The other
+margin and crossover rows are pm_deg and bw_min_mhz to bw_max_mhz from
+``signoff sim signoff/kisora.toml model --corner CORNER`` with the drawn C2,
+run while designing.
 
-===============  ==========  ==========  ==========
-Figure           tt          slow        fast
-===============  ==========  ==========  ==========
-R1, kohm         3.825       4.568       3.202
-C1, pF           99.13       111.2       87.66
-R1 C1, ns        379.1       508.1       280.7
-R1 C1            0           +34.0 %     -26.0 %
-Margin, deg      59.5        56.5        62.0
-Crossover, MHz   2.11-3.88   2.23-3.74   2.27-3.77
-===============  ==========  ==========  ==========
+========================  ==========  ==========  ==========
+Figure                    tt          slow        fast
+========================  ==========  ==========  ==========
+R1, kohm                  3.825       4.568       3.202
+C1, pF                    99.13       111.2       87.66
+C2, pF                    0.306       0.347       0.268
+R1 C1, ns                 379.1       508.1       280.7
+R1 C1                     0           +34.0 %     -26.0 %
+Margin, deg, no C2        59.5        56.5        62.0
+Crossover, MHz, no C2     2.11-3.88   2.23-3.74   2.27-3.77
+Margin, deg               58.1        55.4        60.9
+Crossover, MHz            2.11-3.84   2.20-3.70   2.27-3.74
+========================  ==========  ==========  ==========
 
 R1 C1 misses the architecture's budget of +-25 % at slow and, narrowly, at
 fast. The kit's slow corner raises R1 by 19.6 % (high sheet resistance at

@@ -245,10 +245,43 @@ deck spends, so the bench ran the core a second time without it (634 s and
 ==========
 
 The settling run's model error misses its limit at tt and fast. Its 1 ns
-start error drives vctrl toward 1.3 V during the first pulses, where the
-pump's up source loses current near its compliance, so the transistor loop
-corrects more slowly than the model's ideal pump. The transistor run's
-250 ps step stays within the pump's range and agrees within 3-6 %.
+start error drives vctrl from the 0.96 V lock point at tt to 1.70 V during
+the first ten pulses, because each long pulse steps vctrl by Icp times R1 in
+parallel with the VCO's input (about 0.76 V) on top of the charge in C1.
+There the pump's source units lose current, and the linear model, which
+keeps the full Icp, takes vctrl to 2.3 V. The transistor run's 250 ps step
+stays within the pump's range and agrees within 3-6 %.
+
+The settling deck of the tt run was also run directly in ngspice, with the
+bench's ngspice settings, with behavioural pumps in place of the cp cell. An
+ideal pump gave a model error of 4.8 %, from the VCO's curvature and the
+detector, and the same pump cut to zero over the last 150 mV below vdd gave
+24.7 %. The pump alone therefore cannot bring the row under 20 % at tt from
+this lock point. After the CI run the pump got 14 pF on its vbp line and
+48 um code switches, and the filter a 0.31 pF drawn C2, as much as the phase
+margin at slow allows (see the pump and filter datasheets and
+``doc/attempts``). The loop bench then gave the figures below, from
+``signoff sim signoff/kisora.toml loop --corner CORNER`` on the schematics
+while designing.
+
+=========================  =========  =========  =========  ============
+Figure                     tt         slow       fast       Limit
+=========================  =========  =========  =========  ============
+settled_ps                 1.37       2.07       0.37       10
+static_error_ps            -66.8      -79.7      -49.7      -100 to 100
+drift_ps                   1.49       3.18       0.13       2
+count_error                0          0          0          0
+correction_ratio           0.888      0.845      0.858      0.5 to 2.0
+settle_model_error_pct     23.3       13.2       20.04
+core_model_error_pct       2.4        1.6        4.7
+model_error_pct            23.3       13.2       20.04      20
+power_mw                   32.15      27.59      37.85      36 (tt)
+=========================  =========  =========  =========  ============
+
+The lock bands, pump codes and lock voltages were those of the CI run, within
+3 mV. drift_ps rose at slow from 2.38 ps to 3.18 ps and fell at tt and fast.
+The cause at slow was not investigated, and the lock point took three runs
+there, as in CI.
 
 The drift row is missed at tt (2.17 ps a cycle) and slow (2.38 ps). With
 drawn C2 near zero the tank's start still moves vctrl at the end of the

@@ -205,7 +205,17 @@ at every corner. Each unit has
 its own code switch, and the units are grouped as five always on (en0) and
 one, two and four behind icp0, icp1 and icp2. The PMOS units (96/0.5 um)
 mirror vbp in the same pattern, with an overdrive near 0.2 V that leaves
-headroom at vctrl = 1.4 V at the slow corner's 1.71 V.
+headroom at vctrl = 1.4 V at the slow corner's 1.71 V. Their code switches
+are 48 um wide. With 24 um switches the units left saturation at 1.4 V at
+slow and the mismatch there reached 5.5 %.
+
+The vbp line carries eight MIM capacitors to vdd (about 14 pF) beside about
+5 pF of gate. A long up pulse steps vctrl, and with it the unit drains, by
+several hundred millivolts. Without the MIM the units' gate-drain
+capacitance lifted vbp by about 15 mV at each such step and cut the up
+current by about a sixth for the rest of the pulse. With 14 pF the replica
+loop settles more slowly after a step of vctrl (tens of nanoseconds). A
+step test at tt, run directly in ngspice, showed no ringing.
 
 Each side feeds a pair of steering switches, 64 um wide on both sides so
 that the detector sees the same gate load on all four requests. The switch
@@ -401,9 +411,13 @@ The figures below were printed by ``signoff sim signoff/kisora.toml BENCH
 --corner CORNER`` on the schematics, with ``--samples 0`` for pfd and
 cpump, and with the rows' 10 mismatch samples for icp and pump, whose
 columns give the range over the samples. The cpump and icp figures are from
-the filter with a 3.82 kohm R1 and a 67 uA ib_cp. The pfd and pump figures
-are from the build with a 5.10 kohm R1 and a 50 uA ib_cp, and those benches
-were not run again.
+the pump with 48 um code switches and the vbp capacitors, and the filter
+with a 3.82 kohm R1, a 0.31 pF drawn C2 and a 67 uA ib_cp. The pfd figures
+are from the build with a 5.10 kohm R1 and a 50 uA ib_cp (the pfd bench at
+tt on the present build gave reset pulses of 315.2 ps and 318.8 ps, lag and
+lead of 2010.3 ps and 2011.3 ps, one slip and no false slip). The pump
+figures are from that older build too, and the pump bench was not run
+again.
 
 The detector's figures are listed below.
 
@@ -469,59 +483,59 @@ The pump's figures from cpump are listed below.
      - fast
      - Limit
    * - mismatch_pct
-     - 1.93
-     - 5.12
-     - 1.80
+     - 1.55
+     - 4.25
+     - 1.95
      - <= 5
    * - mismatch_code0_pct
-     - 1.69
-     - 1.95
-     - 1.60
+     - 1.30
+     - 1.45
+     - 1.55
      -
    * - mismatch_code7_pct
-     - 3.98
-     - 13.13
-     - 2.05
+     - 3.71
+     - 11.31
+     - 1.58
      -
    * - offset_mv
      - 7.6
-     - 8.7
+     - 8.1
      - 9.0
      - <= 25
    * - swing_mv
-     - 39.3
-     - 40.4
-     - 46.1
+     - 38.9
+     - 40.8
+     - 47.0
      - <= 60
    * - swing_code0_mv
-     - 59.1
-     - 49.9
-     - 64.3
+     - 58.8
+     - 49.8
+     - 63.8
      -
    * - swing_code7_mv
-     - 73.4
-     - 78.1
+     - 73.9
+     - 79.2
      - 75.5
      -
    * - icp_ua
-     - 1452
-     - 1213
-     - 1727
+     - 1449
+     - 1208
+     - 1730
      -
    * - icp_code0_ua
-     - 909
-     - 759
-     - 1082
+     - 907
+     - 757
+     - 1083
      -
    * - icp_code7_ua
-     - 2174
-     - 1817
-     - 2582
+     - 2167
+     - 1805
+     - 2591
      -
    * - turn_on_ps
-     - 63
-     - 77
-     - 50
+     - 79
+     - 83
+     - 56
      -
    * - r1_kohm
      - 3.82
@@ -529,9 +543,9 @@ The pump's figures from cpump are listed below.
      - 3.20
      -
    * - icp_r1_v
-     - 5.55
      - 5.54
-     - 5.53
+     - 5.52
+     - 5.54
      -
    * - power_mw
      - 4.49
@@ -539,13 +553,13 @@ The pump's figures from cpump are listed below.
      - 5.72
      - <= 1.5 at tt
    * - preset_1us_mv
-     - 89.4
-     - 125.1
-     - 53.5
+     - 89.6
+     - 124.9
+     - 53.6
      -
    * - preset_2us_mv
      - 20.6
-     - 42.3
+     - 41.9
      - 6.4
      - <= 10
 
@@ -554,15 +568,17 @@ not the 67 uA that the bias cell sends into iref. The pump current itself
 flows from vdd to vss through the idle node at every moment (2.61 mW at tt),
 and the replica, its amplifier, the idle buffer and the detector take the
 other 1.88 mW. The code 0 and code 7 swings exceed the code 3 bound because the
-feed-forward is sized for code 3. They reach 78 mV at code 7, and the sink
+feed-forward is sized for code 3. They reach 79 mV at code 7, and the sink
 units' saturation at that swing has not been checked.
 
-pump_mismatch misses at slow (5.12 %) with 1.21 mA at code 3, the likely
-cause being the source units' headroom at vctrl = 1.4 V and 1.71 V, which
-is where code 7 lost current in the first build. The vctrl point of the
-worst mismatch was not read out. pump_preset misses at tt and
-slow because C1 has doubled and the preset divider settles vctrl through R1
-and C1 about twice as slowly.
+At tt and slow the worst mismatch is at vctrl = 1.4 V, where the source
+units have the least headroom, and at fast it is at 0.6 V. At slow it was
+5.12 % with 24 um code switches and is 4.25 % with 48 um. pump_preset misses at tt and slow
+because the preset reaches C1 only through R1, so R1 x C1 alone (0.38 us at
+tt, 0.51 us at slow) leaves too little of the 2 us to settle to 10 mV at
+slow through any divider. A path that also drives C1's top plate needs a
+second port on lpf, which every deck that places lpf would have to follow
+(see section 8).
 
 Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
 
@@ -576,19 +592,19 @@ Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
      - fast
      - Limit
    * - icp_ua
-     - 1409 to 1488
-     - 1179 to 1242
-     - 1675 to 1770
+     - 1421 to 1495
+     - 1185 to 1243
+     - 1704 to 1778
      -
    * - r1_kohm
-     - 3.78 to 3.85
-     - 4.51 to 4.60
-     - 3.16 to 3.22
+     - 3.81 to 3.85
+     - 4.55 to 4.60
+     - 3.19 to 3.23
      -
    * - icp_r1_v
-     - 5.38 to 5.69
-     - 5.37 to 5.69
-     - 5.35 to 5.68
+     - 5.46 to 5.74
+     - 5.44 to 5.70
+     - 5.48 to 5.72
      - 5.24-5.78
 
 The pump bench's figures over its 10 mismatch samples are listed below.
@@ -642,6 +658,14 @@ In every sample the divided clock locks early (offset_ps is negative), so
 the up side delivers slightly more charge than the dn side at zero phase
 error. drift_mv is the change of vctrl over cycles 8-24 of the lock run.
 
+The pump bench at tt on the present build (48 um code switches, vbp
+capacitors, drawn C2), run the same way, gave spur_dbc of -74.6 to
+-65.3 dBc, phase_error_ps of 18.3 to 42.1 ps and ripple_uv of 426 to
+1323 uV over its 10 samples, with band 4. The CI run of commit 5c7585a gave
+a worst spur of -71.2 dBc at tt, so the spur rose by about 6 dB while still
+meeting its row. The cause was not investigated, and the bench was not run
+at slow and fast.
+
 The CPU time of each bench, from the runs above, is listed below.
 
 .. list-table::
@@ -676,12 +700,15 @@ The CPU time of each bench, from the runs above, is listed below.
   the 3.0 mW that the power budget gives the detector, pump and buffer. The
   pump current alone is 2.61 mW of it.
 * The feed-forward is sized for 1.08 mA. At codes 0 and 7 the idle node
-  moves by up to 78 mV.
-* At the slow corner the mismatch reaches 5.12 % at code 3, over the 5 %
-  row, and 13.1 % at code 7.
+  moves by up to 79 mV.
+* At the slow corner the mismatch is 4.25 % at code 3 and 11.3 % at code 7,
+  both at vctrl = 1.4 V.
+* Above about 1.45 V at tt the source units lose current. A 1 ns phase
+  error at a 0.96 V lock point drives vctrl to 1.70 V (see the loop note).
 * The idle buffer's 2 mA is below the 2.16 mA of code 7.
-* Two microseconds into preset, vctrl is still 20.6 mV (tt) and 42.3 mV
-  (slow) from vdd/2, over the 10 mV row.
+* Two microseconds into preset, vctrl is still 20.6 mV (tt) and 41.9 mV
+  (slow) from vdd/2, over the 10 mV row. The preset drives vctrl only, and
+  C1 follows through R1.
 * The preset holds vctrl at vdd/2, which is 0.855 V at the slow corner and
   0.945 V at the fast corner, not 0.9 V.
 * The spur is taken at the vctrl pin, not at the varactors.
