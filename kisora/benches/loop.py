@@ -404,26 +404,34 @@ def measure_filter(info, folder, vctrl):
 
 # ---- reference path delay -----------------------------------------------------------
 
-MUX_BODY = """* multiplexer into its loads, out of reset before the first edge
-vsupply vdd 0 dc {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} 2n {edge} {edge} {half} {period})
-rref ref_src ref_a {ohms}
+# ref_a through its source resistance into refmux and static_div2, ref_b
+# dead, rst released before the first edge
+MUX_PATH = """rref ref_src ref_a {ohms}
 rrefb ref_b 0 {ohms}
-vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {release_end} 0)
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} {release_end} 0)
 rrst rst_src rst {ohms}
 xmux ref_a ref_b sel lost rst ref vdd 0 refmux
 xlogicclk ref 0 clk_logic clk_logic_b vdd 0 static_div2
+vsel sel 0 dc 0
+vlost lost 0 dc 0"""
+
+
+def mux_path():
+    return MUX_PATH.format(ohms=SOURCE_OHMS, release_end=1e-9 + EDGE, vdd="{vdd}")
+
+
+MUX_BODY = """* multiplexer into its loads, out of reset before the first edge
+vsupply vdd 0 dc {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} 2n {edge} {edge} {half} {period})
+{mux_path}
 xpfd ref 0 up upb dn dnb slip vdd 0 pfd
 cw_ref ref 0 8f
-vsel sel 0 dc 0
-vlost lost 0 dc 0
 """
 
 
 def measure_mux(info, folder):
     """Delay from ref_a to the detector; fails unless every pulse after reset reaches ref."""
-    body = MUX_BODY.format(edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
-                           release_end=1e-9 + EDGE)
+    body = MUX_BODY.format(edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, mux_path=mux_path())
     control = "save ref_a ref\ntran 5p 40n 0 20p\nwrdata mux.txt v(ref_a) v(ref)"
     spice.run(deck(info, "Kisora reference multiplexer delay", body, control), folder, "mux", 2)
     data = spice.read_wrdata(folder / "mux.txt")
@@ -451,14 +459,7 @@ cw_fdiv  div   0 8f
 
 * reference through the multiplexer, so the detector sees the core's ref edge
 vref ref_src 0 pulse(0 {{vdd}} {first} {edge} {edge} {half} {period})
-rref ref_src ref_a {ohms}
-rrefb ref_b 0 {ohms}
-vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} {release_end} 0)
-rrst rst_src rst {ohms}
-xmux ref_a ref_b sel lost rst ref vdd 0 refmux
-xlogicclk ref 0 clk_logic clk_logic_b vdd 0 static_div2
-vsel sel 0 dc 0
-vlost lost 0 dc 0
+{mux_path}
 vshift shift 0 dc 0
 bdiv div_src 0 v = {{vdd/2}} * (1 + tanh({sharp} * sin(2*pi*{fref}*(time - {centre} - v(shift)))))
 rdiv div_src div {ohms}
@@ -479,9 +480,9 @@ def measure_offset(info, folder, osc, code, mux_delay):
     cycles = 4
     body = OFFSET_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
                               vctrl=osc["vlock"], codes=code_sources(codes), first=first, edge=EDGE,
-                              half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
+                              half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS, mux_path=mux_path(),
                               sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
-                              centre=first + EDGE / 2 + mux_delay, release_end=1e-9 + EDGE,
+                              centre=first + EDGE / 2 + mux_delay,
                               detector=detector_start("xpfd"))
     control = []
     for index, shift in enumerate(OFFSET_SHIFTS):
