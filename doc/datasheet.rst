@@ -80,79 +80,79 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the CI run of commit 5c7585a on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the CI run of commit fabb443 on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ===================  ====================  ===================
-Row                           Limit           tt                   slow                  fast
-============================  ==============  ===================  ====================  ===================
-range_low                     <= 3.90 GHz     3.529                3.415                 3.601
-range_high                    >= 4.05 GHz     4.327                4.275                 4.317
-band_overlap                  >= 20 %         56.41                50.95                 59.6
-startup_gain                  >= 3            -                    4.71                  -
-vco_phase_noise               <= -110 dBc/Hz  not measured         not measured          not measured
-jitter                        <= 1.5 ps       not measured         -                     -
-jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
-phase_margin                  >= 55 deg       59.34                56.82                 61.87
-bandwidth_low                 >= 2 MHz        2.12                 2.216                 2.274
-bandwidth_high                <= 4 MHz        3.871                3.749                 3.768
-lock_time                     <= 30 us        24.34                23.56                 24.6
-ref_spur                      <= -42 dBc      -71.2 (worst of 10)  -68.54 (worst of 10)  -67.6 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        42.5 (worst of 10)   51.65 (worst of 10)   37.94 (worst of 10)
-power                         <= 36 mW        32.16                -                     -
-lock_typical_settled          <= 10 ps        1.42                 -                     -
-lock_typical_count            <= 0            0                    -                     -
-lock_typical_correction       0.5 to 2.0      0.8769               -                     -
-lock_settled                  <= 10 ps        1.42                 2.184                 0.1375
-lock_count                    <= 0            0                    0                     0
-lock_correction               0.5 to 2.0      0.8769               0.8095                0.7613
-model_agreement               <= 20 %         27.37                18.51                 22.63
-logic_bench                   <= 0            0                    -                     -
-logic_reset                   <= 0            0                    -                     -
-flow_violations               <= 0            not measured         -                     -
-flow_setup_slack              >= 0 ns         not measured         -                     -
-flow_hold_slack               >= 0 ns         not measured         -                     -
-============================  ==============  ===================  ====================  ===================
+============================  ==============  ====================  ===================  ====================
+Row                           Limit           tt                    slow                 fast
+============================  ==============  ====================  ===================  ====================
+range_low                     <= 3.90 GHz     3.522                 3.411                3.609
+range_high                    >= 4.05 GHz     4.316                 4.269                4.33
+band_overlap                  >= 20 %         55.88                 49.9                 60.7
+startup_gain                  >= 3            -                     5.174                -
+vco_phase_noise               <= -110 dBc/Hz  not measured          not measured         not measured
+jitter                        <= 1.5 ps       not measured          -                    -
+jitter_stretch (stretch)      <= 1.1 ps       not measured          -                    -
+phase_margin                  >= 55 deg       58.2                  55.44                60.68
+bandwidth_low                 >= 2 MHz        2.071                 2.216                2.217
+bandwidth_high                <= 4 MHz        3.838                 3.607                3.792
+lock_time                     <= 30 us        24.35                 24.35                24.35
+ref_spur                      <= -42 dBc      -64.35 (worst of 10)  -59.9 (worst of 10)  -66.15 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        37.79 (worst of 10)   47.32 (worst of 10)  32.8 (worst of 10)
+power                         <= 36 mW        32.33                 -                    -
+lock_typical_settled          <= 10 ps        1.456                 -                    -
+lock_typical_count            <= 0            0                     -                    -
+lock_typical_correction       0.5 to 2.0      0.9471                -                    -
+lock_settled                  <= 10 ps        1.456                 2.661                0.267
+lock_count                    <= 0            0                     0                    0
+lock_correction               0.5 to 2.0      0.9471                0.902                0.8817
+model_agreement               <= 20 %         26.22                 30.82                13.51
+logic_bench                   <= 0            0                     -                    -
+logic_reset                   <= 0            0                     -                    -
+flow_violations               <= 0            not measured          -                    -
+flow_setup_slack              >= 0 ns         not measured          -                    -
+flow_hold_slack               >= 0 ns         not measured          -                    -
+============================  ==============  ====================  ===================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
-===================================  ========  ========  ========
-Figure                               tt        slow      fast
-===================================  ========  ========  ========
-Lock band                            4         3         4
-Pump code                            3         3         3
-Lock voltage (V)                     0.9615    0.741     0.942
-Kvco (MHz/V)                         110.4     122.9     107
-Icp at the pump code (uA)            1446      1202      1725
-R1 (kohm)                            3.825     4.568     3.202
-C1 (pF)                              99.13     111.2     87.66
-C2 (pF)                              0.001305  0.001566  0.001049
-VCO control-input load (pF)          2.939     3.416     2.648
-VCO control-input resistance (kohm)  0.6088    0.7268    0.5129
-settled_ps (ps)                      1.42      2.184     0.1375
-Static phase error (ps)              -65.54    -80.03    -49.75
-Drift before the step (ps)           2.166     2.378     0.3837
-count_error                          0         0         0
-correction_ratio                     0.8769    0.8095    0.7613
-Model error, settling run (%)        27.37     18.51     22.63
-Model error, ten-cycle run (%)       2.904     3.111     6.147
-Power in lock (mW)                   32.16     27.61     37.87
-===================================  ========  ========  ========
+===================================  ======  ======  ======
+Figure                               tt      slow    fast
+===================================  ======  ======  ======
+Lock band                            4       3       4
+Pump code                            3       3       3
+Lock voltage (V)                     1.018   1.051   0.7511
+Kvco (MHz/V)                         107.3   111.4   114.9
+Icp at the pump code (uA)            1446    1207    1711
+R1 (kohm)                            3.825   4.568   3.202
+C1 (pF)                              99.13   111.2   87.66
+C2 (pF)                              0.3064  0.3469  0.2684
+VCO control-input load (pF)          2.897   3.234   2.829
+VCO control-input resistance (kohm)  0.6074  0.7195  0.522
+settled_ps (ps)                      1.456   2.661   0.267
+Static phase error (ps)              -68.57  -97.13  -38.57
+Drift before the step (ps)           0.8249  1.617   1.07
+count_error                          0       0       0
+correction_ratio                     0.9471  0.902   0.8817
+Model error, settling run (%)        26.22   30.82   13.51
+Model error, ten-cycle run (%)       5.074   4.869   11.62
+Power in lock (mW)                   32.33   28.88   36.76
+===================================  ======  ======  ======
 
 The supply current of each block group in lock at tt is listed below.
 
 ===========================  =======
 Block group                  mA
 ===========================  =======
-VCO core and caps            5.972
-Output buffer                5.281
+VCO core and caps            6.084
+Output buffer                5.282
 Divider chain                3.382
-Charge pump and buffer       2.601
-Bias                         0.4212
-PFD                          0.1402
+Charge pump and buffer       2.583
+Bias                         0.4184
+PFD                          0.14
 Reference path and counters  0.03826
-Peak detector                0.03316
+Peak detector                0.03313
 ===========================  =======
 
 .. end of results

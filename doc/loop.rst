@@ -181,8 +181,9 @@ against its 100 ps bound.
 =========
 
 All figures are from the schematic netlists, in the CI run of commit
-5c7585a (``signoff run signoff/kisora.toml``, the loop bench at each
-corner), with the filter of R1 3.82 kohm and C1 99 pF.
+fabb443 (``signoff run signoff/kisora.toml``, the loop bench at each
+corner), with the filter of R1 3.82 kohm, C1 99 pF and a drawn C2 of
+0.31 pF.
 
 The block figures are listed below for each corner.
 
@@ -191,17 +192,19 @@ Figure                  tt         slow       fast
 ======================  =========  =========  =========
 Lock band               4          3          4
 Pump code               3          3          3
-Lock vctrl (V)          0.961      0.741      0.942
+Lock vctrl (V)          1.018      1.051      0.751
 Lock point runs         2          3          2
-Kvco (MHz/V)            110.4      122.9      107.0
-Icp (uA)                1446       1202       1725
+Kvco (MHz/V)            107.3      111.4      114.9
+Icp (uA)                1446       1207       1711
+Icp mismatch (%)        -0.12      -0.10      -0.15
 R1 (kohm)               3.82       4.57       3.20
 C1 (pF)                 99.1       111.2      87.7
-VCO input C (pF)        2.94       3.42       2.65
-VCO input R (ohm)       609        727        513
-fdiv rise (ps)          175        205        158
+C2 (pF)                 0.306      0.347      0.268
+VCO input C (pF)        2.90       3.23       2.83
+VCO input R (ohm)       607        720        522
+fdiv rise (ps)          175        205        156
 refmux delay (ps)       195        249        157
-Detector offset (ps)    -67.0      -80.1      -54.8
+Detector offset (ps)    -41.3      -50.7      -29.0
 ======================  =========  =========  =========
 
 The loop figures are listed below with their limits.
@@ -209,16 +212,16 @@ The loop figures are listed below with their limits.
 =========================  =========  =========  =========  ============
 Figure                     tt         slow       fast       Limit
 =========================  =========  =========  =========  ============
-settled_ps                 1.42       2.18       0.14       10
-static_error_ps            -65.5      -80.0      -49.8      -100 to 100
-drift_ps                   2.17       2.38       0.38       2
-start_error_ps             5.0        4.0        4.3
+settled_ps                 1.46       2.66       0.27       10
+static_error_ps            -68.6      -97.1      -38.6      -100 to 100
+drift_ps                   0.82       1.62       1.07       2
+start_error_ps             4.7        4.2        5.2
 count_error                0          0          0          0
-correction_ratio           0.877      0.810      0.761      0.5 to 2.0
-settle_model_error_pct     27.4       18.5       22.6
-core_model_error_pct       2.9        3.1        6.1
-model_error_pct            27.4       18.5       22.6       20
-power_mw                   32.16      27.62      37.87      36 (tt)
+correction_ratio           0.947      0.902      0.882      0.5 to 2.0
+settle_model_error_pct     26.2       30.8       13.5
+core_model_error_pct       5.1        4.9        11.6
+model_error_pct            26.2       30.8       13.5       20
+power_mw                   32.33      28.88      36.76      36 (tt)
 =========================  =========  =========  =========  ============
 
 The group currents at tt are listed below.
@@ -226,72 +229,92 @@ The group currents at tt are listed below.
 =========  ==========
 Group      mA
 =========  ==========
-vco        5.972
-buf        5.281
+vco        6.084
+buf        5.282
 div        3.382
-cp         2.601
-bias       0.421
+cp         2.583
+bias       0.418
 pfd        0.140
 ref        0.038
 pk         0.033
-Total      17.87
+Total      17.96
 =========  ==========
 
-The CPU time of the loop bench is given in the CPU-time note. In that CI
-run the core in the whole deck at tt passed the priming pulse that the
-multiplexer's own deck spent, so the bench ran the core a second time without
-it (634 s and 621 s of CPU).
+The core ran once at each corner (425, 420 and 455 s of CPU at tt, slow
+and fast). The CPU time of the whole bench is given in the CPU-time note.
 
-7.1 Runs with the refmux set and the new offset deck
-----------------------------------------------------
+7.1 Changes since the CI run of commit 5c7585a
+----------------------------------------------
 
-refmux now holds its picked side set during reset, so the core run sends no
-pulse during reset and runs once. The detector offset is now measured with
-the reference through refmux. The loop bench was run after both changes with
-``signoff sim signoff/kisora.toml loop --corner CORNER`` while designing. The
-figures that moved are listed below against the CI run. The other figures
-of the tables above came out within their last digit, and every row met
-there is still met.
+Between the two CI runs refmux was made to hold its picked side set during
+reset, so the core run sends no pulse during reset and runs once, and the
+detector offset is measured with the reference through refmux. The pump
+got 14 pF on its vbp line and 48 um code switches, the filter a drawn C2
+of 0.31 pF, and the tail reference takes 35 of ib_tail's 51 uA from the
+constant-gm mirror. The tail reference moved the bands, so the lock points
+moved from 0.961, 0.741 and 0.942 V to 1.018, 1.051 and 0.751 V at tt,
+slow and fast, with the same bands. The figures that moved most are listed
+below.
 
 =========================  =========  =========  =========
-Figure                     tt         slow       fast
+Figure, 5c7585a            tt         slow       fast
 =========================  =========  =========  =========
-Detector offset (ps)       -42.8      -48.0      -37.8
-drift_ps                   1.27       1.48       0.78
-start_error_ps             4.8        4.0        4.0
-correction_ratio           0.952      0.889      0.821
-core_model_error_pct       2.9        10.0       10.3
-Core run CPU (s)           504        557        582
-Bench CPU (CPU-minutes)    16.0       17.9       18.6
+Detector offset (ps)       -67.0      -80.1      -54.8
+drift_ps                   2.17       2.38       0.38
+static_error_ps            -65.5      -80.0      -49.8
+correction_ratio           0.877      0.810      0.761
+settle_model_error_pct     27.4       18.5       22.6
+core_model_error_pct       2.9        3.1        6.1
 =========================  =========  =========  =========
-
-A run at tt with the set but with the old offset deck gave a detector offset
-of -67.0 ps and drift_ps 2.05 (core run 619 s, bench 17.7 CPU-minutes). The
-offset deck took 39-53 s of CPU, against 12.9 s for the old deck at tt.
 
 8 Findings
 ==========
 
-The settling run's model error misses its limit at tt and fast. Its 1 ns
-start error drives vctrl from the 0.96 V lock point at tt to 1.70 V during
-the first ten pulses, because each long pulse steps vctrl by Icp times R1 in
-parallel with the VCO's input (about 0.76 V) on top of the charge in C1.
-There the pump's source units lose current, and the linear model, which
-keeps the full Icp, takes vctrl to 2.3 V. The transistor run's 250 ps step
-stays within the pump's range and agrees within 3-6 % in the
-CI run.
+The settling run's model error misses its limit at tt (26.2 %) and slow
+(30.8 %) and meets it at fast (13.5 %). Its 1 ns start error drives vctrl
+from the lock point to 1.71, 1.63 and 1.75 V at tt, slow and fast during
+the first ten pulses, because each long pulse steps vctrl by Icp times R1
+in parallel with the VCO's input (about 0.76 V) on top of the charge in
+C1. There the pump's source units lose current, while the linear model
+keeps the full Icp. The error follows the lock point. In the runs made
+while designing with the pump and filter of this build and the old tail
+reference (section 8.1), the lock points were 0.96, 0.74 and 0.94 V and
+the errors 23.3, 13.2 and 20.04 %. In this run the lock point rose at tt
+and slow and the error with it, and both fell at fast. The ten-cycle
+transistor run's 250 ps step stays within the pump's range and agrees
+within 4.9-11.6 %.
 
-The settling deck of the tt run was also run directly in ngspice, with the
-bench's ngspice settings, with behavioural pumps in place of the cp cell. An
-ideal pump gave a model error of 4.8 %, from the VCO's curvature and the
-detector, and the same pump cut to zero over the last 150 mV below vdd gave
-24.7 %. The pump alone therefore cannot bring the row under 20 % at tt from
-this lock point. After the CI run the pump got 14 pF on its vbp line and
-48 um code switches, and the filter a 0.31 pF drawn C2, as much as the phase
-margin at slow allows (see the pump and filter datasheets and
-``doc/attempts``). The loop bench then gave the figures below, from
-``signoff sim signoff/kisora.toml loop --corner CORNER`` on the schematics
-while designing.
+The settling deck of an earlier tt run was also run directly in ngspice,
+with the bench's ngspice settings, with behavioural pumps in place of the
+cp cell. An ideal pump gave a model error of 4.8 %, from the VCO's
+curvature and the detector, and the same pump cut to zero over the last
+150 mV below vdd gave 24.7 %. The pump alone therefore cannot bring the row
+under 20 % at tt from this lock point. A drawn C2 above 0.31 pF would take
+the phase margin at slow below 55 degrees (55.44 degrees in this run). The
+three recorded attempts are in ``doc/attempts``, and the row stays pending.
+
+The static phase error at slow is -97.1 ps against the bound of 100 ps.
+The settling run's reference comes straight from the source without
+refmux, and the detector's inputs trip well below vdd/2 while the divider's
+edge is six times slower than the source's reference edge, so the divider
+settles early. With the reference through refmux the detector offset is
+29-51 ps, so the settling run's static error is 10-46 ps larger than the
+transistor loop's would be. At slow the static error rose from -80.0 ps in
+the CI run of commit 5c7585a to -97.1 ps, with the lock point from 0.74 V
+to 1.05 V, and the cause was not isolated. The pump's up and dn currents
+match within 0.15 %, so they add little.
+
+The drift that remains follows the start error of 4-5 ps. Through R1 alone
+a 5 ps error moves the phase by about 0.7 ps a cycle at tt. drift_ps is met
+at every corner with the reference through refmux.
+
+8.1 Runs while designing
+------------------------
+
+After the pump's vbp capacitors, the code switches and the drawn C2, and
+before the tail reference change, the loop bench was run with
+``signoff sim signoff/kisora.toml loop --corner CORNER`` while designing.
+It gave the figures below.
 
 =========================  =========  =========  =========  ============
 Figure                     tt         slow       fast       Limit
@@ -307,40 +330,11 @@ model_error_pct            23.3       13.2       20.04      20
 power_mw                   32.15      27.59      37.85      36 (tt)
 =========================  =========  =========  =========  ============
 
-The lock bands, pump codes and lock voltages were those of the CI run, within
-3 mV. drift_ps rose at slow from 2.38 ps to 3.18 ps and fell at tt and fast.
-The cause at slow was not investigated, and the lock point took three runs
-there, as in CI.
-
-The drift row was missed in the CI run at tt (2.17 ps a cycle) and slow
-(2.38 ps). In the tt core run with the old offset deck, the tank's frequency
-stayed within 50 ppm of the lock point run up to the release of rst, so the
-oscillator's start was not the cause. After the release vctrl averaged
-4-7 mV below its value before it and the tank ran about 270 ppm slow. The
-pump gave net dn charge in each cycle, because the run started about 20 ps
-away from the loop's balance. The offset deck had driven the detector's ref
-pin from the 30 ps source (24 ps from 10 % to 90 %), while refmux's output
-in the core rises in about 115 ps, and the detector's inputs trip well away
-from vdd/2. With the reference through refmux the row is met at every
-corner (section 7.1).
-
-The drift that remains follows the start error of 4-5 ps. Through R1 alone
-a 5 ps error moves the phase by about 0.7 ps a cycle at tt. In the tt core
-run the first divider edge after the release came 5.3 ps later than the
-alignment predicts from the mean div4-to-fdiv delay of the lock point run,
-whose own first edge after the release was 1.9 ps above that mean. The
-alignment was not changed.
-
-The settling run settles with the divider 50-80 ps early, close to the
-offset that the old deck gave (55-80 ps), because its reference also comes
-straight from the source without refmux. The detector's inputs trip well
-below vdd/2, and the divider's edge is six times slower than the source's
-reference edge. With the reference through refmux the offset is 38-48 ps,
-so the settling run's static error is about 24 ps larger than the
-transistor loop's would be. The pump's up and dn currents match within
-0.2 %, so they add little.
+That run measured the detector offset with the reference straight from
+the source and gave drift_ps of 3.18 ps at slow. In the CI run, with the
+offset deck through refmux, drift_ps is 1.62 ps at slow.
 
 .. figure:: plots/lock_transient.png
 
    Phase error and vctrl in the settling run at tt, from the loop bench in
-   the CI run of commit 5c7585a.
+   the CI run of commit fabb443.

@@ -191,6 +191,22 @@ bw_max_mhz              3.87        3.75        3.77
 lock_us                 24.34       23.56       24.60
 ======================  ==========  ==========  ==========
 
+The CI run of commit fabb443 ran the model bench on the build with the
+drawn C2 of 0.31 pF, the pump's vbp capacitors and the new tail reference,
+and on the tables that ``make tables`` wrote for that build (pump codes
+unchanged). Its figures are listed below. The trim ended at code 12 at
+every corner, and lock_us came out the same at the three corners.
+
+======================  ==========  ==========  ==========
+Figure                  tt          slow        fast
+======================  ==========  ==========  ==========
+pm_deg                  58.20       55.44       60.68
+Where (band, vctrl)     1, 0.85 V   1, 0.85 V   13, 0.775 V
+bw_min_mhz              2.07        2.22        2.22
+bw_max_mhz              3.84        3.61        3.79
+lock_us                 24.35       24.35       24.35
+======================  ==========  ==========  ==========
+
 6 Findings
 ==========
 
@@ -198,7 +214,9 @@ With the measured blocks the phase margin meets the specification's
 55 degrees at every corner and the bandwidth stays inside 2-4 MHz. Kvco
 moves by up to 1.76:1 inside a band between 0.5 V and 1.3 V, so every band
 has lock points near both ends of the window, and the least margin falls
-where the crossover is highest. The slow corner keeps 1.5 degrees.
+where the crossover is highest. The slow corner keeps 0.44 degrees in
+the CI run of commit fabb443. Its margin fell from 56.82 degrees in the CI
+run of commit 5c7585a with the drawn C2 and the new tables.
 
 The first build (R1 5.10 kohm, C1 46.0 pF, Icp 1.08 mA at code 3) gave
 52.0, 49.3 and 53.8 degrees on its own tables. R1 was then shortened to

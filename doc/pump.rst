@@ -668,6 +668,21 @@ a worst spur of -71.2 dBc at tt, so the spur rose by about 6 dB while still
 meeting its row. The cause was not investigated, and the bench was not run
 at slow and fast.
 
+The CI run of commit fabb443, on the same pump with the new tail reference,
+gave the ranges over the 10 samples listed below. The lock band is 4 at
+tt, 3 at slow and 4 or 5 at fast, and the lock voltage spans 0.82-1.15,
+0.99-1.16 and 0.80-1.16 V, against 0.77-0.94 V at slow in the table above.
+The spur at slow rose by about 9 dB against the CI run of commit 5c7585a
+and still meets its row by 18 dB. The cause was not isolated.
+
+==================  ==================  ==================  ==================
+Figure              tt                  slow                fast
+==================  ==================  ==================  ==================
+spur_dbc            -75.5 to -64.4      -63.8 to -59.9      -79.5 to -66.2
+phase_error_ps      23.7 to 37.8        26.6 to 47.3        18.1 to 32.8
+ripple_uv           357 to 1515         1459 to 2363        246 to 1240
+==================  ==================  ==================  ==================
+
 The CPU time of each bench, from the runs above, is listed below.
 
 .. list-table::
