@@ -419,7 +419,8 @@ bench or run that now covers each, are listed below. A cover marked
 =================================
 
 Design work after the second review changed the plan in the places below.
-CH-3 has since had an independent review, which section 5.1 records.
+CH-3 has since had an independent review, which section 5.1 records, and
+the design changes made after it are reviewed in section 5.2.
 
 .. list-table::
    :header-rows: 1
@@ -645,3 +646,274 @@ of those corners is recorded. The pump code table was chosen again with
 the same result, and the planted filter fault still fails phase_margin.
 The review found no blocker. CH3-1 to CH3-3 need design or bench work and
 stand on the pending list.
+
+5.2 Review of the changes after CH-3
+------------------------------------
+
+Four changes made after the review of CH-3 were checked against the plan,
+the specification and the second review (SR-4 to SR-23). They are the drawn
+C2 of 0.31 pF in ``lpf``, the 14 pF on the pump's vbp line (CBP1-CBP8) with
+its 48 um code switches, the tail reference split in ``bias`` (35 uA of
+ib_tail from the constant-gm mirror through MO_tailg, 16 uA from the
+vdd-over-R leg) with the detector divider re-size in ``peakdet``, and the set
+of refmux's picked side during reset. The schematics of these five cells,
+their netlists, the refmux model of the logic bench, the pump, filter, bias,
+detector, reference and loop datasheets, the failure notes, the
+model-agreement and trim_edge attempt records, the pending list and the
+figures of every bench in the CI run of commit fabb443 were read.
+
+The following were recomputed by scripts that share no code with the
+project and are not committed.
+
+* The open loop over every band and 33 landing points from 0.5 V to 1.3 V,
+  from the committed VCO tables (Kvco as the slope of a cubic spline through
+  each band row), the pump codes of ``rtl/pump_codes.svh``, the tables' R1,
+  C1, C2 and control-input R-C, the share of vctrl that reaches the
+  varactors behind the load's resistance, and a delay of T / 2 + t_pfd at
+  122.88 MHz. It was repeated without the drawn C2 and with Icp x R1 scaled.
+* The step of vctrl under a lone pump pulse at code 3, from Icp, R1 in
+  parallel with the load's resistance and the whole direct capacitance.
+* The vbp pole and the kick of the code switches on vbp, by hand from the
+  device sizes and the kit's oxide thickness and overlap capacitance.
+* The capacitance that the wider code switches add on psrc, by hand.
+* ib_tail at each corner from the bias bench's constant-gm and tail-leg
+  figures, and at the two crossings from the crossing figures of the bias
+  datasheet.
+* The detector's trip against the amplitude at code 12, and the trip's
+  spread from the kit's threshold mismatch slopes (3.356 mV um for
+  nfet_01v8 and 5.856 mV um for pfet_01v8) over the replica followers, the
+  followers and the comparator pairs.
+* The reference ripple from each pump sample's static phase error, its
+  reset width and the filter's impedance at 125 MHz.
+* The refmux gates that carry the set and the clear, from the netlist. The
+  pull-up and pull-down networks of the master and slave gates of all four
+  flip-flops, the set NANDs and the clear gates were evaluated for every
+  combination of their inputs.
+
+Three benches were run here at the crossings that the bias datasheet uses,
+each alone and once: ``signoff sim signoff/kisora.toml trim --corner slow
+--at temp=-40`` (ss, 1.71 V, -40 C), ``signoff sim signoff/kisora.toml trim
+--corner fast --at temp=125 --at vdd=1.71`` (ff, 1.71 V, 125 C) and
+``signoff sim signoff/kisora.toml peakdet --corner slow --at temp=-40``. No
+bench was run at a corner of the specification, the bias bench was not
+run at the crossings, no mismatch sample of the detector was run and the
+stability of the pump's replica loop was not simulated.
+
+The recomputed figures are listed below beside those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 18 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - CI run of fabb443
+   * - Least margin, degrees (band, vctrl)
+     - 58.31 (1, 0.875 V)
+     - 55.51 (1, 0.875 V)
+     - 60.91 (13, 0.850 V)
+     - 58.20, 55.44, 60.68
+   * - Crossover, MHz
+     - 2.063-3.840
+     - 2.205-3.609
+     - 2.209-3.795
+     - 2.071-3.838, 2.216-3.607, 2.217-3.792
+   * - Least margin without the drawn C2, degrees
+     - 59.54
+     - 56.94
+     - 61.88
+     -
+   * - Icp x R1 scale that takes the least margin to 55 degrees
+     - 1.206
+     - 1.027 (1.107 without the drawn C2)
+     - 1.486
+     -
+   * - vctrl step of a 0.25 ns and a 1 ns lone pulse, V (without the drawn C2)
+     - 0.49, 0.75 (0.73, 0.77)
+     - 0.41, 0.73 (0.70, 0.76)
+     - 0.57, 0.77 (0.75, 0.77)
+     -
+   * - ib_tail from 0.7 ib_div1 + 2 ivr, uA
+     - 50.96
+     - 48.74
+     - 56.12
+     - 51.16, 48.88, 56.38
+   * - Trip less the amplitude at code 12, mV
+     - -9
+     - -12
+     - -3
+     -
+   * - Reference ripple, estimate and printed, uV
+     - 748-1246, 357-1515
+     - 959-1788, 1459-2363
+     - 502-982, 246-1240
+     -
+
+The trim and peakdet runs at the crossings gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+     - Row
+   * - trim edge_code (edge_ma)
+     - 10.44 (4.05 mA)
+     - 11.53 (6.90 mA)
+     -
+   * - trim trip_code, trimmed_code
+     - 15, 15 (trip at the preset)
+     - 8, 9
+     -
+   * - trim edge_distance
+     - +4.56
+     - -2.53
+     - -1 to +1
+   * - trim trimmed_ma, trimmed_amp_v
+     - 4.90 mA, 1.624 V
+     - 6.09 mA, 1.550 V
+     -
+   * - peakdet vlim_v, trip_v
+     - 1.761 V, 1.577 V
+     -
+     -
+   * - peakdet trip_pct (both common-mode offsets)
+     - 89.57
+     -
+     - 85-90
+
+The findings are listed below. None is a blocker. A proposed key for the
+pending list is given where design or bench work is needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 54 30
+
+   * - ID
+     - Severity
+     - Finding
+     - Rests on
+   * - CH3R-1
+     - major
+     - The drawn C2 spends the margin that Icp x R1 needed at slow. It
+       lowers the least margin there from 56.94 to 55.51 degrees (band 1,
+       0.875 V), and the margin then falls with a higher pump current.
+       55 degrees is reached at +2.7 % Icp x R1, against +10.7 % without the
+       drawn C2. The icp bench's top sample at slow (5.70 V against 5.52 V)
+       gives 54.9 degrees, and the plan's +5 % gives 54.6. The phase_margin
+       row is judged at nominal Icp only, so it does not see this. Proposed
+       key phase_margin_icp_spread.
+     - Recomputed open loop with Icp scaled, icp samples in the pump
+       datasheet.
+   * - CH3R-2
+     - major
+     - The drawn C2 does not buy the model agreement that was its reason.
+       With the other 0.15 pF on vctrl it gives a time constant of
+       0.19-0.32 ns against R1 in parallel with the load, which cuts the
+       step of a 0.25 ns pulse from 0.73 V to 0.49 V at tt but leaves a 1 ns
+       pulse at 98 % of Icp x (R1 || load_r). The CI run of fabb443 gives
+       model_agreement 26.2, 30.8 and 13.5 % at tt, slow and fast, against
+       23.3, 13.2 and 20.04 % in the designing runs that the pending list
+       and the loop datasheet quote. The lock point at slow (band 3) moved
+       from 0.741 V to 1.051 V after the tail reference split, and
+       lock_static_error there is -97.1 ps against its +-100 ps bound.
+       loop_large_signal stands. Proposed key lock_static_error_margin.
+     - vctrl step above, ``loop`` figures in the CI run.
+   * - CH3R-3
+     - major
+     - The tail reference split departs from the plan, whose tail DAC
+       takes its reference from the V/R leg (DR-7), and section 5 does not
+       list it as a change. ib_tail now follows the constant-gm current for
+       70 % of its value, about 37 uA at ss, 1.71 V, -40 C and 72 uA at
+       ff, 1.71 V, 125 C by estimate (72 % and 141 % of tt). trim_edge is
+       met at the three corners only. At the first crossing the trim trips
+       at the preset (edge_distance +4.56) and leaves the core 0.85 mA above
+       the edge. There the sine bench's trip rises to 89.6 % of V_lim, and
+       the trim reads amp_low at 1.624 V, 2.7 % of V_lim above that trip
+       against 0.5-1 % at the corners. At the second crossing the trim stops
+       2.5 codes below the edge. The same change lets the quarter-width pair
+       fault pass, which is listed. Proposed key trim_edge_crossings.
+     - Crossing runs above, bias datasheet, plan sections 3 and 5.
+   * - CH3R-4
+     - major
+     - trim_edge rests on a trip about 0.5-1 % of V_lim below the
+       amplitude at code 12 on the VCO's own waveform (3-12 mV, 0.15-0.7 %,
+       on the sine bench). The threshold mismatch of MUR (1.5/0.15 um, 7.1 mV), MLR (1/0.15 um,
+       15.1 mV), the followers and the comparator pairs adds to about
+       18 mV per sigma on the trip, 0.9-1.1 % of V_lim. A trip above code 12
+       trims to code 13 and an edge distance of about 1.4. trim_edge and
+       the detector rows have no mismatch samples. Proposed key
+       trim_edge_mismatch.
+     - Detector datasheet sections 5 and 6, kit mismatch slopes.
+   * - CH3R-5
+     - minor
+     - The vbp line now has about 19 pF against the 1/gm of MPG (about
+       2.5 kohm at 35 uA), so its pole moves from about 13 MHz to about
+       3.3 MHz (48 ns, six reference periods) beside the replica node's
+       3.5 pF. The replica loop's margin is not printed, and its stability
+       rests on one step test at tt outside the benches. The code switches
+       move only at preset release and on a PUMP write. At preset release
+       every unit turns on at once, which kicks vbp by about 19 mV at code 3
+       (about 74 mV before the change), and the pump conducts only a few
+       percent of that recovery, so the error charge stays under 1 pC.
+       Proposed key pump_replica_loop_margin.
+     - Device sizes in ``cells/cp.sch``, kit oxide and overlap values.
+   * - CH3R-6
+     - minor
+     - The 48 um code switches keep their drain junction (nf = 2) but add
+       about 0.14 pF of channel and overlap on psrc at code 3. The pump
+       datasheet derives pump_idle_swing's 60 mV from 0.27 pF on psrc. At
+       about 0.41 pF, 60 mV is 5.7 % of the reset pulse's charge and the
+       5 % budget allows about 53 mV. The CI swing (39.0-47.0 mV) is inside
+       either. The bound's derivation needs the new capacitance.
+     - ``cells/cp.sch`` sizes, pump datasheet section 6.2.
+   * - CH3R-7
+     - minor
+     - The worst spur rose from -68.5 dBc at slow in the CI run of 5c7585a
+       to -59.9 dBc in that of fabb443, and the pump datasheet still says
+       that the pump bench was not run at slow and fast. The ripple is of
+       the size that the static phase error alone gives with balanced
+       charge (estimate and printed figures in the table above), so no
+       other cause was looked for. ref_spur keeps 18 dB and the plan's
+       -50 dBc at tt keeps 14 dB.
+     - ``pump`` figures in the CI run, recomputed ripple.
+   * - CH3R-8
+     - minor
+     - The refmux set is built as described. Every set and clear gate is
+       complementary for every input combination, the clear wins over the
+       set in master and slave, and during reset the picked side holds
+       master and slave in the state that gives q high while the other is
+       cleared. In the refmux model, set_a rises and clear_a falls in the
+       same time step when the pick changes under rst, and the block may
+       see the stale clear, leave the side cleared until its next edge and
+       so differ from the circuit. No bench changes the pick under rst.
+       Proposed key refmux_model_set_race.
+     - Netlist gate evaluation, ``tb/models/refmux_model.sv``,
+       ``refpath`` power-up figures in the CI run.
+   * - CH3R-9
+     - minor
+     - Several records predate the CI run of fabb443. The filter datasheet
+       credits the drawn C2 with 23.3 % model error at tt, and the loop
+       datasheet's last table, the failure notes and the pending row on
+       model_agreement quote the same designing runs. The reference datasheet gives refpath_hold
+       at slow and fast from the cell before the set, which the CI run now
+       meets at every corner. The bias datasheet's crossing table predates
+       the tail reference split.
+     - Reading, CI figures.
+
+The refmux set holds as built, and the powerup rows and the late case are
+met at every corner in the CI run. The vbp capacitors and the wider code
+switches do what they were added for (pump_mismatch 4.25 % at slow), at the
+cost of a slower replica loop whose margin is not shown. The drawn C2 and
+the tail reference split each meet their rows at the three corners but
+leave the phase margin at slow and the trim at the crossings and under
+mismatch without room. The margin and crossover of the CI run were
+recomputed without the project's loop code and agree within 0.23 degrees
+and 0.011 MHz. No figure of a mismatch sample of the detector, of the bias
+cell at the crossings or of the replica loop's stability was produced
+here. The review found no blocker. CH3R-1 to CH3R-5 and CH3R-8 need design
+or bench work.
