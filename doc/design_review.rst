@@ -916,4 +916,6 @@ recomputed without the project's loop code and agree within 0.23 degrees
 and 0.011 MHz. No figure of a mismatch sample of the detector, of the bias
 cell at the crossings or of the replica loop's stability was produced
 here. The review found no blocker. CH3R-1 to CH3R-5 and CH3R-8 need design
-or bench work.
+or bench work. After the review the refmux model was changed to apply the
+set again when clear falls while set is high, which closes CH3R-8 (``logic``
+bench, 60 cases, no failure).

@@ -672,7 +672,10 @@ Model error of the settling run from vctrl beyond the supply
    vbp capacitors, the wider code switches and a 0.31 pF drawn C2 (as much
    as the phase margin at slow allows) brought the error from 27.4 % to
    23.3 % at tt, from 22.6 % to 20.04 % at fast and from 18.5 % to 13.2 % at
-   slow. The row is still missed at tt and fast.
+   slow in runs made while designing. The tail reference change then moved
+   the lock points, and the CI run of commit fabb443 gave 26.2, 30.8 and
+   13.5 % at tt, slow and fast, with the error following the lock point.
+   The row is missed at tt and slow.
 
 Copies of bench decks chose another band
    A copy of the loop bench's oscillator search, run directly in ngspice,
@@ -709,3 +712,12 @@ Lock monitor fired on delta cycles
    The monitor that checks lock against preset, ref_lost and cal_error fired
    on the order of events within one time step. It now samples 1 ps after a
    change.
+
+Multiplexer model's set lost to a stale clear
+   When the pick changed under rst, set rose and clear fell in one time
+   step, and the model's flip-flops could see the rising set while the old
+   clear still held, then keep the side cleared until its next edge, which
+   the circuit does not do. Found in the review of the changes after CH-3.
+   The model now applies the set again when clear falls while set is
+   high. The 60 logic cases pass with the change, as they did in the CI run
+   of commit fabb443.

@@ -59,8 +59,13 @@ pulse steps vctrl by Icp times R1 in parallel with the VCO's input (about
 lose current and the pump gives part of its charge to its own switch nodes,
 so the transistor loop corrects more slowly than the linear model. The
 drawn C2 slows that step and lowered the settling run's model error at tt
-from 25.6 % to 23.3 %. Its size is set by the phase margin, which at slow
-falls from 56.8 to 55.4 degrees with it.
+from 25.6 % to 23.3 % in runs made while designing. Its size is set by the
+phase margin, which at slow falls from 56.8 to 55.4 degrees with it. After
+the tail reference change moved the lock points, the CI run of commit
+fabb443 gave 26.2, 30.8 and 13.5 % at tt, slow and fast (Kisora closed
+loop, section 8). The C2 time constant with R1 and the VCO's input is only
+0.19-0.32 ns, so a 1 ns pulse still steps vctrl by nearly the whole of Icp
+times R1 in parallel with the input.
 
 The schematic in ``cells/lpf.sch`` is the design source, with the reason for
 each size beside the device. Every figure here comes from the schematic.

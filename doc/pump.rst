@@ -404,6 +404,12 @@ at code 3, inside the 5 % up/down budget. The bound also keeps the sink
 units saturated at vctrl = 0.4 V, where they have about 95 mV of margin at
 the slow corner, so a long acquisition pulse cannot kick the iref line.
 
+Both estimates date from the 24 um code switches. The 48 um switches add
+about 0.14 pF on psrc, so at about 0.41 pF the 5 % budget allows an idle
+swing of about 53 mV. The idle swing at code 3 of 39-47 mV in the CI run
+of commit fabb443 is inside it. At codes 0 and 7 the same run gave
+50-79 mV, outside it, which the pending row loop_operating_code covers.
+
 7 Results
 =========
 
@@ -666,7 +672,7 @@ capacitors, drawn C2), run the same way, gave spur_dbc of -74.6 to
 1323 uV over its 10 samples, with band 4. The CI run of commit 5c7585a gave
 a worst spur of -71.2 dBc at tt, so the spur rose by about 6 dB while still
 meeting its row. The cause was not investigated, and the bench was not run
-at slow and fast.
+at slow and fast while designing.
 
 The CI run of commit fabb443, on the same pump with the new tail reference,
 gave the ranges over the 10 samples listed below. The lock band is 4 at

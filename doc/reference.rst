@@ -451,8 +451,9 @@ figure is given. The power figures have no row. Every row is met.
 
 The refpath figures are from runs of the cell with the set, at all three
 corners. refpath_hold was run again with the set at tt only (0.027 % at
--40 C and 0.107 % at 125 C), so its slow and fast figures are from the cell
-before the set. band_counter did not change, and the counter figures are
+-40 C and 0.107 % at 125 C) while designing. The CI run of commit fabb443,
+with the set at every corner, gave the same figures as the table to its
+last digit. band_counter did not change, and the counter figures are
 from its earlier runs.
 
 .. list-table::

@@ -41,6 +41,14 @@ module refmux_model (
     else if (set_a)   enable_a <= 1'b1;
     else              enable_a <= sync_a;
 
+  // A pick that changes under rst raises set and drops clear in one time
+  // step; whichever edge is seen first, the set must stand once clear falls.
+  always @(negedge clear_a)
+    if (set_a) begin
+      sync_a   <= 1'b1;
+      enable_a <= 1'b1;
+    end
+
   always @(posedge ref_a)
     starve_a <= (!pick && enable_b) ? starve_a + 1 : 0;
 
@@ -54,6 +62,14 @@ module refmux_model (
     if      (clear_b) enable_b <= 1'b0;
     else if (set_b)   enable_b <= 1'b1;
     else              enable_b <= sync_b;
+
+  // A pick that changes under rst raises set and drops clear in one time
+  // step; whichever edge is seen first, the set must stand once clear falls.
+  always @(negedge clear_b)
+    if (set_b) begin
+      sync_b   <= 1'b1;
+      enable_b <= 1'b1;
+    end
 
   always @(posedge ref_b)
     starve_b <= (pick && enable_a) ? starve_b + 1 : 0;
