@@ -19,6 +19,14 @@ the same CPU would take about 77 minutes, inside CI's 120-minute limit.
 The CI run before it, of commit 5c7585a, took 217 CPU-minutes (2805 s of
 wall time). The changes between the two runs are listed in section 2.1.
 
+A second CI run on the same machine, of commit 75af2af, whose cells and
+benches equal those of fabb443 (the logic bench's multiplexer model aside),
+took 1826 s of wall time and 10138 s of CPU (169 CPU-minutes). Its ngspice
+runs summed to 153.4 CPU-minutes against 138.1, so the same decks took
+about 11 % more CPU, and its figures in the README and datasheet tables were
+equal to those of the first run. The ceiling therefore keeps a margin of
+about 10-20 % from run to run.
+
 2 Benches
 =========
 
