@@ -14,6 +14,7 @@ SOURCES = [
     "tb/pll_tb.sv",
     "tb/models/clock_source.sv",
     "tb/models/refmux_model.sv",
+    "tb/models/refmux_side.sv",
     "tb/models/logic_clock_model.sv",
     "tb/models/pfd_model.sv",
     "tb/models/pump_model.sv",
