@@ -24,8 +24,11 @@ benches equal those of fabb443 (the logic bench's multiplexer model aside),
 took 1826 s of wall time and 10138 s of CPU (169 CPU-minutes). Its ngspice
 runs summed to 153.4 CPU-minutes against 138.1, so the same decks took
 about 11 % more CPU, and its figures in the README and datasheet tables were
-equal to those of the first run. The ceiling therefore keeps a margin of
-about 10-20 % from run to run.
+equal to those of the first run. A third CI run, of commit 1f8a97c (the
+multiplexer model split into one module a side), took 1868 s of wall time
+and 10309 s of CPU (172 CPU-minutes), with ngspice runs summing to 153.6
+CPU-minutes and the same table figures. The ceiling therefore keeps a
+margin of about 10-20 % from run to run.
 
 2 Benches
 =========
