@@ -528,7 +528,8 @@ The recomputed figures are listed below beside the documented ones.
      - 5.52
      - 5.52 V in the first build
 
-The sizes were recomputed by hand. R1 is 0.230 kohm/um x 15.40 um +
+The sizes were recomputed from the device sizes in the schematics and the
+kit's sheet resistance and MIM density, with the arithmetic below. R1 is 0.230 kohm/um x 15.40 um +
 0.28 kohm = 3.82 kohm, and RP1-RP5 in ``bias`` are the same res_high_po
 body (W 1.41 um, L 15.40 um), so Icp x R1 rests on the ratio of like
 units. C1 is 56 x 1.770 pF = 99.1 pF on 0.049 mm2 of MIM. R1 C1 moves
@@ -621,7 +622,8 @@ The findings are listed below. None is a blocker. Each open one stands in
    * - CH3-6
      - minor
      - vctrl settles through the preset divider and R1 into C1 with about
-       0.63, 0.84 and 0.46 us by hand, and the cpump figures at 1 us and
+       0.63, 0.84 and 0.46 us, computed from the preset divider's resistance,
+       R1 and C1 at each corner, and the cpump figures at 1 us and
        2 us fit 0.68, 0.92 and 0.47 us. The preset stays on through the
        trim and the search, so the 128-cycle hold decides only the start
        of a retried band, where it leaves up to 42 mV at slow. The logic
@@ -673,9 +675,10 @@ project and are not committed.
   122.88 MHz. It was repeated without the drawn C2 and with Icp x R1 scaled.
 * The step of vctrl under a lone pump pulse at code 3, from Icp, R1 in
   parallel with the load's resistance and the whole direct capacitance.
-* The vbp pole and the kick of the code switches on vbp, by hand from the
+* The vbp pole and the kick of the code switches on vbp, estimated from the
   device sizes and the kit's oxide thickness and overlap capacitance.
-* The capacitance that the wider code switches add on psrc, by hand.
+* The capacitance that the wider code switches add on psrc, estimated from
+  the device sizes and the kit's junction and overlap capacitance.
 * ib_tail at each corner from the bias bench's constant-gm and tail-leg
   figures, and at the two crossings from the crossing figures of the bias
   datasheet.

@@ -111,7 +111,7 @@ at ff and -40 C (u0 negative in one model bin). The divider crossing script
 now writes the kit's spinit as ``.spiceinit`` in every run folder. Decks run
 without it give VCO frequencies about 0.5 % off. Trim decks run without it
 gave core currents 3-5 % above the trim bench's at tt and fast, so a deck
-run by hand must take the ``.spiceinit`` that signoff writes (through
+run directly in ngspice, outside signoff, must take the ``.spiceinit`` that signoff writes (through
 ``SPICE_USERINIT_DIR``).
 
 2 Feedback divider
