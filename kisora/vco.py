@@ -229,6 +229,178 @@ def kvco_spread(vctrl, curve, low=0.5, high=1.3):
     return 100 * np.max(np.abs(gain - mean)) / mean, mean
 
 
+# ---- tank devices --------------------------------------------------------------------
+# A tank device is a MOS device with a terminal on a tank node: the two tank nets,
+# the far plate of a kit MIM capacitor on either, or an inner source or drain net of
+# a device on either (the core's common source). The list is found from the netlist
+# itself, so extracted cells and new bias devices on the plates are covered, and each
+# node keeps the name ngspice gives it (xvco.xcaps.bankp3).
+
+GROUNDS   = {"0", "gnd"}
+TERMINALS = ("drain", "gate", "source", "body")
+
+
+def netlist_lines(text):
+    """Lines of a netlist, continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise TankError("the netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and instance lines (lists of lower-case words) of every .subckt in text."""
+    found, current = {}, None
+    for line in netlist_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise TankError("a .subckt line has no name")
+            current = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+            found[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current["lines"].append(words)
+    return found
+
+
+def _split_instance(words):
+    """Nets and subcircuit or model name of an X line; parameters start at the first '='."""
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if end < 3:
+        raise TankError(f"instance {words[0]} has no nets")
+    return words[1:end - 1], words[end - 1]
+
+
+def _walk(cells, words, node, prefix, found):
+    name = words[0]
+    if name.startswith("m"):
+        if len(words) < 6:
+            raise TankError(f"MOS device {name} has fewer than four nets")
+        found["mos"].append((prefix + name, [node(net) for net in words[1:5]]))
+        return
+    if not name.startswith("x"):
+        return
+    nets, model = _split_instance(words)
+    if model in cells:
+        cell = cells[model]
+        if len(cell["ports"]) != len(nets):
+            raise TankError(f"{prefix}{name} gives {len(nets)} nets to {model}, "
+                            f"which has {len(cell['ports'])} ports")
+        ports = {port: node(net) for port, net in zip(cell["ports"], nets)}
+        inner = prefix + name + "."
+
+        def inner_node(net):
+            return "0" if net in GROUNDS else ports.get(net, inner + net)
+
+        for line in cell["lines"]:
+            _walk(cells, line, inner_node, inner, found)
+    elif "fet" in model:
+        if len(nets) != 4:
+            raise TankError(f"MOS device {prefix}{name} has {len(nets)} nets, not four")
+        found["mos"].append((prefix + name, [node(net) for net in nets]))
+    elif "cap_mim" in model:
+        found["mim"].append([node(net) for net in nets[:2]])
+    elif not model.startswith("sky130_"):
+        raise TankError(f"{prefix}{name} instances {model}, which the netlist does not define")
+
+
+def tank_devices(text, instance, tank=("tankp", "tankn")):
+    """MOS devices of the tank under one instance line of the bench.
+
+    text holds every .subckt that the instance reaches (cells, the vco level and the
+    coil), and tank names the bench's two tank nets. Returns a list of (device,
+    {terminal: node}) in netlist order, where a node is the ngspice name of the
+    net and "0" is ground.
+    """
+    cells = subcircuits(text)
+    found = {"mos": [], "mim": []}
+    _walk(cells, instance.lower().split(), lambda net: "0" if net in GROUNDS else net, "", found)
+
+    def inner(net):
+        return "." in net
+
+    nodes = set(tank)
+    for plates in found["mim"]:
+        if len(plates) == 2 and plates[0] in tank and inner(plates[1]):
+            nodes.add(plates[1])
+        if len(plates) == 2 and plates[1] in tank and inner(plates[0]):
+            nodes.add(plates[0])
+    for _, (drain, gate, source, _) in found["mos"]:
+        if {drain, gate, source} & set(tank):
+            nodes.update(net for net in (drain, source) if inner(net))
+
+    devices = [(name, dict(zip(TERMINALS, nets))) for name, nets in found["mos"] if set(nets) & nodes]
+    if not devices:
+        raise TankError(f"no MOS device touches the tank nets {', '.join(tank)}")
+    return devices
+
+
+def probe_nodes(devices):
+    """Nodes to save for the device voltages, ground left out, in a fixed order."""
+    return sorted({node for _, terminals in devices for node in terminals.values()} - {"0"})
+
+
+def device_voltages(devices, data):
+    """Largest voltage across each pair of terminals of each device.
+
+    data maps "v(node)" to a waveform. Returns a list of (volts, device, pair),
+    worst first, where pair reads like "gate-drain".
+    """
+    length = None
+    waves = {}
+    for node in probe_nodes(devices):
+        key = f"v({node})"
+        if key not in data:
+            raise TankError(f"no waveform of {node}")
+        wave = np.asarray(data[key], dtype=float)
+        if length is None:
+            length = wave.size
+        if wave.ndim != 1 or wave.size != length or wave.size == 0:
+            raise TankError(f"the waveform of {node} differs in length from the others")
+        if not np.all(np.isfinite(wave)):
+            raise TankError(f"the waveform of {node} holds a NaN or an infinity")
+        waves[node] = wave
+    zero = np.zeros(length or 1)
+
+    found = []
+    for name, terminals in devices:
+        for first in range(len(TERMINALS)):
+            for second in range(first + 1, len(TERMINALS)):
+                one, other = TERMINALS[first], TERMINALS[second]
+                if terminals[one] == terminals[other]:
+                    continue
+                difference = waves.get(terminals[one], zero) - waves.get(terminals[other], zero)
+                found.append((float(np.max(np.abs(difference))), name, f"{one}-{other}"))
+    if not found:
+        raise TankError("every tank device has all its terminals on one node")
+    return sorted(found, key=lambda item: -item[0])
+
+
+# ---- supply pushing -----------------------------------------------------------------
+
+def pushing(supplies, freqs):
+    """Slope of frequency against supply (Hz/V), a least-squares line through the points."""
+    supplies = np.asarray(supplies, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if supplies.ndim != 1 or supplies.shape != freqs.shape or supplies.size < 2:
+        raise TankError("pushing needs at least two supplies with one frequency each")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise TankError("a supply or a frequency is missing or not positive")
+    if np.ptp(supplies) <= 0:
+        raise TankError("the supplies do not differ")
+    return float(np.polyfit(supplies, freqs, 1)[0])
+
+
 # ---- tuning table --------------------------------------------------------------
 # Plain text, one key a line: corner, tail_trim, vctrl and one band line per band
 # code. The loop's own keys (icp, r1, c1 and the rest) may follow and are skipped.

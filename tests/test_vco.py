@@ -366,3 +366,148 @@ def test_a_flat_tank_fails_the_level():
     data["vd"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         bench.measure_level(data, bench.level_ends()[0])
+
+
+# ---- tank devices ---------------------------------------------------------------------
+
+TANK_CASE = "tests/cases/vco_tank.spice"
+TANK_LINE = "Xvco tankp tankn b0 t0 vctrl itail vddc 0 vco"
+
+
+def tank_case():
+    from kisora.spice import ROOT
+    return (ROOT / TANK_CASE).read_text()
+
+
+def test_netlist_lines_join_continuations():
+    lines = vco.netlist_lines("* title\n\nXa n1 n2 model\n+ w=1\n* note\n+ l=2\nR1 a b 1k\n")
+    assert lines == ["Xa n1 n2 model w=1 l=2", "R1 a b 1k"]
+    with pytest.raises(vco.TankError):
+        vco.netlist_lines("+ w=1\n")
+
+
+def test_subcircuits_keep_ports_and_lines():
+    cells = vco.subcircuits(tank_case())
+    assert cells["vco"]["ports"] == ["tankp", "tankn", "band0", "tail0", "vctrl", "itail", "vdd", "vss"]
+    assert [words[0] for words in cells["core"]["lines"]][:2] == ["xmn1", "xmn2"]
+    assert "ad='int((nf+1)/2)" in cells["core"]["lines"][0]
+
+
+def test_tank_devices_follow_the_tank_nodes():
+    devices = dict(vco.tank_devices(tank_case(), TANK_LINE))
+    assert sorted(devices) == sorted([
+        "xvco.xcore.xmn1", "xvco.xcore.xmn2", "xvco.xcore.xmp1", "xvco.xcore.xmp2", "xvco.xcore.xmt0",
+        "xvco.xcaps.xms0", "xvco.xcaps.mbias", "xvco.xcaps.xmva1"])
+    assert devices["xvco.xcore.xmn1"] == {"drain": "tankp", "gate": "tankn",
+                                          "source": "xvco.xcore.tail", "body": "0"}
+    assert devices["xvco.xcore.xmt0"]["gate"] == "xvco.xcore.gate0"
+    assert devices["xvco.xcaps.xms0"] == {"drain": "xvco.xcaps.bankp0", "gate": "b0",
+                                          "source": "xvco.xcaps.bankn0", "body": "0"}
+    assert devices["xvco.xcaps.xmva1"] == {"drain": "vddc", "gate": "xvco.xcaps.gatea1",
+                                           "source": "vddc", "body": "vddc"}
+    assert devices["xvco.xcaps.mbias"]["source"] == "xvco.xcaps.mid"
+
+
+def test_probe_nodes_leave_out_ground():
+    nodes = vco.probe_nodes(vco.tank_devices(tank_case(), TANK_LINE))
+    assert "0" not in nodes
+    assert nodes == sorted(nodes)
+    assert {"tankp", "tankn", "b0", "vddc", "xvco.xcaps.bankp0", "xvco.xcore.tail"} <= set(nodes)
+    assert "xvco.xcaps.bandb0" in nodes and "t0" not in nodes
+
+
+def test_tank_devices_reject_bad_netlists():
+    text = tank_case()
+    with pytest.raises(vco.TankError):
+        vco.tank_devices(text, "Xvco tankp tankn b0 t0 vctrl itail vddc vco")
+    with pytest.raises(vco.TankError):
+        vco.tank_devices(text.replace("tankp tankn coil", "tankp tankn"), TANK_LINE)
+    with pytest.raises(vco.TankError):
+        vco.tank_devices(text, TANK_LINE, tank=("nowhere_p", "nowhere_n"))
+
+
+def waves(time, **nodes):
+    return {f"v({node})": np.broadcast_to(np.asarray(wave, dtype=float), time.shape).copy()
+            for node, wave in nodes.items()}
+
+
+def test_device_voltages_known_answer():
+    devices = [("pair", {"drain": "tankp", "gate": "tankn", "source": "tail", "body": "0"}),
+               ("varactor", {"drain": "vdd", "gate": "gate", "source": "vdd", "body": "vdd"})]
+    time = np.linspace(0, 1e-9, 401)
+    swing = 0.85 * np.sin(2 * np.pi * 4e9 * time)
+    data = waves(time, tankp=0.95 + swing, tankn=0.95 - swing, tail=0.25, vdd=1.8,
+                 gate=0.2 + 0.3 * np.sin(2 * np.pi * 4e9 * time))
+    found = vco.device_voltages(devices, data)
+    assert found[0][1:] == ("varactor", "drain-gate")
+    assert found[0][0] == pytest.approx(1.9, abs=1e-3)
+    pair = {item[2]: item[0] for item in found if item[1] == "pair"}
+    assert pair["drain-gate"] == pytest.approx(1.7, abs=1e-3)
+    assert pair["drain-body"] == pytest.approx(1.8, abs=1e-3)
+    assert pair["source-body"] == pytest.approx(0.25)
+    assert all(item[0] >= later[0] for item, later in zip(found, found[1:]))
+    assert not any(item[2] == "drain-source" for item in found if item[1] == "varactor")
+
+
+def test_device_voltages_reject_missing_or_broken_waves():
+    devices = [("pair", {"drain": "tankp", "gate": "tankn", "source": "tail", "body": "0"})]
+    time = np.linspace(0, 1e-9, 11)
+    data = waves(time, tankp=1.0, tankn=0.8)
+    with pytest.raises(vco.TankError):
+        vco.device_voltages(devices, data)
+    data = waves(time, tankp=1.0, tankn=0.8, tail=0.2)
+    data["v(tail)"][3] = np.nan
+    with pytest.raises(vco.TankError):
+        vco.device_voltages(devices, data)
+    data = waves(time, tankp=1.0, tankn=0.8, tail=0.2)
+    data["v(tail)"] = data["v(tail)"][:-1]
+    with pytest.raises(vco.TankError):
+        vco.device_voltages(devices, data)
+
+
+# ---- supply pushing -------------------------------------------------------------------
+
+def test_pushing_slope():
+    assert vco.pushing([1.75, 1.85], [4.0155e9, 3.9845e9]) == pytest.approx(-310e6)
+    assert vco.pushing([1.85, 1.75, 1.80], [3.99e9, 4.01e9, 4.0e9]) == pytest.approx(-200e6)
+
+
+def test_pushing_rejects_bad_input():
+    with pytest.raises(vco.TankError):
+        vco.pushing([1.8], [4e9])
+    with pytest.raises(vco.TankError):
+        vco.pushing([1.8, 1.8], [4e9, 4.1e9])
+    with pytest.raises(vco.TankError):
+        vco.pushing([1.75, 1.85], [4e9, np.nan])
+    with pytest.raises(vco.TankError):
+        vco.pushing([1.75, 1.85], [4e9])
+
+
+# ---- preset and pushing decks ---------------------------------------------------------
+
+def deck_info(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    return {"name": "tt", "vdd": 1.8, "temp": 27.0, "header": header, "netlist": netlist, "folder": tmp_path}
+
+
+def test_run_lines_alter_before_the_run_and_save_probes():
+    lines = bench.run_lines("push_0", 5, 12, 25e-9, 23e-9, 1.8, ["alter vcore dc=1.75"],
+                            probes=["tankp", "xvco.xcaps.bankp3"])
+    assert lines.index("alter vcore dc=1.75") < next(i for i, line in enumerate(lines) if line.startswith("tran"))
+    assert "wrdata push_0.txt vd idd iref v(tankp) v(xvco.xcaps.bankp3)" in lines
+    assert bench.run_lines("plain", 0, 0, 1e-9, 0, 1.8)[-2] == "wrdata plain.txt vd idd iref"
+
+
+def test_preset_deck_covers_every_band_and_point(tmp_path):
+    runs = [(f"preset_{band:02d}_{vctrl:g}", band, 15, [f"alter vctrl dc={vctrl:g}"])
+            for band in bench.PRESET_BANDS for vctrl in bench.PRESET_POINTS]
+    text = bench.deck(deck_info(tmp_path), runs, bench.PRESET_VCTRL, 7.5e-9, 5.5e-9, ["xvco.xcaps.bankp3"])
+    for vctrl in (0.4, 1.4):
+        assert vctrl in bench.PRESET_POINTS
+        assert text.count(f"alter vctrl dc={vctrl:g}") == len(bench.PRESET_BANDS)
+    assert {0, 15} <= set(bench.PRESET_BANDS)
+    assert text.count("v(xvco.xcaps.bankp3)") == len(runs)
+    assert bench.PRESET_VCTRL in bench.PRESET_POINTS

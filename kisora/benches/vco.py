@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from kisora import measure, spice, trim, vco
+from kisora import loop, measure, spice, trim, vco
 
 VCTRL   = [0.4, 0.5, 0.65, 0.8, 0.9, 1.0, 1.15, 1.3, 1.4]
 BANDS   = range(16)
@@ -23,10 +24,19 @@ HOLD    = 6e-9
 WINDOW  = 1.5e-9
 EDGE    = 100e-12
 
-# bands whose amplitude is also taken at the preset tail code, vctrl 0.9 V
+# bands run at the preset tail code, for the amplitude at PRESET_VCTRL and the
+# tank device voltages at every point of PRESET_POINTS
 PRESET_BANDS  = (0, 15)
 PRESET_VCTRL  = 0.9
+PRESET_POINTS = (0.4, 0.9, 1.4)
 PRESET_SETTLE = 6e-9
+
+# Supply pushing at the lock band. Each supply is its own run from the operating
+# point, and the bank plates settle slowly after the kick, so the runs are long:
+# at tt the slope after 24 ns lies within 1 % of a 30 ns run, after 20 ns 3 %.
+TARGET      = 4.0e9
+PUSH_STEP   = 0.05
+PUSH_SETTLE = 24e-9
 
 # a tail reference below this means the bias cell did not start
 LEAST_REFERENCE = 5e-6
@@ -48,21 +58,23 @@ def codes(prefix, code, vdd):
     return [f"alter v{prefix}{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(4)]
 
 
-def run_lines(name, band, tail, stop, save, vdd):
-    return codes("b", band, vdd) + codes("t", tail, vdd) + [
+def run_lines(name, band, tail, stop, save, vdd, alters=(), probes=()):
+    saved = " ".join(["vd idd iref"] + [f"v({node})" for node in probes])
+    return codes("b", band, vdd) + codes("t", tail, vdd) + list(alters) + [
         f"tran {STEP:g} {stop:g} {save:g} {STEP:g}",
         "let vd = v(tankp) - v(tankn)",
         "let idd = -i(vcore)",
         "let iref = i(vref)",
-        f"wrdata {name}.txt vd idd iref",
+        f"wrdata {name}.txt {saved}",
         "destroy all",
     ]
 
 
-def deck(info, runs, vctrl, stop, save):
+def deck(info, runs, vctrl, stop, save, probes=()):
+    """Runs are (name, band, tail) or (name, band, tail, alter lines run before the tran)."""
     control = []
-    for name, band, tail in runs:
-        control += run_lines(name, band, tail, stop, save, info["vdd"])
+    for name, band, tail, *alters in runs:
+        control += run_lines(name, band, tail, stop, save, info["vdd"], *alters, probes=probes)
     sources = "\n".join(f"V{prefix}{k} {prefix}{k} 0 0" for prefix in "bt" for k in range(4))
     return f"""* VCO tuning curves
 {spice.preamble(info, ["spice/coil.spice", "spice/vco.spice"])}
@@ -122,12 +134,52 @@ def tuning(info, folder, tail):
     return table, amps, currents, references
 
 
+def vco_netlist(info):
+    """The cells at the corner and the levels above them, as the decks include them."""
+    paths = [info["netlist"], spice.ROOT / "spice" / "vco.spice", spice.ROOT / "spice" / "coil.spice"]
+    return "\n".join(Path(path).read_text() for path in paths)
+
+
 def preset(info, folder):
-    """Least amplitude of the preset bands at the preset tail code."""
-    runs = [(f"preset_{band:02d}", band, vco.TAIL_PRESET) for band in PRESET_BANDS]
+    """Least amplitude at PRESET_VCTRL and the worst tank device voltage, at the preset tail code.
+
+    Returns (amplitude, (volts, device, pair, band, vctrl)).
+    """
+    devices = vco.tank_devices(vco_netlist(info), trim._vco_line("vddc"))
+    points = [(f"preset_{band:02d}_{vctrl:g}".replace(".", "p"), band, vctrl)
+              for band in PRESET_BANDS for vctrl in PRESET_POINTS]
+    runs = [(name, band, vco.TAIL_PRESET, [f"alter vctrl dc={vctrl:g}"]) for name, band, vctrl in points]
     stop = PRESET_SETTLE + WINDOW
-    spice.run(deck(info, runs, PRESET_VCTRL, stop, stop - WINDOW - 0.5e-9), folder, "preset", minutes=2)
-    return min(measure_level(spice.read_wrdata(folder / f"{name}.txt"), stop)[1] for name, *_ in runs)
+    spice.run(deck(info, runs, PRESET_VCTRL, stop, stop - WINDOW - 0.5e-9, vco.probe_nodes(devices)),
+              folder, "preset", minutes=3)
+
+    amplitudes, worst = [], None
+    for name, band, vctrl in points:
+        data = spice.read_wrdata(folder / f"{name}.txt")
+        amplitude = measure_level(data, stop)[1]
+        if vctrl == PRESET_VCTRL:
+            amplitudes.append(amplitude)
+        keep = data["time"] >= stop - WINDOW
+        volts, device, pair = vco.device_voltages(devices, {key: wave[keep] for key, wave in data.items()})[0]
+        if worst is None or volts > worst[0]:
+            worst = (volts, device, pair, band, vctrl)
+    return min(amplitudes), worst
+
+
+def pushing(info, folder, tail, table):
+    """Supply pushing (Hz/V) at the band and lock point that the loop picks for TARGET.
+
+    Only the VCO's own supply moves, core and varactor wells together, while the
+    bias cell and the loads stay at the corner's supply. Returns (pushing, band, vctrl).
+    """
+    band = loop.choose_band(list(BANDS), table[:, VCTRL.index(0.9)], TARGET)
+    vlock, _ = loop.lock_point(loop.fit_tuning(VCTRL, table[band]), TARGET)
+    supplies = [info["vdd"] - PUSH_STEP, info["vdd"] + PUSH_STEP]
+    runs = [(f"push_{index}", band, tail, [f"alter vcore dc={supply:.4f}"]) for index, supply in enumerate(supplies)]
+    stop = PUSH_SETTLE + WINDOW
+    spice.run(deck(info, runs, f"{vlock:.4f}", stop, stop - WINDOW - 0.5e-9), folder, "pushing", minutes=3)
+    freqs = [measure_level(spice.read_wrdata(folder / f"{name}.txt"), stop)[0] for name, *_ in runs]
+    return vco.pushing(supplies, freqs), band, vlock
 
 
 def main():
@@ -139,7 +191,8 @@ def main():
     tail = trimmed["trimmed"]
 
     table, amps, currents, references = tuning(info, folder, tail)
-    amp_preset = preset(info, folder)
+    amp_preset, worst = preset(info, folder)
+    push, push_band, push_vctrl = pushing(info, folder, tail, table)
     vco.write_table(info["folder"] / "tuning_table.txt", info["name"], tail, VCTRL, table, trimmed["trip"])
 
     overlap, pair = vco.band_overlap(VCTRL, table)
@@ -161,7 +214,14 @@ def main():
         "amp_min_v":         min(amps),
         "amp_preset_v":      amp_preset,
         "core_ma":           1e3 * float(np.mean(currents)),
+        "device_v_max":      worst[0],
+        "pushing_mhz_v":     push / 1e6,
+        "pushing_band":      push_band,
+        "pushing_vctrl_v":   push_vctrl,
     }
+    volts, device, pair, band, vctrl = worst
+    print(f"vco: worst tank device {device}, {pair}, {volts:.3f} V at band {band}, vctrl {vctrl:g} V",
+          file=sys.stderr)
 
     # Kvco by band over the landing zone
     gains = []
