@@ -141,9 +141,10 @@ def vco_netlist(info):
 
 
 def preset(info, folder):
-    """Least amplitude at PRESET_VCTRL and the worst tank device voltage, at the preset tail code.
+    """Least amplitude at PRESET_VCTRL and the tank device voltages, at the preset tail code.
 
-    Returns (amplitude, (volts, device, pair, band, vctrl)).
+    Returns the amplitude and, for every tank device, its worst (volts, device,
+    pair, band, vctrl), worst device first.
     """
     devices = vco.tank_devices(vco_netlist(info), trim._vco_line("vddc"))
     points = [(f"preset_{band:02d}_{vctrl:g}".replace(".", "p"), band, vctrl)
@@ -153,17 +154,17 @@ def preset(info, folder):
     spice.run(deck(info, runs, PRESET_VCTRL, stop, stop - WINDOW - 0.5e-9, vco.probe_nodes(devices)),
               folder, "preset", minutes=3)
 
-    amplitudes, worst = [], None
+    amplitudes, worst = [], {}
     for name, band, vctrl in points:
         data = spice.read_wrdata(folder / f"{name}.txt")
         amplitude = measure_level(data, stop)[1]
         if vctrl == PRESET_VCTRL:
             amplitudes.append(amplitude)
         keep = data["time"] >= stop - WINDOW
-        volts, device, pair = vco.device_voltages(devices, {key: wave[keep] for key, wave in data.items()})[0]
-        if worst is None or volts > worst[0]:
-            worst = (volts, device, pair, band, vctrl)
-    return min(amplitudes), worst
+        for volts, device, pair in vco.device_voltages(devices, {key: wave[keep] for key, wave in data.items()}):
+            if device not in worst or volts > worst[device][0]:
+                worst[device] = (volts, device, pair, band, vctrl)
+    return min(amplitudes), sorted(worst.values(), key=lambda item: -item[0])
 
 
 def pushing(info, folder, tail, table):
@@ -214,14 +215,15 @@ def main():
         "amp_min_v":         min(amps),
         "amp_preset_v":      amp_preset,
         "core_ma":           1e3 * float(np.mean(currents)),
-        "device_v_max":      worst[0],
+        "device_v_max":      worst[0][0],
         "pushing_mhz_v":     push / 1e6,
         "pushing_band":      push_band,
         "pushing_vctrl_v":   push_vctrl,
     }
-    volts, device, pair, band, vctrl = worst
-    print(f"vco: worst tank device {device}, {pair}, {volts:.3f} V at band {band}, vctrl {vctrl:g} V",
-          file=sys.stderr)
+    for rank, (volts, device, pair, band, vctrl) in enumerate(worst):
+        label = "worst tank device" if rank == 0 else "tank device"
+        print(f"vco: {label} {device}, {pair}, {volts:.3f} V at band {band}, vctrl {vctrl:g} V",
+              file=sys.stderr)
 
     # Kvco by band over the landing zone
     gains = []
