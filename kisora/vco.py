@@ -230,11 +230,11 @@ def kvco_spread(vctrl, curve, low=0.5, high=1.3):
 
 
 # ---- tank devices --------------------------------------------------------------------
-# A tank device is a MOS device with a terminal on a tank node: the two tank nets,
-# the far plate of a kit MIM capacitor on either, or an inner source or drain net of
-# a device on either (the core's common source). The list is found from the netlist
-# itself, so extracted cells and new bias devices on the plates are covered, and each
-# node keeps the name ngspice gives it (xvco.xcaps.bankp3).
+# A tank device is a MOS device with a terminal on a tank node, which is a tank net,
+# the far plate of a kit MIM capacitor on one, or an inner source or drain net of a
+# device on one (the core's common source). The devices are found in the simulated
+# netlist, so an extracted cell and any new device on the plates are covered. Nodes
+# keep their ngspice names (xvco.xcaps.bankp3).
 
 GROUNDS   = {"0", "gnd"}
 TERMINALS = ("drain", "gate", "source", "body")
