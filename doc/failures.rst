@@ -721,3 +721,26 @@ Multiplexer model's set lost to a stale clear
    The model now applies the set again when clear falls while set is
    high. The 60 logic cases pass with the change, as they did in the CI run
    of commit fabb443.
+
+
+8 LC VCO device voltages and supply pushing
+===========================================
+
+Each entry gives what failed, its cause and the fix.
+
+Bank switches and varactors beyond 1.95 V
+   At the preset code the off bank switches saw 2.664 V between gate and
+   source at tt (2.785 V at fast), because an off plate sits at vdd
+   through 40 kohm and swings about 0.85 V around it while the switch gate
+   is at 0 V. The varactors saw 2.133 V between gate and well at vctrl
+   0.4 V, and at fast the NMOS pair saw 1.974 V from drain to body. The
+   fix planned for the bank biases the off plates near vdd/2, which does
+   not help the varactors or the core, so the preset amplitude must also
+   be capped. Not fixed yet.
+
+Pushing read steep after a short settle
+   Supply pushing measured 6 ns after the kick read -391 MHz/V at tt
+   against -287 MHz/V after 30 ns, because the bank plates and the tank
+   common mode settle over about 20 ns and differently at each supply.
+   The pushing runs now settle for 24 ns and read within 1 % of a 30 ns
+   run.

@@ -199,9 +199,10 @@ CPU time (s)            427        373        425        <= 480
 ======================  =========  =========  =========  ==================
 
 The CPU time is the sum of the trim (73-103 s), the tuning runs and the two
-preset points. kvco is the mean gain of a band over the 0.5-1.3 V landing zone,
-and the bench prints it for every band (kvco_band_N_mhz_v), so that the pump
-code can be set by band. The figures are listed below in MHz/V.
+preset points, from before the runs of sections 6 and 7 were added. kvco is
+the mean gain of a band over the 0.5-1.3 V landing zone, and the bench prints
+it for every band (kvco_band_N_mhz_v), so that the pump code can be set by
+band. The figures are listed below in MHz/V.
 
 ======  =======  =======  =======
 Band    tt       slow     fast
@@ -255,7 +256,99 @@ the run named in its title. It was drawn by
 ``python3 -m kisora.vco --plot TABLE --run "signoff sim signoff/kisora.toml vco --corner tt, tail code 12"``,
 where TABLE is the tuning_table.txt written by that run.
 
-6. Planted fault
+6. Device voltages
+------------------
+
+Every MOS device of the tank must stay within 1.95 V across any two of its
+terminals (gate, drain, source and body) at the preset amplitude, at every
+corner. The preset tail code 15 gives the largest amplitude that the VCO
+reaches in operation, and the VCO runs at it after power-up and at the start
+of the trim. The row vco_device_voltage holds the vco
+bench's device_v_max to this limit.
+
+The vco bench runs bands 0 and 15 at the preset code with vctrl at 0.4, 0.9
+and 1.4 V. Band 0 leaves every bank switch off at the largest amplitude, band
+15 turns every switch on, and vctrl 0.4 V puts the largest DC voltage across
+the varactors. Each run starts from its operating point with the 50 mV kick,
+and the voltages are read over the last 1.5 ns of 7.5 ns, the window in which
+the 0.9 V runs also give amp_preset_v.
+
+The tank devices are taken from the netlist that the bench simulates. A
+device belongs to the tank when one of its terminals is on tankp or tankn, on
+the far plate of a MIM capacitor on either, or on an inner source or drain
+net of a device on either (the core's common source). On the schematic these
+are the four core devices, the five tail mirror devices, the four bank
+switches and the four varactors. Every node is probed under its schematic
+name (``v(xvco.xcaps.bankp3)``), which the extracted bank keeps, and the
+bench logs the worst terminal pair of every device, worst first.
+
+The worst voltage of each device group is listed below. The tt column was
+printed by ``signoff sim signoff/kisora.toml vco --corner tt`` on commit
+fc0063b and the fast column by the same bench at fast on commit 7fc77b4.
+Every figure is from the schematic.
+
+==================  ==============  =================  ======  ========
+Devices             Worst pair      Point              tt (V)  fast (V)
+==================  ==============  =================  ======  ========
+Bank switches, off  gate to source  band 0             2.664   2.785
+Varactors           gate to well    band 0, vctrl 0.4  2.133   2.255
+NMOS pair           drain to body   band 0             1.877   1.974
+PMOS pair           drain to gate   band 0             1.815   1.922
+Tail mirror         gate to source  band 0             0.719   0.723
+==================  ==============  =================  ======  ========
+
+The row is missed at tt and fast. An off plate sits at vdd through its
+40 kohm resistor and swings by about 0.85 V around it, while the switch gate
+is at 0 V. The varactor gates swing by about 0.75 V around vctrl, with the
+wells at vdd. Off plates biased near vdd/2 would hold the off switches to
+about 0.9 V plus the plate swing, under the limit, but would leave the
+varactors as they are. At fast the NMOS pair also exceeds the limit, because
+the tank peaks at 1.97 V above ground, so the preset amplitude must be capped
+as well.
+
+The bank plates settle slowly after the kick. After 6 ns the off switches
+read about 1 % above their value after 30 ns (2.663 V against 2.633 V at tt,
+band 0, vctrl 0.4 V), which errs on the safe side. That comparison is a 30 ns
+run of the same deck outside signoff, with the header, cells and
+``.spiceinit`` of the tt run above. The preset runs take 13.2 CPU seconds at
+tt and 17.3 at fast.
+
+7. Supply pushing
+-----------------
+
+The VCO has its own supply pin (vdd of the vco level). It feeds the core, the
+varactor wells and the bank's band inverters, which bias the plates. The
+vco bench measures the supply pushing at the lock band, the band that the
+search picks for 4.0 GHz at the trimmed tail code, with vctrl at the lock
+point of the band's fitted tuning curve. Two runs set the VCO supply 50 mV
+below and 50 mV above the corner's supply, while the bias cell and the loads
+stay on the corner's supply, and the pushing is the frequency difference over
+the 100 mV. Each run settles for 24 ns from its operating point and is
+measured over the next 1.5 ns. The bank plates settle slowly, and at tt the
+slope read 36 % steep after 6 ns but lay within 1 % of a 30 ns run after
+24 ns (the same 30 ns comparison run).
+
+The figures are listed below, from the runs named in section 6. No row
+applies to the pushing, and it is stated here for the integrator.
+
+=================  ========  ========
+Figure             tt        fast
+=================  ========  ========
+pushing_band       5         6
+pushing_vctrl_v    1.035     1.004
+pushing_mhz_v      -288.9    -285.9
+CPU time (s)       13.2      17.4
+=================  ========  ========
+
+The pushing is negative and 2.5 times the band's Kvco at the lock point at
+tt (115.3 MHz/V, from the fit of that run's tuning table). The wells alone
+would give about -Kvco, so the rest comes from the core and the bank plates,
+which move with the same supply. Ripple on the VCO supply at the reference
+frequency modulates the VCO directly. Taken at this static figure, 1 mV of
+ripple at 125 MHz gives a spur near -59 dBc and 10 mV near -39 dBc, so the
+VCO supply must be kept quiet at the reference frequency.
+
+8. Planted fault
 ----------------
 
 The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
@@ -276,7 +369,7 @@ pair at 14 um in place of 140 um with the same 28 fingers, as a dropped digit
 would. On a patched copy the same bench gave a loop gain of 1.62 at slow,
 which fails startup_gain.
 
-7. Open points
+9. Open points
 --------------
 
 The following are not done or not met:
@@ -291,7 +384,10 @@ The following are not done or not met:
   larger varactor would raise Kvco further, so these budgets cannot all be met
   with margin by this bank.
 * The planted fault vco_quarter_nmos_pair passes startup_gain at slow
-  (section 6) and is listed as a miss.
+  (section 8) and is listed as a miss.
+* vco_device_voltage is missed at tt (2.664 V) and fast (2.785 V) by the
+  off bank switches, and the varactors (2.133 V at tt) and, at fast, the NMOS
+  pair (1.974 V) exceed 1.95 V as well (section 6).
 * The VCO phase-noise bench (vco_noise) is not built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.

@@ -34,7 +34,7 @@ PRESET_SETTLE = 6e-9
 # Supply pushing at the lock band. Each supply is its own run from the operating
 # point, and the bank plates settle slowly after the kick, so the runs are long.
 # At tt the slope after 24 ns lay within 1 % of a 30 ns run, and after 6 ns it
-# read 30 % steep.
+# read 36 % steep.
 TARGET      = 4.0e9
 PUSH_STEP   = 0.05
 PUSH_SETTLE = 24e-9
