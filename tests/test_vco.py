@@ -511,3 +511,31 @@ def test_preset_deck_covers_every_band_and_point(tmp_path):
     assert {0, 15} <= set(bench.PRESET_BANDS)
     assert text.count("v(xvco.xcaps.bankp3)") == len(runs)
     assert bench.PRESET_VCTRL in bench.PRESET_POINTS
+
+
+def test_pushing_runs_at_the_lock_band(monkeypatch, tmp_path):
+    info = deck_info(tmp_path)
+    gain, push = 120e6, -300e6
+    rows = [4.0e9 * (1 - 0.012 * (band - 6)) + gain * (np.array(bench.VCTRL) - 0.95) for band in bench.BANDS]
+    decks = []
+
+    def fake_run(deck, folder, name, minutes=10):
+        decks.append(deck)
+        stop = bench.PUSH_SETTLE + bench.WINDOW
+        time = np.arange(stop - bench.WINDOW - 0.5e-9, stop + 1e-15, 2e-12)
+        for run, supply in enumerate(float(line.split("=")[1]) for line in deck.splitlines()
+                                     if line.startswith("alter vcore dc=")):
+            freq = 4.0e9 + push * (supply - info["vdd"])
+            columns = np.column_stack([time, 1.5 * np.sin(2 * np.pi * freq * time),
+                                       np.full_like(time, 5e-3), np.full_like(time, 50e-6)])
+            np.savetxt(folder / f"push_{run}.txt", columns, header="time vd idd iref", comments=" ")
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    slope, band, vlock = bench.pushing(info, tmp_path, 12, np.array(rows))
+    assert band == 6
+    assert vlock == pytest.approx(0.95, abs=1e-3)
+    assert slope == pytest.approx(push, rel=2e-2)
+    assert f"Vctrl vctrl 0 {vlock:.4f}" in decks[0]
+    assert f"alter vcore dc={info['vdd'] - bench.PUSH_STEP:.4f}" in decks[0]
+    assert f"alter vcore dc={info['vdd'] + bench.PUSH_STEP:.4f}" in decks[0]
