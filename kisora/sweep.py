@@ -218,7 +218,7 @@ def voltage_limit(folder):
 .include {spice.ROOT / "spice" / "coil.spice"}
 .include {spice.ROOT / "spice" / "vco.spice"}
 Vdd vdd 0 {{vdd}}
-Xvco tankp tankn vdd 0 0 vdd vdd vdd vdd vdd vctrl itail vdd 0 vco
+Xvco tankp tankn vdd 0 0 vdd vdd vdd vdd vdd vdd vctrl itail vdd 0 vco
 
 * tail reference from two bias cells through ammeters
 {chr(10).join(first + second)}

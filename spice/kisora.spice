@@ -6,11 +6,11 @@
 
 * ---- tank and its loads ------------------------------------------------------
 * One supply pin for each block group, so a bench can read each group's current.
-.subckt kisora_osc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
+.subckt kisora_osc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 + rst fdiv fdiv2 amp_low clk_outp clk_outn
 + ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 + vdd_vco vdd_div vdd_buf vdd_pk vss
-xvco     tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl ib_tail
+xvco     tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail
 +        vdd_vco vss vco
 xdivider tankp tankn rst fdiv fdiv2 ib_div1 ib_div2 ib_c2c vdd_div vss divider
 xbuffer  tankp tankn clk_outp clk_outn ib_buf vdd_buf vss cml_buf
@@ -23,7 +23,7 @@ cw_tankn tankn vss 6f
 
 * ---- core with split supplies ---------------------------------------------------
 .subckt kisora_core ref_a ref_b ref_sel ref_lost lost_clr rst
-+ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
++ band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast icp0 icp1 icp2 preset
 + cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 + amp_low slip clk_logic clk_outp clk_outn
 + vdd_bias vdd_vco vdd_div vdd_buf vdd_pk vdd_pfd vdd_cp vdd_ref vss
@@ -32,7 +32,7 @@ cw_tankn tankn vss 6f
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd_bias vss bias
 
 * oscillator, dividers, buffer, detector
-xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
+xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
 +    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 +    vdd_vco vdd_div vdd_buf vdd_pk vss kisora_osc
@@ -60,11 +60,11 @@ cw_vctrl vctrl vss 10f
 
 * ---- IP ----------------------------------------------------------------------------
 .subckt kisora ref_a ref_b ref_sel ref_lost lost_clr rst
-+ band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
++ band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast icp0 icp1 icp2 preset
 + cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 + amp_low slip clk_logic clk_outp clk_outn vdd vss
 xcore ref_a ref_b ref_sel ref_lost lost_clr rst
-+     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
++     band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast icp0 icp1 icp2 preset
 +     cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 +     amp_low slip clk_logic clk_outp clk_outn
 +     vdd vdd vdd vdd vdd vdd vdd vdd vss kisora_core

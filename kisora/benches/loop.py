@@ -155,7 +155,7 @@ OSC_BODY = """* oscillator with its loads and the detector on fdiv, vctrl from a
 vsupply vdd 0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
 {loads}
-xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
+xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
 +    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 +    vdd vdd vdd vdd 0 kisora_osc
@@ -172,7 +172,7 @@ vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 
 def oscillator_points(info, folder, name, points, span, minutes):
     """Run the oscillator at (band, vctrl) points and return their data files."""
-    codes = {**bits("band", 0, 4), **bits("tail", TAIL_PRESET, 4)}
+    codes = {**bits("band", 0, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
     body = OSC_BODY.format(kick=KICK, latches=latch_start("xosc"), loads=diode_loads(["ib_cp"]), load=LOAD,
                            preset=PRESET_VCTRL, release=VCO_SKIP, release_end=VCO_SKIP + EDGE,
                            codes=code_sources(codes))
@@ -233,7 +233,7 @@ def measure_oscillator(info, folder):
 LOCK_BODY = """* oscillator with its loads, vctrl floating on the idle pump and the filter
 vsupply vdd 0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
-xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
+xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
 +    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 +    vdd vdd vdd vdd 0 kisora_osc
@@ -273,8 +273,8 @@ def lock_point(info, folder, osc, code):
 
 
 def lock_point_run(info, folder, osc, code, start, name):
-    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", code, 3),
-             "preset": 0}
+    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0,
+             **bits("icp", code, 3), "preset": 0}
     body = LOCK_BODY.format(load=LOAD, release=SETTLE, release_end=SETTLE + EDGE, codes=code_sources(codes),
                             kick=KICK, vctrl=start, latches=latch_start("xosc"))
     control = (f"save tankp tankn fdiv vctrl xosc.{STAGE}\n"
@@ -321,7 +321,7 @@ VCTRL_BODY = """* control input of the oscillator, small signal at its operating
 vsupply vdd 0 dc {{vdd}}
 xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
 {loads}
-xvco tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl ib_tail vdd 0 vco
+xvco tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail vdd 0 vco
 vac vctrl 0 dc {vctrl} ac 1
 {codes}
 """
@@ -335,7 +335,7 @@ LOAD_TOP = 50e6
 
 def measure_vctrl_load(info, folder, band, vctrl):
     """Series R-C that the varactor gates and their bias resistors put on vctrl."""
-    codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4)}
+    codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
     body = VCTRL_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp"]),
                              vctrl=vctrl, codes=code_sources(codes))
     control = (f"ac dec 10 100k {LOAD_TOP:g}\nlet yre = real(-i(vac))\nlet yim = imag(-i(vac))\n"
@@ -592,7 +592,7 @@ def settling_model_error(settle, icp, kvco, filter_values, vctrl_load):
 CORE_BODY = """* the whole core on transistors
 {supplies}
 xcore ref_a ref_b ref_sel ref_lost lost_clr rst
-+     band0 band1 band2 band3 tail0 tail1 tail2 tail3 icp0 icp1 icp2 preset
++     band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast icp0 icp1 icp2 preset
 +     cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7 count8
 +     amp_low slip clk_logic clk_outp clk_outn
 +     {supply_pins} 0 kisora_core
@@ -636,8 +636,8 @@ resume
 
 def core_run(info, folder, name, osc, mux_delay, offset, code, minutes=28):
     vdd = info["vdd"]
-    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), **bits("icp", code, 3),
-             "preset": 0, "ref_sel": 0, "cnt_en": 0, "cnt_clr": 1}
+    codes = {**bits("band", osc["band"], 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0,
+             **bits("icp", code, 3), "preset": 0, "ref_sel": 0, "cnt_en": 0, "cnt_clr": 1}
     supplies = "\n".join(f"vdd_{group} vdd_{group} 0 dc {{vdd}}" for group in SUPPLIES)
     body = CORE_BODY.format(supplies=supplies, supply_pins=" ".join(f"vdd_{g}" for g in SUPPLIES),
                             load=LOAD, codes=code_sources(codes), edge=EDGE, half=PERIOD / 2 - EDGE,

@@ -117,7 +117,7 @@ vvctrl vctrl 0 dc {anchor}
 def vco_line():
     ports = subckt_ports((spice.ROOT / "spice" / "vco.spice").read_text(), "vco")
     nets = {"tankp": "tankp", "tankn": "tankn", "vctrl": "vctrl", "itail": "ib_tail", "vdd": "vdd",
-            "vss": "0", "tail_fast": "vdd"}
+            "vss": "0", "tail_fast": "0"}
     nets.update({f"band{k}": f"band{k}" for k in range(4)})
     nets.update({f"tail{k}": f"tail{k}" for k in range(4)})
     return instance("xvco", "vco", ports, nets)

@@ -68,7 +68,7 @@ OSC_BODY = """* oscillator with its tank loads, vctrl from a source
 Vsupply vdd 0 {{vdd}}
 xbias   ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
 XDib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
-xosc    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl
+xosc    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +       rst fdiv fdiv2 amp_low clk_outp clk_outn
 +       ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
 +       vdd vdd vdd vdd 0 kisora_osc
@@ -82,7 +82,7 @@ Vrst    rst 0 {{vdd}}
 
 def oscillator_points(info, name, points, span=VCO_SPAN, skip=VCO_SKIP):
     """Tank frequency at each (band, vctrl) point, from one ngspice run."""
-    tail = pump_deck.bits("tail", TAIL_PRESET, 4)
+    tail = {**pump_deck.bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
     codes = "\n".join(f"Vcode_{pin} {pin} 0 {bit * info['vdd']:g}"
                       for pin, bit in {**pump_deck.bits("band", points[0][0], 4), **tail}.items())
     body = OSC_BODY.format(vctrl=points[0][1], codes=codes, kick=KICK)

@@ -39,12 +39,12 @@ def clock(rises, vdd, stop, period=PERIOD, edge=EDGE):
 # oscillator at the same band and the preset tail code gives.
 
 def tank_common_mode(info, band=LOAD_BAND, vctrl=LOAD_VCTRL, name="tank_op"):
-    codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4)}
+    codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
     lines = [
         "Vdd     vdd 0 {vdd}",
         "xbias   " + " ".join(OTHER_BIAS) + " ib_cp vdd 0 bias",
         "XDib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
-        "xvco    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 vctrl ib_tail vdd 0 vco",
+        "xvco    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail vdd 0 vco",
         f"Vvctrl  vctrl 0 {vctrl:g}",
     ]
     lines += [f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for net in OTHER_BIAS if net != "ib_tail"]

@@ -30,7 +30,7 @@ Vctrl vctrl 0 dc {vctrl} ac 0
 Xcoil tankp tankn coil
 Vsp   tankp corep 0
 Vsn   tankn coren 0
-Xcore corep coren t0 t1 t2 t3 itail vddc 0 vco_core
+Xcore corep coren t0 t1 t2 t3 vdd itail vddc 0 vco_core
 Xcaps tankp tankn b0 b1 b2 b3 vctrl vdd 0 vco_caps
 
 {vco.stage_lines("tankp", "tankn")}
