@@ -721,3 +721,39 @@ Multiplexer model's set lost to a stale clear
    The model now applies the set again when clear falls while set is
    high. The 60 logic cases pass with the change, as they did in the CI run
    of commit fabb443.
+
+
+8 VCO tail mirror
+=================
+
+Each entry gives what failed, its cause and the fix.
+
+Reference-side DAC gave too much current
+   The first tail DAC on the reference side, with 36 reference units, gave
+   8 to 10 % more core current than the unit-switched DAC at every code
+   (5.51 mA against 5.03 mA at code 12 in an operating point at tt). The
+   DAC units and the PMOS mirror work at about 1 V on their drains, against
+   0.58 V and 0.77 V on their diodes, so channel-length modulation raises
+   every copy. The reference diode now has 40 units.
+
+DAC sum node out of headroom
+   With a regular-threshold PMOS diode (pfet_01v8 4/1 um) the DAC's sum node
+   sat at 0.42 V at tt, which leaves the drain switches and units too little
+   voltage at slow and 1.71 V. The PMOS diode and mirror are now
+   pfet_01v8_lvt, 8/1 um and 16/1 um.
+
+Filtered line sagged through the bypass switch's junction
+   With the bypass switch's body on vss, its junction on the filtered node
+   leaked 45 pA at ss and 125 C, which dropped 1.06 mV across the 20 Mohm
+   filter resistor and lowered the tail current by 1.23 % five time
+   constants after tail_fast fell (tail bench at slow). The switch's p-well
+   is now tied to the line in deep n-well, so the junction sees no voltage,
+   and the change is below 0.01 % at every corner.
+
+Trimmed code below the regime edge at fast
+   With the code on the reference side, one tail device carries every code,
+   and the current rises by only 0.21 to 0.25 mA a code above code 11 at
+   fast. The detector still trips near 5.6 mA, but the fitted regime edge
+   moved from 5.75 mA to 6.17 mA, so the trim bench at fast gives -1.74
+   codes against the +-1 code row, where the unit-switched DAC gave +0.40.
+   Not fixed; the row is on the pending list.

@@ -10,8 +10,9 @@ VCO
 
 The VCO is a complementary cross-coupled LC oscillator. An NMOS pair
 (nfet_01v8_lvt) and a PMOS pair (pfet_01v8) restore the tank, and an NMOS tail
-DAC mirrored from the bias cell's ib_tail output (about 51 uA at tt) sets the
-core current. The tank consists of a differential coil model (spice/coil.spice,
+mirror sets the core current. The tail code sets the mirror's reference
+current from the bias cell's ib_tail output (about 51 uA at tt), and the
+mirror's gate line is low-passed (section 5). The tank consists of a differential coil model (spice/coil.spice,
 outside every cell), a 4-bit binary bank of cap_mim_m3_1 capacitors with differential NMOS switches, and
 inversion-mode PMOS varactors that are AC-coupled to the tank through MIM
 capacitors. The varactor gates are biased from vctrl through res_high_po, and
@@ -29,11 +30,11 @@ The ports of the three levels are listed below.
 =========  =================================================================
 Level      Ports, in order
 =========  =================================================================
-vco_core   tankp tankn tail0 tail1 tail2 tail3 itail vdd vss
+vco_core   tankp tankn tail0 tail1 tail2 tail3 tail_fast itail vdd vss
 vco_caps   tankp tankn band0 band1 band2 band3 vctrl vdd vss
 coil       tankp tankn
 vco        tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3
-           vctrl itail vdd vss
+           tail_fast vctrl itail vdd vss
 =========  =================================================================
 
 Note that vctrl sees the coupling and varactor capacitances of all slices
@@ -107,7 +108,7 @@ Device                  Size                                   Reason
 Coil                    1.6 nH, 4.0 ohm series, 48 fF per end  sweep, Q = 10 at 4 GHz
 NMOS pair               nfet_01v8_lvt 140/0.15 um, 28 fingers  sweep; LVT for tail headroom
 PMOS pair               pfet_01v8 364/0.15 um, 73 fingers      2.6 times NMOS
-Tail unit               nfet_01v8_lvt 40/0.25 um               8 times the 5/0.25 um diode
+Tail device             nfet_01v8_lvt 720/0.25 um, 144 fingers 144 times the 5/0.25 um diode
 Bank unit               MIM 5.45 x 5.45 um per side            band step 1.0-1.4 %
 Bank switch (LSB)       nfet_01v8 19/0.15 um                   Q near 25 at 3.6 GHz
 Plate bias              res_high_po 0.35 x 40 um, about 40 k   far above 1/wC of the off plate
@@ -121,20 +122,33 @@ Fixed capacitor         MIM 6.8 um square per side             centres the cover
 4. Tail DAC
 -----------
 
-The tail current is set by the code on tail[3:0] (tail0 LSB). Three units are
-always on and each code step adds one unit, so the nominal current is
-I = 0.4 mA x (code + 3), from 1.2 mA at code 0 to 7.2 mA at code 15. The DAC
-switches the unit gates between the mirror line and vss, which keeps switches
-out of the tail path. The preset code is 15. The current measured at the
-operating point falls short of the nominal value because the tail runs out of
-headroom, as shown below (startup bench, the bias cell feeding itail).
+The tail current is set by the code on tail[3:0] (tail0 LSB). The DAC sits on
+the reference side of the mirror, so no switch touches the mirror's gate line.
+ib_tail enters a diode of 40 units (nfet_01v8_lvt 1/1 um each). Three units
+that are always on and binary groups of 1, 2, 4 and 8 units, each group behind
+a drain switch driven by its code bit, sum their currents into a PMOS diode
+(pfet_01v8_lvt 8/1 um). A PMOS mirror of twice its width feeds the mirror diode
+(5/0.25 um), which the tail device (720/0.25 um) copies 144 times through the
+gate-line filter. The nominal current is therefore I = 0.4 mA x (code + 3), as
+in the unit-switched DAC it replaces, from 1.2 mA at code 0 to 7.2 mA at code
+15, where the mirror diode carries about ib_tail. The reference diode has 40
+units and not 36, because the DAC units and the PMOS mirror work at higher
+drain voltages than their diodes, which with 36 units gave 8 to 10 % more tail
+current per code than the old DAC. The DAC adds about 70 uA at code 12 to the
+core's supply current. The preset code is 15.
+
+The current measured at the operating point falls short of the nominal value
+because the tail runs out of headroom. The startup bench gives the figures
+below with the bias cell feeding itail (``signoff sim signoff/kisora.toml
+startup --corner CORNER`` on commit 85172f7, slow on 8c3a8d7, whose
+schematic is the same).
 
 =========  ============  ==============  ====================
 Corner     Reference     Code 15 (mA)    Start-up loop gain
 =========  ============  ==============  ====================
-tt         51.3 uA       5.86            6.88
-slow       49.0 uA       5.64            5.17
-fast       56.5 uA       6.55            8.83
+tt         51.3 uA       5.88            6.85
+slow       49.1 uA       5.56            5.10
+fast       56.6 uA       6.83            8.96
 =========  ============  ==============  ====================
 
 The frequency depends on the amplitude, and so on the tail code. At tt, band
@@ -143,19 +157,130 @@ code 15, which is more than two band steps. The band search therefore runs at
 the trimmed code, and the tuning curves are taken there. The vco bench first
 runs the tail trim at its corner (band 8, vctrl 0.9 V, codes stepped down from
 15 with the detector on the tank) and keeps its code. That run stops at the
-first trip, because the bench needs only the trimmed and trip codes. The codes of the runs
-below are listed in the next table with the core current averaged over the
-tuning points.
+first trip, because the bench needs only the trimmed and trip codes. The trim
+bench, which runs every code, gives the codes below with the core current at
+the trimmed code.
 
-=========  ============  ==========  ==============
-Corner     Trimmed code  Trip code   Core current
-=========  ============  ==========  ==============
-tt         12            11          5.38 mA
-slow       12            11          5.23 mA
-fast       12            11          5.82 mA
-=========  ============  ==========  ==============
+=========  ============  ==========  ==============  ===============
+Corner     Trimmed code  Trip code   Core current    Edge distance
+=========  ============  ==========  ==============  ===============
+tt         12            11          5.42 mA         -0.42
+slow       13            12          5.44 mA         +0.63
+fast       11            10          5.76 mA         -1.74
+=========  ============  ==========  ==============  ===============
 
-5. Results
+The trim figures were printed by ``signoff sim signoff/kisora.toml trim
+--corner CORNER`` on commit 85172f7 (slow on 8c3a8d7, whose schematic is the
+same). Each trim run took 69 to 85 CPU seconds.
+
+The trimmed code misses the trim_edge row at fast. The detector still trips
+near 5.6 mA there, as it did with the unit-switched DAC, which gave trimmed
+code 12 and an edge distance of +0.40 at fast in the same bench. With the
+code on the reference side the current rises by only 0.21 to 0.25 mA a code
+above code 11 at fast, because the one tail device then runs with less
+headroom at every code, and the fitted edge moves from 5.75 mA to 6.17 mA,
+about two codes above the trip. The miss is on the pending list.
+
+5. Tail mirror filter
+---------------------
+
+The mirror diode drives the tail device's gate through a low-pass filter, so
+that the noise of the bias leg, the DAC and the diode, which the mirror
+multiplies by up to 144, is filtered before it reaches the tail. The filter
+resistor is res_high_po 0.35 x 20000 um (about 20 Mohm at tt) and the
+capacitor is 28 cap_mim_m3_1 units of 30 x 30 um (about 50 pF), which can be
+placed over the resistor. The corner is near 150 Hz, well below the 10 kHz
+limit. The noise of the resistor itself is what remains at 1 MHz, and it
+falls as C x sqrt(R) grows, which sets the two sizes.
+
+While the trim steps, tail_fast is high and an NMOS switch (nfet_01v8
+4/0.15 um) shorts the filter resistor, so the line follows a code change in
+about 0.2 us. When tail_fast falls, the switch opens with no voltage across
+it, and only its charge (about 1 fC against 50 pF) and the leakage of the
+filtered node move the line. The switch's p-well is tied to the line and
+placed in deep n-well, so its junction on the filtered node sees no voltage
+and does not leak. With the p-well on vss, that junction leaked 45 pA at ss
+and 125 C, which dropped the tail current by 1.2 % through the resistor.
+
+tail_fast is driven by the logic. The benches drive it as listed below.
+
+==========================================  =========  ===========================
+Bench                                       tail_fast  Condition
+==========================================  =========  ===========================
+trim, vco (through the trim's port map)     high       trim and preset
+startup, inductance sweep                   high       preset
+tail                                        stepped    bypass, then falling
+pump, loop, model                           low        search and lock
+==========================================  =========  ===========================
+
+The tail bench (kisora/benches/tail.py) runs vco_core with the bias cell at
+its corner and no tank. The tank pins are held at vss, which holds the NMOS
+pair off, and the tail node is held at 0.30 V, the mean of the oscillating
+core's tail node at code 12, band 8 and tt, so the holding source carries the
+tail current alone. At code 12 it runs an operating point, an AC sweep from
+the mirror diode to the filtered node for the corner, and a .noise analysis at
+1 MHz with the filter in place (Sparse, not KLU). The noise is summed by
+source: the bias cell, the mirror diode, the DAC (reference diode, units,
+switches and PMOS mirror) and the filter (resistor, switch and capacitor). A
+transient then steps the code from 11 to 12 with the bypass closed, lowers
+tail_fast and runs for five time constants. At the fast corner the transient
+runs at 125 C and 1.71 V with the ff models. The frequency noise is the line
+noise times the pushing, which the bench takes from the model bench's push
+per code in the committed table tests/cases/vco_table_CORNER.txt and the tail
+current step per code it measures. Those tables were measured on the
+unit-switched DAC, whose current at the trimmed code is within a few percent
+of this one's.
+
+The figures below were printed by ``signoff sim signoff/kisora.toml tail
+--corner CORNER`` on commit 85172f7. Noise is given in dB of the tail
+current in 1 Hz at 1 MHz.
+
+=======================  =========  =========  =========  ==================
+Figure                   tt         slow       fast       Budget
+=======================  =========  =========  =========  ==================
+tail_ma                  5.374      5.179      5.903
+code_step_ma             0.341      0.326      0.377
+reference_ua             51.3       49.1       56.6
+corner_hz                152        119        200        <= 10000
+tau_us                   1046       1338       794
+settle_share_pct         0.0020     -0.0006    0.0018     +-1 at slow, fast
+settle_temp_c            27         125        125
+settle_vdd_v             1.8        1.71       1.71
+bypass_settle_ns         202        306        168
+noise_bias_db            -204.6     -206.1     -203.0
+noise_diode_db           -215.9     -216.7     -215.2
+noise_dac_db             -210.4     -211.2     -209.5
+noise_filter_db          -175.2     -177.2     -173.5
+line_noise_db            -175.2     -177.2     -173.5
+noise_tail_db            -160.7     -159.8     -162.0
+push_mhz_ma              -55.1      -52.4      -57.1
+line_freq_hz             0.515      0.376      0.711
+line_pn_dbc              -128.8     -131.5     -126.0
+tail_pn_dbc              -114.3     -114.2     -114.5
+CPU time (s)             1.9        1.6        1.1        about 30
+=======================  =========  =========  =========  ==================
+
+The tail current moves by less than 0.01 % in five time constants at every
+corner, against the 1 % row (tail_settling). With the bypass closed, the tail
+current comes within 1 % of its value after a one-code step in 0.17 to
+0.31 us. A trim step lasts 16 logic cycles (about 0.26 us at 61.44 MHz), so
+at slow the line still lags by a small part of a code when amp_low is read.
+The filter resistor gives nearly all the line noise, and the bias leg, the
+diode and the DAC are 28 dB or more below it. The line's phase noise at
+1 MHz is -128.8, -131.5 and -126.0 dBc/Hz at tt, slow and fast, which is 10
+to 15.5 dB under the core's -116 dBc/Hz budget. The phase-noise bench carries
+the row that compares the line with the core.
+
+The tail device's own channel noise (tail_pn_dbc) is not part of the line,
+but it reaches the frequency through the same pushing. With the tail node
+held, all of it flows into the holding source, which overstates it by the
+share that the tail's own output conductance keeps in the oscillating core.
+Even so, at about -114 dBc/Hz it is above the core's budget, and it is listed
+on the pending list.
+
+The bench takes about 1.5 CPU seconds a corner.
+
+6. Results
 ----------
 
 The vco bench runs 16 bands by 9 control points (0.4, 0.5, 0.65, 0.8, 0.9, 1.0,
@@ -239,6 +364,14 @@ to 12 at every corner (from 15 at slow and 11 at fast). This lowered
 f_high_ghz from 4.327 to 4.317 GHz at tt and span_steps_min at slow from
 2.04 to 1.99, and raised the start-up loop gain at slow from 4.72 to 5.17.
 
+After the tail code moved to the reference side, the vco bench at tt
+(``signoff sim signoff/kisora.toml vco --corner tt`` on commit 8c3a8d7, 289
+CPU seconds) gave tail code 12, f_low_ghz 3.515, f_high_ghz 4.305,
+overlap_pct 55.3, band steps of 1.006-1.379 %, span_steps_min 2.23,
+amp_min_v 1.555, amp_preset_v 1.657, a core current of 5.40 mA and a Kvco of
+92.8-141.6 MHz/V with a flatness of 19.2 %. The other corners were not run
+again, and the table above keeps their earlier figures.
+
 The startup bench computes the loop gain from an operating point and an AC
 analysis of the VCO, with 0 V sources between the core and the tank. The
 resonance is where the whole tank's susceptance crosses zero, and the loop
@@ -255,28 +388,24 @@ the run named in its title. It was drawn by
 ``python3 -m kisora.vco --plot TABLE --run "signoff sim signoff/kisora.toml vco --corner tt, tail code 12"``,
 where TABLE is the tuning_table.txt written by that run.
 
-6. Planted fault
-----------------
+7. Planted faults
+-----------------
 
 The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
-quarter of its width (35 um). On a patched copy the startup bench gave a loop
-gain of 2.95 at slow, which fails startup_gain, against 4.72 for the product.
-That run used the previous load set (the first cml_div2, cml_buf and peakdet
-with a few fF on their outputs). The product gives 4.72 with either set.
-Note that the margin is small. With a 50 uA bench reference instead of the
-bias cell, the patched copy gave 3.16 and passed, because the PMOS pair and
-the wide tail carry most of the gain. The bias cell of this revision gives
-49.0 uA at slow, and the startup bench on a patched copy gave 3.04
-(``signoff sim signoff/kisora.toml startup --corner slow``), so the fault no
-longer fails startup_gain. The product gives 5.17 there. The fault stays in
-the configuration as a listed miss on the pending list.
+quarter of its width (35 um, 7 fingers). The startup bench on a patched copy
+gave a loop gain of 3.02 at slow (``signoff sim signoff/kisora.toml startup
+--corner slow`` on commit 85172f7 with the patch applied), against 5.10 for
+the product, so the fault passes startup_gain. The PMOS pair and the wide
+tail carry most of the gain, and the bias cell gives 49.1 uA at slow, since
+two thirds of ib_tail come from its constant-gm mirror. The fault stays in the
+configuration as a listed miss on the pending list.
 
-A second patch, tests/faults/vco_nmos_pair_dropped_digit.patch, draws the
-pair at 14 um in place of 140 um with the same 28 fingers, as a dropped digit
-would. On a patched copy the same bench gave a loop gain of 1.62 at slow,
-which fails startup_gain.
+The patch tests/faults/vco_nmos_pair_dropped_digit.patch draws the pair at
+14 um in place of 140 um with the same 28 fingers, as a dropped digit would.
+The same bench on a patched copy gave a loop gain of 1.62 at slow, which
+fails startup_gain.
 
-7. Open points
+8. Open points
 --------------
 
 The following are not done or not met:
@@ -291,7 +420,10 @@ The following are not done or not met:
   larger varactor would raise Kvco further, so these budgets cannot all be met
   with margin by this bank.
 * The planted fault vco_quarter_nmos_pair passes startup_gain at slow
-  (section 6) and is listed as a miss.
+  (section 7) and is listed as a miss.
+* The trimmed code lies 1.74 codes below the regime edge at fast (section 4).
+* The tail device's own channel noise reaches about -114 dBc/Hz at 1 MHz
+  through the pushing (section 5).
 * The VCO phase-noise bench (vco_noise) is not built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
