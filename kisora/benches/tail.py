@@ -164,7 +164,7 @@ def noise_by_source(text):
               re.findall(r"(?m)^onoise[._](\S+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
     if "spectrum" not in values:
         raise TailError("line: the noise analysis printed no output spectrum")
-    total = values.pop("spectrum")
+    values.pop("spectrum")
     devices = {name: value for name, value in values.items()
                if not any(name.startswith(other + ".") for other in values if other != name)}
 
@@ -173,9 +173,7 @@ def noise_by_source(text):
     for name, value in devices.items():
         key = next((key for key, pattern in SOURCES if re.search(pattern, "." + name)), "other")
         groups[key] += value ** 2
-    groups = {key: math.sqrt(power) for key, power in groups.items()}
-    groups["total"] = total
-    return groups
+    return {key: math.sqrt(power) for key, power in groups.items()}
 
 
 # ---- settling -----------------------------------------------------------------------
@@ -196,7 +194,6 @@ def settle_run(info, folder, tau, case):
 
     step = spice.read_wrdata(folder / "step.txt")
     time, tail = step["time"], step["tail"]
-    before = float(np.interp(STEP_AT, time, tail))
     after = float(tail[-1])
     outside = np.nonzero((time > STEP_AT) & (np.abs(tail - after) > SHARE * after))[0]
     if outside.size and outside[-1] == time.size - 1:
@@ -208,8 +205,7 @@ def settle_run(info, folder, tau, case):
     if time[-1] < stop * (1 - 1e-4):
         raise TailError(f"settle stops at {time[-1]:.4g} s, before {stop:g} s")
     bypassed = float(np.interp(FALL_AT, time, tail))
-    return {"share": float(tail[-1]) / bypassed, "bypassed": bypassed, "step": after - before,
-            "settle": settle}
+    return {"share": float(tail[-1]) / bypassed, "settle": settle}
 
 
 # ---- pushing ------------------------------------------------------------------------
