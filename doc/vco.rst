@@ -257,7 +257,7 @@ push_mhz_ma              -55.1      -52.4      -57.1
 line_freq_hz             0.515      0.376      0.711
 line_pn_dbc              -128.8     -131.5     -126.0
 tail_pn_dbc              -114.3     -114.2     -114.5
-CPU time (s)             1.9        1.6        1.1        about 30
+CPU time (s)             1.9        1.6        1.1
 =======================  =========  =========  =========  ==================
 
 The tail current moves by less than 0.01 % in five time constants at every
@@ -275,10 +275,8 @@ The tail device's own channel noise (tail_pn_dbc) is not part of the line,
 but it reaches the frequency through the same pushing. With the tail node
 held, all of it flows into the holding source, which overstates it by the
 share that the tail's own output conductance keeps in the oscillating core.
-Even so, at about -114 dBc/Hz it is above the core's budget, and it is listed
-on the pending list.
-
-The bench takes about 1.5 CPU seconds a corner.
+As held, it reads about -114 dBc/Hz, above the core's budget, and it is
+listed on the pending list.
 
 6. Results
 ----------
