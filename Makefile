@@ -14,12 +14,13 @@ NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 all: netlists
 
 # ---- leaf cells from xschem -------------------------------------------------
-# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# xschem exits 1 without a netlist when HOME has no .xschem folder. cells/ is
+# on the symbol path so that a parent finds dff.sym.
 netlists: $(NETLISTS)
 
-build/sch/%.spice: cells/%.sch
+build/sch/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	    --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) $<
 	@test -s $@
 
