@@ -24,22 +24,61 @@ schematics in ``cells/`` are the design source and are edited as schematics.
 2 Flip-flop
 ===========
 
-The cells share one master-slave flip-flop of 22 devices. Each latch
-is a transmission gate into a gate whose output is fed back through an
-inverter and a second transmission gate, so the stored level is always
-driven. A local inverter makes the complementary clock. The reset (active
-high) goes through a NAND in the master and a NOR in the slave. The master
-then holds the state that gives q low, so a reset released while the clock
-is high still leaves q low. The falling-edge version used in refmux swaps the
-two clock phases.
+static_div2, band_counter, ref_watchdog and the two starvation timers of
+refmux instance one leaf cell, dff, a static master-slave flip-flop with an
+active-high reset. Each latch is a transmission gate into a gate whose output
+is fed back through an inverter and a second transmission gate, so the stored
+level is always driven and the flop holds its state with the clock stopped at
+125 C. The master is transparent while clk is low and the slave while it is
+high, so q changes on the rising edge of clk. Local inverters make the
+complementary clock and reset. The reset goes through a NAND in the master
+and a NOR in the slave. The master then holds the state that gives q low, so
+a reset released while the clock is high still leaves q low. A minimum
+inverter keeps the output load off the slave, and q and qb are driven by
+inverters of 1.0 and 2.0 um, with qb taken from q. The cell has 30 devices.
 
-The synchroniser and enable flip-flops of refmux also take a set (active
-high), which adds two devices to each of the two gates. The master's NAND
-becomes an OR-AND-invert gate with the set on its OR input, and the slave's
-NOR becomes an AND-OR-invert gate with the inverted set on its AND input.
-The reset stays on the outer input of both gates, so it wins over a set
-asserted at the same time. During a set the master holds the state that
-gives q high, so a set released while the clock is high leaves q high.
+The ports of dff are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Rising edge loads d
+   * - d
+     - in
+     - Data
+   * - rst
+     - in
+     - High forces q low, asynchronously
+   * - q, qb
+     - out
+     - State and its complement
+   * - vdd, vss
+     - supply
+     -
+
+The symbol carries ``spice_primitive=true``, so xschem writes the instance
+line of dff into a parent's netlist but not its ``.subckt``. signoff adds
+``build/sch/dff.spice`` to the cells of every bench that uses a parent, and
+a second definition would clash with it. The Makefile puts ``cells/`` on
+xschem's symbol path so that the parents find ``dff.sym``.
+
+The synchroniser and enable flip-flops of refmux stay drawn in refmux. They
+take a set (active high) as well as the reset, because rst must hold the
+picked side set and the other side cleared at the same time, and dff has a
+single asynchronous input. The set adds two devices to each of the two gates.
+The master's NAND becomes an OR-AND-invert gate with the set on its OR input,
+and the slave's NOR becomes an AND-OR-invert gate with the inverted set on
+its AND input. The reset stays on the outer input of both gates, so it wins
+over a set asserted at the same time. During a set the master holds the state
+that gives q high, so a set released while the clock is high leaves q high.
+The enable flip-flops also swap the two clock phases and latch on the falling
+edge.
 
 The device sizes are listed below. Speed is not a concern at 72 MHz, so
 devices are near minimum to keep the load on ref and fdiv2 small.
@@ -79,32 +118,42 @@ devices are near minimum to keep the load on ref and fdiv2 small.
 3 Cells
 =======
 
-The cells are listed below with their size.
+The cells are listed below with their size. Devices are those drawn in the
+cell itself, without its dff instances.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20
+   :widths: 30 20 20 30
 
    * - Cell
      - Devices
-     - Flip-flops
-   * - static_div2
+     - dff instances
+     - Other flip-flops
+   * - dff
      - 30
+     - 0
+     - 0
+   * - static_div2
+     - 0
      - 1
+     - 0
    * - band_counter
-     - 246
-     - 9
-   * - ref_watchdog
-     - 106
-     - 3
-   * - refmux
-     - 328
      - 10
+     - 9
+     - 0
+   * - ref_watchdog
+     - 34
+     - 3
+     - 0
+   * - refmux
+     - 184
+     - 6
+     - 4 with set and reset
 
 3.1 static_div2
 ---------------
 
-static_div2 is one flip-flop whose inverted output feeds its input. It
+static_div2 is one dff whose qb output feeds its d input. It
 toggles on each rising edge of clk, and rst (high) holds q low. An inverter
 pair drives q (clk_logic) and qb.
 
@@ -354,7 +403,12 @@ of section 4.1. The supply ramps from 0 to vdd in 10 ns, and rst follows the
 supply and falls at 100 ns. static_div2 has its reset tied low, as at the top
 level. In the two set cases the supply is up from the start, and .ic lines
 set every bit of the watchdog's counter and its latch, so ref_lost starts
-high. The bench fails if it does not. The cases are listed below.
+high. The bench fails if it does not. Since the counter moved into dff, the
+lines reach only each bit's outputs (w0_q and w0_nq, for example) and the
+latch. The nodes inside the flip-flops are now under xdog.xw0 to xdog.xw2
+with other names, so ngspice ignores those lines with a warning. rst is high
+from the first time step in both cases and clears the counter at once. The
+cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -540,6 +594,63 @@ from its earlier runs.
      - 13.9
      - 10.7
      - 24.8
+
+The four cells then moved to the dff leaf cell. The table below compares
+``signoff sim signoff/kisora.toml BENCH --corner tt`` for counter, refpath
+and refpath_hold on commit 913d309 (before) and commit 68d433d (with dff).
+Figures not listed are equal. The slow and fast columns of the main table
+are from before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Before
+     - With dff
+     - Limit
+   * - refpath.lost_cycles_high
+     - 3.8326
+     - 3.8447
+     - <= 8
+   * - refpath.lost_cycles_low
+     - 3.8736
+     - 3.8857
+     - <= 8
+   * - refpath.switch_pulse_min
+     - 0.98164
+     - 0.98162
+     - >= 0.4
+   * - refpath.power_uw
+     - 78.3
+     - 85.0
+     -
+   * - refpath_hold.excursion_pct, -40 C (%)
+     - 0.027
+     - 0.070
+     - <= 10
+   * - refpath_hold.excursion_pct, 125 C (%)
+     - 0.107
+     - 0.074
+     - <= 10
+   * - counter.power_uw, -40 C
+     - 10.5
+     - 12.9
+     -
+   * - counter.power_uw, 125 C
+     - 13.9
+     - 16.8
+     -
+
+The watchdog's ripple clock and its latch input now come from the flop's
+output drivers, two and three inverters later than the internal nodes used
+before, which adds about 0.17 ns (0.012 fdiv2 cycles) to lost_cycles. Every
+flop now drives q and qb with 1.0/2.0 um inverters, which costs the power.
+The hold excursion is a ringing of about 1.3 mV that alternates sign at
+each time step and decays over some microseconds after the reference stops.
+It sits on clk_logic_b, which now also drives the master's transmission gate
+of static_div2, and it moved between the two stops and temperatures with
+that load.
 
 The power-up cases gave the same figures at tt, slow and fast, listed below,
 from ``signoff sim signoff/kisora.toml refpath --corner CORNER``. The shortest
