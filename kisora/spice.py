@@ -25,6 +25,7 @@ FATAL = (
     r".*no such vector.*",
     r".*undefined parameter.*",
     r".*\bline\b.*\bignored\b.*",
+    r".*\bIC on non-existent node\b.*",
     r".*simulation(?:\(s\))? aborted.*",
     r".*simulation interrupted due to error.*",
     r".*too few parameters.*",

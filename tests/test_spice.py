@@ -36,6 +36,8 @@ FATAL = {
     "model":               "Error: could not find a valid modelname\n",
     "subckt":              "Error: unknown subckt: xpump up upb dn dnb cp\n",
     "vector":              "Error: no such vector v(fdiv)\n",
+    "ic node":             "Warning : IC on non-existent node - xdog.w0_s1, ignored\n"
+                           "   Please check line .ic v(xdog.w0_s1)=0\n",
 }
 
 

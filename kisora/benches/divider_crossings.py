@@ -29,7 +29,7 @@ MARGINS = [
     ("high_frequency", 0.4,       {"6p0": 6.0e9, "8p0": 8.0e9}),
 ]
 
-CELLS = ["cml_div2", "cml2cmos", "tspc_div2", "bias", "pfd", "band_counter", "ref_watchdog"]
+CELLS = ["cml_div2", "cml2cmos", "tspc_div2", "bias", "pfd", "band_counter", "ref_watchdog", "dff"]
 
 
 def header(process, vdd, temp, passive):

@@ -232,8 +232,9 @@ CASES = (
 LIVE = ("run", "late")
 
 # node levels of a watchdog counter bit that holds one
-WATCHDOG_SET = {"w{bit}_q": 1, "w{bit}_qn": 0, "w{bit}_nq": 0, "w{bit}_s1": 0,
-                "w{bit}_m2": 0, "w{bit}_m1": 1, "w{bit}_mf": 1}
+WATCHDOG_SET = {"w{bit}_q": 1, "w{bit}_nq": 0,
+                "xw{bit}.state": 1, "xw{bit}.state_b": 0, "xw{bit}.out_b": 0, "xw{bit}.slave": 0,
+                "xw{bit}.master": 1, "xw{bit}.master_b": 0, "xw{bit}.master_fb": 1}
 
 
 def right_input(strap, ref_a, ref_b):
