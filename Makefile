@@ -9,7 +9,7 @@ CONFIG   := signoff/kisora.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists test signoff loop clean tables
+.PHONY: all deps netlists layout test signoff loop clean tables
 
 all: netlists
 
@@ -21,6 +21,16 @@ build/sch/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+# ---- drawn bank and varactors ----------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_caps.mag
+
+build/layout/vco_caps.mag: layout/vco_caps.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
 
 # ---- tests and sign-off -----------------------------------------------------

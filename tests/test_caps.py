@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_caps.py  Bank capacitance and overlap arithmetic
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kisora.benches import caps
+
+FREQ = 4e9
+
+
+def sampled(cycles=6, points=50):
+    return np.linspace(0, cycles / FREQ, cycles * points + 1)
+
+
+# ---- fundamental ---------------------------------------------------------------
+
+def test_fundamental_of_a_known_sine():
+    time = sampled()
+    phase = 2 * np.pi * FREQ * time
+    value = 0.3 + 1.5 * np.sin(phase) - 0.4 * np.cos(phase) + 0.2 * np.sin(2 * phase)
+    a, b = caps.fundamental(time, value, FREQ, 4)
+    assert a == pytest.approx(1.5, abs=2e-3)
+    assert b == pytest.approx(-0.4, abs=2e-3)
+
+
+def test_fundamental_needs_enough_cycles():
+    time = sampled(cycles=2)
+    with pytest.raises(caps.CapsError):
+        caps.fundamental(time, np.sin(2 * np.pi * FREQ * time), FREQ, 4)
+
+
+def test_fundamental_refuses_a_nan():
+    time = sampled()
+    value = np.sin(2 * np.pi * FREQ * time)
+    value[5] = np.nan
+    with pytest.raises(caps.CapsError):
+        caps.fundamental(time, value, FREQ, 4)
+
+
+# ---- effective capacitance -------------------------------------------------------
+
+def test_capacitance_of_a_differential_and_a_shunt_pair():
+    # 200 fF across the pins and 100 fF from each pin to ground: the tank sees 250 fF
+    time = sampled()
+    omega = 2 * np.pi * FREQ
+    amplitude = 1.6
+    slope = amplitude * omega * np.cos(omega * time)
+    current_p = 200e-15 * slope + 100e-15 * slope / 2
+    current_n = -200e-15 * slope - 100e-15 * slope / 2
+    found = caps.effective_capacitance(time, current_p, current_n, amplitude, FREQ, 4)
+    assert found == pytest.approx(250e-15, rel=2e-3)
+
+
+def test_capacitance_ignores_a_conductance():
+    time = sampled()
+    omega = 2 * np.pi * FREQ
+    drive = np.sin(omega * time)
+    current = 1e-3 * drive + 100e-15 * omega * np.cos(omega * time)
+    found = caps.effective_capacitance(time, current, -current, 1.0, FREQ, 4)
+    assert found == pytest.approx(100e-15, rel=2e-3)
+
+
+# ---- overlap -----------------------------------------------------------------------
+
+def test_overlap_of_three_even_bands():
+    # bands of 50 fF span, 30 fF apart: each overlaps its neighbour by 20 fF of a 30 fF step
+    table = [[100, 150], [130, 180], [160, 210]]
+    share, pair = caps.overlap(np.array(table) * 1e-15)
+    assert share == pytest.approx(100 * 20 / 30)
+    assert pair in (0, 1)
+
+
+def test_overlap_finds_the_worst_pair_and_a_gap():
+    table = [[100, 150], [130, 180], [190, 230]]
+    share, pair = caps.overlap(table)
+    assert pair == 1
+    assert share == pytest.approx(100 * (180 - 190) / 55)
+
+
+def test_overlap_refuses_bands_out_of_order():
+    with pytest.raises(caps.CapsError):
+        caps.overlap([[100, 150], [90, 140]])
+
+
+def test_worst_voltage_of_three_terminals():
+    assert caps.worst_voltage([[0.0, 1.0], [1.8, 1.8], [0.5, -0.2]]) == pytest.approx(2.0)
