@@ -28,8 +28,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/vco_caps.mag
 
+# The script draws into an empty folder, since Magic would load an old copy.
 build/layout/vco_caps.mag: layout/vco_caps.tcl
-	@mkdir -p $(dir $@)
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
 

@@ -52,9 +52,9 @@ N 150 250 650 250 {lab=bandb0}
 N 650 220 650 250 {lab=bandb0}
 C {lab_pin.sym} 650 250 0 1 {name=l9 lab=bandb0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 50 0 0 {name=MI0p L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {low threshold, fully on from vmid} 1240 30 0 0 0.2 0.2 {}
+T {low threshold, well on its source, fully on at vmid} 1240 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 20 0 1 {name=l10 lab=vmid}
-C {lab_pin.sym} 1220 50 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1220 50 0 1 {name=l11 lab=vmid}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MI0n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {minimum, drives only RA0 and RB0} 1240 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 150 0 1 {name=l12 lab=vss}
@@ -98,9 +98,9 @@ N 150 650 650 650 {lab=bandb1}
 N 650 620 650 650 {lab=bandb1}
 C {lab_pin.sym} 650 650 0 1 {name=l22 lab=bandb1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 450 0 0 {name=MI1p L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {low threshold, fully on from vmid} 1240 430 0 0 0.2 0.2 {}
+T {low threshold, well on its source, fully on at vmid} 1240 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 420 0 1 {name=l23 lab=vmid}
-C {lab_pin.sym} 1220 450 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 1220 450 0 1 {name=l24 lab=vmid}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=MI1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {minimum, drives only RA1 and RB1} 1240 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 550 0 1 {name=l25 lab=vss}
@@ -144,9 +144,9 @@ N 150 1050 650 1050 {lab=bandb2}
 N 650 1020 650 1050 {lab=bandb2}
 C {lab_pin.sym} 650 1050 0 1 {name=l35 lab=bandb2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 850 0 0 {name=MI2p L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {low threshold, fully on from vmid} 1240 830 0 0 0.2 0.2 {}
+T {low threshold, well on its source, fully on at vmid} 1240 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 820 0 1 {name=l36 lab=vmid}
-C {lab_pin.sym} 1220 850 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1220 850 0 1 {name=l37 lab=vmid}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 950 0 0 {name=MI2n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {minimum, drives only RA2 and RB2} 1240 950 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 950 0 1 {name=l38 lab=vss}
@@ -190,9 +190,9 @@ N 150 1450 650 1450 {lab=bandb3}
 N 650 1420 650 1450 {lab=bandb3}
 C {lab_pin.sym} 650 1450 0 1 {name=l48 lab=bandb3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=MI3p L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {low threshold, fully on from vmid} 1240 1230 0 0 0.2 0.2 {}
+T {low threshold, well on its source, fully on at vmid} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1220 0 1 {name=l49 lab=vmid}
-C {lab_pin.sym} 1220 1250 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 1220 1250 0 1 {name=l50 lab=vmid}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1350 0 0 {name=MI3n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {minimum, drives only RA3 and RB3} 1240 1350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1350 0 1 {name=l51 lab=vss}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 320 1730 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 1760 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 320 1790 0 1 {name=l63 lab=vdd}
 N 200 1760 200 1820 {lab=gatea1}
-C {sky130_fd_pr/res_high_po.sym} 200 1850 0 0 {name=RGA1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1850 0 0 {name=RGA1 W=1.41 L=5.64 model=res_high_po spiceprefix=X mult=1}
 T {low for noise and fast settling} 220 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1850 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 200 1880 0 0 {name=l65 lab=vctrl}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 480 1730 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 480 1760 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 480 1790 0 0 {name=l69 lab=vdd}
 N 600 1760 600 1820 {lab=gateb1}
-C {sky130_fd_pr/res_high_po.sym} 600 1850 0 0 {name=RGB1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1850 0 0 {name=RGB1 W=1.41 L=5.64 model=res_high_po spiceprefix=X mult=1}
 T {mirror of RGA1} 620 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 1850 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 600 1880 0 1 {name=l71 lab=vctrl}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 320 2130 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 320 2160 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 320 2190 0 1 {name=l75 lab=vdd}
 N 200 2160 200 2220 {lab=gatea2}
-C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=RGA2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=RGA2 W=1.41 L=5.64 model=res_high_po spiceprefix=X mult=1}
 T {low for noise and fast settling} 220 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 2250 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 200 2280 0 0 {name=l77 lab=vctrl}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 480 2130 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 480 2160 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 480 2190 0 0 {name=l81 lab=vdd}
 N 600 2160 600 2220 {lab=gateb2}
-C {sky130_fd_pr/res_high_po.sym} 600 2250 0 0 {name=RGB2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 2250 0 0 {name=RGB2 W=1.41 L=5.64 model=res_high_po spiceprefix=X mult=1}
 T {mirror of RGA2} 620 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 2250 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 600 2280 0 1 {name=l83 lab=vctrl}

@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# vco_caps.tcl  Magic layout of the bank and varactors
+# ----------------------------------------------------------------------------
+# Run from build/layout by `make layout`. Devices come from the kit's Magic
+# generators; every wire is placed here. The A side (tankp) is drawn at x < 0
+# and the B side (tankn) is its mirror image. Units are um.
+
+drc off
+snap internal
+load vco_caps
+
+# ---- drawing helpers ----------------------------------------------------------
+
+proc um {value} { return [expr {round($value * 200)}]i }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias from metal 'from' up to metal 'to', with landing pads
+proc stack {x y from to} {
+    set cuts {1 {via1 0.26} 2 {via2 0.4} 3 {via3 0.4}}
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [dict get $cuts $level] cut size
+        square metal$level $x $y [expr {$level == 1 ? 0.32 : 0.6}]
+        square $cut $x $y $size
+        square metal[expr {$level + 1}] $x $y 0.6
+    }
+}
+
+# via1 on a device stripe, with metal1 widened under it
+proc tap {x y {height 0.6}} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - $height / 2}] [expr {$x + 0.13}] [expr {$y + $height / 2}]
+    square via1 $x $y 0.26
+}
+
+proc pin {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# Place a generated device with its centre at x y; mirror flips it left to right.
+proc place {name device x y mirror args} {
+    box 0 0 0 0
+    eval magic::gencell sky130::$device $name $args
+    select cell $name
+    if {$mirror} { sideways }
+    set bounds [box values]
+    set dx [expr {round($x * 200 - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0)}]
+    set dy [expr {round($y * 200 - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0)}]
+    if {$dx >= 0} { move e ${dx}i } else { move w [expr {-$dx}]i }
+    if {$dy >= 0} { move n ${dy}i } else { move s [expr {-$dy}]i }
+    select clear
+}
+
+# ---- floorplan --------------------------------------------------------------------
+# Bank rows from the MSB down, the inverters and the bias divider on the axis,
+# varactor slices and fixed capacitors below. The tank rails are metal5.
+
+set rows    {0 -48 1 -38 2 -25 3 -8}
+set arrays  {0 {1 1} 1 {2 1} 2 {2 2} 3 {4 2}}
+set rail    60.5
+set pitch_x 8.51
+set pitch_y 7.05
+
+proc side {sign value} { return [expr {$sign * $value}] }
+
+# ---- tank rails -------------------------------------------------------------------
+foreach {sign net} {-1 tankp 1 tankn} {
+    rect metal5 [side $sign [expr {$rail - 1.5}]] 0 [side $sign [expr {$rail + 1.5}]] -96
+    pin $net metal5 [side $sign $rail] -1
+}
+
+# ---- bank bits --------------------------------------------------------------------
+foreach {bit yc} $rows {
+    set fingers [expr {4 << $bit}]
+    set half    [expr {$fingers * 0.24 + 0.655}]
+    lassign [dict get $arrays $bit] nx ny
+    set width  [expr {$nx * $pitch_x - 1.2}]
+    set height [expr {$ny * $pitch_y - 1.2}]
+
+    # differential switch; even stripes to bankp, odd to bankn
+    place MS$bit sky130_fd_pr__nfet_01v8 0 $yc 0 w 4.75 l 0.15 nf $fingers guard 1
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {($i - $fingers / 2.0) * 0.48}]
+        if {$i % 2 == 0} { tap $x [expr {$yc + 1.2}] } else { tap $x [expr {$yc - 1.2}] }
+    }
+    set last [expr {$fingers / 2.0 * 0.48}]
+    rect metal2 [expr {-$half - 1.6}] [expr {$yc + 0.9}] [expr {$last + 0.2}] [expr {$yc + 1.5}]
+    rect metal2 [expr {0.48 - $last - 0.2}] [expr {$yc - 1.5}] [expr {$half + 1.6}] [expr {$yc - 0.9}]
+
+    # gate contacts alternate top and bottom; both rows meet on the right
+    set first_top [expr {(1 - $fingers / 2.0 + 0.5) * 0.48}]
+    set first_bottom [expr {(0 - $fingers / 2.0 + 0.5) * 0.48}]
+    rect metal1 [expr {$first_top - 0.145}] [expr {$yc + 2.535}] [expr {$half + 0.9}] [expr {$yc + 2.765}]
+    rect metal1 [expr {$first_bottom - 0.145}] [expr {$yc - 2.765}] [expr {$half + 0.9}] [expr {$yc - 2.535}]
+    rect metal1 [expr {$half + 0.6}] [expr {$yc + 2.765}] [expr {$half + 0.9}] [expr {-61.0 - 0.8 * $bit}]
+    pin band$bit metal1 [expr {$half + 0.75}] [expr {$yc + 2.65}]
+
+    # guard ring to the vss trunk on the axis
+    rect metal1 [expr {-$half + 0.1}] [expr {$yc - 3.30}] [expr {$half - 0.1}] [expr {$yc - 3.02}]
+    for {set x [expr {-$half + 0.4}]} {$x < $half - 0.3} {set x [expr {$x + 0.5}]} {
+        square mcon $x [expr {$yc - 3.16}] 0.17
+    }
+    stack 0 [expr {$yc - 3.16}] 1 3
+
+    # unit arrays; bottom plates merged on metal3, top plates to the rail on metal5
+    foreach {sign name tab_y} [list -1 CA$bit [expr {$yc + 1.2}] 1 CB$bit [expr {$yc - 1.2}]] {
+        set centre [side $sign [expr {11 + $width / 2}]]
+        place $name sky130_fd_pr__cap_mim_m3_1 $centre $yc [expr {$sign > 0}] w 5.45 l 5.45 nx $nx ny $ny
+        rect metal3 [expr {$centre - $width / 2}] [expr {$yc - $height / 2}] [expr {$centre + $width / 2}] [expr {$yc + $height / 2}]
+        rect metal3 [side $sign 11.2] [expr {$tab_y - 0.4}] [side $sign [expr {$half + 0.7}]] [expr {$tab_y + 0.4}]
+        square via2 [side $sign [expr {$half + 1.2}]] $tab_y 0.4
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                set x [expr {$centre + ($i - ($nx - 1) / 2.0) * $pitch_x + $sign * 0.73}]
+                set y [expr {$yc + ($j - ($ny - 1) / 2.0) * $pitch_y}]
+                square via4 $x $y 1.18
+            }
+        }
+        rect metal5 [side $sign [expr {$rail - 1.5}]] [expr {$yc - $height / 2}] [side $sign 11.5] [expr {$yc + $height / 2}]
+    }
+}
+
+# ---- plate bias resistors ------------------------------------------------------
+# Far outside the arrays: the top end taps the bottom plate on metal3, the
+# bottom end joins bandb on a metal4 track under the bank.
+foreach {bit yc} $rows {
+    set track [expr {-56.0 - 1.2 * $bit}]
+    foreach {sign name} {-1 RA 1 RB} {
+        set x [side $sign [expr {46 + 2 * (3 - $bit)}]]
+        place $name$bit sky130_fd_pr__res_high_po_0p35 $x -30 0 l 40 guard 0
+        stack $x -9.0 1 2
+        rect metal2 [expr {$x - 0.2}] -9.0 [expr {$x + 0.2}] $yc
+        square via2 $x $yc 0.4
+        set edge [side $sign [expr {11 + [lindex [dict get $arrays $bit] 0] * $pitch_x - 1.2}]]
+        rect metal3 [expr {$x + 0.35 * $sign}] [expr {$yc - 0.4}] [expr {$edge - 0.5 * $sign}] [expr {$yc + 0.4}]
+        stack $x -51.0 1 2
+        rect metal2 [expr {$x - 0.2}] -51.0 [expr {$x + 0.2}] $track
+        stack $x $track 2 4
+    }
+    rect metal4 -54.5 [expr {$track - 0.3}] 54.5 [expr {$track + 0.3}]
+}
+
+# ---- plate bias inverters --------------------------------------------------------
+# Sources and wells at vmid, so an off plate rests near vdd / 2.
+foreach bit {0 1 2 3} {
+    set x [expr {($bit - 1.5) * 4}]
+    set track [expr {-56.0 - 1.2 * $bit}]
+    set jog [expr {-61.0 - 0.8 * $bit}]
+    set switch_gate [expr {(4 << $bit) * 0.24 + 0.655 + 0.75}]
+    place MI${bit}p sky130_fd_pr__pfet_01v8_lvt $x -66 0 w 0.84 l 0.35 nf 1 guard 1
+    place MI${bit}n sky130_fd_pr__nfet_01v8 $x -70 0 w 0.42 l 0.15 nf 1 guard 1
+
+    # gate: pfet top contact up to the jog, pfet bottom contact down to the nfet
+    rect metal1 [expr {$x - 0.145}] -65.375 [expr {$x + 0.145}] $jog
+    rect metal1 [expr {$x - 0.145}] -66.855 [expr {$x + 0.145}] -69.4
+    stack $x $jog 1 2
+    stack $switch_gate $jog 1 2
+    rect metal2 [expr {min($x, $switch_gate) - 0.3}] [expr {$jog - 0.2}] [expr {max($x, $switch_gate) + 0.3}] [expr {$jog + 0.2}]
+
+    # output: right stripes on metal2, up to bandb on metal3
+    tap [expr {$x + 0.32}] -66
+    tap [expr {$x + 0.22}] -70 0.42
+    rect metal2 [expr {$x + 0.05}] -70.2 [expr {$x + 0.5}] -65.8
+    square via2 [expr {$x + 0.275}] -68 0.4
+    rect metal3 [expr {$x + 0.075}] -68.3 [expr {$x + 0.475}] [expr {$track + 0.3}]
+    square via3 [expr {$x + 0.275}] $track 0.4
+
+    # pfet source and well to vmid, nfet source and ring to vss
+    rect locali [expr {$x - 0.975}] -66.1 [expr {$x - 0.235}] -65.9
+    tap [expr {$x - 0.32}] -66
+    rect metal2 [expr {$x - 0.52}] -66.2 [expr {$x - 0.12}] -64.0
+    rect locali [expr {$x - 0.875}] -70.1 [expr {$x - 0.135}] -69.9
+    square mcon $x -70.995 0.17
+    rect metal1 [expr {$x - 0.2}] -70.6 [expr {$x + 0.2}] -70.37
+}
+rect metal2 -6.6 -64.4 6.6 -64.0
+rect metal1 -7.2 -71.2 7.2 -70.8
+stack 0 -71.0 1 3
+
+# ---- vss trunk and line -----------------------------------------------------------
+rect metal3 -0.3 -10.8 0.3 -73.4
+stack 0 -73.2 2 3
+rect metal2 -58.5 -73.4 58.5 -73.0
+pin vss metal3 0 -30
+
+# ---- bias divider -------------------------------------------------------------------
+# RM2 from vss down to vmid, RM1 from vmid down to vdd.
+place RM2 sky130_fd_pr__res_high_po_0p35 0 -84 0 l 17 guard 0
+place RM1 sky130_fd_pr__res_high_po_0p35 0 -107 0 l 17 guard 0
+stack 0 -74.2 1 2
+rect metal2 -0.3 -74.4 0.3 -73.0
+rect metal1 -0.125 -96.5 0.125 -94.5
+rect metal1 -0.125 -95.7 1.1 -95.3
+stack 0.9 -95.5 1 3
+rect metal3 0.7 -95.5 1.1 -64.2
+square via2 0.9 -64.2 0.4
+stack 0 -116.5 1 3
+rect metal3 -0.3 -116.5 0.3 -102
+square via2 0 -102 0.4
+
+# ---- varactor slices ------------------------------------------------------------------
+# Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
+foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
+    -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2 CPA
+     1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2 CPB
+} {
+    set mirror [expr {$sign > 0}]
+
+    # coupling capacitors under the tank rail
+    place $cap1 sky130_fd_pr__cap_mim_m3_1 [side $sign 23.48] -84 $mirror w 23.1 l 23.1
+    place $cap2 sky130_fd_pr__cap_mim_m3_1 [side $sign 43.2] -84 $mirror w 9.6 l 9.6
+    square via4 [side $sign 23.48] -84 1.18
+    square via4 [side $sign 43.2] -84 1.18
+    rect metal5 [side $sign [expr {$rail - 1.5}]] -82 [side $sign 12] -86
+
+    # regular-threshold slice: gate bar, wells and stripes on vdd
+    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $mirror w 5.143 l 0.5 nf 14 guard 1
+    rect metal1 [side $sign [expr {17.5 - 5.5}]] -99.25 [side $sign [expr {17.5 + 5.5}]] -98.95
+    stack [side $sign 17.5] -99.1 1 3
+    rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] -95.5
+    for {set i 0} {$i <= 14} {incr i} { tap [side $sign [expr {17.5 + ($i - 7) * 0.79}]] -102 }
+    rect locali [side $sign [expr {17.5 + 6.185}]] -102.1 [side $sign [expr {17.5 + 5.45}]] -101.9
+
+    # gate resistor of slice 1
+    place $res1 sky130_fd_pr__res_high_po_1p41 [side $sign 8] -102 0 l 5.64 guard 0
+    stack [side $sign 8] -99.0 1 2
+    rect metal2 [side $sign 17.7] -99.3 [side $sign 7.8] -98.9
+    stack [side $sign 8] -105.5 1 2
+
+    # low-threshold slice and its gate resistor, gate on metal2 to the outer coupling cap
+    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $mirror w 4.333 l 0.5 nf 3 guard 1
+    rect metal1 [side $sign [expr {28 - 1.3}]] -99.65 [side $sign [expr {28 + 1.3}]] -99.35
+    stack [side $sign 28] -99.5 1 2
+    for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }
+    rect locali [side $sign [expr {28 + 2.02 - 0.18}]] -102.1 [side $sign [expr {28 + 1.1}]] -101.9
+    place $res2 sky130_fd_pr__res_high_po_1p41 [side $sign 33] -102 0 l 5.64 guard 0
+    stack [side $sign 33] -99.0 1 2
+    stack [side $sign 33] -105.5 1 2
+    rect metal2 [side $sign 27.8] -99.8 [side $sign 43.5] -98.8
+    stack [side $sign 43.2] -99.5 2 3
+    rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] -88.5
+
+    # fixed capacitor, bottom plate to the vss line
+    place $fixed sky130_fd_pr__cap_mim_m3_1 [side $sign 55] -78 $mirror w 6.8 l 6.8
+    square via4 [side $sign 55] -78 1.18
+    rect metal5 [side $sign [expr {$rail - 1.5}]] -76 [side $sign 53] -80
+    rect metal3 [side $sign 54.5] -74.6 [side $sign 55.5] -72.9
+    square via2 [side $sign 55] -73.2 0.4
+}
+
+# ---- vdd and vctrl lines ---------------------------------------------------------------
+rect metal2 -30.5 -102.3 30.5 -101.7
+rect metal2 -33.5 -105.7 33.5 -105.3
+pin vdd metal2 -30 -102
+pin vctrl metal2 -33 -105.5
+
+# ---- write ---------------------------------------------------------------------------------
+select top cell
+writeall force
+quit -noprompt
