@@ -9,7 +9,7 @@ CONFIG   := signoff/kisora.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists layout test signoff loop clean tables
+.PHONY: all deps netlists layout layout-plot test signoff loop clean tables
 
 all: netlists
 
@@ -33,6 +33,11 @@ build/layout/vco_caps.mag: layout/vco_caps.tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
+
+# Writes doc/plots/vco_caps_layout.png from the GDS that signoff extract writes.
+layout-plot: layout
+	signoff extract signoff/vco_caps.toml vco_caps
+	$(PYTHON_EXE) layout/plot.py build/extracted/vco_caps.gds doc/plots/vco_caps_layout.png
 
 # ---- tests and sign-off -----------------------------------------------------
 deps: build/.deps
