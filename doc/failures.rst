@@ -721,3 +721,18 @@ Multiplexer model's set lost to a stale clear
    The model now applies the set again when clear falls while set is
    high. The 60 logic cases pass with the change, as they did in the CI run
    of commit fabb443.
+
+Varactor wells lowered to cut the gate voltage
+   With the varactor wells at vdd the gate sees 2.14 V at tt when vctrl is
+   0.4 V. Wells on a divided node at 0.88 vdd brought this to 1.91 V, but the
+   C-V steps moved down with the well, and the vco bench at tt gave a span
+   of 1.87 band steps and a Kvco spread of 62 %. The wells were returned to
+   vdd, and the varactor voltage stays on the pending list. The off bank
+   plates were moved to vdd / 2 instead, which brings the switches under
+   1.95 V.
+
+Layout drawn over its old copy
+   Magic's load reads an existing vco_caps.mag, so a second ``make layout``
+   drew on top of the previous drawing and kept wires that the script no
+   longer draws, which gave metal3 spacing errors that were not in the
+   script. The layout target now empties build/layout before Magic starts.

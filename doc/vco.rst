@@ -295,5 +295,125 @@ The following are not done or not met:
 * The VCO phase-noise bench (vco_noise) is not built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
-* The bank and varactors are not yet drawn, so all figures are from the
-  schematic.
+* The bank and varactors are drawn (section 8), but the tables above are
+  from the schematic, and the varactors exceed 1.95 V at the preset
+  amplitude.
+
+8. Drawn bank and varactors
+---------------------------
+
+vco_caps is drawn by one Magic Tcl script (layout/vco_caps.tcl, run by
+``make layout``) from the kit's device generators, with every wire placed by
+hand. The drawing is written to build/layout and is never committed. The A
+side (tankp) lies left of the axis and the B side (tankn) is its mirror image.
+The four bank bits are stacked from the MSB at the top, each with its
+differential switch on the axis and its unit arrays on both sides. The
+plate-bias resistors stand in columns outside the arrays, and the bias
+inverters and the vmid divider sit on the axis below the bank. The coupling
+capacitors, varactors, gate resistors and fixed capacitors are at the bottom.
+The tank rails are metal5 at the outer edges and reach every top plate through
+via4, and the coil stays outside the cell. The cell measures 14605 um2
+(doc/plots/vco_caps_layout.png, made by ``make layout-plot``).
+
+8.1 Off-plate bias
+~~~~~~~~~~~~~~~~~~
+
+An off switch used to see its plates at vdd plus the plate swing, about 2.6 V
+from drain to gate. The plate-bias inverters now take their PMOS source and
+well from vmid, which two equal res_high_po (0.35 um by 17 um) divide from
+vdd, so an off plate rests near vdd / 2. The inverter PMOS is pfet_01v8_lvt
+so that it conducts fully with 0.9 V of gate drive. An on switch still has its
+plates at vss and the full vdd on its gate.
+
+The worst voltage across any two terminals of a tank device at the preset
+amplitude is listed below. The tank runs at the preset tail code in bands 0
+and 15 with vctrl at 0.4 V and 1.4 V, with the schematic core, bank, coil and
+loads, from ``python3 -m kisora.benches.caps --voltages CORNER`` on commit
+f683cd4 (slow and fast with typical resistors and MIMs). Amplitude and common
+mode are the means over the four runs.
+
+=======  ==============  ===========  ==============  =================
+Corner   Amplitude (V)   Common (V)   Switch (V)      Varactor (V)
+=======  ==============  ===========  ==============  =================
+tt       1.765           0.961        1.842           2.138
+slow     1.696           0.905        1.755           2.016
+fast     1.757           1.053        1.924           2.237
+=======  ==============  ===========  ==============  =================
+
+The bank switches are now within 1.95 V at every corner. The varactors are
+not. The worst case is vctrl at 0.4 V, where the gate swings about 0.75 V
+below vctrl while the well stays at vdd. A trial with the varactor wells on a
+divided node at 0.88 vdd (1.58 V at tt, decoupled by 0.8 pF of MIM), in a
+netlist edited by hand on commit 913d309 and not kept, brought the varactors
+to 1.91 V at tt. It also moved the C-V steps down by about 0.22 V, and the vco
+bench at tt on that netlist gave a span of 1.87 band steps and a Kvco spread
+of 62 %, against 2.25 and 17.1 % in section 5 and the 25 % budget. A smaller coupling capacitor lowers the swing and
+the span alike. The wells therefore stay at vdd.
+
+8.2 Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The caps bench drives the drawn cell alone with a differential sine at 4 GHz,
+at the amplitude and common mode of the table above, for every band and for
+vctrl at 0.4, 0.65, 0.9, 1.15 and 1.4 V. The effective differential
+capacitance is the cosine part of half the difference of the two pin
+currents, divided by the angular frequency and the amplitude, taken over the
+last four of eight cycles. The overlap of adjacent bands is the capacitance
+that both cover, as a share of the distance between their middles. The
+figures below are from ``signoff run signoff/vco_caps.toml`` on commit
+f683cd4 (extracted, parasitics "c"), with the schematic at tt from
+``signoff sim signoff/vco_caps.toml caps --corner tt --schematic``.
+
+========================  ==========  =========  =========  =========
+Figure                    tt schem.   tt         slow       fast
+========================  ==========  =========  =========  =========
+overlap_pct               91.4        68.3       49.2       97.0
+c_min_ff                  185.6       267.5      284.3      251.3
+c_max_ff                  641.4       710.1      789.9      637.5
+step_min_ff               26.4        24.0       28.0       20.4
+step_max_ff               28.1        31.4       36.0       27.1
+span_b00_ff               53.8        52.8       53.7       53.4
+========================  ==========  =========  =========  =========
+
+Magic reports 694 fF of wiring capacitance. The least capacitance rises by
+82 fF at tt over the schematic, and the step spreads from 26.4-28.1 fF to
+24.0-31.4 fF. The least overlap falls between bands 7 and 8 at every
+corner.
+
+8.3 Loop with the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vco_caps has its layout key in the loop's configuration, so every bench that
+instantiates it simulates the extracted cell. The vco bench at tt
+(``signoff sim signoff/kisora.toml vco --corner tt`` on commit f683cd4) gave
+the figures below against the schematic's column of section 5.
+
+======================  =========  =========
+Figure                  Schematic  Drawn
+======================  =========  =========
+f_low_ghz               3.522      3.447
+f_high_ghz              4.317      4.136
+overlap_pct             55.9       51.4
+band_step_min_pct       1.01       0.86
+band_step_max_pct       1.38       1.27
+span_steps_min          2.25       2.05
+kvco_min_mhz_v          93.7       86.9
+kvco_max_mhz_v          143.0      125.5
+kvco_spread_max_pct     17.1       18.2
+amp_preset_v            1.69       1.68
+======================  =========  =========
+
+range_low, range_high and band_overlap hold at tt. The coverage moves down
+by about 4 %, so range_high at slow (4.269 GHz on the schematic) is expected
+near 4.09 GHz, which has not been run. The runs took 469 s of CPU for the
+tuning transients, 40.5 s for the trim and 9.6 s for the preset at tt. The
+caps bench took 19.2 to 19.6 s of CPU a corner.
+
+8.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+tests/faults/bank_msb_off_tank.patch drops the via4 cuts of the A-side MSB
+array, so its top plates are left off tankp. The fault entry of
+signoff/vco_caps.toml rebuilds the layout with ``make layout`` and expects
+the drawn cell's LVS to fail, which it did in the run of commit f683cd4.
+

@@ -21,7 +21,8 @@ CYCLES  = 4                # fundamental over the last CYCLES periods
 # Tank drive at each corner: differential peak amplitude and common mode (V).
 # Both are the mean of bands 0 and 15 at the preset tail code and vctrl 0.4 V
 # and 1.4 V, from `python3 -m kisora.benches.caps --voltages CORNER` on the
-# schematic core and bank (ss and ff run with the typical resistors and MIMs).
+# schematic core and bank of commit f683cd4 (ss and ff run with the typical
+# resistors and MIMs).
 TANK = {
     "tt":   (1.77, 0.96),
     "slow": (1.70, 0.905),
