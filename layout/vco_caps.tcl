@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # vco_caps.tcl  Magic layout of the bank and varactors
 # ----------------------------------------------------------------------------
-# Run from build/layout by `make layout`. Devices come from the kit's Magic
-# generators; every wire is placed here. The A side (tankp) is drawn at x < 0
-# and the B side (tankn) is its mirror image. Units are um.
+# Magic loads an existing vco_caps.mag and draws over it, so `make layout`
+# runs this script in an empty build/layout. Coordinates are in um, with the
+# tankp side at x < 0.
 
 drc off
 snap internal
