@@ -1,0 +1,463 @@
+# ----------------------------------------------------------------------------
+# vco_noise.py  VCO phase-noise estimate at the lock band
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+
+import numpy as np
+
+from kisora import loop, measure, phase_noise, spice, trim
+from kisora import vco as tank
+from kisora.benches.model import bits, code_sources, instance, subckt_ports
+from kisora.measure import MeasureError
+
+# ---- operating point ------------------------------------------------------------
+TARGET        = 4.0e9
+OFFSET        = 1e6
+PRESET_VCTRL  = 0.9
+LEVELS        = ["spice/coil.spice", "spice/vco.spice"]
+
+# ---- band choice ----------------------------------------------------------------
+COARSE_BANDS  = (0, 5, 10, 15)
+TUNING_POINTS = (0.5, 0.8, 1.1, 1.4)
+OSC_STEP      = 5e-12
+OSC_SPAN      = 6.5e-9
+OSC_SKIP      = 3e-9
+START_KICK    = 0.025
+
+# ---- frequency gains --------------------------------------------------------------
+# Each slow node gets a small DC push in a run of its own, and the frequency
+# is compared with the unpushed run over the same window, so the slow
+# settling of the bias nodes after the start cancels.
+GAIN_SPAN     = 24e-9
+GAIN_WINDOW   = 5e-9
+GATE_PUSH     = 30e-6      # A into each gate node, about 50 mV on its bias resistor
+TAIL_PUSH     = 100e-6     # A out of the tail node, 2 % of the core current
+SUPPLY_PUSH   = 0.02       # V on vdd
+GATES         = ("gatea1", "gateb1", "gatea2", "gateb2")
+GATE_PAIRS    = (("gatea1", "gateb1"), ("gatea2", "gateb2"))
+
+# ---- kicks ---------------------------------------------------------------------------
+KICKS         = 32
+KICK_CYCLES   = 8
+KICK_SETTLE   = 20e-9
+KICK_CHARGE   = 20e-15     # C, about 1.7 % of the tank's charge swing
+KICK_RAMP     = 1e-12
+KICK_FLAT     = 4e-12
+KICK_STEP     = 2.5e-12    # 100 points a cycle, for crossings good to a few fs
+KICK_SKIP     = 5        # cycles of AM-to-PM after a kick, left out of the fit
+
+# ---- device noise ------------------------------------------------------------------------
+BIAS_POINTS   = 32
+TAIL_NODE     = "xvco.xcore.tail"
+
+
+class BenchError(MeasureError):
+    pass
+
+
+def progress(text):
+    print(f"vco_noise: {text}", file=sys.stderr, flush=True)
+
+
+# ---- decks ---------------------------------------------------------------------------
+
+def vco_line():
+    ports = subckt_ports((spice.ROOT / "spice" / "vco.spice").read_text(), "vco")
+    nets = {"tankp": "tankp", "tankn": "tankn", "vctrl": "vctrl", "itail": "ib_tail", "vdd": "vdd",
+            "vss": "0", "tail_fast": "0"}
+    nets.update({f"band{k}": f"band{k}" for k in range(4)})
+    nets.update({f"tail{k}": f"tail{k}" for k in range(4)})
+    return instance("xvco", "vco", ports, nets)
+
+
+def body(band, tail, vctrl, extra=""):
+    codes = {**bits("band", band, 4), **bits("tail", tail, 4)}
+    return "\n".join([
+        "vsupply vdd 0 dc {vdd}",
+        tank.stage_lines("tankp", "tankn"),
+        vco_line(),
+        f"vvctrl vctrl 0 dc {vctrl}",
+        code_sources(codes),
+        extra,
+    ])
+
+
+def start_lines():
+    return "\n".join([f".ic v(tankp)={{vdd/2+{START_KICK}}} v(tankn)={{vdd/2-{START_KICK}}}",
+                      tank.stage_start()])
+
+
+def deck(info, title, text, control):
+    lines = [title, spice.preamble(info, LEVELS), text, ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12", control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- lock band ----------------------------------------------------------------------
+
+def oscillator_points(info, folder, name, tail, points):
+    control = []
+    for index, (band, vctrl) in enumerate(points):
+        control += [f"alter vcode_band{k} dc = {info['vdd'] * bit}" for k, bit in enumerate(bits("band", band, 4).values())]
+        control += [f"alter vvctrl dc = {vctrl}", "save tankp tankn",
+                    f"tran {OSC_STEP:g} {OSC_SPAN:g} 0 {OSC_STEP:g}",
+                    "let tank = v(tankp) - v(tankn)", f"wrdata {name}_{index}.txt tank", "destroy all"]
+    text = body(points[0][0], tail, points[0][1]) + "\n" + start_lines()
+    spice.run(deck(info, f"* VCO points for the lock band ({name})", text, "\n".join(control)),
+              folder, name, minutes=3)
+    freq = []
+    for index in range(len(points)):
+        data = spice.read_wrdata(folder / f"{name}_{index}.txt")
+        freq.append(measure.frequency(data["time"], data["tank"], 0.0, start=OSC_SKIP))
+    return freq
+
+
+def lock_band(info, folder, tail):
+    """Band and control voltage for TARGET at the tail code, chosen as the loop bench does."""
+    coarse = oscillator_points(info, folder, "coarse", tail, [(band, PRESET_VCTRL) for band in COARSE_BANDS])
+    guess = min(max(loop.guess_band(COARSE_BANDS, coarse, TARGET), 1), 14)
+    bands = (guess - 1, guess, guess + 1)
+    points = [(band, v) for band in bands for v in TUNING_POINTS]
+    freq = np.array(oscillator_points(info, folder, "tuning", tail, points)).reshape(len(bands), -1)
+    candidates = {}
+    for band, row in zip(bands, freq):
+        try:
+            vlock, kvco = loop.lock_point(loop.fit_tuning(TUNING_POINTS, row), TARGET)
+        except MeasureError:
+            continue
+        candidates[band] = (abs(vlock - PRESET_VCTRL), vlock, kvco)
+    if not candidates:
+        raise BenchError(f"no band of {bands} reaches {TARGET / 1e9:.3f} GHz inside the control window")
+    band = min(candidates, key=lambda b: candidates[b][0])
+    return band, candidates[band][1], candidates[band][2]
+
+
+# ---- frequency gains ------------------------------------------------------------------
+
+def gain_runs(info):
+    """(name, alter lines) of each run: the unpushed run first."""
+    vdd = info["vdd"]
+    clear = [f"alter i{gate} dc = 0" for gate in GATES] + ["alter itailpush dc = 0", f"alter vsupply dc = {vdd}"]
+    runs = [("nominal", clear)]
+    for index, pair in enumerate(GATE_PAIRS, 1):
+        runs.append((f"gates{index}", clear + [f"alter i{gate} dc = {GATE_PUSH:g}" for gate in pair]))
+    runs.append(("tail", clear + [f"alter itailpush dc = {TAIL_PUSH:g}"]))
+    runs.append(("supply", clear + [f"alter vsupply dc = {vdd + SUPPLY_PUSH:g}"]))
+    return runs
+
+
+def measure_gains(info, folder, band, tail, vctrl):
+    """Frequency and mean node voltages of every push run, over the same window."""
+    pushes = "\n".join([f"i{gate} 0 xvco.xcaps.{gate} dc 0" for gate in GATES]
+                       + [f"itailpush {TAIL_NODE} 0 dc 0"])
+    nodes = " ".join(f"v(xvco.xcaps.{gate})" for gate in GATES)
+    control = []
+    for name, alters in gain_runs(info):
+        control += alters + [
+            f"save tankp tankn {TAIL_NODE} " + " ".join(f"xvco.xcaps.{gate}" for gate in GATES),
+            f"tran {OSC_STEP:g} {GAIN_SPAN:g} {GAIN_SPAN - GAIN_WINDOW - 1e-9:g} {OSC_STEP:g}",
+            "let tank = v(tankp) - v(tankn)",
+            f"wrdata gain_{name}.txt tank v({TAIL_NODE}) {nodes}",
+            "destroy all",
+        ]
+    text = body(band, tail, vctrl, pushes) + "\n" + start_lines()
+    spice.run(deck(info, "* VCO frequency gains of the slow nodes", text, "\n".join(control)),
+              folder, "gains", minutes=4)
+
+    found = {}
+    start = GAIN_SPAN - GAIN_WINDOW
+    for name, _ in gain_runs(info):
+        data = spice.read_wrdata(folder / f"gain_{name}.txt")
+        keep = data["time"] >= start
+        values = {"freq": measure.frequency(data["time"], data["tank"], 0.0, start=start),
+                  "amplitude": tank.amplitude(data["time"], data["tank"], start),
+                  "tail": float(np.mean(data[f"v({TAIL_NODE})"][keep]))}
+        values.update({gate: float(np.mean(data[f"v(xvco.xcaps.{gate})"][keep])) for gate in GATES})
+        found[name] = values
+    return found
+
+
+def frequency_gains(found):
+    """Hz/V of each gate node, of the tail node and of the supply."""
+    nominal = found["nominal"]
+    gains = {}
+    for index, pair in enumerate(GATE_PAIRS, 1):
+        pushed = found[f"gates{index}"]
+        moved = sum(pushed[gate] - nominal[gate] for gate in pair)
+        if abs(moved) < 1e-3:
+            raise BenchError(f"the push on {pair} moved them by {moved * 1e3:.3g} mV in all")
+        for gate in pair:
+            gains[gate] = (pushed["freq"] - nominal["freq"]) / moved
+    moved = found["tail"]["tail"] - nominal["tail"]
+    if abs(moved) < 1e-4:
+        raise BenchError(f"the tail push moved the tail node by {moved * 1e3:.3g} mV")
+    gains["tail"] = (found["tail"]["freq"] - nominal["freq"]) / moved
+    gains["supply"] = (found["supply"]["freq"] - nominal["freq"]) / SUPPLY_PUSH
+    return gains
+
+
+# ---- kicks --------------------------------------------------------------------------
+
+def kick_times(freq):
+    period = 1 / freq
+    return [KICK_SETTLE + (k * KICK_CYCLES + (k + 0.5) / KICKS) * period for k in range(KICKS)]
+
+
+def kick_source(times, current):
+    points = ["0 0"]
+    for index, time in enumerate(times):
+        level = current if index % 2 == 0 else -current
+        edge = KICK_FLAT / 2
+        points += [f"{time - edge - KICK_RAMP:.6e} 0", f"{time - edge:.6e} {level:.6e}",
+                   f"{time + edge:.6e} {level:.6e}", f"{time + edge + KICK_RAMP:.6e} 0"]
+    return "ikick tankn tankp pwl(" + " ".join(points) + ")"
+
+
+def kick_charges():
+    return KICK_CHARGE * (-1.0) ** np.arange(KICKS)
+
+
+def run_kicks(info, folder, band, tail, vctrl, freq):
+    times = kick_times(freq)
+    current = KICK_CHARGE / (KICK_FLAT + KICK_RAMP)
+    stop = times[-1] + (KICK_CYCLES + 2) / freq
+    control = ["save tankp tankn",
+               f"tran {KICK_STEP:g} {stop:g} {KICK_SETTLE - 2e-9:g} {KICK_STEP:g}",
+               "let tank = v(tankp) - v(tankn)",
+               "wrdata kicks.txt tank v(tankp) v(tankn)"]
+    text = body(band, tail, vctrl, kick_source(times, current)) + "\n" + start_lines()
+    spice.run(deck(info, "* VCO charge kicks at 32 phases", text, "\n".join(control)), folder, "kicks", minutes=4)
+    data = spice.read_wrdata(folder / "kicks.txt")
+    edges = measure.crossings(data["time"], data["tank"], 0.0)
+    steps, period = phase_noise.kick_steps(edges, times, skip=KICK_SKIP)
+    phases = phase_noise.kick_phases(edges, times)
+    sorted_phases, sensitivity = phase_noise.isf(phases, steps, kick_charges(), period)
+    return data, edges, period, sorted_phases, sensitivity
+
+
+def bias_points(data, edges, period):
+    """Tank node voltages at BIAS_POINTS equal phases of the last cycle before the first kick."""
+    first = edges[edges < KICK_SETTLE][-2]
+    moments = first + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    return (np.interp(moments, data["time"], data["v(tankp)"]),
+            np.interp(moments, data["time"], data["v(tankn)"]))
+
+
+# ---- device noise ------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real values."""
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    text = path.read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[-1])
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    if not names or not count or int(count.group(1)) != len(names):
+        raise BenchError(f"{path.name}: unreadable header")
+    words = values.split()
+    if len(words) % (len(names) + 1):
+        raise BenchError(f"{path.name}: {len(words)} values do not fit {len(names)} vectors")
+    table = np.array(words, dtype=float).reshape(-1, len(names) + 1)[:, 1:]
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_density(path):
+    """The one density of a single-frequency wrdata file."""
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise BenchError(f"{path.name} does not hold one frequency and one density")
+    value = float(rows[0][1])
+    if not (np.isfinite(value) and value >= 0):
+        raise BenchError(f"{path.name}: the density {value} is not a noise")
+    return value
+
+
+def device_noise(raw, component=None):
+    """Noise of each device in a raw noise file: its total, or one of its components.
+
+    ngspice joins a component to the device name with '_' or with '.', the
+    latter for devices inside a kit subcircuit, so both are read.
+    """
+    found = {}
+    for name in raw:
+        if not name.startswith(("onoise_", "onoise.")):
+            continue
+        for join in ("_", "."):
+            if name + join + "1overf" in raw:
+                key = name if component is None else name + join + component
+                found[name[len("onoise_"):]] = float(raw[key][0])
+                break
+    if not found:
+        raise BenchError("the noise run lists no device")
+    return found
+
+
+def core_instances(info):
+    """Instances of vco_core (lower case) with the nets on their first three pins."""
+    text = info["netlist"].read_text()
+    block = re.search(r"(?ims)^\.subckt\s+vco_core\b.*?^\.ends", text)
+    if not block:
+        raise BenchError("the netlist holds no .subckt vco_core")
+    joined = block.group(0).replace("\n+", " ")
+    pins = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xXmM":
+            pins[words[0].lower()] = {net.lower() for net in words[1:4]}
+    return pins
+
+
+def tail_group(device, pins):
+    """'mirror', 'pair' or 'input' for a device's share of the tail node's noise."""
+    parts = device.lower().split(".")
+    if len(parts) > 3 and parts[1:3] == ["xvco", "xcore"] and parts[3] in pins:
+        nets = pins[parts[3]]
+        if nets & {"tankp", "tankn"}:
+            return "pair"
+        if "tail" in nets:
+            return "mirror"
+    return "input"
+
+
+def tank_group(device):
+    parts = device.lower().split(".")
+    where = parts[1:3] if len(parts) > 2 else parts[1:2]
+    if where[:1] == ["xvco"] and len(where) > 1:
+        return {"xcore": "core", "xcoil": "coil", "xcaps": "bank"}.get(where[1], "core")
+    if where[:1] and where[0].startswith("xload"):
+        return "loads"
+    return "bias"
+
+
+def noise_control(points_p, points_n, freq):
+    control = ["set filetype=ascii", "option sparse"]
+    for k, (vp, vn) in enumerate(zip(points_p, points_n)):
+        control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}",
+                    f"noise v(hd) vhp lin 1 {freq:.6e} {freq:.6e} 1", f"write tank_hf_{k}.raw", "destroy all",
+                    f"noise v(hd) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tank_lf_{k}.raw", "destroy all",
+                    f"noise v({TAIL_NODE}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tail_{k}.raw",
+                    "destroy all"]
+        for gate in GATES:
+            control += [f"noise v(xvco.xcaps.{gate}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1",
+                        f"wrdata {gate}_{k}.txt onoise_spectrum", "destroy all"]
+    return "\n".join(control)
+
+
+def run_noise(info, folder, band, tail, vctrl, points_p, points_n, freq):
+    """Device noise at every bias point: the tank's differential current, the tail node and the gates.
+
+    The tank is held at each bias point by two sources, and hd reads half
+    the difference of their currents (1 V per A), the current that a
+    differential kick stands for.
+    """
+    held = "\n".join(["vhp tankp 0 dc {vdd/2} ac 1", "vhn tankn 0 dc {vdd/2}",
+                      "hhp hp 0 vhp 0.5", "hhd hd hp vhn -0.5"])
+    spice.run(deck(info, "* VCO device noise at 32 bias points", body(band, tail, vctrl, held),
+                   noise_control(points_p, points_n, freq)), folder, "noise", minutes=6)
+    pins = core_instances(info)
+
+    white = np.zeros(BIAS_POINTS)
+    groups = {}
+    flicker = {}
+    tail_density = {"mirror": 0.0, "input": 0.0, "pair": 0.0}
+    gates = {gate: 0.0 for gate in GATES}
+    for k in range(BIAS_POINTS):
+        high = device_noise(read_raw(folder / f"tank_hf_{k}.raw"))
+        for device, value in high.items():
+            group = tank_group(device)
+            groups.setdefault(group, np.zeros(BIAS_POINTS))[k] += value ** 2
+            white[k] += value ** 2
+        for device, value in device_noise(read_raw(folder / f"tank_lf_{k}.raw"), "1overf").items():
+            flicker.setdefault(device, np.zeros(BIAS_POINTS))[k] = value
+        for device, value in device_noise(read_raw(folder / f"tail_{k}.raw")).items():
+            tail_density[tail_group(device, pins)] += value ** 2 / BIAS_POINTS
+        for gate in GATES:
+            gates[gate] += read_density(folder / f"{gate}_{k}.txt") ** 2 / BIAS_POINTS
+    return {"white": white, "groups": groups, "flicker": flicker, "tail": tail_density, "gates": gates}
+
+
+# ---- bench ------------------------------------------------------------------------------
+
+def main():
+    info = spice.corner()
+    folder = info["folder"] / "vco_noise"
+
+    trimmed = trim.find_trip(info, folder / "trim")
+    tail = int(trimmed["trimmed"])
+    band, vctrl, kvco = lock_band(info, folder, tail)
+    progress(f"tail code {tail} ({trimmed['outcome']}), band {band}, vctrl {vctrl:.3f} V")
+
+    found = measure_gains(info, folder, band, tail, vctrl)
+    gains = frequency_gains(found)
+    freq = found["nominal"]["freq"]
+    amplitude = found["nominal"]["amplitude"]
+
+    data, edges, period, phases, sensitivity = run_kicks(info, folder, band, tail, vctrl, freq)
+    points_p, points_n = bias_points(data, edges, period)
+    noise = run_noise(info, folder, band, tail, vctrl, points_p, points_n, 1 / period)
+
+    # tank: white noise at the carrier and each device's flicker at the offset
+    grid = phase_noise.resample(phases, sensitivity, BIAS_POINTS)
+    shares = {f"tank_{group}": phase_noise.white(grid, density, OFFSET)
+              for group, density in noise["groups"].items()}
+    shares["tank_flicker"] = phase_noise.flicker(grid, np.array(list(noise["flicker"].values())), OFFSET)
+    core = sum(shares.values())
+
+    # slow nodes, each through its own frequency gain
+    varactor = sum(phase_noise.modulation(gains[gate], noise["gates"][gate], OFFSET) for gate in GATES)
+    mirror = phase_noise.modulation(gains["tail"], noise["tail"]["mirror"], OFFSET)
+    bias_input = phase_noise.modulation(gains["tail"], noise["tail"]["input"], OFFSET)
+    shares.update({"varactor_bias": varactor, "tail_mirror": mirror, "tail_input": bias_input, "supply": 0.0})
+    total = core + varactor + mirror + bias_input
+
+    capacitance = 1 / ((2 * np.pi / period) ** 2 * tank.SIZES["coil_nh"] * 1e-9)
+    charge_swing = capacitance * amplitude
+    figures = {
+        "pn_1mhz_dbc":          phase_noise.dbc(total),
+        "core_1mhz_dbc":        phase_noise.dbc(core),
+        "tail_line_margin_db":  phase_noise.dbc(core) - phase_noise.dbc(mirror + bias_input),
+        "tail_input_margin_db": phase_noise.dbc(core) - phase_noise.dbc(bias_input),
+        "varactor_margin_db":   phase_noise.dbc(core) - phase_noise.dbc(varactor),
+        "tank_estimate_dbc":    phase_noise.dbc(phase_noise.tank_estimate(
+                                    1 / period, tank.SIZES["coil_nh"] * 1e-9, 10, amplitude, OFFSET, info["temp"])),
+        "freq_ghz":             1e-9 / period,
+        "amplitude_v":          amplitude,
+        "band":                 band,
+        "tail_code":            tail,
+        "vctrl_v":              vctrl,
+        "kvco_mhz_v":           kvco / 1e6,
+        "isf_rms":              phase_noise.rms(grid) * charge_swing,
+        "isf_max":              float(np.max(np.abs(grid))) * charge_swing,
+        "gain_gatea1_mhz_v":    gains["gatea1"] / 1e6,
+        "gain_gatea2_mhz_v":    gains["gatea2"] / 1e6,
+        "gain_tail_mhz_v":      gains["tail"] / 1e6,
+        "supply_pushing_mhz_v": gains["supply"] / 1e6,
+        # supply noise at 1 MHz that would sit 10 dB under the core
+        "supply_limit_nv_rthz": 1e9 * np.sqrt(0.1 * core * 2 * OFFSET ** 2) / abs(gains["supply"]),
+    }
+    for name, value in shares.items():
+        figures[f"share_{name}_pct"] = 100 * value / total
+
+    print("# every phase-noise figure below is an estimate from simulated sensitivities and .noise densities")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}", flush=True)
+
+    # inputs of the plot generator (python3 -m kisora.plot_noise)
+    np.savetxt(folder / "isf.txt", np.column_stack([phases, sensitivity * charge_swing]),
+               header="estimate: phase_cycles isf_normalised_to_the_tank_charge_swing")
+    lines = ["# estimate: phase noise at 1 MHz by source, dBc/Hz", f"total {figures['pn_1mhz_dbc']:.3f}"]
+    lines += [f"{name} {phase_noise.dbc(value):.3f}" for name, value in shares.items() if value > 0]
+    (folder / "noise_sources.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"vco_noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
