@@ -721,3 +721,11 @@ Multiplexer model's set lost to a stale clear
    The model now applies the set again when clear falls while set is
    high. The 60 logic cases pass with the change, as they did in the CI run
    of commit fabb443.
+
+Tail line sets the VCO phase noise
+   With the tail mirror's gate line tied straight to itail, the vco_noise
+   bench estimates -98.2 dBc/Hz at 1 MHz at tt, against -110. The bias
+   cell's noise on ib_tail is multiplied by the mirror onto the tail, whose
+   frequency gain is 726 MHz/V, and gives 98 % of the total, 18 dB above the
+   core's own -116.6 dBc/Hz. The planned fix is the low-pass filter on the
+   mirror gate line (corner at most 10 kHz) with the tail_fast bypass.

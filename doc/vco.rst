@@ -276,7 +276,139 @@ pair at 14 um in place of 140 um with the same 28 fingers, as a dropped digit
 would. On a patched copy the same bench gave a loop gain of 1.62 at slow,
 which fails startup_gain.
 
-7. Open points
+7. Phase noise
+--------------
+
+The vco_noise bench estimates the phase noise at 1 MHz from the carrier
+near 4.0 GHz. ngspice has no periodic noise analysis and its devices are
+silent in transient, so every figure of this section is an estimate from
+simulated sensitivities and .noise densities. The bench first runs the tail
+trim, then picks the lock band for 4.0 GHz as the loop bench does (four
+coarse bands at 0.9 V, then the nearest band and its neighbours at 0.5,
+0.8, 1.1 and 1.4 V, and the band whose lock point lies nearest 0.9 V). The
+VCO runs with tail_fast low, its loads and the bias cell of the vco bench,
+and vctrl held at the lock point.
+
+The sources are grouped by the node where they act, and each is weighted by
+the sensitivity of its own node. The groups are listed below.
+
+================  ==========================================  ==========================
+Group             Noise                                       Sensitivity
+================  ==========================================  ==========================
+Tank              differential short-circuit current of the   ISF from 32 charge kicks
+                  held tank at 32 bias points, white at the
+                  carrier and each device's flicker at 1 MHz
+Varactor bias     voltage at gatea1, gatea2, gateb1, gateb2   frequency gain of the node
+Tail mirror       tail-node voltage, mirror devices           frequency gain of the tail
+Tail bias input   tail-node voltage, bias cell, diode, DAC    frequency gain of the tail
+Supply            none in the bench (ideal source)            supply pushing
+================  ==========================================  ==========================
+
+The ISF comes from one transient at 100 points a cycle. After 20 ns of
+settling, 32 kicks of 20 fC (about 1.7 % of the tank's charge swing) with
+alternating sign are placed 8 cycles apart, each 1/32 of a cycle later in
+phase than the last. The phase of a kick and its shift are read from the
+rising zero crossings of the differential tank voltage. A straight line and a
+step are fitted to up to four crossings on either side, and the first five
+crossings after a kick are left out. The phase keeps moving for 3-5 cycles
+after a kick while the amplitude recovers (AM-to-PM), at some phases to
+twice its first cycle's shift and at others to the opposite sign, so a fit
+that takes the first crossings reads a different ISF. The .noise runs hold tankp and tankn with two sources at the
+tank voltages of 32 equal phases of the last cycle before the kicks. Half
+the difference of their currents is the current that a differential kick
+stands for. White noise is weighted by the ISF squared at each phase (the
+noise modulating function is in the density), and each device's flicker
+noise by its own mean of ISF times noise amplitude over the cycle.
+
+The frequency gain of each slow node comes from five runs of 24 ns: one
+unpushed, one with 30 uA into each gate node of a varactor flavour, one with
+100 uA more drawn from the tail node and one with vdd 20 mV higher. The
+frequency and the node means over the last 5 ns are compared with the
+unpushed run, so the slow settling after the start cancels. The A and B
+gates of a flavour are pushed together and taken to have equal gains.
+
+The figures are listed below. They were printed by
+``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` on commit
+0183502 (tt) and 0183502 (slow), on the schematic.
+
+======================  =========  =========  ==============
+Figure                  tt         slow       Limit
+======================  =========  =========  ==============
+pn_1mhz_dbc             -98.2      -97.3      <= -110
+core_1mhz_dbc           -116.6     -115.7
+tail_line_margin_db     -18.3      -18.4      >= 10
+varactor_margin_db      13.5       12.3       >= 10
+tank_estimate_dbc       -130.2     -128.5
+freq_ghz                4.011      4.015
+amplitude_v             1.685      1.585
+band, tail code         4, 12      3, 12
+isf_rms                 0.827      0.812
+gain_gatea1_mhz_v       59.1       59.0
+gain_gatea2_mhz_v       6.6        10.3
+gain_tail_mhz_v         726        638
+supply_pushing_mhz_v    -360       -384
+CPU time (s)            153        128        <= 360
+======================  =========  =========  ==============
+
+The estimate at tt by source is given below in dBc/Hz at 1 MHz.
+
+=================================  =========
+Source                             tt
+=================================  =========
+Tail bias input                    -98.3
+Core pairs and tail (white)        -117.0
+Coil loss                          -128.9
+Varactor bias resistors            -130.1
+Tail mirror                        -131.1
+Flicker into the tank              -134.8
+Bank and varactors (white)         -135.5
+Bias cell into the tank (white)    -138.1
+Tank loads                         -145.4
+=================================  =========
+
+The plot doc/plots/vco_phase_noise.png shows the ISF and the sources at tt.
+It was drawn by ``python3 -m kisora.plot_noise --run FOLDER`` from the
+isf.txt and noise_sources.txt that the tt run wrote in its folder.
+
+The tail bias input sets the estimate. The mirror gate line has no filter in
+this revision, so the bias cell's noise reaches the tail multiplied by the
+mirror ratio, and the tail node's frequency gain is 726 MHz/V (100 uA more
+core current lowers the tail node by 8 mV and the frequency by 5.9 MHz).
+This is the case of SR-5 in the design review. With the planned filter
+(corner at most 10 kHz) the bias input falls by about 40 dB at 1 MHz, and
+the estimate would then be set by the core at about -116.5 dBc/Hz. The supply
+is ideal in the bench, so its share is zero. Its pushing is printed, with
+the supply noise at 1 MHz that would sit 10 dB under the core
+(supply_limit_nv_rthz, 1.8 nV/sqrt(Hz) at tt).
+
+7.1 Comparison with the simple estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Concepts and Methods in Optimization of Integrated LC VCOs, Section II,
+takes the tank's thermal noise kT/C over the carrier's square as the
+noise-to-carrier ratio. Spread over the tank's bandwidth omega/Q, it gives
+L = NCR (omega/Q) / (2 pi offset)^2, which equals the ISF result of Section
+III-C for the tank's loss alone with a sinusoidal ISF (rms 1/sqrt(2)). With
+the measured tank at tt (1.6 nH, Q = 10, 1.685 V differential peak at the
+trimmed code, 4.011 GHz) it gives -130.2 dBc/Hz (tank_estimate_dbc).
+
+The ISF method of Section III-C, as the bench applies it, gives -128.9 dBc/Hz
+for the coil loss alone. The 1.3 dB between the two is the measured ISF,
+whose rms is 0.827 against 0.707 for a sinusoid. The ISF is skewed, with its
+extremes near 0.43 and 0.91 of a cycle instead of at the crossings, because a
+kick also moves the amplitude and the amplitude moves the frequency.
+
+The tank group as a whole gives -116.6 dBc/Hz, 13.6 dB above the simple
+estimate. The cross-coupled pairs' drain current noise is about 20 times the
+coil's at the carrier, in line with Section III-D, where the drain current
+noise dominates. The short-channel pairs (0.15 um) carry a large excess noise
+factor, and over part of the cycle they conduct in triode. Section II leaves
+out the active devices and all low-frequency paths, and Section III-C
+weights only sources at the tank. The tail bias input, which modulates the
+frequency through the tail current, lies outside both and sets the estimate
+here.
+
+8. Open points
 --------------
 
 The following are not done or not met:
@@ -292,7 +424,8 @@ The following are not done or not met:
   with margin by this bank.
 * The planted fault vco_quarter_nmos_pair passes startup_gain at slow
   (section 6) and is listed as a miss.
-* The VCO phase-noise bench (vco_noise) is not built.
+* The VCO phase-noise estimate misses -110 dBc/Hz (section 7), because the
+  tail mirror's gate line has no filter yet.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
 * The bank and varactors are not yet drawn, so all figures are from the
