@@ -286,8 +286,9 @@ simulated sensitivities and .noise densities. The bench first runs the tail
 trim, then picks the lock band for 4.0 GHz as the loop bench does (four
 coarse bands at 0.9 V, then the nearest band and its neighbours at 0.5,
 0.8, 1.1 and 1.4 V, and the band whose lock point lies nearest 0.9 V). The
-VCO runs with tail_fast low, its loads and the bias cell of the vco bench,
-and vctrl held at the lock point.
+VCO runs with its loads and the bias cell of the vco bench, vctrl held at
+the lock point, and tail_fast tied low as in lock where vco_core has that
+pin.
 
 The sources are grouped by the node where they act, and each is weighted by
 the sensitivity of its own node. The groups are listed below.
@@ -318,7 +319,11 @@ tank voltages of 32 equal phases of the last cycle before the kicks. Half
 the difference of their currents is the current that a differential kick
 stands for. White noise is weighted by the ISF squared at each phase (the
 noise modulating function is in the density), and each device's flicker
-noise by its own mean of ISF times noise amplitude over the cycle.
+noise by its own mean of ISF times noise amplitude over the cycle. The
+gate nodes see only their bias resistors and vctrl, and their density is the
+same at every bias point to four digits, so they are read at every fourth
+point to save operating points (at fast every operating point of the held
+tank falls back to source stepping).
 
 The frequency gain of each slow node comes from five runs of 24 ns: one
 unpushed, one with 30 uA into each gate node of a varactor flavour, one with

@@ -51,6 +51,7 @@ KICK_SKIP     = 5        # cycles of AM-to-PM after a kick, left out of the fit
 # ---- device noise ------------------------------------------------------------------------
 BIAS_POINTS   = 32
 TAIL_NODE     = "xvco.xcore.tail"
+GATE_EVERY    = 4
 
 
 class BenchError(MeasureError):
@@ -100,7 +101,8 @@ def deck(info, title, text, control):
 def oscillator_points(info, folder, name, tail, points):
     control = []
     for index, (band, vctrl) in enumerate(points):
-        control += [f"alter vcode_band{k} dc = {info['vdd'] * bit}" for k, bit in enumerate(bits("band", band, 4).values())]
+        codes = bits("band", band, 4)
+        control += [f"alter vcode_{code} dc = {info['vdd'] * bit}" for code, bit in codes.items()]
         control += [f"alter vvctrl dc = {vctrl}", "save tankp tankn",
                     f"tran {OSC_STEP:g} {OSC_SPAN:g} 0 {OSC_STEP:g}",
                     "let tank = v(tankp) - v(tankn)", f"wrdata {name}_{index}.txt tank", "destroy all"]
@@ -277,12 +279,14 @@ def read_density(path):
     return value
 
 
-def device_noise(raw, component=None):
+def device_noise(raw, component=None, row=0):
     """Noise of each device in a raw noise file: its total, or one of its components.
 
     ngspice joins a component to the device name with '_' or with '.', the
     latter for devices inside a kit subcircuit, so both are read.
     """
+    if "frequency" not in raw or raw["frequency"].size <= row:
+        raise BenchError(f"the noise run holds no frequency point {row}")
     found = {}
     for name in raw:
         if not name.startswith(("onoise_", "onoise.")):
@@ -290,7 +294,7 @@ def device_noise(raw, component=None):
         for join in ("_", "."):
             if name + join + "1overf" in raw:
                 key = name if component is None else name + join + component
-                found[name[len("onoise_"):]] = float(raw[key][0])
+                found[name[len("onoise_"):]] = float(raw[key][row])
                 break
     if not found:
         raise BenchError("the noise run lists no device")
@@ -335,16 +339,24 @@ def tank_group(device):
 
 
 def noise_control(points_p, points_n, freq):
+    """Noise runs at every bias point: the tank at the offset and the carrier, the tail and the gates.
+
+    A two-point run leaves its integrated noise as the current plot, so the
+    densities are written from noise1. The gate nodes see only their bias
+    resistors and vctrl, and their density is the same at every bias point
+    to four digits, so they are read at every GATE_EVERY-th point.
+    """
     control = ["set filetype=ascii", "option sparse"]
     for k, (vp, vn) in enumerate(zip(points_p, points_n)):
         control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}",
-                    f"noise v(hd) vhp lin 1 {freq:.6e} {freq:.6e} 1", f"write tank_hf_{k}.raw", "destroy all",
-                    f"noise v(hd) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tank_lf_{k}.raw", "destroy all",
+                    f"noise v(hd) vhp lin 2 {OFFSET:g} {freq:.6e} 1", "setplot noise1", f"write tank_{k}.raw",
+                    "destroy all",
                     f"noise v({TAIL_NODE}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tail_{k}.raw",
                     "destroy all"]
-        for gate in GATES:
-            control += [f"noise v(xvco.xcaps.{gate}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1",
-                        f"wrdata {gate}_{k}.txt onoise_spectrum", "destroy all"]
+        if k % GATE_EVERY == 0:
+            for gate in GATES:
+                control += [f"noise v(xvco.xcaps.{gate}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1",
+                            f"wrdata {gate}_{k}.txt onoise_spectrum", "destroy all"]
     return "\n".join(control)
 
 
@@ -367,17 +379,21 @@ def run_noise(info, folder, band, tail, vctrl, points_p, points_n, freq):
     tail_density = {"mirror": 0.0, "input": 0.0, "pair": 0.0}
     gates = {gate: 0.0 for gate in GATES}
     for k in range(BIAS_POINTS):
-        high = device_noise(read_raw(folder / f"tank_hf_{k}.raw"))
+        tank_raw = read_raw(folder / f"tank_{k}.raw")
+        if not np.allclose(tank_raw.get("frequency", []), [OFFSET, freq], rtol=1e-6):
+            raise BenchError(f"tank_{k}.raw does not hold the offset and the carrier")
+        high = device_noise(tank_raw, row=1)
         for device, value in high.items():
             group = tank_group(device)
             groups.setdefault(group, np.zeros(BIAS_POINTS))[k] += value ** 2
             white[k] += value ** 2
-        for device, value in device_noise(read_raw(folder / f"tank_lf_{k}.raw"), "1overf").items():
+        for device, value in device_noise(tank_raw, "1overf").items():
             flicker.setdefault(device, np.zeros(BIAS_POINTS))[k] = value
         for device, value in device_noise(read_raw(folder / f"tail_{k}.raw")).items():
             tail_density[tail_group(device, pins)] += value ** 2 / BIAS_POINTS
-        for gate in GATES:
-            gates[gate] += read_density(folder / f"{gate}_{k}.txt") ** 2 / BIAS_POINTS
+        if k % GATE_EVERY == 0:
+            for gate in GATES:
+                gates[gate] += read_density(folder / f"{gate}_{k}.txt") ** 2 * GATE_EVERY / BIAS_POINTS
     return {"white": white, "groups": groups, "flicker": flicker, "tail": tail_density, "gates": gates}
 
 
@@ -455,7 +471,7 @@ def main():
     (folder / "noise_sources.txt").write_text("\n".join(lines) + "\n")
 
 
-if __name__ == "__main__":
+if __code_ == "__main__":
     try:
         main()
     except (RuntimeError, ValueError, OSError) as error:
