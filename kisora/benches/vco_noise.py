@@ -471,7 +471,7 @@ def main():
     (folder / "noise_sources.txt").write_text("\n".join(lines) + "\n")
 
 
-if __code_ == "__main__":
+if __name__ == "__main__":
     try:
         main()
     except (RuntimeError, ValueError, OSError) as error:
