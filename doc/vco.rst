@@ -312,18 +312,18 @@ phase than the last. The phase of a kick and its shift are read from the
 rising zero crossings of the differential tank voltage. A straight line and a
 step are fitted to up to four crossings on either side, and the first five
 crossings after a kick are left out. The phase keeps moving for 3-5 cycles
-after a kick while the amplitude recovers (AM-to-PM), at some phases to
-twice its first cycle's shift and at others to the opposite sign, so a fit
-that takes the first crossings reads a different ISF. The .noise runs hold tankp and tankn with two sources at the
-tank voltages of 32 equal phases of the last cycle before the kicks. Half
-the difference of their currents is the current that a differential kick
-stands for. White noise is weighted by the ISF squared at each phase (the
-noise modulating function is in the density), and each device's flicker
-noise by its own mean of ISF times noise amplitude over the cycle. The
-gate nodes see only their bias resistors and vctrl, and their density is the
-same at every bias point to four digits, so they are read at every fourth
-point to save operating points (at fast every operating point of the held
-tank falls back to source stepping).
+after a kick while the amplitude recovers (AM-to-PM), at some phases to twice
+its first cycle's shift and at others to the opposite sign, so a fit that
+takes the first crossings reads a different ISF. The .noise runs hold tankp
+and tankn with two sources at the tank voltages of 32 equal phases of the
+last cycle before the kicks. Half the difference of their currents is the
+current that a differential kick stands for. White noise is weighted by the
+ISF squared at each phase (the noise modulating function is in the density),
+and each device's flicker noise by its own mean of ISF times noise amplitude
+over the cycle. The gate nodes see only their bias resistors and vctrl, and
+their density is the same at every bias point to four digits, so they are
+read at every fourth point to save operating points (at fast every operating
+point of the held tank falls back to source stepping).
 
 The frequency gain of each slow node comes from five runs of 24 ns: one
 unpushed, one with 30 uA into each gate node of a varactor flavour, one with
@@ -334,26 +334,32 @@ gates of a flavour are pushed together and taken to have equal gains.
 
 The figures are listed below. They were printed by
 ``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` on commit
-0183502 (tt) and 0183502 (slow), on the schematic.
+ae00bb9, on the schematic. The tt and slow figures equal those of commit
+0183502, whose noise runs took one more operating point a bias point.
 
-======================  =========  =========  ==============
-Figure                  tt         slow       Limit
-======================  =========  =========  ==============
-pn_1mhz_dbc             -98.2      -97.3      <= -110
-core_1mhz_dbc           -116.6     -115.7
-tail_line_margin_db     -18.3      -18.4      >= 10
-varactor_margin_db      13.5       12.3       >= 10
-tank_estimate_dbc       -130.2     -128.5
-freq_ghz                4.011      4.015
-amplitude_v             1.685      1.585
-band, tail code         4, 12      3, 12
-isf_rms                 0.827      0.812
-gain_gatea1_mhz_v       59.1       59.0
-gain_gatea2_mhz_v       6.6        10.3
-gain_tail_mhz_v         726        638
-supply_pushing_mhz_v    -360       -384
-CPU time (s)            153        128        <= 360
-======================  =========  =========  ==============
+======================  =========  =========  =========  ==============
+Figure                  tt         slow       fast       Limit
+======================  =========  =========  =========  ==============
+pn_1mhz_dbc             -98.2      -97.3      -98.4      <= -110
+core_1mhz_dbc           -116.6     -115.7     -117.0
+tail_line_margin_db     -18.3      -18.4      -18.5      >= 10
+varactor_margin_db      13.5       12.3       17.0       >= 10
+tank_estimate_dbc       -130.2     -128.5     -131.8
+freq_ghz                4.011      4.015      4.012
+amplitude_v             1.685      1.585      1.778
+band, tail code         4, 12      3, 12      6, 12
+isf_rms                 0.827      0.812      0.852
+gain_gatea1_mhz_v       59.1       59.0       45.1
+gain_gatea2_mhz_v       6.6        10.3       12.6
+gain_tail_mhz_v         726        638        885
+supply_pushing_mhz_v    -360       -384       -379
+CPU time (s)            125        125        198        <= 360
+======================  =========  =========  =========  ==============
+
+The CPU time is the sum of the bench's ngspice runs: the trim (23-28 s),
+the band choice (26-37 s), the gain runs (28-33 s), the kicked run
+(37-41 s) and the noise runs (10 s at tt and slow, 58 s at fast, where
+every operating point of the held tank needs source stepping).
 
 The estimate at tt by source is given below in dBc/Hz at 1 MHz.
 
@@ -381,7 +387,7 @@ mirror ratio, and the tail node's frequency gain is 726 MHz/V (100 uA more
 core current lowers the tail node by 8 mV and the frequency by 5.9 MHz).
 This is the case of SR-5 in the design review. With the planned filter
 (corner at most 10 kHz) the bias input falls by about 40 dB at 1 MHz, and
-the estimate would then be set by the core at about -116.5 dBc/Hz. The supply
+the estimate would then be set by the core at about -116.4 dBc/Hz. The supply
 is ideal in the bench, so its share is zero. Its pushing is printed, with
 the supply noise at 1 MHz that would sit 10 dB under the core
 (supply_limit_nv_rthz, 1.8 nV/sqrt(Hz) at tt).
@@ -406,8 +412,8 @@ kick also moves the amplitude and the amplitude moves the frequency.
 The tank group as a whole gives -116.6 dBc/Hz, 13.6 dB above the simple
 estimate. The cross-coupled pairs' drain current noise is about 20 times the
 coil's at the carrier, in line with Section III-D, where the drain current
-noise dominates. The short-channel pairs (0.15 um) carry a large excess noise
-factor, and over part of the cycle they conduct in triode. Section II leaves
+noise dominates. The pairs are short-channel devices (0.15 um), for which
+that section takes a larger noise factor than for long ones. Section II leaves
 out the active devices and all low-frequency paths, and Section III-C
 weights only sources at the tank. The tail bias input, which modulates the
 frequency through the tail current, lies outside both and sets the estimate

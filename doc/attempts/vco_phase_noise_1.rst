@@ -16,24 +16,26 @@ itail with no filter and vco_core has no tail_fast pin.
 2 Runs
 ======
 
-``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` on commit
-0183502 printed the estimates below, on the schematic.
+``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` printed the
+estimates below, on the schematic, on commit ae00bb9 (the tt and slow
+figures equal those of commit 0183502).
 
-=======================  =========  =========  ==========
-Figure                   tt         slow       Limit
-=======================  =========  =========  ==========
-pn_1mhz_dbc (dBc/Hz)     -98.2      -97.3      <= -110
-core_1mhz_dbc (dBc/Hz)   -116.6     -115.7
-tail_line_margin_db      -18.3      -18.4      >= 10
-varactor_margin_db       13.5       12.3       >= 10
-=======================  =========  =========  ==========
+=======================  =========  =========  =========  ==========
+Figure                   tt         slow       fast       Limit
+=======================  =========  =========  =========  ==========
+pn_1mhz_dbc (dBc/Hz)     -98.2      -97.3      -98.4      <= -110
+core_1mhz_dbc (dBc/Hz)   -116.6     -115.7     -117.0
+tail_line_margin_db      -18.3      -18.4      -18.5      >= 10
+varactor_margin_db       13.5       12.3       17.0       >= 10
+=======================  =========  =========  =========  ==========
 
 3 Result
 ========
 
-Missed by 11.8 dB at tt and 12.7 dB at slow. The tail bias input gives -98.3 dBc/Hz, 98.4 % of the
-total. The bias cell's ib_tail noise reaches the tail through the unfiltered
-mirror, and the tail node's frequency gain is 726 MHz/V at the trimmed code
-12. Without the tail line the estimate is -116.5 dBc/Hz. The fix is the
-low-pass filter on the mirror gate line with the tail_fast bypass, which the
-plan holds for vco_core and which is not built in this revision.
+Missed by 11.8 dB at tt, 12.7 dB at slow and 11.6 dB at fast. At tt the tail
+bias input gives -98.3 dBc/Hz, 98.4 % of the total. The bias cell's ib_tail
+noise reaches the tail through the unfiltered mirror, and the tail node's
+frequency gain is 726 MHz/V at the trimmed code 12. Without the tail line
+the estimate is -116.5 dBc/Hz. The fix is the low-pass filter on the mirror
+gate line with the tail_fast bypass, which the plan holds for vco_core and
+which is not built in this revision.
