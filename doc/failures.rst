@@ -801,3 +801,17 @@ Layout drawn over its old copy
    drew on top of the previous drawing and kept wires that the script no
    longer draws, which gave metal3 spacing errors that were not in the
    script. The layout target now empties build/layout before Magic starts.
+
+
+11 VCO phase noise
+==================
+
+Each entry gives what failed, its cause and the fix.
+
+Tail line sets the VCO phase noise
+   With the tail mirror's gate line tied straight to itail, the vco_noise
+   bench estimates -98.2 dBc/Hz at 1 MHz at tt, against -110. The bias
+   cell's noise on ib_tail is multiplied by the mirror onto the tail, whose
+   frequency gain is 726 MHz/V, and gives 98 % of the total, 18 dB above the
+   core's own -116.6 dBc/Hz. The planned fix is the low-pass filter on the
+   mirror gate line (corner at most 10 kHz) with the tail_fast bypass.

@@ -377,7 +377,7 @@ resonance is where the whole tank's susceptance crosses zero, and the loop
 gain is the core's negative conductance over the conductance of the coil, bank,
 varactors and loads there. Both ends of the control window are run and the
 lower gain is reported. The bias cell feeds itail and the load cells, and the
-loads are those of the vco bench. Its figures are in section 4 and were
+loads are those of the vco bench. Its figures are in section 6 and were
 printed by ``signoff sim signoff/kisora.toml startup --corner CORNER``. The
 control-input load at 1 MHz (vctrl_cap_pf) is 3.22, 3.53 and 2.93 pF at tt,
 slow and fast. The startup bench takes 3 to 9 CPU seconds a corner.
@@ -479,53 +479,7 @@ frequency modulates the VCO directly. Taken at this static figure, 1 mV of
 ripple at 125 MHz gives a spur near -59 dBc and 10 mV near -39 dBc, so the
 VCO supply must be kept quiet at the reference frequency.
 
-9. Planted faults
------------------
-
-The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
-quarter of its width (35 um, 7 fingers). The startup bench on a patched copy
-gave a loop gain of 3.02 at slow (``signoff sim signoff/kisora.toml startup
---corner slow`` on commit 85172f7 with the patch applied), against 5.10 for
-the product, so the fault passes startup_gain. The PMOS pair and the wide
-tail carry most of the gain, and the bias cell gives 49.1 uA at slow, since
-two thirds of ib_tail come from its constant-gm mirror. The fault stays in the
-configuration as a listed miss on the pending list.
-
-The patch tests/faults/vco_nmos_pair_dropped_digit.patch draws the pair at
-14 um in place of 140 um with the same 28 fingers, as a dropped digit would.
-The same bench on a patched copy gave a loop gain of 1.62 at slow, which
-fails startup_gain.
-
-10. Open points
----------------
-
-The following are not done or not met:
-
-* The locked rows (range_low, range_high, band_overlap, startup_gain) are met
-  at every corner, but several tuning budgets are not. At the trimmed code the
-  highest frequency at tt is 4.317 GHz against the 4.40 GHz coverage budget,
-  because the higher tail current lowers every band. The varactor span is
-  2.25 band steps at tt (budget 2.5) and 1.99 at slow (budget 2.1). The band
-  step reaches 1.57 % at slow and falls to 0.91 % at fast. A binary bank has a fixed capacitance step,
-  so the step in percent varies by the square of the coverage ratio, and a
-  larger varactor would raise Kvco further, so these budgets cannot all be met
-  with margin by this bank.
-* The planted fault vco_quarter_nmos_pair passes startup_gain at slow
-  (section 9) and is listed as a miss.
-* vco_device_voltage is missed at tt (2.664 V) and fast (2.785 V) by the
-  off bank switches, and the varactors (2.133 V at tt) and, at fast, the NMOS
-  pair (1.974 V) exceed 1.95 V as well (section 7).
-* The trimmed code lies 1.74 codes below the regime edge at fast (section 4).
-* The tail device's own channel noise reaches about -114 dBc/Hz at 1 MHz
-  through the pushing (section 5).
-* The VCO phase-noise bench (vco_noise) is not built.
-* The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
-  the VCO.
-* The bank and varactors are drawn (section 8), but the tables above are
-  from the schematic, and the varactors exceed 1.95 V at the preset
-  amplitude.
-
-8. Drawn bank and varactors
+9. Drawn bank and varactors
 ---------------------------
 
 vco_caps is drawn by one Magic Tcl script (layout/vco_caps.tcl, run by
@@ -541,7 +495,7 @@ The tank rails are metal5 at the outer edges and reach every top plate through
 via4, and the coil stays outside the cell. The cell measures 14605 um2
 (doc/plots/vco_caps_layout.png, made by ``make layout-plot``).
 
-8.1 Off-plate bias
+9.1 Off-plate bias
 ~~~~~~~~~~~~~~~~~~
 
 An off switch used to see its plates at vdd plus the plate swing, about 2.6 V
@@ -573,10 +527,10 @@ divided node at 0.88 vdd (1.58 V at tt, decoupled by 0.8 pF of MIM), in a
 netlist edited by hand on commit 913d309 and not kept, brought the varactors
 to 1.91 V at tt. It also moved the C-V steps down by about 0.22 V, and the vco
 bench at tt on that netlist gave a span of 1.87 band steps and a Kvco spread
-of 62 %, against 2.25 and 17.1 % in section 5 and the 25 % budget. A smaller coupling capacitor lowers the swing and
+of 62 %, against 2.25 and 17.1 % in section 6 and the 25 % budget. A smaller coupling capacitor lowers the swing and
 the span alike. The wells therefore stay at vdd.
 
-8.2 Extracted capacitance
+9.2 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The caps bench drives the drawn cell alone with a differential sine at 4 GHz,
@@ -606,13 +560,13 @@ Magic reports 694 fF of wiring capacitance. The least capacitance rises by
 24.0-31.4 fF. The least overlap falls between bands 7 and 8 at every
 corner.
 
-8.3 Loop with the drawn cell
+9.3 Loop with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 vco_caps has its layout key in the loop's configuration, so every bench that
 instantiates it simulates the extracted cell. The vco bench at tt
 (``signoff sim signoff/kisora.toml vco --corner tt`` on commit f683cd4) gave
-the figures below against the schematic's column of section 5.
+the figures below against the schematic's column of section 6.
 
 ======================  =========  =========
 Figure                  Schematic  Drawn
@@ -635,7 +589,7 @@ near 4.09 GHz, which has not been run. The runs took 469 s of CPU for the
 tuning transients, 40.5 s for the trim and 9.6 s for the preset at tt. The
 caps bench took 19.2 to 19.6 s of CPU a corner.
 
-8.4 Planted fault
+9.4 Planted fault
 ~~~~~~~~~~~~~~~~~
 
 tests/faults/bank_msb_off_tank.patch drops the via4 cuts of the A-side MSB
@@ -643,3 +597,193 @@ array, so its top plates are left off tankp. The fault entry of
 signoff/vco_caps.toml rebuilds the layout with ``make layout`` and expects
 the drawn cell's LVS to fail, which it did in the run of commit f683cd4.
 
+10. Phase noise
+---------------
+
+The vco_noise bench estimates the phase noise at 1 MHz from the carrier
+near 4.0 GHz. ngspice has no periodic noise analysis and its devices are
+silent in transient, so every figure of this section is an estimate from
+simulated sensitivities and .noise densities. The bench first runs the tail
+trim, then picks the lock band for 4.0 GHz as the loop bench does (four
+coarse bands at 0.9 V, then the nearest band and its neighbours at 0.5,
+0.8, 1.1 and 1.4 V, and the band whose lock point lies nearest 0.9 V). The
+VCO runs with its loads and the bias cell of the vco bench, vctrl held at
+the lock point, and tail_fast tied low as in lock where vco_core has that
+pin.
+
+The sources are grouped by the node where they act, and each is weighted by
+the sensitivity of its own node. The groups are listed below.
+
+================  ==========================================  ==========================
+Group             Noise                                       Sensitivity
+================  ==========================================  ==========================
+Tank              differential short-circuit current of the   ISF from 32 charge kicks
+                  held tank at 32 bias points, white at the
+                  carrier and each device's flicker at 1 MHz
+Varactor bias     voltage at gatea1, gatea2, gateb1, gateb2   frequency gain of the node
+Tail mirror       tail-node voltage, mirror devices           frequency gain of the tail
+Tail bias input   tail-node voltage, bias cell, diode, DAC    frequency gain of the tail
+Supply            none in the bench (ideal source)            supply pushing
+================  ==========================================  ==========================
+
+The ISF comes from one transient at 100 points a cycle. After 20 ns of
+settling, 32 kicks of 20 fC (about 1.7 % of the tank's charge swing) with
+alternating sign are placed 8 cycles apart, each 1/32 of a cycle later in
+phase than the last. The phase of a kick and its shift are read from the
+rising zero crossings of the differential tank voltage. A straight line and a
+step are fitted to up to four crossings on either side, and the first five
+crossings after a kick are left out. The phase keeps moving for 3-5 cycles
+after a kick while the amplitude recovers (AM-to-PM), at some phases to twice
+its first cycle's shift and at others to the opposite sign, so a fit that
+takes the first crossings reads a different ISF. The .noise runs hold tankp
+and tankn with two sources at the tank voltages of 32 equal phases of the
+last cycle before the kicks. Half the difference of their currents is the
+current that a differential kick stands for. White noise is weighted by the
+ISF squared at each phase (the noise modulating function is in the density),
+and each device's flicker noise by its own mean of ISF times noise amplitude
+over the cycle. The gate nodes see only their bias resistors and vctrl, and
+their density is the same at every bias point to four digits, so they are
+read at every fourth point to save operating points (at fast every operating
+point of the held tank falls back to source stepping).
+
+The frequency gain of each slow node comes from five runs of 24 ns: one
+unpushed, one with 30 uA into each gate node of a varactor flavour, one with
+100 uA more drawn from the tail node and one with vdd 20 mV higher. The
+frequency and the node means over the last 5 ns are compared with the
+unpushed run, so the slow settling after the start cancels. The A and B
+gates of a flavour are pushed together and taken to have equal gains.
+
+The figures are listed below. They were printed by
+``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` on commit
+ae00bb9, on the schematic. The tt and slow figures equal those of commit
+0183502, whose noise runs took one more operating point a bias point.
+
+======================  =========  =========  =========  ==============
+Figure                  tt         slow       fast       Limit
+======================  =========  =========  =========  ==============
+pn_1mhz_dbc             -98.2      -97.3      -98.4      <= -110
+core_1mhz_dbc           -116.6     -115.7     -117.0
+tail_line_margin_db     -18.3      -18.4      -18.5      >= 10
+varactor_margin_db      13.5       12.3       17.0       >= 10
+tank_estimate_dbc       -130.2     -128.5     -131.8
+freq_ghz                4.011      4.015      4.012
+amplitude_v             1.685      1.585      1.778
+band, tail code         4, 12      3, 12      6, 12
+isf_rms                 0.827      0.812      0.852
+gain_gatea1_mhz_v       59.1       59.0       45.1
+gain_gatea2_mhz_v       6.6        10.3       12.6
+gain_tail_mhz_v         726        638        885
+supply_pushing_mhz_v    -360       -384       -379
+CPU time (s)            125        125        198        <= 360
+======================  =========  =========  =========  ==============
+
+The CPU time is the sum of the bench's ngspice runs: the trim (23-28 s),
+the band choice (26-37 s), the gain runs (28-33 s), the kicked run
+(37-41 s) and the noise runs (10 s at tt and slow, 58 s at fast, where
+every operating point of the held tank needs source stepping).
+
+The estimate at tt by source is given below in dBc/Hz at 1 MHz.
+
+=================================  =========
+Source                             tt
+=================================  =========
+Tail bias input                    -98.3
+Core pairs and tail (white)        -117.0
+Coil loss                          -128.9
+Varactor bias resistors            -130.1
+Tail mirror                        -131.1
+Flicker into the tank              -134.8
+Bank and varactors (white)         -135.5
+Bias cell into the tank (white)    -138.1
+Tank loads                         -145.4
+=================================  =========
+
+The plot doc/plots/vco_phase_noise.png shows the ISF and the sources at tt.
+It was drawn by ``python3 -m kisora.plot_noise --run FOLDER`` from the
+isf.txt and noise_sources.txt that the tt run wrote in its folder.
+
+The tail bias input sets the estimate. The mirror gate line has no filter in
+this revision, so the bias cell's noise reaches the tail multiplied by the
+mirror ratio, and the tail node's frequency gain is 726 MHz/V (100 uA more
+core current lowers the tail node by 8 mV and the frequency by 5.9 MHz).
+This is the case of SR-5 in the design review. With the planned filter
+(corner at most 10 kHz) the bias input falls by about 40 dB at 1 MHz, and
+the estimate would then be set by the core at about -116.4 dBc/Hz. The supply
+is ideal in the bench, so its share is zero. Its pushing is printed, with
+the supply noise at 1 MHz that would sit 10 dB under the core
+(supply_limit_nv_rthz, 1.8 nV/sqrt(Hz) at tt).
+
+10.1 Comparison with the simple estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Concepts and Methods in Optimization of Integrated LC VCOs, Section II,
+takes the tank's thermal noise kT/C over the carrier's square as the
+noise-to-carrier ratio. Spread over the tank's bandwidth omega/Q, it gives
+L = NCR (omega/Q) / (2 pi offset)^2, which equals the ISF result of Section
+III-C for the tank's loss alone with a sinusoidal ISF (rms 1/sqrt(2)). With
+the measured tank at tt (1.6 nH, Q = 10, 1.685 V differential peak at the
+trimmed code, 4.011 GHz) it gives -130.2 dBc/Hz (tank_estimate_dbc).
+
+The ISF method of Section III-C, as the bench applies it, gives -128.9 dBc/Hz
+for the coil loss alone. The 1.3 dB between the two is the measured ISF,
+whose rms is 0.827 against 0.707 for a sinusoid. The ISF is skewed, with its
+extremes near 0.43 and 0.91 of a cycle instead of at the crossings, because a
+kick also moves the amplitude and the amplitude moves the frequency.
+
+The tank group as a whole gives -116.6 dBc/Hz, 13.6 dB above the simple
+estimate. The cross-coupled pairs' drain current noise is about 20 times the
+coil's at the carrier, in line with Section III-D, where the drain current
+noise dominates. The pairs are short-channel devices (0.15 um), for which
+that section takes a larger noise factor than for long ones. Section II leaves
+out the active devices and all low-frequency paths, and Section III-C
+weights only sources at the tank. The tail bias input, which modulates the
+frequency through the tail current, lies outside both and sets the estimate
+here.
+
+11. Planted faults
+------------------
+
+The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
+quarter of its width (35 um, 7 fingers). The startup bench on a patched copy
+gave a loop gain of 3.02 at slow (``signoff sim signoff/kisora.toml startup
+--corner slow`` on commit 85172f7 with the patch applied), against 5.10 for
+the product, so the fault passes startup_gain. The PMOS pair and the wide
+tail carry most of the gain, and the bias cell gives 49.1 uA at slow, since
+two thirds of ib_tail come from its constant-gm mirror. The fault stays in the
+configuration as a listed miss on the pending list.
+
+The patch tests/faults/vco_nmos_pair_dropped_digit.patch draws the pair at
+14 um in place of 140 um with the same 28 fingers, as a dropped digit would.
+The same bench on a patched copy gave a loop gain of 1.62 at slow, which
+fails startup_gain.
+
+12. Open points
+---------------
+
+The following are not done or not met:
+
+* The locked rows (range_low, range_high, band_overlap, startup_gain) are met
+  at every corner, but several tuning budgets are not. At the trimmed code the
+  highest frequency at tt is 4.317 GHz against the 4.40 GHz coverage budget,
+  because the higher tail current lowers every band. The varactor span is
+  2.25 band steps at tt (budget 2.5) and 1.99 at slow (budget 2.1). The band
+  step reaches 1.57 % at slow and falls to 0.91 % at fast. A binary bank has a fixed capacitance step,
+  so the step in percent varies by the square of the coverage ratio, and a
+  larger varactor would raise Kvco further, so these budgets cannot all be met
+  with margin by this bank.
+* The planted fault vco_quarter_nmos_pair passes startup_gain at slow
+  (section 11) and is listed as a miss.
+* vco_device_voltage is missed at tt (2.664 V) and fast (2.785 V) by the
+  off bank switches, and the varactors (2.133 V at tt) and, at fast, the NMOS
+  pair (1.974 V) exceed 1.95 V as well (section 7).
+* The trimmed code lies 1.74 codes below the regime edge at fast (section 4).
+* The tail device's own channel noise reaches about -114 dBc/Hz at 1 MHz
+  through the pushing (section 5).
+* The VCO phase-noise estimate misses -110 dBc/Hz on the schematic bank and
+  the unfiltered tail line (section 10), and the tail device's own noise
+  remains after the filter.
+* The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
+  the VCO.
+* The bank and varactors are drawn (section 9), but the tables above are
+  from the schematic, and the varactors exceed 1.95 V at the preset
+  amplitude.
