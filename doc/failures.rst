@@ -757,3 +757,15 @@ Trimmed code below the regime edge at fast
    moved from 5.75 mA to 6.17 mA, so the trim bench at fast gives -1.74
    codes against the +-1 code row, where the unit-switched DAC gave +0.40.
    Not fixed; the row is on the pending list.
+
+Longer tail mirror moved the trim miss to slow
+   The tail current step shrinks at high codes because the tail node falls
+   by about 26 mV a code (0.46 V to 0.25 V mean from code 7 to 15 at fast,
+   0.06 V at the cycle's lowest point at code 15), and the 0.25 um tail
+   device loses current with its drain voltage, while the mirror diode stays
+   near 0.68 V. The PMOS mirror keeps 1.2 V and is not the cause. Tail
+   device and diode at 0.5 um with 42 reference units met trim_edge at tt
+   (+0.43) and fast (-0.51), but gave +2.43 at slow, where the higher Vdsat
+   costs amplitude and the detector trips one code higher. A 1440/0.5 um
+   tail gave 5.78 mA at the trimmed code at tt. Neither was kept, and the
+   row stays on the pending list.

@@ -177,9 +177,44 @@ The trimmed code misses the trim_edge row at fast. The detector still trips
 near 5.6 mA there, as it did with the unit-switched DAC, which gave trimmed
 code 12 and an edge distance of +0.40 at fast in the same bench. With the
 code on the reference side the current rises by only 0.21 to 0.25 mA a code
-above code 11 at fast, because the one tail device then runs with less
-headroom at every code, and the fitted edge moves from 5.75 mA to 6.17 mA,
+above code 11 at fast, and the fitted edge moves from 5.75 mA to 6.17 mA,
 about two codes above the trip. The miss is on the pending list.
+
+The compression comes from the tail device's drain voltage. A copy of the
+trim deck at fast that also records the core's inner nodes gives the figures
+below, averaged over the last 11 ns of each code.
+
+=====  ==========  ===========  ===========  ===========  ==========
+Code   MT (mA)     MPM (uA)     Ratio        Tail mean    Tail min
+=====  ==========  ===========  ===========  ===========  ==========
+7      4.43        33.8         131          0.460 V      0.335 V
+11     5.64        45.9         123          0.333 V      0.162 V
+15     6.59        58.4         113          0.249 V      0.062 V
+=====  ==========  ===========  ===========  ===========  ==========
+
+The PMOS mirror copies the DAC sum linearly (about 3.1 uA a code) with 1.2 V
+across it against a Vdsat of 0.22-0.27 V, so it is not the cause. The tail
+node falls by about 26 mV a code, while the mirror diode sits at 0.66-0.69 V.
+At 0.25 um the tail device's current falls by 9 % from 0.45 V to 0.25 V of
+drain voltage in a DC sweep at fast, and more in the cycle's dips towards
+its Vdsat of 0.08-0.09 V, so the mirror ratio falls from 131 to 113 over
+codes 7 to 15.
+
+Two longer mirrors were run and not kept. With the tail device at 720/0.5 um,
+the diode at 5/0.5 um and 42 reference units (``signoff sim
+signoff/kisora.toml trim --corner CORNER`` on commit 11cc4ae with those
+three sizes changed), the edge distance was +0.43 at tt (trimmed code 12 at
+5.48 mA), -0.51 at fast (trimmed 11, edge 11.51) and +2.43 at slow (trimmed
+14, trip 13, edge 11.57), in 72, 79 and 72 CPU seconds. The longer device
+has a Vdsat of about 0.21 V at slow, which costs amplitude for a given
+current, and the detector, whose trip at slow lies within 20 mV of the
+fitted plateau (1.515 V), then trips one code higher. The tail bench at
+fast on that sheet gave a line noise of -176.1 dB and a tail device noise of
+-162.8 dB at 1 MHz, both lower than the committed sheet's. With the tail
+device at 1440/0.5 um and the diode at 10/0.5 um (40 units), a copy of the
+trim deck gave -0.63 at fast and the trim bench +0.32 at tt, but 5.78 mA at
+the trimmed code at tt against the 5.5 mA budget, because the wider device
+lowers the amplitude for a given current by about 1.5 %.
 
 5. Tail mirror filter
 ---------------------
