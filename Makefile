@@ -51,11 +51,11 @@ build/.deps: requirements.txt
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # main job: the closed loop at the typical corner
-loop: deps netlists
+loop: deps netlists layout
 	signoff sim $(CONFIG) loop --corner tt
 
 clean:
@@ -69,7 +69,7 @@ sweep: netlists
 # ---- VCO and loop tables ---------------------------------------------------
 # Runs the model bench at tt, slow and fast, writes tests/cases/vco_table_*.txt
 # and chooses the pump codes of rtl/pump_codes.svh from them.
-tables: deps netlists
+tables: deps netlists layout
 	$(PYTHON) -m kisora.tables
 
 # ---- calibration logic -----------------------------------------------------

@@ -53,12 +53,13 @@ schematic in ``cells/``, and the levels above are SPICE in ``spice/``.
 =============  ================================================  =================
 Block          Function                                          Note
 =============  ================================================  =================
-vco_core       Complementary cross-coupled pair, tail DAC        doc/vco.rst
-vco_caps       MIM bank, AC-coupled varactors                    doc/vco.rst
+vco_core       Complementary pair, filtered tail mirror, DAC     doc/vco.rst
+vco_caps       MIM bank, AC-coupled varactors, drawn in Magic    doc/vco.rst
 coil           Differential pi model, Q = 10                     doc/vco.rst
 cml_div2       CML divide-by-2                                   doc/divider.rst
 cml2cmos       CML to CMOS                                       doc/divider.rst
 tspc_div2      TSPC divide-by-2                                  doc/divider.rst
+dff            Static flip-flop with reset                       doc/reference.rst
 static_div2    Static divide-by-2 for clk_logic                  doc/reference.rst
 band_counter   9-bit static ripple counter                       doc/reference.rst
 ref_watchdog   Lost-reference detector, cleared by rst           doc/reference.rst
@@ -160,13 +161,35 @@ Peak detector                0.03313
 5 Noise
 =======
 
-Phase noise and jitter are not estimated yet. ngspice has no periodic noise
-analysis, so both will be estimates from the impulse sensitivity at every
-noise-injecting node and from the devices' .noise densities. The reference is
+The VCO's phase noise is estimated by the vco_noise bench, at the lock band
+for 4.0 GHz and the trimmed tail code, on the extracted bank. The impulse
+sensitivity function of the tank comes from 32 charge kicks in one
+transient, the device densities from .noise at 32 bias points of one cycle,
+and the varactor gate-bias nodes, the tail node, the tail's bias input and
+the supply are each weighted by their own measured frequency gain. Its
+figures are in section 4, and the method is described in ``doc/vco.rst``.
+Every figure is an estimate, since ngspice has no periodic noise analysis.
+The plot ``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
+
+The VCO's supply pushing at the lock band (section 4) is stated for the
+integrator. Ripple on the VCO's supply pin at the reference frequency
+modulates the VCO directly, so that pin must be kept quiet. At -290 MHz/V,
+1 mV of ripple at 125 MHz gives a spur near -59 dBc.
+
+The jitter of the locked loop is not estimated yet. The reference will be
 taken as a crystal oscillator with -120 dBc/Hz at 1 kHz, -140 dBc/Hz at
 10 kHz and -155 dBc/Hz from 100 kHz.
 
-6 Open items
+6 Layout
+========
+
+The bank and varactors (vco_caps) are drawn by ``layout/vco_caps.tcl`` in
+Magic and signed off by ``signoff/vco_caps.toml`` (DRC, LVS, capacitance
+extraction and the caps bench). Every bench of ``signoff/kisora.toml`` that
+holds the VCO simulates that extracted cell. The plot
+``doc/plots/vco_caps_layout.png`` shows the cell. No other cell is drawn.
+
+7 Open items
 ============
 
 Every unmet row and every part not built yet is listed in

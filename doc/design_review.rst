@@ -34,7 +34,8 @@ stands in ``signoff/pending``.
        res_high_po so the C-V step falls mid-window. Bias resistor noise held
        10 dB under the core.
      - ``vco`` bench (16 bands x 9 points, vctrl of peak Kvco and Kvco spread
-       per band). Resistor noise share: ``vco_noise`` bench, *pending*.
+       per band). Resistor noise share: ``vco_noise`` bench, row
+       vco_varactor_bias_noise.
    * - DR-2
      - blocker
      - Constant-gm pump current goes as 1/(mu R^2), moving Icp x R1 from 0.76x
@@ -167,7 +168,10 @@ Each held for the plan as written. They are listed below in the same form.
      - The noise bench also measures the frequency sensitivity at the varactor
        gate-bias nodes, the tail node and the tail's bias input, and weights
        each source by the sensitivity of its own node.
-     - ``vco_noise`` bench, *pending*.
+     - ``vco_noise`` bench at every corner (ISF from 32 kicks, .noise at 32
+       bias points, frequency gain of the gate-bias nodes, the tail node, the
+       tail's bias input and the supply); rows vco_phase_noise,
+       vco_tail_line_noise and vco_varactor_bias_noise.
 
 3 Changes after the review
 ==========================
@@ -245,7 +249,10 @@ bench or run that now covers each, are listed below. A cover marked
      - The tail code moves to the mirror's reference side and the fixed
        mirror's gate line is low-passed (corner at most 10 kHz), with tail_fast
        bypassing the filter resistor while the trim steps.
-     - *pending* (tail filter and tail_fast, with the vco_noise bench).
+     - ``tail`` bench (line noise at 1 MHz as a share of the tail current,
+       filter corner row) and ``vco_noise`` bench (row
+       vco_tail_line_noise) at every corner; ``trim`` bench with the
+       bypass.
    * - SR-6
      - major
      - The search ran at the preset tail code and the trim followed. The trim
@@ -341,14 +348,18 @@ bench or run that now covers each, are listed below. A cover marked
      - Off plates biased near vdd/2 or the preset amplitude capped, with the
        worst terminal voltage of every tank device printed against a 1.95 V
        row.
-     - *pending* (vco bench row on the worst device voltage).
+     - ``vco`` bench row vco_device_voltage at every corner (every MOS device
+       of the tank, bands 0 and 15, vctrl 0.4-1.4 V, preset code). Off plates
+       biased at vdd/2 in vco_caps. The varactors still exceed the limit,
+       *pending*.
    * - SR-16
      - minor
      - The varactor wells sit at vdd, so supply pushing equals -Kvco and 10 mV
        of ripple at the reference frequency gives about -44 to -47 dBc of spur.
      - The VCO keeps its own supply pin and the datasheet states its pushing
        from a bench figure.
-     - *pending* (vco bench pushing figure and datasheet).
+     - ``vco`` bench figure pushing_mhz_v at the lock band, stated in the
+       datasheet.
    * - SR-17
      - minor
      - The sign-off run took 82 CPU-minutes here against 254 on another
@@ -365,7 +376,10 @@ bench or run that now covers each, are listed below. A cover marked
      - The scripts are removed and the schematics are edited as schematics.
        Drawing the analog cells with wires in signal-flow order and a flip-flop
        cell of its own follow.
-     - Scripts removed. Drawn analog cells and the flip-flop leaf cell
+     - Scripts removed. vco_core and vco_caps drawn with wires in
+       signal-flow order, and the dff leaf cell instanced in static_div2,
+       band_counter, ref_watchdog and refmux (read in the sheets; refmux
+       keeps four flops with set and reset). The other analog cells
        *pending*.
    * - SR-19
      - blocker
@@ -404,7 +418,8 @@ bench or run that now covers each, are listed below. A cover marked
      - No switch touches the filtered node, and a row holds the tail current
        five time constants after tail_fast falls within 1 % of its bypassed
        value.
-     - *pending* (tail current after tail_fast falls, with the tail filter).
+     - ``tail`` bench row tail_settling at slow and at ff, 125 C, 1.71 V
+       (run by the bench at the fast corner).
    * - SR-23
      - major
      - The plan's per-corner ceilings add up to 222 CPU-minutes before the

@@ -357,7 +357,7 @@ sweep.
        band 15 toward 0.4 V. At 0.5 lock is required, at 1.5 cal_error with
        the loop open, and at 1.0 either one.
    * - out_of_range_high, low
-     - 140 MHz and 108 MHz, cal_error with the loop open within 30 us
+     - 140 MHz and 104 MHz, cal_error with the loop open within 30 us
    * - lost_a_high, lost_b_low
      - The selected input stops high (ref_a) or low (ref_b) while locked. Lock
        must fall within 200 ns and the loop must lock on the other input,
@@ -373,8 +373,8 @@ sweep.
    * - trim_at_preset, trim_no_trip
      - TAIL_PRESET written to the trip code, and a detector that never trips
    * - ref_step
-     - Reference steps up 3 % while locked, loss of lock and a new
-       calibration
+     - Reference steps down 2 % while locked (3.92 GHz, inside the
+       specified range), loss of lock and a new calibration
    * - retry_lock, retry_error, retry_end_band
      - Target midway between bands 7 and 8, BAND_OVR at 9, 10 and 15. The
        first locks on band 8 after one retry, the others end in cal_error

@@ -251,7 +251,7 @@ def cases(tables):
     tt = tables["tt"]
     runs += [
         ("out_of_range_high", "out_of_range", tt, ["+ref_a_hz=140e6"]),
-        ("out_of_range_low",  "out_of_range", tt, ["+ref_a_hz=108e6"]),
+        ("out_of_range_low",  "out_of_range", tt, ["+ref_a_hz=104e6"]),
         ("lost_a_high",       "lost",         tt, ["+strap=0", "+level=1"]),
         ("lost_b_low",        "lost",         tt, ["+strap=1", "+level=0"]),
         ("power_up_other",    "power_up_other", tt, []),

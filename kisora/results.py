@@ -27,6 +27,21 @@ LOOP_FIGURES = [("band", "Lock band", ""), ("icp_code", "Pump code", ""), ("vloc
                 ("settle_model_error_pct", "Model error, settling run", "%"),
                 ("core_model_error_pct", "Model error, ten-cycle run", "%"),
                 ("power_mw", "Power in lock", "mW")]
+NOISE_FIGURES = [("pn_1mhz_dbc", "Phase noise at 1 MHz", "dBc/Hz"),
+                 ("core_1mhz_dbc", "Core and tank alone at 1 MHz", "dBc/Hz"),
+                 ("tail_line_margin_db", "Tail line under the core", "dB"),
+                 ("varactor_margin_db", "Varactor bias under the core", "dB"),
+                 ("tank_estimate_dbc", "Tank-loss estimate at 1 MHz", "dBc/Hz"),
+                 ("band", "Band", ""), ("tail_code", "Tail code", ""), ("amplitude_v", "Amplitude", "V"),
+                 ("isf_rms", "ISF rms", ""), ("share_tank_core_pct", "Share of core devices", "%"),
+                 ("share_tank_coil_pct", "Share of coil loss", "%"),
+                 ("share_varactor_bias_pct", "Share of varactor bias", "%"),
+                 ("share_tail_mirror_pct", "Share of tail mirror", "%"),
+                 ("share_tail_input_pct", "Share of tail bias input", "%")]
+VCO_FIGURES = [("device_v_max", "Worst tank device voltage at the preset code", "V"),
+               ("pushing_mhz_v", "Supply pushing at the lock band", "MHz/V"),
+               ("core_ma", "Core current at the trimmed code", "mA"),
+               ("tail_code", "Trimmed tail code", "")]
 CURRENTS = [("i_vco_ma", "VCO core and caps"), ("i_buf_ma", "Output buffer"), ("i_div_ma", "Divider chain"),
             ("i_cp_ma", "Charge pump and buffer"), ("i_bias_ma", "Bias"), ("i_pfd_ma", "PFD"),
             ("i_ref_ma", "Reference path and counters"), ("i_pk_ma", "Peak detector")]
@@ -85,10 +100,10 @@ def printed(folder, figure, corner):
     return float(found[-1]) if found else None
 
 
-def read_loop(folder):
+def read_loop(folder, bench="loop"):
     figures = {}
     for corner in CORNERS:
-        log = Path(folder) / "spec" / "loop" / corner / "command.log"
+        log = Path(folder) / "spec" / bench / corner / "command.log"
         values = {}
         if log.is_file():
             for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()):
@@ -157,7 +172,8 @@ def main(argv):
     rows, limits, loop = read_rows(folder), read_limits(), read_loop(folder)
     header = ["Row", "Limit", "tt", "slow", "fast"]
     locked = locked_table(rows, limits, folder)
-    note = (f"Figures from {run}, on the schematics (no layout is extracted yet). "
+    note = (f"Figures from {run}. The bank and varactors (vco_caps) are simulated from their extracted "
+            "layout and every other cell from its schematic. "
             "Where a row failed to run at one corner, signoff keeps no figure for it, so the "
             "figures the bench printed at the other corners are taken from its command log. "
             "A dash is a corner where the specification does not set the row. "
@@ -170,6 +186,13 @@ def main(argv):
                    *(number(loop[corner][key]) if key in loop[corner] else "" for corner in CORNERS)]
                   for key, label, unit in LOOP_FIGURES]
     current_lines = [[label, number(loop["tt"][key]) if key in loop["tt"] else ""] for key, label in CURRENTS]
+    noise, vco = read_loop(folder, "vco_noise"), read_loop(folder, "vco")
+    noise_lines = [[label + (f" ({unit})" if unit else ""),
+                    *(number(noise[corner][key]) if key in noise[corner] else "" for corner in CORNERS)]
+                   for key, label, unit in NOISE_FIGURES]
+    vco_lines = [[label + (f" ({unit})" if unit else ""),
+                  *(number(vco[corner][key]) if key in vco[corner] else "" for corner in CORNERS)]
+                 for key, label, unit in VCO_FIGURES]
     text = "\n\n".join([
         note,
         "The locked rows of the specification are listed below.",
@@ -177,7 +200,13 @@ def main(argv):
         "The loop bench's own figures at each corner are listed below.",
         rst(["Figure", "tt", "slow", "fast"], loop_lines),
         "The supply current of each block group in lock at tt is listed below.",
-        rst(["Block group", "mA"], current_lines)])
+        rst(["Block group", "mA"], current_lines),
+        "The vco bench's figures outside the locked rows are listed below.",
+        rst(["Figure", "tt", "slow", "fast"], vco_lines),
+        "The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed "
+        "tail code, are listed below. Every figure is an estimate, and the shares are of the total "
+        "phase noise at 1 MHz.",
+        rst(["Figure", "tt", "slow", "fast"], noise_lines)])
     replace(ROOT / "doc" / "datasheet.rst", text)
 
 

@@ -27,6 +27,8 @@ INTEGERS       = ("tail_trim", "tail_trip")
 # ---- loop design ------------------------------------------------------------------
 RATIO          = 32
 DESIGN_HZ      = 2.83e6          # geometric middle of the 2-4 MHz window
+WINDOW_HZ      = (2e6, 4e6)
+MARGIN_MIN     = 55.0            # degrees
 LANDING        = (0.5, 1.3)
 LANDING_STEP   = 0.025
 REFERENCES     = (122.88e6, 125e6)
@@ -309,24 +311,29 @@ def loop_figures(table, codes, period=1.0 / min(REFERENCES), loads=None):
 def choose_codes(tables, period=1.0 / min(REFERENCES)):
     """Pump code of each band that keeps its crossover nearest DESIGN_HZ over every table.
 
-    For each band and code the crossover is taken at every landing point of
-    every table given, and the code whose worst distance from DESIGN_HZ,
-    as a ratio, is least wins; a tie goes to the lower current.
+    For each band and code the crossover and margin are taken at every
+    landing point of every table given. Among the codes that hold the
+    margin and the 2-4 MHz window everywhere, the one whose worst distance
+    from DESIGN_HZ, as a ratio, is least wins; where no code holds them,
+    the least distance alone decides. A tie goes to the lower current.
     """
     if not tables:
         raise TableError("no table to choose pump codes from")
     gains = [band_gains(table) for table in tables]
     codes = []
     for band in range(BANDS):
-        spread = []
+        spread, holds = [], []
         for code in range(PUMP_CODES):
-            worst = 0.0
+            worst, good = 0.0, True
             for table, gain in zip(tables, gains):
                 for kvco in gain[band]:
-                    unity, _ = loop.crossover(*loop_arguments(table, table["icp"][code], kvco, period))
+                    unity, margin = loop.crossover(*loop_arguments(table, table["icp"][code], kvco, period))
                     worst = max(worst, abs(math.log(unity / DESIGN_HZ)))
+                    good = good and margin >= MARGIN_MIN and WINDOW_HZ[0] <= unity <= WINDOW_HZ[1]
             spread.append(worst)
-        codes.append(int(np.argmin(spread)))
+            holds.append(good)
+        ranked = [value if good else value + 1e3 for value, good in zip(spread, holds)]
+        codes.append(int(np.argmin(ranked)))
     return codes
 
 

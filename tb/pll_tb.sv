@@ -544,15 +544,15 @@ module pll_tb;
       power_up(1'b0, ref_a_hz, 0.0, delay_ps);
       expect_lock(release_time, 32.0 * ref_a_hz, 1'b0, lock_us);
       code = trims;
-      source_a.frequency = 1.03 * ref_a_hz;
+      source_a.frequency = 0.98 * ref_a_hz;
       start = $realtime;
       while (lock === 1'b1 && $realtime - start < 5.0 * US) #(1000);
       check(lock === 1'b0, "loss of lock", $sformatf("lock low %0.0f ns after the step", ($realtime - start) / 1000.0));
-      expect_lock(start, 32.0 * 1.03 * ref_a_hz, 1'b0, lock_us);
+      expect_lock(start, 32.0 * 0.98 * ref_a_hz, 1'b0, lock_us);
       read_status(status);
       check(status[1] == 1'b1, "loss sticky", $sformatf("STATUS %b", status));
       check(trims > code, "calibration again", $sformatf("%0d trims before the step, %0d after", code, trims));
-      expect_band(32.0 * 1.03 * ref_a_hz);
+      expect_band(32.0 * 0.98 * ref_a_hz);
     end
 
     // ---- lock time-out with one band retry ------------------------------------

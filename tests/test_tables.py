@@ -172,9 +172,26 @@ def test_code_choice_follows_the_gain():
     for band in (0, 15):
         spread = []
         for code in range(8):
-            unity = tables.loop_figures(table, [code] * 16)["unity"][band]
-            spread.append(np.max(np.abs(np.log(unity / tables.DESIGN_HZ))))
+            figures = tables.loop_figures(table, [code] * 16)
+            unity, margin = figures["unity"][band], figures["margin"][band]
+            holds = margin.min() >= tables.MARGIN_MIN and 2e6 <= unity.min() and unity.max() <= 4e6
+            spread.append(np.max(np.abs(np.log(unity / tables.DESIGN_HZ))) + (0 if holds else 1e3))
         assert codes[band] == int(np.argmin(spread))
+
+
+def test_code_choice_keeps_the_margin(monkeypatch):
+    table = sample_table()
+    free = tables.choose_codes([table])
+    figures = tables.loop_figures(table, free)
+    floor = float(figures["margin"][0].min())
+
+    # a margin floor just above band 0's at its chosen code moves that band off it
+    monkeypatch.setattr(tables, "MARGIN_MIN", floor + 0.01)
+    held = tables.choose_codes([table])
+    assert held[0] != free[0]
+    moved = tables.loop_figures(table, held)
+    assert moved["margin"][0].min() >= floor + 0.01 or all(
+        tables.loop_figures(table, [code] * 16)["margin"][0].min() < floor + 0.01 for code in range(8))
 
 
 def test_code_choice_needs_a_table():

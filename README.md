@@ -77,16 +77,19 @@ make test
 ```
 
 `make netlists` writes the leaf cells' netlists from their xschem schematics
-into `build/sch/`. `make logic` runs the calibration logic's self-checking
+into `build/sch/`, and `make layout` draws the bank and varactors (vco_caps)
+in Magic from `layout/vco_caps.tcl` into `build/layout/`; every bench that
+holds the VCO simulates that drawn cell as extracted. `make logic` runs the calibration logic's self-checking
 bench in Icarus. `make tables` runs the model bench at tt, slow and fast and
 rewrites the VCO and loop tables in `tests/cases/` and the pump code table in
 `rtl/pump_codes.svh`. `signoff run signoff/kisora.toml` runs every bench at
-every corner. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
+every corner, and `signoff run signoff/vco_caps.toml` runs DRC, LVS and
+extraction of the drawn vco_caps with its caps bench. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
 whole sign-off, and prints `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Icarus Verilog 13, Python 3 with the
+The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, Python 3 with the
 packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT` and `signoff`,
 the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which
@@ -98,6 +101,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written upper levels (coil, VCO, divider, top) |
+| `layout/` | Magic script that draws vco_caps, and its plot script |
 | `rtl/` | calibration logic in SystemVerilog |
 | `tb/` | real-number models and the logic's self-checking bench |
 | `kisora/` | bench scripts, measurements, loop model, the inductance sweep |
