@@ -722,6 +722,17 @@ Multiplexer model's set lost to a stale clear
    high. The 60 logic cases pass with the change, as they did in the CI run
    of commit fabb443.
 
+Logic cases outside the drawn bank's range
+   With the extracted bank the VCO tables at tt cover about 3.45-4.14 GHz
+   against 3.52-4.32 GHz on the schematic. The out_of_range_low case at
+   108 MHz (3.456 GHz) then fell inside the coverage and locked, and the
+   ref_step case's 3 % step up (4.12 GHz, above the specified 4.05 GHz)
+   landed at the top of band 0 and did not lock within its limit, which the
+   specification does not ask of the design. The low case now uses 104 MHz
+   (3.33 GHz) and the step goes 2 % down to 3.92 GHz, so each case again
+   tests what it names. The logic bench passes its 60 cases on the new
+   tables.
+
 
 8 LC VCO device voltages and supply pushing
 ===========================================
@@ -827,15 +838,3 @@ Tail line sets the VCO phase noise
    frequency gain is 726 MHz/V, and gives 98 % of the total, 18 dB above the
    core's own -116.6 dBc/Hz. The planned fix is the low-pass filter on the
    mirror gate line (corner at most 10 kHz) with the tail_fast bypass.
-
-Logic cases outside the drawn bank's range
-   With the extracted bank the VCO tables at tt cover about 3.45-4.14 GHz
-   against 3.52-4.32 GHz on the schematic. The out_of_range_low case at
-   108 MHz (3.456 GHz) then fell inside the coverage and locked, and the
-   ref_step case's 3 % step up (4.12 GHz, above the specified 4.05 GHz)
-   landed at the top of band 0 and did not lock within its limit, which the
-   specification does not ask of the design. The low case now uses 104 MHz
-   (3.33 GHz) and the step goes 2 % down to 3.92 GHz, so each case again
-   tests what it names. The logic bench passes its 60 cases on the new
-   tables.
-

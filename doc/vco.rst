@@ -779,13 +779,12 @@ here.
 ------------------
 
 The patch tests/faults/vco_quarter_nmos_pair.patch draws the NMOS pair at a
-quarter of its width (35 um, 7 fingers). The startup bench on a patched copy
-gave a loop gain of 3.02 at slow (``signoff sim signoff/kisora.toml startup
---corner slow`` on commit 85172f7 with the patch applied), against 5.10 for
-the product, so the fault passes startup_gain. The PMOS pair and the wide
-tail carry most of the gain, and the bias cell gives 49.1 uA at slow, since
-two thirds of ib_tail come from its constant-gm mirror. The fault stays in the
-configuration as a listed miss on the pending list.
+quarter of its width (35 um, 7 fingers). With the schematic bank the startup
+bench on a patched copy gave a loop gain of 3.02 at slow, so the fault
+passed startup_gain. With the extracted bank the same bench on a patched
+copy of commit b6a953e gave 2.944 at slow, against 4.962 for the product in
+the CI run of that commit, so the fault is caught, by a margin of 2 %. The
+PMOS pair and the wide tail carry most of the gain.
 
 The patch tests/faults/vco_nmos_pair_dropped_digit.patch draws the pair at
 14 um in place of 140 um with the same 28 fingers, as a dropped digit would.
@@ -806,8 +805,6 @@ The following are not done or not met:
   so the step in percent varies by the square of the coverage ratio, and a
   larger varactor would raise Kvco further, so these budgets cannot all be met
   with margin by this bank.
-* The planted fault vco_quarter_nmos_pair passes startup_gain at slow
-  (section 11) and is listed as a miss.
 * vco_device_voltage is missed at tt (2.664 V) and fast (2.785 V) by the
   off bank switches, and the varactors (2.133 V at tt) and, at fast, the NMOS
   pair (1.974 V) exceed 1.95 V as well (section 7).
