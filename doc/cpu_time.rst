@@ -127,6 +127,52 @@ at code 10 at fast (36 s). The refpath run moved lost_cycles_high from
 3.8287 to 3.8326 and switch_pulse_min from 0.98145 to 0.98164, with every
 count unchanged.
 
+2.2 The drawn bank and the filtered tail
+----------------------------------------
+
+The sums over the runs of each bench in the signoff run of the CI run of
+commit b6a953e, the first with the extracted vco_caps, the reference-side
+tail DAC and the dff leaf cell, are listed below in CPU-minutes beside those
+of the CI run of commit 913d309 (the last before them). That run was stopped
+during the planted faults, so its faults are not counted.
+
+=============  ======  ======  ======  =======  =======  ======================
+Bench          tt      slow    fast    Total    913d309  Note
+=============  ======  ======  ======  =======  =======  ======================
+loop           24.26   26.59   25.35   76.20    50.68    core run 1012 s at tt
+pump                                   47.46    28.80    10 samples a corner
+vco            10.22   9.59    10.75   30.56    16.22
+refpath        5.92    5.82    7.21    18.95    9.50
+divider        6.17    5.89    6.34    18.39    14.68
+model          5.46    5.33    6.44    17.22    10.75
+vco_noise      3.77    3.37    4.29    11.43    -        new
+counter                                9.61     5.47     -40 C and 125 C
+trim           2.71    2.43    3.25    8.39     4.20
+peakdet        2.23    2.10    2.27    6.60     5.55
+cpump          1.90    1.80    2.25    5.95     4.41
+refpath_hold                           4.94     2.74     -40 C and 125 C
+pfd            1.09    0.92    1.23    3.23     3.22
+icp                                    1.60     1.02     10 samples at tt
+bias                                   1.53     1.34     10 samples a corner
+logic                                  1.18     -        no corner
+tspc           0.08    0.06    0.10    0.24     0.21
+tail           0.04    0.03    0.02    0.09     -        new
+cmlbuf         0.02    0.02    0.02    0.06     0.04
+startup        -       0.05    -       0.05     0.05
+Sum                                    263.7    158.6
+=============  ======  ======  ======  =======  =======  ======================
+
+The sum rose by 66 %. The extracted vco_caps holds 152 devices against 44 in
+its schematic, because Magic extracts every finger of the bank switches and
+varactors as a device of its own, and every bench that holds the VCO
+slowed down (the ten-cycle core run from 515 s to 1012 s at tt, the vco bench
+from 4.7 to 10.2 minutes at tt). Benches without the VCO grew too (refpath
+by 100 %, divider by 25 %), which the dff leaf cell explains only in part:
+in single runs on a quiet machine it added 16 % to refpath and 15 % to the
+divider bench at tt. No other simulation ran on the machine during the
+benches of that run. Fewer, wider switch fingers in the drawn cell and a cheaper ten-cycle
+run are the first measures, and the ceiling is on the pending list.
+
 3 Two-run form of the lock check
 ================================
 

@@ -81,64 +81,64 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the CI run of commit fabb443 on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit b6a953e on 2026-12-22 (.ci/run on a clean clone with an empty HOME, stopped during the planted faults once the benches had finished; the CI run of commit 678d2e7, whose cells and benches are the same, gives the verdict). The bank and varactors (vco_caps) are simulated from their extracted layout and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ====================  ===================  ====================
-Row                           Limit           tt                    slow                 fast
-============================  ==============  ====================  ===================  ====================
-range_low                     <= 3.90 GHz     3.522                 3.411                3.609
-range_high                    >= 4.05 GHz     4.316                 4.269                4.33
-band_overlap                  >= 20 %         55.88                 49.9                 60.7
-startup_gain                  >= 3            -                     5.174                -
-vco_phase_noise               <= -110 dBc/Hz  not measured          not measured         not measured
-jitter                        <= 1.5 ps       not measured          -                    -
-jitter_stretch (stretch)      <= 1.1 ps       not measured          -                    -
-phase_margin                  >= 55 deg       58.2                  55.44                60.68
-bandwidth_low                 >= 2 MHz        2.071                 2.216                2.217
-bandwidth_high                <= 4 MHz        3.838                 3.607                3.792
-lock_time                     <= 30 us        24.35                 24.35                24.35
-ref_spur                      <= -42 dBc      -64.35 (worst of 10)  -59.9 (worst of 10)  -66.15 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        37.79 (worst of 10)   47.32 (worst of 10)  32.8 (worst of 10)
-power                         <= 36 mW        32.33                 -                    -
-lock_typical_settled          <= 10 ps        1.456                 -                    -
-lock_typical_count            <= 0            0                     -                    -
-lock_typical_correction       0.5 to 2.0      0.9471                -                    -
-lock_settled                  <= 10 ps        1.456                 2.661                0.267
-lock_count                    <= 0            0                     0                    0
-lock_correction               0.5 to 2.0      0.9471                0.902                0.8817
-model_agreement               <= 20 %         26.22                 30.82                13.51
-logic_bench                   <= 0            0                     -                    -
-logic_reset                   <= 0            0                     -                    -
-flow_violations               <= 0            not measured          -                    -
-flow_setup_slack              >= 0 ns         not measured          -                    -
-flow_hold_slack               >= 0 ns         not measured          -                    -
-============================  ==============  ====================  ===================  ====================
+============================  ==============  ===================  ====================  ====================
+Row                           Limit           tt                   slow                  fast
+============================  ==============  ===================  ====================  ====================
+range_low                     <= 3.90 GHz     3.426                3.324                 3.506
+range_high                    >= 4.05 GHz     4.107                4.058                 4.124
+band_overlap                  >= 20 %         49.55                42.05                 55.23
+startup_gain                  >= 3            -                    4.962                 -
+vco_phase_noise               <= -110 dBc/Hz  -115.2               -114.7                -115.4
+jitter                        <= 1.5 ps       not measured         -                     -
+jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
+phase_margin                  >= 55 deg       57.74                55.15                 59.97
+bandwidth_low                 >= 2 MHz        2.081                2.125                 2.213
+bandwidth_high                <= 4 MHz        3.769                3.546                 3.804
+lock_time                     <= 30 us        24.09                23.83                 24.35
+ref_spur                      <= -42 dBc      -67.8 (worst of 10)  -63.83 (worst of 10)  -66.91 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        36.64 (worst of 10)  44.8 (worst of 10)    33.98 (worst of 10)
+power                         <= 36 mW        32.4                 -                     -
+lock_typical_settled          <= 10 ps        1.385                -                     -
+lock_typical_count            <= 0            0                    -                     -
+lock_typical_correction       0.5 to 2.0      0.9336               -                     -
+lock_settled                  <= 10 ps        1.385                2.35                  0.3962
+lock_count                    <= 0            0                    0                     0
+lock_correction               0.5 to 2.0      0.9336               0.911                 0.8891
+model_agreement               <= 20 %         32.15                23.79                 26.85
+logic_bench                   <= 0            0                    -                     -
+logic_reset                   <= 0            0                    -                     -
+flow_violations               <= 0            not measured         -                     -
+flow_setup_slack              >= 0 ns         not measured         -                     -
+flow_hold_slack               >= 0 ns         not measured         -                     -
+============================  ==============  ===================  ====================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
 ===================================  ======  ======  ======
 Figure                               tt      slow    fast
 ===================================  ======  ======  ======
-Lock band                            4       3       4
-Pump code                            3       3       3
-Lock voltage (V)                     1.018   1.051   0.7511
-Kvco (MHz/V)                         107.3   111.4   114.9
-Icp at the pump code (uA)            1446    1207    1711
+Lock band                            1       0       1
+Pump code                            4       3       4
+Lock voltage (V)                     1.052   0.9482  1.036
+Kvco (MHz/V)                         104.7   113.2   103.7
+Icp at the pump code (uA)            1625    1207    1941
 R1 (kohm)                            3.825   4.568   3.202
 C1 (pF)                              99.13   111.2   87.66
 C2 (pF)                              0.3064  0.3469  0.2684
-VCO control-input load (pF)          2.897   3.234   2.829
-VCO control-input resistance (kohm)  0.6074  0.7195  0.522
-settled_ps (ps)                      1.456   2.661   0.267
-Static phase error (ps)              -68.57  -97.13  -38.57
-Drift before the step (ps)           0.8249  1.617   1.07
+VCO control-input load (pF)          3.051   3.474   2.744
+VCO control-input resistance (kohm)  0.5735  0.6842  0.4794
+settled_ps (ps)                      1.385   2.35    0.3962
+Static phase error (ps)              -69.48  -92.49  -53.76
+Drift before the step (ps)           1.074   1.347   1.353
 count_error                          0       0       0
-correction_ratio                     0.9471  0.902   0.8817
-Model error, settling run (%)        26.22   30.82   13.51
-Model error, ten-cycle run (%)       5.074   4.869   11.62
-Power in lock (mW)                   32.33   28.88   36.76
+correction_ratio                     0.9336  0.911   0.8891
+Model error, settling run (%)        32.15   23.79   26.85
+Model error, ten-cycle run (%)       3.241   2.266   4.48
+Power in lock (mW)                   32.4    28.58   37.33
 ===================================  ======  ======  ======
 
 The supply current of each block group in lock at tt is listed below.
@@ -146,15 +146,47 @@ The supply current of each block group in lock at tt is listed below.
 ===========================  =======
 Block group                  mA
 ===========================  =======
-VCO core and caps            6.084
+VCO core and caps            5.945
 Output buffer                5.282
 Divider chain                3.382
-Charge pump and buffer       2.583
-Bias                         0.4184
-PFD                          0.14
-Reference path and counters  0.03826
+Charge pump and buffer       2.755
+Bias                         0.4185
+PFD                          0.1403
+Reference path and counters  0.0417
 Peak detector                0.03313
 ===========================  =======
+
+The vco bench's figures outside the locked rows are listed below.
+
+================================================  ======  ======  ======
+Figure                                            tt      slow    fast
+================================================  ======  ======  ======
+Worst tank device voltage at the preset code (V)  2.105   1.977   2.232
+Supply pushing at the lock band (MHz/V)           -408.2  -426.8  -405.1
+Core current at the trimmed code (mA)             5.715   5.679   6.03
+Trimmed tail code                                 13      14      12
+================================================  ======  ======  ======
+
+The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed tail code, are listed below. Every figure is an estimate, and the shares are of the total phase noise at 1 MHz.
+
+=====================================  =======  =======  =======
+Figure                                 tt       slow     fast
+=====================================  =======  =======  =======
+Phase noise at 1 MHz (dBc/Hz)          -115.2   -114.7   -115.4
+Core and tank alone at 1 MHz (dBc/Hz)  -115.4   -115.1   -115.5
+Tail line under the core (dB)          14.81    14.27    15.76
+Varactor bias under the core (dB)      15.25    13.59    18.35
+Tank-loss estimate at 1 MHz (dBc/Hz)   -130.4   -128.8   -131.9
+Band                                   1        0        2
+Tail code                              13       14       12
+Amplitude (V)                          1.72     1.636    1.8
+ISF rms                                0.9054   0.8517   0.9715
+Share of core devices (%)              86.77    84.83    88.72
+Share of coil loss (%)                 4.792    5.641    4.119
+Share of varactor bias (%)             2.807    4.046    1.403
+Share of tail mirror (%)               3.049    3.431    2.461
+Share of tail bias input (%)           0.05613  0.03171  0.08943
+=====================================  =======  =======  =======
 
 .. end of results
 
@@ -173,8 +205,8 @@ The plot ``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
 
 The VCO's supply pushing at the lock band (section 4) is stated for the
 integrator. Ripple on the VCO's supply pin at the reference frequency
-modulates the VCO directly, so that pin must be kept quiet. At -290 MHz/V,
-1 mV of ripple at 125 MHz gives a spur near -59 dBc.
+modulates the VCO directly, so that pin must be kept quiet. At about
+-410 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
 
 The jitter of the locked loop is not estimated yet. The reference will be
 taken as a crystal oscillator with -120 dBc/Hz at 1 kHz, -140 dBc/Hz at
@@ -194,7 +226,13 @@ holds the VCO simulates that extracted cell. The plot
 
 Every unmet row and every part not built yet is listed in
 ``signoff/pending``, with its figure where one exists. The main open items
-are the VCO's phase-noise bench and the jitter estimate, the drawn bank,
-the logic's OpenROAD flow, the tail filter with tail_fast, and the output
-buffer's bias. The model's phase-step response misses the settling run by more than 20 % at tt and
-fast, where the 1 ns starting error drives the pump out of its compliance.
+are the jitter estimate of the locked loop, the logic's OpenROAD flow, the
+output buffer's bias and the crossings run. On the extracted bank the VCO's
+tuning budgets (coverage to 4.40 GHz at tt, band step, span, and Kvco at
+slow) are missed while the locked range rows hold, with 8 MHz to spare on
+range_high at slow, so the bank needs re-centring. The varactors exceed
+1.95 V at the preset amplitude, the trim misses the regime edge by 1.69
+codes at slow, and the model's phase-step response misses the settling run
+by more than 20 % at every corner, where the 1 ns starting error drives the
+pump out of its compliance. The whole CI run exceeds the 190 CPU-minute
+ceiling (``doc/cpu_time.rst``).

@@ -825,6 +825,16 @@ Layout drawn over its old copy
    longer draws, which gave metal3 spacing errors that were not in the
    script. The layout target now empties build/layout before Magic starts.
 
+Extracted bank doubled the loop's CPU time
+   Magic extracts every finger of the bank switches and varactors as a
+   device of its own, so the extracted vco_caps holds 152 devices against
+   44 in its schematic. Every bench that holds the VCO slowed down, the
+   ten-cycle core run from 515 s to 1012 s of CPU at tt, and the signoff
+   run of the CI run of commit b6a953e summed 264 CPU-minutes of ngspice
+   against 159 before. Not fixed. Fewer, wider switch fingers would cut the
+   count, with the off-state capacitance and range_high at slow (8 MHz to
+   spare) to be checked again.
+
 
 11 VCO phase noise
 ==================
@@ -836,5 +846,7 @@ Tail line sets the VCO phase noise
    bench estimates -98.2 dBc/Hz at 1 MHz at tt, against -110. The bias
    cell's noise on ib_tail is multiplied by the mirror onto the tail, whose
    frequency gain is 726 MHz/V, and gives 98 % of the total, 18 dB above the
-   core's own -116.6 dBc/Hz. The planned fix is the low-pass filter on the
-   mirror gate line (corner at most 10 kHz) with the tail_fast bypass.
+   core's own -116.6 dBc/Hz. The fix is the low-pass filter on the mirror
+   gate line (119-200 Hz) with the tail_fast bypass, after which the bench
+   gave -115.15 dBc/Hz at tt on the extracted bank in the CI run of commit
+   b6a953e, with the tail line 14.8 dB under the core.

@@ -688,65 +688,65 @@ frequency and the node means over the last 5 ns are compared with the
 unpushed run, so the slow settling after the start cancels. The A and B
 gates of a flavour are pushed together and taken to have equal gains.
 
-The figures are listed below. They were printed by
-``signoff sim signoff/kisora.toml vco_noise --corner CORNER`` on commit
-ae00bb9, on the schematic. The tt and slow figures equal those of commit
-0183502, whose noise runs took one more operating point a bias point.
+The figures are listed below. They were printed by the vco_noise bench in
+the signoff run of the CI run of commit b6a953e, on the extracted bank and
+the filtered tail line. The locked row vco_phase_noise and the project rows
+vco_tail_line_noise and vco_varactor_bias_noise are met at every corner.
 
 ======================  =========  =========  =========  ==============
 Figure                  tt         slow       fast       Limit
 ======================  =========  =========  =========  ==============
-pn_1mhz_dbc             -98.2      -97.3      -98.4      <= -110
-core_1mhz_dbc           -116.6     -115.7     -117.0
-tail_line_margin_db     -18.3      -18.4      -18.5      >= 10
-varactor_margin_db      13.5       12.3       17.0       >= 10
-tank_estimate_dbc       -130.2     -128.5     -131.8
-freq_ghz                4.011      4.015      4.012
-amplitude_v             1.685      1.585      1.778
-band, tail code         4, 12      3, 12      6, 12
-isf_rms                 0.827      0.812      0.852
-gain_gatea1_mhz_v       59.1       59.0       45.1
-gain_gatea2_mhz_v       6.6        10.3       12.6
-gain_tail_mhz_v         726        638        885
-supply_pushing_mhz_v    -360       -384       -379
-CPU time (s)            125        125        198        <= 360
+pn_1mhz_dbc             -115.15    -114.73    -115.37    <= -110
+core_1mhz_dbc           -115.42    -115.13    -115.52
+tail_line_margin_db     14.8       14.3       15.8       >= 10
+varactor_margin_db      15.3       13.6       18.4       >= 10
+tank_estimate_dbc       -130.4     -128.8     -131.9
+freq_ghz                4.000      4.000      4.003
+amplitude_v             1.720      1.636      1.800
+band, tail code         1, 13      0, 14      2, 12
+isf_rms                 0.905      0.852      0.972
+gain_gatea1_mhz_v       56.5       56.8       47.6
+gain_gatea2_mhz_v       9.1        9.3        11.3
+gain_tail_mhz_v         793        647        943
+supply_pushing_mhz_v    -462       -454       -475
+CPU time (s)            226        202        258        <= 360
 ======================  =========  =========  =========  ==============
 
-The CPU time is the sum of the bench's ngspice runs: the trim (23-28 s),
-the band choice (26-37 s), the gain runs (28-33 s), the kicked run
-(37-41 s) and the noise runs (10 s at tt and slow, 58 s at fast, where
-every operating point of the held tank needs source stepping).
+The CPU time is the sum of the bench's ngspice runs: the trim (29-47 s),
+the band choice (13-14 s and 37-44 s), the gain runs (46-47 s), the kicked
+run (57-66 s) and the noise runs (19-40 s). That CI run shared the machine's
+eight cores with every other bench.
 
-The estimate at tt by source is given below in dBc/Hz at 1 MHz.
+The estimate at tt by source is given below in dBc/Hz at 1 MHz, from the
+shares that run printed.
 
 =================================  =========
 Source                             tt
 =================================  =========
-Tail bias input                    -98.3
-Core pairs and tail (white)        -117.0
-Coil loss                          -128.9
-Varactor bias resistors            -130.1
-Tail mirror                        -131.1
-Flicker into the tank              -134.8
-Bank and varactors (white)         -135.5
-Bias cell into the tank (white)    -138.1
-Tank loads                         -145.4
+Core pairs and tail (white)        -115.8
+Coil loss                          -128.3
+Tail mirror                        -130.3
+Varactor bias resistors            -130.7
+Flicker into the tank              -133.4
+Bank and varactors (white)         -135.6
+Tank loads                         -144.9
+Tail bias input                    -147.7
+Bias cell into the tank (white)    -191.3
 =================================  =========
 
 The plot doc/plots/vco_phase_noise.png shows the ISF and the sources at tt.
 It was drawn by ``python3 -m kisora.plot_noise --run FOLDER`` from the
-isf.txt and noise_sources.txt that the tt run wrote in its folder.
+isf.txt and noise_sources.txt that the tt run above wrote in its folder.
 
-The tail bias input sets the estimate. The mirror gate line has no filter in
-this revision, so the bias cell's noise reaches the tail multiplied by the
-mirror ratio, and the tail node's frequency gain is 726 MHz/V (100 uA more
-core current lowers the tail node by 8 mV and the frequency by 5.9 MHz).
-This is the case of SR-5 in the design review. With the planned filter
-(corner at most 10 kHz) the bias input falls by about 40 dB at 1 MHz, and
-the estimate would then be set by the core at about -116.4 dBc/Hz. The supply
-is ideal in the bench, so its share is zero. Its pushing is printed, with
-the supply noise at 1 MHz that would sit 10 dB under the core
-(supply_limit_nv_rthz, 1.8 nV/sqrt(Hz) at tt).
+The core's own devices set the estimate. Before the tail filter the same
+bench gave -98.2 dBc/Hz at tt on the schematic bank (commit ae00bb9), where
+the bias cell's noise reached the tail through the unfiltered mirror line,
+18.3 dB above the core's own noise (the case of SR-5 in the design review).
+With the gate line filtered at 119-200 Hz the tail bias input falls to
+-147.7 dBc/Hz, and the tail mirror's own devices, which the filter can't
+reach, give -130.3. The supply is ideal in the bench, so its share is zero.
+Its pushing is printed, with the supply noise at 1 MHz that would sit 10 dB
+under the core (supply_limit_nv_rthz, 1.64 nV/sqrt(Hz) at tt).
 
 10.1 Comparison with the simple estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -756,24 +756,27 @@ takes the tank's thermal noise kT/C over the carrier's square as the
 noise-to-carrier ratio. Spread over the tank's bandwidth omega/Q, it gives
 L = NCR (omega/Q) / (2 pi offset)^2, which equals the ISF result of Section
 III-C for the tank's loss alone with a sinusoidal ISF (rms 1/sqrt(2)). With
-the measured tank at tt (1.6 nH, Q = 10, 1.685 V differential peak at the
-trimmed code, 4.011 GHz) it gives -130.2 dBc/Hz (tank_estimate_dbc).
+the measured tank at tt (1.6 nH, Q = 10, 1.720 V differential peak at the
+trimmed code, 4.000 GHz, in the CI run named above) it gives -130.4 dBc/Hz
+(tank_estimate_dbc).
 
-The ISF method of Section III-C, as the bench applies it, gives -128.9 dBc/Hz
-for the coil loss alone. The 1.3 dB between the two is the measured ISF,
-whose rms is 0.827 against 0.707 for a sinusoid. The ISF is skewed, with its
-extremes near 0.43 and 0.91 of a cycle instead of at the crossings, because a
-kick also moves the amplitude and the amplitude moves the frequency.
+The ISF method of Section III-C, as the bench applies it, gives -128.3 dBc/Hz
+for the coil loss alone. The 2.1 dB between the two is mostly the measured
+ISF, whose rms is 0.905 against 0.707 for a sinusoid (2.1 dB). The ISF is
+skewed, with its extremes near 0.4 and 0.9 of a cycle instead of at the
+crossings, because a kick also moves the amplitude and the amplitude moves
+the frequency.
 
-The tank group as a whole gives -116.6 dBc/Hz, 13.6 dB above the simple
-estimate. The cross-coupled pairs' drain current noise is about 20 times the
-coil's at the carrier, in line with Section III-D, where the drain current
-noise dominates. The pairs are short-channel devices (0.15 um), for which
-that section takes a larger noise factor than for long ones. Section II leaves
+The whole estimate, -115.2 dBc/Hz, lies 15 dB above the simple estimate.
+The cross-coupled pairs' drain current noise is about 18 times the coil's
+at the carrier, in line with Section III-D, where the drain current noise
+dominates. The pairs are short-channel devices (0.15 um), for which that
+section takes a larger noise factor than for long ones. Section II leaves
 out the active devices and all low-frequency paths, and Section III-C
-weights only sources at the tank. The tail bias input, which modulates the
-frequency through the tail current, lies outside both and sets the estimate
-here.
+weights only sources at the tank, so neither covers the tail mirror, the
+tail bias input or the varactor bias resistors, which the bench weights by
+their own nodes' frequency gains and which together give about 6 % of the
+total here.
 
 11. Planted faults
 ------------------
@@ -794,28 +797,27 @@ fails startup_gain.
 12. Open points
 ---------------
 
-The following are not done or not met:
+The following are not done or not met. The figures are from the signoff
+run in the CI run of commit b6a953e, on the extracted bank.
 
 * The locked rows (range_low, range_high, band_overlap, startup_gain) are met
-  at every corner, but several tuning budgets are not. At the trimmed code the
-  highest frequency at tt is 4.317 GHz against the 4.40 GHz coverage budget,
-  because the higher tail current lowers every band. The varactor span is
-  2.25 band steps at tt (budget 2.5) and 1.99 at slow (budget 2.1). The band
-  step reaches 1.57 % at slow and falls to 0.91 % at fast. A binary bank has a fixed capacitance step,
-  so the step in percent varies by the square of the coverage ratio, and a
-  larger varactor would raise Kvco further, so these budgets cannot all be met
-  with margin by this bank.
-* vco_device_voltage is missed at tt (2.664 V) and fast (2.785 V) by the
-  off bank switches, and the varactors (2.133 V at tt) and, at fast, the NMOS
-  pair (1.974 V) exceed 1.95 V as well (section 7).
-* The trimmed code lies 1.74 codes below the regime edge at fast (section 4).
-* The tail device's own channel noise reaches about -114 dBc/Hz at 1 MHz
-  through the pushing (section 5).
-* The VCO phase-noise estimate misses -110 dBc/Hz on the schematic bank and
-  the unfiltered tail line (section 10), and the tail device's own noise
-  remains after the filter.
+  at every corner, with range_high at 4.058 GHz at slow against 4.05, but
+  several tuning budgets are not. The highest frequency at tt is 4.107 GHz
+  against the 4.40 GHz coverage budget, the span is 1.98 band steps at tt and
+  1.73 at slow, the band step runs from 0.75 % at fast to 1.44 % at slow,
+  and at slow the least band-mean Kvco is 77.1 MHz/V and the spread 25.9 %.
+  The drawn cell's wiring adds about 0.69 pF to the tank, so the bank needs
+  re-centring with a smaller fixed capacitance.
+* vco_device_voltage is missed at every corner by the varactors (2.105,
+  1.977 and 2.232 V at tt, slow and fast, gate to well at vctrl 0.4 V). The
+  off bank switches are under the limit with their plates at vdd/2
+  (section 9).
+* The trimmed code lies 1.69 codes above the regime edge at slow (0.66 at
+  tt and -0.62 at fast, section 4).
+* The tail device's own channel noise, bounded at about -114 dBc/Hz at 1 MHz
+  through the pushing by the tail bench (section 5), is counted by the
+  vco_noise bench through the tail node's own sensitivity.
+* The vco_noise bench's supply is ideal, so the supply's share is zero and
+  only the supply noise that would sit 10 dB under the core is printed.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.
-* The bank and varactors are drawn (section 9), but the tables above are
-  from the schematic, and the varactors exceed 1.95 V at the preset
-  amplitude.

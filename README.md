@@ -33,31 +33,31 @@ The table below holds every locked row of the specification. `doc/datasheet.rst`
 has the loop's figures at each corner and the power by block.
 
 <!-- results -->
-Figures from the CI run of commit fabb443 on 2026-12-22 (.ci/run on a clean clone with an empty HOME; signoff run signoff/kisora.toml, SIGNOFF OPEN), on the schematics (no layout is extracted yet). Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit b6a953e on 2026-12-22 (.ci/run on a clean clone with an empty HOME, stopped during the planted faults once the benches had finished; the CI run of commit 678d2e7, whose cells and benches are the same, gives the verdict). The bank and varactors (vco_caps) are simulated from their extracted layout and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| range_low | <= 3.90 GHz | 3.522 | 3.411 | 3.609 |
-| range_high | >= 4.05 GHz | 4.316 | 4.269 | 4.33 |
-| band_overlap | >= 20 % | 55.88 | 49.9 | 60.7 |
-| startup_gain | >= 3 | - | 5.174 | - |
-| vco_phase_noise | <= -110 dBc/Hz | not measured | not measured | not measured |
+| range_low | <= 3.90 GHz | 3.426 | 3.324 | 3.506 |
+| range_high | >= 4.05 GHz | 4.107 | 4.058 | 4.124 |
+| band_overlap | >= 20 % | 49.55 | 42.05 | 55.23 |
+| startup_gain | >= 3 | - | 4.962 | - |
+| vco_phase_noise | <= -110 dBc/Hz | -115.2 | -114.7 | -115.4 |
 | jitter | <= 1.5 ps | not measured | - | - |
 | jitter_stretch (stretch) | <= 1.1 ps | not measured | - | - |
-| phase_margin | >= 55 deg | 58.2 | 55.44 | 60.68 |
-| bandwidth_low | >= 2 MHz | 2.071 | 2.216 | 2.217 |
-| bandwidth_high | <= 4 MHz | 3.838 | 3.607 | 3.792 |
-| lock_time | <= 30 us | 24.35 | 24.35 | 24.35 |
-| ref_spur | <= -42 dBc | -64.35 (worst of 10) | -59.9 (worst of 10) | -66.15 (worst of 10) |
-| static_phase_error (stretch) | <= 60 ps | 37.79 (worst of 10) | 47.32 (worst of 10) | 32.8 (worst of 10) |
-| power | <= 36 mW | 32.33 | - | - |
-| lock_typical_settled | <= 10 ps | 1.456 | - | - |
+| phase_margin | >= 55 deg | 57.74 | 55.15 | 59.97 |
+| bandwidth_low | >= 2 MHz | 2.081 | 2.125 | 2.213 |
+| bandwidth_high | <= 4 MHz | 3.769 | 3.546 | 3.804 |
+| lock_time | <= 30 us | 24.09 | 23.83 | 24.35 |
+| ref_spur | <= -42 dBc | -67.8 (worst of 10) | -63.83 (worst of 10) | -66.91 (worst of 10) |
+| static_phase_error (stretch) | <= 60 ps | 36.64 (worst of 10) | 44.8 (worst of 10) | 33.98 (worst of 10) |
+| power | <= 36 mW | 32.4 | - | - |
+| lock_typical_settled | <= 10 ps | 1.385 | - | - |
 | lock_typical_count | <= 0 | 0 | - | - |
-| lock_typical_correction | 0.5 to 2.0 | 0.9471 | - | - |
-| lock_settled | <= 10 ps | 1.456 | 2.661 | 0.267 |
+| lock_typical_correction | 0.5 to 2.0 | 0.9336 | - | - |
+| lock_settled | <= 10 ps | 1.385 | 2.35 | 0.3962 |
 | lock_count | <= 0 | 0 | 0 | 0 |
-| lock_correction | 0.5 to 2.0 | 0.9471 | 0.902 | 0.8817 |
-| model_agreement | <= 20 % | 26.22 | 30.82 | 13.51 |
+| lock_correction | 0.5 to 2.0 | 0.9336 | 0.911 | 0.8891 |
+| model_agreement | <= 20 % | 32.15 | 23.79 | 26.85 |
 | logic_bench | <= 0 | 0 | - | - |
 | logic_reset | <= 0 | 0 | - | - |
 | flow_violations | <= 0 | not measured | - | - |
