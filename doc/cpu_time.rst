@@ -9,6 +9,14 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+The CI run of commit 678d2e7, the first with the extracted vco_caps, the
+filtered tail and the vco_noise bench (``.ci/run`` on a clean clone with an
+empty HOME, 8 cores), took 2704 s of wall time and 15109 s of CPU (14963 s
+user and 146 s system, from ``/usr/bin/time``), which is 252 CPU-minutes
+against the ceiling of 190, so the ceiling is missed and on the pending
+list. Its benches are listed in section 2.2, from the run of commit b6a953e
+with the same cells and benches.
+
 The CI run of commit fabb443 (``.ci/run`` on a clean clone with an empty HOME,
 8 cores) took 1630 s of wall time and 9182 s of CPU (9082 s user and 101 s
 system, from ``/usr/bin/time`` around ``.ci/run``), which is 153 CPU-minutes
