@@ -543,8 +543,9 @@ plates at vss and the full vdd on its gate.
 The worst voltage across any two terminals of a tank device at the preset
 amplitude is listed below. The tank runs at the preset tail code in bands 0
 and 15 with vctrl at 0.4 V and 1.4 V, with the schematic core, bank, coil and
-loads, from ``python3 -m kisora.benches.caps --voltages CORNER`` on commit
-f683cd4 (slow and fast with typical resistors and MIMs). Amplitude and common
+loads, from a transient deck of that cell set run at each corner on commit
+f683cd4 (slow and fast with typical resistors and MIMs). The vco bench's
+device_v_max now prints the same figure under sign-off (section 7). Amplitude and common
 mode are the means over the four runs.
 
 =======  ==============  ===========  ==============  =================
@@ -559,7 +560,8 @@ The bank switches are now within 1.95 V at every corner. The varactors are
 not. The worst case is vctrl at 0.4 V, where the gate swings about 0.75 V
 below vctrl while the well stays at vdd. A trial with the varactor wells on a
 divided node at 0.88 vdd (1.58 V at tt, decoupled by 0.8 pF of MIM), in a
-netlist edited by hand on commit 913d309 and not kept, brought the varactors
+copy of the commit 913d309 netlist with the well connection changed, not
+kept, brought the varactors
 to 1.91 V at tt. It also moved the C-V steps down by about 0.22 V, and the vco
 bench at tt on that netlist gave a span of 1.87 band steps and a Kvco spread
 of 62 %, against 2.25 and 17.1 % in section 6 and the 25 % budget. A smaller coupling capacitor lowers the swing and

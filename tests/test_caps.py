@@ -82,7 +82,3 @@ def test_overlap_finds_the_worst_pair_and_a_gap():
 def test_overlap_refuses_bands_out_of_order():
     with pytest.raises(caps.CapsError):
         caps.overlap([[100, 150], [90, 140]])
-
-
-def test_worst_voltage_of_three_terminals():
-    assert caps.worst_voltage([[0.0, 1.0], [1.8, 1.8], [0.5, -0.2]]) == pytest.approx(2.0)

@@ -2,14 +2,11 @@
 # caps.py  Bank overlap from the drawn cell's differential capacitance
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from kisora import spice, trim, vco
+from kisora import spice, vco
 
 FREQ    = 4e9
 VCTRL   = [0.4, 0.65, 0.9, 1.15, 1.4]
@@ -20,17 +17,13 @@ CYCLES  = 4                # fundamental over the last CYCLES periods
 
 # Tank drive at each corner: differential peak amplitude and common mode (V).
 # Both are the mean of bands 0 and 15 at the preset tail code and vctrl 0.4 V
-# and 1.4 V, from `python3 -m kisora.benches.caps --voltages CORNER` on the
-# schematic core and bank of commit f683cd4 (ss and ff run with the typical
-# resistors and MIMs).
+# and 1.4 V, from a transient of the schematic core, bank, coil and loads on
+# commit f683cd4 (ss and ff run with the typical resistors and MIMs).
 TANK = {
     "tt":   (1.77, 0.96),
     "slow": (1.70, 0.905),
     "fast": (1.76, 1.05),
 }
-
-# Highest voltage across any two terminals of a bank switch or varactor
-LIMIT = 1.95
 
 
 class CapsError(ValueError):
@@ -91,12 +84,6 @@ def overlap(capacitance):
     shares = 100 * (high[:-1] - low[1:]) / step
     worst = int(np.argmin(shares))
     return float(shares[worst]), worst
-
-
-def worst_voltage(nodes):
-    """Largest difference between any two of the terminal waveforms given."""
-    waves = [np.asarray(node, dtype=float) for node in nodes]
-    return max(float(np.max(np.abs(a - b))) for i, a in enumerate(waves) for b in waves[i + 1:])
 
 
 # ---- drawn cell alone ------------------------------------------------------------
@@ -165,93 +152,9 @@ def main():
         print(f"{name} = {value:.5g}")
 
 
-# ---- terminal voltages in the oscillating tank -------------------------------------
-# Run by hand outside signoff, on the schematic netlists under build/sch: the
-# core, coil, bank and the tank's loads at the preset tail code, bands 0 and
-# 15, vctrl 0.4 V and 1.4 V. It prints the tank drive that TANK holds and the
-# worst voltage across any two terminals of each switch and varactor.
-
-CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.71, 125), "fast": ("ff", 1.89, -40)}
-STAGE   = ["vco_core", "vco_caps", "cml_div2", "cml2cmos", "cml_buf", "peakdet", "bias"]
-INNER   = ([f"bankp{k}" for k in range(4)] + [f"bankn{k}" for k in range(4)]
-           + ["gatea1", "gatea2", "gateb1", "gateb2"])
-
-
-def voltage_deck(process, vdd, temp, runs):
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    cells = "\n".join(f".include {spice.ROOT / 'build/sch' / cell}.spice" for cell in STAGE)
-    control = []
-    for name, band, vctrl in runs:
-        control += [f"alter vb{k} dc={vdd if (band >> k) & 1 else 0}" for k in range(4)]
-        control += [f"alter vt{k} dc={vdd if (vco.TAIL_PRESET >> k) & 1 else 0}" for k in range(4)]
-        control += [f"alter vctrl dc={vctrl}", "tran 5p 14n 10n 5p",
-                    f"wrdata {name}.txt v(tankp) v(tankn) "
-                    + " ".join(f"v(xvco.xcaps.{node})" for node in INNER),
-                    "destroy all"]
-    sources = "\n".join(f"V{prefix}{k} {prefix}{k} 0 0" for prefix in "bt" for k in range(4))
-    return f"""* tank device voltages at the preset amplitude
-.lib {lib} {process}
-.param vdd={vdd}
-.temp {temp}
-{cells}
-.include {spice.ROOT / 'spice/coil.spice'}
-.include {spice.ROOT / 'spice/vco.spice'}
-Vdd   vdd  0 {vdd}
-Vcore vddc 0 {vdd}
-{sources}
-Vctrl vctrl 0 0.9
-{trim._vco_line("vddc")}
-Vref ib_tail itail 0
-{vco.stage_lines("tankp", "tankn")}
-.ic v(tankp)={{vdd / 2 + 0.025}} v(tankn)={{vdd / 2 - 0.025}}
-{vco.stage_start()}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(control)}
-quit
-.endc
-.end
-"""
-
-
-def voltages(corner):
-    process, vdd, temp = CORNERS[corner]
-    folder = spice.ROOT / "build" / "caps_voltages" / corner
-    runs = [(f"b{band:02d}_{vctrl:g}", band, vctrl) for band in (0, 15) for vctrl in (0.4, 1.4)]
-    spice.run(voltage_deck(process, vdd, temp, runs), folder, f"voltages_{corner}", minutes=5)
-
-    drives, switch, varactor = [], 0.0, 0.0
-    for name, band, vctrl in runs:
-        data = spice.read_wrdata(folder / f"{name}.txt")
-        node = {key[2:-1].split(".")[-1]: value for key, value in data.items() if key.startswith("v(")}
-        swing = node["tankp"] - node["tankn"]
-        drives.append(((swing.max() - swing.min()) / 2, float(np.mean(node["tankp"] + node["tankn"]) / 2)))
-        for k in range(4):
-            gate = np.full_like(swing, vdd if (band >> k) & 1 else 0.0)
-            switch = max(switch, worst_voltage([node[f"bankp{k}"], node[f"bankn{k}"], gate, 0 * gate]))
-        for side in ("gatea1", "gatea2", "gateb1", "gateb2"):
-            varactor = max(varactor, worst_voltage([node[side], np.full_like(swing, vdd)]))
-        print(f"band {band:2d} vctrl {vctrl:g}: amplitude {drives[-1][0]:.3f} V, common mode {drives[-1][1]:.3f} V")
-    amplitude, common = np.mean(drives, axis=0)
-    print(f"amplitude_v = {amplitude:.4g}")
-    print(f"common_v = {common:.4g}")
-    print(f"switch_worst_v = {switch:.4g}")
-    print(f"varactor_worst_v = {varactor:.4g}")
-    return switch <= LIMIT and varactor <= LIMIT
-
-
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="python3 -m kisora.benches.caps")
-    parser.add_argument("--voltages", metavar="CORNER", choices=sorted(CORNERS),
-                        help="terminal voltages in the oscillating tank, outside signoff")
-    args = parser.parse_args()
     try:
-        if args.voltages:
-            voltages(args.voltages)
-        else:
-            main()
+        main()
     except (spice.SimulationError, CapsError, vco.TankError) as error:
         print(f"caps bench failed: {error}", file=sys.stderr)
         sys.exit(1)
