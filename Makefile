@@ -54,9 +54,9 @@ test: deps
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-# main job: the closed loop at the typical corner
+# main job: the closed loop at the typical corner, its log shown as it grows
 loop: deps netlists layout
-	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m kisora.follow $(CONFIG) loop --corner tt
 
 clean:
 	rm -rf build
