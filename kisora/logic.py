@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +30,7 @@ SOURCES = [
 ]
 INCLUDES = ["rtl", "tb/models"]
 
+LIMITS    = ROOT / "signoff" / "kisora.limits.toml"
 CORNERS   = ["tt", "slow", "fast"]
 REFERENCE = {"125": 125.0e6, "122p88": 122.88e6}
 RUN_LIMIT = 120          # s of one vvp run
@@ -141,6 +143,33 @@ def read_pump_codes(path):
     if sorted(codes) != list(range(16)):
         raise LogicError(f"{path}: needs one code for each of bands 0-15")
     return [codes[band] for band in range(16)]
+
+
+def corner_supply(table_path, limits=LIMITS):
+    """vdd of the table's corner, from the corner list of the limits file.
+
+    The filter model presets vctrl to half of it, as the circuit's divider
+    does, and the bench reads the table at that point.
+    """
+    corner = read_table(table_path)["corner"]
+    limits = Path(limits)
+    if not limits.is_file():
+        raise LogicError(f"{limits}: no such file")
+    try:
+        config = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LogicError(f"{limits}: {error}") from None
+    found = [entry for entry in config.get("corner", []) if entry.get("name") == corner]
+    if len(found) != 1:
+        raise LogicError(f"{limits}: {len(found)} corners named {corner!r}")
+    vdd = found[0].get("vdd")
+    if not isinstance(vdd, (int, float)) or isinstance(vdd, bool) or not 1.0 <= vdd <= 2.5:
+        raise LogicError(f"{limits}: corner {corner} has no usable vdd ({vdd!r})")
+    return float(vdd)
+
+
+def supply_option(table_path):
+    return f"+vdd={corner_supply(table_path):.6g}"
 
 
 # ==========================================================================
@@ -260,6 +289,8 @@ def cases(tables):
         ("select_dead",       "select_dead",  tt, []),
         ("trim_at_preset",    "trim_at_preset", tt, []),
         ("trim_no_trip",      "trim_no_trip", tt, ["+tail_trip=-1"]),
+        ("tail_override",     "tail_override", tt, ["+late=0"]),
+        ("tail_override_late", "tail_override", tt, ["+late=1"]),
         ("ref_step",          "ref_step",     tt, []),
         ("retry_lock",        "retry",        tt, ["+offset=2"]),
         ("retry_error",       "retry",        tt, ["+offset=3"]),
@@ -281,7 +312,7 @@ def run_bench(folder, tables, workers=2):
     vvp = compile_bench(folder)
     runs = cases(tables)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_case, vvp, folder, label, kind, table, options)
+        futures = [pool.submit(run_case, vvp, folder, label, kind, table, [*options, supply_option(table)])
                    for label, kind, table, options in runs]
         return [future.result() for future in futures]
 
@@ -293,7 +324,7 @@ def lock_time(table_path, reference_hz, folder):
     vvp = compile_bench(folder)
     label = f"lock_time_{int(round(reference_hz))}"
     result = run_case(vvp, folder, label, "lock", table_path,
-                      ["+strap=0", f"+ref_a_hz={reference_hz:.9g}", "+ref_b_hz=0"])
+                      ["+strap=0", f"+ref_a_hz={reference_hz:.9g}", "+ref_b_hz=0", supply_option(table_path)])
     if not result["lock_us"]:
         raise LogicError(f"{label}: no lock on {table_path}")
     return result["lock_us"][0] * 1e-6

@@ -12,7 +12,7 @@ from kisora.measure import MeasureError
 
 # ---- trim conditions -------------------------------------------------------------
 BAND     = 8
-VCTRL    = 0.9
+PRESET   = 0.5             # vctrl as a share of vdd, as the pump's preset divider holds it
 CODES    = list(range(vco.TAIL_PRESET, -1, -1))
 KICK     = 4e-3            # A for half a cycle, about 1.5 V differential in the tank
 STEP     = 5e-12           # 50 points a cycle
@@ -33,6 +33,11 @@ LEAST_REFERENCE = 5e-6
 
 class TrimError(MeasureError):
     pass
+
+
+def preset_vctrl(info):
+    """vctrl of the preset at the corner of info, where the trim and the search run."""
+    return PRESET * info["vdd"]
 
 
 # ---- regime edge -----------------------------------------------------------------
@@ -191,13 +196,13 @@ def deck(info, codes=CODES, references=1, until_trip=False):
                 "end",
             ]
         control.append("destroy all")
-    return f"""* tail trim, band {BAND}, vctrl {VCTRL} V, {references} tail reference(s)
+    return f"""* tail trim, band {BAND}, vctrl {preset_vctrl(info):g} V, {references} tail reference(s)
 {spice.preamble(info, ["spice/coil.spice", "spice/vco.spice"])}
 Vdd   vdd  0 {{vdd}}
 Vcore vddc 0 {{vdd}}
 {band}
 {tails}
-Vctrl vctrl 0 {VCTRL}
+Vctrl vctrl 0 {preset_vctrl(info):g}
 
 * core on its own supply, its reference from the bias cell through an ammeter
 {_vco_line("vddc")}
@@ -255,7 +260,7 @@ def read_code(path, vdd):
 def voltage_limit(info, folder, minutes=2):
     """Voltage-limited amplitude and tank common mode at the corner of info.
 
-    The VCO runs at band 8, vctrl 0.9 V and the preset code with two bias
+    The VCO runs at band 8, the preset vctrl and the preset code with two bias
     cells feeding itail, so the core has about twice its preset current.
     Returns (amplitude in V differential peak, common mode in V, current in A).
     """

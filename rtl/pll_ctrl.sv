@@ -39,6 +39,7 @@ module pll_ctrl (
   // cycles of clk
   localparam int PRESET_WAIT  = 128;
   localparam int TRIM_STEP    = 16;
+  localparam int TRIM_HOLD    = 32;    // two trim steps
   localparam int CLEAR_CYCLES = 8;
   localparam int COARSE_WIN   = 128;
   localparam int FINE_WIN     = 256;
@@ -157,7 +158,7 @@ module pll_ctrl (
   logic       fine, fine_upper;
   logic [8:0] lower_miss;
   logic [3:0] tail_start;
-  logic       trip_seen;
+  logic       trip_seen, trim_hold;
   logic [2:0] tries;
   logic       retried;
   logic       window_slip;
@@ -176,6 +177,9 @@ module pll_ctrl (
   wire [3:0]  trial       = sar | (4'd1 << bit_index);
   wire [3:0]  sar_next    = too_fast ? trial : sar;
   wire [3:0]  lower_band  = (sar_next == 4'd15) ? 4'd14 : sar_next;
+
+  // tail code held through the preset
+  wire [3:0]  preset_code = tail_ovr_en ? tail_ovr : tail_start;
 
   // restart causes
   wire lost_event   = ref_lost_sync && (lost_holdoff == 2'd0);
@@ -209,6 +213,7 @@ module pll_ctrl (
       fine_upper   <= 1'b0;
       lower_miss   <= 9'd0;
       trip_seen    <= 1'b0;
+      trim_hold    <= 1'b0;
       tries        <= 3'd0;
       retried      <= 1'b0;
       window_slip  <= 1'b0;
@@ -242,7 +247,7 @@ module pll_ctrl (
         phase       <= PH_CLEAR;
         timer       <= 9'd0;
         band_q      <= BAND_START;
-        tail_q      <= tail_preset;
+        tail_q      <= tail_ovr_en ? tail_ovr : tail_preset;
         tail_start  <= tail_preset;
         tail_fast   <= 1'b1;
         preset      <= 1'b1;
@@ -290,16 +295,21 @@ module pll_ctrl (
 
         case (state)
 
-          // ---- vctrl preset, band 8, preset tail code ----------------------
+          // ---- vctrl preset, band 8, preset or override tail code ----------
           ST_PRESET: begin
-            if (timer == 9'(PRESET_WAIT - 1)) begin
+            if (tail_q != preset_code) begin
+              // A TAIL_OVR write during the preset starts the wait again, so
+              // the new code settles through the bypass like the trim's.
+              tail_q <= preset_code;
+              timer  <= 9'd0;
+            end else if (timer == 9'(PRESET_WAIT - 1)) begin
               timer <= 9'd0;
               if (tail_ovr_en) begin
-                tail_q    <= tail_ovr;
                 tail_fast <= 1'b0;
                 state     <= ST_SEARCH;
               end else begin
                 trip_seen <= 1'b0;
+                trim_hold <= 1'b0;
                 state     <= ST_TRIM;
               end
               bit_index <= 2'd3;
@@ -313,20 +323,30 @@ module pll_ctrl (
           // ---- tail trim, one code down every 16 cycles --------------------
           ST_TRIM: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(TRIM_STEP - 2)) trip_seen <= amp_low_sync;
-            if (timer == 9'(TRIM_STEP - 1)) begin
-              timer <= 9'd0;
-              if (trip_seen && amp_low_sync) begin
-                if (tail_q == tail_start) trim_flag <= 1'b1;
-                else                      tail_q    <= tail_q + 4'd1;
+
+            // Behind the gate-line filter the tail takes about 1 ms to follow
+            // a code, so tail_fast stays high for two more trim steps after
+            // the last code change and falls as the search starts.
+            if (trim_hold) begin
+              if (timer == 9'(TRIM_HOLD - 1)) begin
+                timer     <= 9'd0;
                 tail_fast <= 1'b0;
                 state     <= ST_SEARCH;
-              end else if (tail_q == 4'd0) begin
-                trim_flag <= 1'b1;
-                tail_fast <= 1'b0;
-                state     <= ST_SEARCH;
-              end else begin
-                tail_q <= tail_q - 4'd1;
+              end
+            end else begin
+              if (timer == 9'(TRIM_STEP - 2)) trip_seen <= amp_low_sync;
+              if (timer == 9'(TRIM_STEP - 1)) begin
+                timer <= 9'd0;
+                if (trip_seen && amp_low_sync) begin
+                  if (tail_q == tail_start) trim_flag <= 1'b1;
+                  else                      tail_q    <= tail_q + 4'd1;
+                  trim_hold <= 1'b1;
+                end else if (tail_q == 4'd0) begin
+                  trim_flag <= 1'b1;
+                  trim_hold <= 1'b1;
+                end else begin
+                  tail_q <= tail_q - 4'd1;
+                end
               end
             end
           end

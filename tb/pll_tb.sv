@@ -21,8 +21,9 @@ module pll_tb;
   localparam real LAND_HIGH   = 1.3;
   localparam real VCTRL_LOW   = 0.4;       // V, control window
   localparam real VCTRL_HIGH  = 1.4;
-  localparam real PRESET_V    = 0.9;
   localparam int  CAL_LIMIT   = 3;         // counts of 256, as in the RTL
+  localparam int  HOLD_CYCLES = 32;        // tail_fast high after a code change
+  localparam real TAIL_TOL    = 0.01;      // share of the code's settled tail current
 
   localparam logic [2:0] ST_PRESET = 3'd0;
   localparam logic [2:0] ST_TRIM   = 3'd1;
@@ -47,7 +48,8 @@ module pll_tb;
   wire        cnt_en, cnt_clr, lost_clr, tail_fast, preset, ref_sel, lock, cal_error;
   wire [3:0]  band, tail;
   wire [2:0]  icp;
-  real        current, vctrl, vtune, vco_frequency;
+  real        current, vctrl, vtune, vco_frequency, tail_current;
+  real        vdd, preset_v;
 
   clock_source      source_a    (.clock(ref_a));
   clock_source      source_b    (.clock(ref_b));
@@ -57,8 +59,8 @@ module pll_tb;
   pfd_model         pfd         (.ref_in(ref_clock), .div(fdiv), .up(up), .dn(dn), .slip(slip));
   pump_model        pump        (.up(up), .dn(dn), .icp(icp), .preset(preset), .current(current));
   filter_model      filter      (.current(current), .preset(preset), .vctrl(vctrl), .vtune(vtune));
-  vco_model         oscillator  (.vtune(vtune), .band(band), .tail(tail), .vco(vco),
-                                 .frequency(vco_frequency));
+  vco_model         oscillator  (.vtune(vtune), .band(band), .tail(tail), .tail_fast(tail_fast),
+                                 .vco(vco), .frequency(vco_frequency), .tail_current(tail_current));
   peakdet_model     peakdet     (.tail(tail), .amp_low(amp_low));
   divider_model     divider     (.vco(vco), .rst(rst), .fdiv(fdiv), .fdiv2(fdiv2));
   counter_model     counter     (.fdiv2(fdiv2), .en(cnt_en), .clr(cnt_clr), .count(count));
@@ -164,6 +166,37 @@ module pll_tb;
     else trim_faults += 1;
   end
 
+  // ---- tail_fast falls two trim steps after the last code change -----------
+  integer fast_faults = 0;
+  integer fast_falls  = 0;
+  integer code_age    = 0;
+
+  always @(posedge clk_logic) code_age += 1;
+  always @(tail) code_age = 0;
+
+  always @(negedge tail_fast) begin
+    fast_falls += 1;
+    if (code_age < HOLD_CYCLES) begin
+      fast_faults += 1;
+      $display("INFO tail_fast fell %0d cycles after a tail code change", code_age);
+    end
+  end
+
+  always @(posedge cnt_en) if (dut.state == ST_SEARCH && tail_fast !== 1'b0) fast_faults += 1;
+
+  // ---- model tail current settled while the search counts ------------------
+  integer lag_faults  = 0;
+  integer lag_samples = 0;
+  real    lag_worst   = 0.0;
+
+  always @(posedge clk_logic) if (cnt_en === 1'b1 && dut.state == ST_SEARCH) begin
+    real share;
+    share = tail_current / (oscillator.DAC_BASE + tail) - 1.0;
+    lag_samples += 1;
+    if ($abs(share) > $abs(lag_worst)) lag_worst = share;
+    if ($abs(share) > TAIL_TOL) lag_faults += 1;
+  end
+
   // ---- bands visited by the search follow the SAR order ---------------------
   integer searches = 0;
   integer search_faults = 0;
@@ -252,7 +285,7 @@ module pll_tb;
 
   // count miss of a band at the preset, in counts of a 256-cycle window
   function automatic real band_miss(input integer b, input integer code, input real target);
-    return 256.0 * (pushed_frequency(b, PRESET_V, code) / target - 1.0);
+    return 256.0 * (pushed_frequency(b, preset_v, code) / target - 1.0);
   endfunction
 
   function automatic integer nearest_band(input integer code, input real target);
@@ -373,6 +406,12 @@ module pll_tb;
     check(trim_faults == 0, "trim order", $sformatf("%0d of %0d trims with a step other than one down", trim_faults, trims));
     check(lock_conflicts == 0, "lock output", $sformatf("%0d times lock with ref_lost, preset or cal_error", lock_conflicts));
     check(clear_faults == 0, "lost_clr", $sformatf("%0d of %0d pulses held, in reset or without a ref_sel move", clear_faults, clear_pulses));
+    check(fast_faults == 0, "tail_fast hold",
+          $sformatf("%0d of %0d falls within %0d cycles of a code change or after the search began", fast_faults,
+                    fast_falls, HOLD_CYCLES));
+    check(lag_faults == 0, "tail settled in search",
+          $sformatf("%0d of %0d counting cycles off by more than 1 %%, worst %+0.3f %%", lag_faults, lag_samples,
+                    100.0 * lag_worst));
     unknown_count = 0;
     for (int i = 0; i < 16; i++) if (unknown_seen[i]) unknown_count += 1;
     $display("UNKNOWN %s %0d", case_name, unknown_count);
@@ -401,6 +440,8 @@ module pll_tb;
     if (!$value$plusargs("ref_b_hz=%f", ref_b_hz)) ref_b_hz = 122.88e6;
     if (!$value$plusargs("strap=%d", strap_arg))   strap_arg = 0;
     if (!$value$plusargs("delay_ps=%f", delay_ps)) delay_ps = 0.0;
+    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "no +vdd= plusarg");
+    preset_v = vdd / 2.0;
     $display("INFO case %s (%s) table %s corner %s", case_name, case_kind, table_path, table_corner);
 
     // ---- lock on the strapped input ------------------------------------------
@@ -416,8 +457,8 @@ module pll_tb;
     // ---- target swept across two band steps ----------------------------------
     else if (case_kind == "sweep") begin
       if (!$value$plusargs("steps=%f", value)) $fatal(1, "sweep needs +steps=");
-      target = table_frequency(7, PRESET_V) *
-               $pow(table_frequency(9, PRESET_V) / table_frequency(7, PRESET_V), value / 2.0);
+      target = table_frequency(7, preset_v) *
+               $pow(table_frequency(9, preset_v) / table_frequency(7, preset_v), value / 2.0);
       $display("INFO target %0.6f GHz, %0.2f band steps below band 7", target / 1e9, value);
       power_up(1'b0, target / 32.0, 0.0, delay_ps);
       expect_lock(release_time, target, 1'b1, lock_us);
@@ -429,9 +470,9 @@ module pll_tb;
       if (!$value$plusargs("edge=%s", edge_arg) || !$value$plusargs("reach=%f", value))
         $fatal(1, "edge needs +edge= and +reach=");
       best = (edge_arg == "top") ? 0 : 15;
-      target = table_frequency(best, PRESET_V) *
+      target = table_frequency(best, preset_v) *
                $pow(table_frequency(best, edge_arg == "top" ? table_vctrl[8] : table_vctrl[0]) /
-                    table_frequency(best, PRESET_V), value);
+                    table_frequency(best, preset_v), value);
       $display("INFO target %0.6f GHz at %0.2f of band %0d's reach, miss %s counts", target / 1e9,
                value, best, fmt(band_miss(best, trimmed_code(), target)));
       power_up(1'b0, target / 32.0, 0.0, delay_ps);
@@ -532,6 +573,25 @@ module pll_tb;
       expect_band(32.0 * ref_a_hz);
     end
 
+    // ---- TAIL_OVR, written before the restart or during its preset -----------
+    else if (case_kind == "tail_override") begin
+      if (!$value$plusargs("late=%d", offset_arg)) $fatal(1, "tail_override needs +late=");
+      code = trimmed_code() - 1;
+      power_up(1'b0, ref_a_hz, 0.0, delay_ps);
+      after_reset();
+      if (offset_arg == 0) write_register(3'd2, 8'h10 | code[7:0]);
+      write_register(3'd0, 8'h01);
+      start = $realtime;
+      if (offset_arg != 0) begin
+        repeat (100) @(posedge clk_logic);
+        check(dut.state == ST_PRESET, "write during the preset", $sformatf("state %0d", dut.state));
+        write_register(3'd2, 8'h10 | code[7:0]);
+      end
+      expect_lock(start, 32.0 * ref_a_hz, 1'b0, lock_us);
+      check(tail == code, "override code", $sformatf("tail %0d, TAIL_OVR %0d", tail, code));
+      expect_band(32.0 * ref_a_hz);
+    end
+
     else if (case_kind == "trim_no_trip") begin
       power_up(1'b0, ref_a_hz, 0.0, delay_ps);
       expect_lock(release_time, 32.0 * ref_a_hz, 1'b0, lock_us);
@@ -558,8 +618,8 @@ module pll_tb;
     // ---- lock time-out with one band retry ------------------------------------
     else if (case_kind == "retry") begin
       if (!$value$plusargs("offset=%d", offset_arg)) $fatal(1, "retry needs +offset=");
-      target = table_frequency(7, PRESET_V) *
-               $sqrt(table_frequency(8, PRESET_V) / table_frequency(7, PRESET_V));
+      target = table_frequency(7, preset_v) *
+               $sqrt(table_frequency(8, preset_v) / table_frequency(7, preset_v));
       power_up(1'b0, target / 32.0, 0.0, delay_ps);
       best = nearest_band(trimmed_code(), target);
       code = (offset_arg < 0) ? 15 : 7 + offset_arg;

@@ -16,9 +16,10 @@ module filter_model (
   // ---- constants ------------------------------------------------------------
   localparam real STEP      = 200.0;     // ps
   localparam real PRESET_R  = 10.0e3;    // pass gate into the vdd/2 divider
-  localparam real PRESET_V  = 0.9;
-  localparam real VDD       = 1.8;
   localparam int  SUBSTEPS  = 40;
+
+  // supply of the table's corner, from +vdd=
+  real vdd, preset_v;
 
   // States are the voltages on C2 (vctrl), C1 and the load capacitor (vtune).
   real phi_off [0:8], gamma_off [0:2];
@@ -81,7 +82,7 @@ module filter_model (
     integrate(0.0, 0.0, 0.0, 1.0, 0.0, g_src);
     if (on) begin gamma_on[0] = out0;  gamma_on[1] = out1;  gamma_on[2] = out2;  end
     else    begin gamma_off[0] = out0; gamma_off[1] = out1; gamma_off[2] = out2; end
-    integrate(0.0, 0.0, 0.0, 0.0, PRESET_V, g_src);
+    integrate(0.0, 0.0, 0.0, 0.0, preset_v, g_src);
     drive_on[0] = out0;
     drive_on[1] = out1;
     drive_on[2] = out2;
@@ -109,6 +110,9 @@ module filter_model (
 
   initial begin
     load_table();
+    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "no +vdd= plusarg");
+    if (vdd < 1.0 || vdd > 2.5) $fatal(1, "vdd %g V out of range", vdd);
+    preset_v = vdd / 2.0;
     build(1'b0);
     build(1'b1);
     pick(preset === 1'b1);
@@ -132,9 +136,9 @@ module filter_model (
       y1 = a10 * x0 + a11 * x1 + a12 * x2 + b1 * average + d1;
       y2 = a20 * x0 + a21 * x1 + a22 * x2 + b2 * average + d2;
       // the pump's output devices leave saturation at the rails
-      x0 = (y0 < 0.0) ? 0.0 : (y0 > VDD) ? VDD : y0;
-      x1 = (y1 < 0.0) ? 0.0 : (y1 > VDD) ? VDD : y1;
-      x2 = (y2 < 0.0) ? 0.0 : (y2 > VDD) ? VDD : y2;
+      x0 = (y0 < 0.0) ? 0.0 : (y0 > vdd) ? vdd : y0;
+      x1 = (y1 < 0.0) ? 0.0 : (y1 > vdd) ? vdd : y1;
+      x2 = (y2 < 0.0) ? 0.0 : (y2 > vdd) ? vdd : y2;
       vctrl = x0;
       vtune = x2;
     end
