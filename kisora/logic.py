@@ -291,6 +291,7 @@ def cases(tables):
         ("trim_no_trip",      "trim_no_trip", tt, ["+tail_trip=-1"]),
         ("tail_override",     "tail_override", tt, ["+late=0"]),
         ("tail_override_late", "tail_override", tt, ["+late=1"]),
+        ("tail_lag",          "tail_lag",     tt, []),
         ("ref_step",          "ref_step",     tt, []),
         ("retry_lock",        "retry",        tt, ["+offset=2"]),
         ("retry_error",       "retry",        tt, ["+offset=3"]),

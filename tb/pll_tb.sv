@@ -51,6 +51,10 @@ module pll_tb;
   real        current, vctrl, vtune, vco_frequency, tail_current;
   real        vdd, preset_v;
 
+  // tail_fast as the VCO model sees it, lowered early only by the tail_lag case
+  logic       fast_early = 1'b0;
+  wire        model_fast = tail_fast & ~fast_early;
+
   clock_source      source_a    (.clock(ref_a));
   clock_source      source_b    (.clock(ref_b));
   refmux_model      refmux      (.ref_a(ref_a), .ref_b(ref_b), .sel(ref_sel), .ref_lost(ref_lost),
@@ -59,7 +63,7 @@ module pll_tb;
   pfd_model         pfd         (.ref_in(ref_clock), .div(fdiv), .up(up), .dn(dn), .slip(slip));
   pump_model        pump        (.up(up), .dn(dn), .icp(icp), .preset(preset), .current(current));
   filter_model      filter      (.current(current), .preset(preset), .vctrl(vctrl), .vtune(vtune));
-  vco_model         oscillator  (.vtune(vtune), .band(band), .tail(tail), .tail_fast(tail_fast),
+  vco_model         oscillator  (.vtune(vtune), .band(band), .tail(tail), .tail_fast(model_fast),
                                  .vco(vco), .frequency(vco_frequency), .tail_current(tail_current));
   peakdet_model     peakdet     (.tail(tail), .amp_low(amp_low));
   divider_model     divider     (.vco(vco), .rst(rst), .fdiv(fdiv), .fdiv2(fdiv2));
@@ -185,9 +189,10 @@ module pll_tb;
   always @(posedge cnt_en) if (dut.state == ST_SEARCH && tail_fast !== 1'b0) fast_faults += 1;
 
   // ---- model tail current settled while the search counts ------------------
-  integer lag_faults  = 0;
-  integer lag_samples = 0;
-  real    lag_worst   = 0.0;
+  integer lag_faults   = 0;
+  integer lag_samples  = 0;
+  real    lag_worst    = 0.0;
+  bit     lag_expected = 1'b0;
 
   always @(posedge clk_logic) if (cnt_en === 1'b1 && dut.state == ST_SEARCH) begin
     real share;
@@ -409,9 +414,10 @@ module pll_tb;
     check(fast_faults == 0, "tail_fast hold",
           $sformatf("%0d of %0d falls within %0d cycles of a code change or after the search began", fast_faults,
                     fast_falls, HOLD_CYCLES));
-    check(lag_faults == 0, "tail settled in search",
-          $sformatf("%0d of %0d counting cycles off by more than 1 %%, worst %+0.3f %%", lag_faults, lag_samples,
-                    100.0 * lag_worst));
+    if (!lag_expected)
+      check(lag_faults == 0, "tail settled in search",
+            $sformatf("%0d of %0d counting cycles off by more than 1 %%, worst %+0.3f %%", lag_faults, lag_samples,
+                      100.0 * lag_worst));
     unknown_count = 0;
     for (int i = 0; i < 16; i++) if (unknown_seen[i]) unknown_count += 1;
     $display("UNKNOWN %s %0d", case_name, unknown_count);
@@ -590,6 +596,27 @@ module pll_tb;
       expect_lock(start, 32.0 * ref_a_hz, 1'b0, lock_us);
       check(tail == code, "override code", $sformatf("tail %0d, TAIL_OVR %0d", tail, code));
       expect_band(32.0 * ref_a_hz);
+    end
+
+    // ---- code returned with tail_fast low at the model ------------------------
+    // The model sees tail_fast fall one cycle before the trim returns its code,
+    // so the returned step reaches the tail through the gate line, and the
+    // monitor on the model's tail current must see about one code of lag.
+    else if (case_kind == "tail_lag") begin
+      lag_expected = 1'b1;
+      power_up(1'b0, ref_a_hz, 0.0, delay_ps);
+      wait (dut.state == ST_TRIM && dut.trip_seen === 1'b1);
+      fast_early = 1'b1;
+      code = trimmed_code();
+      wait (dut.state == ST_SEARCH);
+      wait (dut.state != ST_SEARCH);
+      fast_early = 1'b0;
+      #(0.1 * US);
+      value = -1.0 / (oscillator.DAC_BASE + code);
+      check(tail == code && lag_samples > 0 && lag_faults == lag_samples, "lag caught",
+            $sformatf("%0d of %0d counting cycles off by more than 1 %% at code %0d", lag_faults, lag_samples, tail));
+      check(lag_worst < 0.8 * value && lag_worst > 1.2 * value, "lag of one code",
+            $sformatf("worst %+0.3f %%, one code %+0.3f %%", 100.0 * lag_worst, 100.0 * value));
     end
 
     else if (case_kind == "trim_no_trip") begin

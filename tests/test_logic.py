@@ -147,6 +147,55 @@ def test_case_list_names_are_unique_and_cover_each_corner(table_file):
     for corner in logic.CORNERS:
         assert f"lock_{corner}_125" in labels and f"lock_{corner}_122p88" in labels
     assert {"out_of_range_high", "lost_a_high", "lost_b_low", "reset"} <= set(labels)
+    assert {"tail_override", "tail_override_late", "tail_lag"} <= set(labels)
+
+
+# ---- supply of the table's corner ------------------------------------------------
+
+LIMITS = """
+[[corner]]
+name = "tt"
+vdd  = 1.8
+
+[[corner]]
+name = "slow"
+vdd  = 1.71
+"""
+
+
+def test_corner_supply_known_answer(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    table = tmp_path / "vco_table_slow.txt"
+    table.write_text(table_text().replace("corner tt", "corner slow"))
+    assert logic.corner_supply(table, limits) == pytest.approx(1.71)
+    table.write_text(table_text())
+    assert logic.corner_supply(table, limits) == pytest.approx(1.8)
+
+
+def test_committed_tables_get_their_corner_supply():
+    for corner, vdd in (("tt", 1.8), ("slow", 1.71), ("fast", 1.89)):
+        table = logic.ROOT / "tests" / "cases" / f"vco_table_{corner}.txt"
+        assert logic.supply_option(table) == f"+vdd={vdd:g}"
+
+
+@pytest.mark.parametrize("text", [
+    LIMITS.replace('name = "tt"', 'name = "fast"'),
+    LIMITS + '\n[[corner]]\nname = "tt"\nvdd  = 1.9\n',
+    LIMITS.replace("vdd  = 1.8", 'vdd  = "1.8"'),
+    LIMITS.replace("vdd  = 1.8", "vdd  = 18"),
+    LIMITS.replace("[[corner]]", "[[corner]", 1),
+])
+def test_garbled_corner_supply_fails(tmp_path, table_file, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(LogicError):
+        logic.corner_supply(table_file, limits)
+
+
+def test_missing_limits_fail(tmp_path, table_file):
+    with pytest.raises(LogicError):
+        logic.corner_supply(table_file, tmp_path / "none.toml")
 
 
 # ---- Icarus runs ----------------------------------------------------------------
