@@ -92,10 +92,10 @@ overstates the load because the followers are off for most of a cycle.
 
 The voltage-limited amplitude V_lim is the differential peak amplitude
 that the VCO reaches at the corner with about twice its preset current.
-The VCO is run on transistors at band 8, vctrl 0.9 V and tail code 15, with
-two bias cells adding their ib_tail into itail, and with its loads as on
-the chip (both CML dividers, the converter, the output buffer into 250 fF
-and the detector). The tank is started by a charge kick, and V_lim is half
+The VCO is run on transistors at band 8, the preset vctrl (vdd/2) and tail
+code 15, with two bias cells adding their ib_tail into itail, and with its
+loads as on the chip (both CML dividers, the converter, the output buffer
+into 250 fF and the detector). The tank is started by a charge kick, and V_lim is half
 the peak-to-peak value of tankp - tankn over 18-20 ns. The tank common mode
 of the trip figures is the mean of (tankp + tankn) / 2 over the same
 window. Both figures come from the run that each bench makes at its own
@@ -117,13 +117,16 @@ CM (V)     0.902     0.879     0.942
 5.1 Procedure
 -------------
 
-The trim runs at band 8 with vctrl held at 0.9 V and the tail filter
-bypassed (the trim bench drives tail_fast high where the vco level has that
-pin). Starting from the preset code 15, the logic reads amp_low twice at
+The trim runs at band 8 with vctrl held at the preset, vdd/2 of the corner
+(0.9 V at tt, 0.855 V at slow and 0.945 V at fast), as the pump's preset
+divider holds it, and with the tail filter bypassed (the trim bench drives
+tail_fast high where the vco level has that pin). Starting from the preset code 15, the logic reads amp_low twice at
 each code and steps the code down by one until both reads are high. It then
 returns one code up, so the trimmed code is the trip code plus one. A trip
 at the preset keeps code 15, and no trip down to code 0 holds code 0. Both
-cases set the trim flag in STATUS.
+cases set the trim flag in STATUS. tail_fast stays high for two more trim
+steps after the last code change, so the returned code settles through the
+bypass before the filter takes over (``doc/logic.rst``, section 2.1).
 
 5.2 Regime edge
 ---------------
@@ -257,6 +260,29 @@ trimmed_ma         5.449   5.315   5.877
 
 Neither end outcome of the trim was seen. At every corner amp_low is low
 down to code 12 and high from code 11 down.
+
+The trim and the voltage-limit run hold vctrl at vdd/2, the preset's own
+value, where they held 0.9 V before. At tt the two are the same. At slow
+(0.855 V) and fast (0.945 V) both benches were run again by ``signoff sim
+signoff/kisora.toml BENCH --corner CORNER`` at commit aee35ea (2026-12-23),
+which gave the figures below. The trimmed codes are those of the committed
+model tables (14 at slow, 12 at fast). edge_distance at slow is outside its
+row, as in the last CI run (+1.69), and stands on the pending list.
+
+=================  ======  ======
+Figure             slow    fast
+=================  ======  ======
+vlim_v             1.715   1.995
+trip_v             1.494   1.757
+trip_pct           87.09   88.06
+edge_code          12.34   12.61
+trip_code          13      11
+trimmed_code       14      12
+edge_distance      +1.66   -0.61
+trimmed_ma         5.726   6.086
+peakdet CPU (s)    106     104
+trim CPU (s)       117     129
+=================  ======  ======
 
 The CPU time of each bench is listed below (ngspice's own figure, summed
 over the runs of the bench).

@@ -17,7 +17,7 @@ A lock detector then watches the loop, and the logic also handles a lost
 reference. The RTL is plain SystemVerilog in ``rtl/pll_ctrl.sv`` with a two-flop
 synchroniser in ``rtl/pll_sync.sv`` and the pump code table in
 ``rtl/pump_codes.svh``. Yosys (read_slang, proc, synth) finds no latch in it and
-maps it to 98 flip-flops.
+maps it to 99 flip-flops.
 
 rst_n is asserted asynchronously and released through a two-flop synchroniser.
 amp_low, slip and ref_lost are asynchronous and pass through their own
@@ -76,7 +76,7 @@ The ports are listed below.
    * - tail_fast
      - out
      - 1
-     - Bypasses the tail filter while the trim steps
+     - Bypasses the tail filter from the preset until the search starts
    * - band, tail, icp
      - out
      - 4, 4, 3
@@ -107,7 +107,8 @@ lost_clr low and ref_sel equal to strap.
 -------------
 
 The registers are listed below. Bits not named read 0. An override takes
-effect at the next calibration, except PUMP, which drives icp at once.
+effect at the next calibration, except PUMP, which drives icp at once, and
+TAIL_OVR written during the preset, which takes effect at once.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +129,8 @@ effect at the next calibration, except PUMP, which drives icp at once.
    * - 2
      - TAIL_OVR
      - R/W
-     - bit 4 enable, bits 3-0 tail code, used in place of the trim result
+     - bit 4 enable, bits 3-0 tail code, applied from the start of the preset
+       in place of the preset code and the trim
    * - 3
      - TAIL_PRESET
      - R/W
@@ -169,12 +171,19 @@ same order.
 1. Preset. vctrl is held at vdd/2 with the pump off, at band 8 and the preset
    tail code with tail_fast high, for 128 cycles (about 2 us), which the
    99 pF C1 needs to settle through the preset divider before the count.
+   With TAIL_OVR enabled its code is set on the first cycle of the preset
+   in place of the preset code. A TAIL_OVR write during the preset sets the
+   new code and starts the 128 cycles again.
 2. Tail trim. At band 8 with vctrl preset, the tail code steps down by one
    every 16 cycles. amp_low is sampled in the last two cycles of each step, and
    when both samples are high the code goes back up by one and the trim ends.
    A trip at the preset code keeps the preset and sets the trim flag. No trip
-   down to code 0 holds code 0 and sets the same flag. tail_fast then falls.
-3. Band search at the trimmed code. Each window clears the counter for 8
+   down to code 0 holds code 0 and sets the same flag. With TAIL_OVR enabled
+   the trim is skipped.
+3. Hand-over. After the last code change tail_fast stays high for 32 more
+   cycles (two trim steps), then falls on the edge that starts the search.
+   With TAIL_OVR enabled it falls at the end of the preset.
+4. Band search at the trimmed code. Each window clears the counter for 8
    cycles, counts fdiv2 for W cycles, waits 2 cycles and reads the count. The
    target count equals W. Four coarse windows of 128 cycles find, by
    successive approximation, the highest band that is still too fast (count
@@ -182,16 +191,26 @@ same order.
    target lies between that band and the next. Both are then counted over 256
    cycles and the one whose count is nearer 256 is chosen. On a tie the lower
    band code is kept. If the SAR ends on band 15, bands 14 and 15 are compared.
-4. Error check. If the chosen band misses 256 by more than 3 counts (1.17 %),
+5. Error check. If the chosen band misses 256 by more than 3 counts (1.17 %),
    cal_error is set and the loop stays open.
-5. Close. The pump code is taken from ``rtl/pump_codes.svh`` for the chosen
+6. Close. The pump code is taken from ``rtl/pump_codes.svh`` for the chosen
    band (PUMP can override it), preset falls and the pump runs. The loop
    settles for 64 cycles. The committed codes, written by ``make tables``
-   from the tt table, run from 2 in band 0 to 6 in bands 13-15.
-6. Lock detection. Windows of 8 + 128 + 2 cycles run back to back. Lock is set
+   from the tables, run from 3 in band 0 to 7 in bands 11-15.
+7. Lock detection. Windows of 8 + 128 + 2 cycles run back to back. Lock is set
    after one window whose count is within one of 128 with no slip seen. Once
    locked, a slip or a count off by two or more clears lock, sets the sticky
    loss bit and restarts calibration.
+
+The hand-over order matters because the tail mirror's gate sits behind a
+filter with a time constant of 0.8-1.3 ms once tail_fast is low (tail bench).
+A code that changes on the edge where tail_fast falls reaches the tail only
+through that filter, so the search, the pump code and lock would run one code
+away from the trimmed current for milliseconds. While tail_fast is high the
+bypass carries a one-code step to within 1 % in 0.13-0.21 us, so two trim
+steps (0.51 us at 62.5 MHz) leave the current settled when the filter takes
+over. The tail bench follows this timing on transistors (``doc/vco.rst``,
+section 5).
 
 The 3-count limit keeps a target halfway between two bands inside it at the
 widest band step of the committed tables (1.51 % at slow, 1.93 counts, plus one
@@ -228,8 +247,8 @@ way, and the logic moves ref_sel back to the live input once ref_lost is set.
 
 The table below gives each step in clk cycles and in microseconds with the
 122.88 MHz and 125 MHz references. The trim row is for the tt table, where the
-trim steps from code 15 down to the trip at code 8 (8 steps). Each step below
-the trip adds 16 cycles.
+trim steps from code 15 down to the trip at code 12 (4 steps). Each further
+step adds 16 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -247,10 +266,14 @@ the trip adds 16 cycles.
      - 128
      - 2.083
      - 2.048
-   * - Tail trim, 8 steps of 16
-     - 128
-     - 2.083
-     - 2.048
+   * - Tail trim, 4 steps of 16
+     - 64
+     - 1.042
+     - 1.024
+   * - Hand-over, tail_fast high
+     - 32
+     - 0.521
+     - 0.512
    * - Band search, 4 x (8 + 128 + 2) + 2 x (8 + 256 + 2)
      - 1084
      - 17.643
@@ -264,9 +287,9 @@ the trip adds 16 cycles.
      - 2.246
      - 2.208
    * - Reset release to lock
-     - 1544
-     - 25.130
-     - 24.704
+     - 1512
+     - 24.609
+     - 24.192
    * - Lock time-out, 4 windows
      - 552
      - 8.984
@@ -296,9 +319,12 @@ malformed key stops the run. The models are listed below.
      - Behaviour
    * - vco_model
      - Frequency linear in vctrl between the table's points for the band,
-       held at the ends, scaled by 1 + push_per_code x (tail - tail_trim).
+       held at the ends, scaled by 1 + push_per_code x (gate - tail_trim).
        It follows the load capacitor's voltage and takes a new frequency every
-       four periods.
+       four periods. The gate, in tail codes, takes a new code at once while
+       tail_fast is high and through a first-order line of 1.05 ms (the tail
+       bench's filter at tt) while it is low, updated every 10 ns. Its tail
+       current output is 3 + gate, in code units.
    * - divider_model
      - Divides by 32 to fdiv and by 64 to fdiv2, held by rst
    * - pfd_model
@@ -308,8 +334,9 @@ malformed key stops the run. The models are listed below.
      - icp from the table by code, up minus dn, off in preset
    * - filter_model
      - R1 in series with C1, C2 across, load_r and load_c across, preset
-       through 10 kohm to 0.9 V. Exact transition matrices for a 200 ps
-       step, with the pump's charge in each step taken exactly.
+       through 10 kohm to vdd/2. Exact transition matrices for a 200 ps
+       step, with the pump's charge in each step taken exactly. vdd is the
+       supply of the table's corner (``+vdd=``).
    * - peakdet_model
      - amp_low 60 ns after the tail code falls to tail_trip or below
    * - refmux_model
@@ -330,13 +357,19 @@ bands visited by each search follow the SAR order and end on the nearer band
 by the counts seen, that the tail code only steps down by one during the trim
 (with one step back up at the end), that lock is never high with ref_lost,
 preset or cal_error, and that every lost_clr pulse lasts one cycle, falls
-outside reset and moves ref_sel on the same edge. Every output of pll_ctrl is
+outside reset and moves ref_sel on the same edge. Two more watch the
+hand-over. tail_fast must fall no sooner than 32 cycles after a tail code
+change and before the search's first window counts, and in every counting
+cycle of the search the model's tail current must lie within 1 % of the
+settled current of the code in force. Every output of pll_ctrl is
 also sampled for x or z every 4 ns from 1 ns after power-up. The number of
 outputs ever unknown is the bench's unknown_outputs figure.
 
 The cases are listed below. The lock cases check the lock time against the
 specification's 30 us, the trim result against the table's tail_trip, the band
-against the nearest band at 0.9 V within one count, and then hold lock for 3 us
+against the nearest band at the preset vctrl (vdd/2 of the table's corner, as
+``kisora.logic`` reads it from the corner list of the limits file) within one
+count, and then hold lock for 3 us
 with the mean VCO frequency within 0.1 % of 32 times the reference and vctrl
 inside the control window (0.4-1.4 V), or the landing zone (0.5-1.3 V) in the
 sweep.
@@ -372,6 +405,15 @@ sweep.
      - ref_sel written to the undriven ref_b while locked on ref_a
    * - trim_at_preset, trim_no_trip
      - TAIL_PRESET written to the trip code, and a detector that never trips
+   * - tail_override, tail_override_late
+     - TAIL_OVR one code below the trimmed code, written before a restart or
+       100 cycles into its preset. Lock with the override code and the
+       nearest band at that code
+   * - tail_lag
+     - The model alone sees tail_fast fall one cycle before the trim returns
+       its code, as a hand-over on one edge would give. The tail-current
+       monitor must flag every counting cycle of the search, with a worst
+       error within 20 % of one code
    * - ref_step
      - Reference steps down 2 % while locked (3.92 GHz, inside the
        specified range), loss of lock and a new calibration
@@ -391,9 +433,10 @@ sweep.
 -----------
 
 The bench is run by ``signoff sim signoff/kisora.toml logic`` (``make
-logic``) on the committed tables of tt, slow and fast. The run gave the figures
-below, every check passing. The table below also gives the lock time of each
-lock case, from reset release to the lock output.
+logic``) on the committed tables of tt, slow and fast. The run at commit
+aee35ea (2026-12-23) gave the figures below, every check passing. The table
+after it gives the lock time of each lock case, from reset release to the lock
+output.
 
 .. list-table::
    :header-rows: 1
@@ -402,15 +445,15 @@ lock case, from reset release to the lock output.
    * - Figure
      - Value
    * - logic.cases
-     - 60
+     - 63
    * - logic.checks
-     - 608
+     - 761
    * - logic.failures
      - 0
    * - logic.unknown_outputs
      - 0
    * - CPU time
-     - 60 s
+     - 82.5 s
 
 .. list-table::
    :header-rows: 1
@@ -420,28 +463,39 @@ lock case, from reset release to the lock output.
      - 125 MHz (us)
      - 122.88 MHz (us)
    * - tt
-     - 23.67
-     - 24.08
+     - 24.19
+     - 24.61
    * - slow
-     - 22.65
-     - 23.04
+     - 23.93
+     - 24.35
    * - fast
-     - 23.16
-     - 23.56
+     - 24.45
+     - 24.87
 
-The sweep locked between 23.6 and 24.4 us at every point, phase and table,
-always on the nearest band, with vctrl from 0.70 to 1.00 V. The other lock
-times were 21.61 us (edge_top at 0.5) and 26.27 us (edge_bottom at 0.5), 24.20
-us for power_up_other, 25.72 us for trim_no_trip and 21.85 us for trim_at_preset (from its restart write). After
-a removed reference the loop relocked 24.20 us (ref_a stopped high) and 23.79
-us (ref_b stopped low) after the stop.
+The sweep locked between 25.75 and 26.74 us at every point, phase and table,
+always on the nearest band, with vctrl from 0.63 to 1.04 V. The other lock
+times were 23.71 us (edge_top at 0.5) and 28.08 us (edge_bottom at 0.5), 24.75
+us for power_up_other and 27.26 us for trim_no_trip. From their restart
+write, trim_at_preset locked in 23.39 us, tail_override in 22.62 us and
+tail_override_late in 24.26 us. After a removed reference the loop relocked
+24.71 us (ref_a stopped high) and 24.29 us (ref_b stopped low) after the stop.
+In tail_lag the monitor flagged all 1024 counting cycles, with a worst error
+of -6.25 % against -6.25 % for one code.
+
+The same bench with the earlier pll_ctrl, which returned the trimmed code
+(or applied TAIL_OVR) on the edge where tail_fast fell, gave 127 failures in
+the same run form (``python3 -m kisora.benches.logic`` on a copy of aee35ea
+with that pll_ctrl). 56 cases failed the tail-current monitor through every
+search, with one code of lag (-5.9 to -6.7 %) after a trim and three codes
+(+20.0 %) after TAIL_OVR, and 61 failed the tail_fast hold.
 
 4.3 Planted fault
 -----------------
 
 ``tests/faults/band_search_sense.patch`` makes the search keep a trial bit
-when the count is below the target. On a patched copy the bench gave 152
-failures, so the logic_bench row fails.
+when the count is below the target. On a patched copy of aee35ea the bench
+gave 160 failures, so the logic_bench row fails. Every patch under
+``tests/faults/`` still applies to that commit (``git apply --check``).
 
 4.4 Wrapper
 -----------

@@ -230,7 +230,10 @@ falls as C x sqrt(R) grows, which sets the two sizes.
 
 While the trim steps, tail_fast is high and an NMOS switch (nfet_01v8
 4/0.15 um) shorts the filter resistor, so the line follows a code change in
-about 0.2 us. When tail_fast falls, the switch opens with no voltage across
+about 0.2 us. The logic keeps tail_fast high for two trim steps (32 cycles)
+after the trim's last code change and lowers it as the band search starts, so
+the returned code has settled through the bypass before the filter takes
+over. When tail_fast falls, the switch opens with almost no voltage across
 it, and only its charge (about 1 fC against 50 pF) and the leakage of the
 filtered node move the line. The switch's p-well is tied to the line and
 placed in deep n-well, so its junction on the filtered node sees no voltage
@@ -252,23 +255,38 @@ The tail bench (kisora/benches/tail.py) runs vco_core with the bias cell at
 its corner and no tank. The tank pins are held at vss, which holds the NMOS
 pair off, and the tail node is held at 0.30 V, the mean of the oscillating
 core's tail node at code 12, band 8 and tt, so the holding source carries the
-tail current alone. At code 12 it runs an operating point, an AC sweep from
-the mirror diode to the filtered node for the corner, and a .noise analysis at
-1 MHz with the filter in place (Sparse, not KLU). The noise is summed by
+tail current alone. It runs operating points at codes 11 to 13 and at the
+corner's trimmed code, and at code 12 an AC sweep from the mirror diode to
+the filtered node for the corner and a .noise analysis at 1 MHz with the
+filter in place (Sparse, not KLU). The noise is summed by
 source: the bias cell, the mirror diode, the DAC (reference diode, units,
-switches and PMOS mirror) and the filter (resistor, switch and capacitor). A
-transient then steps the code from 11 to 12 with the bypass closed, lowers
-tail_fast and runs for five time constants. At the fast corner the transient
-runs at 125 C and 1.71 V with the ff models. The frequency noise is the line
-noise times the pushing, which the bench takes from the model bench's push
+switches and PMOS mirror) and the filter (resistor, switch and capacitor).
+
+Two transients follow the end of the trim on the logic's timing. The cycle
+counts (TRIM_STEP, TRIM_HOLD and CLEAR_CYCLES) are read from
+``rtl/pll_ctrl.sv``, and clk_logic runs at 62.5 MHz, the faster reference,
+which leaves the bypass the least time. With the trimmed code T of the
+corner's committed table, the code steps from T + 1 to T, to the trip at
+T - 1 and back to T one trim step later. tail_fast falls TRIM_HOLD cycles
+after that return (512 ns), and the search's first window starts
+CLEAR_CYCLES later (640 ns after the return). The first transient, with
+steps of at most 1 ns, reads the tail current where the first window starts
+and compares it with the operating-point current at T with the filter in
+place (search_start_error_pct, row tail_search_start). It also gives the
+time for the returned step to come within 1 % of its value at the fall
+(bypass_settle_ns). The second runs on for five filter time constants after
+the fall, and at the fast corner it runs at 125 C and 1.71 V with the ff
+models (settle_share_pct, row tail_settling).
+
+The frequency noise is the line noise times the pushing, which the bench takes from the model bench's push
 per code in the committed table tests/cases/vco_table_CORNER.txt and the tail
 current step per code it measures. Those tables were measured on the
 unit-switched DAC, whose current at the trimmed code is within a few percent
 of this one's.
 
 The figures below were printed by ``signoff sim signoff/kisora.toml tail
---corner CORNER`` on commit 85172f7. Noise is given in dB of the tail
-current in 1 Hz at 1 MHz.
+--corner CORNER`` at commit aee35ea (2026-12-23). Noise is given in dB of
+the tail current in 1 Hz at 1 MHz.
 
 =======================  =========  =========  =========  ==================
 Figure                   tt         slow       fast       Budget
@@ -278,40 +296,57 @@ code_step_ma             0.341      0.326      0.377
 reference_ua             51.3       49.1       56.6
 corner_hz                152        119        200        <= 10000
 tau_us                   1046       1338       794
-settle_share_pct         0.0020     -0.0006    0.0018     +-1 at slow, fast
+settle_share_pct         0.0096     0.1007     0.0001     +-1 at slow, fast
 settle_temp_c            27         125        125
 settle_vdd_v             1.8        1.71       1.71
-bypass_settle_ns         202        306        168
+search_code              13         14         12
+fall_ns                  512        512        512
+search_start_ns          640        640        640
+bypass_settle_ns         178        205        127
+search_settled_ma        5.7212     5.8217     5.9034
+search_start_ma          5.7139     5.8094     5.8957
+search_start_error_pct   0.128      0.211      0.130      <= 1
 noise_bias_db            -204.6     -206.1     -203.0
 noise_diode_db           -215.9     -216.7     -215.2
 noise_dac_db             -210.4     -211.2     -209.5
 noise_filter_db          -175.2     -177.2     -173.5
 line_noise_db            -175.2     -177.2     -173.5
 noise_tail_db            -160.7     -159.8     -162.0
-push_mhz_ma              -55.1      -52.4      -57.1
-line_freq_hz             0.515      0.376      0.711
-line_pn_dbc              -128.8     -131.5     -126.0
-tail_pn_dbc              -114.3     -114.2     -114.5
-CPU time (s)             1.9        1.6        1.1
+push_mhz_ma              -45.6      -33.6      -49.8
+line_freq_hz             0.426      0.240      0.621
+line_pn_dbc              -130.4     -135.4     -127.2
+tail_pn_dbc              -116.0     -118.0     -115.6
+CPU time (s)             2.6        2.2        2.5
 =======================  =========  =========  =========  ==================
 
-The tail current moves by less than 0.01 % in five time constants at every
-corner, against the 1 % row (tail_settling). With the bypass closed, the tail
-current comes within 1 % of its value after a one-code step in 0.17 to
-0.31 us. A trim step lasts 16 logic cycles (about 0.26 us at 61.44 MHz), so
-at slow the line still lags by a small part of a code when amp_low is read.
+When the search's first window starts, the tail current lies 0.13 %,
+0.21 % and 0.13 % below its settled value at tt, slow and fast, against the
+1 % row (tail_search_start). At tt about half of it is the bypass still
+settling when tail_fast falls (0.06 %) and the rest is the switch's charge.
+The filter then carries the current the rest of the way over about one time
+constant. Over five time constants after the fall the current moves by
+0.10 % at slow and by 0.01 % or less at tt and fast, against the 1 % row
+(tail_settling).
+With the bypass closed, the tail current comes within 1 % of its value
+after a one-code step in 0.13 to 0.21 us. A trim step lasts 16 logic cycles
+(about 0.26 us at 61.44 MHz), so at slow the line still lags by a small part
+of a code when amp_low is read. With tail_fast falling one cycle after the
+code's return (TRIM_HOLD set to 1 in an uncommitted copy of aee35ea), the
+same bench at tt read 5.446 mA at the first window, 4.8 % below the settled
+current.
+
 The filter resistor gives nearly all the line noise, and the bias leg, the
 diode and the DAC are 28 dB or more below it. The line's phase noise at
-1 MHz is -128.8, -131.5 and -126.0 dBc/Hz at tt, slow and fast, which is 10
-to 15.5 dB under the core's -116 dBc/Hz budget. The phase-noise bench carries
+1 MHz is -130.4, -135.4 and -127.2 dBc/Hz at tt, slow and fast, which is 11
+to 19 dB under the core's -116 dBc/Hz budget. The phase-noise bench carries
 the row that compares the line with the core.
 
 The tail device's own channel noise (tail_pn_dbc) is not part of the line,
 but it reaches the frequency through the same pushing. With the tail node
 held, all of it flows into the holding source, which overstates it by the
 share that the tail's own output conductance keeps in the oscillating core.
-As held, it reads about -114 dBc/Hz, above the core's budget, and it is
-listed on the pending list.
+As held, it reads -116.0, -118.0 and -115.6 dBc/Hz at tt, slow and fast,
+close to the core's budget, and it is listed on the pending list.
 
 6. Results
 ----------
