@@ -265,24 +265,25 @@ The trim and the voltage-limit run hold vctrl at vdd/2, the preset's own
 value, where they held 0.9 V before. At tt the two are the same. At slow
 (0.855 V) and fast (0.945 V) both benches were run again by ``signoff sim
 signoff/kisora.toml BENCH --corner CORNER`` at commit aee35ea (2026-12-23),
-which gave the figures below. The trimmed codes are those of the committed
-model tables (14 at slow, 12 at fast). edge_distance at slow is outside its
-row, as in the last CI run (+1.69), and stands on the pending list.
+and the trim also at tt, which gave the figures below (peakdet not rerun at
+tt). The trimmed codes are those of the committed model tables (13, 14 and
+12). edge_distance at slow is outside its row, as in the last CI run
+(+1.69), and stands on the pending list.
 
-=================  ======  ======
-Figure             slow    fast
-=================  ======  ======
-vlim_v             1.715   1.995
-trip_v             1.494   1.757
-trip_pct           87.09   88.06
-edge_code          12.34   12.61
-trip_code          13      11
-trimmed_code       14      12
-edge_distance      +1.66   -0.61
-trimmed_ma         5.726   6.086
-peakdet CPU (s)    106     104
-trim CPU (s)       117     129
-=================  ======  ======
+=================  ======  ======  ======
+Figure             tt      slow    fast
+=================  ======  ======  ======
+vlim_v             -       1.715   1.995
+trip_v             -       1.494   1.757
+trip_pct           -       87.09   88.06
+edge_code          12.34   12.34   12.61
+trip_code          12      13      11
+trimmed_code       13      14      12
+edge_distance      +0.66   +1.66   -0.61
+trimmed_ma         5.767   5.726   6.086
+peakdet CPU (s)    -       106     104
+trim CPU (s)       113     117     129
+=================  ======  ======  ======
 
 The CPU time of each bench is listed below (ngspice's own figure, summed
 over the runs of the bench).
