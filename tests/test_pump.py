@@ -400,3 +400,15 @@ def test_cpump_figures_fail_on_a_missing_point(tmp_path):
         write_columns(tmp_path / f"cpump{index}.txt", pump_pulses())
     with pytest.raises(SimulationError):
         cpump.measure(tmp_path, 1.0, points)
+
+
+def test_cpump_control_saves_every_vector_it_writes():
+    from kisora.benches import cpump
+    lines = cpump.control_block(cpump.sweep_points(), 1.8).splitlines()
+    saved = set(lines[0].split()[1:])
+    assert lines[0].startswith("save ") and not any(line.startswith("save ") for line in lines[1:])
+    assert {"vhold#branch", "vpfd#branch", "vcp#branch", "vfilter#branch"} <= saved
+    for line in lines:
+        if line.startswith("wrdata cpump"):
+            nodes = [word[2:-1] for word in line.split()[2:] if word.startswith("v(")]
+            assert nodes and set(nodes) <= saved

@@ -389,6 +389,19 @@ def deck_of(name):
     return refpath.powerup_deck(info, case)
 
 
+def seconds(text):
+    return float(text[:-1]) * {"p": 1e-12, "n": 1e-9}[text[-1]]
+
+
+def test_stop_and_switch_runs_keep_their_time_steps():
+    info = {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+    assert f"tran {refpath.STOP_STEP} {refpath.HOLD_END}" in refpath.hold_deck(info)
+    assert f"tran {refpath.STOP_STEP} " in counter.counter_deck(info)
+    assert f"tran {refpath.STEP} {refpath.END}" in refpath.switch_deck(info)
+    assert 100 * seconds(refpath.STOP_STEP) <= min(refpath.HOLD_STOP, counter.HOLD)
+    assert 10 * seconds(refpath.STEP) <= refpath.PERIOD_A / 2
+
+
 def test_powerup_decks_force_the_watchdog_only_in_the_set_cases():
     for name in ("set_one", "set_both"):
         text = deck_of(name)

@@ -513,6 +513,14 @@ def test_preset_deck_covers_every_band_and_point(tmp_path):
     assert bench.PRESET_VCTRL in bench.PRESET_POINTS
 
 
+def test_deck_saves_what_its_runs_write_once_before_the_first_run(tmp_path):
+    runs = [("band_00", 0, 13), ("band_01", 1, 13)]
+    text = bench.deck(deck_info(tmp_path), runs, 0.9, 7.5e-9, 5.5e-9, ["xvco.xcaps.bankp3"])
+    saves = [line for line in text.splitlines() if line.startswith("save ")]
+    assert saves == ["save tankp tankn vcore#branch vref#branch xvco.xcaps.bankp3"]
+    assert text.index(saves[0]) < text.index("tran ")
+
+
 def test_pushing_runs_at_the_lock_band(monkeypatch, tmp_path):
     info = deck_info(tmp_path)
     gain, push = 120e6, -300e6

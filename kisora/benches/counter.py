@@ -7,7 +7,7 @@ import sys
 
 from kisora import spice
 from kisora import reference
-from kisora.benches.refpath import EDGE, SOURCE_OHM, deck, level, source, transitions
+from kisora.benches.refpath import EDGE, SOURCE_OHM, STOP_STEP, deck, level, source, transitions
 from kisora.measure import MeasureError
 
 # ---- stimulus plan (s) --------------------------------------------------------
@@ -54,7 +54,7 @@ def counter_deck(info):
         "* loads: logic inputs and wire",
     ] + [f"Cin{bit} count{bit} 0 5f" for bit in range(BITS)])
     vectors = [f"v(count{bit})" for bit in range(BITS)]
-    return deck(info, body, end, "4n", vectors, "counter")
+    return deck(info, body, end, STOP_STEP, vectors, "counter")
 
 
 def errors(wave, vdd):

@@ -44,7 +44,7 @@ def code_alters(code, vdd):
 
 
 def control_block(points, vdd):
-    lines = []
+    lines = ["save vhold#branch vpfd#branch vcp#branch vctrl xcp.idle up dn vfilter#branch"]
     for index, (code, level) in enumerate(points):
         lines += code_alters(code, vdd)
         lines += [f"alter vhold dc = {level:g}",
@@ -138,7 +138,7 @@ def measure(folder, vdd, points):
 def preset_run(info, vco_load):
     text = pump_deck.body(info, (2e-9, 10e-9), (), PRESET_STOP, preset=1, vco_load=vco_load)
     text += "\n.ic v(vctrl)=0 v(xlpf.zero)=0"
-    control = f"tran 10p {PRESET_STOP:.3e} 0 1n\nwrdata preset.txt v(vctrl) v(up)"
+    control = f"save vctrl up\ntran 10p {PRESET_STOP:.3e} 0 1n\nwrdata preset.txt v(vctrl) v(up)"
     spice.run(pump_deck.deck(info, "Kisora pump preset", text, control), info["folder"], "preset", minutes=4)
     data = spice.read_wrdata(info["folder"] / "preset.txt")
     if window_mean(data["time"], data["v(up)"], 0.1e-6, PRESET_STOP) < 0.9 * info["vdd"]:

@@ -42,10 +42,15 @@ HOLD_END   = 3 * HOLD_RUN + 2 * HOLD_STOP
 
 LATENCY    = 1.5e-9                # ref and clk_logic must follow their clock within this
 
-# Largest time step of the switching and power-up runs. Against 100 ps it
-# moves lost_cycles by 0.004 and switch_pulse_min by 0.0002 at tt and
-# leaves every count alone, for about an eighth less CPU time.
-STEP       = "200p"
+# Largest time step of the switching and power-up runs. The edges set the
+# step almost everywhere, so 400 ps against 200 ps leaves every count and
+# switch_pulse_min alone and moves lost_cycles_low by 0.0001 at tt, for
+# about a tenth less CPU time.
+STEP       = "400p"
+
+# Largest time step of the hold and counter runs. Nothing switches during
+# their 10 us stops, where a 4 ns step made over half of the hold run's steps.
+STOP_STEP  = "20n"
 
 
 def transitions(period, start, stop, begin=0, end=None, phase=0.0):
@@ -113,7 +118,7 @@ def hold_deck(info):
         "Ctree clk_logic 0 30f",
         "Cqb clk_logic_b 0 5f",
     ])
-    return deck(info, body, HOLD_END, "4n",
+    return deck(info, body, HOLD_END, STOP_STEP,
                 ["v(ref_a)", "v(ref)", "v(clk_logic)", "v(clk_logic_b)"], "hold")
 
 

@@ -73,7 +73,7 @@ def run_lines(name, band, tail, stop, save, vdd, alters=(), probes=()):
 
 def deck(info, runs, vctrl, stop, save, probes=()):
     """Runs are (name, band, tail) or (name, band, tail, alter lines run before the tran)."""
-    control = []
+    control = ["save " + " ".join(["tankp tankn vcore#branch vref#branch"] + list(probes))]
     for name, band, tail, *alters in runs:
         control += run_lines(name, band, tail, stop, save, info["vdd"], *alters, probes=probes)
     sources = "\n".join(f"V{prefix}{k} {prefix}{k} 0 0" for prefix in "bt" for k in range(4))
