@@ -175,11 +175,96 @@ its schematic, because Magic extracts every finger of the bank switches and
 varactors as a device of its own, and every bench that holds the VCO
 slowed down (the ten-cycle core run from 515 s to 1012 s at tt, the vco bench
 from 4.7 to 10.2 minutes at tt). Benches without the VCO grew too (refpath
-by 100 %, divider by 25 %), which the dff leaf cell explains only in part:
-in single runs on a quiet machine it added 16 % to refpath and 15 % to the
-divider bench at tt. No other simulation ran on the machine during the
-benches of that run. Fewer, wider switch fingers in the drawn cell and a cheaper ten-cycle
-run are the first measures, and the ceiling is on the pending list.
+by 100 %, divider by 25 %), which section 2.3 traces. No other simulation
+ran on the machine during the benches of that run. Fewer, wider switch
+fingers in the drawn cell and a cheaper ten-cycle run are the first
+measures, and the ceiling is on the pending list.
+
+2.3 Benches without the VCO
+---------------------------
+
+The refpath, refpath_hold, counter and divider benches hold no part of the
+VCO, so the drawn bank does not reach them and a smaller bank cell will not
+shorten them. What changed in them between the CI runs of commits fabb443
+and b6a953e is the dff leaf cell, which static_div2, band_counter,
+ref_watchdog and the refmux timers instance since then. Each flop became 30
+devices, so band_counter holds 280 devices against 246, ref_watchdog 124
+against 106 and refmux 364 against 328, while the number of time points
+stayed within 5 % (the refpath switching run 12792 against 12601, the counter
+run at -40 C 24890 against 23756, every divider run the same).
+
+The benches of both commits were run at the same time on the same machine,
+each with ``signoff sim signoff/kisora.toml BENCH --corner tt -j 1`` in a
+clean copy of its commit, on 2026-12-23. Commit 2ef8508 stands for b6a953e,
+since its cells and these benches are the same. The CPU seconds summed over
+each bench's ngspice runs are listed below, with the CI runs' CPU-minutes
+over three corners beside them.
+
+=========  ============  ============  ======  ===========  ===========
+Bench      fabb443 (s)   2ef8508 (s)   Growth  CI fabb443   CI b6a953e
+=========  ============  ============  ======  ===========  ===========
+refpath    172.4         196.8         +14 %   8.30         18.95
+divider    253.2         283.5         +12 %   11.60        18.39
+counter    95.6          123.8         +29 %   4.56         9.61
+=========  ============  ============  ======  ===========  ===========
+
+The dff cell therefore accounts for a growth of 12-29 % in these decks, not
+the factor of 1.6-2.3 that the CI run of b6a953e charged them. The netlists
+that an empty HOME gives are byte-equal to those run here, and on this
+machine the refpath decks of fabb443 cost what the CI run of fabb443 charged
+them (161-172 s against 158 s at tt). The rest of the growth is not in the
+decks. The CPU that a CI run charges to one deck moves from run to run (11 %
+for equal decks in section 1, and the pfd bench, whose cells did not change,
+took 2.43, 3.22 and 3.23 minutes in the CI runs of fabb443, 913d309 and
+b6a953e), and its cause in the run of b6a953e was not found from the CI
+totals. The per-run CPU lines in the command logs of the next CI run show
+whether these benches stay at twice the cost measured here.
+
+2.4 Changes after the CI run of b6a953e
+---------------------------------------
+
+The benches below were changed so that each run stops spending steps where
+nothing moves, with every figure still printed and taken from its own run.
+Each change was measured as in section 2.3, the bench of commit 2ef8508
+(before) beside the same bench as committed in 5c01c11 (after), both at tt
+and at the same time, on 2026-12-23. The CPU seconds summed over each
+bench's ngspice runs are listed below.
+
+============  ==============================================  ==========  =========  =====
+Bench         Change                                          Before (s)  After (s)  Saved
+============  ==============================================  ==========  =========  =====
+refpath_hold  Largest step 20 ns instead of 4 ns, since the    60.9        42.4       30 %
+              10 us stops made over half of the run's steps
+counter       The same 20 ns step over its two 10 us holds     133.7       123.6      8 %
+refpath       Largest step of the switching and power-up       197.2       179.7      9 %
+              runs 400 ps instead of 200 ps
+cpump         The pulse and preset runs save only the          92.2        88.2       4 %
+              vectors that they write
+vco           The tuning, preset and pushing runs save only    517.7       508.4      2 %
+              the vectors that they write
+============  ==============================================  ==========  =========  =====
+
+Scaled by the CI run of b6a953e, the five changes save about 4.7
+CPU-minutes of the run (1.5 for refpath_hold, 1.7 for refpath, 0.7 for
+counter, 0.6 for vco and 0.3 for cpump).
+
+Every printed figure of the vco, cpump and counter benches stayed
+unchanged, since a save list does not change the solution and the counter's
+stops hold its count. The refpath run moved lost_cycles_low from 3.88573 to
+3.88567 cycles (4.1 cycles inside its limit) and power_uw by 0.3 %, with
+every count and switch_pulse_min unchanged. The hold run moved
+excursion_pct from 0.0698 to 0.0705 % at -40 C and from 0.0738 to 0.0767 %
+at 125 C, 0.003 points against a limit of 10 %, with logic_errors 0 at both.
+The changes were held to every count unchanged and every other figure
+within 0.5 % of its old value, or within 0.1 % of its limit for a figure
+near zero, which is far inside each row's margin.
+
+Other waits were measured and kept. The vco bench's levels still move by
+about 200 ppm between the window that ends 1 ns early and the last one, so
+the 6 ns hold stays. The amplitude detector trips 12.6 ns into the 16 ns
+step at tt, so its hold stays too, because a trip read one step late moves
+the trip rows by 0.5 %. The divider runs keep 50 steps a VCO cycle
+and the pump keeps its 10 ps steps, which its ripple needs.
 
 3 Two-run form of the lock check
 ================================
