@@ -187,9 +187,10 @@ The refpath, refpath_hold, counter and divider benches hold no part of the
 VCO, so the drawn bank does not reach them and a smaller bank cell will not
 shorten them. What changed in them between the CI runs of commits fabb443
 and b6a953e is the dff leaf cell, which static_div2, band_counter,
-ref_watchdog and the refmux timers instance since then. Each flop became 30
-devices, so band_counter holds 280 devices against 246, ref_watchdog 124
-against 106 and refmux 364 against 328, while the number of time points
+ref_watchdog and the refmux timers instance since then. Every flop is now
+the 30-device dff, so band_counter holds 280 devices against 246,
+ref_watchdog 124 against 106 and refmux 364 against 328, while the number of
+time points
 stayed within 5 % (the refpath switching run 12792 against 12601, the counter
 run at -40 C 24890 against 23756, every divider run the same).
 
@@ -258,6 +259,11 @@ at 125 C, 0.003 points against a limit of 10 %, with logic_errors 0 at both.
 The changes were held to every count unchanged and every other figure
 within 0.5 % of its old value, or within 0.1 % of its limit for a figure
 near zero, which is far inside each row's margin.
+
+The same pairs of refpath, refpath_hold and counter were also run at slow
+and fast. There refpath_hold saved 31 % at both corners, counter 9 % and
+8 %, and refpath 8 % and 6 %, with every count unchanged, lost_cycles within
+0.0007 cycles and excursion_pct within 0.002 points of the runs before.
 
 Other waits were measured and kept. The vco bench's levels still move by
 about 200 ppm between the window that ends 1 ns early and the last one, so
