@@ -205,3 +205,57 @@ def tank_estimate(frequency, inductance, quality, amplitude, offset, temp):
     capacitance = 1 / (omega ** 2 * inductance)
     ratio = BOLTZMANN * (temp + KELVIN) / (capacitance * amplitude ** 2)
     return float(ratio * omega / quality / (2 * np.pi * offset) ** 2)
+
+
+# ---- slow sources through a measured gain --------------------------------------
+
+def gain(nominal, pushed, push):
+    """Frequency gain of a node, Hz per unit of push, from the unpushed and pushed frequencies (Hz)."""
+    for name, value in (("nominal frequency", nominal), ("pushed frequency", pushed)):
+        if not (np.isfinite(value) and value > 0):
+            raise NoiseError(f"the {name} {value!r} is not a positive frequency")
+    if not (np.isfinite(push) and push != 0):
+        raise NoiseError(f"the push {push!r} is not a finite non-zero step")
+    return float((pushed - nominal) / push)
+
+
+def current_share(pushing, density, offset):
+    """L(offset) from a noise current (A^2/Hz) into a node whose pushing is pushing (Hz/A)."""
+    return modulation(pushing, density, offset)
+
+
+def baseband(white_power, flicker_amplitude):
+    """Low-frequency density of cyclostationary sources sampled at equal phases over one cycle.
+
+    white_power holds each source's white density (unit^2/Hz) and
+    flicker_amplitude the square root of its flicker density at the offset,
+    one row a source and one column a phase. The white parts of every
+    harmonic fold to the offset, so their mean over the cycle is taken; a
+    slow part acts through its mean amplitude. Returns one density a source.
+    """
+    white_power = np.atleast_2d(np.asarray(white_power, dtype=float))
+    flicker_amplitude = np.atleast_2d(np.asarray(flicker_amplitude, dtype=float))
+    if white_power.shape != flicker_amplitude.shape or white_power.ndim != 2 or white_power.shape[1] < 1:
+        raise NoiseError(f"white densities of shape {white_power.shape} and flicker amplitudes of "
+                         f"shape {flicker_amplitude.shape} do not match")
+    for name, values in (("white density", white_power), ("flicker amplitude", flicker_amplitude)):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise NoiseError(f"a {name} is negative or not finite")
+    return np.mean(white_power, axis=1) + np.mean(flicker_amplitude, axis=1) ** 2
+
+
+def allowed_density(pushing, others, offset, limit_dbc):
+    """Amplitude density (unit/sqrt(Hz)) of one more source through pushing that brings L to limit_dbc.
+
+    others is L(offset) of every other source. Zero when they reach the limit alone.
+    """
+    if not (np.isfinite(pushing) and pushing != 0):
+        raise NoiseError(f"the pushing {pushing!r} is not finite and non-zero")
+    if not (np.isfinite(others) and others >= 0):
+        raise NoiseError(f"the other sources' noise {others!r} is not a power ratio")
+    if not offset > 0:
+        raise NoiseError("the offset must be positive")
+    room = 10 ** (limit_dbc / 10) - others
+    if room <= 0:
+        return 0.0
+    return float(np.sqrt(room * 2 * offset ** 2) / abs(pushing))

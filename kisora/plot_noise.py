@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kisora.benches.vco_noise import SUPPLY_DENSITY
 from kisora.spice import ROOT
 
 RUN    = ROOT / "build/signoff/kisora.sim.vco_noise/spec/vco_noise/tt/vco_noise"
@@ -22,8 +23,9 @@ LABELS = {
     "tank_bias":     "bias cell (white)",
     "tank_flicker":  "flicker into the tank",
     "varactor_bias": "varactor bias resistors",
-    "tail_mirror":   "tail mirror",
-    "tail_input":    "tail bias input",
+    "tail_mirror":   "tail device, by current",
+    "tail_input":    "tail gate line, by current",
+    "supply":        f"supply at {SUPPLY_DENSITY * 1e9:.3g} nV/rtHz",
 }
 
 

@@ -137,6 +137,47 @@ def test_dbc():
     assert pn.dbc(1e-11) == pytest.approx(-110)
 
 
+# ---- slow sources through a measured gain ------------------------------------------
+
+def test_gain_from_a_push_in_both_directions():
+    assert pn.gain(4.0e9, 3.9945e9, 100e-6) == pytest.approx(-5.5e10, rel=1e-9)
+    assert pn.gain(3.9945e9, 4.0e9, -100e-6) == pytest.approx(-5.5e10, rel=1e-9)
+    assert pn.gain(4.0e9, 4.0088e9, 0.02) == pytest.approx(4.4e8, rel=1e-9)
+
+
+def test_tail_current_through_its_pushing():
+    # 10 pA/sqrt(Hz) through -55 MHz/mA is 0.55 Hz/sqrt(Hz) of frequency noise,
+    # and L = 0.55^2 / (2 x (1 MHz)^2) at 1 MHz
+    value = pn.current_share(-55e6 / 1e-3, (10e-12) ** 2, 1e6)
+    assert pn.dbc(value) == pytest.approx(10 * np.log10(0.3025 / 2e12), abs=1e-6)
+    assert pn.dbc(value) == pytest.approx(-128.203, abs=1e-3)
+
+
+def test_supply_density_through_its_pushing():
+    value = pn.modulation(-440e6, (1.5e-9) ** 2, 1e6)
+    assert pn.dbc(value) == pytest.approx(10 * np.log10(0.66 ** 2 / 2e12), abs=1e-6)
+
+
+def test_baseband_takes_the_mean_white_power_and_the_mean_flicker_amplitude():
+    white = [[1e-22, 3e-22, 1e-22, 3e-22]]
+    flicker = [[1e-11, 3e-11, 1e-11, 3e-11]]
+    assert pn.baseband(white, flicker)[0] == pytest.approx(2e-22 + 4e-22, rel=1e-12)
+    both = pn.baseband([[1e-22] * 2, [0.0] * 2], [[0.0] * 2, [2e-11] * 2])
+    assert both == pytest.approx([1e-22, 4e-22], rel=1e-12)
+
+
+@pytest.mark.parametrize("others_dbc, expected_nv", [(-113.0103, 7.187), (-120.0, 9.643)])
+def test_allowed_density_fills_the_room_to_the_limit(others_dbc, expected_nv):
+    density = pn.allowed_density(-440e6, 10 ** (others_dbc / 10), 1e6, -110)
+    assert 1e9 * density == pytest.approx(expected_nv, rel=1e-3)
+    total = 10 ** (others_dbc / 10) + pn.modulation(-440e6, density ** 2, 1e6)
+    assert pn.dbc(total) == pytest.approx(-110, abs=1e-9)
+
+
+def test_allowed_density_is_zero_with_no_room():
+    assert pn.allowed_density(-440e6, 1.2e-11, 1e6, -110) == 0.0
+
+
 # ---- bad input --------------------------------------------------------------------
 
 def test_missing_or_garbled_input_fails():
@@ -163,3 +204,17 @@ def test_missing_or_garbled_input_fails():
         pn.flicker([1, 2, 3], [[1, 2]], 1e6)
     with pytest.raises(pn.NoiseError, match="positive"):
         pn.dbc(0.0)
+    with pytest.raises(pn.NoiseError, match="push"):
+        pn.gain(4e9, 4.001e9, 0.0)
+    with pytest.raises(pn.NoiseError, match="positive frequency"):
+        pn.gain(float("nan"), 4.001e9, 1e-4)
+    with pytest.raises(pn.NoiseError, match="negative"):
+        pn.current_share(5.5e10, -1e-22, 1e6)
+    with pytest.raises(pn.NoiseError, match="not finite"):
+        pn.current_share(float("inf"), 1e-22, 1e6)
+    with pytest.raises(pn.NoiseError, match="do not match"):
+        pn.baseband([[1.0, 2.0]], [[1.0, 2.0, 3.0]])
+    with pytest.raises(pn.NoiseError, match="negative or not finite"):
+        pn.baseband([[1.0, float("nan")]], [[1.0, 2.0]])
+    with pytest.raises(pn.NoiseError, match="pushing"):
+        pn.allowed_density(0.0, 1e-12, 1e6, -110)

@@ -4,12 +4,14 @@
 
 import re
 import sys
+import tomllib
 
 import numpy as np
 
 from kisora import loop, measure, phase_noise, spice, trim
 from kisora import vco as tank
 from kisora.benches.model import bits, code_sources, instance, subckt_ports
+from kisora.benches.tail import SOURCES as TAIL_SOURCES
 from kisora.measure import MeasureError
 
 # ---- operating point ------------------------------------------------------------
@@ -52,6 +54,15 @@ KICK_SKIP     = 5        # cycles of AM-to-PM after a kick, left out of the fit
 BIAS_POINTS   = 32
 TAIL_NODE     = "xvco.xcore.tail"
 GATE_EVERY    = 4
+TAIL_LINE     = tuple(group for group, _ in TAIL_SOURCES)
+TAIL_INPUT    = tuple(group for group in TAIL_LINE if group != "tail")
+
+# ---- supply ------------------------------------------------------------------------------
+# No regulator is built, so the supply's share is stated at the white input
+# noise of a regulator's error pair at 0.2 mS a device, which reaches the
+# output at unity feedback. It is printed beside the VCO's own total.
+SUPPLY_DENSITY = 10e-9     # V/sqrt(Hz) at 1 MHz
+LIMITS         = "signoff/kisora.limits.toml"
 
 
 class BenchError(MeasureError):
@@ -182,7 +193,11 @@ def measure_gains(info, folder, band, tail, vctrl):
 
 
 def frequency_gains(found):
-    """Hz/V of each gate node, of the tail node and of the supply."""
+    """Hz/V of each gate node and of the supply, Hz/A of the tail current, and the tail node's resistance.
+
+    The tail node's slow sources are currents, so they are weighted by the
+    push of the current drawn from the node, and no node impedance enters.
+    """
     nominal = found["nominal"]
     gains = {}
     for index, pair in enumerate(GATE_PAIRS, 1):
@@ -191,12 +206,10 @@ def frequency_gains(found):
         if abs(moved) < 1e-3:
             raise BenchError(f"the push on {pair} moved them by {moved * 1e3:.3g} mV in all")
         for gate in pair:
-            gains[gate] = (pushed["freq"] - nominal["freq"]) / moved
-    moved = found["tail"]["tail"] - nominal["tail"]
-    if abs(moved) < 1e-4:
-        raise BenchError(f"the tail push moved the tail node by {moved * 1e3:.3g} mV")
-    gains["tail"] = (found["tail"]["freq"] - nominal["freq"]) / moved
-    gains["supply"] = (found["supply"]["freq"] - nominal["freq"]) / SUPPLY_PUSH
+            gains[gate] = phase_noise.gain(nominal["freq"], pushed["freq"], moved)
+    gains["tail"] = phase_noise.gain(nominal["freq"], found["tail"]["freq"], TAIL_PUSH)
+    gains["tail_ohm"] = (nominal["tail"] - found["tail"]["tail"]) / TAIL_PUSH
+    gains["supply"] = phase_noise.gain(nominal["freq"], found["supply"]["freq"], SUPPLY_PUSH)
     return gains
 
 
@@ -225,10 +238,10 @@ def run_kicks(info, folder, band, tail, vctrl, freq):
     times = kick_times(freq)
     current = KICK_CHARGE / (KICK_FLAT + KICK_RAMP)
     stop = times[-1] + (KICK_CYCLES + 2) / freq
-    control = ["save tankp tankn",
+    control = [f"save tankp tankn {TAIL_NODE}",
                f"tran {KICK_STEP:g} {stop:g} {KICK_SETTLE - 2e-9:g} {KICK_STEP:g}",
                "let tank = v(tankp) - v(tankn)",
-               "wrdata kicks.txt tank v(tankp) v(tankn)"]
+               f"wrdata kicks.txt tank v(tankp) v(tankn) v({TAIL_NODE})"]
     text = body(band, tail, vctrl, kick_source(times, current)) + "\n" + start_lines()
     spice.run(deck(info, "* VCO charge kicks at 32 phases", text, "\n".join(control)), folder, "kicks", minutes=4)
     data = spice.read_wrdata(folder / "kicks.txt")
@@ -240,11 +253,10 @@ def run_kicks(info, folder, band, tail, vctrl, freq):
 
 
 def bias_points(data, edges, period):
-    """Tank node voltages at BIAS_POINTS equal phases of the last cycle before the first kick."""
+    """Tank and tail node voltages at BIAS_POINTS equal phases of the last cycle before the first kick."""
     first = edges[edges < KICK_SETTLE][-2]
     moments = first + period * np.arange(BIAS_POINTS) / BIAS_POINTS
-    return (np.interp(moments, data["time"], data["v(tankp)"]),
-            np.interp(moments, data["time"], data["v(tankn)"]))
+    return tuple(np.interp(moments, data["time"], data[f"v({node})"]) for node in ("tankp", "tankn", TAIL_NODE))
 
 
 # ---- device noise ------------------------------------------------------------------------
@@ -301,33 +313,6 @@ def device_noise(raw, component=None, row=0):
     return found
 
 
-def core_instances(info):
-    """Instances of vco_core (lower case) with the nets on their first three pins."""
-    text = info["netlist"].read_text()
-    block = re.search(r"(?ims)^\.subckt\s+vco_core\b.*?^\.ends", text)
-    if not block:
-        raise BenchError("the netlist holds no .subckt vco_core")
-    joined = block.group(0).replace("\n+", " ")
-    pins = {}
-    for line in joined.splitlines():
-        words = line.split()
-        if words and words[0][0] in "xXmM":
-            pins[words[0].lower()] = {net.lower() for net in words[1:4]}
-    return pins
-
-
-def tail_group(device, pins):
-    """'mirror', 'pair' or 'input' for a device's share of the tail node's noise."""
-    parts = device.lower().split(".")
-    if len(parts) > 3 and parts[1:3] == ["xvco", "xcore"] and parts[3] in pins:
-        nets = pins[parts[3]]
-        if nets & {"tankp", "tankn"}:
-            return "pair"
-        if "tail" in nets:
-            return "mirror"
-    return "input"
-
-
 def tank_group(device):
     parts = device.lower().split(".")
     where = parts[1:3] if len(parts) > 2 else parts[1:2]
@@ -338,8 +323,13 @@ def tank_group(device):
     return "bias"
 
 
+def tail_line_group(device):
+    """The tail-line source a device belongs to, or None for the pairs, tank and loads."""
+    return next((group for group, pattern in TAIL_SOURCES if re.search(pattern, "." + device)), None)
+
+
 def noise_control(points_p, points_n, freq):
-    """Noise runs at every bias point: the tank at the offset and the carrier, the tail and the gates.
+    """Noise runs at every bias point: the tank at the offset and the carrier, and the gates.
 
     A two-point run leaves its integrated noise as the current plot, so the
     densities are written from noise1. The gate nodes see only their bias
@@ -350,8 +340,6 @@ def noise_control(points_p, points_n, freq):
     for k, (vp, vn) in enumerate(zip(points_p, points_n)):
         control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}",
                     f"noise v(hd) vhp lin 2 {OFFSET:g} {freq:.6e} 1", "setplot noise1", f"write tank_{k}.raw",
-                    "destroy all",
-                    f"noise v({TAIL_NODE}) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tail_{k}.raw",
                     "destroy all"]
         if k % GATE_EVERY == 0:
             for gate in GATES:
@@ -360,23 +348,34 @@ def noise_control(points_p, points_n, freq):
     return "\n".join(control)
 
 
-def run_noise(info, folder, band, tail, vctrl, points_p, points_n, freq):
-    """Device noise at every bias point: the tank's differential current, the tail node and the gates.
+def tail_control(points_p, points_n, points_tail):
+    """Short-circuit noise current into the tail node at every bias point, the node held at its voltage."""
+    control = ["set filetype=ascii", "option sparse"]
+    for k, (vp, vn, vt) in enumerate(zip(points_p, points_n, points_tail)):
+        control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}", f"alter vtailhold dc = {vt:.6f}",
+                    f"noise v(tailsense) vhp lin 1 {OFFSET:g} {OFFSET:g} 1", f"write tailline_{k}.raw",
+                    "destroy all"]
+    return "\n".join(control)
+
+
+HELD_TANK = "\n".join(["vhp tankp 0 dc {vdd/2} ac 1", "vhn tankn 0 dc {vdd/2}",
+                       "hhp hp 0 vhp 0.5", "hhd hd hp vhn -0.5"])
+
+
+def run_noise(info, folder, band, tail, vctrl, points, freq):
+    """Device noise at every bias point: the tank's differential current and the gates.
 
     The tank is held at each bias point by two sources, and hd reads half
     the difference of their currents (1 V per A), the current that a
     differential kick stands for.
     """
-    held = "\n".join(["vhp tankp 0 dc {vdd/2} ac 1", "vhn tankn 0 dc {vdd/2}",
-                      "hhp hp 0 vhp 0.5", "hhd hd hp vhn -0.5"])
-    spice.run(deck(info, "* VCO device noise at 32 bias points", body(band, tail, vctrl, held),
+    points_p, points_n, _ = points
+    spice.run(deck(info, "* VCO device noise at 32 bias points", body(band, tail, vctrl, HELD_TANK),
                    noise_control(points_p, points_n, freq)), folder, "noise", minutes=6)
-    pins = core_instances(info)
 
     white = np.zeros(BIAS_POINTS)
     groups = {}
     flicker = {}
-    tail_density = {"mirror": 0.0, "input": 0.0, "pair": 0.0}
     gates = {gate: 0.0 for gate in GATES}
     for k in range(BIAS_POINTS):
         tank_raw = read_raw(folder / f"tank_{k}.raw")
@@ -389,19 +388,84 @@ def run_noise(info, folder, band, tail, vctrl, points_p, points_n, freq):
             white[k] += value ** 2
         for device, value in device_noise(tank_raw, "1overf").items():
             flicker.setdefault(device, np.zeros(BIAS_POINTS))[k] = value
-        for device, value in device_noise(read_raw(folder / f"tail_{k}.raw")).items():
-            tail_density[tail_group(device, pins)] += value ** 2 / BIAS_POINTS
         if k % GATE_EVERY == 0:
             for gate in GATES:
                 gates[gate] += read_density(folder / f"{gate}_{k}.txt") ** 2 * GATE_EVERY / BIAS_POINTS
-    return {"white": white, "groups": groups, "flicker": flicker, "tail": tail_density, "gates": gates}
+    return {"white": white, "groups": groups, "flicker": flicker, "gates": gates}
+
+
+def run_tail_line(info, folder, band, tail, vctrl, points):
+    """Noise current of each tail-line source into the tail node, held at its voltage at each bias point.
+
+    The tail node's slow sources act on the frequency through the tail
+    current, whose push the gain runs measure in Hz/A, so each source is
+    read as the current it drives into the node with the node's voltage held
+    (1 V per A at tailsense). A .noise run of the frozen core's node voltage
+    would see the 4-17 ohm that the pair in triode presents at the bias
+    points, not the node's impedance in the running core.
+    """
+    held = "\n".join([HELD_TANK, f"vtailhold {TAIL_NODE} 0 dc 0.3", "htail tailsense 0 vtailhold 1"])
+    spice.run(deck(info, "* VCO tail-node noise current at 32 bias points", body(band, tail, vctrl, held),
+                   tail_control(*points)), folder, "tailline", minutes=4)
+    return tail_line_densities(folder)
+
+
+def tail_line_densities(folder):
+    """Low-frequency noise current (A^2/Hz) of each tail-line source from the held tail-node runs.
+
+    Each device's white part, its total less its flicker, is averaged in
+    power over the bias points, and its flicker through its mean amplitude.
+    """
+    white = {group: np.zeros(BIAS_POINTS) for group in TAIL_LINE}
+    slow = {}
+    for k in range(BIAS_POINTS):
+        raw = read_raw(folder / f"tailline_{k}.raw")
+        if not np.allclose(raw.get("frequency", []), [OFFSET], rtol=1e-6):
+            raise BenchError(f"tailline_{k}.raw does not hold the offset alone")
+        totals = device_noise(raw)
+        parts = device_noise(raw, "1overf")
+        for device, value in totals.items():
+            group = tail_line_group(device)
+            if group is None:
+                continue
+            white[group][k] += max(value ** 2 - parts[device] ** 2, 0.0)
+            slow.setdefault(device, np.zeros(BIAS_POINTS))[k] = parts[device]
+    if not slow:
+        raise BenchError("the tail-node noise runs list no tail-line device")
+
+    densities = {}
+    for group in TAIL_LINE:
+        devices = [device for device in slow if tail_line_group(device) == group]
+        rows = np.array([slow[device] for device in devices]).reshape(-1, BIAS_POINTS)
+        white_rows = np.vstack([white[group], np.zeros((rows.shape[0], BIAS_POINTS))])
+        flicker_rows = np.vstack([np.zeros(BIAS_POINTS), rows])
+        densities[group] = float(np.sum(phase_noise.baseband(white_rows, flicker_rows)))
+    return densities
+
+
+def line_shares(pushing, densities):
+    """L(OFFSET) of each tail-line source from its noise current (A^2/Hz) and the tail pushing (Hz/A)."""
+    missing = [group for group in TAIL_LINE if group not in densities]
+    if missing:
+        raise BenchError(f"no tail-node noise current for {', '.join(missing)}")
+    return {group: phase_noise.current_share(pushing, densities[group], OFFSET) for group in TAIL_LINE}
 
 
 # ---- bench ------------------------------------------------------------------------------
 
+def phase_noise_limit():
+    """The locked row's bound on the phase noise at 1 MHz, dBc/Hz."""
+    rows = tomllib.loads((spice.ROOT / LIMITS).read_text()).get("spec", [])
+    found = [row["max"] for row in rows if row.get("name") == "vco_phase_noise" and "max" in row]
+    if len(found) != 1:
+        raise BenchError(f"{LIMITS} does not hold one bound for vco_phase_noise")
+    return float(found[0])
+
+
 def main():
     info = spice.corner()
     folder = info["folder"] / "vco_noise"
+    limit = phase_noise_limit()
 
     trimmed = trim.find_trip(info, folder / "trim")
     tail = int(trimmed["trimmed"])
@@ -414,48 +478,70 @@ def main():
     amplitude = found["nominal"]["amplitude"]
 
     data, edges, period, phases, sensitivity = run_kicks(info, folder, band, tail, vctrl, freq)
-    points_p, points_n = bias_points(data, edges, period)
-    noise = run_noise(info, folder, band, tail, vctrl, points_p, points_n, 1 / period)
+    points = bias_points(data, edges, period)
+    noise = run_noise(info, folder, band, tail, vctrl, points, 1 / period)
+    line = run_tail_line(info, folder, band, tail, vctrl, points)
 
     # tank: white noise at the carrier and each device's flicker at the offset
     grid = phase_noise.resample(phases, sensitivity, BIAS_POINTS)
     shares = {f"tank_{group}": phase_noise.white(grid, density, OFFSET)
               for group, density in noise["groups"].items()}
-    shares["tank_flicker"] = phase_noise.flicker(grid, np.array(list(noise["flicker"].values())), OFFSET)
+
+    # The tail line's slow noise acts through the tail current, and the
+    # pushing below carries it, so its flicker is left out of the tank's.
+    tank_flicker = {device: row for device, row in noise["flicker"].items() if tail_line_group(device) is None}
+    line_flicker = [row for device, row in noise["flicker"].items() if tail_line_group(device) is not None]
+    shares["tank_flicker"] = phase_noise.flicker(grid, np.array(list(tank_flicker.values())), OFFSET)
+    line_isf = phase_noise.flicker(grid, np.array(line_flicker), OFFSET)
     core = sum(shares.values())
 
-    # slow nodes, each through its own frequency gain
-    varactor = sum(phase_noise.modulation(gains[gate], noise["gates"][gate], OFFSET) for gate in GATES)
-    mirror = phase_noise.modulation(gains["tail"], noise["tail"]["mirror"], OFFSET)
-    bias_input = phase_noise.modulation(gains["tail"], noise["tail"]["input"], OFFSET)
-    shares.update({"varactor_bias": varactor, "tail_mirror": mirror, "tail_input": bias_input, "supply": 0.0})
-    total = core + varactor + mirror + bias_input
+    # slow nodes: gate voltages through Hz/V, tail-line currents through Hz/A
+    shares["varactor_bias"] = sum(phase_noise.modulation(gains[gate], noise["gates"][gate], OFFSET)
+                                  for gate in GATES)
+    line_parts = line_shares(gains["tail"], line)
+    shares["tail_mirror"] = line_parts["tail"]
+    shares["tail_input"] = sum(line_parts[group] for group in TAIL_INPUT)
+    tail_line = shares["tail_mirror"] + shares["tail_input"]
+    total = sum(shares.values())
+
+    # supply at the stated density, and the density that keeps the total within the row
+    supply = phase_noise.modulation(gains["supply"], SUPPLY_DENSITY ** 2, OFFSET)
+    allowed = phase_noise.allowed_density(gains["supply"], total, OFFSET, limit)
 
     capacitance = 1 / ((2 * np.pi / period) ** 2 * tank.SIZES["coil_nh"] * 1e-9)
     charge_swing = capacitance * amplitude
     figures = {
-        "pn_1mhz_dbc":          phase_noise.dbc(total),
-        "core_1mhz_dbc":        phase_noise.dbc(core),
-        "tail_line_margin_db":  phase_noise.dbc(core) - phase_noise.dbc(mirror + bias_input),
-        "tail_input_margin_db": phase_noise.dbc(core) - phase_noise.dbc(bias_input),
-        "varactor_margin_db":   phase_noise.dbc(core) - phase_noise.dbc(varactor),
-        "tank_estimate_dbc":    phase_noise.dbc(phase_noise.tank_estimate(
-                                    1 / period, tank.SIZES["coil_nh"] * 1e-9, 10, amplitude, OFFSET, info["temp"])),
-        "freq_ghz":             1e-9 / period,
-        "amplitude_v":          amplitude,
-        "band":                 band,
-        "tail_code":            tail,
-        "vctrl_v":              vctrl,
-        "kvco_mhz_v":           kvco / 1e6,
-        "isf_rms":              phase_noise.rms(grid) * charge_swing,
-        "isf_max":              float(np.max(np.abs(grid))) * charge_swing,
-        "gain_gatea1_mhz_v":    gains["gatea1"] / 1e6,
-        "gain_gatea2_mhz_v":    gains["gatea2"] / 1e6,
-        "gain_tail_mhz_v":      gains["tail"] / 1e6,
-        "supply_pushing_mhz_v": gains["supply"] / 1e6,
-        # supply noise at 1 MHz that would sit 10 dB under the core
-        "supply_limit_nv_rthz": 1e9 * np.sqrt(0.1 * core * 2 * OFFSET ** 2) / abs(gains["supply"]),
+        "pn_1mhz_dbc":            phase_noise.dbc(total),
+        "core_1mhz_dbc":          phase_noise.dbc(core),
+        "tail_line_dbc":          phase_noise.dbc(tail_line),
+        "tail_line_margin_db":    phase_noise.dbc(core) - phase_noise.dbc(tail_line),
+        "varactor_margin_db":     phase_noise.dbc(core) - phase_noise.dbc(shares["varactor_bias"]),
+        "pn_supply_1mhz_dbc":     phase_noise.dbc(total + supply),
+        "supply_share_dbc":       phase_noise.dbc(supply),
+        "supply_density_nv_rthz": 1e9 * SUPPLY_DENSITY,
+        "supply_allowed_nv_rthz": 1e9 * allowed,
+        "tank_estimate_dbc":      phase_noise.dbc(phase_noise.tank_estimate(
+                                      1 / period, tank.SIZES["coil_nh"] * 1e-9, 10, amplitude, OFFSET,
+                                      info["temp"])),
+        "freq_ghz":               1e-9 / period,
+        "amplitude_v":            amplitude,
+        "band":                   band,
+        "tail_code":              tail,
+        "vctrl_v":                vctrl,
+        "kvco_mhz_v":             kvco / 1e6,
+        "isf_rms":                phase_noise.rms(grid) * charge_swing,
+        "isf_max":                float(np.max(np.abs(grid))) * charge_swing,
+        "gain_gatea1_mhz_v":      gains["gatea1"] / 1e6,
+        "gain_gatea2_mhz_v":      gains["gatea2"] / 1e6,
+        "tail_pushing_mhz_ma":    gains["tail"] / 1e9,
+        "tail_node_v":            found["nominal"]["tail"],
+        "tail_node_ohm":          gains["tail_ohm"],
+        "tail_device_pa_rthz":    1e12 * np.sqrt(line["tail"]),
+        "tail_input_pa_rthz":     1e12 * np.sqrt(sum(line[group] for group in TAIL_INPUT)),
+        "supply_pushing_mhz_v":   gains["supply"] / 1e6,
     }
+    figures.update({f"tail_{group}_dbc": phase_noise.dbc(line_parts[group]) for group in TAIL_INPUT})
+    figures["tail_flicker_isf_dbc"] = phase_noise.dbc(line_isf)
     for name, value in shares.items():
         figures[f"share_{name}_pct"] = 100 * value / total
 
@@ -468,6 +554,7 @@ def main():
                header="estimate: phase_cycles isf_normalised_to_the_tank_charge_swing")
     lines = ["# estimate: phase noise at 1 MHz by source, dBc/Hz", f"total {figures['pn_1mhz_dbc']:.3f}"]
     lines += [f"{name} {phase_noise.dbc(value):.3f}" for name, value in shares.items() if value > 0]
+    lines.append(f"supply {figures['supply_share_dbc']:.3f}")
     (folder / "noise_sources.txt").write_text("\n".join(lines) + "\n")
 
 
