@@ -107,6 +107,26 @@ def test_flicker_varying_over_the_cycle_acts_through_its_mean_amplitude(tmp_path
     assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((20e-12) ** 2, rel=1e-6)
 
 
+def test_degeneration_resistor_counts_with_the_tail(tmp_path):
+    # 30 pA from the tail device and 40 pA from its source resistor: 50 pA in the tail group
+    for k in range(POINTS):
+        write_raw(tmp_path / f"tailline_{k}.raw", {
+            f"onoise_{TAIL}": 30e-12, f"onoise_{TAIL}_1overf": 0.0,
+            "onoise_r.xvco.xcore.xrt.rsky130_fd_pr__res_generic_po": 40e-12,
+            "onoise_r.xvco.xcore.xrt.rsky130_fd_pr__res_generic_po_1overf": 0.0})
+    assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((50e-12) ** 2, rel=1e-9)
+
+
+def test_core_device_in_no_group_fails(tmp_path):
+    for k in range(POINTS):
+        write_raw(tmp_path / f"tailline_{k}.raw", {
+            f"onoise_{TAIL}": 30e-12, f"onoise_{TAIL}_1overf": 0.0,
+            "onoise_m.xvco.xcore.xmx.msky130_fd_pr__nfet_01v8": 5e-12,
+            "onoise_m.xvco.xcore.xmx.msky130_fd_pr__nfet_01v8_1overf": 0.0})
+    with pytest.raises(bench.BenchError, match="xmx"):
+        bench.tail_line_densities(tmp_path)
+
+
 def test_missing_runs_or_groups_fail(tmp_path):
     with pytest.raises(bench.BenchError, match="was not written"):
         bench.tail_line_densities(tmp_path)

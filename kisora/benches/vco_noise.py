@@ -54,7 +54,12 @@ KICK_SKIP     = 5        # cycles of AM-to-PM after a kick, left out of the fit
 BIAS_POINTS   = 32
 TAIL_NODE     = "xvco.xcore.tail"
 GATE_EVERY    = 4
-TAIL_LINE     = tuple(group for group, _ in TAIL_SOURCES)
+# The tail bench's groups, with the degeneration resistors joined to their
+# devices. Every other core device on the held tail node, the pairs aside,
+# must fall in a group, so a new device is not dropped unseen.
+LINE_SOURCES  = [("tail", r"\.xcore\.x(mt|rt)\."), ("diode", r"\.xcore\.x(md|rd)\.")] + TAIL_SOURCES
+PAIRS         = r"\.xcore\.xm[np][12]\."
+TAIL_LINE     = tuple(dict.fromkeys(group for group, _ in TAIL_SOURCES))
 TAIL_INPUT    = tuple(group for group in TAIL_LINE if group != "tail")
 
 # ---- supply ------------------------------------------------------------------------------
@@ -77,7 +82,7 @@ def progress(text):
 
 def vco_line():
     ports = subckt_ports((spice.ROOT / "spice" / "vco.spice").read_text(), "vco")
-    nets = {"tankp": "tankp", "tankn": "tankn", "vctrl": "vctrl", "itail": "ib_tail", "vdd": "vdd",
+    nets = {"tankp": "tankp", "tankn": "tankn", "vctrl": "vctrl", "itail": "ib_tail", "vdd": "vddvco",
             "vss": "0", "tail_fast": "0"}
     nets.update({f"band{k}": f"band{k}" for k in range(4)})
     nets.update({f"tail{k}": f"tail{k}" for k in range(4)})
@@ -87,7 +92,8 @@ def vco_line():
 def body(band, tail, vctrl, extra=""):
     codes = {**bits("band", band, 4), **bits("tail", tail, 4)}
     return "\n".join([
-        "vsupply vdd 0 dc {vdd}",
+        "vmain vdd 0 dc {vdd}",
+        "vsupply vddvco 0 dc {vdd}",
         tank.stage_lines("tankp", "tankn"),
         vco_line(),
         f"vvctrl vctrl 0 dc {vctrl}",
@@ -325,7 +331,7 @@ def tank_group(device):
 
 def tail_line_group(device):
     """The tail-line source a device belongs to, or None for the pairs, tank and loads."""
-    return next((group for group, pattern in TAIL_SOURCES if re.search(pattern, "." + device)), None)
+    return next((group for group, pattern in LINE_SOURCES if re.search(pattern, "." + device)), None)
 
 
 def noise_control(points_p, points_n, freq):
@@ -427,6 +433,8 @@ def tail_line_densities(folder):
         for device, value in totals.items():
             group = tail_line_group(device)
             if group is None:
+                if value > 0 and ".xcore." in "." + device and not re.search(PAIRS, "." + device):
+                    raise BenchError(f"{device} drives the held tail node but lies in no tail-line group")
                 continue
             white[group][k] += max(value ** 2 - parts[device] ** 2, 0.0)
             slow.setdefault(device, np.zeros(BIAS_POINTS))[k] = parts[device]
