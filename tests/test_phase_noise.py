@@ -57,7 +57,7 @@ def test_sinusoid_amplitude_and_phase(offset):
     phases, found = extract(times, kicks, charges)
     assert np.allclose(phases, true_phases, atol=2e-3)
     assert np.allclose(found, sinusoid(amplitude, offset)(true_phases), atol=2e-3 * amplitude)
-    assert pn.rms(found) == pytest.approx(amplitude / np.sqrt(2), rel=1e-2)
+    assert pn.rms(found) == pytest.approx(amplitude / np.sqrt(2), rel=1e-2, abs=0)
 
 
 def test_square():
@@ -66,7 +66,7 @@ def test_square():
     times, kicks, true_phases = kicked_run(square(amplitude), charges)
     phases, found = extract(times, kicks, charges)
     assert np.allclose(found, square(amplitude)(true_phases), rtol=1e-3)
-    assert pn.rms(found) == pytest.approx(amplitude, rel=1e-3)
+    assert pn.rms(found) == pytest.approx(amplitude, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("first", [1, -1])
@@ -83,10 +83,10 @@ def test_later_crossing_is_a_lag():
     kick = 10.25 * PERIOD
     times[times > kick] += 1e-12
     steps, period = pn.kick_steps(times, [kick])
-    assert steps[0] == pytest.approx(1e-12, rel=1e-6)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert steps[0] == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     _, found = pn.isf([0.25, 0.5, 0.6, 0.7], [1e-12, 0, 0, 0], [CHARGE] * 4, PERIOD)
-    assert found[0] == pytest.approx(-2 * np.pi * 1e-12 / PERIOD / CHARGE)
+    assert found[0] == pytest.approx(-2 * np.pi * 1e-12 / PERIOD / CHARGE, rel=1e-6, abs=0)
 
 
 def test_resample_is_periodic():
@@ -100,14 +100,14 @@ def test_white_sinusoid_gives_half_the_square():
     amplitude, density, offset = 1e12, 1e-22, 1e6
     phases = np.arange(32) / 32
     value = pn.white(sinusoid(amplitude, 0.2)(phases), np.full(32, density), offset)
-    assert value == pytest.approx(amplitude ** 2 / 2 * density / (2 * (2 * np.pi * offset) ** 2), rel=1e-9)
+    assert value == pytest.approx(amplitude ** 2 / 2 * density / (2 * (2 * np.pi * offset) ** 2), rel=1e-9, abs=0)
 
 
 def test_white_weights_each_phase():
     phases = np.arange(32) / 32
     density = np.where(phases < 0.5, 2e-22, 0.0)
     value = pn.white(square(1e12)(phases), density, 1e6)
-    assert value == pytest.approx(1e24 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert value == pytest.approx(1e24 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def test_flicker_takes_the_mean_sensitivity_of_each_source():
@@ -116,11 +116,11 @@ def test_flicker_takes_the_mean_sensitivity_of_each_source():
     shaped = 1 + np.cos(2 * np.pi * phases)
     flat = np.ones(32)
     value = pn.flicker(sensitivity, [shaped * 1e-11, flat * 1e-11], 1e6)
-    assert value == pytest.approx((0.5e12 * 1e-11) ** 2 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert value == pytest.approx((0.5e12 * 1e-11) ** 2 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def test_modulation():
-    assert pn.modulation(50e6, 1e-16, 1e6) == pytest.approx(2500e12 * 1e-16 / 2e12)
+    assert pn.modulation(50e6, 1e-16, 1e6) == pytest.approx(2500e12 * 1e-16 / 2e12, rel=1e-9, abs=0)
 
 
 def test_tank_estimate():
@@ -130,7 +130,7 @@ def test_tank_estimate():
     capacitance = 1 / (omega ** 2 * inductance)
     leeson = pn.BOLTZMANN * 300 * conductance / (capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offset) ** 2)
     assert pn.tank_estimate(frequency, inductance, quality, amplitude, offset, 300 - pn.KELVIN) == \
-        pytest.approx(leeson, rel=1e-9)
+        pytest.approx(leeson, rel=1e-9, abs=0)
 
 
 def test_dbc():
@@ -140,9 +140,9 @@ def test_dbc():
 # ---- slow sources through a measured gain ------------------------------------------
 
 def test_gain_from_a_push_in_both_directions():
-    assert pn.gain(4.0e9, 3.9945e9, 100e-6) == pytest.approx(-5.5e10, rel=1e-9)
-    assert pn.gain(3.9945e9, 4.0e9, -100e-6) == pytest.approx(-5.5e10, rel=1e-9)
-    assert pn.gain(4.0e9, 4.0088e9, 0.02) == pytest.approx(4.4e8, rel=1e-9)
+    assert pn.gain(4.0e9, 3.9945e9, 100e-6) == pytest.approx(-5.5e10, rel=1e-9, abs=0)
+    assert pn.gain(3.9945e9, 4.0e9, -100e-6) == pytest.approx(-5.5e10, rel=1e-9, abs=0)
+    assert pn.gain(4.0e9, 4.0088e9, 0.02) == pytest.approx(4.4e8, rel=1e-9, abs=0)
 
 
 def test_tail_current_through_its_pushing():
@@ -161,15 +161,15 @@ def test_supply_density_through_its_pushing():
 def test_baseband_takes_the_mean_white_power_and_the_mean_flicker_amplitude():
     white = [[1e-22, 3e-22, 1e-22, 3e-22]]
     flicker = [[1e-11, 3e-11, 1e-11, 3e-11]]
-    assert pn.baseband(white, flicker)[0] == pytest.approx(2e-22 + 4e-22, rel=1e-12)
+    assert pn.baseband(white, flicker)[0] == pytest.approx(2e-22 + 4e-22, rel=1e-12, abs=0)
     both = pn.baseband([[1e-22] * 2, [0.0] * 2], [[0.0] * 2, [2e-11] * 2])
-    assert both == pytest.approx([1e-22, 4e-22], rel=1e-12)
+    assert both == pytest.approx([1e-22, 4e-22], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("others_dbc, expected_nv", [(-113.0103, 7.187), (-120.0, 9.643)])
 def test_allowed_density_fills_the_room_to_the_limit(others_dbc, expected_nv):
     density = pn.allowed_density(-440e6, 10 ** (others_dbc / 10), 1e6, -110)
-    assert 1e9 * density == pytest.approx(expected_nv, rel=1e-3)
+    assert 1e9 * density == pytest.approx(expected_nv, rel=1e-3, abs=0)
     total = 10 ** (others_dbc / 10) + pn.modulation(-440e6, density ** 2, 1e6)
     assert pn.dbc(total) == pytest.approx(-110, abs=1e-9)
 

@@ -50,11 +50,11 @@ def held_runs(folder, tail_white, tail_flicker, filter_white):
 def test_tail_pushing_is_hz_per_ampere_of_the_push():
     # 100 uA drawn from the tail lowers 4 GHz by 5.5 MHz: -55 MHz/mA, and the node moves 6.9 mV
     gains = bench.frequency_gains(found(-5.5e6, 6.9e-3))
-    assert bench.TAIL_PUSH == pytest.approx(100e-6)
-    assert gains["tail"] == pytest.approx(-5.5e10, rel=1e-9)
-    assert gains["tail_ohm"] == pytest.approx(-69.0, rel=1e-9)
-    assert gains["supply"] == pytest.approx(-440e6, rel=1e-9)
-    assert gains["gatea1"] == pytest.approx(5.6e6 / 0.1, rel=1e-9)
+    assert bench.TAIL_PUSH == pytest.approx(100e-6, rel=1e-9, abs=0)
+    assert gains["tail"] == pytest.approx(-5.5e10, rel=1e-9, abs=0)
+    assert gains["tail_ohm"] == pytest.approx(-69.0, rel=1e-9, abs=0)
+    assert gains["supply"] == pytest.approx(-440e6, rel=1e-9, abs=0)
+    assert gains["gatea1"] == pytest.approx(5.6e6 / 0.1, rel=1e-9, abs=0)
 
 
 # ---- tail-line weighting -------------------------------------------------------------
@@ -90,8 +90,8 @@ def test_held_node_currents_from_the_noise_runs(tmp_path):
     tail_white = np.where(np.arange(POINTS) % 2, 50e-12, 30e-12)
     held_runs(tmp_path, tail_white, np.full(POINTS, 20e-12), 5e-12)
     densities = bench.tail_line_densities(tmp_path)
-    assert densities["tail"] == pytest.approx((30e-12 ** 2 + 50e-12 ** 2) / 2 + 20e-12 ** 2, rel=1e-6)
-    assert densities["filter"] == pytest.approx(25e-24, rel=1e-6)
+    assert densities["tail"] == pytest.approx((30e-12 ** 2 + 50e-12 ** 2) / 2 + 20e-12 ** 2, rel=1e-6, abs=0)
+    assert densities["filter"] == pytest.approx(25e-24, rel=1e-6, abs=0)
     assert densities["dac"] == 0.0
 
     # 45.8 pA/sqrt(Hz) through the tail bench's -55.1 MHz/mA at tt
@@ -104,7 +104,7 @@ def test_held_node_currents_from_the_noise_runs(tmp_path):
 def test_flicker_varying_over_the_cycle_acts_through_its_mean_amplitude(tmp_path):
     flicker = np.where(np.arange(POINTS) < POINTS // 2, 40e-12, 0.0)
     held_runs(tmp_path, np.zeros(POINTS), flicker, 0.0)
-    assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((20e-12) ** 2, rel=1e-6)
+    assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((20e-12) ** 2, rel=1e-6, abs=0)
 
 
 def test_degeneration_resistor_counts_with_the_tail(tmp_path):
@@ -114,7 +114,7 @@ def test_degeneration_resistor_counts_with_the_tail(tmp_path):
             f"onoise_{TAIL}": 30e-12, f"onoise_{TAIL}_1overf": 0.0,
             "onoise_r.xvco.xcore.xrt.rsky130_fd_pr__res_generic_po": 40e-12,
             "onoise_r.xvco.xcore.xrt.rsky130_fd_pr__res_generic_po_1overf": 0.0})
-    assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((50e-12) ** 2, rel=1e-9)
+    assert bench.tail_line_densities(tmp_path)["tail"] == pytest.approx((50e-12) ** 2, rel=1e-9, abs=0)
 
 
 def test_core_device_in_no_group_fails(tmp_path):
