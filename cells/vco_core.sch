@@ -113,16 +113,19 @@ N 1380 320 1460 320 {lab=sum}
 N 1460 260 1460 320 {lab=sum}
 N 1420 260 1460 260 {lab=sum}
 N 1460 260 1540 260 {lab=sum}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 260 0 0 {name=MPM L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {2 x MPD, ib_tail into the diode at code 15} 1600 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 260 0 0 {name=MPM L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {4 x MPD, twice ib_tail into the diode at code 15} 1600 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 230 2 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1580 260 2 0 {name=l20 lab=vdd}
 N 1580 290 1580 540 {lab=line}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 1 {name=MD L=0.25 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {mirror diode, tail density, 1:144} 1420 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 1 {name=MD L=0.25 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror diode, tail density, 1:72} 1420 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 600 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 1580 630 0 0 {name=l22 lab=vss}
+N 1580 630 1580 660 {lab=diode_source}
+C {sky130_fd_pr/res_generic_po.sym} 1580 690 0 0 {name=RD W=1 L=17.93 model=res_generic_po spiceprefix=X mult=1}
+T {72 x RT, keeps the 1:72 ratio} 1380 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 720 0 0 {name=l22 lab=vss}
 N 1580 540 1580 570 {lab=line}
 N 1580 540 1640 540 {lab=line}
 N 1640 540 1640 600 {lab=line}
@@ -154,9 +157,12 @@ C {lab_pin.sym} 2200 750 0 0 {name=l25 lab=vss}
 T {tail} 2300 -100 0 0 0.3 0.3 {}
 N 2200 660 2380 660 {lab=gate}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 660 0 0 {name=MT L=0.25 W=720 nf=144 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {144 x MD, 7.2 mA at code 15} 2440 720 0 0 0.2 0.2 {}
+T {72 x MD, 7.2 mA at code 15} 2440 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 660 2 0 {name=l26 lab=vss}
-C {lab_pin.sym} 2420 690 2 0 {name=l27 lab=vss}
+N 2420 690 2420 720 {lab=tail_source}
+C {sky130_fd_pr/res_generic_po.sym} 2420 750 0 0 {name=RT W=100 L=24.9 model=res_generic_po spiceprefix=X mult=1}
+T {12 ohm, degenerates the tail's channel noise} 2440 770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 780 2 0 {name=l27 lab=vss}
 N 2420 500 2420 630 {lab=tail}
 N 2420 500 2520 500 {lab=tail}
 N 2520 500 2650 500 {lab=tail}

@@ -64,8 +64,10 @@ TAIL_INPUT    = tuple(group for group in TAIL_LINE if group != "tail")
 
 # ---- supply ------------------------------------------------------------------------------
 # No regulator is built, so the supply's share is stated at the white input
-# noise of a regulator's error pair at 0.2 mS a device, which reaches the
-# output at unity feedback. It is printed beside the VCO's own total.
+# noise of a regulator's error pair at 0.2 mS a device (2 x 4kT (2/3) / gm,
+# 10.5 nV/sqrt(Hz)), which reaches the output at unity feedback. Only the
+# VCO's own supply moves in the push, as such a regulator would feed it, and
+# the share is printed beside the VCO's own total.
 SUPPLY_DENSITY = 10e-9     # V/sqrt(Hz) at 1 MHz
 LIMITS         = "signoff/kisora.limits.toml"
 
