@@ -645,8 +645,9 @@ trim, then picks the lock band for 4.0 GHz as the loop bench does (four
 coarse bands at 0.9 V, then the nearest band and its neighbours at 0.5,
 0.8, 1.1 and 1.4 V, and the band whose lock point lies nearest 0.9 V). The
 VCO runs with its loads and the bias cell of the vco bench, vctrl held at
-the lock point, and tail_fast tied low as in lock where vco_core has that
-pin.
+the lock point, and tail_fast tied low as in lock. The VCO has a supply
+source of its own, and the bias cell and the loads sit on the corner's
+supply.
 
 The sources are grouped by the node where they act, and each is weighted by
 the sensitivity of its own node. The groups are listed below.
@@ -658,9 +659,11 @@ Tank              differential short-circuit current of the   ISF from 32 charge
                   held tank at 32 bias points, white at the
                   carrier and each device's flicker at 1 MHz
 Varactor bias     voltage at gatea1, gatea2, gateb1, gateb2   frequency gain of the node
-Tail mirror       tail-node voltage, mirror devices           frequency gain of the tail
-Tail bias input   tail-node voltage, bias cell, diode, DAC    frequency gain of the tail
-Supply            none in the bench (ideal source)            supply pushing
+Tail device       noise current into the held tail node,      tail pushing (Hz/A)
+                  tail device and its degeneration resistor
+Tail gate line    noise current into the held tail node,      tail pushing (Hz/A)
+                  bias cell, DAC, mirror diode, filter
+Supply            stated density at the VCO's supply pin      supply pushing (Hz/V)
 ================  ==========================================  ==========================
 
 The ISF comes from one transient at 100 points a cycle. After 20 ns of
@@ -678,77 +681,110 @@ last cycle before the kicks. Half the difference of their currents is the
 current that a differential kick stands for. White noise is weighted by the
 ISF squared at each phase (the noise modulating function is in the density),
 and each device's flicker noise by its own mean of ISF times noise amplitude
-over the cycle. The gate nodes see only their bias resistors and vctrl, and
-their density is the same at every bias point to four digits, so they are
-read at every fourth point to save operating points (at fast every operating
-point of the held tank falls back to source stepping).
+over the cycle. The tail line's devices are left out of the tank's flicker,
+because their slow noise is counted through the pushing. The gate nodes see
+only their bias resistors and vctrl, and their density is the same at every
+bias point to four digits, so they are read at every fourth point to save
+operating points (at fast every operating point of the held tank falls back
+to source stepping).
 
-The frequency gain of each slow node comes from five runs of 24 ns: one
-unpushed, one with 30 uA into each gate node of a varactor flavour, one with
-100 uA more drawn from the tail node and one with vdd 20 mV higher. The
+The tail line acts on the frequency through the core's current. A second
+set of .noise runs holds the tail node as well, at its voltage at each of
+the 32 bias points, and reads each source's noise current into the holding
+source at 1 MHz. A source's white part is averaged in power over the bias
+points and its flicker part through its mean amplitude. The frequency noise
+is that current times the tail pushing, and L = S_f / (2 f^2) with S_f the
+single-sided density in Hz^2/Hz. The node's voltage is not used, because
+with the tank held the pair in triode holds the node at 4-17 ohm, while the
+running core presents about 50-60 ohm there (tail_node_ohm). A core device
+on the held tail node that falls in no group stops the run.
+
+The frequency gains come from five runs of 24 ns: one unpushed, one with
+30 uA into each gate node of a varactor flavour, one with 100 uA more drawn
+from the tail node and one with the VCO's supply 20 mV higher. The
 frequency and the node means over the last 5 ns are compared with the
 unpushed run, so the slow settling after the start cancels. The A and B
-gates of a flavour are pushed together and taken to have equal gains.
+gates of a flavour are pushed together and taken to have equal gains. The
+tail push gives the pushing in Hz per ampere of core current, the gain that
+a noise current at the node meets, so no node impedance enters.
 
-The figures are listed below. They were printed by the vco_noise bench in
-the signoff run of the CI run of commit b6a953e, on the extracted bank and
-the filtered tail line. The locked row vco_phase_noise and the project rows
-vco_tail_line_noise and vco_varactor_bias_noise are met at every corner.
+The figures are listed below. They were printed by ``signoff sim
+signoff/kisora.toml vco_noise --corner CORNER`` on commit 0985524 on
+2026-12-23, with the extracted bank and the degenerated tail (section 10.3).
+The locked row vco_phase_noise is met at every corner. The project row
+vco_tail_line_noise is missed at every corner, and vco_varactor_bias_noise
+is met.
 
 ======================  =========  =========  =========  ==============
 Figure                  tt         slow       fast       Limit
 ======================  =========  =========  =========  ==============
-pn_1mhz_dbc             -115.15    -114.73    -115.37    <= -110
-core_1mhz_dbc           -115.42    -115.13    -115.52
-tail_line_margin_db     14.8       14.3       15.8       >= 10
-varactor_margin_db      15.3       13.6       18.4       >= 10
-tank_estimate_dbc       -130.4     -128.8     -131.9
-freq_ghz                4.000      4.000      4.003
-amplitude_v             1.720      1.636      1.800
-band, tail code         1, 13      0, 14      2, 12
-isf_rms                 0.905      0.852      0.972
-gain_gatea1_mhz_v       56.5       56.8       47.6
-gain_gatea2_mhz_v       9.1        9.3        11.3
-gain_tail_mhz_v         793        647        943
-supply_pushing_mhz_v    -462       -454       -475
-CPU time (s)            226        202        258        <= 360
+pn_1mhz_dbc             -115.06    -115.59    -115.13    <= -110
+core_1mhz_dbc           -116.98    -116.70    -117.41
+tail_line_dbc           -119.86    -123.18    -119.23
+tail_line_margin_db     2.89       6.48       1.82       >= 10
+varactor_margin_db      13.84      11.80      15.05      >= 10
+supply_share_dbc        -110.78    -109.97    -111.04
+pn_supply_1mhz_dbc      -109.40    -108.92    -109.61
+supply_allowed_nv_rthz  9.08       8.48       9.38
+tank_estimate_dbc       -130.41    -128.68    -132.00
+freq_ghz                4.001      3.999      4.000
+amplitude_v             1.711      1.615      1.812
+band, tail code         1, 12      0, 13      1, 11
+isf_rms                 0.909      0.833      0.948
+gain_gatea1_mhz_v       55.4       57.9       57.4
+gain_gatea2_mhz_v       9.9        8.7        5.2
+tail_pushing_mhz_ma     -47.6      -31.6      -53.1
+tail_node_ohm           55.8       49.3       55.8
+tail_device_pa_rthz     30.1       31.0       28.8
+tail_input_pa_rthz      2.9        1.9        3.9
+supply_pushing_mhz_v    -408.7     -449.0     -396.8
+CPU time (s)            210        200        234
 ======================  =========  =========  =========  ==============
 
-The CPU time is the sum of the bench's ngspice runs: the trim (29-47 s),
-the band choice (13-14 s and 37-44 s), the gain runs (46-47 s), the kicked
-run (57-66 s) and the noise runs (19-40 s). That CI run shared the machine's
-eight cores with every other bench.
+The CPU time is the whole command's, from /usr/bin/time, while one other
+bench ran beside it. Of it, the trim took 31-47 s, the band choice 11-12 s
+and 32-37 s, the gain runs 44-47 s, the kicked run 57-59 s and the two sets
+of noise runs 20-28 s. The bench took 226, 202 and 258 s in the CI run of
+commit b6a953e, and 198 s at tt on commit 94b7d86.
 
 The estimate at tt by source is given below in dBc/Hz at 1 MHz, from the
-shares that run printed.
+shares of the tt run above.
 
 =================================  =========
 Source                             tt
 =================================  =========
-Core pairs and tail (white)        -115.8
+Core pairs and tail (white)        -117.5
+Tail device, by current            -119.9
 Coil loss                          -128.3
-Tail mirror                        -130.3
-Varactor bias resistors            -130.7
-Flicker into the tank              -133.4
-Bank and varactors (white)         -135.6
-Tank loads                         -144.9
-Tail bias input                    -147.7
-Bias cell into the tank (white)    -191.3
+Varactor bias resistors            -130.8
+Flicker into the tank              -133.1
+Bank and varactors (white)         -135.5
+Tail gate line, by current         -140.3
+Tank loads                         -144.8
+Bias cell into the tank (white)    -191.2
+Total                              -115.1
+Supply at 10 nV/sqrt(Hz)           -110.8
 =================================  =========
 
 The plot doc/plots/vco_phase_noise.png shows the ISF and the sources at tt.
 It was drawn by ``python3 -m kisora.plot_noise --run FOLDER`` from the
 isf.txt and noise_sources.txt that the tt run above wrote in its folder.
 
-The core's own devices set the estimate. Before the tail filter the same
-bench gave -98.2 dBc/Hz at tt on the schematic bank (commit ae00bb9), where
-the bias cell's noise reached the tail through the unfiltered mirror line,
-18.3 dB above the core's own noise (the case of SR-5 in the design review).
-With the gate line filtered at 119-200 Hz the tail bias input falls to
--147.7 dBc/Hz, and the tail mirror's own devices, which the filter can't
-reach, give -130.3. The supply is ideal in the bench, so its share is zero.
-Its pushing is printed, with the supply noise at 1 MHz that would sit 10 dB
-under the core (supply_limit_nv_rthz, 1.64 nV/sqrt(Hz) at tt).
+The pairs set the estimate, and the tail device comes next. Weighted by the
+node's voltage gain in the running core, as before commit 94b7d86, the tail
+device read -130.3 dBc/Hz at tt and the total -115.2 (CI run of commit
+b6a953e). Weighted by its noise current on the same cells it gives -115.8
+dBc/Hz, 46.8 % of a total of -112.48 dBc/Hz, and the tail line sits 0.3 dB
+under the core (``signoff sim signoff/kisora.toml vco_noise --corner tt``
+on commit 94b7d86). The tail bench's own figure on those cells, the held
+tail device's noise times the pushing from the committed model table, is
+-116.0 dBc/Hz at tt, so the two benches agree. The degenerated tail lowers
+the tail device's noise current from 48.8 to 30.1  pA/sqrt(Hz) at tt and the
+total by 2.6 dB. vco_tail_line_noise asks for the tail line 10 dB under
+the core, about 7 dB more than the degeneration gives at tt and fast. A
+degeneration that reaches it would drop several hundred millivolts, which
+the tail node (0.22-0.28 V mean) does not have, so the row stays on the
+pending list with its best figures above.
 
 10.1 Comparison with the simple estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -758,27 +794,74 @@ takes the tank's thermal noise kT/C over the carrier's square as the
 noise-to-carrier ratio. Spread over the tank's bandwidth omega/Q, it gives
 L = NCR (omega/Q) / (2 pi offset)^2, which equals the ISF result of Section
 III-C for the tank's loss alone with a sinusoidal ISF (rms 1/sqrt(2)). With
-the measured tank at tt (1.6 nH, Q = 10, 1.720 V differential peak at the
-trimmed code, 4.000 GHz, in the CI run named above) it gives -130.4 dBc/Hz
+the measured tank at tt (1.6 nH, Q = 10, 1.711 V differential peak at the
+trimmed code, 4.001  GHz, in the run named above) it gives -130.41 dBc/Hz
 (tank_estimate_dbc).
 
 The ISF method of Section III-C, as the bench applies it, gives -128.3 dBc/Hz
-for the coil loss alone. The 2.1 dB between the two is mostly the measured
-ISF, whose rms is 0.905 against 0.707 for a sinusoid (2.1 dB). The ISF is
-skewed, with its extremes near 0.4 and 0.9 of a cycle instead of at the
-crossings, because a kick also moves the amplitude and the amplitude moves
-the frequency.
+for the coil loss alone. The 2.1 dB between the two is mostly the
+measured ISF, whose rms is 0.909 against 0.707 for a sinusoid (2.2 dB).
+The ISF is skewed, with its extremes near 0.4 and 0.9 of a cycle instead of
+at the crossings, because a kick also moves the amplitude and the amplitude
+moves the frequency.
 
-The whole estimate, -115.2 dBc/Hz, lies 15 dB above the simple estimate.
-The cross-coupled pairs' drain current noise is about 18 times the coil's
+The whole estimate, -115.06 dBc/Hz, lies 15.4 dB above the simple estimate.
+The cross-coupled pairs' drain current noise is several times the coil's
 at the carrier, in line with Section III-D, where the drain current noise
 dominates. The pairs are short-channel devices (0.15 um), for which that
 section takes a larger noise factor than for long ones. Section II leaves
 out the active devices and all low-frequency paths, and Section III-C
-weights only sources at the tank, so neither covers the tail mirror, the
-tail bias input or the varactor bias resistors, which the bench weights by
-their own nodes' frequency gains and which together give about 6 % of the
-total here.
+weights only sources at the tank, so neither covers the tail line or the
+varactor bias resistors, which the bench weights by their own gains and
+which together give 36 % of the total here.
+
+10.2 Supply
+~~~~~~~~~~~
+
+The VCO's supply pushing at the lock band is -397 to -449 MHz/V, so the
+supply's noise cannot be left out. Only the VCO's supply moves in the push.
+With the bias cell and the loads moving as well, as in the bench before
+this revision, it read -462 MHz/V at tt on commit 94b7d86. No regulator is built yet, and the bench
+states the supply's share at 10 nV/sqrt(Hz) at 1 MHz. That is the white
+input noise of a regulator's error pair with 0.2 mS a device (2 x 4kT x 2/3
+/ gm, 10.5 nV/sqrt(Hz)), which reaches the output at unity feedback, a
+level that a simple regulator reaches without a low-noise reference filter.
+At that density the supply alone gives -110.0 to -111.0 dBc/Hz, and with
+the VCO's own noise the total is -108.9 to -109.6 dBc/Hz, which misses the
+specification's -110 dBc/Hz at every corner. The supply density at 1 MHz
+that keeps the whole within -110 dBc/Hz is printed as
+supply_allowed_nv_rthz, 8.5 to 9.4 nV/sqrt(Hz) (the table above), and the
+regulator that feeds the VCO must stay under it.
+
+The varactor wells sit at the VCO's supply, and they give about -Kvco of
+the pushing (-116 to -121 MHz/V at the lock bands), roughly a quarter of it.
+They are kept there. A well node filtered from the supply would raise the
+allowed density by about 3 dB only, because the core's own share (about
+-280 to -330 MHz/V) needs a quiet supply in any case, and the regulator that
+quiets the core quiets the wells as well. A filtered well would also move
+with its junction leakage through the filter resistor at 125 C, and Kvco
+with it.
+
+10.3 Tail degeneration
+~~~~~~~~~~~~~~~~~~~~~~
+
+The tail device (720/0.25 um) has a gm of about 80 mS at 5.7 mA, and its
+channel noise was the largest source after the pairs. A 12 ohm
+res_generic_po (RT, 100 x 24.9 um) degenerates it, which divides its noise
+current by 1 + gm R and adds the resistor's smaller noise, and costs 69 mV
+of the tail node's headroom. The mirror diode is degenerated in proportion
+so that the ratio holds over process and temperature. The diode is 10/0.25
+um at 1:72 with RD of 864 ohm (res_generic_po 1 x 17.93 um), fed by a PMOS
+mirror of four times MPD, so that with tail_fast high the filter capacitor
+charges through the same resistance as before and a code step settles in
+230 ns at tt. The degeneration also raises the tail's output resistance, so
+the tail copies the diode more closely at the core's mean tail voltage
+(5.77 mA at code 12 on the tail bench at tt against 5.37 mA before), the
+trim stops one code lower, and the edge distance moves towards zero at
+every corner. The attempts and their figures are in
+doc/attempts/vco_phase_noise_2.rst to vco_phase_noise_4.rst (a capacitor on
+the tail node was tried and dropped, because it lowered the voltage-limited
+amplitude and moved the trim two codes up).
 
 11. Planted faults
 ------------------
@@ -816,10 +899,11 @@ run in the CI run of commit b6a953e, on the extracted bank.
   (section 9).
 * The trimmed code lies 1.69 codes above the regime edge at slow (0.66 at
   tt and -0.62 at fast, section 4).
-* The tail device's own channel noise, bounded at about -114 dBc/Hz at 1 MHz
-  through the pushing by the tail bench (section 5), is counted by the
-  vco_noise bench through the tail node's own sensitivity.
-* The vco_noise bench's supply is ideal, so the supply's share is zero and
-  only the supply noise that would sit 10 dB under the core is printed.
+* vco_tail_line_noise is missed at every corner (2.89, 6.48 and 1.82 dB
+  under the core at tt, slow and fast against 10 dB, section 10, on commit
+  0985524). The degenerated tail device still gives -119.9 dBc/Hz at tt.
+* At the stated 10 nV/sqrt(Hz) the supply takes the VCO past -110 dBc/Hz at
+  every corner. The VCO needs a supply no noisier than 8.5 nV/sqrt(Hz) at
+  1 MHz (section 10.2), and no regulator is built.
 * The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
   the VCO.

@@ -48,3 +48,11 @@ commit b6a953e, on the extracted bank, the same bench gave -115.15, -114.73
 and -115.37 dBc/Hz at tt, slow and fast, with the tail line 14.3-15.8 dB
 under the core, so the row is met at every corner and no second attempt was
 needed.
+
+In that run the bench weighted the tail node's noise voltage by the node's
+frequency gain in the running core, while the .noise runs saw the node held
+at 4-17 ohm by the pairs, so the tail device read about 15 dB low. Weighted
+by its noise current and the tail pushing, the same cells gave -112.48
+dBc/Hz at tt with the tail line 0.29 dB under the core (``signoff sim
+signoff/kisora.toml vco_noise --corner tt`` on commit 94b7d86), so
+vco_tail_line_noise is missed and attempts 2 to 4 followed.
