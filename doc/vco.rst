@@ -779,9 +779,9 @@ under the core (``signoff sim signoff/kisora.toml vco_noise --corner tt``
 on commit 94b7d86). The tail bench's own figure on those cells, the held
 tail device's noise times the pushing from the committed model table, is
 -116.0 dBc/Hz at tt, so the two benches agree. The degenerated tail lowers
-the tail device's noise current from 48.8 to 30.1  pA/sqrt(Hz) at tt and the
+the tail device's noise current from 48.8 to 30.1 pA/sqrt(Hz) at tt and the
 total by 2.6 dB. vco_tail_line_noise asks for the tail line 10 dB under
-the core, about 7 dB more than the degeneration gives at tt and fast. A
+the core, 7-8 dB more than the degeneration gives at tt and fast. A
 degeneration that reaches it would drop several hundred millivolts, which
 the tail node (0.22-0.28 V mean) does not have, so the row stays on the
 pending list with its best figures above.
@@ -853,8 +853,9 @@ of the tail node's headroom. The mirror diode is degenerated in proportion
 so that the ratio holds over process and temperature. The diode is 10/0.25
 um at 1:72 with RD of 864 ohm (res_generic_po 1 x 17.93 um), fed by a PMOS
 mirror of four times MPD, so that with tail_fast high the filter capacitor
-charges through the same resistance as before and a code step settles in
-230 ns at tt. The degeneration also raises the tail's output resistance, so
+charges through about the same resistance as before. A code step then
+settles within 1 % in 230 ns at tt and 362 ns at slow (202 and 306 ns
+before). The degeneration also raises the tail's output resistance, so
 the tail copies the diode more closely at the core's mean tail voltage
 (5.77 mA at code 12 on the tail bench at tt against 5.37 mA before), the
 trim stops one code lower, and the edge distance moves towards zero at
