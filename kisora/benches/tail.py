@@ -37,10 +37,10 @@ OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp")
 # Device names of the flattened deck, first match wins.
 SOURCES = [
     ("bias",   r"\.xbias\."),
-    ("diode",  r"\.xcore\.xmd\."),
+    ("diode",  r"\.xcore\.x(md|rd)\."),
     ("dac",    r"\.xcore\.x(mr|mu\d?|ms\d|mpd|mpm)\."),
     ("filter", r"\.xcore\.x(rf|mb|cf)\."),
-    ("tail",   r"\.xcore\.xmt\."),
+    ("tail",   r"\.xcore\.x(mt|rt)\."),
 ]
 LINE = ("bias", "diode", "dac", "filter")
 
