@@ -102,22 +102,25 @@ The committed sizes are listed below. The schematics in ``cells/`` are the
 design source and carry the reason for each size beside the device. The SIZES
 table in kisora/vco.py repeats them for the inductance sweep.
 
-======================  =====================================  =====================================
-Device                  Size                                   Reason
-======================  =====================================  =====================================
-Coil                    1.6 nH, 4.0 ohm series, 48 fF per end  sweep, Q = 10 at 4 GHz
-NMOS pair               nfet_01v8_lvt 140/0.15 um, 28 fingers  sweep; LVT for tail headroom
-PMOS pair               pfet_01v8 364/0.15 um, 73 fingers      2.6 times NMOS
-Tail device             nfet_01v8_lvt 720/0.25 um, 144 fingers 144 times the 5/0.25 um diode
-Bank unit               MIM 5.45 x 5.45 um per side            band step 1.0-1.4 %
-Bank switch (LSB)       nfet_01v8 19/0.15 um                   Q near 25 at 3.6 GHz
-Plate bias              res_high_po 0.35 x 40 um, about 40 k   far above 1/wC of the off plate
-Varactor, regular Vt    pfet_01v8 72/0.5 um per side           span and Kvco
-Varactor, low Vt        pfet_01v8_lvt 13/0.5 um per side       lifts Kvco at 1.1-1.3 V
-Coupling capacitors     MIM 23.1 um and 9.6 um square          near 4 times each slice's maximum
-Gate bias               res_high_po 1 x 4 um, about 1.7 k      noise and bias settling
-Fixed capacitor         MIM 6.8 um square per side             centres the coverage
-======================  =====================================  =====================================
+====================  ======================================  =================================
+Device                Size                                    Reason
+====================  ======================================  =================================
+Coil                  1.6 nH, 4.0 ohm series, 48 fF per end   sweep, Q = 10 at 4 GHz
+NMOS pair             nfet_01v8_lvt 140/0.15 um, 28 fingers   sweep; LVT for tail headroom
+PMOS pair             pfet_01v8 364/0.15 um, 73 fingers       2.6 times NMOS
+Tail device           nfet_01v8_lvt 720/0.25 um, 144 fingers  72 times the 10/0.25 um diode
+Tail degeneration     res_generic_po 12 ohm                   lowers the tail's noise current
+Mirror diode          nfet_01v8_lvt 10/0.25 um, 2 fingers     fed by the PMOS mirror
+Diode degeneration    res_generic_po 864 ohm                  72 times the tail's 12 ohm
+Bank unit             MIM 5.45 x 5.45 um per side             band step 1.0-1.4 %
+Bank switch (LSB)     nfet_01v8 19/0.15 um                    Q near 25 at 3.6 GHz
+Plate bias            res_high_po 0.35 x 40 um, about 40 k    far above 1/wC of the off plate
+Varactor, regular Vt  pfet_01v8 72/0.5 um per side            span and Kvco
+Varactor, low Vt      pfet_01v8_lvt 13/0.5 um per side        lifts Kvco at 1.1-1.3 V
+Coupling capacitors   MIM 23.1 um and 9.6 um square           near 4 times each slice's maximum
+Gate bias             res_high_po 1 x 4 um, about 1.7 k       noise and bias settling
+Fixed capacitor       MIM 6.8 um square per side              centres the coverage
+====================  ======================================  =================================
 
 4. Tail DAC
 -----------
@@ -127,9 +130,9 @@ the reference side of the mirror, so no switch touches the mirror's gate line.
 ib_tail enters a diode of 40 units (nfet_01v8_lvt 1/1 um each). Three units
 that are always on and binary groups of 1, 2, 4 and 8 units, each group behind
 a drain switch driven by its code bit, sum their currents into a PMOS diode
-(pfet_01v8_lvt 8/1 um). A PMOS mirror of twice its width feeds the mirror diode
-(5/0.25 um), which the tail device (720/0.25 um) copies 144 times through the
-gate-line filter. The nominal current is therefore I = 0.4 mA x (code + 3), as
+(pfet_01v8_lvt 8/1 um). A PMOS mirror of four times its width feeds the mirror
+diode (10/0.25 um over 864 ohm), which the tail device (720/0.25 um over 12 ohm)
+copies 72 times through the gate-line filter. The nominal current is therefore I = 0.4 mA x (code + 3), as
 in the unit-switched DAC it replaces, from 1.2 mA at code 0 to 7.2 mA at code
 15, where the mirror diode carries about ib_tail. The reference diode has 40
 units and not 36, because the DAC units and the PMOS mirror work at higher
@@ -221,7 +224,7 @@ lowers the amplitude for a given current by about 1.5 %.
 
 The mirror diode drives the tail device's gate through a low-pass filter, so
 that the noise of the bias leg, the DAC and the diode, which the mirror
-multiplies by up to 144, is filtered before it reaches the tail. The filter
+multiplies by up to 72, is filtered before it reaches the tail. The filter
 resistor is res_high_po 0.35 x 20000 um (about 20 Mohm at tt) and the
 capacitor is 28 cap_mim_m3_1 units of 30 x 30 um (about 50 pF), which can be
 placed over the resistor. The corner is near 150 Hz, well below the 10 kHz
