@@ -47,12 +47,16 @@ proc pin {name layer x y} {
     port make
 }
 
-# Place a generated device with its centre at x y; mirror flips it left to right.
-proc place {name device x y mirror args} {
+# Place a generated device with its centre at x y. turn is 0, mirror (left to
+# right) or quarter (a quarter turn clockwise, so fingers run along x).
+proc place {name device x y turn args} {
     box 0 0 0 0
     eval magic::gencell sky130::$device $name $args
     select cell $name
-    if {$mirror} { sideways }
+    switch -- $turn {
+        mirror  { sideways }
+        quarter { clockwise 90 }
+    }
     set bounds [box values]
     set dx [expr {round($x * 200 - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0)}]
     set dy [expr {round($y * 200 - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0)}]
@@ -71,7 +75,25 @@ set rail    60.5
 set pitch_x 8.51
 set pitch_y 7.05
 
+# switch fingers run along x, 19 um each; band lines drop on the B side
+set finger  19.0
+set reach   [expr {$finger / 2}]
+set contact [expr {$reach + 0.275}]
+set strap   [expr {$reach - 0.75}]
+set bar     [expr {$reach - 0.3}]
+
 proc side {sign value} { return [expr {$sign * $value}] }
+proc band_line {bit} { return [expr {10.6 + 0.5 * $bit}] }
+
+# centre offsets of the source and drain stripes of a switch
+proc stripes {fingers} {
+    if {$fingers == 1} { return {0.22 -0.22} }
+    set offsets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend offsets [expr {($fingers / 2.0 - $k) * 0.48}]
+    }
+    return $offsets
+}
 
 # ---- tank rails -------------------------------------------------------------------
 foreach {sign net} {-1 tankp 1 tankn} {
@@ -81,44 +103,62 @@ foreach {sign net} {-1 tankp 1 tankn} {
 
 # ---- bank bits --------------------------------------------------------------------
 foreach {bit yc} $rows {
-    set fingers [expr {4 << $bit}]
-    set half    [expr {$fingers * 0.24 + 0.655}]
+    set fingers [expr {1 << $bit}]
+    set offsets [stripes $fingers]
+    set top     [expr {$yc + [lindex $offsets 0]}]
+    set bottom  [expr {$yc + [lindex $offsets end]}]
+    set ring    [expr {$bottom - 0.57}]
+    set gate_y  [expr {$top + 0.7}]
     lassign [dict get $arrays $bit] nx ny
     set width  [expr {$nx * $pitch_x - 1.2}]
     set height [expr {$ny * $pitch_y - 1.2}]
 
-    # differential switch; even stripes to bankp, odd to bankn
-    place MS$bit sky130_fd_pr__nfet_01v8 0 $yc 0 w 4.75 l 0.15 nf $fingers guard 1
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set x [expr {($i - $fingers / 2.0) * 0.48}]
-        if {$i % 2 == 0} { tap $x [expr {$yc + 1.2}] } else { tap $x [expr {$yc - 1.2}] }
-    }
-    set last [expr {$fingers / 2.0 * 0.48}]
-    rect metal2 [expr {-$half - 1.6}] [expr {$yc + 0.9}] [expr {$last + 0.2}] [expr {$yc + 1.5}]
-    rect metal2 [expr {0.48 - $last - 0.2}] [expr {$yc - 1.5}] [expr {$half + 1.6}] [expr {$yc - 0.9}]
+    # differential switch; even stripes to bankp on the left, odd to bankn on the right
+    place MS$bit sky130_fd_pr__nfet_01v8 0 $yc quarter w $finger l 0.15 nf $fingers guard 1
 
-    # gate contacts alternate top and bottom; both rows meet on the right
-    set first_top [expr {(1 - $fingers / 2.0 + 0.5) * 0.48}]
-    set first_bottom [expr {(0 - $fingers / 2.0 + 0.5) * 0.48}]
-    rect metal1 [expr {$first_top - 0.145}] [expr {$yc + 2.535}] [expr {$half + 0.9}] [expr {$yc + 2.765}]
-    rect metal1 [expr {$first_bottom - 0.145}] [expr {$yc - 2.765}] [expr {$half + 0.9}] [expr {$yc - 2.535}]
-    rect metal1 [expr {$half + 0.6}] [expr {$yc + 2.765}] [expr {$half + 0.9}] [expr {-61.0 - 0.8 * $bit}]
-    pin band$bit metal1 [expr {$half + 0.75}] [expr {$yc + 2.65}]
-
-    # guard ring to the vss trunk on the axis
-    rect metal1 [expr {-$half + 0.1}] [expr {$yc - 3.30}] [expr {$half - 0.1}] [expr {$yc - 3.02}]
-    for {set x [expr {-$half + 0.4}]} {$x < $half - 0.3} {set x [expr {$x + 0.5}]} {
-        square mcon $x [expr {$yc - 3.16}] 0.17
+    # stripes strapped on metal2, each net taken out at its own end on metal3
+    set k 0
+    foreach offset $offsets {
+        set y [expr {$yc + $offset}]
+        set sign [expr {$k % 2 == 0 ? -1 : 1}]
+        rect via1 [expr {-$strap}] [expr {$y - 0.13}] $strap [expr {$y + 0.13}]
+        rect metal2 [side $sign $strap] [expr {$y - 0.13}] [side $sign $reach] [expr {$y + 0.13}]
+        square via2 [side $sign $bar] $y 0.4
+        incr k
     }
-    stack 0 [expr {$yc - 3.16}] 1 3
+    foreach sign {-1 1} {
+        rect metal3 [side $sign [expr {$bar - 0.25}]] [expr {min($bottom, $yc - 0.4)}] \
+            [side $sign [expr {$bar + 0.25}]] [expr {max($top, $yc + 0.4)}]
+        rect metal3 [side $sign 11.2] [expr {$yc - 0.4}] [side $sign $bar] [expr {$yc + 0.4}]
+    }
+
+    # gate contacts on both ends, joined over the top on metal2 to the band line
+    set low [expr {$yc + [lindex $offsets end] + ($fingers == 1 ? 0.22 : 0.24) - 0.145}]
+    set line [band_line $bit]
+    foreach x [list [expr {-$contact}] $contact $line] {
+        square metal1 $x $gate_y 0.32
+        square via1 $x $gate_y 0.26
+    }
+    foreach sign {-1 1} {
+        rect metal1 [side $sign [expr {$contact - 0.115}]] $low [side $sign [expr {$contact + 0.115}]] $gate_y
+    }
+    rect metal2 [expr {-$contact - 0.17}] [expr {$gate_y - 0.17}] [expr {$line + 0.17}] [expr {$gate_y + 0.17}]
+    rect metal1 [expr {$line - 0.15}] $gate_y [expr {$line + 0.15}] [expr {-61.0 - 0.8 * $bit}]
+    pin band$bit metal1 $line $gate_y
+
+    # lower guard ring to the vss trunk on the axis
+    rect metal1 [expr {-$bar}] [expr {$ring - 0.14}] $bar [expr {$ring + 0.14}]
+    for {set x [expr {-$bar + 0.3}]} {$x < $bar - 0.2} {set x [expr {$x + 0.5}]} {
+        square mcon $x $ring 0.17
+    }
+    square via1 0 $ring 0.26
+    square via2 0 $ring 0.4
 
     # unit arrays; bottom plates merged on metal3, top plates to the rail on metal5
-    foreach {sign name tab_y} [list -1 CA$bit [expr {$yc + 1.2}] 1 CB$bit [expr {$yc - 1.2}]] {
+    foreach {sign name turn} {-1 CA 0 1 CB mirror} {
         set centre [side $sign [expr {11 + $width / 2}]]
-        place $name sky130_fd_pr__cap_mim_m3_1 $centre $yc [expr {$sign > 0}] w 5.45 l 5.45 nx $nx ny $ny
+        place $name$bit sky130_fd_pr__cap_mim_m3_1 $centre $yc $turn w 5.45 l 5.45 nx $nx ny $ny
         rect metal3 [expr {$centre - $width / 2}] [expr {$yc - $height / 2}] [expr {$centre + $width / 2}] [expr {$yc + $height / 2}]
-        rect metal3 [side $sign 11.2] [expr {$tab_y - 0.4}] [side $sign [expr {$half + 0.7}]] [expr {$tab_y + 0.4}]
-        square via2 [side $sign [expr {$half + 1.2}]] $tab_y 0.4
         for {set i 0} {$i < $nx} {incr i} {
             for {set j 0} {$j < $ny} {incr j} {
                 set x [expr {$centre + ($i - ($nx - 1) / 2.0) * $pitch_x + $sign * 0.73}]
@@ -156,7 +196,7 @@ foreach bit {0 1 2 3} {
     set x [expr {($bit - 1.5) * 4}]
     set track [expr {-56.0 - 1.2 * $bit}]
     set jog [expr {-61.0 - 0.8 * $bit}]
-    set switch_gate [expr {(4 << $bit) * 0.24 + 0.655 + 0.75}]
+    set switch_gate [band_line $bit]
     place MI${bit}p sky130_fd_pr__pfet_01v8_lvt $x -66 0 w 0.84 l 0.35 nf 1 guard 1
     place MI${bit}n sky130_fd_pr__nfet_01v8 $x -70 0 w 0.42 l 0.15 nf 1 guard 1
 
@@ -188,7 +228,7 @@ rect metal1 -7.2 -71.2 7.2 -70.8
 stack 0 -71.0 1 3
 
 # ---- vss trunk and line -----------------------------------------------------------
-rect metal3 -0.3 -10.8 0.3 -73.4
+rect metal3 -0.3 -10.3 0.3 -73.4
 stack 0 -73.2 2 3
 rect metal2 -58.5 -73.4 58.5 -73.0
 pin vss metal3 0 -30
@@ -214,22 +254,25 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2 CPA
      1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2 CPB
 } {
-    set mirror [expr {$sign > 0}]
+    set turn [expr {$sign > 0 ? "mirror" : 0}]
 
     # coupling capacitors under the tank rail
-    place $cap1 sky130_fd_pr__cap_mim_m3_1 [side $sign 23.48] -84 $mirror w 23.1 l 23.1
-    place $cap2 sky130_fd_pr__cap_mim_m3_1 [side $sign 43.2] -84 $mirror w 9.6 l 9.6
+    place $cap1 sky130_fd_pr__cap_mim_m3_1 [side $sign 23.48] -84 $turn w 23.1 l 23.1
+    place $cap2 sky130_fd_pr__cap_mim_m3_1 [side $sign 43.2] -84 $turn w 9.6 l 9.6
     square via4 [side $sign 23.48] -84 1.18
     square via4 [side $sign 43.2] -84 1.18
     rect metal5 [side $sign [expr {$rail - 1.5}]] -82 [side $sign 12] -86
 
-    # regular-threshold slice: gate bar, wells and stripes on vdd
-    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $mirror w 5.143 l 0.5 nf 14 guard 1
-    rect metal1 [side $sign [expr {17.5 - 5.5}]] -99.25 [side $sign [expr {17.5 + 5.5}]] -98.95
-    stack [side $sign 17.5] -99.1 1 3
-    rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] -95.5
-    for {set i 0} {$i <= 14} {incr i} { tap [side $sign [expr {17.5 + ($i - 7) * 0.79}]] -102 }
-    rect locali [side $sign [expr {17.5 + 6.185}]] -102.1 [side $sign [expr {17.5 + 5.45}]] -101.9
+    # regular-threshold slice: gate bars on both ends, wells and stripes on vdd
+    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w 10.29 l 0.5 nf 7 guard 1
+    foreach y {-96.535 -107.465} {
+        rect metal1 [side $sign [expr {17.5 - 2.6}]] [expr {$y - 0.15}] [side $sign [expr {17.5 + 2.6}]] [expr {$y + 0.15}]
+        stack [side $sign 17.5] $y 1 3
+    }
+    rect metal3 [side $sign 17.8] -107.465 [side $sign 17.2] -95.5
+    square via2 [side $sign 17.5] -99.1 0.4
+    for {set i 0} {$i <= 7} {incr i} { tap [side $sign [expr {17.5 + ($i - 3.5) * 0.79}]] -102 }
+    rect locali [side $sign [expr {17.5 + 2.68}]] -102.1 [side $sign [expr {17.5 + 3.42}]] -101.9
 
     # gate resistor of slice 1
     place $res1 sky130_fd_pr__res_high_po_1p41 [side $sign 8] -102 0 l 5.64 guard 0
@@ -237,21 +280,25 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     rect metal2 [side $sign 17.7] -99.3 [side $sign 7.8] -98.9
     stack [side $sign 8] -105.5 1 2
 
-    # low-threshold slice and its gate resistor, gate on metal2 to the outer coupling cap
-    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $mirror w 4.333 l 0.5 nf 3 guard 1
-    rect metal1 [side $sign [expr {28 - 1.3}]] -99.65 [side $sign [expr {28 + 1.3}]] -99.35
-    stack [side $sign 28] -99.5 1 2
-    for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }
-    rect locali [side $sign [expr {28 + 2.02 - 0.18}]] -102.1 [side $sign [expr {28 + 1.1}]] -101.9
+    # low-threshold slice, its bars joined outside the ring, and its gate
+    # resistor; the gate goes on metal2 to the outer coupling cap
+    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w 6.5 l 0.5 nf 2 guard 1
+    foreach y {-98.43 -105.57} {
+        rect metal1 [side $sign [expr {28 - 0.625}]] [expr {$y - 0.15}] [side $sign [expr {28 + 2.05}]] [expr {$y + 0.15}]
+    }
+    rect metal1 [side $sign [expr {28 + 1.75}]] -105.72 [side $sign [expr {28 + 2.05}]] -98.28
+    stack [side $sign 28] -98.43 1 2
+    for {set i 0} {$i <= 2} {incr i} { tap [side $sign [expr {28 + ($i - 1) * 0.79}]] -102 }
+    rect locali [side $sign [expr {28 + 0.705}]] -102.1 [side $sign [expr {28 + 1.445}]] -101.9
     place $res2 sky130_fd_pr__res_high_po_1p41 [side $sign 33] -102 0 l 5.64 guard 0
     stack [side $sign 33] -99.0 1 2
     stack [side $sign 33] -105.5 1 2
-    rect metal2 [side $sign 27.8] -99.8 [side $sign 43.5] -98.8
-    stack [side $sign 43.2] -99.5 2 3
-    rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] -88.5
+    rect metal2 [side $sign 27.8] -98.93 [side $sign 43.5] -97.93
+    stack [side $sign 43.2] -98.43 2 3
+    rect metal3 [side $sign 42.9] -98.93 [side $sign 43.5] -88.5
 
     # fixed capacitor, bottom plate to the vss line
-    place $fixed sky130_fd_pr__cap_mim_m3_1 [side $sign 55] -78 $mirror w 6.8 l 6.8
+    place $fixed sky130_fd_pr__cap_mim_m3_1 [side $sign 55] -78 $turn w 6.8 l 6.8
     square via4 [side $sign 55] -78 1.18
     rect metal5 [side $sign [expr {$rail - 1.5}]] -76 [side $sign 53] -80
     rect metal3 [side $sign 54.5] -74.6 [side $sign 55.5] -72.9
