@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_caps.py  Bank capacitance and overlap arithmetic
+# test_caps.py  Bank capacitance, overlap and drawn fingers
 # ----------------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
 
 from kisora.benches import caps
+from kisora.spice import ROOT
 
 FREQ = 4e9
 
@@ -82,3 +85,46 @@ def test_overlap_finds_the_worst_pair_and_a_gap():
 def test_overlap_refuses_bands_out_of_order():
     with pytest.raises(caps.CapsError):
         caps.overlap([[100, 150], [90, 140]])
+
+
+# ---- drawn fingers -----------------------------------------------------------------
+# LVS compares total widths only, so the finger counts that the schematic
+# simulates are held to the layout script here.
+
+def schematic_devices():
+    text = (ROOT / "cells" / "vco_caps.sch").read_text()
+    pattern = r"\{name=(M\w+) L=[\d.]+ W=([\d.]+) nf=(\d+)"
+    return {name: (float(width), int(fingers)) for name, width, fingers in re.findall(pattern, text)}
+
+
+def layout_script():
+    return (ROOT / "layout" / "vco_caps.tcl").read_text()
+
+
+def test_schematic_holds_every_bank_and_varactor_device():
+    names = set(schematic_devices())
+    assert {f"MS{bit}" for bit in range(4)} <= names
+    assert {"MVA1", "MVB1", "MVA2", "MVB2"} <= names
+
+
+def test_switch_fingers_match_the_layout():
+    script = layout_script()
+    finger = float(re.search(r"set finger\s+([\d.]+)", script).group(1))
+    first = int(re.search(r"set fingers \[expr \{(\d+) << \$bit\}\]", script).group(1))
+    devices = schematic_devices()
+    for bit in range(4):
+        width, fingers = devices[f"MS{bit}"]
+        assert fingers == first << bit
+        assert width / fingers == pytest.approx(finger, rel=0.01)
+
+
+@pytest.mark.parametrize("slice_, device", [(1, "sky130_fd_pr__pfet_01v8"),
+                                            (2, "sky130_fd_pr__pfet_01v8_lvt")])
+def test_varactor_fingers_match_the_layout(slice_, device):
+    pattern = rf"place \$var{slice_} {device} .* w ([\d.]+) l [\d.]+ nf (\d+)"
+    drawn_width, drawn_fingers = re.search(pattern, layout_script()).groups()
+    devices = schematic_devices()
+    for side in "AB":
+        width, fingers = devices[f"MV{side}{slice_}"]
+        assert fingers == int(drawn_fingers)
+        assert width / fingers == pytest.approx(float(drawn_width), rel=0.01)
