@@ -28,8 +28,8 @@ T {one unit sets the band step} 120 -20 0 0 0.2 0.2 {}
 N 100 30 100 60 {lab=bankp0}
 N 100 60 420 60 {lab=bankp0}
 C {lab_pin.sym} 100 60 0 0 {name=l3 lab=bankp0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MS0 L=0.15 W=19 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Q about 25 at 3.6 GHz with the unit, one 19 um finger} 440 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MS0 L=0.15 W=19 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Q about 25 at 3.6 GHz with the unit; 9.5 um fingers keep the plate junctions} 440 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 90 0 0 {name=l4 lab=band0}
 N 300 90 380 90 {lab=band0}
 C {lab_pin.sym} 420 90 0 1 {name=l5 lab=vss}
@@ -74,8 +74,8 @@ T {two units} 120 380 0 0 0.2 0.2 {}
 N 100 430 100 460 {lab=bankp1}
 N 100 460 420 460 {lab=bankp1}
 C {lab_pin.sym} 100 460 0 0 {name=l16 lab=bankp1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 490 0 0 {name=MS1 L=0.15 W=38 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit, 19 um fingers} 440 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 490 0 0 {name=MS1 L=0.15 W=38 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit, 9.5 um fingers as MS0} 440 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 490 0 0 {name=l17 lab=band1}
 N 300 490 380 490 {lab=band1}
 C {lab_pin.sym} 420 490 0 1 {name=l18 lab=vss}
@@ -224,7 +224,7 @@ T {near 4x the slice maximum, wide gate swing} 120 1680 0 0 0.2 0.2 {}
 N 100 1730 100 1760 {lab=gatea1}
 N 100 1760 280 1760 {lab=gatea1}
 C {lab_pin.sym} 100 1760 0 0 {name=l60 lab=gatea1}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
 T {regular threshold, C-V step near 0.85 V; fingers gated from both ends} 340 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 1760 0 1 {name=l62 lab=vdd}
@@ -240,7 +240,7 @@ T {mirror of CCA1} 720 1680 0 0 0.2 0.2 {}
 N 700 1730 700 1760 {lab=gateb1}
 N 700 1760 520 1760 {lab=gateb1}
 C {lab_pin.sym} 700 1760 0 1 {name=l66 lab=gateb1}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=72 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=72 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
 T {mirror of MVA1} 380 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1730 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 480 1760 0 0 {name=l68 lab=vdd}
@@ -257,7 +257,7 @@ T {near 4x the slice maximum, wide gate swing} 120 2080 0 0 0.2 0.2 {}
 N 100 2130 100 2160 {lab=gatea2}
 N 100 2160 280 2160 {lab=gatea2}
 C {lab_pin.sym} 100 2160 0 0 {name=l72 lab=gatea2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2160 0 0 {name=MVA2 L=0.5 W=13 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2160 0 0 {name=MVA2 L=0.5 W=13 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {low threshold, C-V step near 1.25 V; fingers gated from both ends} 340 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2130 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 320 2160 0 1 {name=l74 lab=vdd}
@@ -273,7 +273,7 @@ T {mirror of CCA2} 720 2080 0 0 0.2 0.2 {}
 N 700 2130 700 2160 {lab=gateb2}
 N 700 2160 520 2160 {lab=gateb2}
 C {lab_pin.sym} 700 2160 0 1 {name=l78 lab=gateb2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2160 0 1 {name=MVB2 L=0.5 W=13 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2160 0 1 {name=MVB2 L=0.5 W=13 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror of MVA2} 380 2200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 2130 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 480 2160 0 0 {name=l80 lab=vdd}
