@@ -28,8 +28,8 @@ T {one unit sets the band step} 120 -20 0 0 0.2 0.2 {}
 N 100 30 100 60 {lab=bankp0}
 N 100 60 420 60 {lab=bankp0}
 C {lab_pin.sym} 100 60 0 0 {name=l3 lab=bankp0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MS0 L=0.15 W=19 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Q about 25 at 3.6 GHz with the unit; 9.5 um fingers keep the plate junctions} 440 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MS0 L=0.15 W=19 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Q about 25 at 3.6 GHz with the unit} 440 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 90 0 0 {name=l4 lab=band0}
 N 300 90 380 90 {lab=band0}
 C {lab_pin.sym} 420 90 0 1 {name=l5 lab=vss}
@@ -75,7 +75,7 @@ N 100 430 100 460 {lab=bankp1}
 N 100 460 420 460 {lab=bankp1}
 C {lab_pin.sym} 100 460 0 0 {name=l16 lab=bankp1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 490 0 0 {name=MS1 L=0.15 W=38 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit, 9.5 um fingers as MS0} 440 480 0 0 0.2 0.2 {}
+T {width scales with the bit; finger width holds the plate capacitance} 440 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 490 0 0 {name=l17 lab=band1}
 N 300 490 380 490 {lab=band1}
 C {lab_pin.sym} 420 490 0 1 {name=l18 lab=vss}
@@ -120,8 +120,8 @@ T {four units} 120 780 0 0 0.2 0.2 {}
 N 100 830 100 860 {lab=bankp2}
 N 100 860 420 860 {lab=bankp2}
 C {lab_pin.sym} 100 860 0 0 {name=l29 lab=bankp2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit, 19 um fingers} 440 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit; finger width holds the plate capacitance} 440 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 890 0 0 {name=l30 lab=band2}
 N 300 890 380 890 {lab=band2}
 C {lab_pin.sym} 420 890 0 1 {name=l31 lab=vss}
@@ -166,8 +166,8 @@ T {eight units} 120 1180 0 0 0.2 0.2 {}
 N 100 1230 100 1260 {lab=bankp3}
 N 100 1260 420 1260 {lab=bankp3}
 C {lab_pin.sym} 100 1260 0 0 {name=l42 lab=bankp3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1290 0 0 {name=MS3 L=0.15 W=152 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit, 19 um fingers} 440 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1290 0 0 {name=MS3 L=0.15 W=152 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit; finger width holds the plate capacitance} 440 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1290 0 0 {name=l43 lab=band3}
 N 300 1290 380 1290 {lab=band3}
 C {lab_pin.sym} 420 1290 0 1 {name=l44 lab=vss}
@@ -224,7 +224,7 @@ T {near 4x the slice maximum, wide gate swing} 120 1680 0 0 0.2 0.2 {}
 N 100 1730 100 1760 {lab=gatea1}
 N 100 1760 280 1760 {lab=gatea1}
 C {lab_pin.sym} 100 1760 0 0 {name=l60 lab=gatea1}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 T {regular threshold, C-V step near 0.85 V; fingers gated from both ends} 340 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 1760 0 1 {name=l62 lab=vdd}
@@ -240,7 +240,7 @@ T {mirror of CCA1} 720 1680 0 0 0.2 0.2 {}
 N 700 1730 700 1760 {lab=gateb1}
 N 700 1760 520 1760 {lab=gateb1}
 C {lab_pin.sym} 700 1760 0 1 {name=l66 lab=gateb1}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=72 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=72 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 T {mirror of MVA1} 380 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1730 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 480 1760 0 0 {name=l68 lab=vdd}

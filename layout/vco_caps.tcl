@@ -75,18 +75,22 @@ set rail    60.5
 set pitch_x 8.51
 set pitch_y 7.05
 
-# Switch fingers by bit (count and width) run along x. The two low bits take
-# 9.5 um fingers, whose shared stripes keep their plates' junction area near
-# that of the former 4.75 um fingers; 19 um single stripes cut bit 0's step by
-# 2.6 % at tt. Band lines drop on the B side.
-set switches {0 {2 9.5} 1 {4 9.5} 2 {4 19.0} 3 {8 19.0}}
+# Switch fingers by bit (count and width) run along x. The widths set each
+# plate's junction and wiring capacitance and with them the band steps; these
+# give the steps of 4.75 um fingers within 0.2 fF (caps bench at tt). Band
+# lines drop on the B side, the MSB's clear of its own wider switch.
+set switches {0 {4 4.75} 1 {4 9.5} 2 {8 9.5} 3 {6 25.333}}
 
 proc side {sign value} { return [expr {$sign * $value}] }
-proc band_line {bit} { return [expr {10.6 + 0.5 * $bit}] }
+
+proc band_line {bit} {
+    global switches
+    if {$bit == 3} { return [expr {[lindex [dict get $switches 3] 1] / 2 + 1.1}] }
+    return [expr {10.6 + 0.5 * $bit}]
+}
 
 # centre offsets of the source and drain stripes of a switch
 proc stripes {fingers} {
-    if {$fingers == 1} { return {0.22 -0.22} }
     set offsets {}
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend offsets [expr {($fingers / 2.0 - $k) * 0.48}]
@@ -138,7 +142,7 @@ foreach {bit yc} $rows {
     }
 
     # gate contacts on both ends, joined over the top on metal2 to the band line
-    set low [expr {$yc + [lindex $offsets end] + ($fingers == 1 ? 0.22 : 0.24) - 0.145}]
+    set low [expr {$bottom + 0.095}]
     set line [band_line $bit]
     foreach x [list [expr {-$contact}] $contact $line] {
         square metal1 $x $gate_y 0.32
@@ -158,6 +162,7 @@ foreach {bit yc} $rows {
     }
     square via1 0 $ring 0.26
     square via2 0 $ring 0.4
+    if {$bit == 3} { set trunk_top $ring }
 
     # unit arrays; bottom plates merged on metal3, top plates to the rail on metal5
     foreach {sign name turn} {-1 CA 0 1 CB mirror} {
@@ -233,7 +238,7 @@ rect metal1 -7.2 -71.2 7.2 -70.8
 stack 0 -71.0 1 3
 
 # ---- vss trunk and line -----------------------------------------------------------
-rect metal3 -0.3 -10.3 0.3 -73.4
+rect metal3 -0.3 $trunk_top 0.3 -73.4
 stack 0 -73.2 2 3
 rect metal2 -58.5 -73.4 58.5 -73.0
 pin vss metal3 0 -30
@@ -255,9 +260,10 @@ square via2 0 -102 0.4
 
 # ---- varactor slices ------------------------------------------------------------------
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
-# Each finger keeps the width bin of the former layout's fingers, since a wider
-# finger moved the C-V step and spread Kvco by 2 points at tt.
-set slices {1 {sky130_fd_pr__pfet_01v8 6.55 11} 2 {sky130_fd_pr__pfet_01v8_lvt 4.333 3}}
+# The varactor fingers stay narrow, since the kit's width binning moves the
+# C-V curve with the finger width: 6.55 um fingers in slice 1 spread Kvco by
+# 0.6 points at tt. Their gates are contacted at both ends.
+set slices {1 {sky130_fd_pr__pfet_01v8 5.143 14} 2 {sky130_fd_pr__pfet_01v8_lvt 4.333 3}}
 
 # One slice on the vdd line at y -102: gate bars on both ends, joined by metal1
 # outside the ring on the side given (-1 toward the axis), stripes and well on

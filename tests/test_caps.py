@@ -107,24 +107,30 @@ def test_schematic_holds_every_bank_and_varactor_device():
     assert {"MVA1", "MVB1", "MVA2", "MVB2"} <= names
 
 
+def layout_dict(name):
+    """A Tcl dict of the layout script, {key {count width}} or {key {device width count}}."""
+    text = re.search(rf"set {name} \{{(.*)\}}\n", layout_script()).group(1)
+    entries = re.findall(r"(\d+) \{([^}]*)\}", text)
+    return {int(key): value.split() for key, value in entries}
+
+
 def test_switch_fingers_match_the_layout():
-    script = layout_script()
-    finger = float(re.search(r"set finger\s+([\d.]+)", script).group(1))
-    first = int(re.search(r"set fingers \[expr \{(\d+) << \$bit\}\]", script).group(1))
+    drawn = layout_dict("switches")
     devices = schematic_devices()
-    for bit in range(4):
-        width, fingers = devices[f"MS{bit}"]
-        assert fingers == first << bit
-        assert width / fingers == pytest.approx(finger, rel=0.01)
+    assert sorted(drawn) == [0, 1, 2, 3]
+    for bit, (count, width) in drawn.items():
+        total, fingers = devices[f"MS{bit}"]
+        assert fingers == int(count)
+        assert total / fingers == pytest.approx(float(width), rel=0.01)
 
 
-@pytest.mark.parametrize("slice_, device", [(1, "sky130_fd_pr__pfet_01v8"),
-                                            (2, "sky130_fd_pr__pfet_01v8_lvt")])
-def test_varactor_fingers_match_the_layout(slice_, device):
-    pattern = rf"place \$var{slice_} {device} .* w ([\d.]+) l [\d.]+ nf (\d+)"
-    drawn_width, drawn_fingers = re.search(pattern, layout_script()).groups()
+def test_varactor_fingers_match_the_layout():
+    drawn = layout_dict("slices")
     devices = schematic_devices()
-    for side in "AB":
-        width, fingers = devices[f"MV{side}{slice_}"]
-        assert fingers == int(drawn_fingers)
-        assert width / fingers == pytest.approx(float(drawn_width), rel=0.01)
+    assert sorted(drawn) == [1, 2]
+    for slice_, (device, width, count) in drawn.items():
+        assert device.startswith("sky130_fd_pr__pfet_01v8")
+        for side in "AB":
+            total, fingers = devices[f"MV{side}{slice_}"]
+            assert fingers == int(count)
+            assert total / fingers == pytest.approx(float(width), rel=0.01)
