@@ -225,7 +225,7 @@ N 100 1730 100 1760 {lab=gatea1}
 N 100 1760 280 1760 {lab=gatea1}
 C {lab_pin.sym} 100 1760 0 0 {name=l60 lab=gatea1}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
-T {regular threshold, C-V step near 0.85 V; fingers gated from both ends} 340 1740 0 0 0.2 0.2 {}
+T {regular threshold, C-V step near 0.85 V} 340 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 1760 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 320 1790 0 1 {name=l63 lab=vdd}
@@ -258,7 +258,7 @@ N 100 2130 100 2160 {lab=gatea2}
 N 100 2160 280 2160 {lab=gatea2}
 C {lab_pin.sym} 100 2160 0 0 {name=l72 lab=gatea2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2160 0 0 {name=MVA2 L=0.5 W=13 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {low threshold, C-V step near 1.25 V; fingers gated from both ends} 340 2140 0 0 0.2 0.2 {}
+T {low threshold, C-V step near 1.25 V} 340 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2130 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 320 2160 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 320 2190 0 1 {name=l75 lab=vdd}

@@ -260,30 +260,8 @@ square via2 0 -102 0.4
 
 # ---- varactor slices ------------------------------------------------------------------
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
-# The varactor fingers stay narrow, since the kit's width binning moves the
-# C-V curve with the finger width: 6.55 um fingers in slice 1 spread Kvco by
-# 0.6 points at tt. Their gates are contacted at both ends.
-set slices {1 {sky130_fd_pr__pfet_01v8 5.143 14} 2 {sky130_fd_pr__pfet_01v8_lvt 4.333 3}}
-
-# One slice on the vdd line at y -102: gate bars on both ends, joined by metal1
-# outside the ring on the side given (-1 toward the axis), stripes and well on
-# vdd. Returns the y of the top bar.
-proc slice {name device sign x width fingers join} {
-    set turn [expr {$sign > 0 ? "mirror" : 0}]
-    place $name $device [side $sign $x] -102 $turn w $width l 0.5 nf $fingers guard 1
-    set outer [expr {$fingers * 0.395}]
-    set ring  [expr {$outer + 0.57}]
-    set bar   [expr {$width / 2 + 0.32}]
-    set reach [expr {$x + $join * ($ring + 0.65)}]
-    foreach y [list [expr {-102 + $bar}] [expr {-102 - $bar}]] {
-        rect metal1 [side $sign [expr {$x - $join * ($outer - 0.165)}]] [expr {$y - 0.15}] [side $sign $reach] [expr {$y + 0.15}]
-    }
-    rect metal1 [side $sign [expr {$reach - 0.3 * $join}]] [expr {-102 - $bar - 0.15}] [side $sign $reach] [expr {-102 + $bar + 0.15}]
-    for {set i 0} {$i <= $fingers} {incr i} { tap [side $sign [expr {$x + ($i - $fingers / 2.0) * 0.79}]] -102 }
-    rect locali [side $sign [expr {$x - $join * ($outer - 0.085)}]] -102.1 [side $sign [expr {$x - $join * ($ring + 0.085)}]] -101.9
-    return [expr {-102 + $bar}]
-}
-
+# The fingers stay narrow, because the kit's width binning moves the C-V curve
+# with the finger width: 6.55 um fingers in slice 1 spread Kvco by 0.6 points at tt.
 foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2 CPA
      1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2 CPB
@@ -297,12 +275,13 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     square via4 [side $sign 43.2] -84 1.18
     rect metal5 [side $sign [expr {$rail - 1.5}]] -82 [side $sign 12] -86
 
-    # regular-threshold slice next to the axis, its bars joined on the axis side
-    lassign [dict get $slices 1] device width fingers
-    set top [slice $var1 $device $sign 17.5 $width $fingers -1]
-    stack [side $sign 17.5] $top 1 3
-    rect metal3 [side $sign 17.8] -99.3 [side $sign 17.2] -95.5
-    square via2 [side $sign 17.5] -99.1 0.4
+    # regular-threshold slice: gate bar, wells and stripes on vdd
+    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w 5.143 l 0.5 nf 14 guard 1
+    rect metal1 [side $sign [expr {17.5 - 5.5}]] -99.25 [side $sign [expr {17.5 + 5.5}]] -98.95
+    stack [side $sign 17.5] -99.1 1 3
+    rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] -95.5
+    for {set i 0} {$i <= 14} {incr i} { tap [side $sign [expr {17.5 + ($i - 7) * 0.79}]] -102 }
+    rect locali [side $sign [expr {17.5 + 6.185}]] -102.1 [side $sign [expr {17.5 + 5.45}]] -101.9
 
     # gate resistor of slice 1
     place $res1 sky130_fd_pr__res_high_po_1p41 [side $sign 8] -102 0 l 5.64 guard 0
@@ -310,17 +289,18 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     rect metal2 [side $sign 17.7] -99.3 [side $sign 7.8] -98.9
     stack [side $sign 8] -105.5 1 2
 
-    # low-threshold slice and its gate resistor; the gate goes on metal2 to
-    # the outer coupling cap
-    lassign [dict get $slices 2] device width fingers
-    set top [slice $var2 $device $sign 28 $width $fingers 1]
-    stack [side $sign 28] $top 1 2
+    # low-threshold slice and its gate resistor, gate on metal2 to the outer coupling cap
+    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w 4.333 l 0.5 nf 3 guard 1
+    rect metal1 [side $sign [expr {28 - 1.3}]] -99.65 [side $sign [expr {28 + 1.3}]] -99.35
+    stack [side $sign 28] -99.5 1 2
+    for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }
+    rect locali [side $sign [expr {28 + 2.02 - 0.18}]] -102.1 [side $sign [expr {28 + 1.1}]] -101.9
     place $res2 sky130_fd_pr__res_high_po_1p41 [side $sign 33] -102 0 l 5.64 guard 0
     stack [side $sign 33] -99.0 1 2
     stack [side $sign 33] -105.5 1 2
-    rect metal2 [side $sign 27.8] [expr {$top - 0.5}] [side $sign 43.5] [expr {$top + 0.5}]
-    stack [side $sign 43.2] $top 2 3
-    rect metal3 [side $sign 42.9] [expr {$top - 0.5}] [side $sign 43.5] -88.5
+    rect metal2 [side $sign 27.8] -99.8 [side $sign 43.5] -98.8
+    stack [side $sign 43.2] -99.5 2 3
+    rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] -88.5
 
     # fixed capacitor, bottom plate to the vss line
     place $fixed sky130_fd_pr__cap_mim_m3_1 [side $sign 55] -78 $turn w 6.8 l 6.8

@@ -124,13 +124,13 @@ def test_switch_fingers_match_the_layout():
         assert total / fingers == pytest.approx(float(width), rel=0.01)
 
 
-def test_varactor_fingers_match_the_layout():
-    drawn = layout_dict("slices")
+@pytest.mark.parametrize("slice_, device", [(1, "sky130_fd_pr__pfet_01v8"),
+                                            (2, "sky130_fd_pr__pfet_01v8_lvt")])
+def test_varactor_fingers_match_the_layout(slice_, device):
+    pattern = rf"place \$var{slice_} {device} .* w ([\d.]+) l [\d.]+ nf (\d+)"
+    width, count = re.search(pattern, layout_script()).groups()
     devices = schematic_devices()
-    assert sorted(drawn) == [1, 2]
-    for slice_, (device, width, count) in drawn.items():
-        assert device.startswith("sky130_fd_pr__pfet_01v8")
-        for side in "AB":
-            total, fingers = devices[f"MV{side}{slice_}"]
-            assert fingers == int(count)
-            assert total / fingers == pytest.approx(float(width), rel=0.01)
+    for side in "AB":
+        total, fingers = devices[f"MV{side}{slice_}"]
+        assert fingers == int(count)
+        assert total / fingers == pytest.approx(float(width), rel=0.01)
