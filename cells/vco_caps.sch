@@ -120,7 +120,7 @@ T {four units} 120 780 0 0 0.2 0.2 {}
 N 100 830 100 860 {lab=bankp2}
 N 100 860 420 860 {lab=bankp2}
 C {lab_pin.sym} 100 860 0 0 {name=l29 lab=bankp2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 T {width scales with the bit; finger width holds the plate capacitance} 440 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 890 0 0 {name=l30 lab=band2}
 N 300 890 380 890 {lab=band2}

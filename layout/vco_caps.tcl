@@ -79,7 +79,7 @@ set pitch_y 7.05
 # plate's junction and wiring capacitance and with them the band steps; these
 # give the steps of 4.75 um fingers within 0.2 fF (caps bench at tt). Band
 # lines drop on the B side, the MSB's clear of its own wider switch.
-set switches {0 {4 4.75} 1 {4 9.5} 2 {8 9.5} 3 {6 25.333}}
+set switches {0 {4 4.75} 1 {4 9.5} 2 {6 12.667} 3 {6 25.333}}
 
 proc side {sign value} { return [expr {$sign * $value}] }
 
