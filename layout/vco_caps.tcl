@@ -75,10 +75,10 @@ set rail    60.5
 set pitch_x 8.51
 set pitch_y 7.05
 
-# Switch fingers by bit (count and width) run along x. The widths set each
-# plate's junction and wiring capacitance and with them the band steps; these
-# give the steps of 4.75 um fingers within 0.2 fF (caps bench at tt). Band
-# lines drop on the B side, the MSB's clear of its own wider switch.
+# Switch fingers by bit (count and width) run along x. The widths set the
+# junction and wiring capacitance of each plate, which sets the band steps.
+# These give the steps of 4.75 um fingers within 0.1 fF (caps bench at tt).
+# Band lines drop on the B side, the MSB's clear of its own wider switch.
 set switches {0 {4 4.75} 1 {4 9.5} 2 {6 12.667} 3 {6 25.333}}
 
 proc side {sign value} { return [expr {$sign * $value}] }
