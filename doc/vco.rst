@@ -530,7 +530,81 @@ The tank rails are metal5 at the outer edges and reach every top plate through
 via4, and the coil stays outside the cell. The cell measures 14605 um2
 (doc/plots/vco_caps_layout.png, made by ``make layout-plot``).
 
-9.1 Off-plate bias
+9.1 Switch fingers
+~~~~~~~~~~~~~~~~~~
+
+Magic extracts every finger of a drawn transistor as a device of its own, and
+every transient that holds the VCO slows with the extracted cell's device
+count. The bank switches are therefore drawn with fewer, wider fingers, which
+run along x between the two arrays of their bit. The schematic gives each
+switch the same finger count. The fingers are listed below.
+
+======  ========  ==============  ================
+Switch  Width     Fingers         Fingers before
+======  ========  ==============  ================
+MS0     19 um     4 of 4.75 um    4 of 4.75 um
+MS1     38 um     4 of 9.5 um     8 of 4.75 um
+MS2     76 um     6 of 12.67 um   16 of 4.75 um
+MS3     152 um    6 of 25.33 um   32 of 4.75 um
+======  ========  ==============  ================
+
+Each source or drain stripe leaves at its own net's end through via1 and via2
+onto a metal3 bar (bankp at the A end, bankn at the B end), where the metal3
+tab of the array lands. The gate is contacted at both ends and joined over the
+switch on metal2 to its band line, which drops to its bias inverter on metal1
+on the B side. The stripes carry no metal2 strap, because straps added 5 to
+17 fF to each plate and lowered f_high by 0.86 % at tt. The stripes' metal
+resistance (about 10 ohm end to end for a 19 um metal1 stripe) is not in the
+extracted netlist, which keeps capacitance only.
+
+The finger widths were chosen on the caps bench at tt. A longer finger leaves
+more unshared stripe, so its plates carry more junction capacitance, and the
+plate-to-plate wiring differs from the former metal2 bars. Both set each bit's
+off-state capacitance and with it the band steps. With 19 um fingers on every
+bit the step from band 7 to band 8 grew by 1.0 fF. The widths above give the
+steps of the former fingers within 0.1 fF.
+
+The varactors keep their 14 fingers of 5.143 um and 3 of 4.333 um a side. The
+kit's models are binned by finger width, so a wider finger moves the C-V
+curve. In vco bench runs at tt, 11 fingers of 6.55 um in the regular-threshold
+slice spread Kvco by 0.6 points more, and 7 fingers of 10.29 um by 1.4 points.
+
+The extracted cell holds 112 devices against 152 before and 44 in the
+schematic: 62 transistors against 102 and 16, 36 MIM units against 14 MIM
+instances (every unit of an array is a device of its own, and a linear
+capacitor costs a transient little) and 14 resistors.
+
+The vco bench at tt (``signoff sim signoff/kisora.toml vco --corner tt``) on
+commit 8968c51 and on commit 2ef8508 gave the figures below. The two runs went
+side by side on the shared 8-core machine, and the CPU seconds are those that
+the bench's log prints for each ngspice run.
+
+======================  ==========  ==========
+Figure                  2ef8508     8968c51
+======================  ==========  ==========
+f_low_ghz               3.4261      3.4260
+f_high_ghz              4.1066      4.1069
+overlap_pct             49.547      49.446
+band_step_min_pct       0.8445      0.8466
+band_step_max_pct       1.2740      1.2811
+span_steps_min          1.9793      1.9768
+kvco_min_mhz_v          83.317      83.358
+kvco_max_mhz_v          121.46      121.38
+kvco_spread_max_pct     19.024      18.828
+amp_min_v               1.5805      1.5809
+amp_preset_v            1.6465      1.6469
+device_v_max            2.1049      2.1064
+Trim CPU (s)            33.0        24.4
+Tuning CPU (s)          442.4       367.4
+Preset CPU (s)          20.6        16.5
+Pushing CPU (s)         22.2        17.5
+Sum of CPU (s)          518.2       425.8
+======================  ==========  ==========
+
+Every figure moves by less than 0.6 % of its value, except the largest step,
+which rises by 0.007 points (band 3 to band 4). The bench's CPU falls by 18 %.
+
+9.2 Off-plate bias
 ~~~~~~~~~~~~~~~~~~
 
 An off switch used to see its plates at vdd plus the plate swing, about 2.6 V
@@ -567,7 +641,7 @@ bench at tt on that netlist gave a span of 1.87 band steps and a Kvco spread
 of 62 %, against 2.25 and 17.1 % in section 6 and the 25 % budget. A smaller coupling capacitor lowers the swing and
 the span alike. The wells therefore stay at vdd.
 
-9.2 Extracted capacitance
+9.3 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The caps bench drives the drawn cell alone with a differential sine at 4 GHz,
@@ -578,32 +652,34 @@ currents, divided by the angular frequency and the amplitude, taken over the
 last four of eight cycles. The overlap of adjacent bands is the capacitance
 that both cover, as a share of the distance between their middles. The
 figures below are from ``signoff run signoff/vco_caps.toml`` on commit
-f683cd4 (extracted, parasitics "c"), with the schematic at tt from
-``signoff sim signoff/vco_caps.toml caps --corner tt --schematic``.
+de2b8eb (extracted, parasitics "c"), with the schematic at tt from
+``signoff sim signoff/vco_caps.toml caps --corner tt --schematic`` on commit
+f683cd4, before the switch fingers changed (not rerun).
 
 ========================  ==========  =========  =========  =========
 Figure                    tt schem.   tt         slow       fast
 ========================  ==========  =========  =========  =========
-overlap_pct               91.4        68.3       49.2       97.0
-c_min_ff                  185.6       267.5      284.3      251.3
-c_max_ff                  641.4       710.1      789.9      637.5
+overlap_pct               91.4        68.6       49.8       96.8
+c_min_ff                  185.6       267.5      284.6      251.0
+c_max_ff                  641.4       710.1      790.0      637.5
 step_min_ff               26.4        24.0       28.0       20.4
-step_max_ff               28.1        31.4       36.0       27.1
+step_max_ff               28.1        31.3       35.9       27.1
 span_b00_ff               53.8        52.8       53.7       53.4
 ========================  ==========  =========  =========  =========
 
-Magic reports 694 fF of wiring capacitance. The least capacitance rises by
-82 fF at tt over the schematic, and the step spreads from 26.4-28.1 fF to
-24.0-31.4 fF. The least overlap falls between bands 7 and 8 at every
+Magic reports 697 fF of wiring capacitance (694 fF before the switch fingers
+changed). The least capacitance rises by 82 fF at tt over the schematic, and
+the step spreads from 26.4-28.1 fF to 24.0-31.3 fF. The least overlap falls between bands 7 and 8 at every
 corner.
 
-9.3 Loop with the drawn cell
+9.4 Loop with the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 vco_caps has its layout key in the loop's configuration, so every bench that
 instantiates it simulates the extracted cell. The vco bench at tt
 (``signoff sim signoff/kisora.toml vco --corner tt`` on commit f683cd4) gave
-the figures below against the schematic's column of section 6.
+the figures below against the schematic's column of section 6. The redrawn
+switches of section 9.1 leave them within 0.6 %.
 
 ======================  =========  =========
 Figure                  Schematic  Drawn
@@ -626,13 +702,14 @@ near 4.09 GHz, which has not been run. The runs took 469 s of CPU for the
 tuning transients, 40.5 s for the trim and 9.6 s for the preset at tt. The
 caps bench took 19.2 to 19.6 s of CPU a corner.
 
-9.4 Planted fault
+9.5 Planted fault
 ~~~~~~~~~~~~~~~~~
 
 tests/faults/bank_msb_off_tank.patch drops the via4 cuts of the A-side MSB
 array, so its top plates are left off tankp. The fault entry of
 signoff/vco_caps.toml rebuilds the layout with ``make layout`` and expects
-the drawn cell's LVS to fail, which it did in the run of commit f683cd4.
+the drawn cell's LVS to fail, which it did in the runs of commits f683cd4
+and de2b8eb.
 
 10. Phase noise
 ---------------
