@@ -601,8 +601,12 @@ Pushing CPU (s)         22.2        17.5
 Sum of CPU (s)          518.2       425.8
 ======================  ==========  ==========
 
-Every figure moves by less than 0.6 % of its value, except the largest step,
-which rises by 0.007 points (band 3 to band 4). The bench's CPU falls by 18 %.
+Every figure moves by less than 0.6 % of its value, apart from the Kvco
+spread, which falls by 1 %. The largest step (band 3 to band 4) rises by 0.007
+points. The bench's CPU falls by 18 %. The trim bench at tt (``signoff sim
+signoff/kisora.toml trim --corner tt``) gave an edge distance of 0.658 codes on
+commit 8968c51 against 0.660 on commit 2ef8508, in 93.7 s of CPU against
+118.2 s.
 
 9.2 Off-plate bias
 ~~~~~~~~~~~~~~~~~~
