@@ -74,8 +74,8 @@ T {two units} 120 380 0 0 0.2 0.2 {}
 N 100 430 100 460 {lab=bankp1}
 N 100 460 420 460 {lab=bankp1}
 C {lab_pin.sym} 100 460 0 0 {name=l16 lab=bankp1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 490 0 0 {name=MS1 L=0.15 W=38 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit} 440 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 490 0 0 {name=MS1 L=0.15 W=38 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit; finger width holds the plate capacitance} 440 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 490 0 0 {name=l17 lab=band1}
 N 300 490 380 490 {lab=band1}
 C {lab_pin.sym} 420 490 0 1 {name=l18 lab=vss}
@@ -120,8 +120,8 @@ T {four units} 120 780 0 0 0.2 0.2 {}
 N 100 830 100 860 {lab=bankp2}
 N 100 860 420 860 {lab=bankp2}
 C {lab_pin.sym} 100 860 0 0 {name=l29 lab=bankp2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit} 440 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=MS2 L=0.15 W=76 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit; finger width holds the plate capacitance} 440 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 890 0 0 {name=l30 lab=band2}
 N 300 890 380 890 {lab=band2}
 C {lab_pin.sym} 420 890 0 1 {name=l31 lab=vss}
@@ -166,8 +166,8 @@ T {eight units} 120 1180 0 0 0.2 0.2 {}
 N 100 1230 100 1260 {lab=bankp3}
 N 100 1260 420 1260 {lab=bankp3}
 C {lab_pin.sym} 100 1260 0 0 {name=l42 lab=bankp3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1290 0 0 {name=MS3 L=0.15 W=152 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
-T {width scales with the bit} 440 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1290 0 0 {name=MS3 L=0.15 W=152 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {width scales with the bit; finger width holds the plate capacitance} 440 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1290 0 0 {name=l43 lab=band3}
 N 300 1290 380 1290 {lab=band3}
 C {lab_pin.sym} 420 1290 0 1 {name=l44 lab=vss}
