@@ -386,6 +386,53 @@ class TankFit:
         return float(np.max(np.abs(self.error)))
 
 
+# ---- pump compliance -----------------------------------------------------------------
+
+class PumpCurve:
+    """Pump output current against vctrl, up and dn separately, from a measured table.
+
+    up holds the current into vctrl with up asserted (positive) and down the
+    current with dn asserted (negative), at each vctrl point. The current is
+    linear between points and held beyond the ends. The pump reaches up to
+    the first voltage above its peak where the up current falls to zero, and
+    down to the last voltage below its peak where the down current does.
+    """
+
+    def __init__(self, vctrl, up, down):
+        vctrl = np.asarray(vctrl, dtype=float)
+        up = np.asarray(up, dtype=float)
+        down = np.asarray(down, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != up.shape or vctrl.shape != down.shape:
+            raise MeasureError("the pump table needs one up and one down current at each vctrl")
+        if vctrl.size < 8:
+            raise MeasureError(f"the pump table has {vctrl.size} points, fewer than 8")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+            raise MeasureError("the pump table holds a NaN or an infinity")
+        if np.any(np.diff(vctrl) <= 0):
+            raise MeasureError("the pump table's vctrl points do not increase")
+        if not (np.max(up) > 0 and np.min(down) < 0):
+            raise MeasureError("the pump table's up current must be positive and its down current negative")
+        self.vctrl, self.up_current, self.down_current = vctrl, up, down
+        self.reach = (self._edge(-down[::-1], vctrl[::-1]), self._edge(up, vctrl))
+
+    @staticmethod
+    def _edge(current, vctrl):
+        """Voltage past the peak where the current first falls to zero, or the table's end."""
+        peak = int(np.argmax(current))
+        after = np.nonzero(current[peak:] <= 0)[0]
+        if after.size == 0:
+            return float(vctrl[-1])
+        k = peak + int(after[0])
+        share = current[k - 1] / (current[k - 1] - current[k])
+        return float(vctrl[k - 1] + share * (vctrl[k] - vctrl[k - 1]))
+
+    def up(self, vctrl):
+        return np.maximum(np.interp(vctrl, self.vctrl, self.up_current), 0.0)
+
+    def down(self, vctrl):
+        return np.minimum(np.interp(vctrl, self.vctrl, self.down_current), 0.0)
+
+
 # ---- phase-step response -------------------------------------------------------------
 
 def _network(r1, c1, c2, load):
@@ -403,9 +450,19 @@ def _network(r1, c1, c2, load):
     return a, b
 
 
-def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution):
+def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution,
+              pump=None, rest=None):
     """Run the sampled loop; return vctrl a quarter period before each edge, and each edge's error."""
     _check_loop(icp, kvco, r1, c1, c2, ratio, load, 0.0)
+    if pump is not None:
+        if not isinstance(pump, PumpCurve):
+            raise MeasureError("the pump must be a PumpCurve")
+        if rest is None or not np.isfinite(rest):
+            raise MeasureError("a pump table needs the vctrl at rest")
+        low, high = pump.reach
+        if not low <= rest <= high:
+            raise MeasureError(f"vctrl at rest ({rest:.3f} V) lies outside the pump's reach "
+                               f"{low:.3f}-{high:.3f} V")
     _positive(period=period, resolution=resolution)
     load = _load(load)
     if not float(cycles).is_integer() or not float(step_cycle).is_integer():
@@ -426,7 +483,7 @@ def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, rat
     block[:size, :size] = a
     block[:size, size] = b
     whole = expm(block * resolution)
-    transition, drive = whole[:size, :size], whole[:size, size]
+    transition, current_drive = whole[:size, :size], whole[:size, size]
     tuned = size - 1
 
     fvco = ratio / period
@@ -438,7 +495,7 @@ def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, rat
     ref_list = ref_edges.tolist()
     state = np.zeros(size)
     div_phase = 0.0
-    pump = 0
+    drive = 0
     ref_index = 0
     sample_index = 0
     vctrl = np.zeros(cycles)
@@ -451,29 +508,42 @@ def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, rat
             sample_index += 1
 
         # detector events inside this step
-        charge_time = 0.0
+        up_time = down_time = 0.0
         moment = t
         rate = (fvco + kvco * state[tuned]) / ratio
         while True:
             next_ref = ref_list[ref_index] if ref_index < len(ref_list) else math.inf
             next_div = moment + (math.floor(div_phase) + 1 - div_phase) / rate
             event = min(next_ref, next_div)
+            end = min(event, t_next)
+            if drive > 0:
+                up_time += end - moment
+            elif drive < 0:
+                down_time += end - moment
+            div_phase += rate * (end - moment)
             if event > t_next:
-                charge_time += pump * (t_next - moment)
-                div_phase += rate * (t_next - moment)
                 break
-            charge_time += pump * (event - moment)
-            div_phase += rate * (event - moment)
             if event == next_ref:
-                pump = min(pump + 1, 1)
+                drive = min(drive + 1, 1)
                 ref_index += 1
             else:
                 div_phase = float(round(div_phase))
                 div_edges.append(event)
-                pump = max(pump - 1, -1)
+                drive = max(drive - 1, -1)
             moment = event
 
-        state = transition @ state + drive * (icp * charge_time / resolution)
+        # The pump's current is taken at vctrl at the start of the step, and
+        # vctrl is held inside the pump's reach.
+        if pump is None:
+            current = icp * (up_time - down_time) / resolution
+        elif up_time or down_time:
+            vctrl_now = rest + state[1]
+            current = (float(pump.up(vctrl_now)) * up_time + float(pump.down(vctrl_now)) * down_time) / resolution
+        else:
+            current = 0.0
+        state = transition @ state + current_drive * current
+        if pump is not None:
+            state[1] = min(max(state[1], low - rest), high - rest)
         t = t_next
         if sample_index == cycles and len(div_edges) >= cycles:
             break
@@ -486,7 +556,7 @@ def _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, rat
 
 
 def step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load=None, ratio=RATIO,
-                  resolution=1e-12):
+                  resolution=1e-12, pump=None, rest=None):
     """Change of vctrl after a reference phase step.
 
     The loop starts in lock with vctrl at rest. From reference edge
@@ -494,19 +564,26 @@ def step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load=
     tri-state detector drives the pump into R1-C1 across C2 with the
     control-input load (load_r, load_c) on vctrl, and the VCO's excess
     frequency is kvco times the voltage on load_c (on vctrl without a load).
-    Returns vctrl a quarter period before each reference edge 1..cycles,
-    in the quiet part of the cycle, in volts.
+    Returns the change of vctrl a quarter period before each reference edge
+    1..cycles, in the quiet part of the cycle, in volts.
+
+    The pump gives icp in both directions, unless pump, a PumpCurve, is
+    given. Its up and down currents then follow vctrl, which starts at
+    rest, and vctrl is held within the pump's reach. Margin and bandwidth
+    stay with icp.
     """
-    vctrl, _ = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution)
+    vctrl, _ = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution,
+                         pump, rest)
     return vctrl
 
 
 def phase_step_response(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load=None, ratio=RATIO,
-                        resolution=1e-12):
+                        resolution=1e-12, pump=None, rest=None):
     """Phase error at reference edges 1..cycles after the same step, in seconds.
 
     The error is the divider edge less its reference edge, positive when the
     divider is late, as kisora.measure.phase_error gives it.
     """
-    _, errors = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution)
+    _, errors = _simulate(icp, kvco, r1, c1, c2, step, period, cycles, step_cycle, load, ratio, resolution,
+                          pump, rest)
     return errors

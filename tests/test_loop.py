@@ -317,6 +317,77 @@ def test_phase_step_sign_follows_the_step():
     assert early[-1] < early[2]
 
 
+# ---- pump compliance ----------------------------------------------------------------
+
+# A large C2 behind a very long R1 holds vctrl between pulses, so the open
+# loop steps vctrl by ICP x 2 ns / 10 pF = 40 mV at each reference edge.
+HOLD = dict(icp=ICP, kvco=1e-3, r1=1e9, c1=1e-12, c2=10e-12)
+LEVELS = np.linspace(0.0, 1.8, 1801)
+REST = 0.9
+
+
+def pump_curve(up_cut=None, down_cut=None):
+    """Full ICP each way, the up current cut to zero over 1 mV below up_cut, the down above down_cut."""
+    up = np.full(LEVELS.size, ICP) if up_cut is None else ICP * np.clip((up_cut - LEVELS) / 1e-3, 0, 1)
+    down = np.full(LEVELS.size, -ICP) if down_cut is None else -ICP * np.clip((LEVELS - down_cut) / 1e-3, 0, 1)
+    return loop.PumpCurve(LEVELS, up, down)
+
+
+def held_steps(step, pump):
+    return loop.step_response(**HOLD, step=step, period=PERIOD, cycles=7, step_cycle=3, pump=pump, rest=REST)
+
+
+def test_pump_reach_of_a_known_table():
+    assert pump_curve(up_cut=1.0).reach == pytest.approx((0.0, 1.0), abs=1e-3)
+    assert pump_curve(down_cut=0.8).reach == pytest.approx((0.8, 1.8), abs=1e-3)
+    assert pump_curve(up_cut=1.0).up(0.5) == pytest.approx(ICP)
+    assert pump_curve(up_cut=1.0).up(1.2) == 0.0
+
+
+def test_flat_pump_table_gives_the_ideal_response():
+    flat = pump_curve()
+    for step in (400e-12, -400e-12):
+        ideal = loop.step_response(ICP, KVCO, R1, C1, C2, step, PERIOD, 12, 3)
+        tabled = loop.step_response(ICP, KVCO, R1, C1, C2, step, PERIOD, 12, 3, pump=flat, rest=REST)
+        assert tabled == pytest.approx(ideal, abs=1e-9)
+
+
+@pytest.mark.parametrize("cut", ["up", "down"])
+def test_cut_off_pump_stops_vctrl_at_its_reach(cut):
+    pump = pump_curve(up_cut=1.0) if cut == "up" else pump_curve(down_cut=0.8)
+    rising, falling = held_steps(-2e-9, pump), held_steps(2e-9, pump)
+    staircase = 0.04 * np.array([0, 0, 0, 1, 2, 3, 4])
+    capped = np.minimum(staircase, 0.1)
+    if cut == "up":
+        assert rising == pytest.approx(capped, abs=1.5e-3)
+        assert falling == pytest.approx(-staircase, abs=1e-4)
+    else:
+        assert rising == pytest.approx(staircase, abs=1e-4)
+        assert falling == pytest.approx(-capped, abs=1.5e-3)
+
+
+def test_pump_table_rejects_garbled_input():
+    up, down = np.full(LEVELS.size, ICP), np.full(LEVELS.size, -ICP)
+    with pytest.raises(MeasureError, match="fewer than 8"):
+        loop.PumpCurve(LEVELS[:5], up[:5], down[:5])
+    with pytest.raises(MeasureError, match="do not increase"):
+        loop.PumpCurve(LEVELS[::-1], up, down)
+    with pytest.raises(MeasureError, match="NaN"):
+        loop.PumpCurve(LEVELS, np.where(LEVELS > 1, np.nan, up), down)
+    with pytest.raises(MeasureError, match="positive"):
+        loop.PumpCurve(LEVELS, down, up)
+    with pytest.raises(MeasureError, match="one up and one down"):
+        loop.PumpCurve(LEVELS, up[:-1], down)
+
+
+def test_pump_table_needs_a_rest_inside_its_reach():
+    with pytest.raises(MeasureError, match="at rest"):
+        loop.step_response(**HOLD, step=1e-9, period=PERIOD, cycles=7, step_cycle=3, pump=pump_curve())
+    with pytest.raises(MeasureError, match="outside the pump's reach"):
+        loop.step_response(**HOLD, step=1e-9, period=PERIOD, cycles=7, step_cycle=3,
+                           pump=pump_curve(up_cut=0.85), rest=REST)
+
+
 # ---- tank fit ------------------------------------------------------------------------
 
 L_TANK = 1.6e-9

@@ -93,6 +93,64 @@ def test_missing_table_fails(tmp_path):
         tables.read_table(tmp_path / "vco_table_tt.txt")
 
 
+# ---- pump table ------------------------------------------------------------------
+
+PUMP_VCTRL = np.linspace(0.0, 1.8, 37)
+
+
+def sample_pump():
+    """Code c gives 0.2 mA (c + 1) each way, the up side falling to zero over the last 0.3 V."""
+    scale = 0.2e-3 * (np.arange(8) + 1)[:, None]
+    up = scale * np.clip((1.8 - PUMP_VCTRL) / 0.3, 0, 1)
+    down = -scale * np.clip(PUMP_VCTRL / 0.2, 0, 1)
+    return {"corner": "tt", "vctrl": PUMP_VCTRL, "up": up, "down": down}
+
+
+def test_pump_table_reads_back_what_was_written(tmp_path):
+    path = tmp_path / "pump_table_tt.txt"
+    tables.write_pump_table(path, sample_pump(), ["a comment"])
+    table = tables.read_pump_table(path)
+    assert table["corner"] == "tt"
+    assert table["up"] == pytest.approx(sample_pump()["up"], rel=1e-5)
+    assert table["down"] == pytest.approx(sample_pump()["down"], rel=1e-5)
+    curve = tables.pump_curve(table, 3)
+    assert curve.up(0.9) == pytest.approx(0.8e-3) and curve.down(0.9) == pytest.approx(-0.8e-3)
+    assert curve.up(1.65) == pytest.approx(0.4e-3, rel=1e-4)
+    assert curve.reach == pytest.approx((0.0, 1.8))
+
+
+def pump_text(edit=None):
+    text = tables.format_pump_table(sample_pump())
+    lines = text.splitlines()
+    if edit == "short":
+        lines = lines[:6]
+    elif edit == "unsorted":
+        lines[5], lines[6] = lines[6], lines[5]
+    elif edit == "width":
+        lines[7] += " 1e-3"
+    elif edit == "corner":
+        lines = [line for line in lines if not line.startswith("corner")]
+    elif edit == "text":
+        lines[8] = lines[8].replace("e-04", "e-O4", 1)
+    elif edit == "swapped":
+        lines = [line.split()[0:2] + [word for pair in zip(line.split()[3::2], line.split()[2::2]) for word in pair]
+                 if line.startswith("point") else line.split() for line in lines]
+        lines = [" ".join(words) for words in lines]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("edit", ["short", "unsorted", "width", "corner", "text", "swapped"])
+def test_garbled_pump_table_fails(edit):
+    tables.parse_pump_table(pump_text())
+    with pytest.raises(TableError):
+        tables.parse_pump_table(pump_text(edit))
+
+
+def test_missing_pump_table_fails(tmp_path):
+    with pytest.raises(TableError, match="does not exist"):
+        tables.read_pump_table(tmp_path / "pump_table_tt.txt")
+
+
 # ---- pump code table -------------------------------------------------------------
 
 CODES = [2, 2, 3, 3, 3, 4, 4, 4, 5, 5, 5, 6, 6, 6, 7, 7]
