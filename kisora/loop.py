@@ -388,6 +388,8 @@ class TankFit:
 
 # ---- pump compliance -----------------------------------------------------------------
 
+PUMP_RISE = 0.02
+
 class PumpCurve:
     """Pump output current against vctrl, up and dn separately, from a measured table.
 
@@ -396,6 +398,8 @@ class PumpCurve:
     linear between points and held beyond the ends. The pump reaches up to
     the first voltage above its peak where the up current falls to zero, and
     down to the last voltage below its peak where the down current does.
+    Past its peak, toward its own rail, neither current may rise again by
+    more than PUMP_RISE of the peak, since the reach would then be ambiguous.
     """
 
     def __init__(self, vctrl, up, down):
@@ -412,6 +416,12 @@ class PumpCurve:
             raise MeasureError("the pump table's vctrl points do not increase")
         if not (np.max(up) > 0 and np.min(down) < 0):
             raise MeasureError("the pump table's up current must be positive and its down current negative")
+        for name, current in (("up", up), ("dn", -down[::-1])):
+            tail = current[int(np.argmax(current)):]
+            rise = float(np.max(tail - np.minimum.accumulate(tail)))
+            if rise > PUMP_RISE * tail[0]:
+                raise MeasureError(f"the pump's {name} current rises again by {100 * rise / tail[0]:.1f} % "
+                                   "of its peak toward its rail")
         self.vctrl, self.up_current, self.down_current = vctrl, up, down
         self.reach = (self._edge(-down[::-1], vctrl[::-1]), self._edge(up, vctrl))
 
@@ -425,6 +435,17 @@ class PumpCurve:
         k = peak + int(after[0])
         share = current[k - 1] / (current[k - 1] - current[k])
         return float(vctrl[k - 1] + share * (vctrl[k] - vctrl[k - 1]))
+
+    def span(self, at, share=0.9):
+        """vctrl range about at over which up and dn keep share of their current at at."""
+        if not self.vctrl[0] <= at <= self.vctrl[-1]:
+            raise MeasureError(f"{at:.3f} V lies outside the pump table")
+        low = self.vctrl[self.vctrl <= at][::-1]
+        high = self.vctrl[self.vctrl >= at]
+        falls = np.nonzero(self.down(low) > share * self.down(at))[0]
+        drops = np.nonzero(self.up(high) < share * self.up(at))[0]
+        return (float(low[falls[0]]) if falls.size else float(self.vctrl[0]),
+                float(high[drops[0]]) if drops.size else float(self.vctrl[-1]))
 
     def up(self, vctrl):
         return np.maximum(np.interp(vctrl, self.vctrl, self.up_current), 0.0)

@@ -344,6 +344,15 @@ def test_pump_reach_of_a_known_table():
     assert pump_curve(up_cut=1.0).up(1.2) == 0.0
 
 
+def test_pump_span_of_a_known_table():
+    sloped = loop.PumpCurve(LEVELS, ICP * np.clip((1.8 - LEVELS) / 0.4, 0, 1),
+                            -ICP * np.clip(LEVELS / 0.2, 0, 1))
+    assert sloped.span(0.9) == pytest.approx((0.18, 1.44), abs=2e-3)
+    assert sloped.span(0.9, share=0.5) == pytest.approx((0.099, 1.601), abs=2e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        sloped.span(2.0)
+
+
 def test_flat_pump_table_gives_the_ideal_response():
     flat = pump_curve()
     for step in (400e-12, -400e-12):
@@ -378,6 +387,20 @@ def test_pump_table_rejects_garbled_input():
         loop.PumpCurve(LEVELS, down, up)
     with pytest.raises(MeasureError, match="one up and one down"):
         loop.PumpCurve(LEVELS, up[:-1], down)
+
+
+@pytest.mark.parametrize("side", ["up", "dn"])
+def test_pump_table_that_rises_again_past_its_peak_fails(side):
+    bump = np.where((LEVELS > 1.5) & (LEVELS < 1.6), 1.0, 0.0)
+    up = ICP * np.clip((1.8 - LEVELS) / 0.4, 0, 1)
+    down = -ICP * np.clip(LEVELS / 0.4, 0, 1)
+    if side == "up":
+        bumped, small = (up + 0.1 * ICP * bump, down), (up + 0.01 * ICP * bump, down)
+    else:
+        bumped, small = (up, down - 0.1 * ICP * bump[::-1]), (up, down - 0.01 * ICP * bump[::-1])
+    with pytest.raises(MeasureError, match=f"{side} current rises again"):
+        loop.PumpCurve(LEVELS, *bumped)
+    loop.PumpCurve(LEVELS, *small)
 
 
 def test_pump_table_needs_a_rest_inside_its_reach():

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from kisora import loop, measure, spice
+from kisora.benches import model as model_bench
 from kisora.measure import MeasureError
 from kisora.spice import ROOT, SimulationError
 from kisora.vco import TAIL_PRESET
@@ -520,9 +521,10 @@ cw_fdiv  div   0 8f
 cw_vctrl vctrl 0 10f
 {codes}
 
-* reference through its source resistance
+* reference through refmux, as in the core
+vmux vdd 0 dc {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {first} {edge} {edge} {half} {period})
-rref ref_src ref {ohms}
+{mux_path}
 
 * behavioural oscillator and divider, its control input the measured R-C
 rvco_in vctrl vco_in {load_r}
@@ -554,7 +556,8 @@ def settling_run(info, folder, osc, vctrl_load, code):
     theta = -RATIO * (cycles - round(cycles))
     body = SETTLE_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
                               codes=code_sources(codes), first=first, edge=EDGE, half=PERIOD / 2 - EDGE,
-                              period=PERIOD, ohms=SOURCE_OHMS, tuning=tuning_expression(osc["coefficients"]),
+                              period=PERIOD, ohms=SOURCE_OHMS, mux_path=mux_path(),
+                              tuning=tuning_expression(osc["coefficients"]),
                               target=TARGET, sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
                               delay=osc["delay"],
                               ratio=RATIO, vstart=osc["vlock"], theta=theta,
@@ -574,16 +577,27 @@ def settling_run(info, folder, osc, vctrl_load, code):
                header="time_s,phase_error_s,vctrl_v", comments="")
     static = float(np.mean(errors[-32:]))
     return {"settled": measure.settled(errors), "static": static, "vctrl": float(np.mean(vctrl[-32:])),
-            "errors": errors, "start": float(errors[0])}
+            "errors": errors, "start": float(errors[0]), "rest": osc["vlock"]}
 
 
-def settling_model_error(settle, icp, kvco, filter_values, vctrl_load):
-    """Model's phase-step response against the settling run, both about their own static error."""
+def measure_pump_curve(info, folder, code):
+    """The pump's up and dn currents against vctrl at the loop's code, for the model."""
+    sweep, curves = model_bench.measure_pump_curves(info, folder, [code])
+    return loop.PumpCurve(sweep, *curves[code])
+
+
+def settling_model_error(settle, icp, kvco, filter_values, vctrl_load, pump):
+    """Model's phase-step response against the settling run, both about their own static error.
+
+    The first pulses lift vctrl toward the supply, so the model's pump
+    follows the measured curve from the lock point on.
+    """
     r1, c1, c2 = filter_values
     cycles = min(MODEL_CYCLES, settle["errors"].size)
     measured = settle["errors"][:cycles] - settle["static"]
     step = -measured[0]
-    model = loop.phase_step_response(icp, kvco, r1, c1, c2, step, PERIOD, cycles, 1, load=vctrl_load)
+    model = loop.phase_step_response(icp, kvco, r1, c1, c2, step, PERIOD, cycles, 1, load=vctrl_load,
+                                     pump=pump, rest=settle["rest"])
     return measure.model_error_pct(measured, model, step)
 
 
@@ -712,25 +726,25 @@ def transistor_run(info, folder, osc, mux_delay, offset, code):
     return {"count_error": measure.count_error(counts, RATIO), "counts": counts, "power": power,
             "currents": currents, "cpu": cpu, "span": span, "errors": errors, "index": index,
             "drift": drift, "start_error": float(errors[0] - offset), "measured": measured,
-            "stage_period": placed["stage_period"]}
+            "stage_period": placed["stage_period"], "rest": float(samples[STEP_CYCLE - 1])}
 
 
-def correction(core, icp, kvco, filter_values, vctrl_load):
+def correction(core, icp, kvco, filter_values, vctrl_load, pump):
     r1, c1, c2 = filter_values
     predicted = loop.step_response(icp, kvco, r1, c1, c2, PHASE_STEP, PERIOD, CYCLES, STEP_CYCLE,
-                                   load=vctrl_load)
+                                   load=vctrl_load, pump=pump, rest=core["rest"])
     predicted = predicted[STEP_CYCLE:] - predicted[STEP_CYCLE - 1]
     return measure.correction_ratio(core["measured"], predicted)
 
 
-def core_model_error(core, icp, kvco, filter_values, vctrl_load):
+def core_model_error(core, icp, kvco, filter_values, vctrl_load, pump):
     """Model's phase-step response against the transistor trace from the step on."""
     r1, c1, c2 = filter_values
     index = core["index"]
     measured = core["errors"][index:] - core["errors"][index - 1]
     cycles = STEP_CYCLE - 1 + measured.size
     model = loop.phase_step_response(icp, kvco, r1, c1, c2, PHASE_STEP, PERIOD, cycles, STEP_CYCLE,
-                                     load=vctrl_load)
+                                     load=vctrl_load, pump=pump, rest=core["rest"])
     return measure.model_error_pct(measured, model[STEP_CYCLE - 1:], PHASE_STEP)
 
 
@@ -771,11 +785,15 @@ def main():
         blocks = core = None
         try:
             icp, up, down = measure_pump(info, folder, osc["vlock"], code)
+            pump = measure_pump_curve(info, folder, code)
             filter_values = measure_filter(info, folder, osc["vlock"])
             r1, c1, c2 = filter_values
-            blocks = (icp, filter_values)
+            blocks = (icp, filter_values, pump)
             report({"icp_ua": icp * 1e6, "icp_mismatch_pct": 100 * (up + down) / icp, "r1_kohm": r1 / 1e3,
-                    "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12})
+                    "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+                    "pump_reach_low_v": pump.reach[0], "pump_reach_high_v": pump.reach[1],
+                    "pump_up_rest_ua": 1e6 * float(pump.up(osc["vlock"])),
+                    "pump_dn_rest_ua": -1e6 * float(pump.down(osc["vlock"]))})
             mux_delay = measure_mux(info, folder)
             report({"mux_delay_ps": mux_delay * 1e12})
             offset = measure_offset(info, folder, osc, code, mux_delay)
@@ -785,7 +803,7 @@ def main():
                     "start_error_ps": core["start_error"] * 1e12, "power_mw": core["power"] * 1e3})
             report({f"i_{group}_ma": current * 1e3 for group, current in core["currents"].items()})
             (folder / "cpu.txt").write_text(f"core_span_s = {core['span']:.4e}\ncore_cpu_s = {core['cpu']:.1f}\n")
-            report({"correction_ratio": correction(core, icp, osc["kvco"], filter_values, vctrl_load)})
+            report({"correction_ratio": correction(core, icp, osc["kvco"], filter_values, vctrl_load, pump)})
         except Exception as error:
             failed.append("transistor run")
             fail("transistor run", error)
@@ -803,12 +821,12 @@ def main():
     # model against both runs
     errors = {}
     if blocks is not None:
-        icp, filter_values = blocks
+        icp, filter_values, pump = blocks
         for run, result, compare in (("settle", settle, settling_model_error), ("core", core, core_model_error)):
             if result is None:
                 continue
             try:
-                errors[run] = compare(result, icp, osc["kvco"], filter_values, vctrl_load)
+                errors[run] = compare(result, icp, osc["kvco"], filter_values, vctrl_load, pump)
                 report({f"{run}_model_error_pct": errors[run]})
             except Exception as error:
                 failed.append(f"{run} model comparison")

@@ -36,6 +36,10 @@ KICK          = 0.025
 PUMP_CODES    = range(8)
 PUMP_BITS     = 3
 
+# Icp x R1 is held within 5 % at every mismatch sample of the pump and bias
+# benches, and the loop is judged at both ends of that spread.
+ICP_R1_SPREAD = 0.05
+
 
 class BenchError(MeasureError):
     pass
@@ -228,6 +232,62 @@ def measure_pump(info, folder):
     return currents
 
 
+# ---- pump against vctrl ------------------------------------------------------------------
+
+# The pump's output current against vctrl, for the model's time-domain path.
+# Each code is held at a DC point with up or dn held, closer spaced where
+# the output devices run out of headroom. Under the kit's ngspice settings
+# every point of a DC sweep restarts with gmin stepping (about 0.16 s at tt),
+# so the points are few and uneven. The idle current is left in, since it is
+# under 0.1 nA over the whole range.
+SWEEP_LEVELS  = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2,
+                 1.3, 1.4, 1.45, 1.5, 1.55, 1.6, 1.65, 1.7, 1.75, 1.8)
+SWEEP_STATES  = {"up": (1, 0), "dn": (0, 1)}
+SWEEP_LINE    = re.compile(r"^sweep (\d) (up|dn) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+
+SWEEP_BODY = """* pump with one request held, vctrl from a source, bias from the bias cell
+vsupply vdd 0 dc {{vdd}}
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+{loads}
+{pump}
+vvctrl vctrl 0 dc {vctrl}
+{codes}
+"""
+
+
+def measure_pump_curves(info, folder, codes=PUMP_CODES):
+    """Up and dn currents into vctrl against vctrl for each code, as (vctrl, {code: (up, dn)})."""
+    requests = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    body = SWEEP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
+                             pump=pump_line(info), vctrl=PUMP_VCTRL,
+                             codes=code_sources({**bits("icp", 0, PUMP_BITS), "preset": 0, **requests}))
+    control = []
+    for code in codes:
+        control += alter_codes(bits("icp", code, PUMP_BITS), info["vdd"])
+        for state, (up, down) in SWEEP_STATES.items():
+            control += alter_codes({"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}, info["vdd"])
+            control += [f"foreach level {' '.join(f'{v:g}' for v in SWEEP_LEVELS)}",
+                        "alter vvctrl dc = $level", "op", "let into = i(vvctrl)",
+                        f"echo sweep {code} {state} $level $&into", "destroy all", "end"]
+    log = spice.run(deck(info, "Kisora pump current against vctrl", body, "\n".join(control)), folder, "sweep",
+                    minutes=4)
+
+    found = {}
+    for code, state, level, into in SWEEP_LINE.findall(log):
+        found.setdefault((int(code), state), []).append((float(level), float(into)))
+    grid = np.array(SWEEP_LEVELS)
+    curves = {}
+    for code in codes:
+        into = {}
+        for state in SWEEP_STATES:
+            points = np.array(found.get((code, state), []))
+            if points.shape != (grid.size, 2) or not np.allclose(points[:, 0], grid, atol=1e-9):
+                raise BenchError(f"pump sweep, code {code} {state}: {len(points)} of {grid.size} points")
+            into[state] = points[:, 1]
+        curves[code] = (into["up"], into["dn"])
+    return grid, curves
+
+
 # ---- filter, pump output and control input -------------------------------------------
 
 FILTER_BODY = """* filter alone
@@ -369,12 +429,24 @@ def measure_detector(info, folder):
 
 # ---- lock time ------------------------------------------------------------------------
 
-def lock_time(table_path, folder):
+def lock_time(table_path, pump_path, folder):
+    """Worse lock time of the two references, the logic's pump model on the measured pump table."""
     if importlib.util.find_spec("kisora.logic") is None:
         progress("kisora.logic is not there, so lock_us is not printed")
         return None
     logic = importlib.import_module("kisora.logic")
-    times = [logic.lock_time(table_path, reference, folder / f"lock_{reference / 1e6:g}") for reference in REFERENCES]
+    logic.read_table(table_path)
+    tables.read_pump_table(pump_path)
+    vvp = logic.compile_bench(folder / "lock")
+    times = []
+    for reference in REFERENCES:
+        label = f"lock_time_{int(round(reference))}"
+        result = logic.run_case(vvp, folder / "lock", label, "lock", table_path,
+                                ["+strap=0", f"+ref_a_hz={reference:.9g}", "+ref_b_hz=0",
+                                 f"+pump_table={pump_path.resolve()}"])
+        if not result["lock_us"]:
+            raise BenchError(f"{label}: no lock on {table_path}")
+        times.append(result["lock_us"][0] * 1e-6)
     return measure.worst(times)
 
 
@@ -391,6 +463,7 @@ def measure_blocks(info, folder):
     fit, push = measure_oscillator(info, folder, trimmed)
     progress(f"tank fit misses its points by {100 * fit.worst_error():.3f} % at most")
     icp = measure_pump(info, folder)
+    sweep, curves = measure_pump_curves(info, folder)
     r1, c1, c2_drawn = measure_filter(info, folder)
     c2_pump = measure_pump_output(info, folder)
     inputs = measure_control_input(info, folder, trimmed)
@@ -414,8 +487,33 @@ def measure_blocks(info, folder):
         "pfd_delay":     pfd_delay,
     }
     tables.check_table(table, "measured table")
+    pump = {"corner": table["corner"], "vctrl": sweep,
+            "up": np.array([curves[code][0] for code in PUMP_CODES]),
+            "down": np.array([curves[code][1] for code in PUMP_CODES])}
+    tables.check_pump_table(pump, "measured pump table")
     loads = [(v, r, c) for v, (r, c) in zip(LOAD_POINTS, inputs)]
-    return {"table": table, "fit": fit, "loads": loads, "parts": parts, "note": note}
+    return {"table": table, "pump": pump, "fit": fit, "loads": loads, "parts": parts, "note": note}
+
+
+def pump_figures(pump, icp):
+    """Where the pump keeps 90 % of its current, and its swept current against the pulsed one."""
+    spans = [tables.pump_curve(pump, code).span(PUMP_VCTRL) for code in PUMP_CODES]
+    middle = [0.5 * (curve.up(PUMP_VCTRL) - curve.down(PUMP_VCTRL))
+              for curve in (tables.pump_curve(pump, code) for code in PUMP_CODES)]
+    error = max(abs(swept / pulsed - 1) for swept, pulsed in zip(middle, icp))
+    return {"pump_low_v": max(low for low, _ in spans), "pump_high_v": min(high for _, high in spans),
+            "pump_sweep_error_pct": 100 * error}
+
+
+def spread_figures(table, codes, loads):
+    """Margin and crossover range with every code's Icp ICP_R1_SPREAD low and high."""
+    figures = {}
+    for name, scale in (("low", 1 - ICP_R1_SPREAD), ("high", 1 + ICP_R1_SPREAD)):
+        result = tables.loop_figures({**table, "icp": table["icp"] * scale}, codes, 1.0 / min(REFERENCES), loads)
+        figures.update({f"pm_icp_{name}_deg":     result["pm_min"],
+                        f"bw_min_icp_{name}_mhz": result["bw_min"] / 1e6,
+                        f"bw_max_icp_{name}_mhz": result["bw_max"] / 1e6})
+    return figures
 
 
 def main():
@@ -425,6 +523,9 @@ def main():
     table, fit, parts = blocks["table"], blocks["fit"], blocks["parts"]
     table_path = folder / f"vco_table_{table['corner']}.txt"
     tables.write_table(table_path, table, [f"Model bench table at {table['corner']}, {blocks['note']}"])
+    pump_path = folder / f"pump_table_{table['corner']}.txt"
+    tables.write_pump_table(pump_path, blocks["pump"],
+                            [f"Model bench pump table at {table['corner']}, up and dn currents into vctrl in A"])
 
     codes = tables.read_pump_codes(tables.PUMP_CODES_PATH)
     result = tables.loop_figures(table, codes, 1.0 / min(REFERENCES), blocks["loads"])
@@ -457,11 +558,13 @@ def main():
         "bw_max_band":       result["bw_max_band"],
         "f3db_min_mhz":      result["f3db_min"] / 1e6,
         "f3db_max_mhz":      result["f3db_max"] / 1e6,
+        **spread_figures(table, codes, blocks["loads"]),
+        **pump_figures(blocks["pump"], table["icp"]),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
-    lock = lock_time(table_path, folder)
+    lock = lock_time(table_path, pump_path, folder)
     if lock is not None:
         print(f"lock_us = {lock * 1e6:.6g}", flush=True)
 
