@@ -47,6 +47,10 @@ LOCK_ATTEMPTS = 3
 # ---- settling run -------------------------------------------------------------------
 SETTLE_SPAN   = 1.6e-6
 SETTLE_STEP   = 20e-12
+# With the reference through refmux, the tt run with a 20 ps largest step
+# stopped at 164 ns on a time step too small in the bias cell's start-up
+# device, and 19 ps runs through.
+SETTLE_MAX    = 19e-12
 START_ERROR   = 1e-9
 EDGE          = 30e-12
 SOURCE_OHMS   = 50
@@ -563,7 +567,7 @@ def settling_run(info, folder, osc, vctrl_load, code):
                               ratio=RATIO, vstart=osc["vlock"], theta=theta,
                               detector=detector_start("xpfd"), load_r=vctrl_load[0], load_c=vctrl_load[1])
     control = ("save ref div vctrl theta up dn\n"
-               f"tran {SETTLE_STEP} {SETTLE_SPAN} 0 {SETTLE_STEP}\n"
+               f"tran {SETTLE_STEP} {SETTLE_SPAN} 0 {SETTLE_MAX}\n"
                "wrdata settle.txt v(ref) v(div) v(vctrl) v(theta) v(up) v(dn)")
     spice.run(deck(info, "Kisora settling run, behavioural oscillator", body, control), folder, "settle", 12)
     data = spice.read_wrdata(folder / "settle.txt")
