@@ -62,6 +62,10 @@ The bench measures the following at its corner, each from its own run:
 * The pump code of the lock band from ``rtl/pump_codes.svh`` (code 3 where
   the table is missing), and the pump current into a held vctrl at the lock
   voltage with up and then dn asserted.
+* The pump's up and dn currents against vctrl at the loop's code, from the
+  model bench's DC points (Kisora loop model, section 2), for the model's
+  time-domain path. The bench prints the reach and the up and dn currents
+  at the lock voltage.
 * R1, C1 and C2 from an AC sweep of the lpf cell, fitted as R1-C1 across C2.
 * The VCO's control-input admittance, fitted as a series R-C from an AC
   sweep at the lock point between 100 kHz and 100 MHz. The varactor slices
@@ -88,7 +92,11 @@ times the reference, so the node holds only the excess phase, and the time
 step follows the pump edges rather than 4 GHz. The VCO follows the voltage on
 the measured input capacitance, not vctrl itself. fdiv is a tanh of the
 divided phase with the transistor divider's measured rise time, fed through
-50 ohm. The 125 MHz reference comes through 50 ohm with 30 ps edges.
+50 ohm. The 125 MHz reference comes through 50 ohm with 30 ps edges into
+refmux, loaded by static_div2 as in the core, so the detector sees the
+core's reference edge and settles at the core's offset. The run's largest
+time step is 19 ps. At 20 ps the tt run stopped at 164 ns on a time step
+too small in the bias cell's start-up device.
 
 The run starts in lock at the lock voltage with the divider 1 ns late, which
 is a phase step, and lasts 1.6 us (200 reference cycles). The figures of this
@@ -151,7 +159,9 @@ i_GROUP_ma         Each group's mean supply current over the same cycles
 
 The loop model's phase-error response to a reference phase step, with the
 measured loop parameters and control-input load, is compared with both
-runs. settle_model_error_pct compares it with the first 100 cycles of the
+runs. The model's pump follows the measured current against vctrl from the
+lock voltage on (Kisora loop model, section 1), in both comparisons and in
+correction_ratio. settle_model_error_pct compares it with the first 100 cycles of the
 settling run, both taken about their final mean, and core_model_error_pct
 with the transistor run from the step on, both taken from the last error
 before the step. Each is the peak difference as a share of the step.

@@ -46,6 +46,16 @@ quarter period before each reference edge, and ``phase_step_response``
 returns each divider edge less its reference edge, positive when the
 divider is late.
 
+A large phase step lifts vctrl by Icp times R1 in parallel with the VCO's
+input (about 0.8 V at tt) in its first pulses, into the range where the
+pump's source units run out of headroom. The sampled model therefore takes
+the pump's measured output current against vctrl (``PumpCurve``), up and dn
+separately, at vctrl at the start of each 1 ps step, starting from the
+lock voltage, and holds vctrl within the pump's reach. The reach is the
+voltage past the current's peak where it falls to zero, which is vdd for
+the up side and ground for the dn side in the measured tables. The small-signal
+figures (margin and bandwidth) keep the pulsed Icp at 0.9 V.
+
 2 Measurements
 ==============
 
@@ -65,6 +75,9 @@ sweep_b00/08/15  Bands 0, 8 and 15 at the other eight table voltages
 push             Band 8 at 0.9 V with the tail code one below and one above the trim
 pump             Pump into vctrl held at 0.9 V, up then dn for 15 ns, every code 0-7.
                  Icp is the mean of the up and dn currents.
+sweep            Pump with up or dn held, vctrl from a source at 22 DC points from
+                 0 to 1.8 V (50 mV apart near the rails, 150 mV in the middle),
+                 every code 0-7. This is the pump table of the time-domain path.
 filter           AC sweep of lpf from 10 kHz to 10 GHz, fitted as R1-C1 across C2
 pump_output      AC sweep of the idle pump's output from 1 to 30 MHz
 control_input    AC sweep of the VCO's control input from 100 kHz to 30 MHz at
@@ -92,6 +105,16 @@ worst miss as fit_error_pct. The table's band rows are the fit at the nine
 table voltages, and Kvco at a lock point is the slope of a cubic spline
 through a band's row.
 
+The kit's ngspice settings (``ngbehavior=hsa``) make every point of a DC
+sweep of the pump restart with gmin stepping, about 0.15 s a point at tt,
+so the sweep is a list of operating points, closer spaced where the
+output devices leave saturation. The idle current is left in, since it is
+under 0.1 nA at every point. A pump table fails unless vctrl rises from
+point to point and neither current rises again by more than 2 % of its
+peak between its peak and its own rail, since the reach would then be
+ambiguous. The bench writes the table as ``pump_table_CORNER.txt`` beside
+the VCO table.
+
 The control-input sweep stops at 30 MHz, where one series R-C still holds
 within 1 %. Above about 50 MHz the varactor network shows more than one
 time constant. Its R-C moves with vctrl (load_c 3.20, 2.99 and 2.78 pF at
@@ -105,18 +128,38 @@ The bench prints the figures below. Margin and bandwidth are taken over
 every band and every lock point from 0.5 V to 1.3 V in 25 mV steps, each
 band with the pump code of ``rtl/pump_codes.svh``.
 
-=================  =============================================================
-Figure             Definition
-=================  =============================================================
-pm_deg             Least phase margin, with pm_band and pm_vctrl where it falls
-bw_min_mhz         Least open-loop unity-gain frequency
-bw_max_mhz         Greatest open-loop unity-gain frequency
-f3db_min_mhz,      Least and greatest closed-loop -3 dB point
+====================  ===========================================================
+Figure                Definition
+====================  ===========================================================
+pm_deg                Least phase margin, with pm_band and pm_vctrl where it falls
+bw_min_mhz            Least open-loop unity-gain frequency
+bw_max_mhz            Greatest open-loop unity-gain frequency
+f3db_min_mhz,         Least and greatest closed-loop -3 dB point
 f3db_max_mhz
-lock_us            Worse lock time of the two references from ``kisora.logic``
-fit_error_pct      Worst miss of the tank fit at a measured point
-push_ppm_code      Frequency change per tail code step at the trim, band 8, in ppm
-=================  =============================================================
+pm_icp_low_deg,       Least phase margin with every code's Icp 5 % below and 5 %
+pm_icp_high_deg       above the bench's own
+bw_min_icp_low_mhz    Least unity-gain frequency with Icp 5 % below the bench's
+bw_max_icp_high_mhz   Greatest unity-gain frequency with Icp 5 % above the bench's
+lock_us               Worse lock time of the two references from the logic's bench,
+                      its pump model on the bench's pump table
+pump_low_v,           The range about 0.9 V over which the up and dn currents of
+pump_high_v           every code keep 90 % of their value at 0.9 V
+pump_sweep_error_pct  Largest difference of the swept current at 0.9 V from the
+                      pulsed Icp over the eight codes
+fit_error_pct         Worst miss of the tank fit at a measured point
+push_ppm_code         Frequency change per tail code step at the trim, band 8, in ppm
+====================  ===========================================================
+
+The Icp spread is taken as 5 % below and above the bench's own Icp, for
+every code, with R1 held. The icp bench's extreme mismatch samples can't be
+read here, since benches share no results and the model bench runs its
+corner without mismatch. pump_icp_r1 admits any sample from 5.24 to 5.78 V,
+within 5 % of the design's 5.51 V, and the bench's own Icp x R1 at code 3
+lies within 0.5 % of 5.51 V at every corner, so the two ends cover the
+samples that the row passes. The crossover rises with Icp, so its least
+value falls at the low end and its greatest at the high end, and
+``signoff/parts/model.toml`` holds four rows on these figures: margin at
+least 55 degrees at both ends and the crossover inside 2-4 MHz.
 
 The measured block values are printed as well (icp_ua_c0 to icp_ua_c7,
 r1_kohm, c1_pf, c2_pf and its parts, load_r_ohm, load_c_pf, pfd_delay_ps).

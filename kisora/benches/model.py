@@ -6,6 +6,7 @@ import importlib
 import importlib.util
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -243,7 +244,6 @@ def measure_pump(info, folder):
 SWEEP_LEVELS  = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2,
                  1.3, 1.4, 1.45, 1.5, 1.55, 1.6, 1.65, 1.7, 1.75, 1.8)
 SWEEP_STATES  = {"up": (1, 0), "dn": (0, 1)}
-SWEEP_LINE    = re.compile(r"^sweep (\d) (up|dn) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
 
 SWEEP_BODY = """* pump with one request held, vctrl from a source, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
@@ -261,27 +261,29 @@ def measure_pump_curves(info, folder, codes=PUMP_CODES):
     body = SWEEP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
                              pump=pump_line(info), vctrl=PUMP_VCTRL,
                              codes=code_sources({**bits("icp", 0, PUMP_BITS), "preset": 0, **requests}))
-    control = []
+    # Each point is appended to its file, so files of an earlier run go first.
+    files = {(code, state): Path(folder) / f"sweep_{code}_{state}.txt" for code in codes for state in SWEEP_STATES}
+    for path in files.values():
+        path.unlink(missing_ok=True)
+    control = ["unset wr_vecnames", "set appendwrite"]
     for code in codes:
         control += alter_codes(bits("icp", code, PUMP_BITS), info["vdd"])
         for state, (up, down) in SWEEP_STATES.items():
             control += alter_codes({"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}, info["vdd"])
             control += [f"foreach level {' '.join(f'{v:g}' for v in SWEEP_LEVELS)}",
-                        "alter vvctrl dc = $level", "op", "let into = i(vvctrl)",
-                        f"echo sweep {code} {state} $level $&into", "destroy all", "end"]
-    log = spice.run(deck(info, "Kisora pump current against vctrl", body, "\n".join(control)), folder, "sweep",
-                    minutes=4)
+                        "alter vvctrl dc = $level", "op", "let into = i(vvctrl)", "let level = v(vctrl)",
+                        f"wrdata {files[code, state].name} level into", "destroy all", "end"]
+    spice.run(deck(info, "Kisora pump current against vctrl", body, "\n".join(control)), folder, "sweep",
+              minutes=4)
 
-    found = {}
-    for code, state, level, into in SWEEP_LINE.findall(log):
-        found.setdefault((int(code), state), []).append((float(level), float(into)))
     grid = np.array(SWEEP_LEVELS)
     curves = {}
     for code in codes:
         into = {}
         for state in SWEEP_STATES:
-            points = np.array(found.get((code, state), []))
-            if points.shape != (grid.size, 2) or not np.allclose(points[:, 0], grid, atol=1e-9):
+            path = files[code, state]
+            points = np.loadtxt(path, ndmin=2)[:, -2:] if path.is_file() else np.zeros((0, 2))
+            if points.shape != (grid.size, 2) or not np.allclose(points[:, 0], grid, atol=1e-6):
                 raise BenchError(f"pump sweep, code {code} {state}: {len(points)} of {grid.size} points")
             into[state] = points[:, 1]
         curves[code] = (into["up"], into["dn"])
