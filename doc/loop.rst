@@ -277,42 +277,66 @@ settle_model_error_pct     27.4       18.5       22.6
 core_model_error_pct       2.9        3.1        6.1
 =========================  =========  =========  =========
 
+7.2 Pump curve in the model, reference through refmux
+-----------------------------------------------------
+
+The runs below are ``signoff sim signoff/kisora.toml loop --corner CORNER``
+on 2026-12-23, at tt on commit 78480d2 and at slow on commit d803f31 (the
+two differ only in how the pump table is read from ngspice). The fast corner
+was not run. The model's pump follows the measured curve, and the settling
+run's reference passes refmux.
+
+=========================  =========  =========  ============
+Figure                     tt         slow       Limit
+=========================  =========  =========  ============
+Lock band, pump code       1, 4       0, 3
+Lock vctrl (V)             1.052      0.948
+Pump up at the lock (uA)   1622       1207
+Pump dn at the lock (uA)   1628       1207
+Pump reach (V)             0-1.80     0-1.71
+settled_ps                 1.91       2.44       10
+static_error_ps            -45.8      -58.6      -100 to 100
+Detector offset (ps)       -41.5      -50.4
+drift_ps                   1.07       1.35       2
+count_error                0          0          0
+correction_ratio           0.945      0.921      0.5 to 2.0
+settle_model_error_pct     5.40       5.44
+core_model_error_pct       3.00       2.11
+model_error_pct            5.40       5.44       20
+power_mw                   32.40      28.58      36 (tt)
+Settling run CPU (s)       524        460
+Core run CPU (s)           652        489
+Bench ngspice CPU (s)      1390       1218
+=========================  =========  =========  ============
+
+The settling run's phase error still moves by about 2 ps over its last 32
+cycles at tt (R1 C1 is 47 reference cycles) and alternates by about 1.6 ps
+with clk_logic, so the 1.6 us span is not longer than the run needs.
+
 8 Findings
 ==========
 
-The settling run's model error misses its limit at tt (26.2 %) and slow
-(30.8 %) and meets it at fast (13.5 %). Its 1 ns start error drives vctrl
-from the lock point to 1.71, 1.63 and 1.75 V at tt, slow and fast during
-the first ten pulses, because each long pulse steps vctrl by Icp times R1
-in parallel with the VCO's input (about 0.76 V) on top of the charge in
-C1. There the pump's source units lose current, while the linear model
-keeps the full Icp. The error follows the lock point. In the runs made
-while designing with the pump and filter of this build and the old tail
-reference (section 8.1), the lock points were 0.96, 0.74 and 0.94 V and
-the errors 23.3, 13.2 and 20.04 %. In this run the lock point rose at tt
-and slow and the error with it, and both fell at fast. The ten-cycle
-transistor run's 250 ps step stays within the pump's range and agrees
-within 4.9-11.6 %.
+The settling run's 1 ns start error drives vctrl from the lock point to
+about 1.7 V in the first pulses, because each long pulse steps vctrl by Icp
+times R1 in parallel with the VCO's input (about 0.8 V) on top of the
+charge in C1. There the pump's source units run out of headroom. At tt the
+up current of code 4 is 1622 uA at the 1.05 V lock point, 1262 uA at 1.6 V
+and 731 uA at 1.7 V. The model with the full Icp at every vctrl missed by
+26.2, 30.8 and 13.5 % at tt, slow and fast in the CI run of commit fabb443
+(three recorded attempts in ``doc/attempts``). With the measured pump
+curve in the model, the same comparison gives 5.40 % at tt and 5.44 % at
+slow (section 7.2). The ten-cycle transistor run's 250 ps step stays within
+the pump's range and agrees within 2.1-3.0 %.
 
-The settling deck of an earlier tt run was also run directly in ngspice,
-with the bench's ngspice settings, with behavioural pumps in place of the
-cp cell. An ideal pump gave a model error of 4.8 %, from the VCO's
-curvature and the detector, and the same pump cut to zero over the last
-150 mV below vdd gave 24.7 %. The pump alone therefore cannot bring the row
-under 20 % at tt from this lock point. A drawn C2 above 0.31 pF would take
-the phase margin at slow below 55 degrees (55.44 degrees in this run). The
-three recorded attempts are in ``doc/attempts``, and the row stays pending.
-
-The static phase error at slow is -97.1 ps against the bound of 100 ps.
-The settling run's reference comes straight from the source without
-refmux, and the detector's inputs trip well below vdd/2 while the divider's
-edge is six times slower than the source's reference edge, so the divider
-settles early. With the reference through refmux the detector offset is
-29-51 ps, so the settling run's static error is 10-46 ps larger than the
-transistor loop's would be. At slow the static error rose from -80.0 ps in
-the CI run of commit 5c7585a to -97.1 ps, with the lock point from 0.74 V
-to 1.05 V, and the cause was not isolated. The pump's up and dn currents
-match within 0.15 %, so they add little.
+Before the settling run's reference passed refmux, its detector saw the
+source's 30 ps reference edge against the divider's 175 ps edge, and the
+detector's inputs trip well below vdd/2, so the loop settled 29-51 ps
+earlier than the transistor loop does (-97.1 ps at slow in the CI run of
+commit fabb443). With the reference through refmux and static_div2 the
+static error is -45.8 and -58.6 ps at tt and slow against the detector
+offsets of -41.5 and -50.4 ps that the same bench measures through refmux. The old deck, run by hand on
+the same build with the 19 ps step, gave -69.8 ps. The refmux path costs
+CPU: the settling run took 524 s at tt against 156 s for the old deck.
 
 The drift that remains follows the start error of 4-5 ps. Through R1 alone
 a 5 ps error moves the phase by about 0.7 ps a cycle at tt. drift_ps is met

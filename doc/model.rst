@@ -250,6 +250,50 @@ bw_max_mhz              3.84        3.61        3.79
 lock_us                 24.35       24.35       24.35
 ======================  ==========  ==========  ==========
 
+5.1 Pump table and the ends of the Icp spread
+---------------------------------------------
+
+The runs below are ``signoff sim signoff/kisora.toml model --corner
+CORNER`` at commit d803f31 on 2026-12-23, on the schematics with the
+extracted vco_caps and the committed pump codes. The pump table at tt
+(code 4, the loop bench's code at tt) gives the up and dn currents below.
+
+==========  ==========  ==========
+vctrl, V    up, uA      dn, uA
+==========  ==========  ==========
+0.1         1414        -857
+0.2         1500        -1366
+0.9         1621        -1625
+1.4         1598        -1629
+1.5         1529        -1629
+1.6         1262        -1630
+1.7         731         -1630
+==========  ==========  ==========
+
+Every code keeps 90 % of its 0.9 V current from 0.2 to 1.55 V, and the
+swept current at 0.9 V lies within 0.002 % of the pulsed Icp. The reach is
+ground and vdd at every code. The figures of each run are listed below.
+
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+pm_deg                   57.74       SLOW_PM     FAST_PM
+bw_min_mhz               2.081       SLOW_BWMIN  FAST_BWMIN
+bw_max_mhz               3.769       SLOW_BWMAX  FAST_BWMAX
+pm_icp_low_deg           58.54       SLOW_PML    FAST_PML
+pm_icp_high_deg          56.94       SLOW_PMH    FAST_PMH
+bw_min_icp_low_mhz       1.984       SLOW_BWL    FAST_BWL
+bw_max_icp_high_mhz      3.936       SLOW_BWH    FAST_BWH
+lock_us                  24.09       SLOW_LOCK   FAST_LOCK
+Icp x R1 at code 3, V    5.526       SLOW_IR     FAST_IR
+ngspice CPU, s           341         SLOW_CPU    FAST_CPU
+=======================  ==========  ==========  ==========
+
+The DC points of the pump table took 49 s of the tt run. The logic's
+bench on the tt run's table gives the same lock times with the ideal pump
+as with the pump table (24.09 and 23.68 us for 122.88 and 125 MHz),
+because the lock time is set by the sequencer's fixed counts.
+
 6 Findings
 ==========
 
@@ -260,6 +304,21 @@ has lock points near both ends of the window, and the least margin falls
 where the crossover is highest. The slow corner keeps 0.44 degrees in
 the CI run of commit fabb443. Its margin fell from 56.82 degrees in the CI
 run of commit 5c7585a with the drawn C2 and the new tables.
+
+At the ends of the Icp spread the window is narrower than the loop's own
+spread. At tt the crossover falls to 1.984 MHz with Icp 5 % low (band 0),
+and SPREAD_SLOW. The margin falls below 55 degrees where the crossover
+rises above about 3.7 MHz, so the usable window is about 2.0-3.7 MHz, while
+Kvco inside a band spans up to 1.76:1 and the 5 % spread each way adds
+1.1:1. A calculation with ``kisora.tables`` on the committed tables in
+``tests/cases`` (each with its load at 0.9 V) gives every band the margin
+and the window over all three corners at both ends of the spread when Icp
+is set freely for each band, but then the best Icp holds the rows by only
+0.5-1 % in crossover and 0.45-1.0 degrees in margin. The pump's codes are
+9-20 % apart, so no code choice can hit that point. Finer pump steps alone
+therefore can't buy the rows, and the cure is a flatter Kvco over the
+landing zone or a filter whose margin stays above 55 degrees up to 4 MHz.
+Neither was tried here, since both change cells outside the model.
 
 The first build (R1 5.10 kohm, C1 46.0 pF, Icp 1.08 mA at code 3) gave
 52.0, 49.3 and 53.8 degrees on its own tables. R1 was then shortened to
