@@ -277,19 +277,19 @@ ground and vdd at every code. The figures of each run are listed below.
 =======================  ==========  ==========  ==========
 Figure                   tt          slow        fast
 =======================  ==========  ==========  ==========
-pm_deg                   57.74       SLOW_PM     FAST_PM
-bw_min_mhz               2.081       SLOW_BWMIN  FAST_BWMIN
-bw_max_mhz               3.769       SLOW_BWMAX  FAST_BWMAX
-pm_icp_low_deg           58.54       SLOW_PML    FAST_PML
-pm_icp_high_deg          56.94       SLOW_PMH    FAST_PMH
-bw_min_icp_low_mhz       1.984       SLOW_BWL    FAST_BWL
-bw_max_icp_high_mhz      3.936       SLOW_BWH    FAST_BWH
-lock_us                  24.09       SLOW_LOCK   FAST_LOCK
-Icp x R1 at code 3, V    5.526       SLOW_IR     FAST_IR
-ngspice CPU, s           341         SLOW_CPU    FAST_CPU
+pm_deg                   57.74       55.15       59.97
+bw_min_mhz               2.081       2.125       2.213
+bw_max_mhz               3.769       3.546       3.804
+pm_icp_low_deg           58.54       56.10       60.52
+pm_icp_high_deg          56.94       54.21       59.40
+bw_min_icp_low_mhz       1.984       2.027       2.111
+bw_max_icp_high_mhz      3.936       3.696       3.978
+lock_us                  24.09       23.83       24.35
+Icp x R1 at code 3, V    5.526       5.512       5.517
+ngspice CPU, s           341         303         395
 =======================  ==========  ==========  ==========
 
-The DC points of the pump table took 49 s of the tt run. The logic's
+The DC points of the pump table took 49, 37 and 96 s at tt, slow and fast. The logic's
 bench on the tt run's table gives the same lock times with the ideal pump
 as with the pump table (24.09 and 23.68 us for 122.88 and 125 MHz),
 because the lock time is set by the sequencer's fixed counts.
@@ -307,7 +307,8 @@ run of commit 5c7585a with the drawn C2 and the new tables.
 
 At the ends of the Icp spread the window is narrower than the loop's own
 spread. At tt the crossover falls to 1.984 MHz with Icp 5 % low (band 0),
-and SPREAD_SLOW. The margin falls below 55 degrees where the crossover
+at slow the margin falls to 54.21 degrees with Icp 5 % high (band 4 at
+0.9 V, 55.15 degrees at nominal Icp). The margin falls below 55 degrees where the crossover
 rises above about 3.7 MHz, so the usable window is about 2.0-3.7 MHz, while
 Kvco inside a band spans up to 1.76:1 and the 5 % spread each way adds
 1.1:1. A calculation with ``kisora.tables`` on the committed tables in
