@@ -46,6 +46,16 @@ quarter period before each reference edge, and ``phase_step_response``
 returns each divider edge less its reference edge, positive when the
 divider is late.
 
+A large phase step lifts vctrl by Icp times R1 in parallel with the VCO's
+input (about 0.8 V at tt) in its first pulses, into the range where the
+pump's source units run out of headroom. The sampled model therefore takes
+the pump's measured output current against vctrl (``PumpCurve``), up and dn
+separately, at vctrl at the start of each 1 ps step, starting from the
+lock voltage, and holds vctrl within the pump's reach. The reach is the
+voltage past the current's peak where it falls to zero, which is vdd for
+the up side and ground for the dn side in the measured tables. The small-signal
+figures (margin and bandwidth) keep the pulsed Icp at 0.9 V.
+
 2 Measurements
 ==============
 
@@ -65,6 +75,9 @@ sweep_b00/08/15  Bands 0, 8 and 15 at the other eight table voltages
 push             Band 8 at 0.9 V with the tail code one below and one above the trim
 pump             Pump into vctrl held at 0.9 V, up then dn for 15 ns, every code 0-7.
                  Icp is the mean of the up and dn currents.
+sweep            Pump with up or dn held, vctrl from a source at 22 DC points from
+                 0 to 1.8 V (50 mV apart near the rails, 150 mV in the middle),
+                 every code 0-7. This is the pump table of the time-domain path.
 filter           AC sweep of lpf from 10 kHz to 10 GHz, fitted as R1-C1 across C2
 pump_output      AC sweep of the idle pump's output from 1 to 30 MHz
 control_input    AC sweep of the VCO's control input from 100 kHz to 30 MHz at
@@ -92,6 +105,16 @@ worst miss as fit_error_pct. The table's band rows are the fit at the nine
 table voltages, and Kvco at a lock point is the slope of a cubic spline
 through a band's row.
 
+The kit's ngspice settings (``ngbehavior=hsa``) make every point of a DC
+sweep of the pump restart with gmin stepping, about 0.15 s a point at tt,
+so the sweep is a list of operating points, closer spaced where the
+output devices leave saturation. The idle current is left in, since it is
+under 0.1 nA at every point. A pump table fails unless vctrl rises from
+point to point and neither current rises again by more than 2 % of its
+peak between its peak and its own rail, since the reach would then be
+ambiguous. The bench writes the table as ``pump_table_CORNER.txt`` beside
+the VCO table.
+
 The control-input sweep stops at 30 MHz, where one series R-C still holds
 within 1 %. Above about 50 MHz the varactor network shows more than one
 time constant. Its R-C moves with vctrl (load_c 3.20, 2.99 and 2.78 pF at
@@ -105,18 +128,38 @@ The bench prints the figures below. Margin and bandwidth are taken over
 every band and every lock point from 0.5 V to 1.3 V in 25 mV steps, each
 band with the pump code of ``rtl/pump_codes.svh``.
 
-=================  =============================================================
-Figure             Definition
-=================  =============================================================
-pm_deg             Least phase margin, with pm_band and pm_vctrl where it falls
-bw_min_mhz         Least open-loop unity-gain frequency
-bw_max_mhz         Greatest open-loop unity-gain frequency
-f3db_min_mhz,      Least and greatest closed-loop -3 dB point
+====================  ===========================================================
+Figure                Definition
+====================  ===========================================================
+pm_deg                Least phase margin, with pm_band and pm_vctrl where it falls
+bw_min_mhz            Least open-loop unity-gain frequency
+bw_max_mhz            Greatest open-loop unity-gain frequency
+f3db_min_mhz,         Least and greatest closed-loop -3 dB point
 f3db_max_mhz
-lock_us            Worse lock time of the two references from ``kisora.logic``
-fit_error_pct      Worst miss of the tank fit at a measured point
-push_ppm_code      Frequency change per tail code step at the trim, band 8, in ppm
-=================  =============================================================
+pm_icp_low_deg,       Least phase margin with every code's Icp 5 % below and 5 %
+pm_icp_high_deg       above the bench's own
+bw_min_icp_low_mhz    Least unity-gain frequency with Icp 5 % below the bench's
+bw_max_icp_high_mhz   Greatest unity-gain frequency with Icp 5 % above the bench's
+lock_us               Worse lock time of the two references from the logic's bench,
+                      its pump model on the bench's pump table
+pump_low_v,           The range about 0.9 V over which the up and dn currents of
+pump_high_v           every code keep 90 % of their value at 0.9 V
+pump_sweep_error_pct  Largest difference of the swept current at 0.9 V from the
+                      pulsed Icp over the eight codes
+fit_error_pct         Worst miss of the tank fit at a measured point
+push_ppm_code         Frequency change per tail code step at the trim, band 8, in ppm
+====================  ===========================================================
+
+The Icp spread is taken as 5 % below and above the bench's own Icp, for
+every code, with R1 held. The icp bench's extreme mismatch samples can't be
+read here, since benches share no results and the model bench runs its
+corner without mismatch. pump_icp_r1 admits any sample from 5.24 to 5.78 V,
+within 5 % of the design's 5.51 V, and the bench's own Icp x R1 at code 3
+lies within 0.5 % of 5.51 V at every corner, so the two ends cover the
+samples that the row passes. The crossover rises with Icp, so its least
+value falls at the low end and its greatest at the high end, and
+``signoff/parts/model.toml`` holds four rows on these figures: margin at
+least 55 degrees at both ends and the crossover inside 2-4 MHz.
 
 The measured block values are printed as well (icp_ua_c0 to icp_ua_c7,
 r1_kohm, c1_pf, c2_pf and its parts, load_r_ohm, load_c_pf, pfd_delay_ps).
@@ -207,6 +250,50 @@ bw_max_mhz              3.84        3.61        3.79
 lock_us                 24.35       24.35       24.35
 ======================  ==========  ==========  ==========
 
+5.1 Pump table and the ends of the Icp spread
+---------------------------------------------
+
+The runs below are ``signoff sim signoff/kisora.toml model --corner
+CORNER`` at commit d803f31 on 2026-12-23, on the schematics with the
+extracted vco_caps and the committed pump codes. The pump table at tt
+(code 4, the loop bench's code at tt) gives the up and dn currents below.
+
+==========  ==========  ==========
+vctrl, V    up, uA      dn, uA
+==========  ==========  ==========
+0.1         1414        -857
+0.2         1500        -1366
+0.9         1621        -1625
+1.4         1598        -1629
+1.5         1529        -1629
+1.6         1262        -1630
+1.7         731         -1630
+==========  ==========  ==========
+
+Every code keeps 90 % of its 0.9 V current from 0.2 to 1.55 V, and the
+swept current at 0.9 V lies within 0.002 % of the pulsed Icp. The reach is
+ground and vdd at every code. The figures of each run are listed below.
+
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+pm_deg                   57.74       55.15       59.97
+bw_min_mhz               2.081       2.125       2.213
+bw_max_mhz               3.769       3.546       3.804
+pm_icp_low_deg           58.54       56.10       60.52
+pm_icp_high_deg          56.94       54.21       59.40
+bw_min_icp_low_mhz       1.984       2.027       2.111
+bw_max_icp_high_mhz      3.936       3.696       3.978
+lock_us                  24.09       23.83       24.35
+Icp x R1 at code 3, V    5.526       5.512       5.517
+ngspice CPU, s           341         303         395
+=======================  ==========  ==========  ==========
+
+The DC points of the pump table took 49, 37 and 96 s at tt, slow and fast. The logic's
+bench on the tt run's table gives the same lock times with the ideal pump
+as with the pump table (24.09 and 23.68 us for 122.88 and 125 MHz),
+because the lock time is set by the sequencer's fixed counts.
+
 6 Findings
 ==========
 
@@ -217,6 +304,22 @@ has lock points near both ends of the window, and the least margin falls
 where the crossover is highest. The slow corner keeps 0.44 degrees in
 the CI run of commit fabb443. Its margin fell from 56.82 degrees in the CI
 run of commit 5c7585a with the drawn C2 and the new tables.
+
+At the ends of the Icp spread the window is narrower than the loop's own
+spread. At tt the crossover falls to 1.984 MHz with Icp 5 % low (band 0),
+at slow the margin falls to 54.21 degrees with Icp 5 % high (band 4 at
+0.9 V, 55.15 degrees at nominal Icp). The margin falls below 55 degrees where the crossover
+rises above about 3.7 MHz, so the usable window is about 2.0-3.7 MHz, while
+Kvco inside a band spans up to 1.76:1 and the 5 % spread each way adds
+1.1:1. A calculation with ``kisora.tables`` on the committed tables in
+``tests/cases`` (each with its load at 0.9 V) gives every band the margin
+and the window over all three corners at both ends of the spread when Icp
+is set freely for each band, but then the best Icp holds the rows by only
+0.5-1 % in crossover and 0.45-1.0 degrees in margin. The pump's codes are
+9-20 % apart, so no code choice can hit that point. Finer pump steps alone
+therefore can't buy the rows, and the cure is a flatter Kvco over the
+landing zone or a filter whose margin stays above 55 degrees up to 4 MHz.
+Neither was tried here, since both change cells outside the model.
 
 The first build (R1 5.10 kohm, C1 46.0 pF, Icp 1.08 mA at code 3) gave
 52.0, 49.3 and 53.8 degrees on its own tables. R1 was then shortened to
