@@ -27,13 +27,19 @@ build/sch/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # ---- drawn bank and varactors ----------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/vco_caps.mag
+layout: build/layout/vco_caps.mag build/joined/vco_caps.spice
 
 # The script draws into an empty folder, since Magic would load an old copy.
 build/layout/vco_caps.mag: layout/vco_caps.tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
+
+# Magic's extraction with each transistor's fingers joined into one device,
+# which the benches simulate in place of one device a finger.
+build/joined/vco_caps.spice: build/layout/vco_caps.mag kisora/fingers.py
+	signoff extract signoff/vco_caps.toml vco_caps
+	$(PYTHON) -m kisora.fingers build/extracted/vco_caps.spice $@
 
 # Writes doc/plots/vco_caps_layout.png from the GDS that signoff extract writes.
 layout-plot: layout
