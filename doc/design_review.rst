@@ -937,3 +937,96 @@ here. The review found no blocker. CH3R-1 to CH3R-5 and CH3R-8 need design
 or bench work. After the review the refmux model was changed to apply the
 set again when clear falls while set is high, which closes CH3R-8 (``logic``
 bench, 60 cases, no failure).
+
+
+6 Third review
+==============
+
+The third review read the design at commit 2ef8508: one ``.ci/run`` on a
+clean clone with an empty HOME, the trim sequence in the RTL, the VCO, bank
+and filter netlists, the noise and tail benches and the model bench's
+inputs. Its findings and the repairs made for them are listed below. The
+figures in the last column are from the runs named there and from the CI
+run recorded in doc/cpu_time.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-24
+     - major
+     - The trim returned its code and lowered tail_fast on the same
+       clk_logic edge (TAIL_OVR the same), so the step reached the tail
+       through the gate-line filter's 0.8-1.3 ms time constant, and the
+       search, pump code and lock ran one code (0.30-0.50 %) above the
+       tables. The preset was vdd/2 while the tables and the logic bench
+       assumed 0.9 V.
+     - tail_fast is held high for 32 clk_logic cycles (two trim steps)
+       after the last code change, then falls, then the search starts.
+       TAIL_OVR is applied at the start of the preset. The trim and the
+       logic bench preset vctrl at vdd/2. The VCO model follows the code
+       through a first-order gate line while tail_fast is low.
+     - ``tail`` bench row tail_search_start (0.128, 0.211 and 0.130 % at
+       tt, slow and fast while designing, against 1 %). ``logic`` bench
+       checks on the tail_fast hold and the settled tail in the search,
+       and the case tail_lag, whose monitor flags a code change with
+       tail_fast low.
+   * - SR-25
+     - major
+     - The tail node's voltage noise, taken with the tank held at 4-17
+       ohm, was weighted by the running core's gain at about 69 ohm, so
+       the tail line read 15 dB low and the total about 2.7 dB low.
+     - Every tail-line source is weighted by its noise current into the
+       held node times the pushing in Hz/A. The tail device is degenerated
+       by 12 ohm and the mirror diode by 864 ohm at 1:72.
+     - ``vco_noise`` rows vco_phase_noise and vco_tail_line_noise, and the
+       known-answer tests of the weighting, which fail for a swapped unit
+       or a factor of 2. The tail line stays less than 10 dB below the core
+       and is listed.
+   * - SR-26
+     - major
+     - The loop model kept the full Icp at every vctrl while the settling
+       run lifts vctrl into the region where the pump's source units lose
+       current, so model_agreement missed at every corner (24-32 %).
+     - The model and loop benches measure the pump's up and dn currents
+       against vctrl at the loop's code, and the model's time-domain path
+       follows them and stops vctrl within the pump's reach. The margin and
+       bandwidth stay small-signal. lock_us uses the same table in the
+       logic bench's pump model.
+     - ``loop`` row model_agreement, ``model`` row lock_time, and the
+       tests of the pump table (a known cut-off gives a known step
+       response, a missing or non-monotonic table fails).
+   * - SR-27
+     - major
+     - The least phase margin at slow was 55.15 degrees against 55, and
+       the icp bench's top Icp x R1 sample at slow gave 54.9, while the
+       row was judged at nominal Icp only.
+     - The model bench prints the least margin and the crossover range at
+       Icp 5 % below and above nominal, the spread that pump_icp_r1
+       admits, at every corner. No design change was made for it.
+     - ``model`` project rows on the margin and bandwidth at both ends of
+       the spread. The margin at slow with Icp 5 % high and the bandwidth
+       at tt with Icp 5 % low miss and are listed.
+   * - SR-28
+     - major
+     - The supply pushing is -405 to -475 MHz/V at the lock band, while
+       the noise budget counted the supply as zero.
+     - ``vco_noise`` prints the supply's share at a stated 10 nV/sqrt(Hz)
+       at 1 MHz and the supply density that keeps the VCO within its
+       row. The varactor wells stay at the VCO supply, for the reason given
+       in the VCO datasheet.
+     - ``vco_noise`` supply figures, the VCO datasheet and the pending
+       list.
+   * - SR-29
+     - minor
+     - The settling run's reference came straight from an ideal source,
+       so its static error (-97.1 ps at slow) held an offset that the
+       transistor loop does not have.
+     - The settling run's reference passes refmux and static_div2 as in
+       the ten-cycle run.
+     - ``loop`` row on the static error.

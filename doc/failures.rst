@@ -677,6 +677,30 @@ Model error of the settling run from vctrl beyond the supply
    13.5 % at tt, slow and fast, with the error following the lock point.
    The row is missed at tt and slow.
 
+Linear pump in the loop model
+   The model kept the full Icp at every vctrl, while the settling run's
+   first pulses lift vctrl by about 0.76 V toward 1.7 V, where the pump's
+   source units lose current, so model_agreement missed at every corner
+   (32.1, 23.8 and 26.8 % in the CI run of commit b6a953e). The model and
+   loop benches now measure the pump's up and dn currents against vctrl at
+   the loop's code at 22 operating points, and the model's time-domain path
+   follows that curve and stops vctrl within the pump's reach. The loop
+   bench at tt then gave 5.40 % (27.0 % with the ideal pump on the same
+   run) and at slow 5.44 %. A DC sweep of the pump was tried first and ran
+   out of time, because under ngbehavior=hsa every point restarts with gmin
+   stepping.
+
+Settling run's reference from an ideal source
+   The settling run took its reference straight from a 30 ps source while
+   the divided clock's edge is about six times slower, so the detector
+   settled with an offset that the transistor loop, whose reference passes
+   refmux, does not have, and the static error at slow read -97.1 ps
+   against the project's 100 ps. The reference now passes refmux and
+   static_div2 as in the ten-cycle run, which gave -45.8 ps at tt against
+   -69.8 ps from the source. With refmux in the path a 20 ps largest step
+   stopped at 164 ns with a time step too small in the bias cell, so the run
+   takes 19 ps.
+
 Copies of bench decks chose another band
    A copy of the loop bench's oscillator search, run directly in ngspice,
    gave tank frequencies about 0.5 % lower and chose band 3 at 0.715 V
@@ -733,6 +757,19 @@ Logic cases outside the drawn bank's range
    tests what it names. The logic bench passes its 60 cases on the new
    tables.
 
+
+Trim handed over before the gate line closed
+   The trim returned its code and lowered tail_fast on the same clk_logic
+   edge, and TAIL_OVR did the same, so the returned code's step reached the
+   tail through the gate-line filter's 0.8-1.3 ms time constant. The band
+   search, the pump code and the lock then ran one code (0.30-0.50 %) away
+   from the trimmed current, and three codes after TAIL_OVR. The trim now
+   holds tail_fast high for 32 clk_logic cycles after its last code change
+   before the search starts, TAIL_OVR is applied at the start of the preset,
+   and the logic bench and the trim preset vctrl at vdd/2 as the chip does.
+   The VCO model follows the code through a first-order gate line, and the
+   tail bench prints the tail current at the search's first window, 0.13 %
+   from its settled value at tt.
 
 8 LC VCO device voltages and supply pushing
 ===========================================
@@ -831,9 +868,15 @@ Extracted bank doubled the loop's CPU time
    44 in its schematic. Every bench that holds the VCO slowed down, the
    ten-cycle core run from 515 s to 1012 s of CPU at tt, and the signoff
    run of the CI run of commit b6a953e summed 264 CPU-minutes of ngspice
-   against 159 before. Not fixed. Fewer, wider switch fingers would cut the
-   count, with the off-state capacitance and range_high at slow (8 MHz to
-   spare) to be checked again.
+   against 159 before. The switches were redrawn with 20 fingers instead of
+   60, their widths chosen on the caps bench so that every bit keeps its
+   capacitance step within 0.1 fF, which cut the vco bench at tt by 18 %.
+   Wider varactor fingers moved the C-V curve through the kit's width bins,
+   and metal2 straps on the switch stripes added 5-17 fF to each plate, so
+   neither was kept. The benches now simulate Magic's extraction with each
+   transistor's fingers joined into one multi-finger device, as the
+   schematic writes it, which cut the vco bench at tt from 418 s to 308 s
+   of CPU in runs side by side.
 
 
 11 VCO phase noise
@@ -850,3 +893,24 @@ Tail line sets the VCO phase noise
    gate line (119-200 Hz) with the tail_fast bypass, after which the bench
    gave -115.15 dBc/Hz at tt on the extracted bank in the CI run of commit
    b6a953e, with the tail line 14.8 dB under the core.
+
+Tail noise weighted by the wrong impedance
+   The noise bench took the tail node's voltage noise with the tank held at
+   frozen bias points, where a pair device in triode holds the node at
+   4-17 ohm, and weighted it by the node's gain in Hz/V measured in the
+   running core, about 60-70 ohm there. The tail read about 15 dB low
+   (-130.3 dBc/Hz against about -116 at tt), and the total -115.2 dBc/Hz
+   against about -112.5. Every tail-line source is now weighted by its
+   noise current into the held node times the pushing in Hz/A. The tests
+   had not caught it because pytest's approx keeps an absolute tolerance of
+   1e-12 beside a relative one, which passes every density far below it;
+   the density comparisons now set abs=0.
+
+Tail device noise above the core's budget
+   With the weighting corrected, the tail device's own noise current gave
+   -112.5 dBc/Hz at tt, with the tail line 0.3 dB under the core. The tail
+   device now has 12 ohm of degeneration and the mirror diode 864 ohm at
+   1:72, which gives -115.1 dBc/Hz at tt. A 3.7 pF capacitor at the tail
+   node raised trim_edge to +2.48 codes at tt and was dropped, and a 1:144
+   diode with 1.73 kohm gave the same noise but a bypass settling of 618 ns
+   at slow. The tail line stays 1.8-6.5 dB under the core against 10 dB.

@@ -29,15 +29,26 @@ LOOP_FIGURES = [("band", "Lock band", ""), ("icp_code", "Pump code", ""), ("vloc
                 ("power_mw", "Power in lock", "mW")]
 NOISE_FIGURES = [("pn_1mhz_dbc", "Phase noise at 1 MHz", "dBc/Hz"),
                  ("core_1mhz_dbc", "Core and tank alone at 1 MHz", "dBc/Hz"),
+                 ("tail_line_dbc", "Tail line at 1 MHz", "dBc/Hz"),
                  ("tail_line_margin_db", "Tail line under the core", "dB"),
                  ("varactor_margin_db", "Varactor bias under the core", "dB"),
                  ("tank_estimate_dbc", "Tank-loss estimate at 1 MHz", "dBc/Hz"),
+                 ("tail_device_pa_rthz", "Tail device noise current", "pA/sqrt(Hz)"),
+                 ("tail_pushing_mhz_ma", "Tail pushing", "MHz/mA"),
+                 ("supply_pushing_mhz_v", "Supply pushing", "MHz/V"),
+                 ("supply_share_dbc", "Supply share at 10 nV/sqrt(Hz)", "dBc/Hz"),
+                 ("pn_supply_1mhz_dbc", "Phase noise with that supply", "dBc/Hz"),
+                 ("supply_allowed_nv_rthz", "Supply density for -110 dBc/Hz", "nV/sqrt(Hz)"),
                  ("band", "Band", ""), ("tail_code", "Tail code", ""), ("amplitude_v", "Amplitude", "V"),
                  ("isf_rms", "ISF rms", ""), ("share_tank_core_pct", "Share of core devices", "%"),
                  ("share_tank_coil_pct", "Share of coil loss", "%"),
                  ("share_varactor_bias_pct", "Share of varactor bias", "%"),
                  ("share_tail_mirror_pct", "Share of tail mirror", "%"),
                  ("share_tail_input_pct", "Share of tail bias input", "%")]
+MODEL_FIGURES = [("pm_icp_low_deg", "Least margin, Icp 5 % low", "deg"),
+                 ("pm_icp_high_deg", "Least margin, Icp 5 % high", "deg"),
+                 ("bw_min_icp_low_mhz", "Lowest crossover, Icp 5 % low", "MHz"),
+                 ("bw_max_icp_high_mhz", "Highest crossover, Icp 5 % high", "MHz")]
 VCO_FIGURES = [("device_v_max", "Worst tank device voltage at the preset code", "V"),
                ("pushing_mhz_v", "Supply pushing at the lock band", "MHz/V"),
                ("core_ma", "Core current at the trimmed code", "mA"),
@@ -193,6 +204,10 @@ def main(argv):
     vco_lines = [[label + (f" ({unit})" if unit else ""),
                   *(number(vco[corner][key]) if key in vco[corner] else "" for corner in CORNERS)]
                  for key, label, unit in VCO_FIGURES]
+    model = read_loop(folder, "model")
+    model_lines = [[label + (f" ({unit})" if unit else ""),
+                    *(number(model[corner][key]) if key in model[corner] else "" for corner in CORNERS)]
+                   for key, label, unit in MODEL_FIGURES]
     text = "\n\n".join([
         note,
         "The locked rows of the specification are listed below.",
@@ -201,11 +216,14 @@ def main(argv):
         rst(["Figure", "tt", "slow", "fast"], loop_lines),
         "The supply current of each block group in lock at tt is listed below.",
         rst(["Block group", "mA"], current_lines),
+        "The model bench's margin and crossover over every band and the landing zone, with the pump "
+        "current 5 % below and above its nominal value, are listed below.",
+        rst(["Figure", "tt", "slow", "fast"], model_lines),
         "The vco bench's figures outside the locked rows are listed below.",
         rst(["Figure", "tt", "slow", "fast"], vco_lines),
         "The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed "
-        "tail code, are listed below. Every figure is an estimate, and the shares are of the total "
-        "phase noise at 1 MHz.",
+        "tail code, are listed below. Every figure is an estimate, the shares are of the total "
+        "phase noise at 1 MHz, and the supply is counted only in the two rows that name it.",
         rst(["Figure", "tt", "slow", "fast"], noise_lines)])
     replace(ROOT / "doc" / "datasheet.rst", text)
 
