@@ -196,16 +196,22 @@ Share of tail bias input (%)           0.05613  0.03171  0.08943
 The VCO's phase noise is estimated by the vco_noise bench, at the lock band
 for 4.0 GHz and the trimmed tail code, on the extracted bank. The impulse
 sensitivity function of the tank comes from 32 charge kicks in one
-transient, the device densities from .noise at 32 bias points of one cycle,
-and the varactor gate-bias nodes, the tail node, the tail's bias input and
-the supply are each weighted by their own measured frequency gain. Its
-figures are in section 4, and the method is described in ``doc/vco.rst``.
-Every figure is an estimate, since ngspice has no periodic noise analysis.
-The plot ``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
+transient and the device densities from .noise at 32 bias points of one
+cycle. The varactor gate-bias nodes are weighted by their own measured
+frequency gain, and every source on the tail line by its noise current into
+the held tail node times the tail pushing in Hz/A. Its figures are in
+section 4, and the method is described in ``doc/vco.rst``. Every figure is
+an estimate, since ngspice has no periodic noise analysis. The plot
+``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
 
-The VCO's supply pushing at the lock band (section 4) is stated for the
-integrator. Ripple on the VCO's supply pin at the reference frequency
-modulates the VCO directly, so that pin must be kept quiet. At about
+The VCO's supply pushing at the lock band is about -400 to -450 MHz/V
+(section 4), and no regulator for the VCO's supply is part of this block.
+The vco_noise bench states the supply's share at 10 nV/sqrt(Hz) at 1 MHz,
+the white input noise of a simple regulator's error pair at 0.2 mS a device,
+and prints the supply noise density at 1 MHz that keeps the VCO within
+-110 dBc/Hz with its own noise (section 4, about 8.5-9.4 nV/sqrt(Hz)). The
+supply that feeds the VCO must stay under that density. Ripple on that
+supply at the reference frequency modulates the VCO directly. At about
 -410 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
 
 The jitter of the locked loop is not estimated yet. The reference will be
