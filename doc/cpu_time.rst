@@ -272,6 +272,32 @@ step at tt, so its hold stays too, because a trip read one step late moves
 the trip rows by 0.5 %. The divider runs keep 50 steps a VCO cycle
 and the pump keeps its 10 ps steps, which its ripple needs.
 
+2.5 The drawn bank's fingers
+----------------------------
+
+The bank switches were redrawn with 20 fingers in place of 60, with the
+total width of each switch kept and the finger widths chosen on the caps
+bench so that each bit's capacitance step holds within 0.1 fF. The varactors
+keep their 34 fingers, since a wider finger moves the C-V curve through the
+kit's width bins. Magic still extracts every finger as a device, so the
+benches simulate Magic's extraction with each transistor's fingers joined
+into one multi-finger device (``kisora/fingers.py``, run by ``make
+layout``), as the schematic writes it, with every capacitor and resistor
+kept as extracted. The joined netlist holds 16 transistors against 62, and
+signoff matches it against the schematic through the cell's ``extracted``
+key.
+
+The vco bench at tt, run with ``signoff sim signoff/kisora.toml vco --corner
+tt`` at the same time in two copies of commit 0672ca0 (the degenerated tail
+and the redrawn switches) with the joining added as committed in 006e52f,
+one simulating Magic's extraction and one the joined netlist, took 417.6 s and 307.8 s of CPU (user time from
+``/usr/bin/time``). The redrawn switches alone had cut it from 518 s to
+426 s in runs of the same kind on the cell before. Between the two netlists
+the highest frequency moved by 0.07 % (4.1026 to 4.1053 GHz), the smallest
+and largest band steps by 0.06 and 0.25 % of their values, and the band-mean
+Kvco by up to 1.3 % (121.8 to 123.4 MHz/V in band 0), because the model sees
+a multi-finger device in place of separate ones.
+
 3 Two-run form of the lock check
 ================================
 
