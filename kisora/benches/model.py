@@ -445,7 +445,7 @@ def lock_time(table_path, pump_path, folder):
         label = f"lock_time_{int(round(reference))}"
         result = logic.run_case(vvp, folder / "lock", label, "lock", table_path,
                                 ["+strap=0", f"+ref_a_hz={reference:.9g}", "+ref_b_hz=0",
-                                 f"+pump_table={pump_path.resolve()}"])
+                                 f"+pump_table={pump_path.resolve()}", logic.supply_option(table_path)])
         if not result["lock_us"]:
             raise BenchError(f"{label}: no lock on {table_path}")
         times.append(result["lock_us"][0] * 1e-6)
