@@ -569,7 +569,7 @@ def settling_run(info, folder, osc, vctrl_load, code):
     control = ("save ref div vctrl theta up dn\n"
                f"tran {SETTLE_STEP} {SETTLE_SPAN} 0 {SETTLE_MAX}\n"
                "wrdata settle.txt v(ref) v(div) v(vctrl) v(theta) v(up) v(dn)")
-    spice.run(deck(info, "Kisora settling run, behavioural oscillator", body, control), folder, "settle", 12)
+    spice.run(deck(info, "Kisora settling run, behavioural oscillator", body, control), folder, "settle", 28)
     data = spice.read_wrdata(folder / "settle.txt")
     half = info["vdd"] / 2
     check_detector_idle(data["time"], data["v(up)"], data["v(dn)"], first - 0.1e-9, info["vdd"])
