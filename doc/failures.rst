@@ -701,6 +701,21 @@ Settling run's reference from an ideal source
    stopped at 164 ns with a time step too small in the bias cell, so the run
    takes 19 ps.
 
+Settling run stopped by its own time-out
+   With the reference through refmux the settling run takes about 9
+   CPU-minutes, and in a signoff run with every core busy it passed the
+   bench's 12-minute guard at every corner after about 430 s of CPU, so the
+   loop bench printed no lock figures. The guard is now 28 minutes, as for
+   the ten-cycle run, and only stops a run that hangs.
+
+Lock cases without the corner's supply
+   The filter model of the logic bench now stops unless it is given the
+   corner's supply (+vdd=), so that its preset follows vdd/2. The model
+   bench's own lock cases, which run the same models on the measured pump
+   table, did not pass it, and the model bench failed at every corner
+   before it printed lock_time. They now pass the same supply option as the
+   logic bench.
+
 Copies of bench decks chose another band
    A copy of the loop bench's oscillator search, run directly in ngspice,
    gave tank frequencies about 0.5 % lower and chose band 3 at 0.715 V
