@@ -334,7 +334,7 @@ detector's inputs trip well below vdd/2, so the loop settled 29-51 ps
 earlier than the transistor loop does (-97.1 ps at slow in the CI run of
 commit fabb443). With the reference through refmux and static_div2 the
 static error is -45.8 and -58.6 ps at tt and slow against the detector
-offsets of -41.5 and -50.4 ps that the same bench measures through refmux. The old deck, run by hand on
+offsets of -41.5 and -50.4 ps that the same bench measures through refmux. The old deck, run directly in ngspice on
 the same build with the 19 ps step, gave -69.8 ps. The refmux path costs
 CPU: the settling run took 524 s at tt against 156 s for the old deck.
 

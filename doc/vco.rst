@@ -860,7 +860,7 @@ supply_pushing_mhz_v    -408.7     -449.0     -396.8
 CPU time (s)            210        200        234
 ======================  =========  =========  =========  ==============
 
-The CPU time is the whole command's, from /usr/bin/time, while one other
+The CPU time is the whole command's, from GNU time, while one other
 bench ran beside it. Of it, the trim took 31-47 s, the band choice 11-12 s
 and 32-37 s, the gain runs 44-47 s, the kicked run 57-59 s and the two sets
 of noise runs 20-28 s. The bench took 226, 202 and 258 s in the CI run of
