@@ -142,11 +142,15 @@ def check_table(table, name="table"):
         raise TableError(f"{name}: push_per_code is not finite")
 
 
-def read_table(path):
+def _read(path, parse):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} does not exist")
-    return parse_table(path.read_text(), str(path))
+    return parse(path.read_text(), str(path))
+
+
+def read_table(path):
+    return _read(path, parse_table)
 
 
 def format_table(table, comments=()):
@@ -224,10 +228,7 @@ def pump_curve(table, code):
 
 
 def read_pump_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path} does not exist")
-    return parse_pump_table(path.read_text(), str(path))
+    return _read(path, parse_pump_table)
 
 
 def format_pump_table(table, comments=()):
