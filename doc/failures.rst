@@ -929,3 +929,12 @@ Tail device noise above the core's budget
    node raised trim_edge to +2.48 codes at tt and was dropped, and a 1:144
    diode with 1.73 kohm gave the same noise but a bypass settling of 618 ns
    at slow. The tail line stays 1.8-6.5 dB under the core against 10 dB.
+
+Detector window after the tail degeneration
+   With the tail degenerated, the signoff run of commit 61f616d gave a
+   voltage-limited amplitude of 1.651 V at slow against 1.715 V before, while
+   the detector's trip stayed at 1.496 V, so the trip sits at 90.6 % of V_lim
+   against the 85-90 % window. The degeneration drops about 84 mV at the
+   voltage-limited current of 7 mA, which is the likely cause. Not fixed: the
+   detector's threshold has to move down with V_lim, and the rows stand on
+   the pending list.
