@@ -76,13 +76,11 @@ make loop
 make test
 ```
 
-`make loop` runs the loop bench under `signoff sim` at tt (about 13 minutes
-on one core). The bench's progress lines are shown, indented, while it runs,
-and signoff's figures and rows for the bench are printed at the end. Its exit
-status is that of signoff, so it is zero only when every row of the loop
-bench is met. While model_agreement stands on the pending list, `make loop`
-ends in `make: *** [Makefile:...: loop] Error 1` even when every lock row is
-met. The figures printed above that line are the result.
+`make loop` runs the loop bench under `signoff sim` at tt (about 17
+minutes). The bench's progress lines are shown, indented, while it runs,
+and signoff's figures and rows for the bench are printed at the end. Its
+exit status is that of signoff, so it is zero only when every row of the
+loop bench is met at tt.
 
 `make netlists` writes the leaf cells' netlists from their xschem schematics
 into `build/sch/`, and `make layout` draws the bank and varactors (vco_caps)
