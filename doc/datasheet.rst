@@ -235,10 +235,12 @@ Every unmet row and every part not built yet is listed in
 are the jitter estimate of the locked loop, the logic's OpenROAD flow, the
 output buffer's bias and the crossings run. On the extracted bank the VCO's
 tuning budgets (coverage to 4.40 GHz at tt, band step, span, and Kvco at
-slow) are missed while the locked range rows hold, with 8 MHz to spare on
-range_high at slow, so the bank needs re-centring. The varactors exceed
-1.95 V at the preset amplitude, the trim misses the regime edge by 1.69
-codes at slow, and the model's phase-step response misses the settling run
-by more than 20 % at every corner, where the 1 ns starting error drives the
-pump out of its compliance. The whole CI run exceeds the 190 CPU-minute
-ceiling (``doc/cpu_time.rst``).
+slow) are missed while the locked range rows hold, so the bank needs
+re-centring. The varactors exceed 1.95 V at the preset amplitude, and the
+trim misses the regime edge by about 1.6 codes at slow. The tail line sits
+2-6 dB under the core's noise against 10 dB, the margin at slow falls to
+54.4 degrees with the pump current 5 % high, and after the tail
+degeneration the detector trips at 90.6 % of the voltage-limited amplitude
+at slow. No regulator for the VCO's supply is part of the block, and the
+supply must stay under the density stated in section 5. The whole CI run
+exceeds the 190 CPU-minute ceiling (``doc/cpu_time.rst``).
