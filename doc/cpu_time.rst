@@ -9,6 +9,21 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+The CI run of commit 027db96, after the repairs of the third review
+(``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-23),
+took 2457 s of wall time and 14189 s of CPU (14063 s user and 127 s
+system, from ``/usr/bin/time`` around ``.ci/run``), which is 236.5
+CPU-minutes against the ceiling of 190, so the ceiling is still missed and
+stays on the pending list. That run ended in an error only because the
+bank fault's build also wrote the joined netlist, which the faulted drawing
+cannot pass. Its benches are listed in section 2.6.
+
+The CI run of commit 5a6f87e, in which the bank fault builds only the
+drawing, took 2309 s of wall time and 13130 s of CPU (13015 s user and
+115 s system, from ``/usr/bin/time`` around ``.ci/run``), which is
+218.8 CPU-minutes against the ceiling of 190. Its cells and benches are
+those of commit 027db96, and it exited with status 0.
+
 The CI run of commit 678d2e7, the first with the extracted vco_caps, the
 filtered tail and the vco_noise bench (``.ci/run`` on a clean clone with an
 empty HOME, 8 cores), took 2704 s of wall time and 15109 s of CPU (14963 s
@@ -297,6 +312,52 @@ the highest frequency moved by 0.07 % (4.1026 to 4.1053 GHz), the smallest
 and largest band steps by 0.06 and 0.25 % of their values, and the band-mean
 Kvco by up to 1.3 % (121.8 to 123.4 MHz/V in band 0), because the model sees
 a multi-finger device in place of separate ones.
+
+2.6 The CI run after the third review
+-------------------------------------
+
+The sums over the runs of each bench in the signoff run of the CI run of
+commit 027db96 are listed below in CPU-minutes, beside those of the CI run
+of commit b6a953e (section 2.2).
+
+=============  ======  ======  ======  =======  =======  ======================
+Bench          tt      slow    fast    Total    b6a953e  Note
+=============  ======  ======  ======  =======  =======  ======================
+loop           27.25   25.94   27.40   80.59    76.20    settling through refmux
+pump           10.51   10.24   12.59   33.34    47.46    10 samples a corner
+vco            5.85    5.71    6.48    18.05    30.56
+divider        6.01    5.72    6.22    17.96    18.39
+model          4.76    4.32    6.81    15.89    17.22    pump curve added
+refpath        3.55    3.44    4.64    11.63    18.95
+vco_noise      2.23    2.10    2.80    7.12     11.43
+counter        2.24    2.09    2.20    6.53     9.61     -40 C and 125 C
+peakdet        1.88    1.87    1.88    5.62     6.60
+cpump          1.36    1.57    2.01    4.94     5.95
+trim           1.34    1.36    1.75    4.46     8.39
+pfd            0.91    0.82    1.06    2.80     3.23
+refpath_hold   0.95    0.85    0.73    2.53     4.94     -40 C and 125 C
+bias           0.49    0.51    0.47    1.46     1.53     10 samples a corner
+icp            1.14    -       -       1.14     1.60     10 samples at tt
+tspc           0.07    0.05    0.08    0.21     0.24
+tail           0.05    0.03    0.03    0.12     0.09
+startup        -       0.04    -       0.04     0.05
+cmlbuf         0.01    0.01    0.02    0.04     0.06
+Sum                                    214.5    263.7
+=============  ======  ======  ======  =======  =======  ======================
+
+The joined fingers and the redrawn switches brought every bench that holds
+the VCO down (vco by 41 %, pump by 30 %, vco_noise by 38 %), and the step
+and save-list changes of section 2.4 the benches without it. The loop bench
+grew, because its settling run now takes its reference through refmux and
+static_div2 with a 19 ps largest step, about 12 CPU-minutes a corner in
+this run against about 3 before, and the ten-cycle core run takes about 13.
+The loop bench is now 38 % of the whole. Each run's CPU was also charged
+more in this run, with every core busy, than in the runs of one bench at a
+time (the core run at tt took 760 s here against 652 s beside one other
+bench), as section 2.3 found for the benches without the VCO. Reaching the
+ceiling needs the settling run's cost back near its 156 s without refmux
+(for example a shorter span once the static error's window is shown to
+need less), or the ten-cycle run shortened.
 
 3 Two-run form of the lock check
 ================================

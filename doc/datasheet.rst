@@ -81,64 +81,64 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the signoff run in the CI run of commit b6a953e on 2026-12-22 (.ci/run on a clean clone with an empty HOME, stopped during the planted faults once the benches had finished; the CI run of commit 678d2e7, whose cells and benches are the same, gives the verdict). The bank and varactors (vco_caps) are simulated from their extracted layout and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit 5a6f87e on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ===================  ====================  ====================
-Row                           Limit           tt                   slow                  fast
-============================  ==============  ===================  ====================  ====================
-range_low                     <= 3.90 GHz     3.426                3.324                 3.506
-range_high                    >= 4.05 GHz     4.107                4.058                 4.124
-band_overlap                  >= 20 %         49.55                42.05                 55.23
-startup_gain                  >= 3            -                    4.962                 -
-vco_phase_noise               <= -110 dBc/Hz  -115.2               -114.7                -115.4
-jitter                        <= 1.5 ps       not measured         -                     -
-jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
-phase_margin                  >= 55 deg       57.74                55.15                 59.97
-bandwidth_low                 >= 2 MHz        2.081                2.125                 2.213
-bandwidth_high                <= 4 MHz        3.769                3.546                 3.804
-lock_time                     <= 30 us        24.09                23.83                 24.35
-ref_spur                      <= -42 dBc      -67.8 (worst of 10)  -63.83 (worst of 10)  -66.91 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        36.64 (worst of 10)  44.8 (worst of 10)    33.98 (worst of 10)
-power                         <= 36 mW        32.4                 -                     -
-lock_typical_settled          <= 10 ps        1.385                -                     -
-lock_typical_count            <= 0            0                    -                     -
-lock_typical_correction       0.5 to 2.0      0.9336               -                     -
-lock_settled                  <= 10 ps        1.385                2.35                  0.3962
-lock_count                    <= 0            0                    0                     0
-lock_correction               0.5 to 2.0      0.9336               0.911                 0.8891
-model_agreement               <= 20 %         32.15                23.79                 26.85
-logic_bench                   <= 0            0                    -                     -
-logic_reset                   <= 0            0                    -                     -
-flow_violations               <= 0            not measured         -                     -
-flow_setup_slack              >= 0 ns         not measured         -                     -
-flow_hold_slack               >= 0 ns         not measured         -                     -
-============================  ==============  ===================  ====================  ====================
+============================  ==============  ====================  ===================  ====================
+Row                           Limit           tt                    slow                 fast
+============================  ==============  ====================  ===================  ====================
+range_low                     <= 3.90 GHz     3.423                 3.323                3.497
+range_high                    >= 4.05 GHz     4.105                 4.067                4.113
+band_overlap                  >= 20 %         49.42                 41.96                54.66
+startup_gain                  >= 3            -                     4.906                -
+vco_phase_noise               <= -110 dBc/Hz  -115                  -115.5               -115.2
+jitter                        <= 1.5 ps       not measured          -                    -
+jitter_stretch (stretch)      <= 1.1 ps       not measured          -                    -
+phase_margin                  >= 55 deg       57.87                 55.3                 60.26
+bandwidth_low                 >= 2 MHz        2.104                 2.117                2.185
+bandwidth_high                <= 4 MHz        3.753                 3.53                 3.738
+lock_time                     <= 30 us        24.87                 24.61                25.13
+ref_spur                      <= -42 dBc      -65.34 (worst of 10)  -64.2 (worst of 10)  -70.01 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        38.2 (worst of 10)    47.11 (worst of 10)  35.08 (worst of 10)
+power                         <= 36 mW        32.29                 -                    -
+lock_typical_settled          <= 10 ps        1.62                  -                    -
+lock_typical_count            <= 0            0                     -                    -
+lock_typical_correction       0.5 to 2.0      0.9661                -                    -
+lock_settled                  <= 10 ps        1.62                  2.371                0.8792
+lock_count                    <= 0            0                     0                    0
+lock_correction               0.5 to 2.0      0.9661                0.9305               0.9014
+model_agreement               <= 20 %         6.569                 5.42                 7.208
+logic_bench                   <= 0            0                     -                    -
+logic_reset                   <= 0            0                     -                    -
+flow_violations               <= 0            not measured          -                    -
+flow_setup_slack              >= 0 ns         not measured          -                    -
+flow_hold_slack               >= 0 ns         not measured          -                    -
+============================  ==============  ====================  ===================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
 ===================================  ======  ======  ======
 Figure                               tt      slow    fast
 ===================================  ======  ======  ======
-Lock band                            1       0       1
-Pump code                            4       3       4
-Lock voltage (V)                     1.052   0.9482  1.036
-Kvco (MHz/V)                         104.7   113.2   103.7
-Icp at the pump code (uA)            1625    1207    1941
+Lock band                            0       0       0
+Pump code                            3       3       3
+Lock voltage (V)                     0.789   0.9242  0.9006
+Kvco (MHz/V)                         119.9   116.4   108.5
+Icp at the pump code (uA)            1440    1207    1723
 R1 (kohm)                            3.825   4.568   3.202
 C1 (pF)                              99.13   111.2   87.66
 C2 (pF)                              0.3064  0.3469  0.2684
-VCO control-input load (pF)          3.051   3.474   2.744
-VCO control-input resistance (kohm)  0.5735  0.6842  0.4794
-settled_ps (ps)                      1.385   2.35    0.3962
-Static phase error (ps)              -69.48  -92.49  -53.76
-Drift before the step (ps)           1.074   1.347   1.353
+VCO control-input load (pF)          3.251   3.489   2.866
+VCO control-input resistance (kohm)  0.5784  0.6834  0.4835
+settled_ps (ps)                      1.62    2.371   0.8792
+Static phase error (ps)              -33.98  -57.45  -31.95
+Drift before the step (ps)           0.7591  1.29    1.171
 count_error                          0       0       0
-correction_ratio                     0.9336  0.911   0.8891
-Model error, settling run (%)        32.15   23.79   26.85
-Model error, ten-cycle run (%)       3.241   2.266   4.48
-Power in lock (mW)                   32.4    28.58   37.33
+correction_ratio                     0.9661  0.9305  0.9014
+Model error, settling run (%)        6.569   5.42    7.208
+Model error, ten-cycle run (%)       5.771   2.42    4.583
+Power in lock (mW)                   32.29   28.75   37.44
 ===================================  ======  ======  ======
 
 The supply current of each block group in lock at tt is listed below.
@@ -146,47 +146,65 @@ The supply current of each block group in lock at tt is listed below.
 ===========================  =======
 Block group                  mA
 ===========================  =======
-VCO core and caps            5.945
+VCO core and caps            6.146
 Output buffer                5.282
 Divider chain                3.382
-Charge pump and buffer       2.755
+Charge pump and buffer       2.495
 Bias                         0.4185
-PFD                          0.1403
+PFD                          0.1415
 Reference path and counters  0.0417
-Peak detector                0.03313
+Peak detector                0.03314
 ===========================  =======
+
+The model bench's margin and crossover over every band and the landing zone, with the pump current 5 % below and above its nominal value, are listed below.
+
+=====================================  =====  =====  =====
+Figure                                 tt     slow   fast
+=====================================  =====  =====  =====
+Least margin, Icp 5 % low (deg)        58.66  56.25  60.79
+Least margin, Icp 5 % high (deg)       57.07  54.37  59.7
+Lowest crossover, Icp 5 % low (MHz)    2.006  2.02   2.084
+Highest crossover, Icp 5 % high (MHz)  3.918  3.68   3.909
+=====================================  =====  =====  =====
 
 The vco bench's figures outside the locked rows are listed below.
 
 ================================================  ======  ======  ======
 Figure                                            tt      slow    fast
 ================================================  ======  ======  ======
-Worst tank device voltage at the preset code (V)  2.105   1.977   2.232
-Supply pushing at the lock band (MHz/V)           -408.2  -426.8  -405.1
-Core current at the trimmed code (mA)             5.715   5.679   6.03
-Trimmed tail code                                 13      14      12
+Worst tank device voltage at the preset code (V)  2.098   1.967   2.226
+Supply pushing at the lock band (MHz/V)           -415.9  -457.8  -404.5
+Core current at the trimmed code (mA)             5.791   5.701   6.155
+Trimmed tail code                                 12      13      11
 ================================================  ======  ======  ======
 
-The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed tail code, are listed below. Every figure is an estimate, and the shares are of the total phase noise at 1 MHz.
+The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed tail code, are listed below. Every figure is an estimate, the shares are of the total phase noise at 1 MHz, and the supply is counted only in the two rows that name it.
 
-=====================================  =======  =======  =======
-Figure                                 tt       slow     fast
-=====================================  =======  =======  =======
-Phase noise at 1 MHz (dBc/Hz)          -115.2   -114.7   -115.4
-Core and tank alone at 1 MHz (dBc/Hz)  -115.4   -115.1   -115.5
-Tail line under the core (dB)          14.81    14.27    15.76
-Varactor bias under the core (dB)      15.25    13.59    18.35
-Tank-loss estimate at 1 MHz (dBc/Hz)   -130.4   -128.8   -131.9
-Band                                   1        0        2
-Tail code                              13       14       12
-Amplitude (V)                          1.72     1.636    1.8
-ISF rms                                0.9054   0.8517   0.9715
-Share of core devices (%)              86.77    84.83    88.72
-Share of coil loss (%)                 4.792    5.641    4.119
-Share of varactor bias (%)             2.807    4.046    1.403
-Share of tail mirror (%)               3.049    3.431    2.461
-Share of tail bias input (%)           0.05613  0.03171  0.08943
-=====================================  =======  =======  =======
+============================================  ======  =======  ======
+Figure                                        tt      slow     fast
+============================================  ======  =======  ======
+Phase noise at 1 MHz (dBc/Hz)                 -115    -115.5   -115.2
+Core and tank alone at 1 MHz (dBc/Hz)         -116.9  -116.7   -117.4
+Tail line at 1 MHz (dBc/Hz)                   -119.8  -123     -119.4
+Tail line under the core (dB)                 2.941   6.337    1.985
+Varactor bias under the core (dB)             13.74   11.8     14.97
+Tank-loss estimate at 1 MHz (dBc/Hz)          -130.4  -128.7   -132
+Tail device noise current (pA/sqrt(Hz))       30.09   31.05    28.84
+Tail pushing (MHz/mA)                         -47.77  -32.21   -52.25
+Supply pushing (MHz/V)                        -405.7  -444.7   -391.9
+Supply share at 10 nV/sqrt(Hz) (dBc/Hz)       -110.8  -110     -111.2
+Phase noise with that supply (dBc/Hz)         -109.4  -109     -109.7
+Supply density for -110 dBc/Hz (nV/sqrt(Hz))  9.101   8.531    9.521
+Band                                          1       0        1
+Tail code                                     12      13       11
+Amplitude (V)                                 1.708   1.612    1.811
+ISF rms                                       0.9214  0.8381   0.95
+Share of core devices (%)                     56.86   67.89    53.52
+Share of coil loss (%)                        4.827   6.75     3.712
+Share of varactor bias (%)                    2.727   5.083    1.912
+Share of tail mirror (%)                      32.47   17.83    37.34
+Share of tail bias input (%)                  0.2986  0.07008  0.6827
+============================================  ======  =======  ======
 
 .. end of results
 

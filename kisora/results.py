@@ -184,7 +184,7 @@ def main(argv):
     header = ["Row", "Limit", "tt", "slow", "fast"]
     locked = locked_table(rows, limits, folder)
     note = (f"Figures from {run}. The bank and varactors (vco_caps) are simulated from their extracted "
-            "layout and every other cell from its schematic. "
+            "layout, with each transistor's fingers joined, and every other cell from its schematic. "
             "Where a row failed to run at one corner, signoff keeps no figure for it, so the "
             "figures the bench printed at the other corners are taken from its command log. "
             "A dash is a corner where the specification does not set the row. "

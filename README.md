@@ -33,31 +33,31 @@ The table below holds every locked row of the specification. `doc/datasheet.rst`
 has the loop's figures at each corner and the power by block.
 
 <!-- results -->
-Figures from the signoff run in the CI run of commit b6a953e on 2026-12-22 (.ci/run on a clean clone with an empty HOME, stopped during the planted faults once the benches had finished; the CI run of commit 678d2e7, whose cells and benches are the same, gives the verdict). The bank and varactors (vco_caps) are simulated from their extracted layout and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit 5a6f87e on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| range_low | <= 3.90 GHz | 3.426 | 3.324 | 3.506 |
-| range_high | >= 4.05 GHz | 4.107 | 4.058 | 4.124 |
-| band_overlap | >= 20 % | 49.55 | 42.05 | 55.23 |
-| startup_gain | >= 3 | - | 4.962 | - |
-| vco_phase_noise | <= -110 dBc/Hz | -115.2 | -114.7 | -115.4 |
+| range_low | <= 3.90 GHz | 3.423 | 3.323 | 3.497 |
+| range_high | >= 4.05 GHz | 4.105 | 4.067 | 4.113 |
+| band_overlap | >= 20 % | 49.42 | 41.96 | 54.66 |
+| startup_gain | >= 3 | - | 4.906 | - |
+| vco_phase_noise | <= -110 dBc/Hz | -115 | -115.5 | -115.2 |
 | jitter | <= 1.5 ps | not measured | - | - |
 | jitter_stretch (stretch) | <= 1.1 ps | not measured | - | - |
-| phase_margin | >= 55 deg | 57.74 | 55.15 | 59.97 |
-| bandwidth_low | >= 2 MHz | 2.081 | 2.125 | 2.213 |
-| bandwidth_high | <= 4 MHz | 3.769 | 3.546 | 3.804 |
-| lock_time | <= 30 us | 24.09 | 23.83 | 24.35 |
-| ref_spur | <= -42 dBc | -67.8 (worst of 10) | -63.83 (worst of 10) | -66.91 (worst of 10) |
-| static_phase_error (stretch) | <= 60 ps | 36.64 (worst of 10) | 44.8 (worst of 10) | 33.98 (worst of 10) |
-| power | <= 36 mW | 32.4 | - | - |
-| lock_typical_settled | <= 10 ps | 1.385 | - | - |
+| phase_margin | >= 55 deg | 57.87 | 55.3 | 60.26 |
+| bandwidth_low | >= 2 MHz | 2.104 | 2.117 | 2.185 |
+| bandwidth_high | <= 4 MHz | 3.753 | 3.53 | 3.738 |
+| lock_time | <= 30 us | 24.87 | 24.61 | 25.13 |
+| ref_spur | <= -42 dBc | -65.34 (worst of 10) | -64.2 (worst of 10) | -70.01 (worst of 10) |
+| static_phase_error (stretch) | <= 60 ps | 38.2 (worst of 10) | 47.11 (worst of 10) | 35.08 (worst of 10) |
+| power | <= 36 mW | 32.29 | - | - |
+| lock_typical_settled | <= 10 ps | 1.62 | - | - |
 | lock_typical_count | <= 0 | 0 | - | - |
-| lock_typical_correction | 0.5 to 2.0 | 0.9336 | - | - |
-| lock_settled | <= 10 ps | 1.385 | 2.35 | 0.3962 |
+| lock_typical_correction | 0.5 to 2.0 | 0.9661 | - | - |
+| lock_settled | <= 10 ps | 1.62 | 2.371 | 0.8792 |
 | lock_count | <= 0 | 0 | 0 | 0 |
-| lock_correction | 0.5 to 2.0 | 0.9336 | 0.911 | 0.8891 |
-| model_agreement | <= 20 % | 32.15 | 23.79 | 26.85 |
+| lock_correction | 0.5 to 2.0 | 0.9661 | 0.9305 | 0.9014 |
+| model_agreement | <= 20 % | 6.569 | 5.42 | 7.208 |
 | logic_bench | <= 0 | 0 | - | - |
 | logic_reset | <= 0 | 0 | - | - |
 | flow_violations | <= 0 | not measured | - | - |
@@ -85,7 +85,8 @@ loop bench is met at tt.
 `make netlists` writes the leaf cells' netlists from their xschem schematics
 into `build/sch/`, and `make layout` draws the bank and varactors (vco_caps)
 in Magic from `layout/vco_caps.tcl` into `build/layout/`; every bench that
-holds the VCO simulates that drawn cell as extracted. `make logic` runs the calibration logic's self-checking
+holds the VCO simulates that drawn cell as Magic extracts it, with each
+transistor's fingers joined into one multi-finger device by `kisora/fingers.py`. `make logic` runs the calibration logic's self-checking
 bench in Icarus. `make tables` runs the model bench at tt, slow and fast and
 rewrites the VCO and loop tables in `tests/cases/` and the pump code table in
 `rtl/pump_codes.svh`. `signoff run signoff/kisora.toml` runs every bench at
