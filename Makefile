@@ -41,9 +41,8 @@ build/joined/vco_caps.spice: build/layout/vco_caps.mag kisora/fingers.py
 	signoff extract signoff/vco_caps.toml vco_caps
 	$(PYTHON) -m kisora.fingers build/extracted/vco_caps.spice $@
 
-# Writes doc/plots/vco_caps_layout.png from the GDS that signoff extract writes.
+# Writes doc/plots/vco_caps_layout.png from the GDS that signoff extract wrote for layout.
 layout-plot: layout
-	signoff extract signoff/vco_caps.toml vco_caps
 	$(PYTHON_EXE) layout/plot.py build/extracted/vco_caps.gds doc/plots/vco_caps_layout.png
 
 # ---- tests and sign-off -----------------------------------------------------

@@ -63,16 +63,19 @@ def _whole(word, where):
     return int(word)
 
 
+def _lines(text, name):
+    """Each line's place and words, comments and blank lines left out."""
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            yield f"{name} line {number}", line.split()
+
+
 def parse_table(text, name="table"):
     """The shared VCO and loop table as a dict; any missing, repeated or odd line fails."""
     found = {}
     bands, pumps = {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{name} line {number}"
-        words = line.split()
+    for where, words in _lines(text, name):
         key, values = words[0], words[1:]
         if key in ("band", "icp"):
             if not values:
@@ -183,12 +186,7 @@ PUMP_POINTS    = (8, 128)
 def parse_pump_table(text, name="pump table"):
     """The pump's output current against vctrl for every code, as a dict."""
     corner, points = None, []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{name} line {number}"
-        words = line.split()
+    for where, words in _lines(text, name):
         if words[0] == "corner":
             if corner is not None or len(words) != 2:
                 raise TableError(f"{where}: one corner line with one name is needed")
