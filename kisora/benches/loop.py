@@ -47,10 +47,16 @@ LOCK_ATTEMPTS = 3
 # ---- settling run -------------------------------------------------------------------
 SETTLE_SPAN   = 1.6e-6
 SETTLE_STEP   = 20e-12
-# With the reference through refmux, the tt run with a 20 ps largest step
-# stopped at 164 ns on a time step too small in the bias cell's start-up
-# device, and 19 ps runs through.
-SETTLE_MAX    = 19e-12
+# The edges and the pump's pulses take up under a tenth of each cycle, so
+# the run takes a largest step of 200 ps with ngspice's truncation-error
+# tolerance tightened from 7 to 1, which keeps the steps short through the
+# edges. Against a run with a fixed 10 ps step at tt, the phase errors lay
+# within 1.5 ps and the static error within 0.74 ps, at 239 s of CPU
+# against 1166 s. The fixed 19 ps step of before lay within 0.9 ps, and a
+# fixed 50 ps step moved the static error by 7 ps. The offset runs take the
+# same steps, and their offset lay within 0.8 ps of the 10 ps runs'.
+SETTLE_MAX    = 200e-12
+SETTLE_TOLERANCE = ".option trtol=1"
 START_ERROR   = 1e-9
 EDGE          = 30e-12
 SOURCE_OHMS   = 50
@@ -469,6 +475,7 @@ vshift shift 0 dc 0
 bdiv div_src 0 v = {{vdd/2}} * (1 + tanh({sharp} * sin(2*pi*{fref}*(time - {centre} - v(shift)))))
 rdiv div_src div {ohms}
 .ic {detector}
+{tolerance}
 """
 
 
@@ -488,11 +495,11 @@ def measure_offset(info, folder, osc, code, mux_delay):
                               half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS, mux_path=mux_path(),
                               sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
                               centre=first + EDGE / 2 + mux_delay,
-                              detector=detector_start("xpfd"))
+                              detector=detector_start("xpfd"), tolerance=SETTLE_TOLERANCE)
     control = []
     for index, shift in enumerate(OFFSET_SHIFTS):
         control += [f"alter vshift dc = {shift}", "save ref div vvctrl#branch",
-                    f"tran {SETTLE_STEP} {first + cycles * PERIOD} 0 {SETTLE_STEP}",
+                    f"tran {SETTLE_STEP} {first + cycles * PERIOD} 0 {SETTLE_MAX}",
                     f"wrdata offset_{index}.txt v(ref) v(div) i(vvctrl)", "destroy all"]
     spice.run(deck(info, "Kisora detector offset", body, "\n".join(control)), folder, "offset", 3)
 
@@ -542,6 +549,7 @@ bdiv div_src 0 v = {{vdd/2}} * (1 + tanh({sharp} * sin(2*pi*({fref}*(time - {del
 rdiv div_src div {ohms}
 .ic v(vctrl)={vstart} v(vco_in)={vstart} v(theta)={theta}
 .ic {detector}
+{tolerance}
 """
 
 
@@ -565,7 +573,8 @@ def settling_run(info, folder, osc, vctrl_load, code):
                               target=TARGET, sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
                               delay=osc["delay"],
                               ratio=RATIO, vstart=osc["vlock"], theta=theta,
-                              detector=detector_start("xpfd"), load_r=vctrl_load[0], load_c=vctrl_load[1])
+                              detector=detector_start("xpfd"), load_r=vctrl_load[0], load_c=vctrl_load[1],
+                              tolerance=SETTLE_TOLERANCE)
     control = ("save ref div vctrl theta up dn\n"
                f"tran {SETTLE_STEP} {SETTLE_SPAN} 0 {SETTLE_MAX}\n"
                "wrdata settle.txt v(ref) v(div) v(vctrl) v(theta) v(up) v(dn)")

@@ -31,22 +31,33 @@ VCO_STEP      = 5e-12
 KICK          = 0.015
 OSC_LEVELS    = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/kisora.spice")
 
+# ---- time step of the charge and lock runs ---------------------------------------
+# The pump is idle for 7 of each 8 ns, so a fixed step spends most of its
+# points where nothing moves. Both runs take a largest step of 100 ps with
+# the truncation-error tolerance tightened from ngspice's 7 to 0.5, so the
+# steps stay short through the edges and the pump's pulses. Against runs
+# with a fixed 5 ps step (samples 1 at tt, 3 at slow and 7 at fast), the
+# offset moved by 0.2-0.4 ps and the ripple by 0.1-1.1 %, where the fixed
+# 10 ps step of before gave 0.02-0.07 ps and 0.6-1.6 %; a fixed 20 ps step
+# lifts the ripple by a fifth. Each sample's two runs took 21-26 s of CPU
+# against 47-50 s with the fixed 10 ps step.
+STEP_MAX = 100e-12
+STEP_TOLERANCE = ".option trtol=0.5"
+
 # ---- charge run: two phase offsets into a held vctrl ------------------------------
 # Each window skips the first cycle after a change. The lock run's ripple
 # moves by several percent when the offset moves by a fraction of a
-# picosecond, so this run keeps its 10 ps step.
+# picosecond, so the offset is taken with the fine steps above.
 PROBE         = 100e-12
 PROBE_FROM    = 4
 CHARGE_CYCLES = 8
-CHARGE_STEP   = 10e-12
 WINDOWS       = ((1, 4), (5, 8))
 
 # ---- lock run: 16 cycles into the filter and the oscillator's control input ---------
 # The ripple is periodic from the eighth cycle on. Eight cycles fit its tone
 # within 1.2 % of sixteen (0.1 dB of spur at fast), at two thirds of the CPU
-# time. Its 10 ps step stays, because 20 ps lifts the ripple by a fifth.
+# time.
 LOCK_CYCLES = 16
-LOCK_STEP   = 10e-12
 RIPPLE_FROM = 8
 
 
@@ -138,8 +149,8 @@ def charge_run(info, vctrl, load):
     ref = edges(CHARGE_CYCLES)
     div = edges(PROBE_FROM) + edges(CHARGE_CYCLES, PROBE, PROBE_FROM)
     stop = FIRST + CHARGE_CYCLES * PERIOD
-    text = pump_deck.body(info, ref, div, stop, hold=vctrl, vco_load=load) + "\n" + RESTED
-    control = f"save vhold#branch\ntran 2p {stop:.4e} 0 {CHARGE_STEP:g}\nlet into = i(vhold)\nwrdata charge.txt into"
+    text = pump_deck.body(info, ref, div, stop, hold=vctrl, vco_load=load) + f"\n{RESTED}\n{STEP_TOLERANCE}"
+    control = f"save vhold#branch\ntran 2p {stop:.4e} 0 {STEP_MAX:g}\nlet into = i(vhold)\nwrdata charge.txt into"
     spice.run(pump_deck.deck(info, "Kisora pump charge run", text, control), info["folder"], "charge", minutes=4)
     data = spice.read_wrdata(info["folder"] / "charge.txt")
     charges = []
@@ -155,8 +166,8 @@ def lock_run(info, vctrl, load, offset):
     div = edges(LOCK_CYCLES, offset)
     stop = FIRST + LOCK_CYCLES * PERIOD
     text = pump_deck.body(info, ref, div, stop, vco_load=load)
-    text += f"\n{RESTED} v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}"
-    control = f"save vctrl\ntran 2p {stop:.4e} 0 {LOCK_STEP:g}\nwrdata lock.txt v(vctrl)"
+    text += f"\n{RESTED} v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}\n{STEP_TOLERANCE}"
+    control = f"save vctrl\ntran 2p {stop:.4e} 0 {STEP_MAX:g}\nwrdata lock.txt v(vctrl)"
     spice.run(pump_deck.deck(info, "Kisora pump lock run", text, control), info["folder"], "lock", minutes=6)
     data = spice.read_wrdata(info["folder"] / "lock.txt")
     start = FIRST + RIPPLE_FROM * PERIOD - PERIOD / 2
