@@ -359,6 +359,61 @@ ceiling needs the settling run's cost back near its 156 s without refmux
 (for example a shorter span once the static error's window is shown to
 need less), or the ten-cycle run shortened.
 
+2.7 Time-step tolerance and the KLU solver
+------------------------------------------
+
+Three changes follow the CI run of commit 5a6f87e. Each was measured by
+running that run's own decks directly in ngspice, with signoff's start-up
+file, on 2026-12-23, several decks side by side on the same machine.
+
+The settling run spends most of its points where nothing moves, because its
+edges and the pump's pulses fill less than a tenth of each cycle. A fixed
+step longer than 19 ps moved the static error by 7-13 ps, since too few
+points fell on the reference edge out of refmux. The run now takes a largest
+step of 200 ps with ngspice's truncation-error tolerance (trtol) tightened
+from 7 to 1, so the steps stay short through each edge and long between
+them. The detector offset runs take the same steps. The figures of each run
+are listed below against a run with a fixed 10 ps step at tt.
+
+=============================  ========  =============  =================  =============
+Settling run at tt             CPU (s)   Static (ps)    Largest departure  settled_ps
+=============================  ========  =============  =================  =============
+Fixed 10 ps                    1166      -34.126        0                  1.726
+Fixed 19 ps (CI run)           604       -33.983        0.89 ps            1.620
+Fixed 50 ps                    265       -41.260        -                  1.740
+200 ps, trtol 1                239       -33.390        1.55 ps            1.738
+=============================  ========  =============  =================  =============
+
+At slow and fast the same change gave static errors of -56.93 and -32.89
+ps against -57.45 and -31.95 ps, settled_ps of 2.39 and 0.79 ps against
+2.37 and 0.88 ps, and 332 s and 389 s of CPU against 606 s and 598 s. The
+offset runs at tt gave -36.80 ps against -36.04 ps with a fixed 10 ps step
+and -36.75 ps with the fixed 20 ps step of before, at 22 s of CPU against
+38 s.
+
+The pump bench's charge and lock runs are idle for 7 of each 8 ns in the
+same way. They now take a largest step of 100 ps with trtol 0.5, since trtol
+1 moved the ripple by up to 5 %. Against runs with a fixed 5 ps step on
+samples 1 at tt, 3 at slow and 7 at fast, the offset moved by 0.2-0.4 ps
+and the ripple by 0.1-1.1 %, where the fixed 10 ps step of before gave
+0.02-0.07 ps and 0.6-1.6 %. The two runs of a sample took 21-26 s against
+47-50 s. In the whole bench each lock run starts at its own charge run's
+offset, and the ripple moves by several percent for a tenth of a
+picosecond of offset, so ``signoff sim signoff/kisora.toml pump --corner
+tt`` at commit edc4b73 gave ripples 1-14 % away from those of the CI run
+(spur_dbc within 1.1 dB, phase_error_ps within 0.27 ps), against a spur
+limit 23 dB away.
+
+Every ngspice run now uses the KLU solver (``options = "klu"`` under
+``[spice]`` of the configuration) in place of Sparse. The ten-cycle core
+run at tt gave the same 30111 time points with the crossings within 0.001
+fs and vctrl within 0.004 uV, at 531 s of CPU against 697 s. A lock point
+run took 67 s against 80 s and the model bench's pump sweep 45 s against
+55 s. KLU breaks .noise, so the tail and vco_noise benches keep selecting
+Sparse for their noise runs, and their figures at tt (tail_search_start
+0.12288 %, vco_phase_noise -114.97 dBc/Hz, tail line margin 2.9413 dB)
+equal the CI run's.
+
 3 Two-run form of the lock check
 ================================
 

@@ -893,6 +893,17 @@ Extracted bank doubled the loop's CPU time
    schematic writes it, which cut the vco bench at tt from 418 s to 308 s
    of CPU in runs side by side.
 
+Settling run through refmux over the CPU ceiling
+   With its reference through refmux and static_div2, the settling run's
+   fixed 19 ps step cost about 600 s of CPU a corner in the CI run of
+   commit 5a6f87e, against 156 s without refmux, and that run took 218.8
+   CPU-minutes against 190. Most of the points fell where nothing moves,
+   while a longer fixed step moved the static error by 7-13 ps. The
+   settling and offset runs now take a largest step of 200 ps with trtol
+   1, the pump bench's charge and lock runs 100 ps with trtol 0.5, and
+   every run uses ngspice's KLU solver, which gave the core run's
+   waveforms within 0.001 fs at three quarters of the CPU time.
+
 
 11 VCO phase noise
 ==================

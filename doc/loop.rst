@@ -94,9 +94,17 @@ the measured input capacitance, not vctrl itself. fdiv is a tanh of the
 divided phase with the transistor divider's measured rise time, fed through
 50 ohm. The 125 MHz reference comes through 50 ohm with 30 ps edges into
 refmux, loaded by static_div2 as in the core, so the detector sees the
-core's reference edge and settles at the core's offset. The run's largest
-time step is 19 ps. At 20 ps the tt run stopped at 164 ns on a time step
-too small in the bias cell's start-up device.
+core's reference edge and settles at the core's offset.
+
+The edges and the pump's pulses fill less than a tenth of each cycle, so the
+run takes a largest time step of 200 ps with ngspice's truncation-error
+tolerance (trtol) tightened from 7 to 1, which holds the steps short through
+every edge. Run directly in ngspice on the tt deck of the CI run of commit
+5a6f87e, its phase errors lay within 1.5 ps of a run with a fixed 10 ps step
+and its static error within 0.74 ps, at 239 s of CPU against 1166 s. The
+fixed 19 ps step used before lay within 0.9 ps, and a fixed 50 ps step
+moved the static error by 7 ps. The detector offset runs take the same
+steps.
 
 The run starts in lock at the lock voltage with the divider 1 ns late, which
 is a phase step, and lasts 1.6 us (200 reference cycles). The figures of this
