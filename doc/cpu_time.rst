@@ -414,6 +414,17 @@ Sparse for their noise runs, and their figures at tt (tail_search_start
 0.12288 %, vco_phase_noise -114.97 dBc/Hz, tail line margin 2.9413 dB)
 equal the CI run's.
 
+The first CI run on KLU, of commit 5968571, lost one operating point that
+Sparse had found. In the pump bench's coarse run of sample 8 at fast, every
+gmin and source step failed after the band code changed, ngspice fell back
+to a transient operating point, and that dropped the tank's kick, so two
+of the three bands never started and the bench stopped. Source stepping
+had been reached 182 times in that run and in the CI run of commit
+5a6f87e, always at fast, and had never failed on Sparse. A run that loses
+its operating point on KLU is now repeated once on Sparse
+(``kisora/spice.py``), and one that loses it on Sparse too fails. The
+repeated coarse run of that sample started every band.
+
 3 Two-run form of the lock check
 ================================
 

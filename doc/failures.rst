@@ -904,6 +904,15 @@ Settling run through refmux over the CPU ceiling
    every run uses ngspice's KLU solver, which gave the core run's
    waveforms within 0.001 fs at three quarters of the CPU time.
 
+Operating point lost on KLU
+   In the first CI run on KLU, the pump bench's coarse run of sample 8 at
+   fast failed every gmin and source step after an alter of the band code,
+   and ngspice's fallback, a transient operating point, dropped the tank's
+   .ic kick. Two bands never started and the bench stopped on a band order
+   that made no sense. Sparse had converged on the same deck. A run whose
+   operating point falls back past source stepping on KLU is now repeated
+   on Sparse, and on Sparse it fails the run.
+
 
 11 VCO phase noise
 ==================
@@ -946,6 +955,10 @@ Detector window after the tail degeneration
    voltage-limited amplitude of 1.651 V at slow against 1.715 V before, while
    the detector's trip stayed at 1.496 V, so the trip sits at 90.6 % of V_lim
    against the 85-90 % window. The degeneration drops about 84 mV at the
-   voltage-limited current of 7 mA, which is the likely cause. Not fixed: the
-   detector's threshold has to move down with V_lim, and the rows stand on
-   the pending list.
+   voltage-limited current of 7 mA, which is the likely cause. A threshold
+   lowered to g1 - g2 = 0.960 vdd (MUR 0.75 um, RT1 5.5 um, RT3 22.5 um)
+   met the three trip rows and trim_edge at every corner, but slow then
+   trims to code 12, and on the tables made with it one logic bench case
+   chose a band 1.97 counts from the target against 0.79 for the nearest
+   (trim_edge, attempt 4). Not fixed: the threshold stays, and the rows
+   stand on the pending list.

@@ -70,6 +70,29 @@ def check_log(text, name, returncode=0, log=None):
         raise SimulationError(f"{name}: ngspice failed ({returncode}): {'; '.join(bad[:3])}{where}")
 
 
+# ---- lost operating point ---------------------------------------------------
+# Where every gmin and source step fails, ngspice falls back to a transient
+# operating point, which drops the deck's .ic (the tank's kick). KLU's
+# operating point can fail so where Sparse's converges, so such a run is
+# repeated once on Sparse, and a run that loses it on Sparse too fails.
+LOST_POINT = re.compile(r"(?im)^\s*warning: source stepping failed\s*$")
+ON_KLU     = re.compile(r"(?im)^\s*using klu as direct linear solver\s*$")
+
+
+def lost_point(text):
+    """Whether the run's operating point fell back past source stepping."""
+    return bool(LOST_POINT.search(text))
+
+
+def on_sparse(deck):
+    """The deck with Sparse chosen ahead of its analyses."""
+    lines = deck.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index + 1] + ["option sparse"] + lines[index + 1:]) + "\n"
+    raise SimulationError("the deck has no .control block to choose Sparse in")
+
+
 # ---- batch run ----------------------------------------------------------------
 
 def _wait(process, limit):
@@ -93,11 +116,23 @@ def run(deck, folder, name, minutes=10):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    where = os.environ.get("SIGNOFF_CORNER") or "no corner"
+    text = _batch(deck, folder, name, minutes, where)
+    if lost_point(text) and ON_KLU.search(text):
+        (folder / f"{name}.log").replace(folder / f"{name}_klu.log")
+        print(f"ngspice {name} ({where}): operating point lost on KLU, repeated on Sparse",
+              file=sys.stderr, flush=True)
+        text = _batch(on_sparse(deck), folder, name, minutes, where)
+    if lost_point(text):
+        raise SimulationError(f"{name}: the operating point fell back past source stepping, "
+                              f"which drops the deck's .ic; see {folder / f'{name}.log'}")
+    return text
+
+
+def _batch(deck, folder, name, minutes, where):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    where = os.environ.get("SIGNOFF_CORNER") or "no corner"
-
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

@@ -101,3 +101,72 @@ def test_run_fails_on_an_undefined_parameter(tmp_path, capsys):
     with pytest.raises(spice.SimulationError, match="Undefined parameter"):
         spice.run(DIVIDER.format(value="{missing}"), tmp_path, "divider", minutes=1)
     assert "failed" in capsys.readouterr().err
+
+
+# ---- lost operating point -----------------------------------------------------
+
+LOST = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+KLU_LOG = CLEAN.replace("Using SPARSE 1.3 as Direct Linear Solver", "Using KLU as Direct Linear Solver")
+
+
+def test_lost_point_is_seen_only_past_source_stepping():
+    assert spice.lost_point(KLU_LOG + LOST)
+    assert not spice.lost_point(KLU_LOG)
+    recovered = "Note: Starting source stepping\nNote: Source stepping completed\n"
+    assert not spice.lost_point(KLU_LOG + recovered)
+
+
+def test_sparse_is_chosen_ahead_of_the_analyses():
+    deck = DIVIDER.format(value="3k")
+    lines = spice.on_sparse(deck).splitlines()
+    assert lines[lines.index(".control") + 1] == "option sparse"
+    assert [line for line in lines if line != "option sparse"] == deck.splitlines()
+
+
+def test_a_deck_without_control_cannot_choose_sparse():
+    with pytest.raises(spice.SimulationError, match="no .control"):
+        spice.on_sparse("Kisora title\nr1 a 0 1k\n.end\n")
+
+
+def fake_batch(logs, decks):
+    def batch(deck, folder, name, minutes, where):
+        decks.append(deck)
+        text = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(text)
+        return text
+    return batch
+
+
+def test_a_point_lost_on_klu_is_repeated_on_sparse(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "_batch", fake_batch([KLU_LOG + LOST, CLEAN], decks))
+    text = spice.run(DIVIDER.format(value="3k"), tmp_path, "divider")
+    assert text == CLEAN
+    assert len(decks) == 2
+    assert "option sparse" not in decks[0] and "option sparse" in decks[1]
+    assert (tmp_path / "divider_klu.log").read_text() == KLU_LOG + LOST
+
+
+def test_a_point_lost_on_sparse_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "_batch", fake_batch([CLEAN + LOST], decks))
+    with pytest.raises(spice.SimulationError, match="source stepping"):
+        spice.run(DIVIDER.format(value="3k"), tmp_path, "divider")
+    assert len(decks) == 1
+
+
+def test_a_point_lost_twice_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "_batch", fake_batch([KLU_LOG + LOST, CLEAN + LOST], decks))
+    with pytest.raises(spice.SimulationError, match="source stepping"):
+        spice.run(DIVIDER.format(value="3k"), tmp_path, "divider")
+    assert len(decks) == 2
