@@ -9,6 +9,18 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+The CI run of commit d45ca9c (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, 2026-12-23) took 1474 s of wall time and 8019 s of CPU
+(7923 s user and 95 s system, from ``/usr/bin/time`` around ``.ci/run``),
+which is 133.6 CPU-minutes against the ceiling of 190, faults included. Its
+ngspice runs summed to 128.4 CPU-minutes against 212.1 in the CI run of
+commit 5a6f87e, from the changes of section 2.7, and the bench times are
+listed in section 2.8. On a two-core machine the same CPU would take about
+67 minutes, inside CI's 120-minute limit. The CI run of commit 5968571 just
+before it, with the same benches but without the Sparse repeat of section
+2.7, took 135.4 CPU-minutes (8123 s) and 1485 s of wall time, and failed on
+the lost operating point that section describes.
+
 The CI run of commit 027db96, after the repairs of the third review
 (``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-23),
 took 2457 s of wall time and 14189 s of CPU (14063 s user and 127 s
@@ -424,6 +436,51 @@ had been reached 182 times in that run and in the CI run of commit
 its operating point on KLU is now repeated once on Sparse
 (``kisora/spice.py``), and one that loses it on Sparse too fails. The
 repeated coarse run of that sample started every band.
+
+2.8 The CI run on KLU
+---------------------
+
+The sums over the runs of each bench in the signoff run of the CI run of
+commit d45ca9c are listed below in CPU-minutes, beside those of the CI run
+of commit 5a6f87e. The pump's sum includes the coarse run of sample 8 at
+fast that was repeated on Sparse.
+
+=============  ======  ======  ======  =======  =======  ======================
+Bench          tt      slow    fast    Total    5a6f87e  Note
+=============  ======  ======  ======  =======  =======  ======================
+loop           11.81   10.94   12.35   35.10    76.20    settling at trtol 1
+vco            4.43    4.25    4.75    13.43    16.65
+pump                                   11.94    27.16    10 samples a corner
+model          3.34    3.08    4.60    11.02    13.58
+divider        3.21    3.19    3.38    9.78     15.10
+refpath        2.30    2.17    2.98    7.45     11.76
+vco_noise      1.80    1.63    2.09    5.51     7.05
+counter                                4.82     6.58     -40 C and 125 C
+peakdet        1.59    1.58    1.60    4.78     5.91
+trim           1.07    1.00    1.25    3.32     4.70
+cpump          0.94    0.92    1.31    3.17     4.24
+pfd            0.72    0.66    0.75    2.12     2.65
+refpath_hold                           1.59     2.42     -40 C and 125 C
+bias           0.40    0.41    0.40    1.21     1.36     10 samples a corner
+icp            0.75    -       -       0.75     0.90     10 samples at tt
+tspc           0.06    0.05    0.07    0.17     0.20
+tail           0.03    0.02    0.02    0.07     0.10
+cmlbuf         0.01    0.01    0.01    0.03     0.05
+startup        -       0.03    -       0.03     0.03
+Sum                                    116.3    196.6
+=============  ======  ======  ======  =======  =======  ======================
+
+The faults added 11.5 CPU-minutes (lpf_r1_quarter 11.41, the two startup
+faults 0.03 each) against 14.9, and the vco_caps configuration's caps bench
+0.59. Most benches whose decks did not change fell by 11-37 %, from KLU and
+from a lighter load on the machine in a shorter run. Against the CI run of
+commit 5a6f87e, every figure that a row judges (signoff's values.csv of
+both runs) moved by less than 0.5 % outside the pump and loop benches,
+except pump_icp_r1 of tt samples 2 and 4 (5.394 to 5.423 V and 5.610
+to 5.641 V). In the pump bench ripple-driven figures moved as section 2.7
+gives (ref_spur by up to 1.7 dB, static_phase_error by up to 0.74 ps), and
+in the loop bench settled_ps moved from 1.62, 2.37 and 0.88 ps to 1.74,
+2.32 and 0.83 ps and the static error by up to 0.6 ps.
 
 3 Two-run form of the lock check
 ================================

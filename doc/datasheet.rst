@@ -81,40 +81,40 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the signoff run in the CI run of commit 5a6f87e on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit d45ca9c on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ====================  ===================  ====================
-Row                           Limit           tt                    slow                 fast
-============================  ==============  ====================  ===================  ====================
-range_low                     <= 3.90 GHz     3.423                 3.323                3.497
-range_high                    >= 4.05 GHz     4.105                 4.067                4.113
-band_overlap                  >= 20 %         49.42                 41.96                54.66
-startup_gain                  >= 3            -                     4.906                -
-vco_phase_noise               <= -110 dBc/Hz  -115                  -115.5               -115.2
-jitter                        <= 1.5 ps       not measured          -                    -
-jitter_stretch (stretch)      <= 1.1 ps       not measured          -                    -
-phase_margin                  >= 55 deg       57.87                 55.3                 60.26
-bandwidth_low                 >= 2 MHz        2.104                 2.117                2.185
-bandwidth_high                <= 4 MHz        3.753                 3.53                 3.738
-lock_time                     <= 30 us        24.87                 24.61                25.13
-ref_spur                      <= -42 dBc      -65.34 (worst of 10)  -64.2 (worst of 10)  -70.01 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        38.2 (worst of 10)    47.11 (worst of 10)  35.08 (worst of 10)
-power                         <= 36 mW        32.29                 -                    -
-lock_typical_settled          <= 10 ps        1.62                  -                    -
-lock_typical_count            <= 0            0                     -                    -
-lock_typical_correction       0.5 to 2.0      0.9661                -                    -
-lock_settled                  <= 10 ps        1.62                  2.371                0.8792
-lock_count                    <= 0            0                     0                    0
-lock_correction               0.5 to 2.0      0.9661                0.9305               0.9014
-model_agreement               <= 20 %         6.569                 5.42                 7.208
-logic_bench                   <= 0            0                     -                    -
-logic_reset                   <= 0            0                     -                    -
-flow_violations               <= 0            not measured          -                    -
-flow_setup_slack              >= 0 ns         not measured          -                    -
-flow_hold_slack               >= 0 ns         not measured          -                    -
-============================  ==============  ====================  ===================  ====================
+============================  ==============  ===================  ====================  ====================
+Row                           Limit           tt                   slow                  fast
+============================  ==============  ===================  ====================  ====================
+range_low                     <= 3.90 GHz     3.423                3.323                 3.497
+range_high                    >= 4.05 GHz     4.105                4.067                 4.113
+band_overlap                  >= 20 %         49.42                41.96                 54.66
+startup_gain                  >= 3            -                    4.906                 -
+vco_phase_noise               <= -110 dBc/Hz  -115                 -115.5                -115.2
+jitter                        <= 1.5 ps       not measured         -                     -
+jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
+phase_margin                  >= 55 deg       57.87                55.3                  60.26
+bandwidth_low                 >= 2 MHz        2.104                2.117                 2.185
+bandwidth_high                <= 4 MHz        3.753                3.53                  3.738
+lock_time                     <= 30 us        24.87                24.61                 25.13
+ref_spur                      <= -42 dBc      -65.3 (worst of 10)  -64.25 (worst of 10)  -69.81 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        38.37 (worst of 10)  47.58 (worst of 10)   35.18 (worst of 10)
+power                         <= 36 mW        32.29                -                     -
+lock_typical_settled          <= 10 ps        1.736                -                     -
+lock_typical_count            <= 0            0                    -                     -
+lock_typical_correction       0.5 to 2.0      0.966                -                     -
+lock_settled                  <= 10 ps        1.736                2.315                 0.8257
+lock_count                    <= 0            0                    0                     0
+lock_correction               0.5 to 2.0      0.966                0.9332                0.9024
+model_agreement               <= 20 %         6.449                5.551                 7.227
+logic_bench                   <= 0            0                    -                     -
+logic_reset                   <= 0            0                    -                     -
+flow_violations               <= 0            not measured         -                     -
+flow_setup_slack              >= 0 ns         not measured         -                     -
+flow_hold_slack               >= 0 ns         not measured         -                     -
+============================  ==============  ===================  ====================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
@@ -123,7 +123,7 @@ Figure                               tt      slow    fast
 ===================================  ======  ======  ======
 Lock band                            0       0       0
 Pump code                            3       3       3
-Lock voltage (V)                     0.789   0.9242  0.9006
+Lock voltage (V)                     0.789   0.9242  0.9008
 Kvco (MHz/V)                         119.9   116.4   108.5
 Icp at the pump code (uA)            1440    1207    1723
 R1 (kohm)                            3.825   4.568   3.202
@@ -131,13 +131,13 @@ C1 (pF)                              99.13   111.2   87.66
 C2 (pF)                              0.3064  0.3469  0.2684
 VCO control-input load (pF)          3.251   3.489   2.866
 VCO control-input resistance (kohm)  0.5784  0.6834  0.4835
-settled_ps (ps)                      1.62    2.371   0.8792
-Static phase error (ps)              -33.98  -57.45  -31.95
-Drift before the step (ps)           0.7591  1.29    1.171
+settled_ps (ps)                      1.736   2.315   0.8257
+Static phase error (ps)              -33.4   -57.92  -31.89
+Drift before the step (ps)           0.7591  1.408   1.263
 count_error                          0       0       0
-correction_ratio                     0.9661  0.9305  0.9014
-Model error, settling run (%)        6.569   5.42    7.208
-Model error, ten-cycle run (%)       5.771   2.42    4.583
+correction_ratio                     0.966   0.9332  0.9024
+Model error, settling run (%)        6.449   5.551   7.227
+Model error, ten-cycle run (%)       5.771   2.695   4.701
 Power in lock (mW)                   32.29   28.75   37.44
 ===================================  ======  ======  ======
 
@@ -260,5 +260,4 @@ trim misses the regime edge by about 1.6 codes at slow. The tail line sits
 54.4 degrees with the pump current 5 % high, and after the tail
 degeneration the detector trips at 90.6 % of the voltage-limited amplitude
 at slow. No regulator for the VCO's supply is part of the block, and the
-supply must stay under the density stated in section 5. The whole CI run
-exceeds the 190 CPU-minute ceiling (``doc/cpu_time.rst``).
+supply must stay under the density stated in section 5.

@@ -33,7 +33,7 @@ The table below holds every locked row of the specification. `doc/datasheet.rst`
 has the loop's figures at each corner and the power by block.
 
 <!-- results -->
-Figures from the signoff run in the CI run of commit 5a6f87e on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the signoff run in the CI run of commit d45ca9c on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -48,16 +48,16 @@ Figures from the signoff run in the CI run of commit 5a6f87e on 2026-12-23 (.ci/
 | bandwidth_low | >= 2 MHz | 2.104 | 2.117 | 2.185 |
 | bandwidth_high | <= 4 MHz | 3.753 | 3.53 | 3.738 |
 | lock_time | <= 30 us | 24.87 | 24.61 | 25.13 |
-| ref_spur | <= -42 dBc | -65.34 (worst of 10) | -64.2 (worst of 10) | -70.01 (worst of 10) |
-| static_phase_error (stretch) | <= 60 ps | 38.2 (worst of 10) | 47.11 (worst of 10) | 35.08 (worst of 10) |
+| ref_spur | <= -42 dBc | -65.3 (worst of 10) | -64.25 (worst of 10) | -69.81 (worst of 10) |
+| static_phase_error (stretch) | <= 60 ps | 38.37 (worst of 10) | 47.58 (worst of 10) | 35.18 (worst of 10) |
 | power | <= 36 mW | 32.29 | - | - |
-| lock_typical_settled | <= 10 ps | 1.62 | - | - |
+| lock_typical_settled | <= 10 ps | 1.736 | - | - |
 | lock_typical_count | <= 0 | 0 | - | - |
-| lock_typical_correction | 0.5 to 2.0 | 0.9661 | - | - |
-| lock_settled | <= 10 ps | 1.62 | 2.371 | 0.8792 |
+| lock_typical_correction | 0.5 to 2.0 | 0.966 | - | - |
+| lock_settled | <= 10 ps | 1.736 | 2.315 | 0.8257 |
 | lock_count | <= 0 | 0 | 0 | 0 |
-| lock_correction | 0.5 to 2.0 | 0.9661 | 0.9305 | 0.9014 |
-| model_agreement | <= 20 % | 6.569 | 5.42 | 7.208 |
+| lock_correction | 0.5 to 2.0 | 0.966 | 0.9332 | 0.9024 |
+| model_agreement | <= 20 % | 6.449 | 5.551 | 7.227 |
 | logic_bench | <= 0 | 0 | - | - |
 | logic_reset | <= 0 | 0 | - | - |
 | flow_violations | <= 0 | not measured | - | - |
