@@ -112,7 +112,8 @@ def run(deck, folder, name, minutes=10):
 
     Any fatal line, a crash or a time-out raises SimulationError, so a bench
     never prints a figure from a run that failed. One line goes to stderr
-    when the run ends, with its CPU time.
+    when each ngspice run ends, with its CPU time, and one more when a run
+    that lost its operating point on KLU is repeated on Sparse.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -130,6 +131,7 @@ def run(deck, folder, name, minutes=10):
 
 
 def _batch(deck, folder, name, minutes, where):
+    """One ngspice run of deck as NAME.sp, checked by its log."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
