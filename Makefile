@@ -82,3 +82,15 @@ tables: deps netlists layout
 .PHONY: logic
 logic:
 	signoff sim $(CONFIG) logic
+
+# ---- logic flow ------------------------------------------------------------
+# pll_ctrl through the stock OpenROAD flow in build/flow, as the flow bench runs
+# it, and doc/plots/pll_ctrl_layout.png from its GDS.
+FLOW_GDS := build/flow/results/sky130hd/pll_ctrl/base/6_final.gds
+
+.PHONY: flow-plot
+$(FLOW_GDS): rtl/pll_ctrl.sv rtl/pll_sync.sv rtl/pump_codes.svh $(wildcard flow/*)
+	$(PYTHON) -m kisora.benches.flow
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/pll_ctrl_layout.png
