@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. logic.rst  Calibration logic pll_ctrl and its Icarus bench
+.. logic.rst  Calibration logic pll_ctrl, its bench and its flow
 .. ----------------------------------------------------------------------------
 
 =========================================
@@ -507,3 +507,115 @@ Icarus, a failed compile and a vvp exit other than 0. ``lock_time(table,
 reference, folder)`` gives the seconds from reset release to lock for one
 table and reference, in about 1 s of CPU. ``tests/test_logic.py`` tests the
 readers and the wrapper.
+
+5 Implementation
+================
+
+5.1 Flow
+--------
+
+pll_ctrl is placed and routed on sky130hd by the stock OpenROAD-flow-scripts
+flow. ``kisora/benches/flow.py`` runs the flow's make targets from synthesis to
+finish with ``flow/config.mk`` in a folder of its own (``$SIGNOFF_DIR``, or
+``build/flow`` when it is run by hand) with one OpenROAD thread. It then times
+the final database in ``flow/report.tcl``. The settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Synthesis
+     - Yosys with read_slang, tt library
+   * - Clock
+     - clk at 12.5 ns (80 MHz), uncertainty 0.20 ns for setup and 0.05 ns
+       for hold
+   * - Corners
+     - CORNERS = slow fast, with sky130_fd_sc_hd__ss_100C_1v60 and
+       sky130_fd_sc_hd__ff_n40C_1v95
+   * - Derate
+     - 0.95 early and 1.05 late, on cells and nets
+   * - Synchronous inputs
+     - 3.75 ns max and 0.2 ns min, driven by sky130_fd_sc_hd__buf_4
+   * - Outputs
+     - 3.75 ns max and 0 ns min, 10 fF load
+   * - rst_n, amp_low, slip, ref_lost
+     - set_max_delay 12.5 ns without clock latency, no hold check
+   * - Floorplan
+     - CORE_UTILIZATION 40 %, PLACE_DENSITY 0.60
+   * - Timing repair
+     - SKIP_CTS_REPAIR_TIMING = 1, with the repair in POST_CTS_TCL
+       (``flow/post_cts.tcl``), HOLD_SLACK_MARGIN 0.10 ns, TNS_END_PERCENT 100
+
+Port budgets count from the mean clock arrival at the registers, through
+``at_mean_arrival`` of the sign-off tool's SDC helper, because the register
+port, band_counter and the analog blocks are clocked from the same tree. The
+stock CTS step would repair against the ideal-clock budgets. Its repair is
+therefore skipped, and ``flow/post_cts.tcl`` reads the SDC again with the tree
+built before it repairs setup and hold and legalises the placement.
+
+The kit has no view at the specification's slow and fast corners. The slow view
+has a lower supply (1.60 V against 1.71 V) and a lower temperature (100 C
+against 125 C). The fast view has a higher supply (1.95 V against 1.89 V) at
+the same -40 C.
+
+5.2 Results
+-----------
+
+The bench counts the routing DRC violations in detailed routing's final report
+and the antenna violations of check_antennas on the final database. It reads
+the final SPEF into one OpenSTA session with both libraries and the SDC, and
+prints the worst slack of the two corners. A missing report, section or number
+and a failed flow step stop the bench with an error.
+
+The run ``signoff sim signoff/kisora.toml flow`` at commit fa15155
+(2026-12-23) gave the figures below. The run took 276 CPU-seconds
+(``/usr/bin/time -v``), under the bench's 10 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Value
+     - Row limit
+   * - flow.violations
+     - 0
+     - 0
+   * - flow.setup_slack_ns
+     - 1.358
+     - 0
+   * - flow.hold_slack_ns
+     - 0.098
+     - 0
+
+The slack at each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Corner
+     - Setup (ns)
+     - Hold (ns)
+   * - slow
+     - 1.358
+     - 0.291
+   * - fast
+     - 3.633
+     - 0.098
+
+The worst setup path runs from reg_addr through the read multiplexer to
+reg_rdata. The worst hold check is the removal check of the released reset
+at the fast corner.
+
+The block holds 841 cells (99 flip-flops, 612 combinational cells, 43
+inverters, 77 repair buffers and 10 clock buffers) and 220 tap cells, 7978 um2
+of cell area in a core of 16760 um2 (47.6 % utilisation). The die is 133.9 um
+square.
+
+.. figure:: plots/pll_ctrl_layout.png
+
+   Routed pll_ctrl, metal 1 to metal 5 with cell outlines, from the GDS of
+   ``make flow-plot`` (``flow/plot.py``).
