@@ -16,7 +16,7 @@ REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 TOOLS = {"OPENROAD_EXE": "openroad", "YOSYS_EXE": "yosys", "KLAYOUT_CMD": "klayout"}
 
-# Each timing section holds both keys, the others hold exactly their own.
+# keys each section must hold
 SECTIONS = {
     "drc":         ["violations"],
     "antenna":     ["violations"],
