@@ -29,7 +29,69 @@ the codes through sources. The logic runs with real-number models of the
 analog blocks in Icarus, and the loop model takes the blocks' figures from
 simulations at each corner.
 
-2 Frequency plan
+2 Pins and registers
+===================
+
+2.1 Analog hard IP
+------------------
+
+The pins of the hard IP (subcircuit ``kisora`` in ``spice/kisora.spice``) are
+listed below. The code inputs are static CMOS levels from ``pll_ctrl``.
+
+==================================  =========  =====  ==================================================
+Pin                                 Direction  Width  Function
+==================================  =========  =====  ==================================================
+ref_a, ref_b                        in         1      Reference inputs, 122.88 MHz or 125 MHz
+ref_sel                             in         1      Reference select
+rst                                 in         1      Reset of refmux, the dividers and the watchdog
+lost_clr                            in         1      Clears the reference watchdog
+ref_lost                            out        1      Selected reference stopped
+band0-band3                         in         4      Bank code
+tail0-tail3, tail_fast              in         5      Tail current code, tail filter bypass
+icp0-icp2, preset                   in         4      Pump current code, vctrl preset to vdd/2
+cnt_en, cnt_clr                     in         1      band_counter gate and clear
+count0-count8                       out        9      band_counter value
+amp_low                             out        1      Tank amplitude below the detector's threshold
+slip                                out        1      Cycle slip seen by the PFD
+clk_logic                           out        1      Reference divided by 2, the logic's clock
+clk_outp, clk_outn                  out        2      4 GHz CML clock to the converter
+vdd, vss                            supply     2      1.8 V supply and ground
+==================================  =========  =====  ==================================================
+
+2.2 Calibration logic
+---------------------
+
+``pll_ctrl`` joins the IP's code pins to its outputs of the same names, and
+its count, amp_low, slip and ref_lost inputs to the IP's outputs. Its own
+pins are listed below. The register port is synchronous to clk_logic.
+
+==================================  =========  =====  ==================================================
+Pin                                 Direction  Width  Function
+==================================  =========  =====  ==================================================
+clk                                 in         1      clk_logic
+rst_n                               in         1      Asynchronous reset, synchronous release
+reg_wr, reg_addr, reg_wdata         in         1+3+8  Register write
+reg_rdata                           out        8      Register read data
+strap                               in         1      Value of ref_sel in reset
+lock, cal_error                     out        2      Lock and calibration failure
+==================================  =========  =====  ==================================================
+
+The registers are listed below. ``doc/logic.rst`` gives each bit.
+
+=======  ===========  ======  ==================================================
+Address  Name         Access  Content
+=======  ===========  ======  ==================================================
+0        CTRL         R/W     Restart, ref_sel, loop open
+1        BAND_OVR     R/W     Band override and its enable
+2        TAIL_OVR     R/W     Tail code override and its enable
+3        TAIL_PRESET  R/W     Preset tail code, reset value 15
+4        PUMP         R/W     Pump code override and its enable
+5        STATUS       R, W1C  Lock, loss of lock, cal_error, ref_lost, trim flag, state
+6        RESULT       R       Chosen band and trimmed tail code
+7        COUNT        R       Bits 8-1 of the last window's count
+=======  ===========  ======  ==================================================
+
+3 Frequency plan
 ================
 
 The frequency at each node for both references is given below.
@@ -44,7 +106,7 @@ fdiv                     125.0 MHz       122.88 MHz
 fdiv2, clk_logic         62.5 MHz        61.44 MHz
 =======================  ==============  ==============
 
-3 Blocks
+4 Blocks
 ========
 
 The blocks and their notes are listed below. Each leaf cell is an xschem
@@ -76,7 +138,7 @@ pll_ctrl       Calibration logic and registers (RTL)             doc/logic.rst
 The loop model, its equations and the pump code by band are described in
 ``doc/model.rst``, and the closed-loop benches in ``doc/loop.rst``.
 
-4 Results
+5 Results
 =========
 
 .. results
@@ -208,7 +270,7 @@ Share of tail bias input (%)                  0.2986  0.07008  0.6827
 
 .. end of results
 
-5 Noise
+6 Noise
 =======
 
 The VCO's phase noise is estimated by the vco_noise bench, at the lock band
@@ -218,16 +280,16 @@ transient and the device densities from .noise at 32 bias points of one
 cycle. The varactor gate-bias nodes are weighted by their own measured
 frequency gain, and every source on the tail line by its noise current into
 the held tail node times the tail pushing in Hz/A. Its figures are in
-section 4, and the method is described in ``doc/vco.rst``. Every figure is
+section 5, and the method is described in ``doc/vco.rst``. Every figure is
 an estimate, since ngspice has no periodic noise analysis. The plot
 ``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
 
 The VCO's supply pushing at the lock band is about -400 to -450 MHz/V
-(section 4), and no regulator for the VCO's supply is part of this block.
+(section 5), and no regulator for the VCO's supply is part of this block.
 The vco_noise bench states the supply's share at 10 nV/sqrt(Hz) at 1 MHz,
 the white input noise of a simple regulator's error pair at 0.2 mS a device,
 and prints the supply noise density at 1 MHz that keeps the VCO within
--110 dBc/Hz with its own noise (section 4, about 8.5-9.4 nV/sqrt(Hz)). The
+-110 dBc/Hz with its own noise (section 5, about 8.5-9.4 nV/sqrt(Hz)). The
 supply that feeds the VCO must stay under that density. Ripple on that
 supply at the reference frequency modulates the VCO directly. At about
 -410 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
@@ -236,7 +298,7 @@ The jitter of the locked loop is not estimated yet. The reference will be
 taken as a crystal oscillator with -120 dBc/Hz at 1 kHz, -140 dBc/Hz at
 10 kHz and -155 dBc/Hz from 100 kHz.
 
-6 Layout
+7 Layout
 ========
 
 The bank and varactors (vco_caps) are drawn by ``layout/vco_caps.tcl`` in
@@ -245,7 +307,7 @@ extraction and the caps bench). Every bench of ``signoff/kisora.toml`` that
 holds the VCO simulates that extracted cell. The plot
 ``doc/plots/vco_caps_layout.png`` shows the cell. No other cell is drawn.
 
-7 Open items
+9 Open items
 ============
 
 Every unmet row and every part not built yet is listed in
@@ -260,4 +322,4 @@ trim misses the regime edge by about 1.6 codes at slow. The tail line sits
 54.4 degrees with the pump current 5 % high, and after the tail
 degeneration the detector trips at 90.6 % of the voltage-limited amplitude
 at slow. No regulator for the VCO's supply is part of the block, and the
-supply must stay under the density stated in section 5.
+supply must stay under the density stated in section 6.

@@ -96,7 +96,8 @@ whole sign-off, and prints `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, Python 3 with the
+The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, OpenROAD-flow-scripts
+under `$FLOW_HOME` with its OpenROAD, Yosys and KLayout, Python 3 with the
 packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT` and `signoff`,
 the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which
@@ -110,6 +111,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which
 | `spice/` | hand-written upper levels (coil, VCO, divider, top) |
 | `layout/` | Magic script that draws vco_caps, and its plot script |
 | `rtl/` | calibration logic in SystemVerilog |
+| `flow/` | settings, constraints and scripts of the logic's OpenROAD flow |
 | `tb/` | real-number models and the logic's self-checking bench |
 | `kisora/` | bench scripts, measurements, loop model, the inductance sweep |
 | `tests/` | unit tests, VCO and loop tables (`tests/cases/`), planted faults |
