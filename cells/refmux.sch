@@ -168,7 +168,7 @@ N 300 60 300 90 {lab=set_a}
 N 300 60 340 60 {lab=set_a}
 N 340 60 340 400 {lab=set_a}
 
-T {ref_b timer runs while B is picked and A still enabled} 480 -620 0 0 0.3 0.3 {}
+T {ref_b timer runs while B is picked and A still enabled} 480 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M199 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l35 lab=vdd}
@@ -202,7 +202,7 @@ N 740 60 780 60 {lab=wait_b_b}
 N 780 60 780 300 {lab=wait_b_b}
 N 780 300 1820 300 {lab=wait_b_b}
 
-T {starvation timer on ref_b, clears side A at four edges} 820 -300 0 0 0.3 0.3 {}
+T {starvation timer on ref_b, clears side A at four edges} 820 -620 0 0 0.3 0.3 {}
 C {dff.sym} 1000 100 0 0 {name=xtb0}
 T {bit 0, toggles on ref_b} 900 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 20 0 1 {name=l42 lab=vdd}
@@ -314,7 +314,7 @@ N 2700 60 2740 60 {lab=kill_a}
 N 2740 60 2740 480 {lab=kill_a}
 N 2740 480 3960 480 {lab=kill_a}
 
-T {A requests when picked and B disabled} 2820 -620 0 0 0.3 0.3 {}
+T {A requests when picked and B disabled} 2820 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 0 0 0 {name=M15 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2980 0 0 1 {name=l66 lab=vdd}
@@ -489,8 +489,8 @@ N 4860 60 4900 60 {lab=gate_a}
 N 4900 60 4900 760 {lab=gate_a}
 N 4900 760 5180 760 {lab=gate_a}
 
-T {side B: set, clear and synchroniser of ref_b} -100 1180 0 0 0.4 0.4 {}
-T {reset sets side B when B is picked} -100 1260 0 0 0.3 0.3 {}
+T {side B: set, clear and synchroniser of ref_b} -100 1040 0 0 0.4 0.4 {}
+T {reset sets side B when B is picked} -100 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M325 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l106 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l107 lab=vdd}
@@ -538,7 +538,7 @@ N 300 1460 300 1490 {lab=set_b}
 N 300 1460 340 1460 {lab=set_b}
 N 340 1460 340 1800 {lab=set_b}
 
-T {ref_a timer runs while A is picked and B still enabled} 480 1260 0 0 0.3 0.3 {}
+T {ref_a timer runs while A is picked and B still enabled} 480 1200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M119 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 620 1400 0 1 {name=l119 lab=vdd}
@@ -572,7 +572,7 @@ N 740 1460 780 1460 {lab=wait_a_b}
 N 780 1460 780 1700 {lab=wait_a_b}
 N 780 1700 1820 1700 {lab=wait_a_b}
 
-T {starvation timer on ref_a, clears side B at four edges} 820 1260 0 0 0.3 0.3 {}
+T {starvation timer on ref_a, clears side B at four edges} 820 1120 0 0 0.3 0.3 {}
 C {dff.sym} 1000 1500 0 0 {name=xta0}
 T {bit 0, toggles on ref_a} 900 1360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1420 0 1 {name=l126 lab=vdd}
@@ -620,7 +620,7 @@ N 1850 1640 1850 1500 {lab=ta2_nq}
 N 1850 1500 1880 1500 {lab=ta2_nq}
 N 2040 1460 2340 1460 {lab=ta2_q}
 
-T {clear side B from the timer, or in reset when A is picked} 2200 1260 0 0 0.3 0.3 {}
+T {clear side B from the timer, or in reset when A is picked} 2200 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=M194 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 2420 1400 0 1 {name=l136 lab=vdd}
@@ -684,7 +684,7 @@ N 2700 1460 2740 1460 {lab=kill_b}
 N 2740 1460 2740 1880 {lab=kill_b}
 N 2740 1880 3960 1880 {lab=kill_b}
 
-T {B requests when picked and A disabled} 2820 1260 0 0 0.3 0.3 {}
+T {B requests when picked and A disabled} 2820 1200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 1400 0 0 {name=M19 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 1370 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2980 1400 0 1 {name=l150 lab=vdd}
@@ -719,7 +719,7 @@ N 3140 1730 3360 1730 {lab=want_b}
 N 3360 1730 3360 1480 {lab=want_b}
 N 3360 1480 3460 1480 {lab=want_b}
 
-T {synchroniser on the rising and enable on the falling edge of ref_b} 3200 1260 0 0 0.3 0.3 {}
+T {synchroniser on the rising and enable on the falling edge of ref_b} 3200 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3240 1400 0 0 {name=M70 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3260 1370 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 3260 1400 0 1 {name=l158 lab=vdd}
@@ -826,7 +826,7 @@ N 4540 1460 4540 1340 {lab=en_b}
 N 4540 1340 4660 1340 {lab=en_b}
 C {lab_pin.sym} 4540 1340 0 0 {name=l181 lab=en_b}
 
-T {ref_b gated by its enable} 4620 1260 0 0 0.3 0.3 {}
+T {ref_b gated by its enable} 4620 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4720 1400 0 0 {name=M283 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4740 1370 0 1 {name=l182 lab=vdd}
 C {lab_pin.sym} 4740 1400 0 1 {name=l183 lab=vdd}
