@@ -161,6 +161,14 @@ The results below are on the schematic, from
 ``signoff sim signoff/kisora.toml divider --corner CORNER`` and
 ``signoff sim signoff/kisora.toml tspc --corner CORNER`` at each corner.
 
+cml_div2 and cml2cmos were later redrawn with wires in signal-flow order. Their
+new netlists were compared with those from before the redrawing by netgen LVS
+and device by device, and they hold the same devices, sizes and connections.
+The divider bench was then run at tt on the redrawn cells (``signoff sim
+signoff/kisora.toml divider --corner tt`` at commit 217967f, 2026-12-23), and
+every figure it prints equals that of the CI run of commit 7b1a4fe to its last
+digit.
+
 ==============================  =======  =======  =======  ===============
 Figure                          tt       slow     fast     Project row
 ==============================  =======  =======  =======  ===============

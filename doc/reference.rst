@@ -20,9 +20,14 @@ All four cells are static CMOS of nfet_01v8 and pfet_01v8 devices. The
 reference can stop at either level, and a dynamic node leaks away within about
 a microsecond at 125 C, so no node of these cells is left floating. The
 schematics in ``cells/`` are the design source and are edited as schematics.
+They are drawn with wires in signal-flow order, with inputs on the left,
+outputs on the right and the supplies at the top and bottom. Net labels are
+placed only on ports and supplies, and in refmux also on the two enables
+(en_a, en_b) where they return from the output gates to the request and timer
+gates.
 
-2 Flip-flop
-===========
+2 Flip-flops
+============
 
 static_div2, band_counter, ref_watchdog and the two starvation timers of
 refmux instance one leaf cell, dff, a static master-slave flip-flop with an
@@ -62,23 +67,58 @@ The ports of dff are listed below.
      - supply
      -
 
-The symbol carries ``spice_primitive=true``, so xschem writes the instance
-line of dff into a parent's netlist but not its ``.subckt``. signoff adds
-``build/sch/dff.spice`` to the cells of every bench that uses a parent, and
-a second definition would clash with it. The Makefile puts ``cells/`` on
-xschem's symbol path so that the parents find ``dff.sym``.
+The synchroniser and enable flip-flops of refmux are instances of a second
+leaf cell, dffsr. They take a set (active high) as well as the reset, because
+rst must hold the picked side set and the other side cleared at the same
+time, and dff has a single asynchronous input. dffsr has the latches of dff,
+and the set adds two devices to each of the two gates. The master's gate is an
+OR-AND-invert gate with the set on its OR input, and the slave's gate is an
+AND-OR-invert gate with the inverted set on its AND input. The reset is on the
+outer input of both gates, so it wins over a set asserted at the same time.
+During a set the master holds the state that gives q high, so a set released
+while the clock is high leaves q high. Both clock phases and both polarities
+of the set and the reset are ports. refmux makes the set and reset lines of a
+side once for its two flip-flops, and a local inverter beside each flip-flop
+makes its second clock phase. The enable flip-flops are the same cell with
+clk and clk_b swapped, so they latch on the falling edge. q is taken from the
+slave's gate without a buffer, because it drives only a transmission gate or
+a minimum inverter. The cell has 24 devices.
 
-The synchroniser and enable flip-flops of refmux stay drawn in refmux. They
-take a set (active high) as well as the reset, because rst must hold the
-picked side set and the other side cleared at the same time, and dff has a
-single asynchronous input. The set adds two devices to each of the two gates.
-The master's NAND becomes an OR-AND-invert gate with the set on its OR input,
-and the slave's NOR becomes an AND-OR-invert gate with the inverted set on
-its AND input. The reset stays on the outer input of both gates, so it wins
-over a set asserted at the same time. During a set the master holds the state
-that gives q high, so a set released while the clock is high leaves q high.
-The enable flip-flops also swap the two clock phases and latch on the falling
-edge.
+The ports of dffsr are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, clk_b
+     - in
+     - Clock and its complement, the rising edge of clk loads d
+   * - d
+     - in
+     - Data
+   * - set, set_b
+     - in
+     - High set forces q high, asynchronously, and set_b is its complement
+   * - rst, rst_b
+     - in
+     - High rst forces q low, asynchronously, over a set, and rst_b is its
+       complement
+   * - q
+     - out
+     - State
+   * - vdd, vss
+     - supply
+     -
+
+Both symbols carry ``spice_primitive=true``, so xschem writes the instance
+line of dff or dffsr into a parent's netlist but not its ``.subckt``. signoff
+adds ``build/sch/dff.spice`` and ``build/sch/dffsr.spice`` to the cells of
+every bench that uses a parent, and a second definition would clash with
+them. The Makefile puts ``cells/`` on xschem's symbol path so that the parents
+find ``dff.sym`` and ``dffsr.sym``.
 
 The device sizes are listed below. Speed is not a concern at 72 MHz, so
 devices are near minimum to keep the load on ref and fdiv2 small.
@@ -99,7 +139,7 @@ devices are near minimum to keep the load on ref and fdiv2 small.
    * - NOR series P
      - 1.26 / 0.15
      - Series pair, three times N
-   * - Set gates in refmux, series P and series N
+   * - Set gates in dffsr, series P and series N
      - 1.26, 0.84 / 0.15
      - As the NOR and NAND
    * - Transmission gate N, P
@@ -118,8 +158,8 @@ devices are near minimum to keep the load on ref and fdiv2 small.
 3 Cells
 =======
 
-The cells are listed below with their size. Devices are those drawn in the
-cell itself, without its dff instances.
+The cells are listed below with their size. Devices are the transistors
+drawn in the cell itself, without those of its flip-flop instances.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +168,13 @@ cell itself, without its dff instances.
    * - Cell
      - Devices
      - dff instances
-     - Other flip-flops
+     - dffsr instances
    * - dff
      - 30
+     - 0
+     - 0
+   * - dffsr
+     - 24
      - 0
      - 0
    * - static_div2
@@ -146,9 +190,9 @@ cell itself, without its dff instances.
      - 3
      - 0
    * - refmux
-     - 184
+     - 88
      - 6
-     - 4 with set and reset
+     - 4
 
 3.1 static_div2
 ---------------
@@ -509,6 +553,16 @@ corners. refpath_hold was run again with the set at tt only (0.027 % at
 with the set at every corner, gave the same figures as the table to its
 last digit. band_counter did not change, and the counter figures are
 from its earlier runs.
+
+ref_watchdog and refmux were later redrawn with wires, and the four
+flip-flops with set and reset of refmux became instances of dffsr. The new
+netlists, with the dffsr instances flattened, were compared with those from
+before the redrawing by netgen LVS and device by device. They hold the same
+devices, sizes and connections, and the ports keep their order. refpath and
+refpath_hold were then run at tt on the redrawn cells (``signoff sim
+signoff/kisora.toml refpath --corner tt`` and the same for refpath_hold, at
+commit 30a963a, 2026-12-23). Every figure they print equals that of the CI
+run of commit 7b1a4fe to its last digit.
 
 .. list-table::
    :header-rows: 1
