@@ -26,6 +26,7 @@ N 100 840 1020 840 {lab=clk_logic}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l2 lab=vdd}
+T {long channel sets the delay} 140 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 150 0 1 {name=l4 lab=vss}
@@ -41,6 +42,7 @@ C {lab_pin.sym} 300 60 0 1 {name=l5 lab=d1}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M6 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}
+T {long channel sets the delay} 340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l9 lab=vss}
@@ -56,6 +58,7 @@ C {lab_pin.sym} 500 60 0 1 {name=l88 lab=d2}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M8 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+T {long channel sets the delay} 540 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l13 lab=vss}
@@ -75,6 +78,7 @@ C {lab_pin.sym} 700 920 0 0 {name=l14 lab=d3}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M10 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l16 lab=vdd}
+T {long channel sets the delay} 740 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 820 150 0 1 {name=l18 lab=vss}
@@ -93,6 +97,7 @@ C {lab_pin.sym} 900 60 0 1 {name=l19 lab=d4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 220 420 0 1 {name=l21 lab=vdd}
+T {minimum, P twice N} 140 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 540 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 220 570 0 1 {name=l23 lab=vss}
@@ -168,6 +173,7 @@ C {lab_pin.sym} 1320 840 0 0 {name=l38 lab=wipe_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1620 780 0 1 {name=l40 lab=vdd}
+T {drives the wipe into three flip-flops} 1560 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 900 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1620 930 0 1 {name=l42 lab=vss}
@@ -327,6 +333,7 @@ T {output} 4100 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 1220 0 0 {name=M100 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 1190 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 4120 1220 0 1 {name=l80 lab=vdd}
+T {minimum, P twice N} 4060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 1340 0 0 {name=M99 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 1340 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 4120 1370 0 1 {name=l82 lab=vss}
@@ -342,6 +349,7 @@ C {lab_pin.sym} 4200 1280 0 1 {name=l83 lab=lost_b}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 1220 0 0 {name=M102 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4320 1190 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 4320 1220 0 1 {name=l85 lab=vdd}
+T {drives the next block and its wire} 4260 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 1340 0 0 {name=M101 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4320 1340 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 4320 1370 0 1 {name=l87 lab=vss}
