@@ -21,10 +21,12 @@ reference can stop at either level, and a dynamic node leaks away within about
 a microsecond at 125 C, so no node of these cells is left floating. The
 schematics in ``cells/`` are the design source and are edited as schematics.
 They are drawn with wires in signal-flow order, with inputs on the left,
-outputs on the right and the supplies at the top and bottom. Every connection
-is a wire, except that ports and supplies are joined by their labels, and so
-are the two enables of refmux (en_a, en_b) where they return from the output
-gates to the request and timer gates. A label on any other net only names it.
+outputs on the right and the supplies at the top and bottom. In ref_watchdog,
+refmux and dffsr every connection is a wire, except that ports and supplies
+are joined by their labels, and so are the two enables of refmux (en_a, en_b)
+where they return from the output gates to the request and timer gates. A
+label on any other net of these cells only names it. dff and band_counter
+also join their local inverted clock, enable and clear lines by label.
 
 2 Flip-flops
 ============
