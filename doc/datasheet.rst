@@ -122,6 +122,7 @@ cml_div2       CML divide-by-2                                   doc/divider.rst
 cml2cmos       CML to CMOS                                       doc/divider.rst
 tspc_div2      TSPC divide-by-2                                  doc/divider.rst
 dff            Static flip-flop with reset                       doc/reference.rst
+dffsr          Static flip-flop with set and reset               doc/reference.rst
 static_div2    Static divide-by-2 for clk_logic                  doc/reference.rst
 band_counter   9-bit static ripple counter                       doc/reference.rst
 ref_watchdog   Lost-reference detector, cleared by rst           doc/reference.rst
