@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
-from kisora import loop, measure, spice, tables, vco
+from kisora import jitter, loop, measure, phase_noise, spice, tables, vco
 from kisora.measure import MeasureError
 from kisora.spice import SimulationError
 
@@ -452,6 +453,406 @@ def lock_time(table_path, pump_path, folder):
     return measure.worst(times)
 
 
+# ---- locked-loop phase noise -------------------------------------------------------------
+
+# The VCO's noise takes the vco_noise bench's runs (gains, kicks, held tank and
+# tail node) at this bench's lock point, over the offsets of NOISE_SWEEP, which
+# costs about 1.5 CPU-minutes, so the loop's noise is integrated at tt only.
+NOISE_CORNERS   = ("tt",)
+CARRIER         = 4.0e9
+NOISE_REF       = 125e6
+NOISE_SWEEP     = "dec 2 10k 100meg"
+REPORT_OFFSETS  = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
+ESTIMATE        = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, "
+                   "so the loop's phase noise comes from .noise densities, the VCO's ISF and gains, "
+                   "and the closed-loop transfers of the model")
+
+# ---- edge-forming stages ---------------------------------------------------------------
+# Each edge on the way from the tank to the detector, and from the reference
+# pin to the detector, is taken to add the converter's measured edge jitter:
+# two cml_div2, cml2cmos, three tspc_div2 and the detector's div input, then
+# refmux's two gates and the detector's ref input.
+DIVIDER_EDGES   = 7
+REFERENCE_EDGES = 3
+EDGE_STEP       = 2e-12
+EDGE_SPAN       = 8e-9
+EDGE_WINDOW     = 4e-9
+EDGE_BAND       = (1e6, 10e9)
+TANK_OHMS       = 200
+
+EDGE_BODY = """* divider's CML stages and converter, and the output buffer, from a tank stand-in
+vsupply vdd 0 dc {{vdd}}
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+{loads}
+vsp src_p 0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {carrier}) ac 1
+vsn src_n 0 dc {{vdd/2}} sin({{vdd/2}} {minus} {carrier})
+rsp src_p tankp {ohms}
+rsn src_n tankn {ohms}
+{stages}
+xc2cp div4b div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5
+xc2cn div4b div4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3
+cw_div4 div4 0 3f
+xbuf tankp tankn clk_outp clk_outn ib_buf vdd 0 cml_buf
+cpin clk_outp clk_outn 250f
+"""
+
+# The converter's load stands for the first tspc_div2's clock devices.
+CHAIN = """xcml1 tankp tankn div2p div2n ib_div1 vdd 0 cml_div2
+xcml2 div2p div2n div4p div4n ib_div2 vdd 0 cml_div2
+xc2c div4p div4n div4 ib_c2c vdd 0 cml2cmos
+.ic v(xcml1.mp)={vdd-0.05} v(xcml1.mn)={vdd-0.35} v(xcml2.mp)={vdd-0.05} v(xcml2.mn)={vdd-0.35}"""
+
+# The .noise deck drives the converter straight from the stand-in, because
+# a cml_div2 held at DC sits at its latch's balance point.
+HELD_CHAIN = "xc2c tankp tankn div4 ib_c2c vdd 0 cml2cmos"
+
+PUMP_NOISE_BODY = """* pump with its requests held, vctrl held at the lock point, bias from the bias cell
+vsupply vdd 0 dc {{vdd}}
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+{loads}
+{pump}
+vvctrl vctrl 0 dc {vctrl} ac 1
+hsense sense 0 vvctrl 1
+{codes}
+"""
+
+
+def noise_lock_point(fit, target=CARRIER):
+    """Band whose lock point for target lies nearest ANCHOR, with vctrl and Kvco there."""
+    found = {}
+    for band in range(16):
+        def miss(v, band=band):
+            return float(fit.frequency(band, v)) - target
+        if miss(GRID[0]) * miss(GRID[-1]) > 0:
+            continue
+        found[band] = brentq(miss, GRID[0], GRID[-1], xtol=1e-6)
+    if not found:
+        raise BenchError(f"no band reaches {target / 1e9:.3f} GHz between {GRID[0]} and {GRID[-1]} V")
+    band = min(found, key=lambda b: abs(found[b] - ANCHOR))
+    return band, float(found[band]), float(fit.kvco(band, found[band]))
+
+
+def read_noise_raw(path):
+    """Vectors of an ngspice ASCII raw file of a real noise sweep.
+
+    A swept run adds a grid field to the frequency's line, which the
+    vco_noise bench's single-frequency reader does not take.
+    """
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    head, _, values = path.read_text().partition("Values:")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+(?:\s+grid=\d+)?\s*$", head.split("Variables:", 1)[-1])
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    if not names or not count or not points or int(count.group(1)) != len(names):
+        raise BenchError(f"{path.name}: unreadable header")
+    words = values.split()
+    if len(words) != int(points.group(1)) * (len(names) + 1):
+        raise BenchError(f"{path.name}: {len(words)} values do not fit {points.group(1)} points of {len(names)} vectors")
+    table = np.array(words, dtype=float).reshape(-1, len(names) + 1)[:, 1:]
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def noise_rows(raw, name):
+    if "frequency" not in raw or raw["frequency"].size < 2:
+        raise BenchError(f"{name} holds no swept frequencies")
+    return raw["frequency"]
+
+
+def device_flicker(vco_noise, raw, row, keep):
+    """Sum over the devices that keep() passes of their flicker power at one row."""
+    parts = vco_noise.device_noise(raw, "1overf", row)
+    return sum(value ** 2 for device, value in parts.items() if keep(device))
+
+
+# ---- VCO --------------------------------------------------------------------------------
+
+def vco_spectrum(vco_noise, info, folder, band, tail, vctrl, points, phases, sensitivity, gains, period):
+    """Free-running L(f) of the VCO and of its supply at the stated density, at the swept offsets."""
+    points_p, points_n, points_tail = points
+    carrier = 1 / period
+    control = ["set filetype=ascii", "option sparse"]
+    for k, (vp, vn) in enumerate(zip(points_p, points_n)):
+        control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}",
+                    f"noise v(hd) vhp lin 1 {carrier:.6e} {carrier:.6e} 1", "setplot noise1",
+                    f"write carrier_{k}.raw", "destroy all",
+                    f"noise v(hd) vhp {NOISE_SWEEP} 1", "setplot noise1", f"write slow_{k}.raw", "destroy all"]
+        if k % vco_noise.GATE_EVERY == 0:
+            for gate in vco_noise.GATES:
+                control += [f"noise v(xvco.xcaps.{gate}) vhp {NOISE_SWEEP} 1", "setplot noise1",
+                            f"write {gate}_{k}.raw", "destroy all"]
+    spice.run(vco_noise.deck(info, "* VCO device noise over the offsets",
+                             vco_noise.body(band, tail, vctrl, vco_noise.HELD_TANK), "\n".join(control)),
+              folder, "vco_held", minutes=6)
+
+    held = "\n".join([vco_noise.HELD_TANK, f"vtailhold {vco_noise.TAIL_NODE} 0 dc 0.3",
+                      "htail tailsense 0 vtailhold 1"])
+    control = ["set filetype=ascii", "option sparse"]
+    for k, (vp, vn, vt) in enumerate(zip(points_p, points_n, points_tail)):
+        control += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}", f"alter vtailhold dc = {vt:.6f}",
+                    f"noise v(tailsense) vhp {NOISE_SWEEP} 1", "setplot noise1", f"write tailline_{k}.raw",
+                    "destroy all"]
+    spice.run(vco_noise.deck(info, "* VCO tail-node noise current over the offsets",
+                             vco_noise.body(band, tail, vctrl, held), "\n".join(control)),
+              folder, "tail_held", minutes=4)
+
+    count = vco_noise.BIAS_POINTS
+    grid = phase_noise.resample(phases, sensitivity, count)
+    offsets = noise_rows(read_noise_raw(folder / "slow_0.raw"), "slow_0.raw")
+
+    # tank: white at the carrier through the ISF squared
+    white = np.zeros(count)
+    for k in range(count):
+        raw = read_noise_raw(folder / f"carrier_{k}.raw")
+        white[k] = sum(value ** 2 for value in vco_noise.device_noise(raw).values())
+    tank_white = np.array([phase_noise.white(grid, white, f) for f in offsets])
+
+    # tank: each device's flicker at each offset, less the tail line's
+    flicker = {}
+    for k in range(count):
+        raw = read_noise_raw(folder / f"slow_{k}.raw")
+        if not np.allclose(raw.get("frequency", []), offsets, rtol=1e-9):
+            raise BenchError(f"slow_{k}.raw holds other offsets than slow_0.raw")
+        for row in range(offsets.size):
+            for device, value in vco_noise.device_noise(raw, "1overf", row).items():
+                if vco_noise.tail_line_group(device) is None:
+                    flicker.setdefault(device, np.zeros((offsets.size, count)))[row, k] = value
+    tank_flicker = np.array([phase_noise.flicker(grid, np.array([rows[row] for rows in flicker.values()]), f)
+                             for row, f in enumerate(offsets)])
+
+    # varactor gates through their Hz/V
+    sampled = range(0, count, vco_noise.GATE_EVERY)
+    varactor = np.zeros(offsets.size)
+    for gate in vco_noise.GATES:
+        density = np.mean([read_noise_raw(folder / f"{gate}_{k}.raw")["onoise_spectrum"] ** 2
+                           for k in sampled], axis=0)
+        if density.shape != offsets.shape:
+            raise BenchError(f"the {gate} runs hold other offsets than the tank's")
+        varactor += [phase_noise.modulation(gains[gate], value, f) for value, f in zip(density, offsets)]
+
+    # tail line through the pushing in Hz/A
+    line = tail_line_spectrum(vco_noise, folder, offsets)
+    tail_line = np.array([sum(phase_noise.current_share(gains["tail"], line[group][row], f)
+                              for group in vco_noise.TAIL_LINE) for row, f in enumerate(offsets)])
+
+    supply = np.array([phase_noise.modulation(gains["supply"], vco_noise.SUPPLY_DENSITY ** 2, f) for f in offsets])
+    parts = {"tank_white": tank_white, "tank_flicker": tank_flicker, "varactor_bias": varactor,
+             "tail_line": tail_line}
+    return offsets, parts, supply
+
+
+def tail_line_spectrum(vco_noise, folder, offsets):
+    """Noise current (A^2/Hz) of each tail-line group into the held tail node at each offset.
+
+    As in the vco_noise bench, a device's white part is averaged in power over
+    the bias points and its flicker part through its mean amplitude.
+    """
+    count = vco_noise.BIAS_POINTS
+    white = {group: np.zeros((offsets.size, count)) for group in vco_noise.TAIL_LINE}
+    slow = {}
+    for k in range(count):
+        raw = read_noise_raw(folder / f"tailline_{k}.raw")
+        if not np.allclose(raw.get("frequency", []), offsets, rtol=1e-9):
+            raise BenchError(f"tailline_{k}.raw holds other offsets than the tank's runs")
+        for row in range(offsets.size):
+            totals = vco_noise.device_noise(raw, row=row)
+            parts = vco_noise.device_noise(raw, "1overf", row)
+            for device, value in totals.items():
+                group = vco_noise.tail_line_group(device)
+                if group is None:
+                    if value > 0 and ".xcore." in "." + device and not re.search(vco_noise.PAIRS, "." + device):
+                        raise BenchError(f"{device} drives the held tail node but lies in no tail-line group")
+                    continue
+                white[group][row, k] += max(value ** 2 - parts[device] ** 2, 0.0)
+                slow.setdefault(device, np.zeros((offsets.size, count)))[row, k] = parts[device]
+    if not slow:
+        raise BenchError("the tail-node noise runs list no tail-line device")
+
+    densities = {}
+    for group in vco_noise.TAIL_LINE:
+        devices = [device for device in slow if vco_noise.tail_line_group(device) == group]
+        values = []
+        for row in range(offsets.size):
+            rows = np.array([slow[device][row] for device in devices]).reshape(-1, count)
+            white_rows = np.vstack([white[group][row], np.zeros((rows.shape[0], count))])
+            flicker_rows = np.vstack([np.zeros(count), rows])
+            values.append(float(np.sum(phase_noise.baseband(white_rows, flicker_rows))))
+        densities[group] = np.array(values)
+    return densities
+
+
+# ---- pump and detector -----------------------------------------------------------------
+
+def pump_noise(vco_noise, info, folder, code, vctrl):
+    """Noise current (A^2/Hz) into vctrl held at the lock point with up and dn both on, and both off.
+
+    Returns the offsets and, for each state, its white and flicker parts.
+    """
+    requests = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    body = PUMP_NOISE_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
+                                  pump=pump_line(info), vctrl=f"{vctrl:.6f}",
+                                  codes=code_sources({**bits("icp", code, PUMP_BITS), "preset": 0, **requests}))
+    control = ["set filetype=ascii", "option sparse"]
+    for state, level in (("on", 1), ("off", 0)):
+        control += alter_codes({"up": level, "upb": 1 - level, "dn": level, "dnb": 1 - level}, info["vdd"])
+        control += [f"noise v(sense) vvctrl {NOISE_SWEEP} 1", "setplot noise1", f"write pump_{state}.raw",
+                    "destroy all"]
+    spice.run(deck(info, "Kisora pump noise at the lock point", body, "\n".join(control)), folder, "pump_noise",
+              minutes=2)
+
+    found = {}
+    offsets = None
+    for state in ("on", "off"):
+        raw = read_noise_raw(folder / f"pump_{state}.raw")
+        rows = noise_rows(raw, f"pump_{state}.raw")
+        if offsets is not None and not np.allclose(rows, offsets, rtol=1e-9):
+            raise BenchError("the pump's two noise runs hold different offsets")
+        offsets = rows
+        if "onoise_spectrum" not in raw:
+            raise BenchError(f"pump_{state}.raw holds no onoise_spectrum")
+        total = raw["onoise_spectrum"] ** 2
+        flicker = np.array([device_flicker(vco_noise, raw, row, lambda device: True)
+                            for row in range(rows.size)])
+        found[state] = (np.clip(total - flicker, 0.0, None), flicker)
+    return offsets, found
+
+
+# ---- dividers and output buffer -----------------------------------------------------------
+
+def edge_noise(vco_noise, info, folder, amplitude):
+    """Edge jitter (s rms) of the converter and the buffer's added L at the carrier.
+
+    The converter's jitter is the noise of its first stage's output (x2),
+    held at the balance point, over EDGE_BAND, divided by that node's slope
+    at its crossings in the running chain. The buffer's L is its own
+    devices' differential output noise at the carrier, inputs balanced,
+    over the square of its peak differential output.
+    """
+    loads = diodes(["ib_pk", "ib_tail", "ib_cp"])
+    common = dict(loads=loads, amplitude=amplitude, minus=-amplitude, carrier=CARRIER, ohms=TANK_OHMS)
+    control = ["save tankp tankn clk_outp clk_outn xc2c.x2 div4",
+               f"tran {EDGE_STEP:g} {EDGE_SPAN:g} 0 {EDGE_STEP:g}",
+               "wrdata edges.txt v(clk_outp) v(clk_outn) v(xc2c.x2) v(div4)"]
+    spice.run(deck(info, "Kisora divider and buffer edges", EDGE_BODY.format(stages=CHAIN, **common),
+                   "\n".join(control)), folder, "edges", minutes=2)
+    control = ["set filetype=ascii", "option sparse",
+               f"noise v(xc2c.x2) vsp dec 5 {EDGE_BAND[0]:g} {EDGE_BAND[1]:g} 1", "setplot noise1",
+               "write c2c_noise.raw", "destroy all",
+               f"noise v(clk_outp,clk_outn) vsp lin 1 {CARRIER:g} {CARRIER:g} 1", "setplot noise1",
+               "write buffer_noise.raw", "destroy all"]
+    spice.run(deck(info, "Kisora converter and buffer noise", EDGE_BODY.format(stages=HELD_CHAIN, **common),
+                   "\n".join(control)), folder, "edge_noise", minutes=2)
+
+    data = spice.read_wrdata(folder / "edges.txt")
+    keep = data["time"] >= EDGE_SPAN - EDGE_WINDOW
+    time = data["time"][keep]
+    output = data["v(clk_outp)"][keep] - data["v(clk_outn)"][keep]
+    swing = 0.5 * (np.max(output) - np.min(output))
+    node = data["v(xc2c.x2)"][keep]
+    middle = 0.5 * (np.max(node) + np.min(node))
+    slope = np.gradient(node, time)
+    edges = np.concatenate([measure.crossings(time, node, middle, "rise"),
+                            measure.crossings(time, node, middle, "fall")])
+    if edges.size < 4 or not swing > 0:
+        raise BenchError(f"the converter gave {edges.size} crossings and the buffer {swing:.3g} V in the window")
+    speed = float(np.mean(np.abs(np.interp(edges, time, slope))))
+
+    raw = read_noise_raw(folder / "c2c_noise.raw")
+    rows = noise_rows(raw, "c2c_noise.raw")
+    density = np.array([sum(value ** 2 for device, value in vco_noise.device_noise(raw, row=row).items()
+                            if ".xc2c." in "." + device) for row in range(rows.size)])
+    if not np.any(density > 0):
+        raise BenchError("the converter's noise run lists no device of xc2c")
+    sigma = float(np.sqrt(jitter.integral(rows, density, *EDGE_BAND))) / speed
+
+    raw = read_noise_raw(folder / "buffer_noise.raw")
+    floor = sum(value ** 2 for device, value in vco_noise.device_noise(raw).items() if ".xbuf." in "." + device)
+    if not floor > 0:
+        raise BenchError("the buffer's noise run lists no device of xbuf")
+    return {"c2c_sigma": sigma, "c2c_slope": speed, "buffer_swing": float(swing),
+            "buffer_floor": float(floor / swing ** 2)}
+
+
+# ---- loop ----------------------------------------------------------------------------------
+
+def loop_noise(info, folder, blocks, codes):
+    """Phase noise of the locked loop by source at CARRIER, its jitter, and the figures to print."""
+    from kisora.benches import vco_noise
+
+    place = folder / "noise"
+    table, fit = blocks["table"], blocks["fit"]
+    band, vctrl, kvco = noise_lock_point(fit)
+    tail = int(table["tail_trim"])
+    code = int(codes[band])
+    progress(f"loop noise at band {band}, vctrl {vctrl:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, pump code {code}")
+
+    found = vco_noise.measure_gains(info, place, band, tail, vctrl)
+    gains = vco_noise.frequency_gains(found)
+    data, edges, period, phases, sensitivity = vco_noise.run_kicks(info, place, band, tail, vctrl,
+                                                                   found["nominal"]["freq"])
+    points = vco_noise.bias_points(data, edges, period)
+    swept, vco_parts, supply = vco_spectrum(vco_noise, info, place, band, tail, vctrl, points, phases,
+                                            sensitivity, gains, period)
+    vco_free = sum(vco_parts.values())
+
+    pump_offsets, pump = pump_noise(vco_noise, info, place, code, vctrl)
+    duty = table["pfd_delay"] * NOISE_REF
+    pump_density = jitter.gated(*pump["on"], duty) + jitter.gated(*pump["off"], 1 - duty)
+
+    edge = edge_noise(vco_noise, info, place, 0.5 * found["nominal"]["amplitude"])
+    divider_sigma = edge["c2c_sigma"] * np.sqrt(DIVIDER_EDGES + REFERENCE_EDGES)
+
+    load = tables.load_curve([vctrl], blocks["loads"])[0]
+    model = jitter.Loop(table["icp"][code], kvco, table["r1"], table["c1"], table["c2"], RATIO, load,
+                        loop.sampling_delay(1 / NOISE_REF, table["pfd_delay"]))
+    grid = jitter.offsets()
+    flat = np.ones(grid.size)
+    spectra = {
+        "vco":       jitter.shaped(model, grid, "vco", jitter.resample(swept, vco_free, grid)),
+        "pump":      jitter.shaped(model, grid, "current", jitter.resample(pump_offsets, pump_density, grid)),
+        "reference": jitter.shaped(model, grid, "reference", jitter.crystal(grid)),
+        "filter":    jitter.shaped(model, grid, "resistor", jitter.thermal(table["r1"], info["temp"]) * flat),
+        "divider":   jitter.shaped(model, grid, "reference", jitter.edge_jitter(divider_sigma, NOISE_REF) * flat),
+        "buffer":    jitter.shaped(model, grid, "output", edge["buffer_floor"] * flat),
+    }
+    shares, total = jitter.budget(grid, spectra, CARRIER)
+    supply_out = jitter.shaped(model, grid, "vco", jitter.resample(swept, supply, grid))
+    supply_share = jitter.rms_jitter(grid, supply_out, CARRIER)
+    locked = sum(spectra.values())
+    unity, margin = loop.crossover(model.icp, model.kvco, model.r1, model.c1, model.c2, RATIO, load, model.delay)
+
+    figures = {"jitter_ps": 1e12 * total}
+    figures.update({f"jitter_{name}_fs": 1e15 * value for name, value in shares.items()})
+    figures["jitter_supply_fs"] = 1e15 * supply_share
+    figures["jitter_with_supply_ps"] = 1e12 * np.hypot(total, supply_share)
+    for name, offset in REPORT_OFFSETS.items():
+        figures[f"loop_pn_{name}_dbc"] = float(jitter.to_dbc(jitter.resample(grid, locked, [offset]))[0])
+    figures["vco_pn_1mhz_dbc"] = float(jitter.to_dbc(jitter.resample(swept, vco_free, [1e6]))[0])
+    figures.update({
+        "noise_band":           band,
+        "noise_vctrl_v":        vctrl,
+        "noise_kvco_mhz_v":     kvco / 1e6,
+        "noise_icp_ua":         1e6 * model.icp,
+        "noise_bw_mhz":         unity / 1e6,
+        "noise_pm_deg":         margin,
+        "pump_on_pct":          100 * duty,
+        "c2c_edge_fs":          1e15 * edge["c2c_sigma"],
+        "divider_edge_fs":      1e15 * divider_sigma,
+        "buffer_floor_dbc":     float(jitter.to_dbc(edge["buffer_floor"])),
+        "buffer_swing_v":       edge["buffer_swing"],
+    })
+
+    columns = {"total": locked, **spectra, "supply": supply_out,
+               "vco_free": jitter.resample(swept, vco_free, grid)}
+    header = (f"{ESTIMATE}\nlocked loop at {info['name'] or 'unnamed'}, band {band}, vctrl {vctrl:.4f} V, "
+              f"carrier {CARRIER:.6g} Hz, single-sideband L in dBc/Hz; supply at "
+              f"{1e9 * vco_noise.SUPPLY_DENSITY:g} nV/sqrt(Hz) is not in the total\n"
+              "offset_hz " + " ".join(columns))
+    np.savetxt(folder / "loop_phase_noise.txt",
+               np.column_stack([grid] + [jitter.to_dbc(values) for values in columns.values()]), header=header)
+    return figures
+
+
 # ---- bench ----------------------------------------------------------------------------
 
 def measure_blocks(info, folder):
@@ -569,6 +970,17 @@ def main():
     lock = lock_time(table_path, pump_path, folder)
     if lock is not None:
         print(f"lock_us = {lock * 1e6:.6g}", flush=True)
+
+    corner = info["name"] or "unnamed"
+    if corner not in NOISE_CORNERS:
+        note = f"phase noise and jitter are integrated at {', '.join(NOISE_CORNERS)} only, not at {corner}"
+        progress(note)
+        print(f"# {note}", flush=True)
+        return
+    progress(ESTIMATE)
+    print(f"# {ESTIMATE}", flush=True)
+    for name, value in loop_noise(info, folder, blocks, codes).items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
