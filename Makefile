@@ -9,7 +9,7 @@ CONFIG   := signoff/kisora.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists layout layout-plot test signoff loop clean tables
+.PHONY: all deps netlists layout layout-plot test signoff loop clean tables loop-noise-plot
 
 all: netlists
 
@@ -82,3 +82,11 @@ tables: deps netlists layout
 .PHONY: logic
 logic:
 	signoff sim $(CONFIG) logic
+
+# ---- locked-loop phase noise -----------------------------------------------
+# Writes doc/plots/loop_phase_noise.png from the loop_phase_noise.txt that the
+# model bench wrote in its tt run folder; CAPTION names that run.
+NOISE_RUN ?= build/signoff/kisora.sim.model/spec/model/tt
+CAPTION   ?= signoff sim signoff/kisora.toml model --corner tt
+loop-noise-plot: deps
+	$(PYTHON) -m kisora.plot_loop_noise --run $(NOISE_RUN) --caption "$(CAPTION)"

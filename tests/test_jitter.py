@@ -2,10 +2,13 @@
 # test_jitter.py  Loop noise transfers and the jitter integrator
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kisora import jitter
+from kisora.benches import model
 from kisora.jitter import JitterError
 from kisora.measure import MeasureError
 
@@ -223,3 +226,65 @@ def test_garbled_loop_and_factors():
     with pytest.raises(JitterError, match="edge jitter"):
         jitter.edge_jitter(np.nan, 125e6)
 
+
+
+# ---- noise runs as the model bench reads them -------------------------------------------
+
+CASE = Path(__file__).parent / "cases" / "jitter_pump_noise.raw"
+CASE_WHITE = 4e-20
+
+
+def case_flicker(freq):
+    return 1e-15 / freq
+
+
+def pump_case_text():
+    """Writes tests/cases/jitter_pump_noise.raw, a swept noise run of one pump device."""
+    freq = np.array([1e4, 1e5, 1e6])
+    device = "onoise.m.xpump.xmnr.msky130_fd_pr__nfet_01v8"
+    names = [("frequency", "frequency grid=3"), ("inoise_spectrum", "voltage-density"),
+             ("onoise_spectrum", "voltage-density"), (device, "voltage-density"),
+             (device + ".1overf", "voltage-density"), (device + ".id", "voltage-density")]
+    lines = ["Title: test input written by pump_case_text in tests/test_jitter.py, "
+             f"white {CASE_WHITE:g} A^2/Hz and flicker 1e-15/f A^2/Hz",
+             "Date: Wed Dec 23 12:00:00  2026", "Command: ngspice-45", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {freq.size}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(names)]
+    lines.append("Values:")
+    for k, f in enumerate(freq):
+        total = np.sqrt(CASE_WHITE + case_flicker(f))
+        values = [1.0, total, total, np.sqrt(case_flicker(f)), np.sqrt(CASE_WHITE)]
+        lines.append(f" {k}\t{f:.15e}")
+        lines += [f"\t{value:.15e}" for value in values]
+    return "\n".join(lines) + "\n"
+
+
+def test_case_file_matches_its_generator():
+    assert CASE.read_text() == pump_case_text()
+
+
+def test_swept_raw_file():
+    raw = model.read_noise_raw(CASE)
+    freq, white, flicker = model.split_noise(raw, CASE.name)
+    assert np.allclose(freq, [1e4, 1e5, 1e6])
+    assert np.allclose(white, CASE_WHITE, rtol=1e-9)
+    assert np.allclose(flicker, case_flicker(freq), rtol=1e-9)
+
+
+def test_truncated_raw_file(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_text("\n".join(CASE.read_text().splitlines()[:-2]) + "\n")
+    with pytest.raises(MeasureError, match="do not fit"):
+        model.read_noise_raw(path)
+
+
+def test_missing_raw_file(tmp_path):
+    with pytest.raises(MeasureError, match="not written"):
+        model.read_noise_raw(tmp_path / "none.raw")
+
+
+def test_flicker_above_total():
+    raw = model.read_noise_raw(CASE)
+    raw["onoise_spectrum"] = raw["onoise_spectrum"] * 0.5
+    with pytest.raises(MeasureError, match="exceeds"):
+        model.split_noise(raw, CASE.name)

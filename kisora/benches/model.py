@@ -708,13 +708,26 @@ def pump_noise(vco_noise, info, folder, code, vctrl):
         if offsets is not None and not np.allclose(rows, offsets, rtol=1e-9):
             raise BenchError("the pump's two noise runs hold different offsets")
         offsets = rows
-        if "onoise_spectrum" not in raw:
-            raise BenchError(f"pump_{state}.raw holds no onoise_spectrum")
-        total = raw["onoise_spectrum"] ** 2
-        flicker = np.array([device_flicker(vco_noise, raw, row, lambda device: True)
-                            for row in range(rows.size)])
-        found[state] = (np.clip(total - flicker, 0.0, None), flicker)
+        found[state] = split_noise(raw, f"pump_{state}.raw")[1:]
     return offsets, found
+
+
+def split_noise(raw, name):
+    """Offsets, and the white and flicker power of the output noise of a swept noise run.
+
+    The flicker part is the sum of every device's 1overf component, and the
+    white part the rest of the total.
+    """
+    from kisora.benches import vco_noise
+
+    rows = noise_rows(raw, name)
+    if "onoise_spectrum" not in raw:
+        raise BenchError(f"{name} holds no onoise_spectrum")
+    total = raw["onoise_spectrum"] ** 2
+    flicker = np.array([device_flicker(vco_noise, raw, row, lambda device: True) for row in range(rows.size)])
+    if np.any(flicker > total * (1 + 1e-9)):
+        raise BenchError(f"{name}: the devices' flicker exceeds the total noise")
+    return rows, np.clip(total - flicker, 0.0, None), flicker
 
 
 # ---- dividers and output buffer -----------------------------------------------------------
