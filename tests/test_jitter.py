@@ -230,7 +230,7 @@ def test_garbled_loop_and_factors():
 
 # ---- noise runs as the model bench reads them -------------------------------------------
 
-CASE = Path(__file__).parent / "cases" / "jitter_pump_noise.raw"
+CASE = Path(__file__).parent / "cases" / "jitter_pump_noise.txt"
 CASE_WHITE = 4e-20
 
 
@@ -239,7 +239,7 @@ def case_flicker(freq):
 
 
 def pump_case_text():
-    """Writes tests/cases/jitter_pump_noise.raw, a swept noise run of one pump device."""
+    """Writes tests/cases/jitter_pump_noise.txt, a swept noise run of one pump device."""
     freq = np.array([1e4, 1e5, 1e6])
     device = "onoise.m.xpump.xmnr.msky130_fd_pr__nfet_01v8"
     names = [("frequency", "frequency grid=3"), ("inoise_spectrum", "voltage-density"),
