@@ -148,6 +148,8 @@ pump_sweep_error_pct  Largest difference of the swept current at 0.9 V from the
                       pulsed Icp over the eight codes
 fit_error_pct         Worst miss of the tank fit at a measured point
 push_ppm_code         Frequency change per tail code step at the trim, band 8, in ppm
+jitter_ps             Estimated rms jitter of the locked loop from 10 kHz to 40 MHz
+                      at tt, with each source's share (section 7)
 ====================  ===========================================================
 
 The Icp spread is taken as 5 % below and above the bench's own Icp, for
@@ -331,7 +333,197 @@ datasheet (Kisora loop filter, section 1). A lower R1 would gain up to
 idle buffer. A flatter varactor (the VCO's Kvco flatness budget is 25 %)
 would widen the margin as well.
 
-7 Planted fault
+7 Phase noise and jitter
+========================
+
+The bench estimates the phase noise of the locked loop at 4.000 GHz with
+the 125 MHz reference and integrates it from 10 kHz to 40 MHz at tt, the
+corner of the specification's jitter row. ngspice has no periodic noise
+analysis and its devices are silent in transient, so every figure of this
+section is an estimate from .noise densities, simulated sensitivities and
+the model's closed-loop transfers (``kisora/jitter.py``). At slow and fast
+the bench prints a line saying that the loop's noise is not integrated
+there, and no jitter figure.
+
+7.1 Lock point and transfers
+----------------------------
+
+The lock point is the band whose 4.000 GHz point on the tank fit lies
+nearest 0.9 V, with Kvco from the fit there, the band's pump code from
+``rtl/pump_codes.svh`` and the control-input load interpolated at that
+voltage. The loop is G(s) of section 1 with these values and t_d for the
+125 MHz period. Each source reaches the output phase through one of the
+transfers below.
+
+=====================  ==============================  ==================================
+Source                 Acts as                         Transfer to the output phase
+=====================  ==============================  ==================================
+Reference, dividers    phase at the detector's input   N G / (1 + G), low-pass
+VCO                    free-running phase              1 / (1 + G), high-pass
+Pump and detector      current into vctrl (A)          2 pi Kvco Z H / (s (1 + G))
+Filter R1              voltage in series with R1 (V)   the pump's transfer over
+                                                       R1 + 1 / (s C1), band-pass
+Output buffer          phase added after the loop      1
+=====================  ==============================  ==================================
+
+L(f) at the output is the transfer's magnitude squared times L of a phase
+source, or times S / 2 for a current or voltage density S. The jitter is
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{2 \int_{10\,kHz}^{40\,MHz} L(f)\, df}}{2 \pi f_0}
+
+on a log grid of 40 points a decade, each step taken as a power law, which
+is exact for flat, 1/f^2 and 1/f^3 spectra. A source's share integrates its
+own spectrum and the total integrates their sum.
+
+7.2 Sources
+-----------
+
+The runs that measure the sources are listed below. They follow the rest of
+the bench at tt, at the corner's bias cell, and every .noise run selects
+ngspice's Sparse solver, because KLU breaks .noise.
+
+==========  ==================================================================
+Run         Content
+==========  ==================================================================
+gains       The vco_noise bench's five frequency-gain runs (gate nodes, tail
+            current and supply) at this bench's lock point
+kicks       The vco_noise bench's transient with 32 charge kicks, which gives
+            the ISF and the 32 bias points
+vco_held    Tank held at each bias point, .noise of its differential current
+            at the carrier and from 10 kHz to 100 MHz at two points a decade,
+            and the varactor gate nodes at every fourth point over the same
+            offsets
+tail_held   Tail node held as well, its noise current over the same offsets
+pump_noise  Current into vctrl held at the lock voltage, the band's pump code,
+            up and dn both held on, then both off, over the same offsets
+edges       Two cml_div2 and cml2cmos, and cml_buf into the 250 fF pin load,
+            from a 4.0 GHz tank stand-in (200 ohm a side, half the tank's
+            measured amplitude), 8 ns. The converter drives the devices of a
+            tspc_div2 clock input.
+edge_noise  cml2cmos and cml_buf from the stand-in at rest, .noise of the
+            converter's first stage output (x2) from 1 MHz to 10 GHz and of
+            the buffer's differential output at 4.0 GHz
+==========  ==================================================================
+
+The VCO is weighted as in the vco_noise bench (VCO, section
+10) at each offset: white tank noise at the carrier through the ISF squared,
+each device's flicker through its own mean of ISF times amplitude, the gate
+nodes through their Hz/V and the tail-line currents through the pushing in
+Hz/A. The VCO's supply is left out of the total, as in the VCO's own row,
+and its share is printed beside it at the stated 10 nV/sqrt(Hz).
+
+In lock the up and dn currents are both on for the detector's reset pulse
+in each period. The on-state's white noise is therefore scaled by t_pfd / T
+in power, and its flicker, much slower than the period, by (t_pfd / T)^2.
+The off state takes the rest of the period in the same way. The filter's
+noise is 4kT R1 at the corner's temperature with R1 from the filter fit.
+
+The reference is taken as a crystal oscillator with -120 dBc/Hz at 1 kHz,
+-140 dBc/Hz at 10 kHz and -155 dBc/Hz from 100 kHz, straight on log axes
+between these points. This is an assumption, which the datasheet states.
+
+The dividers and the reference path are a stated estimate. The converter's
+edge jitter is the rms noise at x2, from its own devices with its inputs
+balanced, over the slope of x2 at its crossings in the edges run. Each of
+the ten edge-forming stages between the tank or the reference pin and the
+detector (two cml_div2, cml2cmos, three tspc_div2, the detector's div
+input, refmux's two gates and the detector's ref input) is taken to add
+that jitter, white and uncorrelated, once a reference period, so
+L = (2 pi f_ref sigma)^2 / f_ref at the detector's input. The CMOS stages
+have faster edges than the converter, so this overstates their share.
+tspc_div2 and refmux are not in the bench's cell list and are not
+simulated here.
+
+The buffer's added noise is the differential output noise of its own
+devices at 4.0 GHz, inputs balanced, over the square of its peak
+differential output in the edges run (L = S_v(f0) / A^2, flat). The
+balance point has the highest gain of the cycle, so this overstates it.
+
+7.3 Results
+-----------
+
+The shares below were printed by ``signoff sim signoff/kisora.toml model
+--corner tt`` at commit fd5362d on 2026-12-23, on the schematics with the
+extracted vco_caps. The budget is the plan's noise budget (Kisora
+architecture, section 4.4), and both columns are in fs rms.
+
+===========================  =====================  ==========  ==========
+Source                       Figure                 Estimate    Budget
+===========================  =====================  ==========  ==========
+VCO                          jitter_vco_fs          80.2        350
+Pump and detector            jitter_pump_fs         383.7       500
+Crystal reference            jitter_reference_fs    88.2        300
+Dividers and reference path  jitter_divider_fs      256.6       200
+Filter R1                    jitter_filter_fs       29.5        150
+Output buffer                jitter_buffer_fs       4.6         100
+Total (0.478 ps)             jitter_ps              477.7       730
+===========================  =====================  ==========  ==========
+
+The specification's jitter row (at most 1.5 ps at tt) and its stretch row
+(at most 1.1 ps) are both met by the estimate of 0.478 ps. The same run
+printed the figures below.
+
+=======================  ==========  =============================================
+Figure                   tt          Definition
+=======================  ==========  =============================================
+jitter_supply_fs         131.9       VCO supply at 10 nV/sqrt(Hz), not in the total
+jitter_with_supply_ps    0.496       Total with the supply's share
+loop_pn_100khz_dbc       -112.2      Locked L at 100 kHz
+loop_pn_1mhz_dbc         -111.4      Locked L at 1 MHz
+loop_pn_10mhz_dbc        -114.7      Locked L at 10 MHz
+vco_pn_1mhz_dbc          -115.06     Free-running VCO at 1 MHz
+noise_band               1           Lock band
+noise_vctrl_v            0.867       Lock voltage
+noise_kvco_mhz_v         133.8       Kvco at the lock point
+noise_icp_ua             1444.8      Icp of the band's code (3)
+noise_bw_mhz             3.40        Crossover at the lock point
+noise_pm_deg             59.6        Phase margin at the lock point
+pump_on_pct              3.96        t_pfd / T
+c2c_edge_fs              238.5       Converter's edge jitter
+divider_edge_fs          754.2       Ten edges at the converter's jitter
+buffer_floor_dbc         -157.8      Buffer's added L
+buffer_swing_v           0.432       Buffer's peak differential output
+=======================  ==========  =============================================
+
+The plot ``doc/plots/loop_phase_noise.png`` shows the locked loop's phase
+noise by source from the same run. It is drawn by ``make loop-noise-plot``
+(``python3 -m kisora.plot_loop_noise``) from the ``loop_phase_noise.txt``
+that the bench writes in its tt run folder, with the run named in
+``CAPTION``.
+
+The noise runs took 76.3 s of ngspice CPU at tt (gains 23.2, kicks 30.4,
+vco_held 13.7, tail_held 4.8, pump_noise 0.9, edges 2.9 and edge_noise
+0.4 s). GNU time around the whole command gave 210.3 s of CPU at commit
+7b1a4fe and 295.0 s at commit fd5362d, so the bench's tt run grew by
+84.7 s. At slow and fast it is unchanged. The lpf_r1_quarter fault reruns
+the bench at tt as well, so a whole sign-off run grows by about 2.8
+CPU-minutes.
+
+7.4 Findings
+------------
+
+The pump and detector set the estimate. At 1 MHz about two thirds of the
+on-state current noise comes from the replica branch's NMOS unit (MNR),
+which the replica loop copies into every PMOS unit through vbp, and a fifth
+from its PMOS unit (MPR). Near 10 MHz the on-state noise rises about
+tenfold, where the reference diode (MN0), the pull and diode on vbp (MNF,
+MPG) and the bias cell's pump output add as well. The rise suggests
+peaking in the replica loop (Kisora phase detector and charge pump, section
+5.2), whose margin is not measured. Below 100 kHz
+the flicker of the same devices and the crystal's close-in noise lift the
+spectrum.
+
+The dividers and reference path exceed their 200 fs budget only because
+every stage is taken at the converter's jitter. The VCO's own noise is
+held down by the loop up to the 3.4 MHz crossover and gives 80 fs, while
+the VCO supply at the stated density would give 132 fs. The free-running
+VCO from the swept runs gives -115.06 dBc/Hz at 1 MHz, which equals the
+vco_noise bench's figure at tt at commit 0985524 (VCO, section 10).
+The vco_noise bench itself was not run for this section.
+
+8 Planted fault
 ===============
 
 ``tests/faults/lpf_r1_quarter.patch`` draws R1 of ``lpf`` at a quarter of its
