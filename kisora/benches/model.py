@@ -489,6 +489,7 @@ vsn src_n 0 dc {{vdd/2}} sin({{vdd/2}} {minus} {carrier})
 rsp src_p tankp {ohms}
 rsn src_n tankn {ohms}
 {stages}
+* first tspc_div2's clock devices on the converter
 xc2cp div4b div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5
 xc2cn div4b div4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3
 cw_div4 div4 0 3f
@@ -496,7 +497,6 @@ xbuf tankp tankn clk_outp clk_outn ib_buf vdd 0 cml_buf
 cpin clk_outp clk_outn 250f
 """
 
-# The converter's load stands for the first tspc_div2's clock devices.
 CHAIN = """xcml1 tankp tankn div2p div2n ib_div1 vdd 0 cml_div2
 xcml2 div2p div2n div4p div4n ib_div2 vdd 0 cml_div2
 xc2c div4p div4n div4 ib_c2c vdd 0 cml2cmos
@@ -741,20 +741,22 @@ def edge_noise(vco_noise, info, folder, amplitude):
     devices' differential output noise at the carrier, inputs balanced,
     over the square of its peak differential output.
     """
-    loads = diodes(["ib_pk", "ib_tail", "ib_cp"])
-    common = dict(loads=loads, amplitude=amplitude, minus=-amplitude, carrier=CARRIER, ohms=TANK_OHMS)
+    common = dict(amplitude=amplitude, minus=-amplitude, carrier=CARRIER, ohms=TANK_OHMS)
+    loads = ["ib_pk", "ib_tail", "ib_cp"]
+    running = EDGE_BODY.format(stages=CHAIN, loads=diodes(loads), **common)
+    held = EDGE_BODY.format(stages=HELD_CHAIN, loads=diodes(loads + ["ib_div1", "ib_div2"]), **common)
+
     control = ["save tankp tankn clk_outp clk_outn xc2c.x2 div4",
                f"tran {EDGE_STEP:g} {EDGE_SPAN:g} 0 {EDGE_STEP:g}",
                "wrdata edges.txt v(clk_outp) v(clk_outn) v(xc2c.x2) v(div4)"]
-    spice.run(deck(info, "Kisora divider and buffer edges", EDGE_BODY.format(stages=CHAIN, **common),
-                   "\n".join(control)), folder, "edges", minutes=2)
+    spice.run(deck(info, "Kisora divider and buffer edges", running, "\n".join(control)), folder, "edges", minutes=2)
     control = ["set filetype=ascii", "option sparse",
                f"noise v(xc2c.x2) vsp dec 5 {EDGE_BAND[0]:g} {EDGE_BAND[1]:g} 1", "setplot noise1",
                "write c2c_noise.raw", "destroy all",
                f"noise v(clk_outp,clk_outn) vsp lin 1 {CARRIER:g} {CARRIER:g} 1", "setplot noise1",
                "write buffer_noise.raw", "destroy all"]
-    spice.run(deck(info, "Kisora converter and buffer noise", EDGE_BODY.format(stages=HELD_CHAIN, **common),
-                   "\n".join(control)), folder, "edge_noise", minutes=2)
+    spice.run(deck(info, "Kisora converter and buffer noise", held, "\n".join(control)), folder, "edge_noise",
+              minutes=2)
 
     data = spice.read_wrdata(folder / "edges.txt")
     keep = data["time"] >= EDGE_SPAN - EDGE_WINDOW
