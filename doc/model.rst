@@ -445,8 +445,9 @@ balance point has the highest gain of the cycle, so this overstates it.
 -----------
 
 The shares below were printed by ``signoff sim signoff/kisora.toml model
---corner tt`` at commit fd5362d on 2026-12-23, on the schematics with the
-extracted vco_caps. The budget is the plan's noise budget (Kisora
+--corner tt`` at commit 316a2e6 on 2026-12-23, on the schematics with the
+extracted vco_caps. The same command at commit fd5362d printed the same
+figures. The budget is the plan's noise budget (Kisora
 architecture, section 4.4), and both columns are in fs rms.
 
 ===========================  =====================  ==========  ==========
@@ -493,13 +494,14 @@ noise by source from the same run. It is drawn by ``make loop-noise-plot``
 that the bench writes in its tt run folder, with the run named in
 ``CAPTION``.
 
-The noise runs took 76.3 s of ngspice CPU at tt (gains 23.2, kicks 30.4,
-vco_held 13.7, tail_held 4.8, pump_noise 0.9, edges 2.9 and edge_noise
+The noise runs took 75.7 s of ngspice CPU at tt (gains 23.9, kicks 31.1,
+vco_held 13.1, tail_held 4.2, pump_noise 0.9, edges 2.1 and edge_noise
 0.4 s). GNU time around the whole command gave 210.3 s of CPU at commit
-7b1a4fe and 295.0 s at commit fd5362d, so the bench's tt run grew by
-84.7 s. At slow and fast it is unchanged. The lpf_r1_quarter fault reruns
-the bench at tt as well, so a whole sign-off run grows by about 2.8
-CPU-minutes.
+7b1a4fe, before the noise runs, and 302.5 s at commit 316a2e6, so the
+bench's tt run grew by 92.2 s (295.0 s at commit fd5362d). At slow the
+bench printed its note and no noise figure, in 214.7 s of CPU at commit
+fd5362d. Fast was not run. The lpf_r1_quarter fault reruns the bench at tt
+as well, so a whole sign-off run grows by about 3.1 CPU-minutes.
 
 7.4 Findings
 ------------
