@@ -80,26 +80,26 @@ def test_one_over_f_step():
 
 def test_second_order_loop():
     freq = jitter.offsets(1e3, 1e9)
-    model = second_order()
+    loop_model = second_order()
     reference, vco = second_order_formula(freq)
-    assert np.allclose(model.reference(freq), reference, rtol=1e-6, atol=0)
-    assert np.allclose(model.vco(freq), vco, rtol=1e-6, atol=1e-12)
+    assert np.allclose(loop_model.reference(freq), reference, rtol=1e-6, atol=0)
+    assert np.allclose(loop_model.vco(freq), vco, rtol=1e-6, atol=1e-12)
 
 
 def test_reference_passes_n_inside_the_band():
-    model = jitter.Loop(ICP, KVCO, R1, C1, 0.5e-12, RATIO, load=(600.0, 3e-12), delay=4.3e-9)
-    assert abs(model.reference(np.array([1e3]))[0]) == pytest.approx(RATIO, rel=1e-3)
-    assert abs(model.reference(np.array([1e9]))[0]) < 0.1
-    assert abs(model.vco(np.array([1e3]))[0]) < 1e-3
-    assert abs(model.vco(np.array([1e9]))[0]) == pytest.approx(1, rel=1e-2)
+    loop_model = jitter.Loop(ICP, KVCO, R1, C1, 0.5e-12, RATIO, load=(600.0, 3e-12), delay=4.3e-9)
+    assert abs(loop_model.reference(np.array([1e3]))[0]) == pytest.approx(RATIO, rel=1e-3)
+    assert abs(loop_model.reference(np.array([1e9]))[0]) < 0.1
+    assert abs(loop_model.vco(np.array([1e3]))[0]) < 1e-3
+    assert abs(loop_model.vco(np.array([1e9]))[0]) == pytest.approx(1, rel=1e-2)
 
 
 def test_pump_current_against_reference_path():
     """A noise current i into vctrl acts as a detector phase of 2 pi i / Icp."""
     freq = jitter.offsets(1e4, 1e8)
-    model = jitter.Loop(ICP, KVCO, R1, C1, 0.5e-12, RATIO, load=(600.0, 3e-12), delay=4.3e-9)
-    through_current = np.abs(model.current(freq))
-    through_reference = np.abs(model.reference(freq)) * 2 * np.pi / ICP
+    loop_model = jitter.Loop(ICP, KVCO, R1, C1, 0.5e-12, RATIO, load=(600.0, 3e-12), delay=4.3e-9)
+    through_current = np.abs(loop_model.current(freq))
+    through_reference = np.abs(loop_model.reference(freq)) * 2 * np.pi / ICP
     assert np.allclose(through_current, through_reference, rtol=1e-9)
 
 
@@ -122,12 +122,12 @@ def test_resistor_in_second_order_loop():
 
 def test_shaped_units():
     freq = np.array([1e5, 1e6])
-    model = second_order()
-    current = jitter.shaped(model, freq, "current", np.array([1e-22, 1e-22]))
-    assert np.allclose(current, np.abs(model.current(freq)) ** 2 * 1e-22 / 2)
-    assert np.array_equal(jitter.shaped(model, freq, "output", np.array([1e-15, 2e-15])), [1e-15, 2e-15])
+    loop_model = second_order()
+    current = jitter.shaped(loop_model, freq, "current", np.array([1e-22, 1e-22]))
+    assert np.allclose(current, np.abs(loop_model.current(freq)) ** 2 * 1e-22 / 2)
+    assert np.array_equal(jitter.shaped(loop_model, freq, "output", np.array([1e-15, 2e-15])), [1e-15, 2e-15])
     with pytest.raises(JitterError, match="kind"):
-        jitter.shaped(model, freq, "supply", np.array([1.0, 1.0]))
+        jitter.shaped(loop_model, freq, "supply", np.array([1.0, 1.0]))
 
 
 # ---- sources ---------------------------------------------------------------------------
