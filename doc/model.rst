@@ -381,7 +381,7 @@ own spectrum and the total integrates their sum.
 -----------
 
 The runs that measure the sources are listed below. They follow the rest of
-the bench at tt, at the corner's bias cell, and every .noise run selects
+the bench at tt, with the bias cell at the corner, and every .noise run selects
 ngspice's Sparse solver, because KLU breaks .noise.
 
 ==========  ==================================================================
@@ -399,16 +399,16 @@ tail_held   Tail node held as well, its noise current over the same offsets
 pump_noise  Current into vctrl held at the lock voltage, the band's pump code,
             up and dn both held on, then both off, over the same offsets
 edges       Two cml_div2 and cml2cmos, and cml_buf into the 250 fF pin load,
-            from a 4.0 GHz tank stand-in (200 ohm a side, half the tank's
-            measured amplitude), 8 ns. The converter drives the devices of a
+            from a 4.0 GHz tank stand-in (200 ohm a side, each side at half
+            the tank's measured differential amplitude), 8 ns. The converter drives the devices of a
             tspc_div2 clock input.
 edge_noise  cml2cmos and cml_buf from the stand-in at rest, .noise of the
             converter's first stage output (x2) from 1 MHz to 10 GHz and of
             the buffer's differential output at 4.0 GHz
 ==========  ==================================================================
 
-The VCO is weighted as in the vco_noise bench (VCO, section
-10) at each offset: white tank noise at the carrier through the ISF squared,
+The VCO is weighted as in the vco_noise bench (VCO, section 10) at each
+offset: white tank noise at the carrier through the ISF squared,
 each device's flicker through its own mean of ISF times amplitude, the gate
 nodes through their Hz/V and the tail-line currents through the pushing in
 Hz/A. The VCO's supply is left out of the total, as in the VCO's own row,
