@@ -498,10 +498,12 @@ The noise runs took 75.7 s of ngspice CPU at tt (gains 23.9, kicks 31.1,
 vco_held 13.1, tail_held 4.2, pump_noise 0.9, edges 2.1 and edge_noise
 0.4 s). GNU time around the whole command gave 210.3 s of CPU at commit
 7b1a4fe, before the noise runs, and 302.5 s at commit 316a2e6, so the
-bench's tt run grew by 92.2 s (295.0 s at commit fd5362d). At slow the
-bench printed its note and no noise figure, in 214.7 s of CPU at commit
-fd5362d. Fast was not run. The lpf_r1_quarter fault reruns the bench at tt
-as well, so a whole sign-off run grows by about 3.1 CPU-minutes.
+bench's tt run grew by 92.2 s (295.0 s at commit fd5362d). At slow and
+fast the bench printed its note and no noise figure, in 214.7 s of CPU at
+commit fd5362d and 295.1 s at commit bfd43cf. Those two corners run no
+noise deck, and they were not timed before the change. The lpf_r1_quarter
+fault reruns the bench at tt as well, so a whole sign-off run grows by
+about 3.1 CPU-minutes.
 
 7.4 Findings
 ------------
