@@ -838,6 +838,9 @@ def loop_noise(info, folder, blocks, codes):
 
     figures = {"jitter_ps": 1e12 * total}
     figures.update({f"jitter_{name}_fs": 1e15 * value for name, value in shares.items()})
+    for name, part in vco_parts.items():
+        shaped = jitter.shaped(model, grid, "vco", jitter.resample(swept, part, grid))
+        figures[f"jitter_vco_{name}_fs"] = 1e15 * jitter.rms_jitter(grid, shaped, CARRIER)
     figures["jitter_supply_fs"] = 1e15 * supply_share
     figures["jitter_with_supply_ps"] = 1e12 * np.hypot(total, supply_share)
     for name, offset in REPORT_OFFSETS.items():
