@@ -445,9 +445,9 @@ balance point has the highest gain of the cycle, so this overstates it.
 -----------
 
 The shares below were printed by ``signoff sim signoff/kisora.toml model
---corner tt`` at commit 316a2e6 on 2026-12-23, on the schematics with the
-extracted vco_caps. The same command at commit fd5362d printed the same
-figures. The budget is the plan's noise budget (Kisora
+--corner tt`` at commit 6b8df99 on 2026-12-23, on the schematics with the
+extracted vco_caps. The same command at commits fd5362d and 316a2e6
+printed the same shares. The budget is the plan's noise budget (Kisora
 architecture, section 4.4), and both columns are in fs rms.
 
 ===========================  =====================  ==========  ==========
@@ -463,8 +463,19 @@ Total (0.478 ps)             jitter_ps              477.7       730
 ===========================  =====================  ==========  ==========
 
 The specification's jitter row (at most 1.5 ps at tt) and its stretch row
-(at most 1.1 ps) are both met by the estimate of 0.478 ps. The same run
-printed the figures below.
+(at most 1.1 ps) are both met by the estimate of 0.478 ps. The VCO's share
+splits by its own sources as shown below, each through the same high-pass.
+
+=============================  ===========================  ==========
+VCO source                     Figure                       fs rms
+=============================  ===========================  ==========
+Tank, white at the carrier     jitter_vco_tank_white_fs     64.2
+Tail line, by current          jitter_vco_tail_line_fs      45.7
+Varactor bias resistors        jitter_vco_varactor_bias_fs  13.4
+Tank, flicker                  jitter_vco_tank_flicker_fs   6.3
+=============================  ===========================  ==========
+
+The same run printed the figures below.
 
 =======================  ==========  =============================================
 Figure                   tt          Definition
@@ -494,16 +505,16 @@ noise by source from the same run. It is drawn by ``make loop-noise-plot``
 that the bench writes in its tt run folder, with the run named in
 ``CAPTION``.
 
-The noise runs took 75.7 s of ngspice CPU at tt (gains 23.9, kicks 31.1,
-vco_held 13.1, tail_held 4.2, pump_noise 0.9, edges 2.1 and edge_noise
+The noise runs took 77.4 s of ngspice CPU at tt (gains 24.1, kicks 31.6,
+vco_held 13.8, tail_held 4.4, pump_noise 0.9, edges 2.2 and edge_noise
 0.4 s). GNU time around the whole command gave 210.3 s of CPU at commit
-7b1a4fe, before the noise runs, and 302.5 s at commit 316a2e6, so the
-bench's tt run grew by 92.2 s (295.0 s at commit fd5362d). At slow and
-fast the bench printed its note and no noise figure, in 214.7 s of CPU at
-commit fd5362d and 295.1 s at commit bfd43cf. Those two corners run no
-noise deck, and they were not timed before the change. The lpf_r1_quarter
-fault reruns the bench at tt as well, so a whole sign-off run grows by
-about 3.1 CPU-minutes.
+7b1a4fe, before the noise runs, and 305.0 s at commit 6b8df99, so the
+bench's tt run grew by 94.7 s (295.0 and 302.5 s at commits fd5362d and
+316a2e6). At slow and fast the bench printed its note and no noise figure,
+in 214.7 s of CPU at commit fd5362d and 295.1 s at commit bfd43cf. Those
+two corners run no noise deck, and they were not timed before the change.
+The lpf_r1_quarter fault reruns the bench at tt as well, so a whole
+sign-off run grows by about 3.2 CPU-minutes.
 
 7.4 Findings
 ------------
