@@ -519,16 +519,16 @@ sign-off run grows by about 3.2 CPU-minutes.
 7.4 Findings
 ------------
 
-The pump and detector set the estimate. At 1 MHz about two thirds of the
-on-state current noise comes from the replica branch's NMOS unit (MNR),
+The pump and detector set the estimate. In the pump_noise run of the run
+above, about two thirds of the on-state current noise at 1 MHz comes from
+the replica branch's NMOS unit (MNR),
 which the replica loop copies into every PMOS unit through vbp, and a fifth
 from its PMOS unit (MPR). Near 10 MHz the on-state noise rises about
 tenfold, where the reference diode (MN0), the pull and diode on vbp (MNF,
 MPG) and the bias cell's pump output add as well. The rise suggests
 peaking in the replica loop (Kisora phase detector and charge pump, section
-5.2), whose margin is not measured. Below 100 kHz
-the flicker of the same devices and the crystal's close-in noise lift the
-spectrum.
+5.2), whose margin is not measured. Below 100 kHz the flicker of the same
+devices and the crystal's close-in noise lift the spectrum.
 
 The dividers and reference path exceed their 200 fs budget only because
 every stage is taken at the converter's jitter. The VCO's own noise is
