@@ -9,7 +9,7 @@ CONFIG   := signoff/kisora.toml
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists layout layout-plot test signoff loop clean tables
+.PHONY: all deps netlists layout layout-plot test signoff loop clean tables loop-noise-plot
 
 all: netlists
 
@@ -94,3 +94,12 @@ $(FLOW_GDS): rtl/pll_ctrl.sv rtl/pll_sync.sv rtl/pump_codes.svh $(wildcard flow/
 
 flow-plot: $(FLOW_GDS)
 	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/pll_ctrl_layout.png
+
+# ---- locked-loop phase noise -----------------------------------------------
+# Writes doc/plots/loop_phase_noise.png from the loop_phase_noise.txt that the
+# model bench wrote in its tt run folder; CAPTION names that run.
+NOISE_RUN ?= build/signoff/kisora.sim.model/spec/model/tt
+CAPTION   ?= signoff sim signoff/kisora.toml model --corner tt
+.PHONY: loop-noise-plot
+loop-noise-plot: deps
+	$(PYTHON) -m kisora.plot_loop_noise --run $(NOISE_RUN) --caption "$(CAPTION)"
