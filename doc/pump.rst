@@ -157,7 +157,9 @@ node that is set while the clock is low and cleared by reset, and an output
 that is set by the clock's rising edge while armed and cleared by reset.
 Both are complex CMOS gates with no dynamic node, so a stopped reference
 leaves the state intact. When both outputs are high, a NAND, two delay
-inverters and a reset driver clear both flops.
+inverters and a reset driver clear both flops. The two flops are instances
+of one leaf cell, ``pfd_flop`` (clk, rst, q, vdd, vss), whose symbol writes
+only its instance line into the pfd netlist, as dff's does.
 
 The reset pulse is set by the delay inverters (0.205 um long, 4 um wide) and
 by the NAND and driver (0.2 um long). Narrow and minimum-length devices were
