@@ -55,11 +55,11 @@ N 980 400 980 960 {lab=q_div}
 N 980 400 960 400 {lab=q_div}
 
 C {sky130_fd_pr/pfet_01v8.sym} 760 400 0 0 {name=MR3 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {half the stacked NMOS width} 700 320 0 0 0.2 0.2 {}
+T {half the stacked NMOS width} 700 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 370 2 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 780 400 2 0 {name=l10 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 940 400 0 1 {name=MR4 L=0.2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {as MR3} 880 320 0 0 0.2 0.2 {}
+T {as MR3} 900 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 920 400 0 0 {name=l12 lab=vdd}
 N 780 430 780 460 {lab=both_b}
@@ -68,7 +68,8 @@ N 780 460 920 460 {lab=both_b}
 N 780 460 780 510 {lab=both_b}
 N 920 460 1080 460 {lab=both_b}
 C {sky130_fd_pr/nfet_01v8.sym} 760 540 0 0 {name=MR1 L=0.2 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NAND of both flops, wide and 0.2 um long for a low corner spread} 820 530 0 0 0.2 0.2 {}
+T {NAND of both flops, wide and
+0.2 um long for a low corner spread} 300 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 540 2 0 {name=l13 lab=vss}
 N 780 570 780 630 {lab=sr}
 C {sky130_fd_pr/nfet_01v8.sym} 760 660 0 0 {name=MR2 L=0.2 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -81,7 +82,7 @@ T {equal to the NMOS, PMOS-limited edge spreads least} 1060 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 370 2 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 1120 400 2 0 {name=l17 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MD1 L=0.205 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {length sets the reset pulse, 4 um wide for the least corner spread} 1060 580 0 0 0.2 0.2 {}
+T {length sets the reset pulse, 4 um wide for the least corner spread} 1060 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 520 2 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1120 550 2 0 {name=l19 lab=vss}
 N 1080 400 1080 460 {lab=both_b}
@@ -95,7 +96,7 @@ T {as MD2} 1340 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 370 2 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1320 400 2 0 {name=l21 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MD3 L=0.205 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as MD1} 1340 550 0 0 0.2 0.2 {}
+T {as MD1} 1340 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 520 2 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1320 550 2 0 {name=l23 lab=vss}
 N 1280 400 1280 460 {lab=delay1}
@@ -109,7 +110,7 @@ T {rising edge starts the reset} 1540 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 370 2 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1520 400 2 0 {name=l25 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=MR5 L=0.2 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {reset driver, six gates and the wire} 1540 550 0 0 0.2 0.2 {}
+T {reset driver, six gates and the wire} 1540 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 520 2 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1520 550 2 0 {name=l27 lab=vss}
 N 1480 400 1480 460 {lab=delay2}
@@ -120,7 +121,7 @@ N 1520 460 1680 460 {lab=rst}
 N 1680 460 1760 460 {lab=rst}
 N 1680 460 1680 490 {lab=rst}
 C {capa.sym} 1680 520 0 0 {name=cw_rst m=1 value=3f}
-T {reset net spans both flops} 1700 540 0 0 0.2 0.2 {}
+T {reset net spans both flops} 1700 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 550 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1760 460 2 0 {name=l29 lab=rst}
 
@@ -130,7 +131,8 @@ T {twice the NMOS width} 1000 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -130 2 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 1120 -100 2 0 {name=l31 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 20 0 0 {name=MO1_ref L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {twice the first build, still a light load on the flop node} 1000 70 0 0 0.2 0.2 {}
+T {twice the first build, still
+a light load on the flop node} 960 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 20 2 0 {name=l32 lab=vss}
 C {lab_pin.sym} 1120 50 2 0 {name=l33 lab=vss}
 N 1080 -100 1080 -40 {lab=q_ref}
@@ -150,7 +152,8 @@ T {twice the NMOS width} 1300 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 -100 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1280 -100 2 0 {name=l35 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 20 0 0 {name=MO3_ref L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pass gate held on, matches one inverter delay} 1300 70 0 0 0.2 0.2 {}
+T {pass gate held on,
+matches one inverter delay} 1240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 20 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 1280 20 2 0 {name=l37 lab=vss}
 N 1280 -70 1280 -40 {lab=qp_ref}
@@ -162,7 +165,8 @@ T {twice the NMOS width} 1600 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -130 2 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1580 -100 2 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=MO5_ref L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {drives 64 um of steering gate in the pump, three times the first build's driver} 1600 60 0 0 0.2 0.2 {}
+T {drives 64 um of steering gate in the pump,
+three times the first build's driver} 1560 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 20 2 0 {name=l40 lab=vss}
 C {lab_pin.sym} 1580 50 2 0 {name=l41 lab=vss}
 N 1540 -100 1540 -40 {lab=qp_ref}
@@ -173,7 +177,7 @@ N 1580 -40 1700 -40 {lab=up}
 N 1700 -40 2000 -40 {lab=up}
 N 1700 -40 1700 -10 {lab=up}
 C {capa.sym} 1700 20 0 0 {name=cw_up m=1 value=5f}
-T {route to the pump, about 50 um} 1720 40 0 0 0.2 0.2 {}
+T {route to the pump, about 50 um} 1720 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 50 0 0 {name=l42 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MO8_ref L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -195,7 +199,7 @@ T {twice the NMOS width} 1600 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -430 2 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1580 -400 2 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -280 0 0 {name=MO9_ref L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {same size as the true driver} 1600 -240 0 0 0.2 0.2 {}
+T {same size as the true driver} 1560 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -280 2 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1580 -250 2 0 {name=l50 lab=vss}
 N 1540 -400 1540 -340 {lab=qc_ref}
@@ -206,7 +210,7 @@ N 1580 -340 1700 -340 {lab=upb}
 N 1700 -340 2000 -340 {lab=upb}
 N 1700 -340 1700 -310 {lab=upb}
 C {capa.sym} 1700 -280 0 0 {name=cw_upb m=1 value=5f}
-T {as cw_up} 1720 -260 0 0 0.2 0.2 {}
+T {as cw_up} 1720 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -250 0 0 {name=l51 lab=vss}
 
 T {dn drivers} 1080 780 0 0 0.3 0.3 {}
@@ -215,7 +219,7 @@ T {twice the NMOS width} 1000 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 870 2 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1120 900 2 0 {name=l53 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1020 0 0 {name=MO1_div L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as MO1_ref} 1000 1070 0 0 0.2 0.2 {}
+T {as MO1_ref} 960 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 1020 2 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1120 1050 2 0 {name=l55 lab=vss}
 N 1080 900 1080 960 {lab=q_div}
@@ -235,7 +239,7 @@ T {twice the NMOS width} 1300 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 900 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1280 900 2 0 {name=l57 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1020 0 0 {name=MO3_div L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as MO3_ref} 1300 1070 0 0 0.2 0.2 {}
+T {as MO3_ref} 1240 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 1020 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1280 1020 2 0 {name=l59 lab=vss}
 N 1280 930 1280 960 {lab=qp_div}
@@ -247,7 +251,8 @@ T {twice the NMOS width} 1600 870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 870 2 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 1580 900 2 0 {name=l61 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1020 0 0 {name=MO5_div L=0.15 W=6.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as the up driver, 6.6 um so that the dn reset width matches up's at fast} 1600 1060 0 0 0.2 0.2 {}
+T {6.6 um against up's 6 um brings the two
+reset pulse widths together at fast} 1560 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 1020 2 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1580 1050 2 0 {name=l63 lab=vss}
 N 1540 900 1540 960 {lab=qp_div}
@@ -280,7 +285,7 @@ T {twice the NMOS width} 1600 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 1170 2 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1580 1200 2 0 {name=l70 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1320 0 0 {name=MO9_div L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {same size as the true driver} 1600 1360 0 0 0.2 0.2 {}
+T {same size as the true driver} 1560 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 1320 2 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1580 1350 2 0 {name=l72 lab=vss}
 N 1540 1200 1540 1260 {lab=qc_div}
@@ -291,7 +296,7 @@ N 1580 1260 1700 1260 {lab=dnb}
 N 1700 1260 2000 1260 {lab=dnb}
 N 1700 1260 1700 1290 {lab=dnb}
 C {capa.sym} 1700 1320 0 0 {name=cw_dnb m=1 value=5f}
-T {as cw_up} 1720 1340 0 0 0.2 0.2 {}
+T {as cw_up} 1720 1300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 1350 0 0 {name=l73 lab=vss}
 
 T {slip flop} 260 1500 0 0 0.3 0.3 {}
@@ -337,11 +342,11 @@ N 780 1800 920 1800 {lab=idle}
 N 920 1800 920 1830 {lab=idle}
 N 920 1800 1040 1800 {lab=idle}
 C {sky130_fd_pr/nfet_01v8.sym} 760 1860 0 0 {name=ML1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {idle = neither output high} 640 2000 0 0 0.2 0.2 {}
+T {idle = neither output high} 620 1990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 1860 2 0 {name=l82 lab=vss}
 C {lab_pin.sym} 780 1890 2 0 {name=l83 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1860 0 0 {name=ML2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum, slip is not timing critical} 880 1960 0 0 0.2 0.2 {}
+T {minimum, slip is not timing critical} 620 2030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1860 2 0 {name=l84 lab=vss}
 C {lab_pin.sym} 920 1890 2 0 {name=l85 lab=vss}
 

@@ -70,7 +70,7 @@ C {lab_pin.sym} 480 90 0 0 {name=l9 lab=vss}
 N 520 60 520 260 {lab=rst}
 
 C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MB2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {twice the NMOS width} 600 -160 0 0 0.2 0.2 {}
+T {twice the NMOS width} 600 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -230 2 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 660 -200 2 0 {name=l11 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MB1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -126,7 +126,8 @@ N 900 -200 900 0 {lab=clk}
 N 900 0 900 300 {lab=clk}
 
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MS2 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {clock-to-output path, wider for speed} 760 -60 0 0 0.2 0.2 {}
+T {clock-to-output path,
+wider for speed} 960 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 0 2 0 {name=l18 lab=vss}
 N 940 30 940 60 {lab=ss}
 N 940 60 980 60 {lab=ss}

@@ -40,7 +40,9 @@ revision. tt and slow trip in the same 0.5 % step of V_lim and fast one
 step higher.
 
 The schematic ``cells/peakdet.sch`` is the design source, with the reason
-for each size beside the device.
+for each size beside the device. It is drawn in signal-flow order from the
+tank taps on the left to amp_low on the right, and only the ports and
+supplies carry labels.
 
 2 Ports
 =======
