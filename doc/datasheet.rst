@@ -128,6 +128,7 @@ band_counter   9-bit static ripple counter                       doc/reference.r
 ref_watchdog   Lost-reference detector, cleared by rst           doc/reference.rst
 refmux         Glitch-free reference multiplexer with reset      doc/reference.rst
 pfd            Tri-state PFD with slip flop                      doc/pump.rst
+pfd_flop       Detector flop, data tied high, with reset         doc/pump.rst
 cp             Charge pump, 3-bit code, class-AB idle buffer     doc/pump.rst
 lpf            Second-order passive filter                       doc/filter.rst
 bias           Constant-gm, V/R and bandgap references           doc/bias.rst
