@@ -14,8 +14,9 @@ C {opin.sym} 1400 100 0 0 {name=p4 lab=ib_buf}
 C {opin.sym} 1600 100 0 0 {name=p5 lab=ib_pk}
 C {opin.sym} 2960 60 0 0 {name=p6 lab=ib_tail}
 C {opin.sym} 4540 40 0 0 {name=p7 lab=ib_cp}
-C {iopin.sym} -300 -260 0 1 {name=p8 lab=vdd}
-C {iopin.sym} -300 600 0 1 {name=p9 lab=vss}
+C {opin.sym} 4740 40 0 0 {name=p8 lab=ib_clk}
+C {iopin.sym} -300 -260 0 1 {name=p9 lab=vdd}
+C {iopin.sym} -300 600 0 1 {name=p10 lab=vss}
 
 T {supply rail} -300 -300 0 0 0.3 0.3 {}
 N -300 -260 5100 -260 {lab=vdd}
@@ -362,6 +363,19 @@ C {capa.sym} 4440 100 0 0 {name=cw_ib_cp m=1 value=20f}
 T {route to the receiving cell} 4460 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4440 130 0 0 {name=l85 lab=vss}
 
+T {output buffer reference} 4580 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4620 -100 0 0 {name=MO_clk L=4 W=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {2 x MGB, 13.4 uA. Follows 1 / R like the buffer's loads, so its swing holds at the crossings} 4560 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4640 -100 2 0 {name=l96 lab=vdd}
+N 4640 -260 4640 -130 {lab=vdd}
+N 4600 -170 4600 -100 {lab=bg}
+N 4640 -70 4640 40 {lab=ib_clk}
+N 4640 40 4740 40 {lab=ib_clk}
+N 4640 40 4640 70 {lab=ib_clk}
+C {capa.sym} 4640 100 0 0 {name=cw_ib_clk m=1 value=20f}
+T {route to the buffer} 4660 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4640 130 0 0 {name=l97 lab=vss}
+
 T {pump leg start-up} 4860 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5020 -100 0 0 {name=MGU1 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak pull-up, two L = 10 halves as in the core} 5060 -140 0 0 0.2 0.2 {}
@@ -390,5 +404,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 4880 130 0 1 {name=MGK L=4 W=0.42 nf=1 mult=1 mod
 T {kick, weak so the amplifier overrides it} 4700 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4860 130 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 4860 160 0 0 {name=l95 lab=vss}
-N 4400 -170 4860 -170 {lab=bg}
+N 4400 -170 4600 -170 {lab=bg}
+N 4600 -170 4860 -170 {lab=bg}
 N 4860 -170 4860 100 {lab=bg}

@@ -32,7 +32,7 @@ PMOS_RATIO   = 2.6
 F_DATA       = 4e9
 
 # bias outputs of the three load cells
-LOAD_BIAS    = ("ib_div1", "ib_buf", "ib_pk")
+LOAD_BIAS    = ("ib_div1", "ib_clk", "ib_pk")
 
 # ---- corners, built like signoff's headers -----------------------------------------
 CORNERS = {

@@ -8,12 +8,12 @@
 * One supply pin for each block group, so a bench can read each group's current.
 .subckt kisora_osc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 + rst fdiv fdiv2 amp_low clk_outp clk_outn
-+ ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
++ ib_tail ib_div1 ib_div2 ib_c2c ib_clk ib_pk
 + vdd_vco vdd_div vdd_buf vdd_pk vss
 xvco     tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail
 +        vdd_vco vss vco
 xdivider tankp tankn rst fdiv fdiv2 ib_div1 ib_div2 ib_c2c vdd_div vss divider
-xbuffer  tankp tankn clk_outp clk_outn ib_buf vdd_buf vss cml_buf
+xbuffer  tankp tankn clk_outp clk_outn ib_clk vdd_buf vss cml_buf
 xpeak    tankp tankn amp_low ib_pk vdd_pk vss peakdet
 
 * Tank routing to the divider, the buffer and the detector, about 60 um each way.
@@ -29,12 +29,12 @@ cw_tankn tankn vss 6f
 + vdd_bias vdd_vco vdd_div vdd_buf vdd_pk vdd_pfd vdd_cp vdd_ref vss
 
 * bias
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd_bias vss bias
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd_bias vss bias
 
 * oscillator, dividers, buffer, detector
 xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
-+    ib_tail ib_div1 ib_div2 ib_c2c ib_buf ib_pk
++    ib_tail ib_div1 ib_div2 ib_c2c ib_clk ib_pk
 +    vdd_vco vdd_div vdd_buf vdd_pk vss kisora_osc
 
 * reference path

@@ -2,9 +2,14 @@
 # cmlbuf.py  Output buffer swing and power bench
 # ----------------------------------------------------------------------------
 
+import argparse
+import os
 import sys
+import tempfile
+from pathlib import Path
 
 from kisora import spice
+from kisora.benches.divider_crossings import CROSSINGS, header
 from kisora.bias import swing
 from kisora.measure import MeasureError
 
@@ -16,11 +21,11 @@ SOURCE_OHM = 50
 LOAD       = 250e-15       # F, converter clock pin, between outp and outn
 STOP       = 8e-9
 WINDOW     = 3e-9          # last whole cycles measured
-UNUSED     = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp")
+UNUSED     = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp")
+CELLS      = ("cml_buf", "bias")
 
 
-def main():
-    info = spice.corner()
+def measure(info):
     step = 1 / (FREQUENCY * 50)
     deck = f"""* output buffer at {FREQUENCY / 1e9:g} GHz into {LOAD * 1e15:g} fF
 {spice.preamble(info)}
@@ -28,7 +33,8 @@ Vdd vdd 0 {{vdd}}
 Vaux vaux 0 {{vdd}}
 
 * bias cell at the corner on its own supply, with diodes on the outputs the buffer does not take
-Xbias ib_div1 ib_div2 ib_c2c ibias ib_pk ib_tail ib_cp vaux 0 bias
+Xbias {" ".join(UNUSED)} ib_clk vaux 0 bias
+Vref ib_clk ibias 0
 {chr(10).join(f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for net in UNUSED)}
 
 Bp drivep 0 V = {COMMON} + {AMPLITUDE / 2} * sin(2 * pi * {FREQUENCY:g} * time)
@@ -43,7 +49,8 @@ set wr_singlescale
 set wr_vecnames
 tran {step:.4g} {STOP:g}
 let supply = -i(Vdd)
-wrdata cmlbuf.txt outp outn supply
+let reference = i(Vref)
+wrdata cmlbuf.txt outp outn supply reference
 quit
 .endc
 .end
@@ -52,17 +59,68 @@ quit
     data = spice.read_wrdata(info["folder"] / "cmlbuf.txt")
     time = data["time"]
     start = STOP - WINDOW
+    window = time >= start
 
     figures = {"swing_vppd": swing(time, data["outp"], data["outn"], start=start)}
-    window = time >= start
     figures["power_mw"] = info["vdd"] * data["supply"][window].mean() * 1e3
-    for name, value in figures.items():
+    figures["reference_ua"] = data["reference"][window].mean() * 1e6
+    if figures["reference_ua"] <= 0:
+        raise MeasureError("the bias cell sends no current into ibias")
+    return figures
+
+
+# ---- corner crossings ----------------------------------------------------------
+# Run outside sign-off with the kit's corner files, as the divider's crossings
+# are, and printed as CROSSING.FIGURE lines.
+
+def crossing_info(folder, process, vdd, temp, passive):
+    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise spice.SimulationError(f"{spinit} is missing from the PDK")
+    parts = []
+    for cell in CELLS:
+        path = spice.ROOT / "build" / "sch" / f"{cell}.spice"
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is missing: run make netlists")
+        parts.append(path.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
+    (folder / "header.spice").write_text(header(process, vdd, temp, passive))
+    (folder / "cells.spice").write_text("\n".join(parts))
+    return {"vdd": vdd, "temp": temp, "header": folder / "header.spice",
+            "netlist": folder / "cells.spice", "folder": folder}
+
+
+def crossings(root):
+    failed = False
+    for name, process, vdd, temp, passive in CROSSINGS:
+        try:
+            figures = measure(crossing_info(root / name, process, vdd, temp, passive))
+        except (spice.SimulationError, MeasureError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for key, value in figures.items():
+            print(f"{name}.{key} = {value:.6g}")
+    return 1 if failed else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Output buffer bench at a sign-off corner or at the crossings.")
+    parser.add_argument("--crossings", action="store_true", help="run the four corner crossings instead")
+    parser.add_argument("--folder", type=Path, default=None, help="crossing run folder (default: a temporary one)")
+    arguments = parser.parse_args()
+    if arguments.crossings:
+        return crossings((arguments.folder or Path(tempfile.mkdtemp(prefix="cmlbuf_crossings_"))).resolve())
+
+    for name, value in measure(spice.corner()).items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, MeasureError) as error:
         print(f"cmlbuf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,8 +42,9 @@ def tank_common_mode(info, band=LOAD_BAND, vctrl=LOAD_VCTRL, name="tank_op"):
     codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
     lines = [
         "Vdd     vdd 0 {vdd}",
-        "xbias   " + " ".join(OTHER_BIAS) + " ib_cp vdd 0 bias",
+        "xbias   " + " ".join(OTHER_BIAS) + " ib_cp ib_clk vdd 0 bias",
         "XDib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
+        "XDib_clk ib_clk ib_clk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
         "xvco    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail vdd 0 vco",
         f"Vvctrl  vctrl 0 {vctrl:g}",
     ]
@@ -73,9 +74,9 @@ def body(info, ref_rises, div_rises, stop, hold=None, code=ICP_CODE, preset=0, f
         "Vdd     vdd     0 {vdd}",
         "Vpfd    vdd_pfd 0 {vdd}",
         "Vcp     vdd_cp  0 {vdd}",
-        "xbias   " + " ".join(OTHER_BIAS) + " ib_cp vdd 0 bias",
+        "xbias   " + " ".join(OTHER_BIAS) + " ib_cp ib_clk vdd 0 bias",
     ]
-    lines += [f"XD{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for name in OTHER_BIAS]
+    lines += [f"XD{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5" for name in OTHER_BIAS + ("ib_clk",)]
     lines += [
         f"Vref    ref_src 0 {clock(ref_rises, vdd, stop)}",
         f"Rref    ref_src ref {SOURCE_OHMS}",

@@ -31,7 +31,7 @@ AFTER      = 20e-9         # s run past the first window's start
 # junctions on the filtered node leak most.
 HOT_LOW = {"fast": (125, 1.71)}
 
-OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp")
+OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp", "ib_clk")
 
 # ---- noise sources -----------------------------------------------------------------
 # Device names of the flattened deck, first match wins.
@@ -76,7 +76,7 @@ Vdd   vdd  0 {{vdd}}
 Vcore vddc 0 {{vdd}}
 
 * bias cell, its other outputs into diodes
-Xbias {' '.join(OTHER_BIAS[:5])} ib_tail ib_cp vdd 0 bias
+Xbias {' '.join(OTHER_BIAS[:5])} ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 Vref  ib_tail itail dc 0 ac 1
 
