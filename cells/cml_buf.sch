@@ -84,7 +84,7 @@ N 620 120 730 120 {lab=t1}
 N 730 120 840 120 {lab=t1}
 N 730 120 730 330 {lab=t1}
 C {lab_pin.sym} 730 120 2 0 {name=l16 lab=t1}
-C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=0.5 W=1 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=1 W=2 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
 T {75 units, 1.0 mA} 750 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 360 2 0 {name=l17 lab=vss}
 N 730 390 730 460 {lab=vss}
@@ -94,8 +94,8 @@ N 0 300 100 300 {lab=ibias}
 N 100 300 100 330 {lab=ibias}
 N 100 300 160 300 {lab=ibias}
 N 160 300 160 360 {lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 120 360 0 1 {name=MB0 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {receiving diode, one tail unit at 13.4 uA} 20 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 360 0 1 {name=MB0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {receiving diode, one tail unit at 13.4 uA. Units of 2/1 keep its mismatch near that of the old 4/0.5 diode} 20 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 360 0 0 {name=l18 lab=vss}
 N 100 390 100 460 {lab=vss}
 N 140 360 160 360 {lab=ibias}
@@ -147,8 +147,8 @@ N 1120 120 1220 120 {lab=t2}
 N 1220 120 1320 120 {lab=t2}
 N 1220 120 1220 330 {lab=t2}
 C {lab_pin.sym} 1220 120 2 0 {name=l26 lab=t2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MT2 L=0.5 W=1 nf=1 mult=330 model=nfet_01v8 spiceprefix=X}
-T {330 units, 4.4 mA. The output slews into 250 fF, so the swing follows this current} 1240 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MT2 L=1 W=2 nf=1 mult=324 model=nfet_01v8 spiceprefix=X}
+T {324 units, 4.4 mA. The output slews into 250 fF, so the swing follows this current} 1240 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 360 2 0 {name=l27 lab=vss}
 N 1220 390 1220 460 {lab=vss}
 
