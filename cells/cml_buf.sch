@@ -52,7 +52,7 @@ T {vb = 0.66 vdd, so the first tail keeps its headroom at ss and -40 C} 500 -230
 C {lab_pin.sym} 480 100 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 460 130 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 480 190 0 0 {name=RBB W=0.69 L=247.5 model=res_high_po spiceprefix=X mult=1}
-T {about 1.7 uA in the divider} 500 200 0 0 0.2 0.2 {}
+T {about 10 uA in the divider} 500 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 190 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l10 lab=vss}
 
@@ -65,7 +65,7 @@ N 620 -70 620 -20 {lab=an}
 N 620 -20 620 30 {lab=an}
 C {lab_pin.sym} 620 -20 0 0 {name=l12 lab=an}
 C {sky130_fd_pr/res_high_po.sym} 840 -100 0 0 {name=R1P W=3 L=9 model=res_high_po spiceprefix=X mult=1}
-T {1.4 Vppd on ap and an, the second pair switches fully} 860 -200 0 0 0.2 0.2 {}
+T {1.5 Vppd or more on ap and an, the second pair switches fully} 860 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -100 0 0 {name=l13 lab=vss}
 N 840 -300 840 -130 {lab=vdd}
 N 840 -70 840 0 {lab=ap}
@@ -85,7 +85,7 @@ N 730 120 840 120 {lab=t1}
 N 730 120 730 330 {lab=t1}
 C {lab_pin.sym} 730 120 2 0 {name=l16 lab=t1}
 C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=1 W=2 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
-T {75 units, 1.0 mA} 750 370 0 0 0.2 0.2 {}
+T {75 units, 0.95 mA} 750 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 360 2 0 {name=l17 lab=vss}
 N 730 390 730 460 {lab=vss}
 
@@ -136,7 +136,7 @@ N 1320 -300 1320 -130 {lab=vdd}
 N 1320 -70 1320 -40 {lab=outp}
 N 1320 -40 1320 30 {lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 60 0 0 {name=M2P L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {LVT 32 um, steers the whole tail on 1.4 Vppd} 1020 160 0 0 0.2 0.2 {}
+T {LVT 32 um, steers the whole tail on 1.5 Vppd} 1020 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 60 2 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 60 0 0 {name=M2N L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {second pair} 1340 80 0 0 0.2 0.2 {}
@@ -148,7 +148,7 @@ N 1220 120 1320 120 {lab=t2}
 N 1220 120 1220 330 {lab=t2}
 C {lab_pin.sym} 1220 120 2 0 {name=l26 lab=t2}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MT2 L=1 W=2 nf=1 mult=324 model=nfet_01v8 spiceprefix=X}
-T {324 units, 4.4 mA. The output slews into 250 fF, so the swing follows this current} 1240 370 0 0 0.2 0.2 {}
+T {324 units, 4.2 mA. The output slews into 250 fF, so the swing follows this current} 1240 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 360 2 0 {name=l27 lab=vss}
 N 1220 390 1220 460 {lab=vss}
 

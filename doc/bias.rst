@@ -9,26 +9,34 @@ Kisora bias cell
 1 Design
 ========
 
-The bias cell (``bias``) gives seven reference currents, five of 50 uA,
-the VCO tail's of 51 uA and the pump's of 67 uA, each sourced from vdd into
-a diode-connected NMOS in the receiving cell. Five come from a
-constant-gm core and feed the CML dividers, the converter, the output buffer
-and the amplitude detector. The VCO tail reference (ib_tail) adds 35 uA from
-the constant-gm mirror to 16 uA from a share of vdd across two res_high_po
-resistors, which gives 48.9 uA at slow and 56.4 uA at fast. A share of vdd
-alone fell 21 % at slow, where the tank needs about its tt current to reach
-the same share of its voltage limit (``doc/detector.rst``). The pump reference (ib_cp) is a bandgap current formed across
-five units of the loop filter's R1 and two longer resistors of the same
-width, so Icp x R1 depends only on resistor ratios, VBE and dVBE. A share of
-vdd is used for the tail alone, because on the pump it would move Icp x R1
-by the supply's whole 5 % tolerance and leave nothing for the other errors.
+The bias cell (``bias``) gives eight reference currents, each sourced from
+vdd into a diode-connected NMOS in the receiving cell. Five of 50 uA come from
+a constant-gm core and feed the CML dividers, the converter and the amplitude
+detector. The fifth constant-gm output (ib_buf) fed the output buffer until the
+buffer moved to ib_clk, and it now has no load on the chip.
 
-The amplitude detector and the output buffer, which take two of these
-currents, are described in their own documents (``doc/detector.rst`` and
-``doc/buffer.rst``).
+The VCO tail reference (ib_tail) adds 35 uA from the constant-gm mirror to
+16 uA from a share of vdd across two res_high_po resistors, which gives
+48.9 uA at slow and 56.4 uA at fast. A share of vdd alone fell 21 % at slow,
+where the tank needs about its tt current to reach the same share of its
+voltage limit (``doc/detector.rst``).
 
-The schematics in ``cells/`` are the design source, with the reason for
-each size beside the device.
+The pump reference (ib_cp, 67 uA) is a bandgap current formed across five
+units of the loop filter's R1 and two longer resistors of the same width, so
+Icp x R1 depends only on resistor ratios, VBE and dVBE. A share of vdd is used
+for the tail alone, because on the pump it would move Icp x R1 by the
+supply's whole 5 % tolerance and leave nothing for the other errors. The
+output buffer's reference (ib_clk, 13.4 uA) is mirrored from the same leg. It
+follows 1/R like the buffer's res_high_po loads, so the buffer's swing holds
+at the corner crossings, where the constant-gm outputs move by a third.
+
+The amplitude detector and the output buffer are described in their own
+documents (``doc/detector.rst`` and ``doc/buffer.rst``).
+
+The schematic ``cells/bias.sch`` is the design source, drawn with wires in
+signal-flow order (core and start-up, constant-gm outputs, tail leg, pump leg,
+pump outputs and the pump leg's start-up, from left to right), with the reason
+for each size beside the device.
 
 2 Ports
 =======
@@ -41,11 +49,12 @@ Cell       Port        Direction  Function
 bias       ib_div1     out        50 uA, constant-gm, first cml_div2
 bias       ib_div2     out        50 uA, constant-gm, second cml_div2
 bias       ib_c2c      out        50 uA, constant-gm, cml2cmos
-bias       ib_buf      out        50 uA, constant-gm, cml_buf
+bias       ib_buf      out        50 uA, constant-gm, no load on the chip
 bias       ib_pk       out        50 uA, constant-gm, peakdet
 bias       ib_tail     out        51 uA at tt, 35 uA constant-gm plus 0.347 vdd
                                   over 77 kohm, x 2
 bias       ib_cp       out        67 uA at tt, bandgap current over five R1 units
+bias       ib_clk      out        13.4 uA at tt, 2 x the pump leg's branch, cml_buf
 all        vdd, vss    supply
 =========  ==========  =========  =====================================================
 
@@ -63,7 +72,7 @@ device, and mirrors its 8 uA twice. Four 7/2 um PMOS on pb (MO_tailg) add
 
 The pump leg is a current-mode bandgap. An amplifier holds the emitters of
 QA (one pnp_05v5_W3p40L3p40) and of QB (eight) equal. Branch B carries
-VBE / RCB plus dVBE / RP, and ib_cp mirrors it ten times. RP is five units
+VBE / RCB plus dVBE / RP, ib_cp mirrors it ten times and ib_clk twice. RP is five units
 of the loop filter's R1 in series (19.1 kohm), and RCA and RCB are
 res_high_po of the same width, so ib_cp x R1 depends on resistor ratios,
 VBE and dVBE alone. Its own start-up pulls the amplifier output down until
@@ -107,6 +116,7 @@ RCA, RCB       W 1.41, L 906.4 and 824    CTAT share, one balance only, flattest
 MGI1, MGI2     20/8 pfet_01v8_lvt         Offset, headroom at 1.71 V and -40 C
 MGL1, MGL2     8/8                        Load mismatch below the pair's
 MO_cp          10 x 20/4                  67 uA from a 6.7 uA branch
+MO_clk         2 x 20/4                   13.4 uA, the output buffer's 1/R current
 =============  =========================  ==============================================
 
 Each output stays within about 1 % of its value for a pin voltage from
@@ -144,14 +154,14 @@ The following definitions are used by the bench.
   RVR2 over twice the measured replica of RVR1.
 * startup_fast and startup_slow are 1 when every output lies within 3 % of
   its operating-point value from 1.5 us after the end of the ramp on.
-* power_mw includes the seven delivered currents.
+* power_mw includes the eight delivered currents.
 
 4.2 Results
 -----------
 
-The figures below were printed by ``signoff sim signoff/kisora.toml BENCH
---corner CORNER`` for each bench and corner, with the schematics of this
-revision.
+The figures below were printed by ``signoff sim signoff/kisora.toml bias
+--corner CORNER`` at commit 7f42761 on 2026-12-23. The bias schematic is the
+same at commit 4828d23.
 
 ==================  ========  ========  ========  ===============
 Figure              tt        slow      fast      Row
@@ -159,28 +169,46 @@ Figure              tt        slow      fast      Row
 ib_div1_ua (all 5)  49.72     51.27     51.14     45-55
 ib_tail_ua          51.16     48.88     56.38     45-55 at tt
 ib_cp_ua            67.10     56.04     79.93     60.0-73.4 at tt
+ib_clk_ua           13.44     11.23     16.00
 ivr_ua              8.081     6.425     10.16
 r1_kohm             3.825     4.568     3.202
 icp_r1_v            0.2566    0.2560    0.2559    0.24225-0.26775
-icp_r1_v, least     0.2506    0.2501    0.2499    0.24225-0.26775
-icp_r1_v, most      0.2633    0.2624    0.2627    0.24225-0.26775
+icp_r1_v, least     0.2480    0.2478    0.2472    0.24225-0.26775
+icp_r1_v, most      0.2658    0.2644    0.2654    0.24225-0.26775
 startup_fast        1         1         1         1
 startup_slow        1         1         1         1
-bias power_mw       0.753     0.698     0.850     <= 0.73 at tt
+bias power_mw       0.777     0.718     0.880     <= 0.73 at tt
 ==================  ========  ========  ========  ===============
 
-Every row is met at every corner except bias_power, which the larger pump
-reference misses at tt by 0.023 mW. The 17 uA more that ib_cp delivers and
-the larger pump leg account for the rise from 0.721 mW, and the tail leg's
-lower current (8 uA instead of 12.5 uA) took 0.005 mW back. The least and most
-icp_r1_v are over the ten mismatch samples that the same command runs at
-each corner, and the start-up figures are 1 in every sample. Icp x R1 stays
-within -0.3 % and 0 % of its typical value over the corners, and within
--2.0 % and +3.3 % of 0.255 V over the samples of this revision (-1.9 % and
-+2.0 % before the tail leg changed). Each run took about 40
-CPU-seconds with its ten samples.
+Every row is met at every corner except bias_power. Each of the seven earlier
+outputs and icp_r1_v is the same as before ib_clk was added, to the four or five
+digits printed (the same command at commit 7b1a4fe). bias_power rose from
+0.753 mW by the 13.4 uA that ib_clk delivers. It was 0.721 mW before the pump
+reference was raised to 67 uA. The ib_buf output, which has no load on the
+chip now, accounts for 0.090 mW of the figure, because the bench loads every
+output with a diode.
 
-4.3 Crossings
+The least and most icp_r1_v are over the ten mismatch samples that the same
+command runs at each corner, and the start-up figures are 1 in every sample.
+Icp x R1 stays within -0.3 % and 0 % of its typical value over the corners,
+and within -3.1 % and +4.2 % of 0.255 V over the samples. ngspice draws each
+device's mismatch in netlist order, and the drawn schematic lists the
+instances in a new order, so these are not the samples of commit 7b1a4fe
+(-2.0 % and +3.3 %). The circuit is the same. With fast sample 1, for example,
+ib_cp was 81.24 uA with the old order and 78.46 uA with the new one. Each run
+took about 40 CPU-seconds with its ten samples.
+
+4.3 Netlist check of the drawing
+--------------------------------
+
+The schematic was redrawn with wires at commit 1128225 before ib_clk was
+added. The netlist that xschem wrote from it held the same 58 lines as the
+netlist of commit 7b1a4fe once both were sorted (every device, its nets and
+its parameters, and the port list), so the drawing gives the same circuit.
+At commit 7f42761 the netlist differs from that of commit 7b1a4fe only by the
+port ib_clk, MO_clk and its route capacitor cw_ib_clk.
+
+4.4 Crossings
 -------------
 
 The benches were also run once outside sign-off, through the same scripts
@@ -212,3 +240,10 @@ an open item:
   passives against transistors they reach 83.6 uA (ss, res low) and
   32.8 uA (ff, res high). The CML stages fed from them see the same
   spread, and so does 70 % of ib_tail.
+
+The bias bench has not been run at the crossings since ib_clk was added. The
+cmlbuf crossing runs of commit 4828d23 (``doc/buffer.rst``) measured ib_clk
+into the buffer's diode at 12.06 uA (ss, -40 C, res high), 14.68 uA (ff,
+125 C, res low), 14.88 uA (ss, 125 C, res low) and 11.99 uA (ff, -40 C,
+1.89 V, res high), against 13.41 uA at tt in the same bench. The output
+buffer no longer sees the constant-gm spread.

@@ -12,16 +12,28 @@ Kisora output buffer
 The output buffer (``cml_buf``) takes the tank and drives clk_outp and
 clk_outn, which are loaded by 250 fF between the pins. It is two CML stages.
 The inputs are AC-coupled through 0.2 pF MIM capacitors, because the tank's
-common mode moves with corner, and the gates are biased at 0.6 vdd through
-20 kohm res_high_po. The first stage (8 um pairs, 1.2 mA, about 920 ohm
-loads) drives the second (28 um LVT pairs, 4.3 mA, about 215 ohm loads). LVT
-in the second pair keeps its tail mirror out of triode at the slow corner,
-and the second stage's loads are 20 um wide for the current they carry.
+common mode moves with corner, and the gates are biased at 0.66 vdd through
+20 kohm res_high_po. The first stage (8 um LVT pair, 0.95 mA, about 1.1 kohm
+loads) drives the second (32 um LVT pair, 4.2 mA, about 215 ohm loads). The
+LVT pairs need less gate drive, which leaves the tails out of triode at ss and
+-40 C, and the second stage's loads are 20 um wide for the current they carry.
 
-Both tails are mirrored from the 50 uA that the bias cell's constant-gm core
-sends into ib_buf, so the buffer's current follows that output over corners
-and crossings. The schematic ``cells/cml_buf.sch`` is the design source, with
-the reason for each size beside the device.
+The output node is the slow one. Its load and the 250 fF pin load put its pole
+near 1.7 GHz, so at 4.05 GHz the output slews and its swing follows the second
+tail current more than the load resistance. The first stage gives 1.5 to
+1.8 Vppd on ap and an at every corner and crossing, which switches the second
+pair fully.
+
+Both tails are mirrored in 2/1 um units from ib_clk, 13.4 uA that the bias
+cell mirrors from its pump leg (``doc/bias.rst``). That current is a bandgap
+voltage over res_high_po, so it follows 1/R in the same way as the buffer's
+loads and does not carry the mobility term of the constant-gm outputs. With the
+constant-gm output the buffer's current fell by a third at ss and -40 C. The
+tail current is now lowest at slow, where the resistors are highest, and that
+corner sets the least swing.
+
+The schematic ``cells/cml_buf.sch`` is the design source, drawn with wires in
+signal-flow order and with the reason for each size beside the device.
 
 2 Ports
 =======
@@ -33,7 +45,7 @@ Port        Direction  Function
 ==========  =========  ==================================================
 inp, inn    in         Tank, AC-coupled inside the cell
 outp, outn  out        clk_outp and clk_outn, 250 fF between them
-ibias       in         50 uA from the bias cell (ib_buf) into the diode
+ibias       in         13.4 uA from the bias cell (ib_clk) into the diode
 vdd, vss    supply
 ==========  =========  ==================================================
 
@@ -43,25 +55,26 @@ vdd, vss    supply
 The main devices are listed below (L = 0.15 um unless given, res_high_po W
 and L in um).
 
-==============  ==============================  ========================================
+==============  ==============================  ==========================================
 Device          Size                            Reason
-==============  ==============================  ========================================
+==============  ==============================  ==========================================
 CAP, CAN        MIM 10 x 10 um (0.2 pF)         AC coupling from the tank
 RGP, RGN        res_high_po 0.69 x 42           Gate bias, high-pass near 40 MHz
-RBT, RBB        res_high_po 0.69 x 150, x 225   vb = 0.6 vdd, about 10 uA
+RBT, RBB        res_high_po 0.69 x 127.5 and    vb = 0.66 vdd, about 10 uA
+                0.69 x 247.5
 CVB             MIM 20 x 20 um                  Holds vb against the gate kickback
-MB0             nfet_01v8 4/0.5 um              Receiving diode, low tail saturation voltage
-MT1, MT2        4/0.5 um, mult 24 and 86        Tails of 1.2 mA and 4.3 mA
-M1P, M1N        nfet_01v8 8 um                  First pair, switches at the least tank swing
-R1P, R1N        res_high_po 4 x 10              First loads, pole above 6 GHz
-M2P, M2N        nfet_01v8_lvt 28 um             Second pair, tail headroom at slow
+MB0             nfet_01v8 2/1 um                Receiving diode, one tail unit
+MT1, MT2        nfet_01v8 2/1 um, mult 75, 324  Tails, ratio exact in whole units
+M1P, M1N        nfet_01v8_lvt 8 um              First pair, tail headroom at ss, -40 C
+R1P, R1N        res_high_po 3 x 9               First loads, 1.5 Vppd or more on ap, an
+M2P, M2N        nfet_01v8_lvt 32 um             Second pair, steers the whole tail
 R2P, R2N        res_high_po 20 x 12             Output loads
 cw_ap, cw_an    5 fF                            First to second stage route
 cw_outp, outn   20 fF                           Route to the output pins
-==============  ==============================  ========================================
+==============  ==============================  ==========================================
 
-The buffer's input is about 13 fF and 58 uS on each tank node at 4 GHz
-(small-signal, tt).
+The receiving diode's gate area (2 um2) is that of the 4/0.5 um diode it
+replaces, so its mismatch into the tails is about the same.
 
 4 Verification
 ==============
@@ -73,38 +86,91 @@ The ``cmlbuf`` bench drives the inputs with a 4.05 GHz differential sine of
 1.1 V peak (the tank's least amplitude allowed by the vco_amplitude row),
 centred on 1.0 V, through 50 ohm per side, with 250 fF between outp and
 outn. The bias cell runs at the bench's corner on a supply of its own, and
-its ib_buf output feeds ibias. Each of the other six outputs goes into a
-5/1 um diode NMOS. The transient runs 8 ns with 50 steps a cycle, and the
-last 3 ns are measured.
+its ib_clk output feeds ibias through an ammeter. Each of the other seven
+outputs goes into a 5/1 um diode NMOS. The transient runs 8 ns with 50 steps
+a cycle, and the last 3 ns are measured. The figures are listed below.
 
-* swing_vppd is the least peak-to-peak value of outp - outn over the whole
-  cycles of the window, a cycle running between rising zero crossings.
-* power_mw is the mean current of the buffer's own supply times vdd, so
-  the bias cell and the 50 uA reference are left out.
+==============  ==========================================================
+Figure          Definition
+==============  ==========================================================
+swing_vppd      Least peak-to-peak value of outp - outn over the whole
+                cycles of the window, a cycle running between rising zero
+                crossings
+power_mw        Mean current of the buffer's own supply times vdd, so the
+                bias cell and the 13.4 uA reference are left out
+reference_ua    Mean current from ib_clk into ibias
+==============  ==========================================================
+
+The same deck runs at the four corner crossings with
+``python3 -m kisora.benches.cmlbuf --crossings``, which builds each case's
+model header as the divider's crossing script does and prints
+CROSSING.FIGURE lines. That mode runs outside sign-off.
 
 4.2 Results
 -----------
 
 The figures below were printed by ``signoff sim signoff/kisora.toml cmlbuf
---corner CORNER``. The bench takes about 2 CPU seconds at each corner.
+--corner CORNER`` at commit 4828d23 on 2026-12-23. The bench takes about
+1 CPU second at each corner.
 
 ==============  ========  ========  ========  ==================
 Figure          tt        slow      fast      Row
 ==============  ========  ========  ========  ==================
-swing_vppd      0.820     0.765     0.853     >= 0.6
-power_mw        9.51      8.65      10.56     <= 10 at tt
+swing_vppd      0.871     0.691     1.037     >= 0.6
+power_mw        9.64      7.47      12.27     <= 10 at tt
+reference_ua    13.41     11.20     15.96
 ==============  ========  ========  ========  ==================
 
-Both rows are met. With an ideal 50 uA reference in place of the bias cell
-the swing was 0.823, 0.752 and 0.835 Vppd, because the constant-gm output
-gives 49.7, 51.3 and 51.1 uA at tt, slow and fast.
+Both rows are met. The previous revision, fed from the constant-gm output,
+gave 0.820, 0.765 and 0.853 Vppd at 9.51 mW.
+
+4.3 Crossings
+-------------
+
+The crossings were run with ``python3 -m kisora.benches.cmlbuf --crossings``
+at commit 4828d23 on 2026-12-23. The results are listed below.
+
+===================================================  ==========  ========  ============
+Case                                                 swing_vppd  power_mw  reference_ua
+===================================================  ==========  ========  ============
+ss, -40 C, 1.71 V, res and cap high (slow_cold)      0.804       8.23      12.06
+ff, 125 C, 1.71 V, res and cap low (fast_hot_low)    0.878       9.83      14.68
+ss, 125 C, 1.71 V, res and cap low (slow_passive)    0.847       9.66      14.88
+ff, -40 C, 1.89 V, res and cap high (fast_passive)   0.830       9.34      11.99
+===================================================  ==========  ========  ============
+
+The swing holds 0.6 Vppd in every case, with the least margin at the slow
+corner (0.691 Vppd). The same deck, run from a scratch script on the netlists
+of commit 7b1a4fe before this change, gave 0.568 Vppd at ss and -40 C and
+0.592 Vppd at ff and -40 C with res and cap high, where the constant-gm output
+falls to about 33 uA.
+
+4.4 Stage bandwidth and input load
+----------------------------------
+
+An AC run of the buffer with the bias cell at tt, made outside the benches,
+gives the small-signal figures listed below.
+
+==========================================  ================  ================
+Quantity                                    Commit 7b1a4fe    Commit 4828d23
+==========================================  ================  ================
+First stage, ap - an over the input         1.98, 4.6 GHz     2.42, 3.6 GHz
+Second stage, outp - outn over ap - an      2.08, 1.7 GHz     2.30, 1.7 GHz
+Input, each tank node, differential drive   13.1 fF, 90 uS    12.6 fF, 94 uS
+==========================================  ================  ================
+
+The first stage is slower than before because its loads are 20 % larger. A
+larger drive on the second pair raised the swing at slow more than a faster
+first stage did, and cross-coupled MIM neutralising capacitors of 2 and 3 um
+on the second pair lowered the swing at every corner by 0.02 to 0.07 Vppd,
+because the MIM's own capacitance lands on the output node. The buffer's input
+load on the tank moved by less than 1 fF, and the VCO and loop benches were not
+rerun for it.
 
 5 Open items
 ============
 
-The buffer's bias comes from the constant-gm leg, whose outputs move to about
-33 uA at ss and -40 C and 79 uA at ff and 125 C, and the buffer's current and
-swing follow them. The swing at these crossings has not been measured with the
-bias cell. A bias from the V/R leg or a replica swing loop is not built yet.
-No layout is drawn, so every figure is from
-the schematic with the estimated wire loads above.
+The cmlbuf rows run no mismatch samples. The bias cell's ib_buf output, which
+fed the buffer before, now has no load on the chip (``doc/bias.rst``). No
+layout is drawn, so every figure is from the schematic with the estimated wire
+loads above.
