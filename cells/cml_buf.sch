@@ -84,8 +84,8 @@ N 620 120 730 120 {lab=t1}
 N 730 120 840 120 {lab=t1}
 N 730 120 730 330 {lab=t1}
 C {lab_pin.sym} 730 120 2 0 {name=l16 lab=t1}
-C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=1 W=2 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
-T {75 units, 0.95 mA} 750 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=1 W=2 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
+T {72 units, 0.91 mA} 750 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 360 2 0 {name=l17 lab=vss}
 N 730 390 730 460 {lab=vss}
 
@@ -147,8 +147,9 @@ N 1120 120 1220 120 {lab=t2}
 N 1220 120 1320 120 {lab=t2}
 N 1220 120 1220 330 {lab=t2}
 C {lab_pin.sym} 1220 120 2 0 {name=l26 lab=t2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MT2 L=1 W=2 nf=1 mult=324 model=nfet_01v8 spiceprefix=X}
-T {324 units, 4.2 mA. The output slews into 250 fF, so the swing follows this current} 1240 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MT2 L=1 W=2 nf=1 mult=310 model=nfet_01v8 spiceprefix=X}
+T {310 units, 4.0 mA. The output slews into 250 fF, so the swing follows this current.
+Set so that power at tt stays under 10 mW over the mirror's mismatch} 1240 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 360 2 0 {name=l27 lab=vss}
 N 1220 390 1220 460 {lab=vss}
 
