@@ -65,7 +65,7 @@ N 620 -70 620 -20 {lab=an}
 N 620 -20 620 30 {lab=an}
 C {lab_pin.sym} 620 -20 0 0 {name=l12 lab=an}
 C {sky130_fd_pr/res_high_po.sym} 840 -100 0 0 {name=R1P W=3 L=9 model=res_high_po spiceprefix=X mult=1}
-T {1.5 Vppd or more on ap and an, the second pair switches fully} 860 -200 0 0 0.2 0.2 {}
+T {1.45 Vppd or more on ap and an, the second pair switches fully} 860 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -100 0 0 {name=l13 lab=vss}
 N 840 -300 840 -130 {lab=vdd}
 N 840 -70 840 0 {lab=ap}
@@ -136,7 +136,7 @@ N 1320 -300 1320 -130 {lab=vdd}
 N 1320 -70 1320 -40 {lab=outp}
 N 1320 -40 1320 30 {lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 60 0 0 {name=M2P L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {LVT 32 um, steers the whole tail on 1.5 Vppd} 1020 160 0 0 0.2 0.2 {}
+T {LVT 32 um, steers the whole tail on 1.45 Vppd} 1020 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 60 2 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 60 0 0 {name=M2N L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {second pair} 1340 80 0 0 0.2 0.2 {}

@@ -161,7 +161,7 @@ The following definitions are used by the bench.
 
 The figures below were printed by ``signoff sim signoff/kisora.toml bias
 --corner CORNER`` at commit 7f42761 on 2026-12-23. The bias schematic is the
-same at commit 4828d23.
+same at commit 4702fd2.
 
 ==================  ========  ========  ========  ===============
 Figure              tt        slow      fast      Row
@@ -242,7 +242,7 @@ an open item:
   spread, and so does 70 % of ib_tail.
 
 The bias bench has not been run at the crossings since ib_clk was added. The
-cmlbuf crossing runs of commit 4828d23 (``doc/buffer.rst``) measured ib_clk
+cmlbuf crossing runs of commit 4702fd2 (``doc/buffer.rst``) measured ib_clk
 into the buffer's diode at 12.06 uA (ss, -40 C, res high), 14.68 uA (ff,
 125 C, res low), 14.88 uA (ss, 125 C, res low) and 11.99 uA (ff, -40 C,
 1.89 V, res high), against 13.41 uA at tt in the same bench. The output

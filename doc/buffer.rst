@@ -13,15 +13,15 @@ The output buffer (``cml_buf``) takes the tank and drives clk_outp and
 clk_outn, which are loaded by 250 fF between the pins. It is two CML stages.
 The inputs are AC-coupled through 0.2 pF MIM capacitors, because the tank's
 common mode moves with corner, and the gates are biased at 0.66 vdd through
-20 kohm res_high_po. The first stage (8 um LVT pair, 0.95 mA, about 1.1 kohm
-loads) drives the second (32 um LVT pair, 4.2 mA, about 215 ohm loads). The
+20 kohm res_high_po. The first stage (8 um LVT pair, 0.91 mA, about 1.1 kohm
+loads) drives the second (32 um LVT pair, 4.0 mA, about 215 ohm loads). The
 LVT pairs need less gate drive, which leaves the tails out of triode at ss and
 -40 C, and the second stage's loads are 20 um wide for the current they carry.
 
 The output node is the slow one. Its load and the 250 fF pin load put its pole
 near 1.7 GHz, so at 4.05 GHz the output slews and its swing follows the second
-tail current more than the load resistance. The first stage gives 1.5 to
-1.8 Vppd on ap and an at every corner and crossing, which switches the second
+tail current more than the load resistance. The first stage gives 1.47 to
+1.76 Vppd on ap and an at every corner and crossing, which switches the second
 pair fully.
 
 Both tails are mirrored in 2/1 um units from ib_clk, 13.4 uA that the bias
@@ -64,9 +64,9 @@ RBT, RBB        res_high_po 0.69 x 127.5 and    vb = 0.66 vdd, about 10 uA
                 0.69 x 247.5
 CVB             MIM 20 x 20 um                  Holds vb against the gate kickback
 MB0             nfet_01v8 2/1 um                Receiving diode, one tail unit
-MT1, MT2        nfet_01v8 2/1 um, mult 75, 324  Tails, ratio exact in whole units
+MT1, MT2        nfet_01v8 2/1 um, mult 72, 310  Tails, ratio exact in whole units
 M1P, M1N        nfet_01v8_lvt 8 um              First pair, tail headroom at ss, -40 C
-R1P, R1N        res_high_po 3 x 9               First loads, 1.5 Vppd or more on ap, an
+R1P, R1N        res_high_po 3 x 9               First loads, 1.45 Vppd or more on ap, an
 M2P, M2N        nfet_01v8_lvt 32 um             Second pair, steers the whole tail
 R2P, R2N        res_high_po 20 x 12             Output loads
 cw_ap, cw_an    5 fF                            First to second stage route
@@ -110,37 +110,43 @@ CROSSING.FIGURE lines. That mode runs outside sign-off.
 -----------
 
 The figures below were printed by ``signoff sim signoff/kisora.toml cmlbuf
---corner CORNER`` at commit 4828d23 on 2026-12-23. The bench takes about
+--corner CORNER`` at commit 4702fd2 on 2026-12-23. The bench takes about
 1 CPU second at each corner.
 
 ==============  ========  ========  ========  ==================
 Figure          tt        slow      fast      Row
 ==============  ========  ========  ========  ==================
-swing_vppd      0.871     0.691     1.037     >= 0.6
-power_mw        9.64      7.47      12.27     <= 10 at tt
-reference_ua    13.41     11.20     15.96
+swing_vppd      0.836     0.664     0.996     >= 0.6
+power_mw        9.26      7.18      11.77     <= 10 at tt
+reference_ua    13.41     11.21     15.96
 ==============  ========  ========  ========  ==================
 
 Both rows are met. The previous revision, fed from the constant-gm output,
 gave 0.820, 0.765 and 0.853 Vppd at 9.51 mW.
 
+The rows run no mismatch samples, so the bench's deck was also run from a
+scratch script with the kit's mismatch models and seeds 1 to 10 at commit
+4702fd2. The swing at slow spread from 0.654 to 0.697 Vppd and the power at tt
+from 9.11 to 9.80 mW, most of it from the receiving diode. The tail counts
+were chosen from these runs, since 75 and 324 units gave up to 10.21 mW at tt.
+
 4.3 Crossings
 -------------
 
 The crossings were run with ``python3 -m kisora.benches.cmlbuf --crossings``
-at commit 4828d23 on 2026-12-23. The results are listed below.
+at commit 4702fd2 on 2026-12-23. The results are listed below.
 
 ===================================================  ==========  ========  ============
 Case                                                 swing_vppd  power_mw  reference_ua
 ===================================================  ==========  ========  ============
-ss, -40 C, 1.71 V, res and cap high (slow_cold)      0.804       8.23      12.06
-ff, 125 C, 1.71 V, res and cap low (fast_hot_low)    0.878       9.83      14.68
-ss, 125 C, 1.71 V, res and cap low (slow_passive)    0.847       9.66      14.88
-ff, -40 C, 1.89 V, res and cap high (fast_passive)   0.830       9.34      11.99
+ss, -40 C, 1.71 V, res and cap high (slow_cold)      0.771       7.89      12.06
+ff, 125 C, 1.71 V, res and cap low (fast_hot_low)    0.845       9.45      14.68
+ss, 125 C, 1.71 V, res and cap low (slow_passive)    0.818       9.32      14.88
+ff, -40 C, 1.89 V, res and cap high (fast_passive)   0.796       8.96      11.99
 ===================================================  ==========  ========  ============
 
 The swing holds 0.6 Vppd in every case, with the least margin at the slow
-corner (0.691 Vppd). The same deck, run from a scratch script on the netlists
+corner (0.664 Vppd). The same deck, run from a scratch script on the netlists
 of commit 7b1a4fe before this change, gave 0.568 Vppd at ss and -40 C and
 0.592 Vppd at ff and -40 C with res and cap high, where the constant-gm output
 falls to about 33 uA.
@@ -152,11 +158,11 @@ An AC run of the buffer with the bias cell at tt, made outside the benches,
 gives the small-signal figures listed below.
 
 ==========================================  ================  ================
-Quantity                                    Commit 7b1a4fe    Commit 4828d23
+Quantity                                    Commit 7b1a4fe    Commit 4702fd2
 ==========================================  ================  ================
-First stage, ap - an over the input         1.98, 4.6 GHz     2.42, 3.6 GHz
-Second stage, outp - outn over ap - an      2.08, 1.7 GHz     2.30, 1.7 GHz
-Input, each tank node, differential drive   13.1 fF, 90 uS    12.6 fF, 94 uS
+First stage, ap - an over the input         1.98, 4.6 GHz     2.41, 3.6 GHz
+Second stage, outp - outn over ap - an      2.08, 1.7 GHz     2.29, 1.7 GHz
+Input, each tank node, differential drive   13.1 fF, 90 uS    12.5 fF, 94 uS
 ==========================================  ================  ================
 
 The first stage is slower than before because its loads are 20 % larger. A
@@ -164,13 +170,16 @@ larger drive on the second pair raised the swing at slow more than a faster
 first stage did, and cross-coupled MIM neutralising capacitors of 2 and 3 um
 on the second pair lowered the swing at every corner by 0.02 to 0.07 Vppd,
 because the MIM's own capacitance lands on the output node. The buffer's input
-load on the tank moved by less than 1 fF, and the VCO and loop benches were not
-rerun for it.
+load on the tank moved by less than 1 fF. The startup bench at slow, which
+carries the buffer on the tank, gave a loop gain of 4.903 at commit 7a1ec88
+against 4.906 in the CI run of commit d45ca9c. The vco, model and loop benches
+were not rerun.
 
 5 Open items
 ============
 
-The cmlbuf rows run no mismatch samples. The bias cell's ib_buf output, which
-fed the buffer before, now has no load on the chip (``doc/bias.rst``). No
+The cmlbuf rows run no mismatch samples, and the mismatch runs above were
+made outside the benches. The bias cell's ib_buf output, which fed the buffer
+before, now has no load on the chip (``doc/bias.rst``). No
 layout is drawn, so every figure is from the schematic with the estimated wire
 loads above.
