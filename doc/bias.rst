@@ -72,9 +72,9 @@ device, and mirrors its 8 uA twice. Four 7/2 um PMOS on pb (MO_tailg) add
 
 The pump leg is a current-mode bandgap. An amplifier holds the emitters of
 QA (one pnp_05v5_W3p40L3p40) and of QB (eight) equal. Branch B carries
-VBE / RCB plus dVBE / RP, ib_cp mirrors it ten times and ib_clk twice. RP is five units
-of the loop filter's R1 in series (19.1 kohm), and RCA and RCB are
-res_high_po of the same width, so ib_cp x R1 depends on resistor ratios,
+VBE / RCB plus dVBE / RP, ib_cp mirrors it ten times and ib_clk twice. RP is
+five units of the loop filter's R1 in series (19.1 kohm), and RCA and RCB
+are res_high_po of the same width, so ib_cp x R1 depends on resistor ratios,
 VBE and dVBE alone. Its own start-up pulls the amplifier output down until
 ea rises.
 
@@ -119,9 +119,10 @@ MO_cp          10 x 20/4                  67 uA from a 6.7 uA branch
 MO_clk         2 x 20/4                   13.4 uA, the output buffer's 1/R current
 =============  =========================  ==============================================
 
-Each output stays within about 1 % of its value for a pin voltage from
-0.6 V to 1.2 V at every corner (operating point into fixed voltages; ib_cp
-within 0.4 % at tt, slow, fast and the two crossings). The loop filter's R1
+Each of the first seven outputs stays within about 1 % of its value for a
+pin voltage from 0.6 V to 1.2 V at every corner (operating point into fixed
+voltages; ib_cp within 0.4 % at tt, slow, fast and the two crossings). This
+has not been checked for ib_clk, whose pin sits near 0.82 V in the buffer. The loop filter's R1
 must stay one res_high_po of W 1.41 um and L 15.40 um, the unit of RP. The
 pump's own mirror must not add a supply dependence of its own, because
 ib_cp is already free of one.
