@@ -121,8 +121,10 @@ MO_clk         2 x 20/4                   13.4 uA, the output buffer's 1/R curre
 
 Each of the first seven outputs stays within about 1 % of its value for a
 pin voltage from 0.6 V to 1.2 V at every corner (operating point into fixed
-voltages; ib_cp within 0.4 % at tt, slow, fast and the two crossings). This
-has not been checked for ib_clk, whose pin sits near 0.82 V in the buffer. The loop filter's R1
+voltages; ib_cp within 0.4 % at tt, slow, fast and the two crossings).
+ib_clk, whose pin sits near 0.82 V in the buffer, stays within 0.7 % over the
+same range at tt, slow, fast and the two crossings (operating points into a
+swept source, run outside the benches at commit e2eca57). The loop filter's R1
 must stay one res_high_po of W 1.41 um and L 15.40 um, the unit of RP. The
 pump's own mirror must not add a supply dependence of its own, because
 ib_cp is already free of one.
