@@ -279,18 +279,22 @@ C {lab_pin.sym} 3480 140 0 0 {name=l59 lab=vss}
 N 3500 170 3500 190 {lab=rp1}
 C {lab_pin.sym} 3500 170 2 0 {name=l60 lab=rp1}
 C {sky130_fd_pr/res_high_po.sym} 3500 220 0 0 {name=RP2 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 3400 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 220 0 0 {name=l61 lab=vss}
 N 3500 250 3500 270 {lab=rp2}
 C {lab_pin.sym} 3500 250 2 0 {name=l62 lab=rp2}
 C {sky130_fd_pr/res_high_po.sym} 3500 300 0 0 {name=RP3 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 3400 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 300 0 0 {name=l63 lab=vss}
 N 3500 330 3500 350 {lab=rp3}
 C {lab_pin.sym} 3500 330 2 0 {name=l64 lab=rp3}
 C {sky130_fd_pr/res_high_po.sym} 3500 380 0 0 {name=RP4 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 3400 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 380 0 0 {name=l65 lab=vss}
 N 3500 410 3500 430 {lab=rp4}
 C {lab_pin.sym} 3500 410 2 0 {name=l66 lab=rp4}
 C {sky130_fd_pr/res_high_po.sym} 3500 460 0 0 {name=RP5 W=1.41 L=15.40 model=res_high_po spiceprefix=X mult=1}
+T {R1 unit} 3400 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 460 0 0 {name=l67 lab=vss}
 N 3500 490 3500 530 {lab=qe}
 C {lab_pin.sym} 3500 490 2 0 {name=l68 lab=qe}

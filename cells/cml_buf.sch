@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 90 0 0 {name=l2 lab=vss}
 N 300 120 300 160 {lab=vb}
 N 0 160 120 160 {lab=inn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 190 0 0 {name=CAN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {0.2 pF} 20 200 0 0 0.2 0.2 {}
+T {0.2 pF, as CAP} 20 200 0 0 0.2 0.2 {}
 N 120 220 120 260 {lab=gn}
 N 120 260 300 260 {lab=gn}
 N 300 260 780 260 {lab=gn}
@@ -85,7 +85,7 @@ N 730 120 840 120 {lab=t1}
 N 730 120 730 330 {lab=t1}
 C {lab_pin.sym} 730 120 2 0 {name=l16 lab=t1}
 C {sky130_fd_pr/nfet_01v8.sym} 710 360 0 0 {name=MT1 L=1 W=2 nf=1 mult=72 model=nfet_01v8 spiceprefix=X}
-T {72 units, 0.91 mA} 750 370 0 0 0.2 0.2 {}
+T {72 units, 0.91 mA, enough for the first stage's swing into R1} 750 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 360 2 0 {name=l17 lab=vss}
 N 730 390 730 460 {lab=vss}
 
@@ -130,7 +130,7 @@ N 1120 -300 1120 -130 {lab=vdd}
 N 1120 -70 1120 10 {lab=outn}
 N 1120 10 1120 30 {lab=outn}
 C {sky130_fd_pr/res_high_po.sym} 1320 -100 0 0 {name=R2P W=20 L=12 model=res_high_po spiceprefix=X mult=1}
-T {output load} 1340 -120 0 0 0.2 0.2 {}
+T {as R2N} 1340 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -100 0 0 {name=l23 lab=vss}
 N 1320 -300 1320 -130 {lab=vdd}
 N 1320 -70 1320 -40 {lab=outp}
@@ -139,7 +139,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 60 0 0 {name=M2P L=0.15 W=32 nf=1 mult=1
 T {LVT 32 um, steers the whole tail on 1.45 Vppd} 1020 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 60 2 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 60 0 0 {name=M2N L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {second pair} 1340 80 0 0 0.2 0.2 {}
+T {matches M2P} 1340 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 60 2 0 {name=l25 lab=vss}
 N 1120 90 1120 120 {lab=t2}
 N 1320 90 1320 120 {lab=t2}
