@@ -172,8 +172,12 @@ on the second pair lowered the swing at every corner by 0.02 to 0.07 Vppd,
 because the MIM's own capacitance lands on the output node. The buffer's input
 load on the tank moved by less than 1 fF. The startup bench at slow, which
 carries the buffer on the tank, gave a loop gain of 4.903 at commit 7a1ec88
-against 4.906 in the CI run of commit d45ca9c. The vco, model and loop benches
-were not rerun.
+against 4.906 in the CI run of commit d45ca9c. The model and loop benches were
+run at tt only (``signoff sim signoff/kisora.toml model --corner tt`` and
+``loop --corner tt`` at commit 47cb876), and every row they print at tt was met
+(phase margin 57.87 degrees, model agreement 6.44 %). In that loop run the
+buffer drew 5.04 mA in lock against 5.28 mA in the CI run of commit d45ca9c,
+and the whole IP 31.79 mW against 32.29 mW. The vco bench was not rerun.
 
 5 Open items
 ============
