@@ -167,9 +167,10 @@ Input, each tank node, differential drive   13.1 fF, 90 uS    12.5 fF, 94 uS
 
 The first stage is slower than before because its loads are 20 % larger. A
 larger drive on the second pair raised the swing at slow more than a faster
-first stage did, and cross-coupled MIM neutralising capacitors of 2 and 3 um
-on the second pair lowered the swing at every corner by 0.02 to 0.07 Vppd,
-because the MIM's own capacitance lands on the output node. The buffer's input
+first stage did in scratch runs of earlier sizings. In the same runs,
+cross-coupled MIM neutralising capacitors of 2 and 3 um on the second pair
+lowered the swing at every corner by 0.02 to 0.07 Vppd, because the MIM's own
+capacitance lands on the output node, so none is used. The buffer's input
 load on the tank moved by less than 1 fF. The startup bench at slow, which
 carries the buffer on the tank, gave a loop gain of 4.903 at commit 7a1ec88
 against 4.906 in the CI run of commit d45ca9c. The model and loop benches were
