@@ -482,7 +482,7 @@ TANK_OHMS       = 200
 
 EDGE_BODY = """* divider's CML stages and converter, and the output buffer, from a tank stand-in
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 vsp src_p 0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {carrier}) ac 1
 vsn src_n 0 dc {{vdd/2}} sin({{vdd/2}} {minus} {carrier})
@@ -493,7 +493,7 @@ rsn src_n tankn {ohms}
 xc2cp div4b div4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5
 xc2cn div4b div4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3
 cw_div4 div4 0 3f
-xbuf tankp tankn clk_outp clk_outn ib_buf vdd 0 cml_buf
+xbuf tankp tankn clk_outp clk_outn ib_clk vdd 0 cml_buf
 cpin clk_outp clk_outn 250f
 """
 
@@ -508,7 +508,7 @@ HELD_CHAIN = "xc2c tankp tankn div4 ib_c2c vdd 0 cml2cmos"
 
 PUMP_NOISE_BODY = """* pump with its requests held, vctrl held at the lock point, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pump}
 vvctrl vctrl 0 dc {vctrl} ac 1
@@ -689,7 +689,7 @@ def pump_noise(vco_noise, info, folder, code, vctrl):
     Returns the offsets and, for each state, its white and flicker parts.
     """
     requests = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    body = PUMP_NOISE_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail"]),
+    body = PUMP_NOISE_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
                                   pump=pump_line(info), vctrl=f"{vctrl:.6f}",
                                   codes=code_sources({**bits("icp", code, PUMP_BITS), "preset": 0, **requests}))
     control = ["set filetype=ascii", "option sparse"]
@@ -742,7 +742,7 @@ def edge_noise(vco_noise, info, folder, amplitude):
     over the square of its peak differential output.
     """
     common = dict(amplitude=amplitude, minus=-amplitude, carrier=CARRIER, ohms=TANK_OHMS)
-    loads = ["ib_pk", "ib_tail", "ib_cp"]
+    loads = ["ib_buf", "ib_pk", "ib_tail", "ib_cp"]
     running = EDGE_BODY.format(stages=CHAIN, loads=diodes(loads), **common)
     held = EDGE_BODY.format(stages=HELD_CHAIN, loads=diodes(loads + ["ib_div1", "ib_div2"]), **common)
 
