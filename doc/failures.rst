@@ -962,3 +962,26 @@ Detector window after the tail degeneration
    chose a band 1.97 counts from the target against 0.79 for the nearest
    (trim_edge, attempt 4). Not fixed: the threshold stays, and the rows
    stand on the pending list.
+
+12 Output buffer and crossings
+===============================
+
+Buffer swing lost at the cold slow crossing
+   The buffer's tails were mirrored from the constant-gm output ib_buf,
+   which falls to about 33 uA at ss, -40 C and 1.71 V with res and cap high.
+   The swing there was 0.568 Vppd, and 0.592 Vppd at ff, -40 C and 1.89 V
+   with res and cap high, against the 0.6 Vppd floor, while the three
+   corners passed. The buffer now takes ib_clk (13.4 uA at tt, twice the
+   pump leg's bandgap-over-res_high_po branch) through a mirror of equal
+   2/1 um units, its gate bias sits at 0.66 vdd and its first pair is LVT.
+   The least swing is 0.664 Vppd at slow and 0.771 Vppd at the crossings.
+   Neutralising capacitors on the first stage lowered the swing by 0.02 to
+   0.07 Vppd and were dropped, because the 250 fF output node, not the
+   first stage, limits the speed.
+
+Noise decks left on the old bias ports
+   The model bench's noise decks were written while the bias cell gained
+   ib_clk, and still instanced bias with seven outputs and fed the buffer
+   from ib_buf. Merged together, the bias instance had one port too few.
+   The decks now take ib_clk and load ib_buf with a diode, as every other
+   bench does.
