@@ -983,5 +983,4 @@ Noise decks left on the old bias ports
    The model bench's noise decks were written while the bias cell gained
    ib_clk, and still instanced bias with seven outputs and fed the buffer
    from ib_buf. Merged together, the bias instance had one port too few.
-   The decks now take ib_clk and load ib_buf with a diode, as every other
-   bench does.
+   They were mended by reading before any run, and now take ib_clk.
