@@ -10,8 +10,7 @@ bias.sch  Constant-gm core, tail and pump references
 C {opin.sym} 800 100 0 0 {name=p1 lab=ib_div1}
 C {opin.sym} 1000 100 0 0 {name=p2 lab=ib_div2}
 C {opin.sym} 1200 100 0 0 {name=p3 lab=ib_c2c}
-C {opin.sym} 1400 100 0 0 {name=p4 lab=ib_buf}
-C {opin.sym} 1600 100 0 0 {name=p5 lab=ib_pk}
+C {opin.sym} 1400 100 0 0 {name=p5 lab=ib_pk}
 C {opin.sym} 2960 60 0 0 {name=p6 lab=ib_tail}
 C {opin.sym} 4540 40 0 0 {name=p7 lab=ib_cp}
 C {opin.sym} 4740 40 0 0 {name=p8 lab=ib_clk}
@@ -116,29 +115,17 @@ C {capa.sym} 1120 190 0 0 {name=cw_ib_c2c m=1 value=20f}
 T {route} 1140 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 220 0 0 {name=l22 lab=vss}
 N 1080 -20 1280 -20 {lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MO_buf L=2 W=8 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MO_pk L=2 W=8 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 T {5 x core unit} 1340 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -100 2 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1320 -100 2 0 {name=l25 lab=vdd}
 N 1320 -260 1320 -130 {lab=vdd}
 N 1280 -100 1280 -20 {lab=pb}
-N 1320 -70 1320 100 {lab=ib_buf}
-N 1320 100 1400 100 {lab=ib_buf}
-N 1320 100 1320 160 {lab=ib_buf}
-C {capa.sym} 1320 190 0 0 {name=cw_ib_buf m=1 value=20f}
+N 1320 -70 1320 100 {lab=ib_pk}
+N 1320 100 1400 100 {lab=ib_pk}
+N 1320 100 1320 160 {lab=ib_pk}
+C {capa.sym} 1320 190 0 0 {name=cw_ib_pk m=1 value=20f}
 T {route} 1340 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 220 0 0 {name=l24 lab=vss}
-N 1280 -20 1480 -20 {lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MO_pk L=2 W=8 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
-T {5 x core unit} 1540 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -100 2 0 {name=l25 lab=vdd}
-N 1520 -260 1520 -130 {lab=vdd}
-N 1480 -100 1480 -20 {lab=pb}
-N 1520 -70 1520 100 {lab=ib_pk}
-N 1520 100 1600 100 {lab=ib_pk}
-N 1520 100 1520 160 {lab=ib_pk}
-C {capa.sym} 1520 190 0 0 {name=cw_ib_pk m=1 value=20f}
-T {route} 1540 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 220 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 1320 220 0 0 {name=l26 lab=vss}
 
 T {tail leg, 0.347 vdd over RVR1 + RVR2} 1860 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -60 0 0 {name=RA W=0.69 L=1596 model=res_high_po spiceprefix=X mult=1}
@@ -152,7 +139,7 @@ C {sky130_fd_pr/res_high_po.sym} 1900 140 0 0 {name=RB W=0.69 L=848 model=res_hi
 T {divider bottom, vref = 0.347 vdd, 1.5 uA} 1700 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1880 140 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1900 170 0 0 {name=l30 lab=vss}
-N 1480 -20 2160 -20 {lab=pb}
+N 1280 -20 2160 -20 {lab=pb}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -100 0 0 {name=MT L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {amplifier tail, 2.5 uA} 2220 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 -100 2 0 {name=l31 lab=vdd}

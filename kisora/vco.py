@@ -50,7 +50,7 @@ def tail_current(code):
 # ---- tank loads -------------------------------------------------------------------
 # The tank drives the first cml_div2, the cml_buf input and the peakdet input.
 LOAD_CELLS = ["cml_div2", "cml_buf", "peakdet"]
-BIAS_NETS  = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp", "ib_clk")
+BIAS_NETS  = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp", "ib_clk")
 
 
 def load_lines(tankp, tankn, supply="vdd", bias=None):
@@ -78,10 +78,9 @@ def stage_lines(tankp, tankn, supply="vdd"):
 
     ib_tail is left to the deck, which takes it to the core's itail pin."""
     return "\n".join([
-        "* bias cell at the corner, with diodes on ib_cp and ib_buf, which no load here takes",
+        "* bias cell at the corner, with a diode on ib_cp, which no load here takes",
         f"Xbias {' '.join(BIAS_NETS)} {supply} 0 bias",
         "XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
-        "XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5",
         "",
         "* divider's two CML stages and converter",
         f"Xload_div  {tankp} {tankn} load_d2p load_d2n ib_div1 {supply} 0 cml_div2",

@@ -29,7 +29,7 @@ cw_tankn tankn vss 6f
 + vdd_bias vdd_vco vdd_div vdd_buf vdd_pk vdd_pfd vdd_cp vdd_ref vss
 
 * bias
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd_bias vss bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd_bias vss bias
 
 * oscillator, dividers, buffer, detector
 xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl

@@ -8,7 +8,7 @@ from kisora import spice
 from kisora.bias import instance_size, settled
 from kisora.measure import MeasureError
 
-OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp", "ib_clk"]
+OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp", "ib_clk"]
 POINT   = ["r1", "rt", "vr", "idd"]
 
 # ---- resistor replicas, sized from the netlist ---------------------------------------

@@ -21,7 +21,7 @@ SOURCE_OHM = 50
 LOAD       = 250e-15       # F, converter clock pin, between outp and outn
 STOP       = 8e-9
 WINDOW     = 3e-9          # last whole cycles measured
-UNUSED     = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp")
+UNUSED     = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp")
 CELLS      = ("cml_buf", "bias")
 
 

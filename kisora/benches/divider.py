@@ -33,8 +33,7 @@ vrst rst_src 0 pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_fall} 0)
 rrst rst_src rst 100
 
 * bias cell at the corner, on its own supply with the next stages
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vaux 0 bias
-xdbuf  ib_buf  ib_buf  0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vaux 0 bias
 xdpk   ib_pk   ib_pk   0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
 xdtail ib_tail ib_tail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5
 xdcp   ib_cp   ib_cp   0 0 sky130_fd_pr__nfet_01v8 L=1 W=5

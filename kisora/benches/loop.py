@@ -164,7 +164,7 @@ def diode_loads(nets):
 
 OSC_BODY = """* oscillator with its loads and the detector on fdiv, vctrl from a source
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
@@ -184,7 +184,7 @@ vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 def oscillator_points(info, folder, name, points, span, minutes):
     """Run the oscillator at (band, vctrl) points and return their data files."""
     codes = {**bits("band", 0, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
-    body = OSC_BODY.format(kick=KICK, latches=latch_start("xosc"), loads=diode_loads(["ib_buf", "ib_cp"]), load=LOAD,
+    body = OSC_BODY.format(kick=KICK, latches=latch_start("xosc"), loads=diode_loads(["ib_cp"]), load=LOAD,
                            preset=PRESET_VCTRL, release=VCO_SKIP, release_end=VCO_SKIP + EDGE,
                            codes=code_sources(codes))
     control = []
@@ -243,12 +243,11 @@ def measure_oscillator(info, folder):
 
 LOCK_BODY = """* oscillator with its loads, vctrl floating on the idle pump and the filter
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 xosc tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +    rst fdiv fdiv2 amp_low clk_outp clk_outn
 +    ib_tail ib_div1 ib_div2 ib_c2c ib_clk ib_pk
 +    vdd vdd vdd vdd 0 kisora_osc
-xload_ib_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
 cload clk_outp clk_outn {load}
 xpfd_load 0 fdiv up_pfd upb_pfd dn_pfd dnb_pfd slip vdd 0 pfd
 cw_fdiv fdiv 0 8f
@@ -331,7 +330,7 @@ def lock_point_run(info, folder, osc, code, start, name):
 
 VCTRL_BODY = """* control input of the oscillator, small signal at its operating point
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 xvco tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl ib_tail vdd 0 vco
 vac vctrl 0 dc {vctrl} ac 1
@@ -348,7 +347,7 @@ LOAD_TOP = 50e6
 def measure_vctrl_load(info, folder, band, vctrl):
     """Series R-C that the varactor gates and their bias resistors put on vctrl."""
     codes = {**bits("band", band, 4), **bits("tail", TAIL_PRESET, 4), "tail_fast": 0}
-    body = VCTRL_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp", "ib_clk"]),
+    body = VCTRL_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_cp", "ib_clk"]),
                              vctrl=vctrl, codes=code_sources(codes))
     control = (f"ac dec 10 100k {LOAD_TOP:g}\nlet yre = real(-i(vac))\nlet yim = imag(-i(vac))\n"
                "let hz = real(frequency)\nwrdata vctrl_load.txt hz yre yim")
@@ -361,7 +360,7 @@ def measure_vctrl_load(info, folder, band, vctrl):
 
 PUMP_BODY = """* pump into a held control voltage
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
 vvctrl vctrl 0 dc {vctrl}
@@ -379,7 +378,7 @@ vdnb  dnb_src 0 pwl(0 {{vdd}} 45n {{vdd}} {edge_end3} 0)
 
 def measure_pump(info, folder, vctrl, code):
     codes = {**bits("icp", code, 3), "preset": 0}
-    body = PUMP_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = PUMP_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                             vctrl=vctrl, ohms=SOURCE_OHMS, edge_end1=15e-9 + EDGE, edge_end2=30e-9 + EDGE,
                             edge_end3=45e-9 + EDGE, codes=code_sources(codes))
     control = "save vvctrl#branch\ntran 10p 60n 0 50p\nlet into = i(vvctrl)\nwrdata pump.txt into"
@@ -460,7 +459,7 @@ def measure_mux(info, folder):
 
 OFFSET_BODY = """* detector and pump into a held vctrl, divider edge shifted by v(shift) seconds
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 xpfd  ref div up upb dn dnb slip vdd 0 pfd
 xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
@@ -491,7 +490,7 @@ def measure_offset(info, folder, osc, code, mux_delay):
     codes = {**bits("icp", code, 3), "preset": 0}
     first = 2e-9
     cycles = 4
-    body = OFFSET_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = OFFSET_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                               vctrl=osc["vlock"], codes=code_sources(codes), first=first, edge=EDGE,
                               half=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS, mux_path=mux_path(),
                               sharp=TANH_SPAN / (2 * np.pi * REFERENCE * osc["rise"]), fref=REFERENCE,
@@ -523,7 +522,7 @@ SETTLE_BODY = """* transistor bias, detector, pump and filter
 vbias vdd_bias 0 dc {{vdd}}
 vpfd  vdd_pfd  0 dc {{vdd}}
 vcp   vdd_cp   0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd_bias 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd_bias 0 bias
 {loads}
 xpfd  ref div up upb dn dnb slip vdd_pfd 0 pfd
 xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp 0 cp
@@ -567,7 +566,7 @@ def settling_run(info, folder, osc, vctrl_load, code):
 
     cycles = REFERENCE * (first + EDGE / 2 + START_ERROR - osc["delay"])
     theta = -RATIO * (cycles - round(cycles))
-    body = SETTLE_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = SETTLE_BODY.format(loads=diode_loads(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                               codes=code_sources(codes), first=first, edge=EDGE, half=PERIOD / 2 - EDGE,
                               period=PERIOD, ohms=SOURCE_OHMS, mux_path=mux_path(),
                               tuning=tuning_expression(osc["coefficients"]),

@@ -179,7 +179,7 @@ def measure_oscillator(info, folder, tail):
 
 PUMP_BODY = """* pump into a held control voltage, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pump}
 vvctrl vctrl 0 dc {vctrl}
@@ -206,7 +206,7 @@ def pump_line(info, vctrl="vctrl"):
 def measure_pump(info, folder):
     """Mean of the up and dn currents into vctrl at every pump code, in A."""
     codes = {**bits("icp", 0, PUMP_BITS), "preset": 0}
-    body = PUMP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = PUMP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                             pump=pump_line(info), vctrl=PUMP_VCTRL, ohms=SOURCE_OHMS, rise1=15e-9 + EDGE,
                             fall1=30e-9 + EDGE, rise2=45e-9 + EDGE, codes=code_sources(codes))
     control = []
@@ -248,7 +248,7 @@ SWEEP_STATES  = {"up": (1, 0), "dn": (0, 1)}
 
 SWEEP_BODY = """* pump with one request held, vctrl from a source, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pump}
 vvctrl vctrl 0 dc {vctrl}
@@ -259,7 +259,7 @@ vvctrl vctrl 0 dc {vctrl}
 def measure_pump_curves(info, folder, codes=PUMP_CODES):
     """Up and dn currents into vctrl against vctrl for each code, as (vctrl, {code: (up, dn)})."""
     requests = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    body = SWEEP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = SWEEP_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                              pump=pump_line(info), vctrl=PUMP_VCTRL,
                              codes=code_sources({**bits("icp", 0, PUMP_BITS), "preset": 0, **requests}))
     # Each point is appended to its file, so files of an earlier run go first.
@@ -300,7 +300,7 @@ xlpf vctrl 0 lpf
 
 OUTPUT_BODY = """* idle pump output, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pump}
 vac vctrl 0 dc {vctrl} ac 1
@@ -309,7 +309,7 @@ vac vctrl 0 dc {vctrl} ac 1
 
 INPUT_BODY = """* control input of the VCO, small signal at its operating point
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {vco}
 vac vctrl 0 dc {vctrl} ac 1
@@ -339,7 +339,7 @@ def measure_pump_output(info, folder):
     capacitance by 20 % at slow, well outside the loop's band.
     """
     codes = {**bits("icp", 3, PUMP_BITS), "preset": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    body = OUTPUT_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = OUTPUT_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                               pump=pump_line(info), vctrl=PUMP_VCTRL, codes=code_sources(codes))
     control = "ac dec 10 1meg 30meg\n" + AC_OUT.format(name="pump_output")
     spice.run(deck(info, "Kisora idle pump output", body, control), folder, "pump_output", minutes=2)
@@ -361,7 +361,7 @@ def measure_control_input(info, folder, tail):
     follow, and the loop's phase no longer depends on it.
     """
     codes = {**bits("band", TRIM_BAND, 4), **bits("tail", tail, 4)}
-    body = INPUT_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp", "ib_clk"]),
+    body = INPUT_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_cp", "ib_clk"]),
                              vco=vco_line(), vctrl=LOAD_POINTS[0], codes=code_sources(codes))
     control = []
     for k, v in enumerate(LOAD_POINTS):
@@ -385,7 +385,7 @@ def wire_load():
 
 PFD_BODY = """* detector with aligned inputs into the pump, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pfd}
 {pump}
@@ -407,7 +407,7 @@ def measure_detector(info, folder):
     nets = {name: name for name in ("ref", "div", "up", "upb", "dn", "dnb", "slip")}
     nets.update({"vdd": "vdd", "vss": "0"})
     codes = {**bits("icp", 3, PUMP_BITS), "preset": 0}
-    body = PFD_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = PFD_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                            pfd=instance("xpfd", "pfd", ports, nets), pump=pump_line(info), vctrl=PUMP_VCTRL,
                            edge=EDGE, high=period / 2 - EDGE, period=period, ohms=SOURCE_OHMS,
                            codes=code_sources(codes))
@@ -482,7 +482,7 @@ TANK_OHMS       = 200
 
 EDGE_BODY = """* divider's CML stages and converter, and the output buffer, from a tank stand-in
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 vsp src_p 0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {carrier}) ac 1
 vsn src_n 0 dc {{vdd/2}} sin({{vdd/2}} {minus} {carrier})
@@ -508,7 +508,7 @@ HELD_CHAIN = "xc2c tankp tankn div4 ib_c2c vdd 0 cml2cmos"
 
 PUMP_NOISE_BODY = """* pump with its requests held, vctrl held at the lock point, bias from the bias cell
 vsupply vdd 0 dc {{vdd}}
-xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 {pump}
 vvctrl vctrl 0 dc {vctrl} ac 1
@@ -689,7 +689,7 @@ def pump_noise(vco_noise, info, folder, code, vctrl):
     Returns the offsets and, for each state, its white and flicker parts.
     """
     requests = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    body = PUMP_NOISE_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_clk"]),
+    body = PUMP_NOISE_BODY.format(loads=diodes(["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_clk"]),
                                   pump=pump_line(info), vctrl=f"{vctrl:.6f}",
                                   codes=code_sources({**bits("icp", code, PUMP_BITS), "preset": 0, **requests}))
     control = ["set filetype=ascii", "option sparse"]
@@ -742,7 +742,7 @@ def edge_noise(vco_noise, info, folder, amplitude):
     over the square of its peak differential output.
     """
     common = dict(amplitude=amplitude, minus=-amplitude, carrier=CARRIER, ohms=TANK_OHMS)
-    loads = ["ib_buf", "ib_pk", "ib_tail", "ib_cp"]
+    loads = ["ib_pk", "ib_tail", "ib_cp"]
     running = EDGE_BODY.format(stages=CHAIN, loads=diodes(loads), **common)
     held = EDGE_BODY.format(stages=HELD_CHAIN, loads=diodes(loads + ["ib_div1", "ib_div2"]), **common)
 

@@ -21,7 +21,7 @@ STEP       = 5e-12         # 50 points a cycle
 # offset from the VCO's own tank common mode
 COMMON = {"": 0.0, "_cm_low": -0.1, "_cm_high": 0.1}
 
-OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail", "ib_cp", "ib_clk"]
+OUTPUTS = ["ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail", "ib_cp", "ib_clk"]
 
 
 def stimulus(vlim):

@@ -77,9 +77,8 @@ RESTED = ".ic v(xpfd.q_ref)=0 v(xpfd.q_div)=0"
 
 OSC_BODY = """* oscillator with its tank loads, vctrl from a source
 Vsupply vdd 0 {{vdd}}
-xbias   ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp ib_clk vdd 0 bias
+xbias   ib_div1 ib_div2 ib_c2c ib_pk ib_tail ib_cp ib_clk vdd 0 bias
 XDib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
-XDib_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xosc    tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail_fast vctrl
 +       rst fdiv fdiv2 amp_low clk_outp clk_outn
 +       ib_tail ib_div1 ib_div2 ib_c2c ib_clk ib_pk

@@ -15,7 +15,7 @@ HOLD_OHMS   = 10
 LOAD_BAND   = 8
 LOAD_VCTRL  = 0.9
 
-OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_tail")
+OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_tail")
 VCO_LEVELS = ("spice/coil.spice", "spice/vco.spice")
 
 

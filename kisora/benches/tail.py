@@ -31,7 +31,7 @@ AFTER      = 20e-9         # s run past the first window's start
 # junctions on the filtered node leak most.
 HOT_LOW = {"fast": (125, 1.71)}
 
-OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_pk", "ib_cp", "ib_clk")
+OTHER_BIAS = ("ib_div1", "ib_div2", "ib_c2c", "ib_pk", "ib_cp", "ib_clk")
 
 # ---- noise sources -----------------------------------------------------------------
 # Device names of the flattened deck, first match wins.
