@@ -230,7 +230,7 @@ quit
 def _extra_references(count):
     lines = []
     for index in range(2, count + 1):
-        outputs = [f"r{index}_{name}" for name in ("div1", "div2", "c2c", "buf", "pk", "tail", "cp", "clk")]
+        outputs = [f"r{index}_{name}" for name in ("div1", "div2", "c2c", "pk", "tail", "cp", "clk")]
         lines.append(f"Xbias{index} {' '.join(outputs)} vdd 0 bias")
         lines.append(f"Vref{index} r{index}_tail itail 0")
         lines += [f"XD{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5"

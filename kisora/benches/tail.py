@@ -76,7 +76,7 @@ Vdd   vdd  0 {{vdd}}
 Vcore vddc 0 {{vdd}}
 
 * bias cell, its other outputs into diodes
-Xbias {' '.join(OTHER_BIAS[:5])} ib_tail ib_cp ib_clk vdd 0 bias
+Xbias {' '.join(OTHER_BIAS[:4])} ib_tail ib_cp ib_clk vdd 0 bias
 {loads}
 Vref  ib_tail itail dc 0 ac 1
 
