@@ -9,11 +9,10 @@ Kisora bias cell
 1 Design
 ========
 
-The bias cell (``bias``) gives eight reference currents, each sourced from
-vdd into a diode-connected NMOS in the receiving cell. Five of 50 uA come from
-a constant-gm core and feed the CML dividers, the converter and the amplitude
-detector. The fifth constant-gm output (ib_buf) fed the output buffer until the
-buffer moved to ib_clk, and it now has no load on the chip.
+The bias cell (``bias``) gives seven reference currents, each sourced from
+vdd into a diode-connected NMOS in the receiving cell. Four of 50 uA come from
+a constant-gm core and feed the two CML dividers, the converter and the
+amplitude detector.
 
 The VCO tail reference (ib_tail) adds 35 uA from the constant-gm mirror to
 16 uA from a share of vdd across two res_high_po resistors, which gives
@@ -49,7 +48,6 @@ Cell       Port        Direction  Function
 bias       ib_div1     out        50 uA, constant-gm, first cml_div2
 bias       ib_div2     out        50 uA, constant-gm, second cml_div2
 bias       ib_c2c      out        50 uA, constant-gm, cml2cmos
-bias       ib_buf      out        50 uA, constant-gm, no load on the chip
 bias       ib_pk       out        50 uA, constant-gm, peakdet
 bias       ib_tail     out        51 uA at tt, 35 uA constant-gm plus 0.347 vdd
                                   over 77 kohm, x 2
@@ -119,7 +117,7 @@ MO_cp          10 x 20/4                  67 uA from a 6.7 uA branch
 MO_clk         2 x 20/4                   13.4 uA, the output buffer's 1/R current
 =============  =========================  ==============================================
 
-Each of the first seven outputs stays within about 1 % of its value for a
+Each output other than ib_clk stays within about 1 % of its value for a
 pin voltage from 0.6 V to 1.2 V at every corner (operating point into fixed
 voltages; ib_cp within 0.4 % at tt, slow, fast and the two crossings).
 ib_clk, whose pin sits near 0.82 V in the buffer, stays within 0.7 % over the
@@ -157,49 +155,59 @@ The following definitions are used by the bench.
   RVR2 over twice the measured replica of RVR1.
 * startup_fast and startup_slow are 1 when every output lies within 3 % of
   its operating-point value from 1.5 us after the end of the ramp on.
-* power_mw includes the eight delivered currents.
+* power_mw includes the seven delivered currents.
 
 4.2 Results
 -----------
 
 The figures below were printed by ``signoff sim signoff/kisora.toml bias
---corner CORNER`` at commit 7f42761 on 2026-12-23. The bias schematic is the
-same at commit 4702fd2.
+--corner CORNER`` at commit 0040512 on 2026-12-23.
 
 ==================  ========  ========  ========  ===============
 Figure              tt        slow      fast      Row
 ==================  ========  ========  ========  ===============
-ib_div1_ua (all 5)  49.72     51.27     51.14     45-55
+ib_div1_ua (all 4)  49.72     51.27     51.14     45-55
 ib_tail_ua          51.16     48.88     56.38     45-55 at tt
 ib_cp_ua            67.10     56.04     79.93     60.0-73.4 at tt
 ib_clk_ua           13.44     11.23     16.00
 ivr_ua              8.081     6.425     10.16
 r1_kohm             3.825     4.568     3.202
 icp_r1_v            0.2566    0.2560    0.2559    0.24225-0.26775
-icp_r1_v, least     0.2480    0.2478    0.2472    0.24225-0.26775
-icp_r1_v, most      0.2658    0.2644    0.2654    0.24225-0.26775
+icp_r1_v, least     0.2519    0.2517    0.2509    0.24225-0.26775
+icp_r1_v, most      0.2591    0.2588    0.2583    0.24225-0.26775
 startup_fast        1         1         1         1
 startup_slow        1         1         1         1
-bias power_mw       0.777     0.718     0.880     <= 0.73 at tt
+bias power_mw       0.687     0.630     0.784     <= 0.73 at tt
 ==================  ========  ========  ========  ===============
 
-Every row is met at every corner except bias_power. Each of the seven earlier
-outputs and icp_r1_v is the same as before ib_clk was added, to the four or five
-digits printed (the same command at commit 7b1a4fe). bias_power rose from
-0.753 mW by the 13.4 uA that ib_clk delivers. It was 0.721 mW before the pump
-reference was raised to 67 uA. The ib_buf output, which has no load on the
-chip now, accounts for 0.090 mW of the figure, because the bench loads every
-output with a diode.
+Every row is met at every corner where it applies.
+
+A fifth constant-gm output (ib_buf) fed the output buffer until the buffer
+moved to ib_clk, and after that nothing on the chip loaded it. It was removed
+at commit 0040512 with its mirror MO_buf, its route capacitor and its row.
+The same command at commit e40d7ae, before the removal, printed every other
+output and icp_r1_v with the same digits as above, so the remaining outputs
+are unaffected. The power figures of the two runs are compared below.
+
+==================  ========  ========  ========
+bias power_mw       tt        slow      fast
+==================  ========  ========  ========
+with ib_buf         0.777     0.718     0.880
+without ib_buf      0.687     0.630     0.784
+==================  ========  ========  ========
+
+The saving at tt is the 49.7 uA that ib_buf delivered into the bench's
+diode, at 1.8 V.
 
 The least and most icp_r1_v are over the ten mismatch samples that the same
 command runs at each corner, and the start-up figures are 1 in every sample.
-Icp x R1 stays within -0.3 % and 0 % of its typical value over the corners,
-and within -3.1 % and +4.2 % of 0.255 V over the samples. ngspice draws each
-device's mismatch in netlist order, and the drawn schematic lists the
-instances in a new order, so these are not the samples of commit 7b1a4fe
-(-2.0 % and +3.3 %). The circuit is the same. With fast sample 1, for example,
-ib_cp was 81.24 uA with the old order and 78.46 uA with the new one. Each run
-took about 40 CPU-seconds with its ten samples.
+Icp x R1 stays within -0.3 % and 0 % of its typical value over the corners.
+Over the samples it lies within -1.6 % and +1.6 % of 0.255 V, against
+-3.1 % and +4.2 % at commit e40d7ae. ngspice draws each device's mismatch in
+netlist order, and removing MO_buf shifts the draws of every device listed
+after it, so the two runs do not hold the same samples of the same devices.
+Ten samples cannot resolve the spread to better than this, and the wider
+figure of commit e40d7ae is the better guide to the margin of bias_icp_r1.
 
 4.3 Netlist check of the drawing
 --------------------------------
@@ -210,6 +218,8 @@ netlist of commit 7b1a4fe once both were sorted (every device, its nets and
 its parameters, and the port list), so the drawing gives the same circuit.
 At commit 7f42761 the netlist differs from that of commit 7b1a4fe only by the
 port ib_clk, MO_clk and its route capacitor cw_ib_clk.
+At commit 0040512 the netlist differs from that of commit e40d7ae only by the
+removed port ib_buf, MO_buf and its route capacitor cw_ib_buf.
 
 4.4 Crossings
 -------------

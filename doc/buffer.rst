@@ -86,7 +86,7 @@ The ``cmlbuf`` bench drives the inputs with a 4.05 GHz differential sine of
 1.1 V peak (the tank's least amplitude allowed by the vco_amplitude row),
 centred on 1.0 V, through 50 ohm per side, with 250 fF between outp and
 outn. The bias cell runs at the bench's corner on a supply of its own, and
-its ib_clk output feeds ibias through an ammeter. Each of the other seven
+its ib_clk output feeds ibias through an ammeter. Each of the other six
 outputs goes into a 5/1 um diode NMOS. The transient runs 8 ns with 50 steps
 a cycle, and the last 3 ns are measured. The figures are listed below.
 
@@ -122,7 +122,10 @@ reference_ua    13.41     11.21     15.96
 ==============  ========  ========  ========  ==================
 
 Both rows are met. The previous revision, fed from the constant-gm output,
-gave 0.820, 0.765 and 0.853 Vppd at 9.51 mW.
+gave 0.820, 0.765 and 0.853 Vppd at 9.51 mW. The same command was repeated
+at tt at commit 0040512, after the bias cell's unused constant-gm output
+(ib_buf) was removed, and printed 0.836 Vppd, 9.26 mW and 13.41 uA. The
+slow and fast corners were not repeated.
 
 The rows run no mismatch samples, so the bench's deck was also run from a
 scratch script with the kit's mismatch models and seeds 1 to 10 at commit
@@ -184,7 +187,6 @@ and the whole IP 31.79 mW against 32.29 mW. The vco bench was not rerun.
 ============
 
 The cmlbuf rows run no mismatch samples, and the mismatch runs above were
-made outside the benches. The bias cell's ib_buf output, which fed the buffer
-before, now has no load on the chip (``doc/bias.rst``). No
+made outside the benches. No
 layout is drawn, so every figure is from the schematic with the estimated wire
 loads above.
