@@ -984,3 +984,12 @@ Noise decks left on the old bias ports
    ib_clk, and still instanced bias with seven outputs and fed the buffer
    from ib_buf. Merged together, the bias instance had one port too few.
    They were mended by reading before any run, and now take ib_clk.
+
+Bias power over its row with an unused output
+   After the output buffer moved to ib_clk, the constant-gm output ib_buf
+   still drew 49.7 uA into its bench diode, and bias_power read 0.777 mW at
+   tt against 0.73 mW. ib_buf, its mirror MO_buf and its route capacitor are
+   removed, which gives 0.687 mW at tt with every other output unchanged.
+   The tail bench built its bias instance from a slice of its list of other
+   outputs, which then reached ib_cp and gave a wrong port count; the slice
+   now ends one earlier.
