@@ -340,7 +340,12 @@ bench or run that now covers each, are listed below. A cover marked
        Vppd at ss and -40 C.
      - Bias from the V/R leg or a replica swing loop, gate bias at 0.66 vdd and
        less Miller load.
-     - *pending* (output buffer redesign and crossings).
+     - The buffer takes ib_clk, a bandgap-over-res_high_po current from the
+       pump leg, through a mirror of equal 2/1 um units, with its gate bias at
+       0.66 vdd and an LVT first pair. ``cmlbuf`` rows cmlbuf_swing and
+       cmlbuf_power at tt, slow and fast, and ``cmlbuf --crossings`` at the
+       four crossings (least swing 0.664 Vppd at slow, 0.771 Vppd at the
+       crossings, in the runs of ``doc/buffer.rst``).
    * - SR-15
      - major
      - An off bank switch sees about 2.5 V between gate and drain at the preset
@@ -378,9 +383,13 @@ bench or run that now covers each, are listed below. A cover marked
        cell of its own follow.
      - Scripts removed. vco_core and vco_caps drawn with wires in
        signal-flow order, and the dff leaf cell instanced in static_div2,
-       band_counter, ref_watchdog and refmux (read in the sheets; refmux
-       keeps four flops with set and reset). The other analog cells
-       *pending*.
+       band_counter, ref_watchdog and refmux. bias, cml_buf, pfd, peakdet,
+       cml_div2, cml2cmos, ref_watchdog and refmux are drawn with wires, the
+       PFD's two flops are the pfd_flop leaf cell and refmux's four flops
+       with set and reset the dffsr leaf cell. Each redrawn netlist was
+       compared with the one before (netgen LVS and a device-by-device
+       comparison of sizes), and the pfd, peakdet, divider and refpath
+       benches printed the same figures at tt.
    * - SR-19
      - blocker
      - The watchdog's counter and latch were cleared only by clk_logic pulses
