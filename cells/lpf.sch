@@ -8,6 +8,7 @@ T {------------------------------------------------------------
 lpf.sch  Second-order passive loop filter
 ------------------------------------------------------------} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vctrl}
+C {ipin.sym} 0 -200 0 0 {name=p3 lab=preset}
 C {iopin.sym} 0 1100 0 1 {name=p2 lab=vss}
 
 T {control input} 0 -100 0 0 0.3 0.3 {}
@@ -31,8 +32,22 @@ N 500 130 500 200 {lab=zero}
 N 500 200 500 270 {lab=zero}
 C {lab_pin.sym} 500 200 0 0 {name=l7 lab=zero}
 
-T {integrating C1, 56 units} 600 200 0 0 0.3 0.3 {}
-T {99.1 pF at tt for C1 / C2 near 33 with the VCO load; 29.6 um is the generator's largest side} 600 230 0 0 0.2 0.2 {}
+T {preset bypass of R1} 1000 -260 0 0 0.3 0.3 {}
+N 0 -200 1100 -200 {lab=preset}
+N 1100 -200 1100 100 {lab=preset}
+N 1040 100 1100 100 {lab=preset}
+N 500 0 1000 0 {lab=vctrl}
+N 1000 0 1000 70 {lab=vctrl}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 100 0 1 {name=MB L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 0.3 kohm at 0.9 V and slow, under a tenth of the
+preset divider, so C1 settles with vctrl. Off in lock with
+Vds near 0, so it adds junction leakage only} 1120 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 100 0 0 {name=l8 lab=vss}
+N 1000 130 1000 200 {lab=zero}
+N 500 200 1000 200 {lab=zero}
+
+T {integrating C1, 56 units} 600 1000 0 0 0.3 0.3 {}
+T {99.1 pF at tt for C1 / C2 near 33 with the VCO load; 29.6 um is the generator's largest side} 600 1040 0 0 0.2 0.2 {}
 N 500 270 600 270 {lab=zero}
 N 600 270 700 270 {lab=zero}
 N 700 270 800 270 {lab=zero}

@@ -50,7 +50,7 @@ xlogicclk ref vss clk_logic clk_logic_b vdd_ref vss static_div2
 * detector, pump, filter
 xpfd  ref fdiv up upb dn dnb slip vdd_pfd vss pfd
 xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp vss cp
-xlpf  vctrl vss lpf
+xlpf  vctrl preset vss lpf
 
 * wire loads
 cw_ref   ref   vss 8f

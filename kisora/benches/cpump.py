@@ -89,7 +89,7 @@ def pulse_figures(data, vdd):
 def pulse_deck(info, points, vco_load, title="Kisora pump bench"):
     text = pump_deck.body(info, REF_RISES, DIV_RISES, STOP, hold=points[0][1], code=points[0][0],
                           vco_load=vco_load)
-    text += "\nVfilter filter 0 dc 0 ac 1\nxfilter filter 0 lpf"
+    text += "\nVfilter filter 0 dc 0 ac 1\nxfilter filter 0 0 lpf"
     return pump_deck.deck(info, title, text, control_block(points, info["vdd"]))
 
 

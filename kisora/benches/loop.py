@@ -252,7 +252,7 @@ cload clk_outp clk_outn {load}
 xpfd_load 0 fdiv up_pfd upb_pfd dn_pfd dnb_pfd slip vdd 0 pfd
 cw_fdiv fdiv 0 8f
 xpump 0 upb 0 dnb icp0 icp1 icp2 preset vctrl ib_cp vdd 0 cp
-xlpf vctrl 0 lpf
+xlpf vctrl preset 0 lpf
 cw_vctrl vctrl 0 10f
 vupb upb 0 dc {{vdd}}
 vdnb dnb 0 dc {{vdd}}
@@ -401,7 +401,7 @@ def measure_pump(info, folder, vctrl, code):
 
 FILTER_BODY = """* filter admittance
 vac vctrl 0 dc {vctrl} ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 """
 
 
@@ -526,7 +526,7 @@ xbias ib_div1 ib_div2 ib_c2c ib_buf ib_pk ib_tail ib_cp vdd_bias 0 bias
 {loads}
 xpfd  ref div up upb dn dnb slip vdd_pfd 0 pfd
 xpump up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp 0 cp
-xlpf  vctrl 0 lpf
+xlpf  vctrl preset 0 lpf
 cw_ref   ref   0 8f
 cw_fdiv  div   0 8f
 cw_vctrl vctrl 0 10f

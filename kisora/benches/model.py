@@ -294,7 +294,7 @@ def measure_pump_curves(info, folder, codes=PUMP_CODES):
 
 FILTER_BODY = """* filter alone
 vac vctrl 0 dc {vctrl} ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 """
 
 OUTPUT_BODY = """* idle pump output, bias from the bias cell

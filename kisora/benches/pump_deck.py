@@ -88,7 +88,7 @@ def body(info, ref_rises, div_rises, stop, hold=None, code=ICP_CODE, preset=0, f
         "xcp     up upb dn dnb icp0 icp1 icp2 preset vctrl ib_cp vdd_cp 0 cp",
     ]
     if filter_load:
-        lines.append("xlpf    vctrl 0 lpf")
+        lines.append("xlpf    vctrl preset 0 lpf")
     if vco_load is not None:
         band, common = vco_load
         lines += [f"Vtank   tank 0 {common:.6g}",
