@@ -17,9 +17,9 @@ N 300 0 500 0 {lab=vctrl}
 
 T {shunt C2} 240 -60 0 0 0.3 0.3 {}
 N 300 0 300 100 {lab=vctrl}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 130 0 0 {name=C2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-T {0.31 pF, slows the step of a long pulse;
-larger costs margin at slow} 100 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 130 0 0 {name=C2 model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+T {0.30 pF, slows the step of a long pulse; larger costs
+margin at slow. MB's drain adds the other 11 fF} 100 180 0 0 0.2 0.2 {}
 N 300 160 300 220 {lab=vss}
 C {lab_pin.sym} 300 220 0 0 {name=l1 lab=vss}
 
