@@ -39,8 +39,8 @@ N 1040 100 1100 100 {lab=preset}
 N 500 0 1000 0 {lab=vctrl}
 N 1000 0 1000 70 {lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 100 0 1 {name=MB L=0.15 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {about 0.3 kohm at 0.9 V and slow, under a tenth of the
-preset divider, so C1 settles with vctrl. Off in lock with
+T {0.46 kohm at 0.9 V at tt, 1.3 kohm at slow, a third of
+R1 at slow, so C1 settles with vctrl. Off in lock with
 Vds near 0, so it adds junction leakage only} 1120 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 100 0 0 {name=l8 lab=vss}
 N 1000 130 1000 200 {lab=zero}

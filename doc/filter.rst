@@ -67,7 +67,15 @@ loop, section 8). The C2 time constant with R1 and the VCO's input is only
 0.19-0.32 ns, so a 1 ns pulse still steps vctrl by nearly the whole of Icp
 times R1 in parallel with the input.
 
-The schematic in ``cells/lpf.sch`` is the design source, with the reason for
+In preset the pump's divider drives vctrl towards vdd/2 while the pump is
+off, and the NMOS switch MB joins C1's top plate to vctrl, so C1 charges
+through the divider alone rather than through R1 as well. Out of preset its
+gate is at vss and both of its terminals rest at the loop voltage, so it
+adds only junction leakage and about 11 fF to C2. Its effect on the loop
+and on the preset is given in section 4.
+
+The schematic in ``cells/lpf.sch`` is the design source, drawn with wires
+from vctrl on the left to the C1 array on the right, with the reason for
 each size beside the device. Every figure here comes from the schematic.
 Nothing has been laid out.
 
@@ -80,8 +88,12 @@ The ports are listed below in subcircuit order.
 Port       Direction  Function
 =========  =========  ================================================
 vctrl      inout      VCO control voltage, pump output
+preset     in         High: R1 bypassed so that C1 follows the preset
 vss        supply     Ground, also the bottom plates of C1
 =========  =========  ================================================
+
+The preset pin is driven from the same net as the pump's preset input. A
+deck that measures the filter alone ties it to vss.
 
 3 Elements
 ==========
@@ -99,6 +111,8 @@ C1       56 x cap_mim_m3_1, 29.6 x 29.6 um   99.1 pF      C1 / C2 near 33 with t
 C2       cap_mim_m3_1, 12.2 x 12.2 um        0.31 pF      Slows the step of vctrl in a long pump pulse.
          one instance                                     0.5 pF would take the margin at slow below
                                                           55 degrees
+MB       nfet_01v8 W 16 um, L 0.15 um,       0.46 kohm    Bypasses R1 in preset. 1.3 kohm at 0.9 V and
+         two fingers                         on           slow, a third of R1 there
 =======  ==================================  ===========  ==================================================
 
 R1 changes by about 0.230 kohm per um of length at W 1.41 um, with about
@@ -114,26 +128,45 @@ The figures below are for the three corners of the specification. R1 is the
 r1_kohm figure that ``signoff sim signoff/kisora.toml bias --corner CORNER``
 prints for the replica of R1. C1 is the cpump bench's fit of a second lpf
 instance (``signoff sim signoff/kisora.toml cpump --corner CORNER --samples
-0``), and C2 the same fit's c2_pf. The margin and crossover are the ``make
-tables`` figures of the tables that the model bench wrote, with the pump
-codes chosen from them, before C2 was drawn (rows marked no C2). The other
-margin and crossover rows are pm_deg and bw_min_mhz to bw_max_mhz from
-``signoff sim signoff/kisora.toml model --corner CORNER`` with the drawn C2,
-run while designing.
+0``). The margin and crossover rows marked no C2 are the ``make tables``
+figures of the tables that the model bench wrote, with the pump codes chosen
+from them, before C2 was drawn. These figures date from before the preset
+switch was added.
 
 ========================  ==========  ==========  ==========
 Figure                    tt          slow        fast
 ========================  ==========  ==========  ==========
 R1, kohm                  3.825       4.568       3.202
 C1, pF                    99.13       111.2       87.66
-C2, pF                    0.306       0.347       0.268
 R1 C1, ns                 379.1       508.1       280.7
 R1 C1                     0           +34.0 %     -26.0 %
 Margin, deg, no C2        59.5        56.5        62.0
 Crossover, MHz, no C2     2.11-3.88   2.23-3.74   2.27-3.77
-Margin, deg               58.1        55.4        60.9
-Crossover, MHz            2.11-3.84   2.20-3.70   2.27-3.74
 ========================  ==========  ==========  ==========
+
+The figures of the filter with the preset switch are listed below. C2 is
+the cpump fit's c2_pf (``signoff sim signoff/kisora.toml cpump --corner
+CORNER --samples 0``), and the margin and crossover are pm_deg, bw_min_mhz
+to bw_max_mhz and pm_icp_high_deg from ``signoff sim signoff/kisora.toml
+model --corner CORNER``, both on the tree of commit ff4826e, 2026-12-23.
+The preset figure is the cpump bench's preset_2us_mv, the distance of
+vctrl from vdd/2 2 us into preset from 0 V (limit 10 mV).
+
+============================  ==========  ==========  ==========
+Figure                        tt          slow        fast
+============================  ==========  ==========  ==========
+C2, pF                        0.317       0.360       0.278
+Margin, deg                   57.84       55.27       60.23
+Margin at Icp +5 %, deg       57.04       54.33       59.68
+Crossover, MHz                2.10-3.75   2.12-3.53   2.18-3.74
+Preset at 2 us, mV            0.32        5.29        1.35
+============================  ==========  ==========  ==========
+
+Before the switch the preset figure was 20.6, 41.9 and 6.4 mV. The switch
+adds about 11 fF to the drawn C2 at tt. The model bench at slow on the
+tree of commit 884da5c, without the switch, gave 55.30 degrees (54.37 at
+Icp +5 %) and 2.12-3.53 MHz, so the switch costs about 0.04 degrees at
+slow.
 
 R1 C1 misses the architecture's budget of +-25 % at slow and, narrowly, at
 fast. The kit's slow corner raises R1 by 19.6 % (high sheet resistance at

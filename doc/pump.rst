@@ -25,10 +25,14 @@ request takes the pump current from the idle node or gives it, so the idle
 node stays within a few tens of millivolts of vctrl through a long pulse.
 
 The schematics ``cells/pfd.sch`` and ``cells/cp.sch`` are the design sources,
-with the reason for each size beside the device. Every figure here comes
-from the schematics with the kit's junction areas and the estimated wire
-loads (cw_*), at the corners of the specification. Nothing has been laid
-out.
+with the reason for each size beside the device. ``cells/cp.sch`` is drawn
+with wires in signal-flow order: the code decoder on the left, the source
+units above and the sink units below their steering pairs in the middle,
+and the replica loop, the idle buffer and the feed-forward on the right.
+The nets that return from the right-hand side to the steering pairs and the
+units (idle, vbp, ga and gb) carry labels. Every figure here comes from the
+schematics with the kit's junction areas and the estimated wire loads
+(cw_*), at the corners of the specification. Nothing has been laid out.
 
 2 Ports
 =======
@@ -279,13 +283,66 @@ The code switches are driven by en0 = not preset, en1 = icp0 and not preset,
 en2 = icp1 and not preset and en4 = icp2 and not preset, so preset turns
 every unit off while the replica loop and the buffer keep running. During
 preset, a pass gate connects vctrl to the middle of two 5 kohm res_high_po
-resistors across vdd, and the divider draws current in preset only. vctrl
-settles towards vdd/2 with a time constant of about (2.5 kohm + R1) x C1,
-or 0.63 us at tt. The divider's PMOS switch is 48 um against the NMOS's
-8 um, so the two switch resistances match and the divider lands within
-1 mV of vdd/2.
+resistors across vdd, and the divider draws current in preset only. The
+filter's preset pin, on the same net, closes a switch across R1 (Kisora loop
+filter, section 3), so the divider charges C1 directly and vctrl settles
+towards vdd/2 with a time constant of about 0.22 us at tt, taken from the
+preset figures at 1 us and 2 us. The divider's PMOS switch is 48 um against
+the NMOS's 8 um, so the two switch resistances match and the divider lands
+within 1 mV of vdd/2.
 
-5.6 Reference line
+5.6 Power
+---------
+
+The pump's supply current at tt, split by branch, is listed below. It was
+taken from an operating point with the pump idle at code 3 and vctrl held at
+0.9 V, from the drain current of every PMOS that returns to vdd (ngspice
+``op`` on the cpump bench's tt netlists of commit ff4826e, 2026-12-23). The
+branches add up to 2.32 mA of the 2.34 mA that the pump and detector
+supplies carry in that state (4.21 mW). The cpump bench's 4.49 mW is taken
+over aligned reference cycles, so the other 0.28 mW is the detector's and
+the steering switches' switching.
+
+========================================  ==========  ======
+Branch                                    uA          mW
+========================================  ==========  ======
+Pump units, code 3 (8 units)              1445        2.60
+Replica branch (MPR to MNR)               181         0.33
+vbp diode and pull (MPG, MNF)             48          0.09
+Replica amplifier, both stages            53          0.10
+Idle buffer input stages and mirrors      358         0.64
+Output stage gate bias (MQP0 to MQN1)     76          0.14
+Output stage rest current (MPO, MNO)      142         0.26
+Feed-forward bias (MFB1 to MFB4)          22          0.04
+========================================  ==========  ======
+
+The pump current flows from vdd to vss at every moment, through vctrl or
+through the idle node, and it is set by the loop. Icp x R1 must stay at
+5.5 V for the crossover, and a smaller Icp with a larger R1 needs a smaller
+C1 for the same zero, which lowers C1 / C2 against the VCO's 3 pF load and
+costs margin (Kisora loop filter, section 1). The 1.5 mW row would need Icp
+under about 0.8 mA with no other current at all, so it cannot be met with
+this filter and load. The other branches were cut one at a time on copies
+of the design, with the cpump bench at tt. The attempts are listed below.
+
+========================================  =========  ===========================
+Cut                                       power_mw   Effect on the pump rows
+========================================  =========  ===========================
+None (commit ff4826e)                     4.488
+Buffer input stages at half current       4.150      swing 38.9 to 45.8 mV
+Replica branch at a third of a unit       4.271      none at tt and slow
+Output stage rest current halved          4.410      swing 38.9 to 43.7 mV
+========================================  =========  ===========================
+
+The replica cut was also run at slow (3.403 mW) and fast (5.444 mW), where
+the mismatch rose from 1.95 % to 2.28 %. None of the cuts was kept. The
+buffer and output-stage cuts spend the idle-swing margin that the code 0
+and code 7 swings already exceed. The replica cut lowers the replica loop's
+gain, whose margin no bench measures, and it saves 5 % of a row that is
+missed by a factor of three. The attempts are recorded as pump_power
+attempts 1-3.
+
+5.7 Reference line
 ------------------
 
 The iref line runs along every NMOS unit and carries about 10 pF of gate.
