@@ -616,19 +616,19 @@ The pump's figures from cpump are listed below.
      - 5.72
      - <= 1.5 at tt
    * - preset_1us_mv
-     - 89.6
-     - 124.9
-     - 53.6
+     - 33.2
+     - 70.6
+     - 9.7
      -
    * - preset_2us_mv
-     - 20.6
-     - 41.9
-     - 6.4
+     - 0.32
+     - 5.29
+     - 1.35
      - <= 10
 
 power_mw counts the detector's and the pump's supplies with aligned inputs,
 not the 67 uA that the bias cell sends into iref. The pump current itself
-flows from vdd to vss through the idle node at every moment (2.61 mW at tt),
+flows from vdd to vss through the idle node at every moment (2.60 mW at tt, section 5.6),
 and the replica, its amplifier, the idle buffer and the detector take the
 other 1.88 mW. The code 0 and code 7 swings exceed the code 3 bound because the
 feed-forward is sized for code 3. They reach 79 mV at code 7, and the sink
@@ -636,12 +636,18 @@ units' saturation at that swing has not been checked.
 
 At tt and slow the worst mismatch is at vctrl = 1.4 V, where the source
 units have the least headroom, and at fast it is at 0.6 V. At slow it was
-5.12 % with 24 um code switches and is 4.25 % with 48 um. pump_preset misses at tt and slow
-because the preset reaches C1 only through R1, so R1 x C1 alone (0.38 us at
-tt, 0.51 us at slow) leaves too little of the 2 us to settle to 10 mV at
-slow through any divider. A path that also drives C1's top plate needs a
-second port on lpf, which every deck that places lpf would have to follow
-(see section 8).
+5.12 % with 24 um code switches and is 4.25 % with 48 um.
+
+The preset figures are from ``signoff sim signoff/kisora.toml cpump
+--corner CORNER --samples 0`` at commit 3542462, 2026-12-23, with the
+filter's preset switch. Without it the preset reached C1 only through R1,
+and the same bench gave 20.6, 41.9 and 6.4 mV at 2 us (pump_preset,
+attempt 1). The other cpump figures of that run equal those in the table
+within the last digit. At the release of preset, with vctrl settled at tt,
+vctrl moves by -0.04 mV with the switch and by +0.13 mV without it (an
+ngspice run of the cpump bench's preset deck with preset falling after
+8 us), so the switch's charge injection is negligible beside the loop's
+acquisition.
 
 Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
 
@@ -778,7 +784,11 @@ The CPU time of each bench, from the runs above, is listed below.
 
 * The detector and pump draw 4.49 mW at tt, over the 1.5 mW row and over
   the 3.0 mW that the power budget gives the detector, pump and buffer. The
-  pump current alone is 2.61 mW of it.
+  pump current alone is 2.60 mW of it, and it is held by Icp x R1 and the
+  filter (section 5.6). The best cut tried, the replica branch at a third
+  of a unit, gave 4.27 mW and was not kept.
+* At the slow corner the preset leaves 5.3 mV of the 10 mV row, because the
+  preset divider's 3 kohm with C1 now sets the settling.
 * The feed-forward is sized for 1.08 mA. At codes 0 and 7 the idle node
   moves by up to 79 mV.
 * At the slow corner the mismatch is 4.25 % at code 3 and 11.3 % at code 7,
@@ -786,9 +796,6 @@ The CPU time of each bench, from the runs above, is listed below.
 * Above about 1.45 V at tt the source units lose current. A 1 ns phase
   error at a 0.96 V lock point drives vctrl to 1.70 V (see the loop note).
 * The idle buffer's 2 mA is below the 2.16 mA of code 7.
-* Two microseconds into preset, vctrl is still 20.6 mV (tt) and 41.9 mV
-  (slow) from vdd/2, over the 10 mV row. The preset drives vctrl only, and
-  C1 follows through R1.
 * The preset holds vctrl at vdd/2, which is 0.855 V at the slow corner and
   0.945 V at the fast corner, not 0.9 V.
 * The spur is taken at the vctrl pin, not at the varactors.
