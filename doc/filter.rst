@@ -10,7 +10,7 @@ Kisora loop filter
 ========
 
 The loop filter (``lpf``) is R1 in series with C1 from vctrl to vss, with a
-small drawn C2 of 0.31 pF across them. The VCO's control input, 2.6-3.3 pF
+small drawn C2 of 0.30 pF across them. The VCO's control input, 2.6-3.3 pF
 behind about 0.5 kohm (mostly the varactors' coupling MIMs), hangs directly
 on vctrl and is most of the loop's C2, so C1 is sized against that load. The pump, the top-level wire and the
 VCO are the only other capacitance on vctrl.
@@ -108,9 +108,9 @@ R1       res_high_po W 1.41 um, L 15.40 um   3.82 kohm    Zero and crossover wit
 C1       56 x cap_mim_m3_1, 29.6 x 29.6 um   99.1 pF      C1 / C2 near 33 with the VCO's load. 29.6 um
                                                           because the kit's MIM generator allows at
                                                           most 30 um a side
-C2       cap_mim_m3_1, 12.2 x 12.2 um        0.31 pF      Slows the step of vctrl in a long pump pulse.
+C2       cap_mim_m3_1, 12.0 x 12.0 um        0.30 pF      Slows the step of vctrl in a long pump pulse.
          one instance                                     0.5 pF would take the margin at slow below
-                                                          55 degrees
+                                                          55 degrees. MB's drain adds 11 fF
 MB       nfet_01v8 W 16 um, L 0.15 um,       0.46 kohm    Bypasses R1 in preset. 1.3 kohm at 0.9 V and
          two fingers                         on           slow, a third of R1 there
 =======  ==================================  ===========  ==================================================
@@ -119,7 +119,7 @@ R1 changes by about 0.230 kohm per um of length at W 1.41 um, with about
 0.28 kohm of contact heads. One C1 unit is 1.770 pF at tt. R1 must stay one
 body of the R1 unit, because bias builds RP from five copies of it and the
 bias bench reads the replica's W and L from the lpf subcircuit. C1 covers
-about 0.05 mm2 of MIM, and C2 about 150 um2.
+about 0.05 mm2 of MIM, and C2 about 144 um2.
 
 4 Results
 =========
@@ -144,29 +144,30 @@ Margin, deg, no C2        59.5        56.5        62.0
 Crossover, MHz, no C2     2.11-3.88   2.23-3.74   2.27-3.77
 ========================  ==========  ==========  ==========
 
-The figures of the filter with the preset switch are listed below. C2 is
-the cpump fit's c2_pf (``signoff sim signoff/kisora.toml cpump --corner
-CORNER --samples 0``), and the margin and crossover are pm_deg, bw_min_mhz
-to bw_max_mhz and pm_icp_high_deg from ``signoff sim signoff/kisora.toml
-model --corner CORNER``, both on the tree of commit ff4826e, 2026-12-23.
-The preset figure is the cpump bench's preset_2us_mv, the distance of
-vctrl from vdd/2 2 us into preset from 0 V (limit 10 mV).
+The figures of the filter with the preset switch and the 12.0 um C2 are
+listed below. C2 is the cpump fit's c2_pf (``signoff sim
+signoff/kisora.toml cpump --corner CORNER --samples 0``), and the margin and
+crossover are pm_deg, pm_icp_high_deg and bw_min_mhz to bw_max_mhz from
+``signoff sim signoff/kisora.toml model --corner CORNER``, both on the tree
+of commit 3542462, 2026-12-23. The preset figure is the cpump bench's
+preset_2us_mv, the distance of vctrl from vdd/2 2 us into preset from 0 V
+(limit 10 mV).
 
 ============================  ==========  ==========  ==========
 Figure                        tt          slow        fast
 ============================  ==========  ==========  ==========
-C2, pF                        0.317       0.360       0.278
-Margin, deg                   57.84       55.27       60.23
-Margin at Icp +5 %, deg       57.04       54.33       59.68
-Crossover, MHz                2.10-3.75   2.12-3.53   2.18-3.74
+C2, pF                        0.308       0.349       0.270
+Margin, deg                   57.87       55.31       60.26
+Margin at Icp +5 %, deg       57.07       54.38       59.71
+Crossover, MHz                2.10-3.75   2.12-3.53   2.19-3.74
 Preset at 2 us, mV            0.32        5.29        1.35
 ============================  ==========  ==========  ==========
 
-Before the switch the preset figure was 20.6, 41.9 and 6.4 mV. The switch
-adds about 11 fF to the drawn C2 at tt. The model bench at slow on the
-tree of commit 884da5c, without the switch, gave 55.30 degrees (54.37 at
-Icp +5 %) and 2.12-3.53 MHz, so the switch costs about 0.04 degrees at
-slow.
+Before the switch the preset figure was 20.6, 41.9 and 6.4 mV. The switch's
+drain adds about 11 fF to vctrl, so C2 is drawn 0.2 um smaller on each side
+to keep the total. With the 12.2 um C2 and the switch (commit ff4826e) the
+model bench gave 55.27 degrees at slow (54.33 at Icp +5 %), and without the
+switch (commit 884da5c) 55.30 degrees (54.37 at Icp +5 %).
 
 R1 C1 misses the architecture's budget of +-25 % at slow and, narrowly, at
 fast. The kit's slow corner raises R1 by 19.6 % (high sheet resistance at

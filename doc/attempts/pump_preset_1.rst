@@ -51,6 +51,14 @@ phase_error_ps            28.17        28.19
 ripple_uv                 593.0        576.3
 ========================  ===========  ==========
 
+The switch's drain added about 11 fF to C2, which took 0.04 degrees of
+margin at slow (model bench at slow, 55.30 degrees at commit 884da5c
+against 55.27 at ff4826e). Commit 3542462 therefore draws C2 at 12.0 um
+instead of 12.2 um, so that C2 and the drain together keep the former
+value. On that commit the cpump bench gave 0.32, 5.29 and 1.35 mV at 2 us
+and c2_pf of 0.308, 0.349 and 0.270 pF at tt, slow and fast, and the model
+bench gave 55.31 degrees at slow.
+
 3 Result
 ========
 
