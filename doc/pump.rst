@@ -752,6 +752,28 @@ phase_error_ps      23.7 to 37.8        26.6 to 47.3        18.1 to 32.8
 ripple_uv           357 to 1515         1459 to 2363        246 to 1240
 ==================  ==================  ==================  ==================
 
+The pump and icp benches with the filter's preset switch and the 12.0 um C2
+(``signoff sim signoff/kisora.toml pump --corner CORNER`` and ``signoff
+sim signoff/kisora.toml icp --corner CORNER`` at commit 3542462,
+2026-12-23, 10 mismatch samples each) gave the ranges listed below. The
+lock band is 0 or 1, as it was at commit 884da5c without the switch (pump
+bench at tt with no samples), against 3-5 in the runs above.
+
+==================  ==================  ==================  ==================
+Figure              tt                  slow                fast
+==================  ==================  ==================  ==================
+spur_dbc            -74.0 to -64.7      -73.2 to -64.2      -78.8 to -70.3
+phase_error_ps      21.1 to 42.1        31.3 to 57.6        21.0 to 36.9
+ripple_uv           416 to 1446         469 to 1332         261 to 741
+icp_r1_v            5.45 to 5.72        5.43 to 5.65        5.45 to 5.69
+==================  ==================  ==================  ==================
+
+The slow corner's static phase error reaches 57.6 ps in one sample, against
+47.3 ps in the CI run of commit fabb443. The switch does not cause it. With
+no mismatch samples the pump bench at slow gave 38.99 ps and -66.89 dBc
+without the switch (commit 884da5c) and 38.99 ps and -66.97 dBc with it
+(commit 3542462), at the same lock voltage of 0.903 V in band 0.
+
 The CPU time of each bench, from the runs above, is listed below.
 
 .. list-table::
