@@ -57,7 +57,11 @@ against 55.27 at ff4826e). Commit 3542462 therefore draws C2 at 12.0 um
 instead of 12.2 um, so that C2 and the drain together keep the former
 value. On that commit the cpump bench gave 0.32, 5.29 and 1.35 mV at 2 us
 and c2_pf of 0.308, 0.349 and 0.270 pF at tt, slow and fast, and the model
-bench gave 55.31 degrees at slow.
+bench gave 55.31 degrees at slow. The pump bench at slow with no samples
+gave 38.99 ps and -66.97 dBc, against 38.99 ps and -66.89 dBc at commit
+884da5c. With its 10 samples at tt, slow and fast it met ref_spur and
+static_phase_error at every corner (worst -64.2 dBc and 57.6 ps, at slow),
+and the loop bench at tt met every row.
 
 3 Result
 ========
