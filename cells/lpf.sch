@@ -31,6 +31,7 @@ C {lab_pin.sym} 480 100 0 0 {name=l2 lab=vss}
 N 500 130 500 200 {lab=zero}
 N 500 200 500 270 {lab=zero}
 C {lab_pin.sym} 500 200 0 0 {name=l7 lab=zero}
+T {named because the benches set its initial voltage} 520 210 0 0 0.2 0.2 {}
 
 T {preset bypass of R1} 1000 -260 0 0 0.3 0.3 {}
 N 0 -200 1100 -200 {lab=preset}
