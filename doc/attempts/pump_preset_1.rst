@@ -61,7 +61,10 @@ bench gave 55.31 degrees at slow. The pump bench at slow with no samples
 gave 38.99 ps and -66.97 dBc, against 38.99 ps and -66.89 dBc at commit
 884da5c. With its 10 samples at tt, slow and fast it met ref_spur and
 static_phase_error at every corner (worst -64.2 dBc and 57.6 ps, at slow),
-and the loop bench at tt met every row.
+and the loop bench (``signoff sim signoff/kisora.toml loop --corner
+CORNER``) met every row at tt, slow and fast, with lock_static_error of
+-33.4, -57.9 and -31.9 ps. At fast it also printed the power row, which is
+set at tt only, at 37.4 mW.
 
 3 Result
 ========
