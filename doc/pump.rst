@@ -25,10 +25,14 @@ request takes the pump current from the idle node or gives it, so the idle
 node stays within a few tens of millivolts of vctrl through a long pulse.
 
 The schematics ``cells/pfd.sch`` and ``cells/cp.sch`` are the design sources,
-with the reason for each size beside the device. Every figure here comes
-from the schematics with the kit's junction areas and the estimated wire
-loads (cw_*), at the corners of the specification. Nothing has been laid
-out.
+with the reason for each size beside the device. ``cells/cp.sch`` is drawn
+with wires in signal-flow order: the code decoder on the left, the source
+units above and the sink units below their steering pairs in the middle,
+and the replica loop, the idle buffer and the feed-forward on the right.
+The nets that return from the right-hand side to the steering pairs and the
+units (idle, vbp, ga and gb) carry labels. Every figure here comes from the
+schematics with the kit's junction areas and the estimated wire loads
+(cw_*), at the corners of the specification. Nothing has been laid out.
 
 2 Ports
 =======
@@ -281,13 +285,66 @@ The code switches are driven by en0 = not preset, en1 = icp0 and not preset,
 en2 = icp1 and not preset and en4 = icp2 and not preset, so preset turns
 every unit off while the replica loop and the buffer keep running. During
 preset, a pass gate connects vctrl to the middle of two 5 kohm res_high_po
-resistors across vdd, and the divider draws current in preset only. vctrl
-settles towards vdd/2 with a time constant of about (2.5 kohm + R1) x C1,
-or 0.63 us at tt. The divider's PMOS switch is 48 um against the NMOS's
-8 um, so the two switch resistances match and the divider lands within
-1 mV of vdd/2.
+resistors across vdd, and the divider draws current in preset only. The
+filter's preset pin, on the same net, closes a switch across R1 (Kisora loop
+filter, section 3), so the divider charges C1 directly and vctrl settles
+towards vdd/2 with a time constant of about 0.22 us at tt, taken from the
+preset figures at 1 us and 2 us. The divider's PMOS switch is 48 um against
+the NMOS's 8 um, so the two switch resistances match and the divider lands
+within 1 mV of vdd/2.
 
-5.6 Reference line
+5.6 Power
+---------
+
+The pump's supply current at tt, split by branch, is listed below. It was
+taken from an operating point with the pump idle at code 3 and vctrl held at
+0.9 V, from the drain current of every PMOS that returns to vdd (ngspice
+``op`` on the cpump bench's tt netlists of commit ff4826e, 2026-12-23). The
+branches add up to 2.32 mA of the 2.34 mA that the pump and detector
+supplies carry in that state (4.21 mW). The cpump bench's 4.49 mW is taken
+over aligned reference cycles, so the other 0.28 mW is the detector's and
+the steering switches' switching.
+
+========================================  ==========  ======
+Branch                                    uA          mW
+========================================  ==========  ======
+Pump units, code 3 (8 units)              1445        2.60
+Replica branch (MPR to MNR)               181         0.33
+vbp diode and pull (MPG, MNF)             48          0.09
+Replica amplifier, both stages            53          0.10
+Idle buffer input stages and mirrors      358         0.64
+Output stage gate bias (MQP0 to MQN1)     76          0.14
+Output stage rest current (MPO, MNO)      142         0.26
+Feed-forward bias (MFB1 to MFB4)          22          0.04
+========================================  ==========  ======
+
+The pump current flows from vdd to vss at every moment, through vctrl or
+through the idle node, and it is set by the loop. Icp x R1 must stay at
+5.5 V for the crossover, and a smaller Icp with a larger R1 needs a smaller
+C1 for the same zero, which lowers C1 / C2 against the VCO's 3 pF load and
+costs margin (Kisora loop filter, section 1). The 1.5 mW row would need Icp
+under about 0.8 mA with no other current at all, so it cannot be met with
+this filter and load. The other branches were cut one at a time on copies
+of the design, with the cpump bench at tt. The attempts are listed below.
+
+========================================  =========  ===========================
+Cut                                       power_mw   Effect on the pump rows
+========================================  =========  ===========================
+None (commit ff4826e)                     4.488
+Buffer input stages at half current       4.150      swing 38.9 to 45.8 mV
+Replica branch at a third of a unit       4.271      none at tt and slow
+Output stage rest current halved          4.410      swing 38.9 to 43.7 mV
+========================================  =========  ===========================
+
+The replica cut was also run at slow (3.403 mW) and fast (5.444 mW), where
+the mismatch rose from 1.95 % to 2.28 %. None of the cuts was kept. The
+buffer and output-stage cuts spend the idle-swing margin that the code 0
+and code 7 swings already exceed. The replica cut lowers the replica loop's
+gain, whose margin no bench measures, and it saves 5 % of a row that is
+missed by a factor of three. The attempts are recorded as pump_power
+attempts 1-3.
+
+5.7 Reference line
 ------------------
 
 The iref line runs along every NMOS unit and carries about 10 pF of gate.
@@ -561,19 +618,19 @@ The pump's figures from cpump are listed below.
      - 5.72
      - <= 1.5 at tt
    * - preset_1us_mv
-     - 89.6
-     - 124.9
-     - 53.6
+     - 33.2
+     - 70.6
+     - 9.7
      -
    * - preset_2us_mv
-     - 20.6
-     - 41.9
-     - 6.4
+     - 0.32
+     - 5.29
+     - 1.35
      - <= 10
 
 power_mw counts the detector's and the pump's supplies with aligned inputs,
 not the 67 uA that the bias cell sends into iref. The pump current itself
-flows from vdd to vss through the idle node at every moment (2.61 mW at tt),
+flows from vdd to vss through the idle node at every moment (2.60 mW at tt, section 5.6),
 and the replica, its amplifier, the idle buffer and the detector take the
 other 1.88 mW. The code 0 and code 7 swings exceed the code 3 bound because the
 feed-forward is sized for code 3. They reach 79 mV at code 7, and the sink
@@ -581,12 +638,18 @@ units' saturation at that swing has not been checked.
 
 At tt and slow the worst mismatch is at vctrl = 1.4 V, where the source
 units have the least headroom, and at fast it is at 0.6 V. At slow it was
-5.12 % with 24 um code switches and is 4.25 % with 48 um. pump_preset misses at tt and slow
-because the preset reaches C1 only through R1, so R1 x C1 alone (0.38 us at
-tt, 0.51 us at slow) leaves too little of the 2 us to settle to 10 mV at
-slow through any divider. A path that also drives C1's top plate needs a
-second port on lpf, which every deck that places lpf would have to follow
-(see section 8).
+5.12 % with 24 um code switches and is 4.25 % with 48 um.
+
+The preset figures are from ``signoff sim signoff/kisora.toml cpump
+--corner CORNER --samples 0`` at commit 3542462, 2026-12-23, with the
+filter's preset switch. Without it the preset reached C1 only through R1,
+and the same bench gave 20.6, 41.9 and 6.4 mV at 2 us (pump_preset,
+attempt 1). The other cpump figures of that run equal those in the table
+within the last digit. At the release of preset, with vctrl settled at tt,
+vctrl moves by -0.04 mV with the switch and by +0.13 mV without it (an
+ngspice run of the cpump bench's preset deck with preset falling after
+8 us), so the switch's charge injection is negligible beside the loop's
+acquisition.
 
 Icp x R1 from the icp bench over its 10 mismatch samples is listed below.
 
@@ -691,6 +754,28 @@ phase_error_ps      23.7 to 37.8        26.6 to 47.3        18.1 to 32.8
 ripple_uv           357 to 1515         1459 to 2363        246 to 1240
 ==================  ==================  ==================  ==================
 
+The pump and icp benches with the filter's preset switch and the 12.0 um C2
+(``signoff sim signoff/kisora.toml pump --corner CORNER`` and ``signoff
+sim signoff/kisora.toml icp --corner CORNER`` at commit 3542462,
+2026-12-23, 10 mismatch samples each) gave the ranges listed below. The
+lock band is 0 or 1, as it was at commit 884da5c without the switch (pump
+bench at tt with no samples), against 3-5 in the runs above.
+
+==================  ==================  ==================  ==================
+Figure              tt                  slow                fast
+==================  ==================  ==================  ==================
+spur_dbc            -74.0 to -64.7      -73.2 to -64.2      -78.8 to -70.3
+phase_error_ps      21.1 to 42.1        31.3 to 57.6        21.0 to 36.9
+ripple_uv           416 to 1446         469 to 1332         261 to 741
+icp_r1_v            5.45 to 5.72        5.43 to 5.65        5.45 to 5.69
+==================  ==================  ==================  ==================
+
+The slow corner's static phase error reaches 57.6 ps in one sample, against
+47.3 ps in the CI run of commit fabb443. The switch does not cause it. With
+no mismatch samples the pump bench at slow gave 38.99 ps and -66.89 dBc
+without the switch (commit 884da5c) and 38.99 ps and -66.97 dBc with it
+(commit 3542462), at the same lock voltage of 0.903 V in band 0.
+
 The CPU time of each bench, from the runs above, is listed below.
 
 .. list-table::
@@ -723,7 +808,11 @@ The CPU time of each bench, from the runs above, is listed below.
 
 * The detector and pump draw 4.49 mW at tt, over the 1.5 mW row and over
   the 3.0 mW that the power budget gives the detector, pump and buffer. The
-  pump current alone is 2.61 mW of it.
+  pump current alone is 2.60 mW of it, and it is held by Icp x R1 and the
+  filter (section 5.6). The best cut tried, the replica branch at a third
+  of a unit, gave 4.27 mW and was not kept.
+* At the slow corner the preset leaves 5.3 mV of the 10 mV row, because the
+  preset divider's 3 kohm with C1 now sets the settling.
 * The feed-forward is sized for 1.08 mA. At codes 0 and 7 the idle node
   moves by up to 79 mV.
 * At the slow corner the mismatch is 4.25 % at code 3 and 11.3 % at code 7,
@@ -731,9 +820,6 @@ The CPU time of each bench, from the runs above, is listed below.
 * Above about 1.45 V at tt the source units lose current. A 1 ns phase
   error at a 0.96 V lock point drives vctrl to 1.70 V (see the loop note).
 * The idle buffer's 2 mA is below the 2.16 mA of code 7.
-* Two microseconds into preset, vctrl is still 20.6 mV (tt) and 41.9 mV
-  (slow) from vdd/2, over the 10 mV row. The preset drives vctrl only, and
-  C1 follows through R1.
 * The preset holds vctrl at vdd/2, which is 0.855 V at the slow corner and
   0.945 V at the fast corner, not 0.9 V.
 * The spur is taken at the vctrl pin, not at the varactors.
