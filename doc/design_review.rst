@@ -383,13 +383,15 @@ bench or run that now covers each, are listed below. A cover marked
        cell of its own follow.
      - Scripts removed. vco_core and vco_caps drawn with wires in
        signal-flow order, and the dff leaf cell instanced in static_div2,
-       band_counter, ref_watchdog and refmux. bias, cml_buf, pfd, peakdet,
-       cml_div2, cml2cmos, ref_watchdog and refmux are drawn with wires, the
+       band_counter, ref_watchdog and refmux. bias, cml_buf, cp, lpf, pfd,
+       peakdet, cml_div2, cml2cmos, ref_watchdog and refmux are drawn with
+       wires, the
        PFD's two flops are the pfd_flop leaf cell and refmux's four flops
        with set and reset the dffsr leaf cell. Each redrawn netlist was
        compared with the one before (netgen LVS and a device-by-device
        comparison of sizes), and the pfd, peakdet, divider and refpath
-       benches printed the same figures at tt.
+       benches printed the same figures at tt. dff and band_counter still
+       join a few internal nets (clk_b, rst_b, en_b) by label.
    * - SR-19
      - blocker
      - The watchdog's counter and latch were cleared only by clk_logic pulses

@@ -993,3 +993,12 @@ Bias power over its row with an unused output
    The tail bench built its bias instance from a slice of its list of other
    outputs, which then reached ib_cp and gave a wrong port count; the slice
    now ends one earlier.
+
+Preset left C1 behind R1
+   The preset divider drove vctrl only, and C1 followed through R1 (R1 x C1
+   of 0.38-0.51 us), so 2 us into the preset vctrl was still 20.6 mV (tt)
+   and 41.9 mV (slow) from vdd/2 against 10 mV. An NMOS switch across R1
+   inside lpf, on a new preset pin, now charges C1 with vctrl, and C2 is
+   drawn 0.2 um smaller to keep its total with the switch's drain. The
+   error is 0.32, 5.29 and 1.35 mV at tt, slow and fast, and the locked
+   loop's spur and static phase error did not move.
