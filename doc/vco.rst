@@ -999,7 +999,184 @@ The patch tests/faults/vco_nmos_pair_dropped_digit.patch draws the pair at
 The same bench on a patched copy gave a loop gain of 1.62 at slow, which
 fails startup_gain.
 
-12. Open points
+12. Tuning budget
+-----------------
+
+The tuning rows of signoff/parts/vco.toml are not independent for a 4-bit
+binary bank on this coil and varactor. This section gives the relations
+between them and the combinations that can hold together. C_b is the tank's
+differential capacitance in band b at vctrl 0.9 V, found from the measured
+frequency with L = 1.6 nH, and ΔC is the bank's capacitance per code.
+
+12.1 Band step
+~~~~~~~~~~~~~~
+
+A binary bank adds the same ΔC at every code, so the step from band b to
+band b + 1 is sqrt(1 + ΔC / C_b) - 1. The largest step is at band 0 and the
+smallest at band 14. With y = ΔC / C_0 they are:
+
+* largest step: sqrt(1 + y) - 1;
+* smallest step: sqrt(1 + y / (1 + 14 y)) - 1.
+
+vco_band_step_high (1.4 %) needs y <= 0.02820 and vco_band_step_low (1.0 %)
+needs y >= 0.02797, so both rows hold at one corner only when ΔC / C_0 lies
+inside a window 0.8 % wide. The bank is MIM while most of the tank is not,
+and on the caps bench the step of the drawn cell is 22.0-23.1 fF at fast,
+25.8-26.8 fF at tt and 30.0-31.0 fF at slow (attempt 1). That spread of
+about -15 % and +16 % is twenty times the window, so no binary bank can meet
+both step rows at every corner. A non-binary weighting does not help,
+because the 15 code steps of four weights repeat the pattern b0, b1 - b0,
+b0, b2 - b1 - b0 and cannot grade from band 0 to band 15. With equal steps
+the ratio of the largest to the smallest step is C_14 / C_0 to first order,
+1.40 at tt and 1.44 at slow in attempt 1, against 1.4 allowed.
+
+12.2 Coverage
+~~~~~~~~~~~~~
+
+The coverage budget of 3.60-4.40 GHz at tt needs the capacitance at band 15
+and vctrl 0.4 V to be 1.494 times that at band 0 and 1.4 V, and 4.40 GHz
+needs 818 fF at band 0 and 1.4 V. With a span of k band steps the ratio is
+about (1 + 15 y + k y / 2) / (1 - k y / 2), which is 1.508 for y = 0.028 and
+k = 2.5, so the ratio can be met with steps near the top of their window.
+The centre cannot, on this coil. With the fixed capacitors removed and
+the larger varactor of attempt 2, the tank has 902 fF at band 0 and 1.4 V,
+and the ratio is 1.472 at tt. That drawn cell's own least capacitance is
+229 fF on the caps bench at tt (bank off-state, varactors at their minimum
+and wiring), and the other 673 fF is the core, the coil's pads and the
+loads. Reaching 4.40 GHz needs 84 fF less, about 37 % of the cell's own
+least capacitance.
+
+The planted fault vco_quarter_nmos_pair bounds the centre from the other
+side. startup_gain is taken at band 15 and vctrl 0.4 V at slow, where the
+tank's parallel resistance grows about as the square of the frequency. The
+faulted core gave 2.944 against the limit of 3 on commit b6a953e, so any
+change that raises band 15's frequency at slow by more than about 1 %
+lets the fault pass. On the bank of attempt 3, whose band 15 lies 4.5 %
+higher at slow, the faulted core gave 3.13 and the fault was not caught.
+A re-centred bank therefore needs the fault's margin restored first.
+
+12.3 Span and Kvco
+~~~~~~~~~~~~~~~~~~
+
+The span in band steps is the varactor's capacitance swing over ΔC, and
+Kvco = 2 pi^2 L f^3 dC/dV. ΔC is held by the step rows, so a wider span
+needs a larger varactor, and Kvco grows with it. The bank's ΔC moves with
+the MIM corner while the varactor's swing does not, so the span at slow is
+about 0.88 of that at tt (2.20 against 2.51 on the first sizing of attempt
+2), and 2.5 steps at tt gives the 2.1 of vco_band_span at slow. At 2.63
+steps (attempt 2) band 0 reaches 153 MHz/V at tt. Re-centred to 4.40 GHz with the same varactor,
+band 0 would sit at 4.32 GHz at vctrl 0.9 V, and f^3 raises its Kvco to
+about 177 MHz/V, over vco_kvco_high (160 MHz/V), while the steps would run
+from 1.009 % to 1.406 %. The least Kvco lies in band 15, (f_0 / f_15)^3 or
+about 1.7 times below the largest, so vco_kvco_low follows once the span
+holds.
+
+The span costs the loop's margin in both of the ways it can be bought. A
+larger varactor loads vctrl: in attempt 2 the control-input load rose from
+3.51 pF to 4.10 pF at slow, and with the pump codes chosen again the least
+phase margin at slow fell from 55.23 to 51.52 degrees, 2.5 degrees of it
+from the load. A smaller ΔC (attempt 3) keeps the load but lowers the
+tank's capacitance at band 15 and so raises its frequency, which lets the
+quarter-width NMOS fault pass (section 12.2).
+
+12.4 Kvco flatness and device voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Kvco spread is set by the shape of the varactors' C-V curve, not their
+size. At slow the regular-threshold step moves up, and the 0.5-0.65 V
+segment of band 15 lies 27 % under the band's mean in attempt 1, while the
+largest segment lies 15 % over it. Scaling both slices leaves the spread as
+it is (attempts 1 and 2). Moving most of slice 1 to a high-threshold
+device lowers its step and lifts that segment, and the spread at slow falls
+to 19.9 %, while at tt the 1.15-1.3 V segment becomes the lowest and the
+spread rises to 24.6 % (attempt 4). That meets vco_kvco_flatness at every
+corner, but the gain at the ends of the landing zone then differs more
+within a band at tt, and no pump code keeps the crossover inside 2-4 MHz
+with 55 degrees of margin at slow. The flatness row and the loop's window
+ask for different shapes: the row bounds the departure from the band's
+mean, while the loop needs a small ratio of the largest to the least gain.
+
+A varactor sees vdd - vctrl + a A / 2 from well to gate, where A is the
+tank's differential peak amplitude at the preset code and a the share of
+the tank's swing that the coupling capacitor passes to the gate. The drawn
+cell has a near 0.84 (2.10 V at tt, 1.97 V at slow and 2.23 V at fast).
+1.95 V at fast, with vdd at 1.89 V, needs a near 0.5. The varactor's
+capacitance swing reaches the tank scaled by about a^2, so a = 0.5 keeps
+about 35 % of the present span per unit of varactor, and the varactor
+would have to grow about threefold, with its least capacitance, to hold
+the span.
+
+12.5 Reachable combinations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below lists the combinations of rows and whether a binary bank
+on this coil and varactor can meet them together.
+
+=============================================  ===============================================
+Rows together                                  Reachable
+=============================================  ===============================================
+step low and step high at one corner           only for ΔC / C_0 in a 0.8 % window
+step low and step high at every corner         no, the MIM moves ΔC / C_0 by +-15 %
+coverage high, span typical and Kvco high      no, band 0 would reach about 177 MHz/V
+coverage high with step high at tt             only with 84 fF less fixed capacitance
+coverage high with the NMOS fault caught       no, band 15 must stay within 1 % at slow
+span, span typical, Kvco low and Kvco high     on the vco bench (attempts 2 and 3)
+the same with phase_margin at slow             no, the varactor's load costs 2.5 degrees
+the same with the NMOS fault caught            no, a smaller ΔC raises band 15
+device voltage with span at every corner       only with about three times the varactor
+=============================================  ===============================================
+
+12.6 Attempts
+~~~~~~~~~~~~~
+
+Four attempts were made on 2026-12-23, each recorded in
+doc/attempts/vco_tuning_1.rst to vco_tuning_4.rst with its commands and
+every row's figure before and after. They are summarised below.
+
+=========  ==============================================  ======================
+Attempt    Change                                          Kept on
+=========  ==============================================  ======================
+1          fixed capacitors removed, lower bits' units     tag attempt-vco-1
+           enlarged for equal steps
+2          attempt 1 with slice 1 at 86.8 um and 25.4 um   tag attempt-vco-2
+           coupling capacitors
+3          attempt 1's bank scaled by 0.94, first          tag attempt-vco-3
+           varactor sizes
+4          slice 1 split into high- and                    tag attempt-vco-4
+           regular-threshold parts
+=========  ==============================================  ======================
+
+The best figure of each missed or newly met row is listed below, at the
+row's worst corner, from the vco bench runs of the attempts
+(``signoff sim signoff/kisora.toml vco --corner C``). The first column is
+the sign-off run of commit 61f616d, whose VCO sources equal those of commit
+7b1a4fe.
+
+=======================  =============  ==================
+Row                      61f616d        Best (attempt)
+=======================  =============  ==================
+vco_coverage_high        4.105 GHz      4.244 GHz (3)
+vco_band_step_low        0.744 % fast   0.817 % fast (2)
+vco_band_step_high       1.461 % slow   1.306 % slow (3)
+vco_band_span_typical    1.97           2.65 (3)
+vco_band_span            1.73 slow      2.31 slow (2)
+vco_kvco_low             77.7 slow      95.2 slow (2)
+vco_kvco_flatness        27.2 % slow    24.6 % tt (4)
+vco_device_voltage       2.226 V fast   2.226 V fast (4)
+=======================  =============  ==================
+
+On the vco bench, attempts 2 and 3 met vco_band_span_typical, vco_band_span
+and vco_kvco_low at every corner, attempt 3 also vco_band_step_high, and
+attempt 4 vco_kvco_flatness. None of them lands. Attempt 2 costs the loop
+3.7 degrees of phase margin at slow and fails a logic bench case, attempt 3
+lets the quarter-width NMOS fault pass startup_gain, and attempt 4 takes
+the loop's crossover outside 2-4 MHz and its margin at slow under 55
+degrees. No attempt moved the device voltage by more than 6 mV, so the
+committed cell is still that of commit 7b1a4fe, and its figures are those
+of the first column.
+
+
+13. Open points
 ---------------
 
 The following are not done or not met. The figures are from the signoff
@@ -1011,8 +1188,10 @@ run in the CI run of commit b6a953e, on the extracted bank.
   against the 4.40 GHz coverage budget, the span is 1.98 band steps at tt and
   1.73 at slow, the band step runs from 0.75 % at fast to 1.44 % at slow,
   and at slow the least band-mean Kvco is 77.1 MHz/V and the spread 25.9 %.
-  The drawn cell's wiring adds about 0.69 pF to the tank, so the bank needs
-  re-centring with a smaller fixed capacitance.
+  The drawn cell's wiring adds about 0.69 pF to the tank. Section 12 shows
+  which of these rows conflict, and why re-centring the bank, widening the
+  span or flattening Kvco also moves the loop's margin, its bandwidth window
+  or the planted start-up fault. Four attempts are recorded there.
 * vco_device_voltage is missed at every corner by the varactors (2.105,
   1.977 and 2.232 V at tt, slow and fast, gate to well at vctrl 0.4 V). The
   off bank switches are under the limit with their plates at vdd/2
