@@ -1053,7 +1053,8 @@ faulted core gave 2.944 against the limit of 3 on commit b6a953e, so any
 change that raises band 15's frequency at slow by more than about 1 %
 lets the fault pass. On the bank of attempt 3, whose band 15 lies 4.5 %
 higher at slow, the faulted core gave 3.13 and the fault was not caught.
-A re-centred bank therefore needs the fault's margin restored first.
+A re-centred bank can therefore land only where the faulted core still
+fails startup_gain at its band 15.
 
 12.3 Span and Kvco
 ~~~~~~~~~~~~~~~~~~
@@ -1064,10 +1065,10 @@ needs a larger varactor, and Kvco grows with it. The bank's ΔC moves with
 the MIM corner while the varactor's swing does not, so the span at slow is
 about 0.88 of that at tt (2.20 against 2.51 on the first sizing of attempt
 2), and 2.5 steps at tt gives the 2.1 of vco_band_span at slow. At 2.63
-steps (attempt 2) band 0 reaches 153 MHz/V at tt. Re-centred to 4.40 GHz with the same varactor,
-band 0 would sit at 4.32 GHz at vctrl 0.9 V, and f^3 raises its Kvco to
-about 177 MHz/V, over vco_kvco_high (160 MHz/V), while the steps would run
-from 1.009 % to 1.406 %. The least Kvco lies in band 15, (f_0 / f_15)^3 or
+steps (attempt 2) band 0 reaches 153 MHz/V at tt. Re-centred to 4.40 GHz
+with the same varactor, band 0 would sit at 4.32 GHz at vctrl 0.9 V, and
+f^3 raises its Kvco to about 177 MHz/V, over vco_kvco_high (160 MHz/V),
+while the steps would run from 1.009 % to 1.406 %. The least Kvco lies in band 15, (f_0 / f_15)^3 or
 about 1.7 times below the largest, so vco_kvco_low follows once the span
 holds.
 
@@ -1091,8 +1092,9 @@ device lowers its step and lifts that segment, and the spread at slow falls
 to 19.9 %, while at tt the 1.15-1.3 V segment becomes the lowest and the
 spread rises to 24.6 % (attempt 4). That meets vco_kvco_flatness at every
 corner, but the gain at the ends of the landing zone then differs more
-within a band at tt, and no pump code keeps the crossover inside 2-4 MHz
-with 55 degrees of margin at slow. The flatness row and the loop's window
+within a band at tt. With the pump codes that ``make tables`` chose for it,
+the crossover spans 1.79-4.08 MHz at tt and the least margin at slow is
+53.05 degrees. The flatness row and the loop's window
 ask for different shapes: the row bounds the departure from the band's
 mean, while the loop needs a small ratio of the largest to the least gain.
 
