@@ -1002,3 +1002,19 @@ Preset left C1 behind R1
    drawn 0.2 um smaller to keep its total with the switch's drain. The
    error is 0.32, 5.29 and 1.35 mV at tt, slow and fast, and the locked
    loop's spur and static phase error did not move.
+
+13 VCO tuning budget
+====================
+
+Start-up fault margin bounds the bank
+   The planted quarter-width NMOS pair fails startup_gain by only 2-5 %
+   (2.855 to 2.944 against 3 at slow). A bank re-centred to raise band 15
+   at slow by about 1 % or more (attempt 3 of the tuning rows, 4.5 %) gave
+   3.13, so the fault passed. The bank was not re-centred, and the design is
+   not weakened to restore the fault's margin.
+
+Pump codes read after the model's runs
+   The model bench reads rtl/pump_codes.svh only after its simulations
+   finish, so restoring that file while a model run is in progress changed
+   the run's result without a message. One run of attempt 2 was discarded
+   for this reason.
