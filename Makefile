@@ -82,3 +82,12 @@ tables: deps netlists layout
 .PHONY: logic
 logic:
 	signoff sim $(CONFIG) logic
+
+# ---- corner crossings ------------------------------------------------------
+# Outside CI. Each block's shortest bench at the four crossings, two runs at a
+# time, then the tables of doc/crossings.rst from build/crossings/results.txt.
+# BLOCKS=, BENCHES= or CASES= picks a subset: make crossings BLOCKS=cmlbuf
+.PHONY: crossings
+crossings: deps netlists layout
+	$(PYTHON) -m kisora.crossings run --blocks '$(BLOCKS)' --benches '$(BENCHES)' --cases '$(CASES)'; \
+	status=$$?; $(PYTHON) -m kisora.crossings doc && exit $$status
