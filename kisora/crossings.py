@@ -151,21 +151,47 @@ def header(case, options="", seed=None):
     return "\n".join(lines) + "\n"
 
 
+def instances(text, library):
+    """Library cells that a netlist instantiates, in order of first use."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if line[:1].lower() == "x" and len(words) > 1 and words[-1] in library and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
 def netlist(config, bench):
-    """The bench's cells, extracted ones first, since ngspice keeps a subcircuit's first definition."""
+    """The bench's cells with the library cells under them, each once.
+
+    Extracted cells come first, since ngspice keeps a subcircuit's first
+    definition, and every cell follows the cells it instantiates.
+    """
     entry = bench_entry(config, bench)
     cells = entry.get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
+    library = config.get("library", {}).get("cells", [])
     drawn = {cell["name"]: cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
     pattern = config.get("library", {}).get("schematic", "build/sch/{cell}.spice")
-    paths = [ROOT / drawn[cell] for cell in cells if cell in drawn]
-    paths += [ROOT / pattern.format(cell=cell) for cell in cells if cell not in drawn]
-    parts = [f"* The cells of bench {bench}"]
-    for path in paths:
+
+    texts = {}
+
+    def add(cell):
+        if cell in texts:
+            return
+        path = ROOT / (drawn[cell] if cell in drawn else pattern.format(cell=cell))
         if not path.is_file():
             raise CrossingError(f"{path} is missing: run make netlists layout")
-        parts.append(path.read_text())
-    return "\n".join(parts)
+        text = path.read_text()
+        texts[cell] = None
+        for child in instances(text, library) if cell not in drawn else []:
+            add(child)
+        texts.pop(cell)
+        texts[cell] = text
+
+    for cell in [cell for cell in cells if cell in drawn] + [cell for cell in cells if cell not in drawn]:
+        add(cell)
+    return "\n".join([f"* The cells of bench {bench}", *texts.values()])
 
 
 def spice_init(config):
