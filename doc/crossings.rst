@@ -6,8 +6,514 @@
 Kisora corner crossings
 ===========================
 
+1 Cases
+=======
+
+The sign-off corners pair slow transistors with the hot end, the low supply
+and high passives, and fast transistors with the cold end, the high supply and
+low passives. The specification's ranges (1.71-1.89 V, -40 to 125 C, res and
+cap low or high) also allow the other pairings. Before the corners count as
+closed, each block's shortest bench is run once at the four crossings listed
+below, outside CI, and judged against the rows that read its figures.
+
+=============  ====  ======  ======  ===========  ============================
+Case           FETs  vdd     temp    res and cap  Crossing
+=============  ====  ======  ======  ===========  ============================
+slow_cold      ss    1.71 V  -40 C   high         slow and cold
+fast_hot_low   ff    1.71 V  125 C   low          fast and hot at low supply
+slow_passive   ss    1.71 V  125 C   low          passives against transistors
+fast_passive   ff    1.89 V  -40 C   high         passives against transistors
+=============  ====  ======  ======  ===========  ============================
+
+Every run is nominal, except the two benches marked with one sample in
+section 2, which draw the kit's mismatch with the seed of the first sample
+that signoff gives a sampled row.
+
+2 Benches
+=========
+
+The bench chosen for each block is listed below. It is the shortest
+command bench that holds the block with its bias cell and its next stage.
+
+===============  ============  ======  =================================================
+Block            Bench         Sample  Reason
+===============  ============  ======  =================================================
+VCO start-up     startup               Operating point and AC loop gain, seconds
+VCO tail line    tail                  Mirror line and its filter, seconds
+VCO noise        vco_noise             ISF and .noise at the lock band, about 2 minutes
+Dividers         divider               Only bench with the CML chain and cml2cmos
+TSPC stage       tspc                  1.3 GHz toggle and reset, seconds
+Band counter     counter               Counts over 128 and 256 cycles
+refmux, div2     refpath_hold          clk_logic with the reference stopped
+Watchdog         refpath               Only bench with switching and power-up
+PFD              pfd                   Reset pulse, gain and slip
+Pump             cpump                 Mismatch, offset, idle swing and preset
+Pump and R1      icp           1       Row pump_icp_r1 is judged on samples only
+Spur             pump          1       Rows ref_spur and static_phase_error, samples
+Bias             bias                  Operating point and supply ramps
+Detector         peakdet               Trip against the voltage-limited amplitude
+Trim             trim                  Trim sequence on the transistor VCO
+Output buffer    cmlbuf                Swing into 250 fF, seconds
+===============  ============  ======  =================================================
+
+The loop filter has no bench of its own. Its R1 and C1 are measured in cpump
+(r1_kohm, c1_pf) and icp, and a replica of R1 in the bias bench.
+
+The following benches are not in the default set:
+
+* vco (the bank range, Kvco and amplitude rows) has no short form. It sweeps
+  16 bands at 9 control points in about 4.5 CPU-minutes a case, and is run
+  with ``make crossings BENCHES=vco``.
+* model and loop rest on every block above and take about 3-5 and 11-12
+  CPU-minutes a corner. They were not run at the crossings.
+* logic runs at no corner, and the caps bench belongs to the vco_caps
+  configuration, so neither has a crossing.
+
+3 Running
+=========
+
+``make crossings`` builds the netlists and the drawn bank, runs the default
+benches at the four cases two runs at a time, writes
+``build/crossings/results.txt`` and rewrites the tables of section 4 from it
+with ``python3 -m kisora.crossings doc``. A subset is picked with
+``BLOCKS=`` (block names of ``kisora/crossings.py``, for example
+``make crossings BLOCKS=cmlbuf``), ``BENCHES=`` or ``CASES=``, and its
+records replace those of the same case and bench in the results file, so the
+other tables stay as they were. One line a run is printed on stderr. The
+target is not called by CI, and its exit status is non-zero when a binding
+row is missed or a run fails.
+
+Each run has its own folder under ``build/crossings/CASE/BENCH/``. The runner
+writes the case's header from the kit's library section for the
+transistors, with the res and cap files swapped for the case's, as signoff
+does for its own corners, and the netlist that signoff would give the bench
+(the extracted and finger-joined vco_caps, then each schematic after the
+library cells it instantiates). It gives ngspice the start-up file that
+signoff writes for this kit, sets the SIGNOFF variables and runs the bench's
+command from the project root. The slow corner run this way gave the same
+cmlbuf figures as ``signoff sim signoff/kisora.toml cmlbuf --corner slow``
+to the last printed digit (0.765077 Vppd, 8.65153 mW).
+
+Every figure is judged against the rows of the locked limits and the project
+rows that read it, with the limits read from ``signoff/kisora.toml`` and its
+includes. Where a figure is printed more than once, the worst value is
+judged. A row set at the typical corner alone is printed as typical only and
+is not judged. A stretch row is judged and marked, and gates nothing. A bench
+that exits non-zero or passes its time limit fails every row it feeds, and so
+does a figure that is not printed or is not a finite number.
+
+The tail bench reads the committed VCO table of its corner by name, so it
+runs with SIGNOFF_CORNER set to the sign-off corner of the same transistors
+(slow for ss, fast for ff). At fast it runs its settling case itself at
+125 C and 1.71 V, which fast_hot_low equals and fast_passive does not
+(settle_temp_c and settle_vdd_v in its figures).
+
 4 Results
 =========
 
+The tables of this section are generated from ``build/crossings/results.txt``
+by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
+
 .. begin generated tables
+
+4.1 Runs
+--------
+
+The runs below were made by ``make crossings`` between 2026-12-23 12:15 and
+2026-12-23 12:30 UTC. Each cell holds the run's CPU seconds, ngspice included,
+or the word failed.
+
+============  =========  ============  ============  ============  =======
+Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
+============  =========  ============  ============  ============  =======
+startup       4          1             2             4             122eeb0
+tail          3          2             2             3             122eeb0
+vco_noise     101        failed        117           107           122eeb0
+divider       failed     failed        failed        failed        122eeb0
+tspc          3          4             3             4             122eeb0
+counter       failed     failed        failed        failed        122eeb0
+refpath_hold  failed     failed        failed        failed        122eeb0
+refpath       failed     failed        failed        failed        122eeb0
+pfd           42         43            42            46            122eeb0
+cpump         81         57            54            81            122eeb0
+icp           failed     5             5             8             122eeb0
+pump          28         failed        23            26            122eeb0
+bias          2          2             2             2             122eeb0
+peakdet       failed     97            95            failed        122eeb0
+trim          90         74            65            80            122eeb0
+cmlbuf        1          1             1             1             122eeb0
+============  =========  ============  ============  ============  =======
+
+The failed runs ended as follows, with the last line of each run's log.
+
+* slow_cold, divider: bench exited with 1
+
+* slow_cold, counter: bench exited with 1 (counter: counter: ngspice failed
+  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
+  xcount.carry0 vdd 0 dff; Simulation interrupted due)
+
+* slow_cold, refpath_hold: bench exited with 1 (refpath: hold: ngspice failed
+  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
+
+* slow_cold, refpath: bench exited with 1 (refpath: switch: ngspice failed
+  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
+
+* slow_cold, icp: timed out after 3 minutes (ngspice tank_op (slow_cold):
+  done, 0.6 s CPU)
+
+* slow_cold, peakdet: bench exited with 1 (peakdet bench failed: the flag
+  never changes over the stepped levels)
+
+* fast_hot_low, vco_noise: bench exited with 1 (vco_noise bench failed: no
+  band of (0, 1, 2) reaches 4.000 GHz inside the control window)
+
+* fast_hot_low, divider: bench exited with 1
+
+* fast_hot_low, counter: bench exited with 1 (counter: counter: ngspice failed
+  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
+  xcount.carry0 vdd 0 dff; Simulation interrupted due)
+
+* fast_hot_low, refpath_hold: bench exited with 1 (refpath: hold: ngspice
+  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
+
+* fast_hot_low, refpath: bench exited with 1 (refpath: switch: ngspice failed
+  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
+
+* fast_hot_low, pump: bench exited with 1 (pump: no band of [0] lands 4.000
+  GHz inside 0.5-1.3 V)
+
+* slow_passive, divider: bench exited with 1 (chain_4p6: chain_4p6: ngspice
+  failed (1): Error: unknown subckt: xcount.xbit0 fdiv2 xcount.data0
+  xcount.rst count_0 xcount.carry0 vaux 0 dff; Simulation interru)
+
+* slow_passive, counter: bench exited with 1 (counter: counter: ngspice failed
+  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
+  xcount.carry0 vdd 0 dff; Simulation interrupted due)
+
+* slow_passive, refpath_hold: bench exited with 1 (refpath: hold: ngspice
+  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
+
+* slow_passive, refpath: bench exited with 1 (refpath: switch: ngspice failed
+  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
+
+* fast_passive, divider: bench exited with 1 (chain_4p6: chain_4p6: ngspice
+  failed (1): Error: unknown subckt: xcount.xbit0 fdiv2 xcount.data0
+  xcount.rst count_0 xcount.carry0 vaux 0 dff; Simulation interru)
+
+* fast_passive, counter: bench exited with 1 (counter: counter: ngspice failed
+  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
+  xcount.carry0 vdd 0 dff; Simulation interrupted due)
+
+* fast_passive, refpath_hold: bench exited with 1 (refpath: hold: ngspice
+  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
+
+* fast_passive, refpath: bench exited with 1 (refpath: switch: ngspice failed
+  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
+  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
+
+* fast_passive, peakdet: bench exited with 1 (peakdet bench failed: the flag
+  never changes over the stepped levels)
+
+4.2 ss, 1.71 V, -40 C, res and cap high
+---------------------------------------
+
+The rows below were judged at slow_cold (ss, 1.71 V, -40 C, res and cap high).
+
+=======================  =============================  ========  ====================  ==================================
+Row                      Figure                         Value     Limit                 Result
+=======================  =============================  ========  ====================  ==================================
+startup_gain             startup.loop_gain              2.9       >= 3                  missed
+tail_settling            tail.settle_share_pct          0.18524   -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 127.92    <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.256     <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -116.3    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  2.4061    >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.77     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          -         <= 0                  failed (bench exited with 1)
+divider_count_4p0        divider.div_error_4p0          -         <= 0                  failed (bench exited with 1)
+divider_count_4p6        divider.div_error_4p6          -         <= 0                  failed (bench exited with 1)
+divider_half_count_3p5   divider.div2_error_3p5         -         <= 0                  failed (bench exited with 1)
+divider_half_count_4p0   divider.div2_error_4p0         -         <= 0                  failed (bench exited with 1)
+divider_half_count_4p6   divider.div2_error_4p6         -         <= 0                  failed (bench exited with 1)
+c2c_duty_low             divider.c2c_duty_pct           -         >= 45 %               failed (bench exited with 1)
+c2c_duty_high            divider.c2c_duty_pct           -         <= 55 %               failed (bench exited with 1)
+divider_power            divider.power_mw_4p0           -         <= 6.8 mW             failed (bench exited with 1)
+tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.000678  <= 0.1 V              met
+band_count               counter.count_error            -         <= 0                  failed (bench exited with 1)
+clk_logic_hold           refpath_hold.excursion_pct     -         <= 10 %               failed (bench exited with 1)
+clk_logic_hold_edges     refpath_hold.logic_errors      -         <= 0                  failed (bench exited with 1)
+refmux_pulse             refpath.switch_pulse_min       -         >= 0.4                failed (bench exited with 1)
+refmux_follow            refpath.follow_errors          -         <= 0                  failed (bench exited with 1)
+refpath_logic_edges      refpath.logic_errors           -         <= 0                  failed (bench exited with 1)
+powerup_lost             refpath.powerup_lost           -         <= 0 edges            failed (bench exited with 1)
+powerup_runt             refpath.powerup_runts          -         <= 0 pulses           failed (bench exited with 1)
+powerup_input            refpath.powerup_wrong          -         <= 0 cases            failed (bench exited with 1)
+watchdog_stop_high       refpath.lost_cycles_high       -         <= 8 cycles           failed (bench exited with 1)
+watchdog_stop_low        refpath.lost_cycles_low        -         <= 8 cycles           failed (bench exited with 1)
+watchdog_quiet           refpath.false_lost             -         <= 0                  failed (bench exited with 1)
+watchdog_margin          refpath.run_count_max          -         <= 3 edges            failed (bench exited with 1)
+pfd_reset_short          pfd.reset_min_ps               405.2     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               408.42    <= 400 ps             missed
+pfd_lag_gain             pfd.lag_ps                     2014      1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2011.3    1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1         1 to 1                met
+pfd_slip_false           pfd.slip_false                 0         <= 0                  met
+pump_mismatch            cpump.mismatch_pct             5.7169    <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                12.358    <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 37.845    <= 60 mV              met
+pump_power               cpump.power_mw                 3.5805    <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            53.494    <= 10 mV              missed
+pump_icp_r1              icp.icp_r1_v                   -         5.24 to 5.78 V        failed (timed out after 3 minutes)
+ref_spur                 pump.spur_dbc                  -85.177   <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.624    <= 60 ps              met (stretch)
+bias_div1_current        bias.ib_div1_ua                33.113    45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                33.113    45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 33.113    45 to 55 uA           missed
+bias_buf_current         bias.ib_buf_ua                 33.113    45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  33.113    45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                37.204    45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  60.359    60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.2536    0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1         >= 1                  met
+bias_startup_slow        bias.startup_slow              1         >= 1                  met
+bias_power               bias.power_mw                  0.5168    <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -         85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -         <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
+cmlbuf_swing             cmlbuf.swing_vppd              0.56834   >= 0.6 Vppd           missed
+cmlbuf_power             cmlbuf.power_mw                6.1039    <= 10 mW              typical only
+=======================  =============================  ========  ====================  ==================================
+
+4.3 ff, 1.71 V, 125 C, res and cap low
+--------------------------------------
+
+The rows below were judged at fast_hot_low (ff, 1.71 V, 125 C, res and cap
+low).
+
+=======================  =============================  ========  ====================  ============================
+Row                      Figure                         Value     Limit                 Result
+=======================  =============================  ========  ====================  ============================
+startup_gain             startup.loop_gain              7.267     >= 3                  met
+tail_settling            tail.settle_share_pct          0.019655  -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 187.94    <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.090693  <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -         <= -110 dBc/Hz        failed (bench exited with 1)
+vco_tail_line_noise      vco_noise.tail_line_margin_db  -         >= 10 dB              failed (bench exited with 1)
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   -         >= 10 dB              failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          -         <= 0                  failed (bench exited with 1)
+divider_count_4p0        divider.div_error_4p0          -         <= 0                  failed (bench exited with 1)
+divider_count_4p6        divider.div_error_4p6          -         <= 0                  failed (bench exited with 1)
+divider_half_count_3p5   divider.div2_error_3p5         -         <= 0                  failed (bench exited with 1)
+divider_half_count_4p0   divider.div2_error_4p0         -         <= 0                  failed (bench exited with 1)
+divider_half_count_4p6   divider.div2_error_4p6         -         <= 0                  failed (bench exited with 1)
+c2c_duty_low             divider.c2c_duty_pct           -         >= 45 %               failed (bench exited with 1)
+c2c_duty_high            divider.c2c_duty_pct           -         <= 55 %               failed (bench exited with 1)
+divider_power            divider.power_mw_4p0           -         <= 6.8 mW             failed (bench exited with 1)
+tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.001359  <= 0.1 V              met
+band_count               counter.count_error            -         <= 0                  failed (bench exited with 1)
+clk_logic_hold           refpath_hold.excursion_pct     -         <= 10 %               failed (bench exited with 1)
+clk_logic_hold_edges     refpath_hold.logic_errors      -         <= 0                  failed (bench exited with 1)
+refmux_pulse             refpath.switch_pulse_min       -         >= 0.4                failed (bench exited with 1)
+refmux_follow            refpath.follow_errors          -         <= 0                  failed (bench exited with 1)
+refpath_logic_edges      refpath.logic_errors           -         <= 0                  failed (bench exited with 1)
+powerup_lost             refpath.powerup_lost           -         <= 0 edges            failed (bench exited with 1)
+powerup_runt             refpath.powerup_runts          -         <= 0 pulses           failed (bench exited with 1)
+powerup_input            refpath.powerup_wrong          -         <= 0 cases            failed (bench exited with 1)
+watchdog_stop_high       refpath.lost_cycles_high       -         <= 8 cycles           failed (bench exited with 1)
+watchdog_stop_low        refpath.lost_cycles_low        -         <= 8 cycles           failed (bench exited with 1)
+watchdog_quiet           refpath.false_lost             -         <= 0                  failed (bench exited with 1)
+watchdog_margin          refpath.run_count_max          -         <= 3 edges            failed (bench exited with 1)
+pfd_reset_short          pfd.reset_min_ps               314.12    >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               318.37    <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2009.7    1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2012.6    1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1         1 to 1                met
+pfd_slip_false           pfd.slip_false                 0         <= 0                  met
+pump_mismatch            cpump.mismatch_pct             6.6406    <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                15.612    <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 60.866    <= 60 mV              missed
+pump_power               cpump.power_mw                 4.8369    <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            20.577    <= 10 mV              missed
+pump_icp_r1              icp.icp_r1_v                   5.5994    5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -         <= -42 dBc            failed (bench exited with 1)
+static_phase_error       pump.phase_error_ps            -         <= 60 ps              failed (bench exited with 1)
+bias_div1_current        bias.ib_div1_ua                79.359    45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                79.359    45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 79.359    45 to 55 uA           missed
+bias_buf_current         bias.ib_buf_ua                 79.359    45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  79.359    45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                72.71     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  73.459    60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.25568   0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1         >= 1                  met
+bias_startup_slow        bias.startup_slow              1         >= 1                  met
+bias_power               bias.power_mw                  1.0449    <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               84.097    85 to 90 %            missed
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        84.097    85 to 90 %            missed
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       84.097    85 to 90 %            missed
+peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
+cmlbuf_swing             cmlbuf.swing_vppd              1.0431    >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                12.773    <= 10 mW              typical only
+=======================  =============================  ========  ====================  ============================
+
+4.4 ss, 1.71 V, 125 C, res and cap low
+--------------------------------------
+
+The rows below were judged at slow_passive (ss, 1.71 V, 125 C, res and cap
+low).
+
+=======================  =============================  =========  ====================  ============================
+Row                      Figure                         Value      Limit                 Result
+=======================  =============================  =========  ====================  ============================
+startup_gain             startup.loop_gain              6.116      >= 3                  met
+tail_settling            tail.settle_share_pct          0.069849   -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 201.02     <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.13448    <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.52    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  2.5501     >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   14.206     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          -          <= 0                  failed (bench exited with 1)
+divider_count_4p0        divider.div_error_4p0          -          <= 0                  failed (bench exited with 1)
+divider_count_4p6        divider.div_error_4p6          -          <= 0                  failed (bench exited with 1)
+divider_half_count_3p5   divider.div2_error_3p5         -          <= 0                  failed (bench exited with 1)
+divider_half_count_4p0   divider.div2_error_4p0         -          <= 0                  failed (bench exited with 1)
+divider_half_count_4p6   divider.div2_error_4p6         -          <= 0                  failed (bench exited with 1)
+c2c_duty_low             divider.c2c_duty_pct           -          >= 45 %               failed (bench exited with 1)
+c2c_duty_high            divider.c2c_duty_pct           -          <= 55 %               failed (bench exited with 1)
+divider_power            divider.power_mw_4p0           -          <= 6.8 mW             failed (bench exited with 1)
+tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.0009402  <= 0.1 V              met
+band_count               counter.count_error            -          <= 0                  failed (bench exited with 1)
+clk_logic_hold           refpath_hold.excursion_pct     -          <= 10 %               failed (bench exited with 1)
+clk_logic_hold_edges     refpath_hold.logic_errors      -          <= 0                  failed (bench exited with 1)
+refmux_pulse             refpath.switch_pulse_min       -          >= 0.4                failed (bench exited with 1)
+refmux_follow            refpath.follow_errors          -          <= 0                  failed (bench exited with 1)
+refpath_logic_edges      refpath.logic_errors           -          <= 0                  failed (bench exited with 1)
+powerup_lost             refpath.powerup_lost           -          <= 0 edges            failed (bench exited with 1)
+powerup_runt             refpath.powerup_runts          -          <= 0 pulses           failed (bench exited with 1)
+powerup_input            refpath.powerup_wrong          -          <= 0 cases            failed (bench exited with 1)
+watchdog_stop_high       refpath.lost_cycles_high       -          <= 8 cycles           failed (bench exited with 1)
+watchdog_stop_low        refpath.lost_cycles_low        -          <= 8 cycles           failed (bench exited with 1)
+watchdog_quiet           refpath.false_lost             -          <= 0                  failed (bench exited with 1)
+watchdog_margin          refpath.run_count_max          -          <= 3 edges            failed (bench exited with 1)
+pfd_reset_short          pfd.reset_min_ps               385.15     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               391.64     <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2011.9     1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2018.7     1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1          1 to 1                met
+pfd_slip_false           pfd.slip_false                 0          <= 0                  met
+pump_mismatch            cpump.mismatch_pct             10.8       <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                14.64      <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 72.535     <= 60 mV              missed
+pump_power               cpump.power_mw                 4.5978     <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            6.7486     <= 10 mV              met
+pump_icp_r1              icp.icp_r1_v                   5.5653     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -63.073    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            38.076     <= 60 ps              met (stretch)
+bias_div1_current        bias.ib_div1_ua                83.669     45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                83.669     45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 83.669     45 to 55 uA           missed
+bias_buf_current         bias.ib_buf_ua                 83.669     45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  83.669     45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                75.843     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  74.44      60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.2551     0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1          >= 1                  met
+bias_startup_slow        bias.startup_slow              1          >= 1                  met
+bias_power               bias.power_mw                  1.0925     <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               86.593     85 to 90 %            met
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        86.593     85 to 90 %            met
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       86.593     85 to 90 %            met
+peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
+cmlbuf_swing             cmlbuf.swing_vppd              0.953      >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                12.125     <= 10 mW              typical only
+=======================  =============================  =========  ====================  ============================
+
+4.5 ff, 1.89 V, -40 C, res and cap high
+---------------------------------------
+
+The rows below were judged at fast_passive (ff, 1.89 V, -40 C, res and cap
+high).
+
+=======================  =============================  =========  ====================  ============================
+Row                      Figure                         Value      Limit                 Result
+=======================  =============================  =========  ====================  ============================
+startup_gain             startup.loop_gain              6.983      >= 3                  met
+tail_settling            tail.settle_share_pct          0.19803    -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 119.51     <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.17458    <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.96    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  1.3033     >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.324     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          -          <= 0                  failed (bench exited with 1)
+divider_count_4p0        divider.div_error_4p0          -          <= 0                  failed (bench exited with 1)
+divider_count_4p6        divider.div_error_4p6          -          <= 0                  failed (bench exited with 1)
+divider_half_count_3p5   divider.div2_error_3p5         -          <= 0                  failed (bench exited with 1)
+divider_half_count_4p0   divider.div2_error_4p0         -          <= 0                  failed (bench exited with 1)
+divider_half_count_4p6   divider.div2_error_4p6         -          <= 0                  failed (bench exited with 1)
+c2c_duty_low             divider.c2c_duty_pct           -          >= 45 %               failed (bench exited with 1)
+c2c_duty_high            divider.c2c_duty_pct           -          <= 55 %               failed (bench exited with 1)
+divider_power            divider.power_mw_4p0           -          <= 6.8 mW             failed (bench exited with 1)
+tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.0008752  <= 0.1 V              met
+band_count               counter.count_error            -          <= 0                  failed (bench exited with 1)
+clk_logic_hold           refpath_hold.excursion_pct     -          <= 10 %               failed (bench exited with 1)
+clk_logic_hold_edges     refpath_hold.logic_errors      -          <= 0                  failed (bench exited with 1)
+refmux_pulse             refpath.switch_pulse_min       -          >= 0.4                failed (bench exited with 1)
+refmux_follow            refpath.follow_errors          -          <= 0                  failed (bench exited with 1)
+refpath_logic_edges      refpath.logic_errors           -          <= 0                  failed (bench exited with 1)
+powerup_lost             refpath.powerup_lost           -          <= 0 edges            failed (bench exited with 1)
+powerup_runt             refpath.powerup_runts          -          <= 0 pulses           failed (bench exited with 1)
+powerup_input            refpath.powerup_wrong          -          <= 0 cases            failed (bench exited with 1)
+watchdog_stop_high       refpath.lost_cycles_high       -          <= 8 cycles           failed (bench exited with 1)
+watchdog_stop_low        refpath.lost_cycles_low        -          <= 8 cycles           failed (bench exited with 1)
+watchdog_quiet           refpath.false_lost             -          <= 0                  failed (bench exited with 1)
+watchdog_margin          refpath.run_count_max          -          <= 3 edges            failed (bench exited with 1)
+pfd_reset_short          pfd.reset_min_ps               253.45     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               254.27     <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2010.7     1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2007       1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1          1 to 1                met
+pfd_slip_false           pfd.slip_false                 0          <= 0                  met
+pump_mismatch            cpump.mismatch_pct             1.4344     <= 5 %                met
+pump_buffer_offset       cpump.offset_mv                8.2369     <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 59.534     <= 60 mV              met
+pump_power               cpump.power_mw                 4.4781     <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            35.589     <= 10 mV              missed
+pump_icp_r1              icp.icp_r1_v                   5.6636     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -80.455    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.167     <= 60 ps              met (stretch)
+bias_div1_current        bias.ib_div1_ua                32.798     45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                32.798     45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 32.798     45 to 55 uA           missed
+bias_buf_current         bias.ib_buf_ua                 32.798     45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  32.798     45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                38.412     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  60.071     60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.25634    0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1          >= 1                  met
+bias_startup_slow        bias.startup_slow              1          >= 1                  met
+bias_power               bias.power_mw                  0.57338    <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -          85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -          <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
+cmlbuf_swing             cmlbuf.swing_vppd              0.59205    >= 0.6 Vppd           missed
+cmlbuf_power             cmlbuf.power_mw                6.9553     <= 10 mW              typical only
+=======================  =============================  =========  ====================  ============================
+
 .. end generated tables

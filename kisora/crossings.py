@@ -11,6 +11,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from collections import namedtuple
@@ -470,6 +471,7 @@ def run(arguments):
 
 # ---- datasheet tables --------------------------------------------------------
 
+WIDTH = 78
 BEGIN = ".. begin generated tables"
 END   = ".. end generated tables"
 
@@ -487,7 +489,15 @@ def case_title(case):
     return f"{case.process}, {case.vdd:g} V, {case.temp:g} C, res and cap {case.passive}"
 
 
-def tables_text(records, first_section):
+def last_line(path):
+    """The last line that a run wrote to its log, shortened."""
+    if not Path(path).is_file():
+        return ""
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    return lines[-1][:160].rstrip(" .") if lines else ""
+
+
+def tables_text(records, first_section, output=OUTPUT):
     runs = {(record[1], record[2]): record for record in records if record[0] == "run"}
     rows = [record for record in records if record[0] == "row"]
     benches = [bench.name for bench in BENCHES if any(key[1] == bench.name for key in runs)]
@@ -504,9 +514,17 @@ def tables_text(records, first_section):
         body.append([bench, *cells, ", ".join(commits)])
     dates = sorted({record[6] for record in runs.values()})
     text = [f"{first_section} Runs", "-" * len(f"{first_section} Runs"), "",
-            f"The runs below were made by ``make crossings`` between {dates[0]} and {dates[-1]} UTC. "
-            "Each cell holds the run's CPU seconds, ngspice included, or the word failed.", "",
+            textwrap.fill(f"The runs below were made by ``make crossings`` between {dates[0]} and "
+                          f"{dates[-1]} UTC. Each cell holds the run's CPU seconds, ngspice included, "
+                          "or the word failed.", WIDTH), "",
             table(["Bench", *[case.name for case in cases], "Commit"], body), ""]
+    failed = [record for record in runs.values() if record[3] != "done"]
+    if failed:
+        text += ["The failed runs ended as follows, with the last line of each run's log.", ""]
+        for record in failed:
+            last = last_line(output / record[1] / record[2] / "command.log")
+            text += [textwrap.fill(f"* {record[1]}, {record[2]}: {record[3]}" + (f" ({last})" if last else ""),
+                                   WIDTH, subsequent_indent="  "), ""]
 
     major, minor = first_section.split(".")
     for index, case in enumerate(cases, int(minor) + 1):
@@ -518,7 +536,7 @@ def tables_text(records, first_section):
             result = record[7] + (f" ({record[8]})" if record[8] else "")
             body.append([record[3], record[4], record[5] or "-", record[6], result])
         text += [title, "-" * len(title), "",
-                 f"The rows below were judged at {case.name} ({case_title(case)}).", "",
+                 textwrap.fill(f"The rows below were judged at {case.name} ({case_title(case)}).", WIDTH), "",
                  table(["Row", "Figure", "Value", "Limit", "Result"], body), ""]
     return "\n".join(text).rstrip() + "\n"
 
