@@ -361,11 +361,13 @@ def run_bench(config, case, bench, output, commit):
 # ---- results file ------------------------------------------------------------
 
 def commit_name():
+    """HEAD, marked where files outside doc/ differ from it, since every run rewrites doc/crossings.rst."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)doc"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + "+changes" * bool(changed)
