@@ -120,45 +120,33 @@ by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 --------
 
 The runs below were made by ``make crossings`` between 2026-12-23 12:15 and
-2026-12-23 12:30 UTC. Each cell holds the run's CPU seconds, ngspice included,
+2026-12-23 13:03 UTC. Each cell holds the run's CPU seconds, ngspice included,
 or the word failed.
 
-============  =========  ============  ============  ============  =======
+============  =========  ============  ============  ============  ===============
 Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
-============  =========  ============  ============  ============  =======
+============  =========  ============  ============  ============  ===============
 startup       4          1             2             4             122eeb0
 tail          3          2             2             3             122eeb0
 vco_noise     101        failed        117           107           122eeb0
-divider       failed     failed        failed        failed        122eeb0
+divider       208        210           211           213           30b2604+changes
 tspc          3          4             3             4             122eeb0
-counter       failed     failed        failed        failed        122eeb0
-refpath_hold  failed     failed        failed        failed        122eeb0
-refpath       failed     failed        failed        failed        122eeb0
+counter       51         43            45            52            30b2604+changes
+refpath_hold  16         15            17            17            30b2604+changes
+refpath       134        125           127           178           30b2604+changes
 pfd           42         43            42            46            122eeb0
 cpump         81         57            54            81            122eeb0
-icp           failed     5             5             8             122eeb0
+icp           failed     5             5             8             30b2604+changes
 pump          28         failed        23            26            122eeb0
 bias          2          2             2             2             122eeb0
 peakdet       failed     97            95            failed        122eeb0
 trim          90         74            65            80            122eeb0
 cmlbuf        1          1             1             1             122eeb0
-============  =========  ============  ============  ============  =======
+vco           279        272           288           273           30b2604+changes
+model         failed     failed        failed        failed        15a6383
+============  =========  ============  ============  ============  ===============
 
 The failed runs ended as follows, with the last line of each run's log.
-
-* slow_cold, divider: bench exited with 1
-
-* slow_cold, counter: bench exited with 1 (counter: counter: ngspice failed
-  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
-  xcount.carry0 vdd 0 dff; Simulation interrupted due)
-
-* slow_cold, refpath_hold: bench exited with 1 (refpath: hold: ngspice failed
-  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
-
-* slow_cold, refpath: bench exited with 1 (refpath: switch: ngspice failed
-  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
 
 * slow_cold, icp: timed out after 3 minutes (ngspice tank_op (slow_cold):
   done, 0.6 s CPU)
@@ -166,60 +154,26 @@ The failed runs ended as follows, with the last line of each run's log.
 * slow_cold, peakdet: bench exited with 1 (peakdet bench failed: the flag
   never changes over the stepped levels)
 
+* slow_cold, model: bench exited with 1 (model bench failed: band 0 does not
+  tune up at 1.300 V)
+
 * fast_hot_low, vco_noise: bench exited with 1 (vco_noise bench failed: no
   band of (0, 1, 2) reaches 4.000 GHz inside the control window)
-
-* fast_hot_low, divider: bench exited with 1
-
-* fast_hot_low, counter: bench exited with 1 (counter: counter: ngspice failed
-  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
-  xcount.carry0 vdd 0 dff; Simulation interrupted due)
-
-* fast_hot_low, refpath_hold: bench exited with 1 (refpath: hold: ngspice
-  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
-
-* fast_hot_low, refpath: bench exited with 1 (refpath: switch: ngspice failed
-  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
 
 * fast_hot_low, pump: bench exited with 1 (pump: no band of [0] lands 4.000
   GHz inside 0.5-1.3 V)
 
-* slow_passive, divider: bench exited with 1 (chain_4p6: chain_4p6: ngspice
-  failed (1): Error: unknown subckt: xcount.xbit0 fdiv2 xcount.data0
-  xcount.rst count_0 xcount.carry0 vaux 0 dff; Simulation interru)
+* fast_hot_low, model: bench exited with 1 (model bench failed:
+  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'fast_hot_low')
 
-* slow_passive, counter: bench exited with 1 (counter: counter: ngspice failed
-  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
-  xcount.carry0 vdd 0 dff; Simulation interrupted due)
-
-* slow_passive, refpath_hold: bench exited with 1 (refpath: hold: ngspice
-  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
-
-* slow_passive, refpath: bench exited with 1 (refpath: switch: ngspice failed
-  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
-
-* fast_passive, divider: bench exited with 1 (chain_4p6: chain_4p6: ngspice
-  failed (1): Error: unknown subckt: xcount.xbit0 fdiv2 xcount.data0
-  xcount.rst count_0 xcount.carry0 vaux 0 dff; Simulation interru)
-
-* fast_passive, counter: bench exited with 1 (counter: counter: ngspice failed
-  (1): Error: unknown subckt: xcount.xbit0 clk xcount.data0 xcount.rst count0
-  xcount.carry0 vdd 0 dff; Simulation interrupted due)
-
-* fast_passive, refpath_hold: bench exited with 1 (refpath: hold: ngspice
-  failed (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted due)
-
-* fast_passive, refpath: bench exited with 1 (refpath: switch: ngspice failed
-  (1): Error: unknown subckt: xmux.xta0 ref_a xmux.ta0_nq xmux.wait_a_b
-  xmux.ta0_q xmux.ta0_nq vdd 0 dff; Simulation interrupted d)
+* slow_passive, model: bench exited with 1 (model bench failed:
+  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'slow_passive')
 
 * fast_passive, peakdet: bench exited with 1 (peakdet bench failed: the flag
   never changes over the stepped levels)
+
+* fast_passive, model: bench exited with 1 (model bench failed:
+  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'fast_passive')
 
 4.2 ss, 1.71 V, -40 C, res and cap high
 ---------------------------------------
@@ -236,30 +190,30 @@ tail_search_start        tail.search_start_error_pct    0.256     <= 1 %        
 vco_phase_noise          vco_noise.pn_1mhz_dbc          -116.3    <= -110 dBc/Hz        met
 vco_tail_line_noise      vco_noise.tail_line_margin_db  2.4061    >= 10 dB              missed
 vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.77     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          -         <= 0                  failed (bench exited with 1)
-divider_count_4p0        divider.div_error_4p0          -         <= 0                  failed (bench exited with 1)
-divider_count_4p6        divider.div_error_4p6          -         <= 0                  failed (bench exited with 1)
-divider_half_count_3p5   divider.div2_error_3p5         -         <= 0                  failed (bench exited with 1)
-divider_half_count_4p0   divider.div2_error_4p0         -         <= 0                  failed (bench exited with 1)
-divider_half_count_4p6   divider.div2_error_4p6         -         <= 0                  failed (bench exited with 1)
-c2c_duty_low             divider.c2c_duty_pct           -         >= 45 %               failed (bench exited with 1)
-c2c_duty_high            divider.c2c_duty_pct           -         <= 55 %               failed (bench exited with 1)
-divider_power            divider.power_mw_4p0           -         <= 6.8 mW             failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           49.936    >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           49.936    <= 55 %               met
+divider_power            divider.power_mw_4p0           3.8288    <= 6.8 mW             typical only
 tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
 tspc_reset               tspc.tspc_reset_q_v            0.000678  <= 0.1 V              met
-band_count               counter.count_error            -         <= 0                  failed (bench exited with 1)
-clk_logic_hold           refpath_hold.excursion_pct     -         <= 10 %               failed (bench exited with 1)
-clk_logic_hold_edges     refpath_hold.logic_errors      -         <= 0                  failed (bench exited with 1)
-refmux_pulse             refpath.switch_pulse_min       -         >= 0.4                failed (bench exited with 1)
-refmux_follow            refpath.follow_errors          -         <= 0                  failed (bench exited with 1)
-refpath_logic_edges      refpath.logic_errors           -         <= 0                  failed (bench exited with 1)
-powerup_lost             refpath.powerup_lost           -         <= 0 edges            failed (bench exited with 1)
-powerup_runt             refpath.powerup_runts          -         <= 0 pulses           failed (bench exited with 1)
-powerup_input            refpath.powerup_wrong          -         <= 0 cases            failed (bench exited with 1)
-watchdog_stop_high       refpath.lost_cycles_high       -         <= 8 cycles           failed (bench exited with 1)
-watchdog_stop_low        refpath.lost_cycles_low        -         <= 8 cycles           failed (bench exited with 1)
-watchdog_quiet           refpath.false_lost             -         <= 0                  failed (bench exited with 1)
-watchdog_margin          refpath.run_count_max          -         <= 3 edges            failed (bench exited with 1)
+band_count               counter.count_error            0         <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.046026  <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.97972   >= 0.4                met
+refmux_follow            refpath.follow_errors          0         <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
+powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8798    <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.9211    <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0         <= 0                  met
+watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
 pfd_reset_short          pfd.reset_min_ps               405.2     >= 250 ps             met
 pfd_reset_long           pfd.reset_max_ps               408.42    <= 400 ps             missed
 pfd_lag_gain             pfd.lag_ps                     2014      1900 to 2100 ps       met
@@ -292,6 +246,32 @@ peakdet_power            peakdet.power_mw               -         <= 0.07 mW    
 trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.56834   >= 0.6 Vppd           missed
 cmlbuf_power             cmlbuf.power_mw                6.1039    <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.4451    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.2644    >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                36.74     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.4451    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.2644    >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4865    >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.99345   >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.5867    <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.577     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.577     >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             81.131    >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             127.16    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        74.929    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.725     >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.725     <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9635    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  ========  ====================  ==================================
 
 4.3 ff, 1.71 V, 125 C, res and cap low
@@ -310,30 +290,30 @@ tail_search_start        tail.search_start_error_pct    0.090693  <= 1 %        
 vco_phase_noise          vco_noise.pn_1mhz_dbc          -         <= -110 dBc/Hz        failed (bench exited with 1)
 vco_tail_line_noise      vco_noise.tail_line_margin_db  -         >= 10 dB              failed (bench exited with 1)
 vco_varactor_bias_noise  vco_noise.varactor_margin_db   -         >= 10 dB              failed (bench exited with 1)
-divider_count_3p5        divider.div_error_3p5          -         <= 0                  failed (bench exited with 1)
-divider_count_4p0        divider.div_error_4p0          -         <= 0                  failed (bench exited with 1)
-divider_count_4p6        divider.div_error_4p6          -         <= 0                  failed (bench exited with 1)
-divider_half_count_3p5   divider.div2_error_3p5         -         <= 0                  failed (bench exited with 1)
-divider_half_count_4p0   divider.div2_error_4p0         -         <= 0                  failed (bench exited with 1)
-divider_half_count_4p6   divider.div2_error_4p6         -         <= 0                  failed (bench exited with 1)
-c2c_duty_low             divider.c2c_duty_pct           -         >= 45 %               failed (bench exited with 1)
-c2c_duty_high            divider.c2c_duty_pct           -         <= 55 %               failed (bench exited with 1)
-divider_power            divider.power_mw_4p0           -         <= 6.8 mW             failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           48.986    >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           48.986    <= 55 %               met
+divider_power            divider.power_mw_4p0           8.4138    <= 6.8 mW             typical only
 tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
 tspc_reset               tspc.tspc_reset_q_v            0.001359  <= 0.1 V              met
-band_count               counter.count_error            -         <= 0                  failed (bench exited with 1)
-clk_logic_hold           refpath_hold.excursion_pct     -         <= 10 %               failed (bench exited with 1)
-clk_logic_hold_edges     refpath_hold.logic_errors      -         <= 0                  failed (bench exited with 1)
-refmux_pulse             refpath.switch_pulse_min       -         >= 0.4                failed (bench exited with 1)
-refmux_follow            refpath.follow_errors          -         <= 0                  failed (bench exited with 1)
-refpath_logic_edges      refpath.logic_errors           -         <= 0                  failed (bench exited with 1)
-powerup_lost             refpath.powerup_lost           -         <= 0 edges            failed (bench exited with 1)
-powerup_runt             refpath.powerup_runts          -         <= 0 pulses           failed (bench exited with 1)
-powerup_input            refpath.powerup_wrong          -         <= 0 cases            failed (bench exited with 1)
-watchdog_stop_high       refpath.lost_cycles_high       -         <= 8 cycles           failed (bench exited with 1)
-watchdog_stop_low        refpath.lost_cycles_low        -         <= 8 cycles           failed (bench exited with 1)
-watchdog_quiet           refpath.false_lost             -         <= 0                  failed (bench exited with 1)
-watchdog_margin          refpath.run_count_max          -         <= 3 edges            failed (bench exited with 1)
+band_count               counter.count_error            0         <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.064827  <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98189   >= 0.4                met
+refmux_follow            refpath.follow_errors          0         <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
+powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8307    <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.872     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0         <= 0                  met
+watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
 pfd_reset_short          pfd.reset_min_ps               314.12    >= 250 ps             met
 pfd_reset_long           pfd.reset_max_ps               318.37    <= 400 ps             met
 pfd_lag_gain             pfd.lag_ps                     2009.7    1900 to 2100 ps       met
@@ -366,6 +346,32 @@ peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW    
 trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              1.0431    >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                12.773    <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.4202    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 3.9989    >= 4.05 GHz           missed
+band_overlap             vco.overlap_pct                51.646    >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.4202    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 3.9989    >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4994    >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.72165   >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.0964    <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             2.0632    >= 2.5                typical only
+vco_band_span            vco.span_steps_min             2.0632    >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             74.163    >= 80 MHz/V           missed
+vco_kvco_high            vco.kvco_max_mhz_v             105.76    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        29.132    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.95      >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.95      <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9766    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  ========  ====================  ============================
 
 4.4 ss, 1.71 V, 125 C, res and cap low
@@ -384,30 +390,30 @@ tail_search_start        tail.search_start_error_pct    0.13448    <= 1 %       
 vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.52    <= -110 dBc/Hz        met
 vco_tail_line_noise      vco_noise.tail_line_margin_db  2.5501     >= 10 dB              missed
 vco_varactor_bias_noise  vco_noise.varactor_margin_db   14.206     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          -          <= 0                  failed (bench exited with 1)
-divider_count_4p0        divider.div_error_4p0          -          <= 0                  failed (bench exited with 1)
-divider_count_4p6        divider.div_error_4p6          -          <= 0                  failed (bench exited with 1)
-divider_half_count_3p5   divider.div2_error_3p5         -          <= 0                  failed (bench exited with 1)
-divider_half_count_4p0   divider.div2_error_4p0         -          <= 0                  failed (bench exited with 1)
-divider_half_count_4p6   divider.div2_error_4p6         -          <= 0                  failed (bench exited with 1)
-c2c_duty_low             divider.c2c_duty_pct           -          >= 45 %               failed (bench exited with 1)
-c2c_duty_high            divider.c2c_duty_pct           -          <= 55 %               failed (bench exited with 1)
-divider_power            divider.power_mw_4p0           -          <= 6.8 mW             failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           47.972     >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           47.972     <= 55 %               met
+divider_power            divider.power_mw_4p0           7.878      <= 6.8 mW             typical only
 tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
 tspc_reset               tspc.tspc_reset_q_v            0.0009402  <= 0.1 V              met
-band_count               counter.count_error            -          <= 0                  failed (bench exited with 1)
-clk_logic_hold           refpath_hold.excursion_pct     -          <= 10 %               failed (bench exited with 1)
-clk_logic_hold_edges     refpath_hold.logic_errors      -          <= 0                  failed (bench exited with 1)
-refmux_pulse             refpath.switch_pulse_min       -          >= 0.4                failed (bench exited with 1)
-refmux_follow            refpath.follow_errors          -          <= 0                  failed (bench exited with 1)
-refpath_logic_edges      refpath.logic_errors           -          <= 0                  failed (bench exited with 1)
-powerup_lost             refpath.powerup_lost           -          <= 0 edges            failed (bench exited with 1)
-powerup_runt             refpath.powerup_runts          -          <= 0 pulses           failed (bench exited with 1)
-powerup_input            refpath.powerup_wrong          -          <= 0 cases            failed (bench exited with 1)
-watchdog_stop_high       refpath.lost_cycles_high       -          <= 8 cycles           failed (bench exited with 1)
-watchdog_stop_low        refpath.lost_cycles_low        -          <= 8 cycles           failed (bench exited with 1)
-watchdog_quiet           refpath.false_lost             -          <= 0                  failed (bench exited with 1)
-watchdog_margin          refpath.run_count_max          -          <= 3 edges            failed (bench exited with 1)
+band_count               counter.count_error            0          <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.079812   <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98101    >= 0.4                met
+refmux_follow            refpath.follow_errors          0          <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
+powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.87       <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.9111     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0          <= 0                  met
+watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
 pfd_reset_short          pfd.reset_min_ps               385.15     >= 250 ps             met
 pfd_reset_long           pfd.reset_max_ps               391.64     <= 400 ps             met
 pfd_lag_gain             pfd.lag_ps                     2011.9     1900 to 2100 ps       met
@@ -440,6 +446,32 @@ peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW   
 trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.953      >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                12.125     <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.5334     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.1521     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                57.341     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.5334     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.1521     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4214     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.73971    >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.1134     <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             2.3319     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             2.3319     >= 2.1                met
+vco_kvco_low             vco.kvco_min_mhz_v             90.585     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             126.97     <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        24.398     <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.95       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9708     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  =========  ====================  ============================
 
 4.5 ff, 1.89 V, -40 C, res and cap high
@@ -458,30 +490,30 @@ tail_search_start        tail.search_start_error_pct    0.17458    <= 1 %       
 vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.96    <= -110 dBc/Hz        met
 vco_tail_line_noise      vco_noise.tail_line_margin_db  1.3033     >= 10 dB              missed
 vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.324     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          -          <= 0                  failed (bench exited with 1)
-divider_count_4p0        divider.div_error_4p0          -          <= 0                  failed (bench exited with 1)
-divider_count_4p6        divider.div_error_4p6          -          <= 0                  failed (bench exited with 1)
-divider_half_count_3p5   divider.div2_error_3p5         -          <= 0                  failed (bench exited with 1)
-divider_half_count_4p0   divider.div2_error_4p0         -          <= 0                  failed (bench exited with 1)
-divider_half_count_4p6   divider.div2_error_4p6         -          <= 0                  failed (bench exited with 1)
-c2c_duty_low             divider.c2c_duty_pct           -          >= 45 %               failed (bench exited with 1)
-c2c_duty_high            divider.c2c_duty_pct           -          <= 55 %               failed (bench exited with 1)
-divider_power            divider.power_mw_4p0           -          <= 6.8 mW             failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           52.761     >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           52.761     <= 55 %               met
+divider_power            divider.power_mw_4p0           4.3917     <= 6.8 mW             typical only
 tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
 tspc_reset               tspc.tspc_reset_q_v            0.0008752  <= 0.1 V              met
-band_count               counter.count_error            -          <= 0                  failed (bench exited with 1)
-clk_logic_hold           refpath_hold.excursion_pct     -          <= 10 %               failed (bench exited with 1)
-clk_logic_hold_edges     refpath_hold.logic_errors      -          <= 0                  failed (bench exited with 1)
-refmux_pulse             refpath.switch_pulse_min       -          >= 0.4                failed (bench exited with 1)
-refmux_follow            refpath.follow_errors          -          <= 0                  failed (bench exited with 1)
-refpath_logic_edges      refpath.logic_errors           -          <= 0                  failed (bench exited with 1)
-powerup_lost             refpath.powerup_lost           -          <= 0 edges            failed (bench exited with 1)
-powerup_runt             refpath.powerup_runts          -          <= 0 pulses           failed (bench exited with 1)
-powerup_input            refpath.powerup_wrong          -          <= 0 cases            failed (bench exited with 1)
-watchdog_stop_high       refpath.lost_cycles_high       -          <= 8 cycles           failed (bench exited with 1)
-watchdog_stop_low        refpath.lost_cycles_low        -          <= 8 cycles           failed (bench exited with 1)
-watchdog_quiet           refpath.false_lost             -          <= 0                  failed (bench exited with 1)
-watchdog_margin          refpath.run_count_max          -          <= 3 edges            failed (bench exited with 1)
+band_count               counter.count_error            0          <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.069273   <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98247    >= 0.4                met
+refmux_follow            refpath.follow_errors          0          <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
+powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8205     <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.8615     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0          <= 0                  met
+watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
 pfd_reset_short          pfd.reset_min_ps               253.45     >= 250 ps             met
 pfd_reset_long           pfd.reset_max_ps               254.27     <= 400 ps             met
 pfd_lag_gain             pfd.lag_ps                     2010.7     1900 to 2100 ps       met
@@ -514,6 +546,118 @@ peakdet_power            peakdet.power_mw               -          <= 0.07 mW   
 trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.59205    >= 0.6 Vppd           missed
 cmlbuf_power             cmlbuf.power_mw                6.9553     <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.3437     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.0899     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                43.076     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.3437     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.0899     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.5944     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.94209    >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.4513     <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.7517     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.7517     >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             80.051     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             122        <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        20.868     <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.85       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               2.2118     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  =========  ====================  ============================
 
 .. end generated tables
+
+5 Misses
+========
+
+The divider chain, the TSPC stage, the band counter, the reference path and
+watchdog and the tail line meet every binding row at every case. The misses
+and failures below are listed by block, with their cause as far as the runs
+show it. Rows marked pending are already on the pending list at the
+sign-off corners, and the crossings only widen them.
+
+5.1 VCO
+-------
+
+* startup_gain reads 2.9 at slow_cold against 3. At the start-up operating
+  point the core draws 1.49 mA at the preset code (5.5 mA at fast_passive)
+  and the tail node sits at 30 mV with the tank common mode at 0.74 V. At ss
+  and -40 C the two pairs need about 1.68 V of the 1.71 V supply, so the
+  tail device is in triode and the mirror does not set the current. The
+  loop gain stays above 1, so the core still starts, but without the margin
+  that the row asks for.
+* range_high reads 3.999 GHz at fast_hot_low against 4.05 GHz. Band 0 tops
+  out at vctrl 1.4 V, and the vco_noise and pump benches fail there because
+  no band reaches 4.000 GHz inside their windows. The fast corner reaches
+  4.113 GHz at 1.89 V and -40 C and the slow corner 4.067 GHz. The most
+  likely cause is the varactor wells at vdd: at 1.71 V the top of the
+  control window lies 0.31 V below the wells instead of 0.49 V, and the ff
+  oxide adds gate capacitance in the varactors and the pairs, so the least
+  tank capacitance is higher at this case than at any corner.
+* vco_kvco_flatness reads 74.9 % at slow_cold, where the peak of Kvco moves
+  to 0.725 V in every band (0.95 V at fast_hot_low, 29.1 %). The varactor's
+  C-V step moves with temperature, so the landing zone of 0.5-1.3 V holds
+  most of the step at -40 C.
+* vco_band_step_low, vco_band_step_high, vco_band_span, vco_kvco_low and
+  vco_device_voltage are missed at the cases listed in section 4 for the
+  causes that their pending rows give (pending).
+* vco_tail_line_noise reads 1.3-2.6 dB against 10 dB where vco_noise ran
+  (pending).
+
+5.2 PFD and pump
+----------------
+
+* pfd_reset_long reads 408 ps at slow_cold against 400 ps (392 ps at the
+  slow corner). The reset path's delay grows at ss and -40 C, and
+  reset_min_ps is 405 ps there, so the delay could be shortened by about
+  10 ps and still cover the pump's turn-on (84 ps).
+* pump_mismatch reads 5.7 %, 6.6 % and 10.8 % at slow_cold, fast_hot_low
+  and slow_passive, and pump_idle_swing 60.9 mV and 72.5 mV at fast_hot_low
+  and slow_passive. In each case the up current falls at the top of the
+  window (at slow_passive 1431 uA against 1595 uA down at vctrl 1.4 V, and
+  within 1 % up to 1.2 V). The source units lose their headroom at 1.71 V,
+  and the pump current follows 1 / R1, so with res low it is 11 % larger
+  (1.60 mA) and needs more.
+* pump_preset reads 53.5, 20.6 and 35.6 mV at slow_cold, fast_hot_low and
+  fast_passive (pending).
+* icp at slow_cold passed its 3-minute limit in both runs. Its operating
+  point fails gmin and source stepping on KLU at the first mismatch sample,
+  and the transient operating point does not finish in time.
+* The pump bench fails at fast_hot_low because no band lands 4.000 GHz
+  inside 0.5-1.3 V (see range_high).
+
+5.3 Bias, detector and trim
+---------------------------
+
+* The five constant-gm outputs give 33.1, 79.4, 83.7 and 32.8 uA at
+  slow_cold, fast_hot_low, slow_passive and fast_passive against 45-55 uA.
+  A constant-gm current moves with mobility and sheet resistance, and these
+  cases move both the same way. Every block fed from them sees the spread.
+* peakdet fails at slow_cold and fast_passive because amp_low stays set at
+  every stepped level from 93 % of the voltage-limited amplitude down, so
+  the trip lies above 93 %. At fast_hot_low the trip is 84.1 % against
+  85-90 %, and at slow_passive 86.6 % is met. The trip follows temperature
+  more than the compensation of the followers' drops covers, which was set
+  between tt and the slow corner.
+* trim_edge reads +4.45, -1.43, -3.45 and +3.52 codes at the four cases.
+  At both cold cases the detector already trips at the preset code, and at
+  the hot cases the larger ib_tail moves the regime edge.
+
+5.4 Output buffer
+-----------------
+
+* cmlbuf_swing reads 0.568 Vppd at slow_cold and 0.592 Vppd at
+  fast_passive against 0.6 Vppd, from the buffer's current mirrored from
+  ib_buf, which is 33 uA at these cases. These figures are from the current
+  cml_buf, whose bias is being redesigned for this row, and the buffer will
+  be rerun with ``make crossings BLOCKS=cmlbuf`` (a few CPU seconds) once
+  the new cell lands.
