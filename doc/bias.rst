@@ -183,6 +183,13 @@ CPU-seconds with its ten samples.
 4.3 Crossings
 -------------
 
+The bias bench now runs at the four crossings with every other block under
+``make crossings`` (Kisora corner crossings, section 4). On the current
+cells it gives 33.1, 79.4, 83.7 and 32.8 uA from the constant-gm outputs at
+ss and -40 C, ff and 125 C at 1.71 V, ss with low passives and ff with high
+passives, and icp_r1_v stays within 0.2536-0.2563 V with both start-up
+figures at 1. The earlier runs below are kept for their history.
+
 The benches were also run once outside sign-off, through the same scripts
 with corner files for ss at -40 C and ff at 125 C, both at 1.71 V (res and
 cap high and low as at slow and fast). The results are listed below.

@@ -64,8 +64,10 @@ The following benches are not in the default set:
 * vco (the bank range, Kvco and amplitude rows) has no short form. It sweeps
   16 bands at 9 control points in about 4.5 CPU-minutes a case, and is run
   with ``make crossings BENCHES=vco``.
-* model and loop rest on every block above and take about 3-5 and 11-12
-  CPU-minutes a corner. They were not run at the crossings.
+* model rests on every block above and takes about 3-5 CPU-minutes a case.
+  It was run once with ``make crossings BENCHES=model`` and failed at every
+  case (section 5.5).
+* loop takes 11-12 CPU-minutes a corner and was not run at the crossings.
 * logic runs at no corner, and the caps bench belongs to the vco_caps
   configuration, so neither has a crossing.
 
@@ -102,6 +104,14 @@ is not judged. A stretch row is judged and marked, and gates nothing. A bench
 that exits non-zero or passes its time limit fails every row it feeds, and so
 does a figure that is not printed or is not a finite number.
 
+The default set took 3599 CPU-seconds (60.0 CPU-minutes, 3554 s user and
+45 s system, from ``/usr/bin/time`` around ``make crossings``) and 31.9
+minutes of wall time at commit 644953b, on a machine shared with other runs.
+``make crossings BENCHES=vco`` took 1190 CPU-seconds (10.0 minutes of wall
+time) at the same commit, and ``make crossings BENCHES=model`` 931
+CPU-seconds at commit 15a6383. ``make crossings BLOCKS=cmlbuf`` takes about
+4 CPU-seconds.
+
 The tail bench reads the committed VCO table of its corner by name, so it
 runs with SIGNOFF_CORNER set to the sign-off corner of the same transistors
 (slow for ss, fast for ff). At fast it runs its settling case itself at
@@ -119,32 +129,32 @@ by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 4.1 Runs
 --------
 
-The runs below were made by ``make crossings`` between 2026-12-23 12:15 and
-2026-12-23 13:03 UTC. Each cell holds the run's CPU seconds, ngspice included,
+The runs below were made by ``make crossings`` between 2026-12-23 12:59 and
+2026-12-23 13:58 UTC. Each cell holds the run's CPU seconds, ngspice included,
 or the word failed.
 
-============  =========  ============  ============  ============  ===============
+============  =========  ============  ============  ============  =======
 Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
-============  =========  ============  ============  ============  ===============
-startup       4          1             2             4             122eeb0
-tail          3          2             2             3             122eeb0
-vco_noise     101        failed        117           107           122eeb0
-divider       208        210           211           213           30b2604+changes
-tspc          3          4             3             4             122eeb0
-counter       51         43            45            52            30b2604+changes
-refpath_hold  16         15            17            17            30b2604+changes
-refpath       134        125           127           178           30b2604+changes
-pfd           42         43            42            46            122eeb0
-cpump         81         57            54            81            122eeb0
-icp           failed     5             5             8             30b2604+changes
-pump          28         failed        23            26            122eeb0
-bias          2          2             2             2             122eeb0
-peakdet       failed     97            95            failed        122eeb0
-trim          90         74            65            80            122eeb0
-cmlbuf        1          1             1             1             122eeb0
-vco           279        272           288           273           30b2604+changes
+============  =========  ============  ============  ============  =======
+startup       6          2             2             5             644953b
+tail          4          2             3             4             644953b
+vco_noise     123        failed        148           134           644953b
+divider       290        277           221           227           644953b
+tspc          3          4             4             5             644953b
+counter       51         45            49            55            644953b
+refpath_hold  18         15            19            18            644953b
+refpath       150        134           141           189           644953b
+pfd           46         46            44            48            644953b
+cpump         82         56            57            84            644953b
+icp           failed     6             7             8             644953b
+pump          30         failed        28            33            644953b
+bias          3          3             3             3             644953b
+peakdet       failed     107           105           failed        644953b
+trim          81         67            66            77            644953b
+cmlbuf        1          1             1             1             644953b
+vco           287        289           314           299           644953b
 model         failed     failed        failed        failed        15a6383
-============  =========  ============  ============  ============  ===============
+============  =========  ============  ============  ============  =======
 
 The failed runs ended as follows, with the last line of each run's log.
 
@@ -164,16 +174,16 @@ The failed runs ended as follows, with the last line of each run's log.
   GHz inside 0.5-1.3 V)
 
 * fast_hot_low, model: bench exited with 1 (model bench failed:
-  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'fast_hot_low')
+  signoff/kisora.limits.toml: 0 corners named 'fast_hot_low')
 
 * slow_passive, model: bench exited with 1 (model bench failed:
-  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'slow_passive')
+  signoff/kisora.limits.toml: 0 corners named 'slow_passive')
 
 * fast_passive, peakdet: bench exited with 1 (peakdet bench failed: the flag
   never changes over the stepped levels)
 
 * fast_passive, model: bench exited with 1 (model bench failed:
-  /work/wt/cpu/signoff/kisora.limits.toml: 0 corners named 'fast_passive')
+  signoff/kisora.limits.toml: 0 corners named 'fast_passive')
 
 4.2 ss, 1.71 V, -40 C, res and cap high
 ---------------------------------------
@@ -629,9 +639,12 @@ sign-off corners, and the crossings only widen them.
   (1.60 mA) and needs more.
 * pump_preset reads 53.5, 20.6 and 35.6 mV at slow_cold, fast_hot_low and
   fast_passive (pending).
-* icp at slow_cold passed its 3-minute limit in both runs. Its operating
+* icp at slow_cold passed its 3-minute limit in every run. Its operating
   point fails gmin and source stepping on KLU at the first mismatch sample,
-  and the transient operating point does not finish in time.
+  and the transient operating point does not finish in time. A nominal run
+  of the same bench at slow_cold, made once through the runner outside the
+  results file at commit 644953b, gave 5.4375 V (met) in 7.7 CPU-seconds,
+  so the failure belongs to that sample's operating point.
 * The pump bench fails at fast_hot_low because no band lands 4.000 GHz
   inside 0.5-1.3 V (see range_high).
 
@@ -661,3 +674,16 @@ sign-off corners, and the crossings only widen them.
   cml_buf, whose bias is being redesigned for this row, and the buffer will
   be rerun with ``make crossings BLOCKS=cmlbuf`` (a few CPU seconds) once
   the new cell lands.
+
+5.5 Loop model
+--------------
+
+The model bench fails at slow_cold because band 0 does not tune up at
+1.300 V, which follows from the Kvco peak at 0.725 V there (section 5.1).
+At the other three cases it measures every block and then stops, because
+the logic bench's supply for the RTL model is looked up in the locked
+limits file by corner name, and no crossing is a corner there. Phase
+margin, bandwidth and lock time therefore have no figure at any crossing.
+Taking that supply from SIGNOFF_VDD would let the bench run at the three
+cases.
+

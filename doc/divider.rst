@@ -234,6 +234,11 @@ slow, 0.15 V a side, 3.5 and 4.6 GHz           0            49.41
 slow, 0.4 V a side, 6.0 and 8.0 GHz            0
 =============================================  ===========  =========  ========  ==========
 
+``make crossings`` now runs the divider and tspc benches at the same four
+cases, with the corner header that signoff writes, and gave the same count
+errors, duty and power (Kisora corner crossings, section 4). The script
+takes its cases and header from that runner and is kept for the margins.
+
 The count error is the largest over fdiv and fdiv2 and over the frequencies
 of the case, and the power is taken at 4.0 GHz. The chain therefore divides
 with 2.7 times less swing than the tank's least amplitude and up to at least

@@ -777,3 +777,7 @@ excursion at ss and -40 C is from the slow corner's earlier run.
    * - counter.count_error
      - 0 (from the slow corner's run)
      - 0
+
+The refpath, refpath_hold and counter benches were run again at these two
+crossings and at both crossings of passives against transistors by ``make
+crossings``, and every row was met (Kisora corner crossings, section 4).

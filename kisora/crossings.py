@@ -496,7 +496,7 @@ def last_line(path):
     if not Path(path).is_file():
         return ""
     lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
-    return lines[-1][:160].rstrip(" .") if lines else ""
+    return lines[-1].replace(f"{ROOT}/", "")[:160].rstrip(" .") if lines else ""
 
 
 def tables_text(records, first_section, output=OUTPUT):
