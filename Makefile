@@ -103,3 +103,12 @@ CAPTION   ?= signoff sim signoff/kisora.toml model --corner tt
 .PHONY: loop-noise-plot
 loop-noise-plot: deps
 	$(PYTHON) -m kisora.plot_loop_noise --run $(NOISE_RUN) --caption "$(CAPTION)"
+
+# ---- corner crossings ------------------------------------------------------
+# Outside CI. Each block's shortest bench at the four crossings, two runs at a
+# time, then the tables of doc/crossings.rst from build/crossings/results.txt.
+# BLOCKS=, BENCHES= or CASES= picks a subset: make crossings BLOCKS=cmlbuf
+.PHONY: crossings
+crossings: deps netlists layout
+	$(PYTHON) -m kisora.crossings run --blocks '$(BLOCKS)' --benches '$(BENCHES)' --cases '$(CASES)'; \
+	status=$$?; $(PYTHON) -m kisora.crossings doc && exit $$status

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from kisora import spice
-from kisora.benches.divider_crossings import CROSSINGS, header
+from kisora.crossings import CASES, header
 from kisora.bias import swing
 from kisora.measure import MeasureError
 
@@ -73,7 +73,7 @@ quit
 # Run outside sign-off with the kit's corner files, as the divider's crossings
 # are, and printed as CROSSING.FIGURE lines.
 
-def crossing_info(folder, process, vdd, temp, passive):
+def crossing_info(folder, case):
     spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
     if not spinit.is_file():
         raise spice.SimulationError(f"{spinit} is missing from the PDK")
@@ -85,17 +85,18 @@ def crossing_info(folder, process, vdd, temp, passive):
         parts.append(path.read_text())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
-    (folder / "header.spice").write_text(header(process, vdd, temp, passive))
+    (folder / "header.spice").write_text(header(case))
     (folder / "cells.spice").write_text("\n".join(parts))
-    return {"vdd": vdd, "temp": temp, "header": folder / "header.spice",
+    return {"vdd": case.vdd, "temp": case.temp, "header": folder / "header.spice",
             "netlist": folder / "cells.spice", "folder": folder}
 
 
 def crossings(root):
     failed = False
-    for name, process, vdd, temp, passive in CROSSINGS:
+    for case in CASES:
+        name = case.name
         try:
-            figures = measure(crossing_info(root / name, process, vdd, temp, passive))
+            figures = measure(crossing_info(root / name, case))
         except (spice.SimulationError, MeasureError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed = True
