@@ -129,160 +129,44 @@ by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 4.1 Runs
 --------
 
-The runs below were made by ``make crossings`` between 2026-12-23 12:59 and
-2026-12-23 13:58 UTC. Each cell holds the run's CPU seconds, ngspice included,
+The runs below were made by ``make crossings`` between 2026-12-23 15:14 and
+2026-12-23 15:15 UTC. Each cell holds the run's CPU seconds, ngspice included,
 or the word failed.
 
-============  =========  ============  ============  ============  =======
-Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
-============  =========  ============  ============  ============  =======
-startup       6          2             2             5             644953b
-tail          4          2             3             4             644953b
-vco_noise     123        failed        148           134           644953b
-divider       290        277           221           227           644953b
-tspc          3          4             4             5             644953b
-counter       51         45            49            55            644953b
-refpath_hold  18         15            19            18            644953b
-refpath       150        134           141           189           644953b
-pfd           46         46            44            48            644953b
-cpump         82         56            57            84            644953b
-icp           failed     6             7             8             644953b
-pump          30         failed        28            33            644953b
-bias          3          3             3             3             644953b
-peakdet       failed     107           105           failed        644953b
-trim          81         67            66            77            644953b
-cmlbuf        1          1             1             1             644953b
-vco           287        289           314           299           644953b
-model         failed     failed        failed        failed        15a6383
-============  =========  ============  ============  ============  =======
-
-The failed runs ended as follows, with the last line of each run's log.
-
-* slow_cold, icp: timed out after 3 minutes (ngspice tank_op (slow_cold):
-  done, 0.6 s CPU)
-
-* slow_cold, peakdet: bench exited with 1 (peakdet bench failed: the flag
-  never changes over the stepped levels)
-
-* slow_cold, model: bench exited with 1 (model bench failed: band 0 does not
-  tune up at 1.300 V)
-
-* fast_hot_low, vco_noise: bench exited with 1 (vco_noise bench failed: no
-  band of (0, 1, 2) reaches 4.000 GHz inside the control window)
-
-* fast_hot_low, pump: bench exited with 1 (pump: no band of [0] lands 4.000
-  GHz inside 0.5-1.3 V)
-
-* fast_hot_low, model: bench exited with 1 (model bench failed:
-  signoff/kisora.limits.toml: 0 corners named 'fast_hot_low')
-
-* slow_passive, model: bench exited with 1 (model bench failed:
-  signoff/kisora.limits.toml: 0 corners named 'slow_passive')
-
-* fast_passive, peakdet: bench exited with 1 (peakdet bench failed: the flag
-  never changes over the stepped levels)
-
-* fast_passive, model: bench exited with 1 (model bench failed:
-  signoff/kisora.limits.toml: 0 corners named 'fast_passive')
+======  =========  ============  ============  ============  ===============
+Bench   slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
+======  =========  ============  ============  ============  ===============
+cpump   79         54            54            79            2eec6f6+changes
+bias    2          2             2             2             2eec6f6+changes
+cmlbuf  1          1             1             1             2eec6f6+changes
+======  =========  ============  ============  ============  ===============
 
 4.2 ss, 1.71 V, -40 C, res and cap high
 ---------------------------------------
 
 The rows below were judged at slow_cold (ss, 1.71 V, -40 C, res and cap high).
 
-=======================  =============================  ========  ====================  ==================================
-Row                      Figure                         Value     Limit                 Result
-=======================  =============================  ========  ====================  ==================================
-startup_gain             startup.loop_gain              2.9       >= 3                  missed
-tail_settling            tail.settle_share_pct          0.18524   -1 to 1 %             met
-tail_filter_corner       tail.corner_hz                 127.92    <= 10000 Hz           met
-tail_search_start        tail.search_start_error_pct    0.256     <= 1 %                met
-vco_phase_noise          vco_noise.pn_1mhz_dbc          -116.3    <= -110 dBc/Hz        met
-vco_tail_line_noise      vco_noise.tail_line_margin_db  2.4061    >= 10 dB              missed
-vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.77     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
-divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
-divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
-divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
-divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
-divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
-c2c_duty_low             divider.c2c_duty_pct           49.936    >= 45 %               met
-c2c_duty_high            divider.c2c_duty_pct           49.936    <= 55 %               met
-divider_power            divider.power_mw_4p0           3.8288    <= 6.8 mW             typical only
-tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
-tspc_reset               tspc.tspc_reset_q_v            0.000678  <= 0.1 V              met
-band_count               counter.count_error            0         <= 0                  met
-clk_logic_hold           refpath_hold.excursion_pct     0.046026  <= 10 %               met
-clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
-refmux_pulse             refpath.switch_pulse_min       0.97972   >= 0.4                met
-refmux_follow            refpath.follow_errors          0         <= 0                  met
-refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
-powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
-powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
-powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
-watchdog_stop_high       refpath.lost_cycles_high       3.8798    <= 8 cycles           met
-watchdog_stop_low        refpath.lost_cycles_low        3.9211    <= 8 cycles           met
-watchdog_quiet           refpath.false_lost             0         <= 0                  met
-watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
-pfd_reset_short          pfd.reset_min_ps               405.2     >= 250 ps             met
-pfd_reset_long           pfd.reset_max_ps               408.42    <= 400 ps             missed
-pfd_lag_gain             pfd.lag_ps                     2014      1900 to 2100 ps       met
-pfd_lead_gain            pfd.lead_ps                    2011.3    1900 to 2100 ps       met
-pfd_slip_seen            pfd.slip_events                1         1 to 1                met
-pfd_slip_false           pfd.slip_false                 0         <= 0                  met
-pump_mismatch            cpump.mismatch_pct             5.7169    <= 5 %                missed
-pump_buffer_offset       cpump.offset_mv                12.358    <= 25 mV              met
-pump_idle_swing          cpump.swing_mv                 37.845    <= 60 mV              met
-pump_power               cpump.power_mw                 3.5805    <= 1.5 mW             typical only
-pump_preset              cpump.preset_2us_mv            53.494    <= 10 mV              missed
-pump_icp_r1              icp.icp_r1_v                   -         5.24 to 5.78 V        failed (timed out after 3 minutes)
-ref_spur                 pump.spur_dbc                  -85.177   <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            27.624    <= 60 ps              met (stretch)
-bias_div1_current        bias.ib_div1_ua                33.113    45 to 55 uA           missed
-bias_div2_current        bias.ib_div2_ua                33.113    45 to 55 uA           missed
-bias_c2c_current         bias.ib_c2c_ua                 33.113    45 to 55 uA           missed
-bias_buf_current         bias.ib_buf_ua                 33.113    45 to 55 uA           missed
-bias_pk_current          bias.ib_pk_ua                  33.113    45 to 55 uA           missed
-bias_tail_current        bias.ib_tail_ua                37.204    45 to 55 uA           typical only
-bias_pump_current        bias.ib_cp_ua                  60.359    60 to 73.4 uA         typical only
-bias_icp_r1              bias.icp_r1_v                  0.2536    0.24225 to 0.26775 V  met
-bias_startup_fast        bias.startup_fast              1         >= 1                  met
-bias_startup_slow        bias.startup_slow              1         >= 1                  met
-bias_power               bias.power_mw                  0.5168    <= 0.73 mW            typical only
-peakdet_trip             peakdet.trip_pct               -         85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -         85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -         85 to 90 %            failed (bench exited with 1)
-peakdet_power            peakdet.power_mw               -         <= 0.07 mW            failed (bench exited with 1)
-trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
-cmlbuf_swing             cmlbuf.swing_vppd              0.56834   >= 0.6 Vppd           missed
-cmlbuf_power             cmlbuf.power_mw                6.1039    <= 10 mW              typical only
-range_low                vco.f_low_ghz                  3.4451    <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.2644    >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                36.74     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.4451    <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.2644    >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4865    >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.99345   >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.5867    <= 1.4 %              missed
-vco_band_span_typical    vco.span_steps_min             1.577     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             1.577     >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             81.131    >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             127.16    <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        74.929    <= 25 %               missed
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.725     >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.725     <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9635    <= 1.95 V             missed
-jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
-=======================  =============================  ========  ====================  ==================================
+==================  ===================  =======  ====================  ============
+Row                 Figure               Value    Limit                 Result
+==================  ===================  =======  ====================  ============
+pump_mismatch       cpump.mismatch_pct   5.7173   <= 5 %                missed
+pump_buffer_offset  cpump.offset_mv      12.358   <= 25 mV              met
+pump_idle_swing     cpump.swing_mv       39.107   <= 60 mV              met
+pump_power          cpump.power_mw       3.5805   <= 1.5 mW             typical only
+pump_preset         cpump.preset_2us_mv  30.047   <= 10 mV              missed
+bias_div1_current   bias.ib_div1_ua      33.113   45 to 55 uA           missed
+bias_div2_current   bias.ib_div2_ua      33.113   45 to 55 uA           missed
+bias_c2c_current    bias.ib_c2c_ua       33.113   45 to 55 uA           missed
+bias_pk_current     bias.ib_pk_ua        33.113   45 to 55 uA           missed
+bias_tail_current   bias.ib_tail_ua      37.204   45 to 55 uA           typical only
+bias_pump_current   bias.ib_cp_ua        60.359   60 to 73.4 uA         typical only
+bias_icp_r1         bias.icp_r1_v        0.2536   0.24225 to 0.26775 V  met
+bias_startup_fast   bias.startup_fast    1        >= 1                  met
+bias_startup_slow   bias.startup_slow    1        >= 1                  met
+bias_power          bias.power_mw        0.48085  <= 0.73 mW            typical only
+cmlbuf_swing        cmlbuf.swing_vppd    0.77062  >= 0.6 Vppd           met
+cmlbuf_power        cmlbuf.power_mw      7.8887   <= 10 mW              typical only
+==================  ===================  =======  ====================  ============
 
 4.3 ff, 1.71 V, 125 C, res and cap low
 --------------------------------------
@@ -290,99 +174,27 @@ bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz      
 The rows below were judged at fast_hot_low (ff, 1.71 V, 125 C, res and cap
 low).
 
-=======================  =============================  ========  ====================  ============================
-Row                      Figure                         Value     Limit                 Result
-=======================  =============================  ========  ====================  ============================
-startup_gain             startup.loop_gain              7.267     >= 3                  met
-tail_settling            tail.settle_share_pct          0.019655  -1 to 1 %             met
-tail_filter_corner       tail.corner_hz                 187.94    <= 10000 Hz           met
-tail_search_start        tail.search_start_error_pct    0.090693  <= 1 %                met
-vco_phase_noise          vco_noise.pn_1mhz_dbc          -         <= -110 dBc/Hz        failed (bench exited with 1)
-vco_tail_line_noise      vco_noise.tail_line_margin_db  -         >= 10 dB              failed (bench exited with 1)
-vco_varactor_bias_noise  vco_noise.varactor_margin_db   -         >= 10 dB              failed (bench exited with 1)
-divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
-divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
-divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
-divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
-divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
-divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
-c2c_duty_low             divider.c2c_duty_pct           48.986    >= 45 %               met
-c2c_duty_high            divider.c2c_duty_pct           48.986    <= 55 %               met
-divider_power            divider.power_mw_4p0           8.4138    <= 6.8 mW             typical only
-tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
-tspc_reset               tspc.tspc_reset_q_v            0.001359  <= 0.1 V              met
-band_count               counter.count_error            0         <= 0                  met
-clk_logic_hold           refpath_hold.excursion_pct     0.064827  <= 10 %               met
-clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
-refmux_pulse             refpath.switch_pulse_min       0.98189   >= 0.4                met
-refmux_follow            refpath.follow_errors          0         <= 0                  met
-refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
-powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
-powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
-powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
-watchdog_stop_high       refpath.lost_cycles_high       3.8307    <= 8 cycles           met
-watchdog_stop_low        refpath.lost_cycles_low        3.872     <= 8 cycles           met
-watchdog_quiet           refpath.false_lost             0         <= 0                  met
-watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
-pfd_reset_short          pfd.reset_min_ps               314.12    >= 250 ps             met
-pfd_reset_long           pfd.reset_max_ps               318.37    <= 400 ps             met
-pfd_lag_gain             pfd.lag_ps                     2009.7    1900 to 2100 ps       met
-pfd_lead_gain            pfd.lead_ps                    2012.6    1900 to 2100 ps       met
-pfd_slip_seen            pfd.slip_events                1         1 to 1                met
-pfd_slip_false           pfd.slip_false                 0         <= 0                  met
-pump_mismatch            cpump.mismatch_pct             6.6406    <= 5 %                missed
-pump_buffer_offset       cpump.offset_mv                15.612    <= 25 mV              met
-pump_idle_swing          cpump.swing_mv                 60.866    <= 60 mV              missed
-pump_power               cpump.power_mw                 4.8369    <= 1.5 mW             typical only
-pump_preset              cpump.preset_2us_mv            20.577    <= 10 mV              missed
-pump_icp_r1              icp.icp_r1_v                   5.5994    5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -         <= -42 dBc            failed (bench exited with 1)
-static_phase_error       pump.phase_error_ps            -         <= 60 ps              failed (bench exited with 1)
-bias_div1_current        bias.ib_div1_ua                79.359    45 to 55 uA           missed
-bias_div2_current        bias.ib_div2_ua                79.359    45 to 55 uA           missed
-bias_c2c_current         bias.ib_c2c_ua                 79.359    45 to 55 uA           missed
-bias_buf_current         bias.ib_buf_ua                 79.359    45 to 55 uA           missed
-bias_pk_current          bias.ib_pk_ua                  79.359    45 to 55 uA           missed
-bias_tail_current        bias.ib_tail_ua                72.71     45 to 55 uA           typical only
-bias_pump_current        bias.ib_cp_ua                  73.459    60 to 73.4 uA         typical only
-bias_icp_r1              bias.icp_r1_v                  0.25568   0.24225 to 0.26775 V  met
-bias_startup_fast        bias.startup_fast              1         >= 1                  met
-bias_startup_slow        bias.startup_slow              1         >= 1                  met
-bias_power               bias.power_mw                  1.0449    <= 0.73 mW            typical only
-peakdet_trip             peakdet.trip_pct               84.097    85 to 90 %            missed
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        84.097    85 to 90 %            missed
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       84.097    85 to 90 %            missed
-peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW            typical only
-trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
-cmlbuf_swing             cmlbuf.swing_vppd              1.0431    >= 0.6 Vppd           met
-cmlbuf_power             cmlbuf.power_mw                12.773    <= 10 mW              typical only
-range_low                vco.f_low_ghz                  3.4202    <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 3.9989    >= 4.05 GHz           missed
-band_overlap             vco.overlap_pct                51.646    >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.4202    <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 3.9989    >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4994    >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.72165   >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.0964    <= 1.4 %              met
-vco_band_span_typical    vco.span_steps_min             2.0632    >= 2.5                typical only
-vco_band_span            vco.span_steps_min             2.0632    >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             74.163    >= 80 MHz/V           missed
-vco_kvco_high            vco.kvco_max_mhz_v             105.76    <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        29.132    <= 25 %               missed
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.95      >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.95      <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9766    <= 1.95 V             missed
-jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
-=======================  =============================  ========  ====================  ============================
+==================  ===================  =======  ====================  ============
+Row                 Figure               Value    Limit                 Result
+==================  ===================  =======  ====================  ============
+pump_mismatch       cpump.mismatch_pct   6.6434   <= 5 %                missed
+pump_buffer_offset  cpump.offset_mv      15.613   <= 25 mV              met
+pump_idle_swing     cpump.swing_mv       60.856   <= 60 mV              missed
+pump_power          cpump.power_mw       4.8369   <= 1.5 mW             typical only
+pump_preset         cpump.preset_2us_mv  28.661   <= 10 mV              missed
+bias_div1_current   bias.ib_div1_ua      79.359   45 to 55 uA           missed
+bias_div2_current   bias.ib_div2_ua      79.359   45 to 55 uA           missed
+bias_c2c_current    bias.ib_c2c_ua       79.359   45 to 55 uA           missed
+bias_pk_current     bias.ib_pk_ua        79.359   45 to 55 uA           missed
+bias_tail_current   bias.ib_tail_ua      72.71    45 to 55 uA           typical only
+bias_pump_current   bias.ib_cp_ua        73.459   60 to 73.4 uA         typical only
+bias_icp_r1         bias.icp_r1_v        0.25568  0.24225 to 0.26775 V  met
+bias_startup_fast   bias.startup_fast    1        >= 1                  met
+bias_startup_slow   bias.startup_slow    1        >= 1                  met
+bias_power          bias.power_mw        0.93434  <= 0.73 mW            typical only
+cmlbuf_swing        cmlbuf.swing_vppd    0.84507  >= 0.6 Vppd           met
+cmlbuf_power        cmlbuf.power_mw      9.4504   <= 10 mW              typical only
+==================  ===================  =======  ====================  ============
 
 4.4 ss, 1.71 V, 125 C, res and cap low
 --------------------------------------
@@ -390,99 +202,27 @@ bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz      
 The rows below were judged at slow_passive (ss, 1.71 V, 125 C, res and cap
 low).
 
-=======================  =============================  =========  ====================  ============================
-Row                      Figure                         Value      Limit                 Result
-=======================  =============================  =========  ====================  ============================
-startup_gain             startup.loop_gain              6.116      >= 3                  met
-tail_settling            tail.settle_share_pct          0.069849   -1 to 1 %             met
-tail_filter_corner       tail.corner_hz                 201.02     <= 10000 Hz           met
-tail_search_start        tail.search_start_error_pct    0.13448    <= 1 %                met
-vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.52    <= -110 dBc/Hz        met
-vco_tail_line_noise      vco_noise.tail_line_margin_db  2.5501     >= 10 dB              missed
-vco_varactor_bias_noise  vco_noise.varactor_margin_db   14.206     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
-divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
-divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
-divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
-divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
-divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
-c2c_duty_low             divider.c2c_duty_pct           47.972     >= 45 %               met
-c2c_duty_high            divider.c2c_duty_pct           47.972     <= 55 %               met
-divider_power            divider.power_mw_4p0           7.878      <= 6.8 mW             typical only
-tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
-tspc_reset               tspc.tspc_reset_q_v            0.0009402  <= 0.1 V              met
-band_count               counter.count_error            0          <= 0                  met
-clk_logic_hold           refpath_hold.excursion_pct     0.079812   <= 10 %               met
-clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
-refmux_pulse             refpath.switch_pulse_min       0.98101    >= 0.4                met
-refmux_follow            refpath.follow_errors          0          <= 0                  met
-refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
-powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
-powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
-powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
-watchdog_stop_high       refpath.lost_cycles_high       3.87       <= 8 cycles           met
-watchdog_stop_low        refpath.lost_cycles_low        3.9111     <= 8 cycles           met
-watchdog_quiet           refpath.false_lost             0          <= 0                  met
-watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
-pfd_reset_short          pfd.reset_min_ps               385.15     >= 250 ps             met
-pfd_reset_long           pfd.reset_max_ps               391.64     <= 400 ps             met
-pfd_lag_gain             pfd.lag_ps                     2011.9     1900 to 2100 ps       met
-pfd_lead_gain            pfd.lead_ps                    2018.7     1900 to 2100 ps       met
-pfd_slip_seen            pfd.slip_events                1          1 to 1                met
-pfd_slip_false           pfd.slip_false                 0          <= 0                  met
-pump_mismatch            cpump.mismatch_pct             10.8       <= 5 %                missed
-pump_buffer_offset       cpump.offset_mv                14.64      <= 25 mV              met
-pump_idle_swing          cpump.swing_mv                 72.535     <= 60 mV              missed
-pump_power               cpump.power_mw                 4.5978     <= 1.5 mW             typical only
-pump_preset              cpump.preset_2us_mv            6.7486     <= 10 mV              met
-pump_icp_r1              icp.icp_r1_v                   5.5653     5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -63.073    <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            38.076     <= 60 ps              met (stretch)
-bias_div1_current        bias.ib_div1_ua                83.669     45 to 55 uA           missed
-bias_div2_current        bias.ib_div2_ua                83.669     45 to 55 uA           missed
-bias_c2c_current         bias.ib_c2c_ua                 83.669     45 to 55 uA           missed
-bias_buf_current         bias.ib_buf_ua                 83.669     45 to 55 uA           missed
-bias_pk_current          bias.ib_pk_ua                  83.669     45 to 55 uA           missed
-bias_tail_current        bias.ib_tail_ua                75.843     45 to 55 uA           typical only
-bias_pump_current        bias.ib_cp_ua                  74.44      60 to 73.4 uA         typical only
-bias_icp_r1              bias.icp_r1_v                  0.2551     0.24225 to 0.26775 V  met
-bias_startup_fast        bias.startup_fast              1          >= 1                  met
-bias_startup_slow        bias.startup_slow              1          >= 1                  met
-bias_power               bias.power_mw                  1.0925     <= 0.73 mW            typical only
-peakdet_trip             peakdet.trip_pct               86.593     85 to 90 %            met
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        86.593     85 to 90 %            met
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       86.593     85 to 90 %            met
-peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW            typical only
-trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
-cmlbuf_swing             cmlbuf.swing_vppd              0.953      >= 0.6 Vppd           met
-cmlbuf_power             cmlbuf.power_mw                12.125     <= 10 mW              typical only
-range_low                vco.f_low_ghz                  3.5334     <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.1521     >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                57.341     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.5334     <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.1521     >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4214     >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.73971    >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.1134     <= 1.4 %              met
-vco_band_span_typical    vco.span_steps_min             2.3319     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             2.3319     >= 2.1                met
-vco_kvco_low             vco.kvco_min_mhz_v             90.585     >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             126.97     <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        24.398     <= 25 %               met
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.95       <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9708     <= 1.95 V             missed
-jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
-=======================  =============================  =========  ====================  ============================
+==================  ===================  =======  ====================  ============
+Row                 Figure               Value    Limit                 Result
+==================  ===================  =======  ====================  ============
+pump_mismatch       cpump.mismatch_pct   10.803   <= 5 %                missed
+pump_buffer_offset  cpump.offset_mv      14.64    <= 25 mV              met
+pump_idle_swing     cpump.swing_mv       72.535   <= 60 mV              missed
+pump_power          cpump.power_mw       4.5978   <= 1.5 mW             typical only
+pump_preset         cpump.preset_2us_mv  2.683    <= 10 mV              met
+bias_div1_current   bias.ib_div1_ua      83.669   45 to 55 uA           missed
+bias_div2_current   bias.ib_div2_ua      83.669   45 to 55 uA           missed
+bias_c2c_current    bias.ib_c2c_ua       83.669   45 to 55 uA           missed
+bias_pk_current     bias.ib_pk_ua        83.669   45 to 55 uA           missed
+bias_tail_current   bias.ib_tail_ua      75.843   45 to 55 uA           typical only
+bias_pump_current   bias.ib_cp_ua        74.44    60 to 73.4 uA         typical only
+bias_icp_r1         bias.icp_r1_v        0.2551   0.24225 to 0.26775 V  met
+bias_startup_fast   bias.startup_fast    1        >= 1                  met
+bias_startup_slow   bias.startup_slow    1        >= 1                  met
+bias_power          bias.power_mw        0.97489  <= 0.73 mW            typical only
+cmlbuf_swing        cmlbuf.swing_vppd    0.81805  >= 0.6 Vppd           met
+cmlbuf_power        cmlbuf.power_mw      9.3176   <= 10 mW              typical only
+==================  ===================  =======  ====================  ============
 
 4.5 ff, 1.89 V, -40 C, res and cap high
 ---------------------------------------
@@ -490,99 +230,27 @@ bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz     
 The rows below were judged at fast_passive (ff, 1.89 V, -40 C, res and cap
 high).
 
-=======================  =============================  =========  ====================  ============================
-Row                      Figure                         Value      Limit                 Result
-=======================  =============================  =========  ====================  ============================
-startup_gain             startup.loop_gain              6.983      >= 3                  met
-tail_settling            tail.settle_share_pct          0.19803    -1 to 1 %             met
-tail_filter_corner       tail.corner_hz                 119.51     <= 10000 Hz           met
-tail_search_start        tail.search_start_error_pct    0.17458    <= 1 %                met
-vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.96    <= -110 dBc/Hz        met
-vco_tail_line_noise      vco_noise.tail_line_margin_db  1.3033     >= 10 dB              missed
-vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.324     >= 10 dB              met
-divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
-divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
-divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
-divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
-divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
-divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
-c2c_duty_low             divider.c2c_duty_pct           52.761     >= 45 %               met
-c2c_duty_high            divider.c2c_duty_pct           52.761     <= 55 %               met
-divider_power            divider.power_mw_4p0           4.3917     <= 6.8 mW             typical only
-tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
-tspc_reset               tspc.tspc_reset_q_v            0.0008752  <= 0.1 V              met
-band_count               counter.count_error            0          <= 0                  met
-clk_logic_hold           refpath_hold.excursion_pct     0.069273   <= 10 %               met
-clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
-refmux_pulse             refpath.switch_pulse_min       0.98247    >= 0.4                met
-refmux_follow            refpath.follow_errors          0          <= 0                  met
-refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
-powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
-powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
-powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
-watchdog_stop_high       refpath.lost_cycles_high       3.8205     <= 8 cycles           met
-watchdog_stop_low        refpath.lost_cycles_low        3.8615     <= 8 cycles           met
-watchdog_quiet           refpath.false_lost             0          <= 0                  met
-watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
-pfd_reset_short          pfd.reset_min_ps               253.45     >= 250 ps             met
-pfd_reset_long           pfd.reset_max_ps               254.27     <= 400 ps             met
-pfd_lag_gain             pfd.lag_ps                     2010.7     1900 to 2100 ps       met
-pfd_lead_gain            pfd.lead_ps                    2007       1900 to 2100 ps       met
-pfd_slip_seen            pfd.slip_events                1          1 to 1                met
-pfd_slip_false           pfd.slip_false                 0          <= 0                  met
-pump_mismatch            cpump.mismatch_pct             1.4344     <= 5 %                met
-pump_buffer_offset       cpump.offset_mv                8.2369     <= 25 mV              met
-pump_idle_swing          cpump.swing_mv                 59.534     <= 60 mV              met
-pump_power               cpump.power_mw                 4.4781     <= 1.5 mW             typical only
-pump_preset              cpump.preset_2us_mv            35.589     <= 10 mV              missed
-pump_icp_r1              icp.icp_r1_v                   5.6636     5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -80.455    <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            27.167     <= 60 ps              met (stretch)
-bias_div1_current        bias.ib_div1_ua                32.798     45 to 55 uA           missed
-bias_div2_current        bias.ib_div2_ua                32.798     45 to 55 uA           missed
-bias_c2c_current         bias.ib_c2c_ua                 32.798     45 to 55 uA           missed
-bias_buf_current         bias.ib_buf_ua                 32.798     45 to 55 uA           missed
-bias_pk_current          bias.ib_pk_ua                  32.798     45 to 55 uA           missed
-bias_tail_current        bias.ib_tail_ua                38.412     45 to 55 uA           typical only
-bias_pump_current        bias.ib_cp_ua                  60.071     60 to 73.4 uA         typical only
-bias_icp_r1              bias.icp_r1_v                  0.25634    0.24225 to 0.26775 V  met
-bias_startup_fast        bias.startup_fast              1          >= 1                  met
-bias_startup_slow        bias.startup_slow              1          >= 1                  met
-bias_power               bias.power_mw                  0.57338    <= 0.73 mW            typical only
-peakdet_trip             peakdet.trip_pct               -          85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -          85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -          85 to 90 %            failed (bench exited with 1)
-peakdet_power            peakdet.power_mw               -          <= 0.07 mW            failed (bench exited with 1)
-trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
-cmlbuf_swing             cmlbuf.swing_vppd              0.59205    >= 0.6 Vppd           missed
-cmlbuf_power             cmlbuf.power_mw                6.9553     <= 10 mW              typical only
-range_low                vco.f_low_ghz                  3.3437     <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.0899     >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                43.076     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.3437     <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.0899     >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.5944     >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.94209    >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.4513     <= 1.4 %              missed
-vco_band_span_typical    vco.span_steps_min             1.7517     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             1.7517     >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             80.051     >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             122        <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        20.868     <= 25 %               met
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.85       <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               2.2118     <= 1.95 V             missed
-jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
-=======================  =============================  =========  ====================  ============================
+==================  ===================  =======  ====================  ============
+Row                 Figure               Value    Limit                 Result
+==================  ===================  =======  ====================  ============
+pump_mismatch       cpump.mismatch_pct   1.4328   <= 5 %                met
+pump_buffer_offset  cpump.offset_mv      8.2369   <= 25 mV              met
+pump_idle_swing     cpump.swing_mv       59.534   <= 60 mV              met
+pump_power          cpump.power_mw       4.4781   <= 1.5 mW             typical only
+pump_preset         cpump.preset_2us_mv  10.545   <= 10 mV              missed
+bias_div1_current   bias.ib_div1_ua      32.798   45 to 55 uA           missed
+bias_div2_current   bias.ib_div2_ua      32.798   45 to 55 uA           missed
+bias_c2c_current    bias.ib_c2c_ua       32.798   45 to 55 uA           missed
+bias_pk_current     bias.ib_pk_ua        32.798   45 to 55 uA           missed
+bias_tail_current   bias.ib_tail_ua      38.412   45 to 55 uA           typical only
+bias_pump_current   bias.ib_cp_ua        60.071   60 to 73.4 uA         typical only
+bias_icp_r1         bias.icp_r1_v        0.25634  0.24225 to 0.26775 V  met
+bias_startup_fast   bias.startup_fast    1        >= 1                  met
+bias_startup_slow   bias.startup_slow    1        >= 1                  met
+bias_power          bias.power_mw        0.53412  <= 0.73 mW            typical only
+cmlbuf_swing        cmlbuf.swing_vppd    0.79638  >= 0.6 Vppd           met
+cmlbuf_power        cmlbuf.power_mw      8.9648   <= 10 mW              typical only
+==================  ===================  =======  ====================  ============
 
 .. end generated tables
 

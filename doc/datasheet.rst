@@ -296,9 +296,33 @@ supply that feeds the VCO must stay under that density. Ripple on that
 supply at the reference frequency modulates the VCO directly. At about
 -410 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
 
-The jitter of the locked loop is not estimated yet. The reference will be
-taken as a crystal oscillator with -120 dBc/Hz at 1 kHz, -140 dBc/Hz at
-10 kHz and -155 dBc/Hz from 100 kHz.
+The jitter of the locked loop is estimated by the model bench at tt and
+integrated from 10 kHz to 40 MHz. Each source is shaped by the loop model's
+closed-loop transfer at the lock point, with the same Icp, R1, C1, C2, VCO
+load, Kvco and PFD sampling delay as the margin rows. The sources and their
+methods are listed below.
+
+=============================  ==================================================================
+Source                         Method
+=============================  ==================================================================
+VCO                            Free-running noise by source from the vco_noise method (ISF from
+                               32 charge kicks, .noise at 32 bias points), high-pass shaped
+Pump and PFD                   .noise of the pump at the lock point with up and down on and off,
+                               weighted by the on-time (reset pulse over the reference period)
+Crystal reference              Assumed: -120 dBc/Hz at 1 kHz, -140 dBc/Hz at 10 kHz and
+                               -155 dBc/Hz from 100 kHz, times 32 squared
+Dividers and reference path    Edge jitter of the CML-to-CMOS converter from .noise over its
+                               slope, applied to every stage (TSPC stages and refmux not
+                               simulated, so an overestimate)
+Filter R1                      4kTR through the resistor's band-pass transfer
+Output buffer                  Its devices' output noise at the carrier over its swing
+=============================  ==================================================================
+
+The figures are in section 5, and ``doc/model.rst`` describes the method.
+The supply's share at 10 nV/sqrt(Hz) is printed beside the total and kept
+out of it, because the supply is not part of this block. The plot
+``doc/plots/loop_phase_noise.png`` shows the locked loop's phase noise by
+source at tt.
 
 7 Layout
 ========
@@ -307,7 +331,32 @@ The bank and varactors (vco_caps) are drawn by ``layout/vco_caps.tcl`` in
 Magic and signed off by ``signoff/vco_caps.toml`` (DRC, LVS, capacitance
 extraction and the caps bench). Every bench of ``signoff/kisora.toml`` that
 holds the VCO simulates that extracted cell. The plot
-``doc/plots/vco_caps_layout.png`` shows the cell. No other cell is drawn.
+``doc/plots/vco_caps_layout.png`` shows the cell.
+
+The calibration logic is placed and routed by the stock OpenROAD flow on
+sky130hd at 80 MHz with its slow and fast libraries and a 5 % derate (bench
+``flow``, ``doc/logic.rst`` section 5). The plot
+``doc/plots/pll_ctrl_layout.png`` shows the routed block. No other cell is
+drawn.
+
+8 Plots
+=======
+
+The plots below are committed in ``doc/plots``. Each names the run that made
+it in its caption or in the document that describes it.
+
+=============================  ====================================================
+Plot                           Content
+=============================  ====================================================
+tuning_curves.png              Frequency against vctrl for every band (doc/vco.rst)
+lock_transient.png             Settling run after a phase step (doc/loop.rst)
+vco_phase_noise.png            Free-running VCO noise by source (doc/vco.rst)
+loop_phase_noise.png           Locked loop's phase noise by source (doc/model.rst)
+vco_caps_layout.png            Drawn bank and varactors
+pll_ctrl_layout.png            Routed calibration logic (doc/logic.rst)
+refmux_switch.png              Reference switch-over (doc/reference.rst)
+inductance_sweep.png           Coil and core choice (doc/vco.rst)
+=============================  ====================================================
 
 9 Open items
 ============

@@ -49,6 +49,17 @@ MODEL_FIGURES = [("pm_icp_low_deg", "Least margin, Icp 5 % low", "deg"),
                  ("pm_icp_high_deg", "Least margin, Icp 5 % high", "deg"),
                  ("bw_min_icp_low_mhz", "Lowest crossover, Icp 5 % low", "MHz"),
                  ("bw_max_icp_high_mhz", "Highest crossover, Icp 5 % high", "MHz")]
+JITTER_FIGURES = [("jitter_ps", "Integrated jitter, 10 kHz to 40 MHz", "ps"),
+                  ("jitter_vco_fs", "VCO", "fs"),
+                  ("jitter_pump_fs", "Pump and PFD", "fs"),
+                  ("jitter_reference_fs", "Crystal reference (assumed)", "fs"),
+                  ("jitter_divider_fs", "Dividers and reference path", "fs"),
+                  ("jitter_filter_fs", "Filter R1", "fs"),
+                  ("jitter_buffer_fs", "Output buffer", "fs"),
+                  ("jitter_supply_fs", "VCO supply at 10 nV/sqrt(Hz), not in the total", "fs"),
+                  ("loop_pn_100khz_dbc", "Locked phase noise at 100 kHz", "dBc/Hz"),
+                  ("loop_pn_1mhz_dbc", "Locked phase noise at 1 MHz", "dBc/Hz"),
+                  ("loop_pn_10mhz_dbc", "Locked phase noise at 10 MHz", "dBc/Hz")]
 VCO_FIGURES = [("device_v_max", "Worst tank device voltage at the preset code", "V"),
                ("pushing_mhz_v", "Supply pushing at the lock band", "MHz/V"),
                ("core_ma", "Core current at the trimmed code", "mA"),
@@ -208,6 +219,8 @@ def main(argv):
     model_lines = [[label + (f" ({unit})" if unit else ""),
                     *(number(model[corner][key]) if key in model[corner] else "" for corner in CORNERS)]
                    for key, label, unit in MODEL_FIGURES]
+    jitter_lines = [[label + (f" ({unit})" if unit else ""), number(model["tt"][key]) if key in model["tt"] else ""]
+                    for key, label, unit in JITTER_FIGURES]
     text = "\n\n".join([
         note,
         "The locked rows of the specification are listed below.",
@@ -219,6 +232,9 @@ def main(argv):
         "The model bench's margin and crossover over every band and the landing zone, with the pump "
         "current 5 % below and above its nominal value, are listed below.",
         rst(["Figure", "tt", "slow", "fast"], model_lines),
+        "The model bench's estimate of the locked loop's jitter at tt, by source, is listed below. "
+        "Every figure is an estimate, and the reference is taken as a crystal oscillator (section 6).",
+        rst(["Figure", "tt"], jitter_lines),
         "The vco bench's figures outside the locked rows are listed below.",
         rst(["Figure", "tt", "slow", "fast"], vco_lines),
         "The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed "
