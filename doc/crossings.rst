@@ -130,13 +130,13 @@ by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 --------
 
 The runs below were made by ``make crossings`` between 2026-12-23 15:14 and
-2026-12-23 15:15 UTC. Each cell holds the run's CPU seconds, ngspice included,
+2026-12-23 15:35 UTC. Each cell holds the run's CPU seconds, ngspice included,
 or the word failed.
 
 ======  =========  ============  ============  ============  ===============
 Bench   slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
 ======  =========  ============  ============  ============  ===============
-cpump   79         54            54            79            2eec6f6+changes
+cpump   90         62            59            94            d6f6657+changes
 bias    2          2             2             2             2eec6f6+changes
 cmlbuf  1          1             1             1             2eec6f6+changes
 ======  =========  ============  ============  ============  ===============
@@ -149,11 +149,11 @@ The rows below were judged at slow_cold (ss, 1.71 V, -40 C, res and cap high).
 ==================  ===================  =======  ====================  ============
 Row                 Figure               Value    Limit                 Result
 ==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   5.7173   <= 5 %                missed
+pump_mismatch       cpump.mismatch_pct   5.7157   <= 5 %                missed
 pump_buffer_offset  cpump.offset_mv      12.358   <= 25 mV              met
 pump_idle_swing     cpump.swing_mv       39.107   <= 60 mV              met
 pump_power          cpump.power_mw       3.5805   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  30.047   <= 10 mV              missed
+pump_preset         cpump.preset_2us_mv  19.807   <= 10 mV              missed
 bias_div1_current   bias.ib_div1_ua      33.113   45 to 55 uA           missed
 bias_div2_current   bias.ib_div2_ua      33.113   45 to 55 uA           missed
 bias_c2c_current    bias.ib_c2c_ua       33.113   45 to 55 uA           missed
@@ -177,11 +177,11 @@ low).
 ==================  ===================  =======  ====================  ============
 Row                 Figure               Value    Limit                 Result
 ==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   6.6434   <= 5 %                missed
+pump_mismatch       cpump.mismatch_pct   6.6407   <= 5 %                missed
 pump_buffer_offset  cpump.offset_mv      15.613   <= 25 mV              met
 pump_idle_swing     cpump.swing_mv       60.856   <= 60 mV              missed
 pump_power          cpump.power_mw       4.8369   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  28.661   <= 10 mV              missed
+pump_preset         cpump.preset_2us_mv  30.064   <= 10 mV              missed
 bias_div1_current   bias.ib_div1_ua      79.359   45 to 55 uA           missed
 bias_div2_current   bias.ib_div2_ua      79.359   45 to 55 uA           missed
 bias_c2c_current    bias.ib_c2c_ua       79.359   45 to 55 uA           missed
@@ -205,11 +205,11 @@ low).
 ==================  ===================  =======  ====================  ============
 Row                 Figure               Value    Limit                 Result
 ==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   10.803   <= 5 %                missed
+pump_mismatch       cpump.mismatch_pct   10.8     <= 5 %                missed
 pump_buffer_offset  cpump.offset_mv      14.64    <= 25 mV              met
 pump_idle_swing     cpump.swing_mv       72.535   <= 60 mV              missed
 pump_power          cpump.power_mw       4.5978   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  2.683    <= 10 mV              met
+pump_preset         cpump.preset_2us_mv  5.5901   <= 10 mV              met
 bias_div1_current   bias.ib_div1_ua      83.669   45 to 55 uA           missed
 bias_div2_current   bias.ib_div2_ua      83.669   45 to 55 uA           missed
 bias_c2c_current    bias.ib_c2c_ua       83.669   45 to 55 uA           missed
@@ -233,11 +233,11 @@ high).
 ==================  ===================  =======  ====================  ============
 Row                 Figure               Value    Limit                 Result
 ==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   1.4328   <= 5 %                met
+pump_mismatch       cpump.mismatch_pct   1.4346   <= 5 %                met
 pump_buffer_offset  cpump.offset_mv      8.2369   <= 25 mV              met
 pump_idle_swing     cpump.swing_mv       59.534   <= 60 mV              met
 pump_power          cpump.power_mw       4.4781   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  10.545   <= 10 mV              missed
+pump_preset         cpump.preset_2us_mv  3.2931   <= 10 mV              met
 bias_div1_current   bias.ib_div1_ua      32.798   45 to 55 uA           missed
 bias_div2_current   bias.ib_div2_ua      32.798   45 to 55 uA           missed
 bias_c2c_current    bias.ib_c2c_ua       32.798   45 to 55 uA           missed
