@@ -129,44 +129,155 @@ by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 4.1 Runs
 --------
 
-The runs below were made by ``make crossings`` between 2026-12-23 15:14 and
+The runs below were made by ``make crossings`` between 2026-12-23 12:59 and
 2026-12-23 15:35 UTC. Each cell holds the run's CPU seconds, ngspice included,
-or the word failed.
+or the word failed. The cpump, bias and cmlbuf runs were made on the final
+cells. The changes beside their commits were the pending list and, for bias
+and cmlbuf, a trial of the filter's C1, which neither bench holds. Every
+other bench ran on the cells before the output buffer took ib_clk and the
+filter gained its preset switch, which none of them holds, apart from the
+pump bench, whose spur row does not depend on either.
 
-======  =========  ============  ============  ============  ===============
-Bench   slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
-======  =========  ============  ============  ============  ===============
-cpump   90         62            59            94            d6f6657+changes
-bias    2          2             2             2             2eec6f6+changes
-cmlbuf  1          1             1             1             2eec6f6+changes
-======  =========  ============  ============  ============  ===============
+============  =========  ============  ============  ============  ===============
+Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
+============  =========  ============  ============  ============  ===============
+startup       6          2             2             5             644953b
+tail          4          2             3             4             644953b
+vco_noise     123        failed        148           134           644953b
+divider       290        277           221           227           644953b
+tspc          3          4             4             5             644953b
+counter       51         45            49            55            644953b
+refpath_hold  18         15            19            18            644953b
+refpath       150        134           141           189           644953b
+pfd           46         46            44            48            644953b
+cpump         90         62            59            94            d6f6657+changes
+icp           failed     6             7             8             644953b
+pump          30         failed        28            33            644953b
+bias          2          2             2             2             2eec6f6+changes
+peakdet       failed     107           105           failed        644953b
+trim          81         67            66            77            644953b
+cmlbuf        1          1             1             1             2eec6f6+changes
+vco           287        289           314           299           644953b
+model         failed     failed        failed        failed        15a6383
+============  =========  ============  ============  ============  ===============
+
+The failed runs ended as follows, with the last line of each run's log.
+
+* slow_cold, icp: timed out after 3 minutes
+
+* slow_cold, peakdet: bench exited with 1
+
+* slow_cold, model: bench exited with 1
+
+* fast_hot_low, vco_noise: bench exited with 1
+
+* fast_hot_low, pump: bench exited with 1
+
+* fast_hot_low, model: bench exited with 1
+
+* slow_passive, model: bench exited with 1
+
+* fast_passive, peakdet: bench exited with 1
+
+* fast_passive, model: bench exited with 1
 
 4.2 ss, 1.71 V, -40 C, res and cap high
 ---------------------------------------
 
 The rows below were judged at slow_cold (ss, 1.71 V, -40 C, res and cap high).
 
-==================  ===================  =======  ====================  ============
-Row                 Figure               Value    Limit                 Result
-==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   5.7157   <= 5 %                missed
-pump_buffer_offset  cpump.offset_mv      12.358   <= 25 mV              met
-pump_idle_swing     cpump.swing_mv       39.107   <= 60 mV              met
-pump_power          cpump.power_mw       3.5805   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  19.807   <= 10 mV              missed
-bias_div1_current   bias.ib_div1_ua      33.113   45 to 55 uA           missed
-bias_div2_current   bias.ib_div2_ua      33.113   45 to 55 uA           missed
-bias_c2c_current    bias.ib_c2c_ua       33.113   45 to 55 uA           missed
-bias_pk_current     bias.ib_pk_ua        33.113   45 to 55 uA           missed
-bias_tail_current   bias.ib_tail_ua      37.204   45 to 55 uA           typical only
-bias_pump_current   bias.ib_cp_ua        60.359   60 to 73.4 uA         typical only
-bias_icp_r1         bias.icp_r1_v        0.2536   0.24225 to 0.26775 V  met
-bias_startup_fast   bias.startup_fast    1        >= 1                  met
-bias_startup_slow   bias.startup_slow    1        >= 1                  met
-bias_power          bias.power_mw        0.48085  <= 0.73 mW            typical only
-cmlbuf_swing        cmlbuf.swing_vppd    0.77062  >= 0.6 Vppd           met
-cmlbuf_power        cmlbuf.power_mw      7.8887   <= 10 mW              typical only
-==================  ===================  =======  ====================  ============
+=======================  =============================  ========  ====================  ==================================
+Row                      Figure                         Value     Limit                 Result
+=======================  =============================  ========  ====================  ==================================
+startup_gain             startup.loop_gain              2.9       >= 3                  missed
+tail_settling            tail.settle_share_pct          0.18524   -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 127.92    <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.256     <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -116.3    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  2.4061    >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.77     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           49.936    >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           49.936    <= 55 %               met
+divider_power            divider.power_mw_4p0           3.8288    <= 6.8 mW             typical only
+tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.000678  <= 0.1 V              met
+band_count               counter.count_error            0         <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.046026  <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.97972   >= 0.4                met
+refmux_follow            refpath.follow_errors          0         <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
+powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8798    <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.9211    <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0         <= 0                  met
+watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
+pfd_reset_short          pfd.reset_min_ps               405.2     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               408.42    <= 400 ps             missed
+pfd_lag_gain             pfd.lag_ps                     2014      1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2011.3    1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1         1 to 1                met
+pfd_slip_false           pfd.slip_false                 0         <= 0                  met
+pump_icp_r1              icp.icp_r1_v                   -         5.24 to 5.78 V        failed (timed out after 3 minutes)
+ref_spur                 pump.spur_dbc                  -85.177   <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.624    <= 60 ps              met (stretch)
+peakdet_trip             peakdet.trip_pct               -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -         85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -         <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
+range_low                vco.f_low_ghz                  3.4451    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.2644    >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                36.74     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.4451    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.2644    >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4865    >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.99345   >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.5867    <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.577     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.577     >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             81.131    >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             127.16    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        74.929    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.725     >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.725     <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9635    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
+pump_mismatch            cpump.mismatch_pct             5.7157    <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                12.358    <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 39.107    <= 60 mV              met
+pump_power               cpump.power_mw                 3.5805    <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            19.807    <= 10 mV              missed
+bias_div1_current        bias.ib_div1_ua                33.113    45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                33.113    45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 33.113    45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  33.113    45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                37.204    45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  60.359    60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.2536    0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1         >= 1                  met
+bias_startup_slow        bias.startup_slow              1         >= 1                  met
+bias_power               bias.power_mw                  0.48085   <= 0.73 mW            typical only
+cmlbuf_swing             cmlbuf.swing_vppd              0.77062   >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                7.8887    <= 10 mW              typical only
+=======================  =============================  ========  ====================  ==================================
 
 4.3 ff, 1.71 V, 125 C, res and cap low
 --------------------------------------
@@ -174,27 +285,98 @@ cmlbuf_power        cmlbuf.power_mw      7.8887   <= 10 mW              typical 
 The rows below were judged at fast_hot_low (ff, 1.71 V, 125 C, res and cap
 low).
 
-==================  ===================  =======  ====================  ============
-Row                 Figure               Value    Limit                 Result
-==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   6.6407   <= 5 %                missed
-pump_buffer_offset  cpump.offset_mv      15.613   <= 25 mV              met
-pump_idle_swing     cpump.swing_mv       60.856   <= 60 mV              missed
-pump_power          cpump.power_mw       4.8369   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  30.064   <= 10 mV              missed
-bias_div1_current   bias.ib_div1_ua      79.359   45 to 55 uA           missed
-bias_div2_current   bias.ib_div2_ua      79.359   45 to 55 uA           missed
-bias_c2c_current    bias.ib_c2c_ua       79.359   45 to 55 uA           missed
-bias_pk_current     bias.ib_pk_ua        79.359   45 to 55 uA           missed
-bias_tail_current   bias.ib_tail_ua      72.71    45 to 55 uA           typical only
-bias_pump_current   bias.ib_cp_ua        73.459   60 to 73.4 uA         typical only
-bias_icp_r1         bias.icp_r1_v        0.25568  0.24225 to 0.26775 V  met
-bias_startup_fast   bias.startup_fast    1        >= 1                  met
-bias_startup_slow   bias.startup_slow    1        >= 1                  met
-bias_power          bias.power_mw        0.93434  <= 0.73 mW            typical only
-cmlbuf_swing        cmlbuf.swing_vppd    0.84507  >= 0.6 Vppd           met
-cmlbuf_power        cmlbuf.power_mw      9.4504   <= 10 mW              typical only
-==================  ===================  =======  ====================  ============
+=======================  =============================  ========  ====================  ============================
+Row                      Figure                         Value     Limit                 Result
+=======================  =============================  ========  ====================  ============================
+startup_gain             startup.loop_gain              7.267     >= 3                  met
+tail_settling            tail.settle_share_pct          0.019655  -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 187.94    <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.090693  <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -         <= -110 dBc/Hz        failed (bench exited with 1)
+vco_tail_line_noise      vco_noise.tail_line_margin_db  -         >= 10 dB              failed (bench exited with 1)
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   -         >= 10 dB              failed (bench exited with 1)
+divider_count_3p5        divider.div_error_3p5          0         <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0         <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0         <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0         <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0         <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0         <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           48.986    >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           48.986    <= 55 %               met
+divider_power            divider.power_mw_4p0           8.4138    <= 6.8 mW             typical only
+tspc_toggle              tspc.tspc_error_1p3            0         <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.001359  <= 0.1 V              met
+band_count               counter.count_error            0         <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.064827  <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0         <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98189   >= 0.4                met
+refmux_follow            refpath.follow_errors          0         <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0         <= 0                  met
+powerup_lost             refpath.powerup_lost           0         <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0         <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0         <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8307    <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.872     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0         <= 0                  met
+watchdog_margin          refpath.run_count_max          2         <= 3 edges            met
+pfd_reset_short          pfd.reset_min_ps               314.12    >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               318.37    <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2009.7    1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2012.6    1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1         1 to 1                met
+pfd_slip_false           pfd.slip_false                 0         <= 0                  met
+pump_icp_r1              icp.icp_r1_v                   5.5994    5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -         <= -42 dBc            failed (bench exited with 1)
+static_phase_error       pump.phase_error_ps            -         <= 60 ps              failed (bench exited with 1)
+peakdet_trip             peakdet.trip_pct               84.097    85 to 90 %            missed
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        84.097    85 to 90 %            missed
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       84.097    85 to 90 %            missed
+peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
+range_low                vco.f_low_ghz                  3.4202    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 3.9989    >= 4.05 GHz           missed
+band_overlap             vco.overlap_pct                51.646    >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.4202    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 3.9989    >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4994    >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.72165   >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.0964    <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             2.0632    >= 2.5                typical only
+vco_band_span            vco.span_steps_min             2.0632    >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             74.163    >= 80 MHz/V           missed
+vco_kvco_high            vco.kvco_max_mhz_v             105.76    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        29.132    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.95      >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.95      <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9766    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
+pump_mismatch            cpump.mismatch_pct             6.6407    <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                15.613    <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 60.856    <= 60 mV              missed
+pump_power               cpump.power_mw                 4.8369    <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            30.064    <= 10 mV              missed
+bias_div1_current        bias.ib_div1_ua                79.359    45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                79.359    45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 79.359    45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  79.359    45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                72.71     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  73.459    60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.25568   0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1         >= 1                  met
+bias_startup_slow        bias.startup_slow              1         >= 1                  met
+bias_power               bias.power_mw                  0.93434   <= 0.73 mW            typical only
+cmlbuf_swing             cmlbuf.swing_vppd              0.84507   >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                9.4504    <= 10 mW              typical only
+=======================  =============================  ========  ====================  ============================
 
 4.4 ss, 1.71 V, 125 C, res and cap low
 --------------------------------------
@@ -202,27 +384,98 @@ cmlbuf_power        cmlbuf.power_mw      9.4504   <= 10 mW              typical 
 The rows below were judged at slow_passive (ss, 1.71 V, 125 C, res and cap
 low).
 
-==================  ===================  =======  ====================  ============
-Row                 Figure               Value    Limit                 Result
-==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   10.8     <= 5 %                missed
-pump_buffer_offset  cpump.offset_mv      14.64    <= 25 mV              met
-pump_idle_swing     cpump.swing_mv       72.535   <= 60 mV              missed
-pump_power          cpump.power_mw       4.5978   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  5.5901   <= 10 mV              met
-bias_div1_current   bias.ib_div1_ua      83.669   45 to 55 uA           missed
-bias_div2_current   bias.ib_div2_ua      83.669   45 to 55 uA           missed
-bias_c2c_current    bias.ib_c2c_ua       83.669   45 to 55 uA           missed
-bias_pk_current     bias.ib_pk_ua        83.669   45 to 55 uA           missed
-bias_tail_current   bias.ib_tail_ua      75.843   45 to 55 uA           typical only
-bias_pump_current   bias.ib_cp_ua        74.44    60 to 73.4 uA         typical only
-bias_icp_r1         bias.icp_r1_v        0.2551   0.24225 to 0.26775 V  met
-bias_startup_fast   bias.startup_fast    1        >= 1                  met
-bias_startup_slow   bias.startup_slow    1        >= 1                  met
-bias_power          bias.power_mw        0.97489  <= 0.73 mW            typical only
-cmlbuf_swing        cmlbuf.swing_vppd    0.81805  >= 0.6 Vppd           met
-cmlbuf_power        cmlbuf.power_mw      9.3176   <= 10 mW              typical only
-==================  ===================  =======  ====================  ============
+=======================  =============================  =========  ====================  ============================
+Row                      Figure                         Value      Limit                 Result
+=======================  =============================  =========  ====================  ============================
+startup_gain             startup.loop_gain              6.116      >= 3                  met
+tail_settling            tail.settle_share_pct          0.069849   -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 201.02     <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.13448    <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.52    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  2.5501     >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   14.206     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           47.972     >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           47.972     <= 55 %               met
+divider_power            divider.power_mw_4p0           7.878      <= 6.8 mW             typical only
+tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.0009402  <= 0.1 V              met
+band_count               counter.count_error            0          <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.079812   <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98101    >= 0.4                met
+refmux_follow            refpath.follow_errors          0          <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
+powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.87       <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.9111     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0          <= 0                  met
+watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
+pfd_reset_short          pfd.reset_min_ps               385.15     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               391.64     <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2011.9     1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2018.7     1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1          1 to 1                met
+pfd_slip_false           pfd.slip_false                 0          <= 0                  met
+pump_icp_r1              icp.icp_r1_v                   5.5653     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -63.073    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            38.076     <= 60 ps              met (stretch)
+peakdet_trip             peakdet.trip_pct               86.593     85 to 90 %            met
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        86.593     85 to 90 %            met
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       86.593     85 to 90 %            met
+peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
+range_low                vco.f_low_ghz                  3.5334     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.1521     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                57.341     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.5334     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.1521     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4214     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.73971    >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.1134     <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             2.3319     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             2.3319     >= 2.1                met
+vco_kvco_low             vco.kvco_min_mhz_v             90.585     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             126.97     <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        24.398     <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.95       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9708     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
+pump_mismatch            cpump.mismatch_pct             10.8       <= 5 %                missed
+pump_buffer_offset       cpump.offset_mv                14.64      <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 72.535     <= 60 mV              missed
+pump_power               cpump.power_mw                 4.5978     <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            5.5901     <= 10 mV              met
+bias_div1_current        bias.ib_div1_ua                83.669     45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                83.669     45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 83.669     45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  83.669     45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                75.843     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  74.44      60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.2551     0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1          >= 1                  met
+bias_startup_slow        bias.startup_slow              1          >= 1                  met
+bias_power               bias.power_mw                  0.97489    <= 0.73 mW            typical only
+cmlbuf_swing             cmlbuf.swing_vppd              0.81805    >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                9.3176     <= 10 mW              typical only
+=======================  =============================  =========  ====================  ============================
 
 4.5 ff, 1.89 V, -40 C, res and cap high
 ---------------------------------------
@@ -230,27 +483,98 @@ cmlbuf_power        cmlbuf.power_mw      9.3176   <= 10 mW              typical 
 The rows below were judged at fast_passive (ff, 1.89 V, -40 C, res and cap
 high).
 
-==================  ===================  =======  ====================  ============
-Row                 Figure               Value    Limit                 Result
-==================  ===================  =======  ====================  ============
-pump_mismatch       cpump.mismatch_pct   1.4346   <= 5 %                met
-pump_buffer_offset  cpump.offset_mv      8.2369   <= 25 mV              met
-pump_idle_swing     cpump.swing_mv       59.534   <= 60 mV              met
-pump_power          cpump.power_mw       4.4781   <= 1.5 mW             typical only
-pump_preset         cpump.preset_2us_mv  3.2931   <= 10 mV              met
-bias_div1_current   bias.ib_div1_ua      32.798   45 to 55 uA           missed
-bias_div2_current   bias.ib_div2_ua      32.798   45 to 55 uA           missed
-bias_c2c_current    bias.ib_c2c_ua       32.798   45 to 55 uA           missed
-bias_pk_current     bias.ib_pk_ua        32.798   45 to 55 uA           missed
-bias_tail_current   bias.ib_tail_ua      38.412   45 to 55 uA           typical only
-bias_pump_current   bias.ib_cp_ua        60.071   60 to 73.4 uA         typical only
-bias_icp_r1         bias.icp_r1_v        0.25634  0.24225 to 0.26775 V  met
-bias_startup_fast   bias.startup_fast    1        >= 1                  met
-bias_startup_slow   bias.startup_slow    1        >= 1                  met
-bias_power          bias.power_mw        0.53412  <= 0.73 mW            typical only
-cmlbuf_swing        cmlbuf.swing_vppd    0.79638  >= 0.6 Vppd           met
-cmlbuf_power        cmlbuf.power_mw      8.9648   <= 10 mW              typical only
-==================  ===================  =======  ====================  ============
+=======================  =============================  =========  ====================  ============================
+Row                      Figure                         Value      Limit                 Result
+=======================  =============================  =========  ====================  ============================
+startup_gain             startup.loop_gain              6.983      >= 3                  met
+tail_settling            tail.settle_share_pct          0.19803    -1 to 1 %             met
+tail_filter_corner       tail.corner_hz                 119.51     <= 10000 Hz           met
+tail_search_start        tail.search_start_error_pct    0.17458    <= 1 %                met
+vco_phase_noise          vco_noise.pn_1mhz_dbc          -113.96    <= -110 dBc/Hz        met
+vco_tail_line_noise      vco_noise.tail_line_margin_db  1.3033     >= 10 dB              missed
+vco_varactor_bias_noise  vco_noise.varactor_margin_db   16.324     >= 10 dB              met
+divider_count_3p5        divider.div_error_3p5          0          <= 0                  met
+divider_count_4p0        divider.div_error_4p0          0          <= 0                  met
+divider_count_4p6        divider.div_error_4p6          0          <= 0                  met
+divider_half_count_3p5   divider.div2_error_3p5         0          <= 0                  met
+divider_half_count_4p0   divider.div2_error_4p0         0          <= 0                  met
+divider_half_count_4p6   divider.div2_error_4p6         0          <= 0                  met
+c2c_duty_low             divider.c2c_duty_pct           52.761     >= 45 %               met
+c2c_duty_high            divider.c2c_duty_pct           52.761     <= 55 %               met
+divider_power            divider.power_mw_4p0           4.3917     <= 6.8 mW             typical only
+tspc_toggle              tspc.tspc_error_1p3            0          <= 0                  met
+tspc_reset               tspc.tspc_reset_q_v            0.0008752  <= 0.1 V              met
+band_count               counter.count_error            0          <= 0                  met
+clk_logic_hold           refpath_hold.excursion_pct     0.069273   <= 10 %               met
+clk_logic_hold_edges     refpath_hold.logic_errors      0          <= 0                  met
+refmux_pulse             refpath.switch_pulse_min       0.98247    >= 0.4                met
+refmux_follow            refpath.follow_errors          0          <= 0                  met
+refpath_logic_edges      refpath.logic_errors           0          <= 0                  met
+powerup_lost             refpath.powerup_lost           0          <= 0 edges            met
+powerup_runt             refpath.powerup_runts          0          <= 0 pulses           met
+powerup_input            refpath.powerup_wrong          0          <= 0 cases            met
+watchdog_stop_high       refpath.lost_cycles_high       3.8205     <= 8 cycles           met
+watchdog_stop_low        refpath.lost_cycles_low        3.8615     <= 8 cycles           met
+watchdog_quiet           refpath.false_lost             0          <= 0                  met
+watchdog_margin          refpath.run_count_max          2          <= 3 edges            met
+pfd_reset_short          pfd.reset_min_ps               253.45     >= 250 ps             met
+pfd_reset_long           pfd.reset_max_ps               254.27     <= 400 ps             met
+pfd_lag_gain             pfd.lag_ps                     2010.7     1900 to 2100 ps       met
+pfd_lead_gain            pfd.lead_ps                    2007       1900 to 2100 ps       met
+pfd_slip_seen            pfd.slip_events                1          1 to 1                met
+pfd_slip_false           pfd.slip_false                 0          <= 0                  met
+pump_icp_r1              icp.icp_r1_v                   5.6636     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -80.455    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.167     <= 60 ps              met (stretch)
+peakdet_trip             peakdet.trip_pct               -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -          85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -          <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
+range_low                vco.f_low_ghz                  3.3437     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.0899     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                43.076     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.3437     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.0899     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.5944     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.94209    >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.4513     <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.7517     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.7517     >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             80.051     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             122        <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        20.868     <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.85       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               2.2118     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
+pump_mismatch            cpump.mismatch_pct             1.4346     <= 5 %                met
+pump_buffer_offset       cpump.offset_mv                8.2369     <= 25 mV              met
+pump_idle_swing          cpump.swing_mv                 59.534     <= 60 mV              met
+pump_power               cpump.power_mw                 4.4781     <= 1.5 mW             typical only
+pump_preset              cpump.preset_2us_mv            3.2931     <= 10 mV              met
+bias_div1_current        bias.ib_div1_ua                32.798     45 to 55 uA           missed
+bias_div2_current        bias.ib_div2_ua                32.798     45 to 55 uA           missed
+bias_c2c_current         bias.ib_c2c_ua                 32.798     45 to 55 uA           missed
+bias_pk_current          bias.ib_pk_ua                  32.798     45 to 55 uA           missed
+bias_tail_current        bias.ib_tail_ua                38.412     45 to 55 uA           typical only
+bias_pump_current        bias.ib_cp_ua                  60.071     60 to 73.4 uA         typical only
+bias_icp_r1              bias.icp_r1_v                  0.25634    0.24225 to 0.26775 V  met
+bias_startup_fast        bias.startup_fast              1          >= 1                  met
+bias_startup_slow        bias.startup_slow              1          >= 1                  met
+bias_power               bias.power_mw                  0.53412    <= 0.73 mW            typical only
+cmlbuf_swing             cmlbuf.swing_vppd              0.79638    >= 0.6 Vppd           met
+cmlbuf_power             cmlbuf.power_mw                8.9648     <= 10 mW              typical only
+=======================  =============================  =========  ====================  ============================
 
 .. end generated tables
 
@@ -305,8 +629,11 @@ sign-off corners, and the crossings only widen them.
   within 1 % up to 1.2 V). The source units lose their headroom at 1.71 V,
   and the pump current follows 1 / R1, so with res low it is 11 % larger
   (1.60 mA) and needs more.
-* pump_preset reads 53.5, 20.6 and 35.6 mV at slow_cold, fast_hot_low and
-  fast_passive (pending).
+* pump_preset reads 19.8 and 30.1 mV at slow_cold and fast_hot_low with
+  the filter's preset switch across R1, and 5.6 and 3.3 mV at the passive
+  crossings. At fast_hot_low the error at 2 us is larger than at 1 us, so
+  vctrl settles away from vdd/2 there, most likely from the pump's
+  off-state leakage at 125 C against the preset divider (pending).
 * icp at slow_cold passed its 3-minute limit in every run. Its operating
   point fails gmin and source stepping on KLU at the first mismatch sample,
   and the transient operating point does not finish in time. A nominal run
@@ -336,12 +663,10 @@ sign-off corners, and the crossings only widen them.
 5.4 Output buffer
 -----------------
 
-* cmlbuf_swing reads 0.568 Vppd at slow_cold and 0.592 Vppd at
-  fast_passive against 0.6 Vppd, from the buffer's current mirrored from
-  ib_buf, which is 33 uA at these cases. These figures are from the current
-  cml_buf, whose bias is being redesigned for this row, and the buffer will
-  be rerun with ``make crossings BLOCKS=cmlbuf`` (a few CPU seconds) once
-  the new cell lands.
+* cmlbuf_swing is met at every case (least 0.771 Vppd at slow_cold),
+  since the buffer takes ib_clk, a bandgap-over-resistor current, in place
+  of the constant-gm ib_buf. Before that change it read 0.568 Vppd at
+  slow_cold and 0.592 Vppd at fast_passive.
 
 5.5 Loop model
 --------------
