@@ -133,10 +133,12 @@ The runs below were made by ``make crossings`` between 2026-12-23 12:59 and
 2026-12-23 15:35 UTC. Each cell holds the run's CPU seconds, ngspice included,
 or the word failed. The cpump, bias and cmlbuf runs were made on the final
 cells. The changes beside their commits were the pending list and, for bias
-and cmlbuf, a trial of the filter's C1, which neither bench holds. Every
-other bench ran on the cells before the output buffer took ib_clk and the
-filter gained its preset switch, which none of them holds, apart from the
-pump bench, whose spur row does not depend on either.
+and cmlbuf, a trial of the filter's C1, which neither bench holds. The
+other benches ran on the cells of their commits, before the output buffer
+took ib_clk, the bias cell lost ib_buf and the filter gained its preset
+switch. Those that hold the buffer as a load of the tank (startup, tail,
+vco_noise, vco, peakdet and trim), the bias cell or the filter were not
+rerun on the final cells.
 
 ============  =========  ============  ============  ============  ===============
 Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
