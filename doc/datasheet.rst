@@ -362,15 +362,42 @@ inductance_sweep.png           Coil and core choice (doc/vco.rst)
 ============
 
 Every unmet row and every part not built yet is listed in
-``signoff/pending``, with its figure where one exists. The main open items
-are the jitter estimate of the locked loop, the logic's OpenROAD flow, the
-output buffer's bias and the crossings run. On the extracted bank the VCO's
-tuning budgets (coverage to 4.40 GHz at tt, band step, span, and Kvco at
-slow) are missed while the locked range rows hold, so the bank needs
-re-centring. The varactors exceed 1.95 V at the preset amplitude, and the
-trim misses the regime edge by about 1.6 codes at slow. The tail line sits
-2-6 dB under the core's noise against 10 dB, the margin at slow falls to
-54.4 degrees with the pump current 5 % high, and after the tail
-degeneration the detector trips at 90.6 % of the voltage-limited amplitude
-at slow. No regulator for the VCO's supply is part of the block, and the
-supply must stay under the density stated in section 6.
+``signoff/pending``, with its figure and, for a row of the specification,
+its recorded attempts in ``doc/attempts``. The rows below are missed at a
+sign-off corner.
+
+=========================  =====================  ========  ====================================
+Row                        Worst figure           Limit     Attempts
+=========================  =====================  ========  ====================================
+vco_coverage_high          4.105 GHz at tt        4.40      vco_tuning 1-3 (best 4.244)
+vco_band_step_low          0.744 % at fast        1.0       vco_tuning 1-3 (best 0.817)
+vco_band_step_high         1.461 % at slow        1.4       vco_tuning 1-3
+vco_band_span_typical      1.97 at tt             2.5       vco_tuning 2-4
+vco_band_span              1.73 at slow           2.1       vco_tuning 2-4
+vco_kvco_low               77.7 MHz/V at slow     80        vco_tuning 2-4
+vco_kvco_flatness          27.2 % at slow         25        vco_tuning 2-4
+vco_device_voltage         2.226 V at fast        1.95      vco_tuning 1-4
+vco_tail_line_noise        1.99 dB at fast        10        vco_phase_noise 2-4
+phase_margin_icp_high      54.37 deg at slow      55        phase_margin_icp_high 1-4
+peakdet_trip (3 rows)      90.59 % at slow        85-90     trim_edge 1-4
+trim_edge                  +1.59 codes at slow    +-1       trim_edge 1-4
+pump_power                 4.49 mW at tt          1.5       pump_power 1-3
+=========================  =====================  ========  ====================================
+
+The bank's tuning rows conflict for a binary bank with this coil and
+varactor (``doc/vco.rst`` section 12). Every attempt that met some of them
+lost a row that is met, or let the planted quarter-width NMOS fault pass
+startup_gain, so the bank is unchanged. The pump current alone takes
+2.6 mW, because Icp x R1 is held by the loop's bandwidth and margin.
+
+The crossings run (``doc/crossings.rst``) misses rows at the specification's
+crossings of process, supply and temperature: range_high at ff, 125 C and
+1.71 V (3.999 GHz), start-up gain at ss and -40 C (2.9), the pump's
+headroom at 1.71 V, the preset at ss, -40 C and at ff, 125 C, the PFD's
+longest reset at ss and -40 C, the constant-gm currents, the detector at
+-40 C and the Kvco spread at -40 C. Each is a row of the pending list.
+
+The jitter's divider share applies the converter's edge jitter to every
+stage, so it is an overestimate. No regulator for the VCO's supply is part
+of the block, and the supply must stay under the density stated in
+section 6.
