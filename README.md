@@ -91,7 +91,12 @@ bench in Icarus. `make tables` runs the model bench at tt, slow and fast and
 rewrites the VCO and loop tables in `tests/cases/` and the pump code table in
 `rtl/pump_codes.svh`. `signoff run signoff/kisora.toml` runs every bench at
 every corner, and `signoff run signoff/vco_caps.toml` runs DRC, LVS and
-extraction of the drawn vco_caps with its caps bench. CI (`.ci/run`) installs what it uses, builds, runs the tests and the
+extraction of the drawn vco_caps with its caps bench. `make flow-plot` takes
+the calibration logic through the stock OpenROAD flow, as the flow bench does,
+and draws `doc/plots/pll_ctrl_layout.png`. `make crossings` runs each block's
+shortest bench at the four crossings of process, supply and temperature
+outside CI and writes the tables of `doc/crossings.rst` (`BLOCKS=` or
+`BENCHES=` picks a subset). CI (`.ci/run`) installs what it uses, builds, runs the tests and the
 whole sign-off, and prints `signoff/pending`.
 
 ## Tools
