@@ -9,6 +9,19 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+The CI run of commit d6f6657 (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, 2026-12-23) took 1884 s of wall time and 10034 s of CPU
+(9906 s user and 128 s system, from ``/usr/bin/time`` around ``.ci/run``),
+which is 167.2 CPU-minutes against the ceiling of 190, faults included. It
+adds the flow bench (4.6 CPU-minutes in its own run at commit fa15155), the
+model bench's noise decks at tt (about 1.6 CPU-minutes, run twice with the
+filter fault) and the redrawn cells to the run of commit d45ca9c below. A
+``signoff run --release`` of the same commit ran beside it at the lowest
+priority, so the wall time is longer than the machine alone would give, and
+the CPU figure includes some cost of sharing the caches. On a two-core
+machine 167.2 CPU-minutes take about 84 minutes, inside CI's 120-minute
+limit. The bench times of section 2.8 were not summed again for this run.
+
 The CI run of commit d45ca9c (``.ci/run`` on a clean clone with an empty
 HOME, 8 cores, 2026-12-23) took 1474 s of wall time and 8019 s of CPU
 (7923 s user and 95 s system, from ``/usr/bin/time`` around ``.ci/run``),

@@ -145,40 +145,40 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the signoff run in the CI run of commit d45ca9c on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the CI run of commit d6f6657 on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ===================  ====================  ====================
-Row                           Limit           tt                   slow                  fast
-============================  ==============  ===================  ====================  ====================
-range_low                     <= 3.90 GHz     3.423                3.323                 3.497
-range_high                    >= 4.05 GHz     4.105                4.067                 4.113
-band_overlap                  >= 20 %         49.42                41.96                 54.66
-startup_gain                  >= 3            -                    4.906                 -
-vco_phase_noise               <= -110 dBc/Hz  -115                 -115.5                -115.2
-jitter                        <= 1.5 ps       not measured         -                     -
-jitter_stretch (stretch)      <= 1.1 ps       not measured         -                     -
-phase_margin                  >= 55 deg       57.87                55.3                  60.26
-bandwidth_low                 >= 2 MHz        2.104                2.117                 2.185
-bandwidth_high                <= 4 MHz        3.753                3.53                  3.738
-lock_time                     <= 30 us        24.87                24.61                 25.13
-ref_spur                      <= -42 dBc      -65.3 (worst of 10)  -64.25 (worst of 10)  -69.81 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        38.37 (worst of 10)  47.58 (worst of 10)   35.18 (worst of 10)
-power                         <= 36 mW        32.29                -                     -
-lock_typical_settled          <= 10 ps        1.736                -                     -
-lock_typical_count            <= 0            0                    -                     -
-lock_typical_correction       0.5 to 2.0      0.966                -                     -
-lock_settled                  <= 10 ps        1.736                2.315                 0.8257
-lock_count                    <= 0            0                    0                     0
-lock_correction               0.5 to 2.0      0.966                0.9332                0.9024
-model_agreement               <= 20 %         6.449                5.551                 7.227
-logic_bench                   <= 0            0                    -                     -
-logic_reset                   <= 0            0                    -                     -
-flow_violations               <= 0            not measured         -                     -
-flow_setup_slack              >= 0 ns         not measured         -                     -
-flow_hold_slack               >= 0 ns         not measured         -                     -
-============================  ==============  ===================  ====================  ====================
+============================  ==============  ====================  ====================  ====================
+Row                           Limit           tt                    slow                  fast
+============================  ==============  ====================  ====================  ====================
+range_low                     <= 3.90 GHz     3.423                 3.324                 3.497
+range_high                    >= 4.05 GHz     4.106                 4.067                 4.113
+band_overlap                  >= 20 %         49.44                 41.94                 54.64
+startup_gain                  >= 3            -                     4.904                 -
+vco_phase_noise               <= -110 dBc/Hz  -115                  -115.5                -115.2
+jitter                        <= 1.5 ps       0.4756                -                     -
+jitter_stretch (stretch)      <= 1.1 ps       0.4756                -                     -
+phase_margin                  >= 55 deg       57.88                 55.29                 60.27
+bandwidth_low                 >= 2 MHz        2.106                 2.123                 2.196
+bandwidth_high                <= 4 MHz        3.752                 3.533                 3.739
+lock_time                     <= 30 us        24.87                 24.61                 25.13
+ref_spur                      <= -42 dBc      -64.91 (worst of 10)  -61.98 (worst of 10)  -68.59 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        43.67 (worst of 10)   52.83 (worst of 10)   36.18 (worst of 10)
+power                         <= 36 mW        31.79                 -                     -
+lock_typical_settled          <= 10 ps        1.705                 -                     -
+lock_typical_count            <= 0            0                     -                     -
+lock_typical_correction       0.5 to 2.0      0.9669                -                     -
+lock_settled                  <= 10 ps        1.705                 2.282                 0.8214
+lock_count                    <= 0            0                     0                     0
+lock_correction               0.5 to 2.0      0.9669                0.9337                0.9015
+model_agreement               <= 20 %         6.441                 5.54                  7.195
+logic_bench                   <= 0            0                     -                     -
+logic_reset                   <= 0            0                     -                     -
+flow_violations               <= 0            0                     -                     -
+flow_setup_slack              >= 0 ns         1.357                 -                     -
+flow_hold_slack               >= 0 ns         0.0975                -                     -
+============================  ==============  ====================  ====================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
@@ -187,22 +187,22 @@ Figure                               tt      slow    fast
 ===================================  ======  ======  ======
 Lock band                            0       0       0
 Pump code                            3       3       3
-Lock voltage (V)                     0.789   0.9242  0.9008
-Kvco (MHz/V)                         119.9   116.4   108.5
+Lock voltage (V)                     0.7886  0.9219  0.9014
+Kvco (MHz/V)                         119.9   116.5   108.4
 Icp at the pump code (uA)            1440    1207    1723
 R1 (kohm)                            3.825   4.568   3.202
-C1 (pF)                              99.13   111.2   87.66
-C2 (pF)                              0.3064  0.3469  0.2684
-VCO control-input load (pF)          3.251   3.489   2.866
+C1 (pF)                              99.14   111.2   87.67
+C2 (pF)                              0.3051  0.3449  0.2675
+VCO control-input load (pF)          3.251   3.491   2.865
 VCO control-input resistance (kohm)  0.5784  0.6834  0.4835
-settled_ps (ps)                      1.736   2.315   0.8257
-Static phase error (ps)              -33.4   -57.92  -31.89
-Drift before the step (ps)           0.7591  1.408   1.263
+settled_ps (ps)                      1.705   2.282   0.8214
+Static phase error (ps)              -33.38  -57.81  -31.92
+Drift before the step (ps)           0.822   1.389   1.279
 count_error                          0       0       0
-correction_ratio                     0.966   0.9332  0.9024
-Model error, settling run (%)        6.449   5.551   7.227
-Model error, ten-cycle run (%)       5.771   2.695   4.701
-Power in lock (mW)                   32.29   28.75   37.44
+correction_ratio                     0.9669  0.9337  0.9015
+Model error, settling run (%)        6.441   5.54    7.195
+Model error, ten-cycle run (%)       5.909   2.716   4.608
+Power in lock (mW)                   31.79   27.02   38.33
 ===================================  ======  ======  ======
 
 The supply current of each block group in lock at tt is listed below.
@@ -211,10 +211,10 @@ The supply current of each block group in lock at tt is listed below.
 Block group                  mA
 ===========================  =======
 VCO core and caps            6.146
-Output buffer                5.282
+Output buffer                5.039
 Divider chain                3.382
 Charge pump and buffer       2.495
-Bias                         0.4185
+Bias                         0.3822
 PFD                          0.1415
 Reference path and counters  0.0417
 Peak detector                0.03314
@@ -225,20 +225,38 @@ The model bench's margin and crossover over every band and the landing zone, wit
 =====================================  =====  =====  =====
 Figure                                 tt     slow   fast
 =====================================  =====  =====  =====
-Least margin, Icp 5 % low (deg)        58.66  56.25  60.79
-Least margin, Icp 5 % high (deg)       57.07  54.37  59.7
-Lowest crossover, Icp 5 % low (MHz)    2.006  2.02   2.084
-Highest crossover, Icp 5 % high (MHz)  3.918  3.68   3.909
+Least margin, Icp 5 % low (deg)        58.67  56.23  60.8
+Least margin, Icp 5 % high (deg)       57.08  54.35  59.72
+Lowest crossover, Icp 5 % low (MHz)    2.008  2.025  2.095
+Highest crossover, Icp 5 % high (MHz)  3.918  3.683  3.909
 =====================================  =====  =====  =====
+
+The model bench's estimate of the locked loop's jitter at tt, by source, is listed below. Every figure is an estimate, and the reference is taken as a crystal oscillator (section 6).
+
+===================================================  ======
+Figure                                               tt
+===================================================  ======
+Integrated jitter, 10 kHz to 40 MHz (ps)             0.4756
+VCO (fs)                                             80.68
+Pump and PFD (fs)                                    381
+Crystal reference (assumed) (fs)                     88.15
+Dividers and reference path (fs)                     256.6
+Filter R1 (fs)                                       29.5
+Output buffer (fs)                                   5.39
+VCO supply at 10 nV/sqrt(Hz), not in the total (fs)  133.1
+Locked phase noise at 100 kHz (dBc/Hz)               -112.2
+Locked phase noise at 1 MHz (dBc/Hz)                 -111.4
+Locked phase noise at 10 MHz (dBc/Hz)                -114.8
+===================================================  ======
 
 The vco bench's figures outside the locked rows are listed below.
 
 ================================================  ======  ======  ======
 Figure                                            tt      slow    fast
 ================================================  ======  ======  ======
-Worst tank device voltage at the preset code (V)  2.098   1.967   2.226
-Supply pushing at the lock band (MHz/V)           -415.9  -457.8  -404.5
-Core current at the trimmed code (mA)             5.791   5.701   6.155
+Worst tank device voltage at the preset code (V)  2.098   1.968   2.226
+Supply pushing at the lock band (MHz/V)           -416.3  -457.8  -402.6
+Core current at the trimmed code (mA)             5.791   5.701   6.157
 Trimmed tail code                                 12      13      11
 ================================================  ======  ======  ======
 
@@ -249,25 +267,25 @@ Figure                                        tt      slow     fast
 ============================================  ======  =======  ======
 Phase noise at 1 MHz (dBc/Hz)                 -115    -115.5   -115.2
 Core and tank alone at 1 MHz (dBc/Hz)         -116.9  -116.7   -117.4
-Tail line at 1 MHz (dBc/Hz)                   -119.8  -123     -119.4
-Tail line under the core (dB)                 2.941   6.337    1.985
-Varactor bias under the core (dB)             13.74   11.8     14.97
+Tail line at 1 MHz (dBc/Hz)                   -119.8  -123     -119.3
+Tail line under the core (dB)                 2.979   6.337    1.96
+Varactor bias under the core (dB)             13.73   11.8     14.96
 Tank-loss estimate at 1 MHz (dBc/Hz)          -130.4  -128.7   -132
 Tail device noise current (pA/sqrt(Hz))       30.09   31.05    28.84
-Tail pushing (MHz/mA)                         -47.77  -32.21   -52.25
-Supply pushing (MHz/V)                        -405.7  -444.7   -391.9
+Tail pushing (MHz/mA)                         -47.62  -32.2    -52.41
+Supply pushing (MHz/V)                        -405.9  -444.5   -389.9
 Supply share at 10 nV/sqrt(Hz) (dBc/Hz)       -110.8  -110     -111.2
 Phase noise with that supply (dBc/Hz)         -109.4  -109     -109.7
-Supply density for -110 dBc/Hz (nV/sqrt(Hz))  9.101   8.531    9.521
+Supply density for -110 dBc/Hz (nV/sqrt(Hz))  9.099   8.535    9.563
 Band                                          1       0        1
 Tail code                                     12      13       11
 Amplitude (V)                                 1.708   1.612    1.811
-ISF rms                                       0.9214  0.8381   0.95
-Share of core devices (%)                     56.86   67.89    53.52
-Share of coil loss (%)                        4.827   6.75     3.712
-Share of varactor bias (%)                    2.727   5.083    1.912
-Share of tail mirror (%)                      32.47   17.83    37.34
-Share of tail bias input (%)                  0.2986  0.07008  0.6827
+ISF rms                                       0.9224  0.8382   0.9504
+Share of core devices (%)                     57.01   67.89    53.42
+Share of coil loss (%)                        4.841   6.752    3.706
+Share of varactor bias (%)                    2.739   5.083    1.914
+Share of tail mirror (%)                      32.28   17.83    37.48
+Share of tail bias input (%)                  0.297   0.07013  0.6856
 ============================================  ======  =======  ======
 
 .. end of results
@@ -364,21 +382,21 @@ inductance_sweep.png           Coil and core choice (doc/vco.rst)
 Every unmet row and every part not built yet is listed in
 ``signoff/pending``, with its figure and, for a row of the specification,
 its recorded attempts in ``doc/attempts``. The rows below are missed at a
-sign-off corner.
+sign-off corner in the CI run of commit d6f6657 (section 5).
 
 =========================  =====================  ========  ====================================
 Row                        Worst figure           Limit     Attempts
 =========================  =====================  ========  ====================================
 vco_coverage_high          4.105 GHz at tt        4.40      vco_tuning 1-3 (best 4.244)
 vco_band_step_low          0.744 % at fast        1.0       vco_tuning 1-3 (best 0.817)
-vco_band_step_high         1.461 % at slow        1.4       vco_tuning 1-3
+vco_band_step_high         1.463 % at slow        1.4       vco_tuning 1-3
 vco_band_span_typical      1.97 at tt             2.5       vco_tuning 2-4
 vco_band_span              1.73 at slow           2.1       vco_tuning 2-4
 vco_kvco_low               77.7 MHz/V at slow     80        vco_tuning 2-4
-vco_kvco_flatness          27.2 % at slow         25        vco_tuning 2-4
+vco_kvco_flatness          26.6 % at slow         25        vco_tuning 2-4
 vco_device_voltage         2.226 V at fast        1.95      vco_tuning 1-4
-vco_tail_line_noise        1.99 dB at fast        10        vco_phase_noise 2-4
-phase_margin_icp_high      54.37 deg at slow      55        phase_margin_icp_high 1-4
+vco_tail_line_noise        1.96 dB at fast        10        vco_phase_noise 2-4
+phase_margin_icp_high      54.35 deg at slow      55        phase_margin_icp_high 1-4
 peakdet_trip (3 rows)      90.59 % at slow        85-90     trim_edge 1-4
 trim_edge                  +1.59 codes at slow    +-1       trim_edge 1-4
 pump_power                 4.49 mW at tt          1.5       pump_power 1-3
