@@ -1018,3 +1018,20 @@ Pump codes read after the model's runs
    finish, so restoring that file while a model run is in progress changed
    the run's result without a message. One run of attempt 2 was discarded
    for this reason.
+
+14 Crossings runner
+===================
+
+Library cells left out of the crossing netlist
+   The first crossing runs failed the divider, counter, refpath and
+   refpath_hold benches with an unknown subcircuit dff, because the runner's
+   netlist held only the cells each bench lists and not the library cells
+   under them. It now adds each bench cell's library cells once, and its
+   netlist matches signoff's for the pump bench subcircuit by subcircuit.
+
+Crossing tables written from one checkout's results
+   A subset run replaces only its own records in build/crossings/results.txt,
+   but the records are kept in the checkout that made them. A subset rerun
+   in another checkout wrote doc/crossings.rst with that subset alone. The
+   earlier records were joined back by bench before the tables were written
+   again, so every table now names the commit of its own runs.
