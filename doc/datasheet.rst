@@ -419,3 +419,17 @@ The jitter's divider share applies the converter's edge jitter to every
 stage, so it is an overestimate. No regulator for the VCO's supply is part
 of the block, and the supply must stay under the density stated in
 section 6.
+
+10 Release check
+================
+
+``signoff run signoff/kisora.toml --release`` was tried on commit d6f6657
+on 2026-12-23, in a clean clone at the lowest scheduling priority beside
+the CI run of the same commit. It ended in SIGNOFF FAIL (spec 67 of 101
+items, faults 3 of 4). The vco, vco_noise, model and part of the pump runs
+passed their benches' own time limits on the shared machine and gave no
+value, and the filter fault then found phase_margin failing without the
+fault. ``signoff run signoff/vco_caps.toml --release`` ended in SIGNOFF
+PASS. The release bars let no open row stand, so the kisora release fails
+while the rows of section 9 are open. It was not repeated on an idle
+machine.
