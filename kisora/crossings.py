@@ -18,6 +18,8 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kisora import spice
+
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = ROOT / "signoff" / "kisora.toml"
 OUTPUT  = ROOT / "build" / "crossings"
@@ -25,7 +27,6 @@ RESULTS = OUTPUT / "results.txt"
 DOC     = ROOT / "doc" / "crossings.rst"
 
 MOST_JOBS    = 2
-POLL_SECONDS = 0.5
 
 Case  = namedtuple("Case", "name process vdd temp passive")
 Bench = namedtuple("Bench", "name block sample corner default")
@@ -296,18 +297,6 @@ def environment(case, bench, folder, init_folder, corner_name):
     return os.environ | added
 
 
-def wait(process, deadline):
-    """(exit code, CPU seconds of the process and its children), or None past the deadline."""
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return process.returncode, usage.ru_utime + usage.ru_stime
-        if deadline is not None and time.monotonic() > deadline:
-            return None
-        time.sleep(POLL_SECONDS)
-
-
 def run_bench(config, case, bench, output, commit):
     """Run one command bench at one case in its own folder; returns its records."""
     folder = output / case.name / bench.name
@@ -335,10 +324,10 @@ def run_bench(config, case, bench, output, commit):
             process = subprocess.Popen(["bash", "-e", "-o", "pipefail", "-c", entry["command"]], cwd=ROOT,
                                        env=env, stdout=out, stderr=log, stdin=subprocess.DEVNULL,
                                        start_new_session=True)
-            done = wait(process, time.monotonic() + 60 * minutes)
+            done = spice.reap(process, time.monotonic() + 60 * minutes)
             if done is None:
                 os.killpg(process.pid, signal.SIGKILL)
-                _, cpu = wait(process, None)
+                _, cpu = spice.reap(process, float("inf"))
                 failure = f"timed out after {minutes} minutes"
             else:
                 code, cpu = done

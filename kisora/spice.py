@@ -95,7 +95,7 @@ def on_sparse(deck):
 
 # ---- batch run ----------------------------------------------------------------
 
-def _wait(process, limit):
+def reap(process, limit):
     """Reap the process and return (exit code, CPU seconds), or None past limit."""
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
@@ -138,10 +138,10 @@ def _batch(deck, folder, name, minutes, where):
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        done = _wait(process, time.monotonic() + 60 * minutes)
+        done = reap(process, time.monotonic() + 60 * minutes)
         if done is None:
             process.kill()
-            _, cpu = _wait(process, float("inf"))
+            _, cpu = reap(process, float("inf"))
             print(f"ngspice {name} ({where}): stopped after {cpu:.1f} s CPU", file=sys.stderr, flush=True)
             raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     returncode, cpu = done
