@@ -517,7 +517,7 @@ readers and the wrapper.
 pll_ctrl is placed and routed on sky130hd by the stock OpenROAD-flow-scripts
 flow. ``kisora/benches/flow.py`` runs the flow's make targets from synthesis to
 finish with ``flow/config.mk`` in a folder of its own (``$SIGNOFF_DIR``, or
-``build/flow`` when it is run by hand) with one OpenROAD thread. It then times
+``build/flow`` when it is run outside signoff, as ``make flow-plot`` does) with one OpenROAD thread. It then times
 the final database in ``flow/report.tcl``. The settings are listed below.
 
 .. list-table::

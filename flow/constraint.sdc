@@ -2,7 +2,7 @@
 # constraint.sdc  pll_ctrl timing at 80 MHz
 # ----------------------------------------------------------------------------
 
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC_TCL)
 
 current_design pll_ctrl
 

@@ -108,3 +108,12 @@ def test_failed_step_raises(tmp_path):
     (tmp_path / "Makefile").write_text("synth:\n\t@echo no netlist\n\t@false\n")
     with pytest.raises(FlowError, match="step synth failed"):
         flow.make(tmp_path, dict(os.environ), tmp_path, "synth", tmp_path / "synth.log")
+
+
+def test_missing_signoff_helpers_raise(monkeypatch, tmp_path):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: str(tmp_path / "bin" / tool))
+    with pytest.raises(FlowError, match="sdc.tcl is not beside the signoff command"):
+        flow.environment(tmp_path / "work")

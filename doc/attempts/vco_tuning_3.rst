@@ -79,9 +79,9 @@ pF at tt and 3.70 pF at slow. ``signoff sim signoff/kisora.toml vco_noise
 --corner tt`` gave -114.0 dBc/Hz (vco_phase_noise), a varactor margin of
 14.1 dB and a tail-line margin of 1.79 dB.
 
-The planted fault vco_quarter_nmos_pair was then checked by hand: the
-fault's patch applied to a copy of the project with this bank, and the
-startup bench run there at slow (``signoff sim signoff/kisora.toml startup
+The planted fault vco_quarter_nmos_pair was then checked outside signoff's
+fault run: the fault's patch was applied to a copy of the project with this
+bank, and the startup bench run there at slow (``signoff sim signoff/kisora.toml startup
 --corner slow``). The faulted core gave a loop gain of 3.13 at 3.778 GHz,
 which passes startup_gain (at least 3), so the fault is no longer caught.
 The faulted core gave 2.944 on commit b6a953e. Band 15 at vctrl 0.4 V lies

@@ -114,9 +114,17 @@ def environment(work):
         if path is None:
             raise FlowError(f"{tool} is not on PATH")
         settings[variable] = path
+
+    # The SDC's port budgets use the helpers that ship beside the signoff command.
+    signoff = shutil.which("signoff")
+    helpers = Path(signoff).resolve().parent.parent / "sdc.tcl" if signoff else None
+    if helpers is None or not helpers.is_file():
+        raise FlowError("sdc.tcl is not beside the signoff command on PATH")
+
     settings.update({
         "TMPDIR": "/tmp",
         "KISORA_ROOT": str(ROOT),
+        "SIGNOFF_SDC_TCL": str(helpers),
         "KISORA_REPORT": str(work / "kisora_report.txt"),
         "DESIGN_CONFIG": str(CONFIG),
         "WORK_HOME": str(work),
@@ -158,7 +166,7 @@ def run_flow(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
 
-    # A run by hand starts from scratch, as one under signoff does.
+    # A run outside signoff starts from scratch, as one under signoff does.
     if "SIGNOFF_DIR" not in os.environ and work.exists():
         shutil.rmtree(work)
 
