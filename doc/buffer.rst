@@ -101,10 +101,8 @@ power_mw        Mean current of the buffer's own supply times vdd, so the
 reference_ua    Mean current from ib_clk into ibias
 ==============  ==========================================================
 
-The same deck runs at the four corner crossings with
-``python3 -m kisora.benches.cmlbuf --crossings``, which builds each case's
-model header as the divider's crossing script does and prints
-CROSSING.FIGURE lines. That mode runs outside sign-off.
+The same bench runs at the four corner crossings with
+``make crossings BLOCKS=cmlbuf``, outside sign-off (``doc/crossings.rst``).
 
 4.2 Results
 -----------
@@ -136,8 +134,11 @@ were chosen from these runs, since 75 and 324 units gave up to 10.21 mW at tt.
 4.3 Crossings
 -------------
 
-The crossings were run with ``python3 -m kisora.benches.cmlbuf --crossings``
-at commit 4702fd2 on 2026-12-23. The results are listed below.
+The crossings were first run at commit 4702fd2 on 2026-12-23 with a
+crossing mode of the bench that ``make crossings`` has since replaced. The
+results are listed below. ``make crossings BENCHES=cmlbuf,bias,cpump`` on
+the final cells (2026-12-23, ``doc/crossings.rst``) gave the same swings to
+three digits.
 
 ===================================================  ==========  ========  ============
 Case                                                 swing_vppd  power_mw  reference_ua

@@ -343,7 +343,7 @@ bench or run that now covers each, are listed below. A cover marked
      - The buffer takes ib_clk, a bandgap-over-res_high_po current from the
        pump leg, through a mirror of equal 2/1 um units, with its gate bias at
        0.66 vdd and an LVT first pair. ``cmlbuf`` rows cmlbuf_swing and
-       cmlbuf_power at tt, slow and fast, and ``cmlbuf --crossings`` at the
+       cmlbuf_power at tt, slow and fast, and ``make crossings BLOCKS=cmlbuf`` at the
        four crossings (least swing 0.664 Vppd at slow, 0.771 Vppd at the
        crossings, in the runs of ``doc/buffer.rst``).
    * - SR-15

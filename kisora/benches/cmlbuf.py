@@ -2,14 +2,9 @@
 # cmlbuf.py  Output buffer swing and power bench
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
-import tempfile
-from pathlib import Path
 
 from kisora import spice
-from kisora.crossings import CASES, header
 from kisora.bias import swing
 from kisora.measure import MeasureError
 
@@ -69,51 +64,7 @@ quit
     return figures
 
 
-# ---- corner crossings ----------------------------------------------------------
-# Run outside sign-off with the kit's corner files, as the divider's crossings
-# are, and printed as CROSSING.FIGURE lines.
-
-def crossing_info(folder, case):
-    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    if not spinit.is_file():
-        raise spice.SimulationError(f"{spinit} is missing from the PDK")
-    parts = []
-    for cell in CELLS:
-        path = spice.ROOT / "build" / "sch" / f"{cell}.spice"
-        if not path.is_file():
-            raise spice.SimulationError(f"{path} is missing: run make netlists")
-        parts.append(path.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
-    (folder / "header.spice").write_text(header(case))
-    (folder / "cells.spice").write_text("\n".join(parts))
-    return {"vdd": case.vdd, "temp": case.temp, "header": folder / "header.spice",
-            "netlist": folder / "cells.spice", "folder": folder}
-
-
-def crossings(root):
-    failed = False
-    for case in CASES:
-        name = case.name
-        try:
-            figures = measure(crossing_info(root / name, case))
-        except (spice.SimulationError, MeasureError) as error:
-            print(f"{name}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for key, value in figures.items():
-            print(f"{name}.{key} = {value:.6g}")
-    return 1 if failed else 0
-
-
 def main():
-    parser = argparse.ArgumentParser(description="Output buffer bench at a sign-off corner or at the crossings.")
-    parser.add_argument("--crossings", action="store_true", help="run the four corner crossings instead")
-    parser.add_argument("--folder", type=Path, default=None, help="crossing run folder (default: a temporary one)")
-    arguments = parser.parse_args()
-    if arguments.crossings:
-        return crossings((arguments.folder or Path(tempfile.mkdtemp(prefix="cmlbuf_crossings_"))).resolve())
-
     for name, value in measure(spice.corner()).items():
         print(f"{name} = {value:.6g}")
     return 0
