@@ -184,6 +184,15 @@ def measures(text):
     return found
 
 
+def restate(text, temp, vdd):
+    """A corner header with its temperature and supply replaced."""
+    text, temps = re.subn(r"(?im)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text)
+    text, supplies = re.subn(r"(?im)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError("the corner header does not hold one .temp and one vdd parameter")
+    return text
+
+
 def preamble(info, extra=()):
     """Deck lines that load the corner's models and the cells under test."""
     lines = [f".include {info['header']}", f".include {info['netlist']}"]

@@ -170,3 +170,25 @@ def test_a_point_lost_twice_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="source stepping"):
         spice.run(DIVIDER.format(value="3k"), tmp_path, "divider")
     assert len(decks) == 2
+
+
+# ---- restated corner ----------------------------------------------------------
+
+HEADER = "* fast\n.include models.spice\n.option seed=1\n.temp -40\n.param vdd=1.89\n"
+
+
+def test_restate_replaces_temperature_and_supply():
+    text = spice.restate(HEADER, 125, 1.71)
+    assert ".temp 125\n" in text and ".param vdd=1.71\n" in text
+    assert "-40" not in text and "1.89" not in text
+    assert ".include models.spice" in text
+
+
+def test_restate_fails_on_a_header_without_a_supply():
+    with pytest.raises(spice.SimulationError):
+        spice.restate(HEADER.replace(".param vdd=1.89\n", ""), 125, 1.89)
+
+
+def test_restate_fails_on_two_temperatures():
+    with pytest.raises(spice.SimulationError):
+        spice.restate(HEADER + ".temp 27\n", 125, 1.89)

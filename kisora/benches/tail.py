@@ -54,14 +54,7 @@ class TailError(RuntimeError):
 def header(info, case):
     """The corner's header, with temperature and supply replaced for the hot, low case."""
     text = info["header"].read_text()
-    if case is None:
-        return text
-    temp, vdd = case
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", text)
-    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
-    if temps != 1 or supplies != 1:
-        raise TailError("the corner header does not hold one .temp and one vdd parameter")
-    return text
+    return text if case is None else spice.restate(text, *case)
 
 
 def deck(info, folder, name, sources, control, case=None):
