@@ -18,9 +18,9 @@ C {iopin.sym} -600 420 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 480 0 0 {name=p9 lab=vss}
 T {tank rails} -140 -160 0 0 0.3 0.3 {}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 lab=tankp}
-N -100 -100 -100 2470 {lab=tankp}
+N -100 -100 -100 2070 {lab=tankp}
 C {lab_pin.sym} 900 -100 0 1 {name=l2 lab=tankn}
-N 900 -100 900 2470 {lab=tankn}
+N 900 -100 900 2070 {lab=tankn}
 T {bank bit 0} 300 -100 0 0 0.3 0.3 {}
 N -100 -30 100 -30 {lab=tankp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CA0 model=cap_mim_m3_1 W=5.45 L=5.45 MF=1 spiceprefix=X}
@@ -283,12 +283,3 @@ C {sky130_fd_pr/res_high_po.sym} 600 2250 0 0 {name=RGB2 W=1.41 L=5.64 model=res
 T {mirror of RGA2} 620 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 2250 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 600 2280 0 1 {name=l83 lab=vctrl}
-T {fixed capacitance} 300 2400 0 0 0.3 0.3 {}
-N -100 2470 100 2470 {lab=tankp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2500 0 0 {name=CPA model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
-T {centres the coverage} 120 2480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 2530 0 0 {name=l84 lab=vss}
-N 700 2470 900 2470 {lab=tankn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2500 0 0 {name=CPB model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
-T {mirror of CPA} 720 2480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 2530 0 1 {name=l85 lab=vss}

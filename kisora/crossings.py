@@ -32,12 +32,21 @@ Case  = namedtuple("Case", "name process vdd temp passive")
 Bench = namedtuple("Bench", "name block sample corner default")
 
 # ---- crossings ---------------------------------------------------------------
-#  name              fets  vdd    temp  res/cap
+# The last six hold the supply and temperature ends that the sign-off corners
+# do not pair: hot at the high supply, where the tuning range sits lowest, and
+# cold at the low supply, where it sits highest.
+#  name                     fets  vdd    temp  res/cap
 CASES = [
-    Case("slow_cold",    "ss", 1.71,  -40, "high"),
-    Case("fast_hot_low", "ff", 1.71,  125, "low"),
-    Case("slow_passive", "ss", 1.71,  125, "low"),
-    Case("fast_passive", "ff", 1.89,  -40, "high"),
+    Case("slow_cold",           "ss", 1.71,  -40, "high"),
+    Case("fast_hot_low",        "ff", 1.71,  125, "low"),
+    Case("slow_passive",        "ss", 1.71,  125, "low"),
+    Case("fast_passive",        "ff", 1.89,  -40, "high"),
+    Case("typical_hot_high",    "tt", 1.89,  125, "typical"),
+    Case("slow_hot_high",       "ss", 1.89,  125, "high"),
+    Case("fast_hot_high",       "ff", 1.89,  125, "low"),
+    Case("fast_hot_high_cap",   "ff", 1.89,  125, "high"),
+    Case("typical_cold_low",    "tt", 1.71,  -40, "typical"),
+    Case("fast_cold_low",       "ff", 1.71,  -40, "low"),
 ]
 
 # Sign-off corner with the same transistors, for benches that read a
@@ -141,13 +150,15 @@ def header(case, options="", seed=None):
     """Models, temperature and supply of a case, as signoff writes them for a corner.
 
     The kit pairs its passive corners with typical transistors only, so the
-    res and cap files of the section are swapped for the case's.
+    res and cap files of the section are swapped for the case's, unless the
+    case keeps them typical.
     """
     text = "\n".join(library_cards(case.process, seed is not None))
     if "res_nom" not in text or "cap_nom" not in text:
         raise CrossingError(f"the kit's section {case.process} names no passive corner to replace")
-    text = text.replace("res_nom", f"res_{case.passive}").replace("cap_nom", f"cap_{case.passive}")
-    text = text.replace("res_typical__cap_typical", f"res_{case.passive}__cap_{case.passive}")
+    if case.passive != "typical":
+        text = text.replace("res_nom", f"res_{case.passive}").replace("cap_nom", f"cap_{case.passive}")
+        text = text.replace("res_typical__cap_typical", f"res_{case.passive}__cap_{case.passive}")
     lines = [f"* {case.name}", text, f".option seed={seed or 1} {options}".rstrip(),
              f".temp {case.temp}", f".param vdd={case.vdd}"]
     return "\n".join(lines) + "\n"

@@ -11,10 +11,11 @@ import numpy as np
 from kisora.spice import ROOT
 
 # ---- sizes (um, nH) -----------------------------------------------------------------
-# Coil and core widths are the inductance sweep's choice (python3 -m kisora.sweep).
-# Bank, varactors and the fixed capacitor were sized on the vco bench.
+# Core widths are the inductance sweep's choice (python3 -m kisora.sweep). The
+# coil sits 5 % under the sweep's 1.6 nH, and it, the bank and the varactors
+# were sized on the vco and vco_hot benches.
 SIZES = {
-    "coil_nh":        1.6,
+    "coil_nh":        1.52,
     "nmos_w":         140,
     "pmos_w":         364,
     "unit_cap_w":     5.45,
@@ -24,7 +25,6 @@ SIZES = {
     "varactor_l":     0.5,
     "coupling_w":     23.1,
     "coupling_lvt_w": 9.6,
-    "pad_w":          6.8,
     "gate_res_w":     1.41,
     "gate_res_l":     5.64,
     "bank_res_l":     40.0,

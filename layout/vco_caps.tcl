@@ -67,7 +67,7 @@ proc place {name device x y turn args} {
 
 # ---- floorplan --------------------------------------------------------------------
 # Bank rows from the MSB down, the inverters and the bias divider on the axis,
-# varactor slices and fixed capacitors below. The tank rails are metal5.
+# varactor slices below. The tank rails are metal5.
 
 set rows    {0 -48 1 -38 2 -25 3 -8}
 set arrays  {0 {1 1} 1 {2 1} 2 {2 2} 3 {4 2}}
@@ -240,7 +240,7 @@ stack 0 -71.0 1 3
 # ---- vss trunk and line -----------------------------------------------------------
 rect metal3 -0.3 $trunk_top 0.3 -73.4
 stack 0 -73.2 2 3
-rect metal2 -58.5 -73.4 58.5 -73.0
+rect metal2 -1.0 -73.4 1.0 -73.0
 pin vss metal3 0 -30
 
 # ---- bias divider -------------------------------------------------------------------
@@ -262,9 +262,9 @@ square via2 0 -102 0.4
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
 # The fingers stay narrow, because the kit's width binning moves the C-V curve
 # with the finger width: 6.55 um fingers in slice 1 spread Kvco by 0.6 points at tt.
-foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
-    -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2 CPA
-     1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2 CPB
+foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
+    -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2
+     1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2
 } {
     set turn [expr {$sign > 0 ? "mirror" : 0}]
 
@@ -301,13 +301,6 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2 fixed} {
     rect metal2 [side $sign 27.8] -99.8 [side $sign 43.5] -98.8
     stack [side $sign 43.2] -99.5 2 3
     rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] -88.5
-
-    # fixed capacitor, bottom plate to the vss line
-    place $fixed sky130_fd_pr__cap_mim_m3_1 [side $sign 55] -78 $turn w 6.8 l 6.8
-    square via4 [side $sign 55] -78 1.18
-    rect metal5 [side $sign [expr {$rail - 1.5}]] -76 [side $sign 53] -80
-    rect metal3 [side $sign 54.5] -74.6 [side $sign 55.5] -72.9
-    square via2 [side $sign 55] -73.2 0.4
 }
 
 # ---- vdd and vctrl lines ---------------------------------------------------------------

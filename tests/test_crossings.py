@@ -157,6 +157,16 @@ def test_a_sample_draws_mismatch_with_its_seed():
 
 
 @needs_pdk
+def test_typical_passives_stay_as_the_kit_pairs_them():
+    text = crossings.header(Case("typical_hot_high", "tt", 1.89, 125, "typical"))
+    assert "parameters_fet_tt.spice" in text
+    assert "parameters_res_nom.spice" in text and "parameters_cap_nom.spice" in text
+    assert "rescap/res_typical__cap_typical.spice" in text
+    assert "res_low" not in text and "res_high" not in text
+    assert text.rstrip().endswith(".temp 125\n.param vdd=1.89")
+
+
+@needs_pdk
 def test_an_unknown_process_fails():
     with pytest.raises(CrossingError):
         crossings.header(Case("nokit", "xx", 1.8, 27, "low"))
