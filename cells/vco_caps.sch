@@ -219,12 +219,12 @@ C {lab_pin.sym} 1180 1830 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1200 1860 0 1 {name=l59 lab=vss}
 T {varactor slice 1} 300 1600 0 0 0.3 0.3 {}
 N -100 1670 100 1670 {lab=tankp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=CCA1 model=cap_mim_m3_1 W=23.1 L=23.1 MF=1 spiceprefix=X}
-T {near 4x the slice maximum, wide gate swing} 120 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=CCA1 model=cap_mim_m3_1 W=21.57 L=21.57 MF=1 spiceprefix=X}
+T {3.7x the slice maximum, sets Kvco and the vctrl load} 120 1680 0 0 0.2 0.2 {}
 N 100 1730 100 1760 {lab=gatea1}
 N 100 1760 280 1760 {lab=gatea1}
 C {lab_pin.sym} 100 1760 0 0 {name=l60 lab=gatea1}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=72 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=MVA1 L=0.5 W=66.857 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 T {regular threshold, C-V step near 0.85 V} 340 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 1760 0 1 {name=l62 lab=vdd}
@@ -235,12 +235,12 @@ T {low for noise and fast settling} 220 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1850 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 200 1880 0 0 {name=l65 lab=vctrl}
 N 700 1670 900 1670 {lab=tankn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1700 0 0 {name=CCB1 model=cap_mim_m3_1 W=23.1 L=23.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1700 0 0 {name=CCB1 model=cap_mim_m3_1 W=21.57 L=21.57 MF=1 spiceprefix=X}
 T {mirror of CCA1} 720 1680 0 0 0.2 0.2 {}
 N 700 1730 700 1760 {lab=gateb1}
 N 700 1760 520 1760 {lab=gateb1}
 C {lab_pin.sym} 700 1760 0 1 {name=l66 lab=gateb1}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=72 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 1 {name=MVB1 L=0.5 W=66.857 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 T {mirror of MVA1} 380 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 1730 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 480 1760 0 0 {name=l68 lab=vdd}
@@ -252,12 +252,12 @@ C {lab_pin.sym} 580 1850 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 600 1880 0 1 {name=l71 lab=vctrl}
 T {varactor slice 2} 300 2000 0 0 0.3 0.3 {}
 N -100 2070 100 2070 {lab=tankp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2100 0 0 {name=CCA2 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
-T {near 4x the slice maximum, wide gate swing} 120 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2100 0 0 {name=CCA2 model=cap_mim_m3_1 W=8.92 L=8.92 MF=1 spiceprefix=X}
+T {3.7x the slice maximum, as slice 1} 120 2080 0 0 0.2 0.2 {}
 N 100 2130 100 2160 {lab=gatea2}
 N 100 2160 280 2160 {lab=gatea2}
 C {lab_pin.sym} 100 2160 0 0 {name=l72 lab=gatea2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2160 0 0 {name=MVA2 L=0.5 W=13 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2160 0 0 {name=MVA2 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {low threshold, C-V step near 1.25 V} 340 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2130 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 320 2160 0 1 {name=l74 lab=vdd}
@@ -268,12 +268,12 @@ T {low for noise and fast settling} 220 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 2250 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 200 2280 0 0 {name=l77 lab=vctrl}
 N 700 2070 900 2070 {lab=tankn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CCB2 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CCB2 model=cap_mim_m3_1 W=8.92 L=8.92 MF=1 spiceprefix=X}
 T {mirror of CCA2} 720 2080 0 0 0.2 0.2 {}
 N 700 2130 700 2160 {lab=gateb2}
 N 700 2160 520 2160 {lab=gateb2}
 C {lab_pin.sym} 700 2160 0 1 {name=l78 lab=gateb2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2160 0 1 {name=MVB2 L=0.5 W=13 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2160 0 1 {name=MVB2 L=0.5 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror of MVA2} 380 2200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 2130 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 480 2160 0 0 {name=l80 lab=vdd}

@@ -12,19 +12,19 @@ from kisora.spice import ROOT
 
 # ---- sizes (um, nH) -----------------------------------------------------------------
 # Core widths are the inductance sweep's choice (python3 -m kisora.sweep). The
-# coil sits 5 % under the sweep's 1.6 nH, and it, the bank and the varactors
+# coil sits 4 % under the sweep's 1.6 nH, and it, the bank and the varactors
 # were sized on the vco and vco_hot benches.
 SIZES = {
-    "coil_nh":        1.52,
+    "coil_nh":        1.535,
     "nmos_w":         140,
     "pmos_w":         364,
     "unit_cap_w":     5.45,
     "switch_w":       19,
-    "varactor_w":     72,
-    "varactor_lvt_w": 13,
+    "varactor_w":     66.857,
+    "varactor_lvt_w": 12,
     "varactor_l":     0.5,
-    "coupling_w":     23.1,
-    "coupling_lvt_w": 9.6,
+    "coupling_w":     21.57,
+    "coupling_lvt_w": 8.92,
     "gate_res_w":     1.41,
     "gate_res_l":     5.64,
     "bank_res_l":     40.0,

@@ -5,7 +5,7 @@
 * stands for the winding's capacitance to substrate, 30 fF per nH at each end.
 
 .subckt coil tankp tankn
-.param l_diff  = 1.52n
+.param l_diff  = 1.535n
 .param r_loss  = {2 * 3.14159265 * 4e9 * l_diff / 10}
 .param c_shunt = {30f * l_diff / 1n}
 
