@@ -8,18 +8,18 @@ function automatic logic [2:0] pump_code(input logic [3:0] band);
   case (band)
     4'd0:  pump_code = 3'd3;
     4'd1:  pump_code = 3'd3;
-    4'd2:  pump_code = 3'd4;
+    4'd2:  pump_code = 3'd3;
     4'd3:  pump_code = 3'd4;
     4'd4:  pump_code = 3'd4;
-    4'd5:  pump_code = 3'd5;
-    4'd6:  pump_code = 3'd5;
+    4'd5:  pump_code = 3'd4;
+    4'd6:  pump_code = 3'd4;
     4'd7:  pump_code = 3'd5;
-    4'd8:  pump_code = 3'd6;
-    4'd9:  pump_code = 3'd6;
+    4'd8:  pump_code = 3'd5;
+    4'd9:  pump_code = 3'd5;
     4'd10: pump_code = 3'd6;
     4'd11: pump_code = 3'd6;
-    4'd12: pump_code = 3'd7;
-    4'd13: pump_code = 3'd7;
+    4'd12: pump_code = 3'd6;
+    4'd13: pump_code = 3'd6;
     4'd14: pump_code = 3'd7;
     4'd15: pump_code = 3'd7;
   endcase
