@@ -105,7 +105,7 @@ loop-noise-plot: deps
 	$(PYTHON) -m kisora.plot_loop_noise --run $(NOISE_RUN) --caption "$(CAPTION)"
 
 # ---- corner crossings ------------------------------------------------------
-# Outside CI. Each block's shortest bench at the four crossings, two runs at a
+# Outside CI. Each block's shortest bench at the ten crossings, two runs at a
 # time, then the tables of doc/crossings.rst from build/crossings/results.txt.
 # BLOCKS=, BENCHES= or CASES= picks a subset: make crossings BLOCKS=cmlbuf
 .PHONY: crossings

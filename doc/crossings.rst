@@ -13,17 +13,26 @@ The sign-off corners pair slow transistors with the hot end, the low supply
 and high passives, and fast transistors with the cold end, the high supply and
 low passives. The specification's ranges (1.71-1.89 V, -40 to 125 C, res and
 cap low or high) also allow the other pairings. Before the corners count as
-closed, each block's shortest bench is run once at the four crossings listed
-below, outside CI, and judged against the rows that read its figures.
+closed, each block's shortest bench is run once at the crossings listed
+below, outside CI, and judged against the rows that read its figures. The
+first four cross the corners' pairings. The last six hold the supply and
+temperature ends that no corner pairs, hot at the high supply and cold at
+the low supply, where the VCO's tuning range sits lowest and highest.
 
-=============  ====  ======  ======  ===========  ============================
-Case           FETs  vdd     temp    res and cap  Crossing
-=============  ====  ======  ======  ===========  ============================
-slow_cold      ss    1.71 V  -40 C   high         slow and cold
-fast_hot_low   ff    1.71 V  125 C   low          fast and hot at low supply
-slow_passive   ss    1.71 V  125 C   low          passives against transistors
-fast_passive   ff    1.89 V  -40 C   high         passives against transistors
-=============  ====  ======  ======  ===========  ============================
+==================  ====  ======  ======  ===========  ============================
+Case                FETs  vdd     temp    res and cap  Crossing
+==================  ====  ======  ======  ===========  ============================
+slow_cold           ss    1.71 V  -40 C   high         slow and cold
+fast_hot_low        ff    1.71 V  125 C   low          fast and hot at low supply
+slow_passive        ss    1.71 V  125 C   low          passives against transistors
+fast_passive        ff    1.89 V  -40 C   high         passives against transistors
+typical_hot_high    tt    1.89 V  125 C   typical      hot at high supply
+slow_hot_high       ss    1.89 V  125 C   high         hot at high supply
+fast_hot_high       ff    1.89 V  125 C   low          hot at high supply
+fast_hot_high_cap   ff    1.89 V  125 C   high         hot at high supply, passives
+typical_cold_low    tt    1.71 V  -40 C   typical      cold at low supply
+fast_cold_low       ff    1.71 V  -40 C   low          cold at low supply
+==================  ====  ======  ======  ===========  ============================
 
 Every run is nominal, except the two benches marked with one sample in
 section 2, which draw the kit's mismatch with the seed of the first sample
@@ -62,7 +71,7 @@ The loop filter has no bench of its own. Its R1 and C1 are measured in cpump
 The following benches are not in the default set:
 
 * vco (the bank range, Kvco and amplitude rows) has no short form. It sweeps
-  16 bands at 9 control points in about 4.5 CPU-minutes a case, and is run
+  16 bands at 9 control points in about 5-6.5 CPU-minutes a case, and is run
   with ``make crossings BENCHES=vco``.
 * model rests on every block above and takes about 3-5 CPU-minutes a case.
   It was run once with ``make crossings BENCHES=model`` and failed at every
@@ -75,7 +84,7 @@ The following benches are not in the default set:
 =========
 
 ``make crossings`` builds the netlists and the drawn bank, runs the default
-benches at the four cases two runs at a time, writes
+benches at the ten cases two runs at a time, writes
 ``build/crossings/results.txt`` and rewrites the tables of section 4 from it
 with ``python3 -m kisora.crossings doc``. A subset is picked with
 ``BLOCKS=`` (block names of ``kisora/crossings.py``, for example
@@ -110,7 +119,8 @@ minutes of wall time at commit 644953b, on a machine shared with other runs.
 ``make crossings BENCHES=vco`` took 1190 CPU-seconds (10.0 minutes of wall
 time) at the same commit, and ``make crossings BENCHES=model`` 931
 CPU-seconds at commit 15a6383. ``make crossings BLOCKS=cmlbuf`` takes about
-4 CPU-seconds.
+4 CPU-seconds. The vco and startup benches took 6.9 CPU-minutes a case on
+average at commit e944d05 (section 4.1).
 
 The tail bench reads the committed VCO table of its corner by name, so it
 runs with SIGNOFF_CORNER set to the sign-off corner of the same transistors
@@ -124,44 +134,50 @@ runs with SIGNOFF_CORNER set to the sign-off corner of the same transistors
 The tables of this section are generated from ``build/crossings/results.txt``
 by ``python3 -m kisora.crossings doc``, which ``make crossings`` runs.
 
+The vco and startup benches were run at all ten cases on the cells of
+commit e944d05, whose VCO is the committed one. The change beside that
+commit was the VCO and pump tables being rewritten by ``make tables``, which
+neither bench reads. The other benches ran at the first four cases only, on
+the cells of the commits that their row of section 4.1 names, and were not
+run at the last six. The cpump, bias and cmlbuf runs were made on the final
+pump, bias and buffer cells. The rest ran before the output buffer took
+ib_clk, the bias cell lost ib_buf and the filter gained its preset switch,
+and those that hold the VCO (tail, vco_noise, cpump, icp, pump, peakdet and
+trim) ran on the VCO before its fixed capacitors were removed and its coil
+and varactors changed. The records of those runs were carried over from the
+tables of the previous revision of this document.
+
 .. begin generated tables
 
 4.1 Runs
 --------
 
 The runs below were made by ``make crossings`` between 2026-12-23 12:59 and
-2026-12-23 15:35 UTC. Each cell holds the run's CPU seconds, ngspice included,
-or the word failed. The cpump, bias and cmlbuf runs were made on the final
-cells. The changes beside their commits were the pending list and, for bias
-and cmlbuf, a trial of the filter's C1, which neither bench holds. The
-other benches ran on the cells of their commits, before the output buffer
-took ib_clk, the bias cell lost ib_buf and the filter gained its preset
-switch. Those that hold the buffer as a load of the tank (startup, tail,
-vco_noise, vco, peakdet and trim), the bias cell or the filter were not
-rerun on the final cells.
+2026-12-24 04:55 UTC. Each cell holds the run's CPU seconds, ngspice included,
+or the word failed.
 
-============  =========  ============  ============  ============  ===============
-Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  Commit
-============  =========  ============  ============  ============  ===============
-startup       6          2             2             5             644953b
-tail          4          2             3             4             644953b
-vco_noise     123        failed        148           134           644953b
-divider       290        277           221           227           644953b
-tspc          3          4             4             5             644953b
-counter       51         45            49            55            644953b
-refpath_hold  18         15            19            18            644953b
-refpath       150        134           141           189           644953b
-pfd           46         46            44            48            644953b
-cpump         90         62            59            94            d6f6657+changes
-icp           failed     6             7             8             644953b
-pump          30         failed        28            33            644953b
-bias          2          2             2             2             2eec6f6+changes
-peakdet       failed     107           105           failed        644953b
-trim          81         67            66            77            644953b
-cmlbuf        1          1             1             1             2eec6f6+changes
-vco           287        289           314           299           644953b
-model         failed     failed        failed        failed        15a6383
-============  =========  ============  ============  ============  ===============
+============  =========  ============  ============  ============  ================  =============  =============  =================  ================  =============  ===============
+Bench         slow_cold  fast_hot_low  slow_passive  fast_passive  typical_hot_high  slow_hot_high  fast_hot_high  fast_hot_high_cap  typical_cold_low  fast_cold_low  Commit
+============  =========  ============  ============  ============  ================  =============  =============  =================  ================  =============  ===============
+startup       7          2             2             7             2                 2              2              2                  6                 6              e944d05+changes
+tail          4          2             3             4             not run           not run        not run        not run            not run           not run        644953b
+vco_noise     123        failed        148           134           not run           not run        not run        not run            not run           not run        644953b
+divider       290        277           221           227           not run           not run        not run        not run            not run           not run        644953b
+tspc          3          4             4             5             not run           not run        not run        not run            not run           not run        644953b
+counter       51         45            49            55            not run           not run        not run        not run            not run           not run        644953b
+refpath_hold  18         15            19            18            not run           not run        not run        not run            not run           not run        644953b
+refpath       150        134           141           189           not run           not run        not run        not run            not run           not run        644953b
+pfd           46         46            44            48            not run           not run        not run        not run            not run           not run        644953b
+cpump         90         62            59            94            not run           not run        not run        not run            not run           not run        d6f6657+changes
+icp           failed     6             7             8             not run           not run        not run        not run            not run           not run        644953b
+pump          30         failed        28            33            not run           not run        not run        not run            not run           not run        644953b
+bias          2          2             2             2             not run           not run        not run        not run            not run           not run        2eec6f6+changes
+peakdet       failed     107           105           failed        not run           not run        not run        not run            not run           not run        644953b
+trim          81         67            66            77            not run           not run        not run        not run            not run           not run        644953b
+cmlbuf        1          1             1             1             not run           not run        not run        not run            not run           not run        2eec6f6+changes
+vco           337        354           372           340           331               323            323            303                378               390            e944d05+changes
+model         failed     failed        failed        failed        not run           not run        not run        not run            not run           not run        15a6383
+============  =========  ============  ============  ============  ================  =============  =============  =================  ================  =============  ===============
 
 The failed runs ended as follows, with the last line of each run's log.
 
@@ -191,7 +207,7 @@ The rows below were judged at slow_cold (ss, 1.71 V, -40 C, res and cap high).
 =======================  =============================  ========  ====================  ==================================
 Row                      Figure                         Value     Limit                 Result
 =======================  =============================  ========  ====================  ==================================
-startup_gain             startup.loop_gain              2.9       >= 3                  missed
+startup_gain             startup.loop_gain              3.001     >= 3                  met
 tail_settling            tail.settle_share_pct          0.18524   -1 to 1 %             met
 tail_filter_corner       tail.corner_hz                 127.92    <= 10000 Hz           met
 tail_search_start        tail.search_start_error_pct    0.256     <= 1 %                met
@@ -228,45 +244,14 @@ pfd_lag_gain             pfd.lag_ps                     2014      1900 to 2100 p
 pfd_lead_gain            pfd.lead_ps                    2011.3    1900 to 2100 ps       met
 pfd_slip_seen            pfd.slip_events                1         1 to 1                met
 pfd_slip_false           pfd.slip_false                 0         <= 0                  met
-pump_icp_r1              icp.icp_r1_v                   -         5.24 to 5.78 V        failed (timed out after 3 minutes)
-ref_spur                 pump.spur_dbc                  -85.177   <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            27.624    <= 60 ps              met (stretch)
-peakdet_trip             peakdet.trip_pct               -         85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -         85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -         85 to 90 %            failed (bench exited with 1)
-peakdet_power            peakdet.power_mw               -         <= 0.07 mW            failed (bench exited with 1)
-trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
-range_low                vco.f_low_ghz                  3.4451    <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.2644    >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                36.74     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.4451    <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.2644    >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4865    >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.99345   >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.5867    <= 1.4 %              missed
-vco_band_span_typical    vco.span_steps_min             1.577     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             1.577     >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             81.131    >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             127.16    <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        74.929    <= 25 %               missed
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.725     >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.725     <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9635    <= 1.95 V             missed
-jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 pump_mismatch            cpump.mismatch_pct             5.7157    <= 5 %                missed
 pump_buffer_offset       cpump.offset_mv                12.358    <= 25 mV              met
 pump_idle_swing          cpump.swing_mv                 39.107    <= 60 mV              met
 pump_power               cpump.power_mw                 3.5805    <= 1.5 mW             typical only
 pump_preset              cpump.preset_2us_mv            19.807    <= 10 mV              missed
+pump_icp_r1              icp.icp_r1_v                   -         5.24 to 5.78 V        failed (timed out after 3 minutes)
+ref_spur                 pump.spur_dbc                  -85.177   <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.624    <= 60 ps              met (stretch)
 bias_div1_current        bias.ib_div1_ua                33.113    45 to 55 uA           missed
 bias_div2_current        bias.ib_div2_ua                33.113    45 to 55 uA           missed
 bias_c2c_current         bias.ib_c2c_ua                 33.113    45 to 55 uA           missed
@@ -277,8 +262,39 @@ bias_icp_r1              bias.icp_r1_v                  0.2536    0.24225 to 0.2
 bias_startup_fast        bias.startup_fast              1         >= 1                  met
 bias_startup_slow        bias.startup_slow              1         >= 1                  met
 bias_power               bias.power_mw                  0.48085   <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -         85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -         85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -         <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             4.4533    -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.77062   >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                7.8887    <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.6098    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.5241    >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                30.503    >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.6098    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.5241    >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.501     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          1.046     >= 1 %                met
+vco_band_step_high       vco.band_step_max_pct          1.7077    <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.4374    >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.4374    >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             81.507    >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             133.13    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        76.491    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.725     >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.725     <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9634    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  ========  ====================  ==================================
 
 4.3 ff, 1.71 V, 125 C, res and cap low
@@ -290,7 +306,7 @@ low).
 =======================  =============================  ========  ====================  ============================
 Row                      Figure                         Value     Limit                 Result
 =======================  =============================  ========  ====================  ============================
-startup_gain             startup.loop_gain              7.267     >= 3                  met
+startup_gain             startup.loop_gain              7.508     >= 3                  met
 tail_settling            tail.settle_share_pct          0.019655  -1 to 1 %             met
 tail_filter_corner       tail.corner_hz                 187.94    <= 10000 Hz           met
 tail_search_start        tail.search_start_error_pct    0.090693  <= 1 %                met
@@ -327,45 +343,14 @@ pfd_lag_gain             pfd.lag_ps                     2009.7    1900 to 2100 p
 pfd_lead_gain            pfd.lead_ps                    2012.6    1900 to 2100 ps       met
 pfd_slip_seen            pfd.slip_events                1         1 to 1                met
 pfd_slip_false           pfd.slip_false                 0         <= 0                  met
-pump_icp_r1              icp.icp_r1_v                   5.5994    5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -         <= -42 dBc            failed (bench exited with 1)
-static_phase_error       pump.phase_error_ps            -         <= 60 ps              failed (bench exited with 1)
-peakdet_trip             peakdet.trip_pct               84.097    85 to 90 %            missed
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        84.097    85 to 90 %            missed
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       84.097    85 to 90 %            missed
-peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW            typical only
-trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
-range_low                vco.f_low_ghz                  3.4202    <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 3.9989    >= 4.05 GHz           missed
-band_overlap             vco.overlap_pct                51.646    >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.4202    <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 3.9989    >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4994    >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.72165   >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.0964    <= 1.4 %              met
-vco_band_span_typical    vco.span_steps_min             2.0632    >= 2.5                typical only
-vco_band_span            vco.span_steps_min             2.0632    >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             74.163    >= 80 MHz/V           missed
-vco_kvco_high            vco.kvco_max_mhz_v             105.76    <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        29.132    <= 25 %               missed
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.95      >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.95      <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9766    <= 1.95 V             missed
-jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 pump_mismatch            cpump.mismatch_pct             6.6407    <= 5 %                missed
 pump_buffer_offset       cpump.offset_mv                15.613    <= 25 mV              met
 pump_idle_swing          cpump.swing_mv                 60.856    <= 60 mV              missed
 pump_power               cpump.power_mw                 4.8369    <= 1.5 mW             typical only
 pump_preset              cpump.preset_2us_mv            30.064    <= 10 mV              missed
+pump_icp_r1              icp.icp_r1_v                   5.5994    5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -         <= -42 dBc            failed (bench exited with 1)
+static_phase_error       pump.phase_error_ps            -         <= 60 ps              failed (bench exited with 1)
 bias_div1_current        bias.ib_div1_ua                79.359    45 to 55 uA           missed
 bias_div2_current        bias.ib_div2_ua                79.359    45 to 55 uA           missed
 bias_c2c_current         bias.ib_c2c_ua                 79.359    45 to 55 uA           missed
@@ -376,8 +361,39 @@ bias_icp_r1              bias.icp_r1_v                  0.25568   0.24225 to 0.2
 bias_startup_fast        bias.startup_fast              1         >= 1                  met
 bias_startup_slow        bias.startup_slow              1         >= 1                  met
 bias_power               bias.power_mw                  0.93434   <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               84.097    85 to 90 %            missed
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        84.097    85 to 90 %            missed
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       84.097    85 to 90 %            missed
+peakdet_power            peakdet.power_mw               0.10634   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -1.4287   -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.84507   >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                9.4504    <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.5891    <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.22      >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                48.119    >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.5891    <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.22      >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4649    >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.75555   >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.1491    <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             1.9292    >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.9292    >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             76.322    >= 80 MHz/V           missed
+vco_kvco_high            vco.kvco_max_mhz_v             109.73    <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        29.251    <= 25 %               missed
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85      >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            1.075     <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9728    <= 1.95 V             missed
+jitter                   model.jitter_ps                -         <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -         <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -         <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -         <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -         >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -         >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -         >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -         <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  ========  ====================  ============================
 
 4.4 ss, 1.71 V, 125 C, res and cap low
@@ -389,7 +405,7 @@ low).
 =======================  =============================  =========  ====================  ============================
 Row                      Figure                         Value      Limit                 Result
 =======================  =============================  =========  ====================  ============================
-startup_gain             startup.loop_gain              6.116      >= 3                  met
+startup_gain             startup.loop_gain              6.304      >= 3                  met
 tail_settling            tail.settle_share_pct          0.069849   -1 to 1 %             met
 tail_filter_corner       tail.corner_hz                 201.02     <= 10000 Hz           met
 tail_search_start        tail.search_start_error_pct    0.13448    <= 1 %                met
@@ -426,45 +442,14 @@ pfd_lag_gain             pfd.lag_ps                     2011.9     1900 to 2100 
 pfd_lead_gain            pfd.lead_ps                    2018.7     1900 to 2100 ps       met
 pfd_slip_seen            pfd.slip_events                1          1 to 1                met
 pfd_slip_false           pfd.slip_false                 0          <= 0                  met
-pump_icp_r1              icp.icp_r1_v                   5.5653     5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -63.073    <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            38.076     <= 60 ps              met (stretch)
-peakdet_trip             peakdet.trip_pct               86.593     85 to 90 %            met
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        86.593     85 to 90 %            met
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       86.593     85 to 90 %            met
-peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW            typical only
-trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
-range_low                vco.f_low_ghz                  3.5334     <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.1521     >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                57.341     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.5334     <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.1521     >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.4214     >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.73971    >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.1134     <= 1.4 %              met
-vco_band_span_typical    vco.span_steps_min             2.3319     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             2.3319     >= 2.1                met
-vco_kvco_low             vco.kvco_min_mhz_v             90.585     >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             126.97     <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        24.398     <= 25 %               met
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.95       <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               1.9708     <= 1.95 V             missed
-jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 pump_mismatch            cpump.mismatch_pct             10.8       <= 5 %                missed
 pump_buffer_offset       cpump.offset_mv                14.64      <= 25 mV              met
 pump_idle_swing          cpump.swing_mv                 72.535     <= 60 mV              missed
 pump_power               cpump.power_mw                 4.5978     <= 1.5 mW             typical only
 pump_preset              cpump.preset_2us_mv            5.5901     <= 10 mV              met
+pump_icp_r1              icp.icp_r1_v                   5.5653     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -63.073    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            38.076     <= 60 ps              met (stretch)
 bias_div1_current        bias.ib_div1_ua                83.669     45 to 55 uA           missed
 bias_div2_current        bias.ib_div2_ua                83.669     45 to 55 uA           missed
 bias_c2c_current         bias.ib_c2c_ua                 83.669     45 to 55 uA           missed
@@ -475,8 +460,39 @@ bias_icp_r1              bias.icp_r1_v                  0.2551     0.24225 to 0.
 bias_startup_fast        bias.startup_fast              1          >= 1                  met
 bias_startup_slow        bias.startup_slow              1          >= 1                  met
 bias_power               bias.power_mw                  0.97489    <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               86.593     85 to 90 %            met
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        86.593     85 to 90 %            met
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       86.593     85 to 90 %            met
+peakdet_power            peakdet.power_mw               0.099399   <= 0.07 mW            typical only
+trim_edge                trim.edge_distance             -3.4533    -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.81805    >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                9.3176     <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.6913     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.3657     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                53.154     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.6913     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.3657     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.4337     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.7754     >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.1769     <= 1.4 %              met
+vco_band_span_typical    vco.span_steps_min             2.1285     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             2.1285     >= 2.1                met
+vco_kvco_low             vco.kvco_min_mhz_v             90.515     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             129.29     <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        24.26      <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.95       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               1.9672     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  =========  ====================  ============================
 
 4.5 ff, 1.89 V, -40 C, res and cap high
@@ -488,7 +504,7 @@ high).
 =======================  =============================  =========  ====================  ============================
 Row                      Figure                         Value      Limit                 Result
 =======================  =============================  =========  ====================  ============================
-startup_gain             startup.loop_gain              6.983      >= 3                  met
+startup_gain             startup.loop_gain              7.292      >= 3                  met
 tail_settling            tail.settle_share_pct          0.19803    -1 to 1 %             met
 tail_filter_corner       tail.corner_hz                 119.51     <= 10000 Hz           met
 tail_search_start        tail.search_start_error_pct    0.17458    <= 1 %                met
@@ -525,45 +541,14 @@ pfd_lag_gain             pfd.lag_ps                     2010.7     1900 to 2100 
 pfd_lead_gain            pfd.lead_ps                    2007       1900 to 2100 ps       met
 pfd_slip_seen            pfd.slip_events                1          1 to 1                met
 pfd_slip_false           pfd.slip_false                 0          <= 0                  met
-pump_icp_r1              icp.icp_r1_v                   5.6636     5.24 to 5.78 V        met
-ref_spur                 pump.spur_dbc                  -80.455    <= -42 dBc            met
-static_phase_error       pump.phase_error_ps            27.167     <= 60 ps              met (stretch)
-peakdet_trip             peakdet.trip_pct               -          85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -          85 to 90 %            failed (bench exited with 1)
-peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -          85 to 90 %            failed (bench exited with 1)
-peakdet_power            peakdet.power_mw               -          <= 0.07 mW            failed (bench exited with 1)
-trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
-range_low                vco.f_low_ghz                  3.3437     <= 3.9 GHz            met
-range_high               vco.f_high_ghz                 4.0899     >= 4.05 GHz           met
-band_overlap             vco.overlap_pct                43.076     >= 20 %               met
-vco_coverage_low         vco.f_low_ghz                  3.3437     <= 3.6 GHz            typical only
-vco_coverage_high        vco.f_high_ghz                 4.0899     >= 4.4 GHz            typical only
-vco_amplitude            vco.amp_min_v                  1.5944     >= 1.1 V              met
-vco_band_step_low        vco.band_step_min_pct          0.94209    >= 1 %                missed
-vco_band_step_high       vco.band_step_max_pct          1.4513     <= 1.4 %              missed
-vco_band_span_typical    vco.span_steps_min             1.7517     >= 2.5                typical only
-vco_band_span            vco.span_steps_min             1.7517     >= 2.1                missed
-vco_kvco_low             vco.kvco_min_mhz_v             80.051     >= 80 MHz/V           met
-vco_kvco_high            vco.kvco_max_mhz_v             122        <= 160 MHz/V          met
-vco_kvco_flatness        vco.kvco_spread_max_pct        20.868     <= 25 %               met
-vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
-vco_kvco_peak_high       vco.kvco_peak_v_max            0.85       <= 1.3 V              met
-vco_device_voltage       vco.device_v_max               2.2118     <= 1.95 V             missed
-jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
-jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
-phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
-lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
-phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
-phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
-bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
-bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 pump_mismatch            cpump.mismatch_pct             1.4346     <= 5 %                met
 pump_buffer_offset       cpump.offset_mv                8.2369     <= 25 mV              met
 pump_idle_swing          cpump.swing_mv                 59.534     <= 60 mV              met
 pump_power               cpump.power_mw                 4.4781     <= 1.5 mW             typical only
 pump_preset              cpump.preset_2us_mv            3.2931     <= 10 mV              met
+pump_icp_r1              icp.icp_r1_v                   5.6636     5.24 to 5.78 V        met
+ref_spur                 pump.spur_dbc                  -80.455    <= -42 dBc            met
+static_phase_error       pump.phase_error_ps            27.167     <= 60 ps              met (stretch)
 bias_div1_current        bias.ib_div1_ua                32.798     45 to 55 uA           missed
 bias_div2_current        bias.ib_div2_ua                32.798     45 to 55 uA           missed
 bias_c2c_current         bias.ib_c2c_ua                 32.798     45 to 55 uA           missed
@@ -574,9 +559,208 @@ bias_icp_r1              bias.icp_r1_v                  0.25634    0.24225 to 0.
 bias_startup_fast        bias.startup_fast              1          >= 1                  met
 bias_startup_slow        bias.startup_slow              1          >= 1                  met
 bias_power               bias.power_mw                  0.53412    <= 0.73 mW            typical only
+peakdet_trip             peakdet.trip_pct               -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_low      peakdet.trip_pct_cm_low        -          85 to 90 %            failed (bench exited with 1)
+peakdet_trip_cm_high     peakdet.trip_pct_cm_high       -          85 to 90 %            failed (bench exited with 1)
+peakdet_power            peakdet.power_mw               -          <= 0.07 mW            failed (bench exited with 1)
+trim_edge                trim.edge_distance             3.5248     -1 to 1 codes         missed
 cmlbuf_swing             cmlbuf.swing_vppd              0.79638    >= 0.6 Vppd           met
 cmlbuf_power             cmlbuf.power_mw                8.9648     <= 10 mW              typical only
+range_low                vco.f_low_ghz                  3.4974     <= 3.9 GHz            met
+range_high               vco.f_high_ghz                 4.3231     >= 4.05 GHz           met
+band_overlap             vco.overlap_pct                37.508     >= 20 %               met
+vco_coverage_low         vco.f_low_ghz                  3.4974     <= 3.6 GHz            typical only
+vco_coverage_high        vco.f_high_ghz                 4.3231     >= 4.4 GHz            typical only
+vco_amplitude            vco.amp_min_v                  1.6134     >= 1.1 V              met
+vco_band_step_low        vco.band_step_min_pct          0.98996    >= 1 %                missed
+vco_band_step_high       vco.band_step_max_pct          1.5556     <= 1.4 %              missed
+vco_band_span_typical    vco.span_steps_min             1.6039     >= 2.5                typical only
+vco_band_span            vco.span_steps_min             1.6039     >= 2.1                missed
+vco_kvco_low             vco.kvco_min_mhz_v             80.113     >= 80 MHz/V           met
+vco_kvco_high            vco.kvco_max_mhz_v             126.55     <= 160 MHz/V          met
+vco_kvco_flatness        vco.kvco_spread_max_pct        20.707     <= 25 %               met
+vco_kvco_peak_low        vco.kvco_peak_v_min            0.85       >= 0.5 V              met
+vco_kvco_peak_high       vco.kvco_peak_v_max            0.85       <= 1.3 V              met
+vco_device_voltage       vco.device_v_max               2.2151     <= 1.95 V             missed
+jitter                   model.jitter_ps                -          <= 1.5 ps             failed (bench exited with 1)
+jitter_stretch           model.jitter_ps                -          <= 1.1 ps             failed (bench exited with 1)
+phase_margin             model.pm_deg                   -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low            model.bw_min_mhz               -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high           model.bw_max_mhz               -          <= 4 MHz              failed (bench exited with 1)
+lock_time                model.lock_us                  -          <= 30 us              failed (bench exited with 1)
+phase_margin_icp_low     model.pm_icp_low_deg           -          >= 55 deg             failed (bench exited with 1)
+phase_margin_icp_high    model.pm_icp_high_deg          -          >= 55 deg             failed (bench exited with 1)
+bandwidth_low_icp_low    model.bw_min_icp_low_mhz       -          >= 2 MHz              failed (bench exited with 1)
+bandwidth_high_icp_high  model.bw_max_icp_high_mhz      -          <= 4 MHz              failed (bench exited with 1)
 =======================  =============================  =========  ====================  ============================
+
+4.6 tt, 1.89 V, 125 C, res and cap typical
+------------------------------------------
+
+The rows below were judged at typical_hot_high (tt, 1.89 V, 125 C, res and cap
+typical).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        6.97     >= 3          met
+range_low              vco.f_low_ghz            3.475    <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.1495   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          32.258   >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.475    <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.1495   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.642    >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.84337  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.3009   <= 1.4 %      met
+vco_band_span_typical  vco.span_steps_min       1.4943   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.4943   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       61.056   >= 80 MHz/V   missed
+vco_kvco_high          vco.kvco_max_mhz_v       92.905   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  45.557   <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      1.075    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      1.225    <= 1.3 V      met
+vco_device_voltage     vco.device_v_max         2.2203   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
+
+4.7 ss, 1.89 V, 125 C, res and cap high
+---------------------------------------
+
+The rows below were judged at slow_hot_high (ss, 1.89 V, 125 C, res and cap
+high).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        5.888    >= 3          met
+range_low              vco.f_low_ghz            3.4213   <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.1935   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          26.747   >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.4213   <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.1935   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.6365   >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.96287  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.5137   <= 1.4 %      missed
+vco_band_span_typical  vco.span_steps_min       1.3828   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.3828   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       62.95    >= 80 MHz/V   missed
+vco_kvco_high          vco.kvco_max_mhz_v       102.73   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  43.365   <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      1.075    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      1.225    <= 1.3 V      met
+vco_device_voltage     vco.device_v_max         2.2142   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
+
+4.8 ff, 1.89 V, 125 C, res and cap low
+--------------------------------------
+
+The rows below were judged at fast_hot_high (ff, 1.89 V, 125 C, res and cap
+low).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        8.078    >= 3          met
+range_low              vco.f_low_ghz            3.491    <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.0767   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          33.801   >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.491    <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.0767   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.7398   >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.74447  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.1312   <= 1.4 %      met
+vco_band_span_typical  vco.span_steps_min       1.5307   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.5307   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       55.387   >= 80 MHz/V   missed
+vco_kvco_high          vco.kvco_max_mhz_v       81.242   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  48.51    <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      1.225    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      1.35     <= 1.3 V      missed
+vco_device_voltage     vco.device_v_max         2.2235   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
+
+4.9 ff, 1.89 V, 125 C, res and cap high
+---------------------------------------
+
+The rows below were judged at fast_hot_high_cap (ff, 1.89 V, 125 C, res and
+cap high).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        5.952    >= 3          met
+range_low              vco.f_low_ghz            3.3665   <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.0921   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          21.4     >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.3665   <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.0921   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.5674   >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.93565  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.4554   <= 1.4 %      missed
+vco_band_span_typical  vco.span_steps_min       1.2908   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.2908   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       55.708   >= 80 MHz/V   missed
+vco_kvco_high          vco.kvco_max_mhz_v       88.001   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  49.189   <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      1.225    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      1.225    <= 1.3 V      met
+vco_device_voltage     vco.device_v_max         2.2132   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
+
+4.10 tt, 1.71 V, -40 C, res and cap typical
+-------------------------------------------
+
+The rows below were judged at typical_cold_low (tt, 1.71 V, -40 C, res and cap
+typical).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        5.15     >= 3          met
+range_low              vco.f_low_ghz            3.6464   <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.4574   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          36.636   >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.6464   <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.4574   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.5967   >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.93858  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.488    <= 1.4 %      missed
+vco_band_span_typical  vco.span_steps_min       1.5734   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.5734   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       80.056   >= 80 MHz/V   met
+vco_kvco_high          vco.kvco_max_mhz_v       128.27   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  65.158   <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      0.725    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      0.725    <= 1.3 V      met
+vco_device_voltage     vco.device_v_max         1.9674   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
+
+4.11 ff, 1.71 V, -40 C, res and cap low
+---------------------------------------
+
+The rows below were judged at fast_cold_low (ff, 1.71 V, -40 C, res and cap
+low).
+
+=====================  =======================  =======  ============  ============
+Row                    Figure                   Value    Limit         Result
+=====================  =======================  =======  ============  ============
+startup_gain           startup.loop_gain        7.631    >= 3          met
+range_low              vco.f_low_ghz            3.7535   <= 3.9 GHz    met
+range_high             vco.f_high_ghz           4.4771   >= 4.05 GHz   met
+band_overlap           vco.overlap_pct          49.385   >= 20 %       met
+vco_coverage_low       vco.f_low_ghz            3.7535   <= 3.6 GHz    typical only
+vco_coverage_high      vco.f_high_ghz           4.4771   >= 4.4 GHz    typical only
+vco_amplitude          vco.amp_min_v            1.5125   >= 1.1 V      met
+vco_band_step_low      vco.band_step_min_pct    0.81783  >= 1 %        missed
+vco_band_step_high     vco.band_step_max_pct    1.2595   <= 1.4 %      met
+vco_band_span_typical  vco.span_steps_min       1.9628   >= 2.5        typical only
+vco_band_span          vco.span_steps_min       1.9628   >= 2.1        missed
+vco_kvco_low           vco.kvco_min_mhz_v       90.677   >= 80 MHz/V   met
+vco_kvco_high          vco.kvco_max_mhz_v       134.16   <= 160 MHz/V  met
+vco_kvco_flatness      vco.kvco_spread_max_pct  61.72    <= 25 %       missed
+vco_kvco_peak_low      vco.kvco_peak_v_min      0.725    >= 0.5 V      met
+vco_kvco_peak_high     vco.kvco_peak_v_max      0.725    <= 1.3 V      met
+vco_device_voltage     vco.device_v_max         1.9696   <= 1.95 V     missed
+=====================  =======================  =======  ============  ============
 
 .. end generated tables
 
@@ -592,26 +776,29 @@ sign-off corners, and the crossings only widen them.
 5.1 VCO
 -------
 
-* startup_gain reads 2.9 at slow_cold against 3. At the start-up operating
-  point the core draws 1.49 mA at the preset code (5.5 mA at fast_passive)
-  and the tail node sits at 30 mV with the tank common mode at 0.74 V. At ss
-  and -40 C the two pairs need about 1.68 V of the 1.71 V supply, so the
-  tail device is in triode and the mirror does not set the current. The
-  loop gain stays above 1, so the core still starts, but without the margin
-  that the row asks for.
-* range_high reads 3.999 GHz at fast_hot_low against 4.05 GHz. Band 0 tops
-  out at vctrl 1.4 V, and the vco_noise and pump benches fail there because
-  no band reaches 4.000 GHz inside their windows. The fast corner reaches
-  4.113 GHz at 1.89 V and -40 C and the slow corner 4.067 GHz. The most
-  likely cause is the varactor wells at vdd: at 1.71 V the top of the
-  control window lies 0.31 V below the wells instead of 0.49 V, and the ff
-  oxide adds gate capacitance in the varactors and the pairs, so the least
-  tank capacitance is higher at this case than at any corner.
-* vco_kvco_flatness reads 74.9 % at slow_cold, where the peak of Kvco moves
-  to 0.725 V in every band (0.95 V at fast_hot_low, 29.1 %). The varactor's
-  C-V step moves with temperature, so the landing zone of 0.5-1.3 V holds
-  most of the step at -40 C.
-* vco_band_step_low, vco_band_step_high, vco_band_span, vco_kvco_low and
+* range_low, range_high and band_overlap are met at all ten cases. The
+  highest band 0 reaches least is 4.077 GHz at fast_hot_high, the lowest
+  band 15 reaches most is 3.754 GHz at fast_cold_low, and the least overlap
+  is 21.4 % at fast_hot_high_cap, so both targets lie inside the range at
+  every case.
+* startup_gain reads 3.001 at slow_cold against 3, met with no margin. At
+  ss and -40 C the two pairs take most of the 1.71 V supply at the start-up
+  operating point, so the tail device sits in triode and the mirror does
+  not set the current.
+* vco_kvco_low reads 55.4, 55.7, 61.1 and 63.0 MHz/V at fast_hot_high,
+  fast_hot_high_cap, typical_hot_high and slow_hot_high, and 76.3 MHz/V at
+  fast_hot_low, against 80. vco_kvco_peak_high reads 1.35 V at
+  fast_hot_high against 1.3 V. The varactor wells sit at vdd and the
+  threshold falls with temperature, so at 125 C and 1.89 V the C-V step
+  moves up to the top of the landing zone and the gain at its bottom falls.
+  The crossover falls with the gain, so bandwidth_low most likely misses in
+  some bands there, which no run shows, since the model bench does not run
+  at a crossing (section 5.5).
+* vco_kvco_flatness reads 76.5 % at slow_cold, 61.7-65.2 % at the cold,
+  low-supply cases, 43.4-49.2 % at the hot, high-supply cases and 29.3 % at
+  fast_hot_low. The step moves down at -40 C and up at 125 C, so the landing
+  zone of 0.5-1.3 V holds most of it at either end.
+* vco_band_step_low, vco_band_step_high, vco_band_span and
   vco_device_voltage are missed at the cases listed in section 4 for the
   causes that their pending rows give (pending).
 * vco_tail_line_noise reads 1.3-2.6 dB against 10 dB where vco_noise ran
@@ -642,8 +829,9 @@ sign-off corners, and the crossings only widen them.
   of the same bench at slow_cold, made once through the runner outside the
   results file at commit 644953b, gave 5.4375 V (met) in 7.7 CPU-seconds,
   so the failure belongs to that sample's operating point.
-* The pump bench fails at fast_hot_low because no band lands 4.000 GHz
-  inside 0.5-1.3 V (see range_high).
+* The pump bench failed at fast_hot_low because no band landed 4.000 GHz
+  inside 0.5-1.3 V on the VCO before its range was re-centred, which reaches
+  4.220 GHz there now (section 5.1). It was not run again.
 
 5.3 Bias, detector and trim
 ---------------------------

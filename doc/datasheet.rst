@@ -12,7 +12,7 @@ Kisora 4 GHz integer-N PLL
 Kisora is a type-II charge-pump PLL on SKY130 that multiplies a 122.88 MHz or
 125 MHz reference by 32 for the sampling clock of a data converter. It runs
 from one 1.8 V supply (1.71-1.89 V) from -40 C to 125 C. A complementary LC
-VCO with a 1.6 nH coil, a 4-bit binary MIM bank and AC-coupled inversion-mode
+VCO with a 1.535 nH coil, a 4-bit binary MIM bank and AC-coupled inversion-mode
 varactors covers the spread of process and temperature. Two CML dividers, a
 CML-to-CMOS converter and TSPC dividers return the clock to a tri-state PFD,
 which drives a charge pump and a passive second-order filter. A two-stage CML
@@ -145,64 +145,64 @@ The loop model, its equations and the pump code by band are described in
 
 .. results
 
-Figures from the CI run of commit d6f6657 on 2026-12-23 (.ci/run on a clean clone with an empty HOME, 8 cores; kisora SIGNOFF OPEN, vco_caps SIGNOFF PASS). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
+Figures from the sign-off run of commit f5f5e99 on 2026-12-24 (signoff run signoff/kisora.toml on 8 cores, with vco_caps SIGNOFF PASS; kisora ended in SIGNOFF FAIL only because bandwidth_low_icp_low was not yet on the pending list and two rows that it met, range_high_hot and phase_margin_icp_high, still were). The bank and varactors (vco_caps) are simulated from their extracted layout, with each transistor's fingers joined, and every other cell from its schematic. Where a row failed to run at one corner, signoff keeps no figure for it, so the figures the bench printed at the other corners are taken from its command log. A dash is a corner where the specification does not set the row. A cell marked not measured is a row whose bench is not built or printed no figure there; signoff/pending gives the reason.
 
 The locked rows of the specification are listed below.
 
-============================  ==============  ====================  ====================  ====================
-Row                           Limit           tt                    slow                  fast
-============================  ==============  ====================  ====================  ====================
-range_low                     <= 3.90 GHz     3.423                 3.324                 3.497
-range_high                    >= 4.05 GHz     4.106                 4.067                 4.113
-band_overlap                  >= 20 %         49.44                 41.94                 54.64
-startup_gain                  >= 3            -                     4.904                 -
-vco_phase_noise               <= -110 dBc/Hz  -115                  -115.5                -115.2
-jitter                        <= 1.5 ps       0.4756                -                     -
-jitter_stretch (stretch)      <= 1.1 ps       0.4756                -                     -
-phase_margin                  >= 55 deg       57.88                 55.29                 60.27
-bandwidth_low                 >= 2 MHz        2.106                 2.123                 2.196
-bandwidth_high                <= 4 MHz        3.752                 3.533                 3.739
-lock_time                     <= 30 us        24.87                 24.61                 25.13
-ref_spur                      <= -42 dBc      -64.91 (worst of 10)  -61.98 (worst of 10)  -68.59 (worst of 10)
-static_phase_error (stretch)  <= 60 ps        43.67 (worst of 10)   52.83 (worst of 10)   36.18 (worst of 10)
-power                         <= 36 mW        31.79                 -                     -
-lock_typical_settled          <= 10 ps        1.705                 -                     -
-lock_typical_count            <= 0            0                     -                     -
-lock_typical_correction       0.5 to 2.0      0.9669                -                     -
-lock_settled                  <= 10 ps        1.705                 2.282                 0.8214
-lock_count                    <= 0            0                     0                     0
-lock_correction               0.5 to 2.0      0.9669                0.9337                0.9015
-model_agreement               <= 20 %         6.441                 5.54                  7.195
-logic_bench                   <= 0            0                     -                     -
-logic_reset                   <= 0            0                     -                     -
-flow_violations               <= 0            0                     -                     -
-flow_setup_slack              >= 0 ns         1.357                 -                     -
-flow_hold_slack               >= 0 ns         0.0975                -                     -
-============================  ==============  ====================  ====================  ====================
+============================  ==============  ===================  ====================  ====================
+Row                           Limit           tt                   slow                  fast
+============================  ==============  ===================  ====================  ====================
+range_low                     <= 3.90 GHz     3.596                3.482                 3.671
+range_high                    >= 4.05 GHz     4.348                4.307                 4.349
+band_overlap                  >= 20 %         46.16                36.34                 52.18
+startup_gain                  >= 3            -                    5.048                 -
+vco_phase_noise               <= -110 dBc/Hz  -114                 -115.6                -113.9
+jitter                        <= 1.5 ps       0.476                -                     -
+jitter_stretch (stretch)      <= 1.1 ps       0.476                -                     -
+phase_margin                  >= 55 deg       59.55                57.2                  61.61
+bandwidth_low                 >= 2 MHz        2.131                2.095                 2.221
+bandwidth_high                <= 4 MHz        3.804                3.586                 3.804
+lock_time                     <= 30 us        25.13                24.61                 25.39
+ref_spur                      <= -42 dBc      -63.4 (worst of 10)  -61.75 (worst of 10)  -69.42 (worst of 10)
+static_phase_error (stretch)  <= 60 ps        44.16 (worst of 10)  53.38 (worst of 10)   38.66 (worst of 10)
+power                         <= 36 mW        32.54                -                     -
+lock_typical_settled          <= 10 ps        2.224                -                     -
+lock_typical_count            <= 0            0                    -                     -
+lock_typical_correction       0.5 to 2.0      0.9646               -                     -
+lock_settled                  <= 10 ps        2.224                2.422                 0.9838
+lock_count                    <= 0            0                    0                     0
+lock_correction               0.5 to 2.0      0.9646               0.9353                0.9193
+model_agreement               <= 20 %         4.664                5.709                 3.998
+logic_bench                   <= 0            0                    -                     -
+logic_reset                   <= 0            0                    -                     -
+flow_violations               <= 0            0                    -                     -
+flow_setup_slack              >= 0 ns         1.382                -                     -
+flow_hold_slack               >= 0 ns         0.1029               -                     -
+============================  ==============  ===================  ====================  ====================
 
 The loop bench's own figures at each corner are listed below.
 
 ===================================  ======  ======  ======
 Figure                               tt      slow    fast
 ===================================  ======  ======  ======
-Lock band                            0       0       0
-Pump code                            3       3       3
-Lock voltage (V)                     0.7886  0.9219  0.9014
-Kvco (MHz/V)                         119.9   116.5   108.4
-Icp at the pump code (uA)            1440    1207    1723
+Lock band                            5       4       5
+Pump code                            4       4       4
+Lock voltage (V)                     1.084   0.9593  1.045
+Kvco (MHz/V)                         93.81   103.7   93.12
+Icp at the pump code (uA)            1625    1356    1942
 R1 (kohm)                            3.825   4.568   3.202
 C1 (pF)                              99.14   111.2   87.67
-C2 (pF)                              0.3051  0.3449  0.2675
-VCO control-input load (pF)          3.251   3.491   2.865
-VCO control-input resistance (kohm)  0.5784  0.6834  0.4835
-settled_ps (ps)                      1.705   2.282   0.8214
-Static phase error (ps)              -33.38  -57.81  -31.92
-Drift before the step (ps)           0.822   1.389   1.279
+C2 (pF)                              0.3047  0.3448  0.2673
+VCO control-input load (pF)          2.663   3.053   2.406
+VCO control-input resistance (kohm)  0.572   0.6836  0.4779
+settled_ps (ps)                      2.224   2.422   0.9838
+Static phase error (ps)              -47.63  -59.5   -38.43
+Drift before the step (ps)           1.315   1.514   1.43
 count_error                          0       0       0
-correction_ratio                     0.9669  0.9337  0.9015
-Model error, settling run (%)        6.441   5.54    7.195
-Model error, ten-cycle run (%)       5.909   2.716   4.608
-Power in lock (mW)                   31.79   27.02   38.33
+correction_ratio                     0.9646  0.9353  0.9193
+Model error, settling run (%)        4.664   5.709   3.872
+Model error, ten-cycle run (%)       3.733   3.339   3.998
+Power in lock (mW)                   32.54   27.59   38.98
 ===================================  ======  ======  ======
 
 The supply current of each block group in lock at tt is listed below.
@@ -210,14 +210,14 @@ The supply current of each block group in lock at tt is listed below.
 ===========================  =======
 Block group                  mA
 ===========================  =======
-VCO core and caps            6.146
+VCO core and caps            6.302
 Output buffer                5.039
-Divider chain                3.382
-Charge pump and buffer       2.495
+Divider chain                3.381
+Charge pump and buffer       2.756
 Bias                         0.3822
-PFD                          0.1415
+PFD                          0.1404
 Reference path and counters  0.0417
-Peak detector                0.03314
+Peak detector                0.03313
 ===========================  =======
 
 The model bench's margin and crossover over every band and the landing zone, with the pump current 5 % below and above its nominal value, are listed below.
@@ -225,10 +225,10 @@ The model bench's margin and crossover over every band and the landing zone, wit
 =====================================  =====  =====  =====
 Figure                                 tt     slow   fast
 =====================================  =====  =====  =====
-Least margin, Icp 5 % low (deg)        58.67  56.23  60.8
-Least margin, Icp 5 % high (deg)       57.08  54.35  59.72
-Lowest crossover, Icp 5 % low (MHz)    2.008  2.025  2.095
-Highest crossover, Icp 5 % high (MHz)  3.918  3.683  3.909
+Least margin, Icp 5 % low (deg)        60.31  58.11  62.1
+Least margin, Icp 5 % high (deg)       58.79  56.29  61.09
+Lowest crossover, Icp 5 % low (MHz)    2.031  1.997  2.118
+Highest crossover, Icp 5 % high (MHz)  3.976  3.742  3.98
 =====================================  =====  =====  =====
 
 The model bench's estimate of the locked loop's jitter at tt, by source, is listed below. Every figure is an estimate, and the reference is taken as a crystal oscillator (section 6).
@@ -236,17 +236,17 @@ The model bench's estimate of the locked loop's jitter at tt, by source, is list
 ===================================================  ======
 Figure                                               tt
 ===================================================  ======
-Integrated jitter, 10 kHz to 40 MHz (ps)             0.4756
-VCO (fs)                                             80.68
-Pump and PFD (fs)                                    381
-Crystal reference (assumed) (fs)                     88.15
-Dividers and reference path (fs)                     256.6
-Filter R1 (fs)                                       29.5
-Output buffer (fs)                                   5.39
-VCO supply at 10 nV/sqrt(Hz), not in the total (fs)  133.1
+Integrated jitter, 10 kHz to 40 MHz (ps)             0.476
+VCO (fs)                                             88.75
+Pump and PFD (fs)                                    381.1
+Crystal reference (assumed) (fs)                     87.63
+Dividers and reference path (fs)                     255
+Filter R1 (fs)                                       26.08
+Output buffer (fs)                                   5.402
+VCO supply at 10 nV/sqrt(Hz), not in the total (fs)  99.38
 Locked phase noise at 100 kHz (dBc/Hz)               -112.2
-Locked phase noise at 1 MHz (dBc/Hz)                 -111.4
-Locked phase noise at 10 MHz (dBc/Hz)                -114.8
+Locked phase noise at 1 MHz (dBc/Hz)                 -111.5
+Locked phase noise at 10 MHz (dBc/Hz)                -114.4
 ===================================================  ======
 
 The vco bench's figures outside the locked rows are listed below.
@@ -254,10 +254,10 @@ The vco bench's figures outside the locked rows are listed below.
 ================================================  ======  ======  ======
 Figure                                            tt      slow    fast
 ================================================  ======  ======  ======
-Worst tank device voltage at the preset code (V)  2.098   1.968   2.226
-Supply pushing at the lock band (MHz/V)           -416.3  -457.8  -402.6
-Core current at the trimmed code (mA)             5.791   5.701   6.157
-Trimmed tail code                                 12      13      11
+Worst tank device voltage at the preset code (V)  2.096   1.969   2.222
+Supply pushing at the lock band (MHz/V)           -317.7  -410.4  -313.4
+Core current at the trimmed code (mA)             5.488   5.656   5.792
+Trimmed tail code                                 11      13      10
 ================================================  ======  ======  ======
 
 The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and the trimmed tail code, are listed below. Every figure is an estimate, the shares are of the total phase noise at 1 MHz, and the supply is counted only in the two rows that name it.
@@ -265,27 +265,27 @@ The vco_noise bench's estimates at each corner, at the lock band for 4.0 GHz and
 ============================================  ======  =======  ======
 Figure                                        tt      slow     fast
 ============================================  ======  =======  ======
-Phase noise at 1 MHz (dBc/Hz)                 -115    -115.5   -115.2
-Core and tank alone at 1 MHz (dBc/Hz)         -116.9  -116.7   -117.4
-Tail line at 1 MHz (dBc/Hz)                   -119.8  -123     -119.3
-Tail line under the core (dB)                 2.979   6.337    1.96
-Varactor bias under the core (dB)             13.73   11.8     14.96
-Tank-loss estimate at 1 MHz (dBc/Hz)          -130.4  -128.7   -132
-Tail device noise current (pA/sqrt(Hz))       30.09   31.05    28.84
-Tail pushing (MHz/mA)                         -47.62  -32.2    -52.41
-Supply pushing (MHz/V)                        -405.9  -444.5   -389.9
-Supply share at 10 nV/sqrt(Hz) (dBc/Hz)       -110.8  -110     -111.2
-Phase noise with that supply (dBc/Hz)         -109.4  -109     -109.7
-Supply density for -110 dBc/Hz (nV/sqrt(Hz))  9.099   8.535    9.563
-Band                                          1       0        1
-Tail code                                     12      13       11
-Amplitude (V)                                 1.708   1.612    1.811
-ISF rms                                       0.9224  0.8382   0.9504
-Share of core devices (%)                     57.01   67.89    53.42
-Share of coil loss (%)                        4.841   6.752    3.706
-Share of varactor bias (%)                    2.739   5.083    1.914
-Share of tail mirror (%)                      32.28   17.83    37.48
-Share of tail bias input (%)                  0.297   0.07013  0.6856
+Phase noise at 1 MHz (dBc/Hz)                 -114    -115.6   -113.9
+Core and tank alone at 1 MHz (dBc/Hz)         -116.4  -116.8   -116.6
+Tail line at 1 MHz (dBc/Hz)                   -118    -122.7   -117.2
+Tail line under the core (dB)                 1.516   5.892    0.6454
+Varactor bias under the core (dB)             15.58   12.54    17.7
+Tank-loss estimate at 1 MHz (dBc/Hz)          -130.2  -128.7   -131.8
+Tail device noise current (pA/sqrt(Hz))       30.17   31.27    28.77
+Tail pushing (MHz/mA)                         -58.99  -33.18   -66.78
+Supply pushing (MHz/V)                        -308.9  -396.5   -303.3
+Supply share at 10 nV/sqrt(Hz) (dBc/Hz)       -113.2  -111     -113.4
+Phase noise with that supply (dBc/Hz)         -110.6  -109.7   -110.6
+Supply density for -110 dBc/Hz (nV/sqrt(Hz))  11.28   9.599    11.32
+Band                                          6       4        7
+Tail code                                     11      13       10
+Amplitude (V)                                 1.645   1.576    1.742
+ISF rms                                       0.9706  0.8361   1.05
+Share of core devices (%)                     50.79   66.69    47.12
+Share of coil loss (%)                        4.493   6.858    3.491
+Share of varactor bias (%)                    1.596   4.241    0.9035
+Share of tail mirror (%)                      40.29   19.53    44.98
+Share of tail bias input (%)                  0.4112  0.08292  0.8976
 ============================================  ======  =======  ======
 
 .. end of results
@@ -304,15 +304,15 @@ section 5, and the method is described in ``doc/vco.rst``. Every figure is
 an estimate, since ngspice has no periodic noise analysis. The plot
 ``doc/plots/vco_phase_noise.png`` shows the noise by source at tt.
 
-The VCO's supply pushing at the lock band is about -400 to -450 MHz/V
+The VCO's supply pushing at the lock band is about -300 to -400 MHz/V
 (section 5), and no regulator for the VCO's supply is part of this block.
 The vco_noise bench states the supply's share at 10 nV/sqrt(Hz) at 1 MHz,
 the white input noise of a simple regulator's error pair at 0.2 mS a device,
 and prints the supply noise density at 1 MHz that keeps the VCO within
--110 dBc/Hz with its own noise (section 5, about 8.5-9.4 nV/sqrt(Hz)). The
+-110 dBc/Hz with its own noise (section 5, about 9.6-11.3 nV/sqrt(Hz)). The
 supply that feeds the VCO must stay under that density. Ripple on that
 supply at the reference frequency modulates the VCO directly. At about
--410 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
+-400 MHz/V, 1 mV of ripple at 125 MHz gives a spur near -56 dBc.
 
 The jitter of the locked loop is estimated by the model bench at tt and
 integrated from 10 kHz to 40 MHz. Each source is shaped by the loop model's
@@ -382,38 +382,46 @@ inductance_sweep.png           Coil and core choice (doc/vco.rst)
 Every unmet row and every part not built yet is listed in
 ``signoff/pending``, with its figure and, for a row of the specification,
 its recorded attempts in ``doc/attempts``. The rows below are missed at a
-sign-off corner in the CI run of commit d6f6657 (section 5).
+sign-off corner in the sign-off run of commit f5f5e99 (section 5).
 
 =========================  =====================  ========  ====================================
 Row                        Worst figure           Limit     Attempts
 =========================  =====================  ========  ====================================
-vco_coverage_high          4.105 GHz at tt        4.40      vco_tuning 1-3 (best 4.244)
-vco_band_step_low          0.744 % at fast        1.0       vco_tuning 1-3 (best 0.817)
-vco_band_step_high         1.463 % at slow        1.4       vco_tuning 1-3
-vco_band_span_typical      1.97 at tt             2.5       vco_tuning 2-4
-vco_band_span              1.73 at slow           2.1       vco_tuning 2-4
-vco_kvco_low               77.7 MHz/V at slow     80        vco_tuning 2-4
-vco_kvco_flatness          26.6 % at slow         25        vco_tuning 2-4
-vco_device_voltage         2.226 V at fast        1.95      vco_tuning 1-4
-vco_tail_line_noise        1.96 dB at fast        10        vco_phase_noise 2-4
-phase_margin_icp_high      54.35 deg at slow      55        phase_margin_icp_high 1-4
-peakdet_trip (3 rows)      90.59 % at slow        85-90     trim_edge 1-4
-trim_edge                  +1.59 codes at slow    +-1       trim_edge 1-4
+vco_coverage_high          4.348 GHz at tt        4.40      vco_tuning 1-3
+vco_band_step_low          0.782 % at fast        1.0       vco_tuning 1-3
+vco_band_step_high         1.569 % at slow        1.4       vco_tuning 1-3
+vco_band_span_typical      1.85 at tt             2.5       vco_tuning 2-4
+vco_band_span              1.58 at slow           2.1       vco_tuning 2-4
+vco_kvco_low               78.4 MHz/V at slow     80        vco_tuning 2-4
+vco_kvco_flatness          25.4 % at slow         25        vco_tuning 2-4
+vco_device_voltage         2.222 V at fast        1.95      vco_tuning 1-4
+vco_tail_line_noise        0.65 dB at fast        10        vco_phase_noise 2-4
+bandwidth_low_icp_low      1.997 MHz at slow      2         bandwidth_low_icp_low 1-3
+peakdet_trip (3 rows)      90.09 % at slow        85-90     trim_edge 1-4
+trim_edge                  +1.61 codes at slow    +-1       trim_edge 1-4
 pump_power                 4.49 mW at tt          1.5       pump_power 1-3
 =========================  =====================  ========  ====================================
 
 The bank's tuning rows conflict for a binary bank with this coil and
-varactor (``doc/vco.rst`` section 12). Every attempt that met some of them
-lost a row that is met, or let the planted quarter-width NMOS fault pass
-startup_gain, so the bank is unchanged. The pump current alone takes
-2.6 mW, because Icp x R1 is held by the loop's bandwidth and margin.
+varactor (``doc/vco.rst`` section 12). The range is centred so that band 0
+still reaches 4.05 GHz at 125 C and 1.89 V (range_high_hot, 4.077 GHz at
+least, with fast transistors), which takes the fixed capacitors out and
+widens the band steps. Every band's gain spans about 1.7:1 over the landing
+zone and the corners, so with the pump's code steps one band meets an edge
+of the 2-4 MHz window when Icp sits 5 % low (bandwidth_low_icp_low). The
+pump current alone takes 2.6 mW, because Icp x R1 is held by the loop's
+bandwidth and margin.
 
-The crossings run (``doc/crossings.rst``) misses rows at the specification's
-crossings of process, supply and temperature: range_high at ff, 125 C and
-1.71 V (3.999 GHz), start-up gain at ss and -40 C (2.9), the pump's
-headroom at 1.71 V, the preset at ss, -40 C and at ff, 125 C, the PFD's
-longest reset at ss and -40 C, the constant-gm currents, the detector at
--40 C and the Kvco spread at -40 C. Each is a row of the pending list.
+The crossings run (``doc/crossings.rst``) holds the range at all ten
+crossings of process, supply and temperature, hot at the high supply and
+cold at the low supply included. It misses rows there that are met at the
+corners: the start-up gain at ss and -40 C is met with no margin (3.001),
+Kvco falls to 55-63 MHz/V at 125 C and 1.89 V with its peak at 1.35 V at ff,
+and the pump's headroom at 1.71 V, the preset at ss, -40 C and at ff,
+125 C, the PFD's longest reset at ss and -40 C, the constant-gm currents,
+the detector at -40 C and the Kvco spread at both temperature ends are
+missed. The loop model does not run at a crossing. Each is a row of the
+pending list.
 
 The jitter's divider share applies the converter's edge jitter to every
 stage, so it is an overestimate. No regulator for the VCO's supply is part

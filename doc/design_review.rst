@@ -1041,3 +1041,25 @@ run recorded in doc/cpu_time.rst.
      - The settling run's reference passes refmux and static_div2 as in
        the ten-cycle run.
      - ``loop`` row on the static error.
+
+7 Later finding
+===============
+
+The finding below came after the third review, from a case that no corner
+or crossing had held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-30
+     - major
+     - At 125 C and 1.89 V, which no corner pairs, band 0 topped out at
+       3.88-3.96 GHz, so no band reached 4.000 GHz.
+     - Fixed capacitors removed, coil 1.535 nH, varactor 7 % smaller.
+     - ``vco_hot`` row range_high_hot; crossings.

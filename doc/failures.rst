@@ -114,6 +114,30 @@ gave core currents 3-5 % above the trim bench's at tt and fast, so a deck
 run directly in ngspice, outside signoff, must take the ``.spiceinit`` that signoff writes (through
 ``SPICE_USERINIT_DIR``).
 
+13. Range too low at 125 C and 1.89 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off corners pair the hot end with the low supply and the high
+supply with the cold end, and so did the first four crossings, so no run
+held the VCO hot at the high supply. There temperature, the supply on the
+varactor wells and the larger trimmed amplitude all lower the frequency,
+and band 0 topped out at 3.939, 3.964 and 3.882 GHz with the tt, slow and
+fast transistors and passives (vco_hot bench), while band 15 sat 400-550 MHz
+under 3.90 GHz. No band reached 4.000 GHz, so the search would pick band 0
+and the loop could only rail. The fixed capacitors (48 fF differential)
+were removed, which widens the ratio of band 15's capacitance to band 0's,
+and the coil went from 1.6 to 1.535 nH, which lifts every band while band
+15 keeps its capacitance, so the start-up gain at slow (5.05) and the
+planted quarter-width NMOS fault (2.93 against 3) stay near their earlier
+4.90 and 2.85. With the coil at 1.52 nH the first tables placed the
+bands' Kvco against the pump code steps so that no code held both
+the 55 degree margin at slow and 2 MHz with Icp 5 % low in band 1, so the
+varactor slices were made 7 % smaller and their coupling capacitors 12 %,
+which lowers Kvco and the control-input load. Band 0 now tops out at 4.150,
+4.194 and 4.077 GHz there (vco_hot bench at commit e944d05). The vco_hot bench holds the case in CI, and the
+crossings runner has six cases at the supply and temperature ends that no
+corner pairs.
+
 2 Feedback divider
 ==================
 

@@ -38,8 +38,9 @@ vco        tankp tankn band0 band1 band2 band3 tail0 tail1 tail2 tail3
 =========  =================================================================
 
 Note that vctrl sees the coupling and varactor capacitances of all slices
-through 1.7 kohm gate resistors. The startup bench measures this load at 1 MHz
-as 2.9-3.5 pF (vctrl_cap_pf), which the loop filter must include as part of
+through 1.7 kohm gate resistors. The model bench measures this load as
+2.5-3.1 pF over the three corners (load_c_pf), and the startup bench as
+3.27 pF at 1 MHz at slow (vctrl_cap_pf), which the loop filter must include as part of
 its C2.
 
 2. Inductance selection
@@ -87,13 +88,18 @@ Regime-edge current            5.49 mA
 The plot doc/plots/inductance_sweep.png shows the feasible region over
 inductance and width, and the edge current against inductance.
 
-The committed coil and core are the sweep's choice. The bank and varactors
-were then sized on the vco bench, because the sweep uses small-signal
-capacitances. The committed bank unit is 7 % larger in area than the sweep's
-estimate, and the varactors are 34 % larger, since the tank swing averages the
-C-V curve and reduces the large-signal tuning. The sweep asks for 147 fF of
-fixed differential capacitance, while the committed pad is about 50 fF, since
-the core's large-signal capacitance exceeds its small-signal value.
+The committed core is the sweep's choice. The coil is 1.535 nH, 4 % under
+the sweep's 1.6 nH, and the bank and varactors were sized on the vco and
+vco_hot benches, because the sweep uses small-signal capacitances and sets
+its coverage at tt alone. The core's large-signal capacitance exceeds its
+small-signal value, so the sweep leaves room for 147 fF of fixed
+differential capacitance where the drawn cell has none, and band 0's top
+lies about 5 % lower at 125 C and 1.89 V than at tt (section 12.7). The
+smaller coil lowers the tank's parallel resistance at 4 GHz by 4 %, which
+the sweep's model counts as an edge current above its 5.5 mA budget. The
+committed bank unit is 7 % larger in area than the sweep's estimate, and
+the varactors are about 25 % larger, since the tank swing averages the C-V
+curve and reduces the large-signal tuning.
 
 3. Device sizes
 ---------------
@@ -105,7 +111,7 @@ table in kisora/vco.py repeats them for the inductance sweep.
 ====================  ======================================  =================================
 Device                Size                                    Reason
 ====================  ======================================  =================================
-Coil                  1.6 nH, 4.0 ohm series, 48 fF per end   sweep, Q = 10 at 4 GHz
+Coil                  1.535 nH, 3.86 ohm, 46 fF per end       range at 125 C, 1.89 V; Q = 10
 NMOS pair             nfet_01v8_lvt 140/0.15 um, 28 fingers   sweep; LVT for tail headroom
 PMOS pair             pfet_01v8 364/0.15 um, 73 fingers       2.6 times NMOS
 Tail device           nfet_01v8_lvt 720/0.25 um, 144 fingers  72 times the 10/0.25 um diode
@@ -115,11 +121,10 @@ Diode degeneration    res_generic_po 864 ohm                  72 times the tail'
 Bank unit             MIM 5.45 x 5.45 um per side             band step 1.0-1.4 %
 Bank switch (LSB)     nfet_01v8 19/0.15 um                    Q near 25 at 3.6 GHz
 Plate bias            res_high_po 0.35 x 40 um, about 40 k    far above 1/wC of the off plate
-Varactor, regular Vt  pfet_01v8 72/0.5 um per side            span and Kvco
-Varactor, low Vt      pfet_01v8_lvt 13/0.5 um per side        lifts Kvco at 1.1-1.3 V
-Coupling capacitors   MIM 23.1 um and 9.6 um square           near 4 times each slice's maximum
+Varactor, regular Vt  pfet_01v8 66.9/0.5 um, 13 fingers       span, Kvco and the loop's window
+Varactor, low Vt      pfet_01v8_lvt 12/0.5 um per side        lifts Kvco at 1.1-1.3 V
+Coupling capacitors   MIM 21.57 um and 8.92 um square         3.7 times each slice's maximum
 Gate bias             res_high_po 1 x 4 um, about 1.7 k       noise and bias settling
-Fixed capacitor       MIM 6.8 um square per side              centres the coverage
 ====================  ======================================  =================================
 
 4. Tail DAC
@@ -371,78 +376,59 @@ its outputs, and peakdet is the third load. The load cells take their
 currents from the bias cell, and each tank node carries the top level's 6 fF
 route estimate. The bench writes tuning_table.txt in its run folder, in the
 format of the loop model's VCO tables (corner, tail_trim, tail_trip, vctrl
-and one line per band). The figures below were printed by
-``signoff sim signoff/kisora.toml vco --corner CORNER``.
+and one line per band). The figures below were printed by the vco bench in
+the sign-off run of commit f5f5e99 (``signoff run signoff/kisora.toml``).
 
 ======================  =========  =========  =========  ==================
 Figure                  tt         slow       fast       Budget
 ======================  =========  =========  =========  ==================
-tail_code               12         12         12
-f_low_ghz               3.522      3.411      3.609      <= 3.60 at tt
-f_high_ghz              4.317      4.269      4.330      >= 4.40 at tt
-overlap_pct             55.9       49.9       60.7       >= 52
-band_step_min_pct       1.01       1.11       0.91       >= 1.0
-band_step_max_pct       1.38       1.57       1.21       <= 1.4
-span_steps_min          2.25       1.99       2.52       >= 2.5 at tt, 2.1
-amp_min_v               1.56       1.40       1.70       >= 1.1
-amp_preset_v            1.69       1.55       1.82
-kvco_min_mhz_v          93.7       88.3       94.2       >= 80
-kvco_max_mhz_v          143.0      141.5      138.9      <= 160
-kvco_spread_max_pct     17.1       23.0       15.1       <= 25
+tail_code               11         13         10
+f_low_ghz               3.596      3.482      3.671      <= 3.60 at tt
+f_high_ghz              4.348      4.307      4.350      >= 4.40 at tt
+overlap_pct             46.2       36.3       52.2       >= 20
+band_step_min_pct       0.88       0.99       0.78       >= 1.0
+band_step_max_pct       1.36       1.57       1.19       <= 1.4
+span_steps_min          1.85       1.58       2.09       >= 2.5 at tt, 2.1
+amp_min_v               1.55       1.45       1.68       >= 1.1
+amp_preset_v            1.68       1.50       1.83
+kvco_min_mhz_v          86.8       78.4       87.7       >= 80
+kvco_max_mhz_v          130.2      128.2      126.0      <= 160
+kvco_spread_max_pct     18.5       25.4       17.1       <= 25
 kvco_peak_v_min         0.85       0.85       0.85       >= 0.5
 kvco_peak_v_max         0.85       0.95       0.95       <= 1.3
-CPU time (s)            427        373        425        <= 480
+CPU time (s)            392        376        412
 ======================  =========  =========  =========  ==================
 
-The CPU time is the sum of the trim (73-103 s), the tuning runs and the two
-preset points, from before the runs of sections 6 and 7 were added. kvco is
-the mean gain of a band over the 0.5-1.3 V landing zone, and the bench prints
-it for every band (kvco_band_N_mhz_v), so that the pump code can be set by
-band. The figures are listed below in MHz/V.
+The CPU time is the sum of the bench's ngspice runs (trim, tuning, preset
+points and pushing). kvco is the mean gain of a band over the 0.5-1.3 V
+landing zone, and the bench prints it for every band (kvco_band_N_mhz_v), so
+that the pump code can be set by band. The figures are listed below in
+MHz/V.
 
 ======  =======  =======  =======
 Band    tt       slow     fast
 ======  =======  =======  =======
-0       143.0    141.5    138.9
-1       138.4    136.5    134.4
-2       134.0    131.6    130.6
-3       129.8    127.0    126.8
-4       126.4    123.0    123.5
-5       122.3    119.2    120.3
-6       118.8    115.2    117.2
-7       115.5    111.7    113.9
-8       112.2    108.1    111.3
-9       109.2    105.0    108.5
-10      106.3    101.8    105.9
-11      103.6    98.9     103.4
-12      101.0    95.9     100.9
-13      98.4     93.3     98.7
-14      96.0     90.8     96.3
-15      93.7     88.3     94.2
+0       130.2    128.2    126.0
+1       126.3    123.7    122.7
+2       122.2    118.9    119.2
+3       119.0    114.9    116.3
+4       115.0    110.0    113.0
+5       111.9    106.6    110.2
+6       108.8    103.0    107.3
+7       106.1    99.9     104.9
+8       102.6    95.8     101.9
+9       100.1    92.9     99.7
+10      97.6     90.2     97.3
+11      95.3     87.8     95.4
+12      92.7     84.9     93.2
+13      90.7     82.7     91.2
+14      88.6     80.4     89.3
+15      86.8     78.4     87.7
 ======  =======  =======  =======
 
-The previous revision of the bench started every point from its own operating
-point and measured it from 6 ns, at the nominal code 9 with ideal 50 uA
-references and without the loads' next stages. At tt, band 8, its frequencies
-read 0.33-0.40 % low and the band's mean Kvco 3.1 % low, because the bias nodes
-had not settled. The settled measurement raises every point by that much, and
-the trimmed code 12 lowers every band by about 2 % at tt. Against that
-revision f_high_ghz fell from 4.408 to 4.327 GHz at tt, so vco_coverage_high
-now misses, band_step_max_pct fell from 1.42 % to 1.38 % at tt, so
-vco_band_step_high now holds there, and kvco_max_mhz_v fell from 167 to
-136 MHz/V at fast, so vco_kvco_high now holds at every corner. The tail
-reference's constant-gm share (``doc/bias.rst``) then moved the trimmed code
-to 12 at every corner (from 15 at slow and 11 at fast). This lowered
-f_high_ghz from 4.327 to 4.317 GHz at tt and span_steps_min at slow from
-2.04 to 1.99, and raised the start-up loop gain at slow from 4.72 to 5.17.
-
-After the tail code moved to the reference side, the vco bench at tt
-(``signoff sim signoff/kisora.toml vco --corner tt`` on commit 8c3a8d7, 289
-CPU seconds) gave tail code 12, f_low_ghz 3.515, f_high_ghz 4.305,
-overlap_pct 55.3, band steps of 1.006-1.379 %, span_steps_min 2.23,
-amp_min_v 1.555, amp_preset_v 1.657, a core current of 5.40 mA and a Kvco of
-92.8-141.6 MHz/V with a flatness of 19.2 %. The other corners were not run
-again, and the table above keeps their earlier figures.
+The tail code shifts the whole table, since a larger amplitude lowers the
+frequency. At tt, band 8 and vctrl 0.9 V each code step moves the frequency
+by about 0.54 % (push_per_code of the tt table that make tables wrote).
 
 The startup bench computes the loop gain from an operating point and an AC
 analysis of the VCO, with 0 V sources between the core and the tank. The
@@ -452,12 +438,12 @@ varactors and loads there. Both ends of the control window are run and the
 lower gain is reported. The bias cell feeds itail and the load cells, and the
 loads are those of the vco bench. Its figures are in section 6 and were
 printed by ``signoff sim signoff/kisora.toml startup --corner CORNER``. The
-control-input load at 1 MHz (vctrl_cap_pf) is 3.22, 3.53 and 2.93 pF at tt,
-slow and fast. The startup bench takes 3 to 9 CPU seconds a corner.
+control-input load at 1 MHz (vctrl_cap_pf) is 3.27 pF at slow in the
+sign-off run of commit f5f5e99. The startup bench takes 3 to 9 CPU seconds a corner.
 
 The plot doc/plots/tuning_curves.png shows the 16 tuning curves at tt from
 the run named in its title. It was drawn by
-``python3 -m kisora.vco --plot TABLE --run "signoff sim signoff/kisora.toml vco --corner tt, tail code 12"``,
+``python3 -m kisora.vco --plot TABLE --run "signoff run signoff/kisora.toml at f5f5e99, vco at tt, tail code 11"``,
 where TABLE is the tuning_table.txt written by that run.
 
 7. Device voltages
@@ -1007,6 +993,8 @@ binary bank on this coil and varactor. This section gives the relations
 between them and the combinations that can hold together. C_b is the tank's
 differential capacitance in band b at vctrl 0.9 V, found from the measured
 frequency with L = 1.6 nH, and ΔC is the bank's capacitance per code.
+Sections 12.1 to 12.6 were worked on the 1.6 nH coil with the fixed
+capacitors in place, and section 12.7 gives the present centre.
 
 12.1 Band step
 ~~~~~~~~~~~~~~
@@ -1177,34 +1165,73 @@ degrees. No attempt moved the device voltage by more than 6 mV, so the
 committed cell is still that of commit 7b1a4fe, and its figures are those
 of the first column.
 
+12.7 Range at 125 C and 1.89 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off corners pair the hot end with the low supply and the cold end
+with the high supply. At 125 C and 1.89 V the VCO runs lowest in
+frequency, because the tank's capacitance rises with temperature, and the
+supply raises the amplitude that the trim settles on and moves the
+varactors' C-V step up through the wells at vdd. The vco_hot bench holds that case. At each corner it keeps the
+corner's transistors and passives, sets 125 C and 1.89 V, runs the tail
+trim there as the logic does and steps band 0 over the control window, and
+range_high_hot holds the top to 4.05 GHz. Its figures from the sign-off run
+of commit f5f5e99 are listed below.
+
+=====================  ======  ======  ======
+Figure                 tt      slow    fast
+=====================  ======  ======  ======
+tail_code              12      15      12
+f_bottom_ghz           4.062   4.097   3.999
+f_high_ghz             4.150   4.194   4.077
+=====================  ======  ======  ======
+
+Band 0's top lies 4.6 % and 6.3 % below its value at the tt and fast
+corners and 2.6 % below the slow corner's, which is hot already, while
+band 15's bottom lies 230-420 MHz under 3.90 GHz at the corners, so the
+range is centred high. The fixed capacitors were
+removed, which widens the ratio of band 15's capacitance to band 0's, and
+the coil went from 1.6 to 1.535 nH, which lifts every band by 2.1 % while
+band 15 keeps its capacitance. The coil's parallel resistance at a given
+capacitance does not depend on its inductance at Q = 10, so the start-up
+gain at slow and the planted quarter-width NMOS fault (section 11) stay
+close to their earlier figures (5.05 and 2.93). The varactor slices are 7 %
+smaller and their coupling capacitors 12 % smaller than before, which
+lowers Kvco and the control-input load, so that the pump codes that ``make
+tables`` chooses keep the least margin at slow near 57 degrees
+(doc/attempts/bandwidth_low_icp_low_1.rst to _3.rst).
+
+The range now covers both targets at every crossing of 1.71-1.89 V and -40
+to 125 C with typical, slow and fast transistors (``doc/crossings.rst``):
+band 0's top reads 4.077 GHz at least (ff, 125 C, 1.89 V) and band 15's
+bottom 3.754 GHz at most (ff, -40 C, 1.71 V). The price is paid in rows
+already open: the largest band step rises to 1.57 % at slow, the span falls
+to 1.58 steps at slow and the least Kvco to 78.4 MHz/V at slow.
 
 13. Open points
 ---------------
 
-The following are not done or not met. The figures are from the signoff
-run in the CI run of commit b6a953e, on the extracted bank.
+The following are not done or not met. The figures are from the sign-off
+run of commit f5f5e99, on the extracted bank.
 
-* The locked rows (range_low, range_high, band_overlap, startup_gain) are met
-  at every corner, with range_high at 4.058 GHz at slow against 4.05, but
-  several tuning budgets are not. The highest frequency at tt is 4.107 GHz
-  against the 4.40 GHz coverage budget, the span is 1.98 band steps at tt and
-  1.73 at slow, the band step runs from 0.75 % at fast to 1.44 % at slow,
-  and at slow the least band-mean Kvco is 77.1 MHz/V and the spread 25.9 %.
-  The drawn cell's wiring adds about 0.69 pF to the tank. Section 12 shows
-  which of these rows conflict, and why re-centring the bank, widening the
-  span or flattening Kvco also moves the loop's margin, its bandwidth window
-  or the planted start-up fault. Four attempts are recorded there.
-* vco_device_voltage is missed at every corner by the varactors (2.105,
-  1.977 and 2.232 V at tt, slow and fast, gate to well at vctrl 0.4 V). The
+* The locked rows (range_low, range_high, band_overlap, startup_gain) and
+  range_high_hot are met at every corner, but several tuning budgets are
+  not. The highest frequency at tt is 4.348 GHz against the 4.40 GHz
+  coverage budget, the span is 1.85 band steps at tt and 1.58 at slow, the
+  band step runs from 0.78 % at fast to 1.57 % at slow, and at slow the least
+  band-mean Kvco is 78.4 MHz/V and the spread 25.4 %. Section 12 shows which
+  of these rows conflict.
+* vco_device_voltage is missed at every corner by the varactors (2.096,
+  1.969 and 2.222 V at tt, slow and fast, gate to well at vctrl 0.4 V). The
   off bank switches are under the limit with their plates at vdd/2
   (section 9).
-* The trimmed code lies 1.69 codes above the regime edge at slow (0.66 at
-  tt and -0.62 at fast, section 4).
-* vco_tail_line_noise is missed at every corner (2.89, 6.48 and 1.82 dB
-  under the core at tt, slow and fast against 10 dB, section 10, on commit
-  0985524). The degenerated tail device still gives -119.9 dBc/Hz at tt.
+* The trimmed code lies 1.61 codes above the regime edge at slow and 1.43
+  below it at fast (-0.40 at tt, section 4).
+* vco_tail_line_noise is missed at every corner (1.52, 5.89 and 0.65 dB
+  under the core at tt, slow and fast against 10 dB, section 10).
 * At the stated 10 nV/sqrt(Hz) the supply takes the VCO past -110 dBc/Hz at
-  every corner. The VCO needs a supply no noisier than 8.5 nV/sqrt(Hz) at
-  1 MHz (section 10.2), and no regulator is built.
-* The crossings (slow and cold, fast and hot at 1.71 V) have not been run on
-  the VCO.
+  slow. The VCO needs a supply no noisier than 9.6 nV/sqrt(Hz) at 1 MHz
+  (section 10.2), and no regulator is built.
+* At the crossings Kvco spreads by 29-77 % over the landing zone, and at
+  125 C and 1.89 V the least band-mean Kvco falls to 55-63 MHz/V with its
+  peak at 1.35 V at ff (``doc/crossings.rst`` section 5.1).

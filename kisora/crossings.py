@@ -564,7 +564,7 @@ def main(argv=None):
     runner = commands.add_parser("run", help="run the benches at the crossings")
     runner.add_argument("--blocks", default="", help="blocks to run, by the names in BENCHES")
     runner.add_argument("--benches", default="", help="benches to run, long ones included")
-    runner.add_argument("--cases", default="", help="cases to run (default: all four)")
+    runner.add_argument("--cases", default="", help="cases to run (default: all ten)")
     runner.add_argument("--jobs", type=int, default=MOST_JOBS, help=f"runs at a time, {MOST_JOBS} at most")
     commands.add_parser("doc", help="write the tables of doc/crossings.rst from the results file")
     arguments = parser.parse_args(argv)

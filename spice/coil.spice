@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * Q = 10 at 4 GHz is set by the series resistance alone. The shunt capacitance
 * stands for the winding's capacitance to substrate, 30 fF per nH at each end.
+* The inductance sits 4 % under the sweep's 1.6 nH, so that band 0 still
+* reaches 4.05 GHz at 125 C and 1.89 V.
 
 .subckt coil tankp tankn
 .param l_diff  = 1.535n

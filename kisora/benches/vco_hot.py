@@ -43,12 +43,12 @@ def main():
     curve = band_curve(info, info["folder"] / "band", tail)
 
     figures = {
-        "temp_c":     info["temp"],
-        "vdd_v":      info["vdd"],
-        "tail_code":  tail,
-        "trip_code":  trimmed["trip"] if trimmed["trip"] is not None else -1,
-        "f_high_ghz": curve.max() / 1e9,
-        "f_top_ghz":  curve[-1] / 1e9,
+        "temp_c":       info["temp"],
+        "vdd_v":        info["vdd"],
+        "tail_code":    tail,
+        "trip_code":    trimmed["trip"] if trimmed["trip"] is not None else -1,
+        "f_high_ghz":   curve.max() / 1e9,
+        "f_top_ghz":    curve[-1] / 1e9,
         "f_bottom_ghz": curve[0] / 1e9,
     }
     for vctrl, freq in zip(tuning.VCTRL, curve):
