@@ -119,7 +119,7 @@ minutes of wall time at commit 644953b, on a machine shared with other runs.
 ``make crossings BENCHES=vco`` took 1190 CPU-seconds (10.0 minutes of wall
 time) at the same commit, and ``make crossings BENCHES=model`` 931
 CPU-seconds at commit 15a6383. ``make crossings BLOCKS=cmlbuf`` takes about
-4 CPU-seconds. The vco and startup benches took 6.9 CPU-minutes a case on
+4 CPU-seconds. The vco and startup benches took 5.8 CPU-minutes a case on
 average at commit e944d05 (section 4.1).
 
 The tail bench reads the committed VCO table of its corner by name, so it
