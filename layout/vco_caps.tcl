@@ -262,6 +262,16 @@ square via2 0 -102 0.4
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
 # The fingers stay narrow, because the kit's width binning moves the C-V curve
 # with the finger width: 6.55 um fingers in slice 1 spread Kvco by 0.6 points at tt.
+# Slice 1 is sized by its count of 5.143 um fingers and slice 2 by its finger
+# width; the stripe taps, the well ties, the gate bars and the straps to the
+# coupling capacitors follow from these sizes.
+set fingers1  13
+set finger2   4.0
+set coupling1 21.57
+set coupling2 8.92
+set reach1    [expr {$fingers1 * 0.395}]
+set gate2_y   [expr {-102 + $finger2 / 2 + 0.333}]
+
 foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     -1 tankp gatea1 gatea2 CCA1 CCA2 MVA1 MVA2 RGA1 RGA2
      1 tankn gateb1 gateb2 CCB1 CCB2 MVB1 MVB2 RGB1 RGB2
@@ -269,19 +279,19 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     set turn [expr {$sign > 0 ? "mirror" : 0}]
 
     # coupling capacitors under the tank rail
-    place $cap1 sky130_fd_pr__cap_mim_m3_1 [side $sign 23.48] -84 $turn w 21.57 l 21.57
-    place $cap2 sky130_fd_pr__cap_mim_m3_1 [side $sign 43.2] -84 $turn w 8.92 l 8.92
+    place $cap1 sky130_fd_pr__cap_mim_m3_1 [side $sign 23.48] -84 $turn w $coupling1 l $coupling1
+    place $cap2 sky130_fd_pr__cap_mim_m3_1 [side $sign 43.2] -84 $turn w $coupling2 l $coupling2
     square via4 [side $sign 23.48] -84 1.18
     square via4 [side $sign 43.2] -84 1.18
     rect metal5 [side $sign [expr {$rail - 1.5}]] -82 [side $sign 12] -86
 
     # regular-threshold slice: gate bar, wells and stripes on vdd
-    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w 5.143 l 0.5 nf 13 guard 1
-    rect metal1 [side $sign [expr {17.5 - 5.1}]] -99.25 [side $sign [expr {17.5 + 5.1}]] -98.95
+    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w 5.143 l 0.5 nf $fingers1 guard 1
+    rect metal1 [side $sign [expr {17.5 - $reach1 + 0.035}]] -99.25 [side $sign [expr {17.5 + $reach1 - 0.035}]] -98.95
     stack [side $sign 17.5] -99.1 1 3
-    rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] -94.0
-    for {set i 0} {$i <= 13} {incr i} { tap [side $sign [expr {17.5 + ($i - 6.5) * 0.79}]] -102 }
-    rect locali [side $sign [expr {17.5 + 5.79}]] -102.1 [side $sign [expr {17.5 + 5.055}]] -101.9
+    rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] [expr {-84 - $coupling1 / 2 + 0.5}]
+    for {set i 0} {$i <= $fingers1} {incr i} { tap [side $sign [expr {17.5 + ($i - $fingers1 / 2.0) * 0.79}]] -102 }
+    rect locali [side $sign [expr {17.5 + $reach1 + 0.655}]] -102.1 [side $sign [expr {17.5 + $reach1 - 0.08}]] -101.9
 
     # gate resistor of slice 1
     place $res1 sky130_fd_pr__res_high_po_1p41 [side $sign 8] -102 0 l 5.64 guard 0
@@ -290,9 +300,9 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     stack [side $sign 8] -105.5 1 2
 
     # low-threshold slice and its gate resistor, gate on metal2 to the outer coupling cap
-    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w 4.0 l 0.5 nf 3 guard 1
-    rect metal1 [side $sign [expr {28 - 1.3}]] -99.817 [side $sign [expr {28 + 1.3}]] -99.517
-    stack [side $sign 28] -99.667 1 2
+    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w $finger2 l 0.5 nf 3 guard 1
+    rect metal1 [side $sign [expr {28 - 1.3}]] [expr {$gate2_y - 0.15}] [side $sign [expr {28 + 1.3}]] [expr {$gate2_y + 0.15}]
+    stack [side $sign 28] $gate2_y 1 2
     for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }
     rect locali [side $sign [expr {28 + 2.02 - 0.18}]] -102.1 [side $sign [expr {28 + 1.1}]] -101.9
     place $res2 sky130_fd_pr__res_high_po_1p41 [side $sign 33] -102 0 l 5.64 guard 0
@@ -300,7 +310,7 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     stack [side $sign 33] -105.5 1 2
     rect metal2 [side $sign 27.8] -99.8 [side $sign 43.5] -98.8
     stack [side $sign 43.2] -99.5 2 3
-    rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] -88.0
+    rect metal3 [side $sign 42.9] -99.8 [side $sign 43.5] [expr {-84 - $coupling2 / 2 + 0.5}]
 }
 
 # ---- vdd and vctrl lines ---------------------------------------------------------------

@@ -117,18 +117,19 @@ def measure_level(data, end):
     return freq, amp, float(np.mean(data["idd"][keep])), reference
 
 
-def tuning(info, folder, tail):
-    """Frequency table (band by vctrl) at the tail code, with amplitudes, currents and references."""
-    runs = [(f"band_{band:02d}", band, tail) for band in BANDS]
+def tuning(info, folder, tail, bands=BANDS, minutes=11):
+    """Frequency table (a row for each of bands, by vctrl) with amplitudes, currents and references."""
+    runs = [(f"band_{band:02d}", band, tail) for band in bands]
     ends = level_ends()
-    spice.run(deck(info, runs, staircase(), ends[-1], ends[0] - WINDOW - 0.5e-9), folder, "tuning", minutes=11)
-    table = np.zeros((len(BANDS), len(VCTRL)))
+    spice.run(deck(info, runs, staircase(), ends[-1], ends[0] - WINDOW - 0.5e-9), folder, "tuning",
+              minutes=minutes)
+    table = np.zeros((len(runs), len(VCTRL)))
     amps, currents, references = [], [], []
-    for name, band, _ in runs:
+    for row, (name, _, _) in enumerate(runs):
         data = spice.read_wrdata(folder / f"{name}.txt")
         for index, end in enumerate(ends):
             freq, amp, idd, reference = measure_level(data, end)
-            table[band, index] = freq
+            table[row, index] = freq
             amps.append(amp)
             currents.append(idd)
             references.append(reference)

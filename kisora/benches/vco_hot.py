@@ -4,8 +4,6 @@
 
 import sys
 
-import numpy as np
-
 from kisora import measure, spice, trim, vco
 from kisora.benches import vco as tuning
 
@@ -24,23 +22,13 @@ def hot_corner(info):
     return dict(info, header=path, temp=temp, vdd=vdd)
 
 
-def band_curve(info, folder, tail):
-    """BAND's frequency at each of the tuning bench's control levels."""
-    ends = tuning.level_ends()
-    runs = [(f"band_{BAND:02d}", BAND, tail)]
-    spice.run(tuning.deck(info, runs, tuning.staircase(), ends[-1], ends[0] - tuning.WINDOW - 0.5e-9),
-              folder, "band", minutes=4)
-    data = spice.read_wrdata(folder / f"band_{BAND:02d}.txt")
-    return np.array([tuning.measure_level(data, end)[0] for end in ends])
-
-
 def main():
     info = hot_corner(spice.corner())
 
     # trim at the same condition, as the logic does after reset
     trimmed = trim.find_trip(info, info["folder"] / "trim")
     tail = trimmed["trimmed"]
-    curve = band_curve(info, info["folder"] / "band", tail)
+    curve = tuning.tuning(info, info["folder"] / "band", tail, bands=[BAND], minutes=4)[0][0]
 
     figures = {
         "temp_c":       info["temp"],
