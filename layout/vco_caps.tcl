@@ -262,11 +262,11 @@ square via2 0 -102 0.4
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
 # The fingers stay narrow, because the kit's width binning moves the C-V curve
 # with the finger width: 6.55 um fingers in slice 1 spread Kvco by 0.6 points at tt.
-# Slice 1 is sized by its count of 5.143 um fingers and slice 2 by its finger
-# width; the stripe taps, the well ties, the gate bars and the straps to the
-# coupling capacitors follow from these sizes.
-set fingers1  13
-set finger2   4.0
+# Fingers by slice (count and width). The stripe taps, the well ties, the gate
+# bars and the straps to the coupling capacitors follow from these sizes.
+set varactors {1 {13 5.143} 2 {3 4.0}}
+lassign [dict get $varactors 1] fingers1 finger1
+lassign [dict get $varactors 2] fingers2 finger2
 set coupling1 21.57
 set coupling2 8.92
 set reach1    [expr {$fingers1 * 0.395}]
@@ -286,7 +286,7 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     rect metal5 [side $sign [expr {$rail - 1.5}]] -82 [side $sign 12] -86
 
     # regular-threshold slice: gate bar, wells and stripes on vdd
-    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w 5.143 l 0.5 nf $fingers1 guard 1
+    place $var1 sky130_fd_pr__pfet_01v8 [side $sign 17.5] -102 $turn w $finger1 l 0.5 nf $fingers1 guard 1
     rect metal1 [side $sign [expr {17.5 - $reach1 + 0.035}]] -99.25 [side $sign [expr {17.5 + $reach1 - 0.035}]] -98.95
     stack [side $sign 17.5] -99.1 1 3
     rect metal3 [side $sign 17.8] -99.4 [side $sign 17.2] [expr {-84 - $coupling1 / 2 + 0.5}]
@@ -300,7 +300,7 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     stack [side $sign 8] -105.5 1 2
 
     # low-threshold slice and its gate resistor, gate on metal2 to the outer coupling cap
-    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w $finger2 l 0.5 nf 3 guard 1
+    place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w $finger2 l 0.5 nf $fingers2 guard 1
     rect metal1 [side $sign [expr {28 - 1.3}]] [expr {$gate2_y - 0.15}] [side $sign [expr {28 + 1.3}]] [expr {$gate2_y + 0.15}]
     stack [side $sign 28] $gate2_y 1 2
     for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }

@@ -127,8 +127,8 @@ def test_switch_fingers_match_the_layout():
 @pytest.mark.parametrize("slice_, device", [(1, "sky130_fd_pr__pfet_01v8"),
                                             (2, "sky130_fd_pr__pfet_01v8_lvt")])
 def test_varactor_fingers_match_the_layout(slice_, device):
-    pattern = rf"place \$var{slice_} {device} .* w ([\d.]+) l [\d.]+ nf (\d+)"
-    width, count = re.search(pattern, layout_script()).groups()
+    assert re.search(rf"place \$var{slice_} {device} ", layout_script())
+    count, width = layout_dict("varactors")[slice_]
     devices = schematic_devices()
     for side in "AB":
         total, fingers = devices[f"MV{side}{slice_}"]
