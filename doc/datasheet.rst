@@ -24,10 +24,14 @@ the edge of the current-limited regime at band 8, searches the bank at the
 trimmed code for the band nearest the target, sets the pump current code
 for that band and closes the loop. It declares lock after one 128-cycle
 window, restarts on a slip or a count error, and moves to the other
-reference input when the selected one stops. The transistor benches set
-the codes through sources. The logic runs with real-number models of the
-analog blocks in Icarus, and the loop model takes the blocks' figures from
-simulations at each corner.
+reference input when the selected one stops. The calibration holds near
+the die temperature at which it ran. A band chosen at one end of the
+temperature range does not reach the target at the other, so a large change
+of die temperature after calibration loses lock, and the logic then restarts
+calibration, with no valid clock until the loop locks again. The
+transistor benches set the codes through sources. The logic runs with
+real-number models of the analog blocks in Icarus, and the loop model takes
+the blocks' figures from simulations at each corner.
 
 2 Pins and registers
 ===================
@@ -420,8 +424,11 @@ Kvco falls to 55-63 MHz/V at 125 C and 1.89 V with its peak at 1.35 V at ff,
 and the pump's headroom at 1.71 V, the preset at ss, -40 C and at ff,
 125 C, the PFD's longest reset at ss and -40 C, the constant-gm currents,
 the detector at -40 C and the Kvco spread at both temperature ends are
-missed. The loop model does not run at a crossing. Each is a row of the
-pending list.
+missed. At 1.71 V and -40 C the loop bandwidth fails the 2-4 MHz row: the
+crossover rises above 4 MHz in some bands with typical and slow transistors,
+and falls below 2 MHz in others with slow transistors, where the Kvco spread
+of crossings_kvco_cold is largest. The loop model does not run at a
+crossing. Each is a row of the pending list.
 
 The jitter's divider share applies the converter's edge jitter to every
 stage, so it is an overestimate. No regulator for the VCO's supply is part
