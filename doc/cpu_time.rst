@@ -9,6 +9,12 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+The CI run of commit c5de22d on 2026-12-24 (``.ci/run`` on a clean clone
+with an empty HOME, ``/usr/bin/time`` around it, held to two cores with
+``taskset -c 0,1``) took 5718 s of wall time and 10474 s of CPU (10352 s
+user and 122 s system), which is 174.6 CPU-minutes against the ceiling of
+190 and 95.3 minutes against CI's 120-minute limit.
+
 Two CI runs were made of commit adbc377 on 2026-12-24 (``.ci/run`` on a
 clean clone with an empty HOME, ``/usr/bin/time`` around it). Held to two
 cores with ``taskset -c 0,1``, as on a two-core CI machine, the run took
@@ -20,8 +26,7 @@ wall time and 12003 s of CPU (11852 s user and 151 s system), which is
 eight run beside each other: the divider bench at tt took 4.47 CPU-minutes
 in the 8-core run and 3.46 run alone on the same machine. The 8-core run's
 ngspice runs summed to 168.4 CPU-minutes, of which the loop bench took
-50.6, vco 18.7, pump 18.6, model 17.4, divider 13.9 and the new vco_hot
-bench 2.0. Against the run of commit d6f6657 below, this commit adds
+50.6, vco 18.7, pump 18.6, model 17.4, divider 13.9 and vco_hot 2.0. Against the run of commit d6f6657 below, this commit adds
 vco_hot and the re-centred VCO, whose trim runs one code further at tt and
 fast.
 

@@ -262,8 +262,10 @@ square via2 0 -102 0.4
 # Slice 1 (regular threshold) next to the axis, slice 2 (low threshold) outside it.
 # The fingers stay narrow, because the kit's width binning moves the C-V curve
 # with the finger width: 6.55 um fingers in slice 1 spread Kvco by 0.6 points at tt.
-# Fingers by slice (count and width). The stripe taps, the well ties, the gate
-# bars and the straps to the coupling capacitors follow from these sizes.
+# Fingers by slice (count and width). The stripe taps of both slices, slice 1's
+# well tie and gate bar, slice 2's gate bar height and the straps to the
+# coupling capacitors follow from these sizes; slice 2's gate bar length and
+# well tie are drawn for its three fingers.
 set varactors {1 {13 5.143} 2 {3 4.0}}
 lassign [dict get $varactors 1] fingers1 finger1
 lassign [dict get $varactors 2] fingers2 finger2
@@ -303,7 +305,7 @@ foreach {sign net gate1 gate2 cap1 cap2 var1 var2 res1 res2} {
     place $var2 sky130_fd_pr__pfet_01v8_lvt [side $sign 28] -102 $turn w $finger2 l 0.5 nf $fingers2 guard 1
     rect metal1 [side $sign [expr {28 - 1.3}]] [expr {$gate2_y - 0.15}] [side $sign [expr {28 + 1.3}]] [expr {$gate2_y + 0.15}]
     stack [side $sign 28] $gate2_y 1 2
-    for {set i 0} {$i <= 3} {incr i} { tap [side $sign [expr {28 + ($i - 1.5) * 0.79}]] -102 }
+    for {set i 0} {$i <= $fingers2} {incr i} { tap [side $sign [expr {28 + ($i - $fingers2 / 2.0) * 0.79}]] -102 }
     rect locali [side $sign [expr {28 + 2.02 - 0.18}]] -102.1 [side $sign [expr {28 + 1.1}]] -101.9
     place $res2 sky130_fd_pr__res_high_po_1p41 [side $sign 33] -102 0 l 5.64 guard 0
     stack [side $sign 33] -99.0 1 2

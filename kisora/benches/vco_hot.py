@@ -5,7 +5,7 @@
 import sys
 
 from kisora import measure, spice, trim, vco
-from kisora.benches import vco as tuning
+from kisora.benches import vco as bench
 
 # The range falls with temperature and with the supply on the varactor wells,
 # and the sign-off corners pair hot with the low supply. This bench keeps the
@@ -28,7 +28,8 @@ def main():
     # trim at the same condition, as the logic does after reset
     trimmed = trim.find_trip(info, info["folder"] / "trim")
     tail = trimmed["trimmed"]
-    curve = tuning.tuning(info, info["folder"] / "band", tail, bands=[BAND], minutes=4)[0][0]
+    table, _, _, _ = bench.tuning(info, info["folder"] / "band", tail, bands=[BAND], minutes=4)
+    curve = table[0]
 
     figures = {
         "temp_c":       info["temp"],
@@ -39,7 +40,7 @@ def main():
         "f_top_ghz":    curve[-1] / 1e9,
         "f_bottom_ghz": curve[0] / 1e9,
     }
-    for vctrl, freq in zip(tuning.VCTRL, curve):
+    for vctrl, freq in zip(bench.VCTRL, curve):
         print(f"vco_hot: band {BAND}, vctrl {vctrl:g} V, {freq / 1e9:.4f} GHz", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
