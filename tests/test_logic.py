@@ -221,3 +221,22 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
     with pytest.raises(LogicError):
         logic.compile_bench(tmp_path)
+
+
+def test_model_lock_time_takes_the_run_supply_at_every_phase(tmp_path, monkeypatch):
+    """The model bench's lock runs need no corner of the limits file, and run each phase."""
+    from pathlib import Path
+
+    from kisora.benches import model
+    table = tmp_path / "vco_table_slow_cold.txt"
+    table.write_text(table_text().replace("corner tt", "corner slow_cold"))
+    pump = Path(logic.ROOT) / "tests" / "cases" / "pump_table_tt.txt"
+    monkeypatch.setattr(model, "REFERENCES", (125.0e6,))
+    monkeypatch.setattr(model, "LOCK_PHASES", (0.0, 0.5))
+    with pytest.raises(LogicError):
+        logic.supply_option(table)
+    worst = model.lock_time(table, pump, tmp_path, 1.71)
+    assert list(worst) == [125.0e6]
+    assert 20e-6 < worst[125.0e6] < 30e-6
+    logs = sorted(path.name for path in (tmp_path / "lock").glob("lock_*.log"))
+    assert logs == ["lock_12500_p00.log", "lock_12500_p50.log"]

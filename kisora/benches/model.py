@@ -432,8 +432,22 @@ def measure_detector(info, folder):
 
 # ---- lock time ------------------------------------------------------------------------
 
-def lock_time(table_path, pump_path, folder):
-    """Worse lock time of the two references, the logic's pump model on the measured pump table."""
+# Lock from reset is run with each reference started at these shares of its
+# period, since where the reference's edges fall against the logic's reset
+# moves every count of the search by up to one and the loop's first edges.
+LOCK_PHASES = (0.0, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85)
+
+
+def lock_label(reference, phase):
+    return f"lock_{int(round(reference / 1e4))}_p{int(round(100 * phase)):02d}"
+
+
+def lock_time(table_path, pump_path, folder, vdd):
+    """Lock time from reset in s for each reference, the worst over LOCK_PHASES.
+
+    The logic's pump model runs on the measured pump table, and the filter
+    presets vctrl to half of this run's supply.
+    """
     if importlib.util.find_spec("kisora.logic") is None:
         progress("kisora.logic is not there, so lock_us is not printed")
         return None
@@ -441,16 +455,21 @@ def lock_time(table_path, pump_path, folder):
     logic.read_table(table_path)
     tables.read_pump_table(pump_path)
     vvp = logic.compile_bench(folder / "lock")
-    times = []
+    worst = {}
     for reference in REFERENCES:
-        label = f"lock_time_{int(round(reference))}"
-        result = logic.run_case(vvp, folder / "lock", label, "lock", table_path,
-                                ["+strap=0", f"+ref_a_hz={reference:.9g}", "+ref_b_hz=0",
-                                 f"+pump_table={pump_path.resolve()}", logic.supply_option(table_path)])
-        if not result["lock_us"]:
-            raise BenchError(f"{label}: no lock on {table_path}")
-        times.append(result["lock_us"][0] * 1e-6)
-    return measure.worst(times)
+        times = []
+        for phase in LOCK_PHASES:
+            label = lock_label(reference, phase)
+            result = logic.run_case(vvp, folder / "lock", label, "lock", table_path,
+                                    ["+strap=0", f"+ref_a_hz={reference:.9g}", "+ref_b_hz=0",
+                                     f"+delay_ps={1e12 * phase / reference:.3f}",
+                                     f"+pump_table={pump_path.resolve()}", f"+vdd={vdd:.6g}"])
+            if not result["lock_us"]:
+                raise BenchError(f"{label}: no lock within the bench's limit on {table_path}")
+            times.append(result["lock_us"][0] * 1e-6)
+            progress(f"lock from reset, {reference / 1e6:g} MHz at phase {phase:g}: {1e6 * times[-1]:.2f} us")
+        worst[reference] = measure.worst(times)
+    return worst
 
 
 # ---- locked-loop phase noise -------------------------------------------------------------
@@ -937,6 +956,23 @@ def spread_figures(table, codes, loads):
     return figures
 
 
+def loop_figures(table, codes, loads):
+    """Least margin and the crossover's range over every band's lock points."""
+    result = tables.loop_figures(table, codes, 1.0 / min(REFERENCES), loads)
+    return {
+        "pm_deg":            result["pm_min"],
+        "pm_band":           result["pm_band"],
+        "pm_vctrl":          result["pm_vctrl"],
+        "bw_min_mhz":        result["bw_min"] / 1e6,
+        "bw_min_band":       result["bw_min_band"],
+        "bw_max_mhz":        result["bw_max"] / 1e6,
+        "bw_max_band":       result["bw_max_band"],
+        "f3db_min_mhz":      result["f3db_min"] / 1e6,
+        "f3db_max_mhz":      result["f3db_max"] / 1e6,
+        **spread_figures(table, codes, loads),
+    }
+
+
 def main():
     info = spice.corner()
     folder = info["folder"]
@@ -949,9 +985,7 @@ def main():
                             [f"Model bench pump table at {table['corner']}, up and dn currents into vctrl in A"])
 
     codes = tables.read_pump_codes(tables.PUMP_CODES_PATH)
-    result = tables.loop_figures(table, codes, 1.0 / min(REFERENCES), blocks["loads"])
     spread = np.array([c for _, _, c in blocks["loads"]])
-
     figures = {
         "tail_trim":         table["tail_trim"],
         "tail_trip":         table["tail_trip"],
@@ -970,24 +1004,25 @@ def main():
         "load_c_pf":         table["load_c"] * 1e12,
         "load_c_spread_pct": 100 * (spread.max() / spread.min() - 1),
         "pfd_delay_ps":      table["pfd_delay"] * 1e12,
-        "pm_deg":            result["pm_min"],
-        "pm_band":           result["pm_band"],
-        "pm_vctrl":          result["pm_vctrl"],
-        "bw_min_mhz":        result["bw_min"] / 1e6,
-        "bw_min_band":       result["bw_min_band"],
-        "bw_max_mhz":        result["bw_max"] / 1e6,
-        "bw_max_band":       result["bw_max_band"],
-        "f3db_min_mhz":      result["f3db_min"] / 1e6,
-        "f3db_max_mhz":      result["f3db_max"] / 1e6,
-        **spread_figures(table, codes, blocks["loads"]),
         **pump_figures(blocks["pump"], table["icp"]),
     }
+    # Where a band's frequency falls with vctrl inside the landing zone, as
+    # it does at -40 C and 1.71 V, the loop has no crossover there, so its
+    # margin and bandwidth are not printed, and a note says why.
+    try:
+        figures.update(loop_figures(table, codes, blocks["loads"]))
+    except tables.TableError as error:
+        note = f"margin and bandwidth are not printed: {error}"
+        progress(note)
+        print(f"# {note}", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
-    lock = lock_time(table_path, pump_path, folder)
+    lock = lock_time(table_path, pump_path, folder, info["vdd"])
     if lock is not None:
-        print(f"lock_us = {lock * 1e6:.6g}", flush=True)
+        for reference, value in lock.items():
+            print(f"lock_{int(round(reference / 1e4))}_us = {value * 1e6:.6g}", flush=True)
+        print(f"lock_us = {max(lock.values()) * 1e6:.6g}", flush=True)
 
     corner = info["name"] or "unnamed"
     if corner not in NOISE_CORNERS:
