@@ -73,9 +73,8 @@ The following benches are not in the default set:
 * vco (the bank range, Kvco and amplitude rows) has no short form. It sweeps
   16 bands at 9 control points in about 5-6.5 CPU-minutes a case, and is run
   with ``make crossings BENCHES=vco``.
-* model rests on every block above and takes about 3-5 CPU-minutes a case.
-  It was run once with ``make crossings BENCHES=model`` and failed at every
-  case (section 5.5).
+* model rests on every block above and takes about 8-12 CPU-minutes a case.
+  Its runs at the ten cases are in section 5.5.
 * loop takes 11-12 CPU-minutes a corner and was not run at the crossings.
 * logic runs at no corner, and the caps bench belongs to the vco_caps
   configuration, so neither has a crossing.
@@ -861,12 +860,43 @@ sign-off corners, and the crossings only widen them.
 5.5 Loop model
 --------------
 
-The model bench fails at slow_cold because band 0 does not tune up at
-1.300 V, which follows from the Kvco peak at 0.725 V there (section 5.1).
-At the other three cases it measures every block and then stops, because
-the logic bench's supply for the RTL model is looked up in the locked
-limits file by corner name, and no crossing is a corner there. Phase
-margin, bandwidth and lock time therefore have no figure at any crossing.
-Taking that supply from SIGNOFF_VDD would let the bench run at the three
-cases.
+The model bench takes the supply of the logic's bench from its run
+(SIGNOFF_VDD), so it runs at every case. It was run at the ten cases with
+``python3 -m kisora.crossings run --benches model`` on 2026-12-24, on the
+cells and RTL of commit b6a4578 with the model bench of commit 0183c25, in
+5949 CPU-seconds in all (499-718 s a case). The
+generated tables of section 4 still show the model's earlier runs, because
+the results file of the other benches' runs was not in the checkout where
+these ran, and writing the tables from these records alone would have
+dropped every other table.
 
+=================  ======  ===========  ===============  ===============  ========
+Case               pm_deg  bw_min_mhz   bw_max_mhz       bw_max_icp_high  lock_us
+=================  ======  ===========  ===============  ===============  ========
+slow_cold          -       -            -                -                35.33
+fast_hot_low       62.30   1.762        3.410            3.568            25.92
+slow_passive       60.50   2.181        3.975            4.157            26.44
+fast_passive       58.41   1.899        3.560            3.716            23.83
+typical_hot_high   62.10   1.172        3.113            3.256            24.87
+slow_hot_high      59.49   1.297        3.200            3.342            24.09
+fast_hot_high      57.19   1.036        2.922            3.058            24.87
+fast_hot_high_cap  60.81   1.049        2.953            3.085            23.83
+typical_cold_low   33.40   0.305        4.090            4.273            25.89
+fast_cold_low      39.72   0.516        4.347            4.546            25.66
+=================  ======  ===========  ===============  ===============  ========
+
+At slow_cold the margin and bandwidth are not printed, because band 0's
+frequency falls above vctrl 1.275 V inside the landing zone (the Kvco peak
+at 0.725 V, section 5.1). At the two other cases at -40 C and 1.71 V the
+curves flatten towards the same fold, so the margin falls to 33-40
+degrees and the crossover spans 0.3-4.3 MHz. At 125 C and 1.89 V the least
+crossover is 1.04-1.30 MHz, where Kvco is lowest (crossings_kvco_hot).
+
+lock_us is the worst over both references, each started at seven phases of
+its period. Lock from reset meets 30 us at every case but slow_cold, where
+the search picks band 8 for 4.000 GHz at one of the seven phases of the
+125 MHz reference (0.85): band 8 peaks 3.0 MHz above the target near
+vctrl 1.3 V, the loop stalls at the top, and the lock time-out steps to
+band 7 at 35.33 us. The other six phases pick band 7 and lock in 23.43 us.
+The same figure comes from the row lock_time_slow_cold, which runs the
+bench at the slow corner with -40 C.

@@ -424,11 +424,19 @@ Kvco falls to 55-63 MHz/V at 125 C and 1.89 V with its peak at 1.35 V at ff,
 and the pump's headroom at 1.71 V, the preset at ss, -40 C and at ff,
 125 C, the PFD's longest reset at ss and -40 C, the constant-gm currents,
 the detector at -40 C and the Kvco spread at both temperature ends are
-missed. At 1.71 V and -40 C the loop bandwidth fails the 2-4 MHz row: the
-crossover rises above 4 MHz in some bands with typical and slow transistors,
-and falls below 2 MHz in others with slow transistors, where the Kvco spread
-of crossings_kvco_cold is largest. The loop model does not run at a
-crossing. Each is a row of the pending list.
+missed. The loop model runs at every crossing (``doc/crossings.rst``
+section 5.5). At 1.71 V and -40 C every band's frequency peaks near vctrl
+1.3 V: with slow transistors the margin and bandwidth have no figure,
+because band 0 falls with vctrl inside the landing zone, and with typical
+and fast transistors the margin falls to 33-40 degrees and the crossover
+spans 0.3-4.3 MHz. At 125 C and 1.89 V the least crossover is 1.04-1.30 MHz.
+
+Lock from reset can take longer than 30 us at 1.71 V and -40 C with slow
+transistors: 35.33 us with the 125 MHz reference started at one of the seven
+phases run, where the band search picks a band whose frequency peaks only
+3 MHz above the target and the loop waits for the lock time-out
+(lock_time_slow_cold, three attempts). At the other nine crossings it meets
+30 us at every phase run. Each is a row of the pending list.
 
 The jitter's divider share applies the converter's edge jitter to every
 stage, so it is an overestimate. No regulator for the VCO's supply is part

@@ -1045,7 +1045,7 @@ run recorded in doc/cpu_time.rst.
 7 Later finding
 ===============
 
-The finding below came after the third review, from a case that no corner
+The findings below came after the third review, from cases that no corner
 or crossing had held.
 
 .. list-table::
@@ -1063,3 +1063,9 @@ or crossing had held.
        3.88-3.96 GHz, so no band reached 4.000 GHz.
      - Fixed capacitors removed, coil 1.535 nH, varactor 7 % smaller.
      - ``vco_hot`` row range_high_hot; crossings.
+   * - SR-31
+     - major
+     - At ss, 1.71 V, -40 C the search can pick a band peaking 3 MHz above
+       4.000 GHz; lock from reset took 35.33 us.
+     - Open after three attempts.
+     - ``model`` row lock_time_slow_cold.

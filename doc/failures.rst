@@ -810,6 +810,23 @@ Trim handed over before the gate line closed
    tail bench prints the tail current at the search's first window, 0.13 %
    from its settled value at tt.
 
+
+Band picked near the fold of its tuning curve
+   At ss, 1.71 V and -40 C every band's frequency peaks near vctrl 1.3 V
+   and falls above it. For 4.000 GHz band 8 lies 1.73 counts of 256 below
+   the target at the preset and peaks only 3.0 MHz above it, and band 7
+   lies 2.38 counts above, so the nearer-band pick takes band 8 at some
+   phases of the reference. The loop then drives vctrl to the top, where
+   the frequency is within a few MHz of the target, every window slips,
+   and the lock time-out steps to band 7: lock from reset took 35.33 us
+   with the 125 MHz reference started at 0.85 of its period. The model
+   bench's row lock_time_slow_cold shows it. Not fixed: an aim of the pick
+   one or half a count above the target from band 7 up, and a time-out
+   after two windows, each missed a logic bench check or 30 us
+   (doc/attempts/lock_time_slow_cold_1.rst to _3.rst). The bands overlap
+   too little at this crossing (vco_band_span) for the picks tried, with
+   each count read up to one count off.
+
 8 LC VCO device voltages and supply pushing
 ===========================================
 

@@ -126,7 +126,13 @@ points, and the table carries the 0.9 V value.
 
 The bench prints the figures below. Margin and bandwidth are taken over
 every band and every lock point from 0.5 V to 1.3 V in 25 mV steps, each
-band with the pump code of ``rtl/pump_codes.svh``.
+band with the pump code of ``rtl/pump_codes.svh``. Where a band's
+frequency falls with vctrl inside that zone, as at -40 C and 1.71 V, the
+loop has no crossover there, so the margin and bandwidth figures are not
+printed and a comment line says which band and voltage. The logic's bench
+presets vctrl to half of the run's own supply, so the bench also runs with
+a temperature or supply other than its corner's (the row
+lock_time_slow_cold, and ``make crossings BENCHES=model``).
 
 ====================  ===========================================================
 Figure                Definition
@@ -140,8 +146,10 @@ pm_icp_low_deg,       Least phase margin with every code's Icp 5 % below and 5 %
 pm_icp_high_deg       above the bench's own
 bw_min_icp_low_mhz    Least unity-gain frequency with Icp 5 % below the bench's
 bw_max_icp_high_mhz   Greatest unity-gain frequency with Icp 5 % above the bench's
-lock_us               Worse lock time of the two references from the logic's bench,
-                      its pump model on the bench's pump table
+lock_us               Worst lock time from reset of the logic's bench, its pump model
+                      on the bench's pump table, over both references, each started
+                      at seven phases of its period (0, 0.1, 0.25, 0.4, 0.55, 0.7
+                      and 0.85), with lock_12288_us and lock_12500_us for each
 pump_low_v,           The range about 0.9 V over which the up and dn currents of
 pump_high_v           every code keep 90 % of their value at 0.9 V
 pump_sweep_error_pct  Largest difference of the swept current at 0.9 V from the
