@@ -438,8 +438,13 @@ def measure_detector(info, folder):
 LOCK_PHASES = (0.0, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85)
 
 
+def reference_name(reference):
+    """A reference in units of 10 kHz, as figure and run names carry it: 12288, 12500."""
+    return f"{int(round(reference / 1e4))}"
+
+
 def lock_label(reference, phase):
-    return f"lock_{int(round(reference / 1e4))}_p{int(round(100 * phase)):02d}"
+    return f"lock_{reference_name(reference)}_p{int(round(100 * phase)):02d}"
 
 
 def lock_time(table_path, pump_path, folder, vdd):
@@ -1010,18 +1015,20 @@ def main():
     # it does at -40 C and 1.71 V, the loop has no crossover there, so its
     # margin and bandwidth are not printed, and a note says why.
     try:
-        figures.update(loop_figures(table, codes, blocks["loads"]))
+        tables.band_gains(table)
     except tables.TableError as error:
         note = f"margin and bandwidth are not printed: {error}"
         progress(note)
         print(f"# {note}", flush=True)
+    else:
+        figures.update(loop_figures(table, codes, blocks["loads"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
     lock = lock_time(table_path, pump_path, folder, info["vdd"])
     if lock is not None:
         for reference, value in lock.items():
-            print(f"lock_{int(round(reference / 1e4))}_us = {value * 1e6:.6g}", flush=True)
+            print(f"lock_{reference_name(reference)}_us = {value * 1e6:.6g}", flush=True)
         print(f"lock_us = {max(lock.values()) * 1e6:.6g}", flush=True)
 
     corner = info["name"] or "unnamed"
