@@ -1076,3 +1076,21 @@ Crossing tables written from one checkout's results
    in another checkout wrote doc/crossings.rst with that subset alone. The
    earlier records were joined back by bench before the tables were written
    again, so every table now names the commit of its own runs.
+
+15 Sign-off runs
+================
+
+Model bench stopped by the sign-off time-out
+   On 2026-12-25 the machines ran the same decks about 2.5 times slower
+   than the day before (the divider bench at tt took 8.6 CPU-minutes alone
+   against 3.5), and the model bench at tt, which runs for about 12 minutes
+   alone, passed its 14-minute time-out in a CI run beside the other
+   benches, so phase_margin and the rows after it had no value and the
+   filter fault could catch nothing. The ngspice runs' own guards counted
+   wall time, so runs that shared a core came closer to them too; three
+   runs had used over 90 % of theirs in CPU alone (the vco bench's tuning
+   run at fast 648 s against 660, the model bench's pump sweep at fast
+   227 s against 240). Each ngspice guard now counts the run's own CPU
+   time, the guards of runs that used over half of theirs are doubled, the
+   model bench has 20 minutes, and every command's time-out is doubled in
+   the configuration.

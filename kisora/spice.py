@@ -107,11 +107,34 @@ def reap(process, limit):
         time.sleep(POLL_SECONDS)
 
 
+def cpu_seconds(pid):
+    """CPU seconds, user and system, that a running or unreaped process has used."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def reap_cpu(process, seconds):
+    """Reap the process and return (exit code, CPU seconds), or None once it has used more CPU than seconds.
+
+    The limit counts the run's own CPU time, so other runs that share the
+    machine's cores do not bring it closer.
+    """
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if cpu_seconds(process.pid) > seconds:
+            return None
+        time.sleep(POLL_SECONDS)
+
+
 def run(deck, folder, name, minutes=10):
     """Write deck as NAME.sp in folder, run ngspice in batch and return its log.
 
-    Any fatal line, a crash or a time-out raises SimulationError, so a bench
-    never prints a figure from a run that failed. One line goes to stderr
+    Any fatal line, a crash or a run past minutes of its own CPU time raises
+    SimulationError, so a bench never prints a figure from a run that
+    failed. One line goes to stderr
     when each ngspice run ends, with its CPU time, and one more when a run
     that lost its operating point on KLU is repeated on Sparse.
     """
@@ -138,12 +161,12 @@ def _batch(deck, folder, name, minutes, where):
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        done = reap(process, time.monotonic() + 60 * minutes)
+        done = reap_cpu(process, 60 * minutes)
         if done is None:
             process.kill()
             _, cpu = reap(process, float("inf"))
             print(f"ngspice {name} ({where}): stopped after {cpu:.1f} s CPU", file=sys.stderr, flush=True)
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+            raise SimulationError(f"{name}: ngspice ran past {minutes} CPU-minutes")
     returncode, cpu = done
     text = log.read_text(errors="replace")
     failed = returncode != 0 or bool(fatal_lines(text))

@@ -2,6 +2,9 @@
 # test_spice.py  ngspice log check and batch runs
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
+
 import pytest
 
 from kisora import spice
@@ -95,6 +98,19 @@ def test_run_returns_the_log_and_reports_cpu(tmp_path, capsys, monkeypatch):
     assert len(progress) == 1
     assert progress[0].startswith("ngspice divider (tt): done,")
     assert progress[0].endswith("s CPU")
+
+
+def test_cpu_limit_stops_a_busy_run_and_spares_an_idle_one():
+    busy = subprocess.Popen([sys.executable, "-c", "while True: pass"])
+    try:
+        assert spice.reap_cpu(busy, 0.5) is None
+        assert spice.cpu_seconds(busy.pid) > 0.5
+    finally:
+        busy.kill()
+        spice.reap(busy, float("inf"))
+    idle = subprocess.Popen(["sleep", "1.5"])
+    code, cpu = spice.reap_cpu(idle, 0.5)
+    assert code == 0 and cpu < 0.5
 
 
 def test_run_fails_on_an_undefined_parameter(tmp_path, capsys):

@@ -118,7 +118,7 @@ def chain(info, frequencies=FREQUENCIES, amplitude=AMPLITUDE):
     for label, freq in frequencies.items():
         name = f"chain_{label}"
         try:
-            spice.run(deck(info, name, freq, amplitude), folder, name, minutes=5)
+            spice.run(deck(info, name, freq, amplitude), folder, name, minutes=10)
             wave = spice.read_wrdata(folder / f"{name}.txt")
             figures.update(measure(wave, freq, label, info["vdd"]))
         except (spice.SimulationError, MeasureError) as error:

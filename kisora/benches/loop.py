@@ -292,7 +292,7 @@ def lock_point_run(info, folder, osc, code, start, name):
                f"tran {VCO_STEP} {LOCK_SPAN} 0 {VCO_STEP}\n"
                "let tank = v(tankp) - v(tankn)\n"
                f"wrdata {name}.txt tank v(fdiv) v(vctrl) v(xosc.{STAGE})")
-    spice.run(deck(info, f"Kisora oscillator at the lock point ({name})", body, control), folder, name, 4)
+    spice.run(deck(info, f"Kisora oscillator at the lock point ({name})", body, control), folder, name, 8)
     run = spice.read_wrdata(folder / f"{name}.txt")
 
     # settled frequency and vctrl after the release

@@ -275,7 +275,7 @@ def measure_pump_curves(info, folder, codes=PUMP_CODES):
                         "alter vvctrl dc = $level", "op", "let into = i(vvctrl)", "let level = v(vctrl)",
                         f"wrdata {files[code, state].name} level into", "destroy all", "end"]
     spice.run(deck(info, "Kisora pump current against vctrl", body, "\n".join(control)), folder, "sweep",
-              minutes=4)
+              minutes=8)
 
     grid = np.array(SWEEP_LEVELS)
     curves = {}

@@ -117,7 +117,7 @@ def measure_level(data, end):
     return freq, amp, float(np.mean(data["idd"][keep])), reference
 
 
-def tuning(info, folder, tail, bands=BANDS, minutes=11):
+def tuning(info, folder, tail, bands=BANDS, minutes=22):
     """Frequency table (a row for each of bands, by vctrl) with amplitudes, currents and references."""
     runs = [(f"band_{band:02d}", band, tail) for band in bands]
     ends = level_ends()

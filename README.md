@@ -76,8 +76,9 @@ make loop
 make test
 ```
 
-`make loop` runs the loop bench under `signoff sim` at tt (about 17
-minutes). The bench's progress lines are shown, indented, while it runs,
+`make loop` runs the loop bench under `signoff sim` at tt (31 minutes of wall
+time in the CI run of commit 9822a88 on 2026-12-25, held to two cores
+beside the other benches). The bench's progress lines are shown, indented, while it runs,
 and signoff's figures and rows for the bench are printed at the end. Its
 exit status is that of signoff, so it is zero only when every row of the
 loop bench is met at tt.
