@@ -9,6 +9,30 @@ Kisora sign-off run CPU time
 1 Whole run
 ===========
 
+Two CI runs were made on 2026-12-25 (``.ci/run`` on a clean clone with an
+empty HOME, ``/usr/bin/time`` around it), side by side on one 8-core
+machine. The run of commit 812b94a, held to six cores with ``taskset -c
+2-7``, took 5941 s of wall time and 25421 s of CPU (25229 s user and 192 s
+system), which is 423.7 CPU-minutes against the ceiling of 190; it exited
+with status 0, kisora SIGNOFF OPEN and vco_caps SIGNOFF PASS. The run of
+commit 9822a88, held to two cores with ``taskset -c 0,1``, took 12668 s of
+wall time and 22689 s of CPU (22522 s user and 167 s system), which is
+378.1 CPU-minutes and 211.1 minutes against CI's 120-minute limit; it
+failed only because the flow bench passed its 10-minute time-out, which
+812b94a doubles with every other command's. The same decks cost about 2.5
+times the CPU of the day before: the divider bench at tt, whose cells and
+bench are those of commit adbc377, took 8.6 CPU-minutes alone on cores
+left free by the two-core run (``signoff sim signoff/kisora.toml divider
+--corner tt``) against 3.46 alone on 2026-12-24. Against the run of
+commit c5de22d, the benches add one model run at slow with -40 C (about
+7 CPU-minutes in the two-core run) and twelve more lock runs in each model
+run (about 3 s each). In the two-core run the loop bench's ngspice runs
+took 31.4, 29.9 and 29.3 CPU-minutes at tt, slow and fast, the vco
+bench's 10.5, 9.7 and 13.1, the model bench's 10.7, 7.2 and 11.4 before
+its filter fault ran it again at each corner, vco_noise's 5.3, 4.3 and 6.7,
+and the pump bench's 33.4 over its 30 samples. The ceiling is missed and
+on the pending list (ci_time); no cut was tried on this machine.
+
 The CI run of commit c5de22d on 2026-12-24 (``.ci/run`` on a clean clone
 with an empty HOME, ``/usr/bin/time`` around it, held to two cores with
 ``taskset -c 0,1``) took 5718 s of wall time and 10474 s of CPU (10352 s

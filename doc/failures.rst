@@ -1094,3 +1094,6 @@ Model bench stopped by the sign-off time-out
    time, the guards of runs that used over half of theirs are doubled, the
    model bench has 20 minutes, and every command's time-out is doubled in
    the configuration.
+   A two-core CI run with only the model bench's time-out raised then
+   failed on the flow bench, which passed its 10 minutes in the same way;
+   with every time-out doubled the six-core CI run of commit 812b94a passed.
