@@ -1087,7 +1087,7 @@ Model bench stopped by the sign-off time-out
    alone, passed its 14-minute time-out in a CI run beside the other
    benches, so phase_margin and the rows after it had no value and the
    filter fault could catch nothing. The ngspice runs' own guards counted
-   wall time, so runs that shared a core came closer to them too; three
+   wall time, so runs that shared a core came closer to them too; two
    runs had used over 90 % of theirs in CPU alone (the vco bench's tuning
    run at fast 648 s against 660, the model bench's pump sweep at fast
    227 s against 240). Each ngspice guard now counts the run's own CPU
@@ -1096,4 +1096,5 @@ Model bench stopped by the sign-off time-out
    the configuration.
    A two-core CI run with only the model bench's time-out raised then
    failed on the flow bench, which passed its 10 minutes in the same way;
-   with every time-out doubled the six-core CI run of commit 812b94a passed.
+   with every time-out doubled the six-core CI run of commit 812b94a exited
+   with status 0.
